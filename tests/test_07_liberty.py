@@ -25,25 +25,6 @@ REGEN_CELLS = {"cmos": ["acscl_cmos__inv_1", "acscl_cmos__nand2_1"],
                "stscl": ["acscl_scl__and2_1", "acscl_scl__tocmos_1"]}
 
 
-# Known failures, reported rather than hidden (strict: a fix makes them fail until removed here).
-# STSCL tables are characterized with ideal, symmetric ramps on A and A_N; a library buffer drives
-# them with edges of different shapes, and at the STSCL corners some arcs land 12-29% off the
-# table. oa21_1's 50 nA transients stall and it is left out of those two files.
-STSCL_DRIVEN = pytest.mark.xfail(strict=True, reason="STSCL tables from ideal symmetric ramps miss driven edges by up to 29%")
-OA21_50NA = pytest.mark.xfail(strict=True, reason="acscl_scl__oa21_1 is left out of the 50 nA files (its bench stalls)")
-
-
-# One STSCL transition entry (fall_transition at the 1063 ns input slew, tt 10 nA) comes out
-# 60.47 or 61.95 ps depending on how many cores ngspice sees (its device evaluation is threaded):
-# a regeneration on another machine can differ by 2.4% there. Not strict: it passes where the
-# core count matches the one the file was written on.
-CORE_COUNT = pytest.mark.xfail(strict=False, reason="STSCL tt 10 nA: one transition entry depends on ngspice's thread count (2.4%)")
-
-
-def _known(mark, when):
-    return [pytest.param(c, marks=mark) if when(c) else c for c in CORNER_NAMES]
-
-
 def _timed_cells(path):
     return sorted({c for c, _, _ in L.read_tables(path)})
 
@@ -53,7 +34,7 @@ def test_every_corner_has_a_committed_file():
     assert not missing, f"missing Liberty files (run `make liberty`): {missing}"
 
 
-@pytest.mark.parametrize("corner", _known(OA21_50NA, lambda c: c.endswith("_50nA")))
+@pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_liberty_parser_reads(corner, records):
     from liberty.parser import parse_liberty
     lib = parse_liberty(FILES[corner].read_text())
@@ -93,7 +74,7 @@ def regenerated(records, build_dir):
     return out
 
 
-@pytest.mark.parametrize("corner", _known(CORE_COUNT, lambda c: c == "tt_025C_0v65_10nA"))
+@pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_committed_equals_regenerated(corner, regenerated):
     new = L.blocks((regenerated / FILES[corner].name).read_text())
     old = L.blocks(FILES[corner].read_text())
@@ -127,7 +108,7 @@ def _delay_errors(results, lib_path):
     return rows, [x for x in rows if abs(x["error"]) > L.CHECK["max_error"]]
 
 
-@pytest.mark.parametrize("corner", _known(STSCL_DRIVEN, lambda c: CORNERS[c].style == "stscl"))
+@pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_driven_arc_matches_table(corner, driven):
     rows, bad = _delay_errors(driven[corner], FILES[corner])
     cells = {x["cell"] for x in rows}

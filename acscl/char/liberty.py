@@ -22,7 +22,8 @@ from ..flow import BUILD, cell_dir, check, drc_verdict, run_stage, sim_verdict
 from ..spec import CellSpec
 from ..tech import CORNERS, TEMPLATE as T, Corner, corners
 from ..verilog import expected, logical_inputs, vectors
-from .nldm import Arc, Bench, Driver, Pin, deck, interpolate, leakage, loop_deck, measure, run_loop, run_raw
+from .nldm import (LEAD, LEVELS, STEPS, Arc, Bench, Driver, Pin, deck, interpolate, leakage, loop_deck, measure,
+                   run_loop, run_raw, shape_of)
 from .stscl_report import out_cap
 from ..verify.sim import _stscl_bias, subckt_ports
 from ..verify.tools import ToolError
@@ -36,10 +37,16 @@ AXES = {
     "ss_100C_1v60": {"slews": [15e-12, 45e-12, 135e-12, 400e-12, 1200e-12],
                      "loads": [0.5e-15, 1.5e-15, 4.5e-15, 13e-15, 40e-15], "window": 12e-9},
     # STSCL: axes in units of the cell's own tau = (V_SW / I_SS) C_self, C_self the extracted
-    # capacitance of its output net: slews in tau, loads in C_self; window: largest ramp plus
-    # settle_taus x (V_SW / I_SS)(C_self + largest load).
-    "stscl": {"slew_taus": [2.0, 5.0, 12.0, 30.0, 75.0], "load_cself": [0.5, 1.5, 4.0, 10.0, 25.0],
-              "settle_taus": 10.0},
+    # capacitance of its output net: slews in tau, loads in C_self; window: largest input edge
+    # plus settle_taus x (V_SW / I_SS)(C_self + largest load). Pairs are driven with the edges
+    # a library buffer gives them (driver_shapes), scaled to each slew: `shape_load` is the index
+    # of that buffer's own load axis it drives beside the pins while the edges are recorded,
+    # `shape_step` their sampling (in slews).
+    # A cell whose inputs are all full-swing (fromcmos) takes `single_slew_taus`: its driver is
+    # an inverter (tocmos's output), whose edges are an order faster than a pair's.
+    "stscl": {"slew_taus": [2.0, 5.0, 12.0, 30.0, 75.0], "single_slew_taus": [0.5, 1.5, 5.0, 15.0, 50.0],
+              "load_cself": [0.5, 1.5, 4.0, 10.0, 25.0],
+              "settle_taus": 10.0, "shape_load": 2, "shape_step": 0.05},
 }
 UNITS = {"time": 1e-9, "cap": 1e-12, "leak": 1e-9, "energy": 1e-12}   # ns, pF, nW, pJ
 DIGITS = 6                 # significant digits of every number written
@@ -145,8 +152,9 @@ def _rc(name: str, build_dir: Path) -> Path:
     return d / json.loads((d / "extract.json").read_text())["rc_netlist"]
 
 
-def axes(spec: CellSpec, corner: Corner, rc: Path) -> tuple[list, list, float, float]:
-    """Slews, loads, window, and for STSCL the cell's own tau (0 for CMOS)."""
+def axes(spec: CellSpec, corner: Corner, rc: Path, ramp: float = 1 / (LEVELS[2] - LEVELS[0])) -> tuple[list, list, float, float]:
+    """Slews, loads, window, and for STSCL the cell's own tau (0 for CMOS). ramp: an input
+    edge's whole duration in units of its 10-90% slew (a linear ramp's by default)."""
     if corner.style == "cmos":
         a = AXES[corner.name]
         return list(a["slews"]), [x * spec.drive for x in a["loads"]], a["window"], 0.0
@@ -154,9 +162,10 @@ def axes(spec: CellSpec, corner: Corner, rc: Path) -> tuple[list, list, float, f
     c_self = out_cap(rc, spec.outputs[0])
     r = corner.vsw / corner.iss
     tau = r * c_self
-    slews = [tau * k for k in a["slew_taus"]]
+    full = all(p in spec.single for p in logical_inputs(spec))
+    slews = [tau * k for k in a["single_slew_taus" if full else "slew_taus"]]
     loads = [c_self * k for k in a["load_cself"]]
-    window = slews[-1] / 0.8 + a["settle_taus"] * r * (c_self + loads[-1])
+    window = slews[-1] * ramp + a["settle_taus"] * r * (c_self + loads[-1])
     return slews, loads, window, tau
 
 
@@ -175,10 +184,10 @@ def _geo(a: float, b: float) -> float:
     return float(np.sqrt(a * b))
 
 
-def driver_for(spec: CellSpec, corner: Corner, build_dir: Path) -> tuple[Driver, Path]:
+def driver_for(spec: CellSpec, corner: Corner, build_dir: Path, shape: bool = False) -> tuple[Driver, Path]:
     """The library cell that drives the off-grid check: the CMOS inverter, the STSCL buffer, or
     for the CMOS-level input of fromcmos the tocmos converter. Its extra load: between two points
-    of its own load axis."""
+    of its own load axis (CHECK), or where it records the edges of the tables' inputs (AXES)."""
     name = ("acscl_cmos__inv_1" if spec.style == "cmos" else
             "acscl_scl__tocmos_1" if spec.single and spec.single[0] in spec.inputs else "acscl_scl__buf_1")
     dspec = library.get(name)
@@ -187,39 +196,80 @@ def driver_for(spec: CellSpec, corner: Corner, build_dir: Path) -> tuple[Driver,
     i, j = CHECK["driver_load"]
     out = dspec.outputs[0]
     d = Driver(name, rc, subckt_ports(rc, name), pins(dspec, corner)[logical_inputs(dspec)[0]], out,
-               f"{out}_N" if f"{out}_N" in dspec.outputs else None, _geo(loads[i], loads[j]))
+               f"{out}_N" if f"{out}_N" in dspec.outputs else None,
+               loads[AXES["stscl"]["shape_load"]] if shape else _geo(loads[i], loads[j]))
     return d, rc
 
 
-MODES = ("table", "offgrid", "driven")
+def _ramp(shape: dict | None) -> float:
+    """An input edge's duration in slews."""
+    return max(v[0][-1] for v in shape.values()) if shape else 1 / (LEVELS[2] - LEVELS[0])
 
 
-def bench(name: str, corner: Corner, build_dir: Path, mode: str) -> tuple[Bench, dict]:
+MODES = ("table", "offgrid", "driven", "shape")
+
+
+def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | None = None) -> tuple[Bench, dict]:
     """table: every arc at every grid point, and the leakage states. offgrid: every arc at
-    CHECK's points between grid points (ideal ramps) and at one point driven by a library cell.
-    driven: the first arc at that driven point only."""
+    CHECK's points between grid points and at one point driven by a library cell. driven: the
+    first arc at that driven point only. shape: every arc driven by a library cell at the middle
+    of the cell's load axis, to record the edges its pins see (driver_shapes); table and offgrid
+    points drive the pairs with those edges (`shapes`: pin -> shape), other pins with ramps."""
     spec = library.get(name)
     rc = _rc(name, build_dir)
     rows = truth(spec, cell_dir(name, build_dir))
-    slews, loads, window, tau = axes(spec, corner, rc)
+    shapes = shapes or {}
+    slews, loads, window, tau = axes(spec, corner, rc, max([_ramp(v) for v in shapes.values()] + [_ramp(None)]))
     driver, pts, arcs_ = None, [], arcs(spec, rows)
     if mode == "table":
         pts = [(s, c, False) for s in slews for c in loads] if arcs_ else []
     else:
         if mode == "offgrid":
             pts = [(_geo(slews[i], slews[i + 1]), _geo(loads[j], loads[j + 1]), False) for i, j in CHECK["offgrid_cells"]]
-        else:
+        elif mode == "driven":
             arcs_ = arcs_[:1]
-        driver, drc = driver_for(spec, corner, build_dir)
+        driver, drc = driver_for(spec, corner, build_dir, shape=mode == "shape")
         i, j = CHECK["dut_load"]
         # the driver's input ramp: the middle of its own slew axis
         dslews, _, dwin, _ = axes(library.get(driver.name), corner, drc)
-        pts.append((dslews[len(dslews) // 2], _geo(loads[i], loads[j]), True))
+        pts.append((dslews[len(dslews) // 2], loads[len(loads) // 2] if mode == "shape" else _geo(loads[i], loads[j]), True))
         window = max(window, dwin)
-    b = Bench(spec, corner, rc, preamble(corner), arcs_, pins(spec, corner), pts, window,
+    ps = pins(spec, corner)
+    for p, v in shapes.items():
+        ps[p].shape = v
+    b = Bench(spec, corner, rc, preamble(corner), arcs_, ps, pts, window,
               leak_states=[v for v, _ in rows] if mode == "table" and spec.style == "cmos" else [],
               driver=driver, probes=["v(VBN)", "v(VBP)"] if spec.style == "stscl" else [])
     return b, {"cell": name, "corner": corner.name, "slews": slews, "loads": loads, "tau": tau}
+
+
+def driver_shapes(name: str, corner: Corner, build_dir: Path, cwd: Path) -> dict:
+    """The edges each input pair of the cell sees from a library buffer (AXES' shape_load on
+    its outputs beside the cell's own pins), normalized (nldm.shape_of): pin -> shape. Tables
+    driven with these see what a library gate gives, not two mirrored ramps: an STSCL output
+    rises along its load's exponential and falls on the tail current, and a pair whose two
+    pins load the driver unequally (tocmos: the mirror side) gets unequal edges, so the pins
+    cross where they do in a block."""
+    spec = library.get(name)
+    if spec.style != "stscl" or not any(p.pair for p in pins(spec, corner).values()):
+        return {}
+    b, _ = bench(name, corner, build_dir, "shape")
+    b.arcs = [a for a in b.arcs if b.pins[a.pin].pair]
+    text, (plan,) = deck([b], "shape")
+    w = run_raw(text, cwd, cwd / "tools.log", "shape")
+    t1, end = LEAD * b.window, b.window * (1 - 1 / STEPS)
+    out = {}
+    for cp in plan["copies"]:
+        k = cp["k"]
+        vp, vn = w[f"v(p{k})"], w[f"v(p{k}n)"]
+        edges = {}
+        for te in (t1, t1 + b.window):
+            rising = np.interp(te + end, w["time"], vp) > np.interp(te, w["time"], vp)
+            edges["rise" if rising else "fall"] = shape_of(w["time"], vp, vn, te, end, AXES["stscl"]["shape_step"])
+        if set(edges) != {"rise", "fall"}:
+            raise ToolError(f"{name} {corner.name}: {cp['arc'].pin}: the driver's edges are not a rise and a fall")
+        out[cp["arc"].pin] = edges
+    return out
 
 
 def characterize(names: list[str] | str, corner_name: str, build_dir: str, mode: str = "table",
@@ -229,8 +279,10 @@ def characterize(names: list[str] | str, corner_name: str, build_dir: str, mode:
     names = [names] if isinstance(names, str) else list(names)
     corner = CORNERS[corner_name]
     build_dir = Path(build_dir)
-    made = [bench(n, corner, build_dir, mode) for n in names]
     tag = f"{mode}_{corner.name}"
+    shapes = {n: driver_shapes(n, corner, build_dir, (Path(cwd) if cwd else cell_dir(n, build_dir) / "liberty" / tag) / "shape")
+              if mode in ("table", "offgrid") else {} for n in names}
+    made = [bench(n, corner, build_dir, mode, shapes[n]) for n in names]
     if mode == "table":   # one cell: a loop of small transients (nldm.loop_deck)
         (b, meta), = made
         text, plan = loop_deck(b, tag)
@@ -377,15 +429,17 @@ HEAD_STSCL = """/* {lib}: acscl STSCL cells, {corner} (sky130 '{process}' models
  * current I_SS = {iss_na} nA, swing V_SW = {vsw} V. Bias VBN / VBP from ideal loops around replicas of the
  * library buffer's tail and load at I_SS (at this corner: VBN {vbn} V, VBP {vbp} V).
  * Differential pins: every signal is a pair <p> / <p>_N swinging between VDD - V_SW and VDD. The
- * arcs are modelled on the positive pin (A -> Z and A -> Z_N, driven as a pair, both outputs
- * loaded by the same capacitance), and the _N pins are declared with their capacitance but no arcs:
+ * arcs are modelled on the positive pin (A -> Z and A -> Z_N, both outputs loaded by the same
+ * capacitance; the pair driven with the edges a library buffer gives these pins, recorded per cell
+ * and scaled to each slew of the axis, so A and A_N cross where they do behind a library gate), and the _N pins are declared with their capacitance but no arcs:
  * a timer sees each pair as one signal through its positive pin, which is where a synthesized
  * netlist's logic is, and a pair routed as two nets carries the same timing on both. The functions
  * are given on both outputs (Z_N the complement). Thresholds (50 % delay, 10-90 % transition) are of
  * each pin's own swing: V_SW for pairs, the measured settled levels of each output, 0..VDD for
  * the full-swing pins of the converters (fromcmos A, tocmos X).
  * Axes from each cell's own tau = (V_SW / I_SS) C_self, C_self the extracted capacitance of its
- * output net: slews {slew_taus} x tau, loads {load_cself} x C_self.
+ * output net: slews {slew_taus} x tau ({single_slew_taus} x tau where every input is full-swing:
+ * fromcmos, driven by an inverter), loads {load_cself} x C_self.
  * Static power: VDD x the measured supply current (VDD I_SS for a gate), independent of state.
  * VBN and VBP are pg_pins (pg_type internal_power, voltage_map at the bias above): bias rails joined
  * by abutment and fed by a bias generator, not signals, so a timer neither times nor reports them.
@@ -406,7 +460,7 @@ def library_text(corner: Corner, cells: list[tuple[CellSpec, float, dict | None,
         head = HEAD_STSCL.format(lib=lib, corner=corner.name, process=corner.process, vdd=corner.vdd,
                                  temp=corner.temp, iss_na=round(corner.iss * 1e9), vsw=corner.vsw,
                                  vbn=_n(bias.get("VBN", 0.0)), vbp=_n(bias.get("VBP", 0.0)),
-                                 slew_taus=a["slew_taus"], load_cself=a["load_cself"], skipped=sk)
+                                 slew_taus=a["slew_taus"], single_slew_taus=a["single_slew_taus"], load_cself=a["load_cself"], skipped=sk)
     vmap = {"VPWR": corner.vdd, "VGND": 0.0}
     vmap.update({"VPB": corner.vdd, "VNB": 0.0} if corner.style == "cmos" else {"VNB": 0.0, **bias})
     L = [head, f"library ({lib}) {{", "  delay_model : table_lookup ;", "  time_unit : \"1ns\" ;",

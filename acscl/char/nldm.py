@@ -29,8 +29,9 @@ STEPS = 100                # the transient's largest time step: window / STEPS
 # over d wherever it falls in the window (a PWL source with these corners sets the breakpoints).
 FIRST, GROWTH = 20, 1.05
 STILL = 0.1                # an output that moves less than this x the input's swing does not switch
-SETTLED = (0.8, 0.01)
-TIMEOUT = 300              # seconds one ngspice run of a bench may take (a grid takes well under a minute)      # an output settled: it moves < 1% of its swing over the window's last 20%
+SETTLED = (0.8, 0.01)      # an output settled: it moves < 1% of its swing over the window's last 20%
+TIMEOUT = 300              # seconds one ngspice run of a bench may take (a grid takes well under a minute)
+SHAPE_EDGE = 0.002         # a driver edge starts and ends where its pins are within this of their way
 
 
 # ------------------------------------------------------------------ waveforms
@@ -97,6 +98,10 @@ class Pin:
     lo: float
     hi: float
     pair: str | None = None   # the _N partner of a differential pin
+    # the edges' shape (a pair only): {'rise'|'fall': (t, p, n)}, t in units of the pin's own
+    # 10-90% slew from the edge's start, p and n the pin's and the partner's fraction of the way
+    # from the old level to the new one (driver_shape); None: linear ramps on both
+    shape: dict | None = None
 
 
 @dataclass
@@ -135,19 +140,54 @@ class Bench:
     probes: list[str] = field(default_factory=list)   # further vectors to keep (bias nodes)
 
 
-def _pwl(lo: float, hi: float, t1: float, window: float, slew: float) -> str:
-    """lo, up at t1, down at t1 + window; slew between the LEVELS thresholds."""
+def _points(lo: float, hi: float, t1: float, window: float, slew: float) -> str:
     full = slew / (LEVELS[2] - LEVELS[0])
     t2 = t1 + window
-    return (f"PWL(0 {lo:.6g} {t1:.6g} {lo:.6g} {t1 + full:.6g} {hi:.6g} {t2:.6g} {hi:.6g} "
-            f"{t2 + full:.6g} {lo:.6g})")
+    return f"0 {lo:.6g} {t1:.6g} {lo:.6g} {t1 + full:.6g} {hi:.6g} {t2:.6g} {hi:.6g} {t2 + full:.6g} {lo:.6g}"
+
+
+def _wave(pin: Pin, t1: float, window: float, slew: float, partner: bool) -> str:
+    """The PWL points of the pin (or its partner): its edge at t1 and back at t1 + window, a
+    linear ramp or, for a shaped pair, the driver's edges scaled to this slew."""
+    if not pin.shape:
+        return _points(pin.hi, pin.lo, t1, window, slew) if partner else _points(pin.lo, pin.hi, t1, window, slew)
+    start, sw = (pin.hi, pin.lo - pin.hi) if partner else (pin.lo, pin.hi - pin.lo)
+    pts = [(0.0, start)]
+    for te, edge, v0, dv in ((t1, "rise", start, sw), (t1 + window, "fall", start + sw, -sw)):
+        t, p, n = pin.shape[edge]
+        f = n if partner else p
+        pts += [(te + x * slew, v0 + y * dv) for x, y in zip(t, f)]
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
 
 
 def _source(name: str, node: str, pin: Pin, t1: float, window: float, slew: float) -> str:
-    s = f"V{name} {node} 0 {_pwl(pin.lo, pin.hi, t1, window, slew)}\n"
+    s = f"V{name} {node} 0 PWL({_wave(pin, t1, window, slew, False)})\n"
     if pin.pair:
-        s += f"V{name}N {node}N 0 {_pwl(pin.hi, pin.lo, t1, window, slew)}\n"
+        s += f"V{name}N {node}N 0 PWL({_wave(pin, t1, window, slew, True)})\n"
     return s
+
+
+def shape_of(t: np.ndarray, vp: np.ndarray, vn: np.ndarray, te: float, end: float, step: float) -> tuple:
+    """One edge of a pair's waveforms (from te to te + end) as (t, p, n): p and n the fraction of
+    each pin's way, t from the first point where either pin has moved SHAPE_EDGE of its way, in
+    units of the positive pin's 10-90% slew, sampled every `step` slews until both are within
+    SHAPE_EDGE of their end."""
+    m = (t >= te) & (t <= te + end)
+    t, vp, vn = t[m], vp[m], vn[m]
+    p = (vp - vp[0]) / (vp[-1] - vp[0])
+    n = (vn - vn[0]) / (vn[-1] - vn[0])
+    lo, hi = (crossing(t, p, f, True, t[0]) for f in (LEVELS[0], LEVELS[2]))
+    if lo is None or hi is None:
+        raise ToolError("driver shape: the edge did not cross its levels")
+    slew = hi - lo
+    moved = np.nonzero((np.abs(p) > SHAPE_EDGE) | (np.abs(n) > SHAPE_EDGE))[0]
+    still = np.nonzero((np.abs(1 - p) > SHAPE_EDGE) | (np.abs(1 - n) > SHAPE_EDGE))[0]
+    t0, t1 = t[max(moved[0] - 1, 0)], t[min(still[-1] + 1, len(t) - 1)]
+    x = np.arange(0.0, (t1 - t0) / slew + step, step)
+    ps, ns = np.interp(t0 + x * slew, t, p), np.interp(t0 + x * slew, t, n)
+    ps[0] = ns[0] = 0.0
+    ps[-1] = ns[-1] = 1.0
+    return [round(float(v), 5) for v in x], [round(float(v), 5) for v in ps], [round(float(v), 5) for v in ns]
 
 
 SUPPLY = {"VPWR": "VPWR", "VGND": "0", "VNB": "0", "VPB": "VPWR", "VBN": "VBN", "VBP": "VBP"}
@@ -169,7 +209,7 @@ def _copy(b: Bench, k: int, arc: Arc, ports: list[str], drive: str, load: float,
     saves = [f"v(P{k})", f"i(VSD{k})", f"i(VM{k})"]
     if pin.pair:
         nets[pin.pair] = f"P{k}N"
-        saves.append(f"i(VMN{k})")
+        saves += [f"v(P{k}N)", f"i(VMN{k})"]
     for o in b.spec.outputs:
         nets[o] = f"O{k}_{o}"
         s += f"CL{k}_{o} O{k}_{o} 0 {load:.6g}\n"
@@ -230,10 +270,12 @@ def loop_deck(b: Bench, name: str) -> tuple[str, dict]:
     one more, held in each input state in turn for the leakage), and per (slew, load) point the
     sources and load capacitors altered and a transient of its own, written to <name>_<run>.raw.
     Small circuits keep the matrix small: many copies in one matrix cost more than the same
-    copies run one after another."""
+    copies run one after another. The default (sparse 1.3) solver: with KLU, one STSCL grid
+    (oa21 at 50 nA, three copies) crawls at nanosecond steps and passes the time limit, while
+    each copy alone, or all three on the default solver, runs in seconds."""
     window = b.window
     t1 = LEAD * window
-    s = _header(b.corner, [b.rc]) + ".option klu\n" + b.preamble
+    s = _header(b.corner, [b.rc]) + b.preamble
     ports = subckt_ports(b.rc, b.spec.name)
     pair = next((p for p in b.pins.values() if p.pair), None)
     lo_s, hi_s = (pair.lo, pair.hi) if pair else (0.0, b.corner.vdd)
@@ -261,9 +303,9 @@ def loop_deck(b: Bench, name: str) -> tuple[str, dict]:
     plan = {"copies": [], "leak": [], "runs": len(b.points)}
     for r, (slew, load, _) in enumerate(b.points):
         for k, arc, pin in copies:
-            ctl.append(f"alter @VI{k}[pwl] = [ {_pwl(pin.lo, pin.hi, t1, window, slew)[4:-1]} ]")
+            ctl.append(f"alter @VI{k}[pwl] = [ {_wave(pin, t1, window, slew, False)} ]")
             if pin.pair:
-                ctl.append(f"alter @VI{k}N[pwl] = [ {_pwl(pin.hi, pin.lo, t1, window, slew)[4:-1]} ]")
+                ctl.append(f"alter @VI{k}N[pwl] = [ {_wave(pin, t1, window, slew, True)} ]")
             ctl += [f"alter CL{k}_{o} = {load:.6g}" for o in b.spec.outputs]
             plan["copies"].append({"k": k, "arc": arc, "slew": slew, "load": load, "driven": False, "run": r})
         ctl += [f"tran {window / STEPS / 10:.4g} {t1 + 2 * window:.6g} 0 {window / STEPS:.4g}",

@@ -78,7 +78,7 @@ Leakage (static power): 153 fW
 | A1&A2&!B1&!B2 | 11.7 fW |
 | A1&A2&!B1&B2 | 11.4 fW |
 | A1&A2&B1&!B2 | 11.4 fW |
-| A1&A2&B1&B2 | 1.47 fW |
+| A1&A2&B1&B2 | 1.46 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

@@ -52,8 +52,8 @@ Leakage (static power): 250 fW
 
 | state | power |
 |---|---|
-| !A | 74 fW |
-| A | 426 fW |
+| !A | 75.1 fW |
+| A | 425 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

@@ -46,12 +46,12 @@ At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
 |---|---|---|---|
 | Y | A | 15.9 fJ | -3.16 fJ |
 
-Leakage (static power): 215 fW
+Leakage (static power): 216 fW
 
 | state | power |
 |---|---|
 | !A | 415 fW |
-| A | 16.4 fW |
+| A | 16.5 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

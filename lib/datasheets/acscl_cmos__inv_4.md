@@ -55,7 +55,7 @@ Leakage (static power): 430 fW
 | state | power |
 |---|---|
 | !A | 829 fW |
-| A | 32.1 fW |
+| A | 32 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

@@ -53,10 +53,10 @@ Leakage (static power): 103 fW
 
 | state | power |
 |---|---|
-| !A&!B | 21.9 fW |
+| !A&!B | 20.8 fW |
 | !A&B | 208 fW |
-| A&!B | 166 fW |
-| A&B | 17.1 fW |
+| A&!B | 165 fW |
+| A&B | 16 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

@@ -57,10 +57,10 @@ Leakage (static power): 205 fW
 
 | state | power |
 |---|---|
-| !A&!B | 41.1 fW |
-| !A&B | 414 fW |
+| !A&!B | 41.6 fW |
+| !A&B | 415 fW |
 | A&!B | 330 fW |
-| A&B | 32.8 fW |
+| A&B | 32 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

@@ -54,7 +54,7 @@ Leakage (static power): 107 fW
 | state | power |
 |---|---|
 | !A&!B | 415 fW |
-| !A&B | 8.22 fW |
+| !A&B | 8.21 fW |
 | A&!B | 5.83 fW |
 | A&B | 0.807 fW |
 

@@ -58,29 +58,29 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.59 fF, A_N 2.52 fF, B 2.49 fF, B_N 2.47 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 706 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 284 ns | 245 ns | 936 ns | 566 ns |
-| B -> Z | positive_unate | 299 ns | 255 ns | 865 ns | 649 ns |
-| A -> Z_N | negative_unate | 257 ns | 237 ns | 885 ns | 528 ns |
-| B -> Z_N | negative_unate | 325 ns | 338 ns | 884 ns | 605 ns |
+| A -> Z | positive_unate | 237 ns | 294 ns | 842 ns | 582 ns |
+| B -> Z | positive_unate | 253 ns | 297 ns | 812 ns | 661 ns |
+| A -> Z_N | negative_unate | 273 ns | 214 ns | 841 ns | 510 ns |
+| B -> Z_N | negative_unate | 350 ns | 310 ns | 867 ns | 594 ns |
 
 Leakage (static power): 6.46 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.57 fF, A_N 2.5 fF, B 2.5 fF, B_N 2.44 fF
+Input capacitance: A 2.58 fF, A_N 2.5 fF, B 2.5 fF, B_N 2.44 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 750 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 307 ns | 254 ns | 989 ns | 621 ns |
-| B -> Z | positive_unate | 314 ns | 261 ns | 916 ns | 697 ns |
-| A -> Z_N | negative_unate | 270 ns | 252 ns | 926 ns | 589 ns |
-| B -> Z_N | negative_unate | 348 ns | 351 ns | 940 ns | 652 ns |
+| A -> Z | positive_unate | 258 ns | 301 ns | 889 ns | 621 ns |
+| B -> Z | positive_unate | 264 ns | 300 ns | 848 ns | 696 ns |
+| A -> Z_N | negative_unate | 287 ns | 225 ns | 879 ns | 551 ns |
+| B -> Z_N | negative_unate | 373 ns | 320 ns | 919 ns | 628 ns |
 
 Leakage (static power): 6.47 nW
 
@@ -88,14 +88,14 @@ Leakage (static power): 6.47 nW
 
 Input capacitance: A 2.79 fF, A_N 2.72 fF, B 2.81 fF, B_N 2.67 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 158 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 52.6 ns | 64.4 ns | 201 ns | 137 ns |
-| B -> Z | positive_unate | 55.6 ns | 65.2 ns | 191 ns | 148 ns |
-| A -> Z_N | negative_unate | 47 ns | 62.7 ns | 191 ns | 130 ns |
-| B -> Z_N | negative_unate | 62.3 ns | 85.1 ns | 194 ns | 140 ns |
+| A -> Z | positive_unate | 53.5 ns | 71.8 ns | 173 ns | 145 ns |
+| B -> Z | positive_unate | 55.7 ns | 69.8 ns | 169 ns | 155 ns |
+| A -> Z_N | negative_unate | 49 ns | 62.3 ns | 172 ns | 126 ns |
+| B -> Z_N | negative_unate | 65.2 ns | 84.9 ns | 182 ns | 138 ns |
 
 Leakage (static power): 32 nW
 
@@ -103,14 +103,14 @@ Leakage (static power): 32 nW
 
 Input capacitance: A 2.79 fF, A_N 2.71 fF, B 2.85 fF, B_N 2.64 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 163 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 57.3 ns | 62.5 ns | 200 ns | 151 ns |
-| B -> Z | positive_unate | 59.2 ns | 63.6 ns | 186 ns | 166 ns |
-| A -> Z_N | negative_unate | 49 ns | 62.4 ns | 187 ns | 144 ns |
-| B -> Z_N | negative_unate | 67 ns | 85.3 ns | 188 ns | 159 ns |
+| A -> Z | positive_unate | 54.8 ns | 65.5 ns | 173 ns | 147 ns |
+| B -> Z | positive_unate | 56.2 ns | 64.4 ns | 167 ns | 161 ns |
+| A -> Z_N | negative_unate | 50 ns | 60.5 ns | 164 ns | 138 ns |
+| B -> Z_N | negative_unate | 68.9 ns | 83.8 ns | 173 ns | 155 ns |
 
 Leakage (static power): 32.1 nW
 

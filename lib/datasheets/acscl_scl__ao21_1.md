@@ -60,35 +60,35 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.59 fF, A2_N 2.52 fF, B1 2.41 fF, B1_N 2.44 fF
+Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.59 fF, A2_N 2.53 fF, B1 2.41 fF, B1_N 2.45 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 706 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 255 ns | 233 ns | 916 ns | 496 ns |
-| A2 -> Z | positive_unate | 265 ns | 230 ns | 882 ns | 533 ns |
-| B1 -> Z | positive_unate | 324 ns | 331 ns | 873 ns | 611 ns |
-| A1 -> Z_N | negative_unate | 263 ns | 238 ns | 936 ns | 511 ns |
-| A2 -> Z_N | negative_unate | 318 ns | 305 ns | 926 ns | 583 ns |
-| B1 -> Z_N | negative_unate | 290 ns | 250 ns | 832 ns | 629 ns |
+| A1 -> Z | positive_unate | 211 ns | 288 ns | 795 ns | 522 ns |
+| A2 -> Z | positive_unate | 215 ns | 279 ns | 788 ns | 561 ns |
+| B1 -> Z | positive_unate | 292 ns | 374 ns | 817 ns | 623 ns |
+| A1 -> Z_N | negative_unate | 278 ns | 223 ns | 886 ns | 499 ns |
+| A2 -> Z_N | negative_unate | 339 ns | 282 ns | 906 ns | 565 ns |
+| B1 -> Z_N | negative_unate | 314 ns | 224 ns | 822 ns | 604 ns |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.43 fF, A1_N 2.46 fF, A2 2.62 fF, A2_N 2.51 fF, B1 2.4 fF, B1_N 2.48 fF
+Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.62 fF, A2_N 2.51 fF, B1 2.4 fF, B1_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 750 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 276 ns | 250 ns | 963 ns | 553 ns |
-| A2 -> Z | positive_unate | 278 ns | 245 ns | 929 ns | 587 ns |
-| B1 -> Z | positive_unate | 349 ns | 347 ns | 934 ns | 660 ns |
-| A1 -> Z_N | negative_unate | 285 ns | 255 ns | 986 ns | 568 ns |
-| A2 -> Z_N | negative_unate | 349 ns | 322 ns | 978 ns | 632 ns |
-| B1 -> Z_N | negative_unate | 305 ns | 257 ns | 875 ns | 673 ns |
+| A1 -> Z | positive_unate | 227 ns | 301 ns | 837 ns | 574 ns |
+| A2 -> Z | positive_unate | 224 ns | 289 ns | 819 ns | 606 ns |
+| B1 -> Z | positive_unate | 314 ns | 386 ns | 867 ns | 668 ns |
+| A1 -> Z_N | negative_unate | 303 ns | 234 ns | 944 ns | 540 ns |
+| A2 -> Z_N | negative_unate | 373 ns | 294 ns | 964 ns | 601 ns |
+| B1 -> Z_N | negative_unate | 331 ns | 227 ns | 863 ns | 631 ns |
 
 Leakage (static power): 6.43 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.43 nW
 
 Input capacitance: A1 2.65 fF, A1_N 2.68 fF, A2 2.95 fF, A2_N 2.74 fF, B1 2.63 fF, B1_N 2.81 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 158 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 45.9 ns | 65.1 ns | 194 ns | 126 ns |
-| A2 -> Z | positive_unate | 47.8 ns | 63.2 ns | 190 ns | 130 ns |
-| B1 -> Z | positive_unate | 62.6 ns | 84.4 ns | 191 ns | 140 ns |
-| A1 -> Z_N | negative_unate | 47.6 ns | 66.2 ns | 198 ns | 130 ns |
-| A2 -> Z_N | negative_unate | 61.4 ns | 82 ns | 199 ns | 141 ns |
-| B1 -> Z_N | negative_unate | 54 ns | 65.2 ns | 184 ns | 143 ns |
+| A1 -> Z | positive_unate | 48.5 ns | 73.6 ns | 162 ns | 139 ns |
+| A2 -> Z | positive_unate | 48.9 ns | 69.1 ns | 161 ns | 141 ns |
+| B1 -> Z | positive_unate | 66.7 ns | 91.8 ns | 172 ns | 149 ns |
+| A1 -> Z_N | negative_unate | 49.8 ns | 66.7 ns | 179 ns | 129 ns |
+| A2 -> Z_N | negative_unate | 64 ns | 83.1 ns | 186 ns | 141 ns |
+| B1 -> Z_N | negative_unate | 56.2 ns | 63.9 ns | 173 ns | 138 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -113,16 +113,16 @@ Leakage (static power): 31.4 nW
 
 Input capacitance: A1 2.66 fF, A1_N 2.69 fF, A2 3.01 fF, A2_N 2.73 fF, B1 2.62 fF, B1_N 2.88 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 163 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 49.1 ns | 64.4 ns | 193 ns | 137 ns |
-| A2 -> Z | positive_unate | 50.1 ns | 62.2 ns | 187 ns | 143 ns |
-| B1 -> Z | positive_unate | 67.4 ns | 85.1 ns | 186 ns | 160 ns |
-| A1 -> Z_N | negative_unate | 51.3 ns | 65.3 ns | 197 ns | 140 ns |
-| A2 -> Z_N | negative_unate | 67.6 ns | 81.2 ns | 195 ns | 157 ns |
-| B1 -> Z_N | negative_unate | 57.5 ns | 63.8 ns | 178 ns | 160 ns |
+| A1 -> Z | positive_unate | 48.5 ns | 67.4 ns | 163 ns | 139 ns |
+| A2 -> Z | positive_unate | 48 ns | 62.8 ns | 160 ns | 142 ns |
+| B1 -> Z | positive_unate | 68.5 ns | 88.4 ns | 169 ns | 162 ns |
+| A1 -> Z_N | negative_unate | 52.3 ns | 64 ns | 174 ns | 137 ns |
+| A2 -> Z_N | negative_unate | 68.8 ns | 80.9 ns | 179 ns | 154 ns |
+| B1 -> Z_N | negative_unate | 58.6 ns | 61.5 ns | 165 ns | 152 ns |
 
 Leakage (static power): 31.7 nW
 

@@ -66,37 +66,37 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A1 2.44 fF, A1_N 2.46 fF, A2 2.59 fF, A2_N 2.51 fF, B1 2.5 fF, B1_N 2.57 fF, B2 2.45 fF, B2_N 2.46 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 706 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 239 ns | 233 ns | 940 ns | 449 ns |
-| A2 -> Z | positive_unate | 245 ns | 223 ns | 943 ns | 463 ns |
-| B1 -> Z | positive_unate | 314 ns | 300 ns | 914 ns | 565 ns |
-| B2 -> Z | positive_unate | 328 ns | 311 ns | 869 ns | 615 ns |
-| A1 -> Z_N | negative_unate | 251 ns | 242 ns | 970 ns | 471 ns |
-| A2 -> Z_N | negative_unate | 310 ns | 302 ns | 982 ns | 533 ns |
-| B1 -> Z_N | negative_unate | 280 ns | 240 ns | 909 ns | 567 ns |
-| B2 -> Z_N | negative_unate | 344 ns | 327 ns | 904 ns | 645 ns |
+| A1 -> Z | positive_unate | 196 ns | 294 ns | 792 ns | 477 ns |
+| A2 -> Z | positive_unate | 195 ns | 277 ns | 793 ns | 494 ns |
+| B1 -> Z | positive_unate | 278 ns | 347 ns | 840 ns | 566 ns |
+| B2 -> Z | positive_unate | 292 ns | 351 ns | 814 ns | 627 ns |
+| A1 -> Z_N | negative_unate | 262 ns | 236 ns | 902 ns | 465 ns |
+| A2 -> Z_N | negative_unate | 325 ns | 294 ns | 939 ns | 521 ns |
+| B1 -> Z_N | negative_unate | 296 ns | 220 ns | 877 ns | 547 ns |
+| B2 -> Z_N | negative_unate | 368 ns | 302 ns | 892 ns | 633 ns |
 
 Leakage (static power): 6.39 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.44 fF, A1_N 2.45 fF, A2 2.62 fF, A2_N 2.5 fF, B1 2.49 fF, B1_N 2.6 fF, B2 2.46 fF, B2_N 2.48 fF
+Input capacitance: A1 2.44 fF, A1_N 2.46 fF, A2 2.62 fF, A2_N 2.5 fF, B1 2.49 fF, B1_N 2.6 fF, B2 2.46 fF, B2_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 750 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 262 ns | 252 ns | 987 ns | 503 ns |
-| A2 -> Z | positive_unate | 260 ns | 239 ns | 985 ns | 509 ns |
-| B1 -> Z | positive_unate | 348 ns | 316 ns | 974 ns | 623 ns |
-| B2 -> Z | positive_unate | 354 ns | 323 ns | 930 ns | 670 ns |
-| A1 -> Z_N | negative_unate | 274 ns | 261 ns | 1.02 us | 525 ns |
-| A2 -> Z_N | negative_unate | 344 ns | 324 ns | 1.03 us | 585 ns |
-| B1 -> Z_N | negative_unate | 294 ns | 255 ns | 952 ns | 620 ns |
-| B2 -> Z_N | negative_unate | 366 ns | 337 ns | 953 ns | 690 ns |
+| A1 -> Z | positive_unate | 213 ns | 308 ns | 837 ns | 531 ns |
+| A2 -> Z | positive_unate | 204 ns | 289 ns | 826 ns | 538 ns |
+| B1 -> Z | positive_unate | 309 ns | 359 ns | 895 ns | 617 ns |
+| B2 -> Z | positive_unate | 315 ns | 358 ns | 862 ns | 675 ns |
+| A1 -> Z_N | negative_unate | 287 ns | 248 ns | 959 ns | 509 ns |
+| A2 -> Z_N | negative_unate | 361 ns | 310 ns | 996 ns | 561 ns |
+| B1 -> Z_N | negative_unate | 312 ns | 230 ns | 916 ns | 585 ns |
+| B2 -> Z_N | negative_unate | 392 ns | 308 ns | 938 ns | 664 ns |
 
 Leakage (static power): 6.41 nW
 
@@ -104,37 +104,37 @@ Leakage (static power): 6.41 nW
 
 Input capacitance: A1 2.66 fF, A1_N 2.67 fF, A2 2.95 fF, A2_N 2.72 fF, B1 2.71 fF, B1_N 2.93 fF, B2 2.8 fF, B2_N 2.81 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 158 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 42.7 ns | 64.4 ns | 196 ns | 111 ns |
-| A2 -> Z | positive_unate | 43.6 ns | 61 ns | 198 ns | 109 ns |
-| B1 -> Z | positive_unate | 60.4 ns | 80.9 ns | 197 ns | 138 ns |
-| B2 -> Z | positive_unate | 63 ns | 80.7 ns | 191 ns | 142 ns |
-| A1 -> Z_N | negative_unate | 45.3 ns | 66.3 ns | 202 ns | 118 ns |
-| A2 -> Z_N | negative_unate | 59.8 ns | 81.1 ns | 207 ns | 133 ns |
-| B1 -> Z_N | negative_unate | 51 ns | 65.5 ns | 196 ns | 136 ns |
-| B2 -> Z_N | negative_unate | 66 ns | 83.7 ns | 197 ns | 148 ns |
+| A1 -> Z | positive_unate | 46.6 ns | 73.6 ns | 162 ns | 129 ns |
+| A2 -> Z | positive_unate | 45.8 ns | 67.7 ns | 162 ns | 126 ns |
+| B1 -> Z | positive_unate | 65 ns | 89.7 ns | 173 ns | 147 ns |
+| B2 -> Z | positive_unate | 67 ns | 86.1 ns | 170 ns | 151 ns |
+| A1 -> Z_N | negative_unate | 47.6 ns | 68.3 ns | 182 ns | 121 ns |
+| A2 -> Z_N | negative_unate | 62.3 ns | 84.6 ns | 191 ns | 133 ns |
+| B1 -> Z_N | negative_unate | 53 ns | 65.2 ns | 179 ns | 133 ns |
+| B2 -> Z_N | negative_unate | 68.7 ns | 83.9 ns | 186 ns | 147 ns |
 
 Leakage (static power): 30.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.67 fF, A1_N 2.68 fF, A2 3.01 fF, A2_N 2.71 fF, B1 2.7 fF, B1_N 2.99 fF, B2 2.83 fF, B2_N 2.85 fF
+Input capacitance: A1 2.67 fF, A1_N 2.68 fF, A2 3.01 fF, A2_N 2.71 fF, B1 2.7 fF, B1_N 2.99 fF, B2 2.84 fF, B2_N 2.85 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 163 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 45.6 ns | 64.3 ns | 195 ns | 120 ns |
-| A2 -> Z | positive_unate | 45.1 ns | 60.3 ns | 195 ns | 118 ns |
-| B1 -> Z | positive_unate | 66.8 ns | 80 ns | 194 ns | 155 ns |
-| B2 -> Z | positive_unate | 68.5 ns | 80.2 ns | 185 ns | 162 ns |
-| A1 -> Z_N | negative_unate | 48.1 ns | 66.3 ns | 200 ns | 126 ns |
-| A2 -> Z_N | negative_unate | 65.7 ns | 81.4 ns | 203 ns | 146 ns |
-| B1 -> Z_N | negative_unate | 53.5 ns | 64.5 ns | 192 ns | 150 ns |
-| B2 -> Z_N | negative_unate | 70.9 ns | 82.8 ns | 189 ns | 167 ns |
+| A1 -> Z | positive_unate | 46 ns | 68.2 ns | 163 ns | 127 ns |
+| A2 -> Z | positive_unate | 44.2 ns | 61.4 ns | 160 ns | 124 ns |
+| B1 -> Z | positive_unate | 67.9 ns | 84 ns | 173 ns | 156 ns |
+| B2 -> Z | positive_unate | 69.2 ns | 81.6 ns | 168 ns | 163 ns |
+| A1 -> Z_N | negative_unate | 49.5 ns | 66.4 ns | 176 ns | 129 ns |
+| A2 -> Z_N | negative_unate | 66.7 ns | 83.6 ns | 184 ns | 146 ns |
+| B1 -> Z_N | negative_unate | 54.4 ns | 62.7 ns | 172 ns | 145 ns |
+| B2 -> Z_N | negative_unate | 72.4 ns | 82 ns | 177 ns | 164 ns |
 
 Leakage (static power): 31.3 nW
 

@@ -52,14 +52,14 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.53 fF, A_N 2.56 fF
+Input capacitance: A 2.54 fF, A_N 2.56 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 706 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 274 ns | 248 ns | 809 ns | 604 ns |
-| A -> Z_N | negative_unate | 275 ns | 249 ns | 812 ns | 607 ns |
+| A -> Z | positive_unate | 233 ns | 291 ns | 754 ns | 621 ns |
+| A -> Z_N | negative_unate | 300 ns | 219 ns | 800 ns | 583 ns |
 
 Leakage (static power): 6.49 nW
 
@@ -67,25 +67,25 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 2.52 fF, A_N 2.54 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 750 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 288 ns | 257 ns | 852 ns | 649 ns |
-| A -> Z_N | negative_unate | 289 ns | 258 ns | 855 ns | 652 ns |
+| A -> Z | positive_unate | 243 ns | 297 ns | 784 ns | 654 ns |
+| A -> Z_N | negative_unate | 316 ns | 223 ns | 840 ns | 610 ns |
 
 Leakage (static power): 6.5 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.74 fF, A_N 2.77 fF
+Input capacitance: A 2.75 fF, A_N 2.77 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 158 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 51.4 ns | 64.2 ns | 179 ns | 137 ns |
-| A -> Z_N | negative_unate | 51.6 ns | 64.4 ns | 179 ns | 137 ns |
+| A -> Z | positive_unate | 51.8 ns | 70 ns | 158 ns | 145 ns |
+| A -> Z_N | negative_unate | 53.9 ns | 62.4 ns | 168 ns | 133 ns |
 
 Leakage (static power): 32.4 nW
 
@@ -93,12 +93,12 @@ Leakage (static power): 32.4 nW
 
 Input capacitance: A 2.74 fF, A_N 2.76 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 163 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 54.7 ns | 63.5 ns | 173 ns | 154 ns |
-| A -> Z_N | negative_unate | 54.9 ns | 63.7 ns | 174 ns | 154 ns |
+| A -> Z | positive_unate | 52.3 ns | 64.9 ns | 155 ns | 150 ns |
+| A -> Z_N | negative_unate | 56.1 ns | 60.1 ns | 159 ns | 147 ns |
 
 Leakage (static power): 32.5 nW
 

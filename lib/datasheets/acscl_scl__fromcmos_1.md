@@ -55,12 +55,12 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 4.06 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 706 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 489 ns | 372 ns | 686 ns | 516 ns |
-| A -> Z_N | negative_unate | 107 ns | 451 ns | 816 ns | 540 ns |
+| A -> Z | positive_unate | 480 ns | 359 ns | 686 ns | 518 ns |
+| A -> Z_N | negative_unate | 114 ns | 448 ns | 807 ns | 548 ns |
 
 Leakage (static power): 6.49 nW
 
@@ -68,25 +68,25 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 4.05 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 750 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 502 ns | 169 ns | 686 ns | 485 ns |
-| A -> Z_N | negative_unate | 167 ns | 463 ns | 849 ns | 544 ns |
+| A -> Z | positive_unate | 490 ns | 162 ns | 685 ns | 494 ns |
+| A -> Z_N | negative_unate | 170 ns | 456 ns | 826 ns | 552 ns |
 
-Leakage (static power): 6.5 nW
+Leakage (static power): 6.49 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 4.15 fF
+Input capacitance: A 4.16 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 158 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 122 ns | 125 ns | 143 ns | 118 ns |
-| A -> Z_N | negative_unate | 1.96 ns | 113 ns | 169 ns | 119 ns |
+| A -> Z | positive_unate | 118 ns | 119 ns | 143 ns | 118 ns |
+| A -> Z_N | negative_unate | 5.58 ns | 113 ns | 165 ns | 121 ns |
 
 Leakage (static power): 32.4 nW
 
@@ -94,12 +94,12 @@ Leakage (static power): 32.4 nW
 
 Input capacitance: A 4.16 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 163 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 121 ns | 84.9 ns | 133 ns | 124 ns |
-| A -> Z_N | negative_unate | 10.4 ns | 115 ns | 164 ns | 131 ns |
+| A -> Z | positive_unate | 115 ns | 80 ns | 133 ns | 125 ns |
+| A -> Z_N | negative_unate | 14.2 ns | 113 ns | 160 ns | 134 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -56,16 +56,16 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.49 fF, A_N 2.57 fF, B 2.41 fF, B_N 2.44 fF
+Input capacitance: A 2.49 fF, A_N 2.57 fF, B 2.41 fF, B_N 2.45 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 706 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 254 ns | 234 ns | 857 ns | 522 ns |
-| B -> Z | positive_unate | 314 ns | 321 ns | 850 ns | 595 ns |
-| A -> Z_N | negative_unate | 276 ns | 240 ns | 900 ns | 552 ns |
-| B -> Z_N | negative_unate | 290 ns | 250 ns | 833 ns | 628 ns |
+| A -> Z | positive_unate | 208 ns | 285 ns | 766 ns | 551 ns |
+| B -> Z | positive_unate | 282 ns | 363 ns | 794 ns | 607 ns |
+| A -> Z_N | negative_unate | 297 ns | 216 ns | 877 ns | 533 ns |
+| B -> Z_N | negative_unate | 314 ns | 224 ns | 824 ns | 604 ns |
 
 Leakage (static power): 6.42 nW
 
@@ -73,14 +73,14 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A 2.49 fF, A_N 2.57 fF, B 2.4 fF, B_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 750 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 267 ns | 250 ns | 899 ns | 576 ns |
-| B -> Z | positive_unate | 335 ns | 335 ns | 899 ns | 636 ns |
-| A -> Z_N | negative_unate | 299 ns | 251 ns | 950 ns | 599 ns |
-| B -> Z_N | negative_unate | 304 ns | 257 ns | 878 ns | 670 ns |
+| A -> Z | positive_unate | 217 ns | 298 ns | 793 ns | 596 ns |
+| B -> Z | positive_unate | 300 ns | 375 ns | 830 ns | 643 ns |
+| A -> Z_N | negative_unate | 323 ns | 222 ns | 931 ns | 561 ns |
+| B -> Z_N | negative_unate | 330 ns | 226 ns | 867 ns | 629 ns |
 
 Leakage (static power): 6.43 nW
 
@@ -88,14 +88,14 @@ Leakage (static power): 6.43 nW
 
 Input capacitance: A 2.72 fF, A_N 2.79 fF, B 2.63 fF, B_N 2.81 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 158 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 46.3 ns | 63.9 ns | 186 ns | 127 ns |
-| B -> Z | positive_unate | 60.6 ns | 82.4 ns | 187 ns | 137 ns |
-| A -> Z_N | negative_unate | 51 ns | 65.1 ns | 195 ns | 133 ns |
-| B -> Z_N | negative_unate | 53.8 ns | 65.2 ns | 184 ns | 142 ns |
+| A -> Z | positive_unate | 47.6 ns | 71.7 ns | 158 ns | 138 ns |
+| B -> Z | positive_unate | 64.7 ns | 89.7 ns | 167 ns | 146 ns |
+| A -> Z_N | negative_unate | 52.9 ns | 64.3 ns | 179 ns | 130 ns |
+| B -> Z_N | negative_unate | 55.9 ns | 63.9 ns | 173 ns | 138 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -103,14 +103,14 @@ Leakage (static power): 31.4 nW
 
 Input capacitance: A 2.73 fF, A_N 2.8 fF, B 2.62 fF, B_N 2.88 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 163 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 48.3 ns | 63.6 ns | 182 ns | 140 ns |
-| B -> Z | positive_unate | 64.9 ns | 82.6 ns | 180 ns | 154 ns |
-| A -> Z_N | negative_unate | 55.5 ns | 63.3 ns | 193 ns | 145 ns |
-| B -> Z_N | negative_unate | 57.2 ns | 63.7 ns | 178 ns | 159 ns |
+| A -> Z | positive_unate | 46.9 ns | 65.9 ns | 155 ns | 140 ns |
+| B -> Z | positive_unate | 66 ns | 85.9 ns | 163 ns | 156 ns |
+| A -> Z_N | negative_unate | 56.1 ns | 61 ns | 174 ns | 139 ns |
+| B -> Z_N | negative_unate | 58.2 ns | 61.3 ns | 166 ns | 152 ns |
 
 Leakage (static power): 31.7 nW
 

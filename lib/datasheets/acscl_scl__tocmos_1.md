@@ -53,25 +53,25 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 4.2 fF, A_N 2.03 fF
+Input capacitance: A 4.21 fF, A_N 2.03 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 706 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 302 ns | 281 ns | 129 ns | 71.5 ns |
+| A -> X | positive_unate | 250 ns | 271 ns | 119 ns | 71.8 ns |
 
 Leakage (static power): 6.49 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 4.19 fF, A_N 1.89 fF
+Input capacitance: A 4.2 fF, A_N 1.89 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 750 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 284 ns | 256 ns | 110 ns | 73.9 ns |
+| A -> X | positive_unate | 222 ns | 241 ns | 98.7 ns | 73 ns |
 
 Leakage (static power): 6.54 nW
 
@@ -79,23 +79,23 @@ Leakage (static power): 6.54 nW
 
 Input capacitance: A 4.22 fF, A_N 2.52 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 158 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 91.6 ns | 92 ns | 58.4 ns | 39.5 ns |
+| A -> X | positive_unate | 86.3 ns | 87 ns | 57.2 ns | 39.8 ns |
 
 Leakage (static power): 32.1 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 4.44 fF, A_N 2.19 fF
+Input capacitance: A 4.44 fF, A_N 2.2 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 163 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 76.2 ns | 83.8 ns | 33.7 ns | 45.4 ns |
+| A -> X | positive_unate | 67.7 ns | 74.1 ns | 32.1 ns | 45.4 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -746,7 +746,7 @@ def bench_char(corner_names: list[str], build_dir: Path = BUILD, out: Path = Pat
             f"{gen['results'][(cell, c)]['seconds']:.1f}" if (cell, c) in gen["results"] else "-" for c in corner_names) + " |")
     L += ["", "## Accuracy against direct simulation", "",
           "Each table's bilinear interpolation beside a simulation of the same extracted netlist at points "
-          "off the grid. Ideal ramps: every arc at the geometric midpoints of grid cells "
+          "off the grid. Ideal sources (ramps; STSCL pairs: the buffer edges the tables are made with): every arc at the geometric midpoints of grid cells "
           f"{CHECK['offgrid_cells']} (slew index, load index). Driven: every arc with its input driven by a "
           "library cell (CMOS inv_1; STSCL buf_1; tocmos_1 for fromcmos) whose own extra load sits between "
           f"points {CHECK['driver_load']} of its load axis, the cell's load between points {CHECK['dut_load']}: "

@@ -57,7 +57,10 @@ tail current and corner (`acscl_scl__tt_025C_0v65_10nA.lib`, `..._50nA`, and the
 each cell's Magic-extracted R+C netlist: NLDM delay and transition tables of 5 input slews x 5 output
 loads per arc, pin capacitance, CMOS internal energy and leakage by input state; STSCL axes in units of
 the cell's own tau = (V_SW / I_SS) C_out, static power VDD x the supply current, arcs on the positive
-pin of each pair (A -> Z, A -> Z_N), VBN / VBP as pg_pins so a timer leaves them alone; tap, fill,
+pin of each pair (A -> Z, A -> Z_N), each pair driven with the edges a library buffer gives that cell's
+pins (recorded once per cell and corner, scaled to each slew: a pair's rising side follows its load's
+exponential, the falling one the tail current, and mirrored ramps missed driven arcs by up to 29%),
+VBN / VBP as pg_pins so a timer leaves them alone; tap, fill,
 decap, spacer and bias cells with area and pg_pins. Each file's header states its conventions. One
 ngspice process per cell and corner runs the whole grid as a loop of small transients. The tests
 read every file with liberty-parser and OpenSTA, compare the committed files with regenerated ones

@@ -7,6 +7,7 @@
 | 1 | 10d7bad (cell flow and faults only) | 110 s | 4560 s | 78 min | 182 passed; machine shared with other runs (load 9-14), not a timing |
 | 2 | 7751dbd (all suites) | 60 s | 3101 s | 52 min 40 s | 227 passed, 6 failed, 6 known failures |
 | 3 | 6027a83 (all suites) | 66 s | 2090 s | 35 min 56 s | 232 passed, 1 failed, 6 known failures |
+| 4 | 3eb9929 (all suites) | 53 s | 1688 s | 29 min 1 s | 239 passed, 0 failed, no known failures; the other six cores busy with other work (load 6-8) |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -26,3 +27,12 @@ regeneration but for one entry: fall_transition of the STSCL tt 10 nA file at th
 slew comes out 60.47 ps on 2 cores and 61.95 ps on 8 (ngspice threads its device evaluation).
 That comparison is now a reported known failure (not strict) until the bench is made
 independent of the thread count.
+
+Run 4: the STSCL Liberty is characterized with the edges a library buffer gives each cell's
+pair (driven arcs within 4.3%), oa21_1 is back in the 50 nA files (its grid had stalled on the
+KLU solver), and the regenerated files match the committed ones written on four cores (the
+thread-count difference of run 3 is gone with KLU). Time per test file (s): cells 1299 (layout
+554, DRC 600, extraction 32, LVS 5, simulation 1333 cell-seconds), faults 62, views 5, Liberty
+139, sizing 92, block 76, kit XOR 12. Summary: 30 cells checked, 30 clean; 15 planted faults,
+15 caught; block route DRC 0, antenna 0, Magic DRC 0, KLayout DRC 0, LVS match, simulation adds;
+'239 passed, 0 failed'.

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
+from functools import cached_property, lru_cache
 
 
 @dataclass(frozen=True)
@@ -99,7 +100,8 @@ LAYERS = {
 
 @dataclass(frozen=True)
 class Template:
-    """The 12-track row. y grows from the VGND rail (y=0) to the VPWR rail (y=height)."""
+    """The 12-track row. y grows from the VGND rail (y=0) to the VPWR rail (y=height).
+    Derived values are computed once (the rule table and the template are constants)."""
     site_name: str = "acscl_site"
     site: float = 0.46
     tracks: int = 12
@@ -113,58 +115,60 @@ class Template:
     stscl_island_margin: float = 0.635  # half of nwell.2a: islands of abutting/mirrored cells stay 1.27 apart
     cmos_stscl_spacing: float = 1.27   # nwell.2a between CMOS nwell bands and STSCL islands
 
-    @property
+    @cached_property
     def height(self) -> float:
         return snap(self.tracks * self.track_pitch)
 
+    @lru_cache(maxsize=None)
     def track_y(self, k: int) -> float:
         return snap(self.track_pitch / 2 + k * self.track_pitch)
 
+    @lru_cache(maxsize=None)
     def site_x(self, i: int) -> float:
         return snap(self.site / 2 + i * self.site)
 
     # --- vertical bands, derived from the rules ---
-    @property
+    @cached_property
     def edge_diff(self) -> float:       # diff kept this far inside every cell edge (difftap.3 / 2)
         return snap(rule("difftap.3") / 2)
 
-    @property
+    @cached_property
     def edge_poly(self) -> float:       # poly.2 / 2
         return snap(rule("poly.2") / 2)
 
-    @property
+    @cached_property
     def edge_li(self) -> float:         # li.3 / 2
         return snap(rule("li.3") / 2)
 
-    @property
+    @cached_property
     def ndiff_top(self) -> float:       # licon.14 below the lower poly-contact row
         return snap(self.pc_y[0] - rule("licon.1") / 2 - rule("licon.14"))
 
-    @property
+    @cached_property
     def pdiff_bot(self) -> float:       # licon.9 above the upper poly-contact row
         return snap(self.pc_y[1] + rule("licon.1") / 2 + rule("licon.9"))
 
-    @property
+    @cached_property
     def ndiff_bot(self) -> float:
         return self.edge_diff
 
-    @property
+    @cached_property
     def pdiff_top(self) -> float:
         return snap(self.height - self.edge_diff)
 
-    @property
+    @cached_property
     def nwell_bot(self) -> float:       # difftap.9 above the highest ndiff
         return snap(self.ndiff_top + rule("difftap.9"))
 
-    @property
+    @cached_property
     def nwell_overhang(self) -> float:  # nwell.1 / 2 - site / 2: a one-site cell's well is nwell.1 wide
         return snap(rule("nwell.1") / 2 - self.site / 2)
 
-    @property
+    @cached_property
     def implant_split(self) -> float:   # nsdm below, psdm above; midway between the poly-contact rows
         return snap((self.pc_y[0] + self.pc_y[1]) / 2)
 
-    @property
+    @cached_property
     def pc_y(self) -> tuple:
         """Two poly-contact rows, one poly pad height (licon.1 + 2 licon.8) plus poly.2 apart,
         centred between the two middle tracks so pads of both rows can overlap in x."""
@@ -172,7 +176,7 @@ class Template:
         half = (rule("licon.1") + 2 * rule("licon.8") + rule("poly.2")) / 2
         return (snap(mid - half), snap(mid + half))
 
-    @property
+    @cached_property
     def channel_li(self) -> tuple:
         """li1 of the channel rows: each row's pad grows to cover its track's mcon (ct.1),
         the two stay li.3 apart. Returns ((lo_bot, lo_top), (hi_bot, hi_top))."""
@@ -183,25 +187,26 @@ class Template:
         assert hi_bot - lo_top >= rule("li.3") - 1e-9
         return ((lo_bot, lo_top), (hi_bot, hi_top))
 
-    @property
+    @cached_property
     def ndiff_li_top(self) -> float:    # li1 over n-diffusion contacts stays li.3 below the channel
         return snap(self.channel_li[0][0] - rule("li.3"))
 
-    @property
+    @cached_property
     def pdiff_li_bot(self) -> float:
         return snap(self.channel_li[1][1] + rule("li.3"))
 
-    @property
+    @cached_property
     def island_top(self) -> float:
         return snap(self.height - self.stscl_island_margin)
 
-    @property
+    @cached_property
     def bias_width(self) -> float:
         """A one-site piece of a bias track meets m1.6 on its own; even in grid steps so its
         edges stay on grid."""
         w = math.ceil(rule("m1.6") / self.site / (2 * GRID)) * 2 * GRID
         return snap(max(w, rule("m1.1")))
 
+    @lru_cache(maxsize=None)
     def bias_y(self, net: str) -> float:
         """VBN sits just below track 2 (VBP mirrored under track 9), m1.2 from a router's
         landing on that track, so the signal tracks next to it stay usable."""
@@ -210,7 +215,7 @@ class Template:
         y = snap(math.floor(round(y / GRID, 6)) * GRID)
         return y if net == "VBN" else snap(self.height - y)
 
-    @property
+    @cached_property
     def spacer_sites(self) -> int:
         """Sites between a CMOS cell (its nwell overhangs its edge) and an STSCL cell (its islands
         stay island_margin inside) so the two wells are nwell.2a apart. STSCL and CMOS rows meet

@@ -11,7 +11,7 @@ from __future__ import annotations
 import math
 
 from ..tech import TEMPLATE as T, rule, snap
-from .access import crossings, point_ok
+from .access import CT, covered, crossings, landing, point_ok
 from .geom import Layout, Rect, box
 from .selfcheck import violations
 from .rows import Contact, Gate
@@ -135,8 +135,23 @@ class Channel:
             if n in skip or (len(t["c"]) + len(t["g"]) < 2 and not t["g"]):
                 del self.nets[n]
         self.fixed = list(lay.rects)
+        self._pieces: dict = {}   # pad and tie pieces by (gates, row, x, tall): rects are immutable
 
-    def _fits(self, r: Rect, placed: list[Rect]) -> bool:
+    def _pad(self, g: Gate, r: int, xp: float, tall: bool) -> list[Rect]:
+        k = (g.net, g.poly, r, xp, tall)
+        if k not in self._pieces:
+            self._pieces[k] = _pad_pieces(g, r, xp, tall)
+        return self._pieces[k]
+
+    def _tie(self, gs: list[Gate], r: int, xp: float, tall: bool) -> list[Rect]:
+        k = (tuple((g.net, g.poly) for g in gs), r, xp, tall)
+        if k not in self._pieces:
+            self._pieces[k] = _tie_pieces(gs, r, xp, tall)
+        return self._pieces[k]
+
+    def _fits(self, r: Rect, by: dict[str, list[Rect]]) -> bool:
+        """r against what is placed (by layer): the cell edges, and the spacing rule of its
+        layer to every other net's shape."""
         W = self.lay.width
         edge = {"li1": T.edge_li, "poly": T.edge_poly, "met1": rule("m1.2") / 2}.get(r.layer)
         if edge is not None and (r.x0 < edge - 1e-9 or r.x1 > W - edge + 1e-9):
@@ -145,10 +160,14 @@ class Channel:
               "mcon": rule("ct.2")}.get(r.layer)
         if sp is None:
             return True
-        for o in placed:
-            # cuts never merge, so their spacing holds within a net too
-            same = o.net == r.net and r.layer not in ("licon1", "mcon")
-            if o.layer == r.layer and not same and o != r and o.distance(r) < sp - 1e-9:
+        cut = r.layer in ("licon1", "mcon")   # cuts never merge, so their spacing holds within a net too
+        far = sp - 1e-9
+        for o in by.get(r.layer, ()):
+            if o.net == r.net and not cut:
+                continue
+            if o.x0 - r.x1 >= far or r.x0 - o.x1 >= far or o.y0 - r.y1 >= far or r.y0 - o.y1 >= far:
+                continue
+            if o != r and o.distance(r) < far:
                 return False
         return True
 
@@ -196,10 +215,10 @@ class Channel:
             for tall in (False, True):
                 for g in gs:
                     for xp in self._pad_xs(g, r, tall, placed, reach=0.3):
-                        yield _tie_pieces(gs, r, xp, tall)
+                        yield self._tie(gs, r, xp, tall)
         opts = [[]]
         for g in gs:
-            opts = [o + [_pad_pieces(g, r, xp, tall)] for o in opts for tall in (False, True)
+            opts = [o + [self._pad(g, r, xp, tall)] for o in opts for tall in (False, True)
                     for xp in self._pad_xs(g, r, tall, placed)]
             if len(opts) > 2000:
                 opts = opts[:2000]
@@ -234,6 +253,9 @@ class Channel:
         order = sorted(self.nets, key=lambda n: -(len(self.nets[n]["c"]) + 2 * len(self.nets[n]["g"])))
         placed = list(self.fixed)
         view = Layout(self.lay.name, self.lay.width, self.lay.height, placed)
+        by: dict[str, list[Rect]] = {}   # placed, by layer (for _fits)
+        for x in placed:
+            by.setdefault(x.layer, []).append(x)
         tried = [0]
 
         def dfs(i, acc):
@@ -245,10 +267,12 @@ class Channel:
                 tried[0] += 1
                 if tried[0] > budget:  # a placement this hard is left for a roomier one
                     return
-                if not all(self._fits(x, placed) for x in rects):
+                if not all(self._fits(x, by) for x in rects):
                     continue
                 mark = len(placed)
                 placed.extend(rects)
+                for x in rects:
+                    by.setdefault(x.layer, []).append(x)
                 ok = not violations(view, ("li1", "poly"))  # notches and gaps within a net
                 if ok and net in pins:
                     ok = cover_pins(view, [net])[net] >= 2
@@ -258,24 +282,37 @@ class Channel:
                     yield from dfs(i + 1, acc)
                     acc.pop()
                 del placed[mark:]
+                for x in reversed(rects):
+                    by[x.layer].pop()
 
         yield from dfs(0, [])
 
 
 def cover_pins(lay: Layout, pins: list[str], want: int = 2) -> dict[str, int]:
     """Grow each pin's li1 over site/track crossings (a bridge from the pin's own li1) until it
-    has `want` access points, without coming within li.3 of another net. Returns counts."""
+    has `want` access points, without coming within li.3 of another net. Returns counts (a pin
+    that already has `want` is counted no further)."""
     counts = {}
+    points = _crossings(lay.width)
     for net in pins:
-        have = [(x, y) for x, y in crossings(lay.width) if point_ok(lay, net, x, y)]
+        have = []
+        ok = _PointCheck(lay, net)
+        for x, y in points:
+            if ok(x, y):
+                have.append((x, y))
+                if len(have) >= want:
+                    break
+        if len(have) >= want:
+            counts[net] = len(have)
+            continue
         cands = []
-        for x, y in crossings(lay.width):
+        own = [r for r in lay.on("li1") if r.net == net]
+        for x, y in points:
             if (x, y) in have:
                 continue
-            tgt = box("li1", x, y, rule("ct.1"), rule("ct.1"), net)
-            own = [r for r in lay.on("li1") if r.net == net]
             if not own:
                 break
+            tgt = box("li1", x, y, rule("ct.1"), rule("ct.1"), net)
             best = None
             for r in own:
                 br = _bridge(r, tgt)
@@ -299,6 +336,47 @@ def cover_pins(lay: Layout, pins: list[str], want: int = 2) -> dict[str, int]:
                 del lay.rects[-2:]
         counts[net] = len(have)
     return counts
+
+
+_CROSSINGS: dict[float, list] = {}
+
+
+def _crossings(width: float) -> list[tuple[float, float]]:
+    if width not in _CROSSINGS:
+        _CROSSINGS[width] = list(crossings(width))
+    return _CROSSINGS[width]
+
+
+class _PointCheck:
+    """access.point_ok for one net on a layout that does not change while it is used, with the
+    layout's shapes sorted by layer once."""
+
+    def __init__(self, lay: Layout, net: str):
+        self.lay, self.net = lay, net
+        self.own, self.other_li, self.met1, self.mcon = [], [], [], []
+        for r in lay.rects:
+            if r.layer == "li1":
+                (self.own if r.net == net else self.other_li).append(r)
+            elif r.layer == "met1" and r.net != net:
+                self.met1.append(r)
+            elif r.layer == "mcon":
+                self.mcon.append(r)
+
+    def __call__(self, x: float, y: float) -> bool:
+        mc = box("mcon", x, y, CT, CT)
+        if not any(r.overlaps(mc) for r in self.own):
+            return False
+        if not any(r.contains(mc) for r in self.own) and not covered(self.own, mc):
+            return False
+        if any(r.overlaps(mc) for r in self.other_li):
+            return False
+        land = landing(x, y)
+        if land.x0 < -1e-9 or land.x1 > self.lay.width + 1e-9:
+            return False
+        m12, ct2 = rule("m1.2") - 1e-9, rule("ct.2") - 1e-9
+        if any(r.distance(land) < m12 for r in self.met1):
+            return False
+        return not any(r.distance(mc) < ct2 for r in self.mcon)
 
 
 def _bridge(r: Rect, t: Rect) -> Rect | None:

@@ -13,7 +13,7 @@ import math
 from ..tech import TEMPLATE as T, rule, snap
 from .access import CT, covered, crossings, landing, point_ok
 from .geom import Layout, Rect, box
-from .selfcheck import violations
+from .selfcheck import Growing, violations
 from .rows import Contact, Gate
 
 LI_SP, POLY_SP = rule("li.3"), rule("poly.2")
@@ -256,6 +256,7 @@ class Channel:
         by: dict[str, list[Rect]] = {}   # placed, by layer (for _fits)
         for x in placed:
             by.setdefault(x.layer, []).append(x)
+        check = Growing(view, ("li1", "poly"))
         tried = [0]
 
         def dfs(i, acc):
@@ -273,9 +274,9 @@ class Channel:
                 placed.extend(rects)
                 for x in rects:
                     by.setdefault(x.layer, []).append(x)
-                ok = not violations(view, ("li1", "poly"))  # notches and gaps within a net
+                ok = not check(("li1", "poly"), rects)  # notches and gaps within a net
                 if ok and net in pins:
-                    ok = cover_pins(view, [net])[net] >= 2
+                    ok = cover_pins(view, [net], check=check)[net] >= 2
                     del placed[mark + len(rects):]
                 if ok:
                     acc.append(rects)
@@ -288,10 +289,11 @@ class Channel:
         yield from dfs(0, [])
 
 
-def cover_pins(lay: Layout, pins: list[str], want: int = 2) -> dict[str, int]:
+def cover_pins(lay: Layout, pins: list[str], want: int = 2, check: Growing | None = None) -> dict[str, int]:
     """Grow each pin's li1 over site/track crossings (a bridge from the pin's own li1) until it
     has `want` access points, without coming within li.3 of another net. Returns counts (a pin
-    that already has `want` is counted no further)."""
+    that already has `want` is counted no further). check: the layout's Growing checker when it
+    was clean on li1 before the call."""
     counts = {}
     points = _crossings(lay.width)
     for net in pins:
@@ -306,13 +308,13 @@ def cover_pins(lay: Layout, pins: list[str], want: int = 2) -> dict[str, int]:
             counts[net] = len(have)
             continue
         cands = []
-        own = [r for r in lay.on("li1") if r.net == net]
+        own = list(ok.own)
         for x, y in points:
             if (x, y) in have:
                 continue
             if not own:
                 break
-            tgt = box("li1", x, y, rule("ct.1"), rule("ct.1"), net)
+            tgt = _target(x, y, net)
             best = None
             for r in own:
                 br = _bridge(r, tgt)
@@ -327,18 +329,37 @@ def cover_pins(lay: Layout, pins: list[str], want: int = 2) -> dict[str, int]:
             if len(have) >= want:
                 break
             new = [tgt, br]
-            if not all(_li_ok(lay, r) for r in new):
+            if not all(_li_ok_among(lay.width, ok.other_li, r) for r in new):
                 continue
             lay.rects.extend(new)
-            if point_ok(lay, net, x, y) and not violations(lay, ["li1"]):
+            ok.own.extend(new)   # the checker's view of this net's li1 follows the layout
+            if ok(x, y) and not (check(["li1"], new) if check else violations(lay, ["li1"])):
                 have.append((x, y))
             else:
                 del lay.rects[-2:]
+                del ok.own[-2:]
         counts[net] = len(have)
     return counts
 
 
 _CROSSINGS: dict[float, list] = {}
+_TARGETS: dict[tuple, Rect] = {}
+_SITES: dict[tuple, tuple[Rect, Rect]] = {}
+
+
+def _site(x: float, y: float) -> tuple[Rect, Rect]:
+    """The mcon at a crossing and a router's met1 landing on it."""
+    if (x, y) not in _SITES:
+        _SITES[(x, y)] = (box("mcon", x, y, CT, CT), landing(x, y))
+    return _SITES[(x, y)]
+
+
+def _target(x: float, y: float, net: str) -> Rect:
+    """The li1 an mcon at a crossing needs (ct.1 square)."""
+    k = (x, y, net)
+    if k not in _TARGETS:
+        _TARGETS[k] = box("li1", x, y, rule("ct.1"), rule("ct.1"), net)
+    return _TARGETS[k]
 
 
 def _crossings(width: float) -> list[tuple[float, float]]:
@@ -363,14 +384,13 @@ class _PointCheck:
                 self.mcon.append(r)
 
     def __call__(self, x: float, y: float) -> bool:
-        mc = box("mcon", x, y, CT, CT)
+        mc, land = _site(x, y)
         if not any(r.overlaps(mc) for r in self.own):
             return False
         if not any(r.contains(mc) for r in self.own) and not covered(self.own, mc):
             return False
         if any(r.overlaps(mc) for r in self.other_li):
             return False
-        land = landing(x, y)
         if land.x0 < -1e-9 or land.x1 > self.lay.width + 1e-9:
             return False
         m12, ct2 = rule("m1.2") - 1e-9, rule("ct.2") - 1e-9
@@ -390,8 +410,8 @@ def _bridge(r: Rect, t: Rect) -> Rect | None:
     return None
 
 
-def _li_ok(lay: Layout, r: Rect) -> bool:
-    if r.x0 < T.edge_li - 1e-9 or r.x1 > lay.width - T.edge_li + 1e-9:
+def _li_ok_among(width: float, others: list[Rect], r: Rect) -> bool:
+    """A piece of a pin's li1 growth: inside the cell edges (li.3 / 2), li.3 from every other net's li1."""
+    if r.x0 < T.edge_li - 1e-9 or r.x1 > width - T.edge_li + 1e-9:
         return False
-    return all(o.net == r.net or o.distance(r) >= LI_SP - 1e-9 for o in lay.on("li1"))
-
+    return all(o.distance(r) >= LI_SP - 1e-9 for o in others)

@@ -157,6 +157,17 @@ class Template:
         return snap(self.height - self.edge_diff)
 
     @cached_property
+    def nfet_w_max(self) -> float:
+        """Widest NMOS finger: its gate's poly.8 endcap below the diffusion stays poly.2 / 2 from
+        the VGND cell edge, where a mirrored row's endcap faces it."""
+        return snap(self.ndiff_top - rule("poly.8") - self.edge_poly)
+
+    @cached_property
+    def pfet_w_max(self) -> float:
+        """Widest PMOS finger of a CMOS row: poly.8 above it stays poly.2 / 2 from the VPWR edge."""
+        return snap(self.height - self.edge_poly - rule("poly.8") - self.pdiff_bot)
+
+    @cached_property
     def nwell_bot(self) -> float:       # difftap.9 above the highest ndiff
         return snap(self.ndiff_top + rule("difftap.9"))
 

@@ -23,8 +23,15 @@ class LayoutError(RuntimeError):
         super().__init__(f"{cell}: layout: {why}")
 
 
+# Diffusion orderings and column placements a CMOS cell tries before it gives up (each one runs
+# the channel search). Every library cell routes within its first 110; a candidate of the sizing
+# loop that does not route within this many fails fast instead of searching thousands.
+MAX_PLACEMENTS = 150
+
+
 def build(spec: CellSpec) -> Layout:
     spec.validate()
+    _check_widths(spec)
     if spec.kind in ("fill", "spacer"):
         return frame(spec.name, spec.style, spec.width_sites * T.site, spec.kind)
     if spec.kind == "decap":
@@ -34,6 +41,18 @@ def build(spec: CellSpec) -> Layout:
     if spec.style == "cmos":
         return _cmos(spec)
     return _stscl(spec)
+
+
+def _check_widths(spec: CellSpec) -> None:
+    """A finger wider than its row holds would put its gate endcap within poly.2 of a mirrored
+    neighbour's (the lone cell looks clean; the array does not): refuse it here."""
+    for d in spec.devices:
+        if d.is_n and d.w > T.nfet_w_max + 1e-9:
+            raise LayoutError(spec.name, f"{d.name}: NMOS W {d.w} exceeds the {T.nfet_w_max} um one finger holds "
+                              "(poly.8 endcap poly.2 / 2 from the cell edge); use fingers")
+        if not d.is_n and spec.style == "cmos" and d.w > T.pfet_w_max + 1e-9:
+            raise LayoutError(spec.name, f"{d.name}: PMOS W {d.w} exceeds the {T.pfet_w_max} um one finger holds "
+                              "(poly.8 endcap poly.2 / 2 from the cell edge); use fingers")
 
 
 def _tap(spec: CellSpec) -> Layout:
@@ -107,7 +126,9 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=()):
 def _cmos(spec: CellSpec) -> Layout:
     pins = list(spec.inputs) + list(spec.outputs)
     errors = []
-    for slots, xs, W in _placements(candidates(list(spec.devices)), rows.positions):
+    for n, (slots, xs, W) in enumerate(_placements(candidates(list(spec.devices)), rows.positions)):
+        if n == MAX_PLACEMENTS:
+            raise LayoutError(spec.name, f"no routing in the first {n} placements; first: {errors[0]}")
         def make():
             lay = frame(spec.name, "cmos", W, spec.kind)
             c, g = rows.draw(lay, slots, xs)

@@ -48,7 +48,7 @@ def write(res: dict, out: Path) -> Path:
     L = [f"# Sizing {res['cell']}", ""]
     L += _para(LOOP_DOC)[1:] + [""]
     L += [f"Weights: alpha = {ALPHA} (width), beta = {BETA} (access points).", ""]
-    L += ["What is sized: " + _para(SPACE_DOC)[0], ""]
+    L += ["What is sized: " + _para(SPACE_DOC)[1], ""]
     L += ["Grids: " + "; ".join(f"{k} in {list(v)}" for k, v in res["grid"].items()) + ".", ""]
     L += [f"Seed {res['seed']}, budget {res['budget']} candidates, {res['workers']} workers. Every candidate "
           "passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and "

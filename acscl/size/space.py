@@ -45,9 +45,15 @@ def start(name: str) -> dict:
     return {"pair_w": w, "pair_l": l}
 
 
+# Widest finger a row holds (the layout generator refuses wider ones): grid points above it are
+# left out. A wider pair or pull-up needs fingers, which the STSCL knobs do not have.
+LIMITS = {"wn": TEMPLATE.nfet_w_max, "wp": TEMPLATE.pfet_w_max, "pair_w": TEMPLATE.nfet_w_max}
+
+
 def grid(name: str) -> dict[str, tuple]:
     spec = library.get(name)
-    g = {k: tuple(sorted(set(v) | {start(name)[k]})) for k, v in GRIDS[spec.style].items()}
+    g = {k: tuple(sorted({x for x in v if x <= LIMITS.get(k, x) + 1e-9} | {start(name)[k]}))
+         for k, v in GRIDS[spec.style].items()}
     return g
 
 

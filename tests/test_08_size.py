@@ -60,3 +60,13 @@ def test_rerun_is_served_from_the_cache(short_loop, build_dir):
     assert [r["key"] for r in again["candidates"]] == [r["key"] for r in short_loop["candidates"]]
     assert again["choice"] == short_loop["choice"]
     assert not again["sim_runs"], "nothing is simulated again"
+
+
+def test_a_finger_wider_than_its_row_is_refused_and_left_off_the_grid():
+    from acscl.layout.generate import LayoutError, build
+    from acscl.size.space import grid
+    from acscl.tech import TEMPLATE as T
+    with pytest.raises(LayoutError, match="poly.8"):
+        build(candidate(CELL, {"pair_w": 1.3, "pair_l": 0.5}))
+    assert max(grid(CELL)["pair_w"]) <= T.nfet_w_max
+    assert max(grid("acscl_cmos__aoi21_1")["wp"]) <= T.pfet_w_max

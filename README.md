@@ -76,6 +76,15 @@ the start). Results are cached under `build/sizing/cache/` by content hash. `SIZ
 puts the choice into `acscl/cells/sizes.json` (read by the builders) only if the cell then passes
 `check`. Reports: `reports/sizing/<cell>.md`; `make bench-size` writes `reports/sizing/bench.md`.
 
+A finger is at most as wide as its row holds: its gate's poly.8 endcap must stay poly.2 / 2 from the
+cell edge, where the mirrored row's endcap faces it (`TEMPLATE.nfet_w_max` 1.29 um, `pfet_w_max`
+1.245 um for CMOS). The generator refuses wider fingers (a lone cell is clean, the array fails
+poly.2), and the grids leave such points out: STSCL pair W 1.3 and 1.6, CMOS WP 1.26. A wider pair
+would need two fingers; drawn so, buf_1 routes but and2_1 and ao22_1 did not route within two
+minutes, so the pair keeps one finger. CMOS candidates that do not route within the first 150
+placements (`MAX_PLACEMENTS`; every library cell routes within 110) fail at layout: so far every
+two-finger candidate of aoi21/oai21/aoi22/oai22.
+
 ## Cells
 
 CMOS (`acscl/cells/cmos.py` builds series-parallel gates from a pull-down expression; drives are

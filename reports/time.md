@@ -4,11 +4,11 @@ CPU seconds summed over cells, the wall clock of this run, and the stage's budge
 
 | stage | cell-seconds | on 2 cores (s) | budget (s) | within |
 |---|---|---|---|---|
-| netlist | 1.1 | 1 | 60 | yes |
-| layout | 362.3 | 181 | 300 | yes |
-| drc | 756.0 | 378 | 600 | yes |
-| extract | 39.1 | 20 | 120 | yes |
-| lvs | 5.0 | 3 | 60 | yes |
-| sim | 774.4 | 387 | 900 | yes |
+| netlist | 0.6 | 0 | 60 | yes |
+| layout | 100.5 | 50 | 300 | yes |
+| drc | 505.1 | 253 | 600 | yes |
+| extract | 28.7 | 14 | 120 | yes |
+| lvs | 4.1 | 2 | 60 | yes |
+| sim | 1364.8 | 682 | 900 | yes |
 
-Wall clock: 370 s on 8 workers. Budgets total 2040 s of the 3600 s landing check on 2 cores.
+Wall clock: 1010 s on 2 workers. Budgets total 2040 s of the 3600 s landing check on 2 cores.

@@ -6,9 +6,9 @@ module acscl_cmos__aoi21_1 (input A1, input A2, input B1, output Y);
   assign Y = ~((A1 & A2) | B1);
   // specify: generated from the Liberty, see the header
   specify
-    (A1 -=> Y) = (0.322, 0.145);
-    (A2 -=> Y) = (0.336, 0.145);
-    (B1 -=> Y) = (0.233, 0.100);
+    (A1 -=> Y) = (0.313, 0.203);
+    (A2 -=> Y) = (0.319, 0.203);
+    (B1 -=> Y) = (0.227, 0.131);
   endspecify
 endmodule
 `endcelldefine

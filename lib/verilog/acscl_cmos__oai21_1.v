@@ -6,9 +6,9 @@ module acscl_cmos__oai21_1 (input A1, input A2, input B1, output Y);
   assign Y = ~((A1 | A2) & B1);
   // specify: generated from the Liberty, see the header
   specify
-    (A1 -=> Y) = (0.303, 0.145);
-    (A2 -=> Y) = (0.286, 0.131);
-    (B1 -=> Y) = (0.193, 0.136);
+    (A1 -=> Y) = (0.295, 0.204);
+    (A2 -=> Y) = (0.279, 0.181);
+    (B1 -=> Y) = (0.184, 0.185);
   endspecify
 endmodule
 `endcelldefine

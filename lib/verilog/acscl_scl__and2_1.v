@@ -1,5 +1,5 @@
 // acscl_scl__and2_1: functional model from acscl/cells/models/acscl_scl__and2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 687.5 ns, load 10.14 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 655.7 ns, load 9.853 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential and2: Z = A & B, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,10 +10,10 @@ module acscl_scl__and2_1 ( input A, input A_N, input B, input B_N, output Z, out
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (237.280, 294.164);
-    (B +=> Z) = (253.447, 297.314);
-    (A -=> Z_N) = (272.540, 213.639);
-    (B -=> Z_N) = (349.553, 310.188);
+    (A +=> Z) = (223.400, 279.630);
+    (B +=> Z) = (238.869, 282.542);
+    (A -=> Z_N) = (261.375, 203.934);
+    (B -=> Z_N) = (330.063, 287.637);
   endspecify
 endmodule
 `endcelldefine

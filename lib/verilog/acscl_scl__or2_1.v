@@ -1,5 +1,5 @@
 // acscl_scl__or2_1: functional model from acscl/cells/models/acscl_scl__or2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 687.5 ns, load 10.14 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 655.7 ns, load 9.853 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential or2: Z = A | B, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,10 +10,10 @@ module acscl_scl__or2_1 ( input A, input A_N, input B, input B_N, output Z, outp
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (208.162, 284.704);
-    (B +=> Z) = (281.581, 363.475);
-    (A -=> Z_N) = (296.701, 216.229);
-    (B -=> Z_N) = (314.262, 223.814);
+    (A +=> Z) = (203.478, 275.604);
+    (B +=> Z) = (276.692, 354.815);
+    (A -=> Z_N) = (287.994, 211.106);
+    (B -=> Z_N) = (305.719, 218.406);
   endspecify
 endmodule
 `endcelldefine

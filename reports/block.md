@@ -15,7 +15,7 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | rows | 13 of 116 sites: 2 CMOS (below, on VPWR 1.8 V), 11 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
 | cell area (logic, tie, decap; no tap/fill/spacer) | 1540.9 um2 |
 | core utilisation | 54.4% |
-| signal wire length (routed) | 1825.1 um |
+| signal wire length (routed) | 1887.2 um |
 | fill cells | 550 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
@@ -182,7 +182,7 @@ Result: **pass** (worst margin 0.1 of the supply)
 | 7, 1, 1 | 0 1001 | 0.00 1.80 0.00 0.00 1.80 | 0 1001 | 0.00 0.65 0.00 0.00 0.65 |
 | 12, 6, 1 | 1 0011 | 1.80 0.00 -0.00 1.80 1.80 | 1 0011 | 0.65 0.00 0.00 0.65 0.65 |
 | 15, 15, 1 | 1 1111 | 1.80 1.80 1.80 1.80 1.80 | 1 1111 | 0.65 0.65 0.65 0.65 0.65 |
-| 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
+| 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 -0.00 0.65 0.65 |
 
 The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.67 uA.
 
@@ -192,24 +192,24 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only).
 
 | half, corner | critical path | arrival |
 |---|---|---|
-| cmos tt_025C_1v80 | cb0 -> cco | 1.0789 ns |
-| cmos ss_100C_1v60 | cb0 -> cco | 1.6458 ns |
-| stscl tt_025C_0v65_10nA | sb0 -> ss3 | 1790.69 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ss3 | 1937.25 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> sco | 429.615 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> sco | 435.5 ns |
+| cmos tt_025C_1v80 | cb0 -> cco | 1.1497 ns |
+| cmos ss_100C_1v60 | cb0 -> cco | 1.8456 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> sco | 1811.23 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> sco | 1858.71 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> sco | 467.926 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> sco | 449.924 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 14.5 |
+| openroad | 11.7 |
 | merge | 0.0 |
-| drc | 11.8 |
-| lvs | 33.2 |
-| sim | 89.1 |
-| sta | 0.5 |
-| total | 149.1 |
+| drc | 6.6 |
+| lvs | 19.6 |
+| sim | 33.7 |
+| sta | 0.3 |
+| total | 71.9 |
 
-OpenROAD stages: floorplan 0.01 s, place 0.06 s, fill 0.0 s, pdn 0.0 s, route 12.97 s
+OpenROAD stages: floorplan 0.02 s, place 0.08 s, fill 0.01 s, pdn 0.0 s, route 10.49 s

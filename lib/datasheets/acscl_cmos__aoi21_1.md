@@ -18,18 +18,18 @@ Notes: Y = !((A1 & A2) | B1)
 | VPWR | INOUT | POWER | met1 | - |
 | VNB | INOUT | GROUND | pwell | - |
 | VPB | INOUT | POWER | nwell | - |
-| A1 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| A2 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| B1 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| Y | OUTPUT | SIGNAL | li1 | diffarea 0.7712 |
+| A1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| A2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| B1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| Y | OUTPUT | SIGNAL | li1 | diffarea 0.6275 |
 
 ## Transistors
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MNA1 | sky130_fd_pr__nfet_01v8 | Y | A1 | n1 | VNB | 0.65 | 0.15 |
-| MNA2 | sky130_fd_pr__nfet_01v8 | n1 | A2 | VGND | VNB | 0.65 | 0.15 |
-| MNB1 | sky130_fd_pr__nfet_01v8 | Y | B1 | VGND | VNB | 0.65 | 0.15 |
+| MNA1 | sky130_fd_pr__nfet_01v8 | Y | A1 | n1 | VNB | 0.42 | 0.15 |
+| MNA2 | sky130_fd_pr__nfet_01v8 | n1 | A2 | VGND | VNB | 0.42 | 0.15 |
+| MNB1 | sky130_fd_pr__nfet_01v8 | Y | B1 | VGND | VNB | 0.42 | 0.15 |
 | MPA1 | sky130_fd_pr__pfet_01v8_hvt | VPWR | A1 | p1 | VPB | 1 | 0.15 |
 | MPA2 | sky130_fd_pr__pfet_01v8_hvt | VPWR | A2 | p1 | VPB | 1 | 0.15 |
 | MPB1 | sky130_fd_pr__pfet_01v8_hvt | p1 | B1 | Y | VPB | 1 | 0.15 |
@@ -38,62 +38,62 @@ Notes: Y = !((A1 & A2) | B1)
 
 ### tt_025C_1v80 (acscl_cmos__tt_025C_1v80.lib)
 
-Input capacitance: A1 2.77 fF, A2 2.85 fF, B1 2.92 fF
+Input capacitance: A1 2.4 fF, A2 2.49 fF, B1 2.56 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 322 ps | 145 ps | 488 ps | 192 ps |
-| A2 -> Y | negative_unate | 336 ps | 145 ps | 496 ps | 187 ps |
-| B1 -> Y | negative_unate | 233 ps | 100 ps | 359 ps | 118 ps |
+| A1 -> Y | negative_unate | 313 ps | 203 ps | 476 ps | 288 ps |
+| A2 -> Y | negative_unate | 319 ps | 203 ps | 475 ps | 285 ps |
+| B1 -> Y | negative_unate | 227 ps | 131 ps | 350 ps | 166 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 18.1 fJ | -1.78 fJ |
-| Y | A2 | 21.1 fJ | -1.72 fJ |
-| Y | B1 | 12.2 fJ | -1.53 fJ |
+| Y | A1 | 16.6 fJ | -1.77 fJ |
+| Y | A2 | 18.4 fJ | -1.72 fJ |
+| Y | B1 | 10.8 fJ | -1.52 fJ |
 
-Leakage (static power): 132 fW
+Leakage (static power): 41.4 fW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1 | 229 fW |
-| !A1&!A2&B1 | 8.2 fW |
-| !A1&A2&!B1 | 416 fW |
+| !A1&!A2&!B1 | 67.3 fW |
+| !A1&!A2&B1 | 8.19 fW |
+| !A1&A2&!B1 | 117 fW |
 | !A1&A2&B1 | 8.2 fW |
-| A1&!A2&!B1 | 374 fW |
+| A1&!A2&!B1 | 109 fW |
 | A1&!A2&B1 | 8.2 fW |
 | A1&A2&!B1 | 11.5 fW |
 | A1&A2&B1 | 1.3 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 
-Input capacitance: A1 2.72 fF, A2 2.8 fF, B1 2.87 fF
+Input capacitance: A1 2.36 fF, A2 2.45 fF, B1 2.51 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 463 ps | 230 ps | 675 ps | 300 ps |
-| A2 -> Y | negative_unate | 486 ps | 233 ps | 692 ps | 295 ps |
-| B1 -> Y | negative_unate | 332 ps | 152 ps | 494 ps | 168 ps |
+| A1 -> Y | negative_unate | 448 ps | 349 ps | 656 ps | 490 ps |
+| A2 -> Y | negative_unate | 459 ps | 355 ps | 660 ps | 488 ps |
+| B1 -> Y | negative_unate | 323 ps | 210 ps | 481 ps | 257 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 15 fJ | -1.36 fJ |
-| Y | A2 | 17.4 fJ | -1.32 fJ |
-| Y | B1 | 10.1 fJ | -1.2 fJ |
+| Y | A1 | 13.7 fJ | -1.35 fJ |
+| Y | A2 | 15.1 fJ | -1.32 fJ |
+| Y | B1 | 8.87 fJ | -1.19 fJ |
 
-Leakage (static power): 5.18 pW
+Leakage (static power): 1.96 pW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1 | 10.5 pW |
+| !A1&!A2&!B1 | 3.75 pW |
 | !A1&!A2&B1 | 694 fW |
-| !A1&A2&!B1 | 13.7 pW |
+| !A1&A2&!B1 | 3.77 pW |
 | !A1&A2&B1 | 694 fW |
-| A1&!A2&!B1 | 13.9 pW |
+| A1&!A2&!B1 | 4.85 pW |
 | A1&!A2&B1 | 694 fW |
 | A1&A2&!B1 | 1.13 pW |
 | A1&A2&B1 | 66.2 fW |

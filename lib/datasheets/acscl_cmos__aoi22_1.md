@@ -18,20 +18,20 @@ Notes: Y = !((A1 & A2) | (B1 & B2))
 | VPWR | INOUT | POWER | met1 | - |
 | VNB | INOUT | GROUND | pwell | - |
 | VPB | INOUT | POWER | nwell | - |
-| A1 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| A2 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| B1 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| B2 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| Y | OUTPUT | SIGNAL | li1 | diffarea 0.7130 |
+| A1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| A2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| B1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| B2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| Y | OUTPUT | SIGNAL | li1 | diffarea 0.5934 |
 
 ## Transistors
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MNA1 | sky130_fd_pr__nfet_01v8 | Y | A1 | n1 | VNB | 0.65 | 0.15 |
-| MNA2 | sky130_fd_pr__nfet_01v8 | n1 | A2 | VGND | VNB | 0.65 | 0.15 |
-| MNB1 | sky130_fd_pr__nfet_01v8 | Y | B1 | n2 | VNB | 0.65 | 0.15 |
-| MNB2 | sky130_fd_pr__nfet_01v8 | n2 | B2 | VGND | VNB | 0.65 | 0.15 |
+| MNA1 | sky130_fd_pr__nfet_01v8 | Y | A1 | n1 | VNB | 0.42 | 0.15 |
+| MNA2 | sky130_fd_pr__nfet_01v8 | n1 | A2 | VGND | VNB | 0.42 | 0.15 |
+| MNB1 | sky130_fd_pr__nfet_01v8 | Y | B1 | n2 | VNB | 0.42 | 0.15 |
+| MNB2 | sky130_fd_pr__nfet_01v8 | n2 | B2 | VGND | VNB | 0.42 | 0.15 |
 | MPA1 | sky130_fd_pr__pfet_01v8_hvt | VPWR | A1 | p1 | VPB | 1 | 0.15 |
 | MPA2 | sky130_fd_pr__pfet_01v8_hvt | VPWR | A2 | p1 | VPB | 1 | 0.15 |
 | MPB1 | sky130_fd_pr__pfet_01v8_hvt | p1 | B1 | Y | VPB | 1 | 0.15 |
@@ -41,39 +41,39 @@ Notes: Y = !((A1 & A2) | (B1 & B2))
 
 ### tt_025C_1v80 (acscl_cmos__tt_025C_1v80.lib)
 
-Input capacitance: A1 2.77 fF, A2 2.85 fF, B1 2.88 fF, B2 2.92 fF
+Input capacitance: A1 2.4 fF, A2 2.49 fF, B1 2.51 fF, B2 2.57 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 283 ps | 158 ps | 410 ps | 205 ps |
-| A2 -> Y | negative_unate | 297 ps | 158 ps | 421 ps | 201 ps |
-| B1 -> Y | negative_unate | 243 ps | 136 ps | 377 ps | 184 ps |
-| B2 -> Y | negative_unate | 256 ps | 137 ps | 389 ps | 178 ps |
+| A1 -> Y | negative_unate | 276 ps | 224 ps | 401 ps | 311 ps |
+| A2 -> Y | negative_unate | 283 ps | 225 ps | 405 ps | 308 ps |
+| B1 -> Y | negative_unate | 237 ps | 187 ps | 369 ps | 274 ps |
+| B2 -> Y | negative_unate | 243 ps | 188 ps | 373 ps | 271 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 23.2 fJ | -1.71 fJ |
-| Y | A2 | 26.1 fJ | -1.66 fJ |
-| Y | B1 | 13.8 fJ | -1.52 fJ |
-| Y | B2 | 16.8 fJ | -1.51 fJ |
+| Y | A1 | 21.8 fJ | -1.7 fJ |
+| Y | A2 | 23.6 fJ | -1.66 fJ |
+| Y | B1 | 12.4 fJ | -1.51 fJ |
+| Y | B2 | 14.2 fJ | -1.52 fJ |
 
-Leakage (static power): 153 fW
+Leakage (static power): 49.6 fW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1&!B2 | 42.3 fW |
-| !A1&!A2&!B1&B2 | 229 fW |
-| !A1&!A2&B1&!B2 | 187 fW |
+| !A1&!A2&!B1&!B2 | 17.5 fW |
+| !A1&!A2&!B1&B2 | 67.1 fW |
+| !A1&!A2&B1&!B2 | 59.6 fW |
 | !A1&!A2&B1&B2 | 16.4 fW |
-| !A1&A2&!B1&!B2 | 229 fW |
-| !A1&A2&!B1&B2 | 416 fW |
-| !A1&A2&B1&!B2 | 374 fW |
+| !A1&A2&!B1&!B2 | 67.3 fW |
+| !A1&A2&!B1&B2 | 117 fW |
+| !A1&A2&B1&!B2 | 109 fW |
 | !A1&A2&B1&B2 | 16.4 fW |
-| A1&!A2&!B1&!B2 | 187 fW |
-| A1&!A2&!B1&B2 | 374 fW |
-| A1&!A2&B1&!B2 | 331 fW |
+| A1&!A2&!B1&!B2 | 59.5 fW |
+| A1&!A2&!B1&B2 | 109 fW |
+| A1&!A2&B1&!B2 | 102 fW |
 | A1&!A2&B1&B2 | 16.4 fW |
 | A1&A2&!B1&!B2 | 11.7 fW |
 | A1&A2&!B1&B2 | 11.4 fW |
@@ -82,39 +82,39 @@ Leakage (static power): 153 fW
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 
-Input capacitance: A1 2.72 fF, A2 2.8 fF, B1 2.82 fF, B2 2.87 fF
+Input capacitance: A1 2.36 fF, A2 2.45 fF, B1 2.47 fF, B2 2.53 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 405 ps | 251 ps | 561 ps | 321 ps |
-| A2 -> Y | negative_unate | 426 ps | 254 ps | 580 ps | 318 ps |
-| B1 -> Y | negative_unate | 345 ps | 214 ps | 517 ps | 286 ps |
-| B2 -> Y | negative_unate | 365 ps | 218 ps | 536 ps | 280 ps |
+| A1 -> Y | negative_unate | 394 ps | 387 ps | 547 ps | 530 ps |
+| A2 -> Y | negative_unate | 405 ps | 393 ps | 556 ps | 529 ps |
+| B1 -> Y | negative_unate | 335 ps | 320 ps | 504 ps | 463 ps |
+| B2 -> Y | negative_unate | 345 ps | 326 ps | 512 ps | 461 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 19.1 fJ | -1.31 fJ |
-| Y | A2 | 21.4 fJ | -1.27 fJ |
-| Y | B1 | 11.3 fJ | -1.19 fJ |
-| Y | B2 | 13.8 fJ | -1.17 fJ |
+| Y | A1 | 17.8 fJ | -1.31 fJ |
+| Y | A2 | 19.2 fJ | -1.27 fJ |
+| Y | B1 | 10.1 fJ | -1.18 fJ |
+| Y | B2 | 11.6 fJ | -1.17 fJ |
 
-Leakage (static power): 6.92 pW
+Leakage (static power): 2.83 pW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1&!B2 | 7.06 pW |
-| !A1&!A2&!B1&B2 | 9.97 pW |
-| !A1&!A2&B1&!B2 | 10.8 pW |
+| !A1&!A2&!B1&!B2 | 3.3 pW |
+| !A1&!A2&!B1&B2 | 3.32 pW |
+| !A1&!A2&B1&!B2 | 4.82 pW |
 | !A1&!A2&B1&B2 | 1.39 pW |
-| !A1&A2&!B1&!B2 | 10.2 pW |
-| !A1&A2&!B1&B2 | 13.1 pW |
-| !A1&A2&B1&!B2 | 13.9 pW |
+| !A1&A2&!B1&!B2 | 3.32 pW |
+| !A1&A2&!B1&B2 | 3.34 pW |
+| !A1&A2&B1&!B2 | 4.85 pW |
 | !A1&A2&B1&B2 | 1.39 pW |
-| A1&!A2&!B1&!B2 | 10.5 pW |
-| A1&!A2&!B1&B2 | 13.4 pW |
-| A1&!A2&B1&!B2 | 14.2 pW |
+| A1&!A2&!B1&!B2 | 4.4 pW |
+| A1&!A2&!B1&B2 | 4.42 pW |
+| A1&!A2&B1&!B2 | 5.93 pW |
 | A1&!A2&B1&B2 | 1.39 pW |
 | A1&A2&!B1&!B2 | 1.14 pW |
 | A1&A2&!B1&B2 | 1.12 pW |

@@ -18,20 +18,20 @@ Notes: Y = !((A1 | A2) & (B1 | B2))
 | VPWR | INOUT | POWER | met1 | - |
 | VNB | INOUT | GROUND | pwell | - |
 | VPB | INOUT | POWER | nwell | - |
-| A1 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| A2 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| B1 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| B2 | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| Y | OUTPUT | SIGNAL | li1 | diffarea 0.7920 |
+| A1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| A2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| B1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| B2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
+| Y | OUTPUT | SIGNAL | li1 | diffarea 0.6816 |
 
 ## Transistors
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MNA1 | sky130_fd_pr__nfet_01v8 | Y | A1 | n1 | VNB | 0.65 | 0.15 |
-| MNA2 | sky130_fd_pr__nfet_01v8 | Y | A2 | n1 | VNB | 0.65 | 0.15 |
-| MNB1 | sky130_fd_pr__nfet_01v8 | n1 | B1 | VGND | VNB | 0.65 | 0.15 |
-| MNB2 | sky130_fd_pr__nfet_01v8 | n1 | B2 | VGND | VNB | 0.65 | 0.15 |
+| MNA1 | sky130_fd_pr__nfet_01v8 | Y | A1 | n1 | VNB | 0.42 | 0.15 |
+| MNA2 | sky130_fd_pr__nfet_01v8 | Y | A2 | n1 | VNB | 0.42 | 0.15 |
+| MNB1 | sky130_fd_pr__nfet_01v8 | n1 | B1 | VGND | VNB | 0.42 | 0.15 |
+| MNB2 | sky130_fd_pr__nfet_01v8 | n1 | B2 | VGND | VNB | 0.42 | 0.15 |
 | MPA1 | sky130_fd_pr__pfet_01v8_hvt | VPWR | A1 | p1 | VPB | 1 | 0.15 |
 | MPA2 | sky130_fd_pr__pfet_01v8_hvt | p1 | A2 | Y | VPB | 1 | 0.15 |
 | MPB1 | sky130_fd_pr__pfet_01v8_hvt | VPWR | B1 | p2 | VPB | 1 | 0.15 |
@@ -41,82 +41,82 @@ Notes: Y = !((A1 | A2) & (B1 | B2))
 
 ### tt_025C_1v80 (acscl_cmos__tt_025C_1v80.lib)
 
-Input capacitance: A1 2.71 fF, A2 2.91 fF, B1 2.7 fF, B2 2.79 fF
+Input capacitance: A1 2.35 fF, A2 2.55 fF, B1 2.35 fF, B2 2.44 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 305 ps | 145 ps | 463 ps | 199 ps |
-| A2 -> Y | negative_unate | 288 ps | 131 ps | 464 ps | 179 ps |
-| B1 -> Y | negative_unate | 352 ps | 157 ps | 517 ps | 193 ps |
-| B2 -> Y | negative_unate | 335 ps | 144 ps | 517 ps | 173 ps |
+| A1 -> Y | negative_unate | 296 ps | 205 ps | 452 ps | 301 ps |
+| A2 -> Y | negative_unate | 280 ps | 181 ps | 453 ps | 267 ps |
+| B1 -> Y | negative_unate | 328 ps | 218 ps | 489 ps | 298 ps |
+| B2 -> Y | negative_unate | 311 ps | 195 ps | 489 ps | 262 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 16.2 fJ | -1.85 fJ |
-| Y | A2 | 11.8 fJ | -1.4 fJ |
-| Y | B1 | 22.6 fJ | -1.79 fJ |
-| Y | B2 | 18.3 fJ | -1.35 fJ |
+| Y | A1 | 14.8 fJ | -1.84 fJ |
+| Y | A2 | 10.5 fJ | -1.39 fJ |
+| Y | B1 | 19.1 fJ | -1.79 fJ |
+| Y | B2 | 14.8 fJ | -1.36 fJ |
 
-Leakage (static power): 141 fW
+Leakage (static power): 40.4 fW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1&!B2 | 38.4 fW |
-| !A1&!A2&!B1&B2 | 409 fW |
-| !A1&!A2&B1&!B2 | 409 fW |
-| !A1&!A2&B1&B2 | 409 fW |
-| !A1&A2&!B1&!B2 | 326 fW |
+| !A1&!A2&!B1&!B2 | 12.8 fW |
+| !A1&!A2&!B1&B2 | 109 fW |
+| !A1&!A2&B1&!B2 | 109 fW |
+| !A1&!A2&B1&B2 | 109 fW |
+| !A1&A2&!B1&!B2 | 95.9 fW |
 | !A1&A2&!B1&B2 | 12.8 fW |
 | !A1&A2&B1&!B2 | 6.39 fW |
 | !A1&A2&B1&B2 | 0 fW |
-| A1&!A2&!B1&!B2 | 326 fW |
+| A1&!A2&!B1&!B2 | 95.9 fW |
 | A1&!A2&!B1&B2 | 6.39 fW |
 | A1&!A2&B1&!B2 | 0 fW |
 | A1&!A2&B1&B2 | 0 fW |
-| A1&A2&!B1&!B2 | 326 fW |
+| A1&A2&!B1&!B2 | 95.9 fW |
 | A1&A2&!B1&B2 | 0 fW |
 | A1&A2&B1&!B2 | 0 fW |
 | A1&A2&B1&B2 | -6.39 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 
-Input capacitance: A1 2.67 fF, A2 2.86 fF, B1 2.65 fF, B2 2.73 fF
+Input capacitance: A1 2.31 fF, A2 2.5 fF, B1 2.31 fF, B2 2.39 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 439 ps | 227 ps | 645 ps | 305 ps |
-| A2 -> Y | negative_unate | 414 ps | 207 ps | 646 ps | 278 ps |
-| B1 -> Y | negative_unate | 509 ps | 249 ps | 722 ps | 300 ps |
-| B2 -> Y | negative_unate | 483 ps | 229 ps | 723 ps | 271 ps |
+| A1 -> Y | negative_unate | 426 ps | 346 ps | 629 ps | 500 ps |
+| A2 -> Y | negative_unate | 401 ps | 309 ps | 630 ps | 449 ps |
+| B1 -> Y | negative_unate | 471 ps | 374 ps | 679 ps | 498 ps |
+| B2 -> Y | negative_unate | 445 ps | 336 ps | 680 ps | 446 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 13.3 fJ | -1.42 fJ |
-| Y | A2 | 9.77 fJ | -1.1 fJ |
-| Y | B1 | 18.7 fJ | -1.37 fJ |
-| Y | B2 | 15.2 fJ | -1.05 fJ |
+| Y | A1 | 12.1 fJ | -1.41 fJ |
+| Y | A2 | 8.61 fJ | -1.09 fJ |
+| Y | B1 | 15.6 fJ | -1.37 fJ |
+| Y | B2 | 12.1 fJ | -1.06 fJ |
 
-Leakage (static power): 6.23 pW
+Leakage (static power): 2.58 pW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1&!B2 | 6.82 pW |
-| !A1&!A2&!B1&B2 | 11.5 pW |
-| !A1&!A2&B1&!B2 | 11.5 pW |
-| !A1&!A2&B1&B2 | 11.5 pW |
-| !A1&A2&!B1&!B2 | 16.7 pW |
+| !A1&!A2&!B1&!B2 | 2.27 pW |
+| !A1&!A2&!B1&B2 | 2.29 pW |
+| !A1&!A2&B1&!B2 | 2.29 pW |
+| !A1&!A2&B1&B2 | 2.29 pW |
+| !A1&A2&!B1&!B2 | 8.08 pW |
 | !A1&A2&!B1&B2 | 1.38 pW |
 | !A1&A2&B1&!B2 | 1.26 pW |
 | !A1&A2&B1&B2 | 750 fW |
-| A1&!A2&!B1&!B2 | 16.7 pW |
+| A1&!A2&!B1&!B2 | 8.08 pW |
 | A1&!A2&!B1&B2 | 1.26 pW |
 | A1&!A2&B1&!B2 | 1.14 pW |
 | A1&!A2&B1&B2 | 631 fW |
-| A1&A2&!B1&!B2 | 16.9 pW |
+| A1&A2&!B1&!B2 | 8.08 pW |
 | A1&A2&!B1&B2 | 750 fW |
 | A1&A2&B1&!B2 | 631 fW |
 | A1&A2&B1&B2 | 119 fW |

@@ -19,12 +19,12 @@ Notes: Z = A & B; Z_N its complement
 | VNB | INOUT | GROUND | pwell | - |
 | VBN | INOUT | POWER | met1 | - |
 | VBP | INOUT | POWER | met1 | - |
-| A | INPUT | SIGNAL | li1 | gatearea 0.5000 |
-| A_N | INPUT | SIGNAL | li1 | gatearea 0.5000 |
-| B | INPUT | SIGNAL | li1 | gatearea 0.5000 |
-| B_N | INPUT | SIGNAL | li1 | gatearea 0.5000 |
-| Z | OUTPUT | SIGNAL | li1 | diffarea 0.8880 |
-| Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.8030 |
+| A | INPUT | SIGNAL | li1 | gatearea 0.5200 |
+| A_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
+| B | INPUT | SIGNAL | li1 | gatearea 0.5200 |
+| B_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
+| Z | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
+| Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.6760 |
 
 ## Transistors
 
@@ -34,10 +34,10 @@ Notes: Z = A & B; Z_N its complement
 | MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
-| MB | sky130_fd_pr__nfet_01v8 | n1 | B | TAIL | VNB | 1 | 0.5 |
-| MB_N | sky130_fd_pr__nfet_01v8 | Z | B_N | TAIL | VNB | 1 | 0.5 |
-| MA | sky130_fd_pr__nfet_01v8 | Z_N | A | n1 | VNB | 1 | 0.5 |
-| MA_N | sky130_fd_pr__nfet_01v8 | Z | A_N | n1 | VNB | 1 | 0.5 |
+| MB | sky130_fd_pr__nfet_01v8 | n1 | B | TAIL | VNB | 0.8 | 0.65 |
+| MB_N | sky130_fd_pr__nfet_01v8 | Z | B_N | TAIL | VNB | 0.8 | 0.65 |
+| MA | sky130_fd_pr__nfet_01v8 | Z_N | A | n1 | VNB | 0.8 | 0.65 |
+| MA_N | sky130_fd_pr__nfet_01v8 | Z | A_N | n1 | VNB | 0.8 | 0.65 |
 
 ## STSCL operating points
 
@@ -47,70 +47,70 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 239 | 173.0 | 232.0 | 6.43 |
-| ss_100C_0v65_10nA | 10 nA | 234 | 177.8 | 228.2 | 6.44 |
-| tt_025C_0v65_50nA | 50 nA | 239 | 40.2 | 50.6 | 31.50 |
-| ss_100C_0v65_50nA | 50 nA | 231 | 40.1 | 49.6 | 31.85 |
+| tt_025C_0v65_10nA | 10 nA | 239 | 160.6 | 219.8 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 235 | 166.2 | 218.2 | 6.43 |
+| tt_025C_0v65_50nA | 50 nA | 239 | 38.2 | 48.7 | 31.43 |
+| ss_100C_0v65_50nA | 50 nA | 231 | 38.2 | 48.0 | 31.71 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.59 fF, A_N 2.52 fF, B 2.49 fF, B_N 2.47 fF
+Input capacitance: A 2.57 fF, A_N 2.49 fF, B 2.45 fF, B_N 2.41 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 237 ns | 294 ns | 842 ns | 582 ns |
-| B -> Z | positive_unate | 253 ns | 297 ns | 812 ns | 661 ns |
-| A -> Z_N | negative_unate | 273 ns | 214 ns | 841 ns | 510 ns |
-| B -> Z_N | negative_unate | 350 ns | 310 ns | 867 ns | 594 ns |
+| A -> Z | positive_unate | 223 ns | 280 ns | 797 ns | 551 ns |
+| B -> Z | positive_unate | 239 ns | 283 ns | 766 ns | 626 ns |
+| A -> Z_N | negative_unate | 261 ns | 204 ns | 799 ns | 489 ns |
+| B -> Z_N | negative_unate | 330 ns | 288 ns | 816 ns | 570 ns |
 
 Leakage (static power): 6.46 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.58 fF, A_N 2.5 fF, B 2.5 fF, B_N 2.44 fF
+Input capacitance: A 2.57 fF, A_N 2.49 fF, B 2.48 fF, B_N 2.4 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 258 ns | 301 ns | 889 ns | 621 ns |
-| B -> Z | positive_unate | 264 ns | 300 ns | 848 ns | 696 ns |
-| A -> Z_N | negative_unate | 287 ns | 225 ns | 879 ns | 551 ns |
-| B -> Z_N | negative_unate | 373 ns | 320 ns | 919 ns | 628 ns |
+| A -> Z | positive_unate | 243 ns | 287 ns | 840 ns | 589 ns |
+| B -> Z | positive_unate | 249 ns | 286 ns | 801 ns | 659 ns |
+| A -> Z_N | negative_unate | 276 ns | 215 ns | 837 ns | 530 ns |
+| B -> Z_N | negative_unate | 353 ns | 297 ns | 864 ns | 603 ns |
 
 Leakage (static power): 6.47 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.79 fF, A_N 2.72 fF, B 2.81 fF, B_N 2.67 fF
+Input capacitance: A 2.79 fF, A_N 2.72 fF, B 2.82 fF, B_N 2.63 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 53.5 ns | 71.8 ns | 173 ns | 145 ns |
-| B -> Z | positive_unate | 55.7 ns | 69.8 ns | 169 ns | 155 ns |
-| A -> Z_N | negative_unate | 49 ns | 62.3 ns | 172 ns | 126 ns |
-| B -> Z_N | negative_unate | 65.2 ns | 84.9 ns | 182 ns | 138 ns |
+| A -> Z | positive_unate | 51.2 ns | 69.7 ns | 165 ns | 140 ns |
+| B -> Z | positive_unate | 53.4 ns | 66.9 ns | 161 ns | 148 ns |
+| A -> Z_N | negative_unate | 47.3 ns | 61.1 ns | 166 ns | 123 ns |
+| B -> Z_N | negative_unate | 62.2 ns | 80.9 ns | 173 ns | 135 ns |
 
-Leakage (static power): 32 nW
+Leakage (static power): 31.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.79 fF, A_N 2.71 fF, B 2.85 fF, B_N 2.64 fF
+Input capacitance: A 2.8 fF, A_N 2.73 fF, B 2.88 fF, B_N 2.62 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 54.8 ns | 65.5 ns | 173 ns | 147 ns |
-| B -> Z | positive_unate | 56.2 ns | 64.4 ns | 167 ns | 161 ns |
-| A -> Z_N | negative_unate | 50 ns | 60.5 ns | 164 ns | 138 ns |
-| B -> Z_N | negative_unate | 68.9 ns | 83.8 ns | 173 ns | 155 ns |
+| A -> Z | positive_unate | 52.3 ns | 63.7 ns | 166 ns | 143 ns |
+| B -> Z | positive_unate | 53.6 ns | 62.1 ns | 159 ns | 155 ns |
+| A -> Z_N | negative_unate | 48.4 ns | 59.5 ns | 158 ns | 135 ns |
+| B -> Z_N | negative_unate | 65.6 ns | 80.1 ns | 165 ns | 151 ns |
 
 Leakage (static power): 32.1 nW
 

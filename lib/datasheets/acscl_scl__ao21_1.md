@@ -51,10 +51,10 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 237 | 169.1 | 217.9 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 232 | 175.1 | 213.0 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 233 | 40.3 | 47.2 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 225 | 40.2 | 45.9 | 31.05 |
+| tt_025C_0v65_10nA | 10 nA | 237 | 162.8 | 207.1 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 232 | 170.4 | 204.4 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 233 | 39.4 | 45.6 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 225 | 39.5 | 44.7 | 31.05 |
 
 ## Timing, energy, leakage (Liberty)
 
@@ -62,16 +62,16 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.59 fF, A2_N 2.53 fF, B1 2.41 fF, B1_N 2.45 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 211 ns | 288 ns | 795 ns | 522 ns |
-| A2 -> Z | positive_unate | 215 ns | 279 ns | 788 ns | 561 ns |
-| B1 -> Z | positive_unate | 292 ns | 374 ns | 817 ns | 623 ns |
-| A1 -> Z_N | negative_unate | 278 ns | 223 ns | 886 ns | 499 ns |
-| A2 -> Z_N | negative_unate | 339 ns | 282 ns | 906 ns | 565 ns |
-| B1 -> Z_N | negative_unate | 314 ns | 224 ns | 822 ns | 604 ns |
+| A1 -> Z | positive_unate | 206 ns | 280 ns | 775 ns | 505 ns |
+| A2 -> Z | positive_unate | 210 ns | 270 ns | 769 ns | 543 ns |
+| B1 -> Z | positive_unate | 287 ns | 365 ns | 800 ns | 607 ns |
+| A1 -> Z_N | negative_unate | 269 ns | 218 ns | 862 ns | 486 ns |
+| A2 -> Z_N | negative_unate | 331 ns | 277 ns | 885 ns | 551 ns |
+| B1 -> Z_N | negative_unate | 306 ns | 218 ns | 803 ns | 589 ns |
 
 Leakage (static power): 6.42 nW
 
@@ -79,51 +79,51 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.62 fF, A2_N 2.51 fF, B1 2.4 fF, B1_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 227 ns | 301 ns | 837 ns | 574 ns |
-| A2 -> Z | positive_unate | 224 ns | 289 ns | 819 ns | 606 ns |
-| B1 -> Z | positive_unate | 314 ns | 386 ns | 867 ns | 668 ns |
-| A1 -> Z_N | negative_unate | 303 ns | 234 ns | 944 ns | 540 ns |
-| A2 -> Z_N | negative_unate | 373 ns | 294 ns | 964 ns | 601 ns |
-| B1 -> Z_N | negative_unate | 331 ns | 227 ns | 863 ns | 631 ns |
+| A1 -> Z | positive_unate | 224 ns | 294 ns | 819 ns | 558 ns |
+| A2 -> Z | positive_unate | 220 ns | 281 ns | 802 ns | 589 ns |
+| B1 -> Z | positive_unate | 310 ns | 379 ns | 852 ns | 654 ns |
+| A1 -> Z_N | negative_unate | 295 ns | 230 ns | 922 ns | 528 ns |
+| A2 -> Z_N | negative_unate | 366 ns | 291 ns | 944 ns | 589 ns |
+| B1 -> Z_N | negative_unate | 323 ns | 222 ns | 845 ns | 617 ns |
 
-Leakage (static power): 6.43 nW
+Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
 Input capacitance: A1 2.65 fF, A1_N 2.68 fF, A2 2.95 fF, A2_N 2.74 fF, B1 2.63 fF, B1_N 2.81 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 48.5 ns | 73.6 ns | 162 ns | 139 ns |
-| A2 -> Z | positive_unate | 48.9 ns | 69.1 ns | 161 ns | 141 ns |
-| B1 -> Z | positive_unate | 66.7 ns | 91.8 ns | 172 ns | 149 ns |
-| A1 -> Z_N | negative_unate | 49.8 ns | 66.7 ns | 179 ns | 129 ns |
-| A2 -> Z_N | negative_unate | 64 ns | 83.1 ns | 186 ns | 141 ns |
-| B1 -> Z_N | negative_unate | 56.2 ns | 63.9 ns | 173 ns | 138 ns |
+| A1 -> Z | positive_unate | 48.2 ns | 71.5 ns | 160 ns | 136 ns |
+| A2 -> Z | positive_unate | 48.6 ns | 67 ns | 158 ns | 138 ns |
+| B1 -> Z | positive_unate | 66.4 ns | 89.9 ns | 169 ns | 146 ns |
+| A1 -> Z_N | negative_unate | 49 ns | 65.5 ns | 176 ns | 126 ns |
+| A2 -> Z_N | negative_unate | 63.2 ns | 82.1 ns | 183 ns | 139 ns |
+| B1 -> Z_N | negative_unate | 55.3 ns | 62.8 ns | 170 ns | 136 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.66 fF, A1_N 2.69 fF, A2 3.01 fF, A2_N 2.73 fF, B1 2.62 fF, B1_N 2.88 fF
+Input capacitance: A1 2.66 fF, A1_N 2.7 fF, A2 3.01 fF, A2_N 2.73 fF, B1 2.62 fF, B1_N 2.88 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 48.5 ns | 67.4 ns | 163 ns | 139 ns |
-| A2 -> Z | positive_unate | 48 ns | 62.8 ns | 160 ns | 142 ns |
-| B1 -> Z | positive_unate | 68.5 ns | 88.4 ns | 169 ns | 162 ns |
-| A1 -> Z_N | negative_unate | 52.3 ns | 64 ns | 174 ns | 137 ns |
-| A2 -> Z_N | negative_unate | 68.8 ns | 80.9 ns | 179 ns | 154 ns |
-| B1 -> Z_N | negative_unate | 58.6 ns | 61.5 ns | 165 ns | 152 ns |
+| A1 -> Z | positive_unate | 48.4 ns | 66 ns | 160 ns | 137 ns |
+| A2 -> Z | positive_unate | 48 ns | 61.2 ns | 157 ns | 140 ns |
+| B1 -> Z | positive_unate | 68.4 ns | 87.2 ns | 167 ns | 160 ns |
+| A1 -> Z_N | negative_unate | 51.7 ns | 63.3 ns | 172 ns | 136 ns |
+| A2 -> Z_N | negative_unate | 68.1 ns | 80.5 ns | 177 ns | 153 ns |
+| B1 -> Z_N | negative_unate | 57.8 ns | 60.8 ns | 163 ns | 150 ns |
 
-Leakage (static power): 31.7 nW
+Leakage (static power): 31.8 nW
 
 Views: lib/lef/acscl.lef, lib/verilog/, lib/spice/; regenerated by `make views`. Delay plots are written to the build folder (datasheets/), not committed.

@@ -55,10 +55,10 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 238 | 170.4 | 217.7 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 234 | 177.3 | 213.2 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 233 | 40.6 | 47.2 | 30.37 |
-| ss_100C_0v65_50nA | 50 nA | 227 | 40.6 | 46.1 | 31.03 |
+| tt_025C_0v65_10nA | 10 nA | 238 | 164.4 | 206.9 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 234 | 172.5 | 204.6 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 233 | 39.7 | 45.5 | 30.37 |
+| ss_100C_0v65_50nA | 50 nA | 227 | 39.9 | 44.8 | 31.03 |
 
 ## Timing, energy, leakage (Liberty)
 
@@ -66,18 +66,18 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A1 2.44 fF, A1_N 2.46 fF, A2 2.59 fF, A2_N 2.51 fF, B1 2.5 fF, B1_N 2.57 fF, B2 2.45 fF, B2_N 2.46 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 196 ns | 294 ns | 792 ns | 477 ns |
-| A2 -> Z | positive_unate | 195 ns | 277 ns | 793 ns | 494 ns |
-| B1 -> Z | positive_unate | 278 ns | 347 ns | 840 ns | 566 ns |
-| B2 -> Z | positive_unate | 292 ns | 351 ns | 814 ns | 627 ns |
-| A1 -> Z_N | negative_unate | 262 ns | 236 ns | 902 ns | 465 ns |
-| A2 -> Z_N | negative_unate | 325 ns | 294 ns | 939 ns | 521 ns |
-| B1 -> Z_N | negative_unate | 296 ns | 220 ns | 877 ns | 547 ns |
-| B2 -> Z_N | negative_unate | 368 ns | 302 ns | 892 ns | 633 ns |
+| A1 -> Z | positive_unate | 193 ns | 286 ns | 772 ns | 462 ns |
+| A2 -> Z | positive_unate | 191 ns | 268 ns | 773 ns | 477 ns |
+| B1 -> Z | positive_unate | 273 ns | 339 ns | 821 ns | 551 ns |
+| B2 -> Z | positive_unate | 287 ns | 342 ns | 797 ns | 611 ns |
+| A1 -> Z_N | negative_unate | 254 ns | 231 ns | 877 ns | 454 ns |
+| A2 -> Z_N | negative_unate | 317 ns | 290 ns | 916 ns | 510 ns |
+| B1 -> Z_N | negative_unate | 288 ns | 215 ns | 855 ns | 533 ns |
+| B2 -> Z_N | negative_unate | 360 ns | 297 ns | 872 ns | 618 ns |
 
 Leakage (static power): 6.39 nW
 
@@ -85,57 +85,57 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A1 2.44 fF, A1_N 2.46 fF, A2 2.62 fF, A2_N 2.5 fF, B1 2.49 fF, B1_N 2.6 fF, B2 2.46 fF, B2_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 213 ns | 308 ns | 837 ns | 531 ns |
-| A2 -> Z | positive_unate | 204 ns | 289 ns | 826 ns | 538 ns |
-| B1 -> Z | positive_unate | 309 ns | 359 ns | 895 ns | 617 ns |
-| B2 -> Z | positive_unate | 315 ns | 358 ns | 862 ns | 675 ns |
-| A1 -> Z_N | negative_unate | 287 ns | 248 ns | 959 ns | 509 ns |
-| A2 -> Z_N | negative_unate | 361 ns | 310 ns | 996 ns | 561 ns |
-| B1 -> Z_N | negative_unate | 312 ns | 230 ns | 916 ns | 585 ns |
-| B2 -> Z_N | negative_unate | 392 ns | 308 ns | 938 ns | 664 ns |
+| A1 -> Z | positive_unate | 210 ns | 301 ns | 818 ns | 516 ns |
+| A2 -> Z | positive_unate | 201 ns | 281 ns | 808 ns | 522 ns |
+| B1 -> Z | positive_unate | 305 ns | 351 ns | 879 ns | 604 ns |
+| B2 -> Z | positive_unate | 311 ns | 351 ns | 847 ns | 660 ns |
+| A1 -> Z_N | negative_unate | 280 ns | 244 ns | 936 ns | 499 ns |
+| A2 -> Z_N | negative_unate | 354 ns | 307 ns | 975 ns | 552 ns |
+| B1 -> Z_N | negative_unate | 305 ns | 225 ns | 896 ns | 572 ns |
+| B2 -> Z_N | negative_unate | 385 ns | 304 ns | 920 ns | 652 ns |
 
-Leakage (static power): 6.41 nW
+Leakage (static power): 6.42 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
 Input capacitance: A1 2.66 fF, A1_N 2.67 fF, A2 2.95 fF, A2_N 2.72 fF, B1 2.71 fF, B1_N 2.93 fF, B2 2.8 fF, B2_N 2.81 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 46.6 ns | 73.6 ns | 162 ns | 129 ns |
-| A2 -> Z | positive_unate | 45.8 ns | 67.7 ns | 162 ns | 126 ns |
-| B1 -> Z | positive_unate | 65 ns | 89.7 ns | 173 ns | 147 ns |
-| B2 -> Z | positive_unate | 67 ns | 86.1 ns | 170 ns | 151 ns |
-| A1 -> Z_N | negative_unate | 47.6 ns | 68.3 ns | 182 ns | 121 ns |
-| A2 -> Z_N | negative_unate | 62.3 ns | 84.6 ns | 191 ns | 133 ns |
-| B1 -> Z_N | negative_unate | 53 ns | 65.2 ns | 179 ns | 133 ns |
-| B2 -> Z_N | negative_unate | 68.7 ns | 83.9 ns | 186 ns | 147 ns |
+| A1 -> Z | positive_unate | 46.4 ns | 71.6 ns | 159 ns | 126 ns |
+| A2 -> Z | positive_unate | 45.7 ns | 65.7 ns | 159 ns | 123 ns |
+| B1 -> Z | positive_unate | 64.7 ns | 87.8 ns | 171 ns | 145 ns |
+| B2 -> Z | positive_unate | 66.6 ns | 84.1 ns | 168 ns | 148 ns |
+| A1 -> Z_N | negative_unate | 46.9 ns | 67.2 ns | 178 ns | 119 ns |
+| A2 -> Z_N | negative_unate | 61.5 ns | 83.7 ns | 188 ns | 132 ns |
+| B1 -> Z_N | negative_unate | 52.2 ns | 64 ns | 176 ns | 131 ns |
+| B2 -> Z_N | negative_unate | 67.8 ns | 82.9 ns | 183 ns | 144 ns |
 
 Leakage (static power): 30.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.67 fF, A1_N 2.68 fF, A2 3.01 fF, A2_N 2.71 fF, B1 2.7 fF, B1_N 2.99 fF, B2 2.84 fF, B2_N 2.85 fF
+Input capacitance: A1 2.67 fF, A1_N 2.69 fF, A2 3.02 fF, A2_N 2.71 fF, B1 2.7 fF, B1_N 2.99 fF, B2 2.84 fF, B2_N 2.85 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 46 ns | 68.2 ns | 163 ns | 127 ns |
-| A2 -> Z | positive_unate | 44.2 ns | 61.4 ns | 160 ns | 124 ns |
-| B1 -> Z | positive_unate | 67.9 ns | 84 ns | 173 ns | 156 ns |
-| B2 -> Z | positive_unate | 69.2 ns | 81.6 ns | 168 ns | 163 ns |
-| A1 -> Z_N | negative_unate | 49.5 ns | 66.4 ns | 176 ns | 129 ns |
-| A2 -> Z_N | negative_unate | 66.7 ns | 83.6 ns | 184 ns | 146 ns |
-| B1 -> Z_N | negative_unate | 54.4 ns | 62.7 ns | 172 ns | 145 ns |
-| B2 -> Z_N | negative_unate | 72.4 ns | 82 ns | 177 ns | 164 ns |
+| A1 -> Z | positive_unate | 46.2 ns | 66.7 ns | 160 ns | 126 ns |
+| A2 -> Z | positive_unate | 44.3 ns | 59.9 ns | 158 ns | 122 ns |
+| B1 -> Z | positive_unate | 67.9 ns | 82.8 ns | 171 ns | 154 ns |
+| B2 -> Z | positive_unate | 69.1 ns | 80.3 ns | 166 ns | 161 ns |
+| A1 -> Z_N | negative_unate | 49 ns | 65.7 ns | 173 ns | 128 ns |
+| A2 -> Z_N | negative_unate | 66 ns | 83.2 ns | 182 ns | 145 ns |
+| B1 -> Z_N | negative_unate | 53.7 ns | 61.9 ns | 169 ns | 143 ns |
+| B2 -> Z_N | negative_unate | 71.6 ns | 81.4 ns | 175 ns | 162 ns |
 
-Leakage (static power): 31.3 nW
+Leakage (static power): 31.4 nW
 
 Views: lib/lef/acscl.lef, lib/verilog/, lib/spice/; regenerated by `make views`. Delay plots are written to the build folder (datasheets/), not committed.

@@ -19,10 +19,10 @@ Notes: Z = A; Z_N its complement
 | VNB | INOUT | GROUND | pwell | - |
 | VBN | INOUT | POWER | met1 | - |
 | VBP | INOUT | POWER | met1 | - |
-| A | INPUT | SIGNAL | li1 | gatearea 0.5000 |
-| A_N | INPUT | SIGNAL | li1 | gatearea 0.5000 |
-| Z | OUTPUT | SIGNAL | li1 | diffarea 0.8030 |
-| Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.8030 |
+| A | INPUT | SIGNAL | li1 | gatearea 0.5200 |
+| A_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
+| Z | OUTPUT | SIGNAL | li1 | diffarea 0.6760 |
+| Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.6760 |
 
 ## Transistors
 
@@ -32,8 +32,8 @@ Notes: Z = A; Z_N its complement
 | MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
-| MA | sky130_fd_pr__nfet_01v8 | Z_N | A | TAIL | VNB | 1 | 0.5 |
-| MA_N | sky130_fd_pr__nfet_01v8 | Z | A_N | TAIL | VNB | 1 | 0.5 |
+| MA | sky130_fd_pr__nfet_01v8 | Z_N | A | TAIL | VNB | 0.8 | 0.65 |
+| MA_N | sky130_fd_pr__nfet_01v8 | Z | A_N | TAIL | VNB | 0.8 | 0.65 |
 
 ## STSCL operating points
 
@@ -43,62 +43,62 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 241 | 176.2 | 218.7 | 6.50 |
-| ss_100C_0v65_10nA | 10 nA | 239 | 178.1 | 215.2 | 6.50 |
-| tt_025C_0v65_50nA | 50 nA | 244 | 40.0 | 48.4 | 32.47 |
-| ss_100C_0v65_50nA | 50 nA | 239 | 39.7 | 47.3 | 32.49 |
+| tt_025C_0v65_10nA | 10 nA | 241 | 166.0 | 206.9 | 6.50 |
+| ss_100C_0v65_10nA | 10 nA | 239 | 168.5 | 205.4 | 6.49 |
+| tt_025C_0v65_50nA | 50 nA | 244 | 38.3 | 46.5 | 32.45 |
+| ss_100C_0v65_50nA | 50 nA | 238 | 38.1 | 45.8 | 32.42 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.54 fF, A_N 2.56 fF
+Input capacitance: A 2.46 fF, A_N 2.5 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 233 ns | 291 ns | 754 ns | 621 ns |
-| A -> Z_N | negative_unate | 300 ns | 219 ns | 800 ns | 583 ns |
+| A -> Z | positive_unate | 222 ns | 279 ns | 719 ns | 592 ns |
+| A -> Z_N | negative_unate | 287 ns | 210 ns | 761 ns | 558 ns |
 
 Leakage (static power): 6.49 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.52 fF, A_N 2.54 fF
+Input capacitance: A 2.47 fF, A_N 2.5 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 243 ns | 297 ns | 784 ns | 654 ns |
-| A -> Z_N | negative_unate | 316 ns | 223 ns | 840 ns | 610 ns |
+| A -> Z | positive_unate | 232 ns | 286 ns | 749 ns | 625 ns |
+| A -> Z_N | negative_unate | 303 ns | 214 ns | 799 ns | 585 ns |
 
 Leakage (static power): 6.5 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.75 fF, A_N 2.77 fF
+Input capacitance: A 2.7 fF, A_N 2.73 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 51.8 ns | 70 ns | 158 ns | 145 ns |
-| A -> Z_N | negative_unate | 53.9 ns | 62.4 ns | 168 ns | 133 ns |
+| A -> Z | positive_unate | 50.3 ns | 68 ns | 152 ns | 140 ns |
+| A -> Z_N | negative_unate | 51.9 ns | 60.9 ns | 161 ns | 129 ns |
 
 Leakage (static power): 32.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.74 fF, A_N 2.76 fF
+Input capacitance: A 2.71 fF, A_N 2.74 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 52.3 ns | 64.9 ns | 155 ns | 150 ns |
-| A -> Z_N | negative_unate | 56.1 ns | 60.1 ns | 159 ns | 147 ns |
+| A -> Z | positive_unate | 50.6 ns | 63.4 ns | 150 ns | 146 ns |
+| A -> Z_N | negative_unate | 54 ns | 59 ns | 154 ns | 143 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -55,12 +55,12 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 4.06 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 480 ns | 359 ns | 686 ns | 518 ns |
-| A -> Z_N | negative_unate | 114 ns | 448 ns | 807 ns | 548 ns |
+| A -> Z | positive_unate | 466 ns | 349 ns | 671 ns | 505 ns |
+| A -> Z_N | negative_unate | 115 ns | 433 ns | 789 ns | 535 ns |
 
 Leakage (static power): 6.49 nW
 
@@ -68,38 +68,38 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 4.05 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 490 ns | 162 ns | 685 ns | 494 ns |
-| A -> Z_N | negative_unate | 170 ns | 456 ns | 826 ns | 552 ns |
+| A -> Z | positive_unate | 477 ns | 162 ns | 674 ns | 484 ns |
+| A -> Z_N | negative_unate | 170 ns | 443 ns | 812 ns | 543 ns |
 
-Leakage (static power): 6.49 nW
+Leakage (static power): 6.5 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
 Input capacitance: A 4.16 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 118 ns | 119 ns | 143 ns | 118 ns |
-| A -> Z_N | negative_unate | 5.58 ns | 113 ns | 165 ns | 121 ns |
+| A -> Z | positive_unate | 116 ns | 117 ns | 141 ns | 117 ns |
+| A -> Z_N | negative_unate | 6.63 ns | 110 ns | 162 ns | 120 ns |
 
-Leakage (static power): 32.4 nW
+Leakage (static power): 32.5 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
 Input capacitance: A 4.16 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 115 ns | 80 ns | 133 ns | 125 ns |
-| A -> Z_N | negative_unate | 14.2 ns | 113 ns | 160 ns | 134 ns |
+| A -> Z | positive_unate | 113 ns | 79 ns | 132 ns | 124 ns |
+| A -> Z_N | negative_unate | 15 ns | 111 ns | 158 ns | 132 ns |
 
 Leakage (static power): 32.5 nW
 

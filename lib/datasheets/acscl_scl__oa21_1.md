@@ -51,10 +51,10 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 237 | 169.1 | 229.2 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 232 | 175.1 | 224.6 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 233 | 40.3 | 49.5 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 225 | 40.2 | 48.3 | 31.04 |
+| tt_025C_0v65_10nA | 10 nA | 237 | 162.7 | 218.5 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 232 | 170.4 | 215.9 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 233 | 39.4 | 47.9 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 225 | 39.5 | 47.1 | 31.04 |
 
 ## Timing, energy, leakage (Liberty)
 
@@ -62,68 +62,68 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A1 2.47 fF, A1_N 2.43 fF, A2 2.53 fF, A2_N 2.59 fF, B1 2.45 fF, B1_N 2.41 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 217 ns | 292 ns | 817 ns | 538 ns |
-| A2 -> Z | positive_unate | 282 ns | 352 ns | 853 ns | 583 ns |
-| B1 -> Z | positive_unate | 245 ns | 290 ns | 782 ns | 644 ns |
-| A1 -> Z_N | negative_unate | 267 ns | 218 ns | 863 ns | 482 ns |
-| A2 -> Z_N | negative_unate | 280 ns | 209 ns | 848 ns | 516 ns |
-| B1 -> Z_N | negative_unate | 347 ns | 304 ns | 857 ns | 601 ns |
+| A1 -> Z | positive_unate | 212 ns | 285 ns | 796 ns | 518 ns |
+| A2 -> Z | positive_unate | 277 ns | 344 ns | 834 ns | 565 ns |
+| B1 -> Z | positive_unate | 240 ns | 282 ns | 764 ns | 624 ns |
+| A1 -> Z_N | negative_unate | 258 ns | 213 ns | 839 ns | 465 ns |
+| A2 -> Z_N | negative_unate | 271 ns | 205 ns | 826 ns | 498 ns |
+| B1 -> Z_N | negative_unate | 339 ns | 299 ns | 836 ns | 586 ns |
 
-Leakage (static power): 6.36 nW
+Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
 Input capacitance: A1 2.47 fF, A1_N 2.43 fF, A2 2.51 fF, A2_N 2.62 fF, B1 2.48 fF, B1_N 2.4 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 235 ns | 305 ns | 862 ns | 589 ns |
-| A2 -> Z | positive_unate | 311 ns | 364 ns | 901 ns | 629 ns |
-| B1 -> Z | positive_unate | 256 ns | 292 ns | 815 ns | 675 ns |
-| A1 -> Z_N | negative_unate | 290 ns | 228 ns | 916 ns | 527 ns |
-| A2 -> Z_N | negative_unate | 294 ns | 218 ns | 889 ns | 555 ns |
-| B1 -> Z_N | negative_unate | 369 ns | 312 ns | 903 ns | 633 ns |
+| A1 -> Z | positive_unate | 232 ns | 298 ns | 844 ns | 571 ns |
+| A2 -> Z | positive_unate | 307 ns | 357 ns | 884 ns | 612 ns |
+| B1 -> Z | positive_unate | 252 ns | 285 ns | 799 ns | 657 ns |
+| A1 -> Z_N | negative_unate | 283 ns | 225 ns | 894 ns | 511 ns |
+| A2 -> Z_N | negative_unate | 287 ns | 215 ns | 869 ns | 539 ns |
+| B1 -> Z_N | negative_unate | 363 ns | 308 ns | 884 ns | 620 ns |
 
-Leakage (static power): 6.38 nW
+Leakage (static power): 6.39 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
 Input capacitance: A1 2.68 fF, A1_N 2.65 fF, A2 2.74 fF, A2_N 2.95 fF, B1 2.81 fF, B1_N 2.63 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 50.1 ns | 73.9 ns | 167 ns | 143 ns |
-| A2 -> Z | positive_unate | 65.8 ns | 90.4 ns | 176 ns | 152 ns |
-| B1 -> Z | positive_unate | 54.2 ns | 68.7 ns | 164 ns | 151 ns |
-| A1 -> Z_N | negative_unate | 47.8 ns | 65.1 ns | 175 ns | 127 ns |
-| A2 -> Z_N | negative_unate | 49.5 ns | 62.4 ns | 173 ns | 129 ns |
-| B1 -> Z_N | negative_unate | 65 ns | 84.2 ns | 180 ns | 140 ns |
+| A1 -> Z | positive_unate | 49.8 ns | 72 ns | 165 ns | 140 ns |
+| A2 -> Z | positive_unate | 65.5 ns | 88.6 ns | 174 ns | 149 ns |
+| B1 -> Z | positive_unate | 53.8 ns | 66.9 ns | 161 ns | 148 ns |
+| A1 -> Z_N | negative_unate | 46.9 ns | 64 ns | 172 ns | 124 ns |
+| A2 -> Z_N | negative_unate | 48.6 ns | 61.4 ns | 170 ns | 126 ns |
+| B1 -> Z_N | negative_unate | 64.1 ns | 83.1 ns | 177 ns | 138 ns |
 
 Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.69 fF, A1_N 2.66 fF, A2 2.73 fF, A2_N 3.01 fF, B1 2.88 fF, B1_N 2.62 fF
+Input capacitance: A1 2.7 fF, A1_N 2.66 fF, A2 2.73 fF, A2_N 3.01 fF, B1 2.88 fF, B1_N 2.62 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 50.2 ns | 67.7 ns | 168 ns | 144 ns |
-| A2 -> Z | positive_unate | 68.3 ns | 85.2 ns | 175 ns | 159 ns |
-| B1 -> Z | positive_unate | 54.4 ns | 63.2 ns | 160 ns | 156 ns |
-| A1 -> Z_N | negative_unate | 49.8 ns | 62.7 ns | 169 ns | 136 ns |
-| A2 -> Z_N | negative_unate | 50.5 ns | 60 ns | 167 ns | 140 ns |
-| B1 -> Z_N | negative_unate | 68.2 ns | 83 ns | 171 ns | 157 ns |
+| A1 -> Z | positive_unate | 50.2 ns | 66.5 ns | 166 ns | 141 ns |
+| A2 -> Z | positive_unate | 68.3 ns | 84 ns | 173 ns | 157 ns |
+| B1 -> Z | positive_unate | 54.2 ns | 61.9 ns | 158 ns | 153 ns |
+| A1 -> Z_N | negative_unate | 49.2 ns | 62 ns | 167 ns | 134 ns |
+| A2 -> Z_N | negative_unate | 49.8 ns | 59.3 ns | 164 ns | 137 ns |
+| B1 -> Z_N | negative_unate | 67.5 ns | 82.4 ns | 169 ns | 155 ns |
 
-Leakage (static power): 31 nW
+Leakage (static power): 31.1 nW
 
 Views: lib/lef/acscl.lef, lib/verilog/, lib/spice/; regenerated by `make views`. Delay plots are written to the build folder (datasheets/), not committed.

@@ -55,11 +55,11 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 4.21 fF, A_N 2.03 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 250 ns | 271 ns | 119 ns | 71.8 ns |
+| A -> X | positive_unate | 248 ns | 264 ns | 118 ns | 70.4 ns |
 
 Leakage (static power): 6.49 nW
 
@@ -67,23 +67,23 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 4.2 fF, A_N 1.89 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 719 ns, load 10.1 fF):
+At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 222 ns | 241 ns | 98.7 ns | 73 ns |
+| A -> X | positive_unate | 220 ns | 235 ns | 97.6 ns | 71.5 ns |
 
-Leakage (static power): 6.54 nW
+Leakage (static power): 6.55 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
 Input capacitance: A 4.22 fF, A_N 2.52 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 151 ns, load 11 fF):
+At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 86.3 ns | 87 ns | 57.2 ns | 39.8 ns |
+| A -> X | positive_unate | 85.5 ns | 85.4 ns | 56.5 ns | 39.2 ns |
 
 Leakage (static power): 32.1 nW
 
@@ -91,11 +91,11 @@ Leakage (static power): 32.1 nW
 
 Input capacitance: A 4.44 fF, A_N 2.2 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 153 ns, load 10.9 fF):
+At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 67.7 ns | 74.1 ns | 32.1 ns | 45.4 ns |
+| A -> X | positive_unate | 67.2 ns | 72.6 ns | 31.9 ns | 44.9 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -8,6 +8,7 @@
 | 2 | 7751dbd (all suites) | 60 s | 3101 s | 52 min 40 s | 227 passed, 6 failed, 6 known failures |
 | 3 | 6027a83 (all suites) | 66 s | 2090 s | 35 min 56 s | 232 passed, 1 failed, 6 known failures |
 | 4 | 3eb9929 (all suites) | 53 s | 1688 s | 29 min 1 s | 239 passed, 0 failed, no known failures; the other six cores busy with other work (load 6-8) |
+| 5 | 2a3db09 (all suites) | 33 s | 1252 s | 21 min 25 s | 240 passed, 0 failed, no known failures; machine otherwise idle |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -36,3 +37,7 @@ thread-count difference of run 3 is gone with KLU). Time per test file (s): cell
 139, sizing 92, block 76, kit XOR 12. Summary: 30 cells checked, 30 clean; 15 planted faults,
 15 caught; block route DRC 0, antenna 0, Magic DRC 0, KLayout DRC 0, LVS match, simulation adds;
 '239 passed, 0 failed'.
+
+Run 5: the sized cells and the faster channel search (layouts byte-identical for the cells that
+existed before it). Time per test file (s): cells 920, faults 41, views 4, Liberty 120, sizing
+72, block 79, kit XOR 12; '240 passed, 0 failed'.

@@ -99,7 +99,10 @@ def side_block(bias: bool) -> list[Inst]:
         Inst("x_nor2", C("nor2", 2), {"A": "t2", "B": "p3", "Y": "t3"}),
         Inst("x_oai21", C("oai21"), {"A1": "t1", "A2": "t2", "B1": "t3", "Y": "t4"}),
         Inst("x_oai22", C("oai22"), {"A1": "t1", "A2": "t2", "B1": "t3", "B2": "t4", "Y": "t5"}),
-        Inst("x_inv2", C("inv", 2), {"A": "t5", "Y": "t6"}),
+        Inst("x_nand3", C("nand3"), {"A": "t5", "B": "t1", "C": "p0", "Y": "t5a"}),
+        Inst("x_nor3", C("nor3"), {"A": "t5a", "B": "t2", "C": "p1", "Y": "t5b"}),
+        Inst("x_buf1", C("buf"), {"A": "t5b", "X": "t5c"}),
+        Inst("x_inv2", C("inv", 2), {"A": "t5c", "Y": "t6"}),
         Inst("x_inv4", C("inv", 4), {"A": "t6", "Y": "t7"}),
         Inst("x_buf2", C("buf", 2), {"A": "t7", "X": "q0"}),
         Inst("x_conb", C("conb"), {"HI": "q1", "LO": "q2"}),
@@ -119,8 +122,17 @@ def side_block(bias: bool) -> list[Inst]:
     p = {}
     _pair(p, "A1", "du4"), _pair(p, "A2", "du3"), _pair(p, "B1", "du2"), _dout(p, "du5")
     out.append(Inst("y_oa21", S("oa21"), p))
+    p = {}
+    _pair(p, "A", "du5"), _pair(p, "B", "du1"), _pair(p, "C", "du2"), _dout(p, "du6")
+    out.append(Inst("y_and3", S("and3"), p))
+    p = {}
+    _pair(p, "A", "du6"), _pair(p, "B", "du3"), _pair(p, "C", "du4"), _dout(p, "du7")
+    out.append(Inst("y_or3", S("or3"), p))
+    p = {}
+    _pair(p, "A1", "du7"), _pair(p, "A2", "du5"), _pair(p, "B1", "du6"), _pair(p, "B2", "du1"), _dout(p, "du8")
+    out.append(Inst("y_oa22", S("oa22"), p))
     p = {"X": "ys"}
-    _pair(p, "A", "du5")
+    _pair(p, "A", "du8")
     out.append(Inst("y_out", S("tocmos"), p))
     out += [Inst(f"y_decap{k}", S("decap", 4)) for k in range(4)]
     if bias:

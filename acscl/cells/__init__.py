@@ -10,9 +10,10 @@ def _cmos() -> list[CellSpec]:
     cells = [
         CellSpec("acscl_cmos__tap_1", "tap", width_sites=1,
                  notes="ptap to VGND, ntap to VPWR; placed every tap_pitch_sites"),
-        gate("inv", 1, "A"), gate("inv", 2, "A"), gate("inv", 4, "A"), buf(2),
+        gate("inv", 1, "A"), gate("inv", 2, "A"), gate("inv", 4, "A"), buf(1), buf(2),
         gate("nand2", 1, "A & B"), gate("nand2", 2, "A & B"),
         gate("nor2", 1, "A | B"), gate("nor2", 2, "A | B"),
+        gate("nand3", 1, "A & B & C"), gate("nor3", 1, "A | B | C"),
         gate("aoi21", 1, "(A1 & A2) | B1"), gate("oai21", 1, "(A1 | A2) & B1"),
         gate("aoi22", 1, "(A1 & A2) | (B1 & B2)"), gate("oai22", 1, "(A1 | A2) & (B1 | B2)"),
         CellSpec("acscl_cmos__conb_1", "tie", (), ("HI", "LO"), (
@@ -35,8 +36,9 @@ def _stscl() -> list[CellSpec]:
                  notes="rails only: parts an STSCL row region from a CMOS one (nwell.2a to the islands)"),
         stscl.gate("buf", 1, "A"),
         stscl.gate("and2", 1, "A & B"), stscl.gate("or2", 1, "A | B"),
+        stscl.gate("and3", 1, "A & B & C"), stscl.gate("or3", 1, "A | B | C"),
         stscl.gate("ao21", 1, "(A1 & A2) | B1"), stscl.gate("oa21", 1, "(A1 | A2) & B1"),
-        stscl.gate("ao22", 1, "(A1 & A2) | (B1 & B2)"),
+        stscl.gate("ao22", 1, "(A1 & A2) | (B1 & B2)"), stscl.gate("oa22", 1, "(A1 | A2) & (B1 | B2)"),
         stscl.from_cmos(), stscl.to_cmos(), stscl.replica_bias(),
     ]
 

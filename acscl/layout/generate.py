@@ -93,9 +93,12 @@ def _finish(lay: Layout, spec: CellSpec) -> Layout:
 
 
 def _npc(lay: Layout, W: float, rows_used):
-    """One npc band over both poly-contact rows, full cell width, so neighbours merge (npc.2)."""
-    ys = [T.pc_y[r] for r in rows_used]
+    """One npc band over the poly-contact rows used, full cell width, so neighbours merge (npc.2).
+    When the bands of the two rows would stand closer than npc.2, a cell using one row covers
+    both: a neighbour banded at the other row would otherwise face it corner to corner."""
     e = LICON / 2 + rule("licon.15")
+    close = T.pc_y[1] - T.pc_y[0] - 2 * e < rule("npc.2")
+    ys = list(T.pc_y) if close else [T.pc_y[r] for r in rows_used]
     lay.add("npc", 0, min(ys) - e, W, max(ys) + e)
 
 

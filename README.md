@@ -91,9 +91,10 @@ two-finger candidate of aoi21/oai21/aoi22/oai22.
 ## Cells
 
 CMOS (`acscl/cells/cmos.py` builds series-parallel gates from a pull-down expression; drives are
-fingers): inv_1/2/4, buf_2, nand2_1/2, nor2_1/2, aoi21_1, oai21_1, aoi22_1, oai22_1, conb_1, tap_1,
+fingers): inv_1/2/4, buf_1/2, nand2_1/2, nor2_1/2, nand3_1, nor3_1, aoi21_1, oai21_1, aoi22_1, oai22_1,
+conb_1, tap_1,
 fill_1/2/4. STSCL (`acscl/cells/stscl.py`, series-gated networks on one tail from an
-expression): buf_1, and2_1, or2_1, ao21_1, oa21_1, ao22_1 (each with both polarities on Z / Z_N;
+expression): buf_1, and2_1, or2_1, and3_1, or3_1, ao21_1, oa21_1, ao22_1, oa22_1 (each with both polarities on Z / Z_N;
 or2 and oa21 are their own networks, not remapped and2/ao21), the converters fromcmos_1 (CMOS A
 to differential Z/Z_N: an inverter makes A's complement and both steer a pair) and tocmos_1
 (differential A/A_N to full-swing X: the pair into a PMOS mirror, an inverter out), the

@@ -18,6 +18,14 @@ Swing: differential output of one stage with FO4 of the library buffer, settled;
 | acscl_scl__or2_1 | ss_100C_0v65_10nA | 235 | 196 | 166.2 | 204.8 | 0.81 | 8.19 | 6.43 | 3.11 | 234 | yes |
 | acscl_scl__or2_1 | tt_025C_0v65_50nA | 239 | 149 | 38.2 | 46.0 | 0.83 | 9.21 | 31.43 | 3.28 | 238 | yes |
 | acscl_scl__or2_1 | ss_100C_0v65_50nA | 231 | 196 | 38.2 | 45.2 | 0.84 | 9.05 | 31.72 | 2.94 | 230 | yes |
+| acscl_scl__and3_1 | tt_025C_0v65_10nA | 236 | 149 | 179.4 | 242.8 | 0.74 | 9.71 | 6.37 | 3.54 | 236 | yes |
+| acscl_scl__and3_1 | ss_100C_0v65_10nA | 228 | 196 | 188.3 | 240.6 | 0.78 | 9.62 | 6.41 | 2.87 | 227 | yes |
+| acscl_scl__and3_1 | tt_025C_0v65_50nA | 232 | 149 | 42.7 | 52.8 | 0.81 | 10.56 | 30.52 | 3.09 | 232 | yes |
+| acscl_scl__and3_1 | ss_100C_0v65_50nA | 222 | 196 | 43.0 | 52.2 | 0.82 | 10.45 | 31.27 | 2.72 | 219 | yes |
+| acscl_scl__or3_1 | tt_025C_0v65_10nA | 236 | 149 | 184.8 | 206.4 | 0.90 | 8.25 | 6.37 | 3.54 | 236 | yes |
+| acscl_scl__or3_1 | ss_100C_0v65_10nA | 228 | 196 | 193.2 | 203.1 | 0.95 | 8.12 | 6.41 | 2.87 | 227 | yes |
+| acscl_scl__or3_1 | tt_025C_0v65_50nA | 232 | 149 | 43.9 | 45.5 | 0.97 | 9.10 | 30.52 | 3.09 | 231 | yes |
+| acscl_scl__or3_1 | ss_100C_0v65_50nA | 222 | 196 | 44.0 | 44.4 | 0.99 | 8.89 | 31.27 | 2.72 | 219 | yes |
 | acscl_scl__ao21_1 | tt_025C_0v65_10nA | 237 | 149 | 162.8 | 207.1 | 0.79 | 8.28 | 6.37 | 3.67 | 237 | yes |
 | acscl_scl__ao21_1 | ss_100C_0v65_10nA | 232 | 196 | 170.4 | 204.4 | 0.83 | 8.17 | 6.39 | 2.98 | 231 | yes |
 | acscl_scl__ao21_1 | tt_025C_0v65_50nA | 233 | 149 | 39.4 | 45.6 | 0.86 | 9.11 | 30.38 | 3.08 | 233 | yes |
@@ -30,8 +38,12 @@ Swing: differential output of one stage with FO4 of the library buffer, settled;
 | acscl_scl__ao22_1 | ss_100C_0v65_10nA | 234 | 196 | 172.5 | 204.6 | 0.84 | 8.18 | 6.39 | 3.00 | 233 | yes |
 | acscl_scl__ao22_1 | tt_025C_0v65_50nA | 233 | 149 | 39.7 | 45.5 | 0.87 | 9.11 | 30.37 | 3.08 | 233 | yes |
 | acscl_scl__ao22_1 | ss_100C_0v65_50nA | 227 | 196 | 39.9 | 44.8 | 0.89 | 8.96 | 31.03 | 2.74 | 226 | yes |
+| acscl_scl__oa22_1 | tt_025C_0v65_10nA | 236 | 149 | 172.8 | 226.2 | 0.76 | 9.05 | 6.37 | 3.49 | 236 | yes |
+| acscl_scl__oa22_1 | ss_100C_0v65_10nA | 229 | 196 | 182.7 | 223.2 | 0.82 | 8.93 | 6.41 | 2.78 | 228 | yes |
+| acscl_scl__oa22_1 | tt_025C_0v65_50nA | 233 | 149 | 41.3 | 49.5 | 0.83 | 9.89 | 30.53 | 3.06 | 232 | yes |
+| acscl_scl__oa22_1 | ss_100C_0v65_50nA | 223 | 196 | 41.8 | 48.6 | 0.86 | 9.73 | 31.28 | 2.66 | 221 | yes |
 
-24 of 24 cell-corners pass.
+36 of 36 cell-corners pass.
 
 ## Converters (extracted R+C, every input vector, FO4 loads, replica bias in the loop)
 

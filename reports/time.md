@@ -4,11 +4,11 @@ CPU seconds summed over cells, the wall clock of this run, and the stage's budge
 
 | stage | cell-seconds | on 2 cores (s) | budget (s) | within |
 |---|---|---|---|---|
-| netlist | 0.7 | 0 | 60 | yes |
-| layout | 101.6 | 51 | 300 | yes |
-| drc | 490.8 | 245 | 600 | yes |
-| extract | 28.8 | 14 | 120 | yes |
-| lvs | 3.4 | 2 | 60 | yes |
-| sim | 488.9 | 244 | 900 | yes |
+| netlist | 0.9 | 0 | 60 | yes |
+| layout | 108.9 | 54 | 300 | yes |
+| drc | 582.9 | 291 | 600 | yes |
+| extract | 33.1 | 17 | 120 | yes |
+| lvs | 4.2 | 2 | 60 | yes |
+| sim | 764.3 | 382 | 900 | yes |
 
-Wall clock: 184 s on 8 workers. Budgets total 2040 s of the 3600 s landing check on 2 cores.
+Wall clock: 238 s on 8 workers. Budgets total 2040 s of the 3600 s landing check on 2 cores.

@@ -1,0 +1,21 @@
+// acscl_scl__or3_1: functional model from acscl/cells/models/acscl_scl__or3_1.v (the model the extracted simulations are checked against)
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 655.7 ns, load 9.853 fF
+`timescale 1ns / 1ps
+`celldefine
+// Differential or3: Z = A | B | C, Z_N its complement; an input pair that is not complementary gives x.
+module acscl_scl__or3_1 ( input A, input A_N, input B, input B_N, input C, input C_N, output Z, output Z_N);
+  wire ok = 1'b1 & (A ^ A_N) & (B ^ B_N) & (C ^ C_N);
+  wire f = A | B | C;
+  assign Z   = ok ? f  : 1'bx;
+  assign Z_N = ok ? ~f : 1'bx;
+  // specify: generated from the Liberty, see the header
+  specify
+    (A +=> Z) = (197.377, 284.070);
+    (B +=> Z) = (267.655, 356.315);
+    (C +=> Z) = (332.577, 441.976);
+    (A -=> Z_N) = (338.312, 253.135);
+    (B -=> Z_N) = (353.602, 249.049);
+    (C -=> Z_N) = (364.065, 265.443);
+  endspecify
+endmodule
+`endcelldefine

@@ -10,13 +10,13 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 
 | item | value |
 |---|---|
-| die | 57.96 x 61.20 um (3547 um2) |
-| core | 53.36 x 53.04 um (2830 um2) |
-| rows | 13 of 116 sites: 2 CMOS (below, on VPWR 1.8 V), 11 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, decap; no tap/fill/spacer) | 1540.9 um2 |
-| core utilisation | 54.4% |
-| signal wire length (routed) | 1887.2 um |
-| fill cells | 550 |
+| die | 57.96 x 65.28 um (3784 um2) |
+| core | 53.36 x 57.12 um (3048 um2) |
+| rows | 14 of 116 sites: 2 CMOS (below, on VPWR 1.8 V), 12 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
+| cell area (logic, tie, decap; no tap/fill/spacer) | 1691.0 um2 |
+| core utilisation | 55.5% |
+| signal wire length (routed) | 2084.2 um |
+| fill cells | 591 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -29,33 +29,39 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 |---|---|
 | acscl_cmos__aoi21_1 | 8 |
 | acscl_cmos__aoi22_1 | 4 |
+| acscl_cmos__buf_1 | 1 |
 | acscl_cmos__buf_2 | 1 |
 | acscl_cmos__conb_1 | 1 |
 | acscl_cmos__fill_1 | 10 |
-| acscl_cmos__fill_2 | 10 |
-| acscl_cmos__fill_4 | 10 |
+| acscl_cmos__fill_2 | 9 |
+| acscl_cmos__fill_4 | 7 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
 | acscl_cmos__inv_4 | 1 |
 | acscl_cmos__nand2_1 | 1 |
 | acscl_cmos__nand2_2 | 1 |
+| acscl_cmos__nand3_1 | 1 |
 | acscl_cmos__nor2_1 | 8 |
 | acscl_cmos__nor2_2 | 1 |
+| acscl_cmos__nor3_1 | 1 |
 | acscl_cmos__oai21_1 | 1 |
 | acscl_cmos__oai22_1 | 1 |
 | acscl_cmos__tap_1 | 10 |
 | acscl_scl__and2_1 | 1 |
+| acscl_scl__and3_1 | 1 |
 | acscl_scl__ao21_1 | 1 |
 | acscl_scl__ao22_1 | 12 |
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 520 |
+| acscl_scl__fill_1 | 565 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__oa21_1 | 1 |
+| acscl_scl__oa22_1 | 1 |
 | acscl_scl__or2_1 | 1 |
+| acscl_scl__or3_1 | 1 |
 | acscl_scl__spacer_1 | 1 |
-| acscl_scl__tap_1 | 54 |
+| acscl_scl__tap_1 | 59 |
 | acscl_scl__tocmos_1 | 6 |
 
 Every library cell used: yes
@@ -68,11 +74,13 @@ Every library cell used: yes
 | acscl_cmos__aoi21_1/A2 | 8 |
 | acscl_cmos__aoi21_1/B1 | 9 |
 | acscl_cmos__aoi21_1/Y | 29 |
-| acscl_cmos__aoi22_1/A1 | 5 |
-| acscl_cmos__aoi22_1/A2 | 3 |
-| acscl_cmos__aoi22_1/B1 | 3 |
-| acscl_cmos__aoi22_1/B2 | 4 |
-| acscl_cmos__aoi22_1/Y | 3 |
+| acscl_cmos__aoi22_1/A1 | 10 |
+| acscl_cmos__aoi22_1/A2 | 6 |
+| acscl_cmos__aoi22_1/B1 | 6 |
+| acscl_cmos__aoi22_1/B2 | 7 |
+| acscl_cmos__aoi22_1/Y | 6 |
+| acscl_cmos__buf_1/A | 3 |
+| acscl_cmos__buf_1/X | 8 |
 | acscl_cmos__buf_2/A | 3 |
 | acscl_cmos__buf_2/X | 8 |
 | acscl_cmos__conb_1/HI | 4 |
@@ -89,12 +97,20 @@ Every library cell used: yes
 | acscl_cmos__nand2_2/A | 3 |
 | acscl_cmos__nand2_2/B | 3 |
 | acscl_cmos__nand2_2/Y | 6 |
+| acscl_cmos__nand3_1/A | 4 |
+| acscl_cmos__nand3_1/B | 3 |
+| acscl_cmos__nand3_1/C | 3 |
+| acscl_cmos__nand3_1/Y | 5 |
 | acscl_cmos__nor2_1/A | 13 |
 | acscl_cmos__nor2_1/B | 9 |
 | acscl_cmos__nor2_1/Y | 15 |
 | acscl_cmos__nor2_2/A | 5 |
 | acscl_cmos__nor2_2/B | 3 |
 | acscl_cmos__nor2_2/Y | 4 |
+| acscl_cmos__nor3_1/A | 5 |
+| acscl_cmos__nor3_1/B | 3 |
+| acscl_cmos__nor3_1/C | 4 |
+| acscl_cmos__nor3_1/Y | 11 |
 | acscl_cmos__oai21_1/A1 | 5 |
 | acscl_cmos__oai21_1/A2 | 3 |
 | acscl_cmos__oai21_1/B1 | 5 |
@@ -110,6 +126,14 @@ Every library cell used: yes
 | acscl_scl__and2_1/B_N | 5 |
 | acscl_scl__and2_1/Z | 13 |
 | acscl_scl__and2_1/Z_N | 8 |
+| acscl_scl__and3_1/A | 3 |
+| acscl_scl__and3_1/A_N | 5 |
+| acscl_scl__and3_1/B | 5 |
+| acscl_scl__and3_1/B_N | 5 |
+| acscl_scl__and3_1/C | 5 |
+| acscl_scl__and3_1/C_N | 5 |
+| acscl_scl__and3_1/Z | 20 |
+| acscl_scl__and3_1/Z_N | 3 |
 | acscl_scl__ao21_1/A1 | 5 |
 | acscl_scl__ao21_1/A1_N | 5 |
 | acscl_scl__ao21_1/A2 | 5 |
@@ -118,16 +142,16 @@ Every library cell used: yes
 | acscl_scl__ao21_1/B1_N | 5 |
 | acscl_scl__ao21_1/Z | 6 |
 | acscl_scl__ao21_1/Z_N | 13 |
-| acscl_scl__ao22_1/A1 | 15 |
-| acscl_scl__ao22_1/A1_N | 15 |
-| acscl_scl__ao22_1/A2 | 15 |
-| acscl_scl__ao22_1/A2_N | 15 |
-| acscl_scl__ao22_1/B1 | 15 |
-| acscl_scl__ao22_1/B1_N | 15 |
-| acscl_scl__ao22_1/B2 | 15 |
-| acscl_scl__ao22_1/B2_N | 15 |
+| acscl_scl__ao22_1/A1 | 20 |
+| acscl_scl__ao22_1/A1_N | 20 |
+| acscl_scl__ao22_1/A2 | 20 |
+| acscl_scl__ao22_1/A2_N | 20 |
+| acscl_scl__ao22_1/B1 | 20 |
+| acscl_scl__ao22_1/B1_N | 20 |
+| acscl_scl__ao22_1/B2 | 20 |
+| acscl_scl__ao22_1/B2_N | 20 |
 | acscl_scl__ao22_1/Z | 12 |
-| acscl_scl__ao22_1/Z_N | 40 |
+| acscl_scl__ao22_1/Z_N | 48 |
 | acscl_scl__bias_1/VREF | 3 |
 | acscl_scl__buf_1/A | 5 |
 | acscl_scl__buf_1/A_N | 5 |
@@ -144,12 +168,30 @@ Every library cell used: yes
 | acscl_scl__oa21_1/B1_N | 5 |
 | acscl_scl__oa21_1/Z | 13 |
 | acscl_scl__oa21_1/Z_N | 6 |
+| acscl_scl__oa22_1/A1 | 5 |
+| acscl_scl__oa22_1/A1_N | 5 |
+| acscl_scl__oa22_1/A2 | 5 |
+| acscl_scl__oa22_1/A2_N | 5 |
+| acscl_scl__oa22_1/B1 | 5 |
+| acscl_scl__oa22_1/B1_N | 5 |
+| acscl_scl__oa22_1/B2 | 5 |
+| acscl_scl__oa22_1/B2_N | 5 |
+| acscl_scl__oa22_1/Z | 17 |
+| acscl_scl__oa22_1/Z_N | 6 |
 | acscl_scl__or2_1/A | 5 |
 | acscl_scl__or2_1/A_N | 5 |
 | acscl_scl__or2_1/B | 5 |
 | acscl_scl__or2_1/B_N | 5 |
 | acscl_scl__or2_1/Z | 8 |
 | acscl_scl__or2_1/Z_N | 13 |
+| acscl_scl__or3_1/A | 5 |
+| acscl_scl__or3_1/A_N | 3 |
+| acscl_scl__or3_1/B | 5 |
+| acscl_scl__or3_1/B_N | 5 |
+| acscl_scl__or3_1/C | 5 |
+| acscl_scl__or3_1/C_N | 5 |
+| acscl_scl__or3_1/Z | 3 |
+| acscl_scl__or3_1/Z_N | 7 |
 | acscl_scl__tocmos_1/A | 10 |
 | acscl_scl__tocmos_1/A_N | 6 |
 | acscl_scl__tocmos_1/X | 6 |
@@ -182,9 +224,9 @@ Result: **pass** (worst margin 0.1 of the supply)
 | 7, 1, 1 | 0 1001 | 0.00 1.80 0.00 0.00 1.80 | 0 1001 | 0.00 0.65 0.00 0.00 0.65 |
 | 12, 6, 1 | 1 0011 | 1.80 0.00 -0.00 1.80 1.80 | 1 0011 | 0.65 0.00 0.00 0.65 0.65 |
 | 15, 15, 1 | 1 1111 | 1.80 1.80 1.80 1.80 1.80 | 1 1111 | 0.65 0.65 0.65 0.65 0.65 |
-| 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 -0.00 0.65 0.65 |
+| 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
 
-The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.67 uA.
+The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.81 uA.
 
 ## Timing (OpenSTA)
 
@@ -194,22 +236,22 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only).
 |---|---|---|
 | cmos tt_025C_1v80 | cb0 -> cco | 1.1497 ns |
 | cmos ss_100C_1v60 | cb0 -> cco | 1.8456 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> sco | 1811.23 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> sco | 1858.71 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> sco | 467.926 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> sco | 449.924 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 2156.33 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 2229.94 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 543.487 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 513.456 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 11.7 |
+| openroad | 10.0 |
 | merge | 0.0 |
-| drc | 6.6 |
-| lvs | 19.6 |
-| sim | 33.7 |
+| drc | 5.1 |
+| lvs | 19.7 |
+| sim | 36.4 |
 | sta | 0.3 |
-| total | 71.9 |
+| total | 71.6 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.08 s, fill 0.01 s, pdn 0.0 s, route 10.49 s
+OpenROAD stages: floorplan 0.01 s, place 0.05 s, fill 0.01 s, pdn -0.0 s, route 9.18 s

@@ -6,11 +6,14 @@
 | [acscl_cmos__inv_1](acscl_cmos__inv_1.md) | `assign Y = ~A` | yes |
 | [acscl_cmos__inv_2](acscl_cmos__inv_2.md) | `assign Y = ~A` | yes |
 | [acscl_cmos__inv_4](acscl_cmos__inv_4.md) | `assign Y = ~A` | yes |
+| [acscl_cmos__buf_1](acscl_cmos__buf_1.md) | `assign X = A` | yes |
 | [acscl_cmos__buf_2](acscl_cmos__buf_2.md) | `assign X = A` | yes |
 | [acscl_cmos__nand2_1](acscl_cmos__nand2_1.md) | `assign Y = ~(A & B)` | yes |
 | [acscl_cmos__nand2_2](acscl_cmos__nand2_2.md) | `assign Y = ~(A & B)` | yes |
 | [acscl_cmos__nor2_1](acscl_cmos__nor2_1.md) | `assign Y = ~(A | B)` | yes |
 | [acscl_cmos__nor2_2](acscl_cmos__nor2_2.md) | `assign Y = ~(A | B)` | yes |
+| [acscl_cmos__nand3_1](acscl_cmos__nand3_1.md) | `assign Y = ~(A & B & C)` | yes |
+| [acscl_cmos__nor3_1](acscl_cmos__nor3_1.md) | `assign Y = ~(A | B | C)` | yes |
 | [acscl_cmos__aoi21_1](acscl_cmos__aoi21_1.md) | `assign Y = ~((A1 & A2) | B1)` | yes |
 | [acscl_cmos__oai21_1](acscl_cmos__oai21_1.md) | `assign Y = ~((A1 | A2) & B1)` | yes |
 | [acscl_cmos__aoi22_1](acscl_cmos__aoi22_1.md) | `assign Y = ~((A1 & A2) | (B1 & B2))` | yes |
@@ -26,9 +29,12 @@
 | [acscl_scl__buf_1](acscl_scl__buf_1.md) | `assign Z   = ok ? A  : 1'bx; assign Z_N = ok ? ~A : 1'bx` | yes |
 | [acscl_scl__and2_1](acscl_scl__and2_1.md) | `wire f = A & B; assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
 | [acscl_scl__or2_1](acscl_scl__or2_1.md) | `wire f = A | B; assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
+| [acscl_scl__and3_1](acscl_scl__and3_1.md) | `wire f = A & B & C; assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
+| [acscl_scl__or3_1](acscl_scl__or3_1.md) | `wire f = A | B | C; assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
 | [acscl_scl__ao21_1](acscl_scl__ao21_1.md) | `wire f = (A1 & A2) | B1; assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
 | [acscl_scl__oa21_1](acscl_scl__oa21_1.md) | `wire f = (A1 | A2) & B1; assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
 | [acscl_scl__ao22_1](acscl_scl__ao22_1.md) | `wire f = (A1 & A2) | (B1 & B2); assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
+| [acscl_scl__oa22_1](acscl_scl__oa22_1.md) | `wire f = (A1 | A2) & (B1 | B2); assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
 | [acscl_scl__fromcmos_1](acscl_scl__fromcmos_1.md) | `assign Z = A; assign Z_N = ~A` | yes |
 | [acscl_scl__tocmos_1](acscl_scl__tocmos_1.md) | `assign X = (A ^ A_N) ? A : 1'bx` | yes |
 | [acscl_scl__bias_1](acscl_scl__bias_1.md) | `bias` | yes |

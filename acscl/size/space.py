@@ -26,9 +26,10 @@ GRIDS = {
     "cmos": {"wn": (0.42, 0.52, 0.65, 0.80, 1.00), "wp": (0.64, 0.80, 1.00, 1.26), "fingers": (1, 2)},
     "stscl": {"pair_w": (0.42, 0.50, 0.65, 0.80, 1.00, 1.30, 1.60), "pair_l": (0.50, 0.65, 0.80, 1.00)},
 }
-SIZED = ("acscl_cmos__aoi21_1", "acscl_cmos__oai21_1", "acscl_cmos__aoi22_1", "acscl_cmos__oai22_1",
-         "acscl_scl__buf_1", "acscl_scl__and2_1", "acscl_scl__or2_1", "acscl_scl__ao21_1",
-         "acscl_scl__oa21_1", "acscl_scl__ao22_1")
+# The CMOS complex gates and every STSCL logic gate (not the converters, whose full-swing side
+# is an inverter, not a pair)
+SIZED = ("acscl_cmos__aoi21_1", "acscl_cmos__oai21_1", "acscl_cmos__aoi22_1", "acscl_cmos__oai22_1") + tuple(
+    n for n, c in library.CELLS.items() if c.style == "stscl" and c.kind == "logic" and not c.single)
 # Files whose code decides a candidate's layout, checks and score: part of the cache key.
 CODE = ("layout", "verify", "views", "flow.py", "netlist.py", "spec.py", "logic.py", "verilog.py",
         "char/bench.py", "size/bench.py", "size/space.py", "size/evaluate.py")

@@ -9,6 +9,7 @@
 | 3 | 6027a83 (all suites) | 66 s | 2090 s | 35 min 56 s | 232 passed, 1 failed, 6 known failures |
 | 4 | 3eb9929 (all suites) | 53 s | 1688 s | 29 min 1 s | 239 passed, 0 failed, no known failures; the other six cores busy with other work (load 6-8) |
 | 5 | 2a3db09 (all suites) | 33 s | 1252 s | 21 min 25 s | 240 passed, 0 failed, no known failures; machine otherwise idle |
+| 6 | b2750fe (all suites) | 32 s | 1703 s | 28 min 56 s | 270 passed, 0 failed, no known failures; 36 cells; other cores busy with sizing runs |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -41,3 +42,7 @@ thread-count difference of run 3 is gone with KLU). Time per test file (s): cell
 Run 5: the sized cells and the faster channel search (layouts byte-identical for the cells that
 existed before it). Time per test file (s): cells 920, faults 41, views 4, Liberty 120, sizing
 72, block 79, kit XOR 12; '240 passed, 0 failed'.
+
+Run 6: 36 cells (CMOS buf_1, nand3_1, nor3_1; STSCL and3_1, or3_1, oa22_1 added, all in the
+block). Time per test file (s): cells 1203, faults 44, views 8, Liberty 160, sizing 118, block
+138, kit XOR 29; '270 passed, 0 failed'.

@@ -10,12 +10,12 @@ module acscl_scl__and3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (266.700, 313.863);
-    (B +=> Z) = (269.053, 302.255);
-    (C +=> Z) = (279.264, 310.860);
-    (A -=> Z_N) = (249.388, 218.829);
-    (B -=> Z_N) = (314.323, 285.664);
-    (C -=> Z_N) = (386.300, 395.630);
+    (A +=> Z) = (253.961, 305.111);
+    (B +=> Z) = (254.278, 293.443);
+    (C +=> Z) = (265.563, 300.962);
+    (A -=> Z_N) = (247.785, 213.493);
+    (B -=> Z_N) = (304.035, 265.997);
+    (C -=> Z_N) = (369.588, 364.502);
   endspecify
 endmodule
 `endcelldefine

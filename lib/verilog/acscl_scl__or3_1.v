@@ -10,12 +10,12 @@ module acscl_scl__or3_1 ( input A, input A_N, input B, input B_N, input C, input
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (197.377, 284.070);
-    (B +=> Z) = (267.655, 356.315);
-    (C +=> Z) = (332.577, 441.976);
-    (A -=> Z_N) = (338.312, 253.135);
-    (B -=> Z_N) = (353.602, 249.049);
-    (C -=> Z_N) = (364.065, 265.443);
+    (A +=> Z) = (192.389, 277.131);
+    (B +=> Z) = (257.123, 338.231);
+    (C +=> Z) = (316.939, 412.357);
+    (A -=> Z_N) = (323.664, 241.136);
+    (B -=> Z_N) = (339.145, 240.492);
+    (C -=> Z_N) = (349.429, 256.625);
   endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | rows | 14 of 116 sites: 2 CMOS (below, on VPWR 1.8 V), 12 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
 | cell area (logic, tie, decap; no tap/fill/spacer) | 1691.0 um2 |
 | core utilisation | 55.5% |
-| signal wire length (routed) | 2084.2 um |
+| signal wire length (routed) | 1976.1 um |
 | fill cells | 591 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
@@ -142,16 +142,16 @@ Every library cell used: yes
 | acscl_scl__ao21_1/B1_N | 5 |
 | acscl_scl__ao21_1/Z | 6 |
 | acscl_scl__ao21_1/Z_N | 13 |
-| acscl_scl__ao22_1/A1 | 20 |
-| acscl_scl__ao22_1/A1_N | 20 |
-| acscl_scl__ao22_1/A2 | 20 |
-| acscl_scl__ao22_1/A2_N | 20 |
-| acscl_scl__ao22_1/B1 | 20 |
-| acscl_scl__ao22_1/B1_N | 20 |
-| acscl_scl__ao22_1/B2 | 20 |
-| acscl_scl__ao22_1/B2_N | 20 |
+| acscl_scl__ao22_1/A1 | 15 |
+| acscl_scl__ao22_1/A1_N | 15 |
+| acscl_scl__ao22_1/A2 | 15 |
+| acscl_scl__ao22_1/A2_N | 15 |
+| acscl_scl__ao22_1/B1 | 15 |
+| acscl_scl__ao22_1/B1_N | 15 |
+| acscl_scl__ao22_1/B2 | 15 |
+| acscl_scl__ao22_1/B2_N | 15 |
 | acscl_scl__ao22_1/Z | 12 |
-| acscl_scl__ao22_1/Z_N | 48 |
+| acscl_scl__ao22_1/Z_N | 40 |
 | acscl_scl__bias_1/VREF | 3 |
 | acscl_scl__buf_1/A | 5 |
 | acscl_scl__buf_1/A_N | 5 |
@@ -236,22 +236,22 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only).
 |---|---|---|
 | cmos tt_025C_1v80 | cb0 -> cco | 1.1497 ns |
 | cmos ss_100C_1v60 | cb0 -> cco | 1.8456 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 2156.33 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 2229.94 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 543.487 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 513.456 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 2120.86 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 2193.78 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 540.701 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 510.369 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 10.0 |
+| openroad | 12.4 |
 | merge | 0.0 |
-| drc | 5.1 |
-| lvs | 19.7 |
-| sim | 36.4 |
-| sta | 0.3 |
-| total | 71.6 |
+| drc | 7.8 |
+| lvs | 22.5 |
+| sim | 40.6 |
+| sta | 0.5 |
+| total | 83.8 |
 
-OpenROAD stages: floorplan 0.01 s, place 0.05 s, fill 0.01 s, pdn -0.0 s, route 9.18 s
+OpenROAD stages: floorplan 0.02 s, place 0.08 s, fill 0.01 s, pdn -0.0 s, route 11.19 s

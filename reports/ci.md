@@ -10,6 +10,7 @@
 | 4 | 3eb9929 (all suites) | 53 s | 1688 s | 29 min 1 s | 239 passed, 0 failed, no known failures; the other six cores busy with other work (load 6-8) |
 | 5 | 2a3db09 (all suites) | 33 s | 1252 s | 21 min 25 s | 240 passed, 0 failed, no known failures; machine otherwise idle |
 | 6 | b2750fe (all suites) | 32 s | 1703 s | 28 min 56 s | 270 passed, 0 failed, no known failures; 36 cells; other cores busy with sizing runs |
+| 7 | 6a9becc (all suites) | 38 s | 1929 s | 32 min 47 s | 270 passed, 0 failed, no known failures; 36 cells, sized and3/or3/oa22; machine otherwise idle |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -46,3 +47,8 @@ existed before it). Time per test file (s): cells 920, faults 41, views 4, Liber
 Run 6: 36 cells (CMOS buf_1, nand3_1, nor3_1; STSCL and3_1, or3_1, oa22_1 added, all in the
 block). Time per test file (s): cells 1203, faults 44, views 8, Liberty 160, sizing 118, block
 138, kit XOR 29; '270 passed, 0 failed'.
+
+Run 7: the head with every STSCL logic gate sized. Time per test file (s): cells 1446 (36 cells),
+faults 59, views 8, Liberty 177, sizing 103, block 106, kit XOR 25; summary: 36 cells checked,
+36 clean; 15 planted faults, 15 caught; block route DRC 0, antenna 0, Magic DRC 0, KLayout DRC 0,
+LVS match, simulation adds; '270 passed, 0 failed'.

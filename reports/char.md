@@ -54,3 +54,13 @@ Largest errors:
 | acscl_cmos__nor2_1 | B->Y | fall_transition | 1.232e-10 | 7.649e-15 | 8.6e-11 | 7.986e-11 | -7.1 |
 | acscl_cmos__inv_2 | A->Y | cell_fall | 4.648e-10 | 4.561e-14 | 2.142e-10 | 1.99e-10 | -7.1 |
 | acscl_cmos__inv_1 | A->Y | cell_fall | 4.648e-10 | 2.28e-14 | 2.144e-10 | 1.993e-10 | -7.0 |
+
+## Open: driven accuracy away from the recording point
+
+The STSCL tables drive each pair with the edges buf_1 gives it while loaded at index 2 of its
+own load axis; the driven check above sits next to that point (driver load between indices 1
+and 2). Moved to a light driver load and a light cell load (both between indices 0 and 1), the
+same driven check misses by up to 23% (ao22_1 A1->Z, tt 10 nA) and 30% (or3_1 A->Z, tt 50 nA):
+the table underestimates the delay. One recorded edge shape per cell does not hold over the
+driver's load range; the shape has to become a function of the driving slew (or the tables a
+function of a second input-edge parameter). Not yet done.

@@ -38,24 +38,28 @@ AXES = {
                      "loads": [0.5e-15, 1.5e-15, 4.5e-15, 13e-15, 40e-15], "window": 12e-9},
     # STSCL: axes in units of the cell's own tau = (V_SW / I_SS) C_self, C_self the extracted
     # capacitance of its output net: slews in tau, loads in C_self; window: largest input edge
-    # plus settle_taus x (V_SW / I_SS)(C_self + largest load). Pairs are driven with the edges
-    # a library buffer gives them (driver_shapes), scaled to each slew: `shape_load` is the index
-    # of that buffer's own load axis it drives beside the pins while the edges are recorded,
-    # `shape_step` their sampling (in slews).
+    # plus settle_taus x (V_SW / I_SS)(C_self + largest load). Inputs are driven with the edges
+    # the library cell that drives them gives (driver_shapes), scaled to each slew: `shape_load`
+    # is the index of that driver's own load axis it drives beside the pins while the edges are
+    # recorded, `shape_step` their sampling (in slews).
     # A cell whose inputs are all full-swing (fromcmos) takes `single_slew_taus`: its driver is
-    # an inverter (tocmos's output), whose edges are an order faster than a pair's.
+    # an inverter (tocmos's output), whose edges are an order faster than a pair's. A cell with
+    # pair inputs but no pair output (tocmos) takes its slews in the tau of `pair_driver`, the
+    # gate that drives pairs: its own C_self is an inverter's output node, and 75 of its tau fall
+    # short of the edge that buffer gives at the heavy end of its own load axis.
     "stscl": {"slew_taus": [2.0, 5.0, 12.0, 30.0, 75.0], "single_slew_taus": [0.5, 1.5, 5.0, 15.0, 50.0],
               "load_cself": [0.5, 1.5, 4.0, 10.0, 25.0],
-              "settle_taus": 10.0, "shape_load": 2, "shape_step": 0.05},
+              "settle_taus": 10.0, "shape_load": 2, "shape_step": 0.05, "pair_driver": "acscl_scl__buf_1"},
 }
 UNITS = {"time": 1e-9, "cap": 1e-12, "leak": 1e-9, "energy": 1e-12}   # ns, pF, nW, pJ
 DIGITS = 6                 # significant digits of every number written
 CHECK = {
     # off-grid points of the accuracy check: between these grid indices (geometric midpoints)
     "offgrid_cells": [(0, 0), (1, 2), (2, 1), (3, 3)],
-    # the check against a library-cell driver: its extra load sits between these load indices of
-    # its own axis, the cell's load between these of the cell's axis
-    "driver_load": (1, 2), "dut_load": (2, 3),
+    # the check against a library-cell driver: pairs of (driver's extra load, cell's load), each
+    # between these two load indices of the driver's own axis and of the cell's axis, from a
+    # light driver on a light cell to a heavy driver on a light cell
+    "driven": [((0, 1), (0, 1)), ((1, 2), (2, 3)), ((0, 1), (3, 4)), ((3, 4), (1, 2))],
     "max_error": 0.10,     # a table's interpolation within 10% of the direct simulation
 }
 # Committed Liberty against regenerated Liberty: |a - b| <= REL x max(|a|, |b|) + ABS x (the
@@ -152,18 +156,23 @@ def _rc(name: str, build_dir: Path) -> Path:
     return d / json.loads((d / "extract.json").read_text())["rc_netlist"]
 
 
-def axes(spec: CellSpec, corner: Corner, rc: Path, ramp: float = 1 / (LEVELS[2] - LEVELS[0])) -> tuple[list, list, float, float]:
+def axes(spec: CellSpec, corner: Corner, build_dir: Path, ramp: float = 1 / (LEVELS[2] - LEVELS[0])) -> tuple[list, list, float, float]:
     """Slews, loads, window, and for STSCL the cell's own tau (0 for CMOS). ramp: an input
     edge's whole duration in units of its 10-90% slew (a linear ramp's by default)."""
     if corner.style == "cmos":
         a = AXES[corner.name]
         return list(a["slews"]), [x * spec.drive for x in a["loads"]], a["window"], 0.0
     a = AXES["stscl"]
-    c_self = out_cap(rc, spec.outputs[0])
+    c_self = out_cap(_rc(spec.name, build_dir), spec.outputs[0])
     r = corner.vsw / corner.iss
     tau = r * c_self
-    full = all(p in spec.single for p in logical_inputs(spec))
-    slews = [tau * k for k in a["single_slew_taus" if full else "slew_taus"]]
+    ins = logical_inputs(spec)
+    if all(p in spec.single for p in ins):
+        slews = [tau * k for k in a["single_slew_taus"]]
+    else:
+        pair_out = any(f"{o}_N" in spec.outputs for o in spec.outputs)
+        c_in = c_self if pair_out else out_cap(_rc(a["pair_driver"], build_dir), library.get(a["pair_driver"]).outputs[0])
+        slews = [r * c_in * k for k in a["slew_taus"]]
     loads = [c_self * k for k in a["load_cself"]]
     window = slews[-1] * ramp + a["settle_taus"] * r * (c_self + loads[-1])
     return slews, loads, window, tau
@@ -184,21 +193,20 @@ def _geo(a: float, b: float) -> float:
     return float(np.sqrt(a * b))
 
 
-def driver_for(spec: CellSpec, corner: Corner, build_dir: Path, shape: bool = False) -> tuple[Driver, Path]:
-    """The library cell that drives the off-grid check: the CMOS inverter, the STSCL buffer, or
-    for the CMOS-level input of fromcmos the tocmos converter. Its extra load: between two points
-    of its own load axis (CHECK), or where it records the edges of the tables' inputs (AXES)."""
+def driver_for(spec: CellSpec, corner: Corner, build_dir: Path) -> tuple[Driver, list[float], float, float]:
+    """The library cell that drives the off-grid check and records the tables' input edges: the
+    CMOS inverter, the STSCL buffer, or for the CMOS-level input of fromcmos the tocmos
+    converter. Returns it with its own load axis, the middle of its own slew axis (its input
+    ramp) and its window."""
     name = ("acscl_cmos__inv_1" if spec.style == "cmos" else
             "acscl_scl__tocmos_1" if spec.single and spec.single[0] in spec.inputs else "acscl_scl__buf_1")
     dspec = library.get(name)
     rc = _rc(name, build_dir)
-    _, loads, _, _ = axes(dspec, corner, rc)
-    i, j = CHECK["driver_load"]
+    slews, loads, window, _ = axes(dspec, corner, build_dir)
     out = dspec.outputs[0]
     d = Driver(name, rc, subckt_ports(rc, name), pins(dspec, corner)[logical_inputs(dspec)[0]], out,
-               f"{out}_N" if f"{out}_N" in dspec.outputs else None,
-               loads[AXES["stscl"]["shape_load"]] if shape else _geo(loads[i], loads[j]))
-    return d, rc
+               f"{out}_N" if f"{out}_N" in dspec.outputs else None)
+    return d, loads, slews[len(slews) // 2], window
 
 
 def _ramp(shape: dict | None) -> float:
@@ -211,28 +219,30 @@ MODES = ("table", "offgrid", "driven", "shape")
 
 def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | None = None) -> tuple[Bench, dict]:
     """table: every arc at every grid point, and the leakage states. offgrid: every arc at
-    CHECK's points between grid points and at one point driven by a library cell. driven: the
-    first arc at that driven point only. shape: every arc driven by a library cell at the middle
-    of the cell's load axis, to record the edges its pins see (driver_shapes); table and offgrid
-    points drive the pairs with those edges (`shapes`: pin -> shape), other pins with ramps."""
+    CHECK's points between grid points and at CHECK's points driven by a library cell. driven:
+    the first arc at those driven points only. shape: every arc driven by a library cell at the
+    middle of the cell's load axis, to record the edges its pins see (driver_shapes); table and
+    offgrid points drive the inputs with those edges (`shapes`: pin -> shape), other pins with
+    ramps."""
     spec = library.get(name)
     rc = _rc(name, build_dir)
     rows = truth(spec, cell_dir(name, build_dir))
     shapes = shapes or {}
-    slews, loads, window, tau = axes(spec, corner, rc, max([_ramp(v) for v in shapes.values()] + [_ramp(None)]))
+    slews, loads, window, tau = axes(spec, corner, build_dir, max([_ramp(v) for v in shapes.values()] + [_ramp(None)]))
     driver, pts, arcs_ = None, [], arcs(spec, rows)
     if mode == "table":
-        pts = [(s, c, False) for s in slews for c in loads] if arcs_ else []
+        pts = [(s, c, None) for s in slews for c in loads] if arcs_ else []
     else:
         if mode == "offgrid":
-            pts = [(_geo(slews[i], slews[i + 1]), _geo(loads[j], loads[j + 1]), False) for i, j in CHECK["offgrid_cells"]]
+            pts = [(_geo(slews[i], slews[i + 1]), _geo(loads[j], loads[j + 1]), None) for i, j in CHECK["offgrid_cells"]]
         elif mode == "driven":
             arcs_ = arcs_[:1]
-        driver, drc = driver_for(spec, corner, build_dir, shape=mode == "shape")
-        i, j = CHECK["dut_load"]
-        # the driver's input ramp: the middle of its own slew axis
-        dslews, _, dwin, _ = axes(library.get(driver.name), corner, drc)
-        pts.append((dslews[len(dslews) // 2], loads[len(loads) // 2] if mode == "shape" else _geo(loads[i], loads[j]), True))
+        driver, dloads, dslew, dwin = driver_for(spec, corner, build_dir)
+        if mode == "shape":
+            pts.append((dslew, loads[len(loads) // 2], dloads[AXES["stscl"]["shape_load"]]))
+        else:
+            pts += [(dslew, _geo(loads[ci], loads[cj]), _geo(dloads[di], dloads[dj]))
+                    for (di, dj), (ci, cj) in CHECK["driven"]]
         window = max(window, dwin)
     ps = pins(spec, corner)
     for p, v in shapes.items():
@@ -244,31 +254,35 @@ def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | 
 
 
 def driver_shapes(name: str, corner: Corner, build_dir: Path, cwd: Path) -> dict:
-    """The edges each input pair of the cell sees from a library buffer (AXES' shape_load on
-    its outputs beside the cell's own pins), normalized (nldm.shape_of): pin -> shape. Tables
-    driven with these see what a library gate gives, not two mirrored ramps: an STSCL output
-    rises along its load's exponential and falls on the tail current, and a pair whose two
-    pins load the driver unequally (tocmos: the mirror side) gets unequal edges, so the pins
-    cross where they do in a block."""
+    """The edges each input of an STSCL cell sees from the library cell that drives it (the
+    buffer, or tocmos for a full-swing input; AXES' shape_load on its output beside the cell's
+    own pins), normalized (nldm.shape_of): pin -> shape. Tables driven with these see what a
+    library gate gives, not ramps: an STSCL output rises along its load's exponential and falls
+    on the tail current, a pair whose two pins load the driver unequally (tocmos: the mirror
+    side) gets unequal edges, and an inverter's edge has its own tail. One recording serves
+    every slew: timed on the differential, edges recorded at three or five driver loads and
+    picked by slew did not bring the driven check closer (largest delay error 6.2% with one,
+    6.7% with three or five; tt 10 nA, six cells)."""
     spec = library.get(name)
-    if spec.style != "stscl" or not any(p.pair for p in pins(spec, corner).values()):
+    if spec.style != "stscl":
         return {}
     b, _ = bench(name, corner, build_dir, "shape")
-    b.arcs = [a for a in b.arcs if b.pins[a.pin].pair]
+    if not b.arcs:
+        return {}
     text, (plan,) = deck([b], "shape")
     w = run_raw(text, cwd, cwd / "tools.log", "shape")
     t1, end = LEAD * b.window, b.window * (1 - 1 / STEPS)
     out = {}
     for cp in plan["copies"]:
-        k = cp["k"]
-        vp, vn = w[f"v(p{k})"], w[f"v(p{k}n)"]
+        k, pin = cp["k"], cp["arc"].pin
+        vp, vn = w[f"v(p{k})"], w[f"v(p{k}n)"] if b.pins[pin].pair else None
         edges = {}
         for te in (t1, t1 + b.window):
             rising = np.interp(te + end, w["time"], vp) > np.interp(te, w["time"], vp)
             edges["rise" if rising else "fall"] = shape_of(w["time"], vp, vn, te, end, AXES["stscl"]["shape_step"])
         if set(edges) != {"rise", "fall"}:
-            raise ToolError(f"{name} {corner.name}: {cp['arc'].pin}: the driver's edges are not a rise and a fall")
-        out[cp["arc"].pin] = edges
+            raise ToolError(f"{name} {corner.name}: {pin}: the driver's edges are not a rise and a fall")
+        out[pin] = edges
     return out
 
 
@@ -430,16 +444,20 @@ HEAD_STSCL = """/* {lib}: acscl STSCL cells, {corner} (sky130 '{process}' models
  * library buffer's tail and load at I_SS (at this corner: VBN {vbn} V, VBP {vbp} V).
  * Differential pins: every signal is a pair <p> / <p>_N swinging between VDD - V_SW and VDD. The
  * arcs are modelled on the positive pin (A -> Z and A -> Z_N, both outputs loaded by the same
- * capacitance; the pair driven with the edges a library buffer gives these pins, recorded per cell
- * and scaled to each slew of the axis, so A and A_N cross where they do behind a library gate), and the _N pins are declared with their capacitance but no arcs:
+ * capacitance; each input driven with the edges the library cell that drives such inputs gives
+ * it (the buffer for a pair, tocmos for fromcmos's full-swing A), recorded per cell and scaled to
+ * each slew of the axis), and the _N pins are declared with their capacitance but no arcs:
  * a timer sees each pair as one signal through its positive pin, which is where a synthesized
  * netlist's logic is, and a pair routed as two nets carries the same timing on both. The functions
  * are given on both outputs (Z_N the complement). Thresholds (50 % delay, 10-90 % transition) are of
- * each pin's own swing: V_SW for pairs, the measured settled levels of each output, 0..VDD for
- * the full-swing pins of the converters (fromcmos A, tocmos X).
+ * each signal's own settled swing: for a pair (input or output) its differential voltage p - p_N
+ * (about -V_SW .. +V_SW; 50 % is where the two pins cross, which is where the next pair switches,
+ * so delays add along a path whatever the shapes of the two edges), 0..VDD for the full-swing pins
+ * of the converters (fromcmos A, tocmos X).
  * Axes from each cell's own tau = (V_SW / I_SS) C_self, C_self the extracted capacitance of its
  * output net: slews {slew_taus} x tau ({single_slew_taus} x tau where every input is full-swing:
- * fromcmos, driven by an inverter), loads {load_cself} x C_self.
+ * fromcmos, driven by an inverter; {slew_taus} x the tau of {pair_driver}, the pairs' driver,
+ * for tocmos, whose own output is an inverter's), loads {load_cself} x C_self.
  * Static power: VDD x the measured supply current (VDD I_SS for a gate), independent of state.
  * VBN and VBP are pg_pins (pg_type internal_power, voltage_map at the bias above): bias rails joined
  * by abutment and fed by a bias generator, not signals, so a timer neither times nor reports them.
@@ -460,7 +478,8 @@ def library_text(corner: Corner, cells: list[tuple[CellSpec, float, dict | None,
         head = HEAD_STSCL.format(lib=lib, corner=corner.name, process=corner.process, vdd=corner.vdd,
                                  temp=corner.temp, iss_na=round(corner.iss * 1e9), vsw=corner.vsw,
                                  vbn=_n(bias.get("VBN", 0.0)), vbp=_n(bias.get("VBP", 0.0)),
-                                 slew_taus=a["slew_taus"], single_slew_taus=a["single_slew_taus"], load_cself=a["load_cself"], skipped=sk)
+                                 slew_taus=a["slew_taus"], single_slew_taus=a["single_slew_taus"], load_cself=a["load_cself"],
+                                 pair_driver=a["pair_driver"], skipped=sk)
     vmap = {"VPWR": corner.vdd, "VGND": 0.0}
     vmap.update({"VPB": corner.vdd, "VNB": 0.0} if corner.style == "cmos" else {"VNB": 0.0, **bias})
     L = [head, f"library ({lib}) {{", "  delay_model : table_lookup ;", "  time_unit : \"1ns\" ;",
@@ -596,8 +615,10 @@ def read_tables(lib_path: Path) -> dict:
 
 
 def offgrid_errors(res: dict, tabs: dict, driven: bool) -> list[dict]:
-    """Measured delay and transition at the check points beside the tables' interpolation."""
+    """Measured delay and transition at the check points beside the tables' interpolation. A
+    driven row's `case` is its place in CHECK['driven']."""
     rows = []
+    cases = sorted({cp["point"] for cp in res["copies"] if cp["driven"]})
     for cp in res["copies"]:
         if cp["driven"] != driven:
             continue
@@ -614,6 +635,7 @@ def offgrid_errors(res: dict, tabs: dict, driven: bool) -> list[dict]:
                     lib = interpolate(i1, i2, v, e["in_slew"], cp["load"])
                     rows.append({"cell": res["cell"], "arc": f"{cp['arc'].pin}->{o}", "table": kind,
                                  "slew": e["in_slew"], "load": cp["load"], "sim": val, "lib": lib,
+                                 "case": cases.index(cp["point"]) if driven else None,
                                  "error": (lib - val) / val, "inside": bool(i1[0] <= e["in_slew"] <= i1[-1])})
     return rows
 
@@ -746,16 +768,17 @@ def bench_char(corner_names: list[str], build_dir: Path = BUILD, out: Path = Pat
             f"{gen['results'][(cell, c)]['seconds']:.1f}" if (cell, c) in gen["results"] else "-" for c in corner_names) + " |")
     L += ["", "## Accuracy against direct simulation", "",
           "Each table's bilinear interpolation beside a simulation of the same extracted netlist at points "
-          "off the grid. Ideal sources (ramps; STSCL pairs: the buffer edges the tables are made with): every arc at the geometric midpoints of grid cells "
-          f"{CHECK['offgrid_cells']} (slew index, load index). Driven: every arc with its input driven by a "
-          "library cell (CMOS inv_1; STSCL buf_1; tocmos_1 for fromcmos) whose own extra load sits between "
-          f"points {CHECK['driver_load']} of its load axis, the cell's load between points {CHECK['dut_load']}: "
-          "the slew index is the slew measured at the pin (a real waveform, not a ramp). Errors in %, "
-          f"median / largest of |lib - sim| / sim; the check in the tests is the driven delay within "
-          f"{CHECK['max_error'] * 100:.0f}%.", "",
+          "off the grid. Ideal sources (ramps; STSCL pairs: the buffer edges the tables are made with): every "
+          f"arc at the geometric midpoints of grid cells {CHECK['offgrid_cells']} (slew index, load index). "
+          "Driven: every arc with its input driven by a library cell (CMOS inv_1; STSCL buf_1; tocmos_1 for "
+          "fromcmos), its input a ramp at the middle of its own slew axis, at each case of the table below "
+          "(the driver's extra load and the cell's load, each between two points of its own load axis): the "
+          "slew index is the slew measured at the pin (a real waveform, not a ramp; for a pair, of its "
+          "differential voltage). Errors in %, median / largest of |lib - sim| / sim; the check in the "
+          f"tests is the driven delay within {CHECK['max_error'] * 100:.0f}% at every case.", "",
           "| corner | ideal: delay | ideal: transition | driven: delay | driven: transition | driven slews outside the axis |",
           "|---|---|---|---|---|---|"]
-    worst = []
+    worst, by_case = [], []
     for c in corner_names:
         tabs = read_tables(libs / f"{lib_name(CORNERS[c])}.lib")
         rows = {True: [], False: []}
@@ -763,12 +786,17 @@ def bench_char(corner_names: list[str], build_dir: Path = BUILD, out: Path = Pat
             if cn == c:
                 for drv in (True, False):
                     rows[drv] += offgrid_errors(r, tabs, drv)
-        col = [_stats([x["error"] for x in rows[d] if x["table"].startswith(k)]) for d in (False, True) for k in ("cell", "r", "f")]
-        ideal_t = _stats([x["error"] for x in rows[False] if "transition" in x["table"]])
-        drv_t = _stats([x["error"] for x in rows[True] if "transition" in x["table"]])
-        L.append(f"| {c} | {col[0]} | {ideal_t} | {col[3]} | {drv_t} | "
+        delay = {d: _stats([x["error"] for x in rows[d] if x["table"].startswith("cell")]) for d in (False, True)}
+        trans = {d: _stats([x["error"] for x in rows[d] if "transition" in x["table"]]) for d in (False, True)}
+        L.append(f"| {c} | {delay[False]} | {trans[False]} | {delay[True]} | {trans[True]} | "
                  f"{sum(not x['inside'] for x in rows[True])} of {len(rows[True])} |")
+        by_case.append(f"| {c} | " + " | ".join(
+            _stats([x["error"] for x in rows[True] if x["case"] == i and x["table"].startswith("cell")])
+            for i in range(len(CHECK["driven"]))) + " |")
         worst += sorted(rows[True] + rows[False], key=lambda x: -abs(x["error"]))[:3]
+    L += ["", "Driven delay by case (driver's load indices, cell's load indices), median / largest %:", "",
+          "| corner | " + " | ".join(f"{d} / {c}" for d, c in CHECK["driven"]) + " |",
+          "|---|" + "---|" * len(CHECK["driven"])] + by_case
     L += ["", "Largest errors:", "", "| cell | arc | table | slew | load | sim | lib | error % |", "|---|---|---|---|---|---|---|---|"]
     for x in sorted(worst, key=lambda x: -abs(x["error"]))[:10]:
         L.append(f"| {x['cell']} | {x['arc']} | {x['table']} | {x['slew']:.4g} | {x['load']:.4g} | {x['sim']:.4g} | "

@@ -2,8 +2,10 @@
 (pin, input slew, output load) point as its own copy of the cell in one deck, so the model load
 (most of a small bench) is paid once. ngspice writes the waveforms to a binary raw file; delays,
 transitions, energies and pin charges are measured here from the waveforms, at thresholds taken
-from each pin's own levels (rails for full-swing pins, VDD - V_SW .. VDD for STSCL pairs, and the
-settled levels of STSCL outputs, whose swing is set by the bias, not by a rail).
+from each signal's own settled levels: a full-swing pin's voltage, and for an STSCL pair (input or
+output) the differential voltage p - p_N, whose 50 % point is the crossing of the two pins. A
+pair's event is where it crosses: that is where the next pair switches, whatever the shapes of
+its two edges, so delays add along a path whichever gate drives which.
 
 Also here: the same measurements on copies driven by a library cell (not an ideal ramp) at an
 off-grid slew and load, and the NLDM bilinear interpolation they are checked against."""
@@ -98,9 +100,9 @@ class Pin:
     lo: float
     hi: float
     pair: str | None = None   # the _N partner of a differential pin
-    # the edges' shape (a pair only): {'rise'|'fall': (t, p, n)}, t in units of the pin's own
-    # 10-90% slew from the edge's start, p and n the pin's and the partner's fraction of the way
-    # from the old level to the new one (driver_shape); None: linear ramps on both
+    # the edges' shape: {'rise'|'fall': (t, p, n)}, t in units of the signal's 10-90% slew (a
+    # pair's differential) from the edge's start, p and n the pin's and the partner's fraction of
+    # the way from the old level to the new one (shape_of); None: linear ramps
     shape: dict | None = None
 
 
@@ -112,15 +114,14 @@ class Arc:
 
 @dataclass
 class Driver:
-    """A library cell between an ideal ramp and the pin, with an extra load on its output that
-    sets the slew the pin sees."""
+    """A library cell between an ideal ramp and the pin; each driven point gives the extra load
+    on its output that sets the slew the pin sees."""
     name: str
     rc: Path
     ports: list[str]
     pin: Pin                  # the driver's input
     out: str                  # its output (and out_n, the partner, for a pair)
     out_n: str | None
-    cap: float
 
 
 @dataclass
@@ -133,7 +134,9 @@ class Bench:
     preamble: str
     arcs: list[Arc]
     pins: dict[str, Pin]
-    points: list[tuple]                        # (slew, load, driven): driven copies take the driver
+    # (slew, load, driver load): a copy with a driver load (not None) is driven by the driver
+    # cell, its input ramp at `slew`, that load beside the pin on the driver's output
+    points: list[tuple]
     window: float
     leak_states: list[dict] = field(default_factory=list)
     driver: Driver | None = None
@@ -148,7 +151,7 @@ def _points(lo: float, hi: float, t1: float, window: float, slew: float) -> str:
 
 def _wave(pin: Pin, t1: float, window: float, slew: float, partner: bool) -> str:
     """The PWL points of the pin (or its partner): its edge at t1 and back at t1 + window, a
-    linear ramp or, for a shaped pair, the driver's edges scaled to this slew."""
+    linear ramp or, for a shaped pin, the driver's edges scaled to this slew."""
     if not pin.shape:
         return _points(pin.hi, pin.lo, t1, window, slew) if partner else _points(pin.lo, pin.hi, t1, window, slew)
     start, sw = (pin.hi, pin.lo - pin.hi) if partner else (pin.lo, pin.hi - pin.lo)
@@ -167,16 +170,21 @@ def _source(name: str, node: str, pin: Pin, t1: float, window: float, slew: floa
     return s
 
 
-def shape_of(t: np.ndarray, vp: np.ndarray, vn: np.ndarray, te: float, end: float, step: float) -> tuple:
-    """One edge of a pair's waveforms (from te to te + end) as (t, p, n): p and n the fraction of
-    each pin's way, t from the first point where either pin has moved SHAPE_EDGE of its way, in
-    units of the positive pin's 10-90% slew, sampled every `step` slews until both are within
-    SHAPE_EDGE of their end."""
+def shape_of(t: np.ndarray, vp: np.ndarray, vn: np.ndarray | None, te: float, end: float, step: float) -> tuple:
+    """One edge of an input's waveforms (from te to te + end) as (t, p, n): p and n the
+    fraction of each pin's way (a full-swing pin, vn None: n is p), t from the first point where
+    either pin has moved SHAPE_EDGE of its way, in units of the signal's 10-90% slew (a pair's
+    differential, taken as (p + n) / 2: the bench gives both pins the same swing), sampled every
+    `step` slews until both are within SHAPE_EDGE of their end."""
     m = (t >= te) & (t <= te + end)
-    t, vp, vn = t[m], vp[m], vn[m]
-    p = (vp - vp[0]) / (vp[-1] - vp[0])
-    n = (vn - vn[0]) / (vn[-1] - vn[0])
-    lo, hi = (crossing(t, p, f, True, t[0]) for f in (LEVELS[0], LEVELS[2]))
+    t, vp = t[m], vp[m]
+
+    def way(v):
+        return (v - v[0]) / (v[-1] - v[0])
+    p = way(vp)
+    n = p if vn is None else way(vn[m])
+    d = (p + n) / 2
+    lo, hi = (crossing(t, d, f, True, t[0]) for f in (LEVELS[0], LEVELS[2]))
     if lo is None or hi is None:
         raise ToolError("driver shape: the edge did not cross its levels")
     slew = hi - lo
@@ -239,14 +247,15 @@ def deck(benches: list[Bench], name: str) -> tuple[str, list[dict]]:
         plan = {"copies": [], "leak": []}
         for arc in b.arcs:
             pin = b.pins[arc.pin]
-            for slew, load, driven in b.points:
+            for pt, (slew, load, dload) in enumerate(b.points):
                 k += 1
-                drive = (_driven(b.driver, k, pin, t1, window, slew) if driven
+                drive = (_driven(b.driver, k, pin, t1, window, slew, dload) if dload is not None
                          else _source(f"I{k}", f"I{k}", pin, t1, window, slew))
                 text, sv = _copy(b, k, arc, ports, drive, load, (f"SHI{n}", f"SLO{n}"))
                 s += text
                 saves += sv
-                plan["copies"].append({"k": k, "arc": arc, "slew": slew, "load": load, "driven": driven})
+                plan["copies"].append({"k": k, "arc": arc, "slew": slew, "load": load, "point": pt,
+                                       "driven": dload is not None})
         for state in b.leak_states:
             n += 1
             nets = dict(SUPPLY, VPWR=f"VL{n}", **{p: ("VPWR" if v else "0") for p, v in state.items()})
@@ -341,7 +350,7 @@ def _breakpoints(t1: float, window: float, fastest: float) -> str:
     return f"VBRK BRK 0 PWL(0 0 {pts})\nRBRK BRK 0 1\n"
 
 
-def _driven(d: Driver, k: int, pin: Pin, t1: float, window: float, slew: float) -> str:
+def _driven(d: Driver, k: int, pin: Pin, t1: float, window: float, slew: float, cap: float) -> str:
     s = _source(f"D{k}", f"D{k}", d.pin, t1, window, slew)
     nets = dict(SUPPLY, **{d.pin.name: f"D{k}", d.out: f"I{k}"})
     if d.pin.pair:
@@ -349,24 +358,31 @@ def _driven(d: Driver, k: int, pin: Pin, t1: float, window: float, slew: float) 
     if d.out_n:
         nets[d.out_n] = f"I{k}N" if pin.pair else f"DX{k}"
     s += inst(f"DRV{k}", d.name, d.ports, nets)
-    s += f"CD{k} I{k} 0 {d.cap:.6g}\n" + (f"CDN{k} I{k}N 0 {d.cap:.6g}\n" if pin.pair else "")
+    s += f"CD{k} I{k} 0 {cap:.6g}\n" + (f"CDN{k} I{k}N 0 {cap:.6g}\n" if pin.pair else "")
     return s
+
+
+def partners(names: list[str]) -> dict[str, str]:
+    """Each pin of a pair -> the other one (Z <-> Z_N)."""
+    return {a: b for a in names for b in names if b == f"{a}_N" or a == f"{b}_N"}
 
 
 def measure(b: Bench, w: dict[str, np.ndarray], plan: list[dict]) -> list[dict]:
     """Per copy, for each edge of its pin ('rise', 'fall' by the pin's own direction): the pin's
     slew, each moving output's delay and transition, supply energy, charge into the pin (and its
-    partner), and the supply current before the edge. Levels are the settled values before and
+    partner), and the supply current before the edge. A pair (input or output) is measured on its
+    differential voltage, a full-swing pin on its own; levels are the settled values before and
     after the edge, so a driven pin or a biased output is measured on its own swing."""
     t = w["time"]
     t1 = LEAD * b.window
-    lo, mid, hi = LEVELS
     end = b.window * (1 - 1 / STEPS)
+    outs = partners(b.spec.outputs)
     out = []
     for p in plan:
         k = p["k"]
         pin = b.pins[p["arc"].pin]
-        vin = w[f"v(p{k})"]
+        vp = w[f"v(p{k})"]
+        vin = vp - w[f"v(p{k}n)"] if pin.pair else vp
         rec = dict(p)
         for te in (t1, t1 + b.window):
             a0, a1 = at(t, vin, te), at(t, vin, te + end)
@@ -374,11 +390,14 @@ def measure(b: Bench, w: dict[str, np.ndarray], plan: list[dict]) -> list[dict]:
             ti = [crossing(t, vin, a0 + f * (a1 - a0), rising, te) for f in LEVELS]
             if None in ti:
                 raise ToolError(f"{b.spec.name} {b.corner.name}: the pin of copy {k} never crossed its levels")
-            e = {"in_slew": abs(ti[2] - ti[0]), "in_swing": abs(a1 - a0)}
+            # in_swing: the positive pin's own (its charge over it is its capacitance)
+            e = {"in_slew": abs(ti[2] - ti[0]), "in_swing": abs(at(t, vp, te + end) - at(t, vp, te))}
             for o in b.spec.outputs:
                 vo = w[f"v(o{k}_{o.lower()})"]
+                if o in outs:
+                    vo = vo - w[f"v(o{k}_{outs[o].lower()})"]
                 y0, y1 = at(t, vo, te), at(t, vo, te + end)
-                if abs(y1 - y0) < STILL * e["in_swing"]:
+                if abs(y1 - y0) < STILL * abs(a1 - a0):
                     continue   # this output does not move on this edge
                 up = y1 > y0
                 tl, tm, th = (crossing(t, vo, y0 + f * (y1 - y0), up, te) for f in LEVELS)
@@ -386,7 +405,7 @@ def measure(b: Bench, w: dict[str, np.ndarray], plan: list[dict]) -> list[dict]:
                     raise ToolError(f"{b.spec.name} {b.corner.name}: {o} of copy {k} did not settle in the window")
                 if abs(y1 - at(t, vo, te + SETTLED[0] * end)) > SETTLED[1] * abs(y1 - y0):
                     raise ToolError(f"{b.spec.name} {b.corner.name}: {o} of copy {k} still moves at the end of the window")
-                e[o] = {"dir": "rise" if up else "fall", "delay": tm - ti[1], "slew": th - tl, "swing": abs(y1 - y0)}
+                e[o] = {"dir": "rise" if up else "fall", "delay": tm - ti[1], "slew": th - tl}
             e["energy"] = b.corner.vdd * integral(t, w[f"i(vsd{k})"], te, te + b.window)
             e["q_in"] = abs(integral(t, w[f"i(vm{k})"], te, te + b.window))
             if pin.pair:

@@ -1,5 +1,5 @@
 // acscl_scl__and2_1: functional model from acscl/cells/models/acscl_scl__and2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 655.7 ns, load 9.853 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential and2: Z = A & B, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,10 +10,10 @@ module acscl_scl__and2_1 ( input A, input A_N, input B, input B_N, output Z, out
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (223.400, 279.630);
-    (B +=> Z) = (238.869, 282.542);
-    (A -=> Z_N) = (261.375, 203.934);
-    (B -=> Z_N) = (330.063, 287.637);
+    (A +=> Z) = (246.643, 241.967);
+    (B +=> Z) = (304.456, 274.092);
+    (A -=> Z_N) = (241.967, 246.643);
+    (B -=> Z_N) = (274.092, 304.456);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__and3_1: functional model from acscl/cells/models/acscl_scl__and3_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 655.7 ns, load 9.853 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential and3: Z = A & B & C, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__and3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (253.961, 305.111);
-    (B +=> Z) = (254.278, 293.443);
-    (C +=> Z) = (265.563, 300.962);
-    (A -=> Z_N) = (247.785, 213.493);
-    (B -=> Z_N) = (304.035, 265.997);
-    (C -=> Z_N) = (369.588, 364.502);
+    (A +=> Z) = (257.320, 250.330);
+    (B +=> Z) = (299.743, 269.382);
+    (C +=> Z) = (362.577, 305.582);
+    (A -=> Z_N) = (250.330, 257.320);
+    (B -=> Z_N) = (269.382, 299.743);
+    (C -=> Z_N) = (305.582, 362.577);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__ao22_1: functional model from acscl/cells/models/acscl_scl__ao22_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 655.7 ns, load 9.853 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential ao22: Z = (A1 & A2) | (B1 & B2), Z_N its complement; an input pair that is not complementary gives x.
@@ -10,14 +10,14 @@ module acscl_scl__ao22_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (192.697, 285.805);
-    (A2 +=> Z) = (191.372, 268.421);
-    (B1 +=> Z) = (273.348, 338.712);
-    (B2 +=> Z) = (287.268, 342.014);
-    (A1 -=> Z_N) = (253.912, 231.461);
-    (A2 -=> Z_N) = (316.995, 290.069);
-    (B1 -=> Z_N) = (287.802, 214.521);
-    (B2 -=> Z_N) = (359.912, 297.226);
+    (A1 +=> Z) = (247.721, 247.121);
+    (A2 +=> Z) = (286.024, 255.897);
+    (B1 +=> Z) = (267.774, 289.493);
+    (B2 +=> Z) = (324.086, 320.921);
+    (A1 -=> Z_N) = (247.121, 247.721);
+    (A2 -=> Z_N) = (255.897, 286.024);
+    (B1 -=> Z_N) = (289.493, 267.774);
+    (B2 -=> Z_N) = (320.921, 324.086);
   endspecify
 endmodule
 `endcelldefine

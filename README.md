@@ -56,16 +56,20 @@ One file per corner: `acscl_cmos__tt_025C_1v80.lib`, `acscl_cmos__ss_100C_1v60.l
 tail current and corner (`acscl_scl__tt_025C_0v65_10nA.lib`, `..._50nA`, and the ss ones). ngspice on
 each cell's Magic-extracted R+C netlist: NLDM delay and transition tables of 5 input slews x 5 output
 loads per arc, pin capacitance, CMOS internal energy and leakage by input state; STSCL axes in units of
-the cell's own tau = (V_SW / I_SS) C_out, static power VDD x the supply current, arcs on the positive
-pin of each pair (A -> Z, A -> Z_N), each pair driven with the edges a library buffer gives that cell's
-pins (recorded once per cell and corner, scaled to each slew: a pair's rising side follows its load's
-exponential, the falling one the tail current, and mirrored ramps missed driven arcs by up to 29%),
-VBN / VBP as pg_pins so a timer leaves them alone; tap, fill,
+the cell's own tau = (V_SW / I_SS) C_out (tocmos, whose output is an inverter's, takes its input slews
+in the buffer's tau), static power VDD x the supply current, arcs on the positive pin of each pair
+(A -> Z, A -> Z_N). A pair is timed on its differential voltage p - p_N: its 50 % point is where the
+two pins cross, which is where the next pair switches, so delays add along a path whatever the shape
+of the two edges (timed on the positive pin alone, a table missed driven arcs by up to 30% as the
+driver's load changed the edges). Each input is driven with the edges the library cell that drives
+such inputs gives it (the buffer for pairs, tocmos for fromcmos's A; recorded once per cell and
+corner, scaled to each slew). VBN / VBP are pg_pins so a timer leaves them alone; tap, fill,
 decap, spacer and bias cells with area and pg_pins. Each file's header states its conventions. One
 ngspice process per cell and corner runs the whole grid as a loop of small transients. The tests
 read every file with liberty-parser and OpenSTA, compare the committed files with regenerated ones
 (a sample of cells, within `REGEN_TOLERANCE`), and check one arc per cell, driven by a library cell at
-an off-grid slew and load, against the table (10%).
+off-grid slews and loads, against the table (10%): four cases of the driver's and the cell's loads
+(`CHECK['driven']`), from a light driver on a light cell to a heavy driver on a light cell.
 
 ## Sizing (`make size CELL=<name>`, acscl/size/)
 

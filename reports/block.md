@@ -236,22 +236,22 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only).
 |---|---|---|
 | cmos tt_025C_1v80 | cb0 -> cco | 1.1497 ns |
 | cmos ss_100C_1v60 | cb0 -> cco | 1.8456 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 2120.86 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 2193.78 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 540.701 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 510.369 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 1961.8 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 2041.25 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 481.528 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 465.122 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 12.4 |
+| openroad | 12.7 |
 | merge | 0.0 |
-| drc | 7.8 |
-| lvs | 22.5 |
-| sim | 40.6 |
-| sta | 0.5 |
-| total | 83.8 |
+| drc | 5.5 |
+| lvs | 24.2 |
+| sim | 34.7 |
+| sta | 0.4 |
+| total | 77.4 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.08 s, fill 0.01 s, pdn -0.0 s, route 11.19 s
+OpenROAD stages: floorplan 0.01 s, place 0.04 s, fill 0.0 s, pdn 0.0 s, route 11.91 s

@@ -4,11 +4,11 @@ CPU seconds summed over cells, the wall clock of this run, and the stage's budge
 
 | stage | cell-seconds | on 2 cores (s) | budget (s) | within |
 |---|---|---|---|---|
-| netlist | 1.0 | 1 | 60 | yes |
-| layout | 108.5 | 54 | 300 | yes |
-| drc | 743.6 | 372 | 600 | yes |
-| extract | 42.0 | 21 | 120 | yes |
-| lvs | 6.5 | 3 | 60 | yes |
-| sim | 1179.2 | 590 | 900 | yes |
+| netlist | 0.9 | 0 | 60 | yes |
+| layout | 104.9 | 52 | 300 | yes |
+| drc | 526.5 | 263 | 600 | yes |
+| extract | 29.2 | 15 | 120 | yes |
+| lvs | 4.1 | 2 | 60 | yes |
+| sim | 497.6 | 249 | 900 | yes |
 
-Wall clock: 393 s on 6 workers. Budgets total 2040 s of the 3600 s landing check on 2 cores.
+Wall clock: 191 s on 8 workers. Budgets total 2040 s of the 3600 s landing check on 2 cores.

@@ -58,14 +58,14 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.57 fF, A_N 2.49 fF, B 2.45 fF, B_N 2.41 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 223 ns | 280 ns | 797 ns | 551 ns |
-| B -> Z | positive_unate | 239 ns | 283 ns | 766 ns | 626 ns |
-| A -> Z_N | negative_unate | 261 ns | 204 ns | 799 ns | 489 ns |
-| B -> Z_N | negative_unate | 330 ns | 288 ns | 816 ns | 570 ns |
+| A -> Z | positive_unate | 247 ns | 242 ns | 660 ns | 646 ns |
+| B -> Z | positive_unate | 304 ns | 274 ns | 677 ns | 704 ns |
+| A -> Z_N | negative_unate | 242 ns | 247 ns | 646 ns | 660 ns |
+| B -> Z_N | negative_unate | 274 ns | 304 ns | 704 ns | 677 ns |
 
 Leakage (static power): 6.46 nW
 
@@ -73,29 +73,29 @@ Leakage (static power): 6.46 nW
 
 Input capacitance: A 2.57 fF, A_N 2.49 fF, B 2.48 fF, B_N 2.4 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 243 ns | 287 ns | 840 ns | 589 ns |
-| B -> Z | positive_unate | 249 ns | 286 ns | 801 ns | 659 ns |
-| A -> Z_N | negative_unate | 276 ns | 215 ns | 837 ns | 530 ns |
-| B -> Z_N | negative_unate | 353 ns | 297 ns | 864 ns | 603 ns |
+| A -> Z | positive_unate | 263 ns | 251 ns | 706 ns | 680 ns |
+| B -> Z | positive_unate | 315 ns | 285 ns | 713 ns | 741 ns |
+| A -> Z_N | negative_unate | 251 ns | 263 ns | 680 ns | 706 ns |
+| B -> Z_N | negative_unate | 285 ns | 315 ns | 741 ns | 713 ns |
 
 Leakage (static power): 6.47 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.79 fF, A_N 2.72 fF, B 2.82 fF, B_N 2.63 fF
+Input capacitance: A 2.79 fF, A_N 2.72 fF, B 2.81 fF, B_N 2.63 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 51.2 ns | 69.7 ns | 165 ns | 140 ns |
-| B -> Z | positive_unate | 53.4 ns | 66.9 ns | 161 ns | 148 ns |
-| A -> Z_N | negative_unate | 47.3 ns | 61.1 ns | 166 ns | 123 ns |
-| B -> Z_N | negative_unate | 62.2 ns | 80.9 ns | 173 ns | 135 ns |
+| A -> Z | positive_unate | 59 ns | 57.8 ns | 151 ns | 149 ns |
+| B -> Z | positive_unate | 71.2 ns | 63.6 ns | 157 ns | 156 ns |
+| A -> Z_N | negative_unate | 57.8 ns | 59 ns | 149 ns | 151 ns |
+| B -> Z_N | negative_unate | 63.6 ns | 71.2 ns | 156 ns | 157 ns |
 
 Leakage (static power): 31.9 nW
 
@@ -107,10 +107,10 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 52.3 ns | 63.7 ns | 166 ns | 143 ns |
-| B -> Z | positive_unate | 53.6 ns | 62.1 ns | 159 ns | 155 ns |
-| A -> Z_N | negative_unate | 48.4 ns | 59.5 ns | 158 ns | 135 ns |
-| B -> Z_N | negative_unate | 65.6 ns | 80.1 ns | 165 ns | 151 ns |
+| A -> Z | positive_unate | 58.6 ns | 55.8 ns | 154 ns | 150 ns |
+| B -> Z | positive_unate | 70.3 ns | 63.2 ns | 160 ns | 159 ns |
+| A -> Z_N | negative_unate | 55.8 ns | 58.6 ns | 150 ns | 154 ns |
+| B -> Z_N | negative_unate | 63.2 ns | 70.3 ns | 159 ns | 160 ns |
 
 Leakage (static power): 32.1 nW
 

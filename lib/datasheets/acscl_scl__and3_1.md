@@ -62,16 +62,16 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.51 fF, A_N 2.69 fF, B 2.87 fF, B_N 2.87 fF, C 2.58 fF, C_N 2.39 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 254 ns | 305 ns | 879 ns | 562 ns |
-| B -> Z | positive_unate | 254 ns | 293 ns | 873 ns | 605 ns |
-| C -> Z | positive_unate | 266 ns | 301 ns | 833 ns | 681 ns |
-| A -> Z_N | negative_unate | 248 ns | 213 ns | 805 ns | 452 ns |
-| B -> Z_N | negative_unate | 304 ns | 266 ns | 827 ns | 517 ns |
-| C -> Z_N | negative_unate | 370 ns | 365 ns | 857 ns | 586 ns |
+| A -> Z | positive_unate | 257 ns | 250 ns | 688 ns | 658 ns |
+| B -> Z | positive_unate | 300 ns | 269 ns | 705 ns | 693 ns |
+| C -> Z | positive_unate | 363 ns | 306 ns | 742 ns | 758 ns |
+| A -> Z_N | negative_unate | 250 ns | 257 ns | 658 ns | 688 ns |
+| B -> Z_N | negative_unate | 269 ns | 300 ns | 693 ns | 705 ns |
+| C -> Z_N | negative_unate | 306 ns | 363 ns | 758 ns | 742 ns |
 
 Leakage (static power): 6.42 nW
 
@@ -79,16 +79,16 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A 2.51 fF, A_N 2.69 fF, B 2.9 fF, B_N 2.86 fF, C 2.63 fF, C_N 2.37 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 284 ns | 314 ns | 943 ns | 604 ns |
-| B -> Z | positive_unate | 276 ns | 300 ns | 925 ns | 641 ns |
-| C -> Z | positive_unate | 277 ns | 303 ns | 876 ns | 712 ns |
-| A -> Z_N | negative_unate | 262 ns | 230 ns | 841 ns | 502 ns |
-| B -> Z_N | negative_unate | 327 ns | 284 ns | 869 ns | 563 ns |
-| C -> Z_N | negative_unate | 398 ns | 381 ns | 913 ns | 624 ns |
+| A -> Z | positive_unate | 282 ns | 261 ns | 750 ns | 692 ns |
+| B -> Z | positive_unate | 321 ns | 283 ns | 755 ns | 729 ns |
+| C -> Z | positive_unate | 378 ns | 319 ns | 781 ns | 801 ns |
+| A -> Z_N | negative_unate | 261 ns | 282 ns | 692 ns | 750 ns |
+| B -> Z_N | negative_unate | 283 ns | 321 ns | 729 ns | 755 ns |
+| C -> Z_N | negative_unate | 319 ns | 378 ns | 801 ns | 781 ns |
 
 Leakage (static power): 6.44 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.44 nW
 
 Input capacitance: A 2.73 fF, A_N 2.91 fF, B 3.22 fF, B_N 3.08 fF, C 2.99 fF, C_N 2.6 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 57.6 ns | 78.3 ns | 180 ns | 148 ns |
-| B -> Z | positive_unate | 56.8 ns | 73 ns | 179 ns | 150 ns |
-| C -> Z | positive_unate | 58.3 ns | 70.4 ns | 174 ns | 157 ns |
-| A -> Z_N | negative_unate | 44.8 ns | 64.6 ns | 164 ns | 118 ns |
-| B -> Z_N | negative_unate | 58.2 ns | 79.5 ns | 171 ns | 131 ns |
-| C -> Z_N | negative_unate | 73.1 ns | 101 ns | 183 ns | 139 ns |
+| A -> Z | positive_unate | 63.2 ns | 61.1 ns | 156 ns | 153 ns |
+| B -> Z | positive_unate | 73.2 ns | 65.1 ns | 164 ns | 155 ns |
+| C -> Z | positive_unate | 85.8 ns | 71 ns | 174 ns | 166 ns |
+| A -> Z_N | negative_unate | 61.1 ns | 63.2 ns | 153 ns | 156 ns |
+| B -> Z_N | negative_unate | 65.1 ns | 73.2 ns | 155 ns | 164 ns |
+| C -> Z_N | negative_unate | 71 ns | 85.8 ns | 166 ns | 174 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -117,12 +117,12 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 60.4 ns | 70.9 ns | 183 ns | 147 ns |
-| B -> Z | positive_unate | 58.5 ns | 65.7 ns | 180 ns | 153 ns |
-| C -> Z | positive_unate | 58.3 ns | 64.8 ns | 172 ns | 165 ns |
-| A -> Z_N | negative_unate | 45.6 ns | 63.6 ns | 157 ns | 129 ns |
-| B -> Z_N | negative_unate | 61.1 ns | 78.9 ns | 164 ns | 147 ns |
-| C -> Z_N | negative_unate | 76.8 ns | 102 ns | 176 ns | 157 ns |
+| A -> Z | positive_unate | 63.5 ns | 58.2 ns | 161 ns | 153 ns |
+| B -> Z | positive_unate | 72.9 ns | 63.4 ns | 168 ns | 157 ns |
+| C -> Z | positive_unate | 85.5 ns | 70.7 ns | 179 ns | 170 ns |
+| A -> Z_N | negative_unate | 58.2 ns | 63.5 ns | 153 ns | 161 ns |
+| B -> Z_N | negative_unate | 63.4 ns | 72.9 ns | 157 ns | 168 ns |
+| C -> Z_N | negative_unate | 70.7 ns | 85.5 ns | 170 ns | 179 ns |
 
 Leakage (static power): 31.8 nW
 

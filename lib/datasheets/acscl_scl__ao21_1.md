@@ -60,18 +60,18 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.59 fF, A2_N 2.53 fF, B1 2.41 fF, B1_N 2.45 fF
+Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.59 fF, A2_N 2.53 fF, B1 2.41 fF, B1_N 2.44 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 206 ns | 280 ns | 775 ns | 505 ns |
-| A2 -> Z | positive_unate | 210 ns | 270 ns | 769 ns | 543 ns |
-| B1 -> Z | positive_unate | 287 ns | 365 ns | 800 ns | 607 ns |
-| A1 -> Z_N | negative_unate | 269 ns | 218 ns | 862 ns | 486 ns |
-| A2 -> Z_N | negative_unate | 331 ns | 277 ns | 885 ns | 551 ns |
-| B1 -> Z_N | negative_unate | 306 ns | 218 ns | 803 ns | 589 ns |
+| A1 -> Z | positive_unate | 245 ns | 245 ns | 652 ns | 653 ns |
+| A2 -> Z | positive_unate | 286 ns | 262 ns | 681 ns | 693 ns |
+| B1 -> Z | positive_unate | 278 ns | 310 ns | 718 ns | 684 ns |
+| A1 -> Z_N | negative_unate | 245 ns | 245 ns | 653 ns | 652 ns |
+| A2 -> Z_N | negative_unate | 262 ns | 286 ns | 693 ns | 681 ns |
+| B1 -> Z_N | negative_unate | 310 ns | 278 ns | 684 ns | 718 ns |
 
 Leakage (static power): 6.42 nW
 
@@ -79,16 +79,16 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.62 fF, A2_N 2.51 fF, B1 2.4 fF, B1_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 224 ns | 294 ns | 819 ns | 558 ns |
-| A2 -> Z | positive_unate | 220 ns | 281 ns | 802 ns | 589 ns |
-| B1 -> Z | positive_unate | 310 ns | 379 ns | 852 ns | 654 ns |
-| A1 -> Z_N | negative_unate | 295 ns | 230 ns | 922 ns | 528 ns |
-| A2 -> Z_N | negative_unate | 366 ns | 291 ns | 944 ns | 589 ns |
-| B1 -> Z_N | negative_unate | 323 ns | 222 ns | 845 ns | 617 ns |
+| A1 -> Z | positive_unate | 261 ns | 262 ns | 698 ns | 702 ns |
+| A2 -> Z | positive_unate | 299 ns | 282 ns | 720 ns | 742 ns |
+| B1 -> Z | positive_unate | 291 ns | 323 ns | 762 ns | 722 ns |
+| A1 -> Z_N | negative_unate | 262 ns | 261 ns | 702 ns | 698 ns |
+| A2 -> Z_N | negative_unate | 282 ns | 299 ns | 742 ns | 720 ns |
+| B1 -> Z_N | negative_unate | 323 ns | 291 ns | 722 ns | 762 ns |
 
 Leakage (static power): 6.44 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.44 nW
 
 Input capacitance: A1 2.65 fF, A1_N 2.68 fF, A2 2.95 fF, A2_N 2.74 fF, B1 2.63 fF, B1_N 2.81 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 48.2 ns | 71.5 ns | 160 ns | 136 ns |
-| A2 -> Z | positive_unate | 48.6 ns | 67 ns | 158 ns | 138 ns |
-| B1 -> Z | positive_unate | 66.4 ns | 89.9 ns | 169 ns | 146 ns |
-| A1 -> Z_N | negative_unate | 49 ns | 65.5 ns | 176 ns | 126 ns |
-| A2 -> Z_N | negative_unate | 63.2 ns | 82.1 ns | 183 ns | 139 ns |
-| B1 -> Z_N | negative_unate | 55.3 ns | 62.8 ns | 170 ns | 136 ns |
+| A1 -> Z | positive_unate | 59.7 ns | 60 ns | 151 ns | 151 ns |
+| A2 -> Z | positive_unate | 69.5 ns | 63.7 ns | 161 ns | 155 ns |
+| B1 -> Z | positive_unate | 64.7 ns | 72.7 ns | 157 ns | 158 ns |
+| A1 -> Z_N | negative_unate | 60 ns | 59.7 ns | 151 ns | 151 ns |
+| A2 -> Z_N | negative_unate | 63.7 ns | 69.5 ns | 155 ns | 161 ns |
+| B1 -> Z_N | negative_unate | 72.7 ns | 64.7 ns | 158 ns | 157 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -117,12 +117,12 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 48.4 ns | 66 ns | 160 ns | 137 ns |
-| A2 -> Z | positive_unate | 48 ns | 61.2 ns | 157 ns | 140 ns |
-| B1 -> Z | positive_unate | 68.4 ns | 87.2 ns | 167 ns | 160 ns |
-| A1 -> Z_N | negative_unate | 51.7 ns | 63.3 ns | 172 ns | 136 ns |
-| A2 -> Z_N | negative_unate | 68.1 ns | 80.5 ns | 177 ns | 153 ns |
-| B1 -> Z_N | negative_unate | 57.8 ns | 60.8 ns | 163 ns | 150 ns |
+| A1 -> Z | positive_unate | 58.4 ns | 58.9 ns | 153 ns | 153 ns |
+| A2 -> Z | positive_unate | 67.6 ns | 63.6 ns | 164 ns | 158 ns |
+| B1 -> Z | positive_unate | 64.7 ns | 72 ns | 161 ns | 162 ns |
+| A1 -> Z_N | negative_unate | 58.9 ns | 58.4 ns | 153 ns | 153 ns |
+| A2 -> Z_N | negative_unate | 63.6 ns | 67.6 ns | 158 ns | 164 ns |
+| B1 -> Z_N | negative_unate | 72 ns | 64.7 ns | 162 ns | 161 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -66,18 +66,18 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A1 2.44 fF, A1_N 2.46 fF, A2 2.59 fF, A2_N 2.51 fF, B1 2.5 fF, B1_N 2.57 fF, B2 2.45 fF, B2_N 2.46 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 193 ns | 286 ns | 772 ns | 462 ns |
-| A2 -> Z | positive_unate | 191 ns | 268 ns | 773 ns | 477 ns |
-| B1 -> Z | positive_unate | 273 ns | 339 ns | 821 ns | 551 ns |
-| B2 -> Z | positive_unate | 287 ns | 342 ns | 797 ns | 611 ns |
-| A1 -> Z_N | negative_unate | 254 ns | 231 ns | 877 ns | 454 ns |
-| A2 -> Z_N | negative_unate | 317 ns | 290 ns | 916 ns | 510 ns |
-| B1 -> Z_N | negative_unate | 288 ns | 215 ns | 855 ns | 533 ns |
-| B2 -> Z_N | negative_unate | 360 ns | 297 ns | 872 ns | 618 ns |
+| A1 -> Z | positive_unate | 248 ns | 247 ns | 644 ns | 642 ns |
+| A2 -> Z | positive_unate | 286 ns | 256 ns | 693 ns | 667 ns |
+| B1 -> Z | positive_unate | 268 ns | 289 ns | 700 ns | 683 ns |
+| B2 -> Z | positive_unate | 324 ns | 321 ns | 714 ns | 720 ns |
+| A1 -> Z_N | negative_unate | 247 ns | 248 ns | 642 ns | 644 ns |
+| A2 -> Z_N | negative_unate | 256 ns | 286 ns | 667 ns | 693 ns |
+| B1 -> Z_N | negative_unate | 289 ns | 268 ns | 683 ns | 700 ns |
+| B2 -> Z_N | negative_unate | 321 ns | 324 ns | 720 ns | 714 ns |
 
 Leakage (static power): 6.39 nW
 
@@ -85,18 +85,18 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A1 2.44 fF, A1_N 2.46 fF, A2 2.62 fF, A2_N 2.5 fF, B1 2.49 fF, B1_N 2.6 fF, B2 2.46 fF, B2_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 210 ns | 301 ns | 818 ns | 516 ns |
-| A2 -> Z | positive_unate | 201 ns | 281 ns | 808 ns | 522 ns |
-| B1 -> Z | positive_unate | 305 ns | 351 ns | 879 ns | 604 ns |
-| B2 -> Z | positive_unate | 311 ns | 351 ns | 847 ns | 660 ns |
-| A1 -> Z_N | negative_unate | 280 ns | 244 ns | 936 ns | 499 ns |
-| A2 -> Z_N | negative_unate | 354 ns | 307 ns | 975 ns | 552 ns |
-| B1 -> Z_N | negative_unate | 305 ns | 225 ns | 896 ns | 572 ns |
-| B2 -> Z_N | negative_unate | 385 ns | 304 ns | 920 ns | 652 ns |
+| A1 -> Z | positive_unate | 264 ns | 264 ns | 689 ns | 687 ns |
+| A2 -> Z | positive_unate | 301 ns | 275 ns | 731 ns | 714 ns |
+| B1 -> Z | positive_unate | 288 ns | 302 ns | 753 ns | 723 ns |
+| B2 -> Z | positive_unate | 339 ns | 335 ns | 761 ns | 765 ns |
+| A1 -> Z_N | negative_unate | 264 ns | 264 ns | 687 ns | 689 ns |
+| A2 -> Z_N | negative_unate | 275 ns | 301 ns | 714 ns | 731 ns |
+| B1 -> Z_N | negative_unate | 302 ns | 288 ns | 723 ns | 753 ns |
+| B2 -> Z_N | negative_unate | 335 ns | 339 ns | 765 ns | 761 ns |
 
 Leakage (static power): 6.42 nW
 
@@ -104,18 +104,18 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A1 2.66 fF, A1_N 2.67 fF, A2 2.95 fF, A2_N 2.72 fF, B1 2.71 fF, B1_N 2.93 fF, B2 2.8 fF, B2_N 2.81 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 46.4 ns | 71.6 ns | 159 ns | 126 ns |
-| A2 -> Z | positive_unate | 45.7 ns | 65.7 ns | 159 ns | 123 ns |
-| B1 -> Z | positive_unate | 64.7 ns | 87.8 ns | 171 ns | 145 ns |
-| B2 -> Z | positive_unate | 66.6 ns | 84.1 ns | 168 ns | 148 ns |
-| A1 -> Z_N | negative_unate | 46.9 ns | 67.2 ns | 178 ns | 119 ns |
-| A2 -> Z_N | negative_unate | 61.5 ns | 83.7 ns | 188 ns | 132 ns |
-| B1 -> Z_N | negative_unate | 52.2 ns | 64 ns | 176 ns | 131 ns |
-| B2 -> Z_N | negative_unate | 67.8 ns | 82.9 ns | 183 ns | 144 ns |
+| A1 -> Z | positive_unate | 59.9 ns | 60.1 ns | 149 ns | 148 ns |
+| A2 -> Z | positive_unate | 69.4 ns | 62.4 ns | 162 ns | 149 ns |
+| B1 -> Z | positive_unate | 64.6 ns | 70.5 ns | 156 ns | 161 ns |
+| B2 -> Z | positive_unate | 76.1 ns | 75.9 ns | 161 ns | 161 ns |
+| A1 -> Z_N | negative_unate | 60.1 ns | 59.9 ns | 148 ns | 149 ns |
+| A2 -> Z_N | negative_unate | 62.4 ns | 69.4 ns | 149 ns | 162 ns |
+| B1 -> Z_N | negative_unate | 70.5 ns | 64.6 ns | 161 ns | 156 ns |
+| B2 -> Z_N | negative_unate | 75.9 ns | 76.1 ns | 161 ns | 161 ns |
 
 Leakage (static power): 30.9 nW
 
@@ -127,14 +127,14 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 46.2 ns | 66.7 ns | 160 ns | 126 ns |
-| A2 -> Z | positive_unate | 44.3 ns | 59.9 ns | 158 ns | 122 ns |
-| B1 -> Z | positive_unate | 67.9 ns | 82.8 ns | 171 ns | 154 ns |
-| B2 -> Z | positive_unate | 69.1 ns | 80.3 ns | 166 ns | 161 ns |
-| A1 -> Z_N | negative_unate | 49 ns | 65.7 ns | 173 ns | 128 ns |
-| A2 -> Z_N | negative_unate | 66 ns | 83.2 ns | 182 ns | 145 ns |
-| B1 -> Z_N | negative_unate | 53.7 ns | 61.9 ns | 169 ns | 143 ns |
-| B2 -> Z_N | negative_unate | 71.6 ns | 81.4 ns | 175 ns | 162 ns |
+| A1 -> Z | positive_unate | 58.9 ns | 59 ns | 151 ns | 150 ns |
+| A2 -> Z | positive_unate | 67.8 ns | 61.9 ns | 166 ns | 151 ns |
+| B1 -> Z | positive_unate | 64.7 ns | 68.6 ns | 160 ns | 163 ns |
+| B2 -> Z | positive_unate | 76 ns | 75.8 ns | 166 ns | 166 ns |
+| A1 -> Z_N | negative_unate | 59 ns | 58.9 ns | 150 ns | 151 ns |
+| A2 -> Z_N | negative_unate | 61.9 ns | 67.8 ns | 151 ns | 166 ns |
+| B1 -> Z_N | negative_unate | 68.6 ns | 64.7 ns | 163 ns | 160 ns |
+| B2 -> Z_N | negative_unate | 75.8 ns | 76 ns | 166 ns | 166 ns |
 
 Leakage (static power): 31.4 nW
 

@@ -52,14 +52,14 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.46 fF, A_N 2.5 fF
+Input capacitance: A 2.46 fF, A_N 2.49 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 222 ns | 279 ns | 719 ns | 592 ns |
-| A -> Z_N | negative_unate | 287 ns | 210 ns | 761 ns | 558 ns |
+| A -> Z | positive_unate | 250 ns | 250 ns | 652 ns | 652 ns |
+| A -> Z_N | negative_unate | 250 ns | 250 ns | 652 ns | 652 ns |
 
 Leakage (static power): 6.49 nW
 
@@ -67,12 +67,12 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 2.47 fF, A_N 2.5 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 232 ns | 286 ns | 749 ns | 625 ns |
-| A -> Z_N | negative_unate | 303 ns | 214 ns | 799 ns | 585 ns |
+| A -> Z | positive_unate | 259 ns | 259 ns | 683 ns | 683 ns |
+| A -> Z_N | negative_unate | 259 ns | 259 ns | 683 ns | 683 ns |
 
 Leakage (static power): 6.5 nW
 
@@ -80,12 +80,12 @@ Leakage (static power): 6.5 nW
 
 Input capacitance: A 2.7 fF, A_N 2.73 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 50.3 ns | 68 ns | 152 ns | 140 ns |
-| A -> Z_N | negative_unate | 51.9 ns | 60.9 ns | 161 ns | 129 ns |
+| A -> Z | positive_unate | 58.3 ns | 58.4 ns | 145 ns | 146 ns |
+| A -> Z_N | negative_unate | 58.4 ns | 58.3 ns | 146 ns | 145 ns |
 
 Leakage (static power): 32.4 nW
 
@@ -97,8 +97,8 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 50.6 ns | 63.4 ns | 150 ns | 146 ns |
-| A -> Z_N | negative_unate | 54 ns | 59 ns | 154 ns | 143 ns |
+| A -> Z | positive_unate | 57.3 ns | 57.4 ns | 148 ns | 148 ns |
+| A -> Z_N | negative_unate | 57.4 ns | 57.3 ns | 148 ns | 148 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -55,38 +55,38 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 4.06 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 466 ns | 349 ns | 671 ns | 505 ns |
-| A -> Z_N | negative_unate | 115 ns | 433 ns | 789 ns | 535 ns |
+| A -> Z | positive_unate | 416 ns | 267 ns | 601 ns | 753 ns |
+| A -> Z_N | negative_unate | 267 ns | 416 ns | 753 ns | 601 ns |
 
-Leakage (static power): 6.49 nW
+Leakage (static power): 6.5 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
 Input capacitance: A 4.05 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 477 ns | 162 ns | 674 ns | 484 ns |
-| A -> Z_N | negative_unate | 170 ns | 443 ns | 812 ns | 543 ns |
+| A -> Z | positive_unate | 417 ns | 173 ns | 605 ns | 622 ns |
+| A -> Z_N | negative_unate | 173 ns | 417 ns | 622 ns | 605 ns |
 
-Leakage (static power): 6.5 nW
+Leakage (static power): 6.51 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
 Input capacitance: A 4.16 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 116 ns | 117 ns | 141 ns | 117 ns |
-| A -> Z_N | negative_unate | 6.63 ns | 110 ns | 162 ns | 120 ns |
+| A -> Z | positive_unate | 108 ns | 90.4 ns | 131 ns | 210 ns |
+| A -> Z_N | negative_unate | 90.4 ns | 108 ns | 210 ns | 131 ns |
 
 Leakage (static power): 32.5 nW
 
@@ -98,8 +98,8 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 113 ns | 79 ns | 132 ns | 124 ns |
-| A -> Z_N | negative_unate | 15 ns | 111 ns | 158 ns | 132 ns |
+| A -> Z | positive_unate | 103 ns | 60 ns | 130 ns | 172 ns |
+| A -> Z_N | negative_unate | 60 ns | 103 ns | 172 ns | 130 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -62,16 +62,16 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A1 2.47 fF, A1_N 2.43 fF, A2 2.53 fF, A2_N 2.59 fF, B1 2.45 fF, B1_N 2.41 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 212 ns | 285 ns | 796 ns | 518 ns |
-| A2 -> Z | positive_unate | 277 ns | 344 ns | 834 ns | 565 ns |
-| B1 -> Z | positive_unate | 240 ns | 282 ns | 764 ns | 624 ns |
-| A1 -> Z_N | negative_unate | 258 ns | 213 ns | 839 ns | 465 ns |
-| A2 -> Z_N | negative_unate | 271 ns | 205 ns | 826 ns | 498 ns |
-| B1 -> Z_N | negative_unate | 339 ns | 299 ns | 836 ns | 586 ns |
+| A1 -> Z | positive_unate | 245 ns | 246 ns | 650 ns | 649 ns |
+| A2 -> Z | positive_unate | 262 ns | 286 ns | 691 ns | 682 ns |
+| B1 -> Z | positive_unate | 311 ns | 278 ns | 685 ns | 715 ns |
+| A1 -> Z_N | negative_unate | 246 ns | 245 ns | 649 ns | 650 ns |
+| A2 -> Z_N | negative_unate | 286 ns | 262 ns | 682 ns | 691 ns |
+| B1 -> Z_N | negative_unate | 278 ns | 311 ns | 715 ns | 685 ns |
 
 Leakage (static power): 6.37 nW
 
@@ -79,16 +79,16 @@ Leakage (static power): 6.37 nW
 
 Input capacitance: A1 2.47 fF, A1_N 2.43 fF, A2 2.51 fF, A2_N 2.62 fF, B1 2.48 fF, B1_N 2.4 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 232 ns | 298 ns | 844 ns | 571 ns |
-| A2 -> Z | positive_unate | 307 ns | 357 ns | 884 ns | 612 ns |
-| B1 -> Z | positive_unate | 252 ns | 285 ns | 799 ns | 657 ns |
-| A1 -> Z_N | negative_unate | 283 ns | 225 ns | 894 ns | 511 ns |
-| A2 -> Z_N | negative_unate | 287 ns | 215 ns | 869 ns | 539 ns |
-| B1 -> Z_N | negative_unate | 363 ns | 308 ns | 884 ns | 620 ns |
+| A1 -> Z | positive_unate | 262 ns | 261 ns | 700 ns | 696 ns |
+| A2 -> Z | positive_unate | 281 ns | 298 ns | 742 ns | 721 ns |
+| B1 -> Z | positive_unate | 323 ns | 288 ns | 721 ns | 753 ns |
+| A1 -> Z_N | negative_unate | 261 ns | 262 ns | 696 ns | 700 ns |
+| A2 -> Z_N | negative_unate | 298 ns | 281 ns | 721 ns | 742 ns |
+| B1 -> Z_N | negative_unate | 288 ns | 323 ns | 753 ns | 721 ns |
 
 Leakage (static power): 6.39 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A1 2.68 fF, A1_N 2.65 fF, A2 2.74 fF, A2_N 2.95 fF, B1 2.81 fF, B1_N 2.63 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 49.8 ns | 72 ns | 165 ns | 140 ns |
-| A2 -> Z | positive_unate | 65.5 ns | 88.6 ns | 174 ns | 149 ns |
-| B1 -> Z | positive_unate | 53.8 ns | 66.9 ns | 161 ns | 148 ns |
-| A1 -> Z_N | negative_unate | 46.9 ns | 64 ns | 172 ns | 124 ns |
-| A2 -> Z_N | negative_unate | 48.6 ns | 61.4 ns | 170 ns | 126 ns |
-| B1 -> Z_N | negative_unate | 64.1 ns | 83.1 ns | 177 ns | 138 ns |
+| A1 -> Z | positive_unate | 59.6 ns | 59.5 ns | 152 ns | 152 ns |
+| A2 -> Z | positive_unate | 63.2 ns | 69.2 ns | 155 ns | 162 ns |
+| B1 -> Z | positive_unate | 72.5 ns | 64.4 ns | 159 ns | 158 ns |
+| A1 -> Z_N | negative_unate | 59.5 ns | 59.6 ns | 152 ns | 152 ns |
+| A2 -> Z_N | negative_unate | 69.2 ns | 63.2 ns | 162 ns | 155 ns |
+| B1 -> Z_N | negative_unate | 64.4 ns | 72.5 ns | 158 ns | 159 ns |
 
 Leakage (static power): 30.4 nW
 
@@ -117,12 +117,12 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 50.2 ns | 66.5 ns | 166 ns | 141 ns |
-| A2 -> Z | positive_unate | 68.3 ns | 84 ns | 173 ns | 157 ns |
-| B1 -> Z | positive_unate | 54.2 ns | 61.9 ns | 158 ns | 153 ns |
-| A1 -> Z_N | negative_unate | 49.2 ns | 62 ns | 167 ns | 134 ns |
-| A2 -> Z_N | negative_unate | 49.8 ns | 59.3 ns | 164 ns | 137 ns |
-| B1 -> Z_N | negative_unate | 67.5 ns | 82.4 ns | 169 ns | 155 ns |
+| A1 -> Z | positive_unate | 58.6 ns | 58.2 ns | 155 ns | 154 ns |
+| A2 -> Z | positive_unate | 63.2 ns | 67.4 ns | 159 ns | 165 ns |
+| B1 -> Z | positive_unate | 71.6 ns | 63.9 ns | 162 ns | 160 ns |
+| A1 -> Z_N | negative_unate | 58.2 ns | 58.6 ns | 154 ns | 155 ns |
+| A2 -> Z_N | negative_unate | 67.4 ns | 63.2 ns | 165 ns | 159 ns |
+| B1 -> Z_N | negative_unate | 63.9 ns | 71.6 ns | 160 ns | 162 ns |
 
 Leakage (static power): 31.1 nW
 

@@ -66,37 +66,37 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A1 2.45 fF, A1_N 2.44 fF, A2 2.51 fF, A2_N 2.59 fF, B1 2.57 fF, B1_N 2.5 fF, B2 2.46 fF, B2_N 2.45 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 211 ns | 298 ns | 810 ns | 524 ns |
-| A2 -> Z | positive_unate | 280 ns | 363 ns | 859 ns | 576 ns |
-| B1 -> Z | positive_unate | 223 ns | 282 ns | 799 ns | 562 ns |
-| B2 -> Z | positive_unate | 302 ns | 357 ns | 832 ns | 635 ns |
-| A1 -> Z_N | negative_unate | 256 ns | 217 ns | 836 ns | 457 ns |
-| A2 -> Z_N | negative_unate | 270 ns | 209 ns | 822 ns | 496 ns |
-| B1 -> Z_N | negative_unate | 323 ns | 270 ns | 868 ns | 522 ns |
-| B2 -> Z_N | negative_unate | 342 ns | 278 ns | 832 ns | 583 ns |
+| A1 -> Z | positive_unate | 247 ns | 252 ns | 652 ns | 651 ns |
+| A2 -> Z | positive_unate | 266 ns | 295 ns | 703 ns | 691 ns |
+| B1 -> Z | positive_unate | 289 ns | 268 ns | 680 ns | 691 ns |
+| B2 -> Z | positive_unate | 321 ns | 323 ns | 716 ns | 710 ns |
+| A1 -> Z_N | negative_unate | 252 ns | 247 ns | 651 ns | 652 ns |
+| A2 -> Z_N | negative_unate | 295 ns | 266 ns | 691 ns | 703 ns |
+| B1 -> Z_N | negative_unate | 268 ns | 289 ns | 691 ns | 680 ns |
+| B2 -> Z_N | negative_unate | 323 ns | 321 ns | 710 ns | 716 ns |
 
 Leakage (static power): 6.39 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.45 fF, A1_N 2.44 fF, A2 2.5 fF, A2_N 2.62 fF, B1 2.6 fF, B1_N 2.49 fF, B2 2.48 fF, B2_N 2.47 fF
+Input capacitance: A1 2.45 fF, A1_N 2.44 fF, A2 2.5 fF, A2_N 2.62 fF, B1 2.6 fF, B1_N 2.49 fF, B2 2.48 fF, B2_N 2.46 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 233 ns | 313 ns | 887 ns | 568 ns |
-| A2 -> Z | positive_unate | 317 ns | 379 ns | 944 ns | 612 ns |
-| B1 -> Z | positive_unate | 236 ns | 291 ns | 832 ns | 607 ns |
-| B2 -> Z | positive_unate | 324 ns | 362 ns | 874 ns | 674 ns |
-| A1 -> Z_N | negative_unate | 279 ns | 232 ns | 889 ns | 511 ns |
-| A2 -> Z_N | negative_unate | 283 ns | 223 ns | 864 ns | 544 ns |
-| B1 -> Z_N | negative_unate | 357 ns | 281 ns | 923 ns | 564 ns |
-| B2 -> Z_N | negative_unate | 366 ns | 287 ns | 881 ns | 619 ns |
+| A1 -> Z | positive_unate | 267 ns | 269 ns | 723 ns | 694 ns |
+| A2 -> Z | positive_unate | 289 ns | 309 ns | 778 ns | 725 ns |
+| B1 -> Z | positive_unate | 301 ns | 286 ns | 718 ns | 740 ns |
+| B2 -> Z | positive_unate | 335 ns | 336 ns | 761 ns | 750 ns |
+| A1 -> Z_N | negative_unate | 269 ns | 267 ns | 694 ns | 723 ns |
+| A2 -> Z_N | negative_unate | 309 ns | 289 ns | 725 ns | 778 ns |
+| B1 -> Z_N | negative_unate | 286 ns | 301 ns | 740 ns | 718 ns |
+| B2 -> Z_N | negative_unate | 336 ns | 335 ns | 750 ns | 761 ns |
 
 Leakage (static power): 6.42 nW
 
@@ -104,18 +104,18 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A1 2.67 fF, A1_N 2.66 fF, A2 2.72 fF, A2_N 2.95 fF, B1 2.93 fF, B1_N 2.71 fF, B2 2.81 fF, B2_N 2.8 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 50 ns | 74.5 ns | 167 ns | 140 ns |
-| A2 -> Z | positive_unate | 66.4 ns | 92.1 ns | 179 ns | 151 ns |
-| B1 -> Z | positive_unate | 51.5 ns | 68.9 ns | 165 ns | 143 ns |
-| B2 -> Z | positive_unate | 69.3 ns | 86.4 ns | 175 ns | 154 ns |
-| A1 -> Z_N | negative_unate | 46.5 ns | 64.6 ns | 171 ns | 123 ns |
-| A2 -> Z_N | negative_unate | 48.3 ns | 62 ns | 170 ns | 125 ns |
-| B1 -> Z_N | negative_unate | 61.6 ns | 80.3 ns | 180 ns | 135 ns |
-| B2 -> Z_N | negative_unate | 64.2 ns | 79.2 ns | 176 ns | 138 ns |
+| A1 -> Z | positive_unate | 60.1 ns | 60.6 ns | 152 ns | 153 ns |
+| A2 -> Z | positive_unate | 64 ns | 70.8 ns | 158 ns | 164 ns |
+| B1 -> Z | positive_unate | 70.2 ns | 64.4 ns | 161 ns | 156 ns |
+| B2 -> Z | positive_unate | 75.6 ns | 75.7 ns | 161 ns | 161 ns |
+| A1 -> Z_N | negative_unate | 60.6 ns | 60.1 ns | 153 ns | 152 ns |
+| A2 -> Z_N | negative_unate | 70.8 ns | 64 ns | 164 ns | 158 ns |
+| B1 -> Z_N | negative_unate | 64.4 ns | 70.2 ns | 156 ns | 161 ns |
+| B2 -> Z_N | negative_unate | 75.7 ns | 75.6 ns | 161 ns | 161 ns |
 
 Leakage (static power): 30.9 nW
 
@@ -127,14 +127,14 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 50.4 ns | 69 ns | 172 ns | 140 ns |
-| A2 -> Z | positive_unate | 70.2 ns | 87.8 ns | 183 ns | 157 ns |
-| B1 -> Z | positive_unate | 51 ns | 62.9 ns | 162 ns | 146 ns |
-| B2 -> Z | positive_unate | 71 ns | 82 ns | 170 ns | 164 ns |
-| A1 -> Z_N | negative_unate | 48.3 ns | 63.4 ns | 166 ns | 134 ns |
-| A2 -> Z_N | negative_unate | 49 ns | 60.7 ns | 164 ns | 138 ns |
-| B1 -> Z_N | negative_unate | 66.1 ns | 78.3 ns | 174 ns | 149 ns |
-| B2 -> Z_N | negative_unate | 68.1 ns | 78 ns | 169 ns | 156 ns |
+| A1 -> Z | positive_unate | 59.5 ns | 59.4 ns | 158 ns | 154 ns |
+| A2 -> Z | positive_unate | 64.7 ns | 69.1 ns | 165 ns | 167 ns |
+| B1 -> Z | positive_unate | 68.2 ns | 64 ns | 163 ns | 159 ns |
+| B2 -> Z | positive_unate | 75.4 ns | 75.2 ns | 165 ns | 164 ns |
+| A1 -> Z_N | negative_unate | 59.4 ns | 59.5 ns | 154 ns | 158 ns |
+| A2 -> Z_N | negative_unate | 69.1 ns | 64.7 ns | 167 ns | 165 ns |
+| B1 -> Z_N | negative_unate | 64 ns | 68.2 ns | 159 ns | 163 ns |
+| B2 -> Z_N | negative_unate | 75.2 ns | 75.4 ns | 164 ns | 165 ns |
 
 Leakage (static power): 31.4 nW
 

@@ -56,16 +56,16 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.49 fF, A_N 2.57 fF, B 2.41 fF, B_N 2.45 fF
+Input capacitance: A 2.49 fF, A_N 2.57 fF, B 2.41 fF, B_N 2.44 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 203 ns | 276 ns | 747 ns | 533 ns |
-| B -> Z | positive_unate | 277 ns | 355 ns | 776 ns | 591 ns |
-| A -> Z_N | negative_unate | 288 ns | 211 ns | 855 ns | 519 ns |
-| B -> Z_N | negative_unate | 306 ns | 218 ns | 804 ns | 589 ns |
+| A -> Z | positive_unate | 242 ns | 247 ns | 647 ns | 661 ns |
+| B -> Z | positive_unate | 274 ns | 304 ns | 704 ns | 675 ns |
+| A -> Z_N | negative_unate | 247 ns | 242 ns | 661 ns | 647 ns |
+| B -> Z_N | negative_unate | 304 ns | 274 ns | 675 ns | 704 ns |
 
 Leakage (static power): 6.42 nW
 
@@ -73,14 +73,14 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A 2.49 fF, A_N 2.57 fF, B 2.4 fF, B_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 214 ns | 290 ns | 776 ns | 580 ns |
-| B -> Z | positive_unate | 296 ns | 367 ns | 815 ns | 629 ns |
-| A -> Z_N | negative_unate | 315 ns | 218 ns | 911 ns | 550 ns |
-| B -> Z_N | negative_unate | 323 ns | 222 ns | 849 ns | 616 ns |
+| A -> Z | positive_unate | 252 ns | 264 ns | 680 ns | 706 ns |
+| B -> Z | positive_unate | 286 ns | 316 ns | 740 ns | 710 ns |
+| A -> Z_N | negative_unate | 264 ns | 252 ns | 706 ns | 680 ns |
+| B -> Z_N | negative_unate | 316 ns | 286 ns | 710 ns | 740 ns |
 
 Leakage (static power): 6.44 nW
 
@@ -88,14 +88,14 @@ Leakage (static power): 6.44 nW
 
 Input capacitance: A 2.72 fF, A_N 2.79 fF, B 2.63 fF, B_N 2.81 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 47.3 ns | 69.7 ns | 155 ns | 135 ns |
-| B -> Z | positive_unate | 64.3 ns | 87.8 ns | 164 ns | 143 ns |
-| A -> Z_N | negative_unate | 52.1 ns | 63.2 ns | 176 ns | 128 ns |
-| B -> Z_N | negative_unate | 55 ns | 62.8 ns | 170 ns | 136 ns |
+| A -> Z | positive_unate | 58.1 ns | 59.6 ns | 147 ns | 150 ns |
+| B -> Z | positive_unate | 63.9 ns | 71.5 ns | 155 ns | 156 ns |
+| A -> Z_N | negative_unate | 59.6 ns | 58.1 ns | 150 ns | 147 ns |
+| B -> Z_N | negative_unate | 71.5 ns | 63.9 ns | 156 ns | 155 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -107,10 +107,10 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 46.8 ns | 64.5 ns | 153 ns | 138 ns |
-| B -> Z | positive_unate | 65.9 ns | 84.7 ns | 161 ns | 154 ns |
-| A -> Z_N | negative_unate | 55.3 ns | 60.3 ns | 171 ns | 138 ns |
-| B -> Z_N | negative_unate | 57.4 ns | 60.6 ns | 164 ns | 150 ns |
+| A -> Z | positive_unate | 56.1 ns | 59 ns | 149 ns | 153 ns |
+| B -> Z | positive_unate | 63.5 ns | 70.6 ns | 158 ns | 159 ns |
+| A -> Z_N | negative_unate | 59 ns | 56.1 ns | 153 ns | 149 ns |
+| B -> Z_N | negative_unate | 70.6 ns | 63.5 ns | 159 ns | 158 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -62,16 +62,16 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.61 fF, A_N 2.5 fF, B 2.56 fF, B_N 2.76 fF, C 2.45 fF, C_N 2.63 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 192 ns | 277 ns | 745 ns | 506 ns |
-| B -> Z | positive_unate | 257 ns | 338 ns | 779 ns | 553 ns |
-| C -> Z | positive_unate | 317 ns | 412 ns | 812 ns | 604 ns |
-| A -> Z_N | negative_unate | 324 ns | 241 ns | 976 ns | 578 ns |
-| B -> Z_N | negative_unate | 339 ns | 240 ns | 959 ns | 620 ns |
-| C -> Z_N | negative_unate | 349 ns | 257 ns | 911 ns | 684 ns |
+| A -> Z | positive_unate | 256 ns | 262 ns | 683 ns | 713 ns |
+| B -> Z | positive_unate | 277 ns | 306 ns | 715 ns | 725 ns |
+| C -> Z | positive_unate | 310 ns | 357 ns | 767 ns | 748 ns |
+| A -> Z_N | negative_unate | 262 ns | 256 ns | 713 ns | 683 ns |
+| B -> Z_N | negative_unate | 306 ns | 277 ns | 725 ns | 715 ns |
+| C -> Z_N | negative_unate | 357 ns | 310 ns | 748 ns | 767 ns |
 
 Leakage (static power): 6.37 nW
 
@@ -79,16 +79,16 @@ Leakage (static power): 6.37 nW
 
 Input capacitance: A 2.61 fF, A_N 2.5 fF, B 2.55 fF, B_N 2.79 fF, C 2.43 fF, C_N 2.69 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 202 ns | 297 ns | 772 ns | 567 ns |
-| B -> Z | positive_unate | 277 ns | 359 ns | 815 ns | 606 ns |
-| C -> Z | positive_unate | 342 ns | 435 ns | 860 ns | 649 ns |
-| A -> Z_N | negative_unate | 363 ns | 250 ns | 1.05 us | 614 ns |
-| B -> Z_N | negative_unate | 369 ns | 247 ns | 1.03 us | 652 ns |
-| C -> Z_N | negative_unate | 368 ns | 259 ns | 969 ns | 712 ns |
+| A -> Z | positive_unate | 266 ns | 287 ns | 717 ns | 776 ns |
+| B -> Z | positive_unate | 289 ns | 327 ns | 751 ns | 776 ns |
+| C -> Z | positive_unate | 323 ns | 376 ns | 810 ns | 791 ns |
+| A -> Z_N | negative_unate | 287 ns | 266 ns | 776 ns | 717 ns |
+| B -> Z_N | negative_unate | 327 ns | 289 ns | 776 ns | 751 ns |
+| C -> Z_N | negative_unate | 376 ns | 323 ns | 791 ns | 810 ns |
 
 Leakage (static power): 6.39 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A 2.83 fF, A_N 2.71 fF, B 2.77 fF, B_N 3.11 fF, C 2.66 fF, C_N 3.04 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 45.4 ns | 71 ns | 154 ns | 135 ns |
-| B -> Z | positive_unate | 61.2 ns | 88 ns | 163 ns | 144 ns |
-| C -> Z | positive_unate | 75.3 ns | 104 ns | 174 ns | 148 ns |
-| A -> Z_N | negative_unate | 59.5 ns | 71.3 ns | 198 ns | 146 ns |
-| B -> Z_N | negative_unate | 61.5 ns | 69.6 ns | 197 ns | 149 ns |
-| C -> Z_N | negative_unate | 63.3 ns | 70.2 ns | 191 ns | 155 ns |
+| A -> Z | positive_unate | 61.7 ns | 64.2 ns | 159 ns | 161 ns |
+| B -> Z | positive_unate | 66 ns | 74.5 ns | 160 ns | 167 ns |
+| C -> Z | positive_unate | 71.8 ns | 85 ns | 168 ns | 175 ns |
+| A -> Z_N | negative_unate | 64.2 ns | 61.7 ns | 161 ns | 159 ns |
+| B -> Z_N | negative_unate | 74.5 ns | 66 ns | 167 ns | 160 ns |
+| C -> Z_N | negative_unate | 85 ns | 71.8 ns | 175 ns | 168 ns |
 
 Leakage (static power): 30.4 nW
 
@@ -117,12 +117,12 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 44.2 ns | 66.6 ns | 151 ns | 138 ns |
-| B -> Z | positive_unate | 62.3 ns | 84.1 ns | 160 ns | 153 ns |
-| C -> Z | positive_unate | 77.2 ns | 104 ns | 171 ns | 162 ns |
-| A -> Z_N | negative_unate | 64.2 ns | 68 ns | 196 ns | 156 ns |
-| B -> Z_N | negative_unate | 65.1 ns | 66.5 ns | 193 ns | 161 ns |
-| C -> Z_N | negative_unate | 65.5 ns | 68 ns | 185 ns | 171 ns |
+| A -> Z | positive_unate | 58.9 ns | 64.6 ns | 159 ns | 166 ns |
+| B -> Z | positive_unate | 64.5 ns | 74.3 ns | 162 ns | 171 ns |
+| C -> Z | positive_unate | 71.6 ns | 85.3 ns | 173 ns | 180 ns |
+| A -> Z_N | negative_unate | 64.6 ns | 58.9 ns | 166 ns | 159 ns |
+| B -> Z_N | negative_unate | 74.3 ns | 64.5 ns | 171 ns | 162 ns |
+| C -> Z_N | negative_unate | 85.3 ns | 71.6 ns | 180 ns | 173 ns |
 
 Leakage (static power): 31.1 nW
 

@@ -55,11 +55,11 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 4.21 fF, A_N 2.03 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 656 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 248 ns | 264 ns | 118 ns | 70.4 ns |
+| A -> X | positive_unate | 283 ns | 265 ns | 117 ns | 69.4 ns |
 
 Leakage (static power): 6.49 nW
 
@@ -67,11 +67,11 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 4.2 fF, A_N 1.89 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 687 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 220 ns | 235 ns | 97.6 ns | 71.5 ns |
+| A -> X | positive_unate | 260 ns | 237 ns | 99.3 ns | 70.9 ns |
 
 Leakage (static power): 6.55 nW
 
@@ -79,11 +79,11 @@ Leakage (static power): 6.55 nW
 
 Input capacitance: A 4.22 fF, A_N 2.52 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 146 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 85.5 ns | 85.4 ns | 56.5 ns | 39.2 ns |
+| A -> X | positive_unate | 88.3 ns | 87.1 ns | 56.7 ns | 39 ns |
 
 Leakage (static power): 32.1 nW
 
@@ -95,7 +95,7 @@ At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 67.2 ns | 72.6 ns | 31.9 ns | 44.9 ns |
+| A -> X | positive_unate | 71.2 ns | 78 ns | 32.2 ns | 44.9 ns |
 
 Leakage (static power): 32.5 nW
 

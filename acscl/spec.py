@@ -117,6 +117,9 @@ class CellSpec:
                     raise SpecError(n, f"devices.{d.name}.{fld}", f"{v} is off the {GRID} um manufacturing grid")
             if d.w < rule("difftap.2") - 1e-9:
                 raise SpecError(n, f"devices.{d.name}.w", f"W {d.w} below difftap.2 {rule('difftap.2')}")
+            if d.d == d.s and self.kind != "decap":
+                raise SpecError(n, f"devices.{d.name}", f"drain and source both on {d.d!r}: the device does "
+                                "nothing (only a decap's gate capacitors are drawn so)")
             nets.update((d.d, d.g, d.s, d.b))
         used = {t for d in self.devices for t in (d.d, d.g, d.s, d.b)}
         for p in tuple(self.inputs) + tuple(self.outputs):

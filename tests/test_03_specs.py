@@ -61,3 +61,25 @@ def test_missing_tool_is_reported_as_such(tmp_path, monkeypatch):
     with pytest.raises(StageError, match=r"extract: magic: not found on PATH"):
         run_stage("layout", "acscl_cmos__inv_1", tmp_path)
         run_stage("extract", "acscl_cmos__inv_1", tmp_path)
+
+
+def test_shared_pairs_follow_the_decision_diagram():
+    from acscl.cells import stscl
+    maj = get("acscl_scl__maj3_1")
+    pairs = [d for d in maj.devices if d.g in ("A", "B", "C")]
+    assert sorted(d.g for d in pairs) == ["A", "B", "B", "C"]        # one C pair serves both B branches
+    c = next(d for d in pairs if d.g == "C")
+    assert sorted(d.name for d in maj.devices if c.s in (d.d,)) == ["MB0_N", "MB1"]
+    mux = get("acscl_scl__mux2_1")
+    assert sorted(d.g for d in mux.devices if not d.g.endswith("_N") and d.g not in ("VBN", "VBP")) == ["A0", "A1", "S"]
+    with pytest.raises(ValueError, match=r"acscl_scl__x_1: field 'order'"):
+        stscl.shared("x", 1, "A & B", "A")
+    with pytest.raises(ValueError, match=r"acscl_scl__x_1: field 'expr'.*constant"):
+        stscl.shared("x", 1, "A & ~A", "A")
+
+
+def test_device_shorted_on_itself_is_named():
+    bad = CellSpec("acscl_cmos__inv_9", "logic", ("A",), ("Y",),
+                   (nfet("MN0", "Y", "A", "Y", 0.65), pfet("MP0", "Y", "A", "VPWR", 1.0)))
+    with pytest.raises(SpecError, match=r"acscl_cmos__inv_9: field 'devices.MN0': drain and source both on 'Y'"):
+        bad.validate()

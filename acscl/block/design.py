@@ -73,15 +73,15 @@ def stscl_adder() -> list[Inst]:
         c = "dsci" if i == 0 else f"dsc{i}"
         co = f"dsc{i + 1}"
         x, s = f"dsx{i}", f"dss{i}"
-        p = {}   # x = a & ~b | ~a & b
-        _pair(p, "A1", a), _pair(p, "A2", b, True), _pair(p, "B1", a, True), _pair(p, "B2", b), _dout(p, x)
-        out.append(Inst(f"s{i}_xor_ab", S("ao22"), p))
+        p = {}   # x = a ? ~b : b, the complement of b a swapped pair
+        _pair(p, "S", a), _pair(p, "A0", b), _pair(p, "A1", b, True), _dout(p, x)
+        out.append(Inst(f"s{i}_xor_ab", S("mux2"), p))
         p = {}
-        _pair(p, "A1", x), _pair(p, "A2", c, True), _pair(p, "B1", x, True), _pair(p, "B2", c), _dout(p, s)
-        out.append(Inst(f"s{i}_sum", S("ao22"), p))
-        p = {}   # majority: a b | c (a ^ b)
-        _pair(p, "A1", a), _pair(p, "A2", b), _pair(p, "B1", c), _pair(p, "B2", x), _dout(p, co)
-        out.append(Inst(f"s{i}_carry", S("ao22"), p))
+        _pair(p, "S", x), _pair(p, "A0", c), _pair(p, "A1", c, True), _dout(p, s)
+        out.append(Inst(f"s{i}_sum", S("mux2"), p))
+        p = {}   # the carry does not wait for x: three levels from a, b and c
+        _pair(p, "A", a), _pair(p, "B", b), _pair(p, "C", c), _dout(p, co)
+        out.append(Inst(f"s{i}_carry", S("maj3"), p))
         p = {"X": f"ss{i}"}
         _pair(p, "A", s)
         out.append(Inst(f"s_out_s{i}", S("tocmos"), p))
@@ -102,7 +102,9 @@ def side_block(bias: bool) -> list[Inst]:
         Inst("x_nand3", C("nand3"), {"A": "t5", "B": "t1", "C": "p0", "Y": "t5a"}),
         Inst("x_nor3", C("nor3"), {"A": "t5a", "B": "t2", "C": "p1", "Y": "t5b"}),
         Inst("x_buf1", C("buf"), {"A": "t5b", "X": "t5c"}),
-        Inst("x_inv2", C("inv", 2), {"A": "t5c", "Y": "t6"}),
+        Inst("x_and2", C("and2"), {"A": "t5c", "B": "p2", "X": "t5d"}),
+        Inst("x_or2", C("or2"), {"A": "t5d", "B": "p3", "X": "t5e"}),
+        Inst("x_inv2", C("inv", 2), {"A": "t5e", "Y": "t6"}),
         Inst("x_inv4", C("inv", 4), {"A": "t6", "Y": "t7"}),
         Inst("x_buf2", C("buf", 2), {"A": "t7", "X": "q0"}),
         Inst("x_conb", C("conb"), {"HI": "q1", "LO": "q2"}),
@@ -131,8 +133,11 @@ def side_block(bias: bool) -> list[Inst]:
     p = {}
     _pair(p, "A1", "du7"), _pair(p, "A2", "du5"), _pair(p, "B1", "du6"), _pair(p, "B2", "du1"), _dout(p, "du8")
     out.append(Inst("y_oa22", S("oa22"), p))
+    p = {}
+    _pair(p, "A1", "du8"), _pair(p, "A2", "du6"), _pair(p, "B1", "du4"), _pair(p, "B2", "du2"), _dout(p, "du9")
+    out.append(Inst("y_ao22", S("ao22"), p))
     p = {"X": "ys"}
-    _pair(p, "A", "du8")
+    _pair(p, "A", "du9")
     out.append(Inst("y_out", S("tocmos"), p))
     out += [Inst(f"y_decap{k}", S("decap", 4)) for k in range(4)]
     if bias:

@@ -87,8 +87,9 @@ def write(rec: dict, reports: Path) -> Path:
     if st.get("status") != "run":
         L += [f"{st['status']}.", ""]
     else:
-        L += ["Each half with its own style's Liberty; no wire parasitics (pin loads only).", "",
-              "| half, corner | critical path | arrival |", "|---|---|---|"]
+        L += ["Each half with its own style's Liberty; no wire parasitics (pin loads only). The critical "
+              "path of each half, and (rows marked carry) the longest path to its adder's carry out.", "",
+              "| half, corner | path | arrival |", "|---|---|---|"]
         for k, v in st["paths"].items():
             if "arrival" in v:
                 L.append(f"| {k} | {v['from']} -> {v['to']} | {v['arrival']:g} {v['unit']} |")

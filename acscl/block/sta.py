@@ -1,7 +1,8 @@
 """OpenSTA on the block's two halves, each with its own style's Liberty from lib/ (<prefix>__<corner>.lib):
 the CMOS half at tt and ss, the STSCL half at every STSCL corner found (both I_SS points). Inputs
 switch at time 0 from ideal drivers, outputs load with their pins only: the critical path is the
-longest input-to-output path of the cells' tables (no wire parasitics)."""
+longest input-to-output path of the cells' tables (no wire parasitics), and the longest path to each
+adder's carry out (the ripple chain)."""
 from __future__ import annotations
 
 import re
@@ -12,6 +13,7 @@ from ..verify.tools import ToolError, run as run_tool
 from . import design as D
 
 LIB_DIR = Path(__file__).resolve().parents[2] / "lib"
+CARRY_OUT = {"cmos": "cco", "stscl": "sco"}   # each adder's carry out: its ripple path is reported too
 
 
 def halves(bias: bool) -> dict[str, list[D.Inst]]:
@@ -65,15 +67,19 @@ create_clock -name vclk -period 1e6
 set_input_delay 0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]
 report_checks -path_delay max -fields {{slew cap input_pins}} -digits 4 -format full_clock_expanded
+puts "CARRY PATH"
+report_checks -path_delay max -to [get_ports {CARRY_OUT[style]}] -fields {{slew cap input_pins}} -digits 4
 """)
             p = run_tool(["sta", "-no_init", "-exit", str(tcl)], cwd, log)
             (cwd / f"{style}_{c.name}.rpt").write_text(p.stdout)
-            m = re.search(r"([-0-9.eE+]+)\s+data arrival time", p.stdout)
-            if not m:
-                raise ToolError(f"sta: no path reported for the {style} half at {c.name}")
-            sp = re.search(r"Startpoint: (\S+)", p.stdout)
-            ep = re.search(r"Endpoint: (\S+)", p.stdout)
             unit = re.search(r"time_unit\s*:\s*\"?1(\w+)\"?", libs[c.name].read_text()[:5000])
-            out["paths"][f"{style} {c.name}"] = {"arrival": float(m.group(1)), "unit": unit.group(1) if unit else "?",
-                                                  "from": sp.group(1) if sp else "?", "to": ep.group(1) if ep else "?"}
+            for key, text in zip(("", " carry"), p.stdout.split("CARRY PATH")):
+                m = re.search(r"([-0-9.eE+]+)\s+data arrival time", text)
+                if not m:
+                    raise ToolError(f"sta: no{key} path reported for the {style} half at {c.name}")
+                sp = re.search(r"Startpoint: (\S+)", text)
+                ep = re.search(r"Endpoint: (\S+)", text)
+                out["paths"][f"{style} {c.name}{key}"] = {
+                    "arrival": float(m.group(1)), "unit": unit.group(1) if unit else "?",
+                    "from": sp.group(1) if sp else "?", "to": ep.group(1) if ep else "?"}
     return out

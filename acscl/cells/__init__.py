@@ -3,14 +3,15 @@ from __future__ import annotations
 
 from ..spec import CellSpec, nfet, pfet
 from ..tech import TEMPLATE
-from .cmos import buf, gate
+from .cmos import gate, staged
 from . import stscl
 
 def _cmos() -> list[CellSpec]:
     cells = [
         CellSpec("acscl_cmos__tap_1", "tap", width_sites=1,
                  notes="ptap to VGND, ntap to VPWR; placed every tap_pitch_sites"),
-        gate("inv", 1, "A"), gate("inv", 2, "A"), gate("inv", 4, "A"), buf(1), buf(2),
+        gate("inv", 1, "A"), gate("inv", 2, "A"), gate("inv", 4, "A"), staged("buf", 1, "A"), staged("buf", 2, "A"),
+        staged("and2", 1, "A & B"), staged("or2", 1, "A | B"),
         gate("nand2", 1, "A & B"), gate("nand2", 2, "A & B"),
         gate("nor2", 1, "A | B"), gate("nor2", 2, "A | B"),
         gate("nand3", 1, "A & B & C"), gate("nor3", 1, "A | B | C"),
@@ -39,6 +40,8 @@ def _stscl() -> list[CellSpec]:
         stscl.gate("and3", 1, "A & B & C"), stscl.gate("or3", 1, "A | B | C"),
         stscl.gate("ao21", 1, "(A1 & A2) | B1"), stscl.gate("oa21", 1, "(A1 | A2) & B1"),
         stscl.gate("ao22", 1, "(A1 & A2) | (B1 & B2)"), stscl.gate("oa22", 1, "(A1 | A2) & (B1 | B2)"),
+        stscl.shared("mux2", 1, "(S & A1) | (~S & A0)", "S A0 A1"),
+        stscl.shared("maj3", 1, "(A & B) | (A & C) | (B & C)", "A B C"),
         stscl.from_cmos(), stscl.to_cmos(), stscl.replica_bias(),
     ]
 

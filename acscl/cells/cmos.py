@@ -57,9 +57,17 @@ def gate(function: str, drive: int, pulldown: str, out: str = "Y", wn=WN, wp=WP)
                     notes=f"{out} = !({pulldown})")
 
 
-def buf(drive: int) -> CellSpec:
-    """Two inverters: a minimum first stage into a drive-d second stage."""
-    devs: list[Device] = [nfet("MN0", "n1", "A", "VGND", 0.42), pfet("MP0", "n1", "A", "VPWR", 0.64)]
+FIRST = (0.42, 0.64)  # NMOS and PMOS finger widths of the inner stage of a two-stage cell
+
+
+def staged(function: str, drive: int, pulldown: str) -> CellSpec:
+    """A non-inverting cell in two stages: the inverting gate of `pulldown` at FIRST widths into
+    an output inverter of `drive` fingers (buf from an inverter, and/or from nand/nor). The
+    inner node is m1: the networks name their own series nodes n<k> and p<k>."""
+    tree = _parse(pulldown)
+    ins = tuple(dict.fromkeys(_names(tree)))
+    devs: list[Device] = (_network(tree, "m1", "VGND", "n", FIRST[0], 1, itertools.count(1), dual=False)
+                          + _network(tree, "m1", "VPWR", "p", FIRST[1], 1, itertools.count(1), dual=True))
     for f in range(drive):
-        devs += [nfet(f"MN1_{f}", "X", "n1", "VGND", WN), pfet(f"MP1_{f}", "X", "n1", "VPWR", WP)]
-    return CellSpec(f"acscl_cmos__buf_{drive}", "logic", ("A",), ("X",), tuple(devs), notes="X = A")
+        devs += [nfet(f"MN1_{f}", "X", "m1", "VGND", WN), pfet(f"MP1_{f}", "X", "m1", "VPWR", WP)]
+    return CellSpec(f"acscl_cmos__{function}_{drive}", "logic", ins, ("X",), tuple(devs), notes=f"X = {pulldown}")

@@ -3,6 +3,7 @@ gating (no cascaded gates). Each input pair steers the current of the branch abo
 the output pulled low is Z_N when the function is true (so Z is high)."""
 from __future__ import annotations
 
+import ast
 import itertools
 
 from ..size.table import sizes
@@ -50,6 +51,47 @@ def gate(function: str, drive: int, expr: str) -> CellSpec:
     pair = tuple(sizes(f"acscl_scl__{function}_{drive}").get("pair", PAIR))
     _network(tree, "Z_N", "Z", "TAIL", itertools.count(1), devs, pair)
     ins = tuple(x for n in names for x in (n, f"{n}_N"))
+    return CellSpec(f"acscl_scl__{function}_{drive}", "logic", ins, ("Z", "Z_N"),
+                    tuple(unit_devices() + devs), notes=f"Z = {expr}; Z_N its complement")
+
+
+def shared(function: str, drive: int, expr: str, order: str) -> CellSpec:
+    """A gate whose inputs steer more than one pair (mux, xor): the reduced ordered decision
+    diagram of expr (Python operators &, |, ^, ~ on the input names), inputs in `order` from the
+    tail up. Each diagram node is a pair whose source is the branch that reaches it; two
+    branches that reach the same sub-function join on one node, since the tail current takes
+    one path at a time."""
+    names = order.split()
+    used = {n.id for n in ast.walk(ast.parse(expr, mode="eval")) if isinstance(n, ast.Name)}
+    if used != set(names) or len(names) != len(used):
+        raise ValueError(f"acscl_scl__{function}_{drive}: field 'order': {order!r} must name each input of {expr!r} once")
+    table = tuple(int(bool(eval(expr, {"__builtins__": {}}, dict(zip(names, bits))) & 1))
+                  for bits in itertools.product((0, 1), repeat=len(names)))
+    pair = tuple(sizes(f"acscl_scl__{function}_{drive}").get("pair", PAIR))
+    nets: dict[tuple, str] = {}
+    uses: dict[str, int] = {}
+    edges: list[tuple] = []   # (input, source, drain if true, drain if false)
+
+    def net(level: int, t: tuple) -> str:
+        while len(set(t)) > 1 and t[:len(t) // 2] == t[len(t) // 2:]:   # independent of this input
+            level, t = level + 1, t[:len(t) // 2]
+        if len(set(t)) == 1:
+            return "Z_N" if t[0] else "Z"
+        if (level, t) not in nets:
+            nets[(level, t)] = "TAIL" if not nets else f"n{len(nets)}"
+            src, half = nets[(level, t)], len(t) // 2
+            edges.append((names[level], src, net(level + 1, t[half:]), net(level + 1, t[:half])))
+            uses[names[level]] = uses.get(names[level], 0) + 1
+        return nets[(level, t)]
+    if net(0, table) != "TAIL":
+        raise ValueError(f"acscl_scl__{function}_{drive}: field 'expr': {expr!r} is a constant")
+    devs: list[Device] = []
+    seen: dict[str, int] = {}
+    for x, src, hi, lo in edges:
+        k = seen[x] = seen.get(x, -1) + 1
+        tag = "" if uses[x] == 1 else str(k)
+        devs += [nfet(f"M{x}{tag}", hi, x, src, *pair), nfet(f"M{x}{tag}_N", lo, f"{x}_N", src, *pair)]
+    ins = tuple(x for n in sorted(names) for x in (n, f"{n}_N"))
     return CellSpec(f"acscl_scl__{function}_{drive}", "logic", ins, ("Z", "Z_N"),
                     tuple(unit_devices() + devs), notes=f"Z = {expr}; Z_N its complement")
 

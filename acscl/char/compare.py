@@ -19,7 +19,8 @@ from .bench import Cell, measure
 PAIRS = [("acscl_cmos__nand2_1", "sky130_fd_sc_hd__nand2_1"), ("acscl_cmos__nor2_1", "sky130_fd_sc_hd__nor2_1"),
          ("acscl_cmos__aoi21_1", "sky130_fd_sc_hd__a21oi_1"), ("acscl_cmos__oai21_1", "sky130_fd_sc_hd__o21ai_1"),
          ("acscl_cmos__aoi22_1", "sky130_fd_sc_hd__a22oi_1"), ("acscl_cmos__nand3_1", "sky130_fd_sc_hd__nand3_1"),
-         ("acscl_cmos__nor3_1", "sky130_fd_sc_hd__nor3_1"), ("acscl_cmos__buf_1", "sky130_fd_sc_hd__buf_1")]
+         ("acscl_cmos__nor3_1", "sky130_fd_sc_hd__nor3_1"), ("acscl_cmos__buf_1", "sky130_fd_sc_hd__buf_1"),
+         ("acscl_cmos__and2_1", "sky130_fd_sc_hd__and2_1"), ("acscl_cmos__or2_1", "sky130_fd_sc_hd__or2_1")]
 KIT_INV = "sky130_fd_sc_hd__inv_1"
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"

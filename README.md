@@ -95,11 +95,15 @@ two-finger candidate of aoi21/oai21/aoi22/oai22.
 ## Cells
 
 CMOS (`acscl/cells/cmos.py` builds series-parallel gates from a pull-down expression; drives are
-fingers): inv_1/2/4, buf_1/2, nand2_1/2, nor2_1/2, nand3_1, nor3_1, aoi21_1, oai21_1, aoi22_1, oai22_1,
-conb_1, tap_1,
-fill_1/2/4. STSCL (`acscl/cells/stscl.py`, series-gated networks on one tail from an
+fingers; `staged` puts an output inverter after one of them): inv_1/2/4, buf_1/2, and2_1, or2_1,
+nand2_1/2, nor2_1/2, nand3_1, nor3_1, aoi21_1, oai21_1, aoi22_1, oai22_1, conb_1, tap_1, fill_1/2/4
+(and3/or3 in two stages found no channel routing). STSCL (`acscl/cells/stscl.py`, series-gated networks on one tail from an
 expression): buf_1, and2_1, or2_1, and3_1, or3_1, ao21_1, oa21_1, ao22_1, oa22_1 (each with both polarities on Z / Z_N;
-or2 and oa21 are their own networks, not remapped and2/ao21), the converters fromcmos_1 (CMOS A
+or2 and oa21 are their own networks, not remapped and2/ao21); mux2_1 (Z = S ? A1 : A0) and maj3_1
+(majority) from the reduced ordered decision diagram of their function (`stscl.shared`: one pair per
+diagram node, branches that reach the same sub-function join on one node, so maj3 takes four pairs on
+three levels); an XOR is a mux2 with A1 = A0 swapped, which is how the block's adder makes its sums
+(xor2 as a cell of its own, B on two pairs, found no channel routing), the converters fromcmos_1 (CMOS A
 to differential Z/Z_N: an inverter makes A's complement and both steer a pair) and tocmos_1
 (differential A/A_N to full-swing X: the pair into a PMOS mirror, an inverter out), the
 replica-bias cell bias_1, tap_1, fill_1, decap_4 (NMOS gate capacitance on VBN and VBP) and

@@ -1,0 +1,49 @@
+# Sizing acscl_scl__mux2_1
+
+Search: round 0 evaluates the start point and INITIAL seeded random grid points; every later round evaluates the unvisited neighbours of the best candidate so far: one grid step in one knob, and with two knobs (STSCL) also one step in both, so the search can slide along the pair's area floor (a diagonal on the W-L grid); it stops when the best's neighbourhood is all visited or the budget of candidates is spent. A round's candidates run in parallel over the workers; which candidates are visited depends on the seed, the grids and the results only (not on the number of workers), so a rerun visits the same candidates in the same order.
+Score (lower is better), relative to the start point (index 0): S = (t / t0) * (w / w0) ** 0.5 * (a0 / a) ** 0.25 t: the worst delay over every input pin and both edges at the nominal corner (tt 25 C; STSCL at 10 nA), the cell driven by a copy of itself and driving FO4 copies of itself, on the extracted R+C netlists; w: width in sites; a: access points of the pin with fewest. The Pareto front is over (t, w, -a).
+
+Weights: alpha = 0.5 (width), beta = 0.25 (access points).
+
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
+
+Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
+
+Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+
+## Candidates
+
+| # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | pair_w=1.0, pair_l=0.5 | 20 | 2 | 328 | 343 | 75.4 | 76.6 | +0.117 | 1.000 |  | start |
+| 2 | pair_w=0.8, pair_l=1.0 | 26 | 2 | 389 | 410 | 93.4 | 95.5 | +0.118 | 1.350 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 26 | 2 | 344 | 364 | 81.3 | 83.4 | +0.119 | 1.195 |  |  |
+| 4 | pair_w=0.8, pair_l=0.65 | 20 | 2 | 311 | 325 | 72.4 | 73.6 | +0.117 | 0.947 | yes |  chosen |
+| 5 | pair_w=1.0, pair_l=0.65 | 20 | 2 | 361 | 376 | 83.5 | 84.9 | +0.127 | 1.099 |  |  |
+| 6 | pair_w=0.65, pair_l=0.8 | 26 | 2 | 306 | 325 | 72.6 | 74.6 | +0.103 | 1.062 | yes |  |
+| 7 | pair_w=1.0, pair_l=0.8 | 26 | 2 | 398 | 418 | 93.6 | 95.5 | +0.130 | 1.383 |  |  |
+
+## Pareto front (delay, width, access points)
+
+- pair_w=0.65, pair_l=0.8: 306 ns, 26 sites, 2 AP on the worst pin, score 1.062
+- pair_w=0.8, pair_l=0.65: 311 ns, 20 sites, 2 AP on the worst pin, score 0.947
+
+## Choice
+
+Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +5.3% (328 -> 311 ns), width 20 -> 20 sites, score 1.000 -> 0.947 (+5.3%).
+
+Written to the sizes table and verified clean through the whole check flow.
+
+## Time
+
+Wall 395 s for 7 candidates (7 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 204 s. Bench: 8 ngspice runs (one model load each) for 28 candidate-corners.
+
+| where | worker-seconds |
+|---|---|
+| layout | 1.9 |
+| magic (DRC + extraction) | 28.6 |
+| klayout (DRC) | 76.1 |
+| netgen (LVS) | 1.2 |
+| ngspice (bench) | 628.9 |
+| other | 0.6 |

@@ -102,7 +102,7 @@ def report(results: dict) -> str:
         w_ours = json.loads(rec.read_text())["width_um"] if rec.exists() else None
         w_kit = kit_width(k)
         L += [f"## {o} vs {k}", "",
-              f"width: {round(w_ours / TEMPLATE.site) if w_ours else '-'} sites of 0.46 ({w_ours} um) vs "
+              f"width: {round(w_ours / TEMPLATE.site) if w_ours else '-'} sites of {TEMPLATE.site:g} ({w_ours:g} um) vs "
               f"{round(w_kit / 0.46)} sites ({w_kit} um); area {w_ours * TEMPLATE.height:.2f} um2 vs "
               f"{w_kit * 2.72:.2f} um2 (ratio {w_ours * TEMPLATE.height / (w_kit * 2.72):.2f})", ""]
         for c in COMPARE_CORNERS:

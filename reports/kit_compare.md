@@ -1,6 +1,6 @@
 # Our CMOS cells beside sky130_fd_sc_hd
 
-spec hash: `2620e6dcef09e129` (specs of the cells below, rule table, template, corners)
+spec hash: `262d489b3cf77cc4` (specs of the cells below, rule table, template, corners)
 
 Both sides extracted from GDS by the same Magic R+C flow, driven by the kit's extracted inv_1 and loading FO1 / FO4 of it. Delays 50%-50%, slews 10%-90%, energy: supply charge x VDD over one output transition, input capacitance: charge into the pin over an edge / VDD (Miller included), leakage: averaged over all input states (gmin 1e-15 S). Ratio = ours / kit.
 
@@ -80,7 +80,7 @@ leakage: 0.0044 pW vs 0.00441 pW (ratio 1.00)
 
 ## acscl_cmos__aoi21_1 vs sky130_fd_sc_hd__a21oi_1
 
-width: 5 sites of 0.46 (2.3000000000000003 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 (ratio 1.88)
+width: 5 sites of 0.46 (2.3 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 (ratio 1.88)
 
 ### tt_025C_1v80
 
@@ -123,7 +123,7 @@ leakage: 0.00189 pW vs 0.0057 pW (ratio 0.33)
 
 ## acscl_cmos__oai21_1 vs sky130_fd_sc_hd__o21ai_1
 
-width: 5 sites of 0.46 (2.3000000000000003 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 (ratio 1.88)
+width: 5 sites of 0.46 (2.3 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 (ratio 1.88)
 
 ### tt_025C_1v80
 
@@ -166,7 +166,7 @@ leakage: 0.00229 pW vs 0.00594 pW (ratio 0.39)
 
 ## acscl_cmos__aoi22_1 vs sky130_fd_sc_hd__a22oi_1
 
-width: 6 sites of 0.46 (2.7600000000000002 um) vs 6 sites (2.76 um); area 11.26 um2 vs 7.51 um2 (ratio 1.50)
+width: 6 sites of 0.46 (2.76 um) vs 6 sites (2.76 um); area 11.26 um2 vs 7.51 um2 (ratio 1.50)
 
 ### tt_025C_1v80
 
@@ -215,7 +215,7 @@ leakage: 0.00247 pW vs 0.00736 pW (ratio 0.34)
 
 ## acscl_cmos__nand3_1 vs sky130_fd_sc_hd__nand3_1
 
-width: 5 sites of 0.46 (2.3000000000000003 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 (ratio 1.88)
+width: 5 sites of 0.46 (2.3 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 (ratio 1.88)
 
 ### tt_025C_1v80
 
@@ -258,7 +258,7 @@ leakage: 0.00453 pW vs 0.00441 pW (ratio 1.03)
 
 ## acscl_cmos__nor3_1 vs sky130_fd_sc_hd__nor3_1
 
-width: 5 sites of 0.46 (2.3000000000000003 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 (ratio 1.88)
+width: 5 sites of 0.46 (2.3 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 (ratio 1.88)
 
 ### tt_025C_1v80
 
@@ -329,6 +329,80 @@ leakage: 5.27 pW vs 4 pW (ratio 1.32)
 | A | 4 | 30.8 / 25.2 | 11.8 / 14.1 | 40.7/9.08 vs 31.2/11.1 | 1.57/0.49 vs 1.47/0.486 | 1.14 / 1.26 | 1.22 | 0.84 | 1.05 | 0.90 |
 
 leakage: 0.00605 pW vs 0.00548 pW (ratio 1.10)
+
+## acscl_cmos__and2_1 vs sky130_fd_sc_hd__and2_1
+
+width: 6 sites of 0.46 (2.76 um) vs 5 sites (2.3 um); area 11.26 um2 vs 6.26 um2 (ratio 1.80)
+
+### tt_025C_1v80
+
+| arc | FO | tpLH ps | tpHL ps | slew r/f ps | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | 1 | 123 / 117 | 106 / 132 | 91.5/47.1 vs 91.6/55 | 15.3/12.6 vs 16.3/11.2 | 1.94 / 1.78 | 1.05 | 0.80 | 1.01 | 1.09 |
+| A | 4 | 187 / 180 | 136 / 165 | 222/106 vs 220/113 | 40.8/12.9 vs 41.8/11.5 | 1.94 / 1.78 | 1.04 | 0.83 | 1.01 | 1.09 |
+| B | 1 | 126 / 118 | 117 / 146 | 91.4/49.2 vs 91.5/56.7 | 15.3/14.5 vs 16.4/12.7 | 1.92 / 1.65 | 1.06 | 0.80 | 1.02 | 1.16 |
+| B | 4 | 190 / 181 | 148 / 178 | 221/107 vs 220/115 | 40.8/14.7 vs 41.9/12.9 | 1.92 / 1.65 | 1.05 | 0.83 | 1.01 | 1.16 |
+
+leakage: 0.0955 pW vs 0.0891 pW (ratio 1.07)
+
+### ss_100C_1v60
+
+| arc | FO | tpLH ps | tpHL ps | slew r/f ps | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | 1 | 202 / 191 | 162 / 215 | 131/70.6 vs 131/84.4 | 12.3/10.1 vs 13.1/8.87 | 1.89 / 1.73 | 1.06 | 0.75 | 1.02 | 1.09 |
+| A | 4 | 287 / 273 | 205 / 263 | 301/153 vs 300/168 | 32.1/10.3 vs 32.9/9.1 | 1.89 / 1.73 | 1.05 | 0.78 | 1.01 | 1.09 |
+| B | 1 | 209 / 195 | 178 / 237 | 131/72.4 vs 131/86.4 | 12.4/11.6 vs 13.2/10.1 | 1.87 / 1.6 | 1.07 | 0.75 | 1.03 | 1.17 |
+| B | 4 | 294 / 278 | 222 / 285 | 302/156 vs 299/170 | 32.1/11.7 vs 33/10.2 | 1.87 / 1.6 | 1.06 | 0.78 | 1.01 | 1.17 |
+
+leakage: 4.67 pW vs 3.82 pW (ratio 1.22)
+
+### tt_025C_0v40
+
+| arc | FO | tpLH us | tpHL us | slew r/f us | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | 1 | 27 / 26.1 | 10.8 / 14.9 | 17.5/7.74 vs 18.5/8.29 | 0.661/0.544 vs 0.693/0.513 | 1.16 / 1.11 | 1.03 | 0.73 | 1.00 | 1.05 |
+| A | 4 | 36.4 / 35.5 | 12.7 / 17.1 | 41/10.2 vs 41.7/10.9 | 1.59/0.548 vs 1.63/0.51 | 1.16 / 1.11 | 1.02 | 0.74 | 1.00 | 1.04 |
+| B | 1 | 29 / 27.7 | 11.7 / 16.2 | 17.6/7.62 vs 18.1/8.24 | 0.651/0.633 vs 0.695/0.578 | 1.15 / 1.01 | 1.05 | 0.73 | 1.01 | 1.13 |
+| B | 4 | 38.5 / 37.1 | 13.4 / 18.1 | 40.9/10.3 vs 41.7/11.3 | 1.58/0.635 vs 1.63/0.574 | 1.14 / 1.01 | 1.04 | 0.74 | 1.01 | 1.13 |
+
+leakage: 0.00427 pW vs 0.00414 pW (ratio 1.03)
+
+## acscl_cmos__or2_1 vs sky130_fd_sc_hd__or2_1
+
+width: 6 sites of 0.46 (2.76 um) vs 5 sites (2.3 um); area 11.26 um2 vs 6.26 um2 (ratio 1.80)
+
+### tt_025C_1v80
+
+| arc | FO | tpLH ps | tpHL ps | slew r/f ps | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | 1 | 100 / 98 | 164 / 229 | 84.5/65.8 vs 85.7/78.5 | 15.8/12.3 vs 16.3/12.8 | 1.92 / 1.63 | 1.02 | 0.72 | 0.97 | 1.18 |
+| A | 4 | 164 / 159 | 203 / 271 | 217/131 vs 215/144 | 41.5/12.5 vs 41.7/13 | 1.92 / 1.63 | 1.03 | 0.75 | 0.99 | 1.18 |
+| B | 1 | 106 / 95.4 | 187 / 212 | 85.6/66.1 vs 85.1/78.7 | 15.3/15.7 vs 16.6/10.9 | 1.92 / 1.7 | 1.11 | 0.88 | 1.12 | 1.13 |
+| B | 4 | 169 / 157 | 226 / 255 | 218/131 vs 215/144 | 40.7/15.9 vs 42.3/11.2 | 1.92 / 1.7 | 1.07 | 0.89 | 1.06 | 1.13 |
+
+leakage: 0.193 pW vs 0.189 pW (ratio 1.02)
+
+### ss_100C_1v60
+
+| arc | FO | tpLH ps | tpHL ps | slew r/f ps | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | 1 | 156 / 153 | 258 / 392 | 118/98.7 vs 119/124 | 12.7/9.85 vs 13.1/10.1 | 1.87 / 1.58 | 1.02 | 0.66 | 0.97 | 1.18 |
+| A | 4 | 238 / 232 | 315 / 456 | 292/191 vs 291/219 | 32.6/10 vs 32.8/10.2 | 1.87 / 1.58 | 1.03 | 0.69 | 0.99 | 1.18 |
+| B | 1 | 167 / 148 | 292 / 365 | 120/98.5 vs 119/124 | 12.4/12.6 vs 13.3/8.65 | 1.88 / 1.65 | 1.13 | 0.80 | 1.14 | 1.14 |
+| B | 4 | 248 / 228 | 348 / 429 | 294/191 vs 290/220 | 32.1/12.7 vs 33.2/8.83 | 1.88 / 1.65 | 1.09 | 0.81 | 1.07 | 1.14 |
+
+leakage: 6.38 pW vs 5.5 pW (ratio 1.16)
+
+### tt_025C_0v40
+
+| arc | FO | tpLH us | tpHL us | slew r/f us | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A | 1 | 21.9 / 21.6 | 20.4 / 29.8 | 17/8.8 vs 18/10.8 | 0.643/0.564 vs 0.652/0.556 | 1.15 / 0.986 | 1.02 | 0.68 | 1.00 | 1.16 |
+| A | 4 | 31.4 / 31.1 | 22.9 / 32.8 | 40.7/11.9 vs 41.4/13.2 | 1.58/0.567 vs 1.59/0.556 | 1.15 / 0.987 | 1.01 | 0.70 | 1.00 | 1.16 |
+| B | 1 | 22.3 / 21.5 | 22.3 / 28.3 | 17.2/9.31 vs 17.9/11.7 | 0.647/0.663 vs 0.653/0.51 | 1.14 / 1.04 | 1.03 | 0.79 | 1.13 | 1.09 |
+| B | 4 | 31.8 / 31 | 24.8 / 31.5 | 40.8/11 vs 41.3/13.3 | 1.59/0.669 vs 1.59/0.511 | 1.14 / 1.04 | 1.03 | 0.79 | 1.07 | 1.09 |
+
+leakage: 0.0081 pW vs 0.00791 pW (ratio 1.02)
 
 ## Where we lose, and why
 

@@ -10,13 +10,13 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 
 | item | value |
 |---|---|
-| die | 57.96 x 65.28 um (3784 um2) |
-| core | 53.36 x 57.12 um (3048 um2) |
-| rows | 14 of 116 sites: 2 CMOS (below, on VPWR 1.8 V), 12 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, decap; no tap/fill/spacer) | 1691.0 um2 |
-| core utilisation | 55.5% |
-| signal wire length (routed) | 1976.1 um |
-| fill cells | 591 |
+| die | 61.64 x 61.20 um (3772 um2) |
+| core | 57.04 x 53.04 um (3025 um2) |
+| rows | 13 of 124 sites: 2 CMOS (below, on VPWR 1.8 V), 11 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
+| cell area (logic, tie, decap; no tap/fill/spacer) | 1706.0 um2 |
+| core utilisation | 56.4% |
+| signal wire length (routed) | 1877.8 um |
+| fill cells | 574 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -27,13 +27,14 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 
 | master | count |
 |---|---|
+| acscl_cmos__and2_1 | 1 |
 | acscl_cmos__aoi21_1 | 8 |
 | acscl_cmos__aoi22_1 | 4 |
 | acscl_cmos__buf_1 | 1 |
 | acscl_cmos__buf_2 | 1 |
 | acscl_cmos__conb_1 | 1 |
 | acscl_cmos__fill_1 | 10 |
-| acscl_cmos__fill_2 | 9 |
+| acscl_cmos__fill_2 | 11 |
 | acscl_cmos__fill_4 | 7 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
@@ -46,22 +47,25 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_cmos__nor3_1 | 1 |
 | acscl_cmos__oai21_1 | 1 |
 | acscl_cmos__oai22_1 | 1 |
+| acscl_cmos__or2_1 | 1 |
 | acscl_cmos__tap_1 | 10 |
 | acscl_scl__and2_1 | 1 |
 | acscl_scl__and3_1 | 1 |
 | acscl_scl__ao21_1 | 1 |
-| acscl_scl__ao22_1 | 12 |
+| acscl_scl__ao22_1 | 1 |
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 565 |
+| acscl_scl__fill_1 | 546 |
 | acscl_scl__fromcmos_1 | 9 |
+| acscl_scl__maj3_1 | 4 |
+| acscl_scl__mux2_1 | 8 |
 | acscl_scl__oa21_1 | 1 |
 | acscl_scl__oa22_1 | 1 |
 | acscl_scl__or2_1 | 1 |
 | acscl_scl__or3_1 | 1 |
 | acscl_scl__spacer_1 | 1 |
-| acscl_scl__tap_1 | 59 |
+| acscl_scl__tap_1 | 54 |
 | acscl_scl__tocmos_1 | 6 |
 
 Every library cell used: yes
@@ -70,23 +74,26 @@ Every library cell used: yes
 
 | master/pin | access points |
 |---|---|
-| acscl_cmos__aoi21_1/A1 | 13 |
-| acscl_cmos__aoi21_1/A2 | 8 |
-| acscl_cmos__aoi21_1/B1 | 9 |
-| acscl_cmos__aoi21_1/Y | 29 |
-| acscl_cmos__aoi22_1/A1 | 10 |
-| acscl_cmos__aoi22_1/A2 | 6 |
-| acscl_cmos__aoi22_1/B1 | 6 |
-| acscl_cmos__aoi22_1/B2 | 7 |
-| acscl_cmos__aoi22_1/Y | 6 |
+| acscl_cmos__and2_1/A | 3 |
+| acscl_cmos__and2_1/B | 3 |
+| acscl_cmos__and2_1/X | 8 |
+| acscl_cmos__aoi21_1/A1 | 16 |
+| acscl_cmos__aoi21_1/A2 | 10 |
+| acscl_cmos__aoi21_1/B1 | 10 |
+| acscl_cmos__aoi21_1/Y | 36 |
+| acscl_cmos__aoi22_1/A1 | 5 |
+| acscl_cmos__aoi22_1/A2 | 3 |
+| acscl_cmos__aoi22_1/B1 | 3 |
+| acscl_cmos__aoi22_1/B2 | 4 |
+| acscl_cmos__aoi22_1/Y | 3 |
 | acscl_cmos__buf_1/A | 3 |
 | acscl_cmos__buf_1/X | 8 |
 | acscl_cmos__buf_2/A | 3 |
 | acscl_cmos__buf_2/X | 8 |
 | acscl_cmos__conb_1/HI | 4 |
 | acscl_cmos__conb_1/LO | 3 |
-| acscl_cmos__inv_1/A | 6 |
-| acscl_cmos__inv_1/Y | 16 |
+| acscl_cmos__inv_1/A | 5 |
+| acscl_cmos__inv_1/Y | 15 |
 | acscl_cmos__inv_2/A | 5 |
 | acscl_cmos__inv_2/Y | 6 |
 | acscl_cmos__inv_4/A | 3 |
@@ -120,6 +127,9 @@ Every library cell used: yes
 | acscl_cmos__oai22_1/B1 | 5 |
 | acscl_cmos__oai22_1/B2 | 3 |
 | acscl_cmos__oai22_1/Y | 5 |
+| acscl_cmos__or2_1/A | 3 |
+| acscl_cmos__or2_1/B | 3 |
+| acscl_cmos__or2_1/X | 8 |
 | acscl_scl__and2_1/A | 5 |
 | acscl_scl__and2_1/A_N | 5 |
 | acscl_scl__and2_1/B | 5 |
@@ -142,16 +152,16 @@ Every library cell used: yes
 | acscl_scl__ao21_1/B1_N | 5 |
 | acscl_scl__ao21_1/Z | 6 |
 | acscl_scl__ao21_1/Z_N | 13 |
-| acscl_scl__ao22_1/A1 | 15 |
-| acscl_scl__ao22_1/A1_N | 15 |
-| acscl_scl__ao22_1/A2 | 15 |
-| acscl_scl__ao22_1/A2_N | 15 |
-| acscl_scl__ao22_1/B1 | 15 |
-| acscl_scl__ao22_1/B1_N | 15 |
-| acscl_scl__ao22_1/B2 | 15 |
-| acscl_scl__ao22_1/B2_N | 15 |
-| acscl_scl__ao22_1/Z | 12 |
-| acscl_scl__ao22_1/Z_N | 40 |
+| acscl_scl__ao22_1/A1 | 5 |
+| acscl_scl__ao22_1/A1_N | 5 |
+| acscl_scl__ao22_1/A2 | 5 |
+| acscl_scl__ao22_1/A2_N | 5 |
+| acscl_scl__ao22_1/B1 | 5 |
+| acscl_scl__ao22_1/B1_N | 5 |
+| acscl_scl__ao22_1/B2 | 5 |
+| acscl_scl__ao22_1/B2_N | 5 |
+| acscl_scl__ao22_1/Z | 6 |
+| acscl_scl__ao22_1/Z_N | 17 |
 | acscl_scl__bias_1/VREF | 3 |
 | acscl_scl__buf_1/A | 5 |
 | acscl_scl__buf_1/A_N | 5 |
@@ -160,6 +170,22 @@ Every library cell used: yes
 | acscl_scl__fromcmos_1/A | 8 |
 | acscl_scl__fromcmos_1/Z | 6 |
 | acscl_scl__fromcmos_1/Z_N | 10 |
+| acscl_scl__maj3_1/A | 6 |
+| acscl_scl__maj3_1/A_N | 6 |
+| acscl_scl__maj3_1/B | 6 |
+| acscl_scl__maj3_1/B_N | 8 |
+| acscl_scl__maj3_1/C | 8 |
+| acscl_scl__maj3_1/C_N | 4 |
+| acscl_scl__maj3_1/Z | 8 |
+| acscl_scl__maj3_1/Z_N | 22 |
+| acscl_scl__mux2_1/A0 | 15 |
+| acscl_scl__mux2_1/A0_N | 15 |
+| acscl_scl__mux2_1/A1 | 15 |
+| acscl_scl__mux2_1/A1_N | 15 |
+| acscl_scl__mux2_1/S | 15 |
+| acscl_scl__mux2_1/S_N | 15 |
+| acscl_scl__mux2_1/Z | 32 |
+| acscl_scl__mux2_1/Z_N | 12 |
 | acscl_scl__oa21_1/A1 | 5 |
 | acscl_scl__oa21_1/A1_N | 5 |
 | acscl_scl__oa21_1/A2 | 5 |
@@ -226,32 +252,38 @@ Result: **pass** (worst margin 0.1 of the supply)
 | 15, 15, 1 | 1 1111 | 1.80 1.80 1.80 1.80 1.80 | 1 1111 | 0.65 0.65 0.65 0.65 0.65 |
 | 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
 
-The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.81 uA.
+The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.88 uA.
 
 ## Timing (OpenSTA)
 
-Each half with its own style's Liberty; no wire parasitics (pin loads only).
+Each half with its own style's Liberty; no wire parasitics (pin loads only). The critical path of each half, and (rows marked carry) the longest path to its adder's carry out.
 
-| half, corner | critical path | arrival |
+| half, corner | path | arrival |
 |---|---|---|
 | cmos tt_025C_1v80 | cb0 -> cco | 1.1497 ns |
+| cmos tt_025C_1v80 carry | cb0 -> cco | 1.1497 ns |
 | cmos ss_100C_1v60 | cb0 -> cco | 1.8456 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 1961.8 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 2041.25 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 481.528 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 465.122 ns |
+| cmos ss_100C_1v60 carry | cb0 -> cco | 1.8456 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 2191.08 ns |
+| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 1453.66 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 2290.47 ns |
+| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 1506.12 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 538.648 ns |
+| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 343.99 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 521.888 ns |
+| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 336.08 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 12.7 |
+| openroad | 11.9 |
 | merge | 0.0 |
-| drc | 5.5 |
-| lvs | 24.2 |
-| sim | 34.7 |
+| drc | 5.9 |
+| lvs | 21.7 |
+| sim | 37.0 |
 | sta | 0.4 |
-| total | 77.4 |
+| total | 76.9 |
 
-OpenROAD stages: floorplan 0.01 s, place 0.04 s, fill 0.0 s, pdn 0.0 s, route 11.91 s
+OpenROAD stages: floorplan 0.01 s, place 0.04 s, fill 0.01 s, pdn 0.0 s, route 11.02 s

@@ -4,6 +4,9 @@ Ours: site/track crossings where an mcon and a met1 landing fit DRC-clean (count
 
 | cell | pin | ours | OpenROAD | agree |
 |---|---|---|---|---|
+| acscl_cmos__and2_1 | A | 2 | 3 | yes |
+| acscl_cmos__and2_1 | B | 2 | 3 | yes |
+| acscl_cmos__and2_1 | X | 2 | 8 | yes |
 | acscl_cmos__aoi21_1 | A1 | 2 | 5 | yes |
 | acscl_cmos__aoi21_1 | A2 | 2 | 3 | yes |
 | acscl_cmos__aoi21_1 | B1 | 2 | 4 | yes |
@@ -54,6 +57,9 @@ Ours: site/track crossings where an mcon and a met1 landing fit DRC-clean (count
 | acscl_cmos__oai22_1 | B1 | 2 | 5 | yes |
 | acscl_cmos__oai22_1 | B2 | 2 | 3 | yes |
 | acscl_cmos__oai22_1 | Y | 2 | 5 | yes |
+| acscl_cmos__or2_1 | A | 2 | 3 | yes |
+| acscl_cmos__or2_1 | B | 2 | 3 | yes |
+| acscl_cmos__or2_1 | X | 2 | 8 | yes |
 | acscl_scl__and2_1 | A | 2 | 5 | yes |
 | acscl_scl__and2_1 | A_N | 2 | 5 | yes |
 | acscl_scl__and2_1 | B | 2 | 5 | yes |
@@ -94,6 +100,22 @@ Ours: site/track crossings where an mcon and a met1 landing fit DRC-clean (count
 | acscl_scl__fromcmos_1 | A | 2 | 5 | yes |
 | acscl_scl__fromcmos_1 | Z | 2 | 3 | yes |
 | acscl_scl__fromcmos_1 | Z_N | 2 | 7 | yes |
+| acscl_scl__maj3_1 | A | 2 | 3 | yes |
+| acscl_scl__maj3_1 | A_N | 2 | 3 | yes |
+| acscl_scl__maj3_1 | B | 2 | 3 | yes |
+| acscl_scl__maj3_1 | B_N | 4 | 4 | yes |
+| acscl_scl__maj3_1 | C | 2 | 5 | yes |
+| acscl_scl__maj3_1 | C_N | 2 | 3 | yes |
+| acscl_scl__maj3_1 | Z | 2 | 4 | yes |
+| acscl_scl__maj3_1 | Z_N | 2 | 11 | yes |
+| acscl_scl__mux2_1 | A0 | 2 | 5 | yes |
+| acscl_scl__mux2_1 | A0_N | 2 | 5 | yes |
+| acscl_scl__mux2_1 | A1 | 2 | 5 | yes |
+| acscl_scl__mux2_1 | A1_N | 2 | 5 | yes |
+| acscl_scl__mux2_1 | S | 2 | 5 | yes |
+| acscl_scl__mux2_1 | S_N | 2 | 5 | yes |
+| acscl_scl__mux2_1 | Z | 2 | 15 | yes |
+| acscl_scl__mux2_1 | Z_N | 2 | 6 | yes |
 | acscl_scl__oa21_1 | A1 | 2 | 5 | yes |
 | acscl_scl__oa21_1 | A1_N | 2 | 5 | yes |
 | acscl_scl__oa21_1 | A2 | 2 | 5 | yes |

@@ -42,8 +42,16 @@ Swing: differential output of one stage with FO4 of the library buffer, settled;
 | acscl_scl__oa22_1 | ss_100C_0v65_10nA | 230 | 196 | 173.4 | 222.3 | 0.78 | 8.89 | 6.39 | 2.90 | 229 | yes |
 | acscl_scl__oa22_1 | tt_025C_0v65_50nA | 232 | 149 | 39.9 | 49.2 | 0.81 | 9.84 | 30.38 | 3.05 | 232 | yes |
 | acscl_scl__oa22_1 | ss_100C_0v65_50nA | 223 | 196 | 40.2 | 48.4 | 0.83 | 9.67 | 31.06 | 2.66 | 221 | yes |
+| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 239 | 149 | 165.4 | 223.8 | 0.74 | 8.95 | 6.42 | 3.75 | 239 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 235 | 196 | 171.1 | 222.1 | 0.77 | 8.88 | 6.43 | 3.12 | 234 | yes |
+| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 239 | 149 | 39.2 | 49.5 | 0.79 | 9.89 | 31.43 | 3.29 | 239 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 231 | 196 | 39.1 | 48.8 | 0.80 | 9.76 | 31.72 | 2.95 | 230 | yes |
+| acscl_scl__maj3_1 | tt_025C_0v65_10nA | 237 | 149 | 313.8 | 219.6 | 1.43 | 8.78 | 6.43 | 3.67 | 236 | yes |
+| acscl_scl__maj3_1 | ss_100C_0v65_10nA | 231 | 196 | 326.1 | 216.6 | 1.51 | 8.66 | 6.45 | 3.00 | 228 | yes |
+| acscl_scl__maj3_1 | tt_025C_0v65_50nA | 233 | 149 | 72.3 | 48.6 | 1.49 | 9.71 | 31.49 | 3.23 | 232 | yes |
+| acscl_scl__maj3_1 | ss_100C_0v65_50nA | 225 | 196 | 73.7 | 47.6 | 1.55 | 9.52 | 31.85 | 2.90 | 221 | yes |
 
-36 of 36 cell-corners pass.
+44 of 44 cell-corners pass.
 
 ## Converters (extracted R+C, every input vector, FO4 loads, replica bias in the loop)
 

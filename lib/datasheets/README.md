@@ -8,6 +8,8 @@
 | [acscl_cmos__inv_4](acscl_cmos__inv_4.md) | `assign Y = ~A` | yes |
 | [acscl_cmos__buf_1](acscl_cmos__buf_1.md) | `assign X = A` | yes |
 | [acscl_cmos__buf_2](acscl_cmos__buf_2.md) | `assign X = A` | yes |
+| [acscl_cmos__and2_1](acscl_cmos__and2_1.md) | `assign X = A & B` | yes |
+| [acscl_cmos__or2_1](acscl_cmos__or2_1.md) | `assign X = A | B` | yes |
 | [acscl_cmos__nand2_1](acscl_cmos__nand2_1.md) | `assign Y = ~(A & B)` | yes |
 | [acscl_cmos__nand2_2](acscl_cmos__nand2_2.md) | `assign Y = ~(A & B)` | yes |
 | [acscl_cmos__nor2_1](acscl_cmos__nor2_1.md) | `assign Y = ~(A | B)` | yes |
@@ -35,6 +37,8 @@
 | [acscl_scl__oa21_1](acscl_scl__oa21_1.md) | `wire f = (A1 | A2) & B1; assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
 | [acscl_scl__ao22_1](acscl_scl__ao22_1.md) | `wire f = (A1 & A2) | (B1 & B2); assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
 | [acscl_scl__oa22_1](acscl_scl__oa22_1.md) | `wire f = (A1 | A2) & (B1 | B2); assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
+| [acscl_scl__mux2_1](acscl_scl__mux2_1.md) | `wire f = S ? A1 : A0; assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
+| [acscl_scl__maj3_1](acscl_scl__maj3_1.md) | `wire f = (A & B) | (A & C) | (B & C); assign Z   = ok ? f  : 1'bx; assign Z_N = ok ? ~f : 1'bx` | yes |
 | [acscl_scl__fromcmos_1](acscl_scl__fromcmos_1.md) | `assign Z = A; assign Z_N = ~A` | yes |
 | [acscl_scl__tocmos_1](acscl_scl__tocmos_1.md) | `assign X = (A ^ A_N) ? A : 1'bx` | yes |
 | [acscl_scl__bias_1](acscl_scl__bias_1.md) | `bias` | yes |

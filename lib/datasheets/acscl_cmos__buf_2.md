@@ -25,12 +25,12 @@ Notes: X = A
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MN0 | sky130_fd_pr__nfet_01v8 | n1 | A | VGND | VNB | 0.42 | 0.15 |
-| MP0 | sky130_fd_pr__pfet_01v8_hvt | n1 | A | VPWR | VPB | 0.64 | 0.15 |
-| MN1_0 | sky130_fd_pr__nfet_01v8 | X | n1 | VGND | VNB | 0.65 | 0.15 |
-| MP1_0 | sky130_fd_pr__pfet_01v8_hvt | X | n1 | VPWR | VPB | 1 | 0.15 |
-| MN1_1 | sky130_fd_pr__nfet_01v8 | X | n1 | VGND | VNB | 0.65 | 0.15 |
-| MP1_1 | sky130_fd_pr__pfet_01v8_hvt | X | n1 | VPWR | VPB | 1 | 0.15 |
+| MNA | sky130_fd_pr__nfet_01v8 | m1 | A | VGND | VNB | 0.42 | 0.15 |
+| MPA | sky130_fd_pr__pfet_01v8_hvt | m1 | A | VPWR | VPB | 0.64 | 0.15 |
+| MN1_0 | sky130_fd_pr__nfet_01v8 | X | m1 | VGND | VNB | 0.65 | 0.15 |
+| MP1_0 | sky130_fd_pr__pfet_01v8_hvt | X | m1 | VPWR | VPB | 1 | 0.15 |
+| MN1_1 | sky130_fd_pr__nfet_01v8 | X | m1 | VGND | VNB | 0.65 | 0.15 |
+| MP1_1 | sky130_fd_pr__pfet_01v8_hvt | X | m1 | VPWR | VPB | 1 | 0.15 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -106,7 +106,10 @@ def side_block(bias: bool) -> list[Inst]:
         Inst("x_or2", C("or2"), {"A": "t5d", "B": "p3", "X": "t5e"}),
         Inst("x_inv2", C("inv", 2), {"A": "t5e", "Y": "t6"}),
         Inst("x_inv4", C("inv", 4), {"A": "t6", "Y": "t7"}),
-        Inst("x_buf2", C("buf", 2), {"A": "t7", "X": "q0"}),
+        Inst("x_inv8", C("inv", 8), {"A": "t7", "Y": "t7a"}),
+        Inst("x_nand4", C("nand2", 4), {"A": "t7a", "B": "p0", "Y": "t7b"}),
+        Inst("x_nor4", C("nor2", 4), {"A": "t7b", "B": "p1", "Y": "t7c"}),
+        Inst("x_buf2", C("buf", 2), {"A": "t7c", "X": "q0"}),
         Inst("x_conb", C("conb"), {"HI": "q1", "LO": "q2"}),
     ]
     p: dict = {}

@@ -10,10 +10,10 @@ def _cmos() -> list[CellSpec]:
     cells = [
         CellSpec("acscl_cmos__tap_1", "tap", width_sites=1,
                  notes="ptap to VGND, ntap to VPWR; placed every tap_pitch_sites"),
-        gate("inv", 1, "A"), gate("inv", 2, "A"), gate("inv", 4, "A"), staged("buf", 1, "A"), staged("buf", 2, "A"),
+        gate("inv", 1, "A"), gate("inv", 2, "A"), gate("inv", 4, "A"), gate("inv", 8, "A"), staged("buf", 1, "A"), staged("buf", 2, "A"),
         staged("and2", 1, "A & B"), staged("or2", 1, "A | B"),
-        gate("nand2", 1, "A & B"), gate("nand2", 2, "A & B"),
-        gate("nor2", 1, "A | B"), gate("nor2", 2, "A | B"),
+        gate("nand2", 1, "A & B"), gate("nand2", 2, "A & B"), gate("nand2", 4, "A & B"),
+        gate("nor2", 1, "A | B"), gate("nor2", 2, "A | B"), gate("nor2", 4, "A | B"),
         gate("nand3", 1, "A & B & C"), gate("nor3", 1, "A | B | C"),
         gate("aoi21", 1, "(A1 & A2) | B1"), gate("oai21", 1, "(A1 | A2) & B1"),
         gate("aoi22", 1, "(A1 & A2) | (B1 & B2)"), gate("oai22", 1, "(A1 | A2) & (B1 | B2)"),

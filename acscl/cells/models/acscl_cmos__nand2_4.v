@@ -1,0 +1,3 @@
+module acscl_cmos__nand2_4 (input A, input B, output Y);
+  assign Y = ~(A & B);
+endmodule

@@ -1,0 +1,13 @@
+// acscl_cmos__nor2_4: functional model from acscl/cells/models/acscl_cmos__nor2_4.v (the model the extracted simulations are checked against)
+// delays: acscl_cmos__tt_025C_1v80.lib (library acscl_cmos__tt_025C_1v80), cell_rise/cell_fall at FO4 of acscl_cmos__inv_1: input slew 0.1697 ns, load 11.35 fF
+`timescale 1ns / 1ps
+`celldefine
+module acscl_cmos__nor2_4 (input A, input B, output Y);
+  assign Y = ~(A | B);
+  // specify: generated from the Liberty, see the header
+  specify
+    (A -=> Y) = (0.163, 0.066);
+    (B -=> Y) = (0.143, 0.058);
+  endspecify
+endmodule
+`endcelldefine

@@ -95,9 +95,9 @@ two-finger candidate of aoi21/oai21/aoi22/oai22.
 ## Cells
 
 CMOS (`acscl/cells/cmos.py` builds series-parallel gates from a pull-down expression; drives are
-fingers; `staged` puts an output inverter after one of them): inv_1/2/4, buf_1/2, and2_1, or2_1,
-nand2_1/2, nor2_1/2, nand3_1, nor3_1, aoi21_1, oai21_1, aoi22_1, oai22_1, conb_1, tap_1, fill_1/2/4
-(and3/or3 in two stages found no channel routing). STSCL (`acscl/cells/stscl.py`, series-gated networks on one tail from an
+fingers; `staged` puts an output inverter after one of them): inv_1/2/4/8, buf_1/2, and2_1, or2_1,
+nand2_1/2/4, nor2_1/2/4, nand3_1, nor3_1, aoi21_1, oai21_1, aoi22_1, oai22_1, conb_1, tap_1, fill_1/2/4
+(and3/or3 and buf_4 in two stages found no channel routing). STSCL (`acscl/cells/stscl.py`, series-gated networks on one tail from an
 expression): buf_1, and2_1, or2_1, and3_1, or3_1, ao21_1, oa21_1, ao22_1, oa22_1 (each with both polarities on Z / Z_N;
 or2 and oa21 are their own networks, not remapped and2/ao21); mux2_1 (Z = S ? A1 : A0) and maj3_1
 (majority) from the reduced ordered decision diagram of their function (`stscl.shared`: one pair per

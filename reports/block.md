@@ -10,13 +10,13 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 
 | item | value |
 |---|---|
-| die | 61.64 x 61.20 um (3772 um2) |
-| core | 57.04 x 53.04 um (3025 um2) |
-| rows | 13 of 124 sites: 2 CMOS (below, on VPWR 1.8 V), 11 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, decap; no tap/fill/spacer) | 1706.0 um2 |
-| core utilisation | 56.4% |
-| signal wire length (routed) | 1877.8 um |
-| fill cells | 574 |
+| die | 70.84 x 53.04 um (3757 um2) |
+| core | 66.24 x 44.88 um (2973 um2) |
+| rows | 11 of 144 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
+| cell area (logic, tie, decap; no tap/fill/spacer) | 1756.7 um2 |
+| core utilisation | 59.1% |
+| signal wire length (routed) | 2241.7 um |
+| fill cells | 510 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -33,22 +33,25 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_cmos__buf_1 | 1 |
 | acscl_cmos__buf_2 | 1 |
 | acscl_cmos__conb_1 | 1 |
-| acscl_cmos__fill_1 | 10 |
-| acscl_cmos__fill_2 | 11 |
-| acscl_cmos__fill_4 | 7 |
+| acscl_cmos__fill_1 | 7 |
+| acscl_cmos__fill_2 | 16 |
+| acscl_cmos__fill_4 | 8 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
 | acscl_cmos__inv_4 | 1 |
+| acscl_cmos__inv_8 | 1 |
 | acscl_cmos__nand2_1 | 1 |
 | acscl_cmos__nand2_2 | 1 |
+| acscl_cmos__nand2_4 | 1 |
 | acscl_cmos__nand3_1 | 1 |
 | acscl_cmos__nor2_1 | 8 |
 | acscl_cmos__nor2_2 | 1 |
+| acscl_cmos__nor2_4 | 1 |
 | acscl_cmos__nor3_1 | 1 |
 | acscl_cmos__oai21_1 | 1 |
 | acscl_cmos__oai22_1 | 1 |
 | acscl_cmos__or2_1 | 1 |
-| acscl_cmos__tap_1 | 10 |
+| acscl_cmos__tap_1 | 12 |
 | acscl_scl__and2_1 | 1 |
 | acscl_scl__and3_1 | 1 |
 | acscl_scl__ao21_1 | 1 |
@@ -56,7 +59,7 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 546 |
+| acscl_scl__fill_1 | 479 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -65,7 +68,7 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_scl__or2_1 | 1 |
 | acscl_scl__or3_1 | 1 |
 | acscl_scl__spacer_1 | 1 |
-| acscl_scl__tap_1 | 54 |
+| acscl_scl__tap_1 | 53 |
 | acscl_scl__tocmos_1 | 6 |
 
 Every library cell used: yes
@@ -77,43 +80,51 @@ Every library cell used: yes
 | acscl_cmos__and2_1/A | 3 |
 | acscl_cmos__and2_1/B | 3 |
 | acscl_cmos__and2_1/X | 8 |
-| acscl_cmos__aoi21_1/A1 | 16 |
-| acscl_cmos__aoi21_1/A2 | 10 |
-| acscl_cmos__aoi21_1/B1 | 10 |
-| acscl_cmos__aoi21_1/Y | 36 |
-| acscl_cmos__aoi22_1/A1 | 5 |
-| acscl_cmos__aoi22_1/A2 | 3 |
-| acscl_cmos__aoi22_1/B1 | 3 |
-| acscl_cmos__aoi22_1/B2 | 4 |
-| acscl_cmos__aoi22_1/Y | 3 |
+| acscl_cmos__aoi21_1/A1 | 13 |
+| acscl_cmos__aoi21_1/A2 | 8 |
+| acscl_cmos__aoi21_1/B1 | 9 |
+| acscl_cmos__aoi21_1/Y | 29 |
+| acscl_cmos__aoi22_1/A1 | 10 |
+| acscl_cmos__aoi22_1/A2 | 6 |
+| acscl_cmos__aoi22_1/B1 | 6 |
+| acscl_cmos__aoi22_1/B2 | 7 |
+| acscl_cmos__aoi22_1/Y | 6 |
 | acscl_cmos__buf_1/A | 3 |
 | acscl_cmos__buf_1/X | 8 |
 | acscl_cmos__buf_2/A | 3 |
 | acscl_cmos__buf_2/X | 8 |
 | acscl_cmos__conb_1/HI | 4 |
 | acscl_cmos__conb_1/LO | 3 |
-| acscl_cmos__inv_1/A | 5 |
-| acscl_cmos__inv_1/Y | 15 |
+| acscl_cmos__inv_1/A | 6 |
+| acscl_cmos__inv_1/Y | 18 |
 | acscl_cmos__inv_2/A | 5 |
 | acscl_cmos__inv_2/Y | 6 |
 | acscl_cmos__inv_4/A | 3 |
 | acscl_cmos__inv_4/Y | 4 |
+| acscl_cmos__inv_8/A | 3 |
+| acscl_cmos__inv_8/Y | 4 |
 | acscl_cmos__nand2_1/A | 3 |
 | acscl_cmos__nand2_1/B | 5 |
 | acscl_cmos__nand2_1/Y | 8 |
 | acscl_cmos__nand2_2/A | 3 |
 | acscl_cmos__nand2_2/B | 3 |
 | acscl_cmos__nand2_2/Y | 6 |
+| acscl_cmos__nand2_4/A | 3 |
+| acscl_cmos__nand2_4/B | 3 |
+| acscl_cmos__nand2_4/Y | 4 |
 | acscl_cmos__nand3_1/A | 4 |
 | acscl_cmos__nand3_1/B | 3 |
 | acscl_cmos__nand3_1/C | 3 |
 | acscl_cmos__nand3_1/Y | 5 |
-| acscl_cmos__nor2_1/A | 13 |
-| acscl_cmos__nor2_1/B | 9 |
-| acscl_cmos__nor2_1/Y | 15 |
+| acscl_cmos__nor2_1/A | 8 |
+| acscl_cmos__nor2_1/B | 6 |
+| acscl_cmos__nor2_1/Y | 14 |
 | acscl_cmos__nor2_2/A | 5 |
 | acscl_cmos__nor2_2/B | 3 |
 | acscl_cmos__nor2_2/Y | 4 |
+| acscl_cmos__nor2_4/A | 3 |
+| acscl_cmos__nor2_4/B | 3 |
+| acscl_cmos__nor2_4/Y | 6 |
 | acscl_cmos__nor3_1/A | 5 |
 | acscl_cmos__nor3_1/B | 3 |
 | acscl_cmos__nor3_1/C | 4 |
@@ -278,12 +289,12 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 11.9 |
+| openroad | 9.6 |
 | merge | 0.0 |
-| drc | 5.9 |
-| lvs | 21.7 |
-| sim | 37.0 |
-| sta | 0.4 |
-| total | 76.9 |
+| drc | 4.7 |
+| lvs | 18.7 |
+| sim | 33.1 |
+| sta | 0.3 |
+| total | 66.5 |
 
-OpenROAD stages: floorplan 0.01 s, place 0.04 s, fill 0.01 s, pdn 0.0 s, route 11.02 s
+OpenROAD stages: floorplan 0.01 s, place 0.04 s, fill 0.0 s, pdn 0.0 s, route 8.68 s

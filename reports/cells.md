@@ -16,11 +16,14 @@ DRC columns: error count lone / between taps / in the array (lone cells may show
 | acscl_cmos__inv_1 | cmos | 3 | A:2, Y:2 | 5/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
 | acscl_cmos__inv_2 | cmos | 3 | A:2, Y:2 | 7/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
 | acscl_cmos__inv_4 | cmos | 5 | A:2, Y:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
+| acscl_cmos__inv_8 | cmos | 9 | A:2, Y:2 | 19/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
 | acscl_cmos__nand2_1 | cmos | 4 | A:2, B:2, Y:2 | 7/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0999, ss_100C_1v60 ok 0.0999 | yes |
 | acscl_cmos__nand2_2 | cmos | 5 | A:2, B:2, Y:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0999, ss_100C_1v60 ok 0.0999 | yes |
+| acscl_cmos__nand2_4 | cmos | 9 | A:2, B:2, Y:2 | 19/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0999, ss_100C_1v60 ok 0.0999 | yes |
 | acscl_cmos__nand3_1 | cmos | 5 | A:2, B:2, C:2, Y:2 | 9/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0997, ss_100C_1v60 ok 0.0998 | yes |
 | acscl_cmos__nor2_1 | cmos | 4 | A:2, B:2, Y:2 | 7/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0999, ss_100C_1v60 ok 0.0999 | yes |
 | acscl_cmos__nor2_2 | cmos | 5 | A:2, B:2, Y:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0999, ss_100C_1v60 ok 0.0999 | yes |
+| acscl_cmos__nor2_4 | cmos | 9 | A:2, B:2, Y:2 | 19/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0999, ss_100C_1v60 ok 0.0999 | yes |
 | acscl_cmos__nor3_1 | cmos | 5 | A:2, B:2, C:2, Y:2 | 9/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0998, ss_100C_1v60 ok 0.0998 | yes |
 | acscl_cmos__oai21_1 | cmos | 5 | A1:2, A2:2, B1:2, Y:2 | 9/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0997, ss_100C_1v60 ok 0.0997 | yes |
 | acscl_cmos__oai22_1 | cmos | 7 | A1:2, A2:2, B1:2, B2:2, Y:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0975, ss_100C_1v60 ok 0.0995 | yes |
@@ -45,4 +48,4 @@ DRC columns: error count lone / between taps / in the array (lone cells may show
 | acscl_scl__tap_1 | stscl | 1 | - | 0/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 1.0, ss_100C_0v65_10nA ok 1.0, tt_025C_0v65_50nA ok 1.0, ss_100C_0v65_50nA ok 1.0, well_ties ok | yes |
 | acscl_scl__tocmos_1 | stscl | 18 | A:2, A_N:2, X:3 | 8/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.1, ss_100C_0v65_10nA ok 0.1, tt_025C_0v65_50nA ok 0.1, ss_100C_0v65_50nA ok 0.1 | yes |
 
-40 of 40 cells clean.
+43 of 43 cells clean.

@@ -28,12 +28,17 @@ Ours: site/track crossings where an mcon and a met1 landing fit DRC-clean (count
 | acscl_cmos__inv_2 | Y | 2 | 6 | yes |
 | acscl_cmos__inv_4 | A | 2 | 3 | yes |
 | acscl_cmos__inv_4 | Y | 2 | 4 | yes |
+| acscl_cmos__inv_8 | A | 2 | 3 | yes |
+| acscl_cmos__inv_8 | Y | 2 | 4 | yes |
 | acscl_cmos__nand2_1 | A | 2 | 3 | yes |
 | acscl_cmos__nand2_1 | B | 2 | 5 | yes |
 | acscl_cmos__nand2_1 | Y | 2 | 8 | yes |
 | acscl_cmos__nand2_2 | A | 2 | 3 | yes |
 | acscl_cmos__nand2_2 | B | 2 | 3 | yes |
 | acscl_cmos__nand2_2 | Y | 2 | 6 | yes |
+| acscl_cmos__nand2_4 | A | 2 | 3 | yes |
+| acscl_cmos__nand2_4 | B | 2 | 3 | yes |
+| acscl_cmos__nand2_4 | Y | 2 | 4 | yes |
 | acscl_cmos__nand3_1 | A | 2 | 4 | yes |
 | acscl_cmos__nand3_1 | B | 2 | 3 | yes |
 | acscl_cmos__nand3_1 | C | 2 | 3 | yes |
@@ -44,6 +49,9 @@ Ours: site/track crossings where an mcon and a met1 landing fit DRC-clean (count
 | acscl_cmos__nor2_2 | A | 2 | 5 | yes |
 | acscl_cmos__nor2_2 | B | 2 | 3 | yes |
 | acscl_cmos__nor2_2 | Y | 2 | 4 | yes |
+| acscl_cmos__nor2_4 | A | 2 | 3 | yes |
+| acscl_cmos__nor2_4 | B | 2 | 3 | yes |
+| acscl_cmos__nor2_4 | Y | 2 | 6 | yes |
 | acscl_cmos__nor3_1 | A | 2 | 5 | yes |
 | acscl_cmos__nor3_1 | B | 2 | 3 | yes |
 | acscl_cmos__nor3_1 | C | 2 | 4 | yes |

@@ -4,11 +4,11 @@ CPU seconds summed over cells, the wall clock of this run, and the stage's budge
 
 | stage | cell-seconds | on 2 cores (s) | budget (s) | within |
 |---|---|---|---|---|
-| netlist | 1.2 | 1 | 60 | yes |
-| layout | 320.1 | 160 | 300 | yes |
-| drc | 637.8 | 319 | 600 | yes |
-| extract | 35.5 | 18 | 120 | yes |
-| lvs | 5.8 | 3 | 60 | yes |
-| sim | 577.5 | 289 | 900 | yes |
+| netlist | 1.3 | 1 | 60 | yes |
+| layout | 315.1 | 158 | 300 | yes |
+| drc | 657.6 | 329 | 600 | yes |
+| extract | 38.1 | 19 | 120 | yes |
+| lvs | 6.4 | 3 | 60 | yes |
+| sim | 647.4 | 324 | 900 | yes |
 
-Wall clock: 382 s on 8 workers. Budgets total 2040 s of the 3600 s landing check on 2 cores.
+Wall clock: 401 s on 8 workers. Budgets total 2040 s of the 3600 s landing check on 2 cores.

@@ -6,14 +6,17 @@
 | [acscl_cmos__inv_1](acscl_cmos__inv_1.md) | `assign Y = ~A` | yes |
 | [acscl_cmos__inv_2](acscl_cmos__inv_2.md) | `assign Y = ~A` | yes |
 | [acscl_cmos__inv_4](acscl_cmos__inv_4.md) | `assign Y = ~A` | yes |
+| [acscl_cmos__inv_8](acscl_cmos__inv_8.md) | `assign Y = ~A` | yes |
 | [acscl_cmos__buf_1](acscl_cmos__buf_1.md) | `assign X = A` | yes |
 | [acscl_cmos__buf_2](acscl_cmos__buf_2.md) | `assign X = A` | yes |
 | [acscl_cmos__and2_1](acscl_cmos__and2_1.md) | `assign X = A & B` | yes |
 | [acscl_cmos__or2_1](acscl_cmos__or2_1.md) | `assign X = A | B` | yes |
 | [acscl_cmos__nand2_1](acscl_cmos__nand2_1.md) | `assign Y = ~(A & B)` | yes |
 | [acscl_cmos__nand2_2](acscl_cmos__nand2_2.md) | `assign Y = ~(A & B)` | yes |
+| [acscl_cmos__nand2_4](acscl_cmos__nand2_4.md) | `assign Y = ~(A & B)` | yes |
 | [acscl_cmos__nor2_1](acscl_cmos__nor2_1.md) | `assign Y = ~(A | B)` | yes |
 | [acscl_cmos__nor2_2](acscl_cmos__nor2_2.md) | `assign Y = ~(A | B)` | yes |
+| [acscl_cmos__nor2_4](acscl_cmos__nor2_4.md) | `assign Y = ~(A | B)` | yes |
 | [acscl_cmos__nand3_1](acscl_cmos__nand3_1.md) | `assign Y = ~(A & B & C)` | yes |
 | [acscl_cmos__nor3_1](acscl_cmos__nor3_1.md) | `assign Y = ~(A | B | C)` | yes |
 | [acscl_cmos__aoi21_1](acscl_cmos__aoi21_1.md) | `assign Y = ~((A1 & A2) | B1)` | yes |

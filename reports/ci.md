@@ -11,6 +11,7 @@
 | 5 | 2a3db09 (all suites) | 33 s | 1252 s | 21 min 25 s | 240 passed, 0 failed, no known failures; machine otherwise idle |
 | 6 | b2750fe (all suites) | 32 s | 1703 s | 28 min 56 s | 270 passed, 0 failed, no known failures; 36 cells; other cores busy with sizing runs |
 | 7 | 6a9becc (all suites) | 38 s | 1929 s | 32 min 47 s | 270 passed, 0 failed, no known failures; 36 cells, sized and3/or3/oa22; machine otherwise idle |
+| 8 | ef8838e (all suites) | 40 s | 2771 s | 46 min 51 s | 307 passed, 0 failed, no known failures; 43 cells; bench-char on two other cores and a Liberty regeneration on the rest for most of the run (not an idle timing) |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -52,3 +53,12 @@ Run 7: the head with every STSCL logic gate sized. Time per test file (s): cells
 faults 59, views 8, Liberty 177, sizing 103, block 106, kit XOR 25; summary: 36 cells checked,
 36 clean; 15 planted faults, 15 caught; block route DRC 0, antenna 0, Magic DRC 0, KLayout DRC 0,
 LVS match, simulation adds; '270 passed, 0 failed'.
+
+Run 8: STSCL Liberty timed on the differential of each pair, the driven check at four cases of
+driver and cell load, and seven new cells (STSCL mux2_1, maj3_1; CMOS and2_1, or2_1, inv_8,
+nand2_4, nor2_4), the STSCL adder on mux2 and maj3. Time per test file (s): cells 2056 (layout
+375, DRC 663, extraction 39, LVS 7, simulation 2742 cell-seconds over 43 cells), faults 36,
+views 8, Liberty 216, sizing 328, block 102, kit XOR 20; summary: 43 cells checked, 43 clean;
+15 planted faults, 15 caught; block route DRC 0, antenna 0, Magic DRC 0, KLayout DRC 0, LVS
+match, simulation adds; '307 passed, 0 failed'. The machine was not idle (bench-char pinned to
+two other cores, then a Liberty regeneration on six), so the times are an upper bound.

@@ -797,6 +797,9 @@ def bench_char(corner_names: list[str], build_dir: Path = BUILD, out: Path = Pat
     L += ["", "Driven delay by case (driver's load indices, cell's load indices), median / largest %:", "",
           "| corner | " + " | ".join(f"{d} / {c}" for d, c in CHECK["driven"]) + " |",
           "|---|" + "---|" * len(CHECK["driven"])] + by_case
+    fails = sorted({**gen["failed"], **{k: f"off-grid check: {v}" for k, v in chk["failed"].items()}}.items())
+    L += ["", "Cells whose bench failed (left out above): " + ("none" if not fails else "")]
+    L += [f"- {cell} at {cn}: {err}" for (cell, cn), err in fails]
     L += ["", "Largest errors:", "", "| cell | arc | table | slew | load | sim | lib | error % |", "|---|---|---|---|---|---|---|---|"]
     for x in sorted(worst, key=lambda x: -abs(x["error"]))[:10]:
         L.append(f"| {x['cell']} | {x['arc']} | {x['table']} | {x['slew']:.4g} | {x['load']:.4g} | {x['sim']:.4g} | "

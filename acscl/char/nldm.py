@@ -232,9 +232,9 @@ def deck(benches: list[Bench], name: str) -> tuple[str, list[dict]]:
     window = max(b.window for b in benches)
     c = benches[0].corner
     incs = list(dict.fromkeys(p for b in benches for p in [b.rc] + ([b.driver.rc] if b.driver else [])))
-    # KLU: the deck is many independent copies, a large sparse matrix where KLU solves (and, in
-    # ngspice, loads) about twice as fast as the default solver
-    s = _header(c, incs) + ".option klu\n" + benches[0].preamble
+    # the default (sparse 1.3) solver, as in loop_deck: KLU ran such a deck about 1.4 times as
+    # fast but stopped maj3's off-grid deck at ss 50 nA with "timestep too small" at its first edge
+    s = _header(c, incs) + benches[0].preamble
     t1 = LEAD * window
     plans, saves = [], []
     k = n = 0

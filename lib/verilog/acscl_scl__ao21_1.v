@@ -10,10 +10,10 @@ module acscl_scl__ao21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (245.490, 245.473);
+    (A1 +=> Z) = (245.490, 245.471);
     (A2 +=> Z) = (286.409, 262.415);
     (B1 +=> Z) = (277.951, 310.044);
-    (A1 -=> Z_N) = (245.473, 245.490);
+    (A1 -=> Z_N) = (245.471, 245.490);
     (A2 -=> Z_N) = (262.415, 286.409);
     (B1 -=> Z_N) = (310.044, 277.951);
   endspecify

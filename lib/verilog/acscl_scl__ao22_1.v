@@ -10,11 +10,11 @@ module acscl_scl__ao22_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (247.721, 247.121);
+    (A1 +=> Z) = (247.721, 247.122);
     (A2 +=> Z) = (286.024, 255.897);
     (B1 +=> Z) = (267.774, 289.493);
     (B2 +=> Z) = (324.086, 320.921);
-    (A1 -=> Z_N) = (247.121, 247.721);
+    (A1 -=> Z_N) = (247.122, 247.721);
     (A2 -=> Z_N) = (255.897, 286.024);
     (B1 -=> Z_N) = (289.493, 267.774);
     (B2 -=> Z_N) = (320.921, 324.086);

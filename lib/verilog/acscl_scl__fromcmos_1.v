@@ -8,8 +8,8 @@ module acscl_scl__fromcmos_1 (input A, output Z, output Z_N);
   assign Z_N = ~A;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (416.273, 266.851);
-    (A -=> Z_N) = (266.851, 416.273);
+    (A +=> Z) = (416.280, 266.851);
+    (A -=> Z_N) = (266.851, 416.280);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ module acscl_scl__tocmos_1 (input A, input A_N, output X);
   assign X = (A ^ A_N) ? A : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> X) = (282.837, 264.574);
+    (A +=> X) = (282.837, 264.573);
   endspecify
 endmodule
 `endcelldefine

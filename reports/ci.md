@@ -12,6 +12,7 @@
 | 6 | b2750fe (all suites) | 32 s | 1703 s | 28 min 56 s | 270 passed, 0 failed, no known failures; 36 cells; other cores busy with sizing runs |
 | 7 | 6a9becc (all suites) | 38 s | 1929 s | 32 min 47 s | 270 passed, 0 failed, no known failures; 36 cells, sized and3/or3/oa22; machine otherwise idle |
 | 8 | ef8838e (all suites) | 40 s | 2771 s | 46 min 51 s | 307 passed, 0 failed, no known failures; 43 cells; bench-char on two other cores and a Liberty regeneration on the rest for most of the run (not an idle timing) |
+| 9 | 3b128e0 (all suites) | 48 s | 2835 s | 48 min 3 s | 307 passed, 0 failed, no known failures; 43 cells; bench-char on two other cores for the first 33 minutes |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -62,3 +63,7 @@ views 8, Liberty 216, sizing 328, block 102, kit XOR 20; summary: 43 cells check
 15 planted faults, 15 caught; block route DRC 0, antenna 0, Magic DRC 0, KLayout DRC 0, LVS
 match, simulation adds; '307 passed, 0 failed'. The machine was not idle (bench-char pinned to
 two other cores, then a Liberty regeneration on six), so the times are an upper bound.
+
+Run 9: the off-grid and driven decks on ngspice's default solver. Time per test file (s): cells
+2119, faults 41, views 8, Liberty 250, sizing 305, block 89, kit XOR 20; summary as run 8
+('307 passed, 0 failed'). Again not idle: bench-char ran on two other cores for most of it.

@@ -1,11 +1,12 @@
-# acscl: `make` builds and checks every cell and writes the reports; `make test` runs the suite.
+# acscl: `make` builds and checks every cell and writes the reports; `make test` runs the suite;
+# `make unmet` lists the rows of brief.toml not yet built or met (from the last run's measurements).
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY) -m acscl
 CELL   ?=
 
-.PHONY: block all test check netlist layout drc extract lvs sim list clean compare devices stscl-report size bench-size views kitxor
+.PHONY: unmet release block all test check netlist layout drc extract lvs sim list clean compare devices stscl-report size bench-size views kitxor
 all: $(VENV)/.ok
 	$(RUN) all
 
@@ -16,6 +17,13 @@ $(VENV)/.ok: requirements.txt
 
 test: $(VENV)/.ok
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests
+
+unmet: $(VENV)/.ok
+	PYTHONPATH=$(CURDIR) $(PY) -m acscl.brief unmet
+
+release: $(VENV)/.ok
+	@test -n "$(VERSION)" || (echo "usage: make release VERSION=x.y.z"; exit 2)
+	PYTHONPATH=$(CURDIR) $(PY) -m acscl.brief release $(VERSION)
 
 check: $(VENV)/.ok
 	@test -n "$(CELL)" || (echo "usage: make check CELL=<name>"; exit 2)

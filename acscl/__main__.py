@@ -60,18 +60,23 @@ def run_all(names: list[str], build_dir: Path, reports: Path | None) -> int:
             r = f.result()
             recs.append(r)
             print(f"[{i}/{len(names)}] {_row(r)}", flush=True)
+    from . import brief
+    brief.save("records", {"run": "make", "records": {r["name"]: r for r in recs}})
+    # pin access of every cell with signal pins; a cell whose layout failed is not clean already
     signal = [r["name"] for r in recs if r.get("access_points")]
-    pa = {}
+    pa, pa_error = {}, None
     if signal:
         from .flow import library_pin_access
         from .report import pin_access
         try:
             pa = library_pin_access(signal, build_dir)
-            bad = [f"{c}/{p}" for c, v in pa.items() for p, r in v.items() if not r["agree"]]
-            print(f"acscl: OpenROAD pin access on {len(signal)} cells: {len(bad)} pin(s) disagree "
-                  + (", ".join(bad) if bad else ""), flush=True)
+            disagree = [f"{c}/{p}" for c, v in pa.items() for p, r in v.items() if not r["agree"]]
+            print(f"acscl: OpenROAD pin access on {len(signal)} cells: {len(disagree)} pin(s) disagree "
+                  + (", ".join(disagree) if disagree else ""), flush=True)
+            if disagree:
+                pa_error = f"OpenROAD pin access disagrees with our count on {', '.join(disagree)}"
         except ToolError as e:
-            print(f"acscl: OpenROAD pin access failed: {e}", flush=True)
+            pa_error = f"OpenROAD pin access failed: {e}"
     wall = {"total": time.time() - t0, "workers": n}
     if reports:
         write(recs, wall, reports)
@@ -79,10 +84,14 @@ def run_all(names: list[str], build_dir: Path, reports: Path | None) -> int:
             pin_access(pa, reports)
     bad = [r["name"] for r in recs if not r["clean"]]
     print(f"acscl: {len(recs) - len(bad)} of {len(recs)} cells clean in {wall['total']:.0f} s", flush=True)
+    rc = 0
     if bad:
         print("acscl: not clean: " + ", ".join(sorted(bad)), file=sys.stderr)
-        return 1
-    return 0
+        rc = 1
+    if pa_error:
+        print(f"acscl: {pa_error}", file=sys.stderr)
+        rc = 1
+    return rc
 
 
 def main(argv: list[str]) -> int:
@@ -116,9 +125,8 @@ def main(argv: list[str]) -> int:
         from .char import compare, devices
         print(f"acscl: wrote {devices.run_all(Path('reports'), BUILD)}", flush=True)
         from .char import stscl_report
-        clean = [n for n in names if library.CELLS[n].style == "stscl" and library.CELLS[n].kind == "logic"]
-        if clean:
-            print(f"acscl: wrote {stscl_report.run(Path('reports'), BUILD, clean)}", flush=True)
+        print(f"acscl: wrote {stscl_report.run(Path('reports'), BUILD, progress=lambda m: print(m, flush=True))}",
+              flush=True)
         if compare.current_hash(Path("reports/kit_compare.md")) != compare.spec_hash():
             print("acscl: specs changed since reports/kit_compare.md: regenerating it", flush=True)
             compare.run(Path("reports"), BUILD)
@@ -132,7 +140,7 @@ def main(argv: list[str]) -> int:
         return 0
     if verb == "stscl-report":
         from .char import stscl_report
-        print(f"acscl: wrote {stscl_report.run(Path('reports'), BUILD)}")
+        print(f"acscl: wrote {stscl_report.run(Path('reports'), BUILD, progress=lambda m: print(m, flush=True))}")
         return 0
     if verb == "devices":
         from .char import devices

@@ -1,7 +1,9 @@
 """reports/cells.json (one record per cell), reports/cells.md (a table a person reads) and
-reports/time.md (time per stage against its budget)."""
+reports/time.md (time per stage against its budget); the spec hash and machine-readable twin of the
+reports too long for CI (brief.toml measures its figures from the twins whose hash is current)."""
 from __future__ import annotations
 
+import hashlib
 import json
 from pathlib import Path
 
@@ -19,6 +21,23 @@ def write(records: list[dict], wall: dict, out: Path) -> None:
     _atomic(out / "cells.json", json.dumps(recs, indent=1, sort_keys=True) + "\n")
     _atomic(out / "cells.md", table(recs))
     _atomic(out / "time.md", times(recs, wall))
+
+
+def spec_hash(*parts, modules: tuple[str, ...] = ()) -> str:
+    """Hash of what a report was made from: the specs, rules and corners it names (their repr) and
+    the source of the modules that measure it, so a change to either makes the report stale."""
+    h = hashlib.sha256(repr(parts).encode())
+    root = Path(__file__).resolve().parent
+    for m in modules:
+        h.update((root / m).read_bytes())
+    return h.hexdigest()[:16]
+
+
+def twin(md: Path, digest: str, data: dict) -> Path:
+    """The machine-readable twin of reports/<name>.md: reports/<name>.json with the spec hash."""
+    p = md.with_suffix(".json")
+    _atomic(p, json.dumps({"spec_hash": digest, **data}, indent=1, sort_keys=True) + "\n")
+    return p
 
 
 def _atomic(p: Path, text: str) -> None:

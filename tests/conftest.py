@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from acscl import cells as library
+from acscl import brief, cells as library
 from acscl.flow import check, layout_all
 
-_SEEN = {}
+_SEEN = {"measures": {}}
 
 
 def _check(name, build_dir):
@@ -30,6 +30,19 @@ def records(build_dir):
     return _SEEN["records"]
 
 
+@pytest.fixture(scope="session")
+def measure():
+    """Record a measurement of this run that a row of brief.toml reads (key -> JSON value)."""
+    def put(key, value):
+        _SEEN["measures"][key] = value
+    return put
+
+
+def session_run() -> brief.Run:
+    """What this session has measured so far, as brief.toml's rows read it."""
+    return brief.Run(records=_SEEN.get("records"), outcomes=dict(_NODES), faults=_fault_table(),
+                     measures=dict(_SEEN["measures"]), where={"records": "this session", "tests": "this session"})
+
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "fault(name, check): a planted fault that the named check must catch")
@@ -37,21 +50,53 @@ def pytest_configure(config):
 
 _FAULTS: dict[str, dict] = {}   # test id -> fault name, check, caught
 _OUTCOMES = {"passed": 0, "failed": 0}
+_NODES: dict[str, str] = {}     # test id -> "passed" | "failed", for brief.toml
 _FILE_TIME: dict[str, float] = {}
-_KNOWN: list[str] = []          # known failures (strict xfail), listed so none is hidden
+NO_SKIP = "nothing is skipped: what is not yet built or met is a row of brief.toml's unmet list"
+
+
+@pytest.hookimpl(hookwrapper=True, tryfirst=True)
+def pytest_runtest_makereport(item, call):
+    """A skip or an expected failure is a failure: the unmet list is the one place for what is not
+    yet true."""
+    outcome = yield
+    rep = outcome.get_result()
+    if rep.skipped or hasattr(rep, "wasxfail"):
+        why = getattr(rep, "wasxfail", None) or (rep.longrepr[2] if isinstance(rep.longrepr, tuple) else rep.longrepr)
+        rep.outcome = "failed"
+        rep.longrepr = f"{item.nodeid}: skipped or xfail ({why}); {NO_SKIP}"
+        if hasattr(rep, "wasxfail"):
+            del rep.wasxfail
 
 
 def pytest_runtest_logreport(report):
     _FILE_TIME[report.nodeid.split("::")[0]] = _FILE_TIME.get(report.nodeid.split("::")[0], 0.0) + report.duration
+    if report.outcome == "failed" or report.when == "call":
+        # a node's outcome is its worst phase: setup, call or teardown
+        if _NODES.get(report.nodeid) != "failed":
+            _NODES[report.nodeid] = "passed" if report.outcome == "passed" else "failed"
     if report.when == "call" or (report.when == "setup" and report.outcome != "passed"):
-        key = "passed" if report.outcome == "passed" else "failed" if report.outcome == "failed" else None
-        if hasattr(report, "wasxfail"):
-            _KNOWN.append(f"{report.nodeid}: {report.wasxfail}")
-        elif key:
-            _OUTCOMES[key] += 1
+        _OUTCOMES["passed" if report.outcome == "passed" else "failed"] += 1
         f = _FAULTS.get(report.nodeid)
         if f is not None:
             f["caught"] = report.outcome == "passed"
+
+
+def _fault_table() -> dict[str, list]:
+    out: dict[str, list] = {}
+    for f in _FAULTS.values():
+        out.setdefault(f["name"], []).append(f["caught"])
+    return out
+
+
+def pytest_sessionfinish(session):
+    """This run's measurements, for `make unmet` and `make release` (build/measured/)."""
+    if getattr(session.config, "workerinput", None) is not None or session.config.option.collectonly:
+        return
+    if _SEEN.get("records"):
+        brief.save("records", {"run": "make test", "records": _SEEN["records"]})
+    brief.save("tests", {"run": "make test", "outcomes": _NODES, "faults": _fault_table(),
+                         "measures": _SEEN["measures"], "collected": [i.nodeid for i in getattr(session, "items", [])]})
 
 
 def pytest_collection_modifyitems(items):
@@ -63,7 +108,8 @@ def pytest_collection_modifyitems(items):
 
 def pytest_terminal_summary(terminalreporter):
     """The landing check's summary: cells checked, planted faults and the check that caught each,
-    the block, time per stage, and the plain line 'N passed, N failed'."""
+    the block, time per stage, and the plain line 'N passed, N failed'. What is not yet built or
+    met follows it (`make unmet`, from the measurements this session wrote)."""
     tr = terminalreporter
     recs = _SEEN.get("records")
     if recs:
@@ -87,8 +133,4 @@ def pytest_terminal_summary(terminalreporter):
     tr.write_line("time per test file (s):")
     for k, v in sorted(_FILE_TIME.items()):
         tr.write_line(f"  {k:<36} {v:8.1f}")
-    if _KNOWN:
-        tr.write_line(f"known failures, reported (xfail): {len(_KNOWN)}")
-        for k in _KNOWN:
-            tr.write_line(f"  {k}")
     tr.write_line(f"{_OUTCOMES['passed']} passed, {_OUTCOMES['failed']} failed")

@@ -12,9 +12,19 @@ def test_flow_ran(records, name):
     assert "error" not in r, r.get("error")
 
 
+def _signal_pins(name):
+    spec = library.get(name)
+    return set(spec.inputs) | set(spec.outputs)
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_pins_have_two_access_points(records, name):
-    for pin, n in records[name].get("access_points", {}).items():
+    pins = _signal_pins(name)
+    got = records[name].get("access_points")
+    if pins:
+        assert got is not None, f"{name}: no access-point count in its record (layout stage did not finish)"
+        assert set(got) == pins, f"{name}: access points counted for {sorted(got)}, pins are {sorted(pins)}"
+    for pin, n in (got or {}).items():
         assert n >= 2, (pin, n)
 
 
@@ -46,8 +56,9 @@ def test_report_is_written(records, tmp_path):
 
 def test_openroad_pin_access_agrees_with_our_count(records, build_dir):
     from acscl.flow import library_pin_access
-    names = [n for n, r in records.items() if r.get("access_points")]
+    names = [n for n in records if _signal_pins(n)]
     res = library_pin_access(names, build_dir)
+    assert set(res) == set(names), f"no OpenROAD pin access for {sorted(set(names) - set(res))}"
     bad = {f"{c}/{p}": r for c, v in res.items() for p, r in v.items() if not r["agree"]}
     assert not bad, bad
 

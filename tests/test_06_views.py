@@ -172,8 +172,11 @@ def test_verilog_views_are_the_golden_models(clean, tmp_path, monkeypatch):
     for n in clean:
         s = library.get(n)
         text = (LIB / "verilog" / f"{n}.v").read_text()
-        if s.model_file.exists():
+        if s.kind in ("logic", "tie"):
+            assert s.model_file.exists(), f"{n}: no golden model to compare its view with"
             assert verilog.strip(text) == s.model_file.read_text(), n
+        else:   # no logic, no golden model: the view is an empty module a netlist may instantiate
+            assert not s.model_file.exists() and re.search(rf"module {n} \(\);\s*endmodule", text), n
     # the views compute what the golden models compute (Icarus on each)
     logic = [library.get(n) for n in clean if library.get(n).kind in ("logic", "tie")]
     gold = {s.name: expected(s, vectors(s), tmp_path / "gold" / s.name, tmp_path / "log") for s in logic}

@@ -68,7 +68,9 @@ def test_opensta_times_every_cell(corner, tmp_path):
 
 @pytest.fixture(scope="module")
 def regenerated(records, build_dir):
-    only = [n for v in REGEN_CELLS.values() for n in v if records[n]["clean"]]
+    only = [n for v in REGEN_CELLS.values() for n in v]
+    dirty = [n for n in only if not records[n]["clean"]]
+    assert not dirty, f"cells the regeneration compares are not clean in this run: {dirty}"
     out = Path(build_dir) / "lib_regen"
     L.generate(CORNER_NAMES, Path(build_dir), out, only=only, progress=lambda m: None)
     return out
@@ -92,14 +94,20 @@ def _driven(args):
 
 
 @pytest.fixture(scope="module")
-def driven(records, build_dir):
-    """One copy per timed cell, its first arc driven by a library cell: one ngspice run per corner."""
+def driven(records, build_dir, measure):
+    """One copy per timed cell, its first arc driven by a library cell: one ngspice run per corner.
+    The cells driven are recorded: brief.toml lists every logic cell that was not (row
+    check.liberty.every_arc)."""
     jobs = []
     for c in CORNER_NAMES:
-        names = [n for n in _timed_cells(FILES[c]) if records[n]["clean"]]
+        names = _timed_cells(FILES[c])
+        dirty = [n for n in names if not records[n]["clean"]]
+        assert not dirty, f"{FILES[c].name} times cells that are not clean in this run: {dirty}"
         jobs.append((c, str(build_dir), names))
     with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
-        return dict(ex.map(_driven, jobs))
+        res = dict(ex.map(_driven, jobs))
+    measure("liberty.driven", {c: sorted({r["cell"] for r in v}) for c, v in res.items()})
+    return res
 
 
 def _delay_errors(results, lib_path):

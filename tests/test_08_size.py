@@ -6,7 +6,7 @@ import pytest
 
 from acscl.size import table
 from acscl.size.loop import pareto, run
-from acscl.size.space import candidate, entry, key, start
+from acscl.size.space import candidate, entry, grid, key, start
 
 CELL = "acscl_scl__buf_1"
 
@@ -34,9 +34,14 @@ def test_candidate_sizes_reach_the_devices_and_the_table_is_untouched():
 
 
 @pytest.fixture(scope="module")
-def short_loop(build_dir):
+def short_loop(build_dir, measure):
     n = min(2, len(os.sched_getaffinity(0)))
-    return run(CELL, build_dir, budget=3, seed=1, n_workers=n, progress=lambda m: None)
+    res = run(CELL, build_dir, budget=3, seed=1, n_workers=n, progress=lambda m: None)
+    # the sizes this loop searched, for brief.toml's loop rows (the search space of each style)
+    measure("sizing.knobs.stscl", sorted(grid(CELL)))
+    measure("sizing.knobs.cmos", sorted(grid("acscl_cmos__aoi21_1")))
+    assert {k for r in res["candidates"] for k in r["x"]} == set(grid(CELL))
+    return res
 
 
 def test_short_loop_scores_only_clean_candidates(short_loop):

@@ -60,6 +60,5 @@ def test_verdict(block):
 
 def test_sta(block):
     st = block["sta"]
-    if st["status"] != "run":
-        pytest.skip(st["status"])
+    assert st["status"] == "run", f"OpenSTA did not time the block: {st['status']}"
     assert st["paths"] and all("arrival" in v and v["arrival"] > 0 for v in st["paths"].values()), st["paths"]

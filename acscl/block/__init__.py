@@ -30,23 +30,22 @@ def run(build_dir: Path, progress=print, simulate: bool = True) -> dict:
         progress(f"block: {name} done ({rec['times'][name]} s)")
 
     t = time.time()
-    bias = P.bias_available(build_dir)
-    rec["bias_cell"] = D.BIAS_CELL if bias else None
-    insts = D.design(bias)
+    P.require_bias(build_dir)
+    rec["bias_cell"] = D.BIAS_CELL
+    insts = D.design()
     P.ensure_layouts(P.cells_needed(insts), build_dir, progress)
     lap("cell layouts", t)
 
     t = time.time()
     fp = P.floorplan(insts, build_dir)
-    cfg = P.config(insts, bias, build_dir, wd / "or", fp)
+    cfg = P.config(insts, build_dir, wd / "or", fp)
     rec["floorplan"] = fp
     rec["openroad"] = P.run_openroad(wd / "or", log)
     lap("openroad", t)
 
     names = sorted(cfg["style_of"])
-    every = [n for n, c in library.CELLS.items() if not (n == D.BIAS_CELL and not bias)]
     used = set(rec["openroad"]["insts"])
-    rec["cells_missing"] = sorted(set(every) - used)
+    rec["cells_missing"] = sorted(set(library.CELLS) - used)
 
     t = time.time()
     gds = merge.merge(wd / "or" / "block.def", [Path(cfg["tlef"]), wd / "or" / "site.lef", wd / "or" / "cells.lef"],
@@ -62,21 +61,21 @@ def run(build_dir: Path, progress=print, simulate: bool = True) -> dict:
 
     t = time.time()
     net = magic.extract(gds, D.TOP, wd / "ext_lvs", log, parasitics=False)
-    v = L.powered_verilog(insts, rec["openroad"]["added"], bias, wd / f"{D.TOP}.powered.v")
+    v = L.powered_verilog(insts, rec["openroad"]["added"], wd / f"{D.TOP}.powered.v")
     cs = L.schematics(names, build_dir, wd / "cells.sch.spice")
     rec["lvs"], _ = L.lvs(net, v, cs, wd / "lvs", log)
     lap("lvs", t)
 
     if simulate:
         t = time.time()
-        exp = S.golden(wd / "or" / "block.v", insts, bias, wd / "sim" / "golden", log)
+        exp = S.golden(wd / "or" / "block.v", insts, wd / "sim" / "golden", log)
         rc = S.extract_c(gds, wd / "ext_c", log)
-        rec["sim"] = S.simulate(rc, exp, bias, wd / "sim", log)
+        rec["sim"] = S.simulate(rc, exp, wd / "sim", log)
         rec["sim"]["expected"] = exp
         lap("sim", t)
 
     t = time.time()
-    rec["sta"] = sta.run(wd / "or", wd / "sta", log, bias)
+    rec["sta"] = sta.run(wd / "or", wd / "sta", log)
     lap("sta", t)
     rec["times"]["total"] = round(time.time() - t0, 1)
     rec["clean"] = verdict(rec)[0]

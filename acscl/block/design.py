@@ -91,8 +91,9 @@ def stscl_adder() -> list[Inst]:
     return out
 
 
-def side_block(bias: bool) -> list[Inst]:
-    """Every logic, tie and decap cell the adders do not use, in two small chains."""
+def side_block() -> list[Inst]:
+    """Every logic, tie and decap cell the adders do not use, in two small chains, and the replica-bias
+    cell that biases the STSCL rows."""
     out = [
         Inst("x_nand1", C("nand2"), {"A": "p0", "B": "p1", "Y": "t1"}),
         Inst("x_nand2", C("nand2", 2), {"A": "t1", "B": "p2", "Y": "t2"}),
@@ -143,19 +144,18 @@ def side_block(bias: bool) -> list[Inst]:
     _pair(p, "A", "du9")
     out.append(Inst("y_out", S("tocmos"), p))
     out += [Inst(f"y_decap{k}", S("decap", 4)) for k in range(4)]
-    if bias:
-        out.append(Inst("y_bias", BIAS_CELL, {"VREF": "VREF"}))
+    out.append(Inst("y_bias", BIAS_CELL, {"VREF": "VREF"}))
     return out
 
 
-def design(bias: bool) -> list[Inst]:
-    return cmos_adder() + stscl_adder() + side_block(bias)
+def design() -> list[Inst]:
+    return cmos_adder() + stscl_adder() + side_block()
 
 
-def io(bias: bool) -> tuple[list[str], list[str]]:
+def io() -> tuple[list[str], list[str]]:
     ins = [f"ca{i}" for i in range(BITS)] + [f"cb{i}" for i in range(BITS)] + ["cci"]
     ins += [f"sa{i}" for i in range(BITS)] + [f"sb{i}" for i in range(BITS)] + ["sci"]
-    ins += ["p0", "p1", "p2", "p3"] + (["VREF"] if bias else [])
+    ins += ["p0", "p1", "p2", "p3", "VREF"]
     outs = [f"cs{i}" for i in range(BITS)] + ["cco"] + [f"ss{i}" for i in range(BITS)] + ["sco"]
     outs += ["q0", "q1", "q2", "ys"]
     return ins, outs
@@ -176,9 +176,9 @@ def power_net(inst_cell: str, pin: str) -> str | None:
     return None
 
 
-def verilog(insts: list[Inst], bias: bool, powered: bool = False, top: str = TOP) -> str:
+def verilog(insts: list[Inst], powered: bool = False, top: str = TOP) -> str:
     """Structural Verilog; powered: power pins too (every instance, including the flow's tap/fill)."""
-    ins, outs = io(bias)
+    ins, outs = io()
     ports = ins + outs + (POWER_PINS if powered else [])
     nets = sorted({n for i in insts for n in i.pins.values()} - set(ins) - set(outs))
     L = [f"module {top} ({', '.join(ports)});"]

@@ -12,9 +12,9 @@ from ..verify.tools import ToolError, pdk_file, run
 from . import design as D
 
 
-def powered_verilog(insts: list[D.Inst], added: list[list[str]], bias: bool, path: Path) -> Path:
+def powered_verilog(insts: list[D.Inst], added: list[list[str]], path: Path) -> Path:
     allinsts = list(insts) + [D.Inst(n, m) for n, m in added]
-    path.write_text(D.verilog(allinsts, bias, powered=True))
+    path.write_text(D.verilog(allinsts, powered=True))
     return path
 
 

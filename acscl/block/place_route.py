@@ -44,15 +44,15 @@ def ensure_layouts(names: list[str], build_dir: Path, progress=print) -> None:
                 run_stage(stage, n, build_dir)
 
 
-def bias_available(build_dir: Path) -> bool:
-    """The replica-bias cell is used when the library has it and its layout stage succeeds."""
+def require_bias(build_dir: Path) -> None:
+    """The block's STSCL rows are biased by the library's replica-bias cell, never by ideal sources:
+    a bias cell that is missing or has no layout stops the block."""
     if D.BIAS_CELL not in library.CELLS:
-        return False
+        raise ToolError(f"block: the library has no replica-bias cell {D.BIAS_CELL}")
     try:
         ensure_layouts([D.BIAS_CELL], build_dir, progress=lambda m: None)
-    except Exception:
-        return False
-    return True
+    except Exception as e:
+        raise ToolError(f"block: the replica-bias cell {D.BIAS_CELL} has no layout: {e}") from e
 
 
 def _widths(names, build_dir) -> dict[str, float]:
@@ -86,15 +86,15 @@ def tap_sites(sites: int) -> list[int]:
     return list(range(first, sites, pitch))
 
 
-def config(insts, bias: bool, build_dir: Path, wd: Path, fp: dict) -> dict:
+def config(insts, build_dir: Path, wd: Path, fp: dict) -> dict:
     p = phys_cells()
-    names = cells_needed(insts) + ([D.BIAS_CELL] if bias else [])
+    names = cells_needed(insts)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "site.lef").write_text(lef.site_lef())
     macros = "".join((cell_dir(n, build_dir) / f"{n}.lef").read_text() for n in sorted(set(names)))
     (wd / "cells.lef").write_text("VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + macros + "END LIBRARY\n")
-    (wd / "block.v").write_text(D.verilog(insts, bias))
-    ins, outs = D.io(bias)
+    (wd / "block.v").write_text(D.verilog(insts))
+    ins, outs = D.io()
     cmos_pins = [x for x in ins + outs if x[0] in "cpq"]
     scl_pins = [x for x in ins + outs if x not in cmos_pins]
     taps = tap_sites(CFG["sites_per_row"])
@@ -118,7 +118,7 @@ def config(insts, bias: bool, build_dir: Path, wd: Path, fp: dict) -> dict:
         "bias_y": {"VBN": T.bias_y("VBN"), "VBP": T.bias_y("VBP")}, "bias_via_offset": CFG["bias_via_offset"],
         "threads": CFG["threads"], "drt_report": "drt.rpt",
         # over the tap column that no strap takes (see block_or.py)
-        "bias": {"inst": "y_bias", "row": fp["rows"]["cmos"], "site": taps[3] - CFG["bias_site_before_tap"]} if bias else None,
+        "bias": {"inst": "y_bias", "row": fp["rows"]["cmos"], "site": taps[3] - CFG["bias_site_before_tap"]},
     }
     (wd / "config.json").write_text(json.dumps(cfg, indent=1))
     return cfg

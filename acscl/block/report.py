@@ -21,13 +21,8 @@ def write(rec: dict, reports: Path) -> Path:
          "(CMOS-to-STSCL converters at its inputs, STSCL-to-CMOS converters at its outputs), and a side block "
          "with every other logic, tie and decap cell; taps, fill and the spacer placed by the flow.", "",
          f"Verdict: **{'clean' if ok else 'NOT CLEAN'}**" + ("" if ok else ": " + "; ".join(bad)), ""]
-    if rec.get("bias_cell"):
-        L += [f"Bias: the replica-bias cell {rec['bias_cell']} in the STSCL rows drives VBN/VBP; I_REF enters "
-              "at the block pin VBN, VREF is a block pin.", ""]
-    else:
-        L += ["Bias: the library has no replica-bias cell whose layout passes yet, so VBN and VBP are block pins "
-              "(met2 straps at the top edge). In the simulation ideal replica loops (the cell benches' own) drive "
-              "them. Four decap_4 cells sit on VBN/VBP in the STSCL rows.", ""]
+    L += [f"Bias: the replica-bias cell {rec['bias_cell']} in the STSCL rows drives VBN/VBP; I_REF enters "
+          "at the block pin VBN, VREF is a block pin.", ""]
     L += ["## Floorplan, placement, routing (OpenROAD)", "",
           "| item | value |", "|---|---|",
           f"| die | {o['die_um'][0]:.2f} x {o['die_um'][1]:.2f} um ({o['die_um'][0] * o['die_um'][1]:.0f} um2) |",
@@ -65,7 +60,7 @@ def write(rec: dict, reports: Path) -> Path:
           "VBN and VBP explicit; the cells' modules are their schematic netlists.", ""]
     if "sim" in rec:
         s = rec["sim"]
-        ins, outs = D.io(bool(rec.get("bias_cell")))
+        ins, outs = D.io()
         L += ["## Simulation of the extracted block (ngspice)", "",
               f"Devices and wiring capacitance from Magic; CMOS half at {s['cmos_corner']}, STSCL half at "
               f"{s['stscl_corner']}, each vector held {s['hold_s']['cmos'] * 1e9:.0f} ns (CMOS run) and {s['hold_s']['stscl'] * 1e6:.1f} us (STSCL run, in a second ngspice run beside the first, the other half's inputs held low); expected values from Icarus on the "

@@ -1,6 +1,6 @@
 """Simulation of the extracted block (devices and wiring capacitance, Magic): both adders and the side
-block at once, CMOS half at tt 1.8 V, STSCL half at tt, 0.65 V, one I_SS, its VBN/VBP from an ideal
-replica bias on the block's bias pins. Expected outputs come from Icarus running the block's own
+block at once, CMOS half at tt 1.8 V, STSCL half at tt, 0.65 V, one I_SS, its VBN/VBP from the
+block's own replica-bias cell (I_REF into the VBN pin, VREF a block pin). Expected outputs come from Icarus running the block's own
 Verilog with the cells' Verilog models. Every output is judged at the end of each vector at 10% / 90%
 of its own supply."""
 from __future__ import annotations
@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import cells as library
 from ..tech import CORNERS, SIM
 from ..verify import magic
-from ..verify.sim import _header, _pwl, _stscl_bias, inst, run_deck, subckt_ports
+from ..verify.sim import _header, _pwl, inst, run_deck, subckt_ports
 from ..verify.tools import ToolError, run
 from . import design as D
 
@@ -38,11 +38,11 @@ def pin_values(v: tuple, k: int) -> dict[str, int]:
     return vals
 
 
-def golden(block_v: Path, insts: list[D.Inst], bias: bool, cwd: Path, log: Path) -> list[dict[str, str]]:
+def golden(block_v: Path, insts: list[D.Inst], cwd: Path, log: Path) -> list[dict[str, str]]:
     """The block's outputs for VECTORS from Icarus (block Verilog + cell models)."""
     cwd = Path(cwd).resolve()
     cwd.mkdir(parents=True, exist_ok=True)
-    ins, outs = D.io(bias)
+    ins, outs = D.io()
     regs = "".join(f"  reg {p};\n" for p in ins)
     wires = "".join(f"  wire {p};\n" for p in outs)
     conns = ", ".join(f".{p}({p})" for p in ins + outs)
@@ -92,21 +92,15 @@ ext2spice -o {out.name}
     return out
 
 
-def _deck(netlist: Path, bias: bool, half: str) -> tuple[str, list[str], float]:
+def _deck(netlist: Path, half: str) -> tuple[str, list[str], float]:
     """One half's inputs switch (the other half's held at 0) and its outputs are measured."""
     cc, sc = CORNERS[CMOS_CORNER], CORNERS[STSCL_CORNER]
-    unit = library.get("acscl_scl__buf_1")
-    pair = next(d for d in unit.devices if d.g == "A")
-    tail = [d for d in unit.devices if d.g == "VBN"]
-    load = next(d for d in unit.devices if d.g == "VBP")
     deck = _header(sc, [netlist])
-    if bias:   # the replica-bias cell: I_SS into VBN, VREF = VDD - V_SW; it drives VBP itself
-        deck += (f"VDD VPWR_S 0 DC {sc.vdd}\nIREF VPWR_S VBN DC {sc.iss:.6g}\n"
-                 f"VVREF VREF 0 DC {sc.vdd - sc.vsw:.6g}\n")
-    else:      # ideal replica loops drive the block's VBN / VBP pins
-        deck += re.sub(r"\bVPWR\b", "VPWR_S", _stscl_bias(sc, pair, tail, load))
+    # the replica-bias cell: I_SS into VBN, VREF = VDD - V_SW; it drives VBP itself
+    deck += (f"VDD VPWR_S 0 DC {sc.vdd}\nIREF VPWR_S VBN DC {sc.iss:.6g}\n"
+             f"VVREF VREF 0 DC {sc.vdd - sc.vsw:.6g}\n")
     deck += f"VDDC VPWR 0 DC {cc.vdd}\n"
-    ins, outs = D.io(bias)
+    ins, outs = D.io()
     hold = HOLD_S[half]
     ramp = hold / 40 if half == "stscl" else SIM.cmos_slew[CMOS_CORNER] / 0.8
     for p in (p for p in ins if p != "VREF"):
@@ -130,11 +124,11 @@ def _deck(netlist: Path, bias: bool, half: str) -> tuple[str, list[str], float]:
     return deck, mine, hold
 
 
-def simulate(netlist: Path, exp: list[dict], bias: bool, cwd: Path, log: Path) -> dict:
+def simulate(netlist: Path, exp: list[dict], cwd: Path, log: Path) -> dict:
     """The two halves in two ngspice runs side by side: CMOS vectors last nanoseconds, STSCL ones
     microseconds, and one transient at the CMOS step over the STSCL time would take far longer."""
     cc, sc = CORNERS[CMOS_CORNER], CORNERS[STSCL_CORNER]
-    decks = {h: _deck(netlist, bias, h) for h in ("cmos", "stscl")}
+    decks = {h: _deck(netlist, h) for h in ("cmos", "stscl")}
     with ThreadPoolExecutor(max_workers=2) as ex:
         futs = {h: ex.submit(run_deck, d[0], Path(cwd) / h, log, f"block_{h}") for h, d in decks.items()}
         vals = {h: f.result() for h, f in futs.items()}

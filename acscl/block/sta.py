@@ -16,8 +16,8 @@ LIB_DIR = Path(__file__).resolve().parents[2] / "lib"
 CARRY_OUT = {"cmos": "cco", "stscl": "sco"}   # each adder's carry out: its ripple path is reported too
 
 
-def halves(bias: bool) -> dict[str, list[D.Inst]]:
-    insts = D.design(bias)
+def halves() -> dict[str, list[D.Inst]]:
+    insts = D.design()
     return {"cmos": [i for i in insts if i.style == "cmos"],
             "stscl": [i for i in insts if i.style == "stscl" and i.cell != D.BIAS_CELL
                       and not i.cell.startswith("acscl_scl__decap")]}
@@ -34,7 +34,7 @@ def _half_verilog(insts: list[D.Inst], top: str) -> str:
                 drivers.add(n)
     loads = {n for i in insts for p, n in i.pins.items() if p in library.CELLS[i.cell].inputs}
     ins = sorted(loads - drivers)
-    outs = sorted(drivers - loads | {n for n in drivers if n in set(D.io(True)[1])})
+    outs = sorted(drivers - loads | {n for n in drivers if n in set(D.io()[1])})
     L = [f"module {top} ({', '.join(ins + outs)});"]
     L += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
     L += [f"  wire {n};" for n in sorted(nets - set(ins) - set(outs))]
@@ -43,7 +43,7 @@ def _half_verilog(insts: list[D.Inst], top: str) -> str:
     return "\n".join(L + ["endmodule\n"])
 
 
-def run(or_dir: Path, cwd: Path, log: Path, bias: bool = False) -> dict:
+def run(or_dir: Path, cwd: Path, log: Path) -> dict:
     libs = {c.name: sorted(LIB_DIR.glob(f"*__{c.name}.lib")) for c in CORNERS.values()}
     libs = {k: v[0] for k, v in libs.items() if v}
     if not libs:
@@ -51,7 +51,7 @@ def run(or_dir: Path, cwd: Path, log: Path, bias: bool = False) -> dict:
     cwd = Path(cwd).resolve()
     cwd.mkdir(parents=True, exist_ok=True)
     out = {"status": "run", "paths": {}}
-    for style, insts in halves(bias).items():
+    for style, insts in halves().items():
         top = f"{D.TOP}_{style}"
         v = cwd / f"{top}.v"
         v.write_text(_half_verilog(insts, top))

@@ -1,9 +1,10 @@
 """Our CMOS cells beside sky130_fd_sc_hd: both extracted with the same Magic R+C flow at run time
 (nothing of the kit is stored here), both driven by the kit's extracted inv_1 and loading FO1 and
-FO4 of it, at the kit's two corners and at 0.4 V. Writes reports/kit_compare.md."""
+FO4 of it, at the kit's two corners and at 0.4 V. Writes reports/kit_compare.md and its twin
+reports/kit_compare.json (every number, with the spec hash it was made from)."""
 from __future__ import annotations
 
-import hashlib
+import json
 import os
 import re
 from concurrent.futures import ProcessPoolExecutor
@@ -11,14 +12,15 @@ from pathlib import Path
 
 from .. import cells as library
 from ..flow import BUILD, cell_dir, run_stage
+from ..report import spec_hash as _hash, twin
 from ..tech import COMPARE_CORNERS, RULES, TEMPLATE
 from ..verify.tools import pdk_file
 from ..verify import magic
 from .bench import Cell, measure
 
-PAIRS = [("acscl_cmos__nand2_1", "sky130_fd_sc_hd__nand2_1"), ("acscl_cmos__nor2_1", "sky130_fd_sc_hd__nor2_1"),
+PAIRS = [("acscl_cmos__inv_1", "sky130_fd_sc_hd__inv_1"), ("acscl_cmos__nand2_1", "sky130_fd_sc_hd__nand2_1"), ("acscl_cmos__nor2_1", "sky130_fd_sc_hd__nor2_1"),
          ("acscl_cmos__aoi21_1", "sky130_fd_sc_hd__a21oi_1"), ("acscl_cmos__oai21_1", "sky130_fd_sc_hd__o21ai_1"),
-         ("acscl_cmos__aoi22_1", "sky130_fd_sc_hd__a22oi_1"), ("acscl_cmos__nand3_1", "sky130_fd_sc_hd__nand3_1"),
+         ("acscl_cmos__aoi22_1", "sky130_fd_sc_hd__a22oi_1"), ("acscl_cmos__oai22_1", "sky130_fd_sc_hd__o22ai_1"), ("acscl_cmos__nand3_1", "sky130_fd_sc_hd__nand3_1"),
          ("acscl_cmos__nor3_1", "sky130_fd_sc_hd__nor3_1"), ("acscl_cmos__buf_1", "sky130_fd_sc_hd__buf_1"),
          ("acscl_cmos__and2_1", "sky130_fd_sc_hd__and2_1"), ("acscl_cmos__or2_1", "sky130_fd_sc_hd__or2_1")]
 KIT_INV = "sky130_fd_sc_hd__inv_1"
@@ -28,9 +30,8 @@ FANOUTS = [1, 4]
 
 
 def spec_hash() -> str:
-    text = repr([library.get(o) for o, _ in PAIRS]) + repr(sorted((r.name, r.value) for r in RULES.values()))
-    text += repr(TEMPLATE) + repr([c for c in COMPARE_CORNERS])
-    return hashlib.sha256(text.encode()).hexdigest()[:16]
+    return _hash([library.get(o) for o, _ in PAIRS], PAIRS, sorted((r.name, r.value) for r in RULES.values()),
+                 TEMPLATE, COMPARE_CORNERS, modules=("char/compare.py", "char/bench.py"))
 
 
 def kit_width(cell: str) -> float:
@@ -64,13 +65,40 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, workers: int | Non
     n = workers or len(os.sched_getaffinity(0))
     with ProcessPoolExecutor(max_workers=n) as ex:
         results = dict(ex.map(_job, jobs))
-    text = report(results)
+    text = report(results, build_dir)
     out.mkdir(parents=True, exist_ok=True)
     p = out / "kit_compare.md"
+    twin(p, spec_hash(), data(results, build_dir))
     tmp = p.with_suffix(".tmp")
     tmp.write_text(text)
     tmp.replace(p)
     return p
+
+
+def _width_um(name: str, build_dir: Path) -> float:
+    return json.loads((cell_dir(name, build_dir) / "layout.json").read_text())["width_um"]
+
+
+def data(results: dict, build_dir: Path) -> dict:
+    """Every number of the report, ours and the kit's side by side ([ours, kit])."""
+    pairs = []
+    for o, k in PAIRS:
+        corners = {}
+        for c in COMPARE_CORNERS:
+            ro, rk = results[(o, c.name)], results[(k, c.name)]
+            arcs = []
+            for (pin, fo), a in sorted(ro["arcs"].items()):
+                b = rk["arcs"].get((pin, fo), {})
+                row = {"pin": pin, "fo": fo,
+                       "cin": [_avg(a.get("cin_rise"), a.get("cin_fall")), _avg(b.get("cin_rise"), b.get("cin_fall"))]}
+                for key in ("tp_LH", "tp_HL", "slew_rise", "slew_fall", "energy_out_rise", "energy_out_fall"):
+                    row[key] = [a.get(key), b.get(key)]
+                arcs.append(row)
+            corners[c.name] = {"vdd": c.vdd, "temp": c.temp, "arcs": arcs, "leakage_w": [ro["leakage_w"], rk["leakage_w"]]}
+        pairs.append({"ours": o, "kit": k, "width_sites": [round(_width_um(o, build_dir) / TEMPLATE.site),
+                                                            round(kit_width(k) / TEMPLATE.site)],
+                      "corners": corners})
+    return {"pairs": pairs}
 
 
 def current_hash(path: Path) -> str | None:
@@ -88,7 +116,7 @@ def _ratio(a, b):
     return "-" if a is None or b in (None, 0) else f"{a / b:.2f}"
 
 
-def report(results: dict) -> str:
+def report(results: dict, build_dir: Path = BUILD) -> str:
     L = ["# Our CMOS cells beside sky130_fd_sc_hd", "",
          f"spec hash: `{spec_hash()}` (specs of the cells below, rule table, template, corners)", "",
          "Both sides extracted from GDS by the same Magic R+C flow, driven by the kit's extracted inv_1 "
@@ -96,10 +124,7 @@ def report(results: dict) -> str:
          "one output transition, input capacitance: charge into the pin over an edge / VDD (Miller "
          "included), leakage: averaged over all input states (gmin 1e-15 S). Ratio = ours / kit.", ""]
     for o, k in PAIRS:
-        wo = library.get(o)
-        rec = cell_dir(o) / "layout.json"
-        import json
-        w_ours = json.loads(rec.read_text())["width_um"] if rec.exists() else None
+        w_ours = _width_um(o, build_dir)
         w_kit = kit_width(k)
         L += [f"## {o} vs {k}", "",
               f"width: {round(w_ours / TEMPLATE.site) if w_ours else '-'} sites of {TEMPLATE.site:g} ({w_ours:g} um) vs "

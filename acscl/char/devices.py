@@ -1,6 +1,7 @@
 """Device facts the STSCL cells rest on, measured with the kit's models (reports/stscl_devices.md):
 the subthreshold slope factor n of nfet_01v8 at the pair and tail L, U_T and the swing floor
-4 n U_T at each corner, and the VBP at which a load (drain tied to bulk) drops V_SW at I_SS."""
+4 n U_T at each corner, and the VBP at which a load (drain tied to bulk) drops V_SW at I_SS. Its twin
+reports/stscl_devices.json holds every number with the spec hash it was made from."""
 from __future__ import annotations
 
 import math
@@ -10,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cells import stscl
+from ..report import spec_hash as _hash, twin
 from ..tech import STSCL_VDD, STSCL_VSW, Corner, corners
 from ..verify.sim import SPINIT, _header
 from ..verify.tools import pdk_file, run
@@ -73,6 +75,11 @@ def load_vbp(corner: Corner, model: str, w: float, l: float, cwd: Path, log: Pat
     return out
 
 
+def spec_hash() -> str:
+    return _hash(stscl.PAIR, stscl.TAIL, stscl.LOAD, corners("stscl"), STSCL_VDD, STSCL_VSW, ISS_SWEEP, VDS_FIT,
+                 FIT_RANGE, modules=("char/devices.py",))
+
+
 def run_all(out: Path, build_dir: Path) -> Path:
     wd = Path(build_dir) / "devices"
     log = wd / "tools.log"
@@ -85,12 +92,15 @@ def run_all(out: Path, build_dir: Path) -> Path:
          "## Subthreshold slope factor of nfet_01v8", "",
          f"ln(Id) against V_GS fitted where 1 pA < Id < 10 nA, V_DS = {VDS_FIT} V; n = 1 / (slope U_T).", "",
          "| corner | device W/L | n | U_T mV | 4 n U_T mV | V_SW margin mV |", "|---|---|---|---|---|---|"]
-    floors = []
+    floors, entries = [], []
     for proc, c in sorted(temps.items()):
         for w, l, what in ((pw, pl, "pair"), (tw, tl, "tail")):
             r = slope_factor(c, w, l, wd / f"{proc}_{l}", log)
             floor = 4 * r["n"] * ut(c.temp)
             floors.append(floor)
+            entries.append({"what": f"slope {what} {w}/{l} {proc}", "process": proc, "temp": c.temp, "device": what,
+                            "w": w, "l": l, "n": r["n"], "ut": ut(c.temp), "floor": floor,
+                            "ok": bool(STSCL_VSW > floor)})
             L.append(f"| {proc} {c.temp:.0f} C | {what} {w}/{l} | {r['n']:.3f} | {ut(c.temp) * 1e3:.2f} | "
                      f"{floor * 1e3:.1f} | {(STSCL_VSW - floor) * 1e3:+.1f} |")
     L += ["", f"V_SW = {STSCL_VSW * 1e3:.0f} mV is above the highest floor ({max(floors) * 1e3:.1f} mV) by "
@@ -103,12 +113,15 @@ def run_all(out: Path, build_dir: Path) -> Path:
     for proc, c in sorted(temps.items()):
         for model in ("pfet_01v8", "pfet_01v8_hvt"):
             r = load_vbp(c, model, lw, ll, wd / f"{proc}_{model}", log)
+            entries.append({"what": f"vbp {model} {proc}", "process": proc, "temp": c.temp, "model": model,
+                            "vbp": {f"{i:g}": r[i] for i in ISS_SWEEP}})
             L.append(f"| {proc} {c.temp:.0f} C | {model} | " +
                      " | ".join("-" if r[i] is None else f"{r[i]:.3f}" for i in ISS_SWEEP) + " |")
     L += ["", "The load is not a resistor: its current falls exponentially with VBP, so the replica, "
               "not a fixed VBP, sets the swing at each I_SS.", ""]
     out.mkdir(parents=True, exist_ok=True)
     p = out / "stscl_devices.md"
+    twin(p, spec_hash(), {"entries": entries})
     p.write_text("\n".join(L))
     return p
 

@@ -1,7 +1,8 @@
 """reports/stscl_cells.md: every STSCL logic cell at every STSCL corner, on its extracted R+C
 netlist, biased by the extracted replica-bias cell (I_REF = I_SS, VREF = VDD - V_SW): swing against 4 n U_T, measured delay beside
 tau = (V_SW / I_SS) C_L, power VDD I_SS, small-signal gain at the crossing, and a chain of 8
-stages (each loaded by FO3) that must restore the levels."""
+stages (each loaded by FO3) that must restore the levels. Its twin reports/stscl_cells.json holds every
+entry with the spec hash it was made from."""
 from __future__ import annotations
 
 import json
@@ -13,13 +14,27 @@ from pathlib import Path
 from .. import cells as library
 from .. import netlist as schematic
 from ..flow import BUILD, bias_files, cell_dir
-from ..tech import SIM, STSCL_VDD, STSCL_VSW, corners
+from ..report import spec_hash as _hash, twin
+from ..tech import RULES, SIM, STSCL_VDD, STSCL_VSW, TEMPLATE, corners
 from ..verify.sim import _header, bias_sources, inst, run_deck, subckt_ports
 from .bench import sensitizing
 from .devices import slope_factor, ut
 
 STAGES = 8
 CHAIN_FANOUT = 3
+
+
+def gates() -> list[str]:
+    """The cells this report measures: every STSCL logic cell but the converters."""
+    return [n for n, c in library.CELLS.items() if c.style == "stscl" and c.kind == "logic" and not c.single]
+
+
+def spec_hash() -> str:
+    """Every STSCL cell (the gates, their loads, the bias and decap cells in the loop), the rules,
+    the STSCL corners and pass marks, and the code of the bench."""
+    return _hash([library.get(n) for n, c in library.CELLS.items() if c.style == "stscl"],
+                 sorted((r.name, r.value) for r in RULES.values()), TEMPLATE, corners("stscl"), SIM,
+                 modules=("char/stscl_report.py", "char/devices.py", "verify/sim.py", "flow.py"))
 
 
 def out_cap(rc: Path, net: str) -> float:
@@ -135,7 +150,7 @@ quit
     chain = min(abs(vals.get("ch_hi", 0)), abs(vals.get("ch_lo", 0)))
     n = slope_factor(corner, pair.w, pair.l, wd / "fit", wd / "log")["n"]
     floor = float(4 * n * ut(corner.temp))
-    return {"cell": name, "corner": corner.name, "iss": iss, "swing": swing, "floor": floor,
+    return {"cell": name, "corner": corner.name, "iss": iss, "vdd": vdd, "vsw": vsw, "swing": swing, "floor": floor,
             "swing_ok": bool(swing >= SIM.stscl_min_swing * vsw and swing > floor),
             "delay": sum(delays) / len(delays) if delays else None, "tau": tau, "c_out": c_out,
             "c_load": c_load, "power": vdd * (vals.get("icell") or iss), "gain": vals.get("gain"),
@@ -144,13 +159,19 @@ quit
             "gain_ok": bool((vals.get("gain") or 0) > 1)}
 
 
-def run(out: Path = Path("reports"), build_dir: Path = BUILD, names: list[str] | None = None) -> Path:
-    names = [n for n in (names or library.CELLS) if library.CELLS[n].style == "stscl"
-             and library.CELLS[n].kind == "logic" and not library.CELLS[n].single]
+def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print) -> Path:
+    """Every gate at every STSCL corner (the report is of the whole library: no subset)."""
+    names = gates()
     jobs = [(n, c.name, str(build_dir)) for n in names for c in corners("stscl")]
+    res = []
     with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
-        res = list(ex.map(bench, *zip(*jobs)))
-    (Path(build_dir) / "stscl_report.json").write_text(json.dumps(res, indent=1))
+        futs = [ex.submit(bench, *j) for j in jobs]
+        for i, f in enumerate(futs, 1):
+            res.append(f.result())
+            progress(f"stscl-report: [{i}/{len(jobs)}] {res[-1]['cell']} {res[-1]['corner']}")
+    for r in res:
+        r["what"] = f"{r['cell']}@{r['corner']}"
+        r["ok"] = bool(r["swing_ok"] and r["chain_ok"] and r["gain_ok"])
     L = ["# STSCL cells on their extracted netlists", "",
          f"Supply {STSCL_VDD} V, target swing V_SW = {STSCL_VSW} V, tail currents 10 nA and 50 nA, tt 25 C "
          "and ss 100 C. Bias from the library's replica-bias cell, extracted, with I_REF = I_SS into VBN "
@@ -177,6 +198,7 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, names: list[str] |
     L += _flow_results(build_dir)
     out.mkdir(parents=True, exist_ok=True)
     p = out / "stscl_cells.md"
+    twin(p, spec_hash(), {"entries": res})
     p.write_text("\n".join(L))
     return p
 

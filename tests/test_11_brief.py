@@ -1,0 +1,191 @@
+"""The brief as data (brief.toml, acscl/brief.py): every row names a measurement that exists, toy
+briefs (tests/cases/brief/) behave at their limits, the real brief's list holds what is not yet built
+or met today, and `make release` refuses while the list holds a row (in a temporary clone)."""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from acscl import brief, cells as library
+from conftest import session_run
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "brief"
+ROWS = brief.load()
+
+
+def _ids(verdicts):
+    return {v.row.id for v in verdicts}
+
+
+# ------------------------------------------------------------------ the real brief
+def _suite_faults() -> set[str]:
+    """Every planted fault's name, as its marker gives it (the name the summary prints)."""
+    return {m.group(1) for p in Path(__file__).parent.glob("test_*.py")
+            for m in re.finditer(r'mark\.fault\("([^"]+)"', p.read_text())}
+
+
+def _test_exists(pattern: str) -> bool:
+    """A node-id pattern names a test file of the suite and, unless '*', a test function in it."""
+    path, _, name = pattern.partition("::")
+    f = ROOT / path
+    if not f.is_file() or not name:
+        return False
+    func = name.split("[", 1)[0]
+    return func == "*" or re.search(rf"^def {re.escape(func)}\(", f.read_text(), re.M) is not None
+
+
+def test_every_row_names_a_measurement_that_exists():
+    faults = _suite_faults()
+    for r in ROWS:
+        brief.check_row(r)
+        for p in r.get("tests") or []:
+            assert _test_exists(p), f"{r.id}: no test of the suite matches {p!r}"
+        if r.measure == "fault":
+            assert r.get("fault") in faults, f"{r.id}: no planted fault named {r.get('fault')!r}"
+
+
+def test_every_cell_and_fault_of_the_suite_has_its_row():
+    cells = {r.get("cell") for r in ROWS if r.kind == "cell"}
+    assert not set(library.CELLS) - cells, f"cells with no row in brief.toml: {sorted(set(library.CELLS) - cells)}"
+    named = {r.get("fault") for r in ROWS if r.measure == "fault"}
+    lack = _suite_faults() - named
+    assert not lack, f"planted faults with no row in brief.toml: {sorted(lack)}"
+
+
+def test_nothing_is_skipped_outside_the_list():
+    rx = re.compile(r"pytest\.(skip|xfail|importorskip)\b|mark\.(skip|skipif|xfail)\b")
+    found = [f"{p.name}:{i}" for p in Path(__file__).parent.glob("*.py") if p.name != "conftest.py"
+             for i, line in enumerate(p.read_text().splitlines(), 1) if rx.search(line) and "rx = " not in line]
+    assert not found, f"skip or xfail outside brief.toml's unmet list: {found}"
+
+
+def test_the_real_list_holds_what_is_not_yet_built(records):
+    """On this session's own measurements: the study, the four next-release rows, the loop's load
+    and tail tuning and the width figures the library misses today are listed."""
+    bad = _ids(brief.unmet(ROWS, session_run()))
+    want = {"study.stscl_chains", "study.cmos_chains", "study.vddmin", "study.crossover",
+            "release.source_follower", "release.pipelined", "release.temp_sweep", "release.drive2",
+            "loop.stscl.load", "loop.stscl.tail", "fig.width.cmos.nand2_1", "fig.width.stscl.buf.buf_1"}
+    assert want <= bad, f"expected unmet but not listed: {sorted(want - bad)}"
+    clean_listed = [r.id for r in ROWS if r.measure == "cell" and records.get(r.get("cell"), {}).get("clean")
+                    and r.id in bad]
+    assert not clean_listed, f"clean cells listed as unmet: {clean_listed}"
+
+
+# ------------------------------------------------------------------ toy briefs
+def _run(records=None, reports=None, outcomes=None):
+    return brief.Run(records=records, outcomes=outcomes, faults={}, reports=Path(reports or ROOT / "reports"),
+                     where={"records": "toy", "tests": "toy"})
+
+
+def test_a_row_with_no_builder_is_listed_not_built():
+    (v,) = brief.unmet(brief.load(CASES / "not_built.toml"), _run())
+    assert v.row.id == "toy.study" and v.measured.startswith("not built") and "reports/toy.json" in v.measured
+
+
+def test_a_row_naming_no_measurement_stops_with_its_name():
+    with pytest.raises(brief.BriefError, match=r"row 'toy.typo': field 'measure': no measurement named 'recrods'"):
+        brief.evaluate(brief.load(CASES / "bad_measure.toml"), _run())
+
+
+@pytest.mark.parametrize("buf, inv, listed", [
+    (10, 3, set()),                          # on the upper target, inside the band
+    (9, 2, set()),                           # one step inside; the band's lower end
+    (11, 3, {"toy.upper.buf_1"}),            # one step past the upper target
+    (10, 5, {"toy.band.inv_1"}),             # one step past the band's top
+    (10, 1, {"toy.band.inv_1"}),             # one step under the band's bottom
+])
+def test_a_figure_one_step_past_its_target_is_listed(buf, inv, listed):
+    rows = brief.load(CASES / "figures.toml")
+    recs = {"acscl_scl__buf_1": {"width_sites": buf}, "acscl_cmos__inv_1": {"width_sites": inv}}
+    assert _ids(brief.unmet(rows, _run(records=recs))) == listed
+
+
+def test_a_figure_with_no_record_is_listed():
+    rows = brief.load(CASES / "figures.toml")
+    bad = brief.unmet(rows, _run(records={}))
+    assert {v.row.id for v in bad} == {"toy.upper.buf_1", "toy.band.inv_1"}
+    assert all("no width_sites in this run's record" in v.measured for v in bad)
+    run = brief.Run(missing={"records": "no records of a run"})
+    assert all(v.measured == "no records of a run" for v in brief.unmet(rows, run))
+
+
+@pytest.mark.parametrize("ours, listed", [(1.00e-13, False), (0.99e-13, False), (1.01e-13, True)])
+def test_a_stale_report_is_listed_and_a_current_one_measured(tmp_path, ours, listed):
+    from acscl.char import compare
+    rows = brief.load(CASES / "stale.toml")
+    data = json.loads((CASES / "kit_compare.json").read_text())
+    (tmp_path / "kit_compare.json").write_text(json.dumps(data))
+    stale = brief.unmet(rows, _run(reports=tmp_path))
+    assert _ids(stale) == {"toy.report", "toy.leakage.nand2_1"}
+    assert all(v.measured.startswith("stale: reports/kit_compare.json records spec hash 0000000000000000") for v in stale)
+    data["spec_hash"] = compare.spec_hash()
+    data["pairs"][0]["corners"]["tt_025C_1v80"]["leakage_w"][0] = ours
+    (tmp_path / "kit_compare.json").write_text(json.dumps(data))
+    assert _ids(brief.unmet(rows, _run(reports=tmp_path))) == ({"toy.leakage.nand2_1"} if listed else set())
+
+
+def test_run_measurements_from_other_sources_are_stale(tmp_path):
+    d = tmp_path / "measured"
+    d.mkdir()
+    (d / "records.json").write_text(json.dumps({"source_hash": "0" * 16, "records": {}}))
+    run = brief.Run.load(tmp_path)
+    assert run.records is None and "made from other sources" in run.missing["records"]
+    assert run.outcomes is None and "no tests of a run" in run.missing["tests"]
+
+
+# ------------------------------------------------------------------ make release, in a temporary clone
+def _git(cwd, *args):
+    env = dict(os.environ, GIT_AUTHOR_NAME="acscl test", GIT_AUTHOR_EMAIL="test@acscl",
+               GIT_COMMITTER_NAME="acscl test", GIT_COMMITTER_EMAIL="test@acscl")
+    return subprocess.run(["git", *args], cwd=cwd, capture_output=True, text=True, env=env, check=True)
+
+
+def _release(clone, version):
+    venv = Path(sys.prefix)     # this suite's own venv serves the clone: nothing is installed
+    env = dict(os.environ, GIT_AUTHOR_NAME="acscl test", GIT_AUTHOR_EMAIL="test@acscl",
+               GIT_COMMITTER_NAME="acscl test", GIT_COMMITTER_EMAIL="test@acscl")
+    env.pop("ACSCL_BUILD", None)
+    return subprocess.run(["make", "--no-print-directory", "-o", f"{venv}/.ok", "release", f"VERSION={version}",
+                           f"VENV={venv}"], cwd=clone, capture_output=True, text=True, env=env, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def clone(tmp_path_factory):
+    d = tmp_path_factory.mktemp("release") / "acscl"
+    subprocess.run(["git", "clone", "-q", str(ROOT), str(d)], check=True, capture_output=True)
+    return d
+
+
+def _toy(clone, case):
+    (clone / "brief.toml").write_text((CASES / case).read_text())
+    _git(clone, "commit", "-q", "-am", f"toy brief {case}")
+    brief.save("tests", {"outcomes": {"tests/test_toy.py::test_ok": "passed"}, "faults": {}, "measures": {}},
+               build_dir=clone / "build", root=clone)
+
+
+def test_release_refuses_while_the_list_holds_a_row(clone):
+    _toy(clone, "release_unmet.toml")
+    p = _release(clone, "0.1.0")
+    assert p.returncode != 0, p.stdout + p.stderr
+    assert "toy.later" in p.stdout and "toy.passes" not in p.stdout and "refused" in p.stderr, p.stdout + p.stderr
+    assert not (clone / "VERSION").exists()
+    assert _git(clone, "tag", "-l").stdout.strip() == ""
+
+
+def test_release_writes_the_version_and_a_tag_on_an_empty_list(clone):
+    assert _release(clone, "1.0").returncode == 2
+    _toy(clone, "release_met.toml")
+    p = _release(clone, "0.1.0")
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "unmet: 0 of 1 rows" not in p.stderr
+    assert (clone / "VERSION").read_text() == "0.1.0\n"
+    assert _git(clone, "tag", "-l").stdout.split() == ["v0.1.0"]
+    assert _git(clone, "status", "--porcelain", "--untracked-files=no").stdout == ""
+    again = _release(clone, "0.1.0")
+    assert again.returncode != 0 and "exists already" in again.stderr

@@ -439,10 +439,10 @@ def m_kit_delay(row: Row, run: Run):
                     continue
                 v = do / dk * co / ck
                 if worst is None or v > worst[0]:
-                    worst = (v, f"{a['pin']} FO{a['fo']} {edge} at {corner}: delay {do / dk:.2f}x, Cin {co / ck:.2f}x")
+                    worst = (v, f"{a['pin']} FO{a['fo']} {edge} at {corner}: delay {do / dk:.3f}x, Cin {co / ck:.3f}x")
     if worst is None:
         raise Unmeasured(f"no arc of {row.get('cell')} in reports/kit_compare.json")
-    return _figure(row, round(worst[0], 4), f"{worst[0]:.2f} ({worst[1]})", "reports/kit_compare.json")
+    return _figure(row, round(worst[0], 4), f"{worst[0]:.3f} ({worst[1]})", "reports/kit_compare.json")
 
 
 def m_kit_leakage(row: Row, run: Run):
@@ -451,7 +451,7 @@ def m_kit_leakage(row: Row, run: Run):
                  if c["leakage_w"][1]), default=None)
     if worst is None:
         raise Unmeasured(f"no leakage of {row.get('cell')} in reports/kit_compare.json")
-    return _figure(row, round(worst[0], 4), f"{worst[0]:.2f} at {worst[1]}", "reports/kit_compare.json")
+    return _figure(row, round(worst[0], 4), f"{worst[0]:.3f} at {worst[1]}", "reports/kit_compare.json")
 
 
 def _stscl_entries(run: Run, cell: str) -> list[dict]:
@@ -470,7 +470,7 @@ def m_stscl_pdp(row: Row, run: Run):
         v = e["delay"] * e["power"] / (math.log(2) * e["vdd"] * e["vsw"] * (e["c_out"] + e["c_load"]))
         if worst is None or v > worst[0]:
             worst = (v, e["corner"])
-    return _figure(row, round(worst[0], 4), f"{worst[0]:.2f} at {worst[1]}", "reports/stscl_cells.json")
+    return _figure(row, round(worst[0], 4), f"{worst[0]:.3f} at {worst[1]}", "reports/stscl_cells.json")
 
 
 def m_stscl_delay(row: Row, run: Run):

@@ -102,10 +102,9 @@ def data(results: dict, build_dir: Path) -> dict:
 
 
 def current_hash(path: Path) -> str | None:
-    if not path.exists():
-        return None
-    m = re.search(r"spec hash: `([0-9a-f]+)`", path.read_text())
-    return m.group(1) if m else None
+    """The spec hash the committed report's machine-readable twin records (None: no twin)."""
+    twin_path = path.with_suffix(".json")
+    return json.loads(twin_path.read_text()).get("spec_hash") if twin_path.exists() else None
 
 
 def _f(v, unit, scale):
@@ -118,7 +117,8 @@ def _ratio(a, b):
 
 def report(results: dict, build_dir: Path = BUILD) -> str:
     L = ["# Our CMOS cells beside sky130_fd_sc_hd", "",
-         f"spec hash: `{spec_hash()}` (specs of the cells below, rule table, template, corners)", "",
+         f"spec hash: `{spec_hash()}` (specs of the cells below, rule table, template, corners, the code that measures them; "
+         "every number is in kit_compare.json with it)", "",
          "Both sides extracted from GDS by the same Magic R+C flow, driven by the kit's extracted inv_1 "
          "and loading FO1 / FO4 of it. Delays 50%-50%, slews 10%-90%, energy: supply charge x VDD over "
          "one output transition, input capacitance: charge into the pin over an edge / VDD (Miller "

@@ -8,6 +8,7 @@ site 0.46 um), generated from small declarative specs in two styles side by side
 
     make          # creates .venv if missing, builds and checks every cell, writes reports/
     make test     # the test suite (what CI runs through .ci/run)
+    make unmet    # the rows of brief.toml not yet built or met, measured by the last run
 
 Needs Magic, netgen, ngspice, KLayout and Icarus Verilog on PATH and the sky130A kit under
 `$PDK_ROOT`. Python 3.11; `make` installs the packages in `requirements.txt` into `.venv`.
@@ -17,19 +18,53 @@ One cell at a time:
     make check CELL=acscl_scl__buf_1     # the whole verification of one cell, one result row
     make netlist|layout|drc|extract|lvs|sim CELL=<name>   # one stage, rerunnable alone
     make list
-    make compare                          # reports/kit_compare.md: our CMOS cells beside sky130_fd_sc_hd
+    make compare                          # reports/kit_compare.md (+ .json): our CMOS cells beside sky130_fd_sc_hd
     make size CELL=<name>                 # the sizing loop of one gate (reports/sizing/<cell>.md)
     make views                            # lib/: LEF, Verilog, SPICE netlists, datasheets of the clean cells
     make liberty                          # lib/*.lib: Liberty of the clean cells at every corner, from build/
     make bench-char                       # reports/char.md: characterization time, tables against off-grid simulation
     make block                            # reports/block.md: both 4-bit adders and every cell, routed by OpenROAD and signed off
     make kitxor                           # reports/kitxor.md: no cell of ours equals a kit cell (XOR search)
-    make devices | stscl-report           # reports/stscl_devices.md, reports/stscl_cells.md
+    make release VERSION=x.y.z            # only with an empty unmet list: writes VERSION and tags vx.y.z
+    make devices | stscl-report           # reports/stscl_devices.md, reports/stscl_cells.md (+ .json)
 
 Everything generated goes to `build/` (git-ignored); `reports/cells.md`, `reports/cells.json`,
 `reports/time.md` and `reports/pin_access.md` (our access-point count beside OpenROAD's
 `pin_access`) are rewritten by `make`, and `reports/kit_compare.md` too when the specs it was made
 from change (it records their hash).
+
+## The brief and the unmet list (brief.toml, acscl/brief.py)
+
+Everything the library must build or meet is a row of `brief.toml` at the repository root: every
+cell (those built and those the next release adds), each landing check and milestone proof, each
+planted fault by the name the test summary prints, each view, each figure with its target (CMOS
+width against sky130_fd_sc_hd's cell of the same function and drive, read from the kit's LEF at run
+time; CMOS delay at equal input capacitance and leakage against the kit; STSCL width, PDP against
+ln2 VDD V_SW C_L, the buffer's FO4 delay), the study, the next-release rows, the sizing loop as the
+brief states it and where test inputs live. Each row has an id, a sentence, a kind and a `measure`
+that says how it is measured; rows with `each` become one row per cell (a list, or a selector over
+the library, so a new cell of that kind is measured without editing the file).
+
+A row is met only when a measurement says so: this run's cell records and test outcomes
+(`build/measured/records.json`, written by `make` and `make test`; `build/measured/tests.json`,
+written by `make test`; taken only if made from the sources now in the tree), the committed
+machine-readable twin of a report too long for CI (`reports/kit_compare.json`,
+`reports/stscl_cells.json`, `reports/stscl_devices.json`) whose spec hash equals the one computed
+now, or the kit's files read now. A row with `measure = "none"` has no builder and is listed as not
+built; a stale report, a missing record or outcome is listed with the reason. A row leaves the list
+only by measurement: build it, give it a builder if it has none, and the next run measures it; a row
+is never edited to pass.
+
+- `make unmet`: one line per unmet row: id, sentence, target, what was measured (or "not built")
+  and where. `.ci/run` prints it after the test summary of every run.
+- `make release VERSION=x.y.z`: refuses (non-zero, printing the list) while the list holds a row;
+  otherwise writes `VERSION`, commits it and tags `vx.y.z`.
+- Nothing else is skipped: a pytest skip or xfail counts as a failure, and the tests check that
+  every row names a measurement that exists and that every cell and planted fault has its row.
+
+Names the next release will use (rows of the brief, not yet built): second drive `acscl_scl__<function>_2`,
+source-follower outputs `acscl_scl__<function>sf_1`, the latch `acscl_scl__latch_1`, latch-merged
+gates `acscl_scl__<function>lat_1`.
 
 ## Library views (lib/, rewritten by `make views`)
 
@@ -153,6 +188,6 @@ corner; the views (LEF against Magic's `lef write`, committed equal regenerated)
 the sizing loop (a short run), the routed block (route DRC, antenna, Magic and KLayout DRC of the
 merged GDS, LVS, extracted simulation, OpenSTA) and the kit XOR. Planted faults carry a `fault`
 marker; the summary lists each with the check that caught it, the cells checked, the block's
-sign-off, time per stage and file, known failures (strict xfail, each with its reason) and ends
-with `N passed, N failed`. Pools are sized by `os.sched_getaffinity`; nothing is cached across
+sign-off, time per stage and file, and ends with `N passed, N failed`; `.ci/run` then prints the unmet
+list of brief.toml from the measurements this run wrote. Pools are sized by `os.sched_getaffinity`; nothing is cached across
 runs (a clean clone builds everything into a temporary folder).

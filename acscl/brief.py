@@ -94,8 +94,11 @@ def load(path: Path = BRIEF) -> list[Row]:
                 p = dict(params, cell=cell)
                 if raw["measure"] == "kit_width":
                     p["kit_cell"] = kit_name(cell, kit, rid)
-                rows.append(Row(f"{rid}.{short(cell)}", raw["kind"], raw["sentence"].format(**p),
-                                raw["measure"], p))
+                try:
+                    sentence = raw["sentence"].format(**p)
+                except (KeyError, IndexError) as e:
+                    raise BriefError(rid, "sentence", f"names {e} that the row does not have") from None
+                rows.append(Row(f"{rid}.{short(cell)}", raw["kind"], sentence, raw["measure"], p))
         else:
             rows.append(Row(rid, raw["kind"], raw["sentence"], raw["measure"], params))
     seen = set()
@@ -528,19 +531,24 @@ def m_views(row: Row, run: Run):
         lack = [n for n, s in library.CELLS.items() if not (lib / "verilog" / f"{n}.v").exists()
                 or (s.kind == "logic" and "specify" not in (lib / "verilog" / f"{n}.v").read_text())]
     elif view == "liberty":
-        from .char.liberty import lib_name
+        from .char.liberty import blocks, lib_name
+        files = {}
         for n, s in library.CELLS.items():
             for c in corners(s.style):
                 p = lib / f"{lib_name(c)}.lib"
-                if not p.exists() or f'cell ("{n}")' not in p.read_text():
+                if c.name not in files:
+                    files[c.name] = set(blocks(p.read_text())) if p.exists() else set()
+                if n not in files[c.name]:
                     lack.append(f"{n}@{c.name}")
     elif view == "datasheet":
         lack = [n for n in library.CELLS if not (lib / "datasheets" / f"{n}.md").exists()]
     elif view == "spice":
         lack = [n for n in library.CELLS if not (lib / "spice" / f"{n}.spice").exists()]
-    ok, txt, where = (True, "", "") if not row.get("tests") else m_tests(row, run)
     if lack:
         return False, f"missing for {', '.join(lack[:8])}" + (f" and {len(lack) - 8} more" if len(lack) > 8 else ""), "lib/"
+    if not row.get("tests"):
+        return True, "every cell", "lib/"
+    ok, txt, where = m_tests(row, run)
     return ok, (f"every cell; {txt}" if ok else txt), f"lib/; {where}"
 
 

@@ -445,7 +445,7 @@ def m_kit_delay(row: Row, run: Run):
                     worst = (v, f"{a['pin']} FO{a['fo']} {edge} at {corner}: delay {do / dk:.3f}x, Cin {co / ck:.3f}x")
     if worst is None:
         raise Unmeasured(f"no arc of {row.get('cell')} in reports/kit_compare.json")
-    return _figure(row, round(worst[0], 4), f"{worst[0]:.3f} ({worst[1]})", "reports/kit_compare.json")
+    return _figure(row, round(worst[0], 4), f"{worst[0]:.4f} ({worst[1]})", "reports/kit_compare.json")
 
 
 def m_kit_leakage(row: Row, run: Run):
@@ -454,7 +454,7 @@ def m_kit_leakage(row: Row, run: Run):
                  if c["leakage_w"][1]), default=None)
     if worst is None:
         raise Unmeasured(f"no leakage of {row.get('cell')} in reports/kit_compare.json")
-    return _figure(row, round(worst[0], 4), f"{worst[0]:.3f} at {worst[1]}", "reports/kit_compare.json")
+    return _figure(row, round(worst[0], 4), f"{worst[0]:.4f} at {worst[1]}", "reports/kit_compare.json")
 
 
 def _stscl_entries(run: Run, cell: str) -> list[dict]:

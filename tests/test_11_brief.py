@@ -64,6 +64,24 @@ def test_nothing_is_skipped_outside_the_list():
     assert not found, f"skip or xfail outside brief.toml's unmet list: {found}"
 
 
+def test_a_skip_or_xfail_counts_as_a_failure(tmp_path):
+    """The suite's conftest on a case with a skip, an xfail and a pass, in a pytest of its own
+    (its measurements go to a folder of its own, not this run's)."""
+    d = tmp_path / "suite"
+    d.mkdir()
+    (d / "conftest.py").write_text((Path(__file__).parent / "conftest.py").read_text())
+    (d / "test_skips.py").write_text((Path(__file__).parent / "cases" / "skip" / "skips.py").read_text())
+    env = dict(os.environ, PYTHONPATH=str(ROOT), ACSCL_BUILD=str(tmp_path / "build"))
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "test_skips.py"], cwd=d,
+                       capture_output=True, text=True, env=env, timeout=300)
+    assert p.returncode != 0, p.stdout
+    assert "1 passed, 2 failed" in p.stdout and "nothing is skipped" in p.stdout, p.stdout[-3000:]
+    assert "skipped" not in p.stdout.splitlines()[-1] and "xfail" not in p.stdout.splitlines()[-1], p.stdout[-500:]
+    out = json.loads((tmp_path / "build" / "measured" / "tests.json").read_text())["outcomes"]
+    assert out == {"test_skips.py::test_skips": "failed", "test_skips.py::test_known_failure": "failed",
+                   "test_skips.py::test_passes": "passed"}
+
+
 def test_the_real_list_holds_what_is_not_yet_built(records):
     """On this session's own measurements: the study, the four next-release rows, the loop's load
     and tail tuning and the width figures the library misses today are listed."""

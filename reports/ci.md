@@ -13,6 +13,7 @@
 | 7 | 6a9becc (all suites) | 38 s | 1929 s | 32 min 47 s | 270 passed, 0 failed, no known failures; 36 cells, sized and3/or3/oa22; machine otherwise idle |
 | 8 | ef8838e (all suites) | 40 s | 2771 s | 46 min 51 s | 307 passed, 0 failed, no known failures; 43 cells; bench-char on two other cores and a Liberty regeneration on the rest for most of the run (not an idle timing) |
 | 9 | 3b128e0 (all suites) | 48 s | 2835 s | 48 min 3 s | 307 passed, 0 failed, no known failures; 43 cells; bench-char on two other cores for the first 33 minutes |
+| 10 | 1750fc7 (all suites, brief.toml) | 34 s | 2003 s | 33 min 57 s | 325 passed, 0 failed; empty HOME; the unmet list printed after the summary: 82 of 188 rows; a make run on six other cores for part of it |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -67,3 +68,15 @@ two other cores, then a Liberty regeneration on six), so the times are an upper 
 Run 9: the off-grid and driven decks on ngspice's default solver. Time per test file (s): cells
 2119, faults 41, views 8, Liberty 250, sizing 305, block 89, kit XOR 20; summary as run 8
 ('307 passed, 0 failed'). Again not idle: bench-char ran on two other cores for most of it.
+
+Run 10: brief.toml and its unmet list, skips and xfails counted as failures, the block always
+biased by its replica cell. Run from an empty HOME (`HOME=$(mktemp -d)`). Time per test file (s):
+cells 1480, faults 31, views 8, Liberty 197, sizing 200, block 72, kit XOR 13, brief 1; summary:
+43 cells checked, 43 clean; 15 planted faults, 15 caught; block route DRC 0, antenna 0, Magic
+DRC 0, KLayout DRC 0, LVS match, simulation adds; '325 passed, 0 failed'; then `make unmet`:
+82 of 188 rows unmet (35 cells of the next release not built, the study and three next-release
+rows with no builder, the loop's load and tail tuning, 11 CMOS cells wider than the kit's, every
+compared CMOS cell slower than the kit at equal input capacitance, 8 leakage ratios above 1, every
+STSCL gate wider than its target, 4 STSCL PDPs above 1.2, buf_1 at 166 ns, no tests/fixtures).
+One row was a false listing of that commit (the Liberty view row looked for quoted cell names),
+fixed in the next.

@@ -14,6 +14,7 @@
 | 8 | ef8838e (all suites) | 40 s | 2771 s | 46 min 51 s | 307 passed, 0 failed, no known failures; 43 cells; bench-char on two other cores and a Liberty regeneration on the rest for most of the run (not an idle timing) |
 | 9 | 3b128e0 (all suites) | 48 s | 2835 s | 48 min 3 s | 307 passed, 0 failed, no known failures; 43 cells; bench-char on two other cores for the first 33 minutes |
 | 10 | 1750fc7 (all suites, brief.toml) | 34 s | 2003 s | 33 min 57 s | 325 passed, 0 failed; empty HOME; the unmet list printed after the summary: 82 of 188 rows; a make run on six other cores for part of it |
+| 11 | 28f2713 (all suites, brief.toml) | 34 s | 2227 s | 37 min 42 s | 326 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -80,3 +81,14 @@ compared CMOS cell slower than the kit at equal input capacitance, 8 leakage rat
 STSCL gate wider than its target, 4 STSCL PDPs above 1.2, buf_1 at 166 ns, no tests/fixtures).
 One row was a false listing of that commit (the Liberty view row looked for quoted cell names),
 fixed in the next.
+
+Run 11: the head that resolves the brief-as-data issue, from an empty HOME, machine otherwise
+idle. Time per test file (s): cells 1683, faults 30, views 9, Liberty 212, sizing 204, block 73,
+kit XOR 12, brief 2; summary as run 10 ('326 passed, 0 failed': the skip/xfail case was added).
+`make unmet` after the summary: 81 of 188 rows unmet: 35 next-release cells not built (13 second
+drives, 4 source followers, the latch, 5 latch-merged gates, counted with the study's 4 and the
+next release's 4 rows), the loop's load and tail tuning, 11 CMOS widths over the kit's, 12 CMOS
+delays at equal input capacitance (1.08x to 1.86x, worst oai21_1 B1 FO4 tpHL at 0.4 V), 8 CMOS
+leakages over the kit's (1.0003x to 1.32x), 11 STSCL widths over their targets, 4 STSCL PDPs
+over 1.2 ln2 VDD V_SW C_L (or3 1.32, ao21 1.22, ao22 1.23, maj3 2.19), buf_1 at 166 ns against
+120 ns, and no tests/fixtures yet.

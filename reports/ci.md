@@ -75,8 +75,8 @@ biased by its replica cell. Run from an empty HOME (`HOME=$(mktemp -d)`). Time p
 cells 1480, faults 31, views 8, Liberty 197, sizing 200, block 72, kit XOR 13, brief 1; summary:
 43 cells checked, 43 clean; 15 planted faults, 15 caught; block route DRC 0, antenna 0, Magic
 DRC 0, KLayout DRC 0, LVS match, simulation adds; '325 passed, 0 failed'; then `make unmet`:
-82 of 188 rows unmet (35 cells of the next release not built, the study and three next-release
-rows with no builder, the loop's load and tail tuning, 11 CMOS cells wider than the kit's, every
+82 of 188 rows unmet (23 cells of the next release not built, the study's 4 rows and the 4 next-release
+rows, the loop's load and tail tuning, 11 CMOS cells wider than the kit's, every
 compared CMOS cell slower than the kit at equal input capacitance, 8 leakage ratios above 1, every
 STSCL gate wider than its target, 4 STSCL PDPs above 1.2, buf_1 at 166 ns, no tests/fixtures).
 One row was a false listing of that commit (the Liberty view row looked for quoted cell names),
@@ -85,9 +85,9 @@ fixed in the next.
 Run 11: the head that resolves the brief-as-data issue, from an empty HOME, machine otherwise
 idle. Time per test file (s): cells 1683, faults 30, views 9, Liberty 212, sizing 204, block 73,
 kit XOR 12, brief 2; summary as run 10 ('326 passed, 0 failed': the skip/xfail case was added).
-`make unmet` after the summary: 81 of 188 rows unmet: 35 next-release cells not built (13 second
-drives, 4 source followers, the latch, 5 latch-merged gates, counted with the study's 4 and the
-next release's 4 rows), the loop's load and tail tuning, 11 CMOS widths over the kit's, 12 CMOS
+`make unmet` after the summary: 81 of 188 rows unmet: 23 next-release cells not built (13 second
+drives, 4 source followers, the latch, 5 latch-merged gates), the study's 4 rows and the next
+release's 4, the loop's load and tail tuning, 11 CMOS widths over the kit's, 12 CMOS
 delays at equal input capacitance (1.08x to 1.86x, worst oai21_1 B1 FO4 tpHL at 0.4 V), 8 CMOS
 leakages over the kit's (1.0003x to 1.32x), 11 STSCL widths over their targets, 4 STSCL PDPs
 over 1.2 ln2 VDD V_SW C_L (or3 1.32, ao21 1.22, ao22 1.23, maj3 2.19), buf_1 at 166 ns against

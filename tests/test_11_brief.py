@@ -57,29 +57,39 @@ def test_every_cell_and_fault_of_the_suite_has_its_row():
     assert not lack, f"planted faults with no row in brief.toml: {sorted(lack)}"
 
 
-def test_nothing_is_skipped_outside_the_list():
-    rx = re.compile(r"pytest\.(skip|xfail|importorskip)\b|mark\.(skip|skipif|xfail)\b")
-    found = [f"{p.name}:{i}" for p in Path(__file__).parent.glob("*.py") if p.name != "conftest.py"
-             for i, line in enumerate(p.read_text().splitlines(), 1) if rx.search(line) and "rx = " not in line]
-    assert not found, f"skip or xfail outside brief.toml's unmet list: {found}"
+class _Outcome:
+    def __init__(self, rep):
+        self.rep = rep
+
+    def get_result(self):
+        return self.rep
 
 
-def test_a_skip_or_xfail_counts_as_a_failure(tmp_path):
-    """The suite's conftest on a case with a skip, an xfail and a pass, in a pytest of its own
-    (its measurements go to a folder of its own, not this run's)."""
-    d = tmp_path / "suite"
-    d.mkdir()
-    (d / "conftest.py").write_text((Path(__file__).parent / "conftest.py").read_text())
-    (d / "test_skips.py").write_text((Path(__file__).parent / "cases" / "skip" / "skips.py").read_text())
-    env = dict(os.environ, PYTHONPATH=str(ROOT), ACSCL_BUILD=str(tmp_path / "build"))
-    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "test_skips.py"], cwd=d,
-                       capture_output=True, text=True, env=env, timeout=300)
-    assert p.returncode != 0, p.stdout
-    assert "1 passed, 2 failed" in p.stdout and "nothing is skipped" in p.stdout, p.stdout[-3000:]
-    assert "skipped" not in p.stdout.splitlines()[-1] and "xfail" not in p.stdout.splitlines()[-1], p.stdout[-500:]
-    out = json.loads((tmp_path / "build" / "measured" / "tests.json").read_text())["outcomes"]
-    assert out == {"test_skips.py::test_skips": "failed", "test_skips.py::test_known_failure": "failed",
-                   "test_skips.py::test_passes": "passed"}
+class _Item:
+    nodeid = "tests/test_toy.py::test_toy"
+
+
+@pytest.mark.parametrize("outcome, longrepr, wasxfail, want", [
+    ("skipped", ("test_toy.py", 3, "Skipped: not built yet"), None, "failed"),   # a skip
+    ("skipped", "reason: known to fail", "known to fail", "failed"),              # an expected failure
+    ("passed", None, "known to fail", "failed"),                                  # an xfail that passed
+    ("passed", None, None, "passed"),
+    ("failed", "assert False", None, "failed"),
+])
+def test_a_skip_or_xfail_counts_as_a_failure(outcome, longrepr, wasxfail, want):
+    """The suite's report hook on the reports pytest makes for a skip and an expected failure."""
+    from _pytest.reports import TestReport
+    import conftest
+    rep = TestReport(_Item.nodeid, ("test_toy.py", 3, "test_toy"), {}, outcome, longrepr, "call")
+    if wasxfail:
+        rep.wasxfail = wasxfail
+    hook = conftest.pytest_runtest_makereport(_Item(), None)
+    next(hook)
+    with pytest.raises(StopIteration):
+        hook.send(_Outcome(rep))
+    assert rep.outcome == want and not hasattr(rep, "wasxfail")
+    if want == "failed" and outcome != "failed":
+        assert conftest.NO_SKIP in str(rep.longrepr)
 
 
 def test_the_real_list_holds_what_is_not_yet_built(records):

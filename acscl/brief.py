@@ -367,18 +367,15 @@ def m_record(row: Row, run: Run):
     return _figure(row, v, f"{v:g} {row.get('unit', '')}".strip(), run.where.get("records", "-"))
 
 
-KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-
-
 def kit_sites(kit_cell: str) -> int:
     """Width in sites of a kit cell, from the kit's LEF read now."""
+    from .char.compare import kit_width
     from .tech import TEMPLATE
-    from .verify.tools import pdk_file
-    lef = pdk_file(KIT_LEF).read_text()
-    m = re.search(rf"MACRO {re.escape(kit_cell)}\n.*?SIZE\s+([0-9.]+)\s+BY", lef, re.S)
-    if not m:
-        raise Unmeasured(f"{kit_cell} is not in the kit's LEF ({KIT_LEF})")
-    return round(float(m.group(1)) / TEMPLATE.site)
+    from .verify.tools import ToolError
+    try:
+        return round(kit_width(kit_cell) / TEMPLATE.site)
+    except ToolError as e:
+        raise Unmeasured(str(e)) from None
 
 
 def m_kit_width(row: Row, run: Run):
@@ -390,7 +387,7 @@ def m_kit_width(row: Row, run: Run):
     k = kit_sites(kit)
     d = rec["width_sites"] - k
     return _figure(row, d, f"{rec['width_sites']} sites vs {k} ({d:+d})",
-                   f"{run.where.get('records', '-')}; $PDK_ROOT/sky130A/{KIT_LEF}")
+                   f"{run.where.get('records', '-')}; the kit's LEF")
 
 
 # committed reports too long for CI: file under reports/ and the spec hash it must record

@@ -134,6 +134,19 @@ def test_a_figure_one_step_past_its_target_is_listed(buf, inv, listed):
     assert _ids(brief.unmet(rows, _run(records=recs))) == listed
 
 
+@pytest.mark.parametrize("nand2, aoi21, listed", [
+    (3, 4, set()),                              # as wide as the kit's nand2_1 (3 sites) and a21oi_1 (4)
+    (2, 3, set()),                              # a step narrower
+    (4, 4, {"toy.width.nand2_1"}),              # a step wider
+    (3, 5, {"toy.width.aoi21_1"}),
+])
+def test_a_cell_one_site_wider_than_the_kits_is_listed(nand2, aoi21, listed):
+    rows = brief.load(CASES / "kit_width.toml")
+    assert {r.get("kit_cell") for r in rows} == {"sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1"}
+    recs = {"acscl_cmos__nand2_1": {"width_sites": nand2}, "acscl_cmos__aoi21_1": {"width_sites": aoi21}}
+    assert _ids(brief.unmet(rows, _run(records=recs))) == listed
+
+
 def test_a_figure_with_no_record_is_listed():
     rows = brief.load(CASES / "figures.toml")
     bad = brief.unmet(rows, _run(records={}))

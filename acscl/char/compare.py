@@ -14,7 +14,7 @@ from .. import cells as library
 from ..flow import BUILD, cell_dir, run_stage
 from ..report import spec_hash as _hash, twin
 from ..tech import COMPARE_CORNERS, RULES, TEMPLATE
-from ..verify.tools import pdk_file
+from ..verify.tools import ToolError, pdk_file
 from ..verify import magic
 from .bench import Cell, measure
 
@@ -35,8 +35,11 @@ def spec_hash() -> str:
 
 
 def kit_width(cell: str) -> float:
+    """Width (um) of a kit cell, from the kit's LEF read now."""
     lef = pdk_file(KIT_LEF).read_text()
-    m = re.search(rf"MACRO {cell}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef, re.S)
+    m = re.search(rf"MACRO {re.escape(cell)}\n.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef, re.S)
+    if not m:
+        raise ToolError(f"{cell} is not in the kit's LEF $PDK_ROOT/sky130A/{KIT_LEF}")
     return float(m.group(1))
 
 

@@ -1,6 +1,6 @@
 # Our CMOS cells beside sky130_fd_sc_hd
 
-spec hash: `3197918cfb60d878` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
+spec hash: `10a3ad73a99b1cbd` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
 
 Both sides extracted from GDS by the same Magic R+C flow, driven by the kit's extracted inv_1 and loading FO1 / FO4 of it. Delays 50%-50%, slews 10%-90%, energy: supply charge x VDD over one output transition, input capacitance: charge into the pin over an edge / VDD (Miller included), leakage: averaged over all input states (gmin 1e-15 S). Ratio = ours / kit.
 

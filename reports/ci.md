@@ -15,6 +15,7 @@
 | 9 | 3b128e0 (all suites) | 48 s | 2835 s | 48 min 3 s | 307 passed, 0 failed, no known failures; 43 cells; bench-char on two other cores for the first 33 minutes |
 | 10 | 1750fc7 (all suites, brief.toml) | 34 s | 2003 s | 33 min 57 s | 325 passed, 0 failed; empty HOME; the unmet list printed after the summary: 82 of 188 rows; a make run on six other cores for part of it |
 | 11 | 28f2713 (all suites, brief.toml) | 34 s | 2227 s | 37 min 42 s | 326 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
+| 12 | c251fa0 (all suites, brief.toml) | 34 s | 1960 s | 33 min 16 s | 333 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -92,3 +93,9 @@ delays at equal input capacitance (1.08x to 1.86x, worst oai21_1 B1 FO4 tpHL at 
 leakages over the kit's (1.0003x to 1.32x), 11 STSCL widths over their targets, 4 STSCL PDPs
 over 1.2 ln2 VDD V_SW C_L (or3 1.32, ao21 1.22, ao22 1.23, maj3 2.19), buf_1 at 166 ns against
 120 ns, and no tests/fixtures yet.
+
+Run 12: the head that resolves the brief-as-data issue (the skip/xfail gate tested on the reports
+pytest makes, the kit's LEF read in one place, kit_compare regenerated for that code). From an
+empty HOME, machine otherwise idle. Time per test file (s): cells 1435, faults 29, views 7,
+Liberty 202, sizing 199, block 71, kit XOR 14, brief 1; summary as run 11 ('333 passed, 0
+failed'); the unmet list after it holds the same 81 of 188 rows as run 11, none of them stale.

@@ -175,6 +175,7 @@ class Run:
     faults: dict | None = None           # fault name -> [caught?] per test node
     measures: dict = field(default_factory=dict)   # key -> value recorded by a test
     reports: Path = ROOT / "reports"
+    lib: Path = ROOT / "lib"                       # the committed views
     missing: dict = field(default_factory=dict)    # "records" | "tests" -> reason
     where: dict = field(default_factory=dict)      # "records" | "tests" -> file
 
@@ -518,15 +519,18 @@ def m_views(row: Row, run: Run):
     by the tests this row names)."""
     from . import cells as library
     from .tech import corners
-    lib = ROOT / "lib"
+    lib = run.lib
     view = row.get("view")
     lack = []
     if view == "lef":
-        text = (lib / "lef" / "acscl.lef").read_text()
-        lack = [n for n in library.CELLS if f"MACRO {n}\n" not in text]
+        from .views.lef import parse
+        p = lib / "lef" / "acscl.lef"
+        macros = parse(p.read_text()) if p.exists() else {}
+        lack = [n for n in library.CELLS if n not in macros]
     elif view == "verilog":
+        from .views.verilog import BEGIN
         lack = [n for n, s in library.CELLS.items() if not (lib / "verilog" / f"{n}.v").exists()
-                or (s.kind == "logic" and "specify" not in (lib / "verilog" / f"{n}.v").read_text())]
+                or (s.kind == "logic" and BEGIN not in (lib / "verilog" / f"{n}.v").read_text())]
     elif view == "liberty":
         from .char.liberty import blocks, lib_name
         files = {}

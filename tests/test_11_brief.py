@@ -171,6 +171,124 @@ def test_a_stale_report_is_listed_and_a_current_one_measured(tmp_path, ours, lis
     assert _ids(brief.unmet(rows, _run(reports=tmp_path))) == ({"toy.leakage.nand2_1"} if listed else set())
 
 
+# each measure of tests/cases/brief/gates.toml, met at its limit and listed one step past it
+GATES = {r.id: r for r in brief.load(CASES / "gates.toml")}
+
+
+def _one(rid, run):
+    (v,) = brief.evaluate([GATES[rid]], run)
+    return v
+
+
+def _stscl_entry(ratio=1.0, delay_ns=100.0, swing_ok=True, corner="tt_025C_0v65_10nA"):
+    """A stscl_cells entry whose PDP over ln2 VDD V_SW C_L is `ratio` (at delay 100 ns)."""
+    import math
+    vdd, vsw, c = 0.65, 0.25, 10e-15
+    d = delay_ns * 1e-9
+    return {"cell": "acscl_scl__buf_1", "corner": corner, "vdd": vdd, "vsw": vsw, "c_out": c / 2, "c_load": c / 2,
+            "delay": d, "power": ratio * math.log(2) * vdd * vsw * c / d, "swing": 0.24, "floor": 0.15,
+            "swing_ok": swing_ok}
+
+
+def _reports(tmp_path, entries=None, arcs=None):
+    from acscl.char import compare, stscl_report
+    if entries is not None:
+        (tmp_path / "stscl_cells.json").write_text(json.dumps({"spec_hash": stscl_report.spec_hash(), "entries": entries}))
+    if arcs is not None:
+        pair = {"ours": "acscl_cmos__nand2_1", "kit": "sky130_fd_sc_hd__nand2_1", "corners": {
+            "tt_025C_1v80": {"arcs": arcs, "leakage_w": [1e-13, 1e-13]}}}
+        (tmp_path / "kit_compare.json").write_text(json.dumps({"spec_hash": compare.spec_hash(), "pairs": [pair]}))
+    return tmp_path
+
+
+@pytest.mark.parametrize("ratio, met", [(1.2, True), (1.19, True), (1.21, False)])
+def test_stscl_pdp_at_its_limit(tmp_path, ratio, met):
+    # the worst corner decides: a corner well inside does not hide one past the limit
+    es = [_stscl_entry(0.9, corner="ss_100C_0v65_50nA"), _stscl_entry(ratio)]
+    assert _one("toy.pdp.buf_1", _run(reports=_reports(tmp_path, entries=es))).met is met
+
+
+@pytest.mark.parametrize("delay_ns, swing_ok, met", [(120, True, True), (119, True, True), (121, True, False),
+                                                     (100, False, False)])
+def test_stscl_delay_at_its_limit_and_with_the_swing_floor_missed(tmp_path, delay_ns, swing_ok, met):
+    es = [_stscl_entry(delay_ns=delay_ns, swing_ok=swing_ok)]
+    v = _one("toy.delay.buf_1", _run(reports=_reports(tmp_path, entries=es)))
+    assert v.met is met, v.measured
+    if not swing_ok:
+        assert "swing misses its floor" in v.measured
+
+
+@pytest.mark.parametrize("tp, cin, met", [
+    ((1.00, 1.00), (1.00, 1.00), True),          # equal to the kit
+    ((1.00, 0.99), (1.00, 1.00), True),          # one arc a step faster
+    ((1.01, 1.00), (1.00, 1.00), False),         # a step slower
+    ((1.00, 1.00), (1.01, 1.00), False),         # as fast, with a step more input capacitance
+    ((0.95, 1.00), (1.00, 1.00), True),
+])
+def test_kit_delay_at_equal_input_capacitance(tmp_path, tp, cin, met):
+    # two arcs: the worst one (the second) decides, never the best
+    arcs = [{"pin": "A", "fo": 4, "tp_LH": [0.9, 1.0], "tp_HL": [0.9, 1.0], "cin": [1.0, 1.0]},
+            {"pin": "B", "fo": 4, "tp_LH": [tp[0], 1.0], "tp_HL": [tp[1], 1.0], "cin": list(cin)}]
+    assert _one("toy.kitdelay.nand2_1", _run(reports=_reports(tmp_path, arcs=arcs))).met is met
+
+
+def _all_records(**over):
+    recs = {n: {"clean": True, "drc_clean": True} for n in library.CELLS}
+    for n, r in over.items():
+        recs[n] = dict(recs[n], **r)
+    return recs
+
+
+def test_cell_and_records_rows_list_a_cell_that_is_not_clean():
+    assert _one("toy.cell", _run(records=_all_records())).met
+    bad = _one("toy.cell", _run(records=_all_records(acscl_scl__buf_1={"clean": False, "lvs": "no match",
+                                                                        "sim": {}})))
+    assert not bad.met and "LVS no match" in bad.measured
+    assert _one("toy.drc", _run(records=_all_records())).met
+    v = _one("toy.drc", _run(records=_all_records(acscl_cmos__inv_1={"drc_clean": False})))
+    assert not v.met and "acscl_cmos__inv_1" in v.measured
+    recs = _all_records()
+    del recs["acscl_cmos__inv_1"]
+    assert not _one("toy.drc", _run(records=recs)).met, "a cell with no record in the run"
+
+
+@pytest.mark.parametrize("caught, met", [([True, True], True), ([True, False], False), ([], False)])
+def test_a_fault_missed_in_one_case_is_listed(caught, met):
+    run = _run(outcomes={})
+    run.faults = {"toy fault": caught} if caught else {}
+    assert _one("toy.fault", run).met is met
+
+
+def test_knobs_and_arcs_rows_list_what_the_run_lacks():
+    from acscl.tech import corners
+    run = _run(outcomes={})
+    run.measures = {"sizing.knobs.stscl": ["load_w", "pair_l", "pair_w"]}
+    assert _one("toy.knobs", run).met
+    run.measures = {"sizing.knobs.stscl": ["pair_l", "pair_w"]}
+    v = _one("toy.knobs", run)
+    assert not v.met and v.measured.endswith("not load_w")
+    driven = {c.name: [n for n, s in library.CELLS.items() if s.kind == "logic" and s.style == c.style]
+              for st in ("cmos", "stscl") for c in corners(st)}
+    run.measures = {"liberty.driven": driven}
+    assert _one("toy.arcs", run).met
+    driven["tt_025C_1v80"].remove("acscl_cmos__inv_1")
+    v = _one("toy.arcs", run)
+    assert not v.met and "acscl_cmos__inv_1@tt_025C_1v80" in v.measured
+
+
+def test_a_view_missing_for_a_cell_is_listed(tmp_path):
+    assert _one("toy.lef", _run()).met
+    text = (ROOT / "lib" / "lef" / "acscl.lef").read_text()
+    (tmp_path / "lef").mkdir()
+    i = text.index("MACRO acscl_cmos__inv_2\n")
+    j = text.index("END acscl_cmos__inv_2\n") + len("END acscl_cmos__inv_2\n")
+    (tmp_path / "lef" / "acscl.lef").write_text(text[:i] + text[j:])
+    run = _run()
+    run.lib = tmp_path
+    v = _one("toy.lef", run)
+    assert not v.met and v.measured == "missing for acscl_cmos__inv_2"
+
+
 def test_run_measurements_from_other_sources_are_stale(tmp_path):
     d = tmp_path / "measured"
     d.mkdir()

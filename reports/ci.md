@@ -16,6 +16,7 @@
 | 10 | 1750fc7 (all suites, brief.toml) | 34 s | 2003 s | 33 min 57 s | 325 passed, 0 failed; empty HOME; the unmet list printed after the summary: 82 of 188 rows; a make run on six other cores for part of it |
 | 11 | 28f2713 (all suites, brief.toml) | 34 s | 2227 s | 37 min 42 s | 326 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
 | 12 | c251fa0 (all suites, brief.toml) | 34 s | 1960 s | 33 min 16 s | 333 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
+| 13 | c44b83f (all suites, brief.toml) | 36 s | 2119 s | 35 min 58 s | 351 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -99,3 +100,8 @@ pytest makes, the kit's LEF read in one place, kit_compare regenerated for that 
 empty HOME, machine otherwise idle. Time per test file (s): cells 1435, faults 29, views 7,
 Liberty 202, sizing 199, block 71, kit XOR 14, brief 1; summary as run 11 ('333 passed, 0
 failed'); the unmet list after it holds the same 81 of 188 rows as run 11, none of them stale.
+
+Run 13: every measure of the brief tested just inside and just past its limit (18 cases added).
+From an empty HOME, machine otherwise idle. Time per test file (s): cells 1568, faults 29, views 7,
+Liberty 220, sizing 204, block 76, kit XOR 12, brief 1; '351 passed, 0 failed'; the unmet list
+after it: the same 81 of 188 rows, none stale.

@@ -1,21 +1,33 @@
 # acscl: `make` builds and checks every cell and writes the reports; `make test` runs the suite;
 # `make unmet` lists the rows of brief.toml not yet built or met (from the last run's measurements).
 PYTHON ?= python3
+# Every external tool the library and its tests run (checked by `make tools`, listed in README.md).
+TOOLS  := magic netgen ngspice klayout iverilog vvp openroad sta git
+# str and bytes hashes fixed, so sets iterate the same way in every process and run.
+export PYTHONHASHSEED := 0
 VENV   := .venv
 PY     := $(VENV)/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY) -m acscl
 CELL   ?=
 
-.PHONY: unmet release block all test check netlist layout drc extract lvs sim list clean compare devices stscl-report size bench-size views kitxor
-all: $(VENV)/.ok
+.PHONY: tools unmet release block all test check netlist layout drc extract lvs sim list clean compare devices stscl-report size bench-size views kitxor
+all: tools $(VENV)/.ok
 	$(RUN) all
+
+tools:
+	@$(PYTHON) -c 'import sys; v = sys.version_info[:2]; sys.exit(0 if v == (3, 11) else "acscl: needs Python 3.11, $(PYTHON) is %d.%d" % v)'
+	@missing=""; for t in $(TOOLS); do command -v $$t >/dev/null || missing="$$missing $$t"; done; \
+	  test -z "$$missing" || { echo "acscl: not on PATH:$$missing"; exit 1; }
+	@test -n "$$PDK_ROOT" || { echo "acscl: PDK_ROOT is not set (the folder holding sky130A)"; exit 1; }
+	@test -d "$$PDK_ROOT/sky130A" || { echo "acscl: no sky130A under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
+	@echo "acscl: Python 3.11, $(TOOLS) and sky130A found"
 
 $(VENV)/.ok: requirements.txt
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install -q -r requirements.txt
+	$(PY) -m pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
-test: $(VENV)/.ok
+test: tools $(VENV)/.ok
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests
 
 unmet: $(VENV)/.ok

@@ -25,7 +25,7 @@ from pathlib import Path
 
 from . import cells as library
 from .flow import BUILD, STAGES, StageError, check, layout_all, run_stage
-from .verify.tools import ToolError
+from .verify.tools import ToolError, require_kit
 
 
 def workers() -> int:
@@ -41,10 +41,11 @@ def _row(r: dict) -> str:
 
 
 def _check_quiet(name: str, build_dir: str) -> dict:
-    return check(name, Path(build_dir), progress=lambda m: print(m, flush=True), layout_done=True)
+    return check(name, Path(build_dir), progress=say, layout_done=True)
 
 
-def run_all(names: list[str], build_dir: Path, reports: Path | None) -> int:
+def run_all(names: list[str], build_dir: Path, reports: Path | None, wall: dict) -> tuple[int, list[dict]]:
+    """Every cell through the flow, then OpenROAD's pin access; wall seconds of each go into wall."""
     from .report import write
     t0 = time.time()
     n = workers()
@@ -54,20 +55,25 @@ def run_all(names: list[str], build_dir: Path, reports: Path | None) -> int:
         # layouts first: every DRC context needs its neighbours' layouts
         for cell, err in layout_all(names, build_dir, ex).items():
             print(f"  FAIL {err}", flush=True)
-        print(f"acscl: layouts done in {time.time() - t0:.0f} s", flush=True)
+        wall["cell layouts"] = time.time() - t0
+        print(f"acscl: layouts done in {wall['cell layouts']:.0f} s", flush=True)
+        t1 = time.time()
         futs = {ex.submit(_check_quiet, name, str(build_dir)): name for name in names}
         for i, f in enumerate(as_completed(futs), 1):
             r = f.result()
             recs.append(r)
             print(f"[{i}/{len(names)}] {_row(r)}", flush=True)
+        wall["cell checks"] = time.time() - t1
     from . import brief
     brief.save("records", {"run": "make", "records": {r["name"]: r for r in recs}})
     # pin access of every cell with signal pins; a cell whose layout failed is not clean already
     signal = [r["name"] for r in recs if r.get("access_points")]
     pa, pa_error = {}, None
+    t1 = time.time()
     if signal:
         from .flow import library_pin_access
         from .report import pin_access
+        print(f"acscl: OpenROAD pin access on {len(signal)} cells ...", flush=True)
         try:
             pa = library_pin_access(signal, build_dir)
             disagree = [f"{c}/{p}" for c, v in pa.items() for p, r in v.items() if not r["agree"]]
@@ -77,13 +83,13 @@ def run_all(names: list[str], build_dir: Path, reports: Path | None) -> int:
                 pa_error = f"OpenROAD pin access disagrees with our count on {', '.join(disagree)}"
         except ToolError as e:
             pa_error = f"OpenROAD pin access failed: {e}"
-    wall = {"total": time.time() - t0, "workers": n}
+    wall["pin access"] = time.time() - t1
     if reports:
-        write(recs, wall, reports)
+        write(recs, reports)
         if pa:
             pin_access(pa, reports)
     bad = [r["name"] for r in recs if not r["clean"]]
-    print(f"acscl: {len(recs) - len(bad)} of {len(recs)} cells clean in {wall['total']:.0f} s", flush=True)
+    print(f"acscl: {len(recs) - len(bad)} of {len(recs)} cells clean in {time.time() - t0:.0f} s", flush=True)
     rc = 0
     if bad:
         print("acscl: not clean: " + ", ".join(sorted(bad)), file=sys.stderr)
@@ -91,6 +97,35 @@ def run_all(names: list[str], build_dir: Path, reports: Path | None) -> int:
     if pa_error:
         print(f"acscl: {pa_error}", file=sys.stderr)
         rc = 1
+    return rc, recs
+
+
+def say(msg: str) -> None:
+    print(msg, flush=True)
+
+
+def make_all(names: list[str]) -> int:
+    """`make`: the cells, their pin access, the device facts, the STSCL report and the kit comparison
+    when its specs changed; every stage's wall clock into reports/time.md."""
+    from .char import compare, devices, stscl_report
+    from .report import write_times
+    reports, wall, t0 = Path("reports"), {}, time.time()
+    rc, recs = run_all(names, BUILD, reports, wall)
+    t = time.time()
+    say(f"acscl: wrote {devices.run_all(reports, BUILD, progress=say)}")
+    wall["device facts"] = time.time() - t
+    t = time.time()
+    say(f"acscl: wrote {stscl_report.run(reports, BUILD, progress=say)}")
+    wall["STSCL report"] = time.time() - t
+    if compare.current_hash(reports / "kit_compare.md") != compare.spec_hash():
+        say("acscl: specs changed since reports/kit_compare.md: regenerating it")
+        t = time.time()
+        compare.run(reports, BUILD, progress=say)
+        wall["kit comparison"] = time.time() - t
+    else:
+        wall["kit comparison"] = None   # its report is current: not rerun
+    wall["total"] = time.time() - t0
+    write_times(recs, wall, workers(), reports)
     return rc
 
 
@@ -98,9 +133,15 @@ def main(argv: list[str]) -> int:
     if not argv or argv[0] in ("-h", "--help"):
         print(__doc__)
         return 0
+    if argv[0] != "list":
+        try:
+            require_kit()
+        except ToolError as e:
+            print(f"acscl: {e}", file=sys.stderr)
+            return 2
     if argv[0] == "block":
         from .block import report as block_report, run as block_run
-        rec = block_run(BUILD, progress=lambda m: print(m, flush=True))
+        rec = block_run(BUILD, progress=say)
         print(f"acscl: wrote {block_report.write(rec, Path('reports'))}")
         return 0 if rec["clean"] else 1
     if argv[0] in ("size", "bench-size"):
@@ -121,16 +162,7 @@ def main(argv: list[str]) -> int:
         from .verify import kitxor
         return kitxor.main(names, BUILD, Path("reports"), workers())
     if verb == "all":
-        rc = run_all(names, BUILD, Path("reports"))
-        from .char import compare, devices
-        print(f"acscl: wrote {devices.run_all(Path('reports'), BUILD)}", flush=True)
-        from .char import stscl_report
-        print(f"acscl: wrote {stscl_report.run(Path('reports'), BUILD, progress=lambda m: print(m, flush=True))}",
-              flush=True)
-        if compare.current_hash(Path("reports/kit_compare.md")) != compare.spec_hash():
-            print("acscl: specs changed since reports/kit_compare.md: regenerating it", flush=True)
-            compare.run(Path("reports"), BUILD)
-        return rc
+        return make_all(names)
     if verb == "views":
         from .views import library as views
         t0 = time.time()
@@ -140,16 +172,16 @@ def main(argv: list[str]) -> int:
         return 0
     if verb == "stscl-report":
         from .char import stscl_report
-        print(f"acscl: wrote {stscl_report.run(Path('reports'), BUILD, progress=lambda m: print(m, flush=True))}")
+        print(f"acscl: wrote {stscl_report.run(Path('reports'), BUILD, progress=say)}")
         return 0
     if verb == "devices":
         from .char import devices
-        print(f"acscl: wrote {devices.run_all(Path('reports'), BUILD)}")
+        print(f"acscl: wrote {devices.run_all(Path('reports'), BUILD, progress=say)}")
         return 0
     if verb == "compare":
         from .char import compare
         t0 = time.time()
-        p = compare.run(Path("reports"), BUILD)
+        p = compare.run(Path("reports"), BUILD, progress=say)
         print(f"acscl: wrote {p} in {time.time() - t0:.0f} s")
         return 0
     if verb == "check":
@@ -159,7 +191,7 @@ def main(argv: list[str]) -> int:
         style = library.CELLS[names[0]].style
         for other in (c.name for c in library.CELLS.values() if c.style == style):
             run_stage("layout", other, BUILD)
-        r = check(names[0], BUILD, progress=lambda m: print(m, flush=True))
+        r = check(names[0], BUILD, progress=say)
         print(_row(r))
         return 0 if r["clean"] else 1
     if verb in STAGES:

@@ -21,7 +21,7 @@ from .layout.geom import write_gds
 from .spec import CellSpec, SpecError
 from .tech import TEMPLATE as T, corners
 from .verify import klayout_drc, lvs as netgen, magic, sim
-from .verify.tools import ToolError
+from .verify.tools import ToolError, ToolHung
 from .verilog import expected, vectors
 from .views import lef
 
@@ -90,15 +90,16 @@ def _style_cells(style: str) -> list[CellSpec]:
     return [c for c in library.CELLS.values() if c.style == style]
 
 
-def _gds_cells(names: list[str], build_dir: Path, own: dict[str, Path] | None = None) -> dict:
-    """name -> (gdstk.Cell, width) from the layouts in build/ (generated if absent); `own` names
-    files to read instead (the cell under check, wherever its folder is)."""
+def _gds_cells(names: list[str], build_dir: Path, scratch: Path, own: dict[str, Path] | None = None) -> dict:
+    """name -> (gdstk.Cell, width) from the layouts in build/; `own` names files to read instead
+    (the cell under check, wherever its folder is). A neighbour not yet laid out is generated into
+    scratch, the caller's own folder: a worker never writes into another cell's folder."""
     out = {}
     for n in names:
         p = (own or {}).get(n) or cell_dir(n, build_dir) / f"{n}.gds"
         if not p.exists():
-            spec = library.get(n)
-            write_gds(p, [build(spec).to_gds_cell()])
+            p = Path(scratch) / f"{n}.gds"
+            write_gds(p, [build(library.get(n)).to_gds_cell()])
         lib = gdstk.read_gds(str(p))
         c = next(x for x in lib.cells if x.name == n)
         out[n] = (c, _width(c))
@@ -124,7 +125,8 @@ def context_gds(spec: CellSpec, d: Path, build_dir: Path, taps: bool = True) -> 
     style = _style_cells(spec.style)
     tap = tap_of(spec.style)
     mixed = [c.name for c in style if c.kind != "tap"]
-    cells = _gds_cells(sorted({spec.name, tap, *mixed}), build_dir, own={spec.name: d / f"{spec.name}.gds"})
+    cells = _gds_cells(sorted({spec.name, tap, *mixed}), build_dir, d / "drc" / "neighbours",
+                       own={spec.name: d / f"{spec.name}.gds"})
     out = {"lone": d / f"{spec.name}.gds"}
     for ctx, top in (("taps", between_taps(spec.name, cells, tap)),
                      ("array", array(spec.name, cells, tap, mixed, taps=taps))):
@@ -185,7 +187,8 @@ def bias_files(wd: Path, build_dir: Path, log: Path) -> dict:
     spec = next(c for c in _style_cells("stscl") if c.kind == "bias")
     decap = next(c for c in _style_cells("stscl") if c.kind == "decap")
     gds = cell_dir(spec.name, build_dir) / f"{spec.name}.gds"
-    if not gds.exists():
+    if not gds.exists():  # not laid out yet: generated into this bench's folder, not the bias cell's
+        gds = Path(wd) / f"{spec.name}.gds"
         write_gds(gds, [build(spec).to_gds_cell()])
     rc = magic.extract(gds, spec.name, Path(wd) / "ext", log, parasitics=False)
     dname = schematic.load_name(decap)
@@ -193,7 +196,11 @@ def bias_files(wd: Path, build_dir: Path, log: Path) -> dict:
             "decap": (schematic.write(decap, Path(wd) / "decap.sch.spice", dname), dname)}
 
 
-def stage_sim(spec: CellSpec, d: Path, build_dir: Path) -> dict:
+def _quiet(msg: str) -> None:
+    pass
+
+
+def stage_sim(spec: CellSpec, d: Path, build_dir: Path, progress=_quiet) -> dict:
     ext = _load(d, "extract", spec.name)
     rc = d / ext["rc_netlist"]
     unit = _unit(spec.style)
@@ -213,18 +220,22 @@ def stage_sim(spec: CellSpec, d: Path, build_dir: Path) -> dict:
                 r = sim.stscl_tran(spec, c, rc, load_sch, schematic.load_name(unit), bias, vecs, exp, wd, _log(d),
                                    cmos_load=(inv_sch, schematic.load_name(inv)))
             out[c.name] = {"pass": r.passed, "margin": r.margin, "detail": r.detail}
+            progress(f"  {spec.name} sim {c.name}: {'ok' if r.passed else 'FAIL'} (margin {r.margin})")
     elif spec.kind == "tie":
         for c in corners(spec.style):
             r = sim.dc_tie(spec, c, rc, load_sch, schematic.load_name(unit), d / "sim" / c.name, _log(d))
             out[c.name] = {"pass": r.passed, "margin": r.margin, "detail": r.detail, "test": "dc tie"}
+            progress(f"  {spec.name} sim {c.name} (dc tie): {'ok' if r.passed else 'FAIL'}")
     elif spec.kind == "bias":
         for c in corners(spec.style):
             r = sim.dc_bias(spec, c, rc, load_sch, schematic.load_name(unit), d / "sim" / c.name, _log(d))
             out[c.name] = {"pass": r.passed, "margin": r.margin, "detail": r.detail, "test": "dc bias"}
+            progress(f"  {spec.name} sim {c.name} (dc bias): {'ok' if r.passed else 'FAIL'}")
     else:
         for c in corners(spec.style):
             r = sim.dc_supply(spec, c, rc, d / "sim" / c.name, _log(d))
             out[c.name] = {"pass": r.passed, "margin": r.margin, "detail": r.detail, "test": "dc no short"}
+            progress(f"  {spec.name} sim {c.name} (dc no short): {'ok' if r.passed else 'FAIL'}")
         if spec.kind == "tap":
             out["well_ties"] = well_ties(spec, d)
     return out
@@ -301,7 +312,7 @@ def library_pin_access(names: list[str], build_dir: Path) -> dict:
     return out
 
 
-def run_stage(stage: str, name: str, build_dir: Path | None = None) -> dict:
+def run_stage(stage: str, name: str, build_dir: Path | None = None, progress=_quiet) -> dict:
     build_dir = Path(build_dir or BUILD)
     d = cell_dir(name, build_dir)
     d.mkdir(parents=True, exist_ok=True)
@@ -319,7 +330,7 @@ def run_stage(stage: str, name: str, build_dir: Path | None = None) -> dict:
         elif stage == "lvs":
             res = stage_lvs(spec, d)
         elif stage == "sim":
-            res = stage_sim(spec, d, build_dir)
+            res = stage_sim(spec, d, build_dir, progress)
         else:
             raise ValueError(f"unknown stage {stage!r}; stages: {', '.join(STAGES)}")
     except (ToolError, LayoutError, SpecError, ValueError) as e:
@@ -344,9 +355,11 @@ def check(name: str, build_dir: Path | None = None, progress=print, layout_done:
             if stage == "layout" and layout_done and done.exists():
                 res = json.loads(done.read_text())
             else:
-                res = run_stage(stage, name, build_dir)
+                res = run_stage(stage, name, build_dir, progress)
         except StageError as e:
             rec["error"] = {"stage": stage, "message": e.msg.splitlines()[0][:400]}
+            if isinstance(e.__cause__, ToolHung):  # no DRC, LVS or simulation result: the tool never ended
+                rec["error"]["hung"] = True
             progress(f"  FAIL {name} {stage}: {rec['error']['message']}")
             return rec
         except Exception as e:  # a bug of ours: report it as such, with where it happened

@@ -15,12 +15,16 @@ from .flow import STAGES
 BUDGET = {"netlist": 60, "layout": 300, "drc": 600, "extract": 120, "lvs": 60, "sim": 900}
 
 
-def write(records: list[dict], wall: dict, out: Path) -> None:
+def write(records: list[dict], out: Path) -> None:
     out.mkdir(parents=True, exist_ok=True)
     recs = sorted(records, key=lambda r: (r["style"], r["name"]))
     _atomic(out / "cells.json", json.dumps(recs, indent=1, sort_keys=True) + "\n")
     _atomic(out / "cells.md", table(recs))
-    _atomic(out / "time.md", times(recs, wall))
+
+
+def write_times(records: list[dict], wall: dict, workers: int, out: Path) -> None:
+    out.mkdir(parents=True, exist_ok=True)
+    _atomic(out / "time.md", times(records, wall, workers))
 
 
 def spec_hash(*parts, modules: tuple[str, ...] = ()) -> str:
@@ -72,16 +76,25 @@ def table(recs: list[dict]) -> str:
     return "\n".join(lines)
 
 
-def times(recs: list[dict], wall: dict) -> str:
-    lines = ["# Time per stage", "",
-             "CPU seconds summed over cells, the wall clock of this run, and the stage's budget "
-             "(wall clock on 2 cores for the complete library, within the 60-minute landing check).", "",
-             "| stage | cell-seconds | on 2 cores (s) | budget (s) | within |", "|---|---|---|---|---|"]
+def times(recs: list[dict], wall: dict, workers: int) -> str:
+    """Every stage of `make` by its wall clock on the workers this run had, then the cell flow's
+    stages by cell-seconds against their share of the landing check."""
+    lines = ["# Time of `make`", "",
+             f"Wall clock of every stage of `make` from a fresh clone, on {workers} worker(s) (one per core "
+             "the run was given; `taskset -c 0,1 make` gives the 2-core figure).", "",
+             "| stage of `make` | wall clock (s) |", "|---|---|"]
+    for k, v in wall.items():
+        if k != "total":
+            lines.append(f"| {k} | {'not rerun (report current)' if v is None else f'{v:.0f}'} |")
+    lines += [f"| **total** | **{wall.get('total', 0):.0f}** |", "",
+              "## Cell flow by stage", "",
+              "CPU seconds summed over cells, that sum over 2 cores, and the stage's budget "
+              "(wall clock on 2 cores for the complete library, within the 60-minute landing check).", "",
+              "| stage | cell-seconds | on 2 cores (s) | budget (s) | within |", "|---|---|---|---|---|"]
     for s in STAGES:
         tot = sum((r.get("times") or {}).get(s, 0) for r in recs)
         lines.append(f"| {s} | {tot:.1f} | {tot / 2:.0f} | {BUDGET[s]} | {'yes' if tot / 2 <= BUDGET[s] else 'NO'} |")
-    lines += ["", f"Wall clock: {wall.get('total', 0):.0f} s on {wall.get('workers', '?')} workers. "
-              f"Budgets total {sum(BUDGET.values())} s of the 3600 s landing check on 2 cores.", ""]
+    lines += ["", f"Budgets total {sum(BUDGET.values())} s of the 3600 s landing check on 2 cores.", ""]
     return "\n".join(lines)
 
 

@@ -294,6 +294,8 @@ class SimRules:
     tap_max_ohm: float = 1000.0        # tap: rail to well/substrate tie below 1 kOhm
     bias_current_tol: float = 0.05     # replica bias: a gate's tail within 5% of I_REF
     bias_swing_tol: float = 0.10       # and its swing within 10% of V_SW (DC, the bias cell extracted)
+    threads: int = 1                   # per ngspice run: the pool runs one ngspice per core, and a
+                                       # result must not depend on how many threads shared a run
 
 
 SIM = SimRules()

@@ -54,8 +54,9 @@ def run(build_dir: Path, progress=print, simulate: bool = True) -> dict:
 
     t = time.time()
     with ThreadPoolExecutor(max_workers=2) as ex:   # the two decks side by side, one core each
-        fm = ex.submit(magic.drc, gds, D.TOP, wd / "drc" / "magic", log)
-        fk = ex.submit(klayout_drc.drc, gds, D.TOP, wd / "drc" / "klayout", log)
+        # each deck writes only into its own folder, its tool log too
+        fm = ex.submit(magic.drc, gds, D.TOP, wd / "drc" / "magic", wd / "drc" / "magic" / "tools.log")
+        fk = ex.submit(klayout_drc.drc, gds, D.TOP, wd / "drc" / "klayout", wd / "drc" / "klayout" / "tools.log")
         rec["magic_drc"], rec["klayout_drc"] = fm.result(), fk.result()
     lap("drc", t)
 
@@ -70,7 +71,7 @@ def run(build_dir: Path, progress=print, simulate: bool = True) -> dict:
         t = time.time()
         exp = S.golden(wd / "or" / "block.v", insts, wd / "sim" / "golden", log)
         rc = S.extract_c(gds, wd / "ext_c", log)
-        rec["sim"] = S.simulate(rc, exp, wd / "sim", log)
+        rec["sim"] = S.simulate(rc, exp, wd / "sim")
         rec["sim"]["expected"] = exp
         lap("sim", t)
 

@@ -124,13 +124,15 @@ def _deck(netlist: Path, half: str) -> tuple[str, list[str], float]:
     return deck, mine, hold
 
 
-def simulate(netlist: Path, exp: list[dict], cwd: Path, log: Path) -> dict:
+def simulate(netlist: Path, exp: list[dict], cwd: Path) -> dict:
     """The two halves in two ngspice runs side by side: CMOS vectors last nanoseconds, STSCL ones
     microseconds, and one transient at the CMOS step over the STSCL time would take far longer."""
     cc, sc = CORNERS[CMOS_CORNER], CORNERS[STSCL_CORNER]
     decks = {h: _deck(netlist, h) for h in ("cmos", "stscl")}
     with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = {h: ex.submit(run_deck, d[0], Path(cwd) / h, log, f"block_{h}") for h, d in decks.items()}
+        # each run in its own folder with its own tool log
+        futs = {h: ex.submit(run_deck, d[0], Path(cwd) / h, Path(cwd) / h / "tools.log", f"block_{h}")
+                for h, d in decks.items()}
         vals = {h: f.result() for h, f in futs.items()}
     lo, hi = SIM.cmos_levels
     rows, worst, fails = [{} for _ in exp], 1.0, []

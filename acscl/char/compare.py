@@ -7,7 +7,7 @@ from __future__ import annotations
 import json
 import os
 import re
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import cells as library
@@ -51,7 +51,7 @@ def _job(args):
     return (name, corner.name), measure(Cell(name, Path(path), spec), corner, d, d, FANOUTS, Path(wd), Path(wd) / "log")
 
 
-def run(out: Path = Path("reports"), build_dir: Path = BUILD, workers: int | None = None) -> Path:
+def run(out: Path = Path("reports"), build_dir: Path = BUILD, workers: int | None = None, progress=print) -> Path:
     wd = Path(build_dir) / "compare"
     kit = magic.extract_many(pdk_file(KIT_GDS), [k for _, k in PAIRS] + [KIT_INV], wd / "kit", wd / "log")
     ours = {}
@@ -66,8 +66,13 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, workers: int | Non
             jobs.append((o, str(ours[o]), o, c, KIT_INV, str(kit[KIT_INV]), str(wd / o / c.name)))
             jobs.append((k, str(kit[k]), o, c, KIT_INV, str(kit[KIT_INV]), str(wd / k / c.name)))
     n = workers or len(os.sched_getaffinity(0))
+    results = {}
     with ProcessPoolExecutor(max_workers=n) as ex:
-        results = dict(ex.map(_job, jobs))
+        futs = [ex.submit(_job, j) for j in jobs]
+        for i, f in enumerate(as_completed(futs), 1):
+            key, res = f.result()
+            results[key] = res
+            progress(f"compare: [{i}/{len(jobs)}] {key[0]} {key[1]}")
     text = report(results, build_dir)
     out.mkdir(parents=True, exist_ok=True)
     p = out / "kit_compare.md"

@@ -5,7 +5,6 @@ reports/stscl_devices.json holds every number with the spec hash it was made fro
 from __future__ import annotations
 
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +12,7 @@ import numpy as np
 from ..cells import stscl
 from ..report import spec_hash as _hash, twin
 from ..tech import STSCL_VDD, STSCL_VSW, Corner, corners
-from ..verify.sim import SPINIT, _header
-from ..verify.tools import pdk_file, run
+from ..verify.sim import _header, ngspice
 
 K_Q = 8.617333e-5  # Boltzmann constant over electron charge, V/K
 ISS_SWEEP = [1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9]
@@ -27,12 +25,8 @@ def ut(temp_c: float) -> float:
 
 
 def _sweep(deck: str, cwd: Path, log: Path, name: str, cols: int) -> np.ndarray:
-    cwd = Path(cwd).resolve()
-    cwd.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_file(SPINIT), cwd / ".spiceinit")
-    (cwd / f"{name}.cir").write_text(deck)
-    run(["ngspice", "-b", f"{name}.cir"], cwd, log)
-    data = np.loadtxt(cwd / f"{name}.dat")
+    ngspice(deck, cwd, log, name)
+    data = np.loadtxt(Path(cwd).resolve() / f"{name}.dat")
     return data.reshape(-1, data.shape[-1])[:, :2 * cols]
 
 
@@ -80,7 +74,7 @@ def spec_hash() -> str:
                  FIT_RANGE, modules=("char/devices.py",))
 
 
-def run_all(out: Path, build_dir: Path) -> Path:
+def run_all(out: Path, build_dir: Path, progress=print) -> Path:
     wd = Path(build_dir) / "devices"
     log = wd / "tools.log"
     pw, pl = stscl.PAIR
@@ -96,6 +90,7 @@ def run_all(out: Path, build_dir: Path) -> Path:
     for proc, c in sorted(temps.items()):
         for w, l, what in ((pw, pl, "pair"), (tw, tl, "tail")):
             r = slope_factor(c, w, l, wd / f"{proc}_{l}", log)
+            progress(f"devices: slope factor {what} {w}/{l} {proc} {c.temp:.0f} C: n = {r['n']:.3f}")
             floor = 4 * r["n"] * ut(c.temp)
             floors.append(floor)
             entries.append({"what": f"slope {what} {w}/{l} {proc}", "process": proc, "temp": c.temp, "device": what,
@@ -113,6 +108,7 @@ def run_all(out: Path, build_dir: Path) -> Path:
     for proc, c in sorted(temps.items()):
         for model in ("pfet_01v8", "pfet_01v8_hvt"):
             r = load_vbp(c, model, lw, ll, wd / f"{proc}_{model}", log)
+            progress(f"devices: load bias {model} {proc} {c.temp:.0f} C")
             entries.append({"what": f"vbp {model} {proc}", "process": proc, "temp": c.temp, "model": model,
                             "vbp": {f"{i:g}": r[i] for i in ISS_SWEEP}})
             L.append(f"| {proc} {c.temp:.0f} C | {model} | " +

@@ -82,7 +82,8 @@ def truth(spec: CellSpec, d: Path) -> list[tuple[dict, dict]]:
     """(logical input values, output values) from the Verilog model (the golden)."""
     vecs = vectors(spec)
     # a folder per process: benches of several corners may ask for the same cell at once
-    return list(zip(vecs, expected(spec, vecs, d / "liberty" / f"verilog_{os.getpid()}", d / "tools.log")))
+    wd = d / "liberty" / f"verilog_{os.getpid()}"
+    return list(zip(vecs, expected(spec, vecs, wd, wd / "tools.log")))
 
 
 def _eval(expr: str, v: dict) -> int:

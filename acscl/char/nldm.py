@@ -12,7 +12,6 @@ off-grid slew and load, and the NLDM bilinear interpolation they are checked aga
 from __future__ import annotations
 
 import re
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,8 +19,8 @@ import numpy as np
 
 from ..spec import CellSpec
 from ..tech import Corner
-from ..verify.sim import SPINIT, _header, _stscl_bias, inst, subckt_ports
-from ..verify.tools import ToolError, pdk_file, run
+from ..verify.sim import _header, _stscl_bias, inst, ngspice, subckt_ports
+from ..verify.tools import ToolError
 
 LEVELS = (0.1, 0.5, 0.9)   # slew lower, delay, slew upper threshold (fractions of the pin's swing)
 LEAD = 0.1                 # first edge after LEAD x window (the operating point holds before it)
@@ -32,7 +31,7 @@ STEPS = 100                # the transient's largest time step: window / STEPS
 FIRST, GROWTH = 20, 1.05
 STILL = 0.1                # an output that moves less than this x the input's swing does not switch
 SETTLED = (0.8, 0.01)      # an output settled: it moves < 1% of its swing over the window's last 20%
-TIMEOUT = 300              # seconds one ngspice run of a bench may take (a grid takes well under a minute)
+TIMEOUT = 300              # guard against a hung ngspice (a grid takes well under a minute)
 SHAPE_EDGE = 0.002         # a driver edge starts and ends where its pins are within this of their way
 
 
@@ -70,23 +69,11 @@ def at(t: np.ndarray, v: np.ndarray, t0: float) -> float:
     return float(np.interp(t0, t, v))
 
 
-def _spiceinit(cwd: Path) -> None:
-    """The kit's spinit, and one thread: ngspice (built with OpenMP) otherwise runs as many device
-    evaluation threads as it sees cores, whatever OMP_NUM_THREADS says, and the pool already
-    runs one ngspice per core; the second thread only steals from the other worker."""
-    shutil.copy(pdk_file(SPINIT), cwd / ".spiceinit")
-    with open(cwd / ".spiceinit", "a") as f:
-        f.write("\nset num_threads=1\n")
-
-
 def run_raw(deck: str, cwd: Path, log: Path, name: str) -> dict[str, np.ndarray]:
     cwd = Path(cwd).resolve()
-    cwd.mkdir(parents=True, exist_ok=True)
-    _spiceinit(cwd)
-    (cwd / f"{name}.cir").write_text(deck)
     raw = cwd / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    run(["ngspice", "-b", f"{name}.cir"], cwd, log, timeout=TIMEOUT)
+    ngspice(deck, cwd, log, name, timeout=TIMEOUT)
     if not raw.exists():
         raise ToolError(f"ngspice: {name}: no waveforms written (see {log})")
     return read_raw(raw)
@@ -325,12 +312,9 @@ def loop_deck(b: Bench, name: str) -> tuple[str, dict]:
 def run_loop(text: str, cwd: Path, log: Path, name: str, runs: int) -> tuple[list[dict], list[float]]:
     """Waveforms of every run, and the supply currents the leakage operating points printed."""
     cwd = Path(cwd).resolve()
-    cwd.mkdir(parents=True, exist_ok=True)
-    _spiceinit(cwd)
-    (cwd / f"{name}.cir").write_text(text)
     for r in range(runs):
         (cwd / f"{name}_{r}.raw").unlink(missing_ok=True)
-    p = run(["ngspice", "-b", f"{name}.cir"], cwd, log, timeout=TIMEOUT)
+    p = ngspice(text, cwd, log, name, timeout=TIMEOUT)
     missing = [r for r in range(runs) if not (cwd / f"{name}_{r}.raw").exists()]
     if missing:
         raise ToolError(f"ngspice: {name}: runs {missing[:5]} wrote no waveforms (see {log})")

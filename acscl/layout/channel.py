@@ -21,6 +21,9 @@ LICON = rule("licon.1")
 PAD_LI_HALF = LICON / 2 + rule("li.5")        # li1 pad: li.5 on the two horizontal sides
 PAD_POLY_HALF_X = LICON / 2 + rule("licon.8a")
 PAD_POLY_HALF_Y = LICON / 2 + rule("licon.8")
+# Net choices the channel search tries per placement before it leaves the placement for a roomier
+# one: a count, so a run stops at the same point on any machine.
+CHANNEL_TRIES = 4000
 
 
 class RouteError(RuntimeError):
@@ -246,7 +249,7 @@ class Channel:
                     rects = rects + [Rect("li1", min(x.x0 for x in li), b0, max(x.x1 for x in li), b1, net)]
                 yield rects
 
-    def solutions(self, pins=(), budget: int = 4000):
+    def solutions(self, pins=(), budget: int = CHANNEL_TRIES):
         """Complete assignments, one net at a time. A pin net is kept only if it could still
         reach two access points with what is placed so far (the growth itself waits for the end,
         so no pin's growth blocks a net placed after it)."""

@@ -27,6 +27,8 @@ class LayoutError(RuntimeError):
 # the channel search). Every library cell routes within its first 110; a candidate of the sizing
 # loop that does not route within this many fails fast instead of searching thousands.
 MAX_PLACEMENTS = 150
+# Complete channel assignments one placement offers before the next is tried.
+MAX_ASSIGNMENTS = 40
 
 
 def build(spec: CellSpec) -> Layout:
@@ -121,7 +123,7 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=()):
         counts = cover_pins(cand, pins)
         if all(c >= 2 for c in counts.values()) and not violations(cand):
             return cand
-        if tried > 40:
+        if tried > MAX_ASSIGNMENTS:
             break
     raise LayoutError(spec.name, f"no channel routing gives every pin two access points ({tried} tried)")
 

@@ -1,6 +1,8 @@
 """Rectangles on kit layers, tagged with the net they carry, and their GDS form."""
 from __future__ import annotations
 
+import datetime
+import os
 from dataclasses import dataclass, field
 
 import gdstk
@@ -106,9 +108,11 @@ class Layout:
         return cell
 
 
+GDS_TIME = datetime.datetime(2000, 1, 1)  # stamped into every file, so a layout is the same bytes in every run
+
+
 def write_gds(path, cells: list[gdstk.Cell]) -> None:
     """Whole file or nothing: write to a temporary name, then rename."""
-    import os
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     seen = set()
     for c in cells:
@@ -118,5 +122,5 @@ def write_gds(path, cells: list[gdstk.Cell]) -> None:
                 lib.add(sub)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     tmp = f"{path}.tmp"
-    lib.write_gds(tmp)
+    lib.write_gds(tmp, timestamp=GDS_TIME)
     os.replace(tmp, path)

@@ -9,7 +9,6 @@ ngspice's output is parsed here and nowhere else."""
 from __future__ import annotations
 
 import re
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,13 +46,20 @@ def _header(corner: Corner, includes: list[Path]) -> str:
     return s
 
 
-def run_deck(deck: str, cwd: Path, log: Path, name: str = "bench") -> dict[str, float]:
+def ngspice(deck: str, cwd: Path, log: Path, name: str, timeout: float | None = None):
+    """The one place a deck of ours runs: {name}.cir in cwd with the kit's spinit and one thread
+    (ngspice is built with OpenMP and otherwise takes as many threads as it sees cores, whatever
+    OMP_NUM_THREADS says). Returns the finished process; a hung run is a ToolHung."""
     cwd = Path(cwd).resolve()
     cwd.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_file(SPINIT), cwd / ".spiceinit")
-    f = cwd / f"{name}.cir"
-    f.write_text(deck)
-    p = run(["ngspice", "-b", f.name], cwd, log)
+    init = pdk_file(SPINIT).read_text() + f"\nset num_threads={SIM.threads}\n"
+    (cwd / ".spiceinit").write_text(init)
+    (cwd / f"{name}.cir").write_text(deck)
+    return run(["ngspice", "-b", f"{name}.cir"], cwd, log, **({"timeout": timeout} if timeout else {}))
+
+
+def run_deck(deck: str, cwd: Path, log: Path, name: str = "bench") -> dict[str, float]:
+    p = ngspice(deck, cwd, log, name)
     vals = {k.lower(): float(v) for k, v in MEAS.findall(p.stdout)}
     if "failed" in p.stdout.lower() and not vals:
         raise ToolError(f"ngspice: {name} measured nothing")
@@ -238,11 +244,7 @@ def dc_tie(spec: CellSpec, corner: Corner, rc: Path, inv_sch: Path, inv_name: st
             deck += inst(f"L{o}{k}", inv_name, lp, {"A": o, "Y": f"{o}_fo{k}", "VPWR": "VPWR",
                                                        "VGND": "0", "VPB": "VPWR", "VNB": "0"})
     deck += ".control\nop\nprint v(HI) v(LO)\n.endc\n.end\n"
-    cwd = Path(cwd).resolve()
-    cwd.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_file(SPINIT), cwd / ".spiceinit")
-    (cwd / f"dc_{corner.name}.cir").write_text(deck)
-    p = run(["ngspice", "-b", f"dc_{corner.name}.cir"], cwd, log)
+    p = ngspice(deck, cwd, log, f"dc_{corner.name}")
     v = {k.lower(): float(x) for k, x in re.findall(r"^v\((\w+)\)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
     if "hi" not in v or "lo" not in v:
         raise ToolError(f"ngspice: {spec.name} {corner.name}: no operating point printed")
@@ -256,11 +258,7 @@ def dc_supply(spec: CellSpec, corner: Corner, rc: Path, cwd: Path, log: Path) ->
     nets = {"VPWR": "VPWR", "VGND": "0", "VPB": "VPWR", "VNB": "0", "VBN": "0", "VBP": "VPWR"}
     deck += inst("DUT", spec.name, subckt_ports(rc, spec.name), nets)
     deck += ".control\nop\nprint i(VDD)\n.endc\n.end\n"
-    cwd = Path(cwd).resolve()
-    cwd.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_file(SPINIT), cwd / ".spiceinit")
-    (cwd / f"dc_{corner.name}.cir").write_text(deck)
-    p = run(["ngspice", "-b", f"dc_{corner.name}.cir"], cwd, log)
+    p = ngspice(deck, cwd, log, f"dc_{corner.name}")
     m = re.search(r"^i\(vdd\)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
     if not m:
         raise ToolError(f"ngspice: {spec.name} {corner.name}: no supply current printed")
@@ -302,11 +300,7 @@ def dc_bias(spec: CellSpec, corner: Corner, rc: Path, unit_sch: Path, unit_name:
 
 def _op(deck: str, cwd: Path, log: Path, name: str, cell: str, corner: str) -> dict[str, float]:
     """Run an operating point whose .control block prints values; returns them by printed name."""
-    cwd = Path(cwd).resolve()
-    cwd.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_file(SPINIT), cwd / ".spiceinit")
-    (cwd / f"{name}.cir").write_text(deck)
-    p = run(["ngspice", "-b", f"{name}.cir"], cwd, log)
+    p = ngspice(deck, cwd, log, name)
     v = {k.lower(): float(x) for k, x in re.findall(r"^(\w\(\w+\))\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
     if not v:
         raise ToolError(f"ngspice: {cell} {corner}: no operating point printed")

@@ -8,23 +8,42 @@ import subprocess
 import time
 from pathlib import Path
 
+KIT = "sky130A"   # the one process the library is drawn for
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
-PDK = PDK_ROOT / "sky130A"
+PDK = PDK_ROOT / KIT
 
 
 class ToolError(RuntimeError):
-    """A tool is missing, crashed or timed out: not a check result."""
+    """A tool is missing, crashed or hung, or the kit is missing: not a check result."""
+
+
+class ToolHung(ToolError):
+    """A tool ran past the guard against a hang: "tool hung: <tool> <folder>", never a check result."""
+
+
+def require_kit() -> Path:
+    """The kit the environment names is sky130A and is there: else an error naming what is missing."""
+    name = os.environ.get("PDK", KIT)
+    if name != KIT:
+        raise ToolError(f"PDK={name}: no such kit for acscl, which is drawn for {KIT} only (set PDK={KIT} or unset it)")
+    if "PDK_ROOT" not in os.environ:
+        raise ToolError(f"PDK_ROOT is not set: point it at the folder that holds {KIT}")
+    if not PDK.is_dir():
+        raise ToolError(f"kit {KIT} missing: $PDK_ROOT ({PDK_ROOT}) has no folder {KIT}")
+    return PDK
 
 
 def pdk_file(rel: str) -> Path:
-    p = PDK / rel
+    p = require_kit() / rel
     if not p.exists():
-        raise ToolError(f"PDK file missing: $PDK_ROOT/sky130A/{rel} (is PDK_ROOT set?)")
+        raise ToolError(f"kit file missing: $PDK_ROOT/{KIT}/{rel}")
     return p
 
 
 def run(cmd: list[str], cwd: Path, log: Path | None = None, timeout: float = 1800,
         ok_codes=(0,), env: dict | None = None) -> subprocess.CompletedProcess:
+    """Run cmd in cwd, logging it to log. timeout (seconds) only guards against a hung tool: every
+    limit of a search or a check is a count, and a run that reaches the guard is a ToolHung."""
     cwd = Path(cwd).resolve()
     cwd.mkdir(parents=True, exist_ok=True)
     if shutil.which(cmd[0]) is None:
@@ -34,8 +53,8 @@ def run(cmd: list[str], cwd: Path, log: Path | None = None, timeout: float = 180
     try:
         p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=full_env)
     except subprocess.TimeoutExpired:
-        _log(log, cmd, cwd, "timeout", time.time() - t0, "", "")
-        raise ToolError(f"{cmd[0]}: timed out after {timeout:.0f} s in {cwd}") from None
+        _log(log, cmd, cwd, f"hung (killed at the {timeout:.0f} s guard)", time.time() - t0, "", "")
+        raise ToolHung(f"tool hung: {cmd[0]} {cwd}") from None
     _log(log, cmd, cwd, p.returncode, time.time() - t0, p.stdout, p.stderr)
     if p.returncode not in ok_codes:
         lines = [l for l in (p.stderr + "\n" + p.stdout).splitlines() if l.strip()]

@@ -10,8 +10,13 @@ site 0.46 um), generated from small declarative specs in two styles side by side
     make test     # the test suite (what CI runs through .ci/run)
     make unmet    # the rows of brief.toml not yet built or met, measured by the last run
 
-Needs Magic, netgen, ngspice, KLayout and Icarus Verilog on PATH and the sky130A kit under
-`$PDK_ROOT`. Python 3.11; `make` installs the packages in `requirements.txt` into `.venv`.
+Needs on PATH: Magic (`magic`), Netgen (`netgen`), ngspice (`ngspice`), KLayout (`klayout`), Icarus
+Verilog (`iverilog`, `vvp`), OpenROAD (`openroad`), OpenSTA (`sta`) and `git`; Python 3.11 as `python3`;
+and `PDK_ROOT` set to the folder that holds the sky130A kit (`PDK`, if set, must be `sky130A`).
+`make tools` checks all of these and names what is missing (`make` and `make test` run it first);
+`make` installs the packages in `requirements.txt` into `.venv` (no pip cache needed, nothing read
+from HOME). `PYTHONHASHSEED` is pinned by the Makefile and `.ci/run`, every random choice has a fixed
+seed, and every ngspice run uses one thread, so a run gives the same numbers on any such machine.
 
 One cell at a time:
 
@@ -122,10 +127,13 @@ A finger is at most as wide as its row holds: its gate's poly.8 endcap must stay
 cell edge, where the mirrored row's endcap faces it (`TEMPLATE.nfet_w_max` 1.29 um, `pfet_w_max`
 1.245 um for CMOS). The generator refuses wider fingers (a lone cell is clean, the array fails
 poly.2), and the grids leave such points out: STSCL pair W 1.3 and 1.6, CMOS WP 1.26. A wider pair
-would need two fingers; drawn so, buf_1 routes but and2_1 and ao22_1 did not route within two
-minutes, so the pair keeps one finger. CMOS candidates that do not route within the first 150
+would need two fingers; drawn so in a trial, buf_1 routed but and2_1 and ao22_1 did not, so the
+pair keeps one finger. Every routing search is bounded by counts, never by time: the channel search
+tries `CHANNEL_TRIES` (4000) net choices per placement and takes at most `MAX_ASSIGNMENTS` (40)
+complete assignments of one placement; CMOS candidates that do not route within the first 150
 placements (`MAX_PLACEMENTS`; every library cell routes within 110) fail at layout: so far every
-two-finger candidate of aoi21/oai21/aoi22/oai22.
+two-finger candidate of aoi21/oai21/aoi22/oai22. A timeout only guards against a hung tool; one that
+fires is reported as "tool hung: <tool> <folder>", never as a check result.
 
 ## Cells
 

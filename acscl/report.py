@@ -80,8 +80,9 @@ def times(recs: list[dict], wall: dict, workers: int) -> str:
     """Every stage of `make` by its wall clock on the workers this run had, then the cell flow's
     stages by cell-seconds against their share of the landing check."""
     lines = ["# Time of `make`", "",
-             f"Wall clock of every stage of `make` from a fresh clone, on {workers} worker(s) (one per core "
-             "the run was given; `taskset -c 0,1 make` gives the 2-core figure).", "",
+             f"Wall clock of every stage of `make` (each reruns from scratch) on {workers} worker(s), one per "
+             "core the run was given (`taskset -c 0,1 make` gives the 2-core figure). The landing check's "
+             "own time (`.ci/run`) is in reports/ci.md.", "",
              "| stage of `make` | wall clock (s) |", "|---|---|"]
     for k, v in wall.items():
         if k != "total":

@@ -553,15 +553,20 @@ def m_views(row: Row, run: Run):
     return ok, (f"every cell; {txt}" if ok else txt), f"lib/; {where}"
 
 
+def untracked(rel: str) -> tuple[list[str], list[str]]:
+    """Every file under a folder of the repository (relative paths), and those git does not track."""
+    d = ROOT / rel
+    files = sorted(str(p.relative_to(ROOT)) for p in d.rglob("*") if p.is_file()) if d.is_dir() else []
+    p = subprocess.run(["git", "ls-files", "-z", "--", rel], cwd=ROOT, capture_output=True, text=True, check=True)
+    tracked = set(p.stdout.split("\0"))
+    return files, [f for f in files if f not in tracked]
+
+
 def m_tracked(row: Row, run: Run):
     """A folder of the repository holds files, every one tracked by git."""
-    d = ROOT / row.get("dir")
-    files = sorted(str(p.relative_to(ROOT)) for p in d.rglob("*") if p.is_file()) if d.is_dir() else []
+    files, loose = untracked(row.get("dir"))
     if not files:
         return False, f"not built: no files under {row.get('dir')}", row.get("dir")
-    p = subprocess.run(["git", "ls-files", "--", row.get("dir")], cwd=ROOT, capture_output=True, text=True)
-    tracked = set(p.stdout.split())
-    loose = [f for f in files if f not in tracked]
     return not loose, (f"{len(files)} files, all tracked" if not loose else f"untracked: {', '.join(loose[:6])}"), row.get("dir")
 
 

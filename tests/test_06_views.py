@@ -6,7 +6,9 @@ import json
 import os
 import random
 import re
+import shutil
 from pathlib import Path
+from string import Template
 
 import gdstk
 import pytest
@@ -25,6 +27,7 @@ from acscl.views import library as views
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "lib"
 REPORTS = ROOT / "reports"
+CASES = Path(__file__).resolve().parent / "cases" / "views"
 
 
 def _signal(name):
@@ -111,32 +114,16 @@ def test_openroad_reads_the_lef_and_joins_bias_pins_as_special_nets(clean, tmp_p
         wires += [f"n{i}_{p}" for p in _signal(n)]
         insts.append(f"  {n} u{i} ({conns});")
     buf = "acscl_scl__buf_1"
-    insts.append(f"  {buf} b0 (.A(x), .A_N(xn), .Z(y), .Z_N(yn));")
-    insts.append(f"  {buf} b1 (.A(y), .A_N(yn), .Z(z), .Z_N(zn));")
-    wires += ["x", "xn", "y", "yn", "z", "zn"]
-    (tmp_path / "top.v").write_text("module top ();\n" + "".join(f"  wire {w};\n" for w in wires)
-                                    + "\n".join(insts) + "\nendmodule\n")
+    case = CASES / "openroad_lef"
+    (tmp_path / "top.v").write_text(Template((case / "top.v").read_text()).substitute(
+        wires="".join(f"  wire {w};\n" for w in wires), insts="\n".join(insts), buf=buf))
     w = round(20 * T.site, 3)
     bw = next(float(m.group(1)) for m in [re.search(
         rf"MACRO {buf}\n(?:.*\n)*?\s+SIZE ([\d.]+) BY", (LIB / "lef" / "acscl.lef").read_text())])
-    (tmp_path / "t.tcl").write_text(f"""
-read_lef {pdk_file(TLEF)}
-read_lef {LIB / 'lef' / 'acscl_tech.lef'}
-read_lef {LIB / 'lef' / 'acscl.lef'}
-read_verilog top.v
-link_design top
-initialize_floorplan -site {T.site_name} -die_area {{0 0 {w + 2 * bw:.3f} {3 * T.height:.3f}}} -core_area {{0 {T.height:.3f} {w + 2 * bw:.3f} {2 * T.height:.3f}}}
-place_inst -name b0 -origin {{{w:.3f} {T.height:.3f}}} -orientation R0 -status FIRM
-place_inst -name b1 -origin {{{w + bw:.3f} {T.height:.3f}}} -orientation R0 -status FIRM
-foreach n {{VPWR VBN VBP}} {{ add_global_connection -net $n -pin_pattern "^$n\\$" -power }}
-add_global_connection -net VGND -pin_pattern {{^VGND$}} -ground
-global_connect
-puts "MASTERS [llength [[ord::get_db] getLibs]] [join [lmap m [[lindex [[ord::get_db] getLibs] end] getMasters] {{$m getName}}] ,]"
-foreach n {{VBN VBP}} {{
-  set net [[ord::get_db_block] findNet $n]
-  puts "NET $n [$net getSigType] special=[$net isSpecial] iterms=[llength [$net getITerms]]"
-}}
-""")
+    (tmp_path / "t.tcl").write_text(Template((case / "t.tcl").read_text()).substitute(
+        tech_lef=pdk_file(TLEF), site_lef=LIB / "lef" / "acscl_tech.lef", cells_lef=LIB / "lef" / "acscl.lef",
+        site=T.site_name, die_w=f"{w + 2 * bw:.3f}", die_h=f"{3 * T.height:.3f}", row_y=f"{T.height:.3f}",
+        core_top=f"{2 * T.height:.3f}", b0_x=f"{w:.3f}", b1_x=f"{w + bw:.3f}"))
     p = run(["openroad", "-no_init", "-no_splash", "-exit", "t.tcl"], tmp_path, tmp_path / "log")
     out = p.stdout + p.stderr
     assert "[ERROR" not in out, out[-3000:]
@@ -237,12 +224,7 @@ def test_specify_delays_come_from_the_liberty_and_hold_in_simulation(tmp_path):
     assert "Leakage (static power)" in sheet and list((tmp_path / "plots").glob("*.svg"))
     # Icarus with specify on: Y follows A after the rise / fall delay (ps resolution)
     (tmp_path / "dut.v").write_text(text)
-    (tmp_path / "tb.v").write_text("""`timescale 1ns / 1ps
-module tb; reg A, B; wire Y; acscl_cmos__nand2_1 d(.A(A), .B(B), .Y(Y));
-initial begin A = 0; B = 1; #5 A = 1; #5 A = 0; #5 $finish; end
-always @(Y) $display("T %0.3f %b", $realtime, Y);
-endmodule
-""")
+    shutil.copy(CASES / "specify" / "tb.v", tmp_path / "tb.v")
     run(["iverilog", "-g2012", "-gspecify", "-o", "tb.vvp", "tb.v", "dut.v"], tmp_path, tmp_path / "log")
     out = run(["vvp", "-n", "tb.vvp"], tmp_path, tmp_path / "log").stdout
     ev = [(float(a), b) for a, b in re.findall(r"T ([\d.]+) (\w)", out)]

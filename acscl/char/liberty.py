@@ -683,8 +683,8 @@ def blocks(text: str) -> dict[str, str]:
 # ------------------------------------------------------------------ OpenSTA
 def sta_check(lib_path: Path, wd: Path) -> dict:
     """OpenSTA reads the file, links a netlist with one instance of every timed cell (each pin on
-    a port of its own), and times a path through every output of each. Returns {'arrival':
-    {instance/pin: ns or None}, 'warnings': [...], 'log': text}."""
+    a port of its own), and times a path through every output of each. Returns sta_result() of
+    OpenSTA's output."""
     from liberty.parser import parse_liberty
     from ..verify.tools import run
     lib = parse_liberty(Path(lib_path).read_text())
@@ -721,7 +721,12 @@ def sta_check(lib_path: Path, wd: Path) -> dict:
         tcl += [f"puts \"THROUGH {t}\"", f"report_checks -through [get_pins {t}] -digits 4"]
     (wd / "sta.tcl").write_text("\n".join(tcl) + "\n")
     p = run(["sta", "-no_init", "-exit", "sta.tcl"], wd, wd / "tools.log")
-    text = p.stdout + p.stderr
+    return sta_result(p.stdout + p.stderr)
+
+
+def sta_result(text: str) -> dict:
+    """OpenSTA's output of sta_check's script -> {'arrival': {instance/pin: ns or None},
+    'warnings': [...], 'log': text}."""
     arrival = {}
     for blk in text.split("THROUGH ")[1:]:
         t = blk.split()[0]

@@ -19,6 +19,11 @@ def drc(gds: Path, top: str, cwd: Path, log: Path, threads: int = 1) -> dict[str
          "-rd", "offgrid=1", "-rd", f"thr={threads}"], cwd, log)
     if not report.exists():
         raise ToolError(f"klayout: DRC of {top} wrote no report")
+    return report_counts(report)
+
+
+def report_counts(report: Path) -> dict[str, int]:
+    """A KLayout report database (.lyrdb) -> items per rule category."""
     root = ET.parse(report).getroot()
     errs: dict[str, int] = {}
     for item in root.iter("item"):

@@ -35,6 +35,11 @@ puts "DRC_END"
 """, cwd, log)
     if "DRC_END" not in out:
         raise ToolError(f"magic: DRC of {top} did not finish (no DRC_END marker)")
+    return drc_counts(out)
+
+
+def drc_counts(out: str) -> dict[str, int]:
+    """Magic's standard output of drc() -> error boxes per rule message."""
     errs: dict[str, int] = {}
     for line in out.splitlines():
         if line.startswith("DRCERR\t"):
@@ -90,12 +95,17 @@ load {top}
 select top cell
 {body}
 """, cwd, log)
-    shorts = re.findall(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted', stdout)
+    shorts = shorted_ports(stdout)
     if shorts:
         raise ValueError("layout shorts ports " + ", ".join(f"{a}-{b}" for a, b in shorts))
     if not out.exists():
         raise ToolError(f"magic: extraction of {top} wrote no netlist")
     return out
+
+
+def shorted_ports(out: str) -> list[tuple[str, str]]:
+    """The port pairs Magic's extraction output reports as electrically shorted."""
+    return re.findall(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted', out)
 
 
 def lef_write(gds: dict[str, Path], site: str, cwd: Path, log: Path) -> dict[str, Path]:

@@ -68,12 +68,18 @@ for inst in d.getBlock().getInsts():
             print("PA", m.getName(), mt.getName(), " ".join(f"{{x}},{{y}}" for x, y in sorted(pts.get((m.getName(), mt.getName()), ()))))
 """)
     p = run(["openroad", "-no_init", "-no_splash", "-exit", "-python", "pa.py"], cwd, log, timeout=1800)
+    out = access_points(p.stdout)
+    if not out:
+        raise ToolError("openroad: pin_access reported no pins")
+    return out
+
+
+def access_points(stdout: str) -> dict[str, dict[str, list]]:
+    """The PA lines pa.py prints -> {cell: {pin: [(x, y) um in the cell]}}."""
     out: dict[str, dict[str, list]] = {}
-    for line in p.stdout.splitlines():
+    for line in stdout.splitlines():
         if line.startswith("PA "):
             parts = line.split()
             pts = [tuple(int(v) / 1000 for v in xy.split(",")) for xy in parts[3:]]
             out.setdefault(parts[1], {})[parts[2]] = pts
-    if not out:
-        raise ToolError("openroad: pin_access reported no pins")
     return out

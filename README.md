@@ -191,3 +191,11 @@ marker; the summary lists each with the check that caught it, the cells checked,
 sign-off, time per stage and file, and ends with `N passed, N failed`; `.ci/run` then prints the unmet
 list of brief.toml from the measurements this run wrote. Pools are sized by `os.sched_getaffinity`; nothing is cached across
 runs (a clean clone builds everything into a temporary folder).
+
+Test inputs we write live in `tests/cases/<topic>/` (string.Template files where the run supplies
+values); real tool outputs live in `tests/fixtures/<tool>/`, captured by `tests/capture_fixtures.py`
+with the machine's paths replaced by placeholders. `tests/test_00_parsers.py` feeds each fixture
+to the one parser of its tool (Magic DRC and extraction, KLayout's report, netgen, ngspice's output
+and raw file, OpenROAD's pin access, OpenSTA) without building the library, and checks that every
+file under both folders is tracked (`.gitignore` hides `*.log`, `*.raw` and the like elsewhere) and
+that no fixture holds a machine path.

@@ -3,7 +3,6 @@ tool captured on this machine (tests/fixtures/<tool>/, made by tests/capture_fix
 machine's paths replaced by placeholders) and gives the values that output holds. No build of the
 library is needed. Every file under tests/cases/ and tests/fixtures/ is tracked, and no fixture
 holds a machine path."""
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -67,12 +66,9 @@ def test_netgen_report_gives_the_verdict(report, verdict):
 
 
 # ------------------------------------------------------------------ ngspice
-def test_ngspice_output_gives_the_measurements_by_name(tmp_path, monkeypatch):
-    """inv_1's transient check at tt_025C_1v80: Y at the end of each of its two vectors. The
-    measurements are read by run_deck, fed the captured output in place of a run."""
-    out = fixture("ngspice/tran_inv_1.out")
-    monkeypatch.setattr(sim, "run", lambda cmd, cwd, log: subprocess.CompletedProcess(cmd, 0, out, ""))
-    vals = sim.run_deck("* fed the captured output\n.end\n", tmp_path, tmp_path / "log", "tran_tt_025C_1v80")
+def test_ngspice_output_gives_the_measurements_by_name():
+    """inv_1's transient check at tt_025C_1v80: Y at the end of each of its two vectors."""
+    vals = sim.measures(fixture("ngspice/tran_inv_1.out"))
     assert vals["y_0"] == pytest.approx(1.8, abs=1e-9) and vals["y_1"] == pytest.approx(2.642004e-09, rel=1e-6)
 
 

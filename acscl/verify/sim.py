@@ -19,6 +19,17 @@ from .tools import ToolError, pdk_file, run
 LIB = "libs.tech/combined/sky130.lib.spice"
 SPINIT = "libs.tech/combined/spinit"
 MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+PRINTED = re.compile(r"^(\w\(\w+\))\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def measures(stdout: str) -> dict[str, float]:
+    """`.meas` results ngspice printed, by lower-case name."""
+    return {k.lower(): float(v) for k, v in MEAS.findall(stdout)}
+
+
+def printed(stdout: str) -> dict[str, float]:
+    """Values a `.control` block's `print` wrote (v(x), i(vdd), ...), by lower-case name."""
+    return {k.lower(): float(v) for k, v in PRINTED.findall(stdout)}
 
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:
@@ -60,7 +71,7 @@ def ngspice(deck: str, cwd: Path, log: Path, name: str, timeout: float | None = 
 
 def run_deck(deck: str, cwd: Path, log: Path, name: str = "bench") -> dict[str, float]:
     p = ngspice(deck, cwd, log, name)
-    vals = {k.lower(): float(v) for k, v in MEAS.findall(p.stdout)}
+    vals = measures(p.stdout)
     if "failed" in p.stdout.lower() and not vals:
         raise ToolError(f"ngspice: {name} measured nothing")
     return vals
@@ -245,11 +256,12 @@ def dc_tie(spec: CellSpec, corner: Corner, rc: Path, inv_sch: Path, inv_name: st
                                                        "VGND": "0", "VPB": "VPWR", "VNB": "0"})
     deck += ".control\nop\nprint v(HI) v(LO)\n.endc\n.end\n"
     p = ngspice(deck, cwd, log, f"dc_{corner.name}")
-    v = {k.lower(): float(x) for k, x in re.findall(r"^v\((\w+)\)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
-    if "hi" not in v or "lo" not in v:
+    v = printed(p.stdout)
+    if "v(hi)" not in v or "v(lo)" not in v:
         raise ToolError(f"ngspice: {spec.name} {corner.name}: no operating point printed")
-    m = min(SIM.conb_margin - (vdd - v["hi"]), SIM.conb_margin - v["lo"])
-    return SimResult(m >= 0, round(m, 6), [{"HI": v["hi"], "LO": v["lo"]}])
+    hi, lo = v["v(hi)"], v["v(lo)"]
+    m = min(SIM.conb_margin - (vdd - hi), SIM.conb_margin - lo)
+    return SimResult(m >= 0, round(m, 6), [{"HI": hi, "LO": lo}])
 
 
 def dc_supply(spec: CellSpec, corner: Corner, rc: Path, cwd: Path, log: Path) -> SimResult:
@@ -259,10 +271,10 @@ def dc_supply(spec: CellSpec, corner: Corner, rc: Path, cwd: Path, log: Path) ->
     deck += inst("DUT", spec.name, subckt_ports(rc, spec.name), nets)
     deck += ".control\nop\nprint i(VDD)\n.endc\n.end\n"
     p = ngspice(deck, cwd, log, f"dc_{corner.name}")
-    m = re.search(r"^i\(vdd\)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
-    if not m:
+    v = printed(p.stdout)
+    if "i(vdd)" not in v:
         raise ToolError(f"ngspice: {spec.name} {corner.name}: no supply current printed")
-    i = abs(float(m.group(1)))
+    i = abs(v["i(vdd)"])
     limit = 1e-12
     return SimResult(i < limit, round((limit - i) / limit, 4), [{"I_VDD": i}])
 
@@ -301,7 +313,7 @@ def dc_bias(spec: CellSpec, corner: Corner, rc: Path, unit_sch: Path, unit_name:
 def _op(deck: str, cwd: Path, log: Path, name: str, cell: str, corner: str) -> dict[str, float]:
     """Run an operating point whose .control block prints values; returns them by printed name."""
     p = ngspice(deck, cwd, log, name)
-    v = {k.lower(): float(x) for k, x in re.findall(r"^(\w\(\w+\))\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
+    v = printed(p.stdout)
     if not v:
         raise ToolError(f"ngspice: {cell} {corner}: no operating point printed")
     return v

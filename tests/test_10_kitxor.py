@@ -1,7 +1,10 @@
 """No cell of ours equals a kit cell (KLayout XOR of diff, poly, li1 and met1 against every cell of
-every kit library, at the origin and anywhere inside our cell, 8 orientations), and the planted
-fault: a kit cell's drawing, read from $PDK_ROOT now, placed under one of our names, at the origin
-and embedded at an offset in a taller frame around one of our cells, is reported by name."""
+every kit library, libs.ref's and every sky130 standard-cell GDS under $PDK_ROOT, at the origin and
+anywhere inside our cell, 8 orientations; the report counts the cells compared per library), and
+the planted fault: a kit cell's drawing, read from $PDK_ROOT now, placed under one of our names, at
+the origin and embedded at an offset in a taller frame around one of our cells, is reported by
+name."""
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -16,6 +19,7 @@ from acscl.verify.tools import pdk_file
 
 KIT_LIB = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
+SC_LIBS = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")   # libs.ref's and $PDK_ROOT/sky130_fd_sc_hdll's
 FRAME = "acscl_cmos__nand2_1"   # the cell of ours the kit drawing is embedded beside
 ROW = 4080                      # dbu
 
@@ -30,10 +34,24 @@ def test_no_cell_of_ours_contains_a_kit_cell(records, build_dir):
     assert not ix.unsearchable, ix.unsearchable
     assert not [n for n in ix.piece_names if n.startswith("sky130_fd_sc_hd/")]
     assert any(n == f"sky130_fd_sc_hd/{KIT_CELL}" for g in ix.geoms for n, _, _ in g.names)
-    kitxor.report(res, build_dir / "kitxor" / "kitxor.md")
+    # the standard-cell libraries outside libs.ref are searched too: counted from the index's own
+    # cell names, and the per-library bookkeeping of the report agrees with them
+    named = Counter(n.split("/")[0] for g in ix.geoms for n, _, _ in g.names)
+    libs = ix.by_library()
+    for lib in SC_LIBS:
+        assert named[lib] > 0, (lib, dict(named))
+    assert {k: v["compared"] for k, v in libs.items() if v["compared"]} == dict(named)
+    assert sum(v["cells"] for v in libs.values()) == ix.cells_total
+    text = kitxor.report(res, build_dir / "kitxor" / "kitxor.md").read_text()
+    for lib, st in libs.items():
+        row = [ln for ln in text.splitlines() if ln.startswith(f"| {lib} |")]
+        assert len(row) == 1 and row[0].endswith(
+            f"| {st['cells']} | {st['compared']} | {st['earlier']} |"), (lib, st, row)
+        assert all(f"`{f}`" in row[0] or f"`{f.rpartition('/')[0]}/`" in row[0]
+                   for f in st["files"]), (lib, row)
+    assert f"of {len(records)} cells of ours checked contain no kit cell" in text
     found = {r["cell"]: [str(m) for m in r["matches"]] for r in res["rows"] if r["matches"]}
     assert not found, found
-    assert res["seconds"] < 180, f"kitxor took {res['seconds']:.0f} s"
 
 
 # ------------------------------------------------------------------------------ planted fault

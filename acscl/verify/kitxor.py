@@ -1,7 +1,11 @@
 """No cell of ours equals a kit cell: a KLayout XOR of diff, poly, li1 and met1 of each of our cells
-against every cell of every library under $PDK_ROOT/sky130A/libs.ref (every */gds/*.gds), searched
-at every offset and in all eight orientations inside our cell (offset 0, R0 is the origin-aligned
-comparison).
+against every cell of every library under $PDK_ROOT/sky130A/libs.ref (every */gds/*.gds) and of
+every sky130 standard-cell GDS anywhere under $PDK_ROOT (found at run time by its file name,
+sky130_<source>_sc_<library>[__<cell>].gds: a library's own folder such as
+$PDK_ROOT/sky130_fd_sc_hdll, per-cell files of a skywater-pdk tree), searched at every offset and
+in all eight orientations inside our cell (offset 0, R0 is the origin-aligned comparison). The
+report counts, per kit library, the cells read and compared, and names a file all of whose
+compared cells are drawn as in an earlier file (a copy).
 
 A kit cell K is found in our cell at a placement P when, inside P(bbox K), our shapes on each of the
 four layers XOR P(K's shapes) is empty.
@@ -29,6 +33,8 @@ from __future__ import annotations
 
 import hashlib
 import json
+import os
+import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -36,24 +42,38 @@ from pathlib import Path
 import klayout.db as db
 
 from ..tech import LAYERS
-from .tools import ToolError, pdk_file
+from .tools import PDK_ROOT, ToolError, pdk_file
 
 KIT_LAYERS = ("diff", "poly", "li1", "met1")
 LIBS_REF = "libs.ref"
+# a sky130 standard-cell library's GDS, whole (sky130_fd_sc_hdll.gds) or one cell
+# (sky130_fd_sc_hd__dlxtn_1.gds): group 1 names the library
+SC_GDS = re.compile(r"(sky130_[a-z0-9]+_sc_[a-z0-9]+)(__\w+)?\.gds(\.gz)?")
 # the eight orientations of our cell that are searched (KLayout Trans codes r0..r270, m0..m135)
 ORIENTS = [db.Trans(r, m, 0, 0) for m in (False, True) for r in range(4)]
 
 
-def kit_gds_files() -> list[Path]:
-    files = sorted(pdk_file(LIBS_REF).glob("*/gds/*.gds"))
-    if not files:
+def kit_gds_files() -> list[tuple[Path, str]]:
+    """(file, library) of every kit GDS, each file once: first every */gds/*.gds of
+    $PDK_ROOT/sky130A/libs.ref (library: its folder), then every other sky130 standard-cell GDS
+    under $PDK_ROOT (SC_GDS on the file name; library: the name's prefix), in path order."""
+    ref = sorted(pdk_file(LIBS_REF).glob("*/gds/*.gds"))
+    if not ref:
         raise ToolError("no kit GDS under $PDK_ROOT/sky130A/libs.ref/*/gds/")
-    return files
+    out = [(f, f.parent.parent.name) for f in ref]
+    seen = {f.resolve() for f in ref}
+    found = []
+    for top, _, names in os.walk(PDK_ROOT):
+        for n in names:
+            m = SC_GDS.fullmatch(n)
+            if m and (Path(top) / n).resolve() not in seen:
+                found.append((Path(top) / n, m.group(1)))
+    return out + sorted(found)
 
 
 def _kit_label(path: Path) -> str:
     """A kit file named from $PDK_ROOT (no machine path in reports)."""
-    return "/".join(path.parts[-3:])
+    return path.relative_to(PDK_ROOT).as_posix()
 
 
 def _read(path: Path) -> tuple[db.Layout, list[int | None]]:
@@ -135,10 +155,29 @@ class KitIndex:
     seconds: float
     unsearchable: list = field(default_factory=list)  # names of kit cells no search covers
     piece_names: list = field(default_factory=list)   # the primitive pieces, by name
+    per_file: dict = field(default_factory=dict)      # file -> library, cells (read), compared
+                                                      # (indexed), earlier (compared, drawn as in
+                                                      # an earlier file)
 
     @property
     def cells_indexed(self) -> int:
         return sum(len(g.names) for g in self.geoms)
+
+    def by_library(self) -> dict[str, dict]:
+        """library -> its files, cells read, cells compared and, of those, drawn as in an earlier
+        file; in the order the files were read."""
+        out: dict[str, dict] = {}
+        for f, st in self.per_file.items():
+            lib = out.setdefault(st["library"], {"files": [], "cells": 0, "compared": 0,
+                                                 "earlier": 0})
+            lib["files"].append(f)
+            for k in ("cells", "compared", "earlier"):
+                lib[k] += st[k]
+        return out
+
+    def copies(self) -> list[str]:
+        """Files every compared cell of which is drawn as in an earlier file."""
+        return [f for f, st in self.per_file.items() if 0 < st["compared"] == st["earlier"]]
 
 
 def build_index(bound: tuple[int, int], out_dir: Path | None = None) -> KitIndex:
@@ -147,14 +186,18 @@ def build_index(bound: tuple[int, int], out_dir: Path | None = None) -> KitIndex
     t0 = time.time()
     big, small = max(bound), min(bound)
     by_hash: dict[str, KitGeom] = {}
+    first: dict[str, str] = {}          # drawing -> the file that gave it first
     unsearchable, piece_names = [], []
     total = empty = too_big = pieces = 0
     files = kit_gds_files()
-    for f in files:
-        lib = f.parent.parent.name
+    per_file: dict[str, dict] = {}
+    for f, lib in files:
+        label = _kit_label(f)
+        st = per_file[label] = {"library": lib, "cells": 0, "compared": 0, "earlier": 0}
         ly, idx = _read(f)
         for c in ly.each_cell():
             total += 1
+            st["cells"] += 1
             b = c.bbox()
             if b.empty():
                 empty += 1
@@ -177,6 +220,8 @@ def build_index(bound: tuple[int, int], out_dir: Path | None = None) -> KitIndex
             name = (f"{lib}/{c.name}", bb.left, bb.bottom)
             if key in by_hash:
                 by_hash[key].names.append(name)
+                st["compared"] += 1
+                st["earlier"] += first[key] != label
                 continue
             g = KitGeom([name], regs, bb.width(), bb.height())
             for li, dx, dy, x0, y0, x1, y1 in _edges(regs):
@@ -190,8 +235,10 @@ def build_index(bound: tuple[int, int], out_dir: Path | None = None) -> KitIndex
                 g.lines = (sorted({(li, x0) for li, dx, _, x0, *_ in es if dx == 0}),
                            sorted({(li, y0) for li, _, dy, _, y0, *_ in es if dy == 0}))
             by_hash[key] = g
-    ix = KitIndex(list(by_hash.values()), [_kit_label(f) for f in files], total, empty, too_big,
-                  pieces, time.time() - t0, unsearchable, piece_names)
+            first[key] = label
+            st["compared"] += 1
+    ix = KitIndex(list(by_hash.values()), list(per_file), total, empty, too_big,
+                  pieces, time.time() - t0, unsearchable, piece_names, per_file)
     if out_dir is not None:
         _write_index(ix, Path(out_dir))
     return ix
@@ -212,7 +259,8 @@ def _write_index(ix: KitIndex, d: Path) -> None:
     ly.write(str(d / "index.gds"))
     (d / "index.json").write_text(json.dumps({
         "files": ix.files, "cells_total": ix.cells_total, "cells_empty": ix.cells_empty,
-        "cells_too_big": ix.cells_too_big, "pieces": ix.pieces, "unsearchable": ix.unsearchable, "geoms": meta}, indent=0))
+        "cells_too_big": ix.cells_too_big, "pieces": ix.pieces, "unsearchable": ix.unsearchable,
+        "per_file": ix.per_file, "geoms": meta}, indent=0))
 
 
 # ---------------------------------------------------------------------------------------- ours
@@ -393,6 +441,15 @@ def run(gds_cells: list[tuple[Path, str]], build_dir: Path, ix: KitIndex | None 
     return {"index": ix, "rows": rows, "seconds": time.time() - t0}
 
 
+def _files_cell(files: list[str]) -> list[str]:
+    """The files of one library for the report, one folder with several files named once."""
+    by_dir: dict[str, list[str]] = {}
+    for f in files:
+        by_dir.setdefault(f.rpartition("/")[0], []).append(f)
+    return [f"`{fs[0]}`" if len(fs) == 1 else f"`{d}/`: {len(fs)} files"
+            for d, fs in by_dir.items()]
+
+
 def report(res: dict, path: Path) -> Path:
     ix: KitIndex = res["index"]
     rows = res["rows"]
@@ -402,18 +459,36 @@ def report(res: dict, path: Path) -> Path:
         "# No cell of ours equals a kit cell",
         "",
         "`make kitxor`: XOR of diff, poly, li1 and met1 (65/20, 66/20, 67/20, 68/20) of each of our "
-        "cells against every cell of every library in `$PDK_ROOT/sky130A/libs.ref/*/gds/*.gds`, "
-        "at the origin and at every offset inside our cell, in all 8 orientations. A kit cell is "
-        "found when the XOR inside its bounding box is empty on all four layers.",
+        "cells against every cell of every library in `$PDK_ROOT/sky130A/libs.ref/*/gds/*.gds` and "
+        "of every sky130 standard-cell GDS found under `$PDK_ROOT` (file named "
+        "`sky130_<source>_sc_<library>[__<cell>].gds`), at the origin and at every offset inside "
+        "our cell, in all 8 orientations. A kit cell is found when the XOR inside its bounding box "
+        "is empty on all four layers.",
+        "",
+        "| kit library | GDS file(s), under `$PDK_ROOT` | cells | compared | of which drawn as "
+        "in an earlier file |",
+        "|---|---|---:|---:|---:|",
+    ]
+    for lib, st in ix.by_library().items():
+        files = ", ".join(_files_cell(st["files"]))
+        lines.append(f"| {lib} | {files} | {st['cells']} | {st['compared']} | {st['earlier']} |")
+    lines += [
         "",
         f"- kit: {len(ix.files)} GDS files, {ix.cells_total} cells; {ix.cells_empty} without a "
         f"shape on the four layers, {ix.cells_too_big} larger than our largest cell, "
         f"{ix.pieces} primitive pieces (at most one rectangle per layer: contacts, vias, strips; "
         f"any contact of ours would equal one) not compared; "
-        f"{ix.cells_indexed} searched as {len(ix.geoms)} distinct drawings "
+        f"{ix.cells_indexed} compared as {len(ix.geoms)} distinct drawings "
         f"({nodeg} with no edge inside their box, searched along our edge lines)",
+    ]
+    for f in ix.copies():
+        lines.append(f"- `{f}` is a copy: every cell of it that is compared "
+                     f"({ix.per_file[f]['compared']}) is drawn on the four layers as in an earlier "
+                     f"file (searched once)")
+    lines += [
         f"- index {ix.seconds:.1f} s, whole check {res['seconds']:.1f} s",
-        f"- result: {len(rows) - len(bad)} of {len(rows)} cells contain no kit cell",
+        f"- result: {len(rows) - len(bad)} of {len(rows)} cells of ours checked contain no kit "
+        f"cell",
     ]
     for n, why in (res.get("no_layout") or {}).items():
         lines.append(f"- not checked, no layout: {n} ({str(why).splitlines()[0][:160]})")

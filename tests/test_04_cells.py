@@ -48,10 +48,14 @@ def test_simulation_passes_every_corner(records, name):
 
 
 def test_report_is_written(records, tmp_path):
-    from acscl.report import write
-    write(list(records.values()), {"total": 0, "workers": 1}, tmp_path)
+    from acscl.report import write, write_times
+    write(list(records.values()), tmp_path)
     text = (tmp_path / "cells.md").read_text()
     assert all(n in text for n in NAMES)
+    wall = {"cell layouts": 10.0, "cell checks": 20.0, "kit comparison": None, "total": 30.0}
+    write_times(list(records.values()), wall, 2, tmp_path)
+    times = (tmp_path / "time.md").read_text()
+    assert "| cell checks | 20 |" in times and "not rerun" in times and "**30**" in times and "on 2 worker(s)" in times
 
 
 def test_openroad_pin_access_agrees_with_our_count(records, build_dir):

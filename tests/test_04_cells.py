@@ -72,3 +72,37 @@ def test_stscl_buffer_chain_restores_levels_with_gain(records, build_dir):
     from acscl.tech import corners
     r = bench("acscl_scl__buf_1", corners("stscl")[0].name, str(build_dir))
     assert r["swing_ok"] and r["chain_ok"] and r["gain"] > 1, r
+
+
+def test_stscl_report_jobs_given_the_shared_bias_and_fit_run_the_same_decks(records, build_dir):
+    # the report extracts the bias cell once and fits n once per corner (prepare); a job given
+    # them writes the decks, and reads included files, that a job making its own does, and so
+    # measures the same
+    import math
+    import re
+    import shutil
+    from concurrent.futures import ThreadPoolExecutor
+    from pathlib import Path
+    from acscl.char.stscl_report import bench, prepare
+    from acscl.flow import cell_dir
+    from acscl.tech import corners
+    name, corner = "acscl_scl__buf_1", corners("stscl")[-1].name
+    wd = cell_dir(name, build_dir) / "stscl_report" / corner
+
+    def job(*shared):
+        shutil.rmtree(wd, ignore_errors=True)
+        r = bench(name, corner, str(build_dir), *shared)
+        decks = {f: (wd / f).read_text() for f in ("report.cir", "gain.cir")}
+        files = {p: Path(p).read_text() for d in decks.values() for p in re.findall(r'^\.include "(.*)"', d, re.M)}
+        return r, decks, files
+
+    own, own_decks, own_files = job()
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        bias, n = prepare(build_dir, ex)
+    shared, decks, files = job(bias, n[corner])
+    assert decks == own_decks
+    assert files == own_files and len(files) == 4
+    assert shared["floor"] == own["floor"]
+    bad = {k: (own[k], v) for k, v in shared.items()
+           if isinstance(v, float) and not math.isclose(v, own[k], rel_tol=1e-6)}
+    assert not bad, bad

@@ -8,7 +8,9 @@ from __future__ import annotations
 import json
 import os
 import re
-from concurrent.futures import ProcessPoolExecutor
+import shutil
+import time
+from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import cells as library
@@ -22,6 +24,7 @@ from .devices import slope_factor, ut
 
 STAGES = 8
 CHAIN_FANOUT = 3
+UNIT = "acscl_scl__buf_1"  # the load of every bench, and the gates' input pair
 
 
 def gates() -> list[str]:
@@ -54,20 +57,48 @@ def _levels(vdd, vsw, bit):
     return (vdd, vdd - vsw) if bit else (vdd - vsw, vdd)
 
 
-def bench(name: str, corner_name: str, build_dir: str) -> dict:
+def _shared(build_dir) -> Path:
+    return Path(build_dir) / "stscl_report"
+
+
+def prepare(build_dir: Path, ex: Executor) -> tuple[dict, dict[str, float]]:
+    """What every job shares, made once on the pool ex: the replica-bias cell extracted (its layout
+    is the same at every corner) and n of the input pair fitted at each corner (every gate's pair
+    is the library buffer's). Each in a folder of its own under build/stscl_report/."""
+    wd = _shared(build_dir)
+    pair = next(x for x in library.get(UNIT).devices if x.g == "A")
+    bias = ex.submit(bias_files, wd / "bias", Path(build_dir), wd / "bias.log")
+    fits = {c.name: ex.submit(slope_factor, c, pair.w, pair.l, wd / c.name / "fit", wd / c.name / "log")
+            for c in corners("stscl")}
+    return bias.result(), {k: f.result()["n"] for k, f in fits.items()}
+
+
+def _own_bias(shared: dict, build_dir: Path, wd: Path) -> dict:
+    """A job's own copy of prepare's bias folder, laid out as bias_files lays it, so that no two
+    jobs share a file and the job's decks read as if it had extracted the bias itself."""
+    src = _shared(build_dir) / "bias"
+    shutil.copytree(src, wd, dirs_exist_ok=True)
+    return {**shared, "bias_rc": wd / Path(shared["bias_rc"]).relative_to(src),
+            "decap": (wd / Path(shared["decap"][0]).relative_to(src), shared["decap"][1])}
+
+
+def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None = None, n: float | None = None) -> dict:
+    """One gate at one corner: the transient (single stage with FO4, and the chain) and the DC gain
+    sweep, two ngspice runs. shared_bias and n (from prepare) are made here when not given."""
     spec = library.get(name)
     corner = next(c for c in corners("stscl") if c.name == corner_name)
     vdd, vsw, iss = corner.vdd, corner.vsw, corner.iss
     d = cell_dir(name, Path(build_dir))
     rc = d / "ext_rc" / f"{name}.spice"
-    unit = library.get("acscl_scl__buf_1")
+    unit = library.get(UNIT)
     wd = d / "stscl_report" / corner.name
     load_sch = schematic.write(unit, wd / "load.sch.spice", schematic.load_name(unit))
     ln = schematic.load_name(unit)
     lports = subckt_ports(load_sch, ln)
     dports = subckt_ports(rc, name)
     pair = next(x for x in unit.devices if x.g == "A")
-    bias_set = bias_files(wd / "bias", Path(build_dir), wd / "log")
+    bias_set = (_own_bias(shared_bias, Path(build_dir), wd / "bias") if shared_bias
+                else bias_files(wd / "bias", Path(build_dir), wd / "log"))
     files = [rc, load_sch, bias_set["bias_rc"], bias_set["decap"][0]]
     biasing = bias_sources(corner, bias_set["bias_rc"], bias_set["bias_name"], bias_set["decap"])
     pin = [p for p in spec.inputs if not p.endswith("_N")][0]
@@ -148,7 +179,8 @@ quit
     delays = [x for x in (vals.get("d_up"), vals.get("d_dn")) if x is not None]
     swing = min(abs(vals.get("sw_hi", 0)), abs(vals.get("sw_lo", 0)))
     chain = min(abs(vals.get("ch_hi", 0)), abs(vals.get("ch_lo", 0)))
-    n = slope_factor(corner, pair.w, pair.l, wd / "fit", wd / "log")["n"]
+    if n is None:
+        n = slope_factor(corner, pair.w, pair.l, wd / "fit", wd / "log")["n"]
     floor = float(4 * n * ut(corner.temp))
     return {"cell": name, "corner": corner.name, "iss": iss, "vdd": vdd, "vsw": vsw, "swing": swing, "floor": floor,
             "swing_ok": bool(swing >= SIM.stscl_min_swing * vsw and swing > floor),
@@ -159,16 +191,25 @@ quit
             "gain_ok": bool((vals.get("gain") or 0) > 1)}
 
 
+def _timed(*job) -> tuple[dict, float]:
+    t0 = time.time()
+    return bench(*job), time.time() - t0
+
+
 def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print) -> Path:
-    """Every gate at every STSCL corner (the report is of the whole library: no subset)."""
+    """Every gate at every STSCL corner (the report is of the whole library: no subset), one job
+    per gate and corner over the cores this process may use."""
     names = gates()
-    jobs = [(n, c.name, str(build_dir)) for n in names for c in corners("stscl")]
-    res = []
+    jobs = [(n, c.name) for n in names for c in corners("stscl")]
+    res = {}
     with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
-        futs = [ex.submit(bench, *j) for j in jobs]
-        for i, f in enumerate(futs, 1):
-            res.append(f.result())
-            progress(f"stscl-report: [{i}/{len(jobs)}] {res[-1]['cell']} {res[-1]['corner']}")
+        bias, n = prepare(build_dir, ex)
+        futs = {ex.submit(_timed, cell, corner, str(build_dir), bias, n[corner]): (cell, corner)
+                for cell, corner in jobs}
+        for i, f in enumerate(as_completed(futs), 1):
+            res[futs[f]], secs = f.result()
+            progress(f"stscl-report: [{i}/{len(jobs)}] {' '.join(futs[f])} {secs:.1f} s")
+    res = [res[j] for j in jobs]
     for r in res:
         r["what"] = f"{r['cell']}@{r['corner']}"
         r["ok"] = bool(r["swing_ok"] and r["chain_ok"] and r["gain_ok"])

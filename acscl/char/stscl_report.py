@@ -76,10 +76,10 @@ def prepare(build_dir: Path, ex: Executor) -> tuple[dict, dict[str, float]]:
 def _own_bias(shared: dict, build_dir: Path, wd: Path) -> dict:
     """A job's own copy of prepare's bias folder, laid out as bias_files lays it, so that no two
     jobs share a file and the job's decks read as if it had extracted the bias itself."""
-    src = _shared(build_dir) / "bias"
+    src = (_shared(build_dir) / "bias").resolve()   # the paths in shared are absolute or relative
     shutil.copytree(src, wd, dirs_exist_ok=True)
-    return {**shared, "bias_rc": wd / Path(shared["bias_rc"]).relative_to(src),
-            "decap": (wd / Path(shared["decap"][0]).relative_to(src), shared["decap"][1])}
+    return {**shared, "bias_rc": wd / Path(shared["bias_rc"]).resolve().relative_to(src),
+            "decap": (wd / Path(shared["decap"][0]).resolve().relative_to(src), shared["decap"][1])}
 
 
 def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None = None, n: float | None = None) -> dict:

@@ -36,7 +36,12 @@ One cell at a time:
 Everything generated goes to `build/` (git-ignored); `reports/cells.md`, `reports/cells.json`,
 `reports/time.md` and `reports/pin_access.md` (our access-point count beside OpenROAD's
 `pin_access`) are rewritten by `make`, and `reports/kit_compare.md` too when the specs it was made
-from change (it records their hash).
+from change (it records their hash). `make` prints a line per cell and stage (per corner for the
+simulation), per device sweep, per STSCL gate and corner and per kit-comparison job as each ends;
+`reports/time.md` gives every stage's wall clock on the cores the run had (the committed one: 2
+cores). `reports/stscl_report_time.md` measures the STSCL report stage before and after its jobs
+shared the bias extraction and the slope fit: 2586 s and 2698 s on 2 cores with ngspice's default
+two threads per run, 785 s and 659 s with one thread per run, as every run now has.
 
 ## The brief and the unmet list (brief.toml, acscl/brief.py)
 

@@ -1,6 +1,6 @@
 # Our CMOS cells beside sky130_fd_sc_hd
 
-spec hash: `10a3ad73a99b1cbd` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
+spec hash: `289b6519cfe8433c` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
 
 Both sides extracted from GDS by the same Magic R+C flow, driven by the kit's extracted inv_1 and loading FO1 / FO4 of it. Delays 50%-50%, slews 10%-90%, energy: supply charge x VDD over one output transition, input capacitance: charge into the pin over an edge / VDD (Miller included), leakage: averaged over all input states (gmin 1e-15 S). Ratio = ours / kit.
 
@@ -308,7 +308,7 @@ width: 5 sites of 0.46 (2.3 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 
 | C | 1 | 87.6 / 89.3 | 80.1 / 83.3 | 128/108 vs 131/116 | 27.3/-0.823 vs 28.2/-0.795 | 2.78 / 2.69 | 0.98 | 0.96 | 0.96 | 1.04 |
 | C | 4 | 150 / 151 | 133 / 137 | 258/245 vs 260/254 | 52.7/-0.673 vs 53.6/-0.643 | 2.78 / 2.69 | 0.99 | 0.97 | 0.98 | 1.04 |
 
-leakage: 0.0823 pW vs 0.08 pW (ratio 1.03)
+leakage: 0.0823 pW vs 0.0801 pW (ratio 1.03)
 
 ### ss_100C_1v60
 

@@ -63,7 +63,7 @@ def li3_fault(lay):
 
 def main(wd: Path) -> None:
     from acscl import cells as library, netlist
-    from acscl.char import liberty as L, nldm
+    from acscl.char import liberty as L
     from acscl.flow import library_pin_access, run_stage
     from acscl.layout.generate import build
     from acscl.layout.geom import write_gds
@@ -120,21 +120,14 @@ def main(wd: Path) -> None:
     lvs.lvs(cut_ext, sch, inv.name, wd / "cut" / "lvs", log)
     save("netgen/inv_1_contact_removed.lvs.txt", (wd / "cut" / "lvs" / f"{inv.name}.lvs.txt").read_text(), wd)
 
-    # ngspice: the inverter's transient check at the typical corner (.meas lines on stdout) and a
-    # short transient written to a binary raw file
+    # ngspice: the inverter's transient check at the typical corner (.meas lines on stdout); the
+    # binary raw file is made by the test itself (waveforms are never committed)
     corner = corners("cmos")[0]
     load = netlist.write(inv, wd / "inv" / "load.spice", netlist.load_name(inv))
     vecs = vectors(inv)
     exp = expected(inv, vecs, wd / "inv" / "v", log)
     sim.cmos_tran(inv, corner, rc, load, netlist.load_name(inv), vecs, exp, wd / "inv" / "sim", log)
     save("ngspice/tran_inv_1.out", rec[sim].last.stdout, wd)
-    nets = {"A": "A", "Y": "Y", "VPWR": "VPWR", "VGND": "0", "VPB": "VPWR", "VNB": "0"}
-    deck = (sim._header(corner, [rc]) + f"VDD VPWR 0 DC {corner.vdd}\n"
-            + f"VA A 0 PWL(0 0 100p 0 150p {corner.vdd})\n"
-            + sim.inst("DUT", inv.name, sim.subckt_ports(rc, inv.name), nets)
-            + ".control\ntran 10p 400p\nwrite inv_1.raw v(a) v(y)\nquit\n.endc\n.end\n")
-    nldm.run_raw(deck, wd / "inv" / "raw", log, "inv_1")
-    save("ngspice/inv_1.raw", (wd / "inv" / "raw" / "inv_1.raw").read_bytes(), wd)
 
     # OpenROAD: pin_access on the inverter and the NAND (their layouts and LEF from a build here)
     names = ["acscl_cmos__inv_1", "acscl_cmos__nand2_1"]

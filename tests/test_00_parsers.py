@@ -72,9 +72,16 @@ def test_ngspice_output_gives_the_measurements_by_name():
     assert vals["y_0"] == pytest.approx(1.8, abs=1e-9) and vals["y_1"] == pytest.approx(2.642004e-09, rel=1e-6)
 
 
-def test_ngspice_raw_file_gives_the_waveforms():
-    """inv_1, A ramped 0 -> 1.8 V from 100 to 150 ps, 400 ps written at 10 ps steps."""
-    w = nldm.read_raw(FIX / "ngspice" / "inv_1.raw")
+def test_ngspice_raw_file_gives_the_waveforms(tmp_path):
+    """inv_1 (the extracted netlist fixture), A ramped 0 -> 1.8 V from 100 to 150 ps, 400 ps written
+    at 10 ps steps: the waveform file is made by ngspice here (waveforms are never committed)."""
+    from acscl.tech import corners
+    corner, rc = corners("cmos")[0], FIX / "magic" / "inv_1.rc.spice"
+    nets = {"A": "A", "Y": "Y", "VPWR": "VPWR", "VGND": "0", "VPB": "VPWR", "VNB": "0"}
+    deck = (sim._header(corner, [rc]) + f"VDD VPWR 0 DC {corner.vdd}\nVA A 0 PWL(0 0 100p 0 150p {corner.vdd})\n"
+            + sim.inst("DUT", "acscl_cmos__inv_1", sim.subckt_ports(rc, "acscl_cmos__inv_1"), nets)
+            + ".control\ntran 10p 400p\nwrite inv_1.raw v(a) v(y)\nquit\n.endc\n.end\n")
+    w = nldm.run_raw(deck, tmp_path, tmp_path / "log", "inv_1")
     assert set(w) == {"time", "v(a)", "v(y)"}
     assert all(len(v) == 65 for v in w.values())
     t, a, y = w["time"], w["v(a)"], w["v(y)"]

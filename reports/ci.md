@@ -17,6 +17,7 @@
 | 11 | 28f2713 (all suites, brief.toml) | 34 s | 2227 s | 37 min 42 s | 326 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
 | 12 | c251fa0 (all suites, brief.toml) | 34 s | 1960 s | 33 min 16 s | 333 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
 | 13 | c44b83f (all suites, brief.toml) | 36 s | 2119 s | 35 min 58 s | 351 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
+| 14 | f924a24 (all suites, one-thread runner, tests/cases and fixtures) | 65 s | 3183 s | 54 min 13 s | 390 passed, 0 failed; empty HOME; a 2-core `make` ran on two other cores throughout; unmet list: 94 of 193 rows, 13 of them stale twins that `make` was regenerating (80 once they were committed) |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -105,3 +106,17 @@ Run 13: every measure of the brief tested just inside and just past its limit (1
 From an empty HOME, machine otherwise idle. Time per test file (s): cells 1568, faults 29, views 7,
 Liberty 220, sizing 204, block 76, kit XOR 12, brief 1; '351 passed, 0 failed'; the unmet list
 after it: the same 81 of 188 rows, none stale.
+
+Run 14: the head that resolves the reproducible-runs issue, less the reports `make` then regenerated
+and a fix of a parser test (the waveform file it read is now made at test time). From an empty HOME
+(`HOME=$(mktemp -d)`), `make tools` first (Python 3.11, the nine tools, sky130A), the venv from pip
+with no cache. Not a timing: `make` ran on a fresh clone on two other cores for the whole run
+(the first contended run of this issue, 43 min, had the other cores busy too). Time per test file
+(s): cells 1781, faults 73, views 16, Liberty 602, sizing 434, block 122, kit XOR 39 (now every
+sky130 standard-cell library, hdll included), brief 2, reproducible runs 92, parsers 0; '390
+passed, 0 failed'. The same commit's `make` on two cores took 48 min 25 s (reports/time.md). The
+unmet list measured from this run's records against the reports committed after it: 80 of 193
+rows (the 23 next-release cells, the study's 4 rows and the next release's 4, the loop's load and
+tail tuning, 11 CMOS widths, 12 CMOS delays, 8 CMOS leakage ratios, 11 STSCL widths, 4 STSCL PDPs,
+buf_1 at 166 ns); tests/fixtures and the five rows of reproducible runs are met.
+

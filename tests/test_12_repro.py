@@ -258,6 +258,19 @@ def test_make_tools_names_a_missing_tool(tmp_path):
     assert ok.returncode == 0, ok.stdout + ok.stderr
 
 
+@pytest.mark.parametrize("case, env, says", [
+    ("Python 3.13", {"PYTHON": "/usr/bin/python3"}, "needs Python 3.11"),
+    ("no PDK_ROOT", {"PDK_ROOT": ""}, "PDK_ROOT is not set"),
+    ("a kit root without sky130A", {"PDK_ROOT": "/nokit"}, "no sky130A under PDK_ROOT"),
+])
+def test_make_tools_names_a_wrong_python_or_kit(case, env, says):
+    """The other kinds `make tools` checks, each just wrong: it fails and says which."""
+    p = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "tools", *(f"{k}={v}" for k, v in env.items()
+                        if k == "PYTHON")], capture_output=True, text=True,
+                       env=dict(os.environ, **{k: v for k, v in env.items() if k != "PYTHON"}))
+    assert p.returncode != 0 and says in p.stdout + p.stderr, f"{case}: {p.stdout + p.stderr}"
+
+
 def test_requirements_hold_only_what_is_imported():
     imported = {m for d in ("acscl", "flow", "tests") for p in (ROOT / d).rglob("*.py")
                 for m in re.findall(r"^\s*(?:import|from)\s+(\w+)", p.read_text(), re.M)}

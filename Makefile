@@ -72,7 +72,10 @@ bench-size: $(VENV)/.ok
 views: $(VENV)/.ok
 	$(RUN) views
 
-.PHONY: liberty bench-char
+.PHONY: liberty bench-char bench-flow
+bench-flow: $(VENV)/.ok
+	$(RUN) bench-flow
+
 liberty: $(VENV)/.ok
 	$(RUN) liberty
 

@@ -14,17 +14,18 @@ verbs: netlist layout drc extract lvs sim   one stage, for the named cells (defa
        size CELL [--budget N --seed S --write] the sizing loop of one cell (reports/sizing/<cell>.md)
        bench-size [CELL]                   the sizing loop timed from an empty cache (reports/sizing/bench.md)
        block                               the routed block: both adders and every cell (reports/block.md)
+       bench-flow                          the cell flow timed from an empty build: stages, tool starts, cost per cell (reports/time.md)
 """
 from __future__ import annotations
 
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import cells as library
-from .flow import BUILD, STAGES, StageError, check, layout_all, run_stage
+from .flow import BUILD, STAGES, StageError, check, check_all, run_stage
 from .verify.tools import ToolError, require_kit
 
 
@@ -40,30 +41,16 @@ def _row(r: dict) -> str:
             f"lvs={r.get('lvs', '-')} sim={ {k: v['pass'] for k, v in (r.get('sim') or {}).items()} } {st}")
 
 
-def _check_quiet(name: str, build_dir: str) -> dict:
-    return check(name, Path(build_dir), progress=say, layout_done=True)
-
-
 def run_all(names: list[str], build_dir: Path, reports: Path | None, wall: dict) -> tuple[int, list[dict]]:
     """Every cell through the flow, then OpenROAD's pin access; wall seconds of each go into wall."""
     from .report import write
     t0 = time.time()
     n = workers()
     print(f"acscl: {len(names)} cells on {n} workers", flush=True)
-    recs = []
     with ProcessPoolExecutor(max_workers=n) as ex:
-        # layouts first: every DRC context needs its neighbours' layouts
-        for cell, err in layout_all(names, build_dir, ex).items():
-            print(f"  FAIL {err}", flush=True)
-        wall["cell layouts"] = time.time() - t0
-        print(f"acscl: layouts done in {wall['cell layouts']:.0f} s", flush=True)
-        t1 = time.time()
-        futs = {ex.submit(_check_quiet, name, str(build_dir)): name for name in names}
-        for i, f in enumerate(as_completed(futs), 1):
-            r = f.result()
-            recs.append(r)
-            print(f"[{i}/{len(names)}] {_row(r)}", flush=True)
-        wall["cell checks"] = time.time() - t1
+        recs, phases = check_all(names, build_dir, ex, n, progress=say,
+                                 on_record=lambda r, i: say(f"[{i}/{len(names)}] {_row(r)}"))
+    wall.update({"cell layouts": phases["layouts"], "cell DRC": phases["drc"], "cell checks": phases["checks"]})
     from . import brief
     brief.save("records", {"run": "make", "records": {r["name"]: r for r in recs}})
     # pin access of every cell with signal pins; a cell whose layout failed is not clean already
@@ -147,6 +134,10 @@ def main(argv: list[str]) -> int:
     if argv[0] in ("size", "bench-size"):
         from .size import cli
         return (cli.size if argv[0] == "size" else cli.bench)(argv[1:], BUILD)
+    if argv[0] == "bench-flow":
+        from . import flow_bench
+        print(f"acscl: wrote {flow_bench.main(BUILD, Path('reports'), progress=say)}")
+        return 0
     if argv[0] in ("liberty", "bench-char"):
         from .char.liberty import cli as liberty_cli
         return liberty_cli(argv)

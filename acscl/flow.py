@@ -7,6 +7,7 @@ import json
 import os
 import time
 import traceback
+from concurrent.futures import as_completed
 from pathlib import Path
 
 import gdstk
@@ -20,7 +21,7 @@ from .layout.generate import LayoutError, build
 from .layout.geom import write_gds
 from .spec import CellSpec, SpecError
 from .tech import TEMPLATE as T, corners
-from .verify import klayout_drc, lvs as netgen, magic, sim
+from .verify import drc, lvs as netgen, magic, sim
 from .verify.tools import ToolError, ToolHung
 from .verilog import expected, vectors
 from .views import lef
@@ -120,41 +121,86 @@ def tap_of(style: str) -> str:
     return next(c.name for c in _style_cells(style) if c.kind == "tap")
 
 
-def context_gds(spec: CellSpec, d: Path, build_dir: Path, taps: bool = True) -> dict[str, Path]:
-    """The lone cell, the cell between two taps, and the array; GDS paths by context name."""
+def contexts(spec: CellSpec, d: Path, build_dir: Path, taps: bool = True) -> dict[str, gdstk.Cell]:
+    """The lone cell, the cell between two taps, and the array (flat cells), by context name."""
     style = _style_cells(spec.style)
     tap = tap_of(spec.style)
     mixed = [c.name for c in style if c.kind != "tap"]
     cells = _gds_cells(sorted({spec.name, tap, *mixed}), build_dir, d / "drc" / "neighbours",
                        own={spec.name: d / f"{spec.name}.gds"})
-    out = {"lone": d / f"{spec.name}.gds"}
-    for ctx, top in (("taps", between_taps(spec.name, cells, tap)),
-                     ("array", array(spec.name, cells, tap, mixed, taps=taps))):
-        p = d / "drc" / f"{top.name}.gds"
-        p.parent.mkdir(parents=True, exist_ok=True)
-        write_gds(p, [top])
-        out[ctx] = p
-    return out
+    return {"lone": cells[spec.name][0], "taps": between_taps(spec.name, cells, tap),
+            "array": array(spec.name, cells, tap, mixed, taps=taps)}
 
 
-def run_drc(gds: Path, top: str, wd: Path, log: Path) -> dict:
-    return {"magic": magic.drc(gds, top, wd / "magic", log),
-            "klayout": klayout_drc.drc(gds, top, wd / "klayout", log)}
+CONTEXTS = ("lone", "taps", "array")
 
 
 def stage_drc(spec: CellSpec, d: Path, build_dir: Path) -> dict:
-    res = {}
-    for ctx, gds in context_gds(spec, d, build_dir).items():
-        top = spec.name if ctx == "lone" else gds.stem
-        res[ctx] = run_drc(gds, top, d / "drc" / ctx, _log(d))
+    res = drc_cells([spec], build_dir, d / "drc", own={spec.name: d})[spec.name]
+    if isinstance(res, Exception):
+        raise res
     return res
+
+
+def drc_cells(specs: list[CellSpec], build_dir: Path, wd: Path, own: dict[str, Path] | None = None) -> dict:
+    """Every context of many cells through both decks on one sheet, one run of each deck
+    (verify/drc.py); `own` names cell folders other than build/'s. Returns by cell its result
+    (by context, then deck) or the error that stopped it: a cell whose contexts cannot be built
+    fails alone, a deck that fails fails every cell of the sheet."""
+    out, layouts, owner = {}, [], {}
+    for spec in specs:
+        n = spec.name
+        d = (own or {}).get(n) or cell_dir(n, build_dir)
+        try:
+            for ctx, cell in contexts(spec, d, build_dir).items():
+                layouts.append(cell)
+                owner[cell.name] = (n, ctx)
+        except (ToolError, LayoutError, SpecError, ValueError) as e:
+            out[n] = e
+    try:
+        res = drc.check(layouts, wd, Path(wd) / "tools.log") if layouts else {}
+    except (ToolError, ValueError) as e:
+        return {c.name: out.get(c.name, e) for c in specs}
+    for cell, (n, ctx) in owner.items():
+        out.setdefault(n, {})[ctx] = res[cell]
+    return out
+
+
+def drc_sheet(names: list[str], build_dir: str, wd: str) -> dict[str, str]:
+    """The DRC stage of many cells on one sheet (run in a worker): each cell's result saved in its
+    folder with its share of the sheet's seconds. Returns the errors by cell; a cell with an
+    error has no result saved, and check() runs its DRC stage again alone."""
+    t0 = time.time()
+    for n in names:
+        (cell_dir(n, build_dir) / "drc.json").unlink(missing_ok=True)  # no result of an earlier run stands
+    res = drc_cells([library.get(n) for n in names], Path(build_dir), Path(wd))
+    share = round((time.time() - t0) / len(names), 2)
+    errs = {}
+    for n, r in res.items():
+        if isinstance(r, Exception):
+            errs[n] = str(r).splitlines()[0][:400]
+        else:
+            _save(cell_dir(n, build_dir) / "drc.json", {**r, "seconds": share, "sheet": str(Path(wd).resolve())})
+    return errs
+
+
+def drc_all(names: list[str], build_dir: Path, pool, sheets: int) -> dict[str, str]:
+    """The DRC stage of many cells on `sheets` sheets over a process pool (the cells dealt out in
+    turn); returns errors by cell."""
+    groups = [names[k::sheets] for k in range(sheets) if names[k::sheets]]
+    futs = [pool.submit(drc_sheet, g, str(build_dir), str(Path(build_dir) / "drc" / f"sheet_{k}"))
+            for k, g in enumerate(groups)]
+    errs = {}
+    for f in futs:
+        errs.update(f.result())
+    return errs
 
 
 def drc_verdict(res: dict) -> tuple[bool, list[str]]:
     """Contexts taps and array: zero errors in both decks. Lone: nothing but LONE_ALLOWED."""
     bad = []
-    for ctx, decks in res.items():
-        for deck, errs in decks.items():
+    for ctx in CONTEXTS:
+        for deck, errs in res[ctx].items():
             for why, n in errs.items():
                 if ctx == "lone" and any(f"({r})" in why or why == r for r in LONE_ALLOWED):
                     continue
@@ -269,6 +315,36 @@ def sim_verdict(res: dict) -> tuple[bool, list[str]]:
 
 
 # ------------------------------------------------------------------ driver
+def check_all(names: list[str], build_dir: Path, pool, workers: int, progress=_quiet, on_record=None) -> tuple[list[dict], dict]:
+    """Every cell through the flow as `make` and the landing check run it, over a process pool of
+    `workers`: all layouts (every DRC context needs its neighbours'), then DRC on one sheet per
+    worker, then each cell's other stages. Returns the records (as they finish; on_record is
+    called with each) and the wall clock of each phase (s)."""
+    wall, t0 = {}, time.time()
+    for cell, err in layout_all(names, build_dir, pool).items():
+        progress(f"  FAIL {err}")
+    wall["layouts"] = time.time() - t0
+    progress(f"acscl: layouts done in {wall['layouts']:.0f} s")
+    t = time.time()
+    for cell, err in drc_all(names, build_dir, pool, sheets=workers).items():
+        progress(f"  DRC of {cell} on its sheet: {err} (checked again alone)")
+    wall["drc"] = time.time() - t
+    progress(f"acscl: DRC of {len(names)} cells on {min(workers, len(names))} sheet(s) done in {wall['drc']:.0f} s")
+    t = time.time()
+    recs = []
+    futs = [pool.submit(_check_done, n, str(build_dir)) for n in names]
+    for f in as_completed(futs):
+        recs.append(f.result())
+        if on_record:
+            on_record(recs[-1], len(recs))
+    wall["checks"] = time.time() - t
+    return recs, wall
+
+
+def _check_done(name: str, build_dir: str) -> dict:
+    return check(name, Path(build_dir), progress=_quiet, done=("layout", "drc"))
+
+
 def layout_all(names: list[str], build_dir: Path, pool) -> dict[str, str]:
     """The layout stage of many cells over a process pool; returns errors by cell."""
     errs = {}
@@ -342,18 +418,19 @@ def run_stage(stage: str, name: str, build_dir: Path | None = None, progress=_qu
     return res
 
 
-def check(name: str, build_dir: Path | None = None, progress=print, layout_done: bool = False) -> dict:
+def check(name: str, build_dir: Path | None = None, progress=print, done: tuple[str, ...] = ()) -> dict:
     """Every stage for one cell; returns its record. A failing stage stops the cell.
-    layout_done: the layout stage already ran in this run (its result is read, not redone)."""
+    done: stages that already ran in this run for many cells at once (layout_all, drc_all): their
+    saved result is read, and a stage with none (it failed there) runs again for this cell."""
     build_dir = Path(build_dir or BUILD)
     spec = library.get(name)
     rec = {"name": name, "style": spec.style, "kind": spec.kind, "function": spec.function,
            "drive": spec.drive, "times": {}, "clean": False}
     for stage in STAGES:
         try:
-            done = cell_dir(name, build_dir) / "layout.json"
-            if stage == "layout" and layout_done and done.exists():
-                res = json.loads(done.read_text())
+            saved = cell_dir(name, build_dir) / f"{stage}.json"
+            if stage in done and saved.exists():
+                res = json.loads(saved.read_text())
             else:
                 res = run_stage(stage, name, build_dir, progress)
         except StageError as e:
@@ -372,9 +449,10 @@ def check(name: str, build_dir: Path | None = None, progress=print, layout_done:
             rec["width_sites"] = res["width_sites"]
             rec["access_points"] = res["access_points"]
         elif stage == "drc":
-            rec["magic_drc_errors"] = {c: sum(v["magic"].values()) for c, v in res.items() if c != "seconds"}
-            rec["klayout_drc_errors"] = {c: sum(v["klayout"].values()) for c, v in res.items() if c != "seconds"}
-            ok, bad = drc_verdict({c: v for c, v in res.items() if c != "seconds"})
+            rec["drc"] = {c: res[c] for c in CONTEXTS}
+            rec["magic_drc_errors"] = {c: sum(res[c]["magic"].values()) for c in CONTEXTS}
+            rec["klayout_drc_errors"] = {c: sum(res[c]["klayout"].values()) for c in CONTEXTS}
+            ok, bad = drc_verdict(res)
             rec["drc_clean"] = ok
             if not ok:
                 rec["drc_failures"] = bad[:10]

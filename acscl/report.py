@@ -24,7 +24,26 @@ def write(records: list[dict], out: Path) -> None:
 
 def write_times(records: list[dict], wall: dict, workers: int, out: Path) -> None:
     out.mkdir(parents=True, exist_ok=True)
-    _atomic(out / "time.md", times(records, wall, workers))
+    write_section(out / "time.md", "make", times(records, wall, workers))
+
+
+TIME_TITLE = "# Time\n\nEach part below is rewritten by the command its heading names; the landing check's own time (`.ci/run`) is in reports/ci.md.\n"
+
+
+def write_section(path: Path, key: str, text: str) -> Path:
+    """reports/time.md is written in parts, each by its own command: replace part `key` (or add
+    it), keep the others."""
+    begin, end = f"<!-- {key} -->", f"<!-- /{key} -->"
+    old = path.read_text() if path.exists() else ""
+    if not old.startswith(TIME_TITLE):
+        old = TIME_TITLE
+    part = f"{begin}\n{text.rstrip()}\n{end}"
+    if begin in old and end in old:
+        new = old[:old.index(begin)] + part + old[old.index(end) + len(end):]
+    else:
+        new = old.rstrip() + "\n\n" + part + "\n"
+    _atomic(path, new)
+    return path
 
 
 def spec_hash(*parts, modules: tuple[str, ...] = ()) -> str:
@@ -79,16 +98,15 @@ def table(recs: list[dict]) -> str:
 def times(recs: list[dict], wall: dict, workers: int) -> str:
     """Every stage of `make` by its wall clock on the workers this run had, then the cell flow's
     stages by cell-seconds against their share of the landing check."""
-    lines = ["# Time of `make`", "",
+    lines = ["## `make`", "",
              f"Wall clock of every stage of `make` (each reruns from scratch) on {workers} worker(s), one per "
-             "core the run was given (`taskset -c 0,1 make` gives the 2-core figure). The landing check's "
-             "own time (`.ci/run`) is in reports/ci.md.", "",
+             "core the run was given (`taskset -c 0,1 make` gives the 2-core figure).", "",
              "| stage of `make` | wall clock (s) |", "|---|---|"]
     for k, v in wall.items():
         if k != "total":
             lines.append(f"| {k} | {'not rerun (report current)' if v is None else f'{v:.0f}'} |")
     lines += [f"| **total** | **{wall.get('total', 0):.0f}** |", "",
-              "## Cell flow by stage", "",
+              "### Cell flow by stage", "",
               "CPU seconds summed over cells, that sum over 2 cores, and the stage's budget "
               "(wall clock on 2 cores for the complete library, within the 60-minute landing check).", "",
               "| stage | cell-seconds | on 2 cores (s) | budget (s) | within |", "|---|---|---|---|---|"]

@@ -80,6 +80,10 @@ def rule(name: str) -> float:
 
 
 GRID = 0.005  # manufacturing grid (offgrid checks)
+# Layouts checked together on one DRC sheet lie this far apart (um, a whole number, so every
+# shape stays on GRID): beyond the reach of every rule of either deck (the largest distance in
+# the kit's KLayout deck is 4 um, Magic's latch-up rules LU.2/LU.3 reach 15 um).
+DRC_SHEET_GAP = 20.0
 
 
 def snap(v: float) -> float:

@@ -69,7 +69,7 @@ def main(wd: Path) -> None:
     from acscl.layout.geom import write_gds
     from acscl.tech import corners
     from acscl.verilog import expected, vectors
-    from acscl.verify import klayout_drc, lvs, magic, openroad, sim, tools
+    from acscl.verify import drc, lvs, magic, openroad, sim, tools
 
     wd = wd.resolve()
     shutil.rmtree(wd, ignore_errors=True)
@@ -86,12 +86,12 @@ def main(wd: Path) -> None:
         write_gds(p, [lay.to_gds_cell()])
         return p
 
-    # Magic DRC and KLayout DRC: the inverter with li1 spacing cut below li.3
-    bad = gds(li3_fault(build(inv)), wd / "li3")
-    magic.drc(bad, inv.name, wd / "li3" / "magic", log)
+    # Magic DRC and KLayout DRC on one sheet: the inverter with li1 spacing cut below li.3, and
+    # the clean NAND
+    nand = build(library.get("acscl_cmos__nand2_1")).to_gds_cell()
+    drc.check([li3_fault(build(inv)).to_gds_cell(), nand], wd / "li3", log)
     save("magic/drc_inv_1_li3.out", rec[magic].last.stdout, wd)
-    klayout_drc.drc(bad, inv.name, wd / "li3" / "klayout", log)
-    save("klayout/drc_inv_1_li3.lyrdb", (wd / "li3" / "klayout" / f"{inv.name}.lyrdb").read_text(), wd)
+    save("klayout/drc_inv_1_li3.lyrdb", (wd / "li3" / "klayout" / f"{drc.SHEET}.lyrdb").read_text(), wd)
 
     # Magic extraction: the inverter's LVS and R+C netlists; the STSCL buffer's load islands merged
     good = gds(build(inv), wd / "inv")

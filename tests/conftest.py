@@ -5,13 +5,9 @@ from pathlib import Path
 import pytest
 
 from acscl import brief, cells as library
-from acscl.flow import check, layout_all
+from acscl.flow import check_all
 
 _SEEN = {"measures": {}}
-
-
-def _check(name, build_dir):
-    return check(name, Path(build_dir), progress=lambda m: None, layout_done=True)
 
 
 @pytest.fixture(scope="session")
@@ -22,10 +18,9 @@ def build_dir(tmp_path_factory):
 @pytest.fixture(scope="session")
 def records(build_dir):
     """Every cell through the whole flow once, from scratch, in parallel over the cores there are."""
-    names = list(library.CELLS)
-    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
-        layout_all(names, build_dir, ex)
-        recs = list(ex.map(_check, names, [str(build_dir)] * len(names)))
+    workers = len(os.sched_getaffinity(0))
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        recs, _ = check_all(list(library.CELLS), build_dir, ex, workers)
     _SEEN["records"] = {r["name"]: r for r in recs}
     return _SEEN["records"]
 
@@ -95,8 +90,11 @@ def pytest_sessionfinish(session):
         return
     if _SEEN.get("records"):
         brief.save("records", {"run": "make test", "records": _SEEN["records"]})
+    from acscl.flow_bench import commit
     brief.save("tests", {"run": "make test", "outcomes": _NODES, "faults": _fault_table(),
-                         "measures": _SEEN["measures"], "collected": [i.nodeid for i in getattr(session, "items", [])]})
+                         "measures": _SEEN["measures"], "collected": [i.nodeid for i in getattr(session, "items", [])],
+                         "file_seconds": {k: round(v, 1) for k, v in _FILE_TIME.items()}, "cells": len(library.CELLS),
+                         "workers": len(os.sched_getaffinity(0)), "commit": commit()})
 
 
 def pytest_collection_modifyitems(items):
@@ -133,4 +131,8 @@ def pytest_terminal_summary(terminalreporter):
     tr.write_line("time per test file (s):")
     for k, v in sorted(_FILE_TIME.items()):
         tr.write_line(f"  {k:<36} {v:8.1f}")
+    from acscl.flow_bench import PER_CELL_FILES, TARGET_CELLS, project
+    tr.write_line(f"tests {sum(_FILE_TIME.values()):.0f} s for {len(library.CELLS)} cells; at {TARGET_CELLS} cells "
+                  f"(the files that grow with the library, {len(PER_CELL_FILES)}, scaled): "
+                  f"{project(_FILE_TIME, len(library.CELLS)):.0f} s")
     tr.write_line(f"{_OUTCOMES['passed']} passed, {_OUTCOMES['failed']} failed")

@@ -23,15 +23,24 @@ def fixture(rel: str) -> str:
 
 
 # ------------------------------------------------------------------ Magic
-def test_magic_drc_output_gives_error_boxes_by_rule():
-    """inv_1 with li1 spacing cut below li.3 (test_05's fault), alone: no taps around it."""
+def test_magic_drc_output_gives_error_boxes_by_rule_and_top():
+    """A sheet of inv_1 with li1 spacing cut below li.3 (test_05's fault) and the clean nand2_1,
+    each alone: no taps around them."""
+    def lone(diffs):
+        return {"All nwells must contain metal-connected N+ taps (nwell.4)": 1,
+                "P-diff distance to N-tap must be < 15.0um (LU.3)": diffs,
+                "N-diff distance to P-tap must be < 15.0um (LU.2)": diffs}
     assert magic.drc_counts(fixture("magic/drc_inv_1_li3.out")) == {
-        "Local interconnect spacing < 0.17um (li.3)": 15,
-        "All nwells must contain metal-connected N+ taps (nwell.4)": 1,
-        "P-diff distance to N-tap must be < 15.0um (LU.3)": 2,
-        "N-diff distance to P-tap must be < 15.0um (LU.2)": 2,
-        "Core local interconnect spacing < 0.14um (li.c2)": 6,
+        INV: {"Local interconnect spacing < 0.17um (li.3)": 15,
+              "Core local interconnect spacing < 0.14um (li.c2)": 6, **lone(2)},
+        "acscl_cmos__nand2_1": lone(3),
     }
+
+
+def test_magic_drc_listing_without_its_end_is_no_result():
+    out = fixture("magic/drc_inv_1_li3.out")
+    cut = out[:out.index("DRC_END\tacscl_cmos__nand2_1")]
+    assert set(magic.drc_counts(cut)) == {INV}
 
 
 def test_magic_extraction_names_the_ports_it_shorts():
@@ -49,8 +58,10 @@ def test_extracted_netlist_gives_the_subcircuit_ports(netlist):
 
 
 # ------------------------------------------------------------------ KLayout
-def test_klayout_drc_report_gives_items_by_category():
-    assert klayout_drc.report_counts(FIX / "klayout" / "drc_inv_1_li3.lyrdb") == {"li.3": 1}
+def test_klayout_drc_report_gives_items_with_their_cell_and_place():
+    [item] = klayout_drc.report_items(FIX / "klayout" / "drc_inv_1_li3.lyrdb")
+    assert (item.category, item.cell) == ("li.3", INV)
+    assert 0 < item.at[0] < 2 and 2 < item.at[1] < 4   # in the inverter's own coordinates (um)
 
 
 # ------------------------------------------------------------------ netgen

@@ -6,11 +6,11 @@ from pathlib import Path
 import pytest
 
 from acscl import cells as library, netlist
-from acscl.flow import context_gds, run_drc
+from acscl.flow import contexts
 from acscl.layout.generate import build
 from acscl.layout.geom import Layout, Rect, write_gds
 from acscl.tech import rule
-from acscl.verify import lvs, magic
+from acscl.verify import drc, lvs, magic
 
 
 def _gds(lay: Layout, tmp: Path) -> Path:
@@ -42,7 +42,7 @@ def test_li1_spacing_cut_below_li3_is_caught_by_both_decks(tmp_path):
     grown = (Rect("li1", y.x0, y.y0, vp.x0 - gap, y.y1, "Y") if vp.x0 > y.x1
              else Rect("li1", vp.x1 + gap, y.y0, y.x1, y.y1, "Y"))
     lay.rects.append(grown)
-    res = run_drc(_gds(lay, tmp_path), lay.name, tmp_path / "drc", tmp_path / "log")
+    res = drc.check([lay.to_gds_cell()], tmp_path / "drc", tmp_path / "log")[lay.name]
     assert any("(li.3)" in why for why in res["magic"]), res["magic"]
     assert "li.3" in res["klayout"], res["klayout"]
 
@@ -76,8 +76,8 @@ def test_array_without_taps_fires_latchup_rules(tmp_path, name, records, build_d
     d = tmp_path / "cell"
     d.mkdir()
     write_gds(d / f"{name}.gds", [build(spec).to_gds_cell()])
-    ctx = context_gds(spec, d, build_dir, taps=False)  # the neighbours: the library's layouts
-    res = run_drc(ctx["array"], ctx["array"].stem, tmp_path / "drc", tmp_path / "log")
+    array = contexts(spec, d, build_dir, taps=False)["array"]  # the neighbours: the library's layouts
+    res = drc.check([array], tmp_path / "drc", tmp_path / "log")[array.name]
     assert any("(LU.2)" in why for why in res["magic"]), res["magic"]
     if spec.style == "cmos":
         assert any("(LU.3)" in why or "(nwell.4)" in why for why in res["magic"]), res["magic"]

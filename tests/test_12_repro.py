@@ -167,7 +167,7 @@ def test_a_hung_drc_tool_is_not_a_drc_result(tmp_path, monkeypatch, records, bui
     same_style = [c.name for c in library.CELLS.values() if c.style == "cmos"]
     b = _own_build(same_style, Path(build_dir), tmp_path, full=(name,))
     monkeypatch.setattr(magic, "run", _hangs)
-    rec = flow.check(name, b, progress=lambda m: None, layout_done=True)
+    rec = flow.check(name, b, progress=lambda m: None, done=("layout",))
     assert rec["error"]["stage"] == "drc" and rec["error"]["hung"] is True
     assert rec["error"]["message"].startswith("tool hung: sleep ")
     assert not rec["clean"] and not {"drc_clean", "magic_drc_errors", "klayout_drc_errors", "lvs", "sim"} & set(rec)

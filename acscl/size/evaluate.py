@@ -4,18 +4,15 @@ bench. A candidate that fails a stage is recorded with the stage and the reason,
 from __future__ import annotations
 
 import json
-import re
 import time
 from pathlib import Path
 
 from .. import flow
 from ..tech import corners
-from ..verify.tools import ToolError
+from ..verify.tools import ToolError, tool_seconds
 from ..verilog import expected, vectors
 from .bench import run_batch
 from .space import candidate, key
-
-TOOL_TIME = re.compile(r"^\$ (\S+).*\n# folder: .*\n# exit: \S+ \(([0-9.]+) s\)", re.M)
 
 
 def cache_dir(build_dir: Path) -> Path:
@@ -29,15 +26,6 @@ def cached(build_dir: Path, k: str) -> dict | None:
 
 def save(build_dir: Path, rec: dict) -> None:
     flow._save(cache_dir(build_dir) / f"{rec['key']}.json", rec)
-
-
-def tool_seconds(log: Path) -> dict[str, float]:
-    """Seconds per external tool from a folder's tools.log (the wrapper logs every run)."""
-    out: dict[str, float] = {}
-    if log.exists():
-        for tool, s in TOOL_TIME.findall(log.read_text()):
-            out[Path(tool).name] = round(out.get(Path(tool).name, 0.0) + float(s), 2)
-    return out
 
 
 def checks(name: str, x: dict, build_dir: str) -> dict:

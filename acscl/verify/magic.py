@@ -21,31 +21,45 @@ def _magic(script: str, cwd: Path, log: Path, timeout=1800) -> str:
 
 def drc(gds: Path, top: str, cwd: Path, log: Path) -> dict[str, int]:
     """Error boxes per rule message (empty dict: clean)."""
-    out = _magic(f"""
-gds read {Path(gds).resolve()}
-load {top}
+    return drc_many(gds, [top], cwd, log)[top]
+
+
+def drc_many(gds: Path, tops: list[str], cwd: Path, log: Path) -> dict[str, dict[str, int]]:
+    """Each of `tops` (cells of one GDS file, read once) checked as a top cell of its own, in one
+    Magic run: error boxes per rule message, by top."""
+    body = "".join(f"""
+load {t}
 select top cell
-drc style drc(full)
 drc check
 drc catchup
 set r [drc listall why]
-puts "DRC_BEGIN"
-foreach {{why boxes}} $r {{ puts "DRCERR\\t[llength $boxes]\\t$why" }}
-puts "DRC_END"
-""", cwd, log)
-    if "DRC_END" not in out:
-        raise ToolError(f"magic: DRC of {top} did not finish (no DRC_END marker)")
-    return drc_counts(out)
+puts "DRC_BEGIN\t{t}"
+foreach {{why boxes}} $r {{ puts "DRCERR\t[llength $boxes]\t$why" }}
+puts "DRC_END\t{t}"
+""" for t in tops)
+    out = _magic(f"gds read {Path(gds).resolve()}\ndrc style drc(full)\n{body}", cwd, log)
+    res = drc_counts(out)
+    missing = [t for t in tops if t not in res]
+    if missing:
+        raise ToolError(f"magic: DRC of {', '.join(missing)} did not finish (no DRC_END marker)")
+    return res
 
 
-def drc_counts(out: str) -> dict[str, int]:
-    """Magic's standard output of drc() -> error boxes per rule message."""
-    errs: dict[str, int] = {}
+def drc_counts(out: str) -> dict[str, dict[str, int]]:
+    """Magic's standard output of drc_many() -> error boxes per rule message, by top cell (a top
+    is there only when its listing ended)."""
+    res: dict[str, dict[str, int]] = {}
+    errs, top = None, None
     for line in out.splitlines():
-        if line.startswith("DRCERR\t"):
+        if line.startswith("DRC_BEGIN\t"):
+            top, errs = line.split("\t", 1)[1].strip(), {}
+        elif line.startswith("DRCERR\t") and errs is not None:
             _, n, why = line.split("\t", 2)
             errs[why.strip()] = errs.get(why.strip(), 0) + int(n)
-    return errs
+        elif line.startswith("DRC_END\t") and errs is not None and line.split("\t", 1)[1].strip() == top:
+            res[top] = errs
+            errs, top = None, None
+    return res
 
 
 _RC = """

@@ -8,6 +8,7 @@ schematic replica (tail current = I_SS) and a replica load (drop = V_SW at I_SS)
 ngspice's output is parsed here and nowhere else."""
 from __future__ import annotations
 
+import functools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,6 +19,11 @@ from .tools import ToolError, pdk_file, run
 
 LIB = "libs.tech/combined/sky130.lib.spice"
 SPINIT = "libs.tech/combined/spinit"
+# Written into each run folder: the sections of the kit's library that its deck asks for, each
+# the kit's own .param lines and .include of the kit's own files. Asked for one section of the
+# kit's library, ngspice reads the files of all its 21 sections (about 7 s a run); a file holding
+# only that section loads the same models in 0.3 s.
+MODELS = "models.lib"
 MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 PRINTED = re.compile(r"^(\w\(\w+\))\s*=\s*([-+0-9.eE]+)", re.M)
 
@@ -47,8 +53,28 @@ def inst(iname: str, cell: str, ports: list[str], nets: dict[str, str]) -> str:
     return f"X{iname} " + " ".join(nets[p] for p in ports) + f" {cell}\n"
 
 
+@functools.lru_cache(maxsize=None)
+def model_section(section: str) -> str:
+    """The section `section` of the kit's library as a library of its own: its lines as the kit
+    has them, the files they include named by their place in the kit."""
+    lib = pdk_file(LIB)
+    lines, inside = [], False
+    for line in lib.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".lib"] and len(words) == 2 and words[1].lower() == section.lower():
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            return "\n".join([f".lib {section}", *lines, f".endl {section}", ""])
+        elif inside and words[:1] in ([".include"], [".lib"]):
+            target = words[1].strip("'\"")
+            lines.append(" ".join([words[0], f'"{(lib.parent / target).resolve()}"', *words[2:]]))
+        elif inside:
+            lines.append(line)
+    raise ToolError(f"kit library {LIB} has no section {section!r}")
+
+
 def _header(corner: Corner, includes: list[Path]) -> str:
-    s = f"* acscl bench {corner.name}\n.lib \"{pdk_file(LIB)}\" {corner.process}\n"
+    s = f"* acscl bench {corner.name}\n.lib \"{MODELS}\" {corner.process}\n"
     for p in includes:
         s += f".include \"{Path(p).resolve()}\"\n"
     # gmin and abstol small enough that pA and nA currents are real; gear integration keeps
@@ -65,6 +91,9 @@ def ngspice(deck: str, cwd: Path, log: Path, name: str, timeout: float | None = 
     cwd.mkdir(parents=True, exist_ok=True)
     init = pdk_file(SPINIT).read_text() + f"\nset num_threads={SIM.threads}\n"
     (cwd / ".spiceinit").write_text(init)
+    sections = dict.fromkeys(re.findall(rf'^\.lib\s+"{re.escape(MODELS)}"\s+(\w+)', deck, re.M | re.I))
+    if sections:
+        (cwd / MODELS).write_text("".join(model_section(s) for s in sections))
     (cwd / f"{name}.cir").write_text(deck)
     return run(["ngspice", "-b", f"{name}.cir"], cwd, log, **({"timeout": timeout} if timeout else {}))
 

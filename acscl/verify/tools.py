@@ -3,9 +3,11 @@ exit status, and turns a missing or failing tool into a ToolError that says so."
 from __future__ import annotations
 
 import os
+import re
 import shutil
 import subprocess
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "sky130A"   # the one process the library is drawn for
@@ -75,3 +77,28 @@ def _log(log, cmd, cwd, status, secs, out, err):
         if err:
             f.write("\n# stderr\n" + err[-8000:])
         f.write("\n")
+
+
+@dataclass(frozen=True)
+class Logged:
+    tool: str        # the command's name
+    folder: Path     # where it ran
+    seconds: float
+
+
+_ENTRY = re.compile(r"^\$ (\S+).*\n# folder: (.*)\n# exit: .*\(([0-9.]+) s\)$", re.M)
+
+
+def logged(log: Path) -> list[Logged]:
+    """Every tool run a tools.log holds (as run() wrote it), in order."""
+    if not Path(log).exists():
+        return []
+    return [Logged(Path(t).name, Path(f), float(s)) for t, f, s in _ENTRY.findall(Path(log).read_text())]
+
+
+def tool_seconds(log: Path) -> dict[str, float]:
+    """Seconds per external tool from a folder's tools.log."""
+    out: dict[str, float] = {}
+    for e in logged(log):
+        out[e.tool] = round(out.get(e.tool, 0.0) + e.seconds, 2)
+    return out

@@ -511,6 +511,36 @@ def m_arcs(row: Row, run: Run):
                       + (f" and {len(lack) - 8} more" if len(lack) > 8 else "")), run.where.get("tests", "-")
 
 
+def m_check_time(row: Row, run: Run):
+    """This run's landing check projected to the library the queued issues grow to (flow_bench.project)."""
+    _outcomes(run)
+    got = run.measures.get("check.projected")
+    if got is None:
+        return False, "no projection in this run (its test files' times)", run.where.get("tests", "-")
+    v = got["seconds"] / 60
+    return _figure(row, v, f"{v:.1f} min at {got['target']} cells (tests {got['now'] / 60:.1f} min for "
+                   f"{got['cells']} cells on {got['workers']} worker(s))", run.where.get("tests", "-"))
+
+
+def m_flow_cost(row: Row, run: Run):
+    """The cell flow's wall clock per cell (reports/bench_flow.json, `make bench-flow`) over that of
+    the code before (reports/bench_flow_before.json)."""
+    from .flow_bench import per_cell
+    got = {}
+    for k in ("bench_flow", "bench_flow_before"):
+        p = run.reports / f"{k}.json"
+        if not p.exists():
+            raise Unmeasured(f"not built: no reports/{k}.json (`make bench-flow`)")
+        got[k] = json.loads(p.read_text())
+    now, before = got["bench_flow"], got["bench_flow_before"]
+    if now["workers"] != before["workers"]:
+        raise Unmeasured(f"reports/bench_flow.json ran on {now['workers']} worker(s), the code before on "
+                         f"{before['workers']}: rerun `taskset -c 0,1 make bench-flow`")
+    r = per_cell(now) / per_cell(before)
+    return _figure(row, r, f"{r:.2f} ({per_cell(now):.1f} s per cell at {now['commit']} vs {per_cell(before):.1f} s "
+                   f"at {before['commit']}, {now['workers']} workers)", "reports/bench_flow.json")
+
+
 VIEWS = ("lef", "verilog", "liberty", "datasheet", "spice")
 
 
@@ -581,8 +611,9 @@ BUILDERS = {
     "fault": m_fault, "record": m_record, "kit_width": m_kit_width, "kit_delay": m_kit_delay,
     "kit_leakage": m_kit_leakage, "report": m_report, "stscl_pdp": m_stscl_pdp, "stscl_delay": m_stscl_delay,
     "knobs": m_knobs, "arcs": m_arcs, "views": m_views, "tracked": m_tracked, "sizing_reports": m_sizing_reports,
+    "check_time": m_check_time, "flow_cost": m_flow_cost,
 }
-FIGURES = ("record", "kit_width", "kit_delay", "kit_leakage", "stscl_pdp", "stscl_delay")
+FIGURES = ("record", "kit_width", "kit_delay", "kit_leakage", "stscl_pdp", "stscl_delay", "check_time", "flow_cost")
 # the fields each measure needs, checked before anything is measured
 NEEDS = {"cell": ("cell",), "cells": ("cells",), "records": ("check",), "tests": ("tests",), "fault": ("fault",),
          "record": ("cell", "field"), "kit_width": ("cell", "kit_cell"), "kit_delay": ("cell",),

@@ -90,11 +90,14 @@ def pytest_sessionfinish(session):
         return
     if _SEEN.get("records"):
         brief.save("records", {"run": "make test", "records": _SEEN["records"]})
-    from acscl.flow_bench import commit
+    from acscl.flow_bench import TARGET_CELLS, commit, project
+    cells, workers = len(library.CELLS), len(os.sched_getaffinity(0))
+    _SEEN["measures"]["check.projected"] = {"seconds": round(project(_FILE_TIME, cells), 1), "target": TARGET_CELLS,
+                                            "now": round(sum(_FILE_TIME.values()), 1), "cells": cells, "workers": workers}
     brief.save("tests", {"run": "make test", "outcomes": _NODES, "faults": _fault_table(),
                          "measures": _SEEN["measures"], "collected": [i.nodeid for i in getattr(session, "items", [])],
-                         "file_seconds": {k: round(v, 1) for k, v in _FILE_TIME.items()}, "cells": len(library.CELLS),
-                         "workers": len(os.sched_getaffinity(0)), "commit": commit()})
+                         "file_seconds": {k: round(v, 1) for k, v in _FILE_TIME.items()}, "cells": cells,
+                         "workers": workers, "commit": commit()})
 
 
 def pytest_collection_modifyitems(items):

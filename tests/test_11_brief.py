@@ -348,3 +348,25 @@ def test_release_writes_the_version_and_a_tag_on_an_empty_list(clone):
     assert _git(clone, "status", "--porcelain", "--untracked-files=no").stdout == ""
     again = _release(clone, "0.1.0")
     assert again.returncode != 0 and "exists already" in again.stderr
+
+
+@pytest.mark.parametrize("minutes, met", [(30.0, True), (29.9, True), (30.1, False), (None, False)])
+def test_check_time_at_its_limit(minutes, met):
+    run = _run(outcomes={})
+    if minutes is not None:
+        run.measures = {"check.projected": {"seconds": minutes * 60, "target": 70, "now": 900.0, "cells": 43, "workers": 2}}
+    assert _one("toy.check_time", run).met is met
+
+
+def _bench(per_cell, workers=2, commit="x"):
+    return {"commit": commit, "cells": 10, "workers": workers, "wall": {"total": per_cell * 10}}
+
+
+@pytest.mark.parametrize("after, workers, met", [(5.0, 2, True), (4.9, 2, True), (5.1, 2, False), (4.0, 8, False)])
+def test_flow_cost_at_its_limit_and_on_other_cores(tmp_path, after, workers, met):
+    (tmp_path / "bench_flow_before.json").write_text(json.dumps(_bench(10.0)))
+    (tmp_path / "bench_flow.json").write_text(json.dumps(_bench(after, workers)))
+    v = _one("toy.flow_cost", _run(reports=tmp_path))
+    assert v.met is met, v.measured
+    if workers != 2:
+        assert "rerun `taskset -c 0,1 make bench-flow`" in v.measured

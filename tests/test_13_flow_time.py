@@ -206,11 +206,11 @@ def test_a_tool_run_is_given_the_stage_of_its_folder(folder, stage):
 
 def test_tool_runs_are_counted_from_the_logs(tmp_path):
     log = tmp_path / "cells" / "x" / "tools.log"
-    tools.run(["true"], tmp_path / "cells" / "x" / "lvs", log)
-    tools.run(["true"], tmp_path / "cells" / "x" / "sim" / "tt", log)
-    tools.run(["true"], tmp_path / "cells" / "x" / "sim" / "ss", log)
+    tools.run(["git", "--version"], tmp_path / "cells" / "x" / "lvs", log)
+    tools.run(["git", "--version"], tmp_path / "cells" / "x" / "sim" / "tt", log)
+    tools.run(["git", "--version"], tmp_path / "cells" / "x" / "sim" / "ss", log)
     runs = flow_bench.tool_runs(tmp_path)
-    assert runs["lvs"]["true"]["runs"] == 1 and runs["sim"]["true"]["runs"] == 2
+    assert runs["lvs"]["git"]["runs"] == 1 and runs["sim"]["git"]["runs"] == 2
 
 
 def test_the_projection_grows_only_the_files_that_grow_with_cells():

@@ -267,7 +267,10 @@ def _stscl(spec: CellSpec) -> Layout:
                 continue
             sides = [(left_net, False), (right_net[0], True)]
 
-        for aim in ISLAND_AIMS:
+        # the aims place the islands of a lone load and of plain PMOS; with none, every aim draws
+        # the same layout, so one is tried
+        aimed = (loads if len(sides) == 1 else []) + plain
+        for aim in ISLAND_AIMS if aimed else ISLAND_AIMS[:1]:
             def make():
                 lay = frame(spec.name, "stscl", W, spec.kind)
                 c, g = rows.draw(lay, slots, xs, rows=("n",))

@@ -72,3 +72,21 @@ max = 1.0
 step = 0.01
 unit = "x the kit"
 sentence = "{cell}: delay at equal input capacitance no worse than the kit's"
+
+[[row]]
+id = "toy.check_time"
+kind = "figure"
+measure = "check_time"
+max = 30
+step = 0.1
+unit = "min"
+sentence = "the check at 70 cells within 30 minutes"
+
+[[row]]
+id = "toy.flow_cost"
+kind = "figure"
+measure = "flow_cost"
+max = 0.5
+step = 0.01
+unit = "x before"
+sentence = "half the cost per cell or less"

@@ -3,6 +3,7 @@ previous stages wrote into build/cells/<cell>/ and writes its own result (<stage
 stage can be rerun alone. `check` runs them all for one cell and returns one record."""
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import time
@@ -20,7 +21,7 @@ from .layout.contexts import array, between_taps
 from .layout.generate import LayoutError, build
 from .layout.geom import write_gds
 from .spec import CellSpec, SpecError
-from .tech import TEMPLATE as T, corners
+from .tech import RULES, TEMPLATE as T, corners
 from .verify import drc, lvs as netgen, magic, sim
 from .verify.tools import ToolError, ToolHung
 from .verilog import expected, vectors
@@ -72,6 +73,14 @@ def stage_netlist(spec: CellSpec, d: Path) -> dict:
     return {"schematic": sch.name}
 
 
+def layout_stamp(spec: CellSpec) -> str:
+    """Hash of what a cell's layout depends on: its spec, the rules, the template and the generator."""
+    h = hashlib.sha256((repr(spec) + repr(sorted((r.name, r.value) for r in RULES.values())) + repr(T)).encode())
+    for f in sorted((Path(__file__).parent / "layout").rglob("*.py")):
+        h.update(f.read_bytes())
+    return h.hexdigest()[:20]
+
+
 def stage_layout(spec: CellSpec, d: Path) -> dict:
     lay = build(spec)
     write_gds(d / f"{spec.name}.gds", [lay.to_gds_cell()])
@@ -82,7 +91,7 @@ def stage_layout(spec: CellSpec, d: Path) -> dict:
     low = [p for p, v in pts.items() if len(v) < 2]
     if low:
         raise LayoutError(spec.name, f"pin(s) {', '.join(low)} with fewer than two access points")
-    return {"width_sites": round(lay.width / T.site), "width_um": lay.width,
+    return {"stamp": layout_stamp(spec), "width_sites": round(lay.width / T.site), "width_um": lay.width,
             "access_points": {p: len(v) for p, v in pts.items()},
             "access_xy": {p: v for p, v in pts.items()}}
 

@@ -27,7 +27,7 @@ from .. import cells as library
 from .. import flow
 from ..tech import corners
 from .evaluate import cached, checks, save, simulate
-from .space import allowed, candidate, entry, grid, layout_stamp, start
+from .space import allowed, candidate, entry, grid, start
 from .table import write as write_sizes
 
 ALPHA, BETA = 0.5, 0.25   # weights of width and access points in the score
@@ -85,22 +85,19 @@ def pareto(recs: list[dict]) -> list[dict]:
 
 def _ensure_neighbours(name: str, build_dir: Path, pool) -> None:
     """The DRC contexts place the library's cells of the style beside the candidate: their layouts
-    must be of the library as it is now (redone when a spec changed since they were drawn)."""
+    must be of the library as it is now (redone where a cell's layout was drawn from another spec,
+    rule table or generator, or not at all)."""
     style = library.get(name).style
-    stamp_p = build_dir / "sizing" / f"layouts_{style}.json"
-    stamps = json.loads(stamp_p.read_text()) if stamp_p.exists() else {}
     todo = []
     for c in library.CELLS.values():
         if c.style == style and c.name != name:
-            h = layout_stamp(c)
-            gds = flow.cell_dir(c.name, build_dir) / f"{c.name}.gds"
-            if stamps.get(c.name) != h or not gds.exists():
+            d = flow.cell_dir(c.name, build_dir)
+            done = json.loads((d / "layout.json").read_text()) if (d / "layout.json").exists() else {}
+            if done.get("stamp") != flow.layout_stamp(c) or not (d / f"{c.name}.gds").exists():
                 todo.append(c.name)
-                stamps[c.name] = h
     errs = flow.layout_all(todo, build_dir, pool) if todo else {}
     if errs:
         raise RuntimeError("library layouts failed: " + "; ".join(errs.values()))
-    flow._save(stamp_p, stamps)
 
 
 def run(name: str, build_dir: Path, budget: int = 16, seed: int = 1, n_workers: int | None = None,

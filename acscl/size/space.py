@@ -103,11 +103,3 @@ def key(spec: CellSpec) -> str:
             "rules": sorted((r.name, r.value) for r in RULES.values()), "template": repr(TEMPLATE),
             "corners": repr(sorted(CORNERS.items())), "sim": repr(SIM), "code": _code_hash()}
     return hashlib.sha256(json.dumps(body, sort_keys=True).encode()).hexdigest()[:20]
-
-
-def layout_stamp(spec: CellSpec) -> str:
-    """Hash of what a library cell's layout depends on: its spec, the rules and the generator."""
-    h = hashlib.sha256((repr(spec) + repr(sorted((r.name, r.value) for r in RULES.values())) + repr(TEMPLATE)).encode())
-    for f in sorted((ROOT / "layout").rglob("*.py")):
-        h.update(f.read_bytes())
-    return h.hexdigest()[:20]

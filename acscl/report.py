@@ -1,5 +1,5 @@
 """reports/cells.json (one record per cell), reports/cells.md (a table a person reads) and
-reports/time.md (time per stage against its budget); the spec hash and machine-readable twin of the
+reports/time.md's part for `make` (time per stage against its budget); the spec hash and machine-readable twin of the
 reports too long for CI (brief.toml measures its figures from the twins whose hash is current)."""
 from __future__ import annotations
 
@@ -8,11 +8,13 @@ import json
 from pathlib import Path
 
 from .flow import STAGES
+from .flow_bench import CHECK_LIMIT, TARGET_CELLS
 
-# The landing check must end within 60 minutes on 2 cores once the library is complete; these are
-# the per-stage shares of that budget for the whole library on 2 cores (seconds, wall clock).
-# The rest of the hour is kept for characterization, the block and the planted faults.
-BUDGET = {"netlist": 60, "layout": 300, "drc": 600, "extract": 120, "lvs": 60, "sim": 900}
+# The landing check must end within 30 minutes on 2 cores once the library has its 70 cells; these
+# are the per-stage shares of that budget for the cell flow (seconds, wall clock on 2 cores, the
+# library grown to flow_bench.TARGET_CELLS). The rest is kept for characterization, sizing, the
+# block and the planted faults.
+BUDGET = {"netlist": 30, "layout": 400, "drc": 150, "extract": 100, "lvs": 30, "sim": 300}
 
 
 def write(records: list[dict], out: Path) -> None:
@@ -107,13 +109,16 @@ def times(recs: list[dict], wall: dict, workers: int) -> str:
             lines.append(f"| {k} | {'not rerun (report current)' if v is None else f'{v:.0f}'} |")
     lines += [f"| **total** | **{wall.get('total', 0):.0f}** |", "",
               "### Cell flow by stage", "",
-              "CPU seconds summed over cells, that sum over 2 cores, and the stage's budget "
-              "(wall clock on 2 cores for the complete library, within the 60-minute landing check).", "",
-              "| stage | cell-seconds | on 2 cores (s) | budget (s) | within |", "|---|---|---|---|---|"]
+              f"CPU seconds summed over the {len(recs)} cells (a DRC sheet's seconds shared among its cells), that "
+              f"sum over 2 cores, the same grown to {TARGET_CELLS} cells, and the stage's budget there (wall clock "
+              f"on 2 cores within the {CHECK_LIMIT // 60}-minute landing check).", "",
+              f"| stage | cell-seconds | on 2 cores (s) | at {TARGET_CELLS} cells (s) | budget (s) | within |",
+              "|---|---|---|---|---|---|"]
     for s in STAGES:
         tot = sum((r.get("times") or {}).get(s, 0) for r in recs)
-        lines.append(f"| {s} | {tot:.1f} | {tot / 2:.0f} | {BUDGET[s]} | {'yes' if tot / 2 <= BUDGET[s] else 'NO'} |")
-    lines += ["", f"Budgets total {sum(BUDGET.values())} s of the 3600 s landing check on 2 cores.", ""]
+        at = tot / 2 * TARGET_CELLS / max(len(recs), 1)
+        lines.append(f"| {s} | {tot:.1f} | {tot / 2:.0f} | {at:.0f} | {BUDGET[s]} | {'yes' if at <= BUDGET[s] else 'NO'} |")
+    lines += ["", f"Budgets total {sum(BUDGET.values())} s of the {CHECK_LIMIT} s landing check on 2 cores.", ""]
     return "\n".join(lines)
 
 

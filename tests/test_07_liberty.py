@@ -5,7 +5,7 @@ cell at an off-grid slew and load, lands within 10% of the table; a halved delay
 
 Time: the `records` fixture's extractions are reused; regeneration covers REGEN_CELLS only (the
 whole library takes minutes per corner: `make bench-char` measures it), and the driven check runs
-every cell of a corner in one ngspice process."""
+one ngspice process per cell and corner."""
 import os
 import re
 from concurrent.futures import ProcessPoolExecutor
@@ -88,24 +88,28 @@ def test_committed_equals_regenerated(corner, regenerated):
 
 
 def _driven(args):
-    corner, build_dir, names = args
-    return corner, L.characterize(names, corner, build_dir, mode="driven",
-                                  cwd=str(Path(build_dir) / "lib_driven" / corner))
+    corner, build_dir, name = args
+    return corner, L.characterize([name], corner, build_dir, mode="driven",
+                                  cwd=str(Path(build_dir) / "lib_driven" / corner / name))
 
 
 @pytest.fixture(scope="module")
 def driven(records, build_dir, measure):
-    """One copy per timed cell, its first arc driven by a library cell: one ngspice run per corner.
-    The cells driven are recorded: brief.toml lists every logic cell that was not (row
+    """One copy per timed cell, its first arc driven by a library cell: one ngspice run per cell and
+    corner (a run loads its corner's models in a fraction of a second; one run of every cell of a
+    corner took five times as long, all its benches stepping on every one's time points). The
+    cells driven are recorded: brief.toml lists every logic cell that was not (row
     check.liberty.every_arc)."""
     jobs = []
     for c in CORNER_NAMES:
         names = _timed_cells(FILES[c])
         dirty = [n for n in names if not records[n]["clean"]]
         assert not dirty, f"{FILES[c].name} times cells that are not clean in this run: {dirty}"
-        jobs.append((c, str(build_dir), names))
+        jobs += [(c, str(build_dir), n) for n in names]
+    res = {c: [] for c in CORNER_NAMES}
     with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
-        res = dict(ex.map(_driven, jobs))
+        for c, r in ex.map(_driven, jobs):
+            res[c] += r
     measure("liberty.driven", {c: sorted({r["cell"] for r in v}) for c, v in res.items()})
     return res
 

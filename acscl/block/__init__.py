@@ -60,20 +60,26 @@ def run(build_dir: Path, progress=print, simulate: bool = True) -> dict:
         rec["magic_drc"], rec["klayout_drc"] = fm.result(), fk.result()
     lap("drc", t)
 
-    t = time.time()
-    net = magic.extract(gds, D.TOP, wd / "ext_lvs", log, parasitics=False)
-    v = L.powered_verilog(insts, rec["openroad"]["added"], wd / f"{D.TOP}.powered.v")
-    cs = L.schematics(names, build_dir, wd / "cells.sch.spice")
-    rec["lvs"], _ = L.lvs(net, v, cs, wd / "lvs", log)
-    lap("lvs", t)
+    def lvs():
+        t, own = time.time(), wd / "lvs" / "tools.log"
+        net = magic.extract(gds, D.TOP, wd / "ext_lvs", own, parasitics=False)
+        v = L.powered_verilog(insts, rec["openroad"]["added"], wd / f"{D.TOP}.powered.v")
+        cs = L.schematics(names, build_dir, wd / "cells.sch.spice")
+        rec["lvs"], _ = L.lvs(net, v, cs, wd / "lvs", own)
+        lap("lvs", t)
 
-    if simulate:
-        t = time.time()
-        exp = S.golden(wd / "or" / "block.v", insts, wd / "sim" / "golden", log)
-        rc = S.extract_c(gds, wd / "ext_c", log)
+    def sim():
+        t, own = time.time(), wd / "sim" / "tools.log"
+        exp = S.golden(wd / "or" / "block.v", insts, wd / "sim" / "golden", own)
+        rc = S.extract_c(gds, wd / "ext_c", own)
         rec["sim"] = S.simulate(rc, exp, wd / "sim")
         rec["sim"]["expected"] = exp
         lap("sim", t)
+
+    # extraction and LVS beside extraction and simulation: each in its folders, with its own log
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        for f in [ex.submit(lvs)] + ([ex.submit(sim)] if simulate else []):
+            f.result()
 
     t = time.time()
     rec["sta"] = sta.run(wd / "or", wd / "sta", log)

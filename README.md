@@ -28,6 +28,7 @@ One cell at a time:
     make views                            # lib/: LEF, Verilog, SPICE netlists, datasheets of the clean cells
     make liberty                          # lib/*.lib: Liberty of the clean cells at every corner, from build/
     make bench-char                       # reports/char.md: characterization time, tables against off-grid simulation
+    make bench-flow                       # reports/time.md: the cell flow timed from an empty build, where its time goes
     make block                            # reports/block.md: both 4-bit adders and every cell, routed by OpenROAD and signed off
     make kitxor                           # reports/kitxor.md: no cell of ours equals a kit cell (XOR search)
     make release VERSION=x.y.z            # only with an empty unmet list: writes VERSION and tags vx.y.z
@@ -39,7 +40,12 @@ Everything generated goes to `build/` (git-ignored); `reports/cells.md`, `report
 from change (it records their hash). `make` prints a line per cell and stage (per corner for the
 simulation), per device sweep, per STSCL gate and corner and per kit-comparison job as each ends;
 `reports/time.md` gives every stage's wall clock on the cores the run had (the committed one: 2
-cores). `reports/stscl_report_time.md` measures the STSCL report stage before and after its jobs
+cores). `make bench-flow` runs the cell flow of the whole library from an empty build folder as
+`make` and the landing check run it and writes its part of `reports/time.md` (and
+`reports/bench_flow.json`): wall clock and cell-seconds per stage, each tool's runs split into
+starting (a null run of the tool, timed there) and working, the cost per cell beside that of the
+code before (`reports/bench_flow_before.json`, e541a90) and the landing check projected to 70 cells
+from the last `make test`. `reports/stscl_report_time.md` measures the STSCL report stage before and after its jobs
 shared the bias extraction and the slope fit: 2586 s and 2698 s on 2 cores with ngspice's default
 two threads per run, 785 s and 659 s with one thread per run, as every run now has.
 
@@ -174,6 +180,16 @@ taps and an array (rows R0/MX/R0, cells N and FN, a seeded mixed row, taps every
 Magic extraction (LVS and R+C) -> netgen LVS against the Hdl21 netlist ("match uniquely", no
 property errors) -> ngspice on the R+C netlist at every corner, checked against the Verilog model
 (Icarus evaluates it).
+
+Run for the whole library (`make`, the landing check: `flow.check_all`), every layout comes first
+(each DRC context needs its neighbours'); then DRC, with the three contexts of many cells laid side
+by side on one sheet per worker, 20 um apart (beyond the reach of every rule of both decks), so each
+deck starts once per sheet: Magic checks each context as a top cell of its own and each KLayout item
+goes back to the context whose cell holds it (`acscl/verify/drc.py`); then each cell's other
+stages. ngspice is given only the section of the kit's model library its corner needs (the kit's
+own lines and files): asked for one section of the kit's whole library it reads all 21 sections'
+files, 7 s a run against 0.3 s, for the same waveforms. Before these (e541a90) the 43 cells took
+29.6 s each on 2 cores, most of it tool starts.
 
 ## Template (acscl/tech.py, the one rule table)
 

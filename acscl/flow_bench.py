@@ -135,7 +135,8 @@ def project(file_seconds: dict[str, float], cells: int, target: int = TARGET_CEL
 def table(m: dict) -> list[str]:
     lines = ["| stage | cell-seconds | tool runs | runs per cell | starting tools (s) | tools working (s) | our Python (s) |",
              "|---|---|---|---|---|---|---|"]
-    for s, v in m["stages"].items():
+    for s in [s for s in STAGES if s in m["stages"]]:
+        v = m["stages"][s]
         runs = sum(t["runs"] for t in v["tools"].values())
         tool_s = sum(t["seconds"] for t in v["tools"].values())
         who = ", ".join(f"{k} {t['runs']}" for k, t in sorted(v["tools"].items()))
@@ -166,10 +167,15 @@ def markdown(after: dict, before: dict | None, tests: dict | None) -> str:
     if before:
         lines += ["", f"Cost per cell: {per_cell(before):.1f} s before, {per_cell(after):.1f} s after "
                   f"({per_cell(before) / per_cell(after):.1f}x less)."]
+    lines += [f"{label.capitalize()}: {m['note']}." for label, m in rows if m.get("note")]
     for label, m in rows:
         st = ", ".join(f"{k} {v:.2f} s" for k, v in m["start"].items())
+        drc = m["stages"]["drc"]["tools"]
+        ctx = 3 * m["cells"]
         lines += ["", f"### {label.capitalize()} ({m['commit']}): where the time goes", "",
-                  f"A tool's start: {st}.", ""] + table(m)
+                  f"A tool's start: {st}. DRC: {ctx} contexts (3 per cell), "
+                  + ", ".join(f"{drc[k]['runs']} {k} runs ({ctx / drc[k]['runs']:.1f} contexts a run)"
+                              for k in ("magic", "klayout") if drc.get(k, {}).get("runs")) + ".", ""] + table(m)
     if tests:
         fs = tests["file_seconds"]
         now = sum(fs.values())
@@ -187,6 +193,12 @@ def markdown(after: dict, before: dict | None, tests: dict | None) -> str:
 def main(build_dir: Path, reports: Path, progress=print) -> Path:
     after = run(build_dir / "bench-flow", progress)
     _write(reports / "bench_flow.json", json.dumps(after, indent=1, sort_keys=True) + "\n")
+    return render(build_dir, reports)
+
+
+def render(build_dir: Path, reports: Path) -> Path:
+    """reports/time.md's cell-flow part from reports/bench_flow*.json and the last `make test`."""
+    after = json.loads((reports / "bench_flow.json").read_text())
     before_p = reports / "bench_flow_before.json"
     before = json.loads(before_p.read_text()) if before_p.exists() else None
     from .brief import measured_dir

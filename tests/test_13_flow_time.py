@@ -217,3 +217,22 @@ def test_the_projection_grows_only_the_files_that_grow_with_cells():
     fs = {"tests/test_04_cells.py": 100.0, "tests/test_08_size.py": 50.0}
     assert flow_bench.project(fs, cells=50, target=100) == 250.0
     assert flow_bench.project(fs, cells=100, target=100) == 150.0
+
+
+def _bench(per_cell, commit):
+    stages = {s: {"cell_seconds": 10.0, "starting": 4.0, "tools": {"magic": {"runs": 3, "seconds": 6.0}}}
+              for s in flow.STAGES}
+    return {"commit": commit, "cells": 10, "clean": 10, "workers": 2, "start": {"magic": 0.5},
+            "wall": {"layouts": 1.0, "drc": None, "checks": 2.0, "total": per_cell * 10}, "stages": stages}
+
+
+def test_the_report_sets_after_beside_before_with_the_projection():
+    tests = {"commit": "t", "workers": 2, "cells": 10,
+             "file_seconds": {"tests/test_04_cells.py": 600.0, "tests/test_08_size.py": 100.0}}
+    text = flow_bench.markdown(_bench(10.0, "new"), _bench(30.0, "old"), tests)
+    assert "| before | old | 10 | 2 |" in text and "| after | new | 10 | 2 |" in text
+    assert "Cost per cell: 30.0 s before, 10.0 s after (3.0x less)." in text
+    # 600 s grows to 4200 s at 70 cells, 100 s stays: 4300 s = 71.7 min, past the goal
+    assert "**71.7 min** at 70 cells (PAST the 30-minute goal)" in text
+    tests["file_seconds"] = {"tests/test_04_cells.py": 100.0, "tests/test_08_size.py": 100.0}
+    assert "**13.3 min** at 70 cells (within the 30-minute goal)" in flow_bench.markdown(_bench(10.0, "new"), None, tests)

@@ -18,6 +18,7 @@
 | 12 | c251fa0 (all suites, brief.toml) | 34 s | 1960 s | 33 min 16 s | 333 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
 | 13 | c44b83f (all suites, brief.toml) | 36 s | 2119 s | 35 min 58 s | 351 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
 | 14 | f924a24 (all suites, one-thread runner, tests/cases and fixtures) | 65 s | 3183 s | 54 min 13 s | 390 passed, 0 failed; empty HOME; a 2-core `make` ran on two other cores throughout; unmet list: 94 of 193 rows, 13 of them stale twins that `make` was regenerating (80 once they were committed) |
+| 15 | 92b9f2d (DRC sheets, one-section models, one island aim, layouts reused by sizing) | 61 s | 926 s | 16 min 30 s | 435 passed, 0 failed; empty HOME; light work on other cores (a 4-core test run for part of it); projected at 70 cells: 1394 s; unmet list: 89 of 196 rows (the STSCL report twin stale until `make` regenerates it, the cost-per-cell row until `make bench-flow` writes its report) |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -120,3 +121,14 @@ rows (the 23 next-release cells, the study's 4 rows and the next release's 4, th
 tail tuning, 11 CMOS widths, 12 CMOS delays, 8 CMOS leakage ratios, 11 STSCL widths, 4 STSCL PDPs,
 buf_1 at 166 ns); tests/fixtures and the five rows of reproducible runs are met.
 
+Run 15: the cell flow with DRC of many cells' contexts on one sheet per worker (one Magic and one
+KLayout run per sheet), ngspice loading one section of the kit's models, the STSCL generator trying
+one island aim where no island is aimed, and the sizing loop reusing the library's current layouts.
+From an empty HOME on cores 0-1. Time per test file (s): cells 304 (layout 231, DRC 59, extraction 52,
+LVS 11, simulation 133 cell-seconds over 43 cells), faults 38, views 11, Liberty 315, sizing 26,
+block 100, kit XOR 27, brief 1, reproducible runs 62, flow time 34; '435 passed, 0 failed'; 43 cells
+clean, 15 faults caught. The summary's projection to 70 cells (the files that grow with the library
+scaled): 1394 s. The unmet list: 89 of 196 rows, 9 more than run 14: the STSCL report's twin is stale
+(its hash covers verify/sim.py and flow.py, both changed), so its 13 rows are listed, 8 of them met in
+run 14, until `make` rewrites it; and reports/bench_flow.json is not yet written. The two other new
+rows are met: the records, DRC sheets and one-section models unchanged, and the projection.

@@ -188,8 +188,9 @@ deck starts once per sheet: Magic checks each context as a top cell of its own a
 goes back to the context whose cell holds it (`acscl/verify/drc.py`); then each cell's other
 stages. ngspice is given only the section of the kit's model library its corner needs (the kit's
 own lines and files): asked for one section of the kit's whole library it reads all 21 sections'
-files, 7 s a run against 0.3 s, for the same waveforms. Before these (e541a90) the 43 cells took
-29.6 s each on 2 cores, most of it tool starts.
+files, 5-7 s a run against 0.3 s, for the same waveforms. On 2 cores the cell flow takes 4.6 s a
+cell, against 23.0 s at e541a90, when most of it was tools starting (reports/time.md); every
+record of the 43 cells is the same.
 
 ## Template (acscl/tech.py, the one rule table)
 

@@ -21,7 +21,7 @@ LIB = "libs.tech/combined/sky130.lib.spice"
 SPINIT = "libs.tech/combined/spinit"
 # Written into each run folder: the sections of the kit's library that its deck asks for, each
 # the kit's own .param lines and .include of the kit's own files. Asked for one section of the
-# kit's library, ngspice reads the files of all its 21 sections (5 to 7 s a run); a file holding
+# kit's library, ngspice reads the files of all its 21 sections (about 7 s a run); a file holding
 # only that section loads the same models in 0.3 s.
 MODELS = "models.lib"
 MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)

@@ -19,6 +19,7 @@
 | 13 | c44b83f (all suites, brief.toml) | 36 s | 2119 s | 35 min 58 s | 351 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 81 of 188 rows |
 | 14 | f924a24 (all suites, one-thread runner, tests/cases and fixtures) | 65 s | 3183 s | 54 min 13 s | 390 passed, 0 failed; empty HOME; a 2-core `make` ran on two other cores throughout; unmet list: 94 of 193 rows, 13 of them stale twins that `make` was regenerating (80 once they were committed) |
 | 15 | 92b9f2d (DRC sheets, one-section models, one island aim, layouts reused by sizing) | 61 s | 926 s | 16 min 30 s | 435 passed, 0 failed; empty HOME; light work on other cores (a 4-core test run for part of it); projected at 70 cells: 1394 s; unmet list: 89 of 196 rows (the STSCL report twin stale until `make` regenerates it, the cost-per-cell row until `make bench-flow` writes its report) |
+| 16 | 6cd8a79 (the head that resolves the landing-check-time issue) | 47 s | 569 s | 10 min 18 s | 436 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 831 s; unmet list: 80 of 196 rows |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -132,3 +133,12 @@ scaled): 1394 s. The unmet list: 89 of 196 rows, 9 more than run 14: the STSCL r
 (its hash covers verify/sim.py and flow.py, both changed), so its 13 rows are listed, 8 of them met in
 run 14, until `make` rewrites it; and reports/bench_flow.json is not yet written. The two other new
 rows are met: the records, DRC sheets and one-section models unchanged, and the projection.
+
+Run 16: the head that resolves the landing-check-time issue, with the reports `make`, `make test`
+and `make bench-flow` wrote on a fresh clone on 2 cores. From an empty HOME on cores 0-1, the machine
+otherwise idle. Time per test file (s): cells 223, faults 30, views 9, Liberty 104 (the driven check
+now one ngspice run per cell and corner), sizing 21, block 67, kit XOR 25, brief 1, reproducible runs
+50, flow time 34; '436 passed, 0 failed'; 43 cells clean, 15 faults caught, the block signed off. The
+summary's projection to 70 cells: 831 s (13.9 min). The unmet list: 80 of 196 rows, none stale: the
+80 of run 14, with the three new rows of the check's time met (records unchanged, cost per cell 0.20x
+e541a90's, the check at 70 cells 13.9 min).

@@ -177,17 +177,21 @@ def drc_cells(specs: list[CellSpec], build_dir: Path, wd: Path, own: dict[str, P
 
 def drc_sheet(names: list[str], build_dir: str, wd: str) -> dict[str, str]:
     """The DRC stage of many cells on one sheet (run in a worker): each cell's result saved in its
-    folder with its share of the sheet's seconds. Returns the errors by cell; a cell with an
-    error has no result saved, and check() runs its DRC stage again alone."""
+    folder with its share of the sheet's seconds, or the error that stopped it (drc.failed.json,
+    which check() records as the cell's DRC error: a hung deck is not run again cell by cell).
+    Returns the errors by cell."""
     t0 = time.time()
-    for n in names:
-        (cell_dir(n, build_dir) / "drc.json").unlink(missing_ok=True)  # no result of an earlier run stands
+    for n in names:  # no result of an earlier run stands
+        for f in ("drc.json", "drc.failed.json"):
+            (cell_dir(n, build_dir) / f).unlink(missing_ok=True)
     res = drc_cells([library.get(n) for n in names], Path(build_dir), Path(wd))
     share = round((time.time() - t0) / len(names), 2)
     errs = {}
     for n, r in res.items():
         if isinstance(r, Exception):
             errs[n] = str(r).splitlines()[0][:400]
+            _save(cell_dir(n, build_dir) / "drc.failed.json", {"message": str(r), "hung": isinstance(r, ToolHung),
+                                                               "sheet": str(Path(wd).resolve())})
         else:
             _save(cell_dir(n, build_dir) / "drc.json", {**r, "seconds": share, "sheet": str(Path(wd).resolve())})
     return errs
@@ -336,7 +340,7 @@ def check_all(names: list[str], build_dir: Path, pool, workers: int, progress=_q
     progress(f"acscl: layouts done in {wall['layouts']:.0f} s")
     t = time.time()
     for cell, err in drc_all(names, build_dir, pool, sheets=workers).items():
-        progress(f"  DRC of {cell} on its sheet: {err} (checked again alone)")
+        progress(f"  FAIL {cell} drc: {err}")
     wall["drc"] = time.time() - t
     progress(f"acscl: DRC of {len(names)} cells on {min(workers, len(names))} sheet(s) done in {wall['drc']:.0f} s")
     t = time.time()
@@ -430,14 +434,20 @@ def run_stage(stage: str, name: str, build_dir: Path | None = None, progress=_qu
 def check(name: str, build_dir: Path | None = None, progress=print, done: tuple[str, ...] = ()) -> dict:
     """Every stage for one cell; returns its record. A failing stage stops the cell.
     done: stages that already ran in this run for many cells at once (layout_all, drc_all): their
-    saved result is read, and a stage with none (it failed there) runs again for this cell."""
+    saved result, or saved failure, is read; a stage with neither runs for this cell."""
     build_dir = Path(build_dir or BUILD)
     spec = library.get(name)
     rec = {"name": name, "style": spec.style, "kind": spec.kind, "function": spec.function,
            "drive": spec.drive, "times": {}, "clean": False}
     for stage in STAGES:
+        saved = cell_dir(name, build_dir) / f"{stage}.json"
+        failed = saved.with_name(f"{stage}.failed.json")
+        if stage in done and failed.exists():  # it failed for many cells at once: recorded, not rerun
+            f = json.loads(failed.read_text())
+            rec["error"] = {"stage": stage, "message": f["message"].splitlines()[0][:400], **({"hung": True} if f["hung"] else {})}
+            progress(f"  FAIL {name} {stage}: {rec['error']['message']}")
+            return rec
         try:
-            saved = cell_dir(name, build_dir) / f"{stage}.json"
             if stage in done and saved.exists():
                 res = json.loads(saved.read_text())
             else:

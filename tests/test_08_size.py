@@ -75,3 +75,21 @@ def test_a_finger_wider_than_its_row_is_refused_and_left_off_the_grid():
         build(candidate(CELL, {"pair_w": 1.3, "pair_l": 0.5}))
     assert max(grid(CELL)["pair_w"]) <= T.nfet_w_max
     assert max(grid("acscl_cmos__aoi21_1")["wp"]) <= T.pfet_w_max
+
+
+def test_the_loop_redraws_a_neighbour_only_when_its_layout_is_not_current(tmp_path, monkeypatch):
+    """A layout whose stamp is current is reused; one drawn from anything else, or not drawn, is redone."""
+    import json
+    from acscl import cells as library, flow
+    from acscl.size import loop
+    others = [c for c in library.CELLS.values() if c.style == "stscl" and c.name != CELL]
+    current, stale, missing = others[0], others[1], others[2]
+    for c, stamp in ((current, flow.layout_stamp(current)), (stale, flow.layout_stamp(current))):
+        d = flow.cell_dir(c.name, tmp_path)
+        d.mkdir(parents=True)
+        (d / "layout.json").write_text(json.dumps({"stamp": stamp}))
+        (d / f"{c.name}.gds").write_bytes(b"")
+    seen = []
+    monkeypatch.setattr(flow, "layout_all", lambda names, build_dir, pool: seen.extend(names) or {})
+    loop._ensure_neighbours(CELL, tmp_path, pool=None)
+    assert current.name not in seen and stale.name in seen and missing.name in seen

@@ -137,10 +137,22 @@ def test_a_hung_deck_on_a_sheet_leaves_no_result_for_any_of_its_cells(monkeypatc
             d = b / "cells" / n
             d.mkdir(parents=True)
             (d / f"{n}.gds").symlink_to((flow.cell_dir(n, build_dir) / f"{n}.gds").resolve())
-    monkeypatch.setattr(magic, "run", lambda cmd, cwd, log=None, *a, **k: tools.run(["sleep", "30"], cwd, log, timeout=0.3))
+    starts = []
+
+    def hangs(cmd, cwd, log=None, *a, **k):
+        starts.append(cwd)
+        return tools.run(["sleep", "30"], cwd, log, timeout=0.3)
+    monkeypatch.setattr(magic, "run", hangs)
     errs = flow.drc_sheet(names, str(b), str(tmp_path / "sheet"))
     assert set(errs) == set(names) and all(e.startswith("tool hung: sleep") for e in errs.values())
     assert not any((flow.cell_dir(n, b) / "drc.json").exists() for n in names)
+    assert len(starts) == 1
+    # each cell's record says its DRC hung, and no cell runs the hung deck again on its own
+    for n in names:
+        rec = flow.check(n, b, progress=lambda m: None, done=("layout", "drc"))
+        assert rec["error"]["stage"] == "drc" and rec["error"]["hung"] is True
+        assert rec["error"]["message"].startswith("tool hung: sleep") and not rec["clean"]
+    assert len(starts) == 1
 
 
 # ------------------------------------------------------------------ one section of the models

@@ -9,14 +9,14 @@ Wall clock of every stage of `make` (each reruns from scratch) on 2 worker(s), o
 
 | stage of `make` | wall clock (s) |
 |---|---|
-| cell layouts | 110 |
+| cell layouts | 119 |
 | cell DRC | 27 |
-| cell checks | 85 |
+| cell checks | 74 |
 | pin access | 9 |
 | device facts | 2 |
-| STSCL report | 173 |
+| STSCL report | 159 |
 | kit comparison | not rerun (report current) |
-| **total** | **404** |
+| **total** | **390** |
 
 ### Cell flow by stage
 
@@ -24,12 +24,12 @@ CPU seconds summed over the 43 cells (a DRC sheet's seconds shared among its cel
 
 | stage | cell-seconds | on 2 cores (s) | at 70 cells (s) | budget (s) | within |
 |---|---|---|---|---|---|
-| netlist | 1.1 | 1 | 1 | 30 | yes |
-| layout | 183.7 | 92 | 150 | 400 | yes |
-| drc | 53.5 | 27 | 44 | 150 | yes |
-| extract | 43.7 | 22 | 36 | 100 | yes |
-| lvs | 9.8 | 5 | 8 | 30 | yes |
-| sim | 111.8 | 56 | 91 | 300 | yes |
+| netlist | 1.2 | 1 | 1 | 30 | yes |
+| layout | 200.9 | 100 | 164 | 400 | yes |
+| drc | 52.4 | 26 | 43 | 150 | yes |
+| extract | 37.9 | 19 | 31 | 100 | yes |
+| lvs | 8.9 | 4 | 7 | 30 | yes |
+| sim | 98.8 | 49 | 80 | 300 | yes |
 
 Budgets total 1010 s of the 1800 s landing check on 2 cores.
 <!-- /make -->

@@ -20,6 +20,7 @@
 | 14 | f924a24 (all suites, one-thread runner, tests/cases and fixtures) | 65 s | 3183 s | 54 min 13 s | 390 passed, 0 failed; empty HOME; a 2-core `make` ran on two other cores throughout; unmet list: 94 of 193 rows, 13 of them stale twins that `make` was regenerating (80 once they were committed) |
 | 15 | 92b9f2d (DRC sheets, one-section models, one island aim, layouts reused by sizing) | 61 s | 926 s | 16 min 30 s | 435 passed, 0 failed; empty HOME; light work on other cores (a 4-core test run for part of it); projected at 70 cells: 1394 s; unmet list: 89 of 196 rows (the STSCL report twin stale until `make` regenerates it, the cost-per-cell row until `make bench-flow` writes its report) |
 | 16 | 6cd8a79 (the head that resolves the landing-check-time issue) | 47 s | 569 s | 10 min 18 s | 436 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 831 s; unmet list: 80 of 196 rows |
+| 17 | 082e06b (a DRC sheet's failure recorded for its cells, not rerun; STSCL report twin regenerated) | 47 s | 617 s | 11 min 7 s | 437 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 901 s; unmet list: 80 of 196 rows, none stale |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -142,3 +143,11 @@ now one ngspice run per cell and corner), sizing 21, block 67, kit XOR 25, brief
 summary's projection to 70 cells: 831 s (13.9 min). The unmet list: 80 of 196 rows, none stale: the
 80 of run 14, with the three new rows of the check's time met (records unchanged, cost per cell 0.20x
 e541a90's, the check at 70 cells 13.9 min).
+
+Run 17: the head after the review of the landing-check-time change: a sheet whose deck fails or hangs
+saves the failure for each of its cells, and check() records it (hung marked) instead of running the
+hung deck again cell by cell; the STSCL report's twin regenerated for the flow.py its hash covers. From
+an empty HOME on cores 0-1, the machine otherwise idle. Time per test file (s): cells 256, faults 39,
+views 11, Liberty 117, sizing 22, block 60, kit XOR 18, brief 1, reproducible runs 56, flow time 32;
+'437 passed, 0 failed'; 43 cells clean, 15 faults caught, the block signed off; projection to 70 cells
+901 s (15.0 min); the unmet list: 80 of 196 rows, none stale, the three rows of the check's time met.

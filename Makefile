@@ -10,7 +10,7 @@ PY     := $(VENV)/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY) -m acscl
 CELL   ?=
 
-.PHONY: tools unmet release block all test check netlist layout drc extract lvs sim list clean compare devices stscl-report size bench-size views kitxor
+.PHONY: tools unmet release block all test check netlist layout drc extract lvs sim list clean compare devices stscl-report mismatch size bench-size views kitxor
 all: tools $(VENV)/.ok
 	$(RUN) all
 
@@ -58,6 +58,10 @@ devices: $(VENV)/.ok
 
 stscl-report: $(VENV)/.ok
 	$(RUN) stscl-report
+
+# STSCL cells under device mismatch (reports/stscl_mismatch.md); needs the cells built by `make`
+mismatch: $(VENV)/.ok
+	$(RUN) mismatch
 
 block: $(VENV)/.ok
 	$(RUN) block

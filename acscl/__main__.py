@@ -6,6 +6,7 @@ verbs: netlist layout drc extract lvs sim   one stage, for the named cells (defa
        compare                             our CMOS cells beside sky130_fd_sc_hd (reports/kit_compare.md)
        devices                             STSCL device facts (reports/stscl_devices.md)
        stscl-report                        STSCL swing, delay vs tau, power, gain, 8-stage chain (reports/stscl_cells.md)
+       mismatch                            STSCL cells under device mismatch, Monte Carlo (reports/stscl_mismatch.md)
        views                               LEF, Verilog, SPICE and datasheets of the clean cells under lib/
        list                                the cells
        kitxor [cell ...]                   no cell of ours equals a kit cell: XOR search (reports/kitxor.md)
@@ -164,6 +165,10 @@ def main(argv: list[str]) -> int:
     if verb == "stscl-report":
         from .char import stscl_report
         print(f"acscl: wrote {stscl_report.run(Path('reports'), BUILD, progress=say)}")
+        return 0
+    if verb == "mismatch":
+        from .char import mismatch
+        print(f"acscl: wrote {mismatch.run(Path('reports'), BUILD, progress=say)}")
         return 0
     if verb == "devices":
         from .char import devices

@@ -393,9 +393,9 @@ def m_kit_width(row: Row, run: Run):
 
 # committed reports too long for CI: file under reports/ and the spec hash it must record
 def _report_hashes() -> dict:
-    from .char import compare, devices, stscl_report
+    from .char import compare, devices, mismatch, stscl_report
     return {"kit_compare": compare.spec_hash, "stscl_cells": stscl_report.spec_hash,
-            "stscl_devices": devices.spec_hash}
+            "stscl_devices": devices.spec_hash, "stscl_mismatch": mismatch.spec_hash}
 
 
 def report(name: str, run: Run) -> dict:
@@ -485,6 +485,40 @@ def m_stscl_delay(row: Row, run: Run):
         return False, f"{ns:.1f} ns but the swing misses its floor ({e['swing'] * 1e3:.0f} mV)", "reports/stscl_cells.json"
     return _figure(row, round(ns, 3), f"{ns:.1f} ns (swing {e['swing'] * 1e3:.0f} mV, floor {e['floor'] * 1e3:.0f} mV)",
                    "reports/stscl_cells.json")
+
+
+def m_stscl_mismatch(row: Row, run: Run):
+    """Under device mismatch with the replica bias in the loop (reports/stscl_mismatch.json, its
+    loop entries): (mean - k sigma of the swing) / (4 n U_T), k the row's `sigmas`, the least over
+    both output states and every STSCL corner. Unmet when a corner has no entry, fewer than the
+    row's `samples`, a sample's swing missing or a statistic that is not a number."""
+    from .tech import corners
+    cell, k, need = row.get("cell"), row.get("sigmas"), row.get("samples")
+    where = "reports/stscl_mismatch.json"
+    entries = report("stscl_mismatch", run).get("entries", [])
+    worst = None
+    for c in corners("stscl"):
+        es = [e for e in entries if e.get("cell") == cell and e.get("corner") == c.name and e.get("mode") == "loop"]
+        if len(es) != 1:
+            return False, f"{len(es)} entries of {cell} at {c.name} with the bias in the loop", where
+        e = es[0]
+        n, floor = e.get("samples") or 0, e.get("floor")
+        if n < need:
+            return False, f"{n} samples at {c.name}, fewer than {need}", where
+        if not isinstance(floor, (int, float)) or not math.isfinite(floor) or floor <= 0:
+            return False, f"no swing floor at {c.name}", where
+        for state in ("hi", "lo"):
+            st = e.get(state) or {}
+            mean, sigma = st.get("mean"), st.get("sigma")
+            if st.get("n") != n or st.get("missing") != 0:
+                return False, f"swing {state} at {c.name}: {st.get('n')} of {n} samples came out", where
+            if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (mean, sigma)) or sigma < 0:
+                return False, f"swing {state} at {c.name}: no mean and sigma", where
+            v = (mean - k * sigma) / floor
+            if worst is None or v < worst[0]:
+                worst = (v, f"{c.name} {state}: mean {mean * 1e3:.1f} mV, sigma {sigma * 1e3:.1f} mV, "
+                            f"4 n U_T {floor * 1e3:.1f} mV, {n} samples")
+    return _figure(row, worst[0], f"{worst[0]:.3f} ({worst[1]})", where)
 
 
 def m_knobs(row: Row, run: Run):
@@ -611,14 +645,16 @@ BUILDERS = {
     "fault": m_fault, "record": m_record, "kit_width": m_kit_width, "kit_delay": m_kit_delay,
     "kit_leakage": m_kit_leakage, "report": m_report, "stscl_pdp": m_stscl_pdp, "stscl_delay": m_stscl_delay,
     "knobs": m_knobs, "arcs": m_arcs, "views": m_views, "tracked": m_tracked, "sizing_reports": m_sizing_reports,
-    "check_time": m_check_time, "flow_cost": m_flow_cost,
+    "check_time": m_check_time, "flow_cost": m_flow_cost, "stscl_mismatch": m_stscl_mismatch,
 }
-FIGURES = ("record", "kit_width", "kit_delay", "kit_leakage", "stscl_pdp", "stscl_delay", "check_time", "flow_cost")
+FIGURES = ("record", "kit_width", "kit_delay", "kit_leakage", "stscl_pdp", "stscl_delay", "check_time", "flow_cost",
+           "stscl_mismatch")
 # the fields each measure needs, checked before anything is measured
 NEEDS = {"cell": ("cell",), "cells": ("cells",), "records": ("check",), "tests": ("tests",), "fault": ("fault",),
          "record": ("cell", "field"), "kit_width": ("cell", "kit_cell"), "kit_delay": ("cell",),
          "kit_leakage": ("cell",), "report": ("report",), "stscl_pdp": ("cell",), "stscl_delay": ("cell", "corner"),
-         "knobs": ("style", "knobs"), "views": ("view",), "tracked": ("dir",)}
+         "knobs": ("style", "knobs"), "views": ("view",), "tracked": ("dir",),
+         "stscl_mismatch": ("cell", "sigmas", "samples")}
 
 
 def check_row(row: Row) -> None:

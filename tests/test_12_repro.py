@@ -15,7 +15,7 @@ from acscl import cells as library
 from acscl import flow
 from acscl import netlist as schematic
 from acscl.block import design as D, sim as block_sim
-from acscl.char import bench as char_bench, devices, liberty, stscl_report
+from acscl.char import bench as char_bench, devices, liberty, mismatch, stscl_report
 from acscl.size import bench as size_bench
 from acscl.tech import CORNERS, SIM, corners
 from acscl.verify import magic, sim, tools
@@ -101,6 +101,18 @@ def _devices(build_dir, tmp):
     devices.slope_factor(TT_SCL, 0.8, 0.65, tmp / "fit", tmp / "log")
 
 
+def _mismatch(build_dir, tmp):
+    """One Monte Carlo deck of buf_1 with its own bias per sample (the values stand in for prepare's)."""
+    c, bias = TT_SCL.name, {"VBN": 0.43, "VBP": 0.30}
+    shared = mismatch.Shared({}, {c: bias}, {c: 1.45}, {c: [bias] * mismatch.SAMPLES_PER_DECK})
+    job = mismatch.jobs(["acscl_scl__buf_1"], [c], mismatch.SAMPLES_PER_DECK, mismatch.SEED, ("loop",))[0]
+    mismatch.run_job(job, shared, tmp, Path(build_dir))
+
+
+def _draws(build_dir, tmp):
+    mismatch.draw_values(mismatch.draw_deck(TT_SCL, 1), TT_SCL, tmp)
+
+
 def _liberty(name):
     def go(build_dir, tmp):
         liberty.characterize(name, (TT if name.startswith("acscl_cmos") else TT_SCL).name,
@@ -120,6 +132,8 @@ KINDS = {
     "STSCL report": _stscl_report,
     "kit comparison": _compare,
     "device facts": _devices,
+    "STSCL mismatch, Monte Carlo": _mismatch,
+    "STSCL mismatch, draw check": _draws,
     "Liberty, CMOS grid loop": _liberty("acscl_cmos__inv_1"),
     "Liberty, STSCL driver edges": _liberty("acscl_scl__buf_1"),
 }

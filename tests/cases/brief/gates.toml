@@ -90,3 +90,15 @@ max = 0.5
 step = 0.01
 unit = "x before"
 sentence = "half the cost per cell or less"
+
+[[row]]
+id = "toy.mismatch"
+kind = "figure"
+measure = "stscl_mismatch"
+each = ["acscl_scl__buf_1"]
+min = 1.0
+step = 0.01
+sigmas = 3
+samples = 200
+unit = "x 4 n U_T"
+sentence = "{cell}: mean - 3 sigma of the swing under mismatch at or above 4 n U_T at every corner"

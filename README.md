@@ -33,6 +33,7 @@ One cell at a time:
     make kitxor                           # reports/kitxor.md: no cell of ours equals a kit cell (XOR search)
     make release VERSION=x.y.z            # only with an empty unmet list: writes VERSION and tags vx.y.z
     make devices | stscl-report           # reports/stscl_devices.md, reports/stscl_cells.md (+ .json)
+    make mismatch                         # reports/stscl_mismatch.md (+ .json, .png): STSCL cells under device mismatch
 
 Everything generated goes to `build/` (git-ignored); `reports/cells.md`, `reports/cells.json`,
 `reports/time.md` and `reports/pin_access.md` (our access-point count beside OpenROAD's
@@ -65,7 +66,7 @@ A row is met only when a measurement says so: this run's cell records and test o
 (`build/measured/records.json`, written by `make` and `make test`; `build/measured/tests.json`,
 written by `make test`; taken only if made from the sources now in the tree), the committed
 machine-readable twin of a report too long for CI (`reports/kit_compare.json`,
-`reports/stscl_cells.json`, `reports/stscl_devices.json`) whose spec hash equals the one computed
+`reports/stscl_cells.json`, `reports/stscl_devices.json`, `reports/stscl_mismatch.json`) whose spec hash equals the one computed
 now, or the kit's files read now. A row with `measure = "none"` has no builder and is listed as not
 built; a stale report, a missing record or outcome is listed with the reason. A row leaves the list
 only by measurement: build it, give it a builder if it has none, and the next run measures it; a row
@@ -171,6 +172,30 @@ sits at the pin VREF = VDD - V_SW. Every STSCL simulation (cell checks, reports)
 cell, extracted, in the loop and a decap cell on VBN/VBP; its own DC test asks a buffer biased by
 it for I_SS within 5% and V_SW within 10% (measured: within 0.6% and 2-5%).
 
+## Mismatch (`make mismatch`, acscl/char/mismatch.py)
+
+Monte Carlo of every STSCL logic cell and both converters at every STSCL corner with the kit's
+mismatch sections (`tt_mm`, `ss_mm`: each device instance draws its own threshold shift), on the
+extracted R+C netlists, 200 samples per cell, corner and mode. Each ngspice run holds 10 samples
+(per sample the fastest of the sizes tried: 1, 5, 10, 25 and 50 a run, the cost of a run growing
+faster than its samples beyond 10) and has its own `.option seed`, derived from the base seed and
+the run's cell, corner, mode and index, so a rerun draws the same and no two runs draw alike.
+The modes: the cell with the replica-bias cell in the loop, mismatched too (the specification's
+figure: DC sweep, and the FO4 delay in a transient); the cell alone with VBN/VBP at their nominal
+values; one device group at a time (loads, tail, pair: the others given `mult` = 1e12, which the
+kit's models use only to scale mismatch); and the bias cell alone, whose spread every cell of a row
+shares. The bias cell's outputs reach only gates, so it draws no DC current from the cells: its
+200 copies are solved in operating-point runs of their own and sample k of every cell takes the
+VBN/VBP of copy k. `make mismatch` builds and checks the STSCL cells first when the build folder
+has no extraction of them.
+
+The specification's figure (`fig.mismatch.stscl` in brief.toml): mean - 3 sigma of the swing, in
+each output state, at or above 4 n U_T at every corner, 200 samples or more. CI reruns a short form
+(buf_1 and ao22_1 at tt 10 nA, 50 samples, seeds of its own) and holds its means and sigmas to the
+committed report within 3 standard errors (`tests/test_14_mismatch.py`), and checks that identical
+devices in one run draw differently, that a seed draws the same twice, and that the spread of V_GS
+of 200 devices equals the threshold sigma the kit's model cards give (within 15%).
+
 ## The flow per cell
 
 spec (`acscl/cells/`) -> switch-level check against the Verilog model -> Hdl21 schematic ->
@@ -216,7 +241,8 @@ and in arrays), LVS against the Hdl21 schematic and simulation of the extracted 
 corner; the views (LEF against Magic's `lef write`, committed equal regenerated), the Liberty
 (liberty-parser, OpenSTA, committed equal regenerated, a driven arc per cell against its table),
 the sizing loop (a short run), the routed block (route DRC, antenna, Magic and KLayout DRC of the
-merged GDS, LVS, extracted simulation, OpenSTA) and the kit XOR. Planted faults carry a `fault`
+merged GDS, LVS, extracted simulation, OpenSTA), the kit XOR and the short form of the mismatch
+report (buf_1 and ao22_1 against reports/stscl_mismatch). Planted faults carry a `fault`
 marker; the summary lists each with the check that caught it, the cells checked, the block's
 sign-off, time per stage and file, and ends with `N passed, N failed`; `.ci/run` then prints the unmet
 list of brief.toml from the measurements this run wrote. Pools are sized by `os.sched_getaffinity`; nothing is cached across

@@ -21,6 +21,7 @@
 | 15 | 92b9f2d (DRC sheets, one-section models, one island aim, layouts reused by sizing) | 61 s | 926 s | 16 min 30 s | 435 passed, 0 failed; empty HOME; light work on other cores (a 4-core test run for part of it); projected at 70 cells: 1394 s; unmet list: 89 of 196 rows (the STSCL report twin stale until `make` regenerates it, the cost-per-cell row until `make bench-flow` writes its report) |
 | 16 | 6cd8a79 (the head that resolves the landing-check-time issue) | 47 s | 569 s | 10 min 18 s | 436 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 831 s; unmet list: 80 of 196 rows |
 | 17 | 082e06b (a DRC sheet's failure recorded for its cells, not rerun; STSCL report twin regenerated) | 47 s | 617 s | 11 min 7 s | 437 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 901 s; unmet list: 80 of 196 rows, none stale |
+| 18 | 5ece980 (STSCL mismatch: make mismatch and its report, the short form in CI) | 44 s | 528 s | 9 min 32 s | 473 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 753 s; unmet list: 91 of 211 rows, none stale (the 11 mismatch figures among them, measured) |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

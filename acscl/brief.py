@@ -13,7 +13,7 @@ A row is met only when a measurement says so:
 - the repository itself (files under a folder tracked by git).
 A row whose measure is "none" has no builder yet and is listed as not built; a stale report, a
 missing record or a missing outcome is listed with the reason. Nothing leaves the list but by
-measurement: there is no way to mark a row met by hand.
+measurement: there is no way to mark a row met without one.
 
     python -m acscl.brief unmet              # the list, one line per unmet row
     python -m acscl.brief release x.y.z      # refuses while the list holds a row

@@ -1,4 +1,4 @@
-"""reports/cells.json (one record per cell), reports/cells.md (a table a person reads) and
+"""reports/cells.json (one record per cell), reports/cells.md (the same records as a table) and
 reports/time.md's part for `make` (time per stage against its budget); the spec hash and machine-readable twin of the
 reports too long for CI (brief.toml measures its figures from the twins whose hash is current)."""
 from __future__ import annotations

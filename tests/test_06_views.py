@@ -82,12 +82,34 @@ def test_lef_matches_magic_lef_write(clean, magic_lefs):
     assert not bad, "\n".join(bad)
 
 
+def _move_pin(text: str, cell: str, pin: str, dx: float, dy: float) -> str:
+    """Deliberate test bug, applied to a copy of the LEF text: one pin's shapes moved by (dx, dy)."""
+    out, in_macro, in_pin = [], False, False
+    for line in text.splitlines(keepends=True):
+        s = line.split()
+        if s[:2] == ["MACRO", cell]:
+            in_macro = True
+        elif in_macro and s[:2] == ["END", cell]:
+            in_macro = False
+        elif in_macro and s[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and s[:2] == ["END", pin]:
+            in_pin = False
+        elif in_pin and s and s[0] == "RECT":
+            x0, y0, x1, y1 = map(float, s[1:5])
+            line = f"        RECT {x0 + dx:.3f} {y0 + dy:.3f} {x1 + dx:.3f} {y1 + dy:.3f} ;\n"
+        out.append(line)
+    return "".join(out)
+
+
 @pytest.mark.fault("LEF: a pin moved off its shape", "LEF against Magic's lef write")
 def test_planted_fault_pin_moved_off_its_shape_is_named(clean, magic_lefs):
     text = (LIB / "lef" / "acscl.lef").read_text()
     for cell, pin in (("acscl_cmos__nand2_1", "A"), ("acscl_scl__buf_1", "Z_N")):
         assert cell in clean
-        moved = lef.parse(lef.move_pin(text, cell, pin, 0.0, T.track_pitch))[cell]
+        moved_text = _move_pin(text, cell, pin, 0.0, T.track_pitch)
+        assert moved_text != text, f"{cell}: the planted edit moved nothing"
+        moved = lef.parse(moved_text)[cell]
         bad = lef.compare(moved, magic_lefs[cell], _signal(cell))
         assert any(b.startswith(f"{cell}: pin {pin} on li1") for b in bad), bad
         # the copy differs in that pin only

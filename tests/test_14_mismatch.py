@@ -331,3 +331,56 @@ def test_mismatch_figure_from_a_stale_or_missing_report_is_unmet(tmp_path):
     (tmp_path / "stscl_mismatch.json").unlink()
     (v,) = brief.evaluate([ROW], brief.Run(outcomes={}, reports=tmp_path))
     assert not v.met and v.measured == "not built: no reports/stscl_mismatch.json"
+
+
+# ------------------------------------------------------------------ the short form's agreement at its limit
+def _st(mean, sigma, n=200):
+    return {"n": n, "mean": mean, "sigma": sigma}
+
+
+def _se(n1=50, n2=200, s=0.05):
+    return math.hypot(s / math.sqrt(n1), s / math.sqrt(n2)), math.hypot(s / math.sqrt(2 * (n1 - 1)), s / math.sqrt(2 * (n2 - 1)))
+
+
+@pytest.mark.parametrize("what, z, listed", [
+    ("mean", +2.99, False), ("mean", +3.01, True), ("mean", -2.99, False), ("mean", -3.01, True),
+    ("sigma", +2.99, False), ("sigma", +3.01, True), ("sigma", -2.99, False), ("sigma", -3.01, True),
+])
+def test_short_form_agreement_at_its_limit(what, z, listed):
+    """One of hi, lo and delay moved by z standard errors while the other two agree exactly."""
+    se_m, se_s = _se()
+    report = {"hi": _st(0.24, 0.05), "lo": _st(0.24, 0.05), "delay": _st(1.6e-7, 3e-8)}
+    mine = {k: dict(v, n=50) for k, v in report.items()}
+    if what == "mean":
+        mine["lo"]["mean"] += z * se_m
+    else:
+        # sigma moved on the short form's side changes its own standard error: solve for it
+        s2 = 0.05
+        for _ in range(50):
+            s1 = s2 + z * math.hypot(mine["lo"]["sigma"] / math.sqrt(98), s2 / math.sqrt(398))
+            mine["lo"]["sigma"] = s1
+        mine["lo"]["mean"] = report["lo"]["mean"]
+    bad = disagreements(mine, report)
+    assert bool(bad) is listed, bad
+    assert all(b.startswith(f"lo {what}") for b in bad)
+
+
+def test_short_form_agreement_with_a_side_missing_is_listed():
+    report = {"hi": _st(0.24, 0.05), "lo": _st(0.24, 0.05)}
+    assert disagreements({"hi": dict(report["hi"], n=50)}, report, ("hi", "lo")) == ["lo: missing on one side"]
+    assert disagreements({"hi": dict(report["hi"], n=50), "lo": {"n": 50, "mean": 0.2, "sigma": None}}, report,
+                         ("hi", "lo")) == ["lo: missing on one side"]
+
+
+@pytest.mark.parametrize("sigmas", [(0.031, 0.045), (0.045, 0.031)])
+def test_the_row_shift_range_is_least_to_greatest_in_either_order(sigmas):
+    """The report's row-shift column: the least .. greatest swing sigma over the gates, whichever
+    gate has which."""
+    cells = ["acscl_scl__buf_1", "acscl_scl__and2_1"]
+    es = [{"cell": n, "corner": TT.name, "mode": "bias", "hi": _st(0.24, s), "lo": _st(0.24, s)}
+          for n, s in zip(cells, sigmas)]
+    b = {"nominal": {"VBN": 0.43, "VBP": 0.30}, "VBN": _st(0.43, 0.003), "VBP": _st(0.30, 0.02)}
+    data = {"entries": es, "bias": {TT.name: b}, "draw_check": [], "samples": 200, "seed": 1, "wall": 60.0,
+            "cpu": 120.0, "workers": 2}
+    row = [l for l in M.lines(data, cells, [TT]) if l.startswith(f"| {TT.name} | 430.0")]
+    assert row and row[0].endswith("| 31.0 .. 45.0 | 31.0 .. 45.0 |"), row

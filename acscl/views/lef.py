@@ -280,23 +280,3 @@ def compare(ours: LefMacro, ref: LefMacro, antenna_pins: tuple = ()) -> list[str
         if d > EPS_AREA:
             bad.append(f"{ours.name}: pins + OBS on {layer} differ by {d:.4f} um^2")
     return bad
-
-
-def move_pin(text: str, cell: str, pin: str, dx: float, dy: float) -> str:
-    """A copy of a LEF text with one pin's shapes moved (the planted fault of the LEF check)."""
-    out, in_macro, in_pin = [], False, False
-    for line in text.splitlines(keepends=True):
-        s = line.split()
-        if s[:2] == ["MACRO", cell]:
-            in_macro = True
-        elif in_macro and s[:2] == ["END", cell]:
-            in_macro = False
-        elif in_macro and s[:2] == ["PIN", pin]:
-            in_pin = True
-        elif in_pin and s[:2] == ["END", pin]:
-            in_pin = False
-        elif in_pin and s and s[0] == "RECT":
-            x0, y0, x1, y1 = map(float, s[1:5])
-            line = f"        RECT {x0 + dx:.3f} {y0 + dy:.3f} {x1 + dx:.3f} {y1 + dy:.3f} ;\n"
-        out.append(line)
-    return "".join(out)

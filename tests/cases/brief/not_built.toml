@@ -4,4 +4,4 @@ id = "toy.study"
 kind = "study"
 measure = "none"
 plan = "reports/toy.json from `make toy`"
-sentence = "a study nobody has built"
+sentence = "a study with no builder yet"

@@ -2,16 +2,16 @@
 
 Monte Carlo with the kit's mismatch sections (`<process>_mm` of sky130.lib.spice, MC_MM_SWITCH=1):
 every device instance draws its own threshold shift, and `.option seed=N` in each deck fixes the
-draws. A deck holds SAMPLES_PER_DECK copies of the bench: the cost of a run grows faster than its
-samples (a 100-step DC sweep of buffers: 0.42 s for one, 1.5 s for 10, 4.6 s for 25, 16.6 s for
-50), so 10 a run is the cheapest per sample. Each deck has a seed of its own, derived from the cell, corner, mode and
-deck index, so no two decks draw alike and a rerun draws the same.
+draws. A deck holds SAMPLES_PER_DECK copies of the bench: ngspice's time for a run grows faster
+than its samples, so a few per run cost less per sample than many. Each deck has a seed of its
+own, derived from the cell, corner, mode and deck index, so no two decks draw alike and a rerun
+draws the same.
 
 A row has one replica-bias cell. Its VBN and VBP reach only gates, so it draws no DC current from
 the cells: SAMPLES mismatched copies of the extracted bias cell are solved first (operating points,
 fed I_REF = I_SS and VREF = VDD - V_SW), and sample k of every cell takes copy k's VBN and VBP as
-ideal sources. (With the bias cells in the deck, every point of a DC sweep restarted their loops by
-gmin stepping: 292 s for 25 buffers against 4 s with ideal sources.)
+ideal sources. (With the bias cells in the same deck, ngspice restarts their loops by gmin stepping
+at every point of a DC sweep, which makes such a deck many times slower.)
 
 Modes, SAMPLES samples each, of every STSCL logic cell and both converters at every STSCL corner:
 - loop: the cell mismatched, VBN/VBP of its own mismatched bias copy. DC sweep. The yield figure
@@ -54,7 +54,7 @@ from .bench import sensitizing
 from .devices import slope_factor, ut
 
 SAMPLES = 200              # samples per cell, corner and mode (the specification asks for 200 or more)
-SAMPLES_PER_DECK = 10      # copies of the bench in one ngspice run (the fastest per sample, measured)
+SAMPLES_PER_DECK = 10      # copies of the bench in one ngspice run
 BIAS_PER_DECK = 25         # bias cells in one operating-point run
 SEED = 1                   # base of every deck's seed: the report's draws
 QUIET = 1e12               # mult that makes a device's mismatch negligible (sigma / 1e6)

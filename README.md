@@ -177,8 +177,7 @@ it for I_SS within 5% and V_SW within 10% (measured: within 0.6% and 2-5%).
 Monte Carlo of every STSCL logic cell and both converters at every STSCL corner with the kit's
 mismatch sections (`tt_mm`, `ss_mm`: each device instance draws its own threshold shift), on the
 extracted R+C netlists, 200 samples per cell, corner and mode. Each ngspice run holds 10 samples
-(per sample the fastest of the sizes tried: 1, 5, 10, 25 and 50 a run, the cost of a run growing
-faster than its samples beyond 10) and has its own `.option seed`, derived from the base seed and
+(ngspice's time for a run grows faster than its samples) and has its own `.option seed`, derived from the base seed and
 the run's cell, corner, mode and index, so a rerun draws the same and no two runs draw alike.
 The modes: the cell with the replica-bias cell in the loop, mismatched too (the specification's
 figure: DC sweep, and the FO4 delay in a transient); the cell alone with VBN/VBP at their nominal

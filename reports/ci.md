@@ -22,6 +22,7 @@
 | 16 | 6cd8a79 (the head that resolves the landing-check-time issue) | 47 s | 569 s | 10 min 18 s | 436 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 831 s; unmet list: 80 of 196 rows |
 | 17 | 082e06b (a DRC sheet's failure recorded for its cells, not rerun; STSCL report twin regenerated) | 47 s | 617 s | 11 min 7 s | 437 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 901 s; unmet list: 80 of 196 rows, none stale |
 | 18 | 5ece980 (STSCL mismatch: make mismatch and its report, the short form in CI) | 44 s | 528 s | 9 min 32 s | 473 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 753 s; unmet list: 91 of 211 rows, none stale (the 11 mismatch figures among them, measured) |
+| 19 | 8d556f5 (mismatch report rerun from a clean clone; the LEF fault's edit moved into its test) | 38 s | 482 s | 8 min 40 s | 484 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 677 s; unmet list: 91 of 211 rows, none stale |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

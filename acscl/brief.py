@@ -749,7 +749,7 @@ def main(argv: list[str]) -> int:
         print(__doc__)
         return 2
     try:
-        rows = load(Path(os.environ.get("ACSCL_BRIEF", BRIEF)))
+        rows = load(BRIEF)
         run = Run.load()
         if argv[0] == "unmet":
             print(listing(rows, run)[1])

@@ -130,7 +130,7 @@ def tap_of(style: str) -> str:
     return next(c.name for c in _style_cells(style) if c.kind == "tap")
 
 
-def contexts(spec: CellSpec, d: Path, build_dir: Path, taps: bool = True) -> dict[str, gdstk.Cell]:
+def contexts(spec: CellSpec, d: Path, build_dir: Path) -> dict[str, gdstk.Cell]:
     """The lone cell, the cell between two taps, and the array (flat cells), by context name."""
     style = _style_cells(spec.style)
     tap = tap_of(spec.style)
@@ -138,7 +138,7 @@ def contexts(spec: CellSpec, d: Path, build_dir: Path, taps: bool = True) -> dic
     cells = _gds_cells(sorted({spec.name, tap, *mixed}), build_dir, d / "drc" / "neighbours",
                        own={spec.name: d / f"{spec.name}.gds"})
     return {"lone": cells[spec.name][0], "taps": between_taps(spec.name, cells, tap),
-            "array": array(spec.name, cells, tap, mixed, taps=taps)}
+            "array": array(spec.name, cells, tap, mixed)}
 
 
 CONTEXTS = ("lone", "taps", "array")
@@ -230,7 +230,8 @@ def stage_extract(spec: CellSpec, d: Path) -> dict:
 
 def stage_lvs(spec: CellSpec, d: Path) -> dict:
     ext = _load(d, "extract", spec.name)
-    return {"lvs": netgen.lvs(d / ext["lvs_netlist"], d / f"{spec.name}.sch.spice", spec.name, d / "lvs", _log(d))}
+    return {"lvs": netgen.lvs(d / ext["lvs_netlist"], d / f"{spec.name}.sch.spice", spec.name, spec.ports,
+                              d / "lvs", _log(d))}
 
 
 def _unit(style: str) -> CellSpec:

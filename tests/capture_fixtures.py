@@ -112,12 +112,12 @@ def main(wd: Path) -> None:
 
     # netgen LVS: the inverter against its schematic; the same with its gate's one contact removed
     sch = netlist.write(inv, wd / "inv" / "sch.spice")
-    lvs.lvs(ext, sch, inv.name, wd / "inv" / "lvs", log)
+    lvs.lvs(ext, sch, inv.name, inv.ports, wd / "inv" / "lvs", log)
     save("netgen/inv_1_match.lvs.txt", (wd / "inv" / "lvs" / f"{inv.name}.lvs.txt").read_text(), wd)
     cut = build(inv)
     cut.rects.remove(next(r for r in cut.on("licon1") if r.net == "A"))
     cut_ext = magic.extract(gds(cut, wd / "cut"), inv.name, wd / "cut" / "ext", log, parasitics=False)
-    lvs.lvs(cut_ext, sch, inv.name, wd / "cut" / "lvs", log)
+    lvs.lvs(cut_ext, sch, inv.name, inv.ports, wd / "cut" / "lvs", log)
     save("netgen/inv_1_contact_removed.lvs.txt", (wd / "cut" / "lvs" / f"{inv.name}.lvs.txt").read_text(), wd)
 
     # ngspice: the inverter's transient check at the typical corner (.meas lines on stdout); the

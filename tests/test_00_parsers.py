@@ -72,7 +72,7 @@ def test_klayout_drc_report_gives_items_with_their_cell_and_place():
 ])
 def test_netgen_report_gives_the_verdict(report, verdict):
     text = fixture(f"netgen/{report}")
-    assert lvs.verdict(text) == verdict
+    assert lvs.netgen_result(text, "acscl_cmos__inv_1", report) == verdict
     assert block_lvs.verdict(text) == verdict
 
 

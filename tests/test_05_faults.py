@@ -3,10 +3,10 @@ targets, by name."""
 import dataclasses
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from acscl import cells as library, netlist
-from acscl.flow import contexts
 from acscl.layout.generate import build
 from acscl.layout.geom import Layout, Rect, write_gds
 from acscl.tech import rule
@@ -23,7 +23,7 @@ def _lvs(lay: Layout, tmp: Path) -> str:
     spec = library.get(lay.name)
     ext = magic.extract(_gds(lay, tmp), lay.name, tmp / "ext", tmp / "log", parasitics=False)
     sch = netlist.write(spec, tmp / "sch.spice")
-    return lvs.lvs(ext, sch, lay.name, tmp / "lvs", tmp / "log")
+    return lvs.lvs(ext, sch, lay.name, spec.ports, tmp / "lvs", tmp / "log")
 
 
 def test_clean_copy_matches(tmp_path):
@@ -72,12 +72,18 @@ def test_inner_node_cut_fails_lvs(tmp_path):
 @pytest.mark.fault("array without taps", "Magic DRC (LU.2/LU.3/nwell.4)")
 @pytest.mark.parametrize("name", ["acscl_cmos__inv_1", "acscl_scl__buf_1"])
 def test_array_without_taps_fires_latchup_rules(tmp_path, name, records, build_dir):
+    """Deliberate test bug: the array context built with an empty, zero-width cell in the tap's
+    place, so its rows abut with no tap (the neighbours: the library's layouts)."""
+    from acscl.flow import _gds_cells, _style_cells, tap_of
+    from acscl.layout.contexts import array
     spec = library.get(name)
-    d = tmp_path / "cell"
-    d.mkdir()
-    write_gds(d / f"{name}.gds", [build(spec).to_gds_cell()])
-    array = contexts(spec, d, build_dir, taps=False)["array"]  # the neighbours: the library's layouts
-    res = drc.check([array], tmp_path / "drc", tmp_path / "log")[array.name]
+    tap = tap_of(spec.style)
+    mixed = [c.name for c in _style_cells(spec.style) if c.kind != "tap"]
+    cells = _gds_cells(sorted({name, *mixed}), build_dir, tmp_path / "neighbours")
+    cells[tap] = (gdstk.Cell("no_tap"), 0.0)
+    lay = array(name, cells, tap, mixed)
+    lay.name = f"ctx_array__{name}__notaps"
+    res = drc.check([lay], tmp_path / "drc", tmp_path / "log")[lay.name]
     assert any("(LU.2)" in why for why in res["magic"]), res["magic"]
     if spec.style == "cmos":
         assert any("(LU.3)" in why or "(nwell.4)" in why for why in res["magic"]), res["magic"]

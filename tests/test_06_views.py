@@ -184,8 +184,9 @@ def test_verilog_views_are_the_golden_models(clean, tmp_path, monkeypatch):
         if s.kind in ("logic", "tie"):
             assert s.model_file.exists(), f"{n}: no golden model to compare its view with"
             assert verilog.strip(text) == s.model_file.read_text(), n
-        else:   # no logic, no golden model: the view is an empty module a netlist may instantiate
-            assert not s.model_file.exists() and re.search(rf"module {n} \(\);\s*endmodule", text), n
+        else:   # no logic, no golden model: the view is a module without a body, with the signal ports
+            ports = ", ".join([f"input {p}" for p in s.inputs] + [f"output {p}" for p in s.outputs])
+            assert not s.model_file.exists() and re.search(rf"module {n} \({ports}\);\s*endmodule", text), n
     # the views compute what the golden models compute (Icarus on each)
     logic = [library.get(n) for n in clean if library.get(n).kind in ("logic", "tie")]
     gold = {s.name: expected(s, vectors(s), tmp_path / "gold" / s.name, tmp_path / "log") for s in logic}
@@ -260,7 +261,8 @@ def test_netlist_views_match_the_extracted_layouts(clean, build_dir, tmp_path):
     pairs = {}
     for n in clean:
         d = cell_dir(n, build_dir)
-        pairs[n] = (d / json.loads((d / "extract.json").read_text())["lvs_netlist"], LIB / "spice" / f"{n}.spice")
+        pairs[n] = (d / json.loads((d / "extract.json").read_text())["lvs_netlist"], LIB / "spice" / f"{n}.spice",
+                    library.get(n).ports)
     res = lvs.lvs_many(pairs, tmp_path, tmp_path / "log")
     assert {n: r for n, r in res.items() if r != "match"} == {}
     # the whole-library file holds the same subcircuits
@@ -268,3 +270,35 @@ def test_netlist_views_match_the_extracted_layouts(clean, build_dir, tmp_path):
     for n in clean:
         sub = (LIB / "spice" / f"{n}.spice").read_text()
         assert sub[sub.index(".SUBCKT"):] in whole, n
+
+
+# ------------------------------------------------------------------ port order
+def test_every_view_lists_the_ports_in_the_spec_order():
+    """LEF pins, the SPICE view's .subckt line, the Liberty's pg_pins and pins, and the Verilog
+    module's ports, each read here from the committed files: in the spec's order (inputs,
+    outputs, power), each view listing the ports it has."""
+    lef_text = (LIB / "lef" / "acscl.lef").read_text()
+    libs = {p.name: p.read_text() for p in LIB.glob("*.lib")}
+    bad = []
+    for n, spec in library.CELLS.items():
+        signals = list(spec.inputs) + list(spec.outputs)
+        body = re.search(rf"^MACRO {n}\n(.*?)^END {n}$", lef_text, re.M | re.S)
+        if body is None:
+            bad.append(f"{n}: no MACRO in the LEF")
+            continue
+        views = {"LEF": re.findall(r"^  PIN (\S+)", body.group(1), re.M)}
+        sp = (LIB / "spice" / f"{n}.spice").read_text()
+        head = re.search(rf"^\.SUBCKT {n}\n((?:\+.*\n)+)", sp, re.M | re.I)
+        views["SPICE"] = head.group(1).replace("+", " ").split() if head else []
+        v = re.search(rf"module {n}\s*\(([^)]*)\)", (LIB / "verilog" / f"{n}.v").read_text())
+        views["Verilog"] = re.findall(r"\b(?:input|output|inout)\s+(?:wire\s+)?(\w+)", v.group(1)) if v else None
+        want = {"LEF": list(spec.ports), "SPICE": list(spec.ports), "Verilog": signals}
+        for f, text in libs.items():
+            cell = re.search(rf"^  cell \({n}\) \{{\n(.*?)^  \}}$", text, re.M | re.S)
+            if cell is None:
+                continue
+            views[f"{f} pg_pin"] = re.findall(r"^    pg_pin \((\w+)\)", cell.group(1), re.M)
+            views[f"{f} pin"] = re.findall(r"^    pin \((\w+)\)", cell.group(1), re.M)
+            want[f"{f} pg_pin"], want[f"{f} pin"] = list(spec.power), signals
+        bad += [f"{n}: {k} lists {views[k]}, the spec {want[k]}" for k in want if views.get(k) != want[k]]
+    assert not bad, "\n".join(bad)

@@ -17,7 +17,7 @@ from . import lvs as L
 from . import merge, place_route as P, sim as S, sta
 
 
-def run(build_dir: Path, progress=print, simulate: bool = True) -> dict:
+def run(build_dir: Path, progress=print) -> dict:
     build_dir = Path(build_dir)
     wd = build_dir / "block"
     wd.mkdir(parents=True, exist_ok=True)
@@ -78,7 +78,7 @@ def run(build_dir: Path, progress=print, simulate: bool = True) -> dict:
 
     # extraction and LVS beside extraction and simulation: each in its folders, with its own log
     with ThreadPoolExecutor(max_workers=2) as ex:
-        for f in [ex.submit(lvs)] + ([ex.submit(sim)] if simulate else []):
+        for f in (ex.submit(lvs), ex.submit(sim)):
             f.result()
 
     t = time.time()

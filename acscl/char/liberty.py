@@ -179,12 +179,9 @@ def axes(spec: CellSpec, corner: Corner, build_dir: Path, ramp: float = 1 / (LEV
     return slews, loads, window, tau
 
 
-EXTRA = ""
-
-
 def preamble(corner: Corner) -> str:
     if corner.style == "cmos":
-        return EXTRA + f"VDD VPWR 0 DC {corner.vdd}\n"
+        return f"VDD VPWR 0 DC {corner.vdd}\n"
     unit = library.get("acscl_scl__buf_1")
     return _stscl_bias(corner, next(x for x in unit.devices if x.g == "A"),
                        [x for x in unit.devices if x.g == "VBN"], next(x for x in unit.devices if x.g == "VBP"))

@@ -28,41 +28,38 @@ def _place(top: gdstk.Cell, cell: gdstk.Cell, width: float, x: float, row: int, 
     top.add(ref)
 
 
-def _row(top, items, row, tap, taps=True):
+def _row(top, items, row, tap):
     """items: list of (gds cell, width, flip). Taps go first, then every tap_pitch_sites."""
     x, since = 0.0, 0.0
     pitch = T.tap_pitch_sites * T.site
     tap_cell, tap_w = tap
-    if taps:
-        _place(top, tap_cell, tap_w, x, row, False)
-        x += tap_w
+    _place(top, tap_cell, tap_w, x, row, False)
+    x += tap_w
     for cell, w, flip in items:
-        if taps and since + w > pitch - tap_w:
+        if since + w > pitch - tap_w:
             _place(top, tap_cell, tap_w, x, row, False)
             x += tap_w
             since = 0.0
         _place(top, cell, w, x, row, flip)
         x += w
         since += w
-    if taps:
-        _place(top, tap_cell, tap_w, x, row, False)
+    _place(top, tap_cell, tap_w, x, row, False)
 
 
 def between_taps(name: str, cells: dict, tap_name: str) -> gdstk.Cell:
     """cells: name -> (gdstk.Cell, width)."""
     top = gdstk.Cell(f"ctx_taps__{name}")
-    _row(top, [(cells[name][0], cells[name][1], False)], 0, cells[tap_name], taps=True)
+    _row(top, [(cells[name][0], cells[name][1], False)], 0, cells[tap_name])
     return top.flatten()
 
 
-def array(name: str, cells: dict, tap_name: str, mixed: list[str], taps: bool = True) -> gdstk.Cell:
-    top = gdstk.Cell(f"ctx_array__{name}" + ("" if taps else "__notaps"))
+def array(name: str, cells: dict, tap_name: str, mixed: list[str]) -> gdstk.Cell:
+    top = gdstk.Cell(f"ctx_array__{name}")
     c, w = cells[name]
     copies = max(4, math.ceil(2 * T.tap_pitch_sites * T.site / w))
     for row in range(3):
-        _row(top, [(c, w, i % 2 == 1) for i in range(copies)], row, cells[tap_name], taps)
+        _row(top, [(c, w, i % 2 == 1) for i in range(copies)], row, cells[tap_name])
     order = list(mixed)
     random.Random(SEED).shuffle(order)
-    _row(top, [(cells[n][0], cells[n][1], i % 2 == 1) for i, n in enumerate(order)], 3,
-         cells[tap_name], taps)
+    _row(top, [(cells[n][0], cells[n][1], i % 2 == 1) for i, n in enumerate(order)], 3, cells[tap_name])
     return top.flatten()

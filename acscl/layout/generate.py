@@ -35,14 +35,25 @@ def build(spec: CellSpec) -> Layout:
     spec.validate()
     _check_widths(spec)
     if spec.kind in ("fill", "spacer"):
-        return frame(spec.name, spec.style, spec.width_sites * T.site, spec.kind)
-    if spec.kind == "decap":
-        return _decap(spec)
-    if spec.kind == "tap":
-        return _tap(spec)
-    if spec.style == "cmos":
-        return _cmos(spec)
-    return _stscl(spec)
+        lay = frame(spec.name, spec.style, spec.width_sites * T.site, spec.kind)
+    elif spec.kind == "decap":
+        lay = _decap(spec)
+    elif spec.kind == "tap":
+        lay = _tap(spec)
+    elif spec.style == "cmos":
+        lay = _cmos(spec)
+    else:
+        lay = _stscl(spec)
+    return _in_port_order(lay, spec)
+
+
+def _in_port_order(lay: Layout, spec: CellSpec) -> Layout:
+    """Pins in the spec's port order: Magic numbers the ports of a GDS in the order of their labels,
+    so the extracted .subckt line, the LEF and the schematic list them alike."""
+    if set(lay.pins) != set(spec.ports):
+        raise LayoutError(spec.name, f"pins {sorted(lay.pins)} are not the spec's ports {sorted(spec.ports)}")
+    lay.pins = {p: lay.pins[p] for p in spec.ports}
+    return lay
 
 
 def _check_widths(spec: CellSpec) -> None:

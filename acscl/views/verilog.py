@@ -47,9 +47,10 @@ def view(spec: CellSpec, lib_dir: Path) -> str:
         model = spec.model_file.read_text()
         src = (f"functional model from acscl/cells/models/{spec.model_file.name} "
                "(the model the extracted simulations are checked against)")
-    else:  # physical-only cells: a module with no ports, so a netlist may instantiate them
-        model = f"module {spec.name} ();\nendmodule\n"
-        src = f"{spec.kind} cell, no logic: an empty module"
+    else:  # physical-only cells: a module with their signal ports (the bias cell's VREF) and no body
+        ports = [f"input {p}" for p in spec.inputs] + [f"output {p}" for p in spec.outputs]
+        model = f"module {spec.name} ({', '.join(ports)});\nendmodule\n"
+        src = f"{spec.kind} cell, no logic: a module without a body"
     lib = typical_lib(spec, lib_dir) if spec.has_logic else None
     if lib is not None:
         lines, note = specify(spec, lib)

@@ -1,4 +1,4 @@
-// acscl_cmos__fill_4: fill cell, no logic: an empty module
+// acscl_cmos__fill_4: fill cell, no logic: a module without a body
 // delays: no timing
 `timescale 1ns / 1ps
 `celldefine

@@ -202,7 +202,12 @@ stick diagram (networkx Euler trails order the diffusion) -> layout (gdstk) -> M
 `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) on the lone cell, the cell between two
 taps and an array (rows R0/MX/R0, cells N and FN, a seeded mixed row, taps every 28 sites) ->
 Magic extraction (LVS and R+C) -> netgen LVS against the Hdl21 netlist ("match uniquely", no
-property errors) -> ngspice on the R+C netlist at every corner, checked against the Verilog model
+property errors; the kit's setup with MOS fingers compared one by one, `acscl/verify/netgen_setup.tcl`,
+so one finger off by more than the kit's W/L tolerance fails even where the parallel sum would
+not), with our own checks beside it: the `.subckt` lines of the extraction and of the schematic list
+the ports in the spec's order (inputs, outputs, power: the order of the LEF, Liberty, Verilog and
+SPICE views), and a layout netlist with no devices fails against a schematic with any (tap and
+fill: equal pins and no device on either side) -> ngspice on the R+C netlist at every corner, checked against the Verilog model
 (Icarus evaluates it).
 
 Run for the whole library (`make`, the landing check: `flow.check_all`), every layout comes first

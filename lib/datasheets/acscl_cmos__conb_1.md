@@ -14,12 +14,12 @@ Notes: HI through a PMOS gated by LO, LO through an NMOS gated by HI
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VPB | INOUT | POWER | nwell | - |
 | HI | OUTPUT | SIGNAL | li1 | gatearea 0.0630, diffarea 0.1092 |
 | LO | OUTPUT | SIGNAL | li1 | gatearea 0.0630, diffarea 0.1092 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VPB | INOUT | POWER | nwell | - |
+| VNB | INOUT | GROUND | pwell | - |
 
 ## Transistors
 

@@ -12,10 +12,10 @@ Function: `filler (no logic)`
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
 | VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
+| VGND | INOUT | GROUND | met1 | - |
 | VPB | INOUT | POWER | nwell | - |
+| VNB | INOUT | GROUND | pwell | - |
 
 ## Transistors
 

@@ -14,12 +14,12 @@ Notes: Y = !(A)
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VPB | INOUT | POWER | nwell | - |
 | A | INPUT | SIGNAL | li1 | gatearea 0.9900 |
 | Y | OUTPUT | SIGNAL | li1 | diffarea 1.1410 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VPB | INOUT | POWER | nwell | - |
+| VNB | INOUT | GROUND | pwell | - |
 
 ## Transistors
 

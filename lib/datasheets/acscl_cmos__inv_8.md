@@ -14,12 +14,12 @@ Notes: Y = !(A)
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VPB | INOUT | POWER | nwell | - |
 | A | INPUT | SIGNAL | li1 | gatearea 1.9800 |
 | Y | OUTPUT | SIGNAL | li1 | diffarea 2.0320 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VPB | INOUT | POWER | nwell | - |
+| VNB | INOUT | GROUND | pwell | - |
 
 ## Transistors
 

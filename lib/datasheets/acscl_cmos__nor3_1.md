@@ -14,14 +14,14 @@ Notes: Y = !(A | B | C)
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VPB | INOUT | POWER | nwell | - |
 | A | INPUT | SIGNAL | li1 | gatearea 0.2475 |
 | B | INPUT | SIGNAL | li1 | gatearea 0.2475 |
 | C | INPUT | SIGNAL | li1 | gatearea 0.2475 |
 | Y | OUTPUT | SIGNAL | li1 | diffarea 0.7778 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VPB | INOUT | POWER | nwell | - |
+| VNB | INOUT | GROUND | pwell | - |
 
 ## Transistors
 

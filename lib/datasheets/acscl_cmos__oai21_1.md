@@ -14,14 +14,14 @@ Notes: Y = !((A1 | A2) & B1)
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VPB | INOUT | POWER | nwell | - |
 | A1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | A2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | B1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | Y | OUTPUT | SIGNAL | li1 | diffarea 0.5325 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VPB | INOUT | POWER | nwell | - |
+| VNB | INOUT | GROUND | pwell | - |
 
 ## Transistors
 

@@ -14,15 +14,15 @@ Notes: Y = !((A1 | A2) & (B1 | B2))
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VPB | INOUT | POWER | nwell | - |
 | A1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | A2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | B1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | B2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | Y | OUTPUT | SIGNAL | li1 | diffarea 0.6816 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VPB | INOUT | POWER | nwell | - |
+| VNB | INOUT | GROUND | pwell | - |
 
 ## Transistors
 

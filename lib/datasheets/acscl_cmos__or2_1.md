@@ -14,13 +14,13 @@ Notes: X = A | B
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VPB | INOUT | POWER | nwell | - |
 | A | INPUT | SIGNAL | li1 | gatearea 0.1590 |
 | B | INPUT | SIGNAL | li1 | gatearea 0.1590 |
 | X | OUTPUT | SIGNAL | li1 | diffarea 0.6022 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VPB | INOUT | POWER | nwell | - |
+| VNB | INOUT | GROUND | pwell | - |
 
 ## Transistors
 

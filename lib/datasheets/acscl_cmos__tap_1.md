@@ -14,8 +14,8 @@ Notes: ptap to VGND, ntap to VPWR; placed every tap_pitch_sites
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
 | VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
 
 ## Transistors
 

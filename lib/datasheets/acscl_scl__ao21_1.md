@@ -14,11 +14,6 @@ Notes: Z = (A1 & A2) | B1; Z_N its complement
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VBN | INOUT | POWER | met1 | - |
-| VBP | INOUT | POWER | met1 | - |
 | A1 | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | A1_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | A2 | INPUT | SIGNAL | li1 | gatearea 0.5200 |
@@ -27,6 +22,11 @@ Notes: Z = (A1 & A2) | B1; Z_N its complement
 | B1_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | Z | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
 | Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VNB | INOUT | GROUND | pwell | - |
+| VBN | INOUT | POWER | met1 | - |
+| VBP | INOUT | POWER | met1 | - |
 
 ## Transistors
 

@@ -14,12 +14,12 @@ Notes: I_REF into VBN; VREF = VDD - V_SW; drives VBN and VBP of a row
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
+| VREF | INPUT | SIGNAL | li1 | gatearea 0.5000 |
 | VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
 | VNB | INOUT | GROUND | pwell | - |
 | VBN | INOUT | POWER | met1 | - |
 | VBP | INOUT | POWER | met1 | - |
-| VREF | INPUT | SIGNAL | li1 | gatearea 0.5000 |
 
 ## Transistors
 

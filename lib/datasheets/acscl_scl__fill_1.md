@@ -14,8 +14,8 @@ Notes: rails and VBN/VBP
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
 | VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
 | VNB | INOUT | GROUND | pwell | - |
 | VBN | INOUT | POWER | met1 | - |
 | VBP | INOUT | POWER | met1 | - |

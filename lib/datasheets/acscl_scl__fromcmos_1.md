@@ -14,14 +14,14 @@ Notes: Z = A from a full-swing input; the inverter and the pair run on the STSCL
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VBN | INOUT | POWER | met1 | - |
-| VBP | INOUT | POWER | met1 | - |
 | A | INPUT | SIGNAL | li1 | gatearea 0.6260 |
 | Z | OUTPUT | SIGNAL | li1 | diffarea 0.8030 |
 | Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.8030 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VNB | INOUT | GROUND | pwell | - |
+| VBN | INOUT | POWER | met1 | - |
+| VBP | INOUT | POWER | met1 | - |
 
 ## Transistors
 

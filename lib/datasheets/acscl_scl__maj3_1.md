@@ -14,11 +14,6 @@ Notes: Z = (A & B) | (A & C) | (B & C); Z_N its complement
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VBN | INOUT | POWER | met1 | - |
-| VBP | INOUT | POWER | met1 | - |
 | A | INPUT | SIGNAL | li1 | gatearea 0.5000 |
 | A_N | INPUT | SIGNAL | li1 | gatearea 0.5000 |
 | B | INPUT | SIGNAL | li1 | gatearea 1.0000 |
@@ -27,6 +22,11 @@ Notes: Z = (A & B) | (A & C) | (B & C); Z_N its complement
 | C_N | INPUT | SIGNAL | li1 | gatearea 0.5000 |
 | Z | OUTPUT | SIGNAL | li1 | diffarea 0.8880 |
 | Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.8880 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VNB | INOUT | GROUND | pwell | - |
+| VBN | INOUT | POWER | met1 | - |
+| VBP | INOUT | POWER | met1 | - |
 
 ## Transistors
 

@@ -14,11 +14,6 @@ Notes: Z = (S & A1) | (~S & A0); Z_N its complement
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VBN | INOUT | POWER | met1 | - |
-| VBP | INOUT | POWER | met1 | - |
 | A0 | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | A0_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | A1 | INPUT | SIGNAL | li1 | gatearea 0.5200 |
@@ -27,6 +22,11 @@ Notes: Z = (S & A1) | (~S & A0); Z_N its complement
 | S_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | Z | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
 | Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VNB | INOUT | GROUND | pwell | - |
+| VBN | INOUT | POWER | met1 | - |
+| VBP | INOUT | POWER | met1 | - |
 
 ## Transistors
 

@@ -14,17 +14,17 @@ Notes: Z = A | B; Z_N its complement
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VBN | INOUT | POWER | met1 | - |
-| VBP | INOUT | POWER | met1 | - |
 | A | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | A_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | B | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | B_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | Z | OUTPUT | SIGNAL | li1 | diffarea 0.6760 |
 | Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VNB | INOUT | GROUND | pwell | - |
+| VBN | INOUT | POWER | met1 | - |
+| VBP | INOUT | POWER | met1 | - |
 
 ## Transistors
 

@@ -14,8 +14,8 @@ Notes: rails only: parts an STSCL row region from a CMOS one (nwell.2a to the is
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
 | VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
 
 ## Transistors
 

@@ -14,8 +14,8 @@ Notes: ptap to VGND; VBN/VBP pass through
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
 | VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
 | VBN | INOUT | POWER | met1 | - |
 | VBP | INOUT | POWER | met1 | - |
 

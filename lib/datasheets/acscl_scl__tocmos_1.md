@@ -14,14 +14,14 @@ Notes: X = A at full swing of the STSCL supply
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VGND | INOUT | GROUND | met1 | - |
-| VPWR | INOUT | POWER | met1 | - |
-| VNB | INOUT | GROUND | pwell | - |
-| VBN | INOUT | POWER | met1 | - |
-| VBP | INOUT | POWER | met1 | - |
 | A | INPUT | SIGNAL | li1 | gatearea 0.5000 |
 | A_N | INPUT | SIGNAL | li1 | gatearea 0.5000 |
 | X | OUTPUT | SIGNAL | li1 | diffarea 0.2268 |
+| VPWR | INOUT | POWER | met1 | - |
+| VGND | INOUT | GROUND | met1 | - |
+| VNB | INOUT | GROUND | pwell | - |
+| VBN | INOUT | POWER | met1 | - |
+| VBP | INOUT | POWER | met1 | - |
 
 ## Transistors
 

@@ -123,7 +123,7 @@ def test_clean_cells_match(nets, tmp_path, cell):
     assert _lvs(tmp_path, cell, *nets[cell]) == "match"
 
 
-@pytest.mark.gate("lvs", "inside:W")
+@pytest.mark.gate("lvs", "inside")
 @pytest.mark.parametrize("side", ["layout", "schematic"])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_w_inside_the_tolerance_still_matches(nets, tmp_path, side, sign):
@@ -172,26 +172,29 @@ def test_size_past_the_tolerance_fails_lvs(nets, tmp_path, name, case, cell, sid
 
 
 # ------------------------------------------------------------------ one finger of several
-FINGER_FAULTS = [
-    ("LVS: one of inv_4's four NMOS fingers 1.5x the tolerance wide, layout side", "single:layout:W",
-     "acscl_cmos__inv_4", "layout", _nmos, "w"),
-    ("LVS: one of inv_4's four PMOS fingers 1.5x the tolerance long, layout side", "single:layout:L",
-     "acscl_cmos__inv_4", "layout", _pmos, "l"),
-    ("LVS: one of buf_1's two tail fingers 1.5x the tolerance wide, schematic side", "single:schematic:W",
-     "acscl_scl__buf_1", "schematic", lambda t: "xMT1" in t, "w"),
-    ("LVS: one of buf_1's two loads 1.5x the tolerance long, schematic side", "single:schematic:L",
-     "acscl_scl__buf_1", "schematic", lambda t: "xML1" in t, "l"),
-]
+def _finger(cell, side, pick, what, key, sign):
+    size = {("w", 1): "wide", ("w", -1): "narrow", ("l", 1): "long", ("l", -1): "short"}[key, sign]
+    return (f"LVS: one of {cell.split('__')[1]}'s {what} 1.5x the tolerance {size}, {side} side",
+            f"single:{side}:{key.upper()}{'+' if sign > 0 else '-'}", cell, side, pick, key, sign)
 
 
-@pytest.mark.parametrize("name, case, cell, side, pick, key", [
+# one finger off while its siblings stay exact: inv_4's four NMOS (W) and PMOS (L) fingers in the
+# extraction, buf_1's two tail fingers (W) and its two loads (L, one finger each) in the schematic
+FINGER_FAULTS = [_finger(c, side, pick, what, key, sign) for sign in (1, -1) for c, side, pick, what, key in (
+    ("acscl_cmos__inv_4", "layout", _nmos, "four NMOS fingers", "w"),
+    ("acscl_cmos__inv_4", "layout", _pmos, "four PMOS fingers", "l"),
+    ("acscl_scl__buf_1", "schematic", lambda t: "xMT1" in t, "two tail fingers", "w"),
+    ("acscl_scl__buf_1", "schematic", lambda t: "xML1" in t, "two loads", "l"))]
+
+
+@pytest.mark.parametrize("name, case, cell, side, pick, key, sign", [
     pytest.param(*f, marks=[pytest.mark.fault(f[0], "LVS alone (a netlist copy)"), pytest.mark.gate("lvs", f[1])],
                  id=f[1]) for f in FINGER_FAULTS])
-def test_one_finger_past_the_tolerance_fails_lvs(nets, tmp_path, name, case, cell, side, pick, key):
+def test_one_finger_past_the_tolerance_fails_lvs(nets, tmp_path, name, case, cell, side, pick, key, sign):
     """The kit's setup adds W over parallel fingers before it compares, so one finger 1.5x the
     tolerance off among two or four still matches there; ours compares finger by finger."""
     lay, sch = nets[cell]
-    f = 1 + PAST * TOL[key]
+    f = 1 + sign * PAST * TOL[key]
     if side == "layout":
         lay = _scale(lay, pick, key, f)
     else:

@@ -21,14 +21,13 @@ from .layout.contexts import array, between_taps
 from .layout.generate import LayoutError, build
 from .layout.geom import write_gds
 from .spec import CellSpec, SpecError
-from .tech import RULES, TEMPLATE as T, corners
-from .verify import drc, lvs as netgen, magic, sim
+from .tech import DRC_CONTEXTS, RULES, TEMPLATE as T, corners
+from .verify import drc, lvs as netgen, magic, sim, verdicts
 from .verify.tools import ToolError, ToolHung
 from .verilog import expected, vectors
 from .views import lef
 
 STAGES = ("netlist", "layout", "drc", "extract", "lvs", "sim")
-LONE_ALLOWED = ("nwell.4", "LU.2", "LU.3")  # a lone cell has no tap; these fire by construction
 BUILD = Path(os.environ.get("ACSCL_BUILD", "build"))
 
 
@@ -141,8 +140,6 @@ def contexts(spec: CellSpec, d: Path, build_dir: Path, taps: bool = True) -> dic
             "array": array(spec.name, cells, tap, mixed, taps=taps)}
 
 
-CONTEXTS = ("lone", "taps", "array")
-
 
 def stage_drc(spec: CellSpec, d: Path, build_dir: Path) -> dict:
     res = drc_cells([spec], build_dir, d / "drc", own={spec.name: d})[spec.name]
@@ -207,18 +204,6 @@ def drc_all(names: list[str], build_dir: Path, pool, sheets: int) -> dict[str, s
     for f in futs:
         errs.update(f.result())
     return errs
-
-
-def drc_verdict(res: dict) -> tuple[bool, list[str]]:
-    """Contexts taps and array: zero errors in both decks. Lone: nothing but LONE_ALLOWED."""
-    bad = []
-    for ctx in CONTEXTS:
-        for deck, errs in res[ctx].items():
-            for why, n in errs.items():
-                if ctx == "lone" and any(f"({r})" in why or why == r for r in LONE_ALLOWED):
-                    continue
-                bad.append(f"{ctx}/{deck}: {why} x{n}")
-    return not bad, bad
 
 
 def stage_extract(spec: CellSpec, d: Path) -> dict:
@@ -316,15 +301,13 @@ def well_ties(spec: CellSpec, d: Path) -> dict:
     gds.parent.mkdir(parents=True, exist_ok=True)
     write_gds(gds, [lay.to_gds_cell()])
     net = magic.extract(gds, lay.name, wd, _log(d), parasitics=False)
-    ports = set(sim.subckt_ports(net, lay.name))
-    ok = all(len({a, b} & ports) == 1 for a, b in want.items())
-    return {"pass": ok, "ports": sorted(ports)}
+    ports = sorted(set(sim.subckt_ports(net, lay.name)))
+    return {"pass": verdicts.well_ties(spec.name, want, ports)[0], "ports": ports}
 
 
-def sim_verdict(res: dict) -> tuple[bool, list[str]]:
-    bad = [f"{k}: margin {v.get('margin')}" if "margin" in v else f"{k}: {v.get('ports')}"
-           for k, v in res.items() if not v.get("pass")]
-    return not bad, bad
+def sim_required(spec: CellSpec) -> list[str]:
+    """What the sim stage judges of a cell: every corner of its style, and a tap's well ties."""
+    return [c.name for c in corners(spec.style)] + (["well_ties"] if spec.kind == "tap" else [])
 
 
 # ------------------------------------------------------------------ driver
@@ -425,7 +408,7 @@ def run_stage(stage: str, name: str, build_dir: Path | None = None, progress=_qu
     except (ToolError, LayoutError, SpecError, ValueError) as e:
         for stale in (d / f"{stage}.json",):  # no result from an earlier run may stand for this one
             stale.unlink(missing_ok=True)
-        raise StageError(name, stage, str(e)) from e
+        raise StageError(name, stage, e.msg if isinstance(e, verdicts.VerdictError) else str(e)) from e
     res["seconds"] = round(time.time() - t0, 2)
     _save(d / f"{stage}.json", res)
     return res
@@ -452,35 +435,54 @@ def check(name: str, build_dir: Path | None = None, progress=print, done: tuple[
                 res = json.loads(saved.read_text())
             else:
                 res = run_stage(stage, name, build_dir, progress)
+            _record(spec, stage, res, rec)
         except StageError as e:
             rec["error"] = {"stage": stage, "message": e.msg.splitlines()[0][:400]}
             if isinstance(e.__cause__, ToolHung):  # no DRC, LVS or simulation result: the tool never ended
                 rec["error"]["hung"] = True
             progress(f"  FAIL {name} {stage}: {rec['error']['message']}")
             return rec
+        except verdicts.VerdictError as e:
+            return _unjudged(rec, e, progress)
         except Exception as e:  # a bug of ours: report it as such, with where it happened
             rec["error"] = {"stage": stage, "message": f"internal error: {e!r}",
                             "where": traceback.format_exc().splitlines()[-3:]}
             progress(f"  FAIL {name} {stage}: internal error {e!r}")
             return rec
-        rec["times"][stage] = res["seconds"]
-        if stage == "layout":
-            rec["width_sites"] = res["width_sites"]
-            rec["access_points"] = res["access_points"]
-        elif stage == "drc":
-            rec["drc"] = {c: res[c] for c in CONTEXTS}
-            rec["magic_drc_errors"] = {c: sum(res[c]["magic"].values()) for c in CONTEXTS}
-            rec["klayout_drc_errors"] = {c: sum(res[c]["klayout"].values()) for c in CONTEXTS}
-            ok, bad = drc_verdict(res)
-            rec["drc_clean"] = ok
-            if not ok:
-                rec["drc_failures"] = bad[:10]
-        elif stage == "lvs":
-            rec["lvs"] = res["lvs"]
-        elif stage == "sim":
-            body = {k: v for k, v in res.items() if k != "seconds"}
-            rec["sim"] = {k: {"pass": v["pass"], "margin": v.get("margin")} for k, v in body.items()}
-            rec["sim_ok"] = sim_verdict(body)[0]
         progress(f"  {name} {stage} done ({res['seconds']:.1f} s)")
-    rec["clean"] = bool(rec.get("drc_clean")) and rec.get("lvs") == "match" and bool(rec.get("sim_ok"))
+    try:
+        rec["clean"] = verdicts.cell(name, rec["drc_clean"], rec["lvs"], rec["sim_ok"])
+    except verdicts.VerdictError as e:
+        return _unjudged(rec, e, progress)
     return rec
+
+
+def _unjudged(rec: dict, e: verdicts.VerdictError, progress) -> dict:
+    """A result a verdict cannot judge (missing or garbled) is the named stage's error."""
+    rec["error"] = {"stage": e.stage, "message": e.msg.splitlines()[0][:400]}
+    progress(f"  FAIL {rec['name']} {e.stage}: {rec['error']['message']}")
+    return rec
+
+
+def _record(spec: CellSpec, stage: str, res: dict, rec: dict) -> None:
+    """A stage's result into the cell's record, judged (verdicts.py) where it is a verdict's input."""
+    rec["times"][stage] = res["seconds"]
+    if stage == "layout":
+        rec["width_sites"] = res["width_sites"]
+        rec["access_points"] = res["access_points"]
+    elif stage == "drc":
+        ok, bad = verdicts.drc(spec.name, res)
+        rec["drc"] = {c: res[c] for c in DRC_CONTEXTS}
+        rec["magic_drc_errors"] = {c: sum(res[c]["magic"].values()) for c in DRC_CONTEXTS}
+        rec["klayout_drc_errors"] = {c: sum(res[c]["klayout"].values()) for c in DRC_CONTEXTS}
+        rec["drc_clean"] = ok
+        if not ok:
+            rec["drc_failures"] = bad[:10]
+    elif stage == "lvs":
+        rec["lvs"] = res["lvs"]
+    elif stage == "sim":
+        body = {k: v for k, v in res.items() if k != "seconds"}
+        ok, _, worst = verdicts.sim(spec.name, body, sim_required(spec))
+        rec["sim"] = {k: {"pass": v["pass"], "margin": v.get("margin")} for k, v in body.items()}
+        rec["sim_ok"] = ok
+        rec["sim_margin"] = worst

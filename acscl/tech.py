@@ -84,6 +84,12 @@ GRID = 0.005  # manufacturing grid (offgrid checks)
 # shape stays on GRID): beyond the reach of every rule of either deck (the largest distance in
 # the kit's KLayout deck is 4 um, Magic's latch-up rules LU.2/LU.3 reach 15 um).
 DRC_SHEET_GAP = 20.0
+# The DRC verdict: every cell is checked alone, between two taps and in an array, by both decks;
+# each context must be clean in both, except that the lone cell (no tap) may show the rules that
+# fire there by construction.
+DRC_CONTEXTS = ("lone", "taps", "array")
+DRC_DECKS = ("magic", "klayout")
+DRC_LONE_ALLOWED = ("nwell.4", "LU.2", "LU.3")
 
 
 def snap(v: float) -> float:
@@ -295,9 +301,17 @@ class SimRules:
     stscl_min_swing: float = 0.8       # |dV| >= 0.8 V_SW
     stscl_settle_taus: float = 20.0    # each vector held 20 x (V_SW / I_SS) x 10 fF
     conb_margin: float = 0.010         # conb: HI within 10 mV of VPWR, LO within 10 mV of VGND
-    tap_max_ohm: float = 1000.0        # tap: rail to well/substrate tie below 1 kOhm
+    supply_max_current: float = 1e-12  # tap, fill, spacer, decap: |I_VDD| below 1 pA (no rail-to-rail path)
+    # A tap's rail-to-well resistance has no pass mark: this flow cannot measure it. Magic 8.3.629
+    # extracts the tap to its two rails and a capacitor; with the wells labelled, its LVS
+    # extraction joins each well and its rail into one node (.ext: equiv "VPB" "VPWR"), and its
+    # resistance extraction (extresist) of that layout ends on signal 11. The tap's check is
+    # that join (flow.well_ties). Magic does give a well resistance from a well pin to a device's
+    # body (inv_1's R+C netlist: 667 Ohm on VPB), a path with no tap in it.
     bias_current_tol: float = 0.05     # replica bias: a gate's tail within 5% of I_REF
     bias_swing_tol: float = 0.10       # and its swing within 10% of V_SW (DC, the bias cell extracted)
+    stscl_floor_nut: float = 4.0       # STSCL report: a stage's swing above 4 n U_T of its pair
+    stscl_min_gain: float = 1.0        # and its small-signal gain above 1
     threads: int = 1                   # per ngspice run: the pool runs one ngspice per core, and a
                                        # result must not depend on how many threads shared a run
 

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import cells as library
-from ..flow import BUILD, cell_dir, check, drc_verdict, run_stage, sim_verdict
+from ..flow import BUILD, cell_dir, check, run_stage, sim_required
 from ..spec import CellSpec
 from ..tech import CORNERS, TEMPLATE as T, Corner, corners
 from ..verilog import expected, logical_inputs, vectors
@@ -26,6 +26,7 @@ from .nldm import (LEAD, LEVELS, STEPS, Arc, Bench, Driver, Pin, deck, interpola
                    run_loop, run_raw, shape_of)
 from .stscl_report import out_cap
 from ..verify.sim import _stscl_bias, subckt_ports
+from ..verify import verdicts
 from ..verify.tools import ToolError
 
 # ------------------------------------------------------------------ the one table
@@ -522,9 +523,8 @@ def ensure(names: list[str], build_dir: Path, progress=print) -> dict[str, bool]
             continue
         drc = json.loads((d / "drc.json").read_text())
         sim = json.loads((d / "sim.json").read_text())
-        out[n] = (drc_verdict({k: v for k, v in drc.items() if k != "seconds"})[0]
-                  and json.loads((d / "lvs.json").read_text())["lvs"] == "match"
-                  and sim_verdict({k: v for k, v in sim.items() if k != "seconds"})[0])
+        out[n] = verdicts.cell(n, verdicts.drc(n, drc)[0], json.loads((d / "lvs.json").read_text()).get("lvs"),
+                               verdicts.sim(n, sim, sim_required(library.get(n)))[0])
     return out
 
 

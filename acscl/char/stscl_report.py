@@ -18,6 +18,7 @@ from .. import netlist as schematic
 from ..flow import BUILD, bias_files, cell_dir
 from ..report import spec_hash as _hash, twin
 from ..tech import RULES, SIM, STSCL_VDD, STSCL_VSW, TEMPLATE, corners
+from ..verify import verdicts
 from ..verify.sim import _header, bias_sources, inst, run_deck, subckt_ports
 from .bench import sensitizing
 from .devices import slope_factor, ut
@@ -37,7 +38,7 @@ def spec_hash() -> str:
     the STSCL corners and pass marks, and the code of the bench."""
     return _hash([library.get(n) for n, c in library.CELLS.items() if c.style == "stscl"],
                  sorted((r.name, r.value) for r in RULES.values()), TEMPLATE, corners("stscl"), SIM,
-                 modules=("char/stscl_report.py", "char/devices.py", "verify/sim.py", "flow.py"))
+                 modules=("char/stscl_report.py", "char/devices.py", "verify/sim.py", "verify/verdicts.py", "flow.py"))
 
 
 def out_cap(rc: Path, net: str) -> float:
@@ -177,18 +178,17 @@ quit
     c_l = c_out + c_load
     tau = vsw / iss * c_l
     delays = [x for x in (vals.get("d_up"), vals.get("d_dn")) if x is not None]
-    swing = min(abs(vals.get("sw_hi", 0)), abs(vals.get("sw_lo", 0)))
-    chain = min(abs(vals.get("ch_hi", 0)), abs(vals.get("ch_lo", 0)))
     if n is None:
         n = slope_factor(corner, pair.w, pair.l, wd / "fit", wd / "log")["n"]
-    floor = float(4 * n * ut(corner.temp))
+    swing_ok, swing, floor = verdicts.stscl_swing(name, corner.name, vsw, n * ut(corner.temp),
+                                                  vals.get("sw_hi"), vals.get("sw_lo"))
+    chain_ok, chain = verdicts.stscl_chain(name, corner.name, vsw, vals.get("ch_hi"), vals.get("ch_lo"))
     return {"cell": name, "corner": corner.name, "iss": iss, "vdd": vdd, "vsw": vsw, "swing": swing, "floor": floor,
-            "swing_ok": bool(swing >= SIM.stscl_min_swing * vsw and swing > floor),
+            "swing_ok": swing_ok,
             "delay": sum(delays) / len(delays) if delays else None, "tau": tau, "c_out": c_out,
             "c_load": c_load, "power": vdd * (vals.get("icell") or iss), "gain": vals.get("gain"),
-            "chain_swing": chain,
-            "chain_ok": bool(chain >= SIM.stscl_min_swing * vsw and vals.get("ch_hi", 0) * vals.get("ch_lo", 0) < 0),
-            "gain_ok": bool((vals.get("gain") or 0) > 1)}
+            "chain_swing": chain, "chain_ok": chain_ok,
+            "gain_ok": verdicts.stscl_gain(name, corner.name, vals.get("gain"))}
 
 
 def _timed(*job) -> tuple[dict, float]:

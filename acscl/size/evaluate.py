@@ -9,6 +9,7 @@ from pathlib import Path
 
 from .. import flow
 from ..tech import corners
+from ..verify import verdicts
 from ..verify.tools import ToolError, tool_seconds
 from ..verilog import expected, vectors
 from .bench import run_batch
@@ -53,7 +54,7 @@ def checks(name: str, x: dict, build_dir: str) -> dict:
                 rec["width_sites"], rec["access_points"] = lay["width_sites"], lay["access_points"]
             elif stage == "drc":
                 res = flow.stage_drc(spec, d, build_dir)
-                ok, bad = flow.drc_verdict(res)
+                ok, bad = verdicts.drc(spec.name, res)
                 if not ok:
                     raise ValueError("DRC: " + "; ".join(bad[:4]))
             elif stage == "extract":

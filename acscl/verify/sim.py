@@ -1,11 +1,10 @@
 """ngspice benches on the extracted R+C netlist, checked against the Verilog model.
 
-CMOS: every input vector, stated input slew, FO4 of the library inverter; an output passes when it
-is beyond 10%/90% of the rail a stated time after its input's 50% point. STSCL: differential
-inputs at VDD and VDD - V_SW, FO4 of the library buffer; the differential output must have the
-model's sign and |dV| >= 0.8 V_SW at the end of each vector. Bias comes from ideal loops around a
-schematic replica (tail current = I_SS) and a replica load (drop = V_SW at I_SS).
-ngspice's output is parsed here and nowhere else."""
+CMOS: every input vector, stated input slew, FO4 of the library inverter; each output is measured
+a stated time after its input's 50% point. STSCL: differential inputs at VDD and VDD - V_SW, FO4
+of the library buffer; each differential output is measured at the end of each vector. Bias comes
+from ideal loops around a schematic replica (tail current = I_SS) and a replica load (drop = V_SW
+at I_SS). ngspice's output is parsed here and nowhere else; verdicts.py judges what is measured."""
 from __future__ import annotations
 
 import functools
@@ -15,6 +14,7 @@ from pathlib import Path
 
 from ..spec import CellSpec
 from ..tech import SIM, Corner
+from . import verdicts
 from .tools import ToolError, pdk_file, run
 
 LIB = "libs.tech/combined/sky130.lib.spice"
@@ -149,25 +149,9 @@ def cmos_tran(spec: CellSpec, corner: Corner, rc: Path, inv_sch: Path, inv_name:
             deck += f".meas tran {o}_{k} FIND v({o}) AT={t:.6g}\n"
     deck += f".tran {settle / 100:.4g} {len(vecs) * hold:.6g}\n.end\n"
     vals = run_deck(deck, cwd, log, f"tran_{corner.name}")
-    lo, hi = SIM.cmos_levels
-    margins, detail = [], []
-    for k, e in enumerate(exp):
-        row = {}
-        for o in spec.outputs:
-            key = f"{o}_{k}".lower()
-            if key not in vals:
-                raise ToolError(f"ngspice: {spec.name} {corner.name}: no measurement {key}")
-            v = vals[key] / vdd
-            row[o] = round(v * vdd, 4)
-            if e[o] == "1":
-                margins.append(v - hi)
-            elif e[o] == "0":
-                margins.append(lo - v)
-            else:
-                raise ToolError(f"{spec.name}: Verilog model gives {e[o]!r} for {o} at vector {vecs[k]}")
-        detail.append(row)
-    m = min(margins)
-    return SimResult(m >= 0, round(m, 4), detail)
+    levels = [{o: vals.get(f"{o}_{k}".lower()) for o in spec.outputs} for k in range(len(vecs))]
+    ok, m = verdicts.cmos(spec.name, corner.name, vdd, list(spec.outputs), exp, levels)
+    return SimResult(ok, round(m, 4), [{o: round(v, 4) for o, v in row.items()} for row in levels])
 
 
 def _stscl_bias(corner: Corner, pair, tail, load) -> str:
@@ -245,30 +229,17 @@ def stscl_tran(spec: CellSpec, corner: Corner, rc: Path, ref_sch: Path, ref_name
     deck += f".meas tran iss FIND i(VSD) AT={hold / 2:.6g}\n"
     deck += f".tran {hold / 400:.4g} {len(vecs) * hold:.6g}\n.end\n"
     vals = run_deck(deck, cwd, log, f"tran_{corner.name}")
-    margins, detail = [], []
-    lo, hi = SIM.cmos_levels
-    for k, e in enumerate(exp):
-        row = {}
-        for o in [o for o in spec.outputs if o in spec.single]:
-            v = vals.get(f"{o}_{k}".lower())
-            if v is None:
-                raise ToolError(f"ngspice: {spec.name} {corner.name}: no measurement {o}_{k}")
-            row[o] = round(v, 4)
-            margins.append(v / vdd - hi if e[o] == "1" else lo - v / vdd)
-        for o in diff_outs:
-            key = f"{o}_{k}".lower()
-            if key not in vals:
-                raise ToolError(f"ngspice: {spec.name} {corner.name}: no measurement {key}")
-            dv = vals[key] - vals[f"{o}_n_{k}".lower()]
-            row[o] = round(dv, 4)
-            if e[o] not in ("0", "1"):
-                raise ToolError(f"{spec.name}: Verilog model gives {e[o]!r} for {o} at vector {vecs[k]}")
-            sign = 1 if e[o] == "1" else -1
-            margins.append(sign * dv / vsw - SIM.stscl_min_swing)
-        detail.append(row)
+    single_outs = [o for o in spec.outputs if o in spec.single]
+
+    def diff(o, k):
+        p, n = vals.get(f"{o}_{k}".lower()), vals.get(f"{o}_n_{k}".lower())
+        return None if p is None or n is None else p - n
+    levels = [{**{o: vals.get(f"{o}_{k}".lower()) for o in single_outs}, **{o: diff(o, k) for o in diff_outs}}
+              for k in range(len(vecs))]
+    ok, m = verdicts.stscl(spec.name, corner.name, vdd, vsw, diff_outs, single_outs, exp, levels)
+    detail = [{o: round(v, 4) for o, v in row.items()} for row in levels]
     detail.append({"VBN": vals.get("vbn"), "VBP": vals.get("vbp"), "I_cell": vals.get("iss")})
-    m = min(margins)
-    return SimResult(m >= 0, round(m, 4), detail)
+    return SimResult(ok, round(m, 4), detail)
 
 
 def dc_tie(spec: CellSpec, corner: Corner, rc: Path, inv_sch: Path, inv_name: str, cwd: Path, log: Path) -> SimResult:
@@ -289,12 +260,13 @@ def dc_tie(spec: CellSpec, corner: Corner, rc: Path, inv_sch: Path, inv_name: st
     if "v(hi)" not in v or "v(lo)" not in v:
         raise ToolError(f"ngspice: {spec.name} {corner.name}: no operating point printed")
     hi, lo = v["v(hi)"], v["v(lo)"]
-    m = min(SIM.conb_margin - (vdd - hi), SIM.conb_margin - lo)
-    return SimResult(m >= 0, round(m, 6), [{"HI": hi, "LO": lo}])
+    ok, m = verdicts.conb(spec.name, corner.name, vdd, hi, lo)
+    return SimResult(ok, round(m, 6), [{"HI": hi, "LO": lo}])
 
 
 def dc_supply(spec: CellSpec, corner: Corner, rc: Path, cwd: Path, log: Path) -> SimResult:
-    """tap and fill: no path between the rails (supply current below 1 pA at the corner's VDD)."""
+    """tap, fill, spacer, decap: the supply current at the corner's VDD (no path between the rails:
+    verdicts.supply)."""
     deck = _header(corner, [rc]) + f"VDD VPWR 0 DC {corner.vdd}\n"
     nets = {"VPWR": "VPWR", "VGND": "0", "VPB": "VPWR", "VNB": "0", "VBN": "0", "VBP": "VPWR"}
     deck += inst("DUT", spec.name, subckt_ports(rc, spec.name), nets)
@@ -303,9 +275,8 @@ def dc_supply(spec: CellSpec, corner: Corner, rc: Path, cwd: Path, log: Path) ->
     v = printed(p.stdout)
     if "i(vdd)" not in v:
         raise ToolError(f"ngspice: {spec.name} {corner.name}: no supply current printed")
-    i = abs(v["i(vdd)"])
-    limit = 1e-12
-    return SimResult(i < limit, round((limit - i) / limit, 4), [{"I_VDD": i}])
+    ok, m = verdicts.supply(spec.name, corner.name, v["i(vdd)"])
+    return SimResult(ok, round(m, 4), [{"I_VDD": abs(v["i(vdd)"])}])
 
 
 def bias_sources(corner: Corner, bias_rc: Path, bias_name: str, decap: tuple[Path, str] | None = None) -> str:
@@ -332,9 +303,12 @@ def dc_bias(spec: CellSpec, corner: Corner, rc: Path, unit_sch: Path, unit_name:
                   "VBN": "VBN", "VBP": "VBP"})
     deck += ".control\nop\nprint v(VBN) v(VBP) v(Z) v(Z_N) i(VDDG)\n.endc\n.end\n"
     v = _op(deck, cwd, log, f"dc_{corner.name}", spec.name, corner.name)
-    i_tail, swing = abs(v["i(vddg)"]), v["v(z)"] - v["v(z_n)"]
-    m = min(SIM.bias_current_tol - abs(i_tail / iss - 1), SIM.bias_swing_tol - abs(swing / vsw - 1))
-    return SimResult(m >= 0, round(m, 4), [{"VBN": v["v(vbn)"], "VBP": v["v(vbp)"], "I_tail": i_tail,
+    missing = [k for k in ("v(vbn)", "v(vbp)", "v(z)", "v(z_n)", "i(vddg)") if k not in v]
+    if missing:
+        raise ToolError(f"ngspice: {spec.name} {corner.name}: no {', '.join(missing)} printed")
+    i_tail, swing = -v["i(vddg)"], v["v(z)"] - v["v(z_n)"]  # ngspice: a source's current flows + to -
+    ok, m = verdicts.bias(spec.name, corner.name, iss, vsw, i_tail, swing)
+    return SimResult(ok, round(m, 4), [{"VBN": v["v(vbn)"], "VBP": v["v(vbp)"], "I_tail": i_tail,
                                             "I_tail/I_SS": round(i_tail / iss, 4), "swing": round(swing, 4),
                                             "swing/V_SW": round(swing / vsw, 4)}])
 

@@ -1,0 +1,282 @@
+"""Every pass/fail verdict of the cell flow and of the STSCL report, each a pure function of the
+numbers measured (no tool runs, no files): the measuring code measures and calls these. Every
+limit is a named value of tech.py. An input that is missing or garbled (an absent context or deck,
+an empty table, fewer vectors than expected, None, NaN, a non-number) is never judged: it raises
+a VerdictError naming the cell, the stage and the input. GATES lists every verdict with its limit,
+where it lives, the sides and terms it judges and the items it judges them over (reports/gates.md,
+written by the test summary, shows each one's tested cases)."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from ..tech import DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, SIM
+
+
+class VerdictError(ValueError):
+    """An input a verdict cannot judge; the flow records it as the named stage's error."""
+
+    def __init__(self, cell: str, stage: str, input: str, why: str):
+        self.cell, self.stage, self.input, self.why = cell, stage, input, why
+        self.msg = f"{input}: {why}"
+        super().__init__(f"{cell}: {stage}: {self.msg}")
+
+
+def _number(cell: str, stage: str, what: str, v) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise VerdictError(cell, stage, what, f"not a number: {v!r}")
+    if not math.isfinite(v):
+        raise VerdictError(cell, stage, what, f"not a finite number: {v!r}")
+    return float(v)
+
+
+def _positive(cell: str, stage: str, what: str, v) -> float:
+    x = _number(cell, stage, what, v)
+    if x <= 0:
+        raise VerdictError(cell, stage, what, f"not above zero: {v!r}")
+    return x
+
+
+def _table(cell: str, stage: str, what: str, v, empty: bool = False) -> dict:
+    if v is None:
+        raise VerdictError(cell, stage, what, "no result")
+    if not isinstance(v, dict):
+        raise VerdictError(cell, stage, what, f"not a table: {v!r}")
+    if not v and not empty:
+        raise VerdictError(cell, stage, what, "empty")
+    return v
+
+
+def _names(cell: str, stage: str, what: str, v) -> list:
+    if not isinstance(v, (list, tuple)) or not v:
+        raise VerdictError(cell, stage, what, f"no names: {v!r}")
+    return list(v)
+
+
+# ------------------------------------------------------------------ drc
+def lone_allowed(rule: str) -> bool:
+    """A rule the lone cell may show: Magic names it in parentheses, KLayout by its name."""
+    return any(f"({r})" in rule or rule == r for r in DRC_LONE_ALLOWED)
+
+
+def drc(cell: str, res: dict) -> tuple[bool, list[str]]:
+    """res[context][deck][rule] = error count, for every context of DRC_CONTEXTS and deck of
+    DRC_DECKS (other keys, e.g. the run's seconds, are not judged): every count zero, but in the
+    lone context the rules of DRC_LONE_ALLOWED. Returns (clean, the failures)."""
+    _table(cell, "drc", "result", res)
+    bad = []
+    for ctx in DRC_CONTEXTS:
+        decks = _table(cell, "drc", f"context {ctx}", res.get(ctx))
+        for deck in DRC_DECKS:
+            errs = _table(cell, "drc", f"{ctx}/{deck}", decks.get(deck), empty=True)
+            for rule, n in errs.items():
+                if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+                    raise VerdictError(cell, "drc", f"{ctx}/{deck}/{rule}", f"not a count: {n!r}")
+                if n and not (ctx == "lone" and lone_allowed(rule)):
+                    bad.append(f"{ctx}/{deck}: {rule} x{n}")
+    return not bad, bad
+
+
+# ------------------------------------------------------------------ sim: logic levels
+def _outputs(cell: str, corner: str, outputs: list[str], exp: list[dict], levels: list[dict], margin) -> float:
+    """The worst of margin(output, expected bit, level) over every vector and output."""
+    _names(cell, "sim", f"{corner}/outputs", outputs)
+    if not isinstance(exp, list) or not exp:
+        raise VerdictError(cell, "sim", f"{corner}/expected", f"no vectors: {exp!r}")
+    if not isinstance(levels, list) or len(levels) != len(exp):
+        n = len(levels) if isinstance(levels, list) else levels
+        raise VerdictError(cell, "sim", f"{corner}/levels", f"{n} vectors measured, {len(exp)} expected")
+    margins = []
+    for k, (e, row) in enumerate(zip(exp, levels)):
+        _table(cell, "sim", f"{corner}/expected/vector {k}", e)
+        _table(cell, "sim", f"{corner}/levels/vector {k}", row)
+        for o in outputs:
+            bit = e.get(o)
+            if bit not in ("0", "1"):
+                raise VerdictError(cell, "sim", f"{corner}/vector {k}/{o}", f"the Verilog model gives {bit!r}")
+            margins.append(margin(o, bit, _number(cell, "sim", f"{corner}/vector {k}/{o}", row.get(o))))
+    return min(margins)
+
+
+def _rail(bit: str, v: float, vdd: float) -> float:
+    """A full-swing level's margin, as a fraction of the rail: past 90% for a 1, below 10% for a 0."""
+    lo, hi = SIM.cmos_levels
+    return v / vdd - hi if bit == "1" else lo - v / vdd
+
+
+def cmos(cell: str, corner: str, vdd: float, outputs: list[str], exp: list[dict], levels: list[dict]) -> tuple[bool, float]:
+    """CMOS outputs (levels[vector][output], V) against the Verilog model's bits (exp): each past
+    SIM.cmos_levels of the rail. Returns (pass, worst margin over vectors and outputs, fraction of
+    the rail)."""
+    vdd = _positive(cell, "sim", f"{corner}/VDD", vdd)
+    m = _outputs(cell, corner, outputs, exp, levels, lambda o, bit, v: _rail(bit, v, vdd))
+    return m >= 0, m
+
+
+def stscl(cell: str, corner: str, vdd: float, vsw: float, diff: list[str], single: list[str],
+          exp: list[dict], levels: list[dict]) -> tuple[bool, float]:
+    """STSCL outputs against the Verilog model's bits: a differential output (levels: V(o) -
+    V(o_N)) of the model's sign and at least SIM.stscl_min_swing V_SW, a single-ended one (a
+    converter's, levels: V) past SIM.cmos_levels of VDD. Returns (pass, worst margin over vectors
+    and outputs: of V_SW for a differential output, of VDD for a single-ended one)."""
+    vdd = _positive(cell, "sim", f"{corner}/VDD", vdd)
+    vsw = _positive(cell, "sim", f"{corner}/V_SW", vsw)
+    if not isinstance(diff, list) or not isinstance(single, list):
+        raise VerdictError(cell, "sim", f"{corner}/outputs", f"not lists: {diff!r}, {single!r}")
+
+    def margin(o, bit, v):
+        if o in single:
+            return _rail(bit, v, vdd)
+        return (1 if bit == "1" else -1) * v / vsw - SIM.stscl_min_swing
+    m = _outputs(cell, corner, diff + single, exp, levels, margin)
+    return m >= 0, m
+
+
+# ------------------------------------------------------------------ sim: DC tests
+def conb(cell: str, corner: str, vdd: float, hi: float, lo: float) -> tuple[bool, float]:
+    """conb: HI within SIM.conb_margin of VPWR and LO within it of VGND, either way. Returns
+    (pass, worst margin, V)."""
+    vdd = _positive(cell, "sim", f"{corner}/VDD", vdd)
+    hi = _number(cell, "sim", f"{corner}/HI", hi)
+    lo = _number(cell, "sim", f"{corner}/LO", lo)
+    m = min(SIM.conb_margin - abs(vdd - hi), SIM.conb_margin - abs(lo))
+    return m >= 0, m
+
+
+def supply(cell: str, corner: str, i_vdd: float) -> tuple[bool, float]:
+    """No path between the rails: |I_VDD| below SIM.supply_max_current, either sign. Returns
+    (pass, margin as a fraction of the limit)."""
+    i = abs(_number(cell, "sim", f"{corner}/I_VDD", i_vdd))
+    return i < SIM.supply_max_current, (SIM.supply_max_current - i) / SIM.supply_max_current
+
+
+def bias(cell: str, corner: str, iss: float, vsw: float, i_tail: float, swing: float) -> tuple[bool, float]:
+    """Replica bias: a biased gate's tail current within SIM.bias_current_tol of I_SS and its swing
+    within SIM.bias_swing_tol of V_SW, above or below. Returns (pass, the worse of the two margins,
+    each a fraction of its target)."""
+    iss = _positive(cell, "sim", f"{corner}/I_SS", iss)
+    vsw = _positive(cell, "sim", f"{corner}/V_SW", vsw)
+    i_tail = _number(cell, "sim", f"{corner}/I_tail", i_tail)
+    swing = _number(cell, "sim", f"{corner}/swing", swing)
+    m = min(SIM.bias_current_tol - abs(i_tail / iss - 1), SIM.bias_swing_tol - abs(swing / vsw - 1))
+    return m >= 0, m
+
+
+def well_ties(cell: str, want: dict[str, str], ports: list[str]) -> tuple[bool, list[str]]:
+    """A tap's extraction with its wells labelled: each rail of want joined to its well, i.e. one
+    node that carries one of the two names as its port. Returns (pass, the rails left apart)."""
+    _table(cell, "sim", "well_ties/rails", want)
+    names = set(_names(cell, "sim", "well_ties/ports", ports))
+    bad = []
+    for rail, well in want.items():
+        n = len({rail, well} & names)
+        if n == 0:
+            raise VerdictError(cell, "sim", f"well_ties/{rail}", f"neither {rail} nor {well} is a port of the extraction")
+        if n == 2:
+            bad.append(f"{rail} apart from {well}")
+    return not bad, bad
+
+
+def sim(cell: str, res: dict, required: list[str]) -> tuple[bool, list[str], float | None]:
+    """The sim stage's results by corner (and a tap's well ties), each {"pass", "margin"}: every
+    required one there, passing, its margin (where it has one) at or above zero. Other keys are
+    not judged. Returns (pass, the failures, the worst margin over corners)."""
+    _table(cell, "sim", "result", res)
+    bad, margins = [], {}
+    for k in _names(cell, "sim", "required", required):
+        v = _table(cell, "sim", k, res.get(k))
+        ok = v.get("pass")
+        if not isinstance(ok, bool):
+            raise VerdictError(cell, "sim", f"{k}/pass", f"not true or false: {ok!r}")
+        if "margin" in v:
+            margins[k] = _number(cell, "sim", f"{k}/margin", v["margin"])
+            ok = ok and margins[k] >= 0
+        if not ok:
+            bad.append(f"{k}: margin {margins[k]}" if k in margins else f"{k}: {v.get('ports')}")
+    worst = min(margins.values()) if margins else None
+    return not bad, bad, worst
+
+
+# ------------------------------------------------------------------ the STSCL report
+def stscl_swing(cell: str, corner: str, vsw: float, n_ut: float, sw_hi: float, sw_lo: float) -> tuple[bool, float, float]:
+    """One stage's settled differential output after each edge: the lesser magnitude above
+    SIM.stscl_floor_nut n U_T (n_ut: n U_T of the pair) and at least SIM.stscl_min_swing V_SW.
+    Returns (pass, the swing, the floor)."""
+    stage = "stscl_report"
+    vsw = _positive(cell, stage, f"{corner}/V_SW", vsw)
+    floor = SIM.stscl_floor_nut * _positive(cell, stage, f"{corner}/n U_T", n_ut)
+    swing = min(abs(_number(cell, stage, f"{corner}/swing hi", sw_hi)), abs(_number(cell, stage, f"{corner}/swing lo", sw_lo)))
+    return swing >= SIM.stscl_min_swing * vsw and swing > floor, swing, floor
+
+
+def stscl_gain(cell: str, corner: str, gain: float) -> bool:
+    """The largest small-signal gain about the crossing above SIM.stscl_min_gain."""
+    return _number(cell, "stscl_report", f"{corner}/gain", gain) > SIM.stscl_min_gain
+
+
+def stscl_chain(cell: str, corner: str, vsw: float, ch_hi: float, ch_lo: float) -> tuple[bool, float]:
+    """The 8-stage chain's last differential output after the rise and after the fall: opposite
+    signs, each at least SIM.stscl_min_swing V_SW. Returns (pass, the lesser magnitude)."""
+    stage = "stscl_report"
+    vsw = _positive(cell, stage, f"{corner}/V_SW", vsw)
+    hi = _number(cell, stage, f"{corner}/chain hi", ch_hi)
+    lo = _number(cell, stage, f"{corner}/chain lo", ch_lo)
+    level = min(abs(hi), abs(lo))
+    return level >= SIM.stscl_min_swing * vsw and hi * lo < 0, level
+
+
+# ------------------------------------------------------------------ the cell
+def cell(name: str, drc_clean: bool, lvs: str, sim_pass: bool) -> bool:
+    """Clean: the DRC verdict clean, LVS "match", the sim verdict passing at every corner."""
+    for what, v in (("drc", drc_clean), ("sim", sim_pass)):
+        if not isinstance(v, bool):
+            raise VerdictError(name, "cell", what, f"no verdict: {v!r}")
+    if not isinstance(lvs, str):
+        raise VerdictError(name, "cell", "lvs", f"no result: {lvs!r}")
+    return drc_clean and lvs == "match" and sim_pass
+
+
+# ------------------------------------------------------------------ the table of gates
+@dataclass(frozen=True)
+class Gate:
+    limit: dict          # tech.py name -> value
+    where: str           # module:function
+    sides: tuple         # the ways past the limit that fail
+    terms: tuple = ()    # the quantities judged, each on every side
+    items: tuple = ()    # what the verdict takes its worst over, or requires all of
+    what: str = ""
+
+
+_V = "acscl/verify/verdicts.py"
+GATES: dict[str, Gate] = {
+    "drc": Gate({"DRC_CONTEXTS": DRC_CONTEXTS, "DRC_DECKS": DRC_DECKS, "DRC_LONE_ALLOWED": DRC_LONE_ALLOWED},
+                f"{_V}:drc", ("high",), ("tapped", "lone"), ("context", "deck", "rule"),
+                "error count above zero; in the lone context, above zero for a rule not allowed there"),
+    "sim.cmos": Gate({"SIM.cmos_levels": SIM.cmos_levels}, f"{_V}:cmos", ("short",), ("1", "0"),
+                     ("corner", "vector", "output"), "output short of 90% (a 1) or 10% (a 0) of the rail"),
+    "sim.stscl": Gate({"SIM.stscl_min_swing": SIM.stscl_min_swing, "SIM.cmos_levels": SIM.cmos_levels},
+                      f"{_V}:stscl", ("short",), ("diff1", "diff0", "single1", "single0"),
+                      ("corner", "vector", "output"),
+                      "differential output short of the model's sign x 0.8 V_SW; single-ended short of 90% / 10% of VDD"),
+    "conb": Gate({"SIM.conb_margin": SIM.conb_margin}, f"{_V}:conb", ("low", "high"), ("HI", "LO"), ("corner",),
+                 "HI farther than the margin from VPWR, LO farther from VGND"),
+    "supply": Gate({"SIM.supply_max_current": SIM.supply_max_current}, f"{_V}:supply", ("high",),
+                   ("positive", "negative"), ("corner",), "|I_VDD| at or above the limit"),
+    "bias": Gate({"SIM.bias_current_tol": SIM.bias_current_tol, "SIM.bias_swing_tol": SIM.bias_swing_tol},
+                 f"{_V}:bias", ("low", "high"), ("current", "swing"), ("corner",),
+                 "tail current off I_SS, or swing off V_SW, by more than its tolerance"),
+    "well_ties": Gate({}, f"{_V}:well_ties", ("apart",), ("VPWR", "VGND"), ("pin",),
+                      "a rail and its well two nodes of the extraction"),
+    "sim": Gate({}, f"{_V}:sim", ("fail",), (), ("corner",), "a corner (or a tap's well ties) failing or missing"),
+    "stscl.swing": Gate({"SIM.stscl_floor_nut": SIM.stscl_floor_nut, "SIM.stscl_min_swing": SIM.stscl_min_swing},
+                        f"{_V}:stscl_swing", ("low",), ("floor", "v_sw"), ("edge",),
+                        "the lesser settled swing at or below 4 n U_T, or below 0.8 V_SW"),
+    "stscl.gain": Gate({"SIM.stscl_min_gain": SIM.stscl_min_gain}, f"{_V}:stscl_gain", ("low",), (), (),
+                       "gain at or below 1"),
+    "stscl.chain": Gate({"SIM.stscl_min_swing": SIM.stscl_min_swing}, f"{_V}:stscl_chain", ("low",),
+                        ("level", "alternation"), ("edge",),
+                        "the chain's lesser level below 0.8 V_SW, or its two levels of one sign"),
+    "cell": Gate({}, f"{_V}:cell", ("fail",), ("drc", "lvs", "sim"), (),
+                 "DRC not clean, LVS not \"match\", or a sim corner failing"),
+    "lvs": Gate({}, "acscl/verify/lvs.py:verdict", ("match",)),
+}

@@ -1,4 +1,5 @@
 import os
+import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import pytest
 
 from acscl import brief, cells as library
 from acscl.flow import check_all
+from acscl.verify.verdicts import GATES
 
 _SEEN = {"measures": {}}
 
@@ -41,9 +43,15 @@ def session_run() -> brief.Run:
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "fault(name, check): a planted fault that the named check must catch")
+    config.addinivalue_line("markers", "gate(gate, case): a case of a verdict of acscl/verify/verdicts.py's GATES: "
+                            "inside | past:<side>[:<term>] | single:<side>[:<term>] | garbled[:<what>] | "
+                            "worst:<order> | physical:<detail>")
 
 
 _FAULTS: dict[str, dict] = {}   # test id -> fault name, check, caught
+_GATE_CASES: dict[str, list[tuple[str, str]]] = {}   # test id -> (gate, case) of each gate marker
+GATES_MD = Path(__file__).resolve().parent.parent / "reports" / "gates.md"
+CASE = re.compile(r"^(inside|(past|single):[^:]+(:[^:]+)?|garbled(:.+)?|worst:.+|physical:.+)$")
 _OUTCOMES = {"passed": 0, "failed": 0}
 _NODES: dict[str, str] = {}     # test id -> "passed" | "failed", for brief.toml
 _FILE_TIME: dict[str, float] = {}
@@ -85,9 +93,18 @@ def _fault_table() -> dict[str, list]:
 
 
 def pytest_sessionfinish(session):
-    """This run's measurements, for `make unmet` and `make release` (build/measured/)."""
+    """This run's measurements, for `make unmet` and `make release` (build/measured/); on a full
+    run, reports/gates.md, and a failed run when a gate lacks a required case."""
     if getattr(session.config, "workerinput", None) is not None or session.config.option.collectonly:
         return
+    if _full_run(session.config):
+        lines, missing = _gates_report()
+        tmp = GATES_MD.with_suffix(".md.tmp")
+        tmp.write_text("\n".join(lines) + "\n")
+        tmp.replace(GATES_MD)
+        _SEEN["gates_missing"] = missing
+        if missing:
+            session.exitstatus = 1
     if _SEEN.get("records"):
         brief.save("records", {"run": "make test", "records": _SEEN["records"]})
     from acscl.flow_bench import TARGET_CELLS, commit, project
@@ -105,6 +122,68 @@ def pytest_collection_modifyitems(items):
         m = it.get_closest_marker("fault")
         if m:
             _FAULTS[it.nodeid] = {"name": m.args[0], "check": m.args[1], "caught": None}
+        cases = [tuple(m.args) for m in it.iter_markers("gate")]
+        if cases:
+            _GATE_CASES[it.nodeid] = cases
+
+
+def _full_run(config) -> bool:
+    """The whole tests/ folder, nothing selected out (no -k, -m, --deselect, --lf)."""
+    o = config.option
+    if o.keyword or o.markexpr or getattr(o, "deselect", None) or getattr(o, "lf", False):
+        return False
+    here = Path(__file__).resolve().parent
+    return [Path(config.invocation_params.dir, a).resolve() for a in config.args] == [here]
+
+
+def required_cases(g) -> list[str]:
+    """The cases a gate must have: inside; past and (when it judges over items) single for each
+    side and term; garbled."""
+    st = [f"{s}:{t}" for s in g.sides for t in g.terms] if g.terms else list(g.sides)
+    return ["inside", *[f"past:{x}" for x in st], *([f"single:{x}" for x in st] if g.items else []), "garbled"]
+
+
+def _gates_report() -> tuple[list[str], list[str]]:
+    """reports/gates.md's lines, and what fails the run: a gate lacking a required case, a
+    marker naming no gate of GATES or a case of no known form."""
+    from acscl.flow_bench import commit
+    cases: dict[str, dict[str, list[str]]] = {}
+    missing = []
+    for nid, marks in _GATE_CASES.items():
+        for m in marks:
+            if len(m) != 2 or m[0] not in GATES or not CASE.match(str(m[1])):
+                missing.append(f"{nid}: gate marker {m!r} names no gate of verdicts.GATES or no known case")
+                continue
+            cases.setdefault(m[0], {}).setdefault(m[1], []).append(nid)
+    L = ["# Verdict gates and their tested cases", "",
+         f"Written by the test summary (tests/conftest.py) of a full run of tests/ at {commit()}: every gate "
+         "of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests "
+         "mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and "
+         "term; single (one item failing while the rest pass) for each side and term where the gate judges "
+         "over items; garbled. A gate lacking one fails the run.", ""]
+    for gid, g in GATES.items():
+        have = cases.get(gid, {})
+        req = required_cases(g)
+        lack = [r for r in req if not (r in have or (r == "garbled" and any(c.startswith("garbled") for c in have)))]
+        missing += [f"{gid}: no {r} case" for r in lack]
+        limit = ", ".join(f"{k} = {v}" for k, v in g.limit.items()) or "-"
+        L += [f"## {gid}", "", f"- limit: {limit}", f"- where: {g.where}",
+              f"- sides: {', '.join(g.sides) or '-'}; terms: {', '.join(g.terms) or '-'}; items: {', '.join(g.items) or '-'}",
+              *([f"- fails when: {g.what}"] if g.what else []),
+              f"- required cases: {'all present' if not lack else 'MISSING ' + ', '.join(lack)}", "",
+              "| case | required | tests | outcome |", "|---|---|---|---|"]
+        order = {k: i for i, k in enumerate(("inside", "past", "single", "garbled", "worst", "physical"))}
+        for c in sorted(have, key=lambda c: (order[c.split(":")[0]], c)):
+            outs = [_NODES.get(n, "not run") for n in have[c]]
+            bad = len(outs) - outs.count("passed")
+            L.append(f"| {c} | {'yes' if c in req or (c.startswith('garbled') and 'garbled' in req) else 'no'} | "
+                     f"{len(outs)} | {'passed' if not bad else f'{bad} of {len(outs)} not passed'} |")
+        L += [f"| {r} | yes | 0 | MISSING |" for r in lack]
+        L.append("")
+    unknown = [m for m in missing if "gate marker" in m]
+    if unknown:
+        L += ["## Markers naming no gate", "", *[f"- {m}" for m in unknown], ""]
+    return L, missing
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -138,4 +217,9 @@ def pytest_terminal_summary(terminalreporter):
     tr.write_line(f"tests {sum(_FILE_TIME.values()):.0f} s for {len(library.CELLS)} cells; at {TARGET_CELLS} cells "
                   f"(the files that grow with the library, {len(PER_CELL_FILES)}, scaled): "
                   f"{project(_FILE_TIME, len(library.CELLS)):.0f} s")
+    missing = _SEEN.get("gates_missing")
+    if missing is not None:
+        tr.write_line(f"verdict gates: {len(GATES)}, written to {GATES_MD.relative_to(GATES_MD.parent.parent)}")
+        if missing:
+            tr.write_line(f"GATES FAIL: {len(missing)} required case(s) missing: " + "; ".join(missing))
     tr.write_line(f"{_OUTCOMES['passed']} passed, {_OUTCOMES['failed']} failed")

@@ -1,0 +1,713 @@
+"""Every verdict of acscl/verify/verdicts.py on planted numbers: just inside its limit passes, just
+past fails on each side and term, one item failing among passing ones fails, a missing or garbled
+input stops with an error naming the cell, the stage and the input, and each worst value is the
+worst in either order of its inputs. Limits are read from tech.py; a step is EPS of the limit.
+Each case carries @pytest.mark.gate(gate, case): the test summary writes reports/gates.md."""
+import json
+import math
+
+import pytest
+
+from acscl import flow
+from acscl.tech import CORNERS, DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, SIM, corners
+from acscl.verify import verdicts as V
+from acscl.verify.verdicts import VerdictError
+
+EPS = 1e-6   # relative step either side of a limit
+CELL = "planted_cell_1"
+CMOS = CORNERS["tt_025C_1v80"]
+STSCL = corners("stscl")[0]
+FOUR = [c.name for c in corners("stscl")]   # four corner names
+GARBAGE = [None, math.nan, math.inf, "0.5", True]
+
+
+def gate(gid, case, *args, **kw):
+    return pytest.param(*args, marks=pytest.mark.gate(gid, case), id=kw.get("id") or case)
+
+
+def raises_naming(stage, what, fn, *args):
+    with pytest.raises(VerdictError) as e:
+        fn(*args)
+    assert (e.value.cell, e.value.stage) == (CELL, stage) and what in e.value.input, e.value
+    assert CELL in str(e.value) and stage in str(e.value) and e.value.input in str(e.value)
+    return e.value
+
+
+def corners_with(one_failing: tuple[bool, float], passing: tuple[bool, float]) -> dict:
+    """Four corners' sim results, the third one's planted."""
+    return {c: {"pass": ok, "margin": m} for c, (ok, m) in
+            zip(FOUR, [passing, passing, one_failing, passing])}
+
+
+# ------------------------------------------------------------------ drc
+def drc_clean() -> dict:
+    """Every context clean in both decks but the lone one, which shows each allowed rule (Magic
+    names it in parentheses, KLayout by its name); the run's own keys beside them."""
+    res = {ctx: {deck: {} for deck in DRC_DECKS} for ctx in DRC_CONTEXTS}
+    res["lone"]["magic"] = {f"planted message ({r})": 3 for r in DRC_LONE_ALLOWED}
+    res["lone"]["klayout"] = {r: 2 for r in DRC_LONE_ALLOWED}
+    return {**res, "seconds": 1.0, "sheet": "/planted"}
+
+
+@pytest.mark.gate("drc", "inside")
+def test_drc_clean_with_the_lone_cells_allowed_rules():
+    assert V.drc(CELL, drc_clean()) == (True, [])
+
+
+@pytest.mark.gate("drc", "inside")
+def test_drc_zero_count_is_clean():
+    res = drc_clean()
+    res["taps"]["magic"] = {"planted rule (li.1)": 0}
+    assert V.drc(CELL, res)[0]
+
+
+@pytest.mark.parametrize("ctx, deck", [
+    gate("drc", "past:high:tapped", c, d, id=f"{c}-{d}") for c in DRC_CONTEXTS if c != "lone" for d in DRC_DECKS])
+def test_drc_one_error_in_a_tapped_context_fails(ctx, deck):
+    res = drc_clean()
+    res[ctx][deck] = {"li.1": 1}
+    assert V.drc(CELL, res) == (False, [f"{ctx}/{deck}: li.1 x1"])
+
+
+@pytest.mark.parametrize("deck, rule", [gate("drc", "past:high:lone", "magic", "planted message (li.1)", id="magic"),
+                                        gate("drc", "past:high:lone", "klayout", "li.1", id="klayout")])
+def test_drc_one_error_of_a_rule_not_allowed_alone_fails(deck, rule):
+    res = drc_clean()
+    res["lone"][deck] = {rule: 1}
+    assert V.drc(CELL, res) == (False, [f"lone/{deck}: {rule} x1"])
+
+
+@pytest.mark.gate("drc", "past:high:tapped")
+def test_drc_an_allowed_lone_rule_counts_between_taps():
+    res = drc_clean()
+    res["taps"]["magic"] = {f"planted message ({DRC_LONE_ALLOWED[0]})": 1}
+    assert not V.drc(CELL, res)[0]
+
+
+@pytest.mark.parametrize("ctx", [gate("drc", "single:high:tapped", c, id=c) for c in DRC_CONTEXTS if c != "lone"])
+def test_drc_one_context_of_three_fails_alone(ctx):
+    res = drc_clean()
+    res[ctx]["klayout"] = {"m1.2": 4}
+    ok, bad = V.drc(CELL, res)
+    assert not ok and bad == [f"{ctx}/klayout: m1.2 x4"]
+
+
+@pytest.mark.parametrize("deck", [gate("drc", "single:high:tapped", d, id=d) for d in DRC_DECKS])
+def test_drc_one_deck_of_two_fails_alone(deck):
+    res = drc_clean()
+    res["array"][deck] = {"poly.7": 1}
+    other = [d for d in DRC_DECKS if d != deck][0]
+    assert res["array"][other] == {}
+    assert V.drc(CELL, res) == (False, [f"array/{deck}: poly.7 x1"])
+
+
+@pytest.mark.gate("drc", "single:high:lone")
+def test_drc_one_rule_among_the_allowed_fails_alone():
+    res = drc_clean()
+    res["lone"]["magic"]["planted message (licon.5a)"] = 1
+    assert V.drc(CELL, res) == (False, ["lone/magic: planted message (licon.5a) x1"])
+
+
+@pytest.mark.parametrize("ctx", [gate("drc", "garbled:context missing", c, id=c) for c in DRC_CONTEXTS])
+def test_drc_context_missing_stops_naming_it(ctx):
+    res = drc_clean()
+    del res[ctx]
+    raises_naming("drc", f"context {ctx}", V.drc, CELL, res)
+
+
+@pytest.mark.parametrize("ctx, deck", [gate("drc", "garbled:deck missing", c, d, id=f"{c}-{d}")
+                                       for c in DRC_CONTEXTS for d in DRC_DECKS])
+def test_drc_deck_missing_stops_naming_it(ctx, deck):
+    res = drc_clean()
+    del res[ctx][deck]
+    raises_naming("drc", f"{ctx}/{deck}", V.drc, CELL, res)
+
+
+@pytest.mark.parametrize("res, what", [gate("drc", "garbled:empty", {}, "result", id="empty"),
+                                       gate("drc", "garbled:none", None, "result", id="none"),
+                                       gate("drc", "garbled:not a table", [1], "result", id="list")])
+def test_drc_no_result_stops(res, what):
+    raises_naming("drc", what, V.drc, CELL, res)
+
+
+@pytest.mark.parametrize("n", [gate("drc", "garbled:count", n, id=repr(n)) for n in [*GARBAGE, -1, 1.0]])
+def test_drc_count_not_a_count_stops(n):
+    res = drc_clean()
+    res["array"]["magic"] = {"planted rule (m1.1)": n}
+    raises_naming("drc", "array/magic/planted rule (m1.1)", V.drc, CELL, res)
+
+
+@pytest.mark.gate("drc", "garbled:empty context")
+def test_drc_context_without_decks_stops():
+    res = drc_clean()
+    res["taps"] = {}
+    raises_naming("drc", "context taps", V.drc, CELL, res)
+
+
+# ------------------------------------------------------------------ sim.cmos
+LO, HI = SIM.cmos_levels
+
+
+def cmos_level(bit: str, inside: bool, vdd: float = CMOS.vdd) -> float:
+    """A full-swing output one step inside or past its level (90% for a 1, 10% for a 0)."""
+    if bit == "1":
+        return vdd * HI * (1 + EPS if inside else 1 - EPS)
+    return vdd * LO * (1 - EPS if inside else 1 + EPS)
+
+
+def cmos_run(bits: list[dict], inside: dict | None = None):
+    """bits: the model's bits per vector; every output one step inside but those named in inside
+    ((vector, output) -> False)."""
+    levels = [{o: cmos_level(b, (inside or {}).get((k, o), True)) for o, b in e.items()} for k, e in enumerate(bits)]
+    return V.cmos(CELL, CMOS.name, CMOS.vdd, sorted(bits[0]), bits, levels)
+
+
+PAIR = [{"X": "1", "Y": "0"}, {"X": "0", "Y": "1"}, {"X": "1", "Y": "1"}, {"X": "0", "Y": "0"}]
+
+
+@pytest.mark.gate("sim.cmos", "inside")
+def test_cmos_levels_one_step_inside_pass():
+    ok, m = cmos_run(PAIR)
+    assert ok and 0 < m < EPS
+
+
+@pytest.mark.parametrize("bit", [gate("sim.cmos", f"past:short:{b}", b, id=b) for b in ("1", "0")])
+def test_cmos_level_one_step_past_fails(bit):
+    ok, m = cmos_run([{"X": bit}], {(0, "X"): False})
+    assert not ok and -EPS < m < 0
+
+
+@pytest.mark.parametrize("bit", [gate("sim.cmos", f"single:short:{b}", b, id=b) for b in ("1", "0")])
+def test_cmos_one_vector_of_four_fails_alone(bit):
+    k = next(k for k, e in enumerate(PAIR) if e["X"] == bit and e["Y"] != bit)
+    assert not cmos_run(PAIR, {(k, "X"): False})[0]
+
+
+@pytest.mark.parametrize("bit", [gate("sim.cmos", f"single:short:{b}", b, id=b) for b in ("1", "0")])
+def test_cmos_one_output_of_a_pair_fails_alone(bit):
+    k = next(k for k, e in enumerate(PAIR) if e["Y"] == bit)
+    assert not cmos_run(PAIR, {(k, "Y"): False})[0]
+
+
+@pytest.mark.parametrize("bit", [gate("sim.cmos", f"single:short:{b}", b, id=b) for b in ("1", "0")])
+def test_cmos_one_corner_of_four_fails_alone(bit):
+    res = {c: dict(zip(("pass", "margin"), cmos_run([{"X": bit}], {(0, "X"): c != FOUR[1]}))) for c in FOUR}
+    ok, bad, _ = V.sim(CELL, res, FOUR)
+    assert not ok and [b.split(":")[0] for b in bad] == [FOUR[1]]
+
+
+@pytest.mark.parametrize("levels, what", [
+    gate("sim.cmos", "garbled:truncated", [{"X": 1.8}], "levels", id="truncated"),
+    gate("sim.cmos", "garbled:empty", [], "levels", id="empty"),
+    gate("sim.cmos", "garbled:output missing", [{"X": 1.8}, {}], "levels/vector 1", id="empty-row"),
+    gate("sim.cmos", "garbled:output missing", [{"X": 1.8}, {"Z": 0.0}], "vector 1/X", id="no-X"),
+    *[gate("sim.cmos", "garbled:value", [{"X": 1.8}, {"X": g}], "vector 1/X", id=repr(g)) for g in GARBAGE]])
+def test_cmos_garbled_levels_stop(levels, what):
+    raises_naming("sim", what, V.cmos, CELL, CMOS.name, CMOS.vdd, ["X"], [{"X": "1"}, {"X": "0"}], levels)
+
+
+@pytest.mark.parametrize("exp, vdd, outs, what", [
+    gate("sim.cmos", "garbled:model bit", [{"X": "x"}], CMOS.vdd, ["X"], "vector 0/X", id="bit-x"),
+    gate("sim.cmos", "garbled:model bit", [{"Y": "1"}], CMOS.vdd, ["X"], "vector 0/X", id="no-bit"),
+    gate("sim.cmos", "garbled:no vectors", [], CMOS.vdd, ["X"], "expected", id="no-vectors"),
+    gate("sim.cmos", "garbled:vdd", [{"X": "1"}], math.nan, ["X"], "VDD", id="vdd-nan"),
+    gate("sim.cmos", "garbled:vdd", [{"X": "1"}], 0.0, ["X"], "VDD", id="vdd-zero"),
+    gate("sim.cmos", "garbled:outputs", [{"X": "1"}], CMOS.vdd, [], "outputs", id="no-outputs")])
+def test_cmos_garbled_model_or_supply_stops(exp, vdd, outs, what):
+    raises_naming("sim", what, V.cmos, CELL, CMOS.name, vdd, outs, exp, [{"X": CMOS.vdd}] * len(exp))
+
+
+@pytest.mark.parametrize("order", [gate("sim.cmos", "worst:ascending", "ascending"),
+                                   gate("sim.cmos", "worst:descending", "descending")])
+def test_cmos_worst_margin_over_vectors_and_outputs(order):
+    near, far = CMOS.vdd * HI * (1 + EPS), CMOS.vdd
+    vals = [near, far] if order == "ascending" else [far, near]
+    bits = [{"X": "1", "Y": "1"}, {"X": "1", "Y": "1"}]
+    ok, m = V.cmos(CELL, CMOS.name, CMOS.vdd, ["X", "Y"], bits, [{"X": vals[0], "Y": far}, {"X": far, "Y": vals[1]}])
+    assert ok and m == pytest.approx(near / CMOS.vdd - HI, rel=1e-9)
+
+
+# ------------------------------------------------------------------ sim.stscl
+MIN_SW = SIM.stscl_min_swing
+
+
+def stscl_level(term: str, inside: bool) -> float:
+    kind, bit = term[:-1], term[-1]
+    if kind == "single":
+        return cmos_level(bit, inside, STSCL.vdd)
+    return (1 if bit == "1" else -1) * STSCL.vsw * MIN_SW * (1 + EPS if inside else 1 - EPS)
+
+
+def stscl_run(terms: list[str], past: set = frozenset()):
+    """One output per term (named after it), each one step inside its limit but those in past."""
+    diff = [t for t in terms if t.startswith("diff")]
+    single = [t for t in terms if t.startswith("single")]
+    exp = [{t: t[-1] for t in terms}]
+    levels = [{t: stscl_level(t, t not in past) for t in terms}]
+    return V.stscl(CELL, STSCL.name, STSCL.vdd, STSCL.vsw, diff, single, exp, levels)
+
+
+TERMS = ("diff1", "diff0", "single1", "single0")
+
+
+@pytest.mark.gate("sim.stscl", "inside")
+def test_stscl_outputs_one_step_inside_pass():
+    ok, m = stscl_run(list(TERMS))
+    assert ok and 0 < m < EPS
+
+
+@pytest.mark.parametrize("term", [gate("sim.stscl", f"past:short:{t}", t, id=t) for t in TERMS])
+def test_stscl_output_one_step_past_fails(term):
+    ok, m = stscl_run([term], {term})
+    assert not ok and -EPS < m < 0
+
+
+@pytest.mark.parametrize("term", [gate("sim.stscl", f"past:short:{t}", t, id=t) for t in TERMS if t.startswith("diff")])
+def test_stscl_differential_output_of_the_wrong_sign_fails(term):
+    bit = term[-1]
+    dv = -stscl_level(term, True)
+    ok, _ = V.stscl(CELL, STSCL.name, STSCL.vdd, STSCL.vsw, [term], [], [{term: bit}], [{term: dv}])
+    assert not ok
+
+
+@pytest.mark.parametrize("term", [gate("sim.stscl", f"single:short:{t}", t, id=t) for t in TERMS])
+def test_stscl_one_output_of_four_fails_alone(term):
+    assert not stscl_run(list(TERMS), {term})[0]
+
+
+@pytest.mark.parametrize("term", [gate("sim.stscl", f"single:short:{t}", t, id=t) for t in TERMS])
+def test_stscl_one_vector_of_two_fails_alone(term):
+    bit = term[-1]
+    exp = [{term: bit}, {term: bit}]
+    levels = [{term: stscl_level(term, True)}, {term: stscl_level(term, False)}]
+    diff, single = ([term], []) if term.startswith("diff") else ([], [term])
+    assert not V.stscl(CELL, STSCL.name, STSCL.vdd, STSCL.vsw, diff, single, exp, levels)[0]
+
+
+@pytest.mark.parametrize("term", [gate("sim.stscl", f"single:short:{t}", t, id=t) for t in TERMS])
+def test_stscl_one_corner_of_four_fails_alone(term):
+    res = {c: dict(zip(("pass", "margin"), stscl_run([term], {term} if c == FOUR[2] else set()))) for c in FOUR}
+    ok, bad, _ = V.sim(CELL, res, FOUR)
+    assert not ok and [b.split(":")[0] for b in bad] == [FOUR[2]]
+
+
+@pytest.mark.parametrize("levels, what", [
+    gate("sim.stscl", "garbled:truncated", [{"Z": 0.2, "Y": 0.6}], "levels", id="truncated"),
+    gate("sim.stscl", "garbled:output missing", [{"Z": 0.2, "Y": 0.6}, {"Z": -0.2}], "vector 1/Y", id="no-Y"),
+    *[gate("sim.stscl", "garbled:value", [{"Z": 0.2, "Y": 0.6}, {"Z": g, "Y": 0.0}], "vector 1/Z", id=repr(g))
+      for g in GARBAGE]])
+def test_stscl_garbled_levels_stop(levels, what):
+    raises_naming("sim", what, V.stscl, CELL, STSCL.name, STSCL.vdd, STSCL.vsw, ["Z"], ["Y"],
+                  [{"Z": "1", "Y": "1"}, {"Z": "0", "Y": "0"}], levels)
+
+
+@pytest.mark.parametrize("vdd, vsw, what", [gate("sim.stscl", "garbled:vsw", STSCL.vdd, math.nan, "V_SW", id="vsw-nan"),
+                                            gate("sim.stscl", "garbled:vsw", STSCL.vdd, None, "V_SW", id="vsw-none"),
+                                            gate("sim.stscl", "garbled:vdd", -1.0, STSCL.vsw, "VDD", id="vdd-neg")])
+def test_stscl_garbled_supply_or_swing_stops(vdd, vsw, what):
+    raises_naming("sim", what, V.stscl, CELL, STSCL.name, vdd, vsw, ["Z"], [], [{"Z": "1"}], [{"Z": 0.2}])
+
+
+@pytest.mark.parametrize("order", [gate("sim.stscl", "worst:ascending", "ascending"),
+                                   gate("sim.stscl", "worst:descending", "descending")])
+def test_stscl_worst_margin_over_vectors(order):
+    near, far = STSCL.vsw * MIN_SW * (1 + EPS), STSCL.vsw
+    vals = [near, far] if order == "ascending" else [far, near]
+    ok, m = V.stscl(CELL, STSCL.name, STSCL.vdd, STSCL.vsw, ["Z"], [], [{"Z": "1"}] * 2, [{"Z": v} for v in vals])
+    assert ok and m == pytest.approx(near / STSCL.vsw - MIN_SW, rel=1e-9)
+
+
+# ------------------------------------------------------------------ conb
+CM = SIM.conb_margin
+
+
+def conb_level(term: str, side: str, inside: bool) -> float:
+    """HI or LO one step inside or past the margin, below (low) or above (high) its rail."""
+    d = CM * (1 - EPS if inside else 1 + EPS) * (-1 if side == "low" else 1)
+    return (CMOS.vdd if term == "HI" else 0.0) + d
+
+
+SIDES_TERMS = [(s, t) for s in ("low", "high") for t in ("HI", "LO")]
+
+
+def conb_with(term, side, inside):
+    hi = conb_level("HI", "low", True) if term != "HI" else conb_level("HI", side, inside)
+    lo = conb_level("LO", "high", True) if term != "LO" else conb_level("LO", side, inside)
+    return V.conb(CELL, CMOS.name, CMOS.vdd, hi, lo)
+
+
+@pytest.mark.parametrize("side, term", [gate("conb", "inside", s, t, id=f"{s}-{t}") for s, t in SIDES_TERMS])
+def test_conb_one_step_inside_passes(side, term):
+    ok, m = conb_with(term, side, True)
+    assert ok and 0 < m < CM * 2 * EPS
+
+
+@pytest.mark.parametrize("side, term", [gate("conb", f"past:{s}:{t}", s, t, id=f"{s}-{t}") for s, t in SIDES_TERMS])
+def test_conb_one_step_past_fails(side, term):
+    ok, m = conb_with(term, side, False)
+    assert not ok and -CM * 2 * EPS < m < 0
+
+
+@pytest.mark.parametrize("side, term", [gate("conb", f"single:{s}:{t}", s, t, id=f"{s}-{t}") for s, t in SIDES_TERMS])
+def test_conb_one_corner_of_four_fails_alone(side, term):
+    res = corners_with(conb_with(term, side, False), conb_with(term, side, True))
+    ok, bad, worst = V.sim(CELL, res, FOUR)
+    assert not ok and len(bad) == 1 and bad[0].startswith(FOUR[2]) and worst < 0
+
+
+@pytest.mark.parametrize("hi, lo, what", [
+    *[gate("conb", "garbled:HI", g, 0.0, "HI", id=f"HI-{g!r}") for g in GARBAGE],
+    *[gate("conb", "garbled:LO", CMOS.vdd, g, "LO", id=f"LO-{g!r}") for g in GARBAGE]])
+def test_conb_garbled_level_stops(hi, lo, what):
+    raises_naming("sim", what, V.conb, CELL, CMOS.name, CMOS.vdd, hi, lo)
+
+
+@pytest.mark.parametrize("order", [gate("conb", "worst:ascending", "ascending"), gate("conb", "worst:descending", "descending")])
+def test_conb_worst_of_hi_and_lo(order):
+    near, far = CM * (1 - EPS), CM / 2
+    hi_off, lo_off = (near, far) if order == "ascending" else (far, near)
+    ok, m = V.conb(CELL, CMOS.name, CMOS.vdd, CMOS.vdd - hi_off, lo_off)
+    assert ok and m == pytest.approx(CM - near, rel=1e-6)
+
+
+# ------------------------------------------------------------------ supply
+IMAX = SIM.supply_max_current
+SIGNS = {"positive": 1, "negative": -1}
+
+
+@pytest.mark.parametrize("sign", [gate("supply", "inside", s, id=s) for s in SIGNS])
+def test_supply_current_one_step_inside_passes(sign):
+    ok, m = V.supply(CELL, CMOS.name, SIGNS[sign] * IMAX * (1 - EPS))
+    assert ok and m == pytest.approx(EPS, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign, step", [gate("supply", f"past:high:{s}", s, k, id=f"{s}-{k}")
+                                        for s in SIGNS for k in (0, EPS)])
+def test_supply_current_at_or_one_step_past_fails(sign, step):
+    ok, m = V.supply(CELL, CMOS.name, SIGNS[sign] * IMAX * (1 + step))
+    assert not ok and m <= 0
+
+
+@pytest.mark.parametrize("sign", [gate("supply", f"single:high:{s}", s, id=s) for s in SIGNS])
+def test_supply_one_corner_of_four_fails_alone(sign):
+    res = corners_with(V.supply(CELL, "c", SIGNS[sign] * IMAX * (1 + EPS)), V.supply(CELL, "c", SIGNS[sign] * IMAX * (1 - EPS)))
+    ok, bad, _ = V.sim(CELL, res, FOUR)
+    assert not ok and len(bad) == 1 and bad[0].startswith(FOUR[2])
+
+
+@pytest.mark.parametrize("i", [gate("supply", "garbled:I_VDD", g, id=repr(g)) for g in GARBAGE])
+def test_supply_garbled_current_stops(i):
+    raises_naming("sim", "I_VDD", V.supply, CELL, CMOS.name, i)
+
+
+# ------------------------------------------------------------------ bias
+TOL = {"current": SIM.bias_current_tol, "swing": SIM.bias_swing_tol}
+
+
+def bias_with(term: str, side: str, inside: bool):
+    off = TOL[term] * (1 - EPS if inside else 1 + EPS) * (-1 if side == "low" else 1)
+    i = STSCL.iss * (1 + off if term == "current" else 1)
+    sw = STSCL.vsw * (1 + off if term == "swing" else 1)
+    return V.bias(CELL, STSCL.name, STSCL.iss, STSCL.vsw, i, sw)
+
+
+BIAS_CASES = [(s, t) for s in ("low", "high") for t in TOL]
+
+
+@pytest.mark.parametrize("side, term", [gate("bias", "inside", s, t, id=f"{s}-{t}") for s, t in BIAS_CASES])
+def test_bias_one_step_inside_passes(side, term):
+    ok, m = bias_with(term, side, True)
+    assert ok and 0 < m < TOL[term] * 2 * EPS
+
+
+@pytest.mark.parametrize("side, term", [gate("bias", f"past:{s}:{t}", s, t, id=f"{s}-{t}") for s, t in BIAS_CASES])
+def test_bias_one_step_past_fails(side, term):
+    ok, m = bias_with(term, side, False)
+    assert not ok and -TOL[term] * 2 * EPS < m < 0
+
+
+@pytest.mark.parametrize("side, term", [gate("bias", f"single:{s}:{t}", s, t, id=f"{s}-{t}") for s, t in BIAS_CASES])
+def test_bias_one_corner_of_four_fails_alone(side, term):
+    res = corners_with(bias_with(term, side, False), bias_with(term, side, True))
+    ok, bad, _ = V.sim(CELL, res, FOUR)
+    assert not ok and len(bad) == 1 and bad[0].startswith(FOUR[2])
+
+
+@pytest.mark.parametrize("iss, vsw, i, sw, what", [
+    gate("bias", "garbled:I_SS", 0.0, STSCL.vsw, STSCL.iss, STSCL.vsw, "I_SS", id="iss-zero"),
+    gate("bias", "garbled:V_SW", STSCL.iss, math.nan, STSCL.iss, STSCL.vsw, "V_SW", id="vsw-nan"),
+    *[gate("bias", "garbled:I_tail", STSCL.iss, STSCL.vsw, g, STSCL.vsw, "I_tail", id=f"i-{g!r}") for g in GARBAGE],
+    *[gate("bias", "garbled:swing", STSCL.iss, STSCL.vsw, STSCL.iss, g, "swing", id=f"sw-{g!r}") for g in GARBAGE]])
+def test_bias_garbled_input_stops(iss, vsw, i, sw, what):
+    raises_naming("sim", what, V.bias, CELL, STSCL.name, iss, vsw, i, sw)
+
+
+@pytest.mark.parametrize("order", [gate("bias", "worst:ascending", "ascending"), gate("bias", "worst:descending", "descending")])
+def test_bias_worst_replica_error(order):
+    """The current off by nearly its tolerance and the swing by little, then the other way round:
+    the margin is the lesser of the two."""
+    near = {t: tol * (1 - EPS) for t, tol in TOL.items()}
+    far = {t: tol / 2 for t, tol in TOL.items()}
+    off = {"current": near["current"], "swing": far["swing"]} if order == "ascending" else \
+        {"current": far["current"], "swing": near["swing"]}
+    ok, m = V.bias(CELL, STSCL.name, STSCL.iss, STSCL.vsw, STSCL.iss * (1 + off["current"]), STSCL.vsw * (1 + off["swing"]))
+    tight = "current" if order == "ascending" else "swing"
+    assert ok and m == pytest.approx(TOL[tight] - near[tight], rel=1e-6)
+
+
+# ------------------------------------------------------------------ well_ties
+TIES = {"VPWR": "VPB", "VGND": "VNB"}
+
+
+@pytest.mark.parametrize("ports", [gate("well_ties", "inside", p, id="-".join(p)) for p in
+                                   (["VNB", "VPB"], ["VGND", "VPWR"], ["VGND", "VPB", "A"])])
+def test_well_ties_joined_pass(ports):
+    assert V.well_ties(CELL, TIES, ports) == (True, [])
+
+
+@pytest.mark.parametrize("rail", [gate("well_ties", f"past:apart:{r}", r, id=r) for r in TIES])
+def test_well_ties_a_well_apart_from_its_rail_fails(rail):
+    assert V.well_ties(CELL, {rail: TIES[rail]}, [rail, TIES[rail]]) == (False, [f"{rail} apart from {TIES[rail]}"])
+
+
+@pytest.mark.parametrize("rail", [gate("well_ties", f"single:apart:{r}", r, id=r) for r in TIES])
+def test_well_ties_one_pin_of_two_apart_fails_alone(rail):
+    other = next(r for r in TIES if r != rail)
+    ports = [rail, TIES[rail], TIES[other]]
+    assert V.well_ties(CELL, TIES, ports) == (False, [f"{rail} apart from {TIES[rail]}"])
+
+
+@pytest.mark.parametrize("want, ports, what", [
+    gate("well_ties", "garbled:rail missing", TIES, ["VPB"], "well_ties/VGND", id="no-VGND"),
+    gate("well_ties", "garbled:empty", {}, ["VPB"], "well_ties/rails", id="no-rails"),
+    gate("well_ties", "garbled:empty", TIES, [], "well_ties/ports", id="no-ports"),
+    gate("well_ties", "garbled:none", TIES, None, "well_ties/ports", id="ports-none")])
+def test_well_ties_garbled_stops(want, ports, what):
+    raises_naming("sim", what, V.well_ties, CELL, want, ports)
+
+
+# ------------------------------------------------------------------ sim: every corner
+@pytest.mark.gate("sim", "inside")
+def test_sim_every_corner_at_zero_margin_or_above_passes():
+    res = {c: {"pass": True, "margin": m} for c, m in zip(FOUR, (0.0, EPS, 0.5, 1.0))}
+    res["well_ties"] = {"pass": True, "ports": ["VNB", "VPB"]}
+    res["seconds"] = 3.0
+    assert V.sim(CELL, res, FOUR + ["well_ties"]) == (True, [], 0.0)
+
+
+@pytest.mark.parametrize("ok, m", [gate("sim", "past:fail", False, 0.0, id="pass-false"),
+                                   gate("sim", "past:fail", True, -EPS, id="margin-below-zero")])
+def test_sim_a_corner_failing_or_below_zero_fails(ok, m):
+    assert V.sim(CELL, {FOUR[0]: {"pass": ok, "margin": m}}, FOUR[:1])[0] is False
+
+
+@pytest.mark.gate("sim", "single:fail")
+def test_sim_one_corner_of_four_fails_alone():
+    ok, bad, worst = V.sim(CELL, corners_with((True, -EPS), (True, EPS)), FOUR)
+    assert not ok and bad == [f"{FOUR[2]}: margin {-EPS}"] and worst == -EPS
+
+
+@pytest.mark.gate("sim", "single:fail")
+def test_sim_a_taps_well_ties_fail_alone():
+    res = {c: {"pass": True, "margin": 1.0} for c in FOUR}
+    res["well_ties"] = {"pass": False, "ports": ["VGND", "VNB"]}
+    ok, bad, _ = V.sim(CELL, res, FOUR + ["well_ties"])
+    assert not ok and bad == ["well_ties: ['VGND', 'VNB']"]
+
+
+@pytest.mark.parametrize("res, required, what", [
+    gate("sim", "garbled:corner missing", {c: {"pass": True, "margin": 1.0} for c in FOUR[:3]}, FOUR, FOUR[3], id="corner"),
+    gate("sim", "garbled:empty", {}, FOUR, "result", id="empty"),
+    gate("sim", "garbled:empty", {FOUR[0]: {}}, FOUR[:1], FOUR[0], id="empty-corner"),
+    gate("sim", "garbled:required", {FOUR[0]: {"pass": True}}, [], "required", id="nothing-required"),
+    *[gate("sim", "garbled:pass", {FOUR[0]: {"pass": g, "margin": 1.0}}, FOUR[:1], f"{FOUR[0]}/pass", id=f"pass-{g!r}")
+      for g in (None, "yes", 1)],
+    *[gate("sim", "garbled:margin", {FOUR[0]: {"pass": True, "margin": g}}, FOUR[:1], f"{FOUR[0]}/margin", id=f"m-{g!r}")
+      for g in GARBAGE]])
+def test_sim_garbled_result_stops(res, required, what):
+    raises_naming("sim", what, V.sim, CELL, res, required)
+
+
+@pytest.mark.parametrize("order", [gate("sim", "worst:ascending", "ascending"), gate("sim", "worst:descending", "descending")])
+def test_sim_worst_margin_over_corners(order):
+    ms = [0.1, 0.3] if order == "ascending" else [0.3, 0.1]
+    assert V.sim(CELL, {c: {"pass": True, "margin": m} for c, m in zip(FOUR, ms)}, FOUR[:2]) == (True, [], 0.1)
+
+
+# ------------------------------------------------------------------ the STSCL report
+VSW = STSCL.vsw
+FLOOR_NUT = SIM.stscl_floor_nut
+
+
+def n_ut_for(term: str) -> float:
+    """n U_T that puts the floor at half of MIN_SW V_SW (the V_SW term binds) or twice it (the floor binds)."""
+    return MIN_SW * VSW / FLOOR_NUT * (2 if term == "floor" else 0.5)
+
+
+def swing_limit(term: str) -> float:
+    return FLOOR_NUT * n_ut_for(term) if term == "floor" else MIN_SW * VSW
+
+
+def swing_with(term: str, inside: bool, hi: float | None = None):
+    s = swing_limit(term) * (1 + EPS if inside else 1 - EPS)
+    return V.stscl_swing(CELL, STSCL.name, VSW, n_ut_for(term), s if hi is None else hi, -s)
+
+
+@pytest.mark.parametrize("term", [gate("stscl.swing", "inside", t, id=t) for t in ("floor", "v_sw")])
+def test_stscl_swing_one_step_inside_passes(term):
+    ok, swing, floor = swing_with(term, True)
+    assert ok and floor == pytest.approx(FLOOR_NUT * n_ut_for(term))
+
+
+@pytest.mark.parametrize("term", [gate("stscl.swing", "past:low:floor", "floor")])
+def test_stscl_swing_at_the_floor_fails(term):
+    s = swing_limit(term)
+    assert not V.stscl_swing(CELL, STSCL.name, VSW, n_ut_for(term), s, -s)[0]
+
+
+@pytest.mark.gate("stscl.swing", "inside")
+def test_stscl_swing_at_min_swing_passes():
+    s = swing_limit("v_sw")
+    assert V.stscl_swing(CELL, STSCL.name, VSW, n_ut_for("v_sw"), s, -s)[0]
+
+
+@pytest.mark.parametrize("term", [gate("stscl.swing", f"past:low:{t}", t, id=t) for t in ("floor", "v_sw")])
+def test_stscl_swing_one_step_past_fails(term):
+    assert not swing_with(term, False)[0]
+
+
+@pytest.mark.parametrize("term", [gate("stscl.swing", f"single:low:{t}", t, id=t) for t in ("floor", "v_sw")])
+def test_stscl_swing_one_edge_of_two_fails_alone(term):
+    s_in, s_past = (swing_limit(term) * (1 + k) for k in (EPS, -EPS))
+    assert not V.stscl_swing(CELL, STSCL.name, VSW, n_ut_for(term), s_in, -s_past)[0]
+    assert not V.stscl_swing(CELL, STSCL.name, VSW, n_ut_for(term), s_past, -s_in)[0]
+
+
+@pytest.mark.parametrize("args, what", [
+    gate("stscl.swing", "garbled:swing", (VSW, 0.01, None, -0.2), "swing hi", id="hi-none"),
+    gate("stscl.swing", "garbled:swing", (VSW, 0.01, 0.2, math.nan), "swing lo", id="lo-nan"),
+    gate("stscl.swing", "garbled:n U_T", (VSW, 0.0, 0.2, -0.2), "n U_T", id="nut-zero"),
+    gate("stscl.swing", "garbled:V_SW", (None, 0.01, 0.2, -0.2), "V_SW", id="vsw-none")])
+def test_stscl_swing_garbled_stops(args, what):
+    raises_naming("stscl_report", what, V.stscl_swing, CELL, STSCL.name, *args)
+
+
+@pytest.mark.parametrize("order", [gate("stscl.swing", "worst:ascending", "ascending"),
+                                   gate("stscl.swing", "worst:descending", "descending")])
+def test_stscl_swing_is_the_lesser_edge(order):
+    near, far = swing_limit("v_sw") * (1 + EPS), VSW
+    hi, lo = (near, -far) if order == "ascending" else (far, -near)
+    ok, swing, _ = V.stscl_swing(CELL, STSCL.name, VSW, n_ut_for("v_sw"), hi, lo)
+    assert ok and swing == near
+
+
+@pytest.mark.gate("stscl.gain", "inside")
+def test_stscl_gain_one_step_inside_passes():
+    assert V.stscl_gain(CELL, STSCL.name, SIM.stscl_min_gain * (1 + EPS))
+
+
+@pytest.mark.parametrize("step", [gate("stscl.gain", "past:low", k, id=f"{k}") for k in (0.0, EPS)])
+def test_stscl_gain_at_or_one_step_below_fails(step):
+    assert not V.stscl_gain(CELL, STSCL.name, SIM.stscl_min_gain * (1 - step))
+
+
+@pytest.mark.parametrize("g", [gate("stscl.gain", "garbled:gain", g, id=repr(g)) for g in GARBAGE])
+def test_stscl_gain_garbled_stops(g):
+    raises_naming("stscl_report", "gain", V.stscl_gain, CELL, STSCL.name, g)
+
+
+CHAIN = MIN_SW * VSW
+
+
+@pytest.mark.parametrize("sign", [gate("stscl.chain", "inside", s, id=f"{s:+d}") for s in (1, -1)])
+def test_stscl_chain_one_step_inside_passes_either_alternation(sign):
+    for k in (EPS, 0.0):
+        ok, level = V.stscl_chain(CELL, STSCL.name, VSW, sign * CHAIN * (1 + k), -sign * CHAIN * (1 + k))
+        assert ok and level == pytest.approx(CHAIN * (1 + k))
+
+
+@pytest.mark.gate("stscl.chain", "past:low:level")
+def test_stscl_chain_one_step_short_fails():
+    assert not V.stscl_chain(CELL, STSCL.name, VSW, CHAIN * (1 - EPS), -CHAIN * (1 - EPS))[0]
+
+
+@pytest.mark.parametrize("sign", [gate("stscl.chain", "past:low:alternation", s, id=f"{s:+d}") for s in (1, -1)])
+def test_stscl_chain_levels_of_one_sign_fail(sign):
+    assert not V.stscl_chain(CELL, STSCL.name, VSW, sign * CHAIN * 2, sign * CHAIN * 2)[0]
+
+
+@pytest.mark.parametrize("edge", [gate("stscl.chain", "single:low:level", e, id=e) for e in ("hi", "lo")])
+def test_stscl_chain_one_edge_short_fails_alone(edge):
+    good, short = CHAIN * (1 + EPS), CHAIN * (1 - EPS)
+    hi, lo = (short, -good) if edge == "hi" else (good, -short)
+    ok, level = V.stscl_chain(CELL, STSCL.name, VSW, hi, lo)
+    assert not ok and level == short
+
+
+@pytest.mark.parametrize("edge", [gate("stscl.chain", "single:low:alternation", e, id=e) for e in ("hi", "lo")])
+def test_stscl_chain_one_edge_of_the_wrong_sign_fails_alone(edge):
+    hi, lo = (-CHAIN * 2, -CHAIN * 2) if edge == "hi" else (CHAIN * 2, CHAIN * 2)
+    assert not V.stscl_chain(CELL, STSCL.name, VSW, hi, lo)[0]
+
+
+@pytest.mark.parametrize("hi, lo, what", [
+    gate("stscl.chain", "garbled:level", None, -CHAIN, "chain hi", id="hi-none"),
+    gate("stscl.chain", "garbled:level", CHAIN, math.nan, "chain lo", id="lo-nan"),
+    gate("stscl.chain", "garbled:level", CHAIN, "x", "chain lo", id="lo-str")])
+def test_stscl_chain_garbled_stops(hi, lo, what):
+    raises_naming("stscl_report", what, V.stscl_chain, CELL, STSCL.name, VSW, hi, lo)
+
+
+@pytest.mark.parametrize("order", [gate("stscl.chain", "worst:ascending", "ascending"),
+                                   gate("stscl.chain", "worst:descending", "descending")])
+def test_stscl_chain_level_is_the_lesser_edge(order):
+    near, far = CHAIN * (1 + EPS), CHAIN * 2
+    hi, lo = (near, -far) if order == "ascending" else (far, -near)
+    assert V.stscl_chain(CELL, STSCL.name, VSW, hi, lo) == (True, near)
+
+
+# ------------------------------------------------------------------ the cell
+@pytest.mark.gate("cell", "inside")
+def test_cell_clean_when_every_verdict_passes():
+    assert V.cell(CELL, True, "match", True) is True
+
+
+@pytest.mark.parametrize("drc, lvs, sim", [
+    gate("cell", "past:fail:drc", False, "match", True, id="drc"),
+    gate("cell", "past:fail:lvs", True, "no match", True, id="lvs"),
+    gate("cell", "past:fail:lvs", True, "", True, id="lvs-empty"),
+    gate("cell", "past:fail:sim", True, "match", False, id="sim")])
+def test_cell_not_clean_when_one_verdict_fails(drc, lvs, sim):
+    assert V.cell(CELL, drc, lvs, sim) is False
+
+
+@pytest.mark.parametrize("drc, lvs, sim, what", [
+    gate("cell", "garbled:drc", None, "match", True, "drc", id="drc-none"),
+    gate("cell", "garbled:lvs", True, None, True, "lvs", id="lvs-none"),
+    gate("cell", "garbled:sim", True, "match", 1, "sim", id="sim-int")])
+def test_cell_garbled_verdict_stops(drc, lvs, sim, what):
+    raises_naming("cell", what, V.cell, CELL, drc, lvs, sim)
+
+
+# ------------------------------------------------------------------ the flow records what it cannot judge
+def _planted_build(tmp_path, name: str, drc_res: dict):
+    d = flow.cell_dir(name, tmp_path)
+    d.mkdir(parents=True)
+    (d / "netlist.json").write_text(json.dumps({"seconds": 0.0}))
+    (d / "layout.json").write_text(json.dumps({"seconds": 0.0, "width_sites": 3, "access_points": {}}))
+    (d / "drc.json").write_text(json.dumps(drc_res))
+
+
+@pytest.mark.parametrize("drop", [gate("drc", "garbled:deck missing in the flow", "klayout", id="deck"),
+                                  gate("drc", "garbled:context missing in the flow", None, id="context")])
+def test_flow_check_records_a_drc_result_it_cannot_judge(tmp_path, drop):
+    name = "acscl_cmos__inv_1"
+    res = drc_clean()
+    if drop:
+        del res["array"][drop]
+    else:
+        del res["array"]
+    _planted_build(tmp_path, name, res)
+    rec = flow.check(name, tmp_path, progress=lambda m: None, done=("netlist", "layout", "drc"))
+    assert not rec["clean"] and rec["error"]["stage"] == "drc"
+    assert rec["error"]["message"].startswith("array/klayout: no result" if drop else "context array: no result")

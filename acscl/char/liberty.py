@@ -519,7 +519,7 @@ def ensure(names: list[str], build_dir: Path, progress=print) -> dict[str, bool]
                 if not (cell_dir(other, build_dir) / "layout.json").exists():
                     run_stage("layout", other, build_dir)
             progress(f"  {n}: running the cell flow")
-            out[n] = check(n, build_dir, progress=lambda m: None, layout_done=True)["clean"]
+            out[n] = check(n, build_dir, progress=lambda m: None, done=("layout",))["clean"]
             continue
         drc = json.loads((d / "drc.json").read_text())
         sim = json.loads((d / "sim.json").read_text())

@@ -140,7 +140,6 @@ def contexts(spec: CellSpec, d: Path, build_dir: Path, taps: bool = True) -> dic
             "array": array(spec.name, cells, tap, mixed, taps=taps)}
 
 
-
 def stage_drc(spec: CellSpec, d: Path, build_dir: Path) -> dict:
     res = drc_cells([spec], build_dir, d / "drc", own={spec.name: d})[spec.name]
     if isinstance(res, Exception):

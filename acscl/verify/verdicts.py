@@ -104,7 +104,8 @@ def _rail(bit: str, v: float, vdd: float) -> float:
     return v / vdd - hi if bit == "1" else lo - v / vdd
 
 
-def cmos(cell: str, corner: str, vdd: float, outputs: list[str], exp: list[dict], levels: list[dict]) -> tuple[bool, float]:
+def cmos(cell: str, corner: str, vdd: float, outputs: list[str], exp: list[dict],
+         levels: list[dict]) -> tuple[bool, float]:
     """CMOS outputs (levels[vector][output], V) against the Verilog model's bits (exp): each past
     SIM.cmos_levels of the rail. Returns (pass, worst margin over vectors and outputs, fraction of
     the rail)."""
@@ -171,7 +172,8 @@ def well_ties(cell: str, want: dict[str, str], ports: list[str]) -> tuple[bool, 
     for rail, well in want.items():
         n = len({rail, well} & names)
         if n == 0:
-            raise VerdictError(cell, "sim", f"well_ties/{rail}", f"neither {rail} nor {well} is a port of the extraction")
+            raise VerdictError(cell, "sim", f"well_ties/{rail}",
+                               f"neither {rail} nor {well} is a port of the extraction")
         if n == 2:
             bad.append(f"{rail} apart from {well}")
     return not bad, bad
@@ -198,14 +200,16 @@ def sim(cell: str, res: dict, required: list[str]) -> tuple[bool, list[str], flo
 
 
 # ------------------------------------------------------------------ the STSCL report
-def stscl_swing(cell: str, corner: str, vsw: float, n_ut: float, sw_hi: float, sw_lo: float) -> tuple[bool, float, float]:
+def stscl_swing(cell: str, corner: str, vsw: float, n_ut: float, sw_hi: float,
+                sw_lo: float) -> tuple[bool, float, float]:
     """One stage's settled differential output after each edge: the lesser magnitude above
     SIM.stscl_floor_nut n U_T (n_ut: n U_T of the pair) and at least SIM.stscl_min_swing V_SW.
     Returns (pass, the swing, the floor)."""
     stage = "stscl_report"
     vsw = _positive(cell, stage, f"{corner}/V_SW", vsw)
     floor = SIM.stscl_floor_nut * _positive(cell, stage, f"{corner}/n U_T", n_ut)
-    swing = min(abs(_number(cell, stage, f"{corner}/swing hi", sw_hi)), abs(_number(cell, stage, f"{corner}/swing lo", sw_lo)))
+    hi = _number(cell, stage, f"{corner}/swing hi", sw_hi)
+    swing = min(abs(hi), abs(_number(cell, stage, f"{corner}/swing lo", sw_lo)))
     return swing >= SIM.stscl_min_swing * vsw and swing > floor, swing, floor
 
 
@@ -253,11 +257,13 @@ GATES: dict[str, Gate] = {
                 f"{_V}:drc", ("high",), ("tapped", "lone"), ("context", "deck", "rule"),
                 "error count above zero; in the lone context, above zero for a rule not allowed there"),
     "sim.cmos": Gate({"SIM.cmos_levels": SIM.cmos_levels}, f"{_V}:cmos", ("short",), ("1", "0"),
-                     ("corner", "vector", "output"), "output short of 90% (a 1) or 10% (a 0) of the rail"),
+                     ("corner", "vector", "output"),
+                     "an output short of its level: a 1 below the high one, a 0 above the low one"),
     "sim.stscl": Gate({"SIM.stscl_min_swing": SIM.stscl_min_swing, "SIM.cmos_levels": SIM.cmos_levels},
                       f"{_V}:stscl", ("short",), ("diff1", "diff0", "single1", "single0"),
                       ("corner", "vector", "output"),
-                      "differential output short of the model's sign x 0.8 V_SW; single-ended short of 90% / 10% of VDD"),
+                      "a differential output short of the least swing of the model's sign; a single-ended "
+                      "one short of its level of VDD"),
     "conb": Gate({"SIM.conb_margin": SIM.conb_margin}, f"{_V}:conb", ("low", "high"), ("HI", "LO"), ("corner",),
                  "HI farther than the margin from VPWR, LO farther from VGND"),
     "supply": Gate({"SIM.supply_max_current": SIM.supply_max_current}, f"{_V}:supply", ("high",),
@@ -270,12 +276,13 @@ GATES: dict[str, Gate] = {
     "sim": Gate({}, f"{_V}:sim", ("fail",), (), ("corner",), "a corner (or a tap's well ties) failing or missing"),
     "stscl.swing": Gate({"SIM.stscl_floor_nut": SIM.stscl_floor_nut, "SIM.stscl_min_swing": SIM.stscl_min_swing},
                         f"{_V}:stscl_swing", ("low",), ("floor", "v_sw"), ("edge",),
-                        "the lesser settled swing at or below 4 n U_T, or below 0.8 V_SW"),
+                        "the lesser settled swing at or below the floor (n U_T times its factor), or below the "
+                        "least swing"),
     "stscl.gain": Gate({"SIM.stscl_min_gain": SIM.stscl_min_gain}, f"{_V}:stscl_gain", ("low",), (), (),
-                       "gain at or below 1"),
+                       "gain at or below the limit"),
     "stscl.chain": Gate({"SIM.stscl_min_swing": SIM.stscl_min_swing}, f"{_V}:stscl_chain", ("low",),
                         ("level", "alternation"), ("edge",),
-                        "the chain's lesser level below 0.8 V_SW, or its two levels of one sign"),
+                        "the chain's lesser level below the least swing, or its two levels of one sign"),
     "cell": Gate({}, f"{_V}:cell", ("fail",), ("drc", "lvs", "sim"), (),
                  "DRC not clean, LVS not \"match\", or a sim corner failing"),
     "lvs": Gate({}, "acscl/verify/lvs.py:verdict", ("match",)),

@@ -1,0 +1,274 @@
+# Verdict gates and their tested cases
+
+Written by the test summary (tests/conftest.py) of a full run of tests/ at 975037f: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
+
+## drc
+
+- limit: DRC_CONTEXTS = ('lone', 'taps', 'array'), DRC_DECKS = ('magic', 'klayout'), DRC_LONE_ALLOWED = ('nwell.4', 'LU.2', 'LU.3')
+- where: acscl/verify/verdicts.py:drc
+- sides: high; terms: tapped, lone; items: context, deck, rule
+- fails when: error count above zero; in the lone context, above zero for a rule not allowed there
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 2 | passed |
+| past:high:lone | yes | 2 | passed |
+| past:high:tapped | yes | 5 | passed |
+| single:high:lone | yes | 1 | passed |
+| single:high:tapped | yes | 4 | passed |
+| garbled:context missing | yes | 3 | passed |
+| garbled:context missing in the flow | yes | 1 | passed |
+| garbled:count | yes | 7 | passed |
+| garbled:deck missing | yes | 6 | passed |
+| garbled:deck missing in the flow | yes | 1 | passed |
+| garbled:empty | yes | 1 | passed |
+| garbled:empty context | yes | 1 | passed |
+| garbled:none | yes | 1 | passed |
+| garbled:not a table | yes | 1 | passed |
+
+## sim.cmos
+
+- limit: SIM.cmos_levels = (0.1, 0.9)
+- where: acscl/verify/verdicts.py:cmos
+- sides: short; terms: 1, 0; items: corner, vector, output
+- fails when: an output short of its level: a 1 below the high one, a 0 above the low one
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 1 | passed |
+| past:short:0 | yes | 1 | passed |
+| past:short:1 | yes | 1 | passed |
+| single:short:0 | yes | 3 | passed |
+| single:short:1 | yes | 3 | passed |
+| garbled:empty | yes | 1 | passed |
+| garbled:model bit | yes | 2 | passed |
+| garbled:no vectors | yes | 1 | passed |
+| garbled:output missing | yes | 2 | passed |
+| garbled:outputs | yes | 1 | passed |
+| garbled:truncated | yes | 1 | passed |
+| garbled:value | yes | 5 | passed |
+| garbled:vdd | yes | 2 | passed |
+| worst:ascending | no | 1 | passed |
+| worst:descending | no | 1 | passed |
+
+## sim.stscl
+
+- limit: SIM.stscl_min_swing = 0.8, SIM.cmos_levels = (0.1, 0.9)
+- where: acscl/verify/verdicts.py:stscl
+- sides: short; terms: diff1, diff0, single1, single0; items: corner, vector, output
+- fails when: a differential output short of the least swing of the model's sign; a single-ended one short of its level of VDD
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 1 | passed |
+| past:short:diff0 | yes | 2 | passed |
+| past:short:diff1 | yes | 2 | passed |
+| past:short:single0 | yes | 1 | passed |
+| past:short:single1 | yes | 1 | passed |
+| single:short:diff0 | yes | 3 | passed |
+| single:short:diff1 | yes | 3 | passed |
+| single:short:single0 | yes | 3 | passed |
+| single:short:single1 | yes | 3 | passed |
+| garbled:output missing | yes | 1 | passed |
+| garbled:truncated | yes | 1 | passed |
+| garbled:value | yes | 5 | passed |
+| garbled:vdd | yes | 1 | passed |
+| garbled:vsw | yes | 2 | passed |
+| worst:ascending | no | 1 | passed |
+| worst:descending | no | 1 | passed |
+
+## conb
+
+- limit: SIM.conb_margin = 0.01
+- where: acscl/verify/verdicts.py:conb
+- sides: low, high; terms: HI, LO; items: corner
+- fails when: HI farther than the margin from VPWR, LO farther from VGND
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 4 | passed |
+| past:high:HI | yes | 1 | passed |
+| past:high:LO | yes | 1 | passed |
+| past:low:HI | yes | 1 | passed |
+| past:low:LO | yes | 1 | passed |
+| single:high:HI | yes | 1 | passed |
+| single:high:LO | yes | 1 | passed |
+| single:low:HI | yes | 1 | passed |
+| single:low:LO | yes | 1 | passed |
+| garbled:HI | yes | 5 | passed |
+| garbled:LO | yes | 5 | passed |
+| worst:ascending | no | 1 | passed |
+| worst:descending | no | 1 | passed |
+
+## supply
+
+- limit: SIM.supply_max_current = 1e-12
+- where: acscl/verify/verdicts.py:supply
+- sides: high; terms: positive, negative; items: corner
+- fails when: |I_VDD| at or above the limit
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 2 | passed |
+| past:high:negative | yes | 2 | passed |
+| past:high:positive | yes | 2 | passed |
+| single:high:negative | yes | 1 | passed |
+| single:high:positive | yes | 1 | passed |
+| garbled:I_VDD | yes | 5 | passed |
+
+## bias
+
+- limit: SIM.bias_current_tol = 0.05, SIM.bias_swing_tol = 0.1
+- where: acscl/verify/verdicts.py:bias
+- sides: low, high; terms: current, swing; items: corner
+- fails when: tail current off I_SS, or swing off V_SW, by more than its tolerance
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 4 | passed |
+| past:high:current | yes | 1 | passed |
+| past:high:swing | yes | 1 | passed |
+| past:low:current | yes | 1 | passed |
+| past:low:swing | yes | 1 | passed |
+| single:high:current | yes | 1 | passed |
+| single:high:swing | yes | 1 | passed |
+| single:low:current | yes | 1 | passed |
+| single:low:swing | yes | 1 | passed |
+| garbled:I_SS | yes | 1 | passed |
+| garbled:I_tail | yes | 5 | passed |
+| garbled:V_SW | yes | 1 | passed |
+| garbled:swing | yes | 5 | passed |
+| worst:ascending | no | 1 | passed |
+| worst:descending | no | 1 | passed |
+
+## well_ties
+
+- limit: -
+- where: acscl/verify/verdicts.py:well_ties
+- sides: apart; terms: VPWR, VGND; items: pin
+- fails when: a rail and its well two nodes of the extraction
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 3 | passed |
+| past:apart:VGND | yes | 1 | passed |
+| past:apart:VPWR | yes | 1 | passed |
+| single:apart:VGND | yes | 1 | passed |
+| single:apart:VPWR | yes | 1 | passed |
+| garbled:empty | yes | 2 | passed |
+| garbled:none | yes | 1 | passed |
+| garbled:rail missing | yes | 1 | passed |
+
+## sim
+
+- limit: -
+- where: acscl/verify/verdicts.py:sim
+- sides: fail; terms: -; items: corner
+- fails when: a corner (or a tap's well ties) failing or missing
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 1 | passed |
+| past:fail | yes | 2 | passed |
+| single:fail | yes | 2 | passed |
+| garbled:corner missing | yes | 1 | passed |
+| garbled:empty | yes | 2 | passed |
+| garbled:margin | yes | 5 | passed |
+| garbled:pass | yes | 3 | passed |
+| garbled:required | yes | 1 | passed |
+| worst:ascending | no | 1 | passed |
+| worst:descending | no | 1 | passed |
+
+## stscl.swing
+
+- limit: SIM.stscl_floor_nut = 4.0, SIM.stscl_min_swing = 0.8
+- where: acscl/verify/verdicts.py:stscl_swing
+- sides: low; terms: floor, v_sw; items: edge
+- fails when: the lesser settled swing at or below the floor (n U_T times its factor), or below the least swing
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 3 | passed |
+| past:low:floor | yes | 2 | passed |
+| past:low:v_sw | yes | 1 | passed |
+| single:low:floor | yes | 1 | passed |
+| single:low:v_sw | yes | 1 | passed |
+| garbled:V_SW | yes | 1 | passed |
+| garbled:n U_T | yes | 1 | passed |
+| garbled:swing | yes | 2 | passed |
+| worst:ascending | no | 1 | passed |
+| worst:descending | no | 1 | passed |
+
+## stscl.gain
+
+- limit: SIM.stscl_min_gain = 1.0
+- where: acscl/verify/verdicts.py:stscl_gain
+- sides: low; terms: -; items: -
+- fails when: gain at or below the limit
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 1 | passed |
+| past:low | yes | 2 | passed |
+| garbled:gain | yes | 5 | passed |
+
+## stscl.chain
+
+- limit: SIM.stscl_min_swing = 0.8
+- where: acscl/verify/verdicts.py:stscl_chain
+- sides: low; terms: level, alternation; items: edge
+- fails when: the chain's lesser level below the least swing, or its two levels of one sign
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 2 | passed |
+| past:low:alternation | yes | 2 | passed |
+| past:low:level | yes | 1 | passed |
+| single:low:alternation | yes | 2 | passed |
+| single:low:level | yes | 2 | passed |
+| garbled:level | yes | 3 | passed |
+| worst:ascending | no | 1 | passed |
+| worst:descending | no | 1 | passed |
+
+## cell
+
+- limit: -
+- where: acscl/verify/verdicts.py:cell
+- sides: fail; terms: drc, lvs, sim; items: -
+- fails when: DRC not clean, LVS not "match", or a sim corner failing
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 1 | passed |
+| past:fail:drc | yes | 1 | passed |
+| past:fail:lvs | yes | 2 | passed |
+| past:fail:sim | yes | 1 | passed |
+| garbled:drc | yes | 1 | passed |
+| garbled:lvs | yes | 1 | passed |
+| garbled:sim | yes | 1 | passed |
+
+## lvs
+
+- limit: -
+- where: acscl/verify/lvs.py:verdict
+- sides: match; terms: -; items: -
+- required cases: MISSING inside, past:match, garbled
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 0 | MISSING |
+| past:match | yes | 0 | MISSING |
+| garbled | yes | 0 | MISSING |
+

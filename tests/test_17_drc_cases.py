@@ -1,6 +1,6 @@
 """Physical DRC cases through both decks (issue #34): spacing, width and enclosure drawn one
 manufacturing-grid step past each rule and at the rule, and the lone-cell allowance of
-acscl.flow.drc_verdict. Every layout goes through the project's own entry point
+acscl.verify.verdicts.drc. Every layout goes through the project's own entry point
 (acscl.verify.drc.check) on one sheet, so Magic drc(full) and the kit's KLayout deck each run once.
 
 Rule values come from acscl.tech; each deck prints a rule under its own name (Magic "diff/tap.3",
@@ -21,8 +21,8 @@ from acscl import flow
 from acscl.layout.contexts import array, between_taps
 from acscl.layout.generate import build
 from acscl.layout.geom import Layout
-from acscl.tech import GRID, rule, snap
-from acscl.verify import drc, klayout_drc, magic, tools
+from acscl.tech import DRC_LONE_ALLOWED, GRID, rule, snap
+from acscl.verify import drc, klayout_drc, magic, tools, verdicts
 
 DECKS = ("magic", "klayout")
 SIDES = ("inside", "past")
@@ -280,7 +280,7 @@ def test_the_deck_names_are_read_from_the_decks(sheet):
 
 # ------------------------------------------------------------------ the lone-cell allowance
 def _verdict(sheet, lone: str):
-    return flow.drc_verdict({"lone": sheet["lone"][lone], **sheet["ctx"]})
+    return verdicts.drc(INV, {"lone": sheet["lone"][lone], **sheet["ctx"]})
 
 
 def test_the_contexts_are_clean(sheet):
@@ -289,10 +289,10 @@ def test_the_contexts_are_clean(sheet):
 
 @pytest.mark.gate("drc", "physical:lone:inside")
 def test_the_clean_lone_cell_passes_under_the_allowance(sheet):
-    """It shows rules of LONE_ALLOWED (it has no tap) and nothing else, and drc_verdict passes it."""
+    """It shows rules of DRC_LONE_ALLOWED (it has no tap) and nothing else, and the verdict passes it."""
     res = sheet["lone"]["clean"]
     shown = set(res["magic"]) | set(res["klayout"])
-    assert shown and all(any(f"({r})" in w or w == r for r in flow.LONE_ALLOWED) for w in shown), res
+    assert shown and all(any(f"({r})" in w or w == r for r in DRC_LONE_ALLOWED) for w in shown), res
     assert _verdict(sheet, "clean") == (True, [])
 
 

@@ -285,5 +285,10 @@ GATES: dict[str, Gate] = {
                         "the chain's lesser level below the least swing, or its two levels of one sign"),
     "cell": Gate({}, f"{_V}:cell", ("fail",), ("drc", "lvs", "sim"), (),
                  "DRC not clean, LVS not \"match\", or a sim corner failing"),
-    "lvs": Gate({}, "acscl/verify/lvs.py:verdict", ("match",)),
+    "lvs": Gate({"the MOS W and L tolerance of the kit's netgen setup": "read from it at run time (lvs.kit_tolerance)",
+                 "ports": "the spec's order (CellSpec.ports)"},
+                "acscl/verify/lvs.py:verdict", ("layout", "schematic"), ("W+", "W-", "L+", "L-", "ports"),
+                ("finger", "port"),
+                "netgen finds no unique match or property errors (each MOS finger on its own), a .subckt line "
+                "out of the spec's order, or a layout without devices for a schematic with them"),
 }

@@ -11,7 +11,7 @@ import numpy as np
 
 from ..cells import stscl
 from ..report import spec_hash as _hash, twin
-from ..tech import STSCL_VDD, STSCL_VSW, Corner, corners
+from ..tech import SIM, STSCL_VDD, STSCL_VSW, Corner, corners
 from ..verify.sim import _header, ngspice
 
 K_Q = 8.617333e-5  # Boltzmann constant over electron charge, V/K
@@ -91,7 +91,7 @@ def run_all(out: Path, build_dir: Path, progress=print) -> Path:
         for w, l, what in ((pw, pl, "pair"), (tw, tl, "tail")):
             r = slope_factor(c, w, l, wd / f"{proc}_{l}", log)
             progress(f"devices: slope factor {what} {w}/{l} {proc} {c.temp:.0f} C: n = {r['n']:.3f}")
-            floor = 4 * r["n"] * ut(c.temp)
+            floor = SIM.stscl_floor_nut * r["n"] * ut(c.temp)
             floors.append(floor)
             entries.append({"what": f"slope {what} {w}/{l} {proc}", "process": proc, "temp": c.temp, "device": what,
                             "w": w, "l": l, "n": r["n"], "ut": ut(c.temp), "floor": floor,

@@ -479,7 +479,7 @@ def measure_all(names: list[str], corner_list: list[Corner], samples: int, base:
     for (cell, cname, mode), parts in got.items():
         corner = next(c for c in corner_list if c.name == cname)
         res = [s for _, r in sorted(parts) for s in r]
-        floor = float(4 * shared.n[cname] * ut(corner.temp))
+        floor = float(SIM.stscl_floor_nut * shared.n[cname] * ut(corner.temp))
         entries.append({"what": f"{cell}@{cname}:{mode}", "cell": cell, "corner": cname, "mode": mode,
                         **summarize(res, corner, floor)})
     entries.sort(key=lambda e: (names.index(e["cell"]), [c.name for c in corner_list].index(e["corner"]),
@@ -527,16 +527,19 @@ def lines(data: dict, names: list[str], corner_list: list[Corner]) -> list[str]:
          "that let it through) at +V_SW (state hi) and -V_SW (state lo), DC. Offset: the input at which the output "
          "crosses zero, gain: the largest |dV_out/dV_in|, both from a DC sweep of "
          f"{SWEEP_STEPS} steps across +-V_SW. FO4 delay: four library buffers as the load, the mean of both "
-         "edges, input zero crossing to output zero crossing. Floor: 4 n U_T with n of the buffer's pair fitted "
+         f"edges, input zero crossing to output zero crossing. Floor: {SIM.stscl_floor_nut:g} n U_T with n of the "
+         "buffer's pair fitted "
          "at the corner (as reports/stscl_cells). Groups: mismatch on one group of the cell's devices at a "
          f"time (the others given mult = {QUIET:g}, which the kit's models use only to scale mismatch), ideal bias: "
          "load = gate on VBP, tail = gate on VBN, pair = every other device (the input pairs; a converter's "
          "inverter and mirror).", "",
          f"## The yield figure: mean - {SIGMAS} sigma of the swing, replica bias in the loop", "",
-         "The specification asks for mean - 3 sigma of the swing, in each output state, above 4 n U_T at every "
+         f"The specification asks for mean - {SIGMAS} sigma of the swing, in each output state, above "
+         f"{SIM.stscl_floor_nut:g} n U_T at every "
          "corner, for every STSCL logic cell. Swing columns: mean / sigma, mV.", "",
          f"| cell | corner | swing hi | swing lo | least mV | mean - {SIGMAS} sigma mV | floor mV | ratio | "
-         "below floor % | below 0.8 V_SW % | offset sigma mV | gain least | FO4 delay mean / sigma ns | met |",
+         f"below floor % | below {SIM.stscl_min_swing:g} V_SW % | offset sigma mV | gain least | "
+         "FO4 delay mean / sigma ns | met |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     met = 0
     for n in gs:
@@ -554,7 +557,7 @@ def lines(data: dict, names: list[str], corner_list: list[Corner]) -> list[str]:
     L += ["", f"{met} of {len(gs) * len(cn)} cell-corners meet the figure.", "",
           "## The cell alone: ideal VBN and VBP at their nominal values", "",
           f"| cell | corner | swing hi | swing lo | mean - {SIGMAS} sigma mV | ratio | below floor % | "
-          "below 0.8 V_SW % | offset sigma mV | gain least |", "|---|---|---|---|---|---|---|---|---|---|"]
+          f"below {SIM.stscl_min_swing:g} V_SW % | offset sigma mV | gain least |", "|---|---|---|---|---|---|---|---|---|---|"]
     for n in gs:
         for c in cn:
             e = E.get((n, c, "ideal"))
@@ -588,8 +591,9 @@ def lines(data: dict, names: list[str], corner_list: list[Corner]) -> list[str]:
     L += ["", "## Converters", "",
           "fromcmos: swing as the gates' (its input A swept 0 .. VDD; 'offset' is A's threshold, mean / sigma). "
           "tocmos: its output X at both ends of the input sweep (mean / sigma, mV) and the fraction of samples "
-          "whose X misses 90% / 10% of VDD; offset of the differential input.", "",
-          "| cell | corner | mode | swing hi / X hi | swing lo / X lo | below floor % | below 0.8 V_SW % / X missed % | "
+          f"whose X misses {SIM.cmos_levels[1]:.0%} / {SIM.cmos_levels[0]:.0%} of VDD; offset of the differential input.", "",
+          "| cell | corner | mode | swing hi / X hi | swing lo / X lo | below floor % | "
+          f"below {SIM.stscl_min_swing:g} V_SW % / X missed % | "
           "offset mV | gain least | FO4 delay ns |", "|---|---|---|---|---|---|---|---|---|---|"]
     for n in [x for x in names if x not in gs]:
         for c in cn:

@@ -217,14 +217,15 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print) ->
          f"Supply {STSCL_VDD} V, target swing V_SW = {STSCL_VSW} V, tail currents 10 nA and 50 nA, tt 25 C "
          "and ss 100 C. Bias from the library's replica-bias cell, extracted, with I_REF = I_SS into VBN "
          "and VREF = VDD - V_SW, and a decap cell on VBN/VBP.", "",
-         "Swing: differential output of one stage with FO4 of the library buffer, settled; floor 4 n U_T "
+         "Swing: differential output of one stage with FO4 of the library buffer, settled; floor "
+         f"{SIM.stscl_floor_nut:g} n U_T "
          "with n of the pair fitted at the corner. Delay: 50% of the differential input to the "
          "differential output's zero crossing, mean of both edges. tau = (V_SW / I_SS) C_L with C_L the "
          "output net's extracted capacitance (wiring, diffusion and the load's nwell island, which Magic's "
          "extraction includes: its area capacitance to substrate) plus the FO4 loads' input charge / V_SW "
          "from the same run; reported beside the delay, not a pass mark. Gain: largest "
          "|d(dV_out)/d(dV_in)| of a DC sweep about the crossing. Chain: 8 stages each loaded by FO3 "
-         "copies; the last one must show 0.8 V_SW of the right alternation.", "",
+         f"copies; the last one must show {SIM.stscl_min_swing:g} V_SW of the right alternation.", "",
          "| cell | corner | swing mV | floor mV | delay ns | tau ns | delay/tau | C_L fF | power nW | gain | chain mV | ok |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res:
@@ -247,7 +248,8 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print) ->
 def _flow_results(build_dir: Path) -> list[str]:
     """The converters' logic checks and the replica bias's DC test, as the cell flow ran them."""
     L = ["## Converters (extracted R+C, every input vector, FO4 loads, replica bias in the loop)", "",
-         "CMOS-side pins must pass 10% / 90% of VDD, STSCL-side outputs 0.8 V_SW of the right sign.", "",
+         f"CMOS-side pins must pass {SIM.cmos_levels[0]:.0%} / {SIM.cmos_levels[1]:.0%} of VDD, STSCL-side outputs "
+         f"{SIM.stscl_min_swing:g} V_SW of the right sign.", "",
          "| cell | corner | pass | worst margin |", "|---|---|---|---|"]
     rows = []
     for c in library.CELLS.values():

@@ -143,6 +143,21 @@ def required_cases(g) -> list[str]:
     return ["inside", *[f"past:{x}" for x in st], *([f"single:{x}" for x in st] if g.items else []), "garbled"]
 
 
+def _physical_cases() -> list[str]:
+    """The DRC cases drawn through both decks (tests/test_17_drc_cases.py): which deck fired at
+    the rule and one grid step past it, and which deck has no rule of that name."""
+    table = _SEEN["measures"].get("drc.physical")
+    if not table:
+        return ["No physical DRC case ran in this run.", ""]
+    L = ["Physical cases (one sheet through Magic drc(full) and the kit's KLayout deck): fired at the rule "
+         "value (inside) and one grid step past it (past); a deck without a rule of that name is named.", "",
+         "| case | Magic | KLayout | no such rule in |", "|---|---|---|---|"]
+    for case, r in table.items():
+        L.append(f"| {case} | {'fired' if r['magic'] else '-'} | {'fired' if r['klayout'] else '-'} | "
+                 f"{', '.join(r['missing_in']) or '-'} |")
+    return L + [""]
+
+
 def _gates_report() -> tuple[list[str], list[str]]:
     """reports/gates.md's lines, and what fails the run: a gate lacking a required case, a
     marker naming no gate of GATES or a case of no known form."""
@@ -180,6 +195,8 @@ def _gates_report() -> tuple[list[str], list[str]]:
                      f"{len(outs)} | {'passed' if not bad else f'{bad} of {len(outs)} not passed'} |")
         L += [f"| {r} | yes | 0 | MISSING |" for r in lack]
         L.append("")
+        if gid == "drc":
+            L += _physical_cases()
     unknown = [m for m in missing if "gate marker" in m]
     if unknown:
         L += ["## Markers naming no gate", "", *[f"- {m}" for m in unknown], ""]

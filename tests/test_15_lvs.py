@@ -17,6 +17,7 @@ from acscl.verify.tools import ToolError, pdk_file, run
 CELLS = ("acscl_cmos__inv_1", "acscl_cmos__inv_4", "acscl_cmos__nand2_1", "acscl_scl__buf_1",
          "acscl_scl__fromcmos_1", "acscl_cmos__conb_1", "acscl_cmos__tap_1")
 TOL = lvs.kit_tolerance()
+LVS_ALONE = "LVS alone (a netlist copy)"  # the check every fault of this file names
 PAST, INSIDE = 1.5, 0.5   # a step of 1.5 x the tolerance (1.5% at the kit's 1%) fails; 0.5 x matches
 
 
@@ -137,31 +138,44 @@ def test_w_inside_the_tolerance_still_matches(nets, tmp_path, side, sign):
 
 
 # ------------------------------------------------------------------ W and L just past the tolerance
-SIZE_FAULTS = [
-    # (fault name, gate case, cell, side, device, key, sign)
-    ("LVS: a device's W 1.5x the tolerance wide, layout side (inv_1)", "past:layout:W+",
-     "acscl_cmos__inv_1", "layout", _nmos, "w", +1),
-    ("LVS: a device's W 1.5x the tolerance narrow, layout side (inv_1)", "past:layout:W-",
-     "acscl_cmos__inv_1", "layout", _pmos, "w", -1),
-    ("LVS: a device's L 1.5x the tolerance long, layout side (inv_1)", "past:layout:L+",
-     "acscl_cmos__inv_1", "layout", _pmos, "l", +1),
-    ("LVS: a device's L 1.5x the tolerance short, layout side (inv_1)", "past:layout:L-",
-     "acscl_cmos__inv_1", "layout", _nmos, "l", -1),
-    ("LVS: a device's W 1.5x the tolerance wide, schematic side (nand2_1)", "past:schematic:W+",
-     "acscl_cmos__nand2_1", "schematic", lambda t: "xMPB" in t, "w", +1),
-    ("LVS: a device's W 1.5x the tolerance narrow, schematic side (nand2_1)", "past:schematic:W-",
-     "acscl_cmos__nand2_1", "schematic", lambda t: "xMNB" in t, "w", -1),
-    ("LVS: a device's L 1.5x the tolerance long, schematic side (nand2_1)", "past:schematic:L+",
-     "acscl_cmos__nand2_1", "schematic", lambda t: "xMNA" in t, "l", +1),
-    ("LVS: a device's L 1.5x the tolerance short, schematic side (nand2_1)", "past:schematic:L-",
-     "acscl_cmos__nand2_1", "schematic", lambda t: "xMPA" in t, "l", -1),
+SIZE_FAULTS = [  # cell, side, the device, W or L, the sign of the step
+    pytest.param("acscl_cmos__inv_1", "layout", _nmos, "w", +1,
+                 marks=[pytest.mark.fault("LVS: a device's W 1.5x the tolerance wide, layout side (inv_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:layout:W+")],
+                 id="past:layout:W+"),
+    pytest.param("acscl_cmos__inv_1", "layout", _pmos, "w", -1,
+                 marks=[pytest.mark.fault("LVS: a device's W 1.5x the tolerance narrow, layout side (inv_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:layout:W-")],
+                 id="past:layout:W-"),
+    pytest.param("acscl_cmos__inv_1", "layout", _pmos, "l", +1,
+                 marks=[pytest.mark.fault("LVS: a device's L 1.5x the tolerance long, layout side (inv_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:layout:L+")],
+                 id="past:layout:L+"),
+    pytest.param("acscl_cmos__inv_1", "layout", _nmos, "l", -1,
+                 marks=[pytest.mark.fault("LVS: a device's L 1.5x the tolerance short, layout side (inv_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:layout:L-")],
+                 id="past:layout:L-"),
+    pytest.param("acscl_cmos__nand2_1", "schematic", lambda t: "xMPB" in t, "w", +1,
+                 marks=[pytest.mark.fault("LVS: a device's W 1.5x the tolerance wide, schematic side (nand2_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:schematic:W+")],
+                 id="past:schematic:W+"),
+    pytest.param("acscl_cmos__nand2_1", "schematic", lambda t: "xMNB" in t, "w", -1,
+                 marks=[pytest.mark.fault("LVS: a device's W 1.5x the tolerance narrow, schematic side (nand2_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:schematic:W-")],
+                 id="past:schematic:W-"),
+    pytest.param("acscl_cmos__nand2_1", "schematic", lambda t: "xMNA" in t, "l", +1,
+                 marks=[pytest.mark.fault("LVS: a device's L 1.5x the tolerance long, schematic side (nand2_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:schematic:L+")],
+                 id="past:schematic:L+"),
+    pytest.param("acscl_cmos__nand2_1", "schematic", lambda t: "xMPA" in t, "l", -1,
+                 marks=[pytest.mark.fault("LVS: a device's L 1.5x the tolerance short, schematic side (nand2_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:schematic:L-")],
+                 id="past:schematic:L-"),
 ]
 
 
-@pytest.mark.parametrize("name, case, cell, side, pick, key, sign", [
-    pytest.param(*f, marks=[pytest.mark.fault(f[0], "LVS alone (a netlist copy)"), pytest.mark.gate("lvs", f[1])],
-                 id=f[1]) for f in SIZE_FAULTS])
-def test_size_past_the_tolerance_fails_lvs(nets, tmp_path, name, case, cell, side, pick, key, sign):
+@pytest.mark.parametrize("cell, side, pick, key, sign", SIZE_FAULTS)
+def test_size_past_the_tolerance_fails_lvs(nets, tmp_path, cell, side, pick, key, sign):
     lay, sch = nets[cell]
     f = 1 + sign * PAST * TOL[key]
     if side == "layout":
@@ -172,25 +186,46 @@ def test_size_past_the_tolerance_fails_lvs(nets, tmp_path, name, case, cell, sid
 
 
 # ------------------------------------------------------------------ one finger of several
-def _finger(cell, side, pick, what, key, sign):
-    size = {("w", 1): "wide", ("w", -1): "narrow", ("l", 1): "long", ("l", -1): "short"}[key, sign]
-    return (f"LVS: one of {cell.split('__')[1]}'s {what} 1.5x the tolerance {size}, {side} side",
-            f"single:{side}:{key.upper()}{'+' if sign > 0 else '-'}", cell, side, pick, key, sign)
-
-
 # one finger off while its siblings stay exact: inv_4's four NMOS (W) and PMOS (L) fingers in the
 # extraction, buf_1's two tail fingers (W) and its two loads (L, one finger each) in the schematic
-FINGER_FAULTS = [_finger(c, side, pick, what, key, sign) for sign in (1, -1) for c, side, pick, what, key in (
-    ("acscl_cmos__inv_4", "layout", _nmos, "four NMOS fingers", "w"),
-    ("acscl_cmos__inv_4", "layout", _pmos, "four PMOS fingers", "l"),
-    ("acscl_scl__buf_1", "schematic", lambda t: "xMT1" in t, "two tail fingers", "w"),
-    ("acscl_scl__buf_1", "schematic", lambda t: "xML1" in t, "two loads", "l"))]
+FINGER_FAULTS = [  # cell, side, the device, W or L, the sign of the step
+    pytest.param("acscl_cmos__inv_4", "layout", _nmos, "w", +1,
+                 marks=[pytest.mark.fault("LVS: one of inv_4's four NMOS fingers 1.5x the tolerance wide, layout side", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:layout:W+")],
+                 id="single:layout:W+"),
+    pytest.param("acscl_cmos__inv_4", "layout", _pmos, "l", +1,
+                 marks=[pytest.mark.fault("LVS: one of inv_4's four PMOS fingers 1.5x the tolerance long, layout side", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:layout:L+")],
+                 id="single:layout:L+"),
+    pytest.param("acscl_scl__buf_1", "schematic", lambda t: "xMT1" in t, "w", +1,
+                 marks=[pytest.mark.fault("LVS: one of buf_1's two tail fingers 1.5x the tolerance wide, schematic side", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:schematic:W+")],
+                 id="single:schematic:W+"),
+    pytest.param("acscl_scl__buf_1", "schematic", lambda t: "xML1" in t, "l", +1,
+                 marks=[pytest.mark.fault("LVS: one of buf_1's two loads 1.5x the tolerance long, schematic side", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:schematic:L+")],
+                 id="single:schematic:L+"),
+    pytest.param("acscl_cmos__inv_4", "layout", _nmos, "w", -1,
+                 marks=[pytest.mark.fault("LVS: one of inv_4's four NMOS fingers 1.5x the tolerance narrow, layout side", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:layout:W-")],
+                 id="single:layout:W-"),
+    pytest.param("acscl_cmos__inv_4", "layout", _pmos, "l", -1,
+                 marks=[pytest.mark.fault("LVS: one of inv_4's four PMOS fingers 1.5x the tolerance short, layout side", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:layout:L-")],
+                 id="single:layout:L-"),
+    pytest.param("acscl_scl__buf_1", "schematic", lambda t: "xMT1" in t, "w", -1,
+                 marks=[pytest.mark.fault("LVS: one of buf_1's two tail fingers 1.5x the tolerance narrow, schematic side", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:schematic:W-")],
+                 id="single:schematic:W-"),
+    pytest.param("acscl_scl__buf_1", "schematic", lambda t: "xML1" in t, "l", -1,
+                 marks=[pytest.mark.fault("LVS: one of buf_1's two loads 1.5x the tolerance short, schematic side", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:schematic:L-")],
+                 id="single:schematic:L-"),
+]
 
 
-@pytest.mark.parametrize("name, case, cell, side, pick, key, sign", [
-    pytest.param(*f, marks=[pytest.mark.fault(f[0], "LVS alone (a netlist copy)"), pytest.mark.gate("lvs", f[1])],
-                 id=f[1]) for f in FINGER_FAULTS])
-def test_one_finger_past_the_tolerance_fails_lvs(nets, tmp_path, name, case, cell, side, pick, key, sign):
+@pytest.mark.parametrize("cell, side, pick, key, sign", FINGER_FAULTS)
+def test_one_finger_past_the_tolerance_fails_lvs(nets, tmp_path, cell, side, pick, key, sign):
     """The kit's setup adds W over parallel fingers before it compares, so one finger 1.5x the
     tolerance off among two or four still matches there; ours compares finger by finger."""
     lay, sch = nets[cell]
@@ -208,22 +243,28 @@ def test_one_finger_past_the_tolerance_fails_lvs(nets, tmp_path, name, case, cel
 
 
 # ------------------------------------------------------------------ port order
-PORT_FAULTS = [
-    ("LVS: A and Y swapped on the schematic's .subckt line (inv_1)", "past:schematic:ports",
-     "acscl_cmos__inv_1", "schematic", "A", "Y"),
-    ("LVS: A and Y swapped on the extracted .subckt line (inv_1)", "past:layout:ports",
-     "acscl_cmos__inv_1", "layout", "A", "Y"),
-    ("LVS: VNB and VBN swapped on the schematic's .subckt line (fromcmos_1)", "single:schematic:ports",
-     "acscl_scl__fromcmos_1", "schematic", "VNB", "VBN"),
-    ("LVS: LO and VPWR swapped on the extracted .subckt line (conb_1)", "single:layout:ports",
-     "acscl_cmos__conb_1", "layout", "LO", "VPWR"),
+PORT_FAULTS = [  # cell, side, the two ports
+    pytest.param("acscl_cmos__inv_1", "schematic", "A", "Y",
+                 marks=[pytest.mark.fault("LVS: A and Y swapped on the schematic's .subckt line (inv_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:schematic:ports")],
+                 id="past:schematic:ports"),
+    pytest.param("acscl_cmos__inv_1", "layout", "A", "Y",
+                 marks=[pytest.mark.fault("LVS: A and Y swapped on the extracted .subckt line (inv_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "past:layout:ports")],
+                 id="past:layout:ports"),
+    pytest.param("acscl_scl__fromcmos_1", "schematic", "VNB", "VBN",
+                 marks=[pytest.mark.fault("LVS: VNB and VBN swapped on the schematic's .subckt line (fromcmos_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:schematic:ports")],
+                 id="single:schematic:ports"),
+    pytest.param("acscl_cmos__conb_1", "layout", "LO", "VPWR",
+                 marks=[pytest.mark.fault("LVS: LO and VPWR swapped on the extracted .subckt line (conb_1)", LVS_ALONE),
+                        pytest.mark.gate("lvs", "single:layout:ports")],
+                 id="single:layout:ports"),
 ]
 
 
-@pytest.mark.parametrize("name, case, cell, side, a, b", [
-    pytest.param(*f, marks=[pytest.mark.fault(f[0], "LVS alone (a netlist copy)"), pytest.mark.gate("lvs", f[1])],
-                 id=f[1]) for f in PORT_FAULTS])
-def test_ports_swapped_on_the_subckt_line_fail_lvs(nets, tmp_path, name, case, cell, side, a, b):
+@pytest.mark.parametrize("cell, side, a, b", PORT_FAULTS)
+def test_ports_swapped_on_the_subckt_line_fail_lvs(nets, tmp_path, cell, side, a, b):
     """netgen pairs top-level pins by name and still matches; the order is our check, and the
     verdict names the side and both orders."""
     lay, sch = nets[cell]
@@ -237,7 +278,7 @@ def test_ports_swapped_on_the_subckt_line_fail_lvs(nets, tmp_path, name, case, c
 
 
 # ------------------------------------------------------------------ shorts, opens, no devices
-@pytest.mark.fault("LVS: VPB shorted to VPWR in the extraction (inv_1)", "LVS alone (a netlist copy)")
+@pytest.mark.fault("LVS: VPB shorted to VPWR in the extraction (inv_1)", LVS_ALONE)
 @pytest.mark.gate("lvs", "past:layout:short")
 def test_a_net_short_fails_lvs(nets, tmp_path):
     """Every VPB terminal joined to VPWR: the benches tie the two together, so a simulation
@@ -246,7 +287,7 @@ def test_a_net_short_fails_lvs(nets, tmp_path):
     assert _lvs(tmp_path, "acscl_cmos__inv_1", _rename_terminal(lay, None, "VPB", "VPWR", everywhere=True), sch) != "match"
 
 
-@pytest.mark.fault("LVS: one of inv_4's NMOS fingers opened from Y", "LVS alone (a netlist copy)")
+@pytest.mark.fault("LVS: one of inv_4's NMOS fingers opened from Y", LVS_ALONE)
 @pytest.mark.gate("lvs", "single:layout:open")
 def test_an_open_fails_lvs(nets, tmp_path):
     """One finger's drain on a net of its own: the other three still pull Y down, so a
@@ -262,7 +303,7 @@ def _emptied(text: str) -> str:
     return "\n".join(l for k, l in enumerate(lines) if k not in drop) + "\n"
 
 
-@pytest.mark.fault("LVS: a layout netlist with the right ports and no devices (inv_1)", "LVS alone (a netlist copy)")
+@pytest.mark.fault("LVS: a layout netlist with the right ports and no devices (inv_1)", LVS_ALONE)
 @pytest.mark.gate("lvs", "past:layout:empty")
 def test_a_layout_without_devices_fails_lvs(nets, tmp_path):
     lay, sch = nets["acscl_cmos__inv_1"]

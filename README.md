@@ -246,7 +246,17 @@ corner; the views (LEF against Magic's `lef write`, committed equal regenerated)
 (liberty-parser, OpenSTA, committed equal regenerated, a driven arc per cell against its table),
 the sizing loop (a short run), the routed block (route DRC, antenna, Magic and KLayout DRC of the
 merged GDS, LVS, extracted simulation, OpenSTA), the kit XOR and the short form of the mismatch
-report (buf_1 and ao22_1 against reports/stscl_mismatch). Planted faults carry a `fault`
+report (buf_1 and ao22_1 against reports/stscl_mismatch). Each pass/fail verdict of the cell
+flow and of the STSCL report is a pure function of the measured numbers in
+`acscl/verify/verdicts.py`, its limit a named value of `acscl/tech.py`; a missing or garbled input
+is an error naming cell, stage and input, never a pass. `tests/test_16_verdicts.py` tries each on
+planted numbers (just inside, just past on each side and term, one item failing while the rest
+pass, garbled input, worst values in both orders), `tests/test_15_lvs.py` damages netlist copies
+that LVS alone must catch, and `tests/test_17_drc_cases.py` draws spacing, width and enclosure one
+grid step past their rules through both decks (the kit's KLayout deck has no licon.5a: that case
+is Magic's alone). Such cases carry a `gate` marker; the summary of a full run writes
+reports/gates.md (every gate, its limit, where it lives, its cases and their outcomes) and fails
+when a gate lacks a required case. Planted faults carry a `fault`
 marker; the summary lists each with the check that caught it, the cells checked, the block's
 sign-off, time per stage and file, and ends with `N passed, N failed`; `.ci/run` then prints the unmet
 list of brief.toml from the measurements this run wrote. Pools are sized by `os.sched_getaffinity`; nothing is cached across

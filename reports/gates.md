@@ -1,6 +1,6 @@
 # Verdict gates and their tested cases
 
-Written by the test summary (tests/conftest.py) of a full run of tests/ at 975037f: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
+Written by the test summary (tests/conftest.py) of a full run of tests/ at eb8aca4: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
 
 ## drc
 
@@ -26,6 +26,31 @@ Written by the test summary (tests/conftest.py) of a full run of tests/ at 97503
 | garbled:empty context | yes | 1 | passed |
 | garbled:none | yes | 1 | passed |
 | garbled:not a table | yes | 1 | passed |
+| physical:difftap.1:inside | no | 1 | passed |
+| physical:difftap.1:past | no | 1 | passed |
+| physical:difftap.3:inside | no | 1 | passed |
+| physical:difftap.3:past | no | 1 | passed |
+| physical:li.1:inside | no | 1 | passed |
+| physical:li.1:past | no | 1 | passed |
+| physical:li.3:inside | no | 1 | passed |
+| physical:li.3:past | no | 1 | passed |
+| physical:li.5:inside | no | 1 | passed |
+| physical:li.5:past | no | 1 | passed |
+| physical:licon.5a:inside | no | 1 | passed |
+| physical:licon.5a:past | no | 1 | passed |
+| physical:lone+li.3:inside | no | 1 | passed |
+| physical:lone+li.3:past | no | 1 | passed |
+| physical:lone:inside | no | 1 | passed |
+| physical:m1.1:inside | no | 1 | passed |
+| physical:m1.1:past | no | 1 | passed |
+| physical:m1.2:inside | no | 1 | passed |
+| physical:m1.2:past | no | 1 | passed |
+| physical:m1.4:inside | no | 1 | passed |
+| physical:m1.4:past | no | 1 | passed |
+| physical:poly.1a:inside | no | 1 | passed |
+| physical:poly.1a:past | no | 1 | passed |
+| physical:poly.2:inside | no | 1 | passed |
+| physical:poly.2:past | no | 1 | passed |
 
 ## sim.cmos
 
@@ -261,14 +286,40 @@ Written by the test summary (tests/conftest.py) of a full run of tests/ at 97503
 
 ## lvs
 
-- limit: -
+- limit: the MOS W and L tolerance of the kit's netgen setup = read from it at run time (lvs.kit_tolerance), ports = the spec's order (CellSpec.ports)
 - where: acscl/verify/lvs.py:verdict
-- sides: match; terms: -; items: -
-- required cases: MISSING inside, past:match, garbled
+- sides: layout, schematic; terms: W+, W-, L+, L-, ports; items: finger, port
+- fails when: netgen finds no unique match or property errors (each MOS finger on its own), a .subckt line out of the spec's order, or a layout without devices for a schematic with them
+- required cases: all present
 
 | case | required | tests | outcome |
 |---|---|---|---|
-| inside | yes | 0 | MISSING |
-| past:match | yes | 0 | MISSING |
-| garbled | yes | 0 | MISSING |
+| inside | yes | 11 | passed |
+| past:layout:L+ | yes | 1 | passed |
+| past:layout:L- | yes | 1 | passed |
+| past:layout:W+ | yes | 1 | passed |
+| past:layout:W- | yes | 1 | passed |
+| past:layout:device in a cell without | no | 1 | passed |
+| past:layout:empty | no | 1 | passed |
+| past:layout:ports | yes | 1 | passed |
+| past:layout:short | no | 1 | passed |
+| past:schematic:L+ | yes | 1 | passed |
+| past:schematic:L- | yes | 1 | passed |
+| past:schematic:W+ | yes | 1 | passed |
+| past:schematic:W- | yes | 1 | passed |
+| past:schematic:ports | yes | 1 | passed |
+| single:layout:L+ | yes | 1 | passed |
+| single:layout:L- | yes | 1 | passed |
+| single:layout:W+ | yes | 1 | passed |
+| single:layout:W- | yes | 1 | passed |
+| single:layout:open | no | 1 | passed |
+| single:layout:ports | yes | 1 | passed |
+| single:schematic:L+ | yes | 1 | passed |
+| single:schematic:L- | yes | 1 | passed |
+| single:schematic:W+ | yes | 1 | passed |
+| single:schematic:W- | yes | 1 | passed |
+| single:schematic:ports | yes | 1 | passed |
+| garbled:netlist | yes | 1 | passed |
+| garbled:no report | yes | 1 | passed |
+| garbled:report | yes | 2 | passed |
 

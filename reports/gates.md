@@ -1,6 +1,6 @@
 # Verdict gates and their tested cases
 
-Written by the test summary (tests/conftest.py) of a full run of tests/ at eb8aca4: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
+Written by the test summary (tests/conftest.py) of a full run of tests/ at 74adf2b: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
 
 ## drc
 
@@ -51,6 +51,33 @@ Written by the test summary (tests/conftest.py) of a full run of tests/ at eb8ac
 | physical:poly.1a:past | no | 1 | passed |
 | physical:poly.2:inside | no | 1 | passed |
 | physical:poly.2:past | no | 1 | passed |
+
+Physical cases (one sheet through Magic drc(full) and the kit's KLayout deck): fired at the rule value (inside) and one grid step past it (past); a deck without a rule of that name is named.
+
+| case | Magic | KLayout | no such rule in |
+|---|---|---|---|
+| difftap.1:inside | - | - | - |
+| difftap.1:past | fired | fired | - |
+| difftap.3:inside | - | - | - |
+| difftap.3:past | fired | fired | - |
+| li.1:inside | - | - | - |
+| li.1:past | fired | fired | - |
+| li.3:inside | - | - | - |
+| li.3:past | fired | fired | - |
+| li.5:inside | - | - | - |
+| li.5:past | fired | fired | - |
+| licon.5a:inside | - | - | klayout |
+| licon.5a:past | fired | - | klayout |
+| m1.1:inside | - | - | - |
+| m1.1:past | fired | fired | - |
+| m1.2:inside | - | - | - |
+| m1.2:past | fired | fired | - |
+| m1.4:inside | - | - | - |
+| m1.4:past | fired | fired | - |
+| poly.1a:inside | - | - | - |
+| poly.1a:past | fired | fired | - |
+| poly.2:inside | - | - | - |
+| poly.2:past | fired | fired | - |
 
 ## sim.cmos
 

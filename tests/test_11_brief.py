@@ -24,9 +24,10 @@ def _ids(verdicts):
 
 # ------------------------------------------------------------------ the real brief
 def _suite_faults() -> set[str]:
-    """Every planted fault's name, as its marker gives it (the name the summary prints)."""
+    """Every planted fault's name, as its marker (or a test file's fault() helper) gives it: the
+    name the summary prints."""
     return {m.group(1) for p in Path(__file__).parent.glob("test_*.py")
-            for m in re.finditer(r'mark\.fault\("([^"]+)"', p.read_text())}
+            for m in re.finditer(r'\bfault\("([^"]+)"', p.read_text())}
 
 
 def _test_exists(pattern: str) -> bool:

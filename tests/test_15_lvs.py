@@ -12,6 +12,7 @@ from acscl import cells as library, netlist
 from acscl.layout.generate import build
 from acscl.layout.geom import write_gds
 from acscl.verify import lvs, magic
+from acscl.verify.subckt import Subckt, subckt
 from acscl.verify.tools import ToolError, pdk_file, run
 
 CELLS = ("acscl_cmos__inv_1", "acscl_cmos__inv_4", "acscl_cmos__nand2_1", "acscl_scl__buf_1",
@@ -85,6 +86,12 @@ def _scale(text: str, pick, key: str, factor: float) -> str:
     raise AssertionError(f"no {key}= in the element")
 
 
+def _scaled(pair: tuple[str, str], side: str, pick, key: str, factor: float) -> tuple[str, str]:
+    """(layout, schematic) netlists with one element's W or L scaled on the given side."""
+    lay, sch = pair
+    return (_scale(lay, pick, key, factor), sch) if side == "layout" else (lay, _scale(sch, pick, key, factor))
+
+
 def _swap_ports(text: str, cell: str, a: str, b: str) -> str:
     """Deliberate test bug: ports a and b change places on the .subckt line (its '+' lines too)."""
     lines = text.splitlines()
@@ -109,6 +116,11 @@ def _rename_terminal(text: str, pick, old: str, new: str, everywhere: bool = Fal
     return "\n".join(lines) + "\n"
 
 
+def fault(name: str, case: str, *args):
+    """A case of the lvs gate that is also a planted fault (its name as the summary prints it)."""
+    return pytest.param(*args, marks=[pytest.mark.fault(name, LVS_ALONE), pytest.mark.gate("lvs", case)], id=case)
+
+
 def _nmos(t):
     return "nfet_01v8" in t
 
@@ -128,60 +140,34 @@ def test_clean_cells_match(nets, tmp_path, cell):
 @pytest.mark.parametrize("side", ["layout", "schematic"])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_w_inside_the_tolerance_still_matches(nets, tmp_path, side, sign):
-    lay, sch = nets["acscl_cmos__inv_1"]
-    f = 1 + sign * INSIDE * TOL["w"]
-    if side == "layout":
-        lay = _scale(lay, _nmos, "w", f)
-    else:
-        sch = _scale(sch, _nmos, "w", f)
+    lay, sch = _scaled(nets["acscl_cmos__inv_1"], side, _nmos, "w", 1 + sign * INSIDE * TOL["w"])
     assert _lvs(tmp_path, "acscl_cmos__inv_1", lay, sch) == "match"
 
 
 # ------------------------------------------------------------------ W and L just past the tolerance
 SIZE_FAULTS = [  # cell, side, the device, W or L, the sign of the step
-    pytest.param("acscl_cmos__inv_1", "layout", _nmos, "w", +1,
-                 marks=[pytest.mark.fault("LVS: a device's W 1.5x the tolerance wide, layout side (inv_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:layout:W+")],
-                 id="past:layout:W+"),
-    pytest.param("acscl_cmos__inv_1", "layout", _pmos, "w", -1,
-                 marks=[pytest.mark.fault("LVS: a device's W 1.5x the tolerance narrow, layout side (inv_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:layout:W-")],
-                 id="past:layout:W-"),
-    pytest.param("acscl_cmos__inv_1", "layout", _pmos, "l", +1,
-                 marks=[pytest.mark.fault("LVS: a device's L 1.5x the tolerance long, layout side (inv_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:layout:L+")],
-                 id="past:layout:L+"),
-    pytest.param("acscl_cmos__inv_1", "layout", _nmos, "l", -1,
-                 marks=[pytest.mark.fault("LVS: a device's L 1.5x the tolerance short, layout side (inv_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:layout:L-")],
-                 id="past:layout:L-"),
-    pytest.param("acscl_cmos__nand2_1", "schematic", lambda t: "xMPB" in t, "w", +1,
-                 marks=[pytest.mark.fault("LVS: a device's W 1.5x the tolerance wide, schematic side (nand2_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:schematic:W+")],
-                 id="past:schematic:W+"),
-    pytest.param("acscl_cmos__nand2_1", "schematic", lambda t: "xMNB" in t, "w", -1,
-                 marks=[pytest.mark.fault("LVS: a device's W 1.5x the tolerance narrow, schematic side (nand2_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:schematic:W-")],
-                 id="past:schematic:W-"),
-    pytest.param("acscl_cmos__nand2_1", "schematic", lambda t: "xMNA" in t, "l", +1,
-                 marks=[pytest.mark.fault("LVS: a device's L 1.5x the tolerance long, schematic side (nand2_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:schematic:L+")],
-                 id="past:schematic:L+"),
-    pytest.param("acscl_cmos__nand2_1", "schematic", lambda t: "xMPA" in t, "l", -1,
-                 marks=[pytest.mark.fault("LVS: a device's L 1.5x the tolerance short, schematic side (nand2_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:schematic:L-")],
-                 id="past:schematic:L-"),
+    fault("LVS: a device's W 1.5x the tolerance wide, layout side (inv_1)", "past:layout:W+",
+          "acscl_cmos__inv_1", "layout", _nmos, "w", +1),
+    fault("LVS: a device's W 1.5x the tolerance narrow, layout side (inv_1)", "past:layout:W-",
+          "acscl_cmos__inv_1", "layout", _pmos, "w", -1),
+    fault("LVS: a device's L 1.5x the tolerance long, layout side (inv_1)", "past:layout:L+",
+          "acscl_cmos__inv_1", "layout", _pmos, "l", +1),
+    fault("LVS: a device's L 1.5x the tolerance short, layout side (inv_1)", "past:layout:L-",
+          "acscl_cmos__inv_1", "layout", _nmos, "l", -1),
+    fault("LVS: a device's W 1.5x the tolerance wide, schematic side (nand2_1)", "past:schematic:W+",
+          "acscl_cmos__nand2_1", "schematic", lambda t: "xMPB" in t, "w", +1),
+    fault("LVS: a device's W 1.5x the tolerance narrow, schematic side (nand2_1)", "past:schematic:W-",
+          "acscl_cmos__nand2_1", "schematic", lambda t: "xMNB" in t, "w", -1),
+    fault("LVS: a device's L 1.5x the tolerance long, schematic side (nand2_1)", "past:schematic:L+",
+          "acscl_cmos__nand2_1", "schematic", lambda t: "xMNA" in t, "l", +1),
+    fault("LVS: a device's L 1.5x the tolerance short, schematic side (nand2_1)", "past:schematic:L-",
+          "acscl_cmos__nand2_1", "schematic", lambda t: "xMPA" in t, "l", -1),
 ]
 
 
 @pytest.mark.parametrize("cell, side, pick, key, sign", SIZE_FAULTS)
 def test_size_past_the_tolerance_fails_lvs(nets, tmp_path, cell, side, pick, key, sign):
-    lay, sch = nets[cell]
-    f = 1 + sign * PAST * TOL[key]
-    if side == "layout":
-        lay = _scale(lay, pick, key, f)
-    else:
-        sch = _scale(sch, pick, key, f)
+    lay, sch = _scaled(nets[cell], side, pick, key, 1 + sign * PAST * TOL[key])
     assert _lvs(tmp_path, cell, lay, sch) == "property errors"
 
 
@@ -189,38 +175,22 @@ def test_size_past_the_tolerance_fails_lvs(nets, tmp_path, cell, side, pick, key
 # one finger off while its siblings stay exact: inv_4's four NMOS (W) and PMOS (L) fingers in the
 # extraction, buf_1's two tail fingers (W) and its two loads (L, one finger each) in the schematic
 FINGER_FAULTS = [  # cell, side, the device, W or L, the sign of the step
-    pytest.param("acscl_cmos__inv_4", "layout", _nmos, "w", +1,
-                 marks=[pytest.mark.fault("LVS: one of inv_4's four NMOS fingers 1.5x the tolerance wide, layout side", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:layout:W+")],
-                 id="single:layout:W+"),
-    pytest.param("acscl_cmos__inv_4", "layout", _pmos, "l", +1,
-                 marks=[pytest.mark.fault("LVS: one of inv_4's four PMOS fingers 1.5x the tolerance long, layout side", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:layout:L+")],
-                 id="single:layout:L+"),
-    pytest.param("acscl_scl__buf_1", "schematic", lambda t: "xMT1" in t, "w", +1,
-                 marks=[pytest.mark.fault("LVS: one of buf_1's two tail fingers 1.5x the tolerance wide, schematic side", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:schematic:W+")],
-                 id="single:schematic:W+"),
-    pytest.param("acscl_scl__buf_1", "schematic", lambda t: "xML1" in t, "l", +1,
-                 marks=[pytest.mark.fault("LVS: one of buf_1's two loads 1.5x the tolerance long, schematic side", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:schematic:L+")],
-                 id="single:schematic:L+"),
-    pytest.param("acscl_cmos__inv_4", "layout", _nmos, "w", -1,
-                 marks=[pytest.mark.fault("LVS: one of inv_4's four NMOS fingers 1.5x the tolerance narrow, layout side", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:layout:W-")],
-                 id="single:layout:W-"),
-    pytest.param("acscl_cmos__inv_4", "layout", _pmos, "l", -1,
-                 marks=[pytest.mark.fault("LVS: one of inv_4's four PMOS fingers 1.5x the tolerance short, layout side", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:layout:L-")],
-                 id="single:layout:L-"),
-    pytest.param("acscl_scl__buf_1", "schematic", lambda t: "xMT1" in t, "w", -1,
-                 marks=[pytest.mark.fault("LVS: one of buf_1's two tail fingers 1.5x the tolerance narrow, schematic side", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:schematic:W-")],
-                 id="single:schematic:W-"),
-    pytest.param("acscl_scl__buf_1", "schematic", lambda t: "xML1" in t, "l", -1,
-                 marks=[pytest.mark.fault("LVS: one of buf_1's two loads 1.5x the tolerance short, schematic side", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:schematic:L-")],
-                 id="single:schematic:L-"),
+    fault("LVS: one of inv_4's four NMOS fingers 1.5x the tolerance wide, layout side", "single:layout:W+",
+          "acscl_cmos__inv_4", "layout", _nmos, "w", +1),
+    fault("LVS: one of inv_4's four PMOS fingers 1.5x the tolerance long, layout side", "single:layout:L+",
+          "acscl_cmos__inv_4", "layout", _pmos, "l", +1),
+    fault("LVS: one of buf_1's two tail fingers 1.5x the tolerance wide, schematic side", "single:schematic:W+",
+          "acscl_scl__buf_1", "schematic", lambda t: "xMT1" in t, "w", +1),
+    fault("LVS: one of buf_1's two loads 1.5x the tolerance long, schematic side", "single:schematic:L+",
+          "acscl_scl__buf_1", "schematic", lambda t: "xML1" in t, "l", +1),
+    fault("LVS: one of inv_4's four NMOS fingers 1.5x the tolerance narrow, layout side", "single:layout:W-",
+          "acscl_cmos__inv_4", "layout", _nmos, "w", -1),
+    fault("LVS: one of inv_4's four PMOS fingers 1.5x the tolerance short, layout side", "single:layout:L-",
+          "acscl_cmos__inv_4", "layout", _pmos, "l", -1),
+    fault("LVS: one of buf_1's two tail fingers 1.5x the tolerance narrow, schematic side", "single:schematic:W-",
+          "acscl_scl__buf_1", "schematic", lambda t: "xMT1" in t, "w", -1),
+    fault("LVS: one of buf_1's two loads 1.5x the tolerance short, schematic side", "single:schematic:L-",
+          "acscl_scl__buf_1", "schematic", lambda t: "xML1" in t, "l", -1),
 ]
 
 
@@ -228,12 +198,7 @@ FINGER_FAULTS = [  # cell, side, the device, W or L, the sign of the step
 def test_one_finger_past_the_tolerance_fails_lvs(nets, tmp_path, cell, side, pick, key, sign):
     """The kit's setup adds W over parallel fingers before it compares, so one finger 1.5x the
     tolerance off among two or four still matches there; ours compares finger by finger."""
-    lay, sch = nets[cell]
-    f = 1 + sign * PAST * TOL[key]
-    if side == "layout":
-        lay = _scale(lay, pick, key, f)
-    else:
-        sch = _scale(sch, pick, key, f)
+    lay, sch = _scaled(nets[cell], side, pick, key, 1 + sign * PAST * TOL[key])
     assert _lvs(tmp_path, cell, lay, sch) == "property errors"
     if key == "w":  # the kit's setup as it is: the finger's W hides in the parallel sum
         (tmp_path / "kit").mkdir()
@@ -244,22 +209,14 @@ def test_one_finger_past_the_tolerance_fails_lvs(nets, tmp_path, cell, side, pic
 
 # ------------------------------------------------------------------ port order
 PORT_FAULTS = [  # cell, side, the two ports
-    pytest.param("acscl_cmos__inv_1", "schematic", "A", "Y",
-                 marks=[pytest.mark.fault("LVS: A and Y swapped on the schematic's .subckt line (inv_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:schematic:ports")],
-                 id="past:schematic:ports"),
-    pytest.param("acscl_cmos__inv_1", "layout", "A", "Y",
-                 marks=[pytest.mark.fault("LVS: A and Y swapped on the extracted .subckt line (inv_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "past:layout:ports")],
-                 id="past:layout:ports"),
-    pytest.param("acscl_scl__fromcmos_1", "schematic", "VNB", "VBN",
-                 marks=[pytest.mark.fault("LVS: VNB and VBN swapped on the schematic's .subckt line (fromcmos_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:schematic:ports")],
-                 id="single:schematic:ports"),
-    pytest.param("acscl_cmos__conb_1", "layout", "LO", "VPWR",
-                 marks=[pytest.mark.fault("LVS: LO and VPWR swapped on the extracted .subckt line (conb_1)", LVS_ALONE),
-                        pytest.mark.gate("lvs", "single:layout:ports")],
-                 id="single:layout:ports"),
+    fault("LVS: A and Y swapped on the schematic's .subckt line (inv_1)", "past:schematic:ports",
+          "acscl_cmos__inv_1", "schematic", "A", "Y"),
+    fault("LVS: A and Y swapped on the extracted .subckt line (inv_1)", "past:layout:ports",
+          "acscl_cmos__inv_1", "layout", "A", "Y"),
+    fault("LVS: VNB and VBN swapped on the schematic's .subckt line (fromcmos_1)", "single:schematic:ports",
+          "acscl_scl__fromcmos_1", "schematic", "VNB", "VBN"),
+    fault("LVS: LO and VPWR swapped on the extracted .subckt line (conb_1)", "single:layout:ports",
+          "acscl_cmos__conb_1", "layout", "LO", "VPWR"),
 ]
 
 
@@ -335,11 +292,11 @@ def test_a_report_without_a_final_result_is_an_error_naming_cell_and_report(text
 def test_a_netlist_without_the_cell_or_its_end_is_an_error(tmp_path):
     p = tmp_path / "x.spice"
     p.write_text(".subckt other A Y\n.ends\n")
-    with pytest.raises(ToolError, match="acscl_cmos__inv_1: no .subckt acscl_cmos__inv_1 in x.spice"):
-        lvs.subckt(p, "acscl_cmos__inv_1")
+    with pytest.raises(ToolError, match="x.spice: no .subckt acscl_cmos__inv_1"):
+        subckt(p, "acscl_cmos__inv_1")
     p.write_text(".subckt acscl_cmos__inv_1 A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
-    with pytest.raises(ToolError, match="has no .ends"):
-        lvs.subckt(p, "acscl_cmos__inv_1")
+    with pytest.raises(ToolError, match="x.spice: .subckt acscl_cmos__inv_1 has no .ends"):
+        subckt(p, "acscl_cmos__inv_1")
 
 
 @pytest.mark.gate("lvs", "garbled:no report")
@@ -358,6 +315,6 @@ def test_no_report_is_an_error(tmp_path):
     ("pin mismatch", (PORTS, 0), (PORTS, 0), "pin mismatch"),
 ])
 def test_the_verdict_on_planted_input(result, lay, sch, want):
-    got = lvs.verdict(result, PORTS, lvs.Subckt(*lay), lvs.Subckt(*sch))
+    got = lvs.verdict(result, PORTS, Subckt(*lay), Subckt(*sch))
     assert want in got if want != "match" else got == "match", got
 

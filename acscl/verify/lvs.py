@@ -2,45 +2,19 @@
 the `.subckt` line of each side lists the ports in the spec's order (netgen pairs top-level pins by
 name, so an order every positional user depends on is ours to check), and a layout netlist
 without devices never passes for a schematic with them. netgen runs with the kit's setup plus
-acscl/verify/netgen_setup.tcl (MOS fingers compared one by one). The report and the netlists'
-`.subckt` blocks are parsed here."""
+acscl/verify/netgen_setup.tcl (MOS fingers compared one by one). The report is parsed here, the
+netlists' `.subckt` blocks by verify/subckt.py."""
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
+from .subckt import Subckt, subckt
 from .tools import ToolError, pdk_file, run
 
 SETUP = "libs.tech/netgen/sky130A_setup.tcl"
 OWN_SETUP = Path(__file__).with_name("netgen_setup.tcl")
 MATCH = "match"
-
-
-@dataclass(frozen=True)
-class Subckt:
-    ports: tuple[str, ...]
-    devices: int     # element lines (X..., M..., R..., C...) in the block
-
-
-def subckt(netlist: Path, cell: str) -> Subckt:
-    """The `.subckt cell` block of a SPICE file: its ports in order and its element count."""
-    lines = Path(netlist).read_text().splitlines()
-    start = next((k for k, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", l, re.I)), None)
-    if start is None:
-        raise ToolError(f"{cell}: no .subckt {cell} in {Path(netlist).name}")
-    ports = lines[start].split()[2:]
-    k = start + 1
-    while k < len(lines) and lines[k].startswith("+"):
-        ports += lines[k][1:].split()
-        k += 1
-    devices = 0
-    for line in lines[k:]:
-        if re.match(r"\.ends\b", line, re.I):
-            return Subckt(tuple(p for p in ports if "=" not in p), devices)
-        if line[:1].isalpha():
-            devices += 1
-    raise ToolError(f"{cell}: .subckt {cell} in {Path(netlist).name} has no .ends")
 
 
 def kit_tolerance() -> dict[str, float]:

@@ -15,6 +15,7 @@ from pathlib import Path
 from ..spec import CellSpec
 from ..tech import SIM, Corner
 from . import verdicts
+from .subckt import subckt
 from .tools import ToolError, pdk_file, run
 
 LIB = "libs.tech/combined/sky130.lib.spice"
@@ -39,11 +40,7 @@ def printed(stdout: str) -> dict[str, float]:
 
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:
-    text = Path(netlist).read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)(?=^[^+])", text, re.M | re.S | re.I)
-    if not m:
-        raise ToolError(f"{netlist.name}: no .subckt {name}")
-    return [t for t in m.group(1).replace("\n+", " ").split() if "=" not in t]
+    return list(subckt(netlist, name).ports)
 
 
 def inst(iname: str, cell: str, ports: list[str], nets: dict[str, str]) -> str:

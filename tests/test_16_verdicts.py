@@ -54,13 +54,6 @@ def test_drc_clean_with_the_lone_cells_allowed_rules():
     assert V.drc(CELL, drc_clean()) == (True, [])
 
 
-@pytest.mark.gate("drc", "inside")
-def test_drc_zero_count_is_clean():
-    res = drc_clean()
-    res["taps"]["magic"] = {"planted rule (li.1)": 0}
-    assert V.drc(CELL, res)[0]
-
-
 @pytest.mark.parametrize("ctx, deck", [
     gate("drc", "past:high:tapped", c, d, id=f"{c}-{d}") for c in DRC_CONTEXTS if c != "lone" for d in DRC_DECKS])
 def test_drc_one_error_in_a_tapped_context_fails(ctx, deck):
@@ -130,7 +123,7 @@ def test_drc_no_result_stops(res, what):
     raises_naming("drc", what, V.drc, CELL, res)
 
 
-@pytest.mark.parametrize("n", [gate("drc", "garbled:count", n, id=repr(n)) for n in [*GARBAGE, -1, 1.0]])
+@pytest.mark.parametrize("n", [gate("drc", "garbled:count", n, id=repr(n)) for n in [*GARBAGE, -1, 0, 1.0]])
 def test_drc_count_not_a_count_stops(n):
     res = drc_clean()
     res["array"]["magic"] = {"planted rule (m1.1)": n}

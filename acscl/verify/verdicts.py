@@ -61,7 +61,7 @@ def lone_allowed(rule: str) -> bool:
 
 def drc(cell: str, res: dict) -> tuple[bool, list[str]]:
     """res[context][deck][rule] = error count, for every context of DRC_CONTEXTS and deck of
-    DRC_DECKS (other keys, e.g. the run's seconds, are not judged): every count zero, but in the
+    DRC_DECKS (other keys, e.g. the run's seconds, are not judged): no rule listed, but in the
     lone context the rules of DRC_LONE_ALLOWED. Returns (clean, the failures)."""
     _table(cell, "drc", "result", res)
     bad = []
@@ -70,9 +70,10 @@ def drc(cell: str, res: dict) -> tuple[bool, list[str]]:
         for deck in DRC_DECKS:
             errs = _table(cell, "drc", f"{ctx}/{deck}", decks.get(deck), empty=True)
             for rule, n in errs.items():
-                if isinstance(n, bool) or not isinstance(n, int) or n < 0:
-                    raise VerdictError(cell, "drc", f"{ctx}/{deck}/{rule}", f"not a count: {n!r}")
-                if n and not (ctx == "lone" and lone_allowed(rule)):
+                # the parsers list a rule only with its errors: a count below 1 is not a count of them
+                if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+                    raise VerdictError(cell, "drc", f"{ctx}/{deck}/{rule}", f"not a count of errors: {n!r}")
+                if not (ctx == "lone" and lone_allowed(rule)):
                     bad.append(f"{ctx}/{deck}: {rule} x{n}")
     return not bad, bad
 

@@ -100,10 +100,10 @@ def make_all(names: list[str]) -> int:
     reports, wall, t0 = Path("reports"), {}, time.time()
     rc, recs = run_all(names, BUILD, reports, wall)
     t = time.time()
-    say(f"acscl: wrote {devices.run_all(reports, BUILD, progress=say)}")
+    say(f"acscl: wrote {devices.run_all(reports, BUILD, progress=say, command='make')}")
     wall["device facts"] = time.time() - t
     t = time.time()
-    say(f"acscl: wrote {stscl_report.run(reports, BUILD, progress=say)}")
+    say(f"acscl: wrote {stscl_report.run(reports, BUILD, progress=say, command='make')}")
     wall["STSCL report"] = time.time() - t
     if compare.current_hash(reports / "kit_compare.md") != compare.spec_hash():
         say("acscl: specs changed since reports/kit_compare.md: regenerating it")

@@ -121,6 +121,14 @@ def commit() -> str:
     return p.stdout.strip() or "unknown"
 
 
+def made_by(command: str) -> str:
+    """The sentence a report names its run with: the command, the commit, and whether tracked files
+    differed from it."""
+    p = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
+                       cwd=Path(__file__).resolve().parent.parent)
+    return f"Made by `{command}` at commit {commit()}" + (" with uncommitted changes" if p.stdout.strip() else "") + "."
+
+
 def per_cell(m: dict) -> float:
     """Wall seconds of the cell flow per cell on the measurement's workers."""
     return m["wall"]["total"] / m["cells"]

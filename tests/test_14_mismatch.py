@@ -381,6 +381,6 @@ def test_the_row_shift_range_is_least_to_greatest_in_either_order(sigmas):
           for n, s in zip(cells, sigmas)]
     b = {"nominal": {"VBN": 0.43, "VBP": 0.30}, "VBN": _st(0.43, 0.003), "VBP": _st(0.30, 0.02)}
     data = {"entries": es, "bias": {TT.name: b}, "draw_check": [], "samples": 200, "seed": 1, "wall": 60.0,
-            "cpu": 120.0, "workers": 2}
+            "cpu": 120.0, "workers": 2, "made_by": "Made by a planted run."}
     row = [l for l in M.lines(data, cells, [TT]) if l.startswith(f"| {TT.name} | 430.0")]
     assert row and row[0].endswith("| 31.0 .. 45.0 | 31.0 .. 45.0 |"), row

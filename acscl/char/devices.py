@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cells import stscl
+from ..flow_bench import made_by
 from ..report import spec_hash as _hash, twin
 from ..tech import SIM, STSCL_VDD, STSCL_VSW, Corner, corners
 from ..verify.sim import _header, ngspice
@@ -74,7 +75,7 @@ def spec_hash() -> str:
                  FIT_RANGE, modules=("char/devices.py",))
 
 
-def run_all(out: Path, build_dir: Path, progress=print) -> Path:
+def run_all(out: Path, build_dir: Path, progress=print, command: str = "make devices") -> Path:
     wd = Path(build_dir) / "devices"
     log = wd / "tools.log"
     pw, pl = stscl.PAIR
@@ -114,7 +115,7 @@ def run_all(out: Path, build_dir: Path, progress=print) -> Path:
             L.append(f"| {proc} {c.temp:.0f} C | {model} | " +
                      " | ".join("-" if r[i] is None else f"{r[i]:.3f}" for i in ISS_SWEEP) + " |")
     L += ["", "The load is not a resistor: its current falls exponentially with VBP, so the replica, "
-              "not a fixed VBP, sets the swing at each I_SS.", ""]
+              "not a fixed VBP, sets the swing at each I_SS.", "", made_by(command), ""]
     out.mkdir(parents=True, exist_ok=True)
     p = out / "stscl_devices.md"
     twin(p, spec_hash(), {"entries": entries})

@@ -46,6 +46,7 @@ import numpy as np
 from .. import cells as library
 from .. import netlist as schematic
 from ..flow import BUILD, bias_files, cell_dir, check_all
+from ..flow_bench import made_by
 from ..report import spec_hash as _hash, twin
 from ..tech import SIM, STSCL_VDD, STSCL_VSW, Corner, corners
 from ..verify.sim import _header, _op, bias_sources, inst, ngspice, subckt_ports
@@ -622,8 +623,8 @@ def lines(data: dict, names: list[str], corner_list: list[Corner]) -> list[str]:
           f"The landing check reruns a short form with other seeds and holds it to this report within "
           f"{AGREE} standard errors.", "",
           f"This run: {data['wall'] / 60:.1f} min on {data['workers']} worker(s) (one ngspice, one thread, per "
-          f"worker), {data['cpu'] / 60:.1f} min of ngspice runs in all.", "",
-          "![mean - 3 sigma over the floor](stscl_mismatch.png)", ""]
+          f"worker), {data['cpu'] / 60:.1f} min of ngspice runs in all. {data['made_by']}", "",
+          f"![mean - {SIGMAS} sigma over the floor](stscl_mismatch.png)", ""]
     return L
 
 
@@ -681,6 +682,7 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print) ->
     build(names, Path(build_dir), workers, progress)
     data = measure_all(names, cl, SAMPLES, SEED, Path(build_dir) / "mismatch", Path(build_dir), workers,
                        progress=progress)
+    data["made_by"] = made_by("make mismatch")
     out.mkdir(parents=True, exist_ok=True)
     p = out / "stscl_mismatch.md"
     text = "\n".join(lines(data, names, cl))

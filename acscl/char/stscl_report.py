@@ -16,6 +16,7 @@ from pathlib import Path
 from .. import cells as library
 from .. import netlist as schematic
 from ..flow import BUILD, bias_files, cell_dir
+from ..flow_bench import made_by
 from ..report import spec_hash as _hash, twin
 from ..tech import RULES, SIM, STSCL_VDD, STSCL_VSW, TEMPLATE, corners
 from ..verify import verdicts
@@ -196,7 +197,7 @@ def _timed(*job) -> tuple[dict, float]:
     return bench(*job), time.time() - t0
 
 
-def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print) -> Path:
+def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, command: str = "make stscl-report") -> Path:
     """Every gate at every STSCL corner (the report is of the whole library: no subset), one job
     per gate and corner over the cores this process may use."""
     names = gates()
@@ -237,7 +238,7 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print) ->
                  f"{r['power'] * 1e9:.2f} | {r['gain'] or 0:.2f} | {r['chain_swing'] * 1e3:.0f} | {'yes' if ok else 'NO'} |")
     bad = [f"{r['cell']}@{r['corner']}" for r in res if not (r["swing_ok"] and r["chain_ok"] and r["gain_ok"])]
     L += ["", f"{len(res) - len(bad)} of {len(res)} cell-corners pass" + (": not " + ", ".join(bad) if bad else "."), ""]
-    L += _flow_results(build_dir)
+    L += _flow_results(build_dir) + [made_by(command), ""]
     out.mkdir(parents=True, exist_ok=True)
     p = out / "stscl_cells.md"
     twin(p, spec_hash(), {"entries": res})

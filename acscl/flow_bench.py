@@ -123,9 +123,9 @@ def commit() -> str:
 
 def made_by(command: str) -> str:
     """The sentence a report names its run with: the command, the commit, and whether tracked files
-    differed from it."""
-    p = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
-                       cwd=Path(__file__).resolve().parent.parent)
+    outside reports/ (which the commands themselves rewrite) differed from it."""
+    p = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"],
+                       capture_output=True, text=True, cwd=Path(__file__).resolve().parent.parent)
     return f"Made by `{command}` at commit {commit()}" + (" with uncommitted changes" if p.stdout.strip() else "") + "."
 
 

@@ -78,3 +78,5 @@ Pass: the buffer's tail within 5% of I_REF and its swing within 10% of V_SW.
 | ss_100C_0v65_50nA | 0.443 | 0.326 | 0.9956 | 0.952 | yes |
 | tt_025C_0v65_10nA | 0.427 | 0.296 | 0.9996 | 0.966 | yes |
 | tt_025C_0v65_50nA | 0.492 | 0.178 | 0.9987 | 0.978 | yes |
+
+Made by `make` at commit 0d8f2b7.

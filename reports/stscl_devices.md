@@ -27,3 +27,5 @@ Load W/L 0.65/0.15, drain tied to bulk, drain held at VDD - V_SW = 0.40 V, as th
 | tt 25 C | pfet_01v8_hvt | 0.232 | 0.199 | 0.152 | 0.113 | 0.072 | 0.015 |
 
 The load is not a resistor: its current falls exponentially with VBP, so the replica, not a fixed VBP, sets the swing at each I_SS.
+
+Made by `make` at commit 0d8f2b7.

@@ -24,6 +24,7 @@
 | 18 | 5ece980 (STSCL mismatch: make mismatch and its report, the short form in CI) | 44 s | 528 s | 9 min 32 s | 473 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 753 s; unmet list: 91 of 211 rows, none stale (the 11 mismatch figures among them, measured) |
 | 19 | 8d556f5 (mismatch report rerun from a clean clone; the LEF fault's edit moved into its test) | 38 s | 482 s | 8 min 40 s | 484 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 677 s; unmet list: 91 of 211 rows, none stale |
 | 20 | 74adf2b (LVS sees sizes, ports and empty layouts; every cell verdict a pure function tested at its limits; physical DRC cases; reports rerun for their code) | 52 s | 650 s | 11 min 42 s | 790 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 13 verdict gates with every required case; projected at 70 cells: 923 s; unmet list: 91 of 237 rows, none stale |
+| 21 | 494a3cc (after a second read: one .subckt parser, a DRC listing of count 0 garbled, reports naming their run, reports rerun) | 49 s | 604 s | 10 min 53 s | 790 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 13 verdict gates with every required case; projected at 70 cells: 846 s; unmet list: 91 of 237 rows, none stale |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

@@ -1,6 +1,6 @@
 # Verdict gates and their tested cases
 
-Written by the test summary (tests/conftest.py) of a full run of tests/ at 74adf2b: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
+Written by the test summary (tests/conftest.py) of a full run of tests/ at 494a3cc: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
 
 ## drc
 
@@ -12,14 +12,14 @@ Written by the test summary (tests/conftest.py) of a full run of tests/ at 74adf
 
 | case | required | tests | outcome |
 |---|---|---|---|
-| inside | yes | 2 | passed |
+| inside | yes | 1 | passed |
 | past:high:lone | yes | 2 | passed |
 | past:high:tapped | yes | 5 | passed |
 | single:high:lone | yes | 1 | passed |
 | single:high:tapped | yes | 4 | passed |
 | garbled:context missing | yes | 3 | passed |
 | garbled:context missing in the flow | yes | 1 | passed |
-| garbled:count | yes | 7 | passed |
+| garbled:count | yes | 8 | passed |
 | garbled:deck missing | yes | 6 | passed |
 | garbled:deck missing in the flow | yes | 1 | passed |
 | garbled:empty | yes | 1 | passed |

@@ -10,7 +10,7 @@ PY     := $(VENV)/bin/python
 RUN    := PYTHONPATH=$(CURDIR) $(PY) -m acscl
 CELL   ?=
 
-.PHONY: tools unmet release block all test check netlist layout drc extract lvs sim list clean compare devices stscl-report mismatch size bench-size views kitxor
+.PHONY: tools unmet release block all test check netlist layout drc extract lvs sim list clean compare devices stscl-report mismatch size size-unit bench-size views kitxor
 all: tools $(VENV)/.ok
 	$(RUN) all
 
@@ -67,8 +67,13 @@ block: $(VENV)/.ok
 	$(RUN) block
 
 size: $(VENV)/.ok
-	@test -n "$(CELL)" || (echo "usage: make size CELL=<name>|all [SIZE_ARGS='--budget 16 --seed 1 --write']"; exit 2)
+	@test -n "$(CELL)" || (echo "usage: make size CELL=<name>|all|stscl [SIZE_ARGS='--budget 16 --seed 1 --write']"; exit 2)
 	$(RUN) size $(CELL) $(SIZE_ARGS)
+
+# The STSCL unit (loads, tail, V_SW) for the whole library (reports/sizing/unit.md); --write keeps
+# it only if every STSCL cell is clean with it and reports/stscl_mismatch meets the 3-sigma figure
+size-unit: $(VENV)/.ok
+	$(RUN) size-unit $(SIZE_ARGS)
 
 bench-size: $(VENV)/.ok
 	$(RUN) bench-size $(CELL) $(SIZE_ARGS)

@@ -14,6 +14,7 @@ verbs: netlist layout drc extract lvs sim   one stage, for the named cells (defa
        bench-char [corner ...]             Liberty characterization timed, tables against off-grid simulation (reports/char.md)
        size CELL [--budget N --seed S --write] the sizing loop of one cell (reports/sizing/<cell>.md)
        bench-size [CELL]                   the sizing loop timed from an empty cache (reports/sizing/bench.md)
+       size-unit [--budget N --write]      the STSCL unit: loads, tail and V_SW (reports/sizing/unit.md)
        block                               the routed block: both adders and every cell (reports/block.md)
        bench-flow                          the cell flow timed from an empty build: stages, tool starts, cost per cell (reports/time.md)
 """
@@ -132,6 +133,9 @@ def main(argv: list[str]) -> int:
         rec = block_run(BUILD, progress=say)
         print(f"acscl: wrote {block_report.write(rec, Path('reports'))}")
         return 0 if rec["clean"] else 1
+    if argv[0] == "size-unit":
+        from .size import unit
+        return unit.main(argv[1:], BUILD)
     if argv[0] in ("size", "bench-size"):
         from .size import cli
         return (cli.size if argv[0] == "size" else cli.bench)(argv[1:], BUILD)

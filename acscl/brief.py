@@ -524,7 +524,10 @@ def m_stscl_mismatch(row: Row, run: Run):
 def m_knobs(row: Row, run: Run):
     """The sizes the sizing loop searched in this run's short loop, against those the brief names."""
     _outcomes(run)
-    got = run.measures.get(f"sizing.knobs.{row.get('style')}")
+    # the style's loops (the pair loop: sizing.knobs.<style>; the unit loop: sizing.knobs.<style>.unit)
+    style = row.get("style")
+    parts = [v for k, v in run.measures.items() if k == f"sizing.knobs.{style}" or k.startswith(f"sizing.knobs.{style}.")]
+    got = sorted({x for v in parts for x in v}) if parts else None
     if got is None:
         return False, f"no sizing loop of the {row.get('style')} style in this run", run.where.get("tests", "-")
     lack = [k for k in row.get("knobs") if k not in got]

@@ -8,6 +8,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 from functools import cached_property, lru_cache
+from .size.table import unit
 
 
 @dataclass(frozen=True)
@@ -262,7 +263,7 @@ class Corner:
 
 
 STSCL_VDD = 0.65   # supply of the STSCL rows: 4-level stacks keep their swing at 50 nA, ss 100 C
-STSCL_VSW = 0.25   # target swing: above 4 n U_T of the pair at ss 100 C (reports/stscl_devices.md)
+STSCL_VSW = unit()["vsw"]   # target swing: part of the STSCL unit the sizing loop chooses (size/table.py)
 
 
 def _stscl(process: str, temp: int, iss_na: int) -> Corner:

@@ -6,21 +6,25 @@ from __future__ import annotations
 import ast
 import itertools
 
-from ..size.table import sizes
+from ..size.table import sizes, unit
 from ..spec import CellSpec, Device, nfet, pfet
 from .cmos import _names, _parse
 
 PAIR = (1.0, 0.5)        # input pair W, L
-TAIL = (1.0, 1.0)        # each of the two tail fingers
-LOAD = ("pfet_01v8", 0.65, 0.15)
 MIRROR = (0.65, 0.15)     # PMOS mirrors (converter, bias amplifier): short L keeps V_SG within 0.65 V at 50 nA
+# The bias amplifier's offset moves VR, so the swing of every gate of a row, one for one: its input
+# devices are long (offset sigma goes as 1/sqrt(WL)). Its mirror keeps the short L of MIRROR: a
+# longer one leaves the amplifier no headroom at 0.65 V (VBP falls to ground at tt 25 C), and a
+# second mirror device per side leaves the channel without a routing.
+AMP_PAIR = (1.29, 2.0)    # the amplifier's input devices (the channel routes 1.29 x 2.0, not 1.0 x 2.0)
 
 
 def unit_devices() -> list[Device]:
     """Tail in two fingers around VGND and the two loads, the same in every STSCL gate so that
-    one VBN / VBP pair biases a whole row."""
-    model, w, l = LOAD
-    return [nfet("MT0", "TAIL", "VBN", "VGND", *TAIL), nfet("MT1", "TAIL", "VBN", "VGND", *TAIL),
+    one VBN / VBP pair biases a whole row. Their sizes are the library's unit (unit())."""
+    u = unit()
+    model, w, l = u["load"]
+    return [nfet("MT0", "TAIL", "VBN", "VGND", *u["tail"]), nfet("MT1", "TAIL", "VBN", "VGND", *u["tail"]),
             pfet("ML0", "Z_N", "VBP", "VPWR", w, l, b="Z_N", model=model),
             pfet("ML1", "Z", "VBP", "VPWR", w, l, b="Z", model=model)]
 
@@ -123,12 +127,13 @@ def replica_bias() -> CellSpec:
     at VPWR) over a tail copy makes VBN the gate voltage at which a tail carries I_REF with the
     drain voltage it has under a pair (VDS-matched). A replica load carrying a tail copy's current
     and a five-transistor amplifier set VBP so the replica's output VR sits at VREF = VDD - V_SW."""
-    model, w, l = LOAD
-    tail = [nfet(f"MT{k}", t, "VBN", "VGND", *TAIL) for k, t in enumerate(("YN", "YN", "VR", "VR", "YO", "YO"))]
+    u = unit()
+    model, w, l = u["load"]
+    tail = [nfet(f"MT{k}", t, "VBN", "VGND", *u["tail"]) for k, t in enumerate(("YN", "YN", "VR", "VR", "YO", "YO"))]
     devs = tail + [
         nfet("MPR", "VBN", "VPWR", "YN", *PAIR),
         pfet("MLR", "VR", "VBP", "VPWR", w, l, b="VR", model=model),
-        nfet("MO1", "D1", "VR", "YO", *PAIR), nfet("MO2", "VBP", "VREF", "YO", *PAIR),
+        nfet("MO1", "D1", "VR", "YO", *AMP_PAIR), nfet("MO2", "VBP", "VREF", "YO", *AMP_PAIR),
         pfet("MP1", "D1", "D1", "VPWR", *MIRROR, b="VPWR", model="pfet_01v8"),
         pfet("MP2", "VBP", "D1", "VPWR", *MIRROR, b="VPWR", model="pfet_01v8")]
     return CellSpec("acscl_scl__bias_1", "bias", ("VREF",), (), tuple(devs), single=("VREF",),

@@ -13,6 +13,7 @@ from ..cells import stscl
 from ..flow_bench import made_by
 from ..report import spec_hash as _hash, twin
 from ..tech import SIM, STSCL_VDD, STSCL_VSW, Corner, corners
+from ..size.table import unit
 from ..verify.sim import _header, ngspice
 
 K_Q = 8.617333e-5  # Boltzmann constant over electron charge, V/K
@@ -71,7 +72,7 @@ def load_vbp(corner: Corner, model: str, w: float, l: float, cwd: Path, log: Pat
 
 
 def spec_hash() -> str:
-    return _hash(stscl.PAIR, stscl.TAIL, stscl.LOAD, corners("stscl"), STSCL_VDD, STSCL_VSW, ISS_SWEEP, VDS_FIT,
+    return _hash(stscl.PAIR, unit(), corners("stscl"), STSCL_VDD, STSCL_VSW, ISS_SWEEP, VDS_FIT,
                  FIT_RANGE, modules=("char/devices.py",))
 
 
@@ -79,8 +80,8 @@ def run_all(out: Path, build_dir: Path, progress=print, command: str = "make dev
     wd = Path(build_dir) / "devices"
     log = wd / "tools.log"
     pw, pl = stscl.PAIR
-    tw, tl = stscl.TAIL
-    _, lw, ll = stscl.LOAD
+    tw, tl = unit()["tail"]
+    _, lw, ll = unit()["load"]
     temps = {c.process: c for c in corners("stscl")}
     L = ["# STSCL device facts (sky130_fd_pr models, ngspice)", "",
          f"STSCL supply {STSCL_VDD} V, target swing V_SW = {STSCL_VSW} V.", "",

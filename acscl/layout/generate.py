@@ -208,6 +208,10 @@ def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float 
     add("diff", butt, y0, pd_x1, y1)
     add("nsdm", tap_x0 - rule("nsd.5a"), y0 - rule("nsd.5a"), butt, y1 + rule("nsd.5a"))
     add("psdm", butt, y0 - rule("nsd.5a"), pd_x1 + rule("nsd.5a"), y1 + rule("nsd.5a"))
+    if load.model == "pfet_01v8_hvt":   # the implant that makes the device hvt, hvtp.4 around it
+        add("hvtp", butt - rule("hvtp.4"), y0 - rule("hvtp.4"), pd_x1 + rule("hvtp.4"), y1 + rule("hvtp.4"))
+    elif load.model != "pfet_01v8":
+        raise ValueError(f"load {load.name}: model {load.model} is neither pfet_01v8 nor pfet_01v8_hvt")
     lo = max(y0 + rule("licon.5c"), T.pdiff_li_bot + rule("li.5"))
     hi = y1 - rule("licon.5c")
     n = int((hi - lo - LICON) // (2 * LICON) + 1e-9) + 1

@@ -1,7 +1,7 @@
 """python -m acscl size CELL [--budget N] [--seed S] [--workers N] [--write]
 python -m acscl bench-size [CELL] [--budget N]
 
-size: the sizing loop of one cell (or 'all': every cell the loop sizes); writes
+size: the sizing loop of one cell (or 'all': every cell the loop sizes; 'stscl': its STSCL gates); writes
 reports/sizing/<cell>.md. --write puts the choice into acscl/cells/sizes.json, but keeps it only
 when the cell then passes the whole check flow.
 bench-size: the loop from an empty cache in a folder of its own (default acscl_scl__ao22_1),
@@ -37,7 +37,7 @@ def _args(argv: list[str], default_cell: str | None):
 
 def size(argv: list[str], build_dir: Path) -> int:
     a = _args(argv, None)
-    names = list(SIZED) if a.cell == "all" else [a.cell]
+    names = {"all": list(SIZED), "stscl": [n for n in SIZED if library.get(n).style == "stscl"]}.get(a.cell, [a.cell])
     for n in names:
         if n not in library.CELLS or n not in SIZED:
             print(f"acscl: the loop sizes {', '.join(SIZED)} (not {n!r})", file=sys.stderr)

@@ -6,7 +6,8 @@ and the loads stay the replica's: every gate's tail mirrors the replica-bias cel
 VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's
 load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L
 are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing
-them per cell would change the cell's current or swing, not size it at a fixed I_SS. The pair
+them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit
+loop (size/unit.py) chooses them, with V_SW, once for the library. The pair
 keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs
 no Monte Carlo, so it may not buy speed with mismatch."""
 from __future__ import annotations
@@ -85,9 +86,9 @@ def candidate(name: str, x: dict) -> CellSpec:
     return built.validate()
 
 
-def _code_hash() -> str:
+def _code_hash(code: tuple[str, ...] = CODE) -> str:
     h = hashlib.sha256()
-    for rel in CODE:
+    for rel in code:
         p = ROOT / rel
         for f in sorted(p.rglob("*.py")) if p.is_dir() else [p]:
             h.update(f.relative_to(ROOT).as_posix().encode() + f.read_bytes())

@@ -19,6 +19,18 @@ def table() -> dict[str, dict]:
     return _cache
 
 
+# The STSCL unit: the load (model, W, L) and tail finger (W, L) every gate and the replica-bias
+# cell share, and the swing V_SW the replica sets. One VBN / VBP pair serves a row, so these are
+# chosen once for the library (`make size-unit`), not per cell. Below: the unit before any choice.
+UNIT = "stscl_unit"
+UNIT_START = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.0, 1.0], "vsw": 0.25}
+
+
+def unit() -> dict:
+    """The library's STSCL unit: the table's entry, else UNIT_START."""
+    return {**UNIT_START, **sizes(UNIT)}
+
+
 def sizes(name: str) -> dict:
     """The chosen sizes of one cell ({} when the loop has not sized it)."""
     if name in _override:

@@ -230,6 +230,20 @@ def stscl_chain(cell: str, corner: str, vsw: float, ch_hi: float, ch_lo: float) 
     return level >= SIM.stscl_min_swing * vsw and hi * lo < 0, level
 
 
+def unit_yield(unit: str, mc: dict) -> tuple[bool, float, str]:
+    """The STSCL unit loop's yield verdict on one candidate: mc maps 'gate@corner' to its Monte
+    Carlo mean - 3 sigma of the swing (three_sigma) and its floor (4 n U_T). Met when every
+    three_sigma is above its floor. Returns (met, the least three_sigma / floor, where)."""
+    if not mc:
+        raise VerdictError(unit, "unit", "monte carlo", "no gate and corner measured")
+    ratios = {}
+    for where, e in mc.items():
+        floor = _positive(unit, "unit", f"{where}/floor", (e or {}).get("floor"))
+        ratios[where] = _number(unit, "unit", f"{where}/mean - 3 sigma", (e or {}).get("three_sigma")) / floor
+    worst = min(ratios, key=ratios.get)
+    return all(r > 1 for r in ratios.values()), ratios[worst], worst
+
+
 # ------------------------------------------------------------------ the cell
 def cell(name: str, drc_clean: bool, lvs: str, sim_pass: bool) -> bool:
     """Clean: the DRC verdict clean, LVS "match", the sim verdict passing at every corner."""
@@ -284,6 +298,8 @@ GATES: dict[str, Gate] = {
     "stscl.chain": Gate({"SIM.stscl_min_swing": SIM.stscl_min_swing}, f"{_V}:stscl_chain", ("low",),
                         ("level", "alternation"), ("edge",),
                         "the chain's lesser level below the least swing, or its two levels of one sign"),
+    "unit.yield": Gate({"SIM.stscl_floor_nut": SIM.stscl_floor_nut, "sigmas": 3}, f"{_V}:unit_yield", ("low",), (),
+                       ("gate@corner",), "a gate's mean - 3 sigma of the swing at or below 4 n U_T at a corner"),
     "cell": Gate({}, f"{_V}:cell", ("fail",), ("drc", "lvs", "sim"), (),
                  "DRC not clean, LVS not \"match\", or a sim corner failing"),
     "lvs": Gate({"the MOS W and L tolerance of the kit's netgen setup": "read from it at run time (lvs.kit_tolerance)",

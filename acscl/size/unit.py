@@ -1,0 +1,422 @@
+"""The STSCL unit loop (`make size-unit`): the load (model, W, L), the tail finger (W, L) and the
+swing V_SW that every STSCL gate and the replica-bias cell share.
+
+One VBN and one VBP serve a row, set by the replica from its own tail and load copies, so these
+sizes are one choice for the library (the "unit"), not per cell; the pair stays per cell (loop.py).
+The loads carry most of a gate's swing variance under mismatch (reports/stscl_mismatch), so the
+unit is where yield is bought, against output capacitance (delay), headroom (VBP in range at
+0.65 V) and width.
+
+Search: as the pair loop (round 0: the start and INITIAL seeded random grid points; then the
+unvisited one-step neighbours of the best so far), over the grids below, until the budget of
+candidates is spent or the best's neighbourhood is visited. Best: the lowest score among the
+scored; while none is scored, the greatest 3-sigma margin among the measured, so the search climbs
+towards yield first.
+
+A candidate: the bias cell and SET rebuilt with its unit go through the cell flow as `make` runs it
+(netlist, layout, both DRC decks in the three contexts, extraction, LVS, simulation at every
+corner with the candidate's bias cell in the loop). Then, with that bias cell in the loop, the
+sizing bench (size/bench.py) gives each gate's FO4 delay and settled swing at every corner, and
+the Monte Carlo bench of reports/stscl_mismatch (char/mismatch.py, loop mode: every gate and its
+own bias copy mismatched) gives mean - 3 sigma of the swing against 4 n U_T from SAMPLES samples
+per gate and corner. A candidate that fails a check, or whose 3-sigma margin is below 1 at a gate
+and corner, is listed with the reason and not scored.
+
+Score (lower is better), relative to the start (or the first measured candidate):
+    S = (t / t0) * (w / w0) ** ALPHA * (a0 / a) ** BETA
+t: the mean over SET's gates of each gate's worst FO4 delay at the nominal corner; w: SET's width
+in sites; a: access points of the worst pin of SET. The Pareto front is over (t, w, -3-sigma
+margin); PDP (VDD I_SS t) stands beside it."""
+from __future__ import annotations
+
+import dataclasses
+import hashlib
+import json
+import math
+import os
+import random
+import shutil
+import time
+from concurrent.futures import ProcessPoolExecutor
+from contextlib import contextmanager
+from pathlib import Path
+
+from .. import cells as library
+from .. import flow
+from .. import tech
+from ..char import mismatch
+from ..tech import GRID, SIM, TEMPLATE
+from ..verilog import expected, vectors
+from ..verify import verdicts
+from ..verify.tools import ToolError
+from . import table
+from .bench import run_batch
+from .space import _code_hash
+
+GRIDS = {
+    "load_model": ("pfet_01v8", "pfet_01v8_hvt"),
+    "load_w": (0.5, 0.65),                 # the island holds 0.66 at most (VBP contact, difftap.8)
+    "load_l": (0.15, 0.18, 0.25, 0.35),    # longer loads need VBP below ground at 0.65 V
+    "tail_w": (0.65, 1.0, 1.29),           # nfet_w_max
+    "tail_l": (1.0, 2.0),
+    "vsw": (0.25, 0.30, 0.35),
+}
+SET = ("acscl_scl__buf_1", "acscl_scl__and2_1", "acscl_scl__ao22_1", "acscl_scl__maj3_1", "acscl_scl__tocmos_1")
+SAMPLES = 40          # Monte Carlo samples per gate and corner (the report runs mismatch.SAMPLES)
+SEED = 1              # base of the search's draws and of the Monte Carlo decks' seeds
+INITIAL = 3
+ALPHA, BETA = 0.5, 0.25
+NOMINAL = "tt_025C_0v65_10nA"
+CODE = ("size/unit.py", "size/bench.py", "char/mismatch.py", "char/devices.py", "cells", "layout", "verify",
+        "flow.py", "netlist.py", "spec.py")
+
+
+def start() -> dict:
+    u = table.unit()
+    (model, lw, ll), (tw, tl) = u["load"], u["tail"]
+    return {"load_model": model, "load_w": lw, "load_l": ll, "tail_w": tw, "tail_l": tl, "vsw": u["vsw"]}
+
+
+def entry(x: dict) -> dict:
+    """Knob values as the sizes table's unit entry."""
+    return {"load": [x["load_model"], x["load_w"], x["load_l"]], "tail": [x["tail_w"], x["tail_l"]], "vsw": x["vsw"]}
+
+
+def grid() -> dict[str, tuple]:
+    s = start()
+    return {k: tuple(sorted(set(v) | {s[k]}, key=str if k == "load_model" else float)) for k, v in GRIDS.items()}
+
+
+def validate(x: dict) -> None:
+    if set(x) != set(GRIDS):
+        raise ValueError(f"stscl unit: knobs {sorted(x)}, expected {sorted(GRIDS)}")
+    if x["load_model"] not in GRIDS["load_model"]:
+        raise ValueError(f"stscl unit: field 'load_model': {x['load_model']!r} is not one of {GRIDS['load_model']}")
+    for k in ("load_w", "load_l", "tail_w", "tail_l"):
+        if abs(x[k] / GRID - round(x[k] / GRID)) > 1e-6:
+            raise ValueError(f"stscl unit: field {k!r}: {x[k]} off the {GRID} um grid")
+    if x["tail_w"] > TEMPLATE.nfet_w_max + 1e-9:
+        raise ValueError(f"stscl unit: field 'tail_w': {x['tail_w']} wider than a row holds ({TEMPLATE.nfet_w_max})")
+    if not 0 < x["vsw"] < tech.STSCL_VDD:
+        raise ValueError(f"stscl unit: field 'vsw': {x['vsw']} outside (0, VDD = {tech.STSCL_VDD})")
+
+
+@contextmanager
+def applied(x: dict):
+    """The library as if its unit were x: the STSCL specs rebuilt with it and the STSCL corners'
+    V_SW set to it, in this process (and in pools it forks); everything is put back after."""
+    validate(x)
+    cells, corners = dict(library.CELLS), dict(tech.CORNERS)
+    with table.override(table.UNIT, entry(x)):
+        try:
+            library.CELLS.update({c.name: c for c in library._stscl()})
+            tech.CORNERS.update({n: dataclasses.replace(c, vsw=x["vsw"]) for n, c in corners.items()
+                                 if c.style == "stscl"})
+            yield
+        finally:
+            library.CELLS.clear()
+            library.CELLS.update(cells)
+            tech.CORNERS.clear()
+            tech.CORNERS.update(corners)
+
+
+def _bias() -> str:
+    return next(n for n, c in library.CELLS.items() if c.style == "stscl" and c.kind == "bias")
+
+
+def gates() -> list[str]:
+    """The cells of SET the delay and yield figures are on (not the converter)."""
+    return [n for n in SET if not library.get(n).single]
+
+
+def key(x: dict, samples: int = SAMPLES) -> str:
+    """Content hash of a candidate: its unit, the specs it makes, the corners, pass marks, sample
+    count and seed, and the code that builds, checks and measures it."""
+    with applied(x):
+        specs = [repr(library.get(n)) for n in (*SET, _bias())]
+        body = {"unit": entry(x), "specs": specs, "corners": repr(sorted(tech.CORNERS.items())), "sim": repr(SIM),
+                "samples": samples, "seed": SEED, "code": _code_hash(CODE)}
+    return hashlib.sha256(json.dumps(body, sort_keys=True).encode()).hexdigest()[:20]
+
+
+def cache_dir(build_dir: Path) -> Path:
+    return Path(build_dir) / "sizing" / "unit" / "cache"
+
+
+def _bench(name: str, corner_name: str, build_dir: str, x: dict) -> tuple[str, str, dict]:
+    """One gate at one corner through the sizing bench, the candidate's bias cell in the loop."""
+    with applied(x):
+        d = flow.cell_dir(name, Path(build_dir))
+        spec = library.get(name)
+        corner = tech.CORNERS[corner_name]
+        wd = d / "unit_bench" / corner_name
+        log = wd / "tools.log"
+        vecs = vectors(spec)
+        exp = expected(spec, vecs, wd / "verilog", log)
+        bias = flow.bias_files(wd / "bias", Path(build_dir), log)
+        ext = json.loads((d / "extract.json").read_text())
+        res = run_batch(spec, corner, [("x", d / ext["rc_netlist"])], vecs, exp, wd, log, bias)["x"]
+    return name, corner_name, res
+
+
+def evaluate(x: dict, build_dir: Path, workers: int, progress=print, samples: int = SAMPLES) -> dict:
+    """One candidate: checks, bench and Monte Carlo in its own folder; its record (cached)."""
+    k = key(x, samples)
+    hit = cache_dir(build_dir) / f"{k}.json"
+    if hit.exists():
+        return {**json.loads(hit.read_text()), "cached": True}
+    d = Path(build_dir) / "sizing" / "unit" / k
+    t0 = time.time()
+    rec = {"key": k, "x": x, "ok": False}
+    with applied(x):
+        names = [*SET, _bias()]
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            recs, _ = flow.check_all(names, d, pool, workers)
+        by = {r["name"]: r for r in recs}
+        rec["width_sites"] = {n: by[n].get("width_sites") for n in names}
+        rec["access_points"] = min((min(by[n]["access_points"].values()) for n in SET if by[n].get("access_points")),
+                                   default=None)
+        bad = [n for n in names if not by[n]["clean"]]
+        if bad:
+            rec["failed"] = {"stage": bad[0], "why": _why(by[bad[0]])}
+        else:
+            gs = gates()
+            cs = [c.name for c in tech.corners("stscl")]
+            with ProcessPoolExecutor(max_workers=workers) as pool:
+                futs = [pool.submit(_bench, g, c, str(d), x) for g in gs for c in cs]
+                bench = [f.result() for f in futs]
+            rec["bench"] = {f"{g}@{c}": r for g, c, r in bench}
+            fails = [f"{g} {c}: margin {r['margin']}" for g, c, r in bench if not r["pass"]]
+            if fails:
+                rec["failed"] = {"stage": "bench", "why": "; ".join(fails)[:300]}
+            else:
+                progress(f"  unit {k}: checks and bench passed; Monte Carlo, {samples} samples per gate and corner")
+                mc = mismatch.measure_all(gs, tech.corners("stscl"), samples, SEED, d / "mismatch", d, workers,
+                                          modes=("loop",), progress=lambda m: None)
+                rec["mc"] = {f"{e['cell']}@{e['corner']}": {"three_sigma": e["three_sigma"], "floor": e["floor"],
+                                                           "hi": e["hi"]["mean"], "lo": e["lo"]["mean"],
+                                                           "sigma": max(e["hi"]["sigma"], e["lo"]["sigma"])}
+                             for e in mc["entries"]}
+                figures(rec, gs)
+                rec["ok"] = True
+    rec["seconds"] = round(time.time() - t0, 1)
+    flow._save(hit, rec)
+    return rec
+
+
+def _why(r: dict) -> str:
+    """Why a cell of the set is not clean: the stage that stopped it, or each verdict that failed."""
+    if r.get("error"):
+        return f"{r['error']['stage']}: {r['error']['message']}"[:300]
+    out = [] if r.get("drc_clean") else ["DRC not clean"]
+    out += [] if r.get("lvs") == "match" else [f"LVS: {r.get('lvs')}"]
+    out += [f"sim {c}: margin {v['margin']}" for c, v in r.get("sim", {}).items() if not v["pass"]]
+    return "; ".join(out)[:300] or "not clean"
+
+
+def figures(rec: dict, gs: list[str]) -> None:
+    """The candidate's figures from its bench and Monte Carlo results."""
+    nom = [max(v for v in rec["bench"][f"{g}@{NOMINAL}"]["arcs"].values()) for g in gs]
+    rec["delay"] = sum(nom) / len(nom)
+    rec["width"] = sum(rec["width_sites"][n] for n in SET)
+    rec["swing"] = min(r["swing"] / tech.CORNERS[k.split("@")[1]].vsw for k, r in rec["bench"].items())
+    rec["met"], rec["margin"], rec["margin_at"] = verdicts.unit_yield(_knobs(rec["x"]), rec["mc"])
+    c = tech.CORNERS[NOMINAL]
+    rec["pdp"] = c.vdd * c.iss * rec["delay"]
+    rec["met"] = rec["margin"] >= 1.0
+
+
+def score(r: dict, ref: dict) -> float:
+    return (r["delay"] / ref["delay"]) * (r["width"] / ref["width"]) ** ALPHA * (ref["access_points"] / r["access_points"]) ** BETA
+
+
+def pareto(recs: list[dict]) -> list[dict]:
+    def obj(r):
+        return (r["delay"], r["width"], -r["margin"])
+    ok = [r for r in recs if r.get("scored")]
+    return [r for r in ok if not any(all(a <= b for a, b in zip(obj(o), obj(r))) and obj(o) != obj(r) for o in ok)]
+
+
+def _t(x: dict) -> tuple:
+    return tuple(sorted(x.items()))
+
+
+def _neighbours(g: dict, x: dict, seen: set) -> list[dict]:
+    out = []
+    for k in g:
+        for s in (-1, 1):
+            i = g[k].index(x[k]) + s
+            if 0 <= i < len(g[k]):
+                y = dict(x, **{k: g[k][i]})
+                if _t(y) not in seen:
+                    seen.add(_t(y))
+                    out.append(y)
+    return out
+
+
+def run(build_dir: Path, budget: int = 24, seed: int = SEED, workers: int | None = None, progress=print,
+        samples: int = SAMPLES) -> dict:
+    """The unit loop; returns its record (candidates in visiting order, front, choice, times)."""
+    n = workers or len(os.sched_getaffinity(0))
+    g = grid()
+    rng = random.Random(seed)
+    t0 = time.time()
+    seen = {_t(start())}
+    batch = [start()]
+    while len(batch) < 1 + INITIAL:
+        y = {k: rng.choice(v) for k, v in g.items()}
+        if _t(y) not in seen:
+            seen.add(_t(y))
+            batch.append(y)
+    recs: list[dict] = []
+    while batch and len(recs) < budget:
+        for x in batch[:budget - len(recs)]:
+            r = evaluate(x, build_dir, n, progress, samples)
+            recs.append(r)
+            why = (f"FAILED {r['failed']['stage']}: {r['failed']['why'][:100]}" if r.get("failed") else
+                   f"delay {r['delay'] * 1e9:.3g} ns, {r['width']} sites, 3-sigma margin {r['margin']:.2f} "
+                   f"({r['margin_at']})")
+            tag = "cached" if r.get("cached") else f"{r['seconds']:.0f} s"
+            progress(f"[{len(recs)}/{budget}] {_knobs(x)} ({tag}): {why}")
+        measured = [r for r in recs if r.get("ok")]
+        if not measured:
+            break
+        ref = next(r for r in recs if r.get("ok"))
+        for r in measured:
+            r["scored"] = r["met"]
+            if r["scored"]:
+                r["score"] = round(score(r, ref), 4)
+        scored = [r for r in measured if r["scored"]]
+        best = min(scored, key=lambda r: r["score"]) if scored else max(measured, key=lambda r: r["margin"])
+        batch = _neighbours(g, best["x"], seen)
+    scored = [r for r in recs if r.get("scored")]
+    choice = min(scored, key=lambda r: r["score"]) if scored else None
+    return {"seed": seed, "budget": budget, "workers": n, "grid": g, "set": list(SET), "samples": samples,
+            "candidates": recs, "front": [r["key"] for r in pareto(recs)], "choice": choice and choice["key"],
+            "start": recs[0]["key"] if recs else None, "wall": time.time() - t0}
+
+
+def _knobs(x: dict) -> str:
+    return ", ".join(f"{k}={v}" for k, v in x.items())
+
+
+def _ns(v) -> str:
+    return "-" if v is None else f"{v * 1e9:.3g}"
+
+
+def report(res: dict, out: Path) -> Path:
+    """reports/sizing/unit.md from a run record (written whole)."""
+    recs = res["candidates"]
+    by = {r["key"]: r for r in recs}
+    front, choice = set(res["front"]), by.get(res["choice"])
+    cs = [c.name for c in tech.corners("stscl")]
+    n = res["samples"]
+    paras = [" ".join(p.split()) for p in __doc__.strip().split("\n\n")]
+    L = ["# The STSCL unit", ""] + [p for para in paras for p in (para, "")]
+    L += [f"Weights: ALPHA = {ALPHA} (width), BETA = {BETA} (access points). Set: {', '.join(res['set'])} and the "
+          f"replica-bias cell. Grids: " + "; ".join(f"{k} in {list(v)}" for k, v in res["grid"].items()) + ".", "",
+          f"Seed {res['seed']}, budget {res['budget']} candidates, {res['workers']} workers. The Monte Carlo runs {n} "
+          f"samples per gate and corner: a mean - 3 sigma from n samples is known to about sqrt(1 + 3^2 / 2) sigma / "
+          f"sqrt(n) = {math.sqrt(5.5 / n):.2f} sigma (one standard error), so a margin within that of 1 is not "
+          f"decided by this loop; reports/stscl_mismatch ({mismatch.SAMPLES} samples) decides the figure.", "",
+          "## Candidates", "",
+          "| # | unit | set sites | bias sites | min AP/pin | delay ns (" + NOMINAL + ") | PDP fJ | least swing / V_SW "
+          "(nominal) | 3-sigma margin (least, where) | score | front | status |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for i, r in enumerate(recs, 1):
+        ws = r.get("width_sites") or {}
+        bias_w = ws.get(next((k for k in ws if k not in res["set"]), ""), "-")
+        sites = sum(ws[k] for k in res["set"] if ws.get(k)) if ws else "-"
+        if r.get("ok"):
+            status = ("start " if r["key"] == res["start"] else "") + ("chosen" if r is choice else "")
+            if not r.get("scored"):
+                status += f" not scored: 3-sigma margin {r['margin']:.2f} < 1 at {r['margin_at']}"
+            L.append(f"| {i} | {_knobs(r['x'])} | {sites} | {bias_w} | {r['access_points']} | {_ns(r['delay'])} | "
+                     f"{r['pdp'] * 1e15:.3f} | {r['swing']:.2f} | {r['margin']:.2f} ({r['margin_at']}) | "
+                     f"{r['score'] if r.get('scored') else '-'} | {'yes' if r['key'] in front else ''} | {status.strip()} |")
+        else:
+            why = f"{r['failed']['stage']}: {r['failed']['why'][:160]}".replace("|", "/")
+            L.append(f"| {i} | {_knobs(r['x'])} | {sites} | {bias_w} | - | - | - | - | - | - | | failed ({why}) |")
+    L += ["", "## Monte Carlo of the measured candidates: mean - 3 sigma / 4 n U_T, gate by corner", ""]
+    for i, r in enumerate(recs, 1):
+        if r.get("ok"):
+            L.append(f"- #{i}: " + "; ".join(f"{k.split('@')[0].split('__')[1]} {k.split('@')[1]} "
+                                             f"{v['three_sigma'] / v['floor']:.2f} (sigma {v['sigma'] * 1e3:.0f} mV)"
+                                             for k, v in r["mc"].items()))
+    L += ["", "## Pareto front (delay, width, 3-sigma margin)", ""]
+    for r in sorted((by[k] for k in front), key=lambda r: r["delay"]):
+        L.append(f"- {_knobs(r['x'])}: {_ns(r['delay'])} ns, {r['width']} sites, margin {r['margin']:.2f}, "
+                 f"PDP {r['pdp'] * 1e15:.3f} fJ, score {r['score']}")
+    if not front:
+        L.append("- none: no candidate met the 3-sigma floor at every gate and corner")
+    L += ["", "## Choice", ""]
+    if choice:
+        L.append(f"Chosen: {_knobs(choice['x'])} (lowest score among those meeting the floor).")
+    else:
+        best = max((r for r in recs if r.get("ok")), key=lambda r: r["margin"], default=None)
+        L.append("No choice: no candidate met the 3-sigma floor at every gate and corner" +
+                 (f"; the closest, {_knobs(best['x'])}, reached {best['margin']:.2f} at {best['margin_at']}." if best else "."))
+    if res.get("written") is not None:
+        L += ["", res["written"]]
+    L += ["", "## Time", "", f"Wall {res['wall'] / 60:.1f} min for {len(recs)} candidates "
+          f"({sum(1 for r in recs if not r.get('cached'))} evaluated, the rest from the cache). {res['made_by']}", ""]
+    out.mkdir(parents=True, exist_ok=True)
+    p = out / "unit.md"
+    tmp = p.with_suffix(".md.tmp")
+    tmp.write_text("\n".join(L))
+    tmp.replace(p)
+    return p
+
+
+def write_back(res: dict, build_dir: Path, workers: int, progress=print) -> str:
+    """The choice into the sizes table, kept only if every STSCL cell is then clean through the cell
+    flow and the mismatch report meets the 3-sigma figure at every gate and corner; else the old
+    entry comes back. Returns what happened, as a sentence for the report."""
+    choice = next(r for r in res["candidates"] if r["key"] == res["choice"])
+    old = table.table().get(table.UNIT)
+    table.write(table.UNIT, entry(choice["x"]))
+    try:
+        with applied(choice["x"]):
+            names = [n for n, c in library.CELLS.items() if c.style == "stscl"]
+            with ProcessPoolExecutor(max_workers=workers) as pool:
+                recs, _ = flow.check_all(names, Path(build_dir), pool, workers, progress=progress)
+            bad = sorted(r["name"] for r in recs if not r["clean"])
+            if bad:
+                raise ToolError(f"not clean with the chosen unit: {', '.join(bad)}")
+            progress("unit: every STSCL cell clean; the mismatch report with the chosen unit")
+            scratch = Path(build_dir) / "sizing" / "unit" / "write"
+            rep = mismatch.run(scratch, Path(build_dir), progress=progress)
+            data = json.loads(rep.with_suffix(".json").read_text())
+            missed = [f"{e['cell']}@{e['corner']}" for e in data["entries"] if e["mode"] == "loop"
+                      and e["cell"] in mismatch.gates() and not (e["three_sigma"] or 0) > e["floor"]]
+            if missed:
+                raise ToolError(f"reports/stscl_mismatch misses the 3-sigma figure at {', '.join(missed[:6])}")
+    except ToolError as e:
+        table.write(table.UNIT, old)
+        return f"Not written: {e}. The sizes table keeps its unit."
+    for f in rep.parent.glob("stscl_mismatch.*"):   # the report made with the unit now written
+        shutil.copyfile(f, Path("reports") / f.name)
+    return (f"Written to acscl/cells/sizes.json: every STSCL cell clean through the cell flow with it, and "
+            f"reports/stscl_mismatch ({mismatch.SAMPLES} samples, rewritten by this run) meets the 3-sigma figure "
+            "at every gate and corner.")
+
+
+def main(argv: list[str], build_dir: Path) -> int:
+    """python -m acscl size-unit [--budget N] [--seed S] [--workers N] [--write]"""
+    import argparse
+    from ..flow_bench import made_by
+    ap = argparse.ArgumentParser(prog="acscl size-unit", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--budget", type=int, default=24)
+    ap.add_argument("--seed", type=int, default=SEED)
+    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--write", action="store_true")
+    a = ap.parse_args(argv)
+    n = a.workers or len(os.sched_getaffinity(0))
+    print(f"acscl size-unit: budget {a.budget}, seed {a.seed}, {n} workers", flush=True)
+    res = run(build_dir, a.budget, a.seed, n, progress=lambda m: print(m, flush=True))
+    res["made_by"] = made_by("make size-unit" + (" SIZE_ARGS=--write" if a.write else ""))
+    if a.write and res["choice"]:
+        res["written"] = write_back(res, build_dir, n, progress=lambda m: print(m, flush=True))
+    p = report(res, Path("reports") / "sizing")
+    print(f"acscl: wrote {p} ({res['wall'] / 60:.1f} min)", flush=True)
+    return 0 if res["choice"] and (not a.write or res["written"].startswith("Written")) else 1

@@ -1,0 +1,129 @@
+"""The STSCL unit loop (size/unit.py): its yield verdict at its limit, the unit reaching every STSCL
+cell and corner, and the loop's 2-candidate form (the start and one seeded grid point through the
+cell flow, the sizing bench and the Monte Carlo bench), served again from its cache."""
+import math
+import os
+
+import pytest
+
+from acscl import cells as library
+from acscl import tech
+from acscl.size import table, unit
+from acscl.verify import verdicts as V
+
+FLOOR = 0.196   # 4 n U_T at ss 100 C, V
+
+
+def mc(*ratios):
+    """Planted Monte Carlo results: gate k at mean - 3 sigma = ratio x its floor."""
+    return {f"g{k}@c": {"three_sigma": r * FLOOR, "floor": FLOOR} for k, r in enumerate(ratios)}
+
+
+@pytest.mark.gate("unit.yield", "inside")
+def test_yield_is_met_just_above_the_floor_at_every_gate():
+    ok, least, where = V.unit_yield("u", mc(1.001, 1.5, 2.0))
+    assert ok and least == pytest.approx(1.001) and where == "g0@c"
+
+
+@pytest.mark.gate("unit.yield", "past:low")
+@pytest.mark.parametrize("ratio", [1.0, 0.999])
+def test_yield_is_missed_at_or_below_the_floor(ratio):
+    ok, least, _ = V.unit_yield("u", mc(ratio, ratio))
+    assert not ok and least == pytest.approx(ratio)
+
+
+@pytest.mark.gate("unit.yield", "single:low")
+def test_one_gate_and_corner_below_the_floor_misses_while_the_rest_pass():
+    ok, least, where = V.unit_yield("u", mc(1.5, 0.999, 1.5))
+    assert not ok and where == "g1@c" and least == pytest.approx(0.999)
+
+
+@pytest.mark.gate("unit.yield", "worst:least margin")
+@pytest.mark.parametrize("ratios", [(1.2, 1.8), (1.8, 1.2)])
+def test_the_least_margin_is_reported_in_either_order(ratios):
+    ok, least, where = V.unit_yield("u", mc(*ratios))
+    assert ok and least == pytest.approx(1.2) and where == f"g{ratios.index(1.2)}@c"
+
+
+@pytest.mark.gate("unit.yield", "garbled")
+@pytest.mark.parametrize("bad", [{}, {"g0@c": {"floor": FLOOR}}, {"g0@c": {"three_sigma": None, "floor": FLOOR}},
+                                 {"g0@c": {"three_sigma": 0.3, "floor": 0.0}},
+                                 {"g0@c": {"three_sigma": math.nan, "floor": FLOOR}}, {"g0@c": None}])
+def test_a_missing_or_garbled_result_is_no_verdict(bad):
+    with pytest.raises(V.VerdictError, match="unit"):
+        V.unit_yield("u", bad)
+
+
+X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "tail_w": 1.29, "tail_l": 2.0, "vsw": 0.3}
+
+
+def test_a_unit_reaches_every_stscl_cell_and_corner_and_is_put_back():
+    before_cells, before_corners = dict(library.CELLS), dict(tech.CORNERS)
+    with unit.applied(X):
+        for n, c in library.CELLS.items():
+            if c.style != "stscl":
+                assert c is before_cells[n]
+                continue
+            if c.kind not in ("logic", "bias"):   # the decap's devices on VBN / VBP are capacitors
+                continue
+            for d in c.devices:
+                if d.g == "VBP":
+                    assert (d.model, d.w, d.l) == ("pfet_01v8_hvt", 0.5, 0.25), f"{n} {d.name}"
+                if d.g == "VBN":
+                    assert (d.w, d.l) == (1.29, 2.0), f"{n} {d.name}"
+        assert all(c.vsw == 0.3 for c in tech.corners("stscl"))
+        assert library.get("acscl_scl__bias_1").devices != before_cells["acscl_scl__bias_1"].devices
+    assert library.CELLS == before_cells and tech.CORNERS == before_corners
+    assert table.sizes(table.UNIT) == table.table().get(table.UNIT, {}), "the table file is untouched"
+
+
+def test_the_key_changes_with_every_knob_and_the_sample_count():
+    s = unit.start()
+    k0 = unit.key(s)
+    assert unit.key(dict(s)) == k0
+    g = unit.grid()
+    for k, v in g.items():
+        other = next(x for x in v if x != s[k])
+        assert unit.key(dict(s, **{k: other})) != k0, k
+    assert unit.key(s, samples=unit.SAMPLES + 1) != k0
+
+
+@pytest.mark.parametrize("field,value,why", [("load_model", "nokit_pfet", "not one of"), ("load_l", 0.151, "grid"),
+                                             ("tail_w", 1.5, "wider than a row"), ("vsw", 0.7, "outside")])
+def test_a_unit_off_its_grid_or_limits_is_refused_by_field(field, value, why):
+    with pytest.raises(ValueError, match=f"field '{field}'.*{why}"):
+        with unit.applied(dict(unit.start(), **{field: value})):
+            pass
+
+
+@pytest.fixture(scope="module")
+def short_unit(build_dir, measure):
+    n = min(2, len(os.sched_getaffinity(0)))
+    res = unit.run(build_dir, budget=2, seed=1, workers=n, progress=lambda m: None, samples=10)
+    measure("sizing.knobs.stscl.unit", sorted(unit.grid()))
+    return res
+
+
+def test_the_short_unit_loop_measures_clean_candidates_and_scores_only_those_meeting_the_floor(short_unit, tmp_path):
+    recs = short_unit["candidates"]
+    assert len(recs) == 2 and recs[0]["x"] == unit.start() and recs[1]["x"] != recs[0]["x"]
+    gs, cs = unit.gates(), [c.name for c in tech.corners("stscl")]
+    for r in recs:
+        if r["ok"]:
+            assert set(r["mc"]) == {f"{g}@{c}" for g in gs for c in cs}
+            assert set(r["bench"]) == {f"{g}@{c}" for g in gs for c in cs} and all(b["pass"] for b in r["bench"].values())
+            assert r["delay"] > 0 and r["width"] > 0 and r["access_points"] >= 2
+            assert r.get("scored") == r["met"] and ("score" in r) == r["met"]
+        else:
+            assert r["failed"]["stage"] and r["failed"]["why"] and not r.get("scored")
+    assert {r["key"] for r in unit.pareto(recs)} == set(short_unit["front"])
+    short_unit["made_by"] = "Made by the test."
+    text = unit.report(short_unit, tmp_path).read_text()
+    for r in recs:
+        assert unit._knobs(r["x"]) in text
+
+
+def test_the_short_unit_loop_reruns_from_its_cache(short_unit, build_dir):
+    again = unit.run(build_dir, budget=2, seed=1, workers=1, progress=lambda m: None, samples=10)
+    assert all(r.get("cached") for r in again["candidates"])
+    assert [r["key"] for r in again["candidates"]] == [r["key"] for r in short_unit["candidates"]]

@@ -25,6 +25,7 @@ One cell at a time:
     make list
     make compare                          # reports/kit_compare.md (+ .json): our CMOS cells beside sky130_fd_sc_hd
     make size CELL=<name>                 # the sizing loop of one gate (reports/sizing/<cell>.md)
+    make size-unit                        # the STSCL unit: loads, tail and V_SW for the library (reports/sizing/unit.md)
     make views                            # lib/: LEF, Verilog, SPICE netlists, datasheets of the clean cells
     make liberty                          # lib/*.lib: Liberty of the clean cells at every corner, from build/
     make bench-char                       # reports/char.md: characterization time, tables against off-grid simulation
@@ -134,6 +135,20 @@ S = (t/t0) (w/w0)^0.5 (a0/a)^0.25 (delay, width in sites, access points of the w
 the start). Results are cached under `build/sizing/cache/` by content hash. `SIZE_ARGS='--write'`
 puts the choice into `acscl/cells/sizes.json` (read by the builders) only if the cell then passes
 `check`. Reports: `reports/sizing/<cell>.md`; `make bench-size` writes `reports/sizing/bench.md`.
+
+The STSCL unit (`make size-unit`, acscl/size/unit.py): one VBN and one VBP serve a row, so the
+load (model, W, L), the tail finger (W, L) and V_SW are one choice for the library, stored as the
+`stscl_unit` entry of `acscl/cells/sizes.json`. A seeded search over their grids rebuilds the bias
+cell and a representative set (buf_1, and2_1, ao22_1, maj3_1, tocmos_1) with each candidate, runs
+them through the cell flow (both DRC decks in three contexts, LVS, extraction, simulation at every
+corner with the candidate's bias cell), the sizing bench (FO4 delay, swing) and the Monte Carlo
+bench of `make mismatch` at a smaller sample count (mean - 3 sigma of the swing against 4 n U_T,
+its sampling error stated in the report). Candidates missing a check or the 3-sigma floor are
+listed with the reason, never scored; the rest are scored as the pair loop scores and shown as a
+Pareto front (delay, width, 3-sigma margin) with PDP. `SIZE_ARGS=--write` keeps the choice only if
+every STSCL cell is then clean and the full mismatch report meets the figure at every gate and
+corner. Loads can grow only in L and up to 0.66 um in W: the island between the pdiff and the VBP
+contact holds no more. hvt loads get an hvtp implant around their diffusion (hvtp.4).
 
 A finger is at most as wide as its row holds: its gate's poly.8 endcap must stay poly.2 / 2 from the
 cell edge, where the mirrored row's endcap faces it (`TEMPLATE.nfet_w_max` 1.29 um, `pfet_w_max`

@@ -31,7 +31,9 @@ def test_no_cell_of_ours_contains_a_kit_cell(records, build_dir):
     res = kitxor.run(cells, build_dir)
     ix = res["index"]
     assert ix.cells_total > 3000 and len(ix.files) >= 10
-    assert not ix.unsearchable, ix.unsearchable
+    # drawings with an edge off the axes are listed, not searched: no window of ours can equal them
+    # (search refuses a cell of ours with such an edge: test_a_cell_of_ours_off_the_axes_is_refused)
+    assert all("/" in n for n in ix.non_manhattan)
     assert not [n for n in ix.piece_names if n.startswith("sky130_fd_sc_hd/")]
     assert any(n == f"sky130_fd_sc_hd/{KIT_CELL}" for g in ix.geoms for n, _, _ in g.names)
     # the standard-cell libraries outside libs.ref are searched too: counted from the index's own
@@ -143,3 +145,16 @@ def test_kit_drawing_embedded_in_a_taller_frame(kit, index, frame_gds, tmp_path,
 
 def test_frame_alone_is_clean(index, frame_gds):
     assert kitxor.search(frame_gds, FRAME, index) == []
+
+
+def test_a_cell_of_ours_off_the_axes_is_refused(index, tmp_path):
+    """The non-Manhattan kit drawings go unsearched only because our cells are Manhattan: a cell
+    with a 45-degree edge is refused by name, not searched."""
+    ours = "acscl_cmos__inv_1"
+    ly = db.Layout()
+    ly.dbu = 0.001
+    li = ly.layer(*kitxor.LAYERS["met1"])
+    ly.create_cell(ours).shapes(li).insert(db.Polygon([db.Point(0, 0), db.Point(1000, 0), db.Point(1000, 1000)]))
+    gds = _write(ly, tmp_path / f"{ours}.gds")
+    with pytest.raises(kitxor.ToolError, match=f"{ours}: an edge off the axes on layer met1"):
+        kitxor.search(gds, ours, index)

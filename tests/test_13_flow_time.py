@@ -1,8 +1,10 @@
 """The cell flow made faster without changing a verdict: DRC of many layouts on one sheet (one run
 of each deck) counts for each layout what a run of it alone counts; ngspice loads one section of
 the kit's models and computes the same waveforms, bit for bit, as with the kit's whole library;
-every record of three cells of each style equals the record of the code before (e541a90:
-tests/cases/records/); `make bench-flow`'s analysis of where time goes."""
+every record of three cells of each style equals its reference (tests/cases/records/: the code
+before, e541a90, for cells made from the devices they had then; a later commit's records for cells
+whose devices, or the bias cell's, changed since); `make bench-flow`'s analysis of where time goes."""
+import hashlib
 import json
 import math
 from pathlib import Path
@@ -22,19 +24,40 @@ INV, NAND, BUF = "acscl_cmos__inv_1", "acscl_cmos__nand2_1", "acscl_scl__buf_1"
 
 
 # ------------------------------------------------------------------ records unchanged
-def _before():
-    return json.loads((CASES / "before_e541a90.json").read_text())
+def devices(name: str) -> str:
+    """What a cell's record is made from, as a fingerprint: its devices, and for an STSCL cell the
+    replica-bias cell's too (every STSCL simulation has it in the loop)."""
+    specs = [library.get(name)]
+    if specs[0].style == "stscl":
+        specs.append(next(c for c in library.CELLS.values() if c.style == "stscl" and c.kind == "bias"))
+    rows = [[(d.name, d.model, d.d, d.g, d.s, d.b, d.w, d.l) for d in s.devices] for s in specs]
+    return hashlib.sha256(json.dumps(rows).encode()).hexdigest()[:16]
+
+
+def _references() -> list[dict]:
+    """The references, oldest first: before_e541a90.json (the flow before DRC sheets and
+    one-section models) and records of later commits for cells whose devices changed since."""
+    return [json.loads(p.read_text()) for p in sorted(CASES.glob("*.json"), key=lambda p: json.loads(p.read_text())["order"])]
+
+
+def _reference(name: str) -> dict:
+    """The record of the oldest reference made from the cell's devices as they are now."""
+    fp = devices(name)
+    for ref in _references():
+        if ref["devices"].get(name) == fp:
+            return ref["records"][name]
+    raise AssertionError(f"{name}: its devices (or the bias cell's) differ from every reference in {CASES}")
 
 
 def test_the_reference_holds_three_cells_of_each_style():
-    styles = [library.get(n).style for n in _before()["records"]]
+    styles = [library.get(n).style for n in _references()[0]["records"]]
     assert styles.count("cmos") == 3 and styles.count("stscl") == 3
 
 
-@pytest.mark.parametrize("name", sorted(_before()["records"]))
+@pytest.mark.parametrize("name", sorted(_references()[0]["records"]))
 def test_record_equals_the_record_before(name, records):
     """DRC counts per context, deck and rule; LVS; every corner's simulation verdict and margin."""
-    want, got = _before()["records"][name], records[name]
+    want, got = _reference(name), records[name]
     assert got.get("drc") == want["drc"]
     assert got.get("lvs") == want["lvs"]
     assert got.get("sim") == want["sim"]

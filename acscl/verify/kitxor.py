@@ -22,7 +22,11 @@ A kit drawing with no edge strictly inside its bounding box (every vertex on the
 across the box, like the kit's fill cells) has nothing to anchor on; along each axis its offset is
 either fixed by a kit edge line inside the box (it must be one of our edge lines) or free, and then
 only the offsets that put a side of the box on one of our edge lines need trying (`_degenerate`,
-exhaustive; all such drawings are Manhattan, which indexing checks).
+exhaustive for Manhattan drawings).
+
+A kit drawing with an edge that is neither horizontal nor vertical cannot equal any window of a
+Manhattan layout (a window of Manhattan shapes is Manhattan): such drawings are listed, not
+searched, and `search` refuses a cell of ours with such an edge.
 
 Not compared: kit cells with no shape on the four layers, kit cells larger than our largest cell
 (they cannot fit), and primitive pieces, kit cells drawn as at most one rectangle per layer
@@ -153,7 +157,8 @@ class KitIndex:
     cells_too_big: int      # larger than our largest cell in every orientation
     pieces: int             # primitive pieces (at most one rectangle per layer): not compared
     seconds: float
-    unsearchable: list = field(default_factory=list)  # names of kit cells no search covers
+    non_manhattan: list = field(default_factory=list)  # kit cells with an edge off the axes: no
+                                                       # window of a Manhattan cell can equal them
     piece_names: list = field(default_factory=list)   # the primitive pieces, by name
     per_file: dict = field(default_factory=dict)      # file -> library, cells (read), compared
                                                       # (indexed), earlier (compared, drawn as in
@@ -187,7 +192,7 @@ def build_index(bound: tuple[int, int], out_dir: Path | None = None) -> KitIndex
     big, small = max(bound), min(bound)
     by_hash: dict[str, KitGeom] = {}
     first: dict[str, str] = {}          # drawing -> the file that gave it first
-    unsearchable, piece_names = [], []
+    non_manhattan, piece_names = [], []
     total = empty = too_big = pieces = 0
     files = kit_gds_files()
     per_file: dict[str, dict] = {}
@@ -223,22 +228,22 @@ def build_index(bound: tuple[int, int], out_dir: Path | None = None) -> KitIndex
                 st["compared"] += 1
                 st["earlier"] += first[key] != label
                 continue
+            es = list(_edges(regs))
+            if any(dx and dy for _, dx, dy, *_ in es):
+                non_manhattan.append(name[0])
+                continue
             g = KitGeom([name], regs, bb.width(), bb.height())
-            for li, dx, dy, x0, y0, x1, y1 in _edges(regs):
+            for li, dx, dy, x0, y0, x1, y1 in es:
                 if 0 < x0 < g.w and 0 < y0 < g.h and 0 < x1 < g.w and 0 < y1 < g.h:
                     g.inner.append((li, dx, dy, x0, y0))
             if not g.inner:
-                es = list(_edges(regs))
-                if any(dx and dy for _, dx, dy, *_ in es):
-                    unsearchable.append(name[0])
-                    continue
                 g.lines = (sorted({(li, x0) for li, dx, _, x0, *_ in es if dx == 0}),
                            sorted({(li, y0) for li, _, dy, _, y0, *_ in es if dy == 0}))
             by_hash[key] = g
             first[key] = label
             st["compared"] += 1
     ix = KitIndex(list(by_hash.values()), list(per_file), total, empty, too_big,
-                  pieces, time.time() - t0, unsearchable, piece_names, per_file)
+                  pieces, time.time() - t0, non_manhattan, piece_names, per_file)
     if out_dir is not None:
         _write_index(ix, Path(out_dir))
     return ix
@@ -259,7 +264,7 @@ def _write_index(ix: KitIndex, d: Path) -> None:
     ly.write(str(d / "index.gds"))
     (d / "index.json").write_text(json.dumps({
         "files": ix.files, "cells_total": ix.cells_total, "cells_empty": ix.cells_empty,
-        "cells_too_big": ix.cells_too_big, "pieces": ix.pieces, "unsearchable": ix.unsearchable,
+        "cells_too_big": ix.cells_too_big, "pieces": ix.pieces, "non_manhattan": ix.non_manhattan,
         "per_file": ix.per_file, "geoms": meta}, indent=0))
 
 
@@ -368,6 +373,10 @@ def search(gds: Path, cell: str, ix: KitIndex, stats: dict | None = None) -> lis
     """Every kit drawing of the index that shows, in any orientation and at any offset, in our
     cell `cell` of `gds`."""
     ours = load_ours(gds, cell)
+    off = [e for e in ours[0].edges if e[1] and e[2]]
+    if off:
+        raise ToolError(f"{cell}: an edge off the axes on layer {KIT_LAYERS[off[0][0]]}: the kit's "
+                        "non-Manhattan drawings are searched only in Manhattan cells")
     freq: dict = {}
     for o in ours:
         for k, v in o.edges.items():
@@ -477,7 +486,8 @@ def report(res: dict, path: Path) -> Path:
         f"- kit: {len(ix.files)} GDS files, {ix.cells_total} cells; {ix.cells_empty} without a "
         f"shape on the four layers, {ix.cells_too_big} larger than our largest cell, "
         f"{ix.pieces} primitive pieces (at most one rectangle per layer: contacts, vias, strips; "
-        f"any contact of ours would equal one) not compared; "
+        f"any contact of ours would equal one) not compared; {len(ix.non_manhattan)} with an edge off "
+        f"the axes, which no window of our Manhattan cells can equal, not searched; "
         f"{ix.cells_indexed} compared as {len(ix.geoms)} distinct drawings "
         f"({nodeg} with no edge inside their box, searched along our edge lines)",
     ]

@@ -12,46 +12,70 @@ from acscl.size import table, unit
 from acscl.verify import verdicts as V
 
 FLOOR = 0.196   # 4 n U_T at ss 100 C, V
+N = 40          # samples
+SIGMA = 0.040   # swing sigma, V
+SE = math.sqrt(1 + 3 ** 2 / 2) * SIGMA / math.sqrt(N)   # one standard error of mean - 3 sigma
 
 
-def mc(*ratios):
-    """Planted Monte Carlo results: gate k at mean - 3 sigma = ratio x its floor."""
-    return {f"g{k}@c": {"three_sigma": r * FLOOR, "floor": FLOOR} for k, r in enumerate(ratios)}
+def mc(*lower):
+    """Planted Monte Carlo results: gate k at mean - 3 sigma = lower x its floor + one standard
+    error, so that the figure less its error is lower x the floor."""
+    return {f"g{k}@c": {"three_sigma": r * FLOOR + SE, "floor": FLOOR, "sigma": SIGMA} for k, r in enumerate(lower)}
 
 
 @pytest.mark.gate("unit.yield", "inside")
-def test_yield_is_met_just_above_the_floor_at_every_gate():
-    ok, least, where = V.unit_yield("u", mc(1.001, 1.5, 2.0))
+def test_yield_is_met_when_the_figure_less_its_error_is_just_above_the_floor_at_every_gate():
+    ok, least, where = V.unit_yield("u", mc(1.001, 1.5, 2.0), N)
     assert ok and least == pytest.approx(1.001) and where == "g0@c"
 
 
 @pytest.mark.gate("unit.yield", "past:low")
 @pytest.mark.parametrize("ratio", [1.0, 0.999])
-def test_yield_is_missed_at_or_below_the_floor(ratio):
-    ok, least, _ = V.unit_yield("u", mc(ratio, ratio))
+def test_yield_is_missed_or_undecided_at_or_below_the_floor(ratio):
+    ok, least, _ = V.unit_yield("u", mc(ratio, ratio), N)
     assert not ok and least == pytest.approx(ratio)
+
+
+def test_a_figure_above_the_floor_by_less_than_its_error_is_not_decided():
+    e = {"g0@c": {"three_sigma": FLOOR + SE / 2, "floor": FLOOR, "sigma": SIGMA}}
+    assert not V.unit_yield("u", e, N)[0]
+    assert V.unit_yield("u", e, 100 * N)[0], "with many more samples the same figure is decided"
 
 
 @pytest.mark.gate("unit.yield", "single:low")
 def test_one_gate_and_corner_below_the_floor_misses_while_the_rest_pass():
-    ok, least, where = V.unit_yield("u", mc(1.5, 0.999, 1.5))
+    ok, least, where = V.unit_yield("u", mc(1.5, 0.999, 1.5), N)
     assert not ok and where == "g1@c" and least == pytest.approx(0.999)
 
 
 @pytest.mark.gate("unit.yield", "worst:least margin")
 @pytest.mark.parametrize("ratios", [(1.2, 1.8), (1.8, 1.2)])
 def test_the_least_margin_is_reported_in_either_order(ratios):
-    ok, least, where = V.unit_yield("u", mc(*ratios))
+    ok, least, where = V.unit_yield("u", mc(*ratios), N)
     assert ok and least == pytest.approx(1.2) and where == f"g{ratios.index(1.2)}@c"
 
 
 @pytest.mark.gate("unit.yield", "garbled")
-@pytest.mark.parametrize("bad", [{}, {"g0@c": {"floor": FLOOR}}, {"g0@c": {"three_sigma": None, "floor": FLOOR}},
-                                 {"g0@c": {"three_sigma": 0.3, "floor": 0.0}},
-                                 {"g0@c": {"three_sigma": math.nan, "floor": FLOOR}}, {"g0@c": None}])
-def test_a_missing_or_garbled_result_is_no_verdict(bad):
+@pytest.mark.parametrize("bad,n", [({}, N), ({"g0@c": {"floor": FLOOR, "sigma": SIGMA}}, N),
+                                   ({"g0@c": {"three_sigma": None, "floor": FLOOR, "sigma": SIGMA}}, N),
+                                   ({"g0@c": {"three_sigma": 0.3, "floor": 0.0, "sigma": SIGMA}}, N),
+                                   ({"g0@c": {"three_sigma": 0.3, "floor": FLOOR}}, N),
+                                   ({"g0@c": {"three_sigma": math.nan, "floor": FLOOR, "sigma": SIGMA}}, N),
+                                   ({"g0@c": None}, N), (mc(1.5), 1), (mc(1.5), None)])
+def test_a_missing_or_garbled_result_is_no_verdict(bad, n):
     with pytest.raises(V.VerdictError, match="unit"):
-        V.unit_yield("u", bad)
+        V.unit_yield("u", bad, n)
+
+
+@pytest.mark.parametrize("order", [(0.9, 1.3), (1.3, 0.9)])
+def test_a_candidates_reported_margin_is_its_least_in_either_order(order):
+    """figures(): the estimate (mean - 3 sigma over the floor) is the least over gates and corners."""
+    gs = ["acscl_scl__buf_1", "acscl_scl__and2_1"]
+    rec = {"x": unit.start(), "width_sites": {n: 10 for n in unit.SET},
+           "bench": {f"{g}@{c.name}": {"arcs": {"A/rise": 1e-7}, "swing": 0.25} for g in gs for c in tech.corners("stscl")},
+           "mc": {f"{g}@c": {"three_sigma": r * FLOOR, "floor": FLOOR, "sigma": SIGMA} for g, r in zip(gs, order)}}
+    unit.figures(rec, gs, N)
+    assert rec["margin"] == pytest.approx(0.9) and rec["margin_at"] == f"{gs[order.index(0.9)]}@c"
 
 
 X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "tail_w": 1.29, "tail_l": 2.0, "vsw": 0.3}

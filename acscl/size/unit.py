@@ -19,8 +19,9 @@ corner with the candidate's bias cell in the loop). Then, with that bias cell in
 sizing bench (size/bench.py) gives each gate's FO4 delay and settled swing at every corner, and
 the Monte Carlo bench of reports/stscl_mismatch (char/mismatch.py, loop mode: every gate and its
 own bias copy mismatched) gives mean - 3 sigma of the swing against 4 n U_T from SAMPLES samples
-per gate and corner. A candidate that fails a check, or whose 3-sigma margin is below 1 at a gate
-and corner, is listed with the reason and not scored.
+per gate and corner. A candidate that fails a check, or whose 3-sigma margin less its sampling
+error (one standard error of mean - 3 sigma) is not above 1 at every gate and corner (missed, or not
+decided by SAMPLES samples), is listed with the reason and not scored.
 
 Score (lower is better), relative to the start (or the first measured candidate):
     S = (t / t0) * (w / w0) ** ALPHA * (a0 / a) ** BETA
@@ -197,7 +198,7 @@ def evaluate(x: dict, build_dir: Path, workers: int, progress=print, samples: in
                                                            "hi": e["hi"]["mean"], "lo": e["lo"]["mean"],
                                                            "sigma": max(e["hi"]["sigma"], e["lo"]["sigma"])}
                              for e in mc["entries"]}
-                figures(rec, gs)
+                figures(rec, gs, samples)
                 rec["ok"] = True
     rec["seconds"] = round(time.time() - t0, 1)
     flow._save(hit, rec)
@@ -214,16 +215,18 @@ def _why(r: dict) -> str:
     return "; ".join(out)[:300] or "not clean"
 
 
-def figures(rec: dict, gs: list[str]) -> None:
+def figures(rec: dict, gs: list[str], samples: int) -> None:
     """The candidate's figures from its bench and Monte Carlo results."""
     nom = [max(v for v in rec["bench"][f"{g}@{NOMINAL}"]["arcs"].values()) for g in gs]
     rec["delay"] = sum(nom) / len(nom)
     rec["width"] = sum(rec["width_sites"][n] for n in SET)
     rec["swing"] = min(r["swing"] / tech.CORNERS[k.split("@")[1]].vsw for k, r in rec["bench"].items())
-    rec["met"], rec["margin"], rec["margin_at"] = verdicts.unit_yield(_knobs(rec["x"]), rec["mc"])
+    est = {k: v["three_sigma"] / v["floor"] for k, v in rec["mc"].items()}
+    rec["margin_at"] = min(est, key=est.get)
+    rec["margin"] = est[rec["margin_at"]]
+    rec["met"], rec["lower"], rec["lower_at"] = verdicts.unit_yield(_knobs(rec["x"]), rec["mc"], samples)
     c = tech.CORNERS[NOMINAL]
     rec["pdp"] = c.vdd * c.iss * rec["delay"]
-    rec["met"] = rec["margin"] >= 1.0
 
 
 def score(r: dict, ref: dict) -> float:
@@ -275,7 +278,7 @@ def run(build_dir: Path, budget: int = 24, seed: int = SEED, workers: int | None
             recs.append(r)
             why = (f"FAILED {r['failed']['stage']}: {r['failed']['why'][:100]}" if r.get("failed") else
                    f"delay {r['delay'] * 1e9:.3g} ns, {r['width']} sites, 3-sigma margin {r['margin']:.2f} "
-                   f"({r['margin_at']})")
+                   f"({r['margin_at']}), less its error {r['lower']:.2f}")
             tag = "cached" if r.get("cached") else f"{r['seconds']:.0f} s"
             progress(f"[{len(recs)}/{budget}] {_knobs(x)} ({tag}): {why}")
         measured = [r for r in recs if r.get("ok")]
@@ -317,8 +320,9 @@ def report(res: dict, out: Path) -> Path:
           f"replica-bias cell. Grids: " + "; ".join(f"{k} in {list(v)}" for k, v in res["grid"].items()) + ".", "",
           f"Seed {res['seed']}, budget {res['budget']} candidates, {res['workers']} workers. The Monte Carlo runs {n} "
           f"samples per gate and corner: a mean - 3 sigma from n samples is known to about sqrt(1 + 3^2 / 2) sigma / "
-          f"sqrt(n) = {math.sqrt(5.5 / n):.2f} sigma (one standard error), so a margin within that of 1 is not "
-          f"decided by this loop; reports/stscl_mismatch ({mismatch.SAMPLES} samples) decides the figure.", "",
+          f"sqrt(n) = {math.sqrt(5.5 / n):.2f} sigma (one standard error): a candidate is scored only when its "
+          f"margin less that error is above 1 at every gate and corner; reports/stscl_mismatch "
+          f"({mismatch.SAMPLES} samples) decides the figure.", "",
           "## Candidates", "",
           "| # | unit | set sites | bias sites | min AP/pin | delay ns (" + NOMINAL + ") | PDP fJ | least swing / V_SW "
           "(nominal) | 3-sigma margin (least, where) | score | front | status |",
@@ -330,7 +334,8 @@ def report(res: dict, out: Path) -> Path:
         if r.get("ok"):
             status = ("start " if r["key"] == res["start"] else "") + ("chosen" if r is choice else "")
             if not r.get("scored"):
-                status += f" not scored: 3-sigma margin {r['margin']:.2f} < 1 at {r['margin_at']}"
+                status += (f" not scored: 3-sigma margin less its error {r['lower']:.2f}, not above 1, at "
+                           f"{r['lower_at']}")
             L.append(f"| {i} | {_knobs(r['x'])} | {sites} | {bias_w} | {r['access_points']} | {_ns(r['delay'])} | "
                      f"{r['pdp'] * 1e15:.3f} | {r['swing']:.2f} | {r['margin']:.2f} ({r['margin_at']}) | "
                      f"{r['score'] if r.get('scored') else '-'} | {'yes' if r['key'] in front else ''} | {status.strip()} |")
@@ -355,7 +360,8 @@ def report(res: dict, out: Path) -> Path:
     else:
         best = max((r for r in recs if r.get("ok")), key=lambda r: r["margin"], default=None)
         L.append("No choice: no candidate met the 3-sigma floor at every gate and corner" +
-                 (f"; the closest, {_knobs(best['x'])}, reached {best['margin']:.2f} at {best['margin_at']}." if best else "."))
+                 (f"; the closest, {_knobs(best['x'])}, reached {best['margin']:.2f} ({best['lower']:.2f} less its "
+                  f"error) at {best['margin_at']}." if best else "."))
     if res.get("written") is not None:
         L += ["", res["written"]]
     L += ["", "## Time", "", f"Wall {res['wall'] / 60:.1f} min for {len(recs)} candidates "

@@ -230,18 +230,24 @@ def stscl_chain(cell: str, corner: str, vsw: float, ch_hi: float, ch_lo: float) 
     return level >= SIM.stscl_min_swing * vsw and hi * lo < 0, level
 
 
-def unit_yield(unit: str, mc: dict) -> tuple[bool, float, str]:
+def unit_yield(unit: str, mc: dict, samples: int, sigmas: int = 3) -> tuple[bool, float, str]:
     """The STSCL unit loop's yield verdict on one candidate: mc maps 'gate@corner' to its Monte
-    Carlo mean - 3 sigma of the swing (three_sigma) and its floor (4 n U_T). Met when every
-    three_sigma is above its floor. Returns (met, the least three_sigma / floor, where)."""
+    Carlo mean - `sigmas` sigma of the swing (three_sigma), the swing's sigma and its floor
+    (4 n U_T), from `samples` samples. The figure is known to one standard error,
+    sqrt(1 + sigmas^2 / 2) sigma / sqrt(samples); met (decided) when every three_sigma less that
+    error is above its floor. Returns (met, the least (three_sigma - error) / floor, where)."""
     if not mc:
         raise VerdictError(unit, "unit", "monte carlo", "no gate and corner measured")
-    ratios = {}
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise VerdictError(unit, "unit", "samples", f"not a count of 2 or more: {samples!r}")
+    lower = {}
     for where, e in mc.items():
         floor = _positive(unit, "unit", f"{where}/floor", (e or {}).get("floor"))
-        ratios[where] = _number(unit, "unit", f"{where}/mean - 3 sigma", (e or {}).get("three_sigma")) / floor
-    worst = min(ratios, key=ratios.get)
-    return all(r > 1 for r in ratios.values()), ratios[worst], worst
+        sigma = _positive(unit, "unit", f"{where}/sigma", (e or {}).get("sigma"))
+        fig = _number(unit, "unit", f"{where}/mean - 3 sigma", (e or {}).get("three_sigma"))
+        lower[where] = (fig - math.sqrt(1 + sigmas ** 2 / 2) * sigma / math.sqrt(samples)) / floor
+    worst = min(lower, key=lower.get)
+    return all(r > 1 for r in lower.values()), lower[worst], worst
 
 
 # ------------------------------------------------------------------ the cell
@@ -299,7 +305,8 @@ GATES: dict[str, Gate] = {
                         ("level", "alternation"), ("edge",),
                         "the chain's lesser level below the least swing, or its two levels of one sign"),
     "unit.yield": Gate({"SIM.stscl_floor_nut": SIM.stscl_floor_nut, "sigmas": 3}, f"{_V}:unit_yield", ("low",), (),
-                       ("gate@corner",), "a gate's mean - 3 sigma of the swing at or below 4 n U_T at a corner"),
+                       ("gate@corner",), "a gate's mean - 3 sigma of the swing, less one standard error of "
+                       "that figure, at or below 4 n U_T at a corner (not met, or not decided by the samples)"),
     "cell": Gate({}, f"{_V}:cell", ("fail",), ("drc", "lvs", "sim"), (),
                  "DRC not clean, LVS not \"match\", or a sim corner failing"),
     "lvs": Gate({"the MOS W and L tolerance of the kit's netgen setup": "read from it at run time (lvs.kit_tolerance)",

@@ -253,8 +253,9 @@ record of the 43 cells is the same.
   the nets they join. Magic's extraction includes each island's area capacitance to substrate
   (a lone 2 x 2 um island: 0.51 fF), so it is part of every output's C_L.
 - Corners: CMOS tt_025C_1v80, ss_100C_1v60; STSCL 0.65 V (four-level stacks keep their swing at
-  50 nA, ss 100 C; 0.60 V does not), 10 nA and 50 nA tail current, swing
-  0.25 V (above the 4 n U_T floor of the pair, 202 mV at ss 100 C), tt 25 C and ss 100 C.
+  50 nA, ss 100 C; 0.60 V does not), 10 nA and 50 nA tail current, swing V_SW of the STSCL unit
+  (`stscl_unit` in `acscl/cells/sizes.json`, chosen by `make size-unit`: reports/sizing/unit.md),
+  tt 25 C and ss 100 C.
 
 ## The landing check (`make test`, run by `.ci/run`)
 

@@ -5,45 +5,44 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 10 candidates, 2 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 16 | 2 | 306 | 325 | 69.9 | 73 | +0.118 | 1.000 |  | start |
-| 2 | pair_w=0.8, pair_l=1.0 | 20 | 2 | 364 | 390 | 87 | 91.2 | +0.120 | 1.328 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 20 | 2 | 320 | 344 | 75.3 | 79.3 | +0.121 | 1.169 |  |  |
-| 4 | pair_w=0.8, pair_l=0.65 | 16 | 2 | 291 | 310 | 67.6 | 70.5 | +0.119 | 0.953 | yes |  chosen |
-| 5 | pair_w=1.0, pair_l=0.65 | 16 | 2 | 337 | 356 | 77.7 | 80.8 | +0.127 | 1.103 |  |  |
-| 6 | pair_w=0.65, pair_l=0.8 | 20 | 2 | 286 | 309 | 67.6 | 71.6 | +0.103 | 1.045 | yes |  |
-| 7 | pair_w=1.0, pair_l=0.8 | 20 | 2 | 369 | 392 | 86.3 | 90.2 | +0.132 | 1.348 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 16 | 2 | 433 | 432 | 112 | 98.3 | +0.181 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 20 | 2 | 547 | 542 | 143 | 128 | +0.180 | 1.411 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 20 | 2 | 476 | 476 | 124 | 110 | +0.180 | 1.228 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 16 | 2 | 500 | 495 | 128 | 112 | +0.181 | 1.153 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 20 | 2 | 425 | 430 | 112 | 100 | +0.180 | 1.097 | yes |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 20 | 2 | 548 | 541 | 140 | 124 | +0.179 | 1.412 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.65, pair_l=0.8: 286 ns, 20 sites, 2 AP on the worst pin, score 1.045
-- pair_w=0.8, pair_l=0.65: 291 ns, 16 sites, 2 AP on the worst pin, score 0.953
+- pair_w=0.65, pair_l=0.8: 425 ns, 20 sites, 2 AP on the worst pin, score 1.097
+- pair_w=0.8, pair_l=0.65: 433 ns, 16 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
-Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +4.7% (306 -> 291 ns), width 16 -> 16 sites, score 1.000 -> 0.953 (+4.7%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +0.0% (433 -> 433 ns), width 16 -> 16 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 183 s for 7 candidates (7 evaluated, 0 from the cache), 2 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 28 candidate-corners.
+Wall 33 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
 | layout | 1.1 |
-| magic (DRC + extraction) | 30.1 |
-| klayout (DRC) | 79.4 |
-| netgen (LVS) | 1.2 |
-| ngspice (bench) | 231.7 |
-| other | 1.0 |
+| magic (DRC + extraction) | 5.9 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.4 |
+| ngspice (bench) | 40.8 |
+| other | 46.4 |

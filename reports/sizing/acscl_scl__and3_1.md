@@ -5,44 +5,43 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 12 candidates, 5 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 21 | 2 | 378 | 417 | 88.2 | 95.8 | +0.065 | 1.000 |  | start |
-| 2 | pair_w=0.8, pair_l=1.0 | 27 | 2 | 451 | 496 | 110 | 120 | +0.068 | 1.351 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 27 | 2 | 404 | 446 | 96.9 | 105 | +0.070 | 1.209 |  |  |
-| 4 | pair_w=0.8, pair_l=0.65 | 21 | 2 | 355 | 389 | 84.3 | 91.2 | +0.067 | 0.938 | yes |  chosen |
-| 5 | pair_w=1.0, pair_l=0.65 | 21 | 2 | 409 | 446 | 96 | 103 | +0.086 | 1.080 |  |  |
-| 6 | pair_w=0.65, pair_l=0.8 | 27 | 2 | 364 | 405 | 88.3 | 96.8 | +0.035 | 1.091 |  |  |
-| 7 | pair_w=1.0, pair_l=0.8 | 27 | 2 | 461 | 503 | 110 | 118 | +0.093 | 1.381 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 21 | 2 | 508 | 518 | 133 | 120 | +0.177 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 27 | 2 | 651 | 660 | 173 | 158 | +0.175 | 1.454 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 27 | 2 | 579 | 591 | 153 | 139 | +0.175 | 1.291 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 21 | 2 | 583 | 590 | 149 | 135 | +0.176 | 1.147 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 27 | 2 | 522 | 538 | 140 | 128 | +0.175 | 1.165 |  |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 27 | 2 | 658 | 664 | 170 | 155 | +0.172 | 1.470 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 355 ns, 21 sites, 2 AP on the worst pin, score 0.938
+- pair_w=0.8, pair_l=0.65: 508 ns, 21 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
-Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +6.2% (378 -> 355 ns), width 21 -> 21 sites, score 1.000 -> 0.938 (+6.2%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +0.0% (508 -> 508 ns), width 21 -> 21 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 113 s for 7 candidates (7 evaluated, 0 from the cache), 5 workers; library layouts for the DRC contexts 8 s. Bench: 8 ngspice runs (one model load each) for 28 candidate-corners.
+Wall 55 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 4.9 |
-| magic (DRC + extraction) | 33.2 |
-| klayout (DRC) | 86.3 |
-| netgen (LVS) | 0.8 |
-| ngspice (bench) | 245.0 |
-| other | 0.9 |
+| layout | 4.8 |
+| magic (DRC + extraction) | 5.8 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.7 |
+| ngspice (bench) | 122.3 |
+| other | 46.8 |

@@ -5,48 +5,43 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: What the loop may change in a cell, on discrete grids, and the content hash of a candidate.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
-Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0, 1.3, 1.6]; pair_l in [0.5, 0.65, 0.8, 1.0].
+Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 12 candidates, 3 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 24 | 2 | 326 | 344 | 74.4 | 76.9 | +0.073 | 1.000 |  | start |
-| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 392 | 415 | 93 | 97.6 | +0.066 | 1.386 |  |  |
-| 3 | pair_w=1.6, pair_l=0.65 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__ao22_1: layout: acscl_scl__ao22_1: layout: no channel routing gives every pin two access points (0 tried)) |
-| 4 | pair_w=1.3, pair_l=1.0 | 32 | - | - | - | - | - | - | - | | discarded (drc: DRC: array/magic: poly spacing < 0.21um (poly.2) x32; array/klayout: poly.2 x32) |
-| 5 | pair_w=1.3, pair_l=0.5 | 24 | - | - | - | - | - | - | - | | discarded (drc: DRC: array/magic: poly spacing < 0.21um (poly.2) x32; array/klayout: poly.2 x32) |
-| 6 | pair_w=1.0, pair_l=0.65 | 24 | 2 | 358 | 374 | 82.2 | 84.6 | +0.089 | 1.096 |  |  |
-| 7 | pair_w=0.8, pair_l=0.65 | 24 | 2 | 307 | 323 | 71 | 73.7 | +0.069 | 0.942 | yes |  chosen |
-| 8 | pair_w=1.3, pair_l=0.65 | 26 | - | - | - | - | - | - | - | | discarded (drc: DRC: array/magic: poly spacing < 0.21um (poly.2) x32; array/klayout: poly.2 x32) |
-| 9 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 349 | 370 | 81.6 | 85.4 | +0.071 | 1.235 |  |  |
-| 10 | pair_w=0.65, pair_l=0.8 | 32 | 2 | 312 | 332 | 73.2 | 77.2 | +0.038 | 1.103 |  |  |
-| 11 | pair_w=1.0, pair_l=0.8 | 32 | 2 | 403 | 424 | 93.8 | 96.9 | +0.094 | 1.426 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 24 | 2 | 470 | 481 | 123 | 108 | +0.173 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 602 | 615 | 158 | 142 | +0.169 | 1.481 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 535 | 554 | 140 | 125 | +0.171 | 1.315 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 24 | 2 | 544 | 552 | 139 | 123 | +0.172 | 1.158 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 32 | 2 | 477 | 500 | 128 | 114 | +0.161 | 1.173 |  |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 32 | 2 | 613 | 627 | 158 | 141 | +0.167 | 1.507 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 307 ns, 24 sites, 2 AP on the worst pin, score 0.942
+- pair_w=0.8, pair_l=0.65: 470 ns, 24 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
-Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +5.9% (326 -> 307 ns), width 24 -> 24 sites, score 1.000 -> 0.942 (+5.8%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +0.0% (470 -> 470 ns), width 24 -> 24 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 418 s for 11 candidates (11 evaluated, 0 from the cache), 3 workers; library layouts for the DRC contexts 1 s. Bench: 12 ngspice runs (one model load each) for 28 candidate-corners.
+Wall 122 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 10.2 |
-| magic (DRC + extraction) | 41.1 |
-| klayout (DRC) | 118.9 |
-| netgen (LVS) | 1.6 |
-| ngspice (bench) | 910.5 |
-| other | 0.8 |
+| layout | 4.0 |
+| magic (DRC + extraction) | 6.4 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.7 |
+| ngspice (bench) | 344.5 |
+| other | 52.9 |

@@ -5,45 +5,44 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 10 candidates, 2 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 12 | 2 | 238 | 242 | 54.3 | 53.2 | +0.152 | 1.000 |  | start |
-| 2 | pair_w=0.8, pair_l=1.0 | 14 | 2 | 299 | 308 | 71.1 | 70.3 | +0.153 | 1.361 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 14 | 2 | 255 | 262 | 59.9 | 59.1 | +0.153 | 1.160 |  |  |
-| 4 | pair_w=0.8, pair_l=0.65 | 12 | 2 | 229 | 235 | 53 | 52.1 | +0.152 | 0.966 | yes |  chosen |
-| 5 | pair_w=1.0, pair_l=0.65 | 12 | 2 | 270 | 275 | 62.2 | 61.3 | +0.155 | 1.137 |  |  |
-| 6 | pair_w=0.65, pair_l=0.8 | 14 | 2 | 225 | 233 | 52.8 | 52.1 | +0.146 | 1.021 | yes |  |
-| 7 | pair_w=1.0, pair_l=0.8 | 14 | 2 | 297 | 303 | 69.3 | 68.2 | +0.156 | 1.352 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 12 | 2 | 378 | 364 | 95.3 | 81.7 | +0.184 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 14 | 2 | 498 | 476 | 126 | 110 | +0.184 | 1.423 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 14 | 2 | 425 | 407 | 108 | 92.9 | +0.184 | 1.214 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 12 | 2 | 441 | 420 | 110 | 94.3 | +0.184 | 1.167 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 14 | 2 | 376 | 365 | 96.3 | 83.4 | +0.183 | 1.073 | yes |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 14 | 2 | 488 | 463 | 122 | 105 | +0.185 | 1.395 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.65, pair_l=0.8: 225 ns, 14 sites, 2 AP on the worst pin, score 1.021
-- pair_w=0.8, pair_l=0.65: 229 ns, 12 sites, 2 AP on the worst pin, score 0.966
+- pair_w=0.65, pair_l=0.8: 376 ns, 14 sites, 2 AP on the worst pin, score 1.073
+- pair_w=0.8, pair_l=0.65: 378 ns, 12 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
-Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +3.4% (238 -> 229 ns), width 12 -> 12 sites, score 1.000 -> 0.966 (+3.4%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +0.0% (378 -> 378 ns), width 12 -> 12 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 163 s for 7 candidates (7 evaluated, 0 from the cache), 2 workers; library layouts for the DRC contexts 13 s. Bench: 8 ngspice runs (one model load each) for 28 candidate-corners.
+Wall 76 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 53 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
 | layout | 0.7 |
-| magic (DRC + extraction) | 36.5 |
-| klayout (DRC) | 101.0 |
-| netgen (LVS) | 1.1 |
-| ngspice (bench) | 133.9 |
-| other | 0.5 |
+| magic (DRC + extraction) | 6.3 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.2 |
+| ngspice (bench) | 11.4 |
+| other | 44.6 |

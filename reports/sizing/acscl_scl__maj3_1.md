@@ -5,7 +5,7 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
@@ -15,32 +15,32 @@ Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayou
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 25 | 2 | 394 | 419 | 92.5 | 95.8 | +0.081 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 476 | 508 | 119 | 123 | +0.081 | 1.366 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 426 | 456 | 103 | 108 | +0.083 | 1.222 |  |  |
+| 1 | pair_w=1.0, pair_l=0.5 | 25 | 2 | 558 | 579 | 151 | 132 | +0.169 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 669 | 695 | 186 | 167 | +0.168 | 1.356 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 596 | 627 | 165 | 147 | +0.169 | 1.207 |  |  |
 | 4 | pair_w=0.8, pair_l=0.65 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__maj3_1: layout: acscl_scl__maj3_1: layout: no channel routing gives every pin two access points (0 tried)) |
 | 5 | pair_w=1.0, pair_l=0.65 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__maj3_1: layout: acscl_scl__maj3_1: layout: no channel routing gives every pin two access points (0 tried)) |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=1.0, pair_l=0.5: 394 ns, 25 sites, 2 AP on the worst pin, score 1.000
+- pair_w=1.0, pair_l=0.5: 558 ns, 25 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
 Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=1.0, pair_l=0.5 (lowest score).
-Gain over the start: delay +0.0% (394 -> 394 ns), width 25 -> 25 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (558 -> 558 ns), width 25 -> 25 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 596 s for 5 candidates (5 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 4 ngspice runs (one model load each) for 12 candidate-corners.
+Wall 190 s for 5 candidates (5 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 4 ngspice runs (one model load each) for 12 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 1019.2 |
-| magic (DRC + extraction) | 12.0 |
-| klayout (DRC) | 32.4 |
-| netgen (LVS) | 0.6 |
-| ngspice (bench) | 335.9 |
-| other | 0.4 |
+| layout | 389.4 |
+| magic (DRC + extraction) | 3.5 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.1 |
+| ngspice (bench) | 46.3 |
+| other | 25.3 |

@@ -5,7 +5,7 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
@@ -15,35 +15,34 @@ Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayou
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 20 | 2 | 328 | 343 | 75.4 | 76.6 | +0.117 | 1.000 |  | start |
-| 2 | pair_w=0.8, pair_l=1.0 | 26 | 2 | 389 | 410 | 93.4 | 95.5 | +0.118 | 1.350 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 26 | 2 | 344 | 364 | 81.3 | 83.4 | +0.119 | 1.195 |  |  |
-| 4 | pair_w=0.8, pair_l=0.65 | 20 | 2 | 311 | 325 | 72.4 | 73.6 | +0.117 | 0.947 | yes |  chosen |
-| 5 | pair_w=1.0, pair_l=0.65 | 20 | 2 | 361 | 376 | 83.5 | 84.9 | +0.127 | 1.099 |  |  |
-| 6 | pair_w=0.65, pair_l=0.8 | 26 | 2 | 306 | 325 | 72.6 | 74.6 | +0.103 | 1.062 | yes |  |
-| 7 | pair_w=1.0, pair_l=0.8 | 26 | 2 | 398 | 418 | 93.6 | 95.5 | +0.130 | 1.383 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 20 | 2 | 475 | 473 | 125 | 108 | +0.178 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 26 | 2 | 598 | 593 | 159 | 141 | +0.177 | 1.435 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 26 | 2 | 526 | 529 | 140 | 123 | +0.177 | 1.263 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 20 | 2 | 549 | 542 | 141 | 123 | +0.178 | 1.155 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 26 | 2 | 471 | 477 | 128 | 113 | +0.176 | 1.131 | yes |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 26 | 2 | 605 | 600 | 158 | 138 | +0.175 | 1.451 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.65, pair_l=0.8: 306 ns, 26 sites, 2 AP on the worst pin, score 1.062
-- pair_w=0.8, pair_l=0.65: 311 ns, 20 sites, 2 AP on the worst pin, score 0.947
+- pair_w=0.65, pair_l=0.8: 471 ns, 26 sites, 2 AP on the worst pin, score 1.131
+- pair_w=0.8, pair_l=0.65: 475 ns, 20 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
-Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +5.3% (328 -> 311 ns), width 20 -> 20 sites, score 1.000 -> 0.947 (+5.3%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +0.0% (475 -> 475 ns), width 20 -> 20 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 395 s for 7 candidates (7 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 204 s. Bench: 8 ngspice runs (one model load each) for 28 candidate-corners.
+Wall 65 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 1.9 |
-| magic (DRC + extraction) | 28.6 |
-| klayout (DRC) | 76.1 |
-| netgen (LVS) | 1.2 |
-| ngspice (bench) | 628.9 |
-| other | 0.6 |
+| layout | 2.6 |
+| magic (DRC + extraction) | 7.0 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.7 |
+| ngspice (bench) | 149.0 |
+| other | 51.0 |

@@ -5,48 +5,43 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: What the loop may change in a cell, on discrete grids, and the content hash of a candidate.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
-Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0, 1.3, 1.6]; pair_l in [0.5, 0.65, 0.8, 1.0].
+Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 12 candidates, 3 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 20 | 2 | 308 | 328 | 69.8 | 73.3 | +0.089 | 1.000 |  | start |
-| 2 | pair_w=0.8, pair_l=1.0 | 26 | 2 | 365 | 393 | 87.5 | 91.9 | +0.088 | 1.354 |  |  |
-| 3 | pair_w=1.6, pair_l=0.65 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__oa21_1: layout: acscl_scl__oa21_1: layout: no channel routing gives every pin two access points (0 tried)) |
-| 4 | pair_w=1.3, pair_l=1.0 | 26 | - | - | - | - | - | - | - | | discarded (drc: DRC: array/magic: poly spacing < 0.21um (poly.2) x24; array/klayout: poly.2 x24) |
-| 5 | pair_w=1.3, pair_l=0.5 | 20 | - | - | - | - | - | - | - | | discarded (drc: DRC: array/magic: poly spacing < 0.21um (poly.2) x24; array/klayout: poly.2 x24) |
-| 6 | pair_w=1.0, pair_l=0.65 | 20 | 2 | 336 | 357 | 77.2 | 80.7 | +0.102 | 1.093 |  |  |
-| 7 | pair_w=0.8, pair_l=0.65 | 20 | 2 | 290 | 310 | 67.1 | 70.2 | +0.087 | 0.944 | yes |  chosen |
-| 8 | pair_w=1.3, pair_l=0.65 | 22 | - | - | - | - | - | - | - | | discarded (drc: DRC: array/magic: poly spacing < 0.21um (poly.2) x24; array/klayout: poly.2 x24) |
-| 9 | pair_w=0.8, pair_l=0.8 | 26 | 2 | 325 | 350 | 76.2 | 80.3 | +0.095 | 1.205 |  |  |
-| 10 | pair_w=0.65, pair_l=0.8 | 26 | 2 | 291 | 315 | 68.8 | 72.4 | +0.070 | 1.079 |  |  |
-| 11 | pair_w=1.0, pair_l=0.8 | 26 | 2 | 374 | 399 | 87.1 | 91.4 | +0.113 | 1.388 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 20 | 2 | 430 | 444 | 115 | 98.5 | +0.178 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 26 | 2 | 549 | 560 | 144 | 129 | +0.175 | 1.453 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 26 | 2 | 482 | 500 | 128 | 112 | +0.177 | 1.276 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 20 | 2 | 499 | 510 | 130 | 112 | +0.178 | 1.158 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 26 | 2 | 432 | 450 | 117 | 102 | +0.177 | 1.145 |  |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 26 | 2 | 555 | 567 | 144 | 127 | +0.171 | 1.470 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 290 ns, 20 sites, 2 AP on the worst pin, score 0.944
+- pair_w=0.8, pair_l=0.65: 430 ns, 20 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
-Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +5.6% (308 -> 290 ns), width 20 -> 20 sites, score 1.000 -> 0.944 (+5.6%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +0.0% (430 -> 430 ns), width 20 -> 20 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 261 s for 11 candidates (11 evaluated, 0 from the cache), 3 workers; library layouts for the DRC contexts 0 s. Bench: 12 ngspice runs (one model load each) for 28 candidate-corners.
+Wall 60 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 6.1 |
-| magic (DRC + extraction) | 41.5 |
-| klayout (DRC) | 119.2 |
-| netgen (LVS) | 1.3 |
-| ngspice (bench) | 494.8 |
-| other | 0.5 |
+| layout | 3.0 |
+| magic (DRC + extraction) | 6.5 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.7 |
+| ngspice (bench) | 135.1 |
+| other | 50.4 |

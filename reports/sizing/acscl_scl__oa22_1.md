@@ -5,44 +5,43 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 12 candidates, 5 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 24 | 2 | 325 | 339 | 74.5 | 75.9 | +0.071 | 1.000 |  | start |
-| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 391 | 409 | 93.3 | 95.6 | +0.065 | 1.390 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 348 | 364 | 81.8 | 83.7 | +0.069 | 1.237 |  |  |
-| 4 | pair_w=0.8, pair_l=0.65 | 24 | 2 | 306 | 318 | 71 | 72.4 | +0.067 | 0.940 | yes |  chosen |
-| 5 | pair_w=1.0, pair_l=0.65 | 24 | 2 | 356 | 369 | 82 | 83.6 | +0.087 | 1.094 |  |  |
-| 6 | pair_w=0.65, pair_l=0.8 | 32 | 2 | 311 | 326 | 73.2 | 75.2 | +0.034 | 1.104 |  |  |
-| 7 | pair_w=1.0, pair_l=0.8 | 32 | 2 | 402 | 418 | 94 | 95.7 | +0.092 | 1.429 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 24 | 2 | 475 | 483 | 125 | 110 | +0.172 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 603 | 614 | 160 | 144 | +0.162 | 1.467 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 537 | 552 | 142 | 127 | +0.166 | 1.306 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 24 | 2 | 546 | 554 | 141 | 124 | +0.166 | 1.149 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 32 | 2 | 483 | 500 | 129 | 116 | +0.162 | 1.175 |  |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 32 | 2 | 614 | 626 | 159 | 142 | +0.155 | 1.494 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 306 ns, 24 sites, 2 AP on the worst pin, score 0.940
+- pair_w=0.8, pair_l=0.65: 475 ns, 24 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
-Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +6.0% (325 -> 306 ns), width 24 -> 24 sites, score 1.000 -> 0.940 (+6.0%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +0.0% (475 -> 475 ns), width 24 -> 24 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 184 s for 7 candidates (7 evaluated, 0 from the cache), 5 workers; library layouts for the DRC contexts 1 s. Bench: 8 ngspice runs (one model load each) for 28 candidate-corners.
+Wall 125 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 2.8 |
-| magic (DRC + extraction) | 29.7 |
-| klayout (DRC) | 74.8 |
-| netgen (LVS) | 0.7 |
-| ngspice (bench) | 581.7 |
-| other | 0.6 |
+| layout | 3.5 |
+| magic (DRC + extraction) | 5.5 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.8 |
+| ngspice (bench) | 366.0 |
+| other | 52.2 |

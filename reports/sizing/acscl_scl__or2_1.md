@@ -5,49 +5,44 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: What the loop may change in a cell, on discrete grids, and the content hash of a candidate.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
-Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0, 1.3, 1.6]; pair_l in [0.5, 0.65, 0.8, 1.0].
+Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 12 candidates, 3 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 16 | 2 | 306 | 325 | 69.7 | 72.9 | +0.113 | 1.000 |  | start |
-| 2 | pair_w=0.8, pair_l=1.0 | 20 | 2 | 363 | 389 | 86.6 | 91.1 | +0.115 | 1.327 |  |  |
-| 3 | pair_w=1.6, pair_l=0.65 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__or2_1: layout: acscl_scl__or2_1: layout: no channel routing gives every pin two access points (0 tried)) |
-| 4 | pair_w=1.3, pair_l=1.0 | 20 | - | - | - | - | - | - | - | | discarded (drc: DRC: array/magic: poly spacing < 0.21um (poly.2) x16; array/klayout: poly.2 x16) |
-| 5 | pair_w=1.3, pair_l=0.5 | 16 | - | - | - | - | - | - | - | | discarded (drc: DRC: array/magic: poly spacing < 0.21um (poly.2) x16; array/klayout: poly.2 x16) |
-| 6 | pair_w=1.0, pair_l=0.65 | 16 | 2 | 337 | 356 | 77.8 | 80.9 | +0.125 | 1.104 |  |  |
-| 7 | pair_w=0.8, pair_l=0.65 | 16 | 2 | 291 | 310 | 67.6 | 70.5 | +0.114 | 0.954 | yes |  chosen |
-| 8 | pair_w=1.3, pair_l=0.65 | 18 | - | - | - | - | - | - | - | | discarded (drc: DRC: array/magic: poly spacing < 0.21um (poly.2) x16; array/klayout: poly.2 x16) |
-| 9 | pair_w=0.8, pair_l=0.8 | 20 | 2 | 320 | 344 | 75.1 | 79.4 | +0.116 | 1.171 |  |  |
-| 10 | pair_w=0.65, pair_l=0.8 | 20 | 2 | 286 | 309 | 67.5 | 71.7 | +0.100 | 1.048 | yes |  |
-| 11 | pair_w=1.0, pair_l=0.8 | 20 | 2 | 370 | 392 | 86.2 | 90.3 | +0.129 | 1.352 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 16 | 2 | 432 | 433 | 110 | 98.1 | +0.180 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 20 | 2 | 546 | 543 | 140 | 128 | +0.180 | 1.411 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 20 | 2 | 475 | 478 | 122 | 110 | +0.180 | 1.228 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 16 | 2 | 499 | 497 | 126 | 112 | +0.181 | 1.153 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 20 | 2 | 424 | 431 | 111 | 100 | +0.178 | 1.096 | yes |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 20 | 2 | 546 | 543 | 139 | 124 | +0.180 | 1.412 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.65, pair_l=0.8: 286 ns, 20 sites, 2 AP on the worst pin, score 1.048
-- pair_w=0.8, pair_l=0.65: 291 ns, 16 sites, 2 AP on the worst pin, score 0.954
+- pair_w=0.65, pair_l=0.8: 424 ns, 20 sites, 2 AP on the worst pin, score 1.096
+- pair_w=0.8, pair_l=0.65: 432 ns, 16 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
-Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +4.6% (306 -> 291 ns), width 16 -> 16 sites, score 1.000 -> 0.954 (+4.6%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +0.0% (432 -> 432 ns), width 16 -> 16 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 280 s for 11 candidates (11 evaluated, 0 from the cache), 3 workers; library layouts for the DRC contexts 0 s. Bench: 12 ngspice runs (one model load each) for 28 candidate-corners.
+Wall 30 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 6.1 |
-| magic (DRC + extraction) | 62.9 |
-| klayout (DRC) | 205.4 |
-| netgen (LVS) | 1.4 |
-| ngspice (bench) | 394.0 |
-| other | 1.1 |
+| layout | 1.2 |
+| magic (DRC + extraction) | 5.4 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.2 |
+| ngspice (bench) | 41.1 |
+| other | 41.2 |

@@ -5,45 +5,43 @@ Score (lower is better), relative to the start point (index 0): S = (t / t0) * (
 
 Weights: alpha = 0.5 (width), beta = 0.25 (access points).
 
-What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
+What is sized: CMOS (a gate from a pull-down expression): the pull-down finger width WN, the pull-up finger width WP and the finger count. STSCL (a series-gated gate): the input pair's W and L. The tail and the loads stay the replica's: every gate's tail mirrors the replica-bias cell's tail through VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set so the replica's load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit loop (size/unit.py) chooses them, with V_SW, once for the library. The pair keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs no Monte Carlo, so it may not buy speed with mismatch.
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 12 candidates, 5 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 21 | 2 | 377 | 417 | 88.2 | 96.7 | +0.051 | 1.000 |  | start |
-| 2 | pair_w=0.8, pair_l=1.0 | 27 | 2 | 444 | 492 | 109 | 119 | +0.054 | 1.335 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 27 | 2 | 398 | 442 | 96 | 106 | +0.056 | 1.197 |  |  |
-| 4 | pair_w=0.8, pair_l=0.65 | 21 | 2 | 357 | 391 | 84.6 | 92.3 | +0.053 | 0.945 | yes |  chosen |
-| 5 | pair_w=1.0, pair_l=0.65 | 21 | 2 | 403 | 441 | 95.4 | 104 | +0.074 | 1.068 |  |  |
-| 6 | pair_w=0.65, pair_l=0.8 | 27 | 2 | 356 | 397 | 87.5 | 96.4 | +0.022 | 1.069 | yes |  |
-| 7 | pair_w=1.0, pair_l=0.8 | 27 | 2 | 447 | 491 | 108 | 117 | +0.081 | 1.344 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 21 | 2 | 510 | 518 | 133 | 121 | +0.175 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 27 | 2 | 639 | 649 | 169 | 156 | +0.175 | 1.420 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 27 | 2 | 571 | 583 | 151 | 138 | +0.175 | 1.269 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 21 | 2 | 580 | 588 | 149 | 135 | +0.176 | 1.136 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 27 | 2 | 518 | 529 | 140 | 127 | +0.172 | 1.151 |  |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 27 | 2 | 641 | 647 | 167 | 152 | +0.177 | 1.424 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.65, pair_l=0.8: 356 ns, 27 sites, 2 AP on the worst pin, score 1.069
-- pair_w=0.8, pair_l=0.65: 357 ns, 21 sites, 2 AP on the worst pin, score 0.945
+- pair_w=0.8, pair_l=0.65: 510 ns, 21 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
-Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +5.5% (377 -> 357 ns), width 21 -> 21 sites, score 1.000 -> 0.945 (+5.5%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
+Gain over the start: delay +0.0% (510 -> 510 ns), width 21 -> 21 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 116 s for 7 candidates (7 evaluated, 0 from the cache), 5 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 28 candidate-corners.
+Wall 64 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
 | layout | 4.0 |
-| magic (DRC + extraction) | 29.3 |
-| klayout (DRC) | 72.6 |
-| netgen (LVS) | 0.9 |
-| ngspice (bench) | 319.0 |
-| other | 0.5 |
+| magic (DRC + extraction) | 6.0 |
+| klayout (DRC) | 0.0 |
+| netgen (LVS) | 1.8 |
+| ngspice (bench) | 157.4 |
+| other | 44.6 |

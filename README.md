@@ -150,6 +150,16 @@ every STSCL cell is then clean and the full mismatch report meets the figure at 
 corner. Loads can grow only in L and up to 0.66 um in W: the island between the pdiff and the VBP
 contact holds no more. hvt loads get an hvtp implant around their diffusion (hvtp.4).
 
+The unit now (`make size-unit SIZE_ARGS='--budget 30 --write'` at 95e841c, reports/sizing/unit.md):
+pfet_01v8 loads 0.65 x 0.15 um, tail fingers 1.29 x 1.0 um, V_SW = 0.35 V. Of 25 candidates, every
+one measured at V_SW 0.25 or 0.30 V missed the 3-sigma floor (best 0.88 of it); both hvt
+candidates at V_SW 0.35 V failed the buffer's settled swing at ss 100 C 10 nA, both at 0.25 V and
+one at 0.30 V the bias cell's DC test at tt 50 nA. The price: the set's mean FO4 delay at tt 10 nA 457 ns against
+305 ns at the start (PDP 2.97 fJ against 1.98). The pair loop, rerun on this unit for every STSCL
+gate (`make size CELL=stscl SIZE_ARGS=--write`), kept every pair; maj3_1's (1.0 x 0.5) is at the
+top of the pair_w grid, whose next point (1.3) is wider than a row's finger (1.29): a wider maj3
+pair would need two fingers, which the loop's knobs do not have.
+
 A finger is at most as wide as its row holds: its gate's poly.8 endcap must stay poly.2 / 2 from the
 cell edge, where the mirrored row's endcap faces it (`TEMPLATE.nfet_w_max` 1.29 um, `pfet_w_max`
 1.245 um for CMOS). The generator refuses wider fingers (a lone cell is clean, the array fails

@@ -13,10 +13,10 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | die | 70.84 x 53.04 um (3757 um2) |
 | core | 66.24 x 44.88 um (2973 um2) |
 | rows | 11 of 144 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, decap; no tap/fill/spacer) | 1756.7 um2 |
-| core utilisation | 59.1% |
-| signal wire length (routed) | 2241.7 um |
-| fill cells | 510 |
+| cell area (logic, tie, decap; no tap/fill/spacer) | 1766.1 um2 |
+| core utilisation | 59.4% |
+| signal wire length (routed) | 2187.2 um |
+| fill cells | 505 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -59,7 +59,7 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 479 |
+| acscl_scl__fill_1 | 474 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -263,7 +263,7 @@ Result: **pass** (worst margin 0.1 of the supply)
 | 15, 15, 1 | 1 1111 | 1.80 1.80 1.80 1.80 1.80 | 1 1111 | 0.65 0.65 0.65 0.65 0.65 |
 | 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
 
-The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.88 uA.
+The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.87 uA.
 
 ## Timing (OpenSTA)
 
@@ -275,26 +275,26 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | cmos tt_025C_1v80 carry | cb0 -> cco | 1.1497 ns |
 | cmos ss_100C_1v60 | cb0 -> cco | 1.8456 ns |
 | cmos ss_100C_1v60 carry | cb0 -> cco | 1.8456 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 2191.08 ns |
-| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 1453.66 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 2290.47 ns |
-| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 1506.12 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 538.648 ns |
-| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 343.99 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 521.888 ns |
-| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 336.08 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 3321.72 ns |
+| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2135.9 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 3673.96 ns |
+| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2346.08 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 927.877 ns |
+| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 568.163 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 800.785 ns |
+| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 495.532 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 9.6 |
+| openroad | 8.6 |
 | merge | 0.0 |
-| drc | 4.7 |
-| lvs | 18.7 |
-| sim | 33.1 |
-| sta | 0.3 |
-| total | 66.5 |
+| drc | 6.4 |
+| lvs | 19.8 |
+| sim | 32.6 |
+| sta | 0.4 |
+| total | 48.0 |
 
-OpenROAD stages: floorplan 0.01 s, place 0.04 s, fill 0.0 s, pdn 0.0 s, route 8.68 s
+OpenROAD stages: floorplan 0.01 s, place 0.05 s, fill 0.0 s, pdn 0.0 s, route 7.74 s

@@ -30,8 +30,8 @@ Notes: Z = A & B; Z_N its complement
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
 | MB | sky130_fd_pr__nfet_01v8 | n1 | B | TAIL | VNB | 0.8 | 0.65 |
@@ -41,16 +41,16 @@ Notes: Z = A & B; Z_N its complement
 
 ## STSCL operating points
 
-Supply 0.65 V, target differential swing V_SW = 0.25 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
+Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 239 | 160.6 | 219.8 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 235 | 166.2 | 218.2 | 6.43 |
-| tt_025C_0v65_50nA | 50 nA | 239 | 38.2 | 48.7 | 31.43 |
-| ss_100C_0v65_50nA | 50 nA | 231 | 38.2 | 48.0 | 31.71 |
+| tt_025C_0v65_10nA | 10 nA | 352 | 221.4 | 307.6 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 226.8 | 303.5 | 6.43 |
+| tt_025C_0v65_50nA | 50 nA | 355 | 53.8 | 67.4 | 31.42 |
+| ss_100C_0v65_50nA | 50 nA | 348 | 52.3 | 67.1 | 31.70 |
 
 ## Timing, energy, leakage (Liberty)
 

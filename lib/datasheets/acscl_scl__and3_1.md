@@ -32,8 +32,8 @@ Notes: Z = A & B & C; Z_N its complement
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
 | MC | sky130_fd_pr__nfet_01v8 | n1 | C | TAIL | VNB | 0.8 | 0.65 |
@@ -45,16 +45,16 @@ Notes: Z = A & B & C; Z_N its complement
 
 ## STSCL operating points
 
-Supply 0.65 V, target differential swing V_SW = 0.25 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
+Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 237 | 171.7 | 241.4 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 229 | 179.5 | 239.3 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 232 | 41.4 | 52.5 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 222 | 41.4 | 51.8 | 31.04 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 237.3 | 338.4 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 245.1 | 334.4 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 58.4 | 73.1 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 56.7 | 73.0 | 31.01 |
 
 ## Timing, energy, leakage (Liberty)
 

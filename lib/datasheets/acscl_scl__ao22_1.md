@@ -34,8 +34,8 @@ Notes: Z = (A1 & A2) | (B1 & B2); Z_N its complement
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
 | MB2 | sky130_fd_pr__nfet_01v8 | n2 | B2 | TAIL | VNB | 0.8 | 0.65 |
@@ -49,16 +49,16 @@ Notes: Z = (A1 & A2) | (B1 & B2); Z_N its complement
 
 ## STSCL operating points
 
-Supply 0.65 V, target differential swing V_SW = 0.25 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
+Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 238 | 164.4 | 206.9 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 234 | 172.5 | 204.6 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 233 | 39.7 | 45.5 | 30.37 |
-| ss_100C_0v65_50nA | 50 nA | 227 | 39.9 | 44.8 | 31.03 |
+| tt_025C_0v65_10nA | 10 nA | 350 | 222.5 | 290.2 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 232.5 | 286.3 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 349 | 54.8 | 63.4 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 54.0 | 63.3 | 31.01 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -8,13 +8,13 @@ Notes: I_REF into VBN; VREF = VDD - V_SW; drives VBN and VBP of a row
 
 ## Size
 
-12.880 x 4.080 um = 52.550 um^2, 28 sites of 0.46 um on SITE acscl_site.
+15.180 x 4.080 um = 61.934 um^2, 33 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
 | pin | direction | use | layer | antenna (um^2) |
 |---|---|---|---|---|
-| VREF | INPUT | SIGNAL | li1 | gatearea 0.5000 |
+| VREF | INPUT | SIGNAL | li1 | gatearea 2.5800 |
 | VPWR | INOUT | POWER | met1 | - |
 | VGND | INOUT | GROUND | met1 | - |
 | VNB | INOUT | GROUND | pwell | - |
@@ -25,16 +25,16 @@ Notes: I_REF into VBN; VREF = VDD - V_SW; drives VBN and VBP of a row
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | YN | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | YN | VBN | VGND | VNB | 1 | 1 |
-| MT2 | sky130_fd_pr__nfet_01v8 | VR | VBN | VGND | VNB | 1 | 1 |
-| MT3 | sky130_fd_pr__nfet_01v8 | VR | VBN | VGND | VNB | 1 | 1 |
-| MT4 | sky130_fd_pr__nfet_01v8 | YO | VBN | VGND | VNB | 1 | 1 |
-| MT5 | sky130_fd_pr__nfet_01v8 | YO | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | YN | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | YN | VBN | VGND | VNB | 1.29 | 1 |
+| MT2 | sky130_fd_pr__nfet_01v8 | VR | VBN | VGND | VNB | 1.29 | 1 |
+| MT3 | sky130_fd_pr__nfet_01v8 | VR | VBN | VGND | VNB | 1.29 | 1 |
+| MT4 | sky130_fd_pr__nfet_01v8 | YO | VBN | VGND | VNB | 1.29 | 1 |
+| MT5 | sky130_fd_pr__nfet_01v8 | YO | VBN | VGND | VNB | 1.29 | 1 |
 | MPR | sky130_fd_pr__nfet_01v8 | VBN | VPWR | YN | VNB | 1 | 0.5 |
 | MLR | sky130_fd_pr__pfet_01v8 | VR | VBP | VPWR | VR | 0.65 | 0.15 |
-| MO1 | sky130_fd_pr__nfet_01v8 | D1 | VR | YO | VNB | 1 | 0.5 |
-| MO2 | sky130_fd_pr__nfet_01v8 | VBP | VREF | YO | VNB | 1 | 0.5 |
+| MO1 | sky130_fd_pr__nfet_01v8 | D1 | VR | YO | VNB | 1.29 | 2 |
+| MO2 | sky130_fd_pr__nfet_01v8 | VBP | VREF | YO | VNB | 1.29 | 2 |
 | MP1 | sky130_fd_pr__pfet_01v8 | D1 | D1 | VPWR | VPWR | 0.65 | 0.15 |
 | MP2 | sky130_fd_pr__pfet_01v8 | VBP | D1 | VPWR | VPWR | 0.65 | 0.15 |
 

@@ -28,8 +28,8 @@ Notes: Z = A; Z_N its complement
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
 | MA | sky130_fd_pr__nfet_01v8 | Z_N | A | TAIL | VNB | 0.8 | 0.65 |
@@ -37,16 +37,16 @@ Notes: Z = A; Z_N its complement
 
 ## STSCL operating points
 
-Supply 0.65 V, target differential swing V_SW = 0.25 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
+Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 241 | 166.0 | 206.9 | 6.50 |
-| ss_100C_0v65_10nA | 10 nA | 239 | 168.5 | 205.4 | 6.49 |
-| tt_025C_0v65_50nA | 50 nA | 244 | 38.3 | 46.5 | 32.45 |
-| ss_100C_0v65_50nA | 50 nA | 238 | 38.1 | 45.8 | 32.42 |
+| tt_025C_0v65_10nA | 10 nA | 354 | 229.5 | 288.9 | 6.49 |
+| ss_100C_0v65_10nA | 10 nA | 344 | 230.7 | 284.5 | 6.49 |
+| tt_025C_0v65_50nA | 50 nA | 360 | 53.9 | 63.9 | 32.41 |
+| ss_100C_0v65_50nA | 50 nA | 351 | 52.5 | 63.5 | 32.39 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -32,8 +32,8 @@ Notes: Z = (A & B) | (A & C) | (B & C); Z_N its complement
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
 | MC | sky130_fd_pr__nfet_01v8 | Z_N | C | n2 | VNB | 1 | 0.5 |
@@ -47,16 +47,16 @@ Notes: Z = (A & B) | (A & C) | (B & C); Z_N its complement
 
 ## STSCL operating points
 
-Supply 0.65 V, target differential swing V_SW = 0.25 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
+Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 237 | 313.8 | 219.6 | 6.43 |
-| ss_100C_0v65_10nA | 10 nA | 231 | 326.1 | 216.6 | 6.45 |
-| tt_025C_0v65_50nA | 50 nA | 233 | 72.3 | 48.6 | 31.49 |
-| ss_100C_0v65_50nA | 50 nA | 225 | 73.7 | 47.6 | 31.85 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 426.7 | 308.3 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 341 | 444.2 | 303.6 | 6.45 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 99.3 | 67.5 | 31.48 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 100.1 | 67.1 | 31.83 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -32,8 +32,8 @@ Notes: Z = (A1 | A2) & B1; Z_N its complement
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
 | MB1 | sky130_fd_pr__nfet_01v8 | n1 | B1 | TAIL | VNB | 0.8 | 0.65 |
@@ -45,16 +45,16 @@ Notes: Z = (A1 | A2) & B1; Z_N its complement
 
 ## STSCL operating points
 
-Supply 0.65 V, target differential swing V_SW = 0.25 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
+Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 237 | 162.7 | 218.5 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 232 | 170.4 | 215.9 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 233 | 39.4 | 47.9 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 225 | 39.5 | 47.1 | 31.04 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 222.3 | 306.5 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 230.1 | 302.5 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 55.2 | 66.7 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 53.7 | 66.6 | 31.01 |
 
 ## Timing, energy, leakage (Liberty)
 

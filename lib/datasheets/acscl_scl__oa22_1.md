@@ -34,8 +34,8 @@ Notes: Z = (A1 | A2) & (B1 | B2); Z_N its complement
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
 | MB2 | sky130_fd_pr__nfet_01v8 | n1 | B2 | TAIL | VNB | 0.8 | 0.65 |
@@ -49,16 +49,16 @@ Notes: Z = (A1 | A2) & (B1 | B2); Z_N its complement
 
 ## STSCL operating points
 
-Supply 0.65 V, target differential swing V_SW = 0.25 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
+Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 237 | 165.2 | 225.1 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 230 | 173.4 | 222.3 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 232 | 39.9 | 49.2 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 223 | 40.2 | 48.4 | 31.06 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 226.7 | 315.9 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 237.0 | 311.6 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 56.0 | 68.6 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 54.7 | 68.4 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -32,8 +32,8 @@ Notes: Z = A | B | C; Z_N its complement
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
 | MC | sky130_fd_pr__nfet_01v8 | Z_N | C | TAIL | VNB | 0.8 | 0.65 |
@@ -45,16 +45,16 @@ Notes: Z = A | B | C; Z_N its complement
 
 ## STSCL operating points
 
-Supply 0.65 V, target differential swing V_SW = 0.25 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
+Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 237 | 177.0 | 205.9 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 229 | 184.5 | 202.8 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 232 | 42.5 | 45.3 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 222 | 42.5 | 44.3 | 31.05 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 246.0 | 289.2 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 341 | 253.5 | 285.2 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 349 | 59.9 | 63.2 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 58.4 | 63.1 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

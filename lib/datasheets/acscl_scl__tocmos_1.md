@@ -27,8 +27,8 @@ Notes: X = A at full swing of the STSCL supply
 
 | name | model | drain | gate | source | bulk | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
-| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1 | 1 |
+| MT0 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
+| MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | MA | sky130_fd_pr__nfet_01v8 | D2 | A | TAIL | VNB | 1 | 0.5 |
 | MA_N | sky130_fd_pr__nfet_01v8 | D1 | A_N | TAIL | VNB | 1 | 0.5 |
 | MP1 | sky130_fd_pr__pfet_01v8 | D1 | D1 | VPWR | VPWR | 0.65 | 0.15 |
@@ -38,7 +38,7 @@ Notes: X = A at full swing of the STSCL supply
 
 ## STSCL operating points
 
-Supply 0.65 V, target differential swing V_SW = 0.25 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
+Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 

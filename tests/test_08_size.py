@@ -26,7 +26,7 @@ def test_candidate_sizes_reach_the_devices_and_the_table_is_untouched():
     pairs = [d for d in spec.devices if d.g in ("A", "A_N")]
     assert pairs and all((d.w, d.l) == (0.65, 0.8) for d in pairs)
     tails = [d for d in spec.devices if d.g == "VBN"]
-    assert all((d.w, d.l) == (1.0, 1.0) for d in tails), "the tail stays the replica's"
+    assert all([d.w, d.l] == table.unit()["tail"] for d in tails), "the tail stays the unit's (the replica's)"
     assert table.sizes(CELL) == before
     assert entry("stscl", {"pair_w": 0.65, "pair_l": 0.8}) == {"pair": [0.65, 0.8]}
     cm = candidate("acscl_cmos__aoi21_1", {"wn": 0.52, "wp": 0.8, "fingers": 2})

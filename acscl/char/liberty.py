@@ -47,8 +47,12 @@ AXES = {
     # an inverter (tocmos's output), whose edges are an order faster than a pair's. A cell with
     # pair inputs but no pair output (tocmos) takes its slews in the tau of `pair_driver`, the
     # gate that drives pairs: its own C_self is an inverter's output node, and 75 of its tau fall
-    # short of the edge that buffer gives at the heavy end of its own load axis.
-    "stscl": {"slew_taus": [2.0, 5.0, 12.0, 30.0, 75.0], "single_slew_taus": [0.5, 1.5, 5.0, 15.0, 50.0],
+    # short of the edge that buffer gives at the heavy end of its own load axis. Its axis is
+    # `converter_slew_taus`: that buffer's edges run from about 15 of its tau (light load) to
+    # about 70 (heavy load, ss 10 nA, V_SW 0.35 V), and a converter's delay bends with its input
+    # edge, so the axis reaches past them with points at most a factor 2.5 apart.
+    "stscl": {"slew_taus": [2.0, 5.0, 12.0, 30.0, 75.0], "converter_slew_taus": [5.0, 12.0, 25.0, 50.0, 100.0],
+              "single_slew_taus": [0.5, 1.5, 5.0, 15.0, 50.0],
               "load_cself": [0.5, 1.5, 4.0, 10.0, 25.0],
               "settle_taus": 10.0, "shape_load": 2, "shape_step": 0.05, "pair_driver": "acscl_scl__buf_1"},
 }
@@ -174,7 +178,7 @@ def axes(spec: CellSpec, corner: Corner, build_dir: Path, ramp: float = 1 / (LEV
     else:
         pair_out = any(f"{o}_N" in spec.outputs for o in spec.outputs)
         c_in = c_self if pair_out else out_cap(_rc(a["pair_driver"], build_dir), library.get(a["pair_driver"]).outputs[0])
-        slews = [r * c_in * k for k in a["slew_taus"]]
+        slews = [r * c_in * k for k in a["slew_taus" if pair_out else "converter_slew_taus"]]
     loads = [c_self * k for k in a["load_cself"]]
     window = slews[-1] * ramp + a["settle_taus"] * r * (c_self + loads[-1])
     return slews, loads, window, tau
@@ -208,9 +212,9 @@ def driver_for(spec: CellSpec, corner: Corner, build_dir: Path) -> tuple[Driver,
     return d, loads, slews[len(slews) // 2], window
 
 
-def _ramp(shape: dict | None) -> float:
-    """An input edge's duration in slews."""
-    return max(v[0][-1] for v in shape.values()) if shape else 1 / (LEVELS[2] - LEVELS[0])
+def _ramp(shape: list | None) -> float:
+    """An input edge's longest duration in slews."""
+    return max(r[e][0][-1] for r in shape for e in ("rise", "fall")) if shape else 1 / (LEVELS[2] - LEVELS[0])
 
 
 MODES = ("table", "offgrid", "driven", "shape")
@@ -237,8 +241,9 @@ def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | 
         elif mode == "driven":
             arcs_ = arcs_[:1]
         driver, dloads, dslew, dwin = driver_for(spec, corner, build_dir)
-        if mode == "shape":
-            pts.append((dslew, loads[len(loads) // 2], dloads[AXES["stscl"]["shape_load"]]))
+        if mode == "shape":   # a converter's edges at every load of the driver's axis, else at one
+            pick = dloads if _converter(spec) else [dloads[AXES["stscl"]["shape_load"]]]
+            pts += [(dslew, loads[len(loads) // 2], dl) for dl in pick]
         else:
             pts += [(dslew, _geo(loads[ci], loads[cj]), _geo(dloads[di], dloads[dj]))
                     for (di, dj), (ci, cj) in CHECK["driven"]]
@@ -255,13 +260,17 @@ def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | 
 def driver_shapes(name: str, corner: Corner, build_dir: Path, cwd: Path) -> dict:
     """The edges each input of an STSCL cell sees from the library cell that drives it (the
     buffer, or tocmos for a full-swing input; AXES' shape_load on its output beside the cell's
-    own pins), normalized (nldm.shape_of): pin -> shape. Tables driven with these see what a
+    own pins), normalized (nldm.shape_of). Tables driven with these see what a
     library gate gives, not ramps: an STSCL output rises along its load's exponential and falls
     on the tail current, a pair whose two pins load the driver unequally (tocmos: the mirror
     side) gets unequal edges, and an inverter's edge has its own tail. One recording serves
     every slew: timed on the differential, edges recorded at three or five driver loads and
     picked by slew did not bring the driven check closer (largest delay error 6.2% with one,
-    6.7% with three or five; tt 10 nA, six cells)."""
+    6.7% with three or five; tt 10 nA, six cells, V_SW 0.25 V). A converter (tocmos) is the
+    exception: its delay follows the shape of its input edge, and at V_SW 0.35 V one recording
+    left its driven check 12-13% off at tt 50 nA at one end of the driver's load axis or the
+    other (shape_load 2 or 3); it takes a recording at every load of the driver's axis, each edge
+    the one nearest in slew (nldm.Pin.shape). pin -> list of recordings."""
     spec = library.get(name)
     if spec.style != "stscl":
         return {}
@@ -275,14 +284,21 @@ def driver_shapes(name: str, corner: Corner, build_dir: Path, cwd: Path) -> dict
     for cp in plan["copies"]:
         k, pin = cp["k"], cp["arc"].pin
         vp, vn = w[f"v(p{k})"], w[f"v(p{k}n)"] if b.pins[pin].pair else None
-        edges = {}
+        edges = {"slew": {}}
         for te in (t1, t1 + b.window):
             rising = np.interp(te + end, w["time"], vp) > np.interp(te, w["time"], vp)
-            edges["rise" if rising else "fall"] = shape_of(w["time"], vp, vn, te, end, AXES["stscl"]["shape_step"])
-        if set(edges) != {"rise", "fall"}:
+            e = "rise" if rising else "fall"
+            edges[e], edges["slew"][e] = shape_of(w["time"], vp, vn, te, end, AXES["stscl"]["shape_step"])
+        if set(edges["slew"]) != {"rise", "fall"}:
             raise ToolError(f"{name} {corner.name}: {pin}: the driver's edges are not a rise and a fall")
-        out[pin] = edges
+        out.setdefault(pin, []).append(edges)
     return out
+
+
+def _converter(spec: CellSpec) -> bool:
+    """Pair inputs, no pair output (tocmos)."""
+    pair_out = any(f"{o}_N" in spec.outputs for o in spec.outputs)
+    return not pair_out and not all(p in spec.single for p in logical_inputs(spec))
 
 
 def characterize(names: list[str] | str, corner_name: str, build_dir: str, mode: str = "table",

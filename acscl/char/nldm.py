@@ -11,6 +11,7 @@ Also here: the same measurements on copies driven by a library cell (not an idea
 off-grid slew and load, and the NLDM bilinear interpolation they are checked against."""
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -87,10 +88,12 @@ class Pin:
     lo: float
     hi: float
     pair: str | None = None   # the _N partner of a differential pin
-    # the edges' shape: {'rise'|'fall': (t, p, n)}, t in units of the signal's 10-90% slew (a
-    # pair's differential) from the edge's start, p and n the pin's and the partner's fraction of
-    # the way from the old level to the new one (shape_of); None: linear ramps
-    shape: dict | None = None
+    # the edges' shape: recordings of a driver's edges, each {'rise'|'fall': (t, p, n), 'slew':
+    # {'rise'|'fall': its own 10-90% slew, s}}, t in units of the signal's 10-90% slew (a pair's
+    # differential) from the edge's start, p and n the pin's and the partner's fraction of the way
+    # from the old level to the new one (shape_of); an edge asked for at a slew takes the
+    # recording whose own slew is nearest in ratio; None: linear ramps
+    shape: list | None = None
 
 
 @dataclass
@@ -144,7 +147,7 @@ def _wave(pin: Pin, t1: float, window: float, slew: float, partner: bool) -> str
     start, sw = (pin.hi, pin.lo - pin.hi) if partner else (pin.lo, pin.hi - pin.lo)
     pts = [(0.0, start)]
     for te, edge, v0, dv in ((t1, "rise", start, sw), (t1 + window, "fall", start + sw, -sw)):
-        t, p, n = pin.shape[edge]
+        t, p, n = min(pin.shape, key=lambda r: abs(math.log(r["slew"][edge] / slew)))[edge]
         f = n if partner else p
         pts += [(te + x * slew, v0 + y * dv) for x, y in zip(t, f)]
     return " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
@@ -162,7 +165,7 @@ def shape_of(t: np.ndarray, vp: np.ndarray, vn: np.ndarray | None, te: float, en
     fraction of each pin's way (a full-swing pin, vn None: n is p), t from the first point where
     either pin has moved SHAPE_EDGE of its way, in units of the signal's 10-90% slew (a pair's
     differential, taken as (p + n) / 2: the bench gives both pins the same swing), sampled every
-    `step` slews until both are within SHAPE_EDGE of their end."""
+    `step` slews until both are within SHAPE_EDGE of their end. Returns that and the slew (s)."""
     m = (t >= te) & (t <= te + end)
     t, vp = t[m], vp[m]
 
@@ -182,7 +185,8 @@ def shape_of(t: np.ndarray, vp: np.ndarray, vn: np.ndarray | None, te: float, en
     ps, ns = np.interp(t0 + x * slew, t, p), np.interp(t0 + x * slew, t, n)
     ps[0] = ns[0] = 0.0
     ps[-1] = ns[-1] = 1.0
-    return [round(float(v), 5) for v in x], [round(float(v), 5) for v in ps], [round(float(v), 5) for v in ns]
+    return ([round(float(v), 5) for v in x], [round(float(v), 5) for v in ps], [round(float(v), 5) for v in ns]), \
+        float(slew)
 
 
 SUPPLY = {"VPWR": "VPWR", "VGND": "0", "VNB": "0", "VPB": "VPWR", "VBN": "VBN", "VBP": "VBP"}

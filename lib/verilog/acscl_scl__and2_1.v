@@ -1,5 +1,5 @@
 // acscl_scl__and2_1: functional model from acscl/cells/models/acscl_scl__and2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential and2: Z = A & B, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,10 +10,10 @@ module acscl_scl__and2_1 ( input A, input A_N, input B, input B_N, output Z, out
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (246.643, 241.967);
-    (B +=> Z) = (304.456, 274.092);
-    (A -=> Z_N) = (241.967, 246.643);
-    (B -=> Z_N) = (274.092, 304.456);
+    (A +=> Z) = (378.566, 380.733);
+    (B +=> Z) = (466.903, 414.143);
+    (A -=> Z_N) = (380.733, 378.566);
+    (B -=> Z_N) = (414.143, 466.903);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__and3_1: functional model from acscl/cells/models/acscl_scl__and3_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential and3: Z = A & B & C, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__and3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (257.320, 250.330);
-    (B +=> Z) = (299.743, 269.382);
-    (C +=> Z) = (362.577, 305.582);
-    (A -=> Z_N) = (250.330, 257.320);
-    (B -=> Z_N) = (269.382, 299.743);
-    (C -=> Z_N) = (305.582, 362.577);
+    (A +=> Z) = (392.903, 402.389);
+    (B +=> Z) = (461.531, 423.344);
+    (C +=> Z) = (550.541, 458.934);
+    (A -=> Z_N) = (402.389, 392.903);
+    (B -=> Z_N) = (423.344, 461.531);
+    (C -=> Z_N) = (458.934, 550.541);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__ao21_1: functional model from acscl/cells/models/acscl_scl__ao21_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential ao21: Z = (A1 & A2) | B1, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__ao21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (245.490, 245.471);
-    (A2 +=> Z) = (286.409, 262.415);
-    (B1 +=> Z) = (277.951, 310.044);
-    (A1 -=> Z_N) = (245.471, 245.490);
-    (A2 -=> Z_N) = (262.415, 286.409);
-    (B1 -=> Z_N) = (310.044, 277.951);
+    (A1 +=> Z) = (385.349, 384.421);
+    (A2 +=> Z) = (450.394, 403.826);
+    (B1 +=> Z) = (422.748, 467.471);
+    (A1 -=> Z_N) = (384.421, 385.349);
+    (A2 -=> Z_N) = (403.826, 450.394);
+    (B1 -=> Z_N) = (467.471, 422.748);
   endspecify
 endmodule
 `endcelldefine

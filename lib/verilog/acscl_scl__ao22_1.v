@@ -1,5 +1,5 @@
 // acscl_scl__ao22_1: functional model from acscl/cells/models/acscl_scl__ao22_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential ao22: Z = (A1 & A2) | (B1 & B2), Z_N its complement; an input pair that is not complementary gives x.
@@ -10,14 +10,14 @@ module acscl_scl__ao22_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (247.721, 247.122);
-    (A2 +=> Z) = (286.024, 255.897);
-    (B1 +=> Z) = (267.774, 289.493);
-    (B2 +=> Z) = (324.086, 320.921);
-    (A1 -=> Z_N) = (247.122, 247.721);
-    (A2 -=> Z_N) = (255.897, 286.024);
-    (B1 -=> Z_N) = (289.493, 267.774);
-    (B2 -=> Z_N) = (320.921, 324.086);
+    (A1 +=> Z) = (391.786, 389.920);
+    (A2 +=> Z) = (452.234, 400.270);
+    (B1 +=> Z) = (413.299, 451.187);
+    (B2 +=> Z) = (498.141, 483.889);
+    (A1 -=> Z_N) = (389.920, 391.786);
+    (A2 -=> Z_N) = (400.270, 452.234);
+    (B1 -=> Z_N) = (451.187, 413.299);
+    (B2 -=> Z_N) = (483.889, 498.141);
   endspecify
 endmodule
 `endcelldefine

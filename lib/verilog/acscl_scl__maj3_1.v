@@ -1,5 +1,5 @@
 // acscl_scl__maj3_1: functional model from acscl/cells/models/acscl_scl__maj3_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential maj3: Z = (A & B) | (A & C) | (B & C), Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__maj3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (401.269, 363.746);
-    (B +=> Z) = (315.568, 276.125);
-    (C +=> Z) = (261.607, 257.867);
-    (A -=> Z_N) = (363.746, 401.269);
-    (B -=> Z_N) = (276.125, 315.568);
-    (C -=> Z_N) = (257.867, 261.607);
+    (A +=> Z) = (608.592, 536.668);
+    (B +=> Z) = (489.248, 417.615);
+    (C +=> Z) = (403.012, 402.729);
+    (A -=> Z_N) = (536.668, 608.592);
+    (B -=> Z_N) = (417.615, 489.248);
+    (C -=> Z_N) = (402.729, 403.012);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__mux2_1: functional model from acscl/cells/models/acscl_scl__mux2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential mux2: Z = S ? A1 : A0, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__mux2_1 ( input A0, input A0_N, input A1, input A1_N, input S, 
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A0 +=> Z) = (248.584, 249.064);
-    (A1 +=> Z) = (248.908, 249.613);
-    (S => Z) = (317.520, 320.569);
-    (A0 -=> Z_N) = (249.064, 248.584);
-    (A1 -=> Z_N) = (249.613, 248.908);
-    (S => Z_N) = (320.569, 317.520);
+    (A0 +=> Z) = (386.787, 387.755);
+    (A1 +=> Z) = (385.596, 388.539);
+    (S => Z) = (481.940, 484.747);
+    (A0 -=> Z_N) = (387.755, 386.787);
+    (A1 -=> Z_N) = (388.539, 385.596);
+    (S => Z_N) = (484.747, 481.940);
   endspecify
 endmodule
 `endcelldefine

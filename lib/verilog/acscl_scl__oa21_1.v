@@ -1,5 +1,5 @@
 // acscl_scl__oa21_1: functional model from acscl/cells/models/acscl_scl__oa21_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential oa21: Z = (A1 | A2) & B1, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__oa21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (245.309, 245.693);
-    (A2 +=> Z) = (262.306, 285.641);
-    (B1 +=> Z) = (310.837, 277.509);
-    (A1 -=> Z_N) = (245.693, 245.309);
-    (A2 -=> Z_N) = (285.641, 262.306);
-    (B1 -=> Z_N) = (277.509, 310.837);
+    (A1 +=> Z) = (381.461, 384.028);
+    (A2 +=> Z) = (399.177, 441.849);
+    (B1 +=> Z) = (479.199, 418.150);
+    (A1 -=> Z_N) = (384.028, 381.461);
+    (A2 -=> Z_N) = (441.849, 399.177);
+    (B1 -=> Z_N) = (418.150, 479.199);
   endspecify
 endmodule
 `endcelldefine

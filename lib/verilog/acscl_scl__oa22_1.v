@@ -1,5 +1,5 @@
 // acscl_scl__oa22_1: functional model from acscl/cells/models/acscl_scl__oa22_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential oa22: Z = (A1 | A2) & (B1 | B2), Z_N its complement; an input pair that is not complementary gives x.
@@ -10,14 +10,14 @@ module acscl_scl__oa22_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (247.202, 251.938);
-    (A2 +=> Z) = (265.832, 294.866);
-    (B1 +=> Z) = (289.176, 268.419);
-    (B2 +=> Z) = (320.571, 323.208);
-    (A1 -=> Z_N) = (251.938, 247.202);
-    (A2 -=> Z_N) = (294.866, 265.832);
-    (B1 -=> Z_N) = (268.419, 289.176);
-    (B2 -=> Z_N) = (323.208, 320.571);
+    (A1 +=> Z) = (385.147, 390.399);
+    (A2 +=> Z) = (404.395, 452.206);
+    (B1 +=> Z) = (454.619, 409.333);
+    (B2 +=> Z) = (488.305, 490.318);
+    (A1 -=> Z_N) = (390.399, 385.147);
+    (A2 -=> Z_N) = (452.206, 404.395);
+    (B1 -=> Z_N) = (409.333, 454.619);
+    (B2 -=> Z_N) = (490.318, 488.305);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__or2_1: functional model from acscl/cells/models/acscl_scl__or2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential or2: Z = A | B, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,10 +10,10 @@ module acscl_scl__or2_1 ( input A, input A_N, input B, input B_N, output Z, outp
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (242.017, 247.016);
-    (B +=> Z) = (274.161, 303.967);
-    (A -=> Z_N) = (247.016, 242.017);
-    (B -=> Z_N) = (303.967, 274.161);
+    (A +=> Z) = (382.932, 383.345);
+    (B +=> Z) = (416.663, 459.176);
+    (A -=> Z_N) = (383.345, 382.932);
+    (B -=> Z_N) = (459.176, 416.663);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__or3_1: functional model from acscl/cells/models/acscl_scl__or3_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 652.1 ns, load 9.851 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential or3: Z = A | B | C, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__or3_1 ( input A, input A_N, input B, input B_N, input C, input
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (255.674, 262.177);
-    (B +=> Z) = (276.799, 305.524);
-    (C +=> Z) = (310.421, 357.051);
-    (A -=> Z_N) = (262.177, 255.674);
-    (B -=> Z_N) = (305.524, 276.799);
-    (C -=> Z_N) = (357.051, 310.421);
+    (A +=> Z) = (409.940, 399.902);
+    (B +=> Z) = (432.222, 459.664);
+    (C +=> Z) = (466.058, 520.976);
+    (A -=> Z_N) = (399.902, 409.940);
+    (B -=> Z_N) = (459.664, 432.222);
+    (C -=> Z_N) = (520.976, 466.058);
   endspecify
 endmodule
 `endcelldefine

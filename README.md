@@ -116,7 +116,9 @@ two pins cross, which is where the next pair switches, so delays add along a pat
 of the two edges (timed on the positive pin alone, a table missed driven arcs by up to 30% as the
 driver's load changed the edges). Each input is driven with the edges the library cell that drives
 such inputs gives it (the buffer for pairs, tocmos for fromcmos's A; recorded once per cell and
-corner, scaled to each slew). VBN / VBP are pg_pins so a timer leaves them alone; tap, fill,
+corner, scaled to each slew; tocmos, whose delay follows its input edge's shape, takes a recording
+at every load of the buffer's own axis and each edge from the one nearest in slew, on a slew axis
+of 5-100 of the buffer's tau). VBN / VBP are pg_pins so a timer leaves them alone; tap, fill,
 decap, spacer and bias cells with area and pg_pins. Each file's header states its conventions. One
 ngspice process per cell and corner runs the whole grid as a loop of small transients. The tests
 read every file with liberty-parser and OpenSTA, compare the committed files with regenerated ones

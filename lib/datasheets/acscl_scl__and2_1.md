@@ -56,61 +56,61 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.57 fF, A_N 2.49 fF, B 2.45 fF, B_N 2.41 fF
+Input capacitance: A 2.49 fF, A_N 2.42 fF, B 2.28 fF, B_N 2.35 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 247 ns | 242 ns | 660 ns | 646 ns |
-| B -> Z | positive_unate | 304 ns | 274 ns | 677 ns | 704 ns |
-| A -> Z_N | negative_unate | 242 ns | 247 ns | 646 ns | 660 ns |
-| B -> Z_N | negative_unate | 274 ns | 304 ns | 704 ns | 677 ns |
+| A -> Z | positive_unate | 379 ns | 381 ns | 1.12 us | 1.07 us |
+| B -> Z | positive_unate | 467 ns | 414 ns | 1.14 us | 1.19 us |
+| A -> Z_N | negative_unate | 381 ns | 379 ns | 1.07 us | 1.12 us |
+| B -> Z_N | negative_unate | 414 ns | 467 ns | 1.19 us | 1.14 us |
 
 Leakage (static power): 6.46 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.57 fF, A_N 2.49 fF, B 2.48 fF, B_N 2.4 fF
+Input capacitance: A 2.51 fF, A_N 2.43 fF, B 2.32 fF, B_N 2.36 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 263 ns | 251 ns | 706 ns | 680 ns |
-| B -> Z | positive_unate | 315 ns | 285 ns | 713 ns | 741 ns |
-| A -> Z_N | negative_unate | 251 ns | 263 ns | 680 ns | 706 ns |
-| B -> Z_N | negative_unate | 285 ns | 315 ns | 741 ns | 713 ns |
+| A -> Z | positive_unate | 424 ns | 414 ns | 1.79 us | 1.61 us |
+| B -> Z | positive_unate | 497 ns | 442 ns | 1.67 us | 1.85 us |
+| A -> Z_N | negative_unate | 414 ns | 424 ns | 1.61 us | 1.79 us |
+| B -> Z_N | negative_unate | 442 ns | 497 ns | 1.85 us | 1.67 us |
 
-Leakage (static power): 6.47 nW
+Leakage (static power): 6.46 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.79 fF, A_N 2.72 fF, B 2.81 fF, B_N 2.63 fF
+Input capacitance: A 2.68 fF, A_N 2.6 fF, B 2.57 fF, B_N 2.54 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 59 ns | 57.8 ns | 151 ns | 149 ns |
-| B -> Z | positive_unate | 71.2 ns | 63.6 ns | 157 ns | 156 ns |
-| A -> Z_N | negative_unate | 57.8 ns | 59 ns | 149 ns | 151 ns |
-| B -> Z_N | negative_unate | 63.6 ns | 71.2 ns | 156 ns | 157 ns |
+| A -> Z | positive_unate | 104 ns | 104 ns | 252 ns | 248 ns |
+| B -> Z | positive_unate | 123 ns | 109 ns | 260 ns | 258 ns |
+| A -> Z_N | negative_unate | 104 ns | 104 ns | 248 ns | 252 ns |
+| B -> Z_N | negative_unate | 109 ns | 123 ns | 258 ns | 260 ns |
 
 Leakage (static power): 31.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.8 fF, A_N 2.73 fF, B 2.88 fF, B_N 2.62 fF
+Input capacitance: A 2.7 fF, A_N 2.63 fF, B 2.64 fF, B_N 2.55 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 58.6 ns | 55.8 ns | 154 ns | 150 ns |
-| B -> Z | positive_unate | 70.3 ns | 63.2 ns | 160 ns | 159 ns |
-| A -> Z_N | negative_unate | 55.8 ns | 58.6 ns | 150 ns | 154 ns |
-| B -> Z_N | negative_unate | 63.2 ns | 70.3 ns | 159 ns | 160 ns |
+| A -> Z | positive_unate | 90.9 ns | 89.9 ns | 230 ns | 223 ns |
+| B -> Z | positive_unate | 108 ns | 96.8 ns | 234 ns | 240 ns |
+| A -> Z_N | negative_unate | 89.9 ns | 90.9 ns | 223 ns | 230 ns |
+| B -> Z_N | negative_unate | 96.8 ns | 108 ns | 240 ns | 234 ns |
 
 Leakage (static power): 32.1 nW
 

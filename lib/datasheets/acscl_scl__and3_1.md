@@ -60,69 +60,69 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.51 fF, A_N 2.69 fF, B 2.87 fF, B_N 2.87 fF, C 2.58 fF, C_N 2.39 fF
+Input capacitance: A 2.44 fF, A_N 2.62 fF, B 2.71 fF, B_N 2.82 fF, C 2.38 fF, C_N 2.34 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 257 ns | 250 ns | 688 ns | 658 ns |
-| B -> Z | positive_unate | 300 ns | 269 ns | 705 ns | 693 ns |
-| C -> Z | positive_unate | 363 ns | 306 ns | 742 ns | 758 ns |
-| A -> Z_N | negative_unate | 250 ns | 257 ns | 658 ns | 688 ns |
-| B -> Z_N | negative_unate | 269 ns | 300 ns | 693 ns | 705 ns |
-| C -> Z_N | negative_unate | 306 ns | 363 ns | 758 ns | 742 ns |
+| A -> Z | positive_unate | 393 ns | 402 ns | 1.17 us | 1.06 us |
+| B -> Z | positive_unate | 462 ns | 423 ns | 1.21 us | 1.14 us |
+| C -> Z | positive_unate | 551 ns | 459 ns | 1.24 us | 1.27 us |
+| A -> Z_N | negative_unate | 402 ns | 393 ns | 1.06 us | 1.17 us |
+| B -> Z_N | negative_unate | 423 ns | 462 ns | 1.14 us | 1.21 us |
+| C -> Z_N | negative_unate | 459 ns | 551 ns | 1.27 us | 1.24 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.51 fF, A_N 2.69 fF, B 2.9 fF, B_N 2.86 fF, C 2.63 fF, C_N 2.37 fF
+Input capacitance: A 2.45 fF, A_N 2.63 fF, B 2.74 fF, B_N 2.82 fF, C 2.42 fF, C_N 2.35 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 282 ns | 261 ns | 750 ns | 692 ns |
-| B -> Z | positive_unate | 321 ns | 283 ns | 755 ns | 729 ns |
-| C -> Z | positive_unate | 378 ns | 319 ns | 781 ns | 801 ns |
-| A -> Z_N | negative_unate | 261 ns | 282 ns | 692 ns | 750 ns |
-| B -> Z_N | negative_unate | 283 ns | 321 ns | 729 ns | 755 ns |
-| C -> Z_N | negative_unate | 319 ns | 378 ns | 801 ns | 781 ns |
+| A -> Z | positive_unate | 447 ns | 442 ns | 2.03 us | 1.57 us |
+| B -> Z | positive_unate | 500 ns | 453 ns | 1.92 us | 1.77 us |
+| C -> Z | positive_unate | 570 ns | 485 ns | 1.84 us | 2.01 us |
+| A -> Z_N | negative_unate | 442 ns | 447 ns | 1.57 us | 2.03 us |
+| B -> Z_N | negative_unate | 453 ns | 500 ns | 1.77 us | 1.92 us |
+| C -> Z_N | negative_unate | 485 ns | 570 ns | 2.01 us | 1.84 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.73 fF, A_N 2.91 fF, B 3.22 fF, B_N 3.08 fF, C 2.99 fF, C_N 2.6 fF
+Input capacitance: A 2.61 fF, A_N 2.79 fF, B 2.99 fF, B_N 2.99 fF, C 2.69 fF, C_N 2.52 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 63.2 ns | 61.1 ns | 156 ns | 153 ns |
-| B -> Z | positive_unate | 73.2 ns | 65.1 ns | 164 ns | 155 ns |
-| C -> Z | positive_unate | 85.8 ns | 71 ns | 174 ns | 166 ns |
-| A -> Z_N | negative_unate | 61.1 ns | 63.2 ns | 153 ns | 156 ns |
-| B -> Z_N | negative_unate | 65.1 ns | 73.2 ns | 155 ns | 164 ns |
-| C -> Z_N | negative_unate | 71 ns | 85.8 ns | 166 ns | 174 ns |
+| A -> Z | positive_unate | 111 ns | 112 ns | 261 ns | 254 ns |
+| B -> Z | positive_unate | 128 ns | 116 ns | 271 ns | 257 ns |
+| C -> Z | positive_unate | 146 ns | 121 ns | 281 ns | 269 ns |
+| A -> Z_N | negative_unate | 112 ns | 111 ns | 254 ns | 261 ns |
+| B -> Z_N | negative_unate | 116 ns | 128 ns | 257 ns | 271 ns |
+| C -> Z_N | negative_unate | 121 ns | 146 ns | 269 ns | 281 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.73 fF, A_N 2.92 fF, B 3.29 fF, B_N 3.07 fF, C 3.08 fF, C_N 2.57 fF
+Input capacitance: A 2.64 fF, A_N 2.82 fF, B 3.05 fF, B_N 3.01 fF, C 2.78 fF, C_N 2.53 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 63.5 ns | 58.2 ns | 161 ns | 153 ns |
-| B -> Z | positive_unate | 72.9 ns | 63.4 ns | 168 ns | 157 ns |
-| C -> Z | positive_unate | 85.5 ns | 70.7 ns | 179 ns | 170 ns |
-| A -> Z_N | negative_unate | 58.2 ns | 63.5 ns | 153 ns | 161 ns |
-| B -> Z_N | negative_unate | 63.4 ns | 72.9 ns | 157 ns | 168 ns |
-| C -> Z_N | negative_unate | 70.7 ns | 85.5 ns | 170 ns | 179 ns |
+| A -> Z | positive_unate | 97.9 ns | 97 ns | 239 ns | 226 ns |
+| B -> Z | positive_unate | 112 ns | 102 ns | 246 ns | 235 ns |
+| C -> Z | positive_unate | 129 ns | 108 ns | 256 ns | 255 ns |
+| A -> Z_N | negative_unate | 97 ns | 97.9 ns | 226 ns | 239 ns |
+| B -> Z_N | negative_unate | 102 ns | 112 ns | 235 ns | 246 ns |
+| C -> Z_N | negative_unate | 108 ns | 129 ns | 255 ns | 256 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -60,69 +60,69 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.59 fF, A2_N 2.53 fF, B1 2.41 fF, B1_N 2.44 fF
+Input capacitance: A1 2.36 fF, A1_N 2.4 fF, A2 2.43 fF, A2_N 2.47 fF, B1 2.35 fF, B1_N 2.27 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 245 ns | 245 ns | 652 ns | 653 ns |
-| A2 -> Z | positive_unate | 286 ns | 262 ns | 681 ns | 693 ns |
-| B1 -> Z | positive_unate | 278 ns | 310 ns | 718 ns | 684 ns |
-| A1 -> Z_N | negative_unate | 245 ns | 245 ns | 653 ns | 652 ns |
-| A2 -> Z_N | negative_unate | 262 ns | 286 ns | 693 ns | 681 ns |
-| B1 -> Z_N | negative_unate | 310 ns | 278 ns | 684 ns | 718 ns |
+| A1 -> Z | positive_unate | 385 ns | 384 ns | 1.08 us | 1.09 us |
+| A2 -> Z | positive_unate | 450 ns | 404 ns | 1.11 us | 1.19 us |
+| B1 -> Z | positive_unate | 423 ns | 467 ns | 1.24 us | 1.14 us |
+| A1 -> Z_N | negative_unate | 384 ns | 385 ns | 1.09 us | 1.08 us |
+| A2 -> Z_N | negative_unate | 404 ns | 450 ns | 1.19 us | 1.11 us |
+| B1 -> Z_N | negative_unate | 467 ns | 423 ns | 1.14 us | 1.24 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.43 fF, A1_N 2.47 fF, A2 2.62 fF, A2_N 2.51 fF, B1 2.4 fF, B1_N 2.48 fF
+Input capacitance: A1 2.37 fF, A1_N 2.41 fF, A2 2.46 fF, A2_N 2.48 fF, B1 2.36 fF, B1_N 2.31 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 261 ns | 262 ns | 698 ns | 702 ns |
-| A2 -> Z | positive_unate | 299 ns | 282 ns | 720 ns | 742 ns |
-| B1 -> Z | positive_unate | 291 ns | 323 ns | 762 ns | 722 ns |
-| A1 -> Z_N | negative_unate | 262 ns | 261 ns | 702 ns | 698 ns |
-| A2 -> Z_N | negative_unate | 282 ns | 299 ns | 742 ns | 720 ns |
-| B1 -> Z_N | negative_unate | 323 ns | 291 ns | 722 ns | 762 ns |
+| A1 -> Z | positive_unate | 436 ns | 433 ns | 1.71 us | 1.76 us |
+| A2 -> Z | positive_unate | 482 ns | 445 ns | 1.62 us | 1.95 us |
+| B1 -> Z | positive_unate | 453 ns | 504 ns | 2.02 us | 1.7 us |
+| A1 -> Z_N | negative_unate | 433 ns | 436 ns | 1.76 us | 1.71 us |
+| A2 -> Z_N | negative_unate | 445 ns | 482 ns | 1.95 us | 1.62 us |
+| B1 -> Z_N | negative_unate | 504 ns | 453 ns | 1.7 us | 2.02 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.65 fF, A1_N 2.68 fF, A2 2.95 fF, A2_N 2.74 fF, B1 2.63 fF, B1_N 2.81 fF
+Input capacitance: A1 2.53 fF, A1_N 2.57 fF, A2 2.71 fF, A2_N 2.65 fF, B1 2.54 fF, B1_N 2.55 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 59.7 ns | 60 ns | 151 ns | 151 ns |
-| A2 -> Z | positive_unate | 69.5 ns | 63.7 ns | 161 ns | 155 ns |
-| B1 -> Z | positive_unate | 64.7 ns | 72.7 ns | 157 ns | 158 ns |
-| A1 -> Z_N | negative_unate | 60 ns | 59.7 ns | 151 ns | 151 ns |
-| A2 -> Z_N | negative_unate | 63.7 ns | 69.5 ns | 155 ns | 161 ns |
-| B1 -> Z_N | negative_unate | 72.7 ns | 64.7 ns | 158 ns | 157 ns |
+| A1 -> Z | positive_unate | 108 ns | 108 ns | 250 ns | 251 ns |
+| A2 -> Z | positive_unate | 124 ns | 113 ns | 261 ns | 257 ns |
+| B1 -> Z | positive_unate | 113 ns | 125 ns | 259 ns | 259 ns |
+| A1 -> Z_N | negative_unate | 108 ns | 108 ns | 251 ns | 250 ns |
+| A2 -> Z_N | negative_unate | 113 ns | 124 ns | 257 ns | 261 ns |
+| B1 -> Z_N | negative_unate | 125 ns | 113 ns | 259 ns | 259 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.66 fF, A1_N 2.7 fF, A2 3.01 fF, A2_N 2.73 fF, B1 2.62 fF, B1_N 2.88 fF
+Input capacitance: A1 2.56 fF, A1_N 2.6 fF, A2 2.78 fF, A2_N 2.66 fF, B1 2.55 fF, B1_N 2.63 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 58.4 ns | 58.9 ns | 153 ns | 153 ns |
-| A2 -> Z | positive_unate | 67.6 ns | 63.6 ns | 164 ns | 158 ns |
-| B1 -> Z | positive_unate | 64.7 ns | 72 ns | 161 ns | 162 ns |
-| A1 -> Z_N | negative_unate | 58.9 ns | 58.4 ns | 153 ns | 153 ns |
-| A2 -> Z_N | negative_unate | 63.6 ns | 67.6 ns | 158 ns | 164 ns |
-| B1 -> Z_N | negative_unate | 72 ns | 64.7 ns | 162 ns | 161 ns |
+| A1 -> Z | positive_unate | 93.3 ns | 93.5 ns | 227 ns | 228 ns |
+| A2 -> Z | positive_unate | 107 ns | 98.1 ns | 235 ns | 240 ns |
+| B1 -> Z | positive_unate | 99.7 ns | 110 ns | 247 ns | 236 ns |
+| A1 -> Z_N | negative_unate | 93.5 ns | 93.3 ns | 228 ns | 227 ns |
+| A2 -> Z_N | negative_unate | 98.1 ns | 107 ns | 240 ns | 235 ns |
+| B1 -> Z_N | negative_unate | 110 ns | 99.7 ns | 236 ns | 247 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -64,77 +64,77 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.44 fF, A1_N 2.46 fF, A2 2.59 fF, A2_N 2.51 fF, B1 2.5 fF, B1_N 2.57 fF, B2 2.45 fF, B2_N 2.46 fF
+Input capacitance: A1 2.37 fF, A1_N 2.38 fF, A2 2.43 fF, A2_N 2.45 fF, B1 2.44 fF, B1_N 2.41 fF, B2 2.31 fF, B2_N 2.32 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 248 ns | 247 ns | 644 ns | 642 ns |
-| A2 -> Z | positive_unate | 286 ns | 256 ns | 693 ns | 667 ns |
-| B1 -> Z | positive_unate | 268 ns | 289 ns | 700 ns | 683 ns |
-| B2 -> Z | positive_unate | 324 ns | 321 ns | 714 ns | 720 ns |
-| A1 -> Z_N | negative_unate | 247 ns | 248 ns | 642 ns | 644 ns |
-| A2 -> Z_N | negative_unate | 256 ns | 286 ns | 667 ns | 693 ns |
-| B1 -> Z_N | negative_unate | 289 ns | 268 ns | 683 ns | 700 ns |
-| B2 -> Z_N | negative_unate | 321 ns | 324 ns | 720 ns | 714 ns |
+| A1 -> Z | positive_unate | 392 ns | 390 ns | 1.05 us | 1.07 us |
+| A2 -> Z | positive_unate | 452 ns | 400 ns | 1.11 us | 1.16 us |
+| B1 -> Z | positive_unate | 413 ns | 451 ns | 1.2 us | 1.15 us |
+| B2 -> Z | positive_unate | 498 ns | 484 ns | 1.2 us | 1.23 us |
+| A1 -> Z_N | negative_unate | 390 ns | 392 ns | 1.07 us | 1.05 us |
+| A2 -> Z_N | negative_unate | 400 ns | 452 ns | 1.16 us | 1.11 us |
+| B1 -> Z_N | negative_unate | 451 ns | 413 ns | 1.15 us | 1.2 us |
+| B2 -> Z_N | negative_unate | 484 ns | 498 ns | 1.23 us | 1.2 us |
 
 Leakage (static power): 6.39 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.44 fF, A1_N 2.46 fF, A2 2.62 fF, A2_N 2.5 fF, B1 2.49 fF, B1_N 2.6 fF, B2 2.46 fF, B2_N 2.48 fF
+Input capacitance: A1 2.39 fF, A1_N 2.4 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.45 fF, B1_N 2.45 fF, B2 2.34 fF, B2_N 2.35 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 264 ns | 264 ns | 689 ns | 687 ns |
-| A2 -> Z | positive_unate | 301 ns | 275 ns | 731 ns | 714 ns |
-| B1 -> Z | positive_unate | 288 ns | 302 ns | 753 ns | 723 ns |
-| B2 -> Z | positive_unate | 339 ns | 335 ns | 761 ns | 765 ns |
-| A1 -> Z_N | negative_unate | 264 ns | 264 ns | 687 ns | 689 ns |
-| A2 -> Z_N | negative_unate | 275 ns | 301 ns | 714 ns | 731 ns |
-| B1 -> Z_N | negative_unate | 302 ns | 288 ns | 723 ns | 753 ns |
-| B2 -> Z_N | negative_unate | 335 ns | 339 ns | 765 ns | 761 ns |
+| A1 -> Z | positive_unate | 457 ns | 451 ns | 1.67 us | 1.75 us |
+| A2 -> Z | positive_unate | 499 ns | 452 ns | 1.6 us | 1.95 us |
+| B1 -> Z | positive_unate | 464 ns | 485 ns | 2.03 us | 1.72 us |
+| B2 -> Z | positive_unate | 534 ns | 513 ns | 1.92 us | 1.93 us |
+| A1 -> Z_N | negative_unate | 451 ns | 457 ns | 1.75 us | 1.67 us |
+| A2 -> Z_N | negative_unate | 452 ns | 499 ns | 1.95 us | 1.6 us |
+| B1 -> Z_N | negative_unate | 485 ns | 464 ns | 1.72 us | 2.03 us |
+| B2 -> Z_N | negative_unate | 513 ns | 534 ns | 1.93 us | 1.92 us |
 
 Leakage (static power): 6.42 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.66 fF, A1_N 2.67 fF, A2 2.95 fF, A2_N 2.72 fF, B1 2.71 fF, B1_N 2.93 fF, B2 2.8 fF, B2_N 2.81 fF
+Input capacitance: A1 2.55 fF, A1_N 2.56 fF, A2 2.71 fF, A2_N 2.63 fF, B1 2.62 fF, B1_N 2.69 fF, B2 2.59 fF, B2_N 2.6 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 59.9 ns | 60.1 ns | 149 ns | 148 ns |
-| A2 -> Z | positive_unate | 69.4 ns | 62.4 ns | 162 ns | 149 ns |
-| B1 -> Z | positive_unate | 64.6 ns | 70.5 ns | 156 ns | 161 ns |
-| B2 -> Z | positive_unate | 76.1 ns | 75.9 ns | 161 ns | 161 ns |
-| A1 -> Z_N | negative_unate | 60.1 ns | 59.9 ns | 148 ns | 149 ns |
-| A2 -> Z_N | negative_unate | 62.4 ns | 69.4 ns | 149 ns | 162 ns |
-| B1 -> Z_N | negative_unate | 70.5 ns | 64.6 ns | 161 ns | 156 ns |
-| B2 -> Z_N | negative_unate | 75.9 ns | 76.1 ns | 161 ns | 161 ns |
+| A1 -> Z | positive_unate | 108 ns | 108 ns | 248 ns | 249 ns |
+| A2 -> Z | positive_unate | 124 ns | 112 ns | 262 ns | 253 ns |
+| B1 -> Z | positive_unate | 114 ns | 125 ns | 258 ns | 264 ns |
+| B2 -> Z | positive_unate | 131 ns | 130 ns | 264 ns | 265 ns |
+| A1 -> Z_N | negative_unate | 108 ns | 108 ns | 249 ns | 248 ns |
+| A2 -> Z_N | negative_unate | 112 ns | 124 ns | 253 ns | 262 ns |
+| B1 -> Z_N | negative_unate | 125 ns | 114 ns | 264 ns | 258 ns |
+| B2 -> Z_N | negative_unate | 130 ns | 131 ns | 265 ns | 264 ns |
 
 Leakage (static power): 30.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.67 fF, A1_N 2.69 fF, A2 3.02 fF, A2_N 2.71 fF, B1 2.7 fF, B1_N 2.99 fF, B2 2.84 fF, B2_N 2.85 fF
+Input capacitance: A1 2.58 fF, A1_N 2.59 fF, A2 2.78 fF, A2_N 2.65 fF, B1 2.64 fF, B1_N 2.76 fF, B2 2.64 fF, B2_N 2.66 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 58.9 ns | 59 ns | 151 ns | 150 ns |
-| A2 -> Z | positive_unate | 67.8 ns | 61.9 ns | 166 ns | 151 ns |
-| B1 -> Z | positive_unate | 64.7 ns | 68.6 ns | 160 ns | 163 ns |
-| B2 -> Z | positive_unate | 76 ns | 75.8 ns | 166 ns | 166 ns |
-| A1 -> Z_N | negative_unate | 59 ns | 58.9 ns | 150 ns | 151 ns |
-| A2 -> Z_N | negative_unate | 61.9 ns | 67.8 ns | 151 ns | 166 ns |
-| B1 -> Z_N | negative_unate | 68.6 ns | 64.7 ns | 163 ns | 160 ns |
-| B2 -> Z_N | negative_unate | 75.8 ns | 76 ns | 166 ns | 166 ns |
+| A1 -> Z | positive_unate | 94.2 ns | 94.1 ns | 224 ns | 225 ns |
+| A2 -> Z | positive_unate | 107 ns | 97.2 ns | 236 ns | 234 ns |
+| B1 -> Z | positive_unate | 101 ns | 108 ns | 244 ns | 239 ns |
+| B2 -> Z | positive_unate | 116 ns | 115 ns | 245 ns | 246 ns |
+| A1 -> Z_N | negative_unate | 94.1 ns | 94.2 ns | 225 ns | 224 ns |
+| A2 -> Z_N | negative_unate | 97.2 ns | 107 ns | 234 ns | 236 ns |
+| B1 -> Z_N | negative_unate | 108 ns | 101 ns | 239 ns | 244 ns |
+| B2 -> Z_N | negative_unate | 115 ns | 116 ns | 246 ns | 245 ns |
 
 Leakage (static power): 31.4 nW
 

@@ -53,53 +53,53 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 4.06 fF
+Input capacitance: A 4.13 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 416 ns | 267 ns | 601 ns | 753 ns |
-| A -> Z_N | negative_unate | 267 ns | 416 ns | 753 ns | 601 ns |
+| A -> Z | positive_unate | 605 ns | 385 ns | 1.06 us | 1.18 us |
+| A -> Z_N | negative_unate | 385 ns | 605 ns | 1.18 us | 1.06 us |
 
-Leakage (static power): 6.5 nW
+Leakage (static power): 6.49 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 4.05 fF
+Input capacitance: A 4.12 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 417 ns | 173 ns | 605 ns | 622 ns |
-| A -> Z_N | negative_unate | 173 ns | 417 ns | 622 ns | 605 ns |
+| A -> Z | positive_unate | 677 ns | 128 ns | 1.55 us | 1.64 us |
+| A -> Z_N | negative_unate | 128 ns | 677 ns | 1.64 us | 1.55 us |
 
-Leakage (static power): 6.51 nW
+Leakage (static power): 6.5 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 4.16 fF
+Input capacitance: A 4.22 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 108 ns | 90.4 ns | 131 ns | 210 ns |
-| A -> Z_N | negative_unate | 90.4 ns | 108 ns | 210 ns | 131 ns |
+| A -> Z | positive_unate | 162 ns | 129 ns | 215 ns | 297 ns |
+| A -> Z_N | negative_unate | 129 ns | 162 ns | 297 ns | 215 ns |
 
-Leakage (static power): 32.5 nW
+Leakage (static power): 32.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 4.16 fF
+Input capacitance: A 4.23 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 103 ns | 60 ns | 130 ns | 172 ns |
-| A -> Z_N | negative_unate | 60 ns | 103 ns | 172 ns | 130 ns |
+| A -> Z | positive_unate | 143 ns | 82.5 ns | 203 ns | 235 ns |
+| A -> Z_N | negative_unate | 82.5 ns | 143 ns | 235 ns | 203 ns |
 
 Leakage (static power): 32.5 nW
 

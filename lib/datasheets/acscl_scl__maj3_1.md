@@ -62,69 +62,69 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.92 fF, A_N 2.43 fF, B 6.02 fF, B_N 4.71 fF, C 2.7 fF, C_N 2.74 fF
+Input capacitance: A 2.77 fF, A_N 2.32 fF, B 5.99 fF, B_N 4.6 fF, C 2.64 fF, C_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 401 ns | 364 ns | 787 ns | 796 ns |
-| B -> Z | positive_unate | 316 ns | 276 ns | 729 ns | 728 ns |
-| C -> Z | positive_unate | 262 ns | 258 ns | 681 ns | 681 ns |
-| A -> Z_N | negative_unate | 364 ns | 401 ns | 796 ns | 787 ns |
-| B -> Z_N | negative_unate | 276 ns | 316 ns | 728 ns | 729 ns |
-| C -> Z_N | negative_unate | 258 ns | 262 ns | 681 ns | 681 ns |
+| A -> Z | positive_unate | 609 ns | 537 ns | 1.31 us | 1.38 us |
+| B -> Z | positive_unate | 489 ns | 418 ns | 1.19 us | 1.28 us |
+| C -> Z | positive_unate | 403 ns | 403 ns | 1.14 us | 1.15 us |
+| A -> Z_N | negative_unate | 537 ns | 609 ns | 1.38 us | 1.31 us |
+| B -> Z_N | negative_unate | 418 ns | 489 ns | 1.28 us | 1.19 us |
+| C -> Z_N | negative_unate | 403 ns | 403 ns | 1.15 us | 1.14 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.93 fF, A_N 2.41 fF, B 6.04 fF, B_N 4.7 fF, C 2.68 fF, C_N 2.72 fF
+Input capacitance: A 2.78 fF, A_N 2.32 fF, B 6.11 fF, B_N 4.56 fF, C 2.64 fF, C_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 420 ns | 381 ns | 831 ns | 852 ns |
-| B -> Z | positive_unate | 336 ns | 292 ns | 765 ns | 789 ns |
-| C -> Z | positive_unate | 280 ns | 279 ns | 728 ns | 754 ns |
-| A -> Z_N | negative_unate | 381 ns | 420 ns | 852 ns | 831 ns |
-| B -> Z_N | negative_unate | 292 ns | 336 ns | 789 ns | 765 ns |
-| C -> Z_N | negative_unate | 279 ns | 280 ns | 754 ns | 728 ns |
+| A -> Z | positive_unate | 642 ns | 571 ns | 1.95 us | 2.23 us |
+| B -> Z | positive_unate | 539 ns | 462 ns | 1.73 us | 2.22 us |
+| C -> Z | positive_unate | 473 ns | 473 ns | 1.82 us | 2.09 us |
+| A -> Z_N | negative_unate | 571 ns | 642 ns | 2.23 us | 1.95 us |
+| B -> Z_N | negative_unate | 462 ns | 539 ns | 2.22 us | 1.73 us |
+| C -> Z_N | negative_unate | 473 ns | 473 ns | 2.09 us | 1.82 us |
 
 Leakage (static power): 6.45 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 3.26 fF, A_N 2.72 fF, B 6.39 fF, B_N 4.95 fF, C 2.89 fF, C_N 2.93 fF
+Input capacitance: A 3.03 fF, A_N 2.56 fF, B 6.18 fF, B_N 4.81 fF, C 2.8 fF, C_N 2.84 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 93.6 ns | 84.8 ns | 182 ns | 175 ns |
-| B -> Z | positive_unate | 75.7 ns | 65.4 ns | 172 ns | 162 ns |
-| C -> Z | positive_unate | 62.1 ns | 61.7 ns | 157 ns | 157 ns |
-| A -> Z_N | negative_unate | 84.8 ns | 93.6 ns | 175 ns | 182 ns |
-| B -> Z_N | negative_unate | 65.4 ns | 75.7 ns | 162 ns | 172 ns |
-| C -> Z_N | negative_unate | 61.7 ns | 62.1 ns | 157 ns | 157 ns |
+| A -> Z | positive_unate | 158 ns | 141 ns | 295 ns | 289 ns |
+| B -> Z | positive_unate | 134 ns | 115 ns | 282 ns | 275 ns |
+| C -> Z | positive_unate | 109 ns | 109 ns | 262 ns | 262 ns |
+| A -> Z_N | negative_unate | 141 ns | 158 ns | 289 ns | 295 ns |
+| B -> Z_N | negative_unate | 115 ns | 134 ns | 275 ns | 282 ns |
+| C -> Z_N | negative_unate | 109 ns | 109 ns | 262 ns | 262 ns |
 
 Leakage (static power): 31.5 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 3.3 fF, A_N 2.72 fF, B 6.46 fF, B_N 4.97 fF, C 2.89 fF, C_N 2.92 fF
+Input capacitance: A 3.09 fF, A_N 2.58 fF, B 6.33 fF, B_N 4.79 fF, C 2.81 fF, C_N 2.85 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 93.5 ns | 85.3 ns | 185 ns | 181 ns |
-| B -> Z | positive_unate | 74.6 ns | 64.5 ns | 173 ns | 167 ns |
-| C -> Z | positive_unate | 61.4 ns | 61.2 ns | 159 ns | 163 ns |
-| A -> Z_N | negative_unate | 85.3 ns | 93.5 ns | 181 ns | 185 ns |
-| B -> Z_N | negative_unate | 64.5 ns | 74.6 ns | 167 ns | 173 ns |
-| C -> Z_N | negative_unate | 61.2 ns | 61.4 ns | 163 ns | 159 ns |
+| A -> Z | positive_unate | 140 ns | 125 ns | 268 ns | 273 ns |
+| B -> Z | positive_unate | 115 ns | 99.1 ns | 251 ns | 256 ns |
+| C -> Z | positive_unate | 95.6 ns | 95.8 ns | 238 ns | 241 ns |
+| A -> Z_N | negative_unate | 125 ns | 140 ns | 273 ns | 268 ns |
+| B -> Z_N | negative_unate | 99.1 ns | 115 ns | 256 ns | 251 ns |
+| C -> Z_N | negative_unate | 95.8 ns | 95.6 ns | 241 ns | 238 ns |
 
 Leakage (static power): 31.9 nW
 

@@ -60,69 +60,69 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.47 fF, A1_N 2.43 fF, A2 2.53 fF, A2_N 2.59 fF, B1 2.45 fF, B1_N 2.41 fF
+Input capacitance: A1 2.4 fF, A1_N 2.36 fF, A2 2.47 fF, A2_N 2.42 fF, B1 2.28 fF, B1_N 2.35 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 245 ns | 246 ns | 650 ns | 649 ns |
-| A2 -> Z | positive_unate | 262 ns | 286 ns | 691 ns | 682 ns |
-| B1 -> Z | positive_unate | 311 ns | 278 ns | 685 ns | 715 ns |
-| A1 -> Z_N | negative_unate | 246 ns | 245 ns | 649 ns | 650 ns |
-| A2 -> Z_N | negative_unate | 286 ns | 262 ns | 682 ns | 691 ns |
-| B1 -> Z_N | negative_unate | 278 ns | 311 ns | 715 ns | 685 ns |
+| A1 -> Z | positive_unate | 381 ns | 384 ns | 1.09 us | 1.08 us |
+| A2 -> Z | positive_unate | 399 ns | 442 ns | 1.19 us | 1.11 us |
+| B1 -> Z | positive_unate | 479 ns | 418 ns | 1.16 us | 1.23 us |
+| A1 -> Z_N | negative_unate | 384 ns | 381 ns | 1.08 us | 1.09 us |
+| A2 -> Z_N | negative_unate | 442 ns | 399 ns | 1.11 us | 1.19 us |
+| B1 -> Z_N | negative_unate | 418 ns | 479 ns | 1.23 us | 1.16 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.47 fF, A1_N 2.43 fF, A2 2.51 fF, A2_N 2.62 fF, B1 2.48 fF, B1_N 2.4 fF
+Input capacitance: A1 2.41 fF, A1_N 2.37 fF, A2 2.48 fF, A2_N 2.46 fF, B1 2.32 fF, B1_N 2.36 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 262 ns | 261 ns | 700 ns | 696 ns |
-| A2 -> Z | positive_unate | 281 ns | 298 ns | 742 ns | 721 ns |
-| B1 -> Z | positive_unate | 323 ns | 288 ns | 721 ns | 753 ns |
-| A1 -> Z_N | negative_unate | 261 ns | 262 ns | 696 ns | 700 ns |
-| A2 -> Z_N | negative_unate | 298 ns | 281 ns | 721 ns | 742 ns |
-| B1 -> Z_N | negative_unate | 288 ns | 323 ns | 753 ns | 721 ns |
+| A1 -> Z | positive_unate | 432 ns | 437 ns | 1.76 us | 1.7 us |
+| A2 -> Z | positive_unate | 446 ns | 486 ns | 1.95 us | 1.62 us |
+| B1 -> Z | positive_unate | 517 ns | 447 ns | 1.77 us | 1.91 us |
+| A1 -> Z_N | negative_unate | 437 ns | 432 ns | 1.7 us | 1.76 us |
+| A2 -> Z_N | negative_unate | 486 ns | 446 ns | 1.62 us | 1.95 us |
+| B1 -> Z_N | negative_unate | 447 ns | 517 ns | 1.91 us | 1.77 us |
 
 Leakage (static power): 6.39 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.68 fF, A1_N 2.65 fF, A2 2.74 fF, A2_N 2.95 fF, B1 2.81 fF, B1_N 2.63 fF
+Input capacitance: A1 2.57 fF, A1_N 2.53 fF, A2 2.65 fF, A2_N 2.7 fF, B1 2.57 fF, B1_N 2.54 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 59.6 ns | 59.5 ns | 152 ns | 152 ns |
-| A2 -> Z | positive_unate | 63.2 ns | 69.2 ns | 155 ns | 162 ns |
-| B1 -> Z | positive_unate | 72.5 ns | 64.4 ns | 159 ns | 158 ns |
-| A1 -> Z_N | negative_unate | 59.5 ns | 59.6 ns | 152 ns | 152 ns |
-| A2 -> Z_N | negative_unate | 69.2 ns | 63.2 ns | 162 ns | 155 ns |
-| B1 -> Z_N | negative_unate | 64.4 ns | 72.5 ns | 158 ns | 159 ns |
+| A1 -> Z | positive_unate | 106 ns | 106 ns | 254 ns | 253 ns |
+| A2 -> Z | positive_unate | 110 ns | 121 ns | 261 ns | 263 ns |
+| B1 -> Z | positive_unate | 125 ns | 111 ns | 263 ns | 262 ns |
+| A1 -> Z_N | negative_unate | 106 ns | 106 ns | 253 ns | 254 ns |
+| A2 -> Z_N | negative_unate | 121 ns | 110 ns | 263 ns | 261 ns |
+| B1 -> Z_N | negative_unate | 111 ns | 125 ns | 262 ns | 263 ns |
 
 Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.7 fF, A1_N 2.66 fF, A2 2.73 fF, A2_N 3.01 fF, B1 2.88 fF, B1_N 2.62 fF
+Input capacitance: A1 2.6 fF, A1_N 2.56 fF, A2 2.66 fF, A2_N 2.78 fF, B1 2.64 fF, B1_N 2.55 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 58.6 ns | 58.2 ns | 155 ns | 154 ns |
-| A2 -> Z | positive_unate | 63.2 ns | 67.4 ns | 159 ns | 165 ns |
-| B1 -> Z | positive_unate | 71.6 ns | 63.9 ns | 162 ns | 160 ns |
-| A1 -> Z_N | negative_unate | 58.2 ns | 58.6 ns | 154 ns | 155 ns |
-| A2 -> Z_N | negative_unate | 67.4 ns | 63.2 ns | 165 ns | 159 ns |
-| B1 -> Z_N | negative_unate | 63.9 ns | 71.6 ns | 160 ns | 162 ns |
+| A1 -> Z | positive_unate | 92.4 ns | 92.6 ns | 230 ns | 229 ns |
+| A2 -> Z | positive_unate | 96.8 ns | 106 ns | 242 ns | 237 ns |
+| B1 -> Z | positive_unate | 111 ns | 97.9 ns | 239 ns | 246 ns |
+| A1 -> Z_N | negative_unate | 92.6 ns | 92.4 ns | 229 ns | 230 ns |
+| A2 -> Z_N | negative_unate | 106 ns | 96.8 ns | 237 ns | 242 ns |
+| B1 -> Z_N | negative_unate | 97.9 ns | 111 ns | 246 ns | 239 ns |
 
 Leakage (static power): 31.1 nW
 

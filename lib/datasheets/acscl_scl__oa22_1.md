@@ -64,77 +64,77 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.45 fF, A1_N 2.44 fF, A2 2.51 fF, A2_N 2.59 fF, B1 2.57 fF, B1_N 2.5 fF, B2 2.46 fF, B2_N 2.45 fF
+Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.42 fF, B1_N 2.44 fF, B2 2.33 fF, B2_N 2.31 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 247 ns | 252 ns | 652 ns | 651 ns |
-| A2 -> Z | positive_unate | 266 ns | 295 ns | 703 ns | 691 ns |
-| B1 -> Z | positive_unate | 289 ns | 268 ns | 680 ns | 691 ns |
-| B2 -> Z | positive_unate | 321 ns | 323 ns | 716 ns | 710 ns |
-| A1 -> Z_N | negative_unate | 252 ns | 247 ns | 651 ns | 652 ns |
-| A2 -> Z_N | negative_unate | 295 ns | 266 ns | 691 ns | 703 ns |
-| B1 -> Z_N | negative_unate | 268 ns | 289 ns | 691 ns | 680 ns |
-| B2 -> Z_N | negative_unate | 323 ns | 321 ns | 710 ns | 716 ns |
+| A1 -> Z | positive_unate | 385 ns | 390 ns | 1.11 us | 1.08 us |
+| A2 -> Z | positive_unate | 404 ns | 452 ns | 1.24 us | 1.13 us |
+| B1 -> Z | positive_unate | 455 ns | 409 ns | 1.16 us | 1.18 us |
+| B2 -> Z | positive_unate | 488 ns | 490 ns | 1.25 us | 1.2 us |
+| A1 -> Z_N | negative_unate | 390 ns | 385 ns | 1.08 us | 1.11 us |
+| A2 -> Z_N | negative_unate | 452 ns | 404 ns | 1.13 us | 1.24 us |
+| B1 -> Z_N | negative_unate | 409 ns | 455 ns | 1.18 us | 1.16 us |
+| B2 -> Z_N | negative_unate | 490 ns | 488 ns | 1.2 us | 1.25 us |
 
 Leakage (static power): 6.39 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.45 fF, A1_N 2.44 fF, A2 2.5 fF, A2_N 2.62 fF, B1 2.6 fF, B1_N 2.49 fF, B2 2.48 fF, B2_N 2.46 fF
+Input capacitance: A1 2.4 fF, A1_N 2.39 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.45 fF, B1_N 2.45 fF, B2 2.35 fF, B2_N 2.34 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 267 ns | 269 ns | 723 ns | 694 ns |
-| A2 -> Z | positive_unate | 289 ns | 309 ns | 778 ns | 725 ns |
-| B1 -> Z | positive_unate | 301 ns | 286 ns | 718 ns | 740 ns |
-| B2 -> Z | positive_unate | 335 ns | 336 ns | 761 ns | 750 ns |
-| A1 -> Z_N | negative_unate | 269 ns | 267 ns | 694 ns | 723 ns |
-| A2 -> Z_N | negative_unate | 309 ns | 289 ns | 725 ns | 778 ns |
-| B1 -> Z_N | negative_unate | 286 ns | 301 ns | 740 ns | 718 ns |
-| B2 -> Z_N | negative_unate | 336 ns | 335 ns | 750 ns | 761 ns |
+| A1 -> Z | positive_unate | 446 ns | 453 ns | 2 us | 1.71 us |
+| A2 -> Z | positive_unate | 462 ns | 508 ns | 2.21 us | 1.62 us |
+| B1 -> Z | positive_unate | 494 ns | 456 ns | 1.8 us | 1.93 us |
+| B2 -> Z | positive_unate | 522 ns | 526 ns | 2.03 us | 1.83 us |
+| A1 -> Z_N | negative_unate | 453 ns | 446 ns | 1.71 us | 2 us |
+| A2 -> Z_N | negative_unate | 508 ns | 462 ns | 1.62 us | 2.21 us |
+| B1 -> Z_N | negative_unate | 456 ns | 494 ns | 1.93 us | 1.8 us |
+| B2 -> Z_N | negative_unate | 526 ns | 522 ns | 1.83 us | 2.03 us |
 
 Leakage (static power): 6.42 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.67 fF, A1_N 2.66 fF, A2 2.72 fF, A2_N 2.95 fF, B1 2.93 fF, B1_N 2.71 fF, B2 2.81 fF, B2_N 2.8 fF
+Input capacitance: A1 2.56 fF, A1_N 2.55 fF, A2 2.63 fF, A2_N 2.7 fF, B1 2.7 fF, B1_N 2.62 fF, B2 2.61 fF, B2_N 2.59 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 60.1 ns | 60.6 ns | 152 ns | 153 ns |
-| A2 -> Z | positive_unate | 64 ns | 70.8 ns | 158 ns | 164 ns |
-| B1 -> Z | positive_unate | 70.2 ns | 64.4 ns | 161 ns | 156 ns |
-| B2 -> Z | positive_unate | 75.6 ns | 75.7 ns | 161 ns | 161 ns |
-| A1 -> Z_N | negative_unate | 60.6 ns | 60.1 ns | 153 ns | 152 ns |
-| A2 -> Z_N | negative_unate | 70.8 ns | 64 ns | 164 ns | 158 ns |
-| B1 -> Z_N | negative_unate | 64.4 ns | 70.2 ns | 156 ns | 161 ns |
-| B2 -> Z_N | negative_unate | 75.7 ns | 75.6 ns | 161 ns | 161 ns |
+| A1 -> Z | positive_unate | 106 ns | 107 ns | 255 ns | 255 ns |
+| A2 -> Z | positive_unate | 111 ns | 123 ns | 264 ns | 266 ns |
+| B1 -> Z | positive_unate | 124 ns | 112 ns | 267 ns | 261 ns |
+| B2 -> Z | positive_unate | 129 ns | 129 ns | 269 ns | 266 ns |
+| A1 -> Z_N | negative_unate | 107 ns | 106 ns | 255 ns | 255 ns |
+| A2 -> Z_N | negative_unate | 123 ns | 111 ns | 266 ns | 264 ns |
+| B1 -> Z_N | negative_unate | 112 ns | 124 ns | 261 ns | 267 ns |
+| B2 -> Z_N | negative_unate | 129 ns | 129 ns | 266 ns | 269 ns |
 
 Leakage (static power): 30.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.68 fF, A1_N 2.67 fF, A2 2.71 fF, A2_N 3.01 fF, B1 2.99 fF, B1_N 2.7 fF, B2 2.85 fF, B2_N 2.84 fF
+Input capacitance: A1 2.59 fF, A1_N 2.58 fF, A2 2.65 fF, A2_N 2.78 fF, B1 2.76 fF, B1_N 2.64 fF, B2 2.66 fF, B2_N 2.65 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 59.5 ns | 59.4 ns | 158 ns | 154 ns |
-| A2 -> Z | positive_unate | 64.7 ns | 69.1 ns | 165 ns | 167 ns |
-| B1 -> Z | positive_unate | 68.2 ns | 64 ns | 163 ns | 159 ns |
-| B2 -> Z | positive_unate | 75.4 ns | 75.2 ns | 165 ns | 164 ns |
-| A1 -> Z_N | negative_unate | 59.4 ns | 59.5 ns | 154 ns | 158 ns |
-| A2 -> Z_N | negative_unate | 69.1 ns | 64.7 ns | 167 ns | 165 ns |
-| B1 -> Z_N | negative_unate | 64 ns | 68.2 ns | 159 ns | 163 ns |
-| B2 -> Z_N | negative_unate | 75.2 ns | 75.4 ns | 164 ns | 165 ns |
+| A1 -> Z | positive_unate | 93.9 ns | 94.5 ns | 234 ns | 231 ns |
+| A2 -> Z | positive_unate | 98.6 ns | 109 ns | 251 ns | 240 ns |
+| B1 -> Z | positive_unate | 108 ns | 98.9 ns | 241 ns | 243 ns |
+| B2 -> Z | positive_unate | 115 ns | 115 ns | 250 ns | 244 ns |
+| A1 -> Z_N | negative_unate | 94.5 ns | 93.9 ns | 231 ns | 234 ns |
+| A2 -> Z_N | negative_unate | 109 ns | 98.6 ns | 240 ns | 251 ns |
+| B1 -> Z_N | negative_unate | 98.9 ns | 108 ns | 243 ns | 241 ns |
+| B2 -> Z_N | negative_unate | 115 ns | 115 ns | 244 ns | 250 ns |
 
 Leakage (static power): 31.4 nW
 

@@ -56,61 +56,61 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.49 fF, A_N 2.57 fF, B 2.41 fF, B_N 2.44 fF
+Input capacitance: A 2.42 fF, A_N 2.49 fF, B 2.35 fF, B_N 2.27 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 242 ns | 247 ns | 647 ns | 661 ns |
-| B -> Z | positive_unate | 274 ns | 304 ns | 704 ns | 675 ns |
-| A -> Z_N | negative_unate | 247 ns | 242 ns | 661 ns | 647 ns |
-| B -> Z_N | negative_unate | 304 ns | 274 ns | 675 ns | 704 ns |
+| A -> Z | positive_unate | 383 ns | 383 ns | 1.07 us | 1.12 us |
+| B -> Z | positive_unate | 417 ns | 459 ns | 1.19 us | 1.13 us |
+| A -> Z_N | negative_unate | 383 ns | 383 ns | 1.12 us | 1.07 us |
+| B -> Z_N | negative_unate | 459 ns | 417 ns | 1.13 us | 1.19 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.49 fF, A_N 2.57 fF, B 2.4 fF, B_N 2.48 fF
+Input capacitance: A 2.43 fF, A_N 2.51 fF, B 2.36 fF, B_N 2.31 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 252 ns | 264 ns | 680 ns | 706 ns |
-| B -> Z | positive_unate | 286 ns | 316 ns | 740 ns | 710 ns |
-| A -> Z_N | negative_unate | 264 ns | 252 ns | 706 ns | 680 ns |
-| B -> Z_N | negative_unate | 316 ns | 286 ns | 710 ns | 740 ns |
+| A -> Z | positive_unate | 412 ns | 423 ns | 1.61 us | 1.8 us |
+| B -> Z | positive_unate | 440 ns | 491 ns | 1.85 us | 1.68 us |
+| A -> Z_N | negative_unate | 423 ns | 412 ns | 1.8 us | 1.61 us |
+| B -> Z_N | negative_unate | 491 ns | 440 ns | 1.68 us | 1.85 us |
 
-Leakage (static power): 6.44 nW
+Leakage (static power): 6.43 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.72 fF, A_N 2.79 fF, B 2.63 fF, B_N 2.81 fF
+Input capacitance: A 2.6 fF, A_N 2.68 fF, B 2.54 fF, B_N 2.55 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 58.1 ns | 59.6 ns | 147 ns | 150 ns |
-| B -> Z | positive_unate | 63.9 ns | 71.5 ns | 155 ns | 156 ns |
-| A -> Z_N | negative_unate | 59.6 ns | 58.1 ns | 150 ns | 147 ns |
-| B -> Z_N | negative_unate | 71.5 ns | 63.9 ns | 156 ns | 155 ns |
+| A -> Z | positive_unate | 106 ns | 107 ns | 244 ns | 248 ns |
+| B -> Z | positive_unate | 112 ns | 123 ns | 253 ns | 256 ns |
+| A -> Z_N | negative_unate | 107 ns | 106 ns | 248 ns | 244 ns |
+| B -> Z_N | negative_unate | 123 ns | 112 ns | 256 ns | 253 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.73 fF, A_N 2.8 fF, B 2.62 fF, B_N 2.88 fF
+Input capacitance: A 2.63 fF, A_N 2.71 fF, B 2.55 fF, B_N 2.63 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 56.1 ns | 59 ns | 149 ns | 153 ns |
-| B -> Z | positive_unate | 63.5 ns | 70.6 ns | 158 ns | 159 ns |
-| A -> Z_N | negative_unate | 59 ns | 56.1 ns | 153 ns | 149 ns |
-| B -> Z_N | negative_unate | 70.6 ns | 63.5 ns | 159 ns | 158 ns |
+| A -> Z | positive_unate | 90.9 ns | 92.3 ns | 221 ns | 228 ns |
+| B -> Z | positive_unate | 97.8 ns | 109 ns | 238 ns | 232 ns |
+| A -> Z_N | negative_unate | 92.3 ns | 90.9 ns | 228 ns | 221 ns |
+| B -> Z_N | negative_unate | 109 ns | 97.8 ns | 232 ns | 238 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -60,69 +60,69 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.61 fF, A_N 2.5 fF, B 2.56 fF, B_N 2.76 fF, C 2.45 fF, C_N 2.63 fF
+Input capacitance: A 2.53 fF, A_N 2.43 fF, B 2.5 fF, B_N 2.58 fF, C 2.41 fF, C_N 2.42 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 256 ns | 262 ns | 683 ns | 713 ns |
-| B -> Z | positive_unate | 277 ns | 306 ns | 715 ns | 725 ns |
-| C -> Z | positive_unate | 310 ns | 357 ns | 767 ns | 748 ns |
-| A -> Z_N | negative_unate | 262 ns | 256 ns | 713 ns | 683 ns |
-| B -> Z_N | negative_unate | 306 ns | 277 ns | 725 ns | 715 ns |
-| C -> Z_N | negative_unate | 357 ns | 310 ns | 748 ns | 767 ns |
+| A -> Z | positive_unate | 410 ns | 400 ns | 1.1 us | 1.25 us |
+| B -> Z | positive_unate | 432 ns | 460 ns | 1.17 us | 1.27 us |
+| C -> Z | positive_unate | 466 ns | 521 ns | 1.27 us | 1.29 us |
+| A -> Z_N | negative_unate | 400 ns | 410 ns | 1.25 us | 1.1 us |
+| B -> Z_N | negative_unate | 460 ns | 432 ns | 1.27 us | 1.17 us |
+| C -> Z_N | negative_unate | 521 ns | 466 ns | 1.29 us | 1.27 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.61 fF, A_N 2.5 fF, B 2.55 fF, B_N 2.79 fF, C 2.43 fF, C_N 2.69 fF
+Input capacitance: A 2.55 fF, A_N 2.44 fF, B 2.51 fF, B_N 2.63 fF, C 2.41 fF, C_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 266 ns | 287 ns | 717 ns | 776 ns |
-| B -> Z | positive_unate | 289 ns | 327 ns | 751 ns | 776 ns |
-| C -> Z | positive_unate | 323 ns | 376 ns | 810 ns | 791 ns |
-| A -> Z_N | negative_unate | 287 ns | 266 ns | 776 ns | 717 ns |
-| B -> Z_N | negative_unate | 327 ns | 289 ns | 776 ns | 751 ns |
-| C -> Z_N | negative_unate | 376 ns | 323 ns | 791 ns | 810 ns |
+| A -> Z | positive_unate | 452 ns | 455 ns | 1.58 us | 2.12 us |
+| B -> Z | positive_unate | 468 ns | 503 ns | 1.77 us | 2.02 us |
+| C -> Z | positive_unate | 499 ns | 557 ns | 1.97 us | 1.93 us |
+| A -> Z_N | negative_unate | 455 ns | 452 ns | 2.12 us | 1.58 us |
+| B -> Z_N | negative_unate | 503 ns | 468 ns | 2.02 us | 1.77 us |
+| C -> Z_N | negative_unate | 557 ns | 499 ns | 1.93 us | 1.97 us |
 
 Leakage (static power): 6.39 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.83 fF, A_N 2.71 fF, B 2.77 fF, B_N 3.11 fF, C 2.66 fF, C_N 3.04 fF
+Input capacitance: A 2.71 fF, A_N 2.6 fF, B 2.68 fF, B_N 2.86 fF, C 2.59 fF, C_N 2.73 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 61.7 ns | 64.2 ns | 159 ns | 161 ns |
-| B -> Z | positive_unate | 66 ns | 74.5 ns | 160 ns | 167 ns |
-| C -> Z | positive_unate | 71.8 ns | 85 ns | 168 ns | 175 ns |
-| A -> Z_N | negative_unate | 64.2 ns | 61.7 ns | 161 ns | 159 ns |
-| B -> Z_N | negative_unate | 74.5 ns | 66 ns | 167 ns | 160 ns |
-| C -> Z_N | negative_unate | 85 ns | 71.8 ns | 175 ns | 168 ns |
+| A -> Z | positive_unate | 113 ns | 113 ns | 260 ns | 269 ns |
+| B -> Z | positive_unate | 118 ns | 129 ns | 261 ns | 277 ns |
+| C -> Z | positive_unate | 123 ns | 141 ns | 270 ns | 283 ns |
+| A -> Z_N | negative_unate | 113 ns | 113 ns | 269 ns | 260 ns |
+| B -> Z_N | negative_unate | 129 ns | 118 ns | 277 ns | 261 ns |
+| C -> Z_N | negative_unate | 141 ns | 123 ns | 283 ns | 270 ns |
 
 Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.84 fF, A_N 2.72 fF, B 2.76 fF, B_N 3.18 fF, C 2.64 fF, C_N 3.14 fF
+Input capacitance: A 2.74 fF, A_N 2.63 fF, B 2.7 fF, B_N 2.94 fF, C 2.59 fF, C_N 2.83 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 58.9 ns | 64.6 ns | 159 ns | 166 ns |
-| B -> Z | positive_unate | 64.5 ns | 74.3 ns | 162 ns | 171 ns |
-| C -> Z | positive_unate | 71.6 ns | 85.3 ns | 173 ns | 180 ns |
-| A -> Z_N | negative_unate | 64.6 ns | 58.9 ns | 166 ns | 159 ns |
-| B -> Z_N | negative_unate | 74.3 ns | 64.5 ns | 171 ns | 162 ns |
-| C -> Z_N | negative_unate | 85.3 ns | 71.6 ns | 180 ns | 173 ns |
+| A -> Z | positive_unate | 97.5 ns | 98.7 ns | 234 ns | 250 ns |
+| B -> Z | positive_unate | 103 ns | 113 ns | 241 ns | 254 ns |
+| C -> Z | positive_unate | 109 ns | 127 ns | 257 ns | 260 ns |
+| A -> Z_N | negative_unate | 98.7 ns | 97.5 ns | 250 ns | 234 ns |
+| B -> Z_N | negative_unate | 113 ns | 103 ns | 254 ns | 241 ns |
+| C -> Z_N | negative_unate | 127 ns | 109 ns | 260 ns | 257 ns |
 
 Leakage (static power): 31.1 nW
 

@@ -53,49 +53,49 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 4.21 fF, A_N 2.03 fF
+Input capacitance: A 3.67 fF, A_N 2.15 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 652 ns, load 9.85 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 283 ns | 265 ns | 117 ns | 69.4 ns |
+| A -> X | positive_unate | 328 ns | 335 ns | 98.3 ns | 74.9 ns |
 
 Leakage (static power): 6.49 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 4.2 fF, A_N 1.89 fF
+Input capacitance: A 3.86 fF, A_N 1.97 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 683 ns, load 9.86 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 260 ns | 237 ns | 99.3 ns | 70.9 ns |
+| A -> X | positive_unate | 293 ns | 288 ns | 93.1 ns | 75.7 ns |
 
 Leakage (static power): 6.55 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 4.22 fF, A_N 2.52 fF
+Input capacitance: A 3.62 fF, A_N 2.55 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 145 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 88.3 ns | 87.1 ns | 56.7 ns | 39 ns |
+| A -> X | positive_unate | 118 ns | 131 ns | 52.9 ns | 38.9 ns |
 
 Leakage (static power): 32.1 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 4.44 fF, A_N 2.2 fF
+Input capacitance: A 3.87 fF, A_N 2.3 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 148 ns, load 10.8 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 71.2 ns | 78 ns | 32.2 ns | 44.9 ns |
+| A -> X | positive_unate | 82 ns | 97.5 ns | 27.7 ns | 43.5 ns |
 
 Leakage (static power): 32.5 nW
 

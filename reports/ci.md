@@ -25,6 +25,8 @@
 | 19 | 8d556f5 (mismatch report rerun from a clean clone; the LEF fault's edit moved into its test) | 38 s | 482 s | 8 min 40 s | 484 passed, 0 failed; empty HOME; machine otherwise idle; projected at 70 cells: 677 s; unmet list: 91 of 211 rows, none stale |
 | 20 | 74adf2b (LVS sees sizes, ports and empty layouts; every cell verdict a pure function tested at its limits; physical DRC cases; reports rerun for their code) | 52 s | 650 s | 11 min 42 s | 790 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 13 verdict gates with every required case; projected at 70 cells: 923 s; unmet list: 91 of 237 rows, none stale |
 | 21 | 494a3cc (after a second read: one .subckt parser, a DRC listing of count 0 garbled, reports naming their run, reports rerun) | 49 s | 604 s | 10 min 53 s | 790 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 13 verdict gates with every required case; projected at 70 cells: 846 s; unmet list: 91 of 237 rows, none stale |
+| 22 | b66515b (the STSCL unit loop, the unit chosen, reports and views rerun) | 44 s | 684 s | 12 min 8 s | 813 passed, 4 failed: the Verilog views (written before the Liberty they read), tocmos's driven arc (12-13% off at tt 50 nA, past its table at ss 10 nA), test_08's tail; empty HOME; a 6-core test run on the other cores; unmet list: 80 of 238 rows |
+| 23 | fe44cc7 (tocmos's Liberty from a recording of its driver's edge at every load, views after the Liberty) | 37 s | 653 s | 11 min 30 s | 817 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 14 verdict gates with every required case; projected at 70 cells: 833 s; unmet list: 77 of 238 rows, none stale |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

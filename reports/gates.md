@@ -1,6 +1,6 @@
 # Verdict gates and their tested cases
 
-Written by the test summary (tests/conftest.py) of a full run of tests/ at 494a3cc: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
+Written by the test summary (tests/conftest.py) of a full run of tests/ at fe44cc7: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
 
 ## drc
 
@@ -292,6 +292,22 @@ Physical cases (one sheet through Magic drc(full) and the kit's KLayout deck): f
 | garbled:level | yes | 3 | passed |
 | worst:ascending | no | 1 | passed |
 | worst:descending | no | 1 | passed |
+
+## unit.yield
+
+- limit: SIM.stscl_floor_nut = 4.0, sigmas = 3
+- where: acscl/verify/verdicts.py:unit_yield
+- sides: low; terms: -; items: gate@corner
+- fails when: a gate's mean - 3 sigma of the swing, less one standard error of that figure, at or below 4 n U_T at a corner (not met, or not decided by the samples)
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 1 | passed |
+| past:low | yes | 2 | passed |
+| single:low | yes | 1 | passed |
+| garbled | yes | 9 | passed |
+| worst:least margin | no | 2 | passed |
 
 ## cell
 

@@ -15,6 +15,7 @@ import pytest
 
 from acscl import cells as library
 from acscl.char import liberty as L
+from acscl.char import nldm
 from acscl.tech import CORNERS
 
 LIB = Path(__file__).resolve().parent.parent / "lib"
@@ -149,3 +150,18 @@ def test_planted_halved_delay_is_caught(driven, tmp_path):
     _, bad = _delay_errors(driven[corner], planted)
     assert victim in {x["cell"] for x in bad}, f"a halved delay of {victim} was not caught"
     assert {x["cell"] for x in bad} == {victim}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_an_edge_takes_the_recording_nearest_in_slew_in_either_order(order):
+    """A converter's pin holds recordings of its driver's edge at several loads (liberty.
+    driver_shapes); each edge asked for at a slew takes the one whose own slew is nearest in ratio."""
+    def rec(slew, level):   # an edge that steps to `level` of its way at once, then the rest
+        edge = ([0.0, 0.5, 1.0], [0.0, level, 1.0], [0.0, level, 1.0])
+        return {"rise": edge, "fall": edge, "slew": {"rise": slew, "fall": slew}}
+    fast, slow = rec(10e-9, 0.2), rec(100e-9, 0.7)
+    pin = nldm.Pin("A", 0.3, 0.65, None, [fast, slow] if order == 0 else [slow, fast])
+    for slew, level in ((12e-9, 0.2), (25e-9, 0.2), (40e-9, 0.7), (300e-9, 0.7)):
+        pts = [float(x) for x in nldm._wave(pin, 1e-6, 1e-5, slew, False).split()]
+        v = pts[1::2]
+        assert v[2] == pytest.approx(0.3 + level * 0.35), (slew, "the recording nearest in slew")

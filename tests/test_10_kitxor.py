@@ -33,7 +33,7 @@ def test_no_cell_of_ours_contains_a_kit_cell(records, build_dir):
     assert ix.cells_total > 3000 and len(ix.files) >= 10
     # drawings with an edge off the axes are listed, not searched: no window of ours can equal them
     # (search refuses a cell of ours with such an edge: test_a_cell_of_ours_off_the_axes_is_refused)
-    assert all("/" in n for n in ix.non_manhattan)
+    assert not [n for n in ix.non_manhattan if n.split("/")[0] in SC_LIBS], "a standard cell left unsearched"
     assert not [n for n in ix.piece_names if n.startswith("sky130_fd_sc_hd/")]
     assert any(n == f"sky130_fd_sc_hd/{KIT_CELL}" for g in ix.geoms for n, _, _ in g.names)
     # the standard-cell libraries outside libs.ref are searched too: counted from the index's own

@@ -268,6 +268,12 @@ def test_knobs_and_arcs_rows_list_what_the_run_lacks():
     run.measures = {"sizing.knobs.stscl": ["pair_l", "pair_w"]}
     v = _one("toy.knobs", run)
     assert not v.met and v.measured.endswith("not load_w")
+    # the style's loops add up: the pair loop's knobs and the unit loop's, each under its own key
+    run.measures = {"sizing.knobs.stscl": ["pair_l", "pair_w"], "sizing.knobs.stscl.unit": ["load_l", "load_w"]}
+    assert _one("toy.knobs", run).met
+    run.measures = {"sizing.knobs.stscl.unit": ["load_l", "load_w"], "sizing.knobs.stsclx": ["pair_w"]}
+    v = _one("toy.knobs", run)
+    assert not v.met and v.measured.endswith("not pair_w"), "another style's key does not count"
     driven = {c.name: [n for n, s in library.CELLS.items() if s.kind == "logic" and s.style == c.style]
               for st in ("cmos", "stscl") for c in corners(st)}
     run.measures = {"liberty.driven": driven}

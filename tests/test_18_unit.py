@@ -78,6 +78,49 @@ def test_a_candidates_reported_margin_is_its_least_in_either_order(order):
     assert rec["margin"] == pytest.approx(0.9) and rec["margin_at"] == f"{gs[order.index(0.9)]}@c"
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_search_leads_with_the_lowest_score_else_the_greatest_margin_in_either_order(order):
+    a = {"key": "a", "scored": True, "score": 1.2, "margin": 1.5}
+    b = {"key": "b", "scored": True, "score": 1.1, "margin": 1.1}
+    c = {"key": "c", "scored": False, "margin": 0.9}
+    d = {"key": "d", "scored": False, "margin": 0.7}
+    recs = [a, b, c, d] if order == 0 else [d, c, b, a]
+    assert unit.leader(recs)["key"] == "b", "the lowest score, not the greatest margin"
+    assert unit.leader([c, d] if order == 0 else [d, c])["key"] == "c", "none scored: the greatest margin"
+
+
+GATES = ["acscl_scl__buf_1", "acscl_scl__and2_1"]
+
+
+def report_entries(fig=lambda g, c: 1.2 * FLOOR):
+    """Planted loop-mode entries of a mismatch report for GATES at every STSCL corner."""
+    return [{"cell": g, "corner": c.name, "mode": m, "three_sigma": fig(g, c.name) if m == "loop" else 0.0,
+             "floor": FLOOR} for g in GATES for c in tech.corners("stscl") for m in ("loop", "ideal")]
+
+
+def test_the_written_unit_needs_every_gate_and_corner_above_the_floor():
+    assert unit.missed(report_entries(), GATES) == [], "other modes (ideal, below the floor here) do not count"
+    c0 = tech.corners("stscl")[0].name
+    for fig in (FLOOR, FLOOR * 0.999):   # at the floor and just below it: missed, the rest passing
+        e = report_entries(lambda g, c: fig if (g, c) == (GATES[1], c0) else 1.2 * FLOOR)
+        assert unit.missed(e, GATES) == [f"{GATES[1]}@{c0}"]
+    e = report_entries(lambda g, c: FLOOR * 1.001 if (g, c) == (GATES[1], c0) else 1.2 * FLOOR)
+    assert unit.missed(e, GATES) == [], "just above the floor"
+
+
+@pytest.mark.parametrize("damage", ["none", "drop", "text"])
+def test_a_gate_corner_without_a_figure_counts_as_missed(damage):
+    e = report_entries()
+    victim = next(x for x in e if x["mode"] == "loop" and x["cell"] == GATES[0])
+    if damage == "none":
+        victim["three_sigma"] = None
+    elif damage == "drop":
+        e.remove(victim)
+    else:
+        victim["three_sigma"] = "0.3"
+    assert unit.missed(e, GATES) == [f"{GATES[0]}@{victim['corner']}"]
+
+
 X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "tail_w": 1.29, "tail_l": 2.0, "vsw": 0.3}
 
 

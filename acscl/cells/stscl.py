@@ -14,8 +14,10 @@ PAIR = (1.0, 0.5)        # input pair W, L
 MIRROR = (0.65, 0.15)     # PMOS mirrors (converter, bias amplifier): short L keeps V_SG within 0.65 V at 50 nA
 # The bias amplifier's offset moves VR, so the swing of every gate of a row, one for one: its input
 # devices are long (offset sigma goes as 1/sqrt(WL)). Its mirror keeps the short L of MIRROR: a
-# longer one leaves the amplifier no headroom at 0.65 V (VBP falls to ground at tt 25 C), and a
-# second mirror device per side leaves the channel without a routing.
+# longer one leaves the amplifier no headroom at 0.65 V (a schematic bias cell with a 0.65 x 1.0
+# mirror and 1.0 x 2.0 input devices, with a buffer, in an ngspice operating point at tt 25 C
+# 10 nA, a bench not kept in the project: VBP 15 mV, the buffer's swing 3 mV), and a second mirror
+# device per side found no channel routing (layout generator).
 AMP_PAIR = (1.29, 2.0)    # the amplifier's input devices (the channel routes 1.29 x 2.0, not 1.0 x 2.0)
 
 

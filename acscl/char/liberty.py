@@ -49,7 +49,8 @@ AXES = {
     # gate that drives pairs: its own C_self is an inverter's output node, and 75 of its tau fall
     # short of the edge that buffer gives at the heavy end of its own load axis. Its axis is
     # `converter_slew_taus`: that buffer's edges run from about 15 of its tau (light load) to
-    # about 70 (heavy load, ss 10 nA, V_SW 0.35 V), and a converter's delay bends with its input
+    # about 70 (heavy load, ss 10 nA, V_SW 0.35 V; tocmos's driven check, liberty.characterize
+    # mode "driven", run on `make`'s build at 2587506), and a converter's delay bends with its input
     # edge, so the axis reaches past them with points at most a factor 2.5 apart.
     "stscl": {"slew_taus": [2.0, 5.0, 12.0, 30.0, 75.0], "converter_slew_taus": [5.0, 12.0, 25.0, 50.0, 100.0],
               "single_slew_taus": [0.5, 1.5, 5.0, 15.0, 50.0],
@@ -268,7 +269,8 @@ def driver_shapes(name: str, corner: Corner, build_dir: Path, cwd: Path) -> dict
     picked by slew did not bring the driven check closer (largest delay error 6.2% with one,
     6.7% with three or five; tt 10 nA, six cells, V_SW 0.25 V). A converter (tocmos) is the
     exception: its delay follows the shape of its input edge, and at V_SW 0.35 V one recording
-    left its driven check 12-13% off at tt 50 nA at one end of the driver's load axis or the
+    left its driven check 12-13% off at tt 50 nA (run on `make`'s build at 2587506, tables from
+    `make liberty` with each choice) at one end of the driver's load axis or the
     other (shape_load 2 or 3); it takes a recording at every load of the driver's axis, each edge
     the one nearest in slew (nldm.Pin.shape). pin -> list of recordings."""
     spec = library.get(name)

@@ -52,6 +52,7 @@ from ..verify import verdicts
 from ..verify.tools import ToolError
 from . import table
 from .bench import run_batch
+from .report import _knobs, _ns
 from .space import _code_hash
 
 GRIDS = {
@@ -240,6 +241,28 @@ def pareto(recs: list[dict]) -> list[dict]:
     return [r for r in ok if not any(all(a <= b for a, b in zip(obj(o), obj(r))) and obj(o) != obj(r) for o in ok)]
 
 
+def leader(measured: list[dict]) -> dict:
+    """The search's best so far: the lowest score among the scored; while none is scored, the
+    greatest 3-sigma margin among the measured."""
+    scored = [r for r in measured if r.get("scored")]
+    return min(scored, key=lambda r: r["score"]) if scored else max(measured, key=lambda r: r["margin"])
+
+
+def missed(entries: list[dict], gates: list[str]) -> list[str]:
+    """The gate-corners of a mismatch report (its entries) whose mean - 3 sigma of the swing, replica
+    bias in the loop, is not above its floor; a gate or corner with no figure counts as missed."""
+    loop = {(e["cell"], e["corner"]): e for e in entries if e["mode"] == "loop" and e["cell"] in gates}
+    corners = sorted({c for _, c in loop} | {c.name for c in tech.corners("stscl")})
+    out = []
+    for g in gates:
+        for c in corners:
+            e = loop.get((g, c))
+            fig = None if e is None else e.get("three_sigma")
+            if not isinstance(fig, (int, float)) or not isinstance(e.get("floor"), (int, float)) or not fig > e["floor"]:
+                out.append(f"{g}@{c}")
+    return out
+
+
 def _t(x: dict) -> tuple:
     return tuple(sorted(x.items()))
 
@@ -289,22 +312,13 @@ def run(build_dir: Path, budget: int = 24, seed: int = SEED, workers: int | None
             r["scored"] = r["met"]
             if r["scored"]:
                 r["score"] = round(score(r, ref), 4)
-        scored = [r for r in measured if r["scored"]]
-        best = min(scored, key=lambda r: r["score"]) if scored else max(measured, key=lambda r: r["margin"])
+        best = leader(measured)
         batch = _neighbours(g, best["x"], seen)
-    scored = [r for r in recs if r.get("scored")]
-    choice = min(scored, key=lambda r: r["score"]) if scored else None
+    measured = [r for r in recs if r.get("ok")]
+    choice = leader(measured) if any(r.get("scored") for r in measured) else None
     return {"seed": seed, "budget": budget, "workers": n, "grid": g, "set": list(SET), "samples": samples,
             "candidates": recs, "front": [r["key"] for r in pareto(recs)], "choice": choice and choice["key"],
             "start": recs[0]["key"] if recs else None, "wall": time.time() - t0}
-
-
-def _knobs(x: dict) -> str:
-    return ", ".join(f"{k}={v}" for k, v in x.items())
-
-
-def _ns(v) -> str:
-    return "-" if v is None else f"{v * 1e9:.3g}"
 
 
 def report(res: dict, out: Path) -> Path:
@@ -358,7 +372,8 @@ def report(res: dict, out: Path) -> Path:
     if choice:
         L.append(f"Chosen: {_knobs(choice['x'])} (lowest score among those meeting the floor).")
     else:
-        best = max((r for r in recs if r.get("ok")), key=lambda r: r["margin"], default=None)
+        ok = [r for r in recs if r.get("ok")]
+        best = leader(ok) if ok else None
         L.append("No choice: no candidate met the 3-sigma floor at every gate and corner" +
                  (f"; the closest, {_knobs(best['x'])}, reached {best['margin']:.2f} ({best['lower']:.2f} less its "
                   f"error) at {best['margin_at']}." if best else "."))
@@ -393,10 +408,9 @@ def write_back(res: dict, build_dir: Path, workers: int, progress=print) -> str:
             scratch = Path(build_dir) / "sizing" / "unit" / "write"
             rep = mismatch.run(scratch, Path(build_dir), progress=progress)
             data = json.loads(rep.with_suffix(".json").read_text())
-            missed = [f"{e['cell']}@{e['corner']}" for e in data["entries"] if e["mode"] == "loop"
-                      and e["cell"] in mismatch.gates() and not (e["three_sigma"] or 0) > e["floor"]]
-            if missed:
-                raise ToolError(f"reports/stscl_mismatch misses the 3-sigma figure at {', '.join(missed[:6])}")
+            miss = missed(data["entries"], mismatch.gates())
+            if miss:
+                raise ToolError(f"reports/stscl_mismatch misses the 3-sigma figure at {', '.join(miss[:6])}")
     except ToolError as e:
         table.write(table.UNIT, old)
         return f"Not written: {e}. The sizes table keeps its unit."

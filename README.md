@@ -196,11 +196,11 @@ copy of the pair (gate at VPWR) over a copy of the tail makes VBN the gate volta
 tail carries I_REF with the drain voltage it has under a pair (VDS-matched). A replica load
 carrying a tail copy's current and a five-transistor amplifier set VBP so the replica's output
 sits at the pin VREF = VDD - V_SW. The amplifier's offset moves every gate's swing one for one, so
-its input devices are 1.29 x 2.0 um (the channel routes no longer one at this width, and none at
-1.0 x 2.0); its mirror keeps 0.65 x 0.15 (a longer one leaves it no headroom at 0.65 V, and a second
-device per side finds no channel routing). Every STSCL simulation (cell checks, reports) runs with this
+its input devices are 1.29 x 2.0 um (at 1.0 x 2.0 the channel found no routing); its mirror keeps
+0.65 x 0.15 (a longer one leaves it no headroom at 0.65 V, and a second device per side finds no
+channel routing). Every STSCL simulation (cell checks, reports) runs with this
 cell, extracted, in the loop and a decap cell on VBN/VBP; its own DC test asks a buffer biased by
-it for I_SS within 5% and V_SW within 10% (measured: within 0.6% and 2-5%).
+it for I_SS within 5% and V_SW within 10% (measured by `make` at 2587506: within 0.8% and 2.8%).
 
 ## Mismatch (`make mismatch`, acscl/char/mismatch.py)
 

@@ -27,6 +27,8 @@
 | 21 | 494a3cc (after a second read: one .subckt parser, a DRC listing of count 0 garbled, reports naming their run, reports rerun) | 49 s | 604 s | 10 min 53 s | 790 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 13 verdict gates with every required case; projected at 70 cells: 846 s; unmet list: 91 of 237 rows, none stale |
 | 22 | b66515b (the STSCL unit loop, the unit chosen, reports and views rerun) | 44 s | 684 s | 12 min 8 s | 813 passed, 4 failed: the Verilog views (written before the Liberty they read), tocmos's driven arc (12-13% off at tt 50 nA, past its table at ss 10 nA), test_08's tail; empty HOME; a 6-core test run on the other cores; unmet list: 80 of 238 rows |
 | 23 | fe44cc7 (tocmos's Liberty from a recording of its driver's edge at every load, views after the Liberty) | 37 s | 653 s | 11 min 30 s | 817 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 14 verdict gates with every required case; projected at 70 cells: 833 s; unmet list: 77 of 238 rows, none stale |
+| 24 | 4fdb9e3 (run 23's row) | 36 s | 662 s | 11 min 38 s | 817 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 77 of 238 rows, none stale |
+| 25 | c0e5693 (after a read of the whole change: leader and miss list tested, runs named) | 39 s | 710 s | 12 min 29 s | 825 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 14 verdict gates with every required case; unmet list: 77 of 238 rows, none stale |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

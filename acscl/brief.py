@@ -535,16 +535,19 @@ def m_knobs(row: Row, run: Run):
 
 
 def m_arcs(row: Row, run: Run):
-    """Every logic cell of the library had an arc driven against its table at every corner of its style."""
+    """Every arc of every logic cell of the library (every input an output depends on) was driven
+    against its table at every corner of its style. The measure: per corner, per cell driven,
+    the arcs of its function that were not."""
     from . import cells as library
     from .tech import corners
     _outcomes(run)
     got = run.measures.get("liberty.driven")
     if got is None:
         return False, "no driven-arc check in this run", run.where.get("tests", "-")
-    lack = [f"{n}@{c.name}" for n, s in library.CELLS.items() if s.kind == "logic"
-            for c in corners(s.style) if n not in got.get(c.name, [])]
-    return not lack, ("every logic cell at every corner" if not lack else f"not driven: {', '.join(lack[:8])}"
+    lack = [f"{n}@{c.name}" + (f" ({', '.join(got[c.name][n])})" if n in got.get(c.name, {}) else "")
+            for n, s in library.CELLS.items() if s.kind == "logic"
+            for c in corners(s.style) if n not in got.get(c.name, {}) or got[c.name][n]]
+    return not lack, ("every arc of every logic cell at every corner" if not lack else f"not driven: {', '.join(lack[:8])}"
                       + (f" and {len(lack) - 8} more" if len(lack) > 8 else "")), run.where.get("tests", "-")
 
 

@@ -320,6 +320,26 @@ class SimRules:
 SIM = SimRules()
 
 
+# Liberty gates, stated once.
+@dataclass(frozen=True)
+class LibertyRules:
+    # driven check: every arc's delay, driven by a library cell at off-grid slews and loads, within
+    # this fraction of the table's interpolation, either way
+    driven_max_error: float = 0.10
+    # committed Liberty against regenerated Liberty: |a - b| <= regen_rel x max(|a|, |b|) + regen_abs
+    # x (the largest |value| of the same statement). Stated before any comparison was run. Both
+    # sides come from the same netlists and decks, so only the simulator's arithmetic can differ
+    # (another CPU or libm moves the adaptive time steps); with reltol 1e-3 and the time step held
+    # to window / 400, a measured crossing moves by well under 1%; regen_abs covers entries near
+    # zero (a falling edge's internal energy, leakage of a nearly off state).
+    regen_rel: float = 0.01
+    regen_abs: float = 0.001
+    digits: int = 6                 # significant digits of every number a Liberty file writes
+
+
+LIBERTY = LibertyRules()
+
+
 # Views (LEF, Verilog, datasheets).
 LEF_ROUTING_LAYERS = ("li1", "met1")   # layers a macro's pins and OBS are written on
 BIAS_PIN_USE = "POWER"                 # LEF USE of the STSCL bias pins VBN / VBP (special nets; see views/lef.py)

@@ -274,13 +274,18 @@ def test_knobs_and_arcs_rows_list_what_the_run_lacks():
     run.measures = {"sizing.knobs.stscl.unit": ["load_l", "load_w"], "sizing.knobs.stsclx": ["pair_w"]}
     v = _one("toy.knobs", run)
     assert not v.met and v.measured.endswith("not pair_w"), "another style's key does not count"
-    driven = {c.name: [n for n, s in library.CELLS.items() if s.kind == "logic" and s.style == c.style]
+    # per corner, per cell driven, the arcs of its function that were not
+    driven = {c.name: {n: [] for n, s in library.CELLS.items() if s.kind == "logic" and s.style == c.style}
               for st in ("cmos", "stscl") for c in corners(st)}
     run.measures = {"liberty.driven": driven}
     assert _one("toy.arcs", run).met
-    driven["tt_025C_1v80"].remove("acscl_cmos__inv_1")
+    driven["ss_100C_1v60"]["acscl_cmos__aoi21_1"] = ["B1->Y"]
     v = _one("toy.arcs", run)
-    assert not v.met and "acscl_cmos__inv_1@tt_025C_1v80" in v.measured
+    assert not v.met and "acscl_cmos__aoi21_1@ss_100C_1v60 (B1->Y)" in v.measured, "one arc not driven"
+    driven["ss_100C_1v60"]["acscl_cmos__aoi21_1"] = []
+    del driven["tt_025C_1v80"]["acscl_cmos__inv_1"]
+    v = _one("toy.arcs", run)
+    assert not v.met and "acscl_cmos__inv_1@tt_025C_1v80" in v.measured, "a cell not driven"
 
 
 def test_a_view_missing_for_a_cell_is_listed(tmp_path):

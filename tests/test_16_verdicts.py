@@ -9,7 +9,7 @@ import math
 import pytest
 
 from acscl import flow
-from acscl.tech import CORNERS, DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, SIM, corners
+from acscl.tech import CORNERS, DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, LIBERTY, SIM, corners
 from acscl.verify import verdicts as V
 from acscl.verify.verdicts import VerdictError
 
@@ -704,3 +704,184 @@ def test_flow_check_records_a_drc_result_it_cannot_judge(tmp_path, drop):
     rec = flow.check(name, tmp_path, progress=lambda m: None, done=("netlist", "layout", "drc"))
     assert not rec["clean"] and rec["error"]["stage"] == "drc"
     assert rec["error"]["message"].startswith("array/klayout: no result" if drop else "context array: no result")
+
+
+# ------------------------------------------------------------------ Liberty: the driven check
+LIM = LIBERTY.driven_max_error
+DARCS = ["A->Y", "B->Y"]
+
+
+def driven_rows(errors: dict | None = None) -> list[dict]:
+    """Two arcs x two cases x both delay tables, the table 3% above the simulation but where
+    errors ((arc, table) -> relative error) says otherwise."""
+    errors = errors or {}
+    return [{"arc": a, "table": t, "case": c, "sim": 1e-10 * (1 + c),
+             "lib": 1e-10 * (1 + c) * (1 + errors.get((a, t), 0.03))} for a in DARCS for t in V.DELAYS for c in (0, 1)]
+
+
+@pytest.mark.gate("liberty.driven", "inside")
+@pytest.mark.parametrize("err", [LIM * (1 - EPS), -LIM * (1 - EPS)])
+def test_liberty_driven_just_inside_the_limit_passes(err):
+    ok, bad, worst = V.liberty_driven(CELL, "c", DARCS, driven_rows({(a, t): err for a in DARCS for t in V.DELAYS}))
+    assert ok and not bad and worst == pytest.approx(abs(err))
+
+
+@pytest.mark.parametrize("side, table", [gate("liberty.driven", f"past:{s}:{t}", s, t, id=f"{s}-{t}")
+                                         for s in ("slow", "fast") for t in V.DELAYS])
+def test_liberty_driven_one_step_past_fails(side, table):
+    err = LIM * (1 + EPS) * (1 if side == "slow" else -1)
+    ok, bad, _ = V.liberty_driven(CELL, "c", DARCS, driven_rows({(a, table): err for a in DARCS}))
+    assert not ok and len(bad) == 4 and all(table in b and side in b for b in bad), bad
+
+
+@pytest.mark.parametrize("side, table", [gate("liberty.driven", f"single:{s}:{t}", s, t, id=f"{s}-{t}")
+                                         for s in ("slow", "fast") for t in V.DELAYS])
+def test_liberty_driven_one_arc_past_fails_alone(side, table):
+    rows = driven_rows()
+    rows[[k for k, r in enumerate(rows) if r["arc"] == "B->Y" and r["table"] == table][1]]["lib"] *= \
+        (1 + LIM * (1 + EPS) * (1 if side == "slow" else -1)) / 1.03
+    ok, bad, _ = V.liberty_driven(CELL, "c", DARCS, rows)
+    assert not ok and bad == [bad[0]] and bad[0].startswith(f"B->Y {table} case 1: the table {side}"), bad
+
+
+@pytest.mark.gate("liberty.driven", "garbled:no table is a failure")
+def test_liberty_driven_missing_table_fails():
+    rows = driven_rows()
+    rows[0]["lib"] = None
+    ok, bad, _ = V.liberty_driven(CELL, "c", DARCS, rows)
+    assert not ok and bad == ["A->Y cell_rise: no table"]
+
+
+@pytest.mark.parametrize("mutate, what", [
+    gate("liberty.driven", "garbled", lambda r: r[0].update(sim=math.nan), "A->Y/cell_rise/sim", id="sim-nan"),
+    gate("liberty.driven", "garbled", lambda r: r[0].update(sim=0.0), "A->Y/cell_rise/sim", id="sim-zero"),
+    gate("liberty.driven", "garbled", lambda r: r[0].update(lib="1e-10"), "A->Y/cell_rise/lib", id="lib-text"),
+    gate("liberty.driven", "garbled", lambda r: r[0].update(table="rise_transition"), "A->Y/table", id="not-a-delay"),
+    gate("liberty.driven", "garbled", lambda r: r[0].update(arc="C->Y"), "driven row 0/arc", id="foreign-arc"),
+    gate("liberty.driven", "garbled", lambda r: r.__setitem__(slice(None), [x for x in r if x["arc"] != "B->Y"]),
+         "c/B->Y", id="arc-unmeasured"),
+    gate("liberty.driven", "garbled", lambda r: r.clear(), "c/driven", id="no-rows")])
+def test_liberty_driven_garbled_input_stops(mutate, what):
+    rows = driven_rows()
+    mutate(rows)
+    raises_naming("liberty", what, V.liberty_driven, CELL, "c", DARCS, rows)
+
+
+# ------------------------------------------------------------------ Liberty: pin limits
+def limit_items(values: dict | None = None) -> list[dict]:
+    """Three pins, each with its limit equal to its table end but where values (pin, attr) -> v
+    says otherwise."""
+    values = values or {}
+    items = [("A", "max_transition", 0.8), ("B", "max_transition", 0.8), ("Y", "max_capacitance", 0.04),
+             ("Z", "max_capacitance", 0.04)]
+    return [{"pin": p, "attr": a, "value": values.get((p, a), e), "end": e} for p, a, e in items]
+
+
+HALF_ULP = 0.5 * 10 ** (1 - LIBERTY.digits)
+
+
+@pytest.mark.gate("liberty.limits", "inside")
+@pytest.mark.parametrize("f", [1 + HALF_ULP * (1 - EPS), 1 - HALF_ULP * (1 - EPS), 1.0])
+def test_liberty_limits_equal_to_the_written_digits_pass(f):
+    assert V.liberty_limits(CELL, "c", limit_items({("A", "max_transition"): 0.8 * f, ("Y", "max_capacitance"): 0.04 * f})) == (True, [])
+
+
+@pytest.mark.parametrize("side, attr", [gate("liberty.limits", f"past:{s}:{a}", s, a, id=f"{s}-{a}")
+                                        for s in ("above", "below") for a in ("max_transition", "max_capacitance")])
+def test_liberty_limits_one_step_past_fail(side, attr):
+    f = 1 + HALF_ULP * (1 + 1e-2) * (1 if side == "above" else -1)
+    pins = ("A", "B") if attr == "max_transition" else ("Y", "Z")
+    ends = {"max_transition": 0.8, "max_capacitance": 0.04}
+    ok, bad = V.liberty_limits(CELL, "c", limit_items({(p, attr): ends[attr] * f for p in pins}))
+    assert not ok and len(bad) == 2 and all(attr in b and side in b for b in bad), bad
+
+
+@pytest.mark.parametrize("side, attr", [gate("liberty.limits", f"single:{s}:{a}", s, a, id=f"{s}-{a}")
+                                        for s in ("above", "below") for a in ("max_transition", "max_capacitance")])
+def test_liberty_limits_one_pin_past_fails_alone(side, attr):
+    pin, end = ("B", 0.8) if attr == "max_transition" else ("Z", 0.04)
+    ok, bad = V.liberty_limits(CELL, "c", limit_items({(pin, attr): end * (1.5 if side == "above" else 0.5)}))
+    assert not ok and len(bad) == 1 and bad[0].startswith(f"{pin}: {attr}") and side in bad[0], bad
+
+
+@pytest.mark.parametrize("mutate, what", [
+    gate("liberty.limits", "garbled", lambda r: r[0].update(value=None), "A/max_transition", id="no-value"),
+    gate("liberty.limits", "garbled", lambda r: r[0].update(value="0.8"), "A/max_transition", id="text"),
+    gate("liberty.limits", "garbled", lambda r: r[2].update(end=math.nan), "Y/max_capacitance table end", id="end-nan"),
+    gate("liberty.limits", "garbled", lambda r: r[0].update(attr="max_fanout"), "c/A", id="not-a-limit"),
+    gate("liberty.limits", "garbled", lambda r: r.clear(), "c/limits", id="no-pins")])
+def test_liberty_limits_garbled_input_stops(mutate, what):
+    items = limit_items()
+    mutate(items)
+    raises_naming("liberty", what, V.liberty_limits, CELL, "c", items)
+
+
+# ------------------------------------------------------------------ Liberty: the CMOS leakage rule
+STATES = [2e-4, 8e-6, 6e-5, 1.2e-5]
+
+
+@pytest.mark.gate("liberty.leakage", "inside")
+def test_liberty_leakage_the_mean_passes():
+    ok, d = V.liberty_leakage(CELL, "c", sum(STATES) / len(STATES), STATES)
+    assert ok and d == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("side", [gate("liberty.leakage", f"past:{s}", s, id=s) for s in ("high", "low")])
+def test_liberty_leakage_one_step_past_the_written_digits_fails(side):
+    mean = spread = sum(STATES) / len(STATES)   # every state positive: their mean size is their mean
+    # where |v - mean| equals half a unit of the sixth digit of the larger and of the spread
+    edge = (mean + HALF_ULP * spread) / (1 - HALF_ULP) if side == "high" else mean - HALF_ULP * (mean + spread)
+    for f, ok in ((1 - EPS, True), (1 + EPS, False)):
+        v = mean + (edge - mean) * f
+        assert V.liberty_leakage(CELL, "c", v, STATES)[0] is ok, (side, f)
+
+
+@pytest.mark.parametrize("order", [gate("liberty.leakage", "worst:ascending", "ascending"),
+                                   gate("liberty.leakage", "worst:descending", "descending")])
+def test_liberty_leakage_is_the_mean_not_the_least_or_greatest_in_either_order(order):
+    states = sorted(STATES, reverse=order == "descending")
+    assert V.liberty_leakage(CELL, "c", sum(STATES) / 4, states)[0]
+    assert not V.liberty_leakage(CELL, "c", min(STATES), states)[0]
+    assert not V.liberty_leakage(CELL, "c", max(STATES), states)[0]
+
+
+@pytest.mark.parametrize("value, states, what", [
+    gate("liberty.leakage", "garbled", None, STATES, "c/cell_leakage_power", id="no-value"),
+    gate("liberty.leakage", "garbled", 1e-4, [], "c/leakage_power", id="no-states"),
+    gate("liberty.leakage", "garbled", 1e-4, None, "c/leakage_power", id="states-none"),
+    gate("liberty.leakage", "garbled", 1e-4, [1e-4, "x"], "c/leakage_power 1", id="state-text")])
+def test_liberty_leakage_garbled_input_stops(value, states, what):
+    raises_naming("liberty", what, V.liberty_leakage, CELL, "c", value, states)
+
+
+# ------------------------------------------------------------------ Liberty: timing senses
+SENSES = {"A->Y": ("negative_unate", "negative_unate"), "B->Y": ("negative_unate", "negative_unate"),
+          "S->Z": ("non_unate", "non_unate")}
+
+
+@pytest.mark.gate("liberty.sense", "inside")
+def test_liberty_sense_equal_passes():
+    assert V.liberty_sense(CELL, "c", SENSES) == (True, [])
+
+
+@pytest.mark.gate("liberty.sense", "past:wrong")
+def test_liberty_sense_every_arc_flipped_fails():
+    flipped = {a: ({"negative_unate": "positive_unate"}.get(w, "negative_unate"), f) for a, (w, f) in SENSES.items()}
+    ok, bad = V.liberty_sense(CELL, "c", flipped)
+    assert not ok and len(bad) == 3
+
+
+@pytest.mark.gate("liberty.sense", "single:wrong")
+def test_liberty_sense_one_arc_wrong_fails_alone():
+    ok, bad = V.liberty_sense(CELL, "c", {**SENSES, "B->Y": ("positive_unate", "negative_unate")})
+    assert not ok and bad == ["B->Y: timing_sense positive_unate, the function gives negative_unate"]
+
+
+@pytest.mark.parametrize("arcs, what", [
+    gate("liberty.sense", "garbled", {**SENSES, "A->Y": ("negative", "negative_unate")}, "A->Y/written", id="bad-word"),
+    gate("liberty.sense", "garbled", {**SENSES, "A->Y": ("negative_unate", None)}, "A->Y/from the function",
+         id="no-function"),
+    gate("liberty.sense", "garbled", {**SENSES, "A->Y": "negative_unate"}, "c/A->Y", id="not-a-pair"),
+    gate("liberty.sense", "garbled", {}, "c/senses", id="empty")])
+def test_liberty_sense_garbled_input_stops(arcs, what):
+    raises_naming("liberty", what, V.liberty_sense, CELL, "c", arcs)

@@ -7,6 +7,7 @@ from __future__ import annotations
 import json
 import os
 import re
+import statistics
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -99,7 +100,8 @@ def data(results: dict, build_dir: Path) -> dict:
                 b = rk["arcs"].get((pin, fo), {})
                 row = {"pin": pin, "fo": fo,
                        "cin": [_avg(a.get("cin_rise"), a.get("cin_fall")), _avg(b.get("cin_rise"), b.get("cin_fall"))]}
-                for key in ("tp_LH", "tp_HL", "slew_rise", "slew_fall", "energy_out_rise", "energy_out_fall"):
+                for key in ("tp_LH", "tp_HL", "slew_rise", "slew_fall", "energy_out_rise", "energy_out_fall",
+                            "state_LH", "state_HL"):
                     row[key] = [a.get(key), b.get(key)]
                 arcs.append(row)
             corners[c.name] = {"vdd": c.vdd, "temp": c.temp, "arcs": arcs, "leakage_w": [ro["leakage_w"], rk["leakage_w"]]}
@@ -130,7 +132,11 @@ def report(results: dict, build_dir: Path = BUILD) -> str:
          "Both sides extracted from GDS by the same Magic R+C flow, driven by the kit's extracted inv_1 "
          "and loading FO1 / FO4 of it. Delays 50%-50%, slews 10%-90%, energy: supply charge x VDD over "
          "one output transition, input capacitance: charge into the pin over an edge / VDD (Miller "
-         "included), leakage: averaged over all input states (gmin 1e-15 S). Ratio = ours / kit.", ""]
+         "included), leakage: averaged over all input states (gmin 1e-15 S). Ratio = ours / kit. Each "
+         "input is timed in every state of the other inputs that lets it through, on both sides alike: "
+         "each delay, with its edge's slew and energy, is the slowest state's (as our Liberty tables "
+         "hold it, and as a timer reads a table without conditions), Cin the largest over the states; "
+         "the slowest state of each edge is named under the table where an input has more than one.", ""]
     for o, k in PAIRS:
         w_ours = _width_um(o, build_dir)
         w_kit = kit_width(k)
@@ -160,9 +166,14 @@ def report(results: dict, build_dir: Path = BUILD) -> str:
                          f"{_f(b.get('energy_out_rise'), '', 1e15)}/{_f(b.get('energy_out_fall'), '', 1e15)} | "
                          f"{_f(cin_a, '', 1e15)} / {_f(cin_b, '', 1e15)} | {_ratio(a.get('tp_LH'), b.get('tp_LH'))} | "
                          f"{_ratio(a.get('tp_HL'), b.get('tp_HL'))} | {_ratio(e_a, e_b)} | {_ratio(cin_a, cin_b)} |")
+            slow = [f"{pin} FO{fo}: ours LH {a['state_LH']}, HL {a['state_HL']}; kit LH "
+                    f"{rk['arcs'].get((pin, fo), {}).get('state_LH', '-')}, HL {rk['arcs'].get((pin, fo), {}).get('state_HL', '-')}"
+                    for (pin, fo), a in sorted(ro["arcs"].items()) if a.get("states", 1) > 1]
+            if slow:
+                L += ["", "Slowest state of each edge: " + "; ".join(slow) + "."]
             L += ["", f"leakage: {_f(ro['leakage_w'], '', 1e12)} pW vs {_f(rk['leakage_w'], '', 1e12)} pW "
                       f"(ratio {_ratio(ro['leakage_w'], rk['leakage_w'])})", ""]
-    L += ["## Where we lose, and why", "", WHY, ""]
+    L += ["## Where we lose, and why", "", WHY.format(**_why_figures(data(results, build_dir))), ""]
     return "\n".join(L)
 
 
@@ -178,10 +189,29 @@ WHY = """- Width: every signal pin must cover two site/track crossings where an 
   spots that give a router one crossing.
 - Area: our row is 4.08 um tall (12 tracks) against the kit's 2.72 um, so equal sites cost 1.5x
   the area; the taller row buys wider devices and a met1 track pair for the STSCL bias nets.
-- Same device sizes as the kit (nfet 0.65, pfet_01v8_hvt 1.0 per finger), so drive is close and
-  most arcs land within 0.8-1.15 of the kit; input capacitance is 3-18% higher from the longer
-  gate lines and poly-contact bars of the taller cell.
-- oai21 B1 is the clear loss (tpLH up to 1.7x at 0.4 V, 1.2-1.4x in energy at 1.8 V): B1's PMOS
-  sits in series with the parallel A1/A2 pair and our ordering puts it at the end of the shared
-  diffusion with the internal node joined over the channel, which adds capacitance to the node
-  that must charge. Not yet fixed: the ordering search does not score the internal node's load."""
+- Same device sizes as the kit (nfet 0.65, pfet_01v8_hvt 1.0 per finger), so drive is close: over
+  every arc, edge, fanout and corner above, the median delay ratio is {median:.2f} and {within:.0%} of
+  them land within 0.8-1.15 of the kit; input capacitance is {cin_lo:.2f}-{cin_hi:.2f} of the kit's.
+- oai21 B1 is the clear loss (tpHL {oai_hl_lo:.2f}-{oai_hl_hi:.2f}x the kit's over corners and
+  fanouts, the most at 0.4 V): B1's device sits in series with the parallel A1/A2 pair and our
+  ordering puts it at the end of the shared diffusion with the internal node joined over the
+  channel, which adds capacitance to the node that must switch. Not yet fixed: the ordering search
+  does not score the internal node's load."""
+
+
+def _why_figures(d: dict) -> dict:
+    """The numbers the prose above quotes, from this run's data."""
+    tp, cin, oai = [], [], []
+    for p in d["pairs"]:
+        for v in p["corners"].values():
+            for a in v["arcs"]:
+                for k in ("tp_LH", "tp_HL"):
+                    o, kit = a[k]
+                    if o and kit:
+                        tp.append(o / kit)
+                        if p["ours"] == "acscl_cmos__oai21_1" and a["pin"] == "B1" and k == "tp_HL":
+                            oai.append(o / kit)
+                if a["cin"][0] and a["cin"][1]:
+                    cin.append(a["cin"][0] / a["cin"][1])
+    return {"median": statistics.median(tp), "within": sum(0.8 <= r <= 1.15 for r in tp) / len(tp),
+            "cin_lo": min(cin), "cin_hi": max(cin), "oai_hl_lo": min(oai), "oai_hl_hi": max(oai)}

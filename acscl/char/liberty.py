@@ -11,6 +11,7 @@ import itertools
 import json
 import os
 import re
+import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -20,7 +21,7 @@ import numpy as np
 from .. import cells as library
 from ..flow import BUILD, cell_dir, check, run_stage, sim_required
 from ..spec import CellSpec
-from ..tech import CORNERS, TEMPLATE as T, Corner, corners
+from ..tech import CORNERS, LIBERTY, TEMPLATE as T, Corner, corners
 from ..verilog import expected, logical_inputs, vectors
 from .nldm import (LEAD, LEVELS, STEPS, Arc, Bench, Driver, Pin, deck, interpolate, leakage, loop_deck, measure,
                    run_loop, run_raw, shape_of)
@@ -58,7 +59,7 @@ AXES = {
               "settle_taus": 10.0, "shape_load": 2, "shape_step": 0.05, "pair_driver": "acscl_scl__buf_1"},
 }
 UNITS = {"time": 1e-9, "cap": 1e-12, "leak": 1e-9, "energy": 1e-12}   # ns, pF, nW, pJ
-DIGITS = 6                 # significant digits of every number written
+DIGITS = LIBERTY.digits    # significant digits of every number written
 CHECK = {
     # off-grid points of the accuracy check: between these grid indices (geometric midpoints)
     "offgrid_cells": [(0, 0), (1, 2), (2, 1), (3, 3)],
@@ -66,15 +67,9 @@ CHECK = {
     # between these two load indices of the driver's own axis and of the cell's axis, from a
     # light driver on a light cell to a heavy driver on a light cell
     "driven": [((0, 1), (0, 1)), ((1, 2), (2, 3)), ((0, 1), (3, 4)), ((3, 4), (1, 2))],
-    "max_error": 0.10,     # a table's interpolation within 10% of the direct simulation
 }
-# Committed Liberty against regenerated Liberty: |a - b| <= REL x max(|a|, |b|) + ABS x (the
-# largest |value| of the same table or attribute group). Stated before any comparison was run.
-# Why: both sides come from the same netlists and decks, so only the simulator's arithmetic can
-# differ (another CPU or libm moves the adaptive time steps); with reltol 1e-3 and the time
-# step held to window / 400, a measured crossing moves by well under 1%; ABS covers entries
-# near zero (a falling edge's internal energy, leakage of a nearly off state).
-REGEN_TOLERANCE = {"rel": 0.01, "abs": 0.001}
+# Committed Liberty against regenerated Liberty: within tech.LIBERTY.regen_rel and regen_abs.
+REGEN_TOLERANCE = {"rel": LIBERTY.regen_rel, "abs": LIBERTY.regen_abs}
 STYLE_PREFIX = {"cmos": "acscl_cmos", "stscl": "acscl_scl"}
 UNTIMED_KINDS = ("tap", "fill", "decap", "spacer", "bias")
 
@@ -132,8 +127,18 @@ def sense(pin: str, out: str, rows) -> str:
     return "non_unate" if ups and downs else "negative_unate" if downs else "positive_unate"
 
 
+def state_sense(pin: str, out: str, side: dict, rows) -> str:
+    """positive_unate or negative_unate of the output in `pin` with the others held at `side`."""
+    tab = {tuple(sorted(v.items())): o[out] for v, o in rows}
+    lo, hi = (tab[tuple(sorted({**side, pin: x}.items()))] for x in (0, 1))
+    return "positive_unate" if (lo, hi) == ("0", "1") else "negative_unate"
+
+
 def arcs(spec: CellSpec, rows) -> list[Arc]:
-    """One arc per logical input, with the first values of the others that let it through."""
+    """Every sensitizing state of every logical input: an arc per input and per values of the
+    others that let it through (aoi22's A1 has three: A2 = 1 with B1 B2 = 00, 01 or 10). Where
+    the others set the strength of the stack that drives the output, the states differ in
+    delay; the tables keep the slowest (slowest())."""
     out = spec.outputs[0]
     res = []
     for pin in logical_inputs(spec):
@@ -143,8 +148,21 @@ def arcs(spec: CellSpec, rows) -> list[Arc]:
             flip = next(oo for vv, oo in rows if vv == {**v, pin: 1})
             if flip[out] != o[out]:
                 res.append(Arc(pin, {p: x for p, x in v.items() if p != pin}))
-                break
     return res
+
+
+def state(arc: Arc) -> str:
+    """An arc's sensitizing state as a Liberty `when` expression ('' for a one-input cell)."""
+    return _when(arc.side)
+
+
+def slowest(cands: list[dict]) -> dict:
+    """Of one grid point's measurements of an arc's output edge, one per sensitizing state
+    ({'state', 'delay', ...}), the slowest: the largest delay; its transition and energy go into
+    the tables with it, so a timer reading the tables without conditions is never optimistic."""
+    if not cands:
+        raise ValueError("slowest: no state measured")
+    return max(cands, key=lambda m: m["delay"])
 
 
 def pins(spec: CellSpec, corner: Corner) -> dict[str, Pin]:
@@ -221,26 +239,31 @@ def _ramp(shape: list | None) -> float:
 MODES = ("table", "offgrid", "driven", "shape")
 
 
-def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | None = None) -> tuple[Bench, dict]:
-    """table: every arc at every grid point, and the leakage states. offgrid: every arc at
-    CHECK's points between grid points and at CHECK's points driven by a library cell. driven:
-    the first arc at those driven points only. shape: every arc driven by a library cell at the
-    middle of the cell's load axis, to record the edges its pins see (driver_shapes); table and
+def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | None = None,
+          pins_: list[str] | None = None) -> tuple[Bench, dict]:
+    """table: every arc (each sensitizing state of each input) at every grid point, and the
+    leakage states. offgrid: every arc at CHECK's points between grid points and at CHECK's
+    points driven by a library cell. driven: every arc at those driven points only. shape: each
+    input in its first state driven by a library cell at the middle of the cell's load axis, to
+    record the edges its pins see (driver_shapes); table and
     offgrid points drive the inputs with those edges (`shapes`: pin -> shape), other pins with
-    ramps."""
+    ramps. pins_: only these inputs' arcs (a table job's share: pin_groups); the leakage states
+    go with the share that holds the first input."""
     spec = library.get(name)
     rc = _rc(name, build_dir)
     rows = truth(spec, cell_dir(name, build_dir))
     shapes = shapes or {}
     slews, loads, window, tau = axes(spec, corner, build_dir, max([_ramp(v) for v in shapes.values()] + [_ramp(None)]))
-    driver, pts, arcs_ = None, [], arcs(spec, rows)
+    driver, pts, arcs_ = None, [], [a for a in arcs(spec, rows) if pins_ is None or a.pin in pins_]
+    ins = logical_inputs(spec)
+    leaks = mode == "table" and spec.style == "cmos" and (pins_ is None or not ins or ins[0] in pins_)
     if mode == "table":
         pts = [(s, c, None) for s in slews for c in loads] if arcs_ else []
     else:
         if mode == "offgrid":
             pts = [(_geo(slews[i], slews[i + 1]), _geo(loads[j], loads[j + 1]), None) for i, j in CHECK["offgrid_cells"]]
-        elif mode == "driven":
-            arcs_ = arcs_[:1]
+        elif mode == "shape":   # a pin's driver edges: one recording per load, from its first state
+            arcs_ = [a for k, a in enumerate(arcs_) if a.pin not in {b.pin for b in arcs_[:k]}]
         driver, dloads, dslew, dwin = driver_for(spec, corner, build_dir)
         if mode == "shape":   # a converter's edges at every load of the driver's axis, else at one
             pick = dloads if _converter(spec) else [dloads[AXES["stscl"]["shape_load"]]]
@@ -253,7 +276,7 @@ def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | 
     for p, v in shapes.items():
         ps[p].shape = v
     b = Bench(spec, corner, rc, preamble(corner), arcs_, ps, pts, window,
-              leak_states=[v for v, _ in rows] if mode == "table" and spec.style == "cmos" else [],
+              leak_states=[v for v, _ in rows] if leaks else [],
               driver=driver, probes=["v(VBN)", "v(VBP)"] if spec.style == "stscl" else [])
     return b, {"cell": name, "corner": corner.name, "slews": slews, "loads": loads, "tau": tau}
 
@@ -304,16 +327,21 @@ def _converter(spec: CellSpec) -> bool:
 
 
 def characterize(names: list[str] | str, corner_name: str, build_dir: str, mode: str = "table",
-                 cwd: str | None = None) -> list[dict]:
-    """The named cells at one corner in one ngspice run; a result per cell."""
+                 cwd: str | None = None, pins_: list[str] | None = None, shapes: dict | None = None) -> list[dict]:
+    """The named cells at one corner in one ngspice run; a result per cell. A table job takes
+    one cell, and may take a share of its inputs (pins_) and the driver edges recorded once for
+    the cell (shapes: driver_shapes' result)."""
     t0 = time.time()
     names = [names] if isinstance(names, str) else list(names)
     corner = CORNERS[corner_name]
     build_dir = Path(build_dir)
     tag = f"{mode}_{corner.name}"
-    shapes = {n: driver_shapes(n, corner, build_dir, (Path(cwd) if cwd else cell_dir(n, build_dir) / "liberty" / tag) / "shape")
-              if mode in ("table", "offgrid") else {} for n in names}
-    made = [bench(n, corner, build_dir, mode, shapes[n]) for n in names]
+    if shapes is not None:
+        shapes = {names[0]: shapes}
+    else:
+        shapes = {n: driver_shapes(n, corner, build_dir, (Path(cwd) if cwd else cell_dir(n, build_dir) / "liberty" / tag) / "shape")
+                  if mode in ("table", "offgrid") else {} for n in names}
+    made = [bench(n, corner, build_dir, mode, shapes[n], pins_) for n in names]
     if mode == "table":   # one cell: a loop of small transients (nldm.loop_deck)
         (b, meta), = made
         text, plan = loop_deck(b, tag)
@@ -342,40 +370,64 @@ def characterize(names: list[str] | str, corner_name: str, build_dir: str, mode:
 
 # ------------------------------------------------------------------ from measurements to tables
 def tables(spec: CellSpec, corner: Corner, res: dict, rows) -> dict:
-    """{'arcs': {(pin, out): {'sense', table name: 2-D list}}, 'cap': {pin: (rise, fall)}, ...}"""
+    """{'arcs': {(pin, out): {'sense', table name: 2-D list, 'states': {state: that state's
+    tables}}}, 'cap': {pin: (rise, fall)}}. Per grid point and output edge the tables take the
+    slowest sensitizing state's delay, transition and energy (slowest()); the input capacitance
+    is the largest over the states (Miller depends on the state; the larger one loads the driver
+    more)."""
     ns, nl = len(res["slews"]), len(res["loads"])
-    by = {(c["arc"].pin, c["slew"], c["load"]): c for c in res["copies"]}
+    by = {(c["arc"].pin, state(c["arc"]), c["slew"], c["load"]): c for c in res["copies"]}
+    states = {}
+    for c in res["copies"]:
+        states.setdefault(c["arc"].pin, {})[state(c["arc"])] = c["arc"]
     out = {"arcs": {}, "cap": {}}
     vdd = corner.vdd
-    for arc in {c["arc"].pin: c["arc"] for c in res["copies"]}.values():
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    for pin, arcs_ in states.items():
         for o in spec.outputs:
-            tab = {k: [[None] * nl for _ in range(ns)] for k in
-                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+            tab = {k: [[None] * nl for _ in range(ns)] for k in names}
+            per = {st: {k: [[None] * nl for _ in range(ns)] for k in names} for st in arcs_}
             for i, s in enumerate(res["slews"]):
                 for j, c in enumerate(res["loads"]):
-                    cp = by[(arc.pin, s, c)]
-                    for edge in ("rise", "fall"):
-                        m = cp[edge].get(o)
-                        if m is None:
+                    cands = {"rise": [], "fall": []}
+                    for st in arcs_:
+                        cp = by[(pin, st, s, c)]
+                        for edge in ("rise", "fall"):
+                            m = cp[edge].get(o)
+                            if m is None:
+                                continue
+                            # internal energy: supply energy over the edge less what the load
+                            # takes (C_L VDD^2 on a rising output, nothing on a falling one)
+                            e = cp[edge]["energy"] - (c * vdd * vdd if m["dir"] == "rise" else 0.0)
+                            cands[m["dir"]].append({"state": st, "delay": m["delay"], "slew": m["slew"], "energy": e})
+                            for k, v in ((f"cell_{m['dir']}", m["delay"] / UNITS["time"]),
+                                         (f"{m['dir']}_transition", m["slew"] / UNITS["time"]),
+                                         (f"{m['dir']}_power", e / UNITS["energy"])):
+                                per[st][k][i][j] = v
+                    for dr, cs in cands.items():
+                        if not cs:
                             continue
-                        dr = m["dir"]
-                        tab[f"cell_{dr}"][i][j] = m["delay"] / UNITS["time"]
-                        tab[f"{dr}_transition"][i][j] = m["slew"] / UNITS["time"]
-                        # internal energy: supply energy over the edge less what the load takes
-                        # (C_L VDD^2 on a rising output, nothing on a falling one)
-                        e = cp[edge]["energy"] - (c * vdd * vdd if dr == "rise" else 0.0)
-                        tab[f"{dr}_power"][i][j] = e / UNITS["energy"]
+                        w = slowest(cs)
+                        tab[f"cell_{dr}"][i][j] = w["delay"] / UNITS["time"]
+                        tab[f"{dr}_transition"][i][j] = w["slew"] / UNITS["time"]
+                        tab[f"{dr}_power"][i][j] = w["energy"] / UNITS["energy"]
             missing = [k for k, v in tab.items() if not k.endswith("power") and any(x is None for r in v for x in r)]
             if missing:
-                raise RuntimeError(f"{spec.name} {corner.name}: {arc.pin}->{o}: no measurement for {', '.join(missing)}")
+                raise RuntimeError(f"{spec.name} {corner.name}: {pin}->{o}: no measurement for {', '.join(missing)}")
             if spec.style == "stscl":
                 tab = {k: v for k, v in tab.items() if not k.endswith("power")}
-            out["arcs"][(arc.pin, o)] = {"sense": sense(arc.pin, o, rows), **tab}
-        # input capacitance: the charge into the pin over an edge at the middle of both axes
-        cp = by[(arc.pin, res["slews"][ns // 2], res["loads"][nl // 2])]
-        for side, key in ((arc.pin, "q_in"), (f"{arc.pin}_N", "q_in_n")):
-            if key in cp["rise"]:
-                out["cap"][side] = tuple(cp[e][key] / cp[e]["in_swing"] / UNITS["cap"] for e in ("rise", "fall"))
+            if spec.style == "stscl":
+                per = {st: {k: v for k, v in t.items() if not k.endswith("power")} for st, t in per.items()}
+            out["arcs"][(pin, o)] = {"sense": sense(pin, o, rows), **tab,
+                                     "states": {st: {"sense": state_sense(pin, o, arcs_[st].side, rows), **t}
+                                                for st, t in per.items()}}
+        # input capacitance: the charge into the pin over an edge at the middle of both axes,
+        # the largest over the states
+        mid = [by[(pin, st, res["slews"][ns // 2], res["loads"][nl // 2])] for st in arcs_]
+        for side, key in ((pin, "q_in"), (f"{pin}_N", "q_in_n")):
+            if key in mid[0]["rise"]:
+                out["cap"][side] = tuple(max(cp[e][key] / cp[e]["in_swing"] for cp in mid) / UNITS["cap"]
+                                         for e in ("rise", "fall"))
     return out
 
 
@@ -400,6 +452,11 @@ def _when(state: dict) -> str:
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
+def _sdf_cond(state: dict) -> str:
+    """The state as an SDF condition, in the form the kit's own libraries write (A==1'b1 & B==1'b0)."""
+    return " & ".join(f"{p}==1'b{v}" for p, v in state.items())
+
+
 def cell_text(spec: CellSpec, corner: Corner, area: float, res: dict | None, rows) -> str:
     L = [f"  cell ({spec.name}) {{", f"    area : {_n(area)} ;"]
     if spec.kind in UNTIMED_KINDS:
@@ -411,6 +468,9 @@ def cell_text(spec: CellSpec, corner: Corner, area: float, res: dict | None, row
         L += [f"    pin ({p}) {{ direction : input ; }}" for p in spec.inputs]
         return "\n".join(L + ["  }", ""])
     tb = tables(spec, corner, res, rows) if res.get("copies") else {"arcs": {}, "cap": {}}
+    states_ = {}
+    for c in res.get("copies") or []:
+        states_.setdefault(c["arc"].pin, {})[state(c["arc"])] = c["arc"].side
     if spec.style == "cmos" and res["leakage"]:
         lk = res["leakage"]
         L.append(f"    cell_leakage_power : {_n(sum(lk) / len(lk) / UNITS['leak'])} ;")
@@ -434,10 +494,18 @@ def cell_text(spec: CellSpec, corner: Corner, area: float, res: dict | None, row
         for (pin, oo), t in tb["arcs"].items():
             if oo != o:
                 continue
-            L += ["      timing () {", f"        related_pin : \"{pin}\" ;", f"        timing_sense : {t['sense']} ;"]
-            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _table(k, "delay_template", res["slews"], res["loads"], t[k], "        ")
-            L.append("      }")
+            # the unconditional group holds the slowest state (what a timer uses without
+            # constants); an arc with several sensitizing states adds a group per state, which
+            # a timer takes where the other inputs are constant (OpenSTA: set_case_analysis)
+            groups = [([], t)]
+            if len(t["states"]) > 1:
+                groups += [([f"        when : \"{st}\" ;", f"        sdf_cond : \"{_sdf_cond(states_[pin][st])}\" ;"], ts)
+                           for st, ts in t["states"].items()]
+            for cond, g in groups:
+                L += ["      timing () {", f"        related_pin : \"{pin}\" ;", f"        timing_sense : {g['sense']} ;", *cond]
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    L += _table(k, "delay_template", res["slews"], res["loads"], g[k], "        ")
+                L.append("      }")
             if "rise_power" in t:
                 L += ["      internal_power () {", f"        related_pin : \"{pin}\" ;"]
                 for k in ("rise_power", "fall_power"):
@@ -453,8 +521,12 @@ HEAD_CMOS = """/* {lib}: acscl static CMOS cells, {corner} (sky130 '{process}' m
  * 50 % to 50 %, transitions 10-90 % of the rail. Internal energy: supply energy over one output
  * transition less C_L VDD^2 on a rising output (the switching energy, which the analysis tool adds
  * as 1/2 C VDD^2 per toggle). Pin capacitance: charge into the pin over an edge / VDD, at the middle
- * of both axes (Miller included). Leakage: supply current of each input state, gmin 1e-15 S.
- * Only cells clean through DRC, LVS and simulation are here.{skipped} Generated; do not edit. */
+ * of both axes (Miller included), the largest over the pin's sensitizing states. Arcs: every
+ * input is characterized in every state of the other inputs that lets it through (aoi22's A1:
+ * B1 B2 = 00, 01, 10); each table entry is the slowest state's at that point (its delay the
+ * largest; its transition and energy with it). Leakage: VDD x the VPWR current of each input
+ * state (leakage_power), gmin 1e-15 S; cell_leakage_power is their mean (every state equally likely).
+ * Every cell of the style, each clean through DRC, LVS and simulation. Generated; do not edit. */
 """
 HEAD_STSCL = """/* {lib}: acscl STSCL cells, {corner} (sky130 '{process}' models, {vdd} V, {temp} C), tail
  * current I_SS = {iss_na} nA, swing V_SW = {vsw} V. Bias VBN / VBP from ideal loops around replicas of the
@@ -475,28 +547,31 @@ HEAD_STSCL = """/* {lib}: acscl STSCL cells, {corner} (sky130 '{process}' models
  * output net: slews {slew_taus} x tau ({single_slew_taus} x tau where every input is full-swing:
  * fromcmos, driven by an inverter; {slew_taus} x the tau of {pair_driver}, the pairs' driver,
  * for tocmos, whose own output is an inverter's), loads {load_cself} x C_self.
- * Static power: VDD x the measured supply current (VDD I_SS for a gate), independent of state.
+ * Arcs: every input is characterized in every state of the other inputs that lets it through
+ * (ao22's A1: B1 B2 = 00, 01, 10; mux2's S: A0 A1 = 01, 10); each table entry is the slowest
+ * state's at that point (its delay the largest, its transition with it), and a pin's capacitance
+ * the largest over its states.
+ * Static power: VDD x the measured supply current (VDD I_SS for a gate), independent of state
+ * (the median over the characterized copies).
  * VBN and VBP are pg_pins (pg_type internal_power, voltage_map at the bias above): bias rails joined
  * by abutment and fed by a bias generator, not signals, so a timer neither times nor reports them.
- * Only cells clean through DRC, LVS and simulation are here.{skipped} Generated; do not edit. */
+ * Every cell of the style, each clean through DRC, LVS and simulation. Generated; do not edit. */
 """
 
 
-def library_text(corner: Corner, cells: list[tuple[CellSpec, float, dict | None, list]], skipped: list[str]) -> str:
-    sk = (f" Left out (not clean, or no characterization within the bench's limits):"
-          f" {', '.join(skipped)}." if skipped else "")
+def library_text(corner: Corner, cells: list[tuple[CellSpec, float, dict | None, list]]) -> str:
     lib = lib_name(corner)
     bias = next((r["bias"] for _, _, r, _ in cells if r and r.get("bias")), {})
     if corner.style == "cmos":
         head = HEAD_CMOS.format(lib=lib, corner=corner.name, process=corner.process, vdd=corner.vdd,
-                                temp=corner.temp, skipped=sk)
+                                temp=corner.temp)
     else:
         a = AXES["stscl"]
         head = HEAD_STSCL.format(lib=lib, corner=corner.name, process=corner.process, vdd=corner.vdd,
                                  temp=corner.temp, iss_na=round(corner.iss * 1e9), vsw=corner.vsw,
                                  vbn=_n(bias.get("VBN", 0.0)), vbp=_n(bias.get("VBP", 0.0)),
                                  slew_taus=a["slew_taus"], single_slew_taus=a["single_slew_taus"], load_cself=a["load_cself"],
-                                 pair_driver=a["pair_driver"], skipped=sk)
+                                 pair_driver=a["pair_driver"])
     vmap = {"VPWR": corner.vdd, "VGND": 0.0}
     vmap.update({"VPB": corner.vdd, "VNB": 0.0} if corner.style == "cmos" else {"VNB": 0.0, **bias})
     L = [head, f"library ({lib}) {{", "  delay_model : table_lookup ;", "  time_unit : \"1ns\" ;",
@@ -550,6 +625,74 @@ def _job(args):
         return {"cell": args[0], "error": str(e).splitlines()[0][:200]}
 
 
+def _shape_job(args):
+    name, corner, build_dir = args
+    try:
+        cwd = cell_dir(name, Path(build_dir)) / "liberty" / f"table_{corner}" / "shape"
+        return {"cell": name, "shapes": driver_shapes(name, CORNERS[corner], Path(build_dir), cwd)}
+    except (ToolError, RuntimeError) as e:
+        return {"cell": name, "error": str(e).splitlines()[0][:200]}
+
+
+# Arcs per table job: a run's time grows faster than its copies (ao22_1 at ss 10 nA: its 12 arcs
+# in one run 294 s on one core), so a cell's inputs are shared out over jobs of at most this many
+# arcs, an input's states kept together (pin_groups).
+ARCS_PER_RUN = 3
+
+
+def pin_groups(spec: CellSpec, rows) -> list[list[str]]:
+    """The cell's logical inputs in order, in shares of at most ARCS_PER_RUN arcs (an input with
+    more states than that is a share of its own); [[]] for a cell with no arcs."""
+    count = {}
+    for a in arcs(spec, rows):
+        count[a.pin] = count.get(a.pin, 0) + 1
+    groups: list[list[str]] = []
+    for p in logical_inputs(spec):
+        if p not in count:
+            continue
+        if groups and sum(count[q] for q in groups[-1]) + count[p] <= ARCS_PER_RUN:
+            groups[-1].append(p)
+        else:
+            groups.append([p])
+    return groups or [[]]
+
+
+def _merge(parts: list[dict]) -> dict:
+    """One cell's table jobs as one result: their copies and leakage together, their seconds and
+    time points summed."""
+    m = dict(parts[0])
+    m.update(copies=[c for p in parts for c in p["copies"]], leakage=[x for p in parts for x in p["leakage"]],
+             seconds=sum(p["seconds"] for p in parts), timepoints=sum(p["timepoints"] for p in parts))
+    return m
+
+
+def _table_jobs(names: list[str], c: Corner, build_dir: Path, ex) -> tuple[dict, dict]:
+    """Every named cell's tables at the corner: the driver edges once per STSCL cell, then its
+    input shares (pin_groups) as jobs of their own. Returns (results, failures) by cell."""
+    failed = {}
+    shapes = {nm: {} for nm in names}
+    stscl = [nm for nm in names if library.CELLS[nm].style == "stscl"]
+    for r in ex.map(_shape_job, [(nm, c.name, str(build_dir)) for nm in stscl]):
+        if "error" in r:
+            failed[r["cell"]] = f"driver edges: {r['error']}"
+        else:
+            shapes[r["cell"]] = r["shapes"]
+    jobs = []
+    for nm in names:
+        if nm in failed:
+            continue
+        d = cell_dir(nm, build_dir)
+        for k, g in enumerate(pin_groups(library.get(nm), truth(library.get(nm), d))):
+            jobs.append((nm, c.name, str(build_dir), "table", str(d / "liberty" / f"table_{c.name}_{k}"), g, shapes[nm]))
+    parts = {}
+    for r in ex.map(_job, jobs):
+        if "error" in r:
+            failed.setdefault(r["cell"], r["error"])
+        else:
+            parts.setdefault(r["cell"], []).append(r)
+    return {nm: _merge(p) for nm, p in parts.items() if nm not in failed}, failed
+
+
 def _style_names(style: str) -> list[str]:
     return [c.name for c in library.CELLS.values() if c.style == style]
 
@@ -557,54 +700,66 @@ def _style_names(style: str) -> list[str]:
 def generate(corner_names: list[str], build_dir: Path = BUILD, out: Path = Path("lib"), workers: int | None = None,
              offgrid: bool = False, progress=print, only: list[str] | None = None) -> dict:
     """Characterize every clean cell (or only those named) at the named corners and write
-    out/<lib>.lib as each corner finishes. A cell whose characterization fails (a tool error or
-    the bench's time limit) is left out of that file, and the file's header says why. Returns
-    {'paths', 'results', 'seconds' (wall per corner), 'failed', 'workers'}."""
+    out/<lib>.lib as each corner finishes, whole: a cell not clean, or whose characterization
+    fails (a tool error or the bench's time limit), leaves its corner's file unwritten. Returns
+    {'paths', 'results', 'seconds' (wall per corner), 'failed', 'workers', 'left_out' (each cell
+    left out, with its corner and why)}."""
     build_dir = Path(build_dir)
     cs = [CORNERS[c] for c in corner_names]
     styles = sorted({c.style for c in cs})
     names = [n for s in styles for n in _style_names(s) if only is None or n in only]
     clean = ensure(names, build_dir, progress)
     n = workers or len(os.sched_getaffinity(0))
-    results, paths, walls, failed = {}, [], {}, {}
+    results, paths, walls, failed, left_out = {}, [], {}, {}, []
     timed = {nm for nm in names if clean[nm] and library.CELLS[nm].kind in ("logic", "tie")}
     with ProcessPoolExecutor(max_workers=n) as ex:
         for c in cs:
             t0 = time.time()
-            jobs = [(nm, c.name, str(build_dir), "offgrid" if offgrid else "table") for nm in _style_names(c.style)
-                    if nm in timed and (library.CELLS[nm].kind == "logic" or not offgrid)]
-            for r in ex.map(_job, jobs):
-                if "error" in r:
-                    failed[(r["cell"], c.name)] = r["error"]
-                    progress(f"  {r['cell']} {c.name}: FAILED: {r['error']}")
-                else:
-                    results[(r["cell"], c.name)] = r
+            cells_ = [nm for nm in _style_names(c.style) if nm in timed and (library.CELLS[nm].kind == "logic" or not offgrid)]
+            if offgrid:
+                rs = list(ex.map(_job, [(nm, c.name, str(build_dir), "offgrid") for nm in cells_]))
+                got = {r["cell"]: r for r in rs if "error" not in r}
+                bad = {r["cell"]: r["error"] for r in rs if "error" in r}
+            else:
+                got, bad = _table_jobs(cells_, c, build_dir, ex)
+            for nm, e in bad.items():
+                failed[(nm, c.name)] = e
+                progress(f"  {nm} {c.name}: FAILED: {e}")
+            results.update({(nm, c.name): r for nm, r in got.items()})
             walls[c.name] = time.time() - t0
-            progress(f"  {c.name}: {len(jobs)} cells in {walls[c.name]:.1f} s")
+            progress(f"  {c.name}: {len(cells_)} cells in {walls[c.name]:.1f} s")
             if not offgrid:
-                paths.append(_write(c, build_dir, out, clean, results, failed))
-    return {"paths": paths, "results": results, "seconds": walls, "failed": failed, "workers": n}
+                p, missing = _write(c, build_dir, out, clean, results, failed)
+                paths += [p] if p else []
+                left_out += missing
+    return {"paths": paths, "results": results, "seconds": walls, "failed": failed, "workers": n, "left_out": left_out}
 
 
-def _write(c: Corner, build_dir: Path, out: Path, clean: dict, results: dict, failed: dict) -> Path:
-    cells, skipped = [], []
+def _write(c: Corner, build_dir: Path, out: Path, clean: dict, results: dict, failed: dict) -> tuple[Path | None, list[str]]:
+    """The corner's file, written whole or not at all: a cell not clean or not characterized
+    leaves the file unwritten. Returns its path (None if unwritten) and the cells left out, each
+    with the reason."""
+    cells, left = [], []
     for nm in _style_names(c.style):
         spec = library.get(nm)
         if nm not in clean:
             continue
         if not clean[nm] or (nm, c.name) in failed:
-            skipped.append(nm + ("" if clean[nm] else " (not clean)"))
+            left.append(f"{nm} at {c.name}: " + (f"characterization failed: {failed[(nm, c.name)]}" if clean[nm]
+                                                  else "not clean"))
             continue
         d = cell_dir(nm, build_dir)
         area = json.loads((d / "layout.json").read_text())["width_um"] * T.height
         rows = truth(spec, d) if spec.kind in ("logic", "tie") else []
         cells.append((spec, area, results.get((nm, c.name)), rows))
+    if left:
+        return None, left
     out.mkdir(parents=True, exist_ok=True)
     p = out / f"{lib_name(c)}.lib"
     tmp = p.with_suffix(".tmp")
-    tmp.write_text(library_text(c, cells, skipped))
+    tmp.write_text(library_text(c, cells))
     tmp.replace(p)
-    return p
+    return p, []
 
 
 def default_corners() -> list[str]:
@@ -613,13 +768,21 @@ def default_corners() -> list[str]:
 
 # ------------------------------------------------------------------ reading Liberty back
 def read_tables(lib_path: Path) -> dict:
-    """{(cell, pin, out): {table name: (index_1, index_2, values)}} from a Liberty file, in s and F."""
+    """{(cell, pin, out): {table name: (index_1, index_2, values)}} from a Liberty file's
+    unconditional timing groups, in s and F."""
+    return read_tables_text(Path(lib_path).read_text())
+
+
+def read_tables_text(text: str) -> dict:
+    """read_tables of a Liberty text."""
     from liberty.parser import parse_liberty
-    lib = parse_liberty(Path(lib_path).read_text())
+    lib = parse_liberty(text)
     out = {}
     for cell in lib.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for t in pin.get_groups("timing"):
+                if any(a.name == "when" for a in t.attributes):
+                    continue   # a state's own group: the unconditional one holds the arc (the slowest state)
                 rel = str(t["related_pin"]).strip('"')
                 d = {}
                 for g in t.groups:
@@ -631,28 +794,36 @@ def read_tables(lib_path: Path) -> dict:
 
 
 def offgrid_errors(res: dict, tabs: dict, driven: bool) -> list[dict]:
-    """Measured delay and transition at the check points beside the tables' interpolation. A
-    driven row's `case` is its place in CHECK['driven']."""
-    rows = []
+    """Measured delay and transition at the check points beside the tables' interpolation: per
+    arc (input -> output), point and output edge, the slowest sensitizing state's measurement
+    (the largest delay, its transition with it), as the tables hold the slowest state. A row
+    whose arc has no table in `tabs` has lib None. A driven row's `case` is its place in
+    CHECK['driven']."""
     cases = sorted({cp["point"] for cp in res["copies"] if cp["driven"]})
+    groups = {}
     for cp in res["copies"]:
         if cp["driven"] != driven:
             continue
         for edge in ("rise", "fall"):
             e = cp[edge]
             for o, m in e.items():
-                if not isinstance(m, dict):
-                    continue
-                t = tabs.get((res["cell"], cp["arc"].pin, o))
-                if t is None:
-                    continue
-                for kind, val in ((f"cell_{m['dir']}", m["delay"]), (f"{m['dir']}_transition", m["slew"])):
-                    i1, i2, v = t[kind]
-                    lib = interpolate(i1, i2, v, e["in_slew"], cp["load"])
-                    rows.append({"cell": res["cell"], "arc": f"{cp['arc'].pin}->{o}", "table": kind,
-                                 "slew": e["in_slew"], "load": cp["load"], "sim": val, "lib": lib,
-                                 "case": cases.index(cp["point"]) if driven else None,
-                                 "error": (lib - val) / val, "inside": bool(i1[0] <= e["in_slew"] <= i1[-1])})
+                if isinstance(m, dict):
+                    groups.setdefault((cp["arc"].pin, o, cp["point"], m["dir"]), []).append(
+                        {"state": state(cp["arc"]), "m": m, "in_slew": e["in_slew"], "load": cp["load"]})
+    rows = []
+    for (pin, o, point, dr), cands in groups.items():
+        w = max(cands, key=lambda x: x["m"]["delay"])
+        t = tabs.get((res["cell"], pin, o))
+        for kind, val in ((f"cell_{dr}", w["m"]["delay"]), (f"{dr}_transition", w["m"]["slew"])):
+            lib = inside = None
+            if t is not None and kind in t:
+                i1, i2, v = t[kind]
+                lib = interpolate(i1, i2, v, w["in_slew"], w["load"])
+                inside = bool(i1[0] <= w["in_slew"] <= i1[-1])
+            rows.append({"cell": res["cell"], "arc": f"{pin}->{o}", "table": kind, "state": w["state"],
+                         "slew": w["in_slew"], "load": w["load"], "sim": val, "lib": lib,
+                         "case": cases.index(point) if driven else None,
+                         "error": None if lib is None else (lib - val) / val, "inside": inside})
     return rows
 
 
@@ -796,7 +967,7 @@ def bench_char(corner_names: list[str], build_dir: Path = BUILD, out: Path = Pat
           "(the driver's extra load and the cell's load, each between two points of its own load axis): the "
           "slew index is the slew measured at the pin (a real waveform, not a ramp; for a pair, of its "
           "differential voltage). Errors in %, median / largest of |lib - sim| / sim; the check in the "
-          f"tests is the driven delay within {CHECK['max_error'] * 100:.0f}% at every case.", "",
+          f"tests is the driven delay within {LIBERTY.driven_max_error * 100:.0f}% at every case.", "",
           "| corner | ideal: delay | ideal: transition | driven: delay | driven: transition | driven slews outside the axis |",
           "|---|---|---|---|---|---|"]
     worst, by_case = [], []
@@ -841,7 +1012,11 @@ def cli(argv: list[str]) -> int:
     t0 = time.time()
     if verb == "liberty":
         r = generate(names, BUILD, Path("lib"))
-        print(f"acscl: wrote {', '.join(map(str, r['paths']))} in {time.time() - t0:.0f} s")
+        print(f"acscl: wrote {', '.join(map(str, r['paths'])) or 'no file'} in {time.time() - t0:.0f} s")
+        if r["left_out"]:
+            print("acscl: Liberty not written for a corner with a cell left out:\n  " + "\n  ".join(r["left_out"]),
+                  file=sys.stderr)
+            return 1
     else:
         print(f"acscl: wrote {bench_char(names, BUILD, Path('reports'))} in {time.time() - t0:.0f} s")
     return 0

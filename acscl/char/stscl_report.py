@@ -227,6 +227,13 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, co
          "from the same run; reported beside the delay, not a pass mark. Gain: largest "
          "|d(dV_out)/d(dV_in)| of a DC sweep about the crossing. Chain: 8 stages each loaded by FO3 "
          f"copies; the last one must show {SIM.stscl_min_swing:g} V_SW of the right alternation.", "",
+         "Each gate is measured through its first input (A, A0 or A1) in its first sensitizing state (the "
+         "other inputs at the lowest binary values that let it through), the same pin and state in every row "
+         "and corner, so rows compare like with like: the swing, gain and chain are set by the pair, the "
+         "tail and the loads, which every state shares, while the delay moves with the pin and the state "
+         "(the stack above the switching pair). The Liberty files time every input in every state and hold "
+         "the slowest; the delay, delay/tau and the PDP figures read from this report are the first "
+         "state's, not the slowest.", "",
          "| cell | corner | swing mV | floor mV | delay ns | tau ns | delay/tau | C_L fF | power nW | gain | chain mV | ok |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res:

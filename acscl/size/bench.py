@@ -9,8 +9,9 @@ capacitance counts). Ideal sources drive the drivers' inputs through time slots:
 - one slot per input vector, the output checked with the check flow's pass marks at the flow's
   moment (CMOS: beyond 10% / 90% of the rail a settle time after the edge; STSCL: |dV| >=
   0.8 V_SW of the model's sign at the end of the slot);
-- per input pin three slots: the other inputs at values that let the pin through, then the pin
-  rises, then falls. Delay: the cell input's 50% (STSCL: its differential zero crossing) to the
+- per input pin three slots: the other inputs at values that let the pin through (its first
+  sensitizing state: the score sets candidates of one cell against each other, so one fixed state
+  is a like-for-like yardstick; the Liberty holds the slowest state), then the pin rises, then falls. Delay: the cell input's 50% (STSCL: its differential zero crossing) to the
   output's, both edges. CMOS energy: the cell's supply charge over the slot times VDD. STSCL
   swing: the settled differential output at the end of each slot.
 STSCL bias: as in the check flow, the library's extracted replica-bias cell (I_REF = I_SS, VREF =

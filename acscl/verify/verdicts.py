@@ -10,7 +10,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from ..tech import DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, SIM
+from ..tech import DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, LIBERTY, SIM
 
 
 class VerdictError(ValueError):
@@ -250,6 +250,107 @@ def unit_yield(unit: str, mc: dict, samples: int, sigmas: int = 3) -> tuple[bool
     return all(r > 1 for r in lower.values()), lower[worst], worst
 
 
+# ------------------------------------------------------------------ Liberty
+DELAYS = ("cell_rise", "cell_fall")
+
+
+def liberty_driven(cell: str, corner: str, arcs: list[str], rows: list[dict]) -> tuple[bool, list[str], float]:
+    """The driven check of one cell at one corner: every arc of the cell's function (arcs:
+    'A->Y') driven by a library cell at CHECK's off-grid cases. rows: per arc, case and delay
+    table ('cell_rise' | 'cell_fall'), the slowest sensitizing state's simulated delay ('sim', s)
+    and the table's interpolation there ('lib', s; None where the Liberty has no such table).
+    Each table value within LIBERTY.driven_max_error of its simulation, either way (above: the
+    table is too slow; below: too fast); a table the Liberty lacks fails; an arc without a
+    measured delay of both edges is not judged. Returns (pass, failures, the largest
+    |lib - sim| / sim)."""
+    stage = "liberty"
+    _names(cell, stage, f"{corner}/arcs", arcs)
+    if not isinstance(rows, list) or not rows:
+        raise VerdictError(cell, stage, f"{corner}/driven", f"no measurement: {rows!r}")
+    seen, bad, worst = {}, [], 0.0
+    for k, r in enumerate(rows):
+        _table(cell, stage, f"{corner}/driven row {k}", r)
+        arc, kind = r.get("arc"), r.get("table")
+        if arc not in arcs:
+            raise VerdictError(cell, stage, f"{corner}/driven row {k}/arc", f"not an arc of the cell: {arc!r}")
+        if kind not in DELAYS:
+            raise VerdictError(cell, stage, f"{corner}/{arc}/table", f"not a delay table: {kind!r}")
+        sim = _positive(cell, stage, f"{corner}/{arc}/{kind}/sim", r.get("sim"))
+        seen.setdefault(arc, set()).add(kind)
+        if r.get("lib") is None:
+            bad.append(f"{arc} {kind}: no table")
+            continue
+        err = (_number(cell, stage, f"{corner}/{arc}/{kind}/lib", r["lib"]) - sim) / sim
+        worst = max(worst, abs(err))
+        if abs(err) > LIBERTY.driven_max_error:
+            bad.append(f"{arc} {kind} case {r.get('case')}: the table {'slow' if err > 0 else 'fast'} by {err:+.2%}")
+    for a in arcs:
+        if seen.get(a) != set(DELAYS):
+            raise VerdictError(cell, stage, f"{corner}/{a}", f"no driven delay of {sorted(set(DELAYS) - seen.get(a, set()))}")
+    return not bad, bad, worst
+
+
+def _written_equal(a: float, b: float, spread: float = 0.0) -> float:
+    """|a - b| against half a unit of the last digit the Liberty writes (LIBERTY.digits) of the
+    larger, plus that of `spread` (the mean size of the numbers b was computed from, each
+    written rounded): a margin, zero or above while the two read as one number."""
+    return 0.5 * 10 ** (1 - LIBERTY.digits) * (max(abs(a), abs(b)) + spread) - abs(a - b)
+
+
+def liberty_limits(cell: str, corner: str, items: list[dict]) -> tuple[bool, list[str]]:
+    """max_transition of each input pin equal to the last input-transition index of the tables
+    its arcs use, max_capacitance of each output equal to the last load index of its tables
+    (items: {'pin', 'attr', 'value', 'end'}), to the digits the file writes. Returns (pass,
+    failures)."""
+    stage = "liberty"
+    if not isinstance(items, list) or not items:
+        raise VerdictError(cell, stage, f"{corner}/limits", f"no pin to judge: {items!r}")
+    bad = []
+    for k, it in enumerate(items):
+        _table(cell, stage, f"{corner}/limit {k}", it)
+        attr = it.get("attr")
+        if attr not in ("max_transition", "max_capacitance"):
+            raise VerdictError(cell, stage, f"{corner}/{it.get('pin')}", f"not a limit: {attr!r}")
+        v = _positive(cell, stage, f"{corner}/{it.get('pin')}/{attr}", it.get("value"))
+        end = _positive(cell, stage, f"{corner}/{it.get('pin')}/{attr} table end", it.get("end"))
+        if _written_equal(v, end) < 0:
+            bad.append(f"{it['pin']}: {attr} {v:g} {'above' if v > end else 'below'} the tables' end {end:g}")
+    return not bad, bad
+
+
+def liberty_leakage(cell: str, corner: str, value: float, states: list[float]) -> tuple[bool, float]:
+    """A CMOS cell's cell_leakage_power by the rule its file's header states: the mean of its
+    input states' leakage_power (states), to the digits the file writes. (An STSCL file writes
+    one static power per cell and no states: nothing in the file to judge it by.) Returns (pass,
+    the difference over the states' mean size)."""
+    stage = "liberty"
+    v = _number(cell, stage, f"{corner}/cell_leakage_power", value)
+    if not isinstance(states, list) or not states:
+        raise VerdictError(cell, stage, f"{corner}/leakage_power", f"no states: {states!r}")
+    xs = [_number(cell, stage, f"{corner}/leakage_power {k}", x) for k, x in enumerate(states)]
+    mean = sum(xs) / len(xs)
+    spread = sum(abs(x) for x in xs) / len(xs)
+    return _written_equal(v, mean, spread) >= 0, (v - mean) / spread if spread else v
+
+
+def liberty_sense(cell: str, corner: str, arcs: dict) -> tuple[bool, list[str]]:
+    """Each arc's timing_sense (arcs: 'A->Y' -> (written, the sense the output's function gives:
+    positive_unate, negative_unate or non_unate)) equal. Returns (pass, failures)."""
+    stage = "liberty"
+    _table(cell, stage, f"{corner}/senses", arcs)
+    senses = ("positive_unate", "negative_unate", "non_unate")
+    bad = []
+    for arc, pair in arcs.items():
+        if not isinstance(pair, (list, tuple)) or len(pair) != 2:
+            raise VerdictError(cell, stage, f"{corner}/{arc}", f"not (written, from the function): {pair!r}")
+        for what, v in zip(("written", "from the function"), pair):
+            if v not in senses:
+                raise VerdictError(cell, stage, f"{corner}/{arc}/{what}", f"not a timing sense: {v!r}")
+        if pair[0] != pair[1]:
+            bad.append(f"{arc}: timing_sense {pair[0]}, the function gives {pair[1]}")
+    return not bad, bad
+
+
 # ------------------------------------------------------------------ the cell
 def cell(name: str, drc_clean: bool, lvs: str, sim_pass: bool) -> bool:
     """Clean: the DRC verdict clean, LVS "match", the sim verdict passing at every corner."""
@@ -309,6 +410,21 @@ GATES: dict[str, Gate] = {
                        "that figure, at or below 4 n U_T at a corner (not met, or not decided by the samples)"),
     "cell": Gate({}, f"{_V}:cell", ("fail",), ("drc", "lvs", "sim"), (),
                  "DRC not clean, LVS not \"match\", or a sim corner failing"),
+    "liberty.driven": Gate({"LIBERTY.driven_max_error": LIBERTY.driven_max_error}, f"{_V}:liberty_driven",
+                           ("slow", "fast"), DELAYS, ("arc", "case"),
+                           "a delay table's interpolation off the driven simulation by more than the limit, above "
+                           "(too slow) or below (too fast), or a table missing"),
+    "liberty.regen": Gate({"LIBERTY.regen_rel": LIBERTY.regen_rel, "LIBERTY.regen_abs": LIBERTY.regen_abs},
+                          "acscl/char/liberty.py:compare_text", ("high", "low"), ("rel", "abs"), ("statement",),
+                          "a committed number off the regenerated one by more than rel x the larger plus abs x the "
+                          "statement's largest, or a statement's words differing"),
+    "liberty.limits": Gate({"LIBERTY.digits": LIBERTY.digits}, f"{_V}:liberty_limits", ("above", "below"),
+                           ("max_transition", "max_capacitance"), ("pin",),
+                           "a pin's max_transition or max_capacitance off the last index of its tables"),
+    "liberty.leakage": Gate({"LIBERTY.digits": LIBERTY.digits}, f"{_V}:liberty_leakage", ("high", "low"), (), (),
+                            "a CMOS cell_leakage_power off the mean of its input states' leakage_power"),
+    "liberty.sense": Gate({}, f"{_V}:liberty_sense", ("wrong",), (), ("arc",),
+                          "an arc's timing_sense other than the one its output's function gives"),
     "lvs": Gate({"the MOS W and L tolerance of the kit's netgen setup": "read from it at run time (lvs.kit_tolerance)",
                  "ports": "the spec's order (CellSpec.ports)"},
                 "acscl/verify/lvs.py:verdict", ("layout", "schematic"), ("W+", "W-", "L+", "L-", "ports"),

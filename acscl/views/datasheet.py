@@ -90,7 +90,8 @@ def _liberty_section(spec: CellSpec, lib_dir: Path, plots: Path | None) -> list[
             out.append("")
         if cell.arcs and pt:
             slew, load = pt
-            out += [f"At FO{SIM.fanout} of {UNIT_CELL[spec.style]} (input slew {_eng(slew, 's')}, load {_eng(load, 'F')}):", "",
+            out += [f"At FO{SIM.fanout} of {UNIT_CELL[spec.style]} (input slew {_eng(slew, 's')}, load {_eng(load, 'F')}; "
+                    "each arc's slowest sensitizing state, the Liberty's unconditional group):", "",
                     "| arc | sense | rise delay | fall delay | rise transition | fall transition |", "|---|---|---|---|---|---|"]
             series = []
             for a in cell.arcs:

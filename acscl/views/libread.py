@@ -129,6 +129,8 @@ def read(path: Path) -> Library:
             if str(_attr(p, "direction", "")).strip('"') == "input" and _attr(p, "capacitance") is not None:
                 caps[pname] = float(_attr(p, "capacitance")) * cscale
             for t in p.get_groups("timing"):
+                if _attr(t, "when") is not None:
+                    continue   # a sensitizing state's own group: the unconditional one is the arc
                 arc = Arc(str(_attr(t, "related_pin", "")).strip('"'), pname,
                           str(_attr(t, "timing_sense", "non_unate")).strip('"'))
                 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):

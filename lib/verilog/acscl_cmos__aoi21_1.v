@@ -8,7 +8,7 @@ module acscl_cmos__aoi21_1 (input A1, input A2, input B1, output Y);
   specify
     (A1 -=> Y) = (0.313, 0.203);
     (A2 -=> Y) = (0.319, 0.203);
-    (B1 -=> Y) = (0.227, 0.131);
+    (B1 -=> Y) = (0.294, 0.132);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module acscl_cmos__oai21_1 (input A1, input A2, input B1, output Y);
   specify
     (A1 -=> Y) = (0.295, 0.204);
     (A2 -=> Y) = (0.279, 0.181);
-    (B1 -=> Y) = (0.184, 0.185);
+    (B1 -=> Y) = (0.188, 0.210);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__mux2_1 ( input A0, input A0_N, input A1, input A1_N, input S, 
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A0 +=> Z) = (386.787, 387.755);
-    (A1 +=> Z) = (385.596, 388.539);
-    (S => Z) = (481.940, 484.747);
-    (A0 -=> Z_N) = (387.755, 386.787);
-    (A1 -=> Z_N) = (388.539, 385.596);
-    (S => Z_N) = (484.747, 481.940);
+    (A0 +=> Z) = (386.790, 390.111);
+    (A1 +=> Z) = (385.599, 390.928);
+    (S => Z) = (481.952, 485.366);
+    (A0 -=> Z_N) = (390.111, 386.790);
+    (A1 -=> Z_N) = (390.928, 385.599);
+    (S => Z_N) = (485.366, 481.952);
   endspecify
 endmodule
 `endcelldefine

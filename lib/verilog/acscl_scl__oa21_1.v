@@ -10,12 +10,12 @@ module acscl_scl__oa21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (381.461, 384.028);
-    (A2 +=> Z) = (399.177, 441.849);
-    (B1 +=> Z) = (479.199, 418.150);
-    (A1 -=> Z_N) = (384.028, 381.461);
-    (A2 -=> Z_N) = (441.849, 399.177);
-    (B1 -=> Z_N) = (418.150, 479.199);
+    (A1 +=> Z) = (381.460, 384.027);
+    (A2 +=> Z) = (399.176, 441.845);
+    (B1 +=> Z) = (544.786, 435.049);
+    (A1 -=> Z_N) = (384.027, 381.460);
+    (A2 -=> Z_N) = (441.845, 399.176);
+    (B1 -=> Z_N) = (435.049, 544.786);
   endspecify
 endmodule
 `endcelldefine

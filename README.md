@@ -111,7 +111,18 @@ each cell's Magic-extracted R+C netlist: NLDM delay and transition tables of 5 i
 loads per arc, pin capacitance, CMOS internal energy and leakage by input state; STSCL axes in units of
 the cell's own tau = (V_SW / I_SS) C_out (tocmos, whose output is an inverter's, takes its input slews
 in the buffer's tau), static power VDD x the supply current, arcs on the positive pin of each pair
-(A -> Z, A -> Z_N). A pair is timed on its differential voltage p - p_N: its 50 % point is where the
+(A -> Z, A -> Z_N).
+
+Every input is characterized in every state of the other inputs that lets it through (aoi22's A1:
+B1 B2 = 00, 01 or 10; mux2's S: A0 A1 = 01 or 10). The unconditional timing group of each arc holds,
+per grid point and output edge, the slowest state's delay with its transition (and, for CMOS, its
+energy), so a timer that reads no conditions is never optimistic; a pin's capacitance is the largest
+over its states. An arc with more than one state also has a group per state (`when`, and `sdf_cond` in
+the form the kit's own libraries write), which OpenSTA takes where `set_case_analysis` holds the other
+inputs at that state (shown by a test on aoi22_1 and ao22_1). On the extracted aoi22_1 at tt 1.8 V the
+states of one arc differ by up to 27% in delay (A1 -> Y rise: B1 B2 = 10 the slowest, 00 the fastest).
+
+A pair is timed on its differential voltage p - p_N: its 50 % point is where the
 two pins cross, which is where the next pair switches, so delays add along a path whatever the shape
 of the two edges (timed on the positive pin alone, a table missed driven arcs by up to 30% as the
 driver's load changed the edges). Each input is driven with the edges the library cell that drives
@@ -119,12 +130,33 @@ such inputs gives it (the buffer for pairs, tocmos for fromcmos's A; recorded on
 corner, scaled to each slew; tocmos, whose delay follows its input edge's shape, takes a recording
 at every load of the buffer's own axis and each edge from the one nearest in slew, on a slew axis
 of 5-100 of the buffer's tau). VBN / VBP are pg_pins so a timer leaves them alone; tap, fill,
-decap, spacer and bias cells with area and pg_pins. Each file's header states its conventions. One
-ngspice process per cell and corner runs the whole grid as a loop of small transients. The tests
-read every file with liberty-parser and OpenSTA, compare the committed files with regenerated ones
-(a sample of cells, within `REGEN_TOLERANCE`), and check one arc per cell, driven by a library cell at
-off-grid slews and loads, against the table (10%): four cases of the driver's and the cell's loads
-(`CHECK['driven']`), from a light driver on a light cell to a heavy driver on a light cell.
+decap, spacer and bias cells with area and pg_pins. Each file's header states its conventions. A
+cell's grid runs as loops of small transients in ngspice processes of at most `ARCS_PER_RUN` (3)
+arcs each (a run's time grows faster than its copies: ao22_1's twelve arcs in one run took 294 s
+at ss 10 nA), its inputs shared out over such jobs. A corner's file is written whole or not at
+all: `make liberty` writes no file for a corner where a cell is not clean or its characterization
+failed, and exits non-zero naming each such cell.
+
+The Liberty gates (each a verdict of `acscl/verify/verdicts.py` with its cases in reports/gates.md):
+
+- driven (`liberty.driven`): every arc (every input an output depends on, every sensitizing state)
+  of every timed cell at every corner, driven by a library cell at off-grid slews and loads, at four
+  cases of the driver's and the cell's loads (`CHECK['driven']`); the slowest state's delay of each
+  edge within `LIBERTY.driven_max_error` (10%) of the table, either way; a missing table fails.
+- regeneration (`liberty.regen`): the committed files against ones regenerated from this run's
+  extractions, within `LIBERTY.regen_rel` and `regen_abs`, for a cell of each function kind at
+  every corner (CMOS inv_1, buf_2, nand2_1, nor2_1, and2_1, aoi22_1, conb_1; STSCL buf_1, and2_1,
+  ao21_1, mux2_1, fromcmos_1, tocmos_1) and each planted fault's cell at its corner.
+- limits, leakage and senses (`liberty.limits`, `liberty.leakage`, `liberty.sense`; read by
+  `acscl/verify/libcheck.py`, which shares no code with the writer): each pin's max_transition and
+  max_capacitance equal its tables' last index, each CMOS cell_leakage_power the mean of its states'
+  leakage_power (the rule the header states), each timing_sense (and each state group's) the one
+  its output's function gives.
+
+The tests also read every file with liberty-parser and OpenSTA, check aoi22_1's tables against
+each state's simulation (a copy of the characterizer patched to take the fastest state fails
+there), and plant the Liberty faults of a planted-fault draw on copies of the files, each caught by
+the check its marker names.
 
 ## Sizing (`make size CELL=<name>`, acscl/size/)
 
@@ -134,7 +166,10 @@ the row's). Each candidate is laid out, passes both DRC decks in the three conte
 extracted and simulated in a batched bench (every vector at every corner, driven by copies of
 itself, FO4 copies of itself as the load); failing candidates are listed, never scored. Score
 S = (t/t0) (w/w0)^0.5 (a0/a)^0.25 (delay, width in sites, access points of the worst pin, against
-the start). Results are cached under `build/sizing/cache/` by content hash. `SIZE_ARGS='--write'`
+the start). The bench times each input in its first sensitizing state (the other inputs at the lowest
+binary values that let it through; `size/bench.py`): the score sets candidates of one cell against
+each other and the start, so one fixed state is a like-for-like yardstick; the slowest state over all
+states is what the Liberty holds, and the kit comparison (`make compare`) times every state. Results are cached under `build/sizing/cache/` by content hash. `SIZE_ARGS='--write'`
 puts the choice into `acscl/cells/sizes.json` (read by the builders) only if the cell then passes
 `check`. Reports: `reports/sizing/<cell>.md`; `make bench-size` writes `reports/sizing/bench.md`.
 
@@ -274,7 +309,8 @@ record of the 43 cells is the same.
 Every cell rebuilt from source through DRC (Magic and the kit's KLayout deck, alone, between taps
 and in arrays), LVS against the Hdl21 schematic and simulation of the extracted netlist at every
 corner; the views (LEF against Magic's `lef write`, committed equal regenerated), the Liberty
-(liberty-parser, OpenSTA, committed equal regenerated, a driven arc per cell against its table),
+(liberty-parser, OpenSTA, committed equal regenerated, every arc of every cell driven against its
+table, pin limits, leakage rule and senses),
 the sizing loop (a short run), the routed block (route DRC, antenna, Magic and KLayout DRC of the
 merged GDS, LVS, extracted simulation, OpenSTA), the kit XOR and the short form of the mismatch
 report (buf_1 and ao22_1 against reports/stscl_mismatch). Each pass/fail verdict of the cell

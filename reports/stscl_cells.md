@@ -4,6 +4,8 @@ Supply 0.65 V, target swing V_SW = 0.35 V, tail currents 10 nA and 50 nA, tt 25 
 
 Swing: differential output of one stage with FO4 of the library buffer, settled; floor 4 n U_T with n of the pair fitted at the corner. Delay: 50% of the differential input to the differential output's zero crossing, mean of both edges. tau = (V_SW / I_SS) C_L with C_L the output net's extracted capacitance (wiring, diffusion and the load's nwell island, which Magic's extraction includes: its area capacitance to substrate) plus the FO4 loads' input charge / V_SW from the same run; reported beside the delay, not a pass mark. Gain: largest |d(dV_out)/d(dV_in)| of a DC sweep about the crossing. Chain: 8 stages each loaded by FO3 copies; the last one must show 0.8 V_SW of the right alternation.
 
+Each gate is measured through its first input (A, A0 or A1) in its first sensitizing state (the other inputs at the lowest binary values that let it through), the same pin and state in every row and corner, so rows compare like with like: the swing, gain and chain are set by the pair, the tail and the loads, which every state shares, while the delay moves with the pin and the state (the stack above the switching pair). The Liberty files time every input in every state and hold the slowest; the delay, delay/tau and the PDP figures read from this report are the first state's, not the slowest.
+
 | cell | corner | swing mV | floor mV | delay ns | tau ns | delay/tau | C_L fF | power nW | gain | chain mV | ok |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | acscl_scl__buf_1 | tt_025C_0v65_10nA | 354 | 149 | 229.5 | 288.9 | 0.79 | 8.26 | 6.49 | 3.60 | 354 | yes |
@@ -79,4 +81,4 @@ Pass: the buffer's tail within 5% of I_REF and its swing within 10% of V_SW.
 | tt_025C_0v65_10nA | 0.417 | 0.357 | 0.9990 | 1.010 | yes |
 | tt_025C_0v65_50nA | 0.481 | 0.238 | 0.9976 | 1.028 | yes |
 
-Made by `make` at commit 2587506.
+Made by `make stscl-report` at commit 0d877e4 with uncommitted changes.

@@ -40,50 +40,50 @@ Notes: Y = !((A1 & A2) | B1)
 
 Input capacitance: A1 2.4 fF, A2 2.49 fF, B1 2.56 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A1 -> Y | negative_unate | 313 ps | 203 ps | 476 ps | 288 ps |
 | A2 -> Y | negative_unate | 319 ps | 203 ps | 475 ps | 285 ps |
-| B1 -> Y | negative_unate | 227 ps | 131 ps | 350 ps | 166 ps |
+| B1 -> Y | negative_unate | 294 ps | 132 ps | 476 ps | 175 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
 | Y | A1 | 16.6 fJ | -1.77 fJ |
 | Y | A2 | 18.4 fJ | -1.72 fJ |
-| Y | B1 | 10.8 fJ | -1.52 fJ |
+| Y | B1 | 12.9 fJ | -1.41 fJ |
 
 Leakage (static power): 41.4 fW
 
 | state | power |
 |---|---|
 | !A1&!A2&!B1 | 67.3 fW |
-| !A1&!A2&B1 | 8.19 fW |
+| !A1&!A2&B1 | 8.2 fW |
 | !A1&A2&!B1 | 117 fW |
 | !A1&A2&B1 | 8.2 fW |
 | A1&!A2&!B1 | 109 fW |
 | A1&!A2&B1 | 8.2 fW |
 | A1&A2&!B1 | 11.5 fW |
-| A1&A2&B1 | 1.3 fW |
+| A1&A2&B1 | 1.29 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 
 Input capacitance: A1 2.36 fF, A2 2.45 fF, B1 2.51 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A1 -> Y | negative_unate | 448 ps | 349 ps | 656 ps | 490 ps |
 | A2 -> Y | negative_unate | 459 ps | 355 ps | 660 ps | 488 ps |
-| B1 -> Y | negative_unate | 323 ps | 210 ps | 481 ps | 257 ps |
+| B1 -> Y | negative_unate | 422 ps | 211 ps | 661 ps | 272 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
 | Y | A1 | 13.7 fJ | -1.35 fJ |
 | Y | A2 | 15.1 fJ | -1.32 fJ |
-| Y | B1 | 8.87 fJ | -1.19 fJ |
+| Y | B1 | 10.5 fJ | -1.11 fJ |
 
 Leakage (static power): 1.96 pW
 

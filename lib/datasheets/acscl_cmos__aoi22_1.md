@@ -43,21 +43,21 @@ Notes: Y = !((A1 & A2) | (B1 & B2))
 
 Input capacitance: A1 2.4 fF, A2 2.49 fF, B1 2.51 fF, B2 2.57 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 276 ps | 224 ps | 401 ps | 311 ps |
-| A2 -> Y | negative_unate | 283 ps | 225 ps | 405 ps | 308 ps |
-| B1 -> Y | negative_unate | 237 ps | 187 ps | 369 ps | 274 ps |
-| B2 -> Y | negative_unate | 243 ps | 188 ps | 373 ps | 271 ps |
+| A1 -> Y | negative_unate | 343 ps | 224 ps | 510 ps | 311 ps |
+| A2 -> Y | negative_unate | 348 ps | 225 ps | 508 ps | 308 ps |
+| B1 -> Y | negative_unate | 309 ps | 188 ps | 508 ps | 290 ps |
+| B2 -> Y | negative_unate | 315 ps | 189 ps | 508 ps | 287 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 21.8 fJ | -1.7 fJ |
-| Y | A2 | 23.6 fJ | -1.66 fJ |
-| Y | B1 | 12.4 fJ | -1.51 fJ |
-| Y | B2 | 14.2 fJ | -1.52 fJ |
+| Y | A1 | 21.6 fJ | -1.7 fJ |
+| Y | A2 | 23.4 fJ | -1.66 fJ |
+| Y | B1 | 14.4 fJ | -1.4 fJ |
+| Y | B2 | 16.3 fJ | -1.42 fJ |
 
 Leakage (static power): 49.6 fW
 
@@ -84,21 +84,21 @@ Leakage (static power): 49.6 fW
 
 Input capacitance: A1 2.36 fF, A2 2.45 fF, B1 2.47 fF, B2 2.53 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 394 ps | 387 ps | 547 ps | 530 ps |
-| A2 -> Y | negative_unate | 405 ps | 393 ps | 556 ps | 529 ps |
-| B1 -> Y | negative_unate | 335 ps | 320 ps | 504 ps | 463 ps |
-| B2 -> Y | negative_unate | 345 ps | 326 ps | 512 ps | 461 ps |
+| A1 -> Y | negative_unate | 492 ps | 387 ps | 703 ps | 530 ps |
+| A2 -> Y | negative_unate | 501 ps | 393 ps | 705 ps | 529 ps |
+| B1 -> Y | negative_unate | 440 ps | 321 ps | 700 ps | 490 ps |
+| B2 -> Y | negative_unate | 451 ps | 327 ps | 705 ps | 488 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 17.8 fJ | -1.31 fJ |
-| Y | A2 | 19.2 fJ | -1.27 fJ |
-| Y | B1 | 10.1 fJ | -1.18 fJ |
-| Y | B2 | 11.6 fJ | -1.17 fJ |
+| Y | A1 | 17.7 fJ | -1.31 fJ |
+| Y | A2 | 19.1 fJ | -1.27 fJ |
+| Y | B1 | 11.7 fJ | -1.1 fJ |
+| Y | B2 | 13.2 fJ | -1.1 fJ |
 
 Leakage (static power): 2.83 pW
 

@@ -34,7 +34,7 @@ Notes: Y = !(A)
 
 Input capacitance: A 2.84 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Leakage (static power): 108 fW
 
 Input capacitance: A 2.79 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|

@@ -37,7 +37,7 @@ Notes: Y = !(A & B)
 
 Input capacitance: A 2.93 fF, B 2.81 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Leakage (static power): 103 fW
 
 Input capacitance: A 2.88 fF, B 2.75 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|

@@ -41,7 +41,7 @@ Notes: Y = !(A & B)
 
 Input capacitance: A 5.33 fF, B 5.04 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Leakage (static power): 205 fW
 
 Input capacitance: A 5.22 fF, B 4.94 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|

@@ -40,19 +40,19 @@ Notes: Y = !((A1 | A2) & B1)
 
 Input capacitance: A1 2.39 fF, A2 2.62 fF, B1 2.44 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A1 -> Y | negative_unate | 295 ps | 204 ps | 449 ps | 295 ps |
 | A2 -> Y | negative_unate | 279 ps | 181 ps | 450 ps | 262 ps |
-| B1 -> Y | negative_unate | 184 ps | 185 ps | 246 ps | 259 ps |
+| B1 -> Y | negative_unate | 188 ps | 210 ps | 250 ps | 291 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
 | Y | A1 | 14.4 fJ | -1.63 fJ |
 | Y | A2 | 10.1 fJ | -1.16 fJ |
-| Y | B1 | 13 fJ | -1.45 fJ |
+| Y | B1 | 14 fJ | -1.41 fJ |
 
 Leakage (static power): 46.4 fW
 
@@ -71,19 +71,19 @@ Leakage (static power): 46.4 fW
 
 Input capacitance: A1 2.35 fF, A2 2.58 fF, B1 2.4 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A1 -> Y | negative_unate | 424 ps | 345 ps | 623 ps | 490 ps |
 | A2 -> Y | negative_unate | 399 ps | 308 ps | 625 ps | 443 ps |
-| B1 -> Y | negative_unate | 255 ps | 320 ps | 328 ps | 440 ps |
+| B1 -> Y | negative_unate | 261 ps | 361 ps | 332 ps | 488 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
 | Y | A1 | 11.7 fJ | -1.25 fJ |
 | Y | A2 | 8.27 fJ | -0.911 fJ |
-| Y | B1 | 10.6 fJ | -1.11 fJ |
+| Y | B1 | 11.3 fJ | -1.08 fJ |
 
 Leakage (static power): 2.67 pW
 

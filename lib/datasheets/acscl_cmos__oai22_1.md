@@ -43,21 +43,21 @@ Notes: Y = !((A1 | A2) & (B1 | B2))
 
 Input capacitance: A1 2.35 fF, A2 2.55 fF, B1 2.35 fF, B2 2.44 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 296 ps | 205 ps | 452 ps | 301 ps |
-| A2 -> Y | negative_unate | 280 ps | 181 ps | 453 ps | 267 ps |
-| B1 -> Y | negative_unate | 328 ps | 218 ps | 489 ps | 298 ps |
-| B2 -> Y | negative_unate | 311 ps | 195 ps | 489 ps | 262 ps |
+| A1 -> Y | negative_unate | 297 ps | 225 ps | 504 ps | 320 ps |
+| A2 -> Y | negative_unate | 281 ps | 209 ps | 505 ps | 301 ps |
+| B1 -> Y | negative_unate | 337 ps | 238 ps | 496 ps | 318 ps |
+| B2 -> Y | negative_unate | 320 ps | 221 ps | 496 ps | 297 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 14.8 fJ | -1.84 fJ |
-| Y | A2 | 10.5 fJ | -1.39 fJ |
-| Y | B1 | 19.1 fJ | -1.79 fJ |
-| Y | B2 | 14.8 fJ | -1.36 fJ |
+| Y | A1 | 19.1 fJ | -1.82 fJ |
+| Y | A2 | 14.8 fJ | -1.34 fJ |
+| Y | B1 | 20.1 fJ | -1.78 fJ |
+| Y | B2 | 15.7 fJ | -1.31 fJ |
 
 Leakage (static power): 40.4 fW
 
@@ -84,21 +84,21 @@ Leakage (static power): 40.4 fW
 
 Input capacitance: A1 2.31 fF, A2 2.5 fF, B1 2.31 fF, B2 2.39 fF
 
-At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF):
+At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 426 ps | 346 ps | 629 ps | 500 ps |
-| A2 -> Y | negative_unate | 401 ps | 309 ps | 630 ps | 449 ps |
-| B1 -> Y | negative_unate | 471 ps | 374 ps | 679 ps | 498 ps |
-| B2 -> Y | negative_unate | 445 ps | 336 ps | 680 ps | 446 ps |
+| A1 -> Y | negative_unate | 427 ps | 382 ps | 704 ps | 534 ps |
+| A2 -> Y | negative_unate | 403 ps | 353 ps | 705 ps | 500 ps |
+| B1 -> Y | negative_unate | 483 ps | 410 ps | 689 ps | 532 ps |
+| B2 -> Y | negative_unate | 458 ps | 379 ps | 689 ps | 497 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 12.1 fJ | -1.41 fJ |
-| Y | A2 | 8.61 fJ | -1.09 fJ |
-| Y | B1 | 15.6 fJ | -1.37 fJ |
-| Y | B2 | 12.1 fJ | -1.06 fJ |
+| Y | A1 | 15.7 fJ | -1.4 fJ |
+| Y | A2 | 12.2 fJ | -1.05 fJ |
+| Y | B1 | 16.3 fJ | -1.36 fJ |
+| Y | B2 | 12.8 fJ | -1.02 fJ |
 
 Leakage (static power): 2.58 pW
 

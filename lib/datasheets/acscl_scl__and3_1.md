@@ -62,7 +62,7 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.44 fF, A_N 2.62 fF, B 2.71 fF, B_N 2.82 fF, C 2.38 fF, C_N 2.34 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A 2.45 fF, A_N 2.63 fF, B 2.74 fF, B_N 2.82 fF, C 2.42 fF, C_N 2.35 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Leakage (static power): 6.44 nW
 
 Input capacitance: A 2.61 fF, A_N 2.79 fF, B 2.99 fF, B_N 2.99 fF, C 2.69 fF, C_N 2.52 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Leakage (static power): 31.4 nW
 
 Input capacitance: A 2.64 fF, A_N 2.82 fF, B 3.05 fF, B_N 3.01 fF, C 2.78 fF, C_N 2.53 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|

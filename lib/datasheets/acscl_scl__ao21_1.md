@@ -60,69 +60,69 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.36 fF, A1_N 2.4 fF, A2 2.43 fF, A2_N 2.47 fF, B1 2.35 fF, B1_N 2.27 fF
+Input capacitance: A1 2.36 fF, A1_N 2.4 fF, A2 2.43 fF, A2_N 2.47 fF, B1 2.35 fF, B1_N 2.35 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A1 -> Z | positive_unate | 385 ns | 384 ns | 1.08 us | 1.09 us |
 | A2 -> Z | positive_unate | 450 ns | 404 ns | 1.11 us | 1.19 us |
-| B1 -> Z | positive_unate | 423 ns | 467 ns | 1.24 us | 1.14 us |
+| B1 -> Z | positive_unate | 437 ns | 520 ns | 1.3 us | 1.16 us |
 | A1 -> Z_N | negative_unate | 384 ns | 385 ns | 1.09 us | 1.08 us |
 | A2 -> Z_N | negative_unate | 404 ns | 450 ns | 1.19 us | 1.11 us |
-| B1 -> Z_N | negative_unate | 467 ns | 423 ns | 1.14 us | 1.24 us |
+| B1 -> Z_N | negative_unate | 520 ns | 437 ns | 1.16 us | 1.3 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.37 fF, A1_N 2.41 fF, A2 2.46 fF, A2_N 2.48 fF, B1 2.36 fF, B1_N 2.31 fF
+Input capacitance: A1 2.37 fF, A1_N 2.41 fF, A2 2.46 fF, A2_N 2.48 fF, B1 2.36 fF, B1_N 2.42 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A1 -> Z | positive_unate | 436 ns | 433 ns | 1.71 us | 1.76 us |
 | A2 -> Z | positive_unate | 482 ns | 445 ns | 1.62 us | 1.95 us |
-| B1 -> Z | positive_unate | 453 ns | 504 ns | 2.02 us | 1.7 us |
+| B1 -> Z | positive_unate | 460 ns | 568 ns | 2.07 us | 1.66 us |
 | A1 -> Z_N | negative_unate | 433 ns | 436 ns | 1.76 us | 1.71 us |
 | A2 -> Z_N | negative_unate | 445 ns | 482 ns | 1.95 us | 1.62 us |
-| B1 -> Z_N | negative_unate | 504 ns | 453 ns | 1.7 us | 2.02 us |
+| B1 -> Z_N | negative_unate | 568 ns | 460 ns | 1.66 us | 2.07 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.53 fF, A1_N 2.57 fF, A2 2.71 fF, A2_N 2.65 fF, B1 2.54 fF, B1_N 2.55 fF
+Input capacitance: A1 2.53 fF, A1_N 2.57 fF, A2 2.71 fF, A2_N 2.65 fF, B1 2.54 fF, B1_N 2.67 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A1 -> Z | positive_unate | 108 ns | 108 ns | 250 ns | 251 ns |
 | A2 -> Z | positive_unate | 124 ns | 113 ns | 261 ns | 257 ns |
-| B1 -> Z | positive_unate | 113 ns | 125 ns | 259 ns | 259 ns |
+| B1 -> Z | positive_unate | 118 ns | 139 ns | 269 ns | 271 ns |
 | A1 -> Z_N | negative_unate | 108 ns | 108 ns | 251 ns | 250 ns |
 | A2 -> Z_N | negative_unate | 113 ns | 124 ns | 257 ns | 261 ns |
-| B1 -> Z_N | negative_unate | 125 ns | 113 ns | 259 ns | 259 ns |
+| B1 -> Z_N | negative_unate | 139 ns | 118 ns | 271 ns | 269 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.56 fF, A1_N 2.6 fF, A2 2.78 fF, A2_N 2.66 fF, B1 2.55 fF, B1_N 2.63 fF
+Input capacitance: A1 2.56 fF, A1_N 2.6 fF, A2 2.78 fF, A2_N 2.66 fF, B1 2.55 fF, B1_N 2.77 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A1 -> Z | positive_unate | 93.3 ns | 93.5 ns | 227 ns | 228 ns |
 | A2 -> Z | positive_unate | 107 ns | 98.1 ns | 235 ns | 240 ns |
-| B1 -> Z | positive_unate | 99.7 ns | 110 ns | 247 ns | 236 ns |
+| B1 -> Z | positive_unate | 104 ns | 126 ns | 258 ns | 248 ns |
 | A1 -> Z_N | negative_unate | 93.5 ns | 93.3 ns | 228 ns | 227 ns |
 | A2 -> Z_N | negative_unate | 98.1 ns | 107 ns | 240 ns | 235 ns |
-| B1 -> Z_N | negative_unate | 110 ns | 99.7 ns | 236 ns | 247 ns |
+| B1 -> Z_N | negative_unate | 126 ns | 104 ns | 248 ns | 258 ns |
 
 Leakage (static power): 31.8 nW
 

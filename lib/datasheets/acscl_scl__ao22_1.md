@@ -64,78 +64,78 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.37 fF, A1_N 2.38 fF, A2 2.43 fF, A2_N 2.45 fF, B1 2.44 fF, B1_N 2.41 fF, B2 2.31 fF, B2_N 2.32 fF
+Input capacitance: A1 2.37 fF, A1_N 2.38 fF, A2 2.43 fF, A2_N 2.45 fF, B1 2.44 fF, B1_N 2.5 fF, B2 2.31 fF, B2_N 2.41 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 392 ns | 390 ns | 1.05 us | 1.07 us |
-| A2 -> Z | positive_unate | 452 ns | 400 ns | 1.11 us | 1.16 us |
-| B1 -> Z | positive_unate | 413 ns | 451 ns | 1.2 us | 1.15 us |
-| B2 -> Z | positive_unate | 498 ns | 484 ns | 1.2 us | 1.23 us |
-| A1 -> Z_N | negative_unate | 390 ns | 392 ns | 1.07 us | 1.05 us |
-| A2 -> Z_N | negative_unate | 400 ns | 452 ns | 1.16 us | 1.11 us |
-| B1 -> Z_N | negative_unate | 451 ns | 413 ns | 1.15 us | 1.2 us |
-| B2 -> Z_N | negative_unate | 484 ns | 498 ns | 1.23 us | 1.2 us |
+| A1 -> Z | positive_unate | 394 ns | 391 ns | 1.08 us | 1.1 us |
+| A2 -> Z | positive_unate | 461 ns | 409 ns | 1.12 us | 1.23 us |
+| B1 -> Z | positive_unate | 428 ns | 506 ns | 1.25 us | 1.18 us |
+| B2 -> Z | positive_unate | 510 ns | 538 ns | 1.25 us | 1.24 us |
+| A1 -> Z_N | negative_unate | 391 ns | 394 ns | 1.1 us | 1.08 us |
+| A2 -> Z_N | negative_unate | 409 ns | 461 ns | 1.23 us | 1.12 us |
+| B1 -> Z_N | negative_unate | 506 ns | 428 ns | 1.18 us | 1.25 us |
+| B2 -> Z_N | negative_unate | 538 ns | 510 ns | 1.24 us | 1.25 us |
 
-Leakage (static power): 6.39 nW
+Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.39 fF, A1_N 2.4 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.45 fF, B1_N 2.45 fF, B2 2.34 fF, B2_N 2.35 fF
+Input capacitance: A1 2.39 fF, A1_N 2.4 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.45 fF, B1_N 2.56 fF, B2 2.34 fF, B2_N 2.45 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 457 ns | 451 ns | 1.67 us | 1.75 us |
-| A2 -> Z | positive_unate | 499 ns | 452 ns | 1.6 us | 1.95 us |
-| B1 -> Z | positive_unate | 464 ns | 485 ns | 2.03 us | 1.72 us |
-| B2 -> Z | positive_unate | 534 ns | 513 ns | 1.92 us | 1.93 us |
-| A1 -> Z_N | negative_unate | 451 ns | 457 ns | 1.75 us | 1.67 us |
-| A2 -> Z_N | negative_unate | 452 ns | 499 ns | 1.95 us | 1.6 us |
-| B1 -> Z_N | negative_unate | 485 ns | 464 ns | 1.72 us | 2.03 us |
-| B2 -> Z_N | negative_unate | 513 ns | 534 ns | 1.93 us | 1.92 us |
+| A1 -> Z | positive_unate | 459 ns | 454 ns | 1.67 us | 1.79 us |
+| A2 -> Z | positive_unate | 508 ns | 464 ns | 1.61 us | 2.14 us |
+| B1 -> Z | positive_unate | 471 ns | 550 ns | 2.1 us | 1.7 us |
+| B2 -> Z | positive_unate | 537 ns | 579 ns | 1.99 us | 1.87 us |
+| A1 -> Z_N | negative_unate | 454 ns | 459 ns | 1.79 us | 1.67 us |
+| A2 -> Z_N | negative_unate | 464 ns | 508 ns | 2.14 us | 1.61 us |
+| B1 -> Z_N | negative_unate | 550 ns | 471 ns | 1.7 us | 2.1 us |
+| B2 -> Z_N | negative_unate | 579 ns | 537 ns | 1.87 us | 1.99 us |
 
-Leakage (static power): 6.42 nW
+Leakage (static power): 6.39 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.55 fF, A1_N 2.56 fF, A2 2.71 fF, A2_N 2.63 fF, B1 2.62 fF, B1_N 2.69 fF, B2 2.59 fF, B2_N 2.6 fF
+Input capacitance: A1 2.55 fF, A1_N 2.56 fF, A2 2.71 fF, A2_N 2.63 fF, B1 2.62 fF, B1_N 2.81 fF, B2 2.59 fF, B2_N 2.72 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 108 ns | 108 ns | 248 ns | 249 ns |
-| A2 -> Z | positive_unate | 124 ns | 112 ns | 262 ns | 253 ns |
-| B1 -> Z | positive_unate | 114 ns | 125 ns | 258 ns | 264 ns |
-| B2 -> Z | positive_unate | 131 ns | 130 ns | 264 ns | 265 ns |
-| A1 -> Z_N | negative_unate | 108 ns | 108 ns | 249 ns | 248 ns |
-| A2 -> Z_N | negative_unate | 112 ns | 124 ns | 253 ns | 262 ns |
-| B1 -> Z_N | negative_unate | 125 ns | 114 ns | 264 ns | 258 ns |
-| B2 -> Z_N | negative_unate | 130 ns | 131 ns | 265 ns | 264 ns |
+| A1 -> Z | positive_unate | 110 ns | 110 ns | 252 ns | 254 ns |
+| A2 -> Z | positive_unate | 127 ns | 115 ns | 267 ns | 259 ns |
+| B1 -> Z | positive_unate | 120 ns | 140 ns | 267 ns | 278 ns |
+| B2 -> Z | positive_unate | 136 ns | 144 ns | 268 ns | 276 ns |
+| A1 -> Z_N | negative_unate | 110 ns | 110 ns | 254 ns | 252 ns |
+| A2 -> Z_N | negative_unate | 115 ns | 127 ns | 259 ns | 267 ns |
+| B1 -> Z_N | negative_unate | 140 ns | 120 ns | 278 ns | 267 ns |
+| B2 -> Z_N | negative_unate | 144 ns | 136 ns | 276 ns | 268 ns |
 
-Leakage (static power): 30.9 nW
+Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.58 fF, A1_N 2.59 fF, A2 2.78 fF, A2_N 2.65 fF, B1 2.64 fF, B1_N 2.76 fF, B2 2.64 fF, B2_N 2.66 fF
+Input capacitance: A1 2.58 fF, A1_N 2.59 fF, A2 2.78 fF, A2_N 2.65 fF, B1 2.64 fF, B1_N 2.91 fF, B2 2.64 fF, B2_N 2.8 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 94.2 ns | 94.1 ns | 224 ns | 225 ns |
-| A2 -> Z | positive_unate | 107 ns | 97.2 ns | 236 ns | 234 ns |
-| B1 -> Z | positive_unate | 101 ns | 108 ns | 244 ns | 239 ns |
-| B2 -> Z | positive_unate | 116 ns | 115 ns | 245 ns | 246 ns |
-| A1 -> Z_N | negative_unate | 94.1 ns | 94.2 ns | 225 ns | 224 ns |
-| A2 -> Z_N | negative_unate | 97.2 ns | 107 ns | 234 ns | 236 ns |
-| B1 -> Z_N | negative_unate | 108 ns | 101 ns | 239 ns | 244 ns |
-| B2 -> Z_N | negative_unate | 115 ns | 116 ns | 246 ns | 245 ns |
+| A1 -> Z | positive_unate | 95.7 ns | 95.8 ns | 228 ns | 229 ns |
+| A2 -> Z | positive_unate | 110 ns | 99.8 ns | 239 ns | 248 ns |
+| B1 -> Z | positive_unate | 105 ns | 124 ns | 254 ns | 253 ns |
+| B2 -> Z | positive_unate | 120 ns | 130 ns | 252 ns | 253 ns |
+| A1 -> Z_N | negative_unate | 95.8 ns | 95.7 ns | 229 ns | 228 ns |
+| A2 -> Z_N | negative_unate | 99.8 ns | 110 ns | 248 ns | 239 ns |
+| B1 -> Z_N | negative_unate | 124 ns | 105 ns | 253 ns | 254 ns |
+| B2 -> Z_N | negative_unate | 130 ns | 120 ns | 253 ns | 252 ns |
 
-Leakage (static power): 31.4 nW
+Leakage (static power): 31.1 nW
 
 Views: lib/lef/acscl.lef, lib/verilog/, lib/spice/; regenerated by `make views`. Delay plots are written to the build folder (datasheets/), not committed.

@@ -54,7 +54,7 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.39 fF, A_N 2.42 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -67,12 +67,12 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 2.4 fF, A_N 2.44 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 405 ns | 405 ns | 1.65 us | 1.65 us |
-| A -> Z_N | negative_unate | 405 ns | 405 ns | 1.65 us | 1.65 us |
+| A -> Z | positive_unate | 405 ns | 405 ns | 1.65 us | 1.66 us |
+| A -> Z_N | negative_unate | 405 ns | 405 ns | 1.66 us | 1.65 us |
 
 Leakage (static power): 6.49 nW
 
@@ -80,7 +80,7 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 2.58 fF, A_N 2.61 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ Leakage (static power): 32.4 nW
 
 Input capacitance: A 2.6 fF, A_N 2.63 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|

@@ -55,7 +55,7 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 4.13 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 4.12 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Leakage (static power): 6.5 nW
 
 Input capacitance: A 4.22 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Leakage (static power): 32.4 nW
 
 Input capacitance: A 4.23 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|

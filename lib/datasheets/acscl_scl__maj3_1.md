@@ -62,70 +62,70 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.77 fF, A_N 2.32 fF, B 5.99 fF, B_N 4.6 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.77 fF, A_N 2.41 fF, B 5.99 fF, B_N 5.25 fF, C 2.64 fF, C_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 609 ns | 537 ns | 1.31 us | 1.38 us |
-| B -> Z | positive_unate | 489 ns | 418 ns | 1.19 us | 1.28 us |
+| A -> Z | positive_unate | 609 ns | 593 ns | 1.31 us | 1.3 us |
+| B -> Z | positive_unate | 489 ns | 469 ns | 1.19 us | 1.2 us |
 | C -> Z | positive_unate | 403 ns | 403 ns | 1.14 us | 1.15 us |
-| A -> Z_N | negative_unate | 537 ns | 609 ns | 1.38 us | 1.31 us |
-| B -> Z_N | negative_unate | 418 ns | 489 ns | 1.28 us | 1.19 us |
+| A -> Z_N | negative_unate | 593 ns | 609 ns | 1.3 us | 1.31 us |
+| B -> Z_N | negative_unate | 469 ns | 489 ns | 1.2 us | 1.19 us |
 | C -> Z_N | negative_unate | 403 ns | 403 ns | 1.15 us | 1.14 us |
 
-Leakage (static power): 6.42 nW
+Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.78 fF, A_N 2.32 fF, B 6.11 fF, B_N 4.56 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.78 fF, A_N 2.44 fF, B 6.11 fF, B_N 5.4 fF, C 2.64 fF, C_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 642 ns | 571 ns | 1.95 us | 2.23 us |
-| B -> Z | positive_unate | 539 ns | 462 ns | 1.73 us | 2.22 us |
-| C -> Z | positive_unate | 473 ns | 473 ns | 1.82 us | 2.09 us |
-| A -> Z_N | negative_unate | 571 ns | 642 ns | 2.23 us | 1.95 us |
-| B -> Z_N | negative_unate | 462 ns | 539 ns | 2.22 us | 1.73 us |
-| C -> Z_N | negative_unate | 473 ns | 473 ns | 2.09 us | 1.82 us |
+| A -> Z | positive_unate | 642 ns | 646 ns | 1.95 us | 1.95 us |
+| B -> Z | positive_unate | 539 ns | 526 ns | 1.73 us | 1.79 us |
+| C -> Z | positive_unate | 475 ns | 473 ns | 1.92 us | 2.09 us |
+| A -> Z_N | negative_unate | 646 ns | 642 ns | 1.95 us | 1.95 us |
+| B -> Z_N | negative_unate | 526 ns | 539 ns | 1.79 us | 1.73 us |
+| C -> Z_N | negative_unate | 473 ns | 475 ns | 2.09 us | 1.92 us |
 
-Leakage (static power): 6.45 nW
+Leakage (static power): 6.41 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 3.03 fF, A_N 2.56 fF, B 6.18 fF, B_N 4.81 fF, C 2.8 fF, C_N 2.84 fF
+Input capacitance: A 3.03 fF, A_N 2.68 fF, B 6.18 fF, B_N 5.45 fF, C 2.8 fF, C_N 2.84 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 158 ns | 141 ns | 295 ns | 289 ns |
-| B -> Z | positive_unate | 134 ns | 115 ns | 282 ns | 275 ns |
-| C -> Z | positive_unate | 109 ns | 109 ns | 262 ns | 262 ns |
-| A -> Z_N | negative_unate | 141 ns | 158 ns | 289 ns | 295 ns |
-| B -> Z_N | negative_unate | 115 ns | 134 ns | 275 ns | 282 ns |
-| C -> Z_N | negative_unate | 109 ns | 109 ns | 262 ns | 262 ns |
+| A -> Z | positive_unate | 158 ns | 154 ns | 295 ns | 291 ns |
+| B -> Z | positive_unate | 134 ns | 127 ns | 282 ns | 277 ns |
+| C -> Z | positive_unate | 109 ns | 110 ns | 262 ns | 263 ns |
+| A -> Z_N | negative_unate | 154 ns | 158 ns | 291 ns | 295 ns |
+| B -> Z_N | negative_unate | 127 ns | 134 ns | 277 ns | 282 ns |
+| C -> Z_N | negative_unate | 110 ns | 109 ns | 263 ns | 262 ns |
 
-Leakage (static power): 31.5 nW
+Leakage (static power): 30.5 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 3.09 fF, A_N 2.58 fF, B 6.33 fF, B_N 4.79 fF, C 2.81 fF, C_N 2.85 fF
+Input capacitance: A 3.09 fF, A_N 2.74 fF, B 6.33 fF, B_N 5.61 fF, C 2.81 fF, C_N 2.85 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 140 ns | 125 ns | 268 ns | 273 ns |
-| B -> Z | positive_unate | 115 ns | 99.1 ns | 251 ns | 256 ns |
-| C -> Z | positive_unate | 95.6 ns | 95.8 ns | 238 ns | 241 ns |
-| A -> Z_N | negative_unate | 125 ns | 140 ns | 273 ns | 268 ns |
-| B -> Z_N | negative_unate | 99.1 ns | 115 ns | 256 ns | 251 ns |
-| C -> Z_N | negative_unate | 95.8 ns | 95.6 ns | 241 ns | 238 ns |
+| A -> Z | positive_unate | 140 ns | 140 ns | 268 ns | 267 ns |
+| B -> Z | positive_unate | 115 ns | 111 ns | 251 ns | 250 ns |
+| C -> Z | positive_unate | 95.7 ns | 95.9 ns | 240 ns | 240 ns |
+| A -> Z_N | negative_unate | 140 ns | 140 ns | 267 ns | 268 ns |
+| B -> Z_N | negative_unate | 111 ns | 115 ns | 250 ns | 251 ns |
+| C -> Z_N | negative_unate | 95.9 ns | 95.7 ns | 240 ns | 240 ns |
 
-Leakage (static power): 31.9 nW
+Leakage (static power): 31.3 nW
 
 Views: lib/lef/acscl.lef, lib/verilog/, lib/spice/; regenerated by `make views`. Delay plots are written to the build folder (datasheets/), not committed.

@@ -60,69 +60,69 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A0 2.51 fF, A0_N 2.41 fF, A1 2.34 fF, A1_N 2.4 fF, S 2.34 fF, S_N 2.36 fF
+Input capacitance: A0 2.51 fF, A0_N 2.41 fF, A1 2.34 fF, A1_N 2.4 fF, S 2.38 fF, S_N 2.36 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 387 ns | 388 ns | 1.14 us | 1.1 us |
-| A1 -> Z | positive_unate | 386 ns | 389 ns | 1.15 us | 1.1 us |
+| A0 -> Z | positive_unate | 387 ns | 390 ns | 1.14 us | 1.11 us |
+| A1 -> Z | positive_unate | 386 ns | 391 ns | 1.15 us | 1.11 us |
 | S -> Z | non_unate | 482 ns | 485 ns | 1.22 us | 1.19 us |
-| A0 -> Z_N | negative_unate | 388 ns | 387 ns | 1.1 us | 1.14 us |
-| A1 -> Z_N | negative_unate | 389 ns | 386 ns | 1.1 us | 1.15 us |
+| A0 -> Z_N | negative_unate | 390 ns | 387 ns | 1.11 us | 1.14 us |
+| A1 -> Z_N | negative_unate | 391 ns | 386 ns | 1.11 us | 1.15 us |
 | S -> Z_N | non_unate | 485 ns | 482 ns | 1.19 us | 1.22 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A0 2.53 fF, A0_N 2.43 fF, A1 2.36 fF, A1_N 2.42 fF, S 2.37 fF, S_N 2.4 fF
+Input capacitance: A0 2.53 fF, A0_N 2.43 fF, A1 2.36 fF, A1_N 2.42 fF, S 2.41 fF, S_N 2.4 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 435 ns | 429 ns | 1.93 us | 1.66 us |
-| A1 -> Z | positive_unate | 434 ns | 429 ns | 1.94 us | 1.66 us |
-| S -> Z | non_unate | 511 ns | 522 ns | 1.89 us | 1.8 us |
-| A0 -> Z_N | negative_unate | 429 ns | 435 ns | 1.66 us | 1.93 us |
-| A1 -> Z_N | negative_unate | 429 ns | 434 ns | 1.66 us | 1.94 us |
-| S -> Z_N | non_unate | 522 ns | 511 ns | 1.8 us | 1.89 us |
+| A0 -> Z | positive_unate | 435 ns | 443 ns | 1.93 us | 1.85 us |
+| A1 -> Z | positive_unate | 434 ns | 443 ns | 1.94 us | 1.86 us |
+| S -> Z | non_unate | 513 ns | 522 ns | 1.88 us | 1.8 us |
+| A0 -> Z_N | negative_unate | 443 ns | 435 ns | 1.85 us | 1.93 us |
+| A1 -> Z_N | negative_unate | 443 ns | 434 ns | 1.86 us | 1.94 us |
+| S -> Z_N | non_unate | 522 ns | 513 ns | 1.8 us | 1.88 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A0 2.69 fF, A0_N 2.6 fF, A1 2.53 fF, A1_N 2.58 fF, S 2.62 fF, S_N 2.64 fF
+Input capacitance: A0 2.69 fF, A0_N 2.6 fF, A1 2.53 fF, A1_N 2.58 fF, S 2.66 fF, S_N 2.64 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A0 -> Z | positive_unate | 106 ns | 106 ns | 254 ns | 252 ns |
-| A1 -> Z | positive_unate | 105 ns | 106 ns | 254 ns | 252 ns |
+| A1 -> Z | positive_unate | 105 ns | 106 ns | 254 ns | 253 ns |
 | S -> Z | non_unate | 128 ns | 128 ns | 267 ns | 265 ns |
 | A0 -> Z_N | negative_unate | 106 ns | 106 ns | 252 ns | 254 ns |
-| A1 -> Z_N | negative_unate | 106 ns | 105 ns | 252 ns | 254 ns |
+| A1 -> Z_N | negative_unate | 106 ns | 105 ns | 253 ns | 254 ns |
 | S -> Z_N | non_unate | 128 ns | 128 ns | 265 ns | 267 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A0 2.72 fF, A0_N 2.63 fF, A1 2.56 fF, A1_N 2.61 fF, S 2.68 fF, S_N 2.7 fF
+Input capacitance: A0 2.72 fF, A0_N 2.63 fF, A1 2.56 fF, A1_N 2.61 fF, S 2.71 fF, S_N 2.7 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 92.8 ns | 92 ns | 234 ns | 229 ns |
-| A1 -> Z | positive_unate | 92.5 ns | 92.2 ns | 234 ns | 229 ns |
-| S -> Z | non_unate | 113 ns | 114 ns | 245 ns | 242 ns |
-| A0 -> Z_N | negative_unate | 92 ns | 92.8 ns | 229 ns | 234 ns |
-| A1 -> Z_N | negative_unate | 92.2 ns | 92.5 ns | 229 ns | 234 ns |
-| S -> Z_N | non_unate | 114 ns | 113 ns | 242 ns | 245 ns |
+| A0 -> Z | positive_unate | 92.8 ns | 93.1 ns | 234 ns | 232 ns |
+| A1 -> Z | positive_unate | 92.5 ns | 93.3 ns | 234 ns | 232 ns |
+| S -> Z | non_unate | 113 ns | 114 ns | 244 ns | 242 ns |
+| A0 -> Z_N | negative_unate | 93.1 ns | 92.8 ns | 232 ns | 234 ns |
+| A1 -> Z_N | negative_unate | 93.3 ns | 92.5 ns | 232 ns | 234 ns |
+| S -> Z_N | non_unate | 114 ns | 113 ns | 242 ns | 244 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -64,77 +64,77 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.42 fF, B1_N 2.44 fF, B2 2.33 fF, B2_N 2.31 fF
+Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.51 fF, B1_N 2.44 fF, B2 2.42 fF, B2_N 2.31 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 385 ns | 390 ns | 1.11 us | 1.08 us |
+| A1 -> Z | positive_unate | 391 ns | 396 ns | 1.08 us | 1.05 us |
 | A2 -> Z | positive_unate | 404 ns | 452 ns | 1.24 us | 1.13 us |
-| B1 -> Z | positive_unate | 455 ns | 409 ns | 1.16 us | 1.18 us |
-| B2 -> Z | positive_unate | 488 ns | 490 ns | 1.25 us | 1.2 us |
-| A1 -> Z_N | negative_unate | 390 ns | 385 ns | 1.08 us | 1.11 us |
+| B1 -> Z | positive_unate | 516 ns | 426 ns | 1.18 us | 1.25 us |
+| B2 -> Z | positive_unate | 550 ns | 507 ns | 1.25 us | 1.25 us |
+| A1 -> Z_N | negative_unate | 396 ns | 391 ns | 1.05 us | 1.08 us |
 | A2 -> Z_N | negative_unate | 452 ns | 404 ns | 1.13 us | 1.24 us |
-| B1 -> Z_N | negative_unate | 409 ns | 455 ns | 1.18 us | 1.16 us |
-| B2 -> Z_N | negative_unate | 490 ns | 488 ns | 1.2 us | 1.25 us |
+| B1 -> Z_N | negative_unate | 426 ns | 516 ns | 1.25 us | 1.18 us |
+| B2 -> Z_N | negative_unate | 507 ns | 550 ns | 1.25 us | 1.25 us |
 
 Leakage (static power): 6.39 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.4 fF, A1_N 2.39 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.45 fF, B1_N 2.45 fF, B2 2.35 fF, B2_N 2.34 fF
+Input capacitance: A1 2.4 fF, A1_N 2.39 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.56 fF, B1_N 2.45 fF, B2 2.46 fF, B2_N 2.34 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 446 ns | 453 ns | 2 us | 1.71 us |
-| A2 -> Z | positive_unate | 462 ns | 508 ns | 2.21 us | 1.62 us |
-| B1 -> Z | positive_unate | 494 ns | 456 ns | 1.8 us | 1.93 us |
-| B2 -> Z | positive_unate | 522 ns | 526 ns | 2.03 us | 1.83 us |
-| A1 -> Z_N | negative_unate | 453 ns | 446 ns | 1.71 us | 2 us |
-| A2 -> Z_N | negative_unate | 508 ns | 462 ns | 1.62 us | 2.21 us |
-| B1 -> Z_N | negative_unate | 456 ns | 494 ns | 1.93 us | 1.8 us |
-| B2 -> Z_N | negative_unate | 526 ns | 522 ns | 1.83 us | 2.03 us |
+| A1 -> Z | positive_unate | 451 ns | 458 ns | 1.8 us | 1.69 us |
+| A2 -> Z | positive_unate | 462 ns | 511 ns | 2.15 us | 1.61 us |
+| B1 -> Z | positive_unate | 555 ns | 471 ns | 1.7 us | 2.1 us |
+| B2 -> Z | positive_unate | 582 ns | 539 ns | 1.87 us | 1.99 us |
+| A1 -> Z_N | negative_unate | 458 ns | 451 ns | 1.69 us | 1.8 us |
+| A2 -> Z_N | negative_unate | 511 ns | 462 ns | 1.61 us | 2.15 us |
+| B1 -> Z_N | negative_unate | 471 ns | 555 ns | 2.1 us | 1.7 us |
+| B2 -> Z_N | negative_unate | 539 ns | 582 ns | 1.99 us | 1.87 us |
 
 Leakage (static power): 6.42 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.56 fF, A1_N 2.55 fF, A2 2.63 fF, A2_N 2.7 fF, B1 2.7 fF, B1_N 2.62 fF, B2 2.61 fF, B2_N 2.59 fF
+Input capacitance: A1 2.56 fF, A1_N 2.55 fF, A2 2.63 fF, A2_N 2.7 fF, B1 2.82 fF, B1_N 2.62 fF, B2 2.73 fF, B2_N 2.59 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 106 ns | 107 ns | 255 ns | 255 ns |
-| A2 -> Z | positive_unate | 111 ns | 123 ns | 264 ns | 266 ns |
-| B1 -> Z | positive_unate | 124 ns | 112 ns | 267 ns | 261 ns |
-| B2 -> Z | positive_unate | 129 ns | 129 ns | 269 ns | 266 ns |
-| A1 -> Z_N | negative_unate | 107 ns | 106 ns | 255 ns | 255 ns |
-| A2 -> Z_N | negative_unate | 123 ns | 111 ns | 266 ns | 264 ns |
-| B1 -> Z_N | negative_unate | 112 ns | 124 ns | 261 ns | 267 ns |
-| B2 -> Z_N | negative_unate | 129 ns | 129 ns | 266 ns | 269 ns |
+| A1 -> Z | positive_unate | 108 ns | 108 ns | 256 ns | 255 ns |
+| A2 -> Z | positive_unate | 112 ns | 123 ns | 262 ns | 269 ns |
+| B1 -> Z | positive_unate | 141 ns | 118 ns | 281 ns | 271 ns |
+| B2 -> Z | positive_unate | 145 ns | 134 ns | 279 ns | 272 ns |
+| A1 -> Z_N | negative_unate | 108 ns | 108 ns | 255 ns | 256 ns |
+| A2 -> Z_N | negative_unate | 123 ns | 112 ns | 269 ns | 262 ns |
+| B1 -> Z_N | negative_unate | 118 ns | 141 ns | 271 ns | 281 ns |
+| B2 -> Z_N | negative_unate | 134 ns | 145 ns | 272 ns | 279 ns |
 
 Leakage (static power): 30.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.59 fF, A1_N 2.58 fF, A2 2.65 fF, A2_N 2.78 fF, B1 2.76 fF, B1_N 2.64 fF, B2 2.66 fF, B2_N 2.65 fF
+Input capacitance: A1 2.59 fF, A1_N 2.58 fF, A2 2.65 fF, A2_N 2.78 fF, B1 2.91 fF, B1_N 2.64 fF, B2 2.8 fF, B2_N 2.65 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 93.9 ns | 94.5 ns | 234 ns | 231 ns |
-| A2 -> Z | positive_unate | 98.6 ns | 109 ns | 251 ns | 240 ns |
-| B1 -> Z | positive_unate | 108 ns | 98.9 ns | 241 ns | 243 ns |
-| B2 -> Z | positive_unate | 115 ns | 115 ns | 250 ns | 244 ns |
-| A1 -> Z_N | negative_unate | 94.5 ns | 93.9 ns | 231 ns | 234 ns |
-| A2 -> Z_N | negative_unate | 109 ns | 98.6 ns | 240 ns | 251 ns |
-| B1 -> Z_N | negative_unate | 98.9 ns | 108 ns | 243 ns | 241 ns |
-| B2 -> Z_N | negative_unate | 115 ns | 115 ns | 244 ns | 250 ns |
+| A1 -> Z | positive_unate | 95 ns | 95.5 ns | 230 ns | 228 ns |
+| A2 -> Z | positive_unate | 98.8 ns | 109 ns | 243 ns | 239 ns |
+| B1 -> Z | positive_unate | 124 ns | 104 ns | 254 ns | 256 ns |
+| B2 -> Z | positive_unate | 130 ns | 119 ns | 255 ns | 254 ns |
+| A1 -> Z_N | negative_unate | 95.5 ns | 95 ns | 228 ns | 230 ns |
+| A2 -> Z_N | negative_unate | 109 ns | 98.8 ns | 239 ns | 243 ns |
+| B1 -> Z_N | negative_unate | 104 ns | 124 ns | 256 ns | 254 ns |
+| B2 -> Z_N | negative_unate | 119 ns | 130 ns | 254 ns | 255 ns |
 
 Leakage (static power): 31.4 nW
 

@@ -58,7 +58,7 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.42 fF, A_N 2.49 fF, B 2.35 fF, B_N 2.27 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A 2.43 fF, A_N 2.51 fF, B 2.36 fF, B_N 2.31 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Leakage (static power): 6.43 nW
 
 Input capacitance: A 2.6 fF, A_N 2.68 fF, B 2.54 fF, B_N 2.55 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ Leakage (static power): 31.4 nW
 
 Input capacitance: A 2.63 fF, A_N 2.71 fF, B 2.55 fF, B_N 2.63 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|

@@ -62,7 +62,7 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.53 fF, A_N 2.43 fF, B 2.5 fF, B_N 2.58 fF, C 2.41 fF, C_N 2.42 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Leakage (static power): 6.37 nW
 
 Input capacitance: A 2.55 fF, A_N 2.44 fF, B 2.51 fF, B_N 2.63 fF, C 2.41 fF, C_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A 2.71 fF, A_N 2.6 fF, B 2.68 fF, B_N 2.86 fF, C 2.59 fF, C_N 2.73 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Leakage (static power): 30.4 nW
 
 Input capacitance: A 2.74 fF, A_N 2.63 fF, B 2.7 fF, B_N 2.94 fF, C 2.59 fF, C_N 2.83 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|

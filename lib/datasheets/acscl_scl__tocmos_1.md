@@ -55,7 +55,7 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 3.67 fF, A_N 2.15 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 3.86 fF, A_N 1.97 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Leakage (static power): 6.55 nW
 
 Input capacitance: A 3.62 fF, A_N 2.55 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF):
+At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Leakage (static power): 32.1 nW
 
 Input capacitance: A 3.87 fF, A_N 2.3 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|

@@ -36,8 +36,8 @@ EPS = 1e-3   # a step either side of a limit, relative (the files write six digi
 # two-stage buffer (buf_2), NAND (nand2_1), NOR (nor2_1), staged AND (and2_1), AOI compound whose
 # inputs have several sensitizing states (aoi22_1), tie (conb_1). STSCL: buffer (buf_1), series-
 # gated AND (and2_1), compound AO with a three-state input (ao21_1), decision-diagram mux
-# (mux2_1), both converters (fromcmos_1, tocmos_1). Each cell of DRAW below is regenerated at its
-# fault's corner as well.
+# (mux2_1), both converters (fromcmos_1, tocmos_1). Each cell of a DRAW fault below that the
+# regeneration must catch is regenerated at its fault's corner as well.
 REGEN_KINDS = {"cmos": ["inv_1", "buf_2", "nand2_1", "nor2_1", "and2_1", "aoi22_1", "conb_1"],
                "stscl": ["buf_1", "and2_1", "ao21_1", "mux2_1", "fromcmos_1", "tocmos_1"]}
 
@@ -175,8 +175,8 @@ def test_opensta_takes_the_state_group_under_constants_and_the_slowest_without(c
 # ------------------------------------------------------------------ regeneration
 def _regen_plan() -> dict[str, list[str]]:
     plan = {c: [_full(CORNERS[c].style, n) for n in REGEN_KINDS[CORNERS[c].style]] for c in CORNER_NAMES}
-    for _, corner, cell, _, _ in (d.values for d in DRAW):
-        if cell not in plan[corner]:
+    for _, corner, cell, _, check in (d.values for d in DRAW):
+        if check == "regen" and cell not in plan[corner]:
             plan[corner].append(cell)
     return plan
 
@@ -391,8 +391,7 @@ def test_planted_fastest_state_is_caught(regenerated, tmp_path):
 # ------------------------------------------------------------------ the driven check
 def _driven(args):
     corner, build_dir, name = args
-    return corner, L.characterize([name], corner, build_dir, mode="driven",
-                                  cwd=str(Path(build_dir) / "lib_driven" / corner / name))
+    return corner, [L.characterize_shared(name, corner, build_dir, "driven", str(Path(build_dir) / "lib_driven" / corner / name))]
 
 
 def _function_arcs(name: str, d: Path) -> list[str]:
@@ -411,9 +410,10 @@ def _function_arcs(name: str, d: Path) -> list[str]:
 @pytest.fixture(scope="module")
 def driven(records, build_dir):
     """Every arc (every sensitizing state of every input) of every timed cell driven by a library
-    cell at CHECK's cases: one ngspice run per cell and corner (a run loads its corner's models
-    in a fraction of a second; one run of every cell of a corner took five times as long, all
-    its benches stepping on every one's time points)."""
+    cell at CHECK's cases: a job per cell and corner, its shares of arcs (liberty.shares) one
+    ngspice run each (a run loads its corner's models in a fraction of a second; one run of every
+    cell of a corner took five times as long, all its benches stepping on every one's time
+    points)."""
     jobs = []
     for c in CORNER_NAMES:
         names = _timed_cells(FILES[c])
@@ -719,3 +719,41 @@ def test_an_edge_takes_the_recording_nearest_in_slew_in_either_order(order):
         pts = [float(x) for x in nldm._wave(pin, 1e-6, 1e-5, slew, False).split()]
         v = pts[1::2]
         assert v[2] == pytest.approx(0.3 + level * 0.35), (slew, "the recording nearest in slew")
+
+
+# ------------------------------------------------------------------ make liberty: whole files or none
+def test_a_cell_not_clean_leaves_its_corners_file_unwritten(tmp_path):
+    """A cell whose stage results say it is not clean (LVS) is left out, named with its corner,
+    and the corner's file is not written."""
+    import json
+    from acscl import flow
+    from acscl.tech import DRC_CONTEXTS, DRC_DECKS
+    name, corner = "acscl_cmos__conb_1", "tt_025C_1v80"
+    d = flow.cell_dir(name, tmp_path)
+    d.mkdir(parents=True)
+    (d / "extract.json").write_text("{}")
+    (d / "drc.json").write_text(json.dumps({ctx: {deck: {} for deck in DRC_DECKS} for ctx in DRC_CONTEXTS}))
+    (d / "lvs.json").write_text(json.dumps({"lvs": "mismatch"}))
+    (d / "sim.json").write_text(json.dumps({k: {"pass": True} for k in flow.sim_required(library.get(name))}))
+    r = L.generate([corner], tmp_path, tmp_path / "lib", only=[name], progress=lambda m: None)
+    assert r["paths"] == [] and r["left_out"] == [f"{name} at {corner}: not clean"]
+    assert not (tmp_path / "lib").exists() or not list((tmp_path / "lib").iterdir())
+
+
+def test_make_liberty_exits_non_zero_naming_a_cell_left_out(monkeypatch, capsys):
+    monkeypatch.setattr(L, "generate", lambda *a, **k: {"paths": [], "left_out": ["acscl_cmos__conb_1 at tt_025C_1v80: not clean"]})
+    assert L.cli(["liberty", "tt_025C_1v80"]) == 1
+    assert "acscl_cmos__conb_1 at tt_025C_1v80: not clean" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cell", ["acscl_cmos__aoi22_1", "acscl_scl__mux2_1", "acscl_cmos__conb_1"])
+def test_shares_hold_every_arc_once_and_cmos_leakage_alone(cell, tmp_path):
+    spec = library.get(cell)
+    rows = L.truth(spec, tmp_path)
+    got = L.shares(spec, rows)
+    keys = [L.arc_key(a) for a in L.arcs(spec, rows)]
+    arcs_in = [k for s in got for k in s]
+    assert sorted(arcs_in) == sorted(keys) and len(set(arcs_in)) == len(arcs_in)
+    assert all(0 < len(s) <= L.ARCS_PER_RUN for s in got if s)
+    assert [s for s in got if not s] == ([[]] if spec.style == "cmos" else [])
+    assert [s for s in L.shares(spec, rows, "driven") if not s] == []

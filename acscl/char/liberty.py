@@ -7,7 +7,6 @@ simulation at off-grid points (reports/char.md). Every constant of the character
 AXES and CHECK below."""
 from __future__ import annotations
 
-import itertools
 import json
 import os
 import re
@@ -240,23 +239,22 @@ MODES = ("table", "offgrid", "driven", "shape")
 
 
 def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | None = None,
-          pins_: list[str] | None = None) -> tuple[Bench, dict]:
+          share: list[str] | None = None) -> tuple[Bench, dict]:
     """table: every arc (each sensitizing state of each input) at every grid point, and the
     leakage states. offgrid: every arc at CHECK's points between grid points and at CHECK's
     points driven by a library cell. driven: every arc at those driven points only. shape: each
     input in its first state driven by a library cell at the middle of the cell's load axis, to
     record the edges its pins see (driver_shapes); table and
     offgrid points drive the inputs with those edges (`shapes`: pin -> shape), other pins with
-    ramps. pins_: only these inputs' arcs (a table job's share: pin_groups); the leakage states
-    go with the share that holds the first input."""
+    ramps. share: only these arcs (arc_key; a job's share: shares()); an empty share holds the
+    leakage states alone."""
     spec = library.get(name)
     rc = _rc(name, build_dir)
     rows = truth(spec, cell_dir(name, build_dir))
     shapes = shapes or {}
     slews, loads, window, tau = axes(spec, corner, build_dir, max([_ramp(v) for v in shapes.values()] + [_ramp(None)]))
-    driver, pts, arcs_ = None, [], [a for a in arcs(spec, rows) if pins_ is None or a.pin in pins_]
-    ins = logical_inputs(spec)
-    leaks = mode == "table" and spec.style == "cmos" and (pins_ is None or not ins or ins[0] in pins_)
+    driver, pts, arcs_ = None, [], [a for a in arcs(spec, rows) if share is None or arc_key(a) in share]
+    leaks = mode == "table" and spec.style == "cmos" and not share
     if mode == "table":
         pts = [(s, c, None) for s in slews for c in loads] if arcs_ else []
     else:
@@ -327,9 +325,9 @@ def _converter(spec: CellSpec) -> bool:
 
 
 def characterize(names: list[str] | str, corner_name: str, build_dir: str, mode: str = "table",
-                 cwd: str | None = None, pins_: list[str] | None = None, shapes: dict | None = None) -> list[dict]:
+                 cwd: str | None = None, share: list[str] | None = None, shapes: dict | None = None) -> list[dict]:
     """The named cells at one corner in one ngspice run; a result per cell. A table job takes
-    one cell, and may take a share of its inputs (pins_) and the driver edges recorded once for
+    one cell, and may take a share of its arcs (share) and the driver edges recorded once for
     the cell (shapes: driver_shapes' result)."""
     t0 = time.time()
     names = [names] if isinstance(names, str) else list(names)
@@ -341,7 +339,7 @@ def characterize(names: list[str] | str, corner_name: str, build_dir: str, mode:
     else:
         shapes = {n: driver_shapes(n, corner, build_dir, (Path(cwd) if cwd else cell_dir(n, build_dir) / "liberty" / tag) / "shape")
                   if mode in ("table", "offgrid") else {} for n in names}
-    made = [bench(n, corner, build_dir, mode, shapes[n], pins_) for n in names]
+    made = [bench(n, corner, build_dir, mode, shapes[n], share) for n in names]
     if mode == "table":   # one cell: a loop of small transients (nldm.loop_deck)
         (b, meta), = made
         text, plan = loop_deck(b, tag)
@@ -411,7 +409,8 @@ def tables(spec: CellSpec, corner: Corner, res: dict, rows) -> dict:
                         tab[f"cell_{dr}"][i][j] = w["delay"] / UNITS["time"]
                         tab[f"{dr}_transition"][i][j] = w["slew"] / UNITS["time"]
                         tab[f"{dr}_power"][i][j] = w["energy"] / UNITS["energy"]
-            missing = [k for k, v in tab.items() if not k.endswith("power") and any(x is None for r in v for x in r)]
+            missing = [f"{k}{f' when {st}' if st else ''}" for st, t in [("", tab), *per.items()] for k, v in t.items()
+                       if not k.endswith("power") and any(x is None for r in v for x in r)]
             if missing:
                 raise RuntimeError(f"{spec.name} {corner.name}: {pin}->{o}: no measurement for {', '.join(missing)}")
             if spec.style == "stscl":
@@ -634,41 +633,49 @@ def _shape_job(args):
         return {"cell": name, "error": str(e).splitlines()[0][:200]}
 
 
-# Arcs per table job: a run's time grows faster than its copies (ao22_1 at ss 10 nA: its 12 arcs
-# in one run 294 s on one core), so a cell's inputs are shared out over jobs of at most this many
-# arcs, an input's states kept together (pin_groups).
-ARCS_PER_RUN = 3
+# Arcs per ngspice run of a table or driven job: a run's time grows faster than its copies
+# (ao22_1 at ss 10 nA: its 12 arcs in one table run 294 s on one core; its driven check at tt
+# 10 nA on one core: 36 s in runs of three arcs, 24 s in runs of one), so a cell's arcs are
+# shared out over runs of this many (shares()).
+ARCS_PER_RUN = 1
 
 
-def pin_groups(spec: CellSpec, rows) -> list[list[str]]:
-    """The cell's logical inputs in order, in shares of at most ARCS_PER_RUN arcs (an input with
-    more states than that is a share of its own); [[]] for a cell with no arcs."""
-    count = {}
-    for a in arcs(spec, rows):
-        count[a.pin] = count.get(a.pin, 0) + 1
-    groups: list[list[str]] = []
-    for p in logical_inputs(spec):
-        if p not in count:
-            continue
-        if groups and sum(count[q] for q in groups[-1]) + count[p] <= ARCS_PER_RUN:
-            groups[-1].append(p)
-        else:
-            groups.append([p])
-    return groups or [[]]
+def arc_key(a: Arc) -> str:
+    """An arc as 'pin' or 'pin when state'."""
+    return f"{a.pin} when {state(a)}" if a.side else a.pin
+
+
+def shares(spec: CellSpec, rows, mode: str = "table") -> list[list[str]]:
+    """The cell's arcs (arc_key) in order, in shares of at most ARCS_PER_RUN, and for a CMOS
+    table an empty share last: the leakage states in a run of their own, so their femtoampere
+    currents do not depend on which copies share the run's matrix."""
+    keys = [arc_key(a) for a in arcs(spec, rows)]
+    out = [keys[k:k + ARCS_PER_RUN] for k in range(0, len(keys), ARCS_PER_RUN)]
+    return out + ([[]] if mode == "table" and spec.style == "cmos" else [])
 
 
 def _merge(parts: list[dict]) -> dict:
-    """One cell's table jobs as one result: their copies and leakage together, their seconds and
-    time points summed."""
+    """One cell's jobs as one result: their copies and leakage together, their seconds and time
+    points summed."""
     m = dict(parts[0])
     m.update(copies=[c for p in parts for c in p["copies"]], leakage=[x for p in parts for x in p["leakage"]],
              seconds=sum(p["seconds"] for p in parts), timepoints=sum(p["timepoints"] for p in parts))
     return m
 
 
-def _table_jobs(names: list[str], c: Corner, build_dir: Path, ex) -> tuple[dict, dict]:
-    """Every named cell's tables at the corner: the driver edges once per STSCL cell, then its
-    input shares (pin_groups) as jobs of their own. Returns (results, failures) by cell."""
+def characterize_shared(name: str, corner_name: str, build_dir: str, mode: str, cwd: str) -> dict:
+    """One cell at one corner, its shares (shares()) run one after another in this process (one
+    ngspice run each, under cwd/share_<k>), as one result."""
+    spec = library.get(name)
+    groups = shares(spec, truth(spec, Path(cwd)), mode)
+    return _merge([characterize([name], corner_name, build_dir, mode, str(Path(cwd) / f"share_{k}"), g)[0]
+                   for k, g in enumerate(groups)])
+
+
+def _share_jobs(names: list[str], c: Corner, build_dir: Path, ex, mode: str = "table") -> tuple[dict, dict]:
+    """Every named cell's tables (or its off-grid checks) at the corner: the driver edges once
+    per STSCL cell, then its shares of arcs (shares()) as jobs of their own. Returns (results,
+    failures) by cell."""
     failed = {}
     shapes = {nm: {} for nm in names}
     stscl = [nm for nm in names if library.CELLS[nm].style == "stscl"]
@@ -682,8 +689,8 @@ def _table_jobs(names: list[str], c: Corner, build_dir: Path, ex) -> tuple[dict,
         if nm in failed:
             continue
         d = cell_dir(nm, build_dir)
-        for k, g in enumerate(pin_groups(library.get(nm), truth(library.get(nm), d))):
-            jobs.append((nm, c.name, str(build_dir), "table", str(d / "liberty" / f"table_{c.name}_{k}"), g, shapes[nm]))
+        for k, g in enumerate(shares(library.get(nm), truth(library.get(nm), d), mode)):
+            jobs.append((nm, c.name, str(build_dir), mode, str(d / "liberty" / f"{mode}_{c.name}_{k}"), g, shapes[nm]))
     parts = {}
     for r in ex.map(_job, jobs):
         if "error" in r:
@@ -716,12 +723,7 @@ def generate(corner_names: list[str], build_dir: Path = BUILD, out: Path = Path(
         for c in cs:
             t0 = time.time()
             cells_ = [nm for nm in _style_names(c.style) if nm in timed and (library.CELLS[nm].kind == "logic" or not offgrid)]
-            if offgrid:
-                rs = list(ex.map(_job, [(nm, c.name, str(build_dir), "offgrid") for nm in cells_]))
-                got = {r["cell"]: r for r in rs if "error" not in r}
-                bad = {r["cell"]: r["error"] for r in rs if "error" in r}
-            else:
-                got, bad = _table_jobs(cells_, c, build_dir, ex)
+            got, bad = _share_jobs(cells_, c, build_dir, ex, "offgrid" if offgrid else "table")
             for nm, e in bad.items():
                 failed[(nm, c.name)] = e
                 progress(f"  {nm} {c.name}: FAILED: {e}")

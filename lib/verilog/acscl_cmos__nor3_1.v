@@ -7,7 +7,7 @@ module acscl_cmos__nor3_1 (input A, input B, input C, output Y);
   // specify: generated from the Liberty, see the header
   specify
     (A -=> Y) = (0.454, 0.111);
-    (B -=> Y) = (0.441, 0.108);
+    (B -=> Y) = (0.440, 0.108);
     (C -=> Y) = (0.403, 0.102);
   endspecify
 endmodule

@@ -10,10 +10,10 @@ module acscl_scl__and2_1 ( input A, input A_N, input B, input B_N, output Z, out
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (378.566, 380.733);
-    (B +=> Z) = (466.903, 414.143);
-    (A -=> Z_N) = (380.733, 378.566);
-    (B -=> Z_N) = (414.143, 466.903);
+    (A +=> Z) = (378.563, 380.733);
+    (B +=> Z) = (466.900, 414.143);
+    (A -=> Z_N) = (380.733, 378.563);
+    (B -=> Z_N) = (414.143, 466.900);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__and3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (392.903, 402.389);
-    (B +=> Z) = (461.531, 423.344);
-    (C +=> Z) = (550.541, 458.934);
-    (A -=> Z_N) = (402.389, 392.903);
-    (B -=> Z_N) = (423.344, 461.531);
-    (C -=> Z_N) = (458.934, 550.541);
+    (A +=> Z) = (392.898, 402.388);
+    (B +=> Z) = (461.532, 423.342);
+    (C +=> Z) = (550.532, 458.933);
+    (A -=> Z_N) = (402.388, 392.898);
+    (B -=> Z_N) = (423.342, 461.532);
+    (C -=> Z_N) = (458.933, 550.532);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__ao21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (385.351, 384.422);
-    (A2 +=> Z) = (450.396, 403.825);
-    (B1 +=> Z) = (437.308, 519.545);
-    (A1 -=> Z_N) = (384.422, 385.351);
-    (A2 -=> Z_N) = (403.825, 450.396);
-    (B1 -=> Z_N) = (519.545, 437.308);
+    (A1 +=> Z) = (385.348, 384.420);
+    (A2 +=> Z) = (450.401, 403.827);
+    (B1 +=> Z) = (437.308, 519.542);
+    (A1 -=> Z_N) = (384.420, 385.348);
+    (A2 -=> Z_N) = (403.827, 450.401);
+    (B1 -=> Z_N) = (519.542, 437.308);
   endspecify
 endmodule
 `endcelldefine

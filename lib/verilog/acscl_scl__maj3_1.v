@@ -10,12 +10,12 @@ module acscl_scl__maj3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (608.594, 593.175);
-    (B +=> Z) = (489.232, 469.330);
-    (C +=> Z) = (403.179, 403.483);
-    (A -=> Z_N) = (593.175, 608.594);
-    (B -=> Z_N) = (469.330, 489.232);
-    (C -=> Z_N) = (403.483, 403.179);
+    (A +=> Z) = (608.592, 593.173);
+    (B +=> Z) = (489.237, 469.337);
+    (C +=> Z) = (403.181, 403.483);
+    (A -=> Z_N) = (593.173, 608.592);
+    (B -=> Z_N) = (469.337, 489.237);
+    (C -=> Z_N) = (403.483, 403.181);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__mux2_1 ( input A0, input A0_N, input A1, input A1_N, input S, 
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A0 +=> Z) = (386.790, 390.111);
-    (A1 +=> Z) = (385.599, 390.928);
-    (S => Z) = (481.952, 485.366);
-    (A0 -=> Z_N) = (390.111, 386.790);
-    (A1 -=> Z_N) = (390.928, 385.599);
-    (S => Z_N) = (485.366, 481.952);
+    (A0 +=> Z) = (386.786, 390.107);
+    (A1 +=> Z) = (385.594, 390.924);
+    (S => Z) = (481.950, 485.368);
+    (A0 -=> Z_N) = (390.107, 386.786);
+    (A1 -=> Z_N) = (390.924, 385.594);
+    (S => Z_N) = (485.368, 481.950);
   endspecify
 endmodule
 `endcelldefine

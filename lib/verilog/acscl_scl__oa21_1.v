@@ -10,12 +10,12 @@ module acscl_scl__oa21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (381.460, 384.027);
-    (A2 +=> Z) = (399.176, 441.845);
-    (B1 +=> Z) = (544.786, 435.049);
-    (A1 -=> Z_N) = (384.027, 381.460);
-    (A2 -=> Z_N) = (441.845, 399.176);
-    (B1 -=> Z_N) = (435.049, 544.786);
+    (A1 +=> Z) = (381.460, 384.025);
+    (A2 +=> Z) = (399.178, 441.851);
+    (B1 +=> Z) = (544.787, 435.048);
+    (A1 -=> Z_N) = (384.025, 381.460);
+    (A2 -=> Z_N) = (441.851, 399.178);
+    (B1 -=> Z_N) = (435.048, 544.787);
   endspecify
 endmodule
 `endcelldefine

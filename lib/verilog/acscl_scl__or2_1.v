@@ -10,10 +10,10 @@ module acscl_scl__or2_1 ( input A, input A_N, input B, input B_N, output Z, outp
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (382.932, 383.345);
-    (B +=> Z) = (416.663, 459.176);
-    (A -=> Z_N) = (383.345, 382.932);
-    (B -=> Z_N) = (459.176, 416.663);
+    (A +=> Z) = (382.934, 383.341);
+    (B +=> Z) = (416.663, 459.170);
+    (A -=> Z_N) = (383.341, 382.934);
+    (B -=> Z_N) = (459.170, 416.663);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__or3_1 ( input A, input A_N, input B, input B_N, input C, input
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (409.940, 399.902);
-    (B +=> Z) = (432.222, 459.664);
-    (C +=> Z) = (466.058, 520.976);
-    (A -=> Z_N) = (399.902, 409.940);
-    (B -=> Z_N) = (459.664, 432.222);
-    (C -=> Z_N) = (520.976, 466.058);
+    (A +=> Z) = (409.938, 399.894);
+    (B +=> Z) = (432.218, 459.664);
+    (C +=> Z) = (466.058, 520.966);
+    (A -=> Z_N) = (399.894, 409.938);
+    (B -=> Z_N) = (459.664, 432.218);
+    (C -=> Z_N) = (520.966, 466.058);
   endspecify
 endmodule
 `endcelldefine

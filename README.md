@@ -119,8 +119,9 @@ per grid point and output edge, the slowest state's delay with its transition (a
 energy), so a timer that reads no conditions is never optimistic; a pin's capacitance is the largest
 over its states. An arc with more than one state also has a group per state (`when`, and `sdf_cond` in
 the form the kit's own libraries write), which OpenSTA takes where `set_case_analysis` holds the other
-inputs at that state (shown by a test on aoi22_1 and ao22_1). On the extracted aoi22_1 at tt 1.8 V the
-states of one arc differ by up to 27% in delay (A1 -> Y rise: B1 B2 = 10 the slowest, 00 the fastest).
+inputs at that state (shown by a test on aoi22_1 and ao22_1). In aoi22_1's tables at tt 1.8 V (`make
+liberty` at 23d51b9) the slowest state of an arc is up to 1.55 times the fastest over the grid (B1 -> Y
+rise), 1.36 times for A1 -> Y rise, where the first state, which the tables held before, is the fastest.
 
 A pair is timed on its differential voltage p - p_N: its 50 % point is where the
 two pins cross, which is where the next pair switches, so delays add along a path whatever the shape
@@ -131,9 +132,12 @@ corner, scaled to each slew; tocmos, whose delay follows its input edge's shape,
 at every load of the buffer's own axis and each edge from the one nearest in slew, on a slew axis
 of 5-100 of the buffer's tau). VBN / VBP are pg_pins so a timer leaves them alone; tap, fill,
 decap, spacer and bias cells with area and pg_pins. Each file's header states its conventions. A
-cell's grid runs as loops of small transients in ngspice processes of at most `ARCS_PER_RUN` (3)
-arcs each (a run's time grows faster than its copies: ao22_1's twelve arcs in one run took 294 s
-at ss 10 nA), its inputs shared out over such jobs. A corner's file is written whole or not at
+cell's grid runs as loops of small transients in ngspice processes of `ARCS_PER_RUN` (1) arc each,
+one job per arc, and a CMOS cell's leakage states in a run of their own, so their femtoampere
+currents do not move with the copies beside them (`shares`; the driven check runs the same shares
+one after another): a run's time
+grows faster than its copies (ao22_1's twelve arcs in one run took 294 s at ss 10 nA in `make
+liberty` on 8 cores on the code of 23d51b9 before its shares). A corner's file is written whole or not at
 all: `make liberty` writes no file for a corner where a cell is not clean or its characterization
 failed, and exits non-zero naming each such cell.
 

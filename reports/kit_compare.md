@@ -1,6 +1,6 @@
 # Our CMOS cells beside sky130_fd_sc_hd
 
-spec hash: `67baf05376d4941f` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
+spec hash: `dd3b381366eb2678` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
 
 Both sides extracted from GDS by the same Magic R+C flow, driven by the kit's extracted inv_1 and loading FO1 / FO4 of it. Delays 50%-50%, slews 10%-90%, energy: supply charge x VDD over one output transition, input capacitance: charge into the pin over an edge / VDD (Miller included), leakage: averaged over all input states (gmin 1e-15 S). Ratio = ours / kit. Each input is timed in every state of the other inputs that lets it through, on both sides alike: each delay, with its edge's slew and energy, is the slowest state's (as our Liberty tables hold it, and as a timer reads a table without conditions), Cin the largest over the states; the slowest state of each edge is named under the table where an input has more than one.
 
@@ -332,7 +332,7 @@ width: 5 sites of 0.46 (2.3 um) vs 4 sites (1.84 um); area 9.38 um2 vs 5.00 um2 
 | C | 1 | 87.6 / 89.3 | 80.1 / 83.3 | 128/108 vs 131/116 | 27.3/-0.823 vs 28.2/-0.795 | 2.78 / 2.69 | 0.98 | 0.96 | 0.96 | 1.04 |
 | C | 4 | 150 / 151 | 133 / 137 | 258/245 vs 260/254 | 52.7/-0.673 vs 53.6/-0.643 | 2.78 / 2.69 | 0.99 | 0.97 | 0.98 | 1.04 |
 
-leakage: 0.0823 pW vs 0.0801 pW (ratio 1.03)
+leakage: 0.0823 pW vs 0.08 pW (ratio 1.03)
 
 ### ss_100C_1v60
 
@@ -518,7 +518,7 @@ leakage: 0.0081 pW vs 0.00791 pW (ratio 1.02)
 - Area: our row is 4.08 um tall (12 tracks) against the kit's 2.72 um, so equal sites cost 1.5x
   the area; the taller row buys wider devices and a met1 track pair for the STSCL bias nets.
 - Same device sizes as the kit (nfet 0.65, pfet_01v8_hvt 1.0 per finger), so drive is close: over
-  every arc, edge, fanout and corner above the median delay ratio is 1.00 and 64% of
+  every arc, edge, fanout and corner above, the median delay ratio is 1.00 and 64% of
   them land within 0.8-1.15 of the kit; input capacitance is 0.74-1.24 of the kit's.
 - oai21 B1 is the clear loss (tpHL 1.51-1.99x the kit's over corners and
   fanouts, the most at 0.4 V): B1's device sits in series with the parallel A1/A2 pair and our

@@ -51,13 +51,13 @@ At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest
 | X | A | 6.84 fJ | 12.6 fJ |
 | X | B | 6.79 fJ | 14.6 fJ |
 
-Leakage (static power): 91.9 fW
+Leakage (static power): 91.5 fW
 
 | state | power |
 |---|---|
 | !A&!B | 16 fW |
 | !A&B | 63.9 fW |
-| A&!B | 59.2 fW |
+| A&!B | 57.6 fW |
 | A&B | 229 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)

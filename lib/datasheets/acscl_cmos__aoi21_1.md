@@ -59,13 +59,13 @@ Leakage (static power): 41.4 fW
 | state | power |
 |---|---|
 | !A1&!A2&!B1 | 67.3 fW |
-| !A1&!A2&B1 | 8.2 fW |
+| !A1&!A2&B1 | 8.21 fW |
 | !A1&A2&!B1 | 117 fW |
-| !A1&A2&B1 | 8.2 fW |
+| !A1&A2&B1 | 8.21 fW |
 | A1&!A2&!B1 | 109 fW |
-| A1&!A2&B1 | 8.2 fW |
+| A1&!A2&B1 | 8.21 fW |
 | A1&A2&!B1 | 11.5 fW |
-| A1&A2&B1 | 1.29 fW |
+| A1&A2&B1 | 1.31 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

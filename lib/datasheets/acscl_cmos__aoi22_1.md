@@ -66,7 +66,7 @@ Leakage (static power): 49.6 fW
 | !A1&!A2&!B1&!B2 | 17.5 fW |
 | !A1&!A2&!B1&B2 | 67.1 fW |
 | !A1&!A2&B1&!B2 | 59.6 fW |
-| !A1&!A2&B1&B2 | 16.4 fW |
+| !A1&!A2&B1&B2 | 16.5 fW |
 | !A1&A2&!B1&!B2 | 67.3 fW |
 | !A1&A2&!B1&B2 | 117 fW |
 | !A1&A2&B1&!B2 | 109 fW |
@@ -78,7 +78,7 @@ Leakage (static power): 49.6 fW
 | A1&A2&!B1&!B2 | 11.7 fW |
 | A1&A2&!B1&B2 | 11.4 fW |
 | A1&A2&B1&!B2 | 11.4 fW |
-| A1&A2&B1&B2 | 1.46 fW |
+| A1&A2&B1&B2 | 1.47 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

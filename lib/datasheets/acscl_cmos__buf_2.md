@@ -48,11 +48,11 @@ At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest
 |---|---|---|---|
 | X | A | 12.3 fJ | 16.6 fJ |
 
-Leakage (static power): 250 fW
+Leakage (static power): 249 fW
 
 | state | power |
 |---|---|
-| !A | 75.1 fW |
+| !A | 73.5 fW |
 | A | 425 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)

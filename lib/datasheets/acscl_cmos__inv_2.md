@@ -51,7 +51,7 @@ Leakage (static power): 216 fW
 | state | power |
 |---|---|
 | !A | 415 fW |
-| A | 16.5 fW |
+| A | 16.4 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

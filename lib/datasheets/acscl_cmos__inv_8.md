@@ -58,11 +58,11 @@ At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest
 |---|---|---|---|
 | Y | A | 56.9 fJ | -15.3 fJ |
 
-Leakage (static power): 863 fW
+Leakage (static power): 860 fW
 
 | state | power |
 |---|---|
-| !A | 1.66 pW |
+| !A | 1.65 pW |
 | A | 70.3 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)

@@ -53,10 +53,10 @@ Leakage (static power): 103 fW
 
 | state | power |
 |---|---|
-| !A&!B | 20.8 fW |
+| !A&!B | 21.6 fW |
 | !A&B | 208 fW |
 | A&!B | 165 fW |
-| A&B | 16 fW |
+| A&B | 16.8 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

@@ -54,18 +54,18 @@ At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest
 | Y | B | 16.1 fJ | -0.818 fJ |
 | Y | C | 18.9 fJ | -0.815 fJ |
 
-Leakage (static power): 81.6 fW
+Leakage (static power): 81.4 fW
 
 | state | power |
 |---|---|
-| !A&!B&!C | 14.4 fW |
-| !A&!B&C | 22.4 fW |
+| !A&!B&!C | 13.6 fW |
+| !A&!B&C | 21.6 fW |
 | !A&B&!C | 22.4 fW |
 | !A&B&C | 209 fW |
-| A&!B&!C | 27.2 fW |
+| A&!B&!C | 28 fW |
 | A&!B&C | 166 fW |
 | A&B&!C | 167 fW |
-| A&B&C | 24.8 fW |
+| A&B&C | 24 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

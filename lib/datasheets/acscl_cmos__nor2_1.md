@@ -56,7 +56,7 @@ Leakage (static power): 107 fW
 | !A&!B | 415 fW |
 | !A&B | 8.21 fW |
 | A&!B | 5.83 fW |
-| A&B | 0.807 fW |
+| A&B | 0.806 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

@@ -50,8 +50,8 @@ At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A | 28.3 fJ | -3.79 fJ |
-| Y | B | 18.7 fJ | -3.18 fJ |
+| Y | A | 28.2 fJ | -3.79 fJ |
+| Y | B | 18.7 fJ | -3.19 fJ |
 
 Leakage (static power): 215 fW
 

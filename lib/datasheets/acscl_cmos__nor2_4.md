@@ -61,12 +61,12 @@ At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest
 | Y | A | 54.1 fJ | -7.93 fJ |
 | Y | B | 35.9 fJ | -7.09 fJ |
 
-Leakage (static power): 429 fW
+Leakage (static power): 428 fW
 
 | state | power |
 |---|---|
 | !A&!B | 1.66 pW |
-| !A&B | 32 fW |
+| !A&B | 31.2 fW |
 | A&!B | 23.2 fW |
 | A&B | 3.2 fW |
 

@@ -45,7 +45,7 @@ At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A -> Y | negative_unate | 454 ps | 111 ps | 722 ps | 131 ps |
-| B -> Y | negative_unate | 441 ps | 108 ps | 723 ps | 123 ps |
+| B -> Y | negative_unate | 440 ps | 108 ps | 723 ps | 123 ps |
 | C -> Y | negative_unate | 403 ps | 102 ps | 721 ps | 119 ps |
 
 | internal energy | related | rise | fall |
@@ -60,12 +60,12 @@ Leakage (static power): 80.7 fW
 |---|---|
 | !A&!B&!C | 623 fW |
 | !A&!B&C | 8.22 fW |
-| !A&B&!C | 5.81 fW |
-| !A&B&C | 0.779 fW |
+| !A&B&!C | 5.82 fW |
+| !A&B&C | 0.781 fW |
 | A&!B&!C | 5.7 fW |
 | A&!B&C | 0.749 fW |
-| A&B&!C | 0.756 fW |
-| A&B&C | 0.315 fW |
+| A&B&!C | 0.754 fW |
+| A&B&C | 0.317 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

@@ -54,7 +54,7 @@ At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest
 | Y | A2 | 10.1 fJ | -1.16 fJ |
 | Y | B1 | 14 fJ | -1.41 fJ |
 
-Leakage (static power): 46.4 fW
+Leakage (static power): 45.6 fW
 
 | state | power |
 |---|---|
@@ -64,8 +64,8 @@ Leakage (static power): 46.4 fW
 | !A1&A2&B1 | 19.2 fW |
 | A1&!A2&!B1 | 60.8 fW |
 | A1&!A2&B1 | 16 fW |
-| A1&A2&!B1 | 63.9 fW |
-| A1&A2&B1 | 16 fW |
+| A1&A2&!B1 | 60.8 fW |
+| A1&A2&B1 | 12.8 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 

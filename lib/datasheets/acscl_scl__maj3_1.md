@@ -62,7 +62,7 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.77 fF, A_N 2.41 fF, B 5.99 fF, B_N 5.25 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.77 fF, A_N 2.41 fF, B 5.99 fF, B_N 5.26 fF, C 2.64 fF, C_N 2.68 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 

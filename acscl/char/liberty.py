@@ -25,6 +25,7 @@ from ..verilog import expected, logical_inputs, vectors
 from .nldm import (LEAD, LEVELS, STEPS, Arc, Bench, Driver, Pin, deck, interpolate, leakage, loop_deck, measure,
                    run_loop, run_raw, shape_of)
 from .stscl_report import out_cap
+from ..flow_bench import made_by
 from ..verify.sim import _stscl_bias, subckt_ports
 from ..verify import verdicts
 from ..verify.tools import ToolError
@@ -942,11 +943,12 @@ def bench_char(corner_names: list[str], build_dir: Path = BUILD, out: Path = Pat
     chk = generate(corner_names, build_dir, libs, offgrid=True, progress=progress)
     n = gen["workers"]
     L = ["# Liberty characterization: time and accuracy", "",
-         f"`make bench-char`: every clean cell at each corner on {n} worker(s) (one ngspice process per cell "
-         "and corner: the model load is paid once per cell, and the grid runs in it as a loop of small "
-         "transients, one copy of the cell per arc, sources and loads altered between runs). Seconds per "
-         "cell: the job's wall time in its worker (model load, transients, measurement). Measured with "
-         "`taskset -c 0,1`; the STSCL arcs' off-grid check runs a deck of its own per cell.", "",
+         f"`make bench-char`: every clean cell at each corner on {n} worker(s): a job per share of a cell's "
+         f"arcs ({ARCS_PER_RUN} arc each, every sensitizing state of every input an arc; a CMOS cell's leakage "
+         "states a job of their own), each one ngspice process whose grid runs as a loop of small "
+         "transients, sources and loads altered between runs. Seconds per cell: the sum of its jobs' wall "
+         "times in their workers (model load, transients, measurement). The off-grid check runs the same "
+         "shares, each a deck of its own.", "",
          f"Total: {total:.0f} s for {len(corner_names)} corner(s) on {n} worker(s).", "",
          "| corner | cells | wall s | sum of cell s | slowest cell |", "|---|---|---|---|---|"]
     for c in corner_names:
@@ -994,10 +996,12 @@ def bench_char(corner_names: list[str], build_dir: Path = BUILD, out: Path = Pat
     fails = sorted({**gen["failed"], **{k: f"off-grid check: {v}" for k, v in chk["failed"].items()}}.items())
     L += ["", "Cells whose bench failed (left out above): " + ("none" if not fails else "")]
     L += [f"- {cell} at {cn}: {err}" for (cell, cn), err in fails]
-    L += ["", "Largest errors:", "", "| cell | arc | table | slew | load | sim | lib | error % |", "|---|---|---|---|---|---|---|---|"]
+    L += ["", "Largest errors (each the slowest state's simulation at its point):", "",
+          "| cell | arc | state | table | slew | load | sim | lib | error % |", "|---|---|---|---|---|---|---|---|---|"]
     for x in sorted(worst, key=lambda x: -abs(x["error"]))[:10]:
-        L.append(f"| {x['cell']} | {x['arc']} | {x['table']} | {x['slew']:.4g} | {x['load']:.4g} | {x['sim']:.4g} | "
-                 f"{x['lib']:.4g} | {x['error'] * 100:.1f} |")
+        L.append(f"| {x['cell']} | {x['arc']} | {x['state'] or '-'} | {x['table']} | {x['slew']:.4g} | {x['load']:.4g} | "
+                 f"{x['sim']:.4g} | {x['lib']:.4g} | {x['error'] * 100:.1f} |")
+    L += ["", made_by("make bench-char")]
     out.mkdir(parents=True, exist_ok=True)
     p = out / "char.md"
     p.write_text("\n".join(L) + "\n")

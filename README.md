@@ -120,7 +120,7 @@ energy), so a timer that reads no conditions is never optimistic; a pin's capaci
 over its states. An arc with more than one state also has a group per state (`when`, and `sdf_cond` in
 the form the kit's own libraries write), which OpenSTA takes where `set_case_analysis` holds the other
 inputs at that state (shown by a test on aoi22_1 and ao22_1). In aoi22_1's tables at tt 1.8 V (`make
-liberty` at 23d51b9) the slowest state of an arc is up to 1.55 times the fastest over the grid (B1 -> Y
+liberty` at 49ce830) the slowest state of an arc is up to 1.55 times the fastest over the grid (B1 -> Y
 rise), 1.36 times for A1 -> Y rise, where the first state, which the tables held before, is the fastest.
 
 A pair is timed on its differential voltage p - p_N: its 50 % point is where the
@@ -135,11 +135,11 @@ decap, spacer and bias cells with area and pg_pins. Each file's header states it
 cell's grid runs as loops of small transients in ngspice processes of `ARCS_PER_RUN` (1) arc each,
 one job per arc, and a CMOS cell's leakage states in a run of their own, so their femtoampere
 currents do not move with the copies beside them (`shares`; the driven check runs the same shares
-one after another): a run's time
-grows faster than its copies (ao22_1's twelve arcs in one run took 294 s at ss 10 nA in `make
-liberty` on 8 cores on the code of 23d51b9 before its shares). A corner's file is written whole or not at
-all: `make liberty` writes no file for a corner where a cell is not clean or its characterization
-failed, and exits non-zero naming each such cell.
+one after another). A run's time grows faster than its copies: ao22_1's twelve arcs in one run took
+294 s at ss 10 nA in `make liberty` on 8 cores on the code of 23d51b9 before its shares; in shares the
+whole library took 354 s there at 49ce830. A corner's file is written whole or not at all: `make
+liberty` writes no file for a corner where a cell is not clean or its characterization failed, and
+exits non-zero naming each such cell.
 
 The Liberty gates (each a verdict of `acscl/verify/verdicts.py` with its cases in reports/gates.md):
 
@@ -150,7 +150,8 @@ The Liberty gates (each a verdict of `acscl/verify/verdicts.py` with its cases i
 - regeneration (`liberty.regen`): the committed files against ones regenerated from this run's
   extractions, within `LIBERTY.regen_rel` and `regen_abs`, for a cell of each function kind at
   every corner (CMOS inv_1, buf_2, nand2_1, nor2_1, and2_1, aoi22_1, conb_1; STSCL buf_1, and2_1,
-  ao21_1, mux2_1, fromcmos_1, tocmos_1) and each planted fault's cell at its corner.
+  ao21_1, mux2_1, fromcmos_1, tocmos_1), and at its corner each cell of a planted fault the
+  regeneration must catch.
 - limits, leakage and senses (`liberty.limits`, `liberty.leakage`, `liberty.sense`; read by
   `acscl/verify/libcheck.py`, which shares no code with the writer): each pin's max_transition and
   max_capacitance equal its tables' last index, each CMOS cell_leakage_power the mean of its states'

@@ -33,12 +33,12 @@ FILES = {c: LIB / f"{L.lib_name(CORNERS[c])}.lib" for c in CORNER_NAMES}
 EPS = 1e-3   # a step either side of a limit, relative (the files write six digits: 5e-6)
 
 # Regenerated at every corner of its style: a cell of each function kind. CMOS: inverter (inv_1),
-# two-stage buffer (buf_2), NAND (nand2_1), NOR (nor2_1), staged AND (and2_1), AOI compound whose
-# inputs have several sensitizing states (aoi22_1), tie (conb_1). STSCL: buffer (buf_1), series-
-# gated AND (and2_1), compound AO with a three-state input (ao21_1), decision-diagram mux
-# (mux2_1), both converters (fromcmos_1, tocmos_1). Each cell of a DRAW fault below that the
-# regeneration must catch is regenerated at its fault's corner as well.
-REGEN_KINDS = {"cmos": ["inv_1", "buf_2", "nand2_1", "nor2_1", "and2_1", "aoi22_1", "conb_1"],
+# two-stage buffer (buf_2), NAND (nand2_1), NOR (nor2_1), staged AND (and2_1), AOI compound with a
+# three-state input (aoi21_1), tie (conb_1). STSCL: buffer (buf_1), series-gated AND (and2_1),
+# compound AO with a three-state input (ao21_1), decision-diagram mux (mux2_1), both converters
+# (fromcmos_1, tocmos_1). At its corner, each cell of a DRAW fault below that the regeneration
+# must catch, and aoi22_1 (AOI22 below: its tables against each state's simulation).
+REGEN_KINDS = {"cmos": ["inv_1", "buf_2", "nand2_1", "nor2_1", "and2_1", "aoi21_1", "conb_1"],
                "stscl": ["buf_1", "and2_1", "ao21_1", "mux2_1", "fromcmos_1", "tocmos_1"]}
 
 
@@ -175,8 +175,9 @@ def test_opensta_takes_the_state_group_under_constants_and_the_slowest_without(c
 # ------------------------------------------------------------------ regeneration
 def _regen_plan() -> dict[str, list[str]]:
     plan = {c: [_full(CORNERS[c].style, n) for n in REGEN_KINDS[CORNERS[c].style]] for c in CORNER_NAMES}
-    for _, corner, cell, _, check in (d.values for d in DRAW):
-        if check == "regen" and cell not in plan[corner]:
+    extra = [(corner, cell) for _, corner, cell, _, check in (d.values for d in DRAW) if check == "regen"]
+    for corner, cell in extra + [AOI22]:
+        if cell not in plan[corner]:
             plan[corner].append(cell)
     return plan
 

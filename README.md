@@ -149,9 +149,9 @@ The Liberty gates (each a verdict of `acscl/verify/verdicts.py` with its cases i
   edge within `LIBERTY.driven_max_error` (10%) of the table, either way; a missing table fails.
 - regeneration (`liberty.regen`): the committed files against ones regenerated from this run's
   extractions, within `LIBERTY.regen_rel` and `regen_abs`, for a cell of each function kind at
-  every corner (CMOS inv_1, buf_2, nand2_1, nor2_1, and2_1, aoi22_1, conb_1; STSCL buf_1, and2_1,
+  every corner (CMOS inv_1, buf_2, nand2_1, nor2_1, and2_1, aoi21_1, conb_1; STSCL buf_1, and2_1,
   ao21_1, mux2_1, fromcmos_1, tocmos_1), and at its corner each cell of a planted fault the
-  regeneration must catch.
+  regeneration must catch and aoi22_1 (tt, for its slowest-state test).
 - limits, leakage and senses (`liberty.limits`, `liberty.leakage`, `liberty.sense`; read by
   `acscl/verify/libcheck.py`, which shares no code with the writer): each pin's max_transition and
   max_capacitance equal its tables' last index, each CMOS cell_leakage_power the mean of its states'

@@ -1,6 +1,6 @@
 # Verdict gates and their tested cases
 
-Written by the test summary (tests/conftest.py) of a full run of tests/ at c0e5693: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
+Written by the test summary (tests/conftest.py) of a full run of tests/ at 49ce830: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
 
 ## drc
 
@@ -326,6 +326,106 @@ Physical cases (one sheet through Magic drc(full) and the kit's KLayout deck): f
 | garbled:drc | yes | 1 | passed |
 | garbled:lvs | yes | 1 | passed |
 | garbled:sim | yes | 1 | passed |
+
+## liberty.driven
+
+- limit: LIBERTY.driven_max_error = 0.1
+- where: acscl/verify/verdicts.py:liberty_driven
+- sides: slow, fast; terms: cell_rise, cell_fall; items: arc, case
+- fails when: a delay table's interpolation off the driven simulation by more than the limit, above (too slow) or below (too fast), or a table missing
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 12 | passed |
+| past:fast:cell_fall | yes | 3 | passed |
+| past:fast:cell_rise | yes | 3 | passed |
+| past:slow:cell_fall | yes | 3 | passed |
+| past:slow:cell_rise | yes | 3 | passed |
+| single:fast:cell_fall | yes | 3 | passed |
+| single:fast:cell_rise | yes | 3 | passed |
+| single:slow:cell_fall | yes | 3 | passed |
+| single:slow:cell_rise | yes | 3 | passed |
+| garbled | yes | 7 | passed |
+| garbled:a table missing | yes | 2 | passed |
+| garbled:an arc not measured | yes | 1 | passed |
+| garbled:no table is a failure | yes | 1 | passed |
+
+## liberty.regen
+
+- limit: LIBERTY.regen_rel = 0.01, LIBERTY.regen_abs = 0.001
+- where: acscl/char/liberty.py:compare_text
+- sides: high, low; terms: rel, abs; items: statement
+- fails when: a committed number off the regenerated one by more than rel x the larger plus abs x the statement's largest, or a statement's words differing
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 2 | passed |
+| past:high:abs | yes | 1 | passed |
+| past:high:rel | yes | 1 | passed |
+| past:low:abs | yes | 1 | passed |
+| past:low:rel | yes | 1 | passed |
+| single:high:abs | yes | 1 | passed |
+| single:high:rel | yes | 1 | passed |
+| single:low:abs | yes | 1 | passed |
+| single:low:rel | yes | 1 | passed |
+| garbled:empty | yes | 1 | passed |
+| garbled:statement missing | yes | 1 | passed |
+| garbled:words differ | yes | 1 | passed |
+
+## liberty.limits
+
+- limit: LIBERTY.digits = 6
+- where: acscl/verify/verdicts.py:liberty_limits
+- sides: above, below; terms: max_transition, max_capacitance; items: pin
+- fails when: a pin's max_transition or max_capacitance off the last index of its tables
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 9 | passed |
+| past:above:max_capacitance | yes | 1 | passed |
+| past:above:max_transition | yes | 1 | passed |
+| past:below:max_capacitance | yes | 1 | passed |
+| past:below:max_transition | yes | 1 | passed |
+| single:above:max_capacitance | yes | 1 | passed |
+| single:above:max_transition | yes | 1 | passed |
+| single:below:max_capacitance | yes | 1 | passed |
+| single:below:max_transition | yes | 1 | passed |
+| garbled | yes | 5 | passed |
+
+## liberty.leakage
+
+- limit: LIBERTY.digits = 6
+- where: acscl/verify/verdicts.py:liberty_leakage
+- sides: high, low; terms: -; items: -
+- fails when: a CMOS cell_leakage_power off the mean of its input states' leakage_power
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 7 | passed |
+| past:high | yes | 1 | passed |
+| past:low | yes | 1 | passed |
+| garbled | yes | 4 | passed |
+| worst:ascending | no | 1 | passed |
+| worst:descending | no | 1 | passed |
+
+## liberty.sense
+
+- limit: -
+- where: acscl/verify/verdicts.py:liberty_sense
+- sides: wrong; terms: -; items: arc
+- fails when: an arc's timing_sense other than the one its output's function gives
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 7 | passed |
+| past:wrong | yes | 1 | passed |
+| single:wrong | yes | 1 | passed |
+| garbled | yes | 4 | passed |
 
 ## lvs
 

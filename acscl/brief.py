@@ -126,6 +126,8 @@ def select(sel: str | list, kit: dict, rid: str) -> list[str]:
     if sel == "cmos with kit":      # every CMOS logic or tie cell whose function the kit has
         return [c.name for c in cs if c.style == "cmos" and c.kind in ("logic", "tie")
                 and c.function in kit.get("names", {})]
+    if sel == "cmos logic":         # every CMOS logic or tie cell
+        return [c.name for c in cs if c.style == "cmos" and c.kind in ("logic", "tie")]
     if sel == "kit compare":        # the pairs of reports/kit_compare
         from .char.compare import PAIRS
         return [o for o, _ in PAIRS]
@@ -377,6 +379,20 @@ def kit_sites(kit_cell: str) -> int:
         return round(kit_width(kit_cell) / TEMPLATE.site)
     except ToolError as e:
         raise Unmeasured(str(e)) from None
+
+
+def m_floor(row: Row, run: Run):
+    """A CMOS cell's width against its floor from the rule table (verdicts.width_floor)."""
+    from .verify.verdicts import VerdictError, width_floor
+    cell = row.get("cell")
+    rec = _records(run).get(cell)
+    if rec is None:
+        return False, f"no record of {cell} in this run to set against its floor", run.where.get("records", "-")
+    try:
+        ok, _ = width_floor({cell: (rec.get("width_sites"), rec.get("floor_sites"))})
+    except VerdictError as e:
+        return False, f"width against the floor not judged: {e}", run.where.get("records", "-")
+    return ok, f"{rec['width_sites']} sites, floor {rec['floor_sites']}", run.where.get("records", "-")
 
 
 def m_kit_width(row: Row, run: Run):
@@ -651,7 +667,7 @@ BUILDERS = {
     "fault": m_fault, "record": m_record, "kit_width": m_kit_width, "kit_delay": m_kit_delay,
     "kit_leakage": m_kit_leakage, "report": m_report, "stscl_pdp": m_stscl_pdp, "stscl_delay": m_stscl_delay,
     "knobs": m_knobs, "arcs": m_arcs, "views": m_views, "tracked": m_tracked, "sizing_reports": m_sizing_reports,
-    "check_time": m_check_time, "flow_cost": m_flow_cost, "stscl_mismatch": m_stscl_mismatch,
+    "check_time": m_check_time, "flow_cost": m_flow_cost, "stscl_mismatch": m_stscl_mismatch, "floor": m_floor,
 }
 FIGURES = ("record", "kit_width", "kit_delay", "kit_leakage", "stscl_pdp", "stscl_delay", "check_time", "flow_cost",
            "stscl_mismatch")
@@ -660,7 +676,7 @@ NEEDS = {"cell": ("cell",), "cells": ("cells",), "records": ("check",), "tests":
          "record": ("cell", "field"), "kit_width": ("cell", "kit_cell"), "kit_delay": ("cell",),
          "kit_leakage": ("cell",), "report": ("report",), "stscl_pdp": ("cell",), "stscl_delay": ("cell", "corner"),
          "knobs": ("style", "knobs"), "views": ("view",), "tracked": ("dir",),
-         "stscl_mismatch": ("cell", "sigmas", "samples")}
+         "stscl_mismatch": ("cell", "sigmas", "samples"), "floor": ("cell",)}
 
 
 def check_row(row: Row) -> None:
@@ -691,8 +707,9 @@ def target(row: Row) -> str:
     return {"cell": "clean (DRC both decks and contexts, LVS, simulation at every corner)",
             "cells": "every cell clean", "fault": "caught by name", "tests": "passes in this run",
             "none": "built and measured", "records": "every cell of the library", "views": "every cell has it",
-            "arcs": "every logic cell at every corner", "report": "current spec hash, no entry failing",
-            "tracked": "files there, every one tracked", "sizing_reports": "a report per sized cell"}[row.measure]
+            "arcs": "every arc of every logic cell at every corner", "report": "current spec hash, no entry failing",
+            "tracked": "files there, every one tracked", "sizing_reports": "a report per sized cell",
+            "floor": "at most one site over its floor"}[row.measure]
 
 
 def evaluate(rows: list[Row], run: Run) -> list[Verdict]:

@@ -18,6 +18,7 @@ from . import netlist as schematic
 from .layout.access import access_points
 from .logic import mismatches
 from .layout.contexts import array, between_taps
+from .layout.floor import floor_sites
 from .layout.generate import LayoutError, build
 from .layout.geom import write_gds
 from .spec import CellSpec, SpecError
@@ -91,6 +92,7 @@ def stage_layout(spec: CellSpec, d: Path) -> dict:
     if low:
         raise LayoutError(spec.name, f"pin(s) {', '.join(low)} with fewer than two access points")
     return {"stamp": layout_stamp(spec), "width_sites": round(lay.width / T.site), "width_um": lay.width,
+            "floor_sites": floor_sites(spec) if spec.style == "cmos" and spec.kind in ("logic", "tie") else None,
             "access_points": {p: len(v) for p, v in pts.items()},
             "access_xy": {p: v for p, v in pts.items()}}
 
@@ -469,6 +471,7 @@ def _record(spec: CellSpec, stage: str, res: dict, rec: dict) -> None:
     rec["times"][stage] = res["seconds"]
     if stage == "layout":
         rec["width_sites"] = res["width_sites"]
+        rec["floor_sites"] = res.get("floor_sites")
         rec["access_points"] = res["access_points"]
     elif stage == "drc":
         ok, bad = verdicts.drc(spec.name, res)

@@ -81,15 +81,17 @@ def table(recs: list[dict]) -> str:
     lines = ["# Cells", "",
              "DRC columns: error count lone / between taps / in the array (lone cells may show only "
              "nwell.4, LU.2, LU.3). Sim: worst margin per corner (CMOS: fraction of the rail beyond "
-             "10%/90%; STSCL: |dV|/V_SW beyond 0.8; DC tests as stated in the record).", "",
-             "| cell | style | sites | access points | Magic DRC | KLayout DRC | LVS | sim | clean |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "10%/90%; STSCL: |dV|/V_SW beyond 0.8; DC tests as stated in the record). Floor: a CMOS "
+             "cell's width floor in sites from the rule table alone (acscl/layout/floor.py: contacted poly "
+             "pitch per gate, row ends per run of diffusion, width steps, a site column per signal pin).", "",
+             "| cell | style | sites | floor | access points | Magic DRC | KLayout DRC | LVS | sim | clean |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in recs:
         ap = ", ".join(f"{k}:{v}" for k, v in sorted((r.get("access_points") or {}).items())) or "-"
         sims = ", ".join(f"{k} {'ok' if v['pass'] else 'FAIL'}" + ("" if v.get("margin") is None else f" {v['margin']}")
                          for k, v in (r.get("sim") or {}).items()) or "-"
         err = f" ({r['error']['stage']}: {r['error']['message'][:80]})" if r.get("error") else ""
-        lines.append(f"| {r['name']} | {r['style']} | {r.get('width_sites', '-')} | {ap} | "
+        lines.append(f"| {r['name']} | {r['style']} | {r.get('width_sites', '-')} | {r.get('floor_sites') or '-'} | {ap} | "
                      f"{_ctx(r.get('magic_drc_errors'))} | {_ctx(r.get('klayout_drc_errors'))} | "
                      f"{r.get('lvs', '-')} | {sims} | {'yes' if r['clean'] else 'NO' + err} |")
     n = sum(r["clean"] for r in recs)

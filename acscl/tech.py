@@ -340,6 +340,11 @@ class LibertyRules:
 LIBERTY = LibertyRules()
 
 
+# A CMOS cell's width against its floor from the rule table (layout/floor.py): at most this many
+# sites over it.
+FLOOR_SLACK_SITES = 1
+
+
 # Views (LEF, Verilog, datasheets).
 LEF_ROUTING_LAYERS = ("li1", "met1")   # layers a macro's pins and OBS are written on
 BIAS_PIN_USE = "POWER"                 # LEF USE of the STSCL bias pins VBN / VBP (special nets; see views/lef.py)

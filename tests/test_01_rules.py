@@ -1,6 +1,8 @@
 """The rule table and the template derived from it."""
 import math
 
+import pytest
+
 from acscl.tech import CORNERS, GRID, LAYERS, RULES, TEMPLATE as T, rule
 
 
@@ -58,3 +60,43 @@ def test_corners():
 
 def test_layers_are_kit_layers():
     assert LAYERS["areaid.standardc"] == (81, 4) and LAYERS["li1"] == (67, 20) and LAYERS["met1"] == (68, 20)
+
+
+# ------------------------------------------------------------------ the CMOS width floor (layout/floor.py)
+def test_inv_1_floor_from_the_rules_by_hand():
+    """One gate: a row end each side (difftap.3 / 2 + licon.5a + licon.1 / 2), one contacted pitch
+    (licon.1 + 2 licon.11 + L); in whole sites, and at least one site column per signal pin (A, Y)."""
+    from acscl import cells as library
+    from acscl.layout import floor
+    spec = library.get("acscl_cmos__inv_1")
+    l = spec.devices[0].l
+    end = rule("difftap.3") / 2 + rule("licon.5a") + rule("licon.1") / 2
+    span = 2 * end + rule("licon.1") + 2 * rule("licon.11") + l
+    want = max(math.ceil(round(span / T.site, 6)), 2)
+    assert floor.floor_sites(spec) == want == 3
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_floor_takes_the_wider_row_and_the_pin_columns_in_either_order(order):
+    from acscl.layout import floor
+    narrow, wide = 2.0 * T.site, 4.5 * T.site   # 2 and 5 sites
+    spans = [narrow, wide] if order == 0 else [wide, narrow]
+    assert floor.sites(spans, 3) == 5
+    assert floor.sites(spans, 6) == 6, "more pins than the rows' sites: a column per pin"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_trails_count_each_components_odd_nets_in_either_order(order):
+    """A series pair (Y-n1-VGND: one trail), a parallel pair (VPWR-Y twice: no odd net, one trail)
+    and a star of three devices on one net (four odd nets: two trails), in either order."""
+    from acscl.layout import floor
+    from acscl.spec import Device
+
+    def dev(k, s, d):
+        return Device(f"M{k}", "nfet_01v8", d, f"G{k}", s, "VNB", 0.65, 0.15)
+    series = [dev(0, "VGND", "n1"), dev(1, "n1", "Y")]
+    parallel = [dev(2, "VPWR", "Z"), dev(3, "VPWR", "Z")]
+    star = [dev(4, "c", "a"), dev(5, "c", "b"), dev(6, "c", "d")]
+    groups = [series, parallel, star] if order == 0 else [star, parallel, series]
+    assert [floor.trails(g) for g in groups] == ([1, 1, 2] if order == 0 else [2, 1, 1])
+    assert floor.trails([d for g in groups for d in g]) == 4

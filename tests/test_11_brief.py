@@ -99,7 +99,7 @@ def test_the_real_list_holds_what_is_not_yet_built(records):
     bad = _ids(brief.unmet(ROWS, session_run()))
     want = {"study.stscl_chains", "study.cmos_chains", "study.vddmin", "study.crossover",
             "release.source_follower", "release.pipelined", "release.temp_sweep", "release.drive2",
-            "loop.stscl.load", "loop.stscl.tail", "fig.width.cmos.nand2_1", "fig.width.stscl.buf.buf_1"}
+            "loop.stscl.load", "loop.stscl.tail", "fig.width.cmos.buf_1", "fig.width.stscl.buf.buf_1"}
     assert want <= bad, f"expected unmet but not listed: {sorted(want - bad)}"
     clean_listed = [r.id for r in ROWS if r.measure == "cell" and records.get(r.get("cell"), {}).get("clean")
                     and r.id in bad]
@@ -146,6 +146,21 @@ def test_a_cell_one_site_wider_than_the_kits_is_listed(nand2, aoi21, listed):
     assert {r.get("kit_cell") for r in rows} == {"sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1"}
     recs = {"acscl_cmos__nand2_1": {"width_sites": nand2}, "acscl_cmos__aoi21_1": {"width_sites": aoi21}}
     assert _ids(brief.unmet(rows, _run(records=recs))) == listed
+
+
+@pytest.mark.parametrize("nand2, aoi21, listed", [
+    ((4, 3), (4, 4), set()),                              # one site over its floor, and on it
+    ((5, 3), (4, 4), {"toy.floor.nand2_1"}),              # two over
+    ((4, 3), (6, 4), {"toy.floor.aoi21_1"}),
+    ((4, None), (4, 4), {"toy.floor.nand2_1"}),           # no floor in the record
+])
+def test_a_cell_two_sites_over_its_floor_is_listed(nand2, aoi21, listed):
+    rows = brief.load(CASES / "floor.toml")
+    recs = {"acscl_cmos__nand2_1": {"width_sites": nand2[0], "floor_sites": nand2[1]},
+            "acscl_cmos__aoi21_1": {"width_sites": aoi21[0], "floor_sites": aoi21[1]}}
+    bad = brief.unmet(rows, _run(records=recs))
+    assert _ids(bad) == listed
+    assert all("floor" in v.measured for v in bad)
 
 
 def test_a_figure_with_no_record_is_listed():

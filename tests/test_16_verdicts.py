@@ -885,3 +885,39 @@ def test_liberty_sense_one_arc_wrong_fails_alone():
     gate("liberty.sense", "garbled", {}, "c/senses", id="empty")])
 def test_liberty_sense_garbled_input_stops(arcs, what):
     raises_naming("liberty", what, V.liberty_sense, CELL, "c", arcs)
+
+
+# ------------------------------------------------------------------ width against the floor
+FLOOR_CELLS = {"c_a": (3, 3), "c_b": (5, 4), "c_c": (4, 4)}
+
+
+@pytest.mark.gate("width.floor", "inside")
+def test_width_floor_plus_the_slack_passes():
+    from acscl.tech import FLOOR_SLACK_SITES
+    assert V.width_floor({**FLOOR_CELLS, "c_d": (4 + FLOOR_SLACK_SITES, 4)}) == (True, [])
+
+
+@pytest.mark.gate("width.floor", "past:wide")
+def test_width_one_site_past_the_slack_fails():
+    from acscl.tech import FLOOR_SLACK_SITES
+    ok, bad = V.width_floor({"c_a": (4 + FLOOR_SLACK_SITES + 1, 4), "c_b": (3 + FLOOR_SLACK_SITES + 1, 3)})
+    assert not ok and len(bad) == 2
+
+
+@pytest.mark.gate("width.floor", "single:wide")
+def test_width_one_cell_of_many_past_fails_alone():
+    from acscl.tech import FLOOR_SLACK_SITES
+    ok, bad = V.width_floor({**FLOOR_CELLS, "c_d": (5 + FLOOR_SLACK_SITES + 1, 5)})
+    assert not ok and bad == [f"c_d: {6 + FLOOR_SLACK_SITES} sites, floor 5"]
+
+
+@pytest.mark.parametrize("cells, who, what", [
+    gate("width.floor", "garbled:no floor", {**FLOOR_CELLS, "c_d": (4, None)}, "c_d", "floor", id="no-floor"),
+    gate("width.floor", "garbled", {**FLOOR_CELLS, "c_d": (4.0, 4)}, "c_d", "width", id="width-float"),
+    gate("width.floor", "garbled", {**FLOOR_CELLS, "c_d": (4, 0)}, "c_d", "floor", id="floor-zero"),
+    gate("width.floor", "garbled", {**FLOOR_CELLS, "c_d": 4}, "c_d", "width and floor", id="not-a-pair"),
+    gate("width.floor", "garbled", {}, "-", "cells", id="empty")])
+def test_width_floor_garbled_input_stops(cells, who, what):
+    with pytest.raises(VerdictError) as e:
+        V.width_floor(cells)
+    assert e.value.cell == who and e.value.input == what, e.value

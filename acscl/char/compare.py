@@ -183,10 +183,11 @@ def _avg(a, b):
 
 
 WHY = """- Width: every signal pin must cover two site/track crossings where an mcon and a met1 landing
-  fit (our access rule), and all joins stay in li1 in the middle channel. In 3 sites a two-input
-  gate leaves one of its inputs a single crossing, so nand2/nor2 take 4 sites and the
-  complex gates one or two sites more than the kit, which places its input pads by hand in
-  spots that give a router one crossing.
+  fit (our access rule). The generator joins N and P in the middle channel where it can, else
+  runs a join out of the channel over bare diffusion or puts an input's poly contact under the
+  NMOS diffusion, and leaves an internal series node without a contact. {at_kit} of the {pairs}
+  cells above are no wider than the kit's; wider: {wider}. reports/cells.md sets each CMOS
+  cell beside its width floor from the rule table alone.
 - Area: our row is 4.08 um tall (12 tracks) against the kit's 2.72 um, so equal sites cost 1.5x
   the area; the taller row buys wider devices and a met1 track pair for the STSCL bias nets.
 - Same device sizes as the kit (nfet 0.65, pfet_01v8_hvt 1.0 per finger), so drive is close: over
@@ -213,5 +214,8 @@ def _why_figures(d: dict) -> dict:
                             oai.append(o / kit)
                 if a["cin"][0] and a["cin"][1]:
                     cin.append(a["cin"][0] / a["cin"][1])
+    wide = [f"{p['ours'].split('__', 1)[1]} ({p['width_sites'][0]} sites vs {p['width_sites'][1]})"
+            for p in d["pairs"] if p["width_sites"][0] > p["width_sites"][1]]
     return {"median": statistics.median(tp), "within": sum(0.8 <= r <= 1.15 for r in tp) / len(tp),
-            "cin_lo": min(cin), "cin_hi": max(cin), "oai_hl_lo": min(oai), "oai_hl_hi": max(oai)}
+            "cin_lo": min(cin), "cin_hi": max(cin), "oai_hl_lo": min(oai), "oai_hl_hi": max(oai),
+            "pairs": len(d["pairs"]), "at_kit": len(d["pairs"]) - len(wide), "wider": ", ".join(wide) or "none"}

@@ -83,6 +83,30 @@ def _tie_pieces(gs: list[Gate], r: int, xp: float, tall: bool = False) -> list[R
     return out
 
 
+BELOW = 2   # pseudo-row: a poly contact under the NMOS diffusion, on track 1
+
+
+def _below_pieces(g: Gate, xp: float, diff_bot: float) -> list[Rect] | None:
+    """A poly contact below the NMOS diffusion: licon on track 1 (li1 there covers the crossing
+    of a site column at xp), li.5 on the li1 sides, licon.8/8a around it in poly, the gate's poly
+    run down to it. None if licon.14 to the lowest diffusion or li.3 to the VGND rail li1 fails."""
+    yc = T.track_y(1)
+    if yc + LICON / 2 + rule("licon.14") > diff_bot + 1e-9:
+        return None
+    if yc - LICON / 2 - T.li_rail_width / 2 < rule("li.3") - 1e-9:
+        return None
+    net = g.net
+    hx, hy = PAD_POLY_HALF_Y, PAD_POLY_HALF_X   # tall poly pad: 0.08 above and below
+    out = [Rect("li1", snap(xp - PAD_LI_HALF), snap(yc - LICON / 2), snap(xp + PAD_LI_HALF), snap(yc + LICON / 2), net),
+           box("licon1", xp, yc, LICON, LICON, net),
+           box("poly", xp, yc, 2 * hx, 2 * hy, net)]
+    bx0, bx1 = min(g.poly.x0, xp - hx), max(g.poly.x1, xp + hx)
+    out.append(Rect("poly", snap(bx0), snap(yc - hy), snap(bx1), snap(yc + hy), net))
+    if g.poly.y0 > yc - hy:
+        out.append(Rect("poly", g.poly.x0, snap(yc - hy), g.poly.x1, g.poly.y1, net))
+    return out
+
+
 def _stub(c: Contact, r: int) -> Rect:
     b0, b1 = row_band(r)
     if c.row == "n":
@@ -209,6 +233,50 @@ class Channel:
                 for mp in modes["p"]:
                     for gate_sets in self._gate_options(gs, r, placed):
                         yield from self._assemble(net, r, cn, cp, mn, mp, gate_sets)
+        # after the channel's own choices, so a layout that routes in the channel stays as it is
+        if not t["c"] and len(gs) == 1 and "n" in gs[0].rows:
+            yield from self._below_choices(gs[0], placed)
+        if cn and cp:
+            yield from self._jog_choices(net, cn, cp, placed)
+
+    def _below_choices(self, g: Gate, placed):
+        """A lone gate (an input) takes its poly contact under the NMOS diffusion, at its own x or
+        shifted towards the nearest site columns."""
+        diff_bot = min(r.y0 for r in self.fixed if r.layer == "diff")
+        xs = sorted({snap(g.x + 0.035 * k) for k in range(-7, 8)}, key=lambda x: abs(x - g.x))
+        for xp in xs:
+            pieces = _below_pieces(g, xp, diff_bot)
+            if pieces:
+                yield pieces
+
+    def _jog_choices(self, net, cn, cp, placed):
+        """A lone contact of one row joined outside the channel: the other row's contact runs its
+        li1 straight through both channel rows into the lone contact's diffusion band, where a
+        horizontal li1 piece (li.1 tall, level with the lone contact's li1 end) meets it."""
+        gs = self.nets[net]["g"]
+        for a, others, row in ((cn[0] if len(cn) == 1 else None, cp, "n"), (cp[0] if len(cp) == 1 else None, cn, "p")):
+            if a is None or len(others) != 1:
+                continue
+            b = others[0]
+            if abs(b.x - a.x) < 1e-9:
+                continue
+            if row == "n":
+                y1 = a.li.y1
+                y0 = snap(y1 - rule("li.1"))
+                spine = Rect("li1", b.li.x0, y0, b.li.x1, b.li.y1, net)
+            else:
+                y0 = a.li.y0
+                y1 = snap(y0 + rule("li.1"))
+                spine = Rect("li1", b.li.x0, b.li.y0, b.li.x1, y1, net)
+            jog = Rect("li1", min(a.li.x0, b.li.x0), y0, max(a.li.x1, b.li.x1), y1, net)
+            for r in (0, 1):
+                for gate_rects in self._gate_options(gs, r, placed):
+                    rects = [spine, jog] + list(gate_rects)
+                    li = [spine] + [x for x in gate_rects if x.layer == "li1"]
+                    if len(li) > 1:
+                        b0, b1 = row_band(r)
+                        rects.append(Rect("li1", min(x.x0 for x in li), b0, max(x.x1 for x in li), b1, net))
+                    yield rects
 
     def _gate_options(self, gs, r, placed):
         if not gs:

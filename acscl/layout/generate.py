@@ -128,9 +128,12 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=()):
             cand.rects.extend(rects)
         if cand.on("licon1") and any(r.layer == "poly" and r.net for r in cand.rects):
             used = {0 if abs(r.y0 + LICON / 2 - T.pc_y[0]) < 1e-6 else 1
-                    for rects in sol for r in rects if r.layer == "licon1"}
+                    for rects in sol for r in rects if r.layer == "licon1" and r.y0 > T.track_y(2)}
             if used:
                 _npc(cand, cand.width, sorted(used))
+            if any(r.layer == "licon1" and r.y1 < T.track_y(2) and r.net for rects in sol for r in rects):
+                e = LICON / 2 + rule("licon.15")   # a band under the NMOS for poly contacts there
+                cand.add("npc", 0, T.track_y(1) - e, cand.width, T.track_y(1) + e)
         counts = cover_pins(cand, pins)
         if all(c >= 2 for c in counts.values()) and not violations(cand):
             return cand
@@ -147,13 +150,24 @@ def _cmos(spec: CellSpec) -> Layout:
             raise LayoutError(spec.name, f"no routing in the first {n} placements; first: {errors[0]}")
         def make():
             lay = frame(spec.name, "cmos", W, spec.kind)
-            c, g = rows.draw(lay, slots, xs)
+            c, g = rows.draw(lay, slots, xs, bare=_bare_nets(spec, slots))
             return lay, c, g
         try:
             return _finish(_try_route(make, spec, pins), spec)
         except LayoutError as e:
             errors.append(str(e))
     raise LayoutError(spec.name, errors[0] if errors else "no diffusion ordering")
+
+
+def _bare_nets(spec: CellSpec, slots) -> frozenset:
+    """Internal series nodes: not a port, no gate on them, exactly two source/drain terminals,
+    both in one contact slot of one row (shared diffusion): they need no contact."""
+    from collections import Counter
+    sd = Counter(n for d in spec.devices for n in (d.s, d.d))
+    gates = {d.g for d in spec.devices}
+    occ = Counter(s.row(r) for s in slots if s.kind == "contact" for r in ("n", "p") if s.row(r) is not None)
+    return frozenset(n for n, k in sd.items() if k == 2 and occ[n] == 1 and n not in gates
+                     and n not in spec.ports and n not in RAILS)
 
 
 def _placements(slot_lists, place, extra_sites=(0, 1, 2), slacks=(0.0, 0.05, 0.105)):

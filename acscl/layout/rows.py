@@ -96,7 +96,8 @@ def _row_span(row: str, w: float) -> tuple[float, float]:
     return T.pdiff_bot, snap(T.pdiff_bot + w)
 
 
-def draw(lay: Layout, slots: list[Slot], xs: list[float], rows=("n", "p")) -> tuple[list[Contact], list[Gate]]:
+def draw(lay: Layout, slots: list[Slot], xs: list[float], rows=("n", "p"), bare=frozenset()) -> tuple[list[Contact], list[Gate]]:
+    """bare: internal nets drawn as plain diffusion between their two gates (no licon, no li1)."""
     contacts, gates = [], []
     for row in rows:
         # runs of diffusion: contact, gate, contact, ... between breaks
@@ -128,7 +129,8 @@ def draw(lay: Layout, slots: list[Slot], xs: list[float], rows=("n", "p")) -> tu
                     y0, y1 = _row_span(row, w)
                     e = LICON / 2 + rule("licon.5a")
                     lay.add("diff", x - e, y0, x + e, y1)
-                    contacts.append(_contact(lay, s.row(row), row, x, w))
+                    if s.row(row) not in bare:
+                        contacts.append(_contact(lay, s.row(row), row, x, w))
     for i, s in enumerate(slots):
         if s.kind != "gate":
             continue

@@ -10,7 +10,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from ..tech import DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, LIBERTY, SIM
+from ..tech import DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, FLOOR_SLACK_SITES, LIBERTY, SIM
 
 
 class VerdictError(ValueError):
@@ -351,6 +351,23 @@ def liberty_sense(cell: str, corner: str, arcs: dict) -> tuple[bool, list[str]]:
     return not bad, bad
 
 
+# ------------------------------------------------------------------ width against the floor
+def width_floor(cells: dict) -> tuple[bool, list[str]]:
+    """Each CMOS cell's width (cells: name -> (width in sites, floor in sites from the rule table,
+    layout/floor.py)) at most FLOOR_SLACK_SITES over its floor. Returns (pass, the cells over)."""
+    _table("-", "width", "cells", cells)
+    bad = []
+    for name, pair in cells.items():
+        if not isinstance(pair, (list, tuple)) or len(pair) != 2:
+            raise VerdictError(name, "width", "width and floor", f"not a pair: {pair!r}")
+        for what, v in zip(("width", "floor"), pair):
+            if isinstance(v, bool) or not isinstance(v, int) or v < 1:
+                raise VerdictError(name, "width", what, f"not a count of sites: {v!r}")
+        if pair[0] - pair[1] > FLOOR_SLACK_SITES:
+            bad.append(f"{name}: {pair[0]} sites, floor {pair[1]}")
+    return not bad, bad
+
+
 # ------------------------------------------------------------------ the cell
 def cell(name: str, drc_clean: bool, lvs: str, sim_pass: bool) -> bool:
     """Clean: the DRC verdict clean, LVS "match", the sim verdict passing at every corner."""
@@ -425,6 +442,8 @@ GATES: dict[str, Gate] = {
                             "a CMOS cell_leakage_power off the mean of its input states' leakage_power"),
     "liberty.sense": Gate({}, f"{_V}:liberty_sense", ("wrong",), (), ("arc",),
                           "an arc's timing_sense other than the one its output's function gives"),
+    "width.floor": Gate({"FLOOR_SLACK_SITES": FLOOR_SLACK_SITES}, f"{_V}:width_floor", ("wide",), (), ("cell",),
+                        "a CMOS cell more than the slack over its width floor from the rule table"),
     "lvs": Gate({"the MOS W and L tolerance of the kit's netgen setup": "read from it at run time (lvs.kit_tolerance)",
                  "ports": "the spec's order (CellSpec.ports)"},
                 "acscl/verify/lvs.py:verdict", ("layout", "schematic"), ("W+", "W-", "L+", "L-", "ports"),

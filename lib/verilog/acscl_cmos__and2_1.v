@@ -6,8 +6,8 @@ module acscl_cmos__and2_1 (input A, input B, output X);
   assign X = A & B;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> X) = (0.221, 0.190);
-    (B +=> X) = (0.223, 0.204);
+    (A +=> X) = (0.216, 0.187);
+    (B +=> X) = (0.217, 0.198);
   endspecify
 endmodule
 `endcelldefine

@@ -6,9 +6,9 @@ module acscl_cmos__aoi21_1 (input A1, input A2, input B1, output Y);
   assign Y = ~((A1 & A2) | B1);
   // specify: generated from the Liberty, see the header
   specify
-    (A1 -=> Y) = (0.313, 0.203);
-    (A2 -=> Y) = (0.319, 0.203);
-    (B1 -=> Y) = (0.294, 0.132);
+    (A1 -=> Y) = (0.307, 0.200);
+    (A2 -=> Y) = (0.313, 0.199);
+    (B1 -=> Y) = (0.289, 0.130);
   endspecify
 endmodule
 `endcelldefine

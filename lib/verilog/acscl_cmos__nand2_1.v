@@ -6,8 +6,8 @@ module acscl_cmos__nand2_1 (input A, input B, output Y);
   assign Y = ~(A & B);
   // specify: generated from the Liberty, see the header
   specify
-    (A -=> Y) = (0.174, 0.128);
-    (B -=> Y) = (0.185, 0.129);
+    (A -=> Y) = (0.178, 0.132);
+    (B -=> Y) = (0.188, 0.132);
   endspecify
 endmodule
 `endcelldefine

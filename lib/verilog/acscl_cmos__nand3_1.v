@@ -6,9 +6,9 @@ module acscl_cmos__nand3_1 (input A, input B, input C, output Y);
   assign Y = ~(A & B & C);
   // specify: generated from the Liberty, see the header
   specify
-    (A -=> Y) = (0.183, 0.167);
-    (B -=> Y) = (0.194, 0.175);
-    (C -=> Y) = (0.203, 0.175);
+    (A -=> Y) = (0.181, 0.165);
+    (B -=> Y) = (0.191, 0.172);
+    (C -=> Y) = (0.200, 0.171);
   endspecify
 endmodule
 `endcelldefine

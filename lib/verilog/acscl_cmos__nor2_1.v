@@ -6,8 +6,8 @@ module acscl_cmos__nor2_1 (input A, input B, output Y);
   assign Y = ~(A | B);
   // specify: generated from the Liberty, see the header
   specify
-    (A -=> Y) = (0.294, 0.104);
-    (B -=> Y) = (0.278, 0.098);
+    (A -=> Y) = (0.292, 0.103);
+    (B -=> Y) = (0.279, 0.098);
   endspecify
 endmodule
 `endcelldefine

@@ -6,9 +6,9 @@ module acscl_cmos__oai21_1 (input A1, input A2, input B1, output Y);
   assign Y = ~((A1 | A2) & B1);
   // specify: generated from the Liberty, see the header
   specify
-    (A1 -=> Y) = (0.295, 0.204);
-    (A2 -=> Y) = (0.279, 0.181);
-    (B1 -=> Y) = (0.188, 0.210);
+    (A1 -=> Y) = (0.290, 0.200);
+    (A2 -=> Y) = (0.276, 0.179);
+    (B1 -=> Y) = (0.186, 0.205);
   endspecify
 endmodule
 `endcelldefine

@@ -6,10 +6,10 @@ module acscl_cmos__oai22_1 (input A1, input A2, input B1, input B2, output Y);
   assign Y = ~((A1 | A2) & (B1 | B2));
   // specify: generated from the Liberty, see the header
   specify
-    (A1 -=> Y) = (0.297, 0.225);
-    (A2 -=> Y) = (0.281, 0.209);
-    (B1 -=> Y) = (0.337, 0.238);
-    (B2 -=> Y) = (0.320, 0.221);
+    (A1 -=> Y) = (0.290, 0.216);
+    (A2 -=> Y) = (0.276, 0.201);
+    (B1 -=> Y) = (0.324, 0.225);
+    (B2 -=> Y) = (0.311, 0.211);
   endspecify
 endmodule
 `endcelldefine

@@ -6,8 +6,8 @@ module acscl_cmos__or2_1 (input A, input B, output X);
   assign X = A | B;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> X) = (0.196, 0.256);
-    (B +=> X) = (0.203, 0.273);
+    (A +=> X) = (0.193, 0.247);
+    (B +=> X) = (0.199, 0.260);
   endspecify
 endmodule
 `endcelldefine

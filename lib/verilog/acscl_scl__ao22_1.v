@@ -11,11 +11,11 @@ module acscl_scl__ao22_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   // specify: generated from the Liberty, see the header
   specify
     (A1 +=> Z) = (393.972, 391.449);
-    (A2 +=> Z) = (461.390, 409.456);
+    (A2 +=> Z) = (461.391, 409.456);
     (B1 +=> Z) = (428.121, 505.666);
     (B2 +=> Z) = (510.044, 538.077);
     (A1 -=> Z_N) = (391.449, 393.972);
-    (A2 -=> Z_N) = (409.456, 461.390);
+    (A2 -=> Z_N) = (409.456, 461.391);
     (B1 -=> Z_N) = (505.666, 428.121);
     (B2 -=> Z_N) = (538.077, 510.044);
   endspecify

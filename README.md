@@ -297,7 +297,16 @@ record of the 43 cells is the same.
 - NMOS below, PMOS (pfet_01v8_hvt) in an nwell band from y = 1.865; nsdm below y = 2.04, psdm and
   hvtp above; bands stop at the cell edge, nwell overhangs it by 0.19.
 - Two poly-contact rows (y = 1.80 and 2.28) in a middle channel; signal pins on li1 covering at
-  least two site/track crossings where an mcon and a met1 landing fit (counted by code).
+  least two site/track crossings where an mcon and a met1 landing fit (counted by code). Where the
+  channel has no room, a CMOS cell's N-P join runs out of it over bare diffusion, an input's poly
+  contact sits on track 1 under the NMOS diffusion (an npc band there), and an internal series
+  node between two gates carries no contact; these come after the channel's own choices, so a
+  cell that routes in the channel keeps its layout.
+- Width floor (acscl/layout/floor.py, from the rule table alone): per diffusion row a contacted
+  poly pitch per gate, two row ends per run of diffusion (Euler trails of the row), a width step
+  where widths must meet; the wider row in whole sites and a site column per signal pin. It is a
+  column of reports/cells.md, and a CMOS cell more than `FLOOR_SLACK_SITES` (1) over it is a row
+  of the unmet list (`fig.width.floor`).
 - STSCL: tail bias VBN on met1 at y = 0.50 and load bias VBP at y = 3.58 (0.19 wide), in every
   STSCL cell, joined by abutment. Each PMOS load has its drain tied to its own nwell island, kept
   0.635 um from the cell edges so islands of neighbours stay nwell.2a apart; other PMOS

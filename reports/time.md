@@ -5,18 +5,18 @@ Each part below is rewritten by the command its heading names; the landing check
 <!-- make -->
 ## `make`
 
-Wall clock of every stage of `make` (each reruns from scratch) on 2 worker(s), one per core the run was given (`taskset -c 0,1 make` gives the 2-core figure).
+Wall clock of every stage of `make` (each reruns from scratch) on 6 worker(s), one per core the run was given (`taskset -c 0,1 make` gives the 2-core figure).
 
 | stage of `make` | wall clock (s) |
 |---|---|
-| cell layouts | 119 |
-| cell DRC | 27 |
-| cell checks | 74 |
-| pin access | 9 |
-| device facts | 2 |
-| STSCL report | 159 |
-| kit comparison | not rerun (report current) |
-| **total** | **390** |
+| cell layouts | 104 |
+| cell DRC | 20 |
+| cell checks | 44 |
+| pin access | 17 |
+| device facts | 3 |
+| STSCL report | 108 |
+| kit comparison | 116 |
+| **total** | **412** |
 
 ### Cell flow by stage
 
@@ -24,12 +24,12 @@ CPU seconds summed over the 43 cells (a DRC sheet's seconds shared among its cel
 
 | stage | cell-seconds | on 2 cores (s) | at 70 cells (s) | budget (s) | within |
 |---|---|---|---|---|---|
-| netlist | 1.2 | 1 | 1 | 30 | yes |
-| layout | 200.9 | 100 | 164 | 400 | yes |
-| drc | 52.4 | 26 | 43 | 150 | yes |
-| extract | 37.9 | 19 | 31 | 100 | yes |
-| lvs | 8.9 | 4 | 7 | 30 | yes |
-| sim | 98.8 | 49 | 80 | 300 | yes |
+| netlist | 1.9 | 1 | 2 | 30 | yes |
+| layout | 196.2 | 98 | 160 | 400 | yes |
+| drc | 107.9 | 54 | 88 | 150 | yes |
+| extract | 61.4 | 31 | 50 | 100 | yes |
+| lvs | 12.4 | 6 | 10 | 30 | yes |
+| sim | 164.8 | 82 | 134 | 300 | yes |
 
 Budgets total 1010 s of the 1800 s landing check on 2 cores.
 <!-- /make -->

@@ -8,7 +8,7 @@ Notes: Y = !(A & B)
 
 ## Size
 
-1.840 x 4.080 um = 7.507 um^2, 4 sites of 0.46 um on SITE acscl_site.
+1.380 x 4.080 um = 5.630 um^2, 3 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -16,7 +16,7 @@ Notes: Y = !(A & B)
 |---|---|---|---|---|
 | A | INPUT | SIGNAL | li1 | gatearea 0.2475 |
 | B | INPUT | SIGNAL | li1 | gatearea 0.2475 |
-| Y | OUTPUT | SIGNAL | li1 | diffarea 0.4390 |
+| Y | OUTPUT | SIGNAL | li1 | diffarea 0.6890 |
 | VPWR | INOUT | POWER | met1 | - |
 | VGND | INOUT | GROUND | met1 | - |
 | VPB | INOUT | POWER | nwell | - |
@@ -35,44 +35,44 @@ Notes: Y = !(A & B)
 
 ### tt_025C_1v80 (acscl_cmos__tt_025C_1v80.lib)
 
-Input capacitance: A 2.93 fF, B 2.81 fF
+Input capacitance: A 2.87 fF, B 2.75 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Y | negative_unate | 174 ps | 128 ps | 233 ps | 171 ps |
-| B -> Y | negative_unate | 185 ps | 129 ps | 245 ps | 165 ps |
+| A -> Y | negative_unate | 178 ps | 132 ps | 243 ps | 177 ps |
+| B -> Y | negative_unate | 188 ps | 132 ps | 254 ps | 171 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A | 9.92 fJ | -1.41 fJ |
-| Y | B | 12.8 fJ | -1.3 fJ |
+| Y | A | 11.4 fJ | -1.1 fJ |
+| Y | B | 14.2 fJ | -1.07 fJ |
 
 Leakage (static power): 103 fW
 
 | state | power |
 |---|---|
-| !A&!B | 21.6 fW |
-| !A&B | 208 fW |
-| A&!B | 165 fW |
-| A&B | 16.8 fW |
+| !A&!B | 21.9 fW |
+| !A&B | 209 fW |
+| A&!B | 166 fW |
+| A&B | 16.5 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 
-Input capacitance: A 2.88 fF, B 2.75 fF
+Input capacitance: A 2.82 fF, B 2.7 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Y | negative_unate | 242 ps | 202 ps | 310 ps | 265 ps |
-| B -> Y | negative_unate | 257 ps | 205 ps | 326 ps | 258 ps |
+| A -> Y | negative_unate | 248 ps | 208 ps | 323 ps | 274 ps |
+| B -> Y | negative_unate | 262 ps | 210 ps | 338 ps | 268 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A | 8.11 fJ | -1.08 fJ |
-| Y | B | 10.5 fJ | -0.996 fJ |
+| Y | A | 9.33 fJ | -0.84 fJ |
+| Y | B | 11.6 fJ | -0.811 fJ |
 
 Leakage (static power): 4.55 pW
 

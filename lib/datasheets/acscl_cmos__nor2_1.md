@@ -8,7 +8,7 @@ Notes: Y = !(A | B)
 
 ## Size
 
-1.840 x 4.080 um = 7.507 um^2, 4 sites of 0.46 um on SITE acscl_site.
+1.380 x 4.080 um = 5.630 um^2, 3 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -35,44 +35,44 @@ Notes: Y = !(A | B)
 
 ### tt_025C_1v80 (acscl_cmos__tt_025C_1v80.lib)
 
-Input capacitance: A 2.81 fF, B 2.92 fF
+Input capacitance: A 2.82 fF, B 2.9 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Y | negative_unate | 294 ps | 104 ps | 445 ps | 118 ps |
-| B -> Y | negative_unate | 278 ps | 97.6 ps | 446 ps | 112 ps |
+| A -> Y | negative_unate | 292 ps | 103 ps | 445 ps | 118 ps |
+| B -> Y | negative_unate | 279 ps | 97.8 ps | 446 ps | 112 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A | 14.2 fJ | -1.89 fJ |
-| Y | B | 10.1 fJ | -1.42 fJ |
+| Y | A | 13.9 fJ | -1.75 fJ |
+| Y | B | 10 fJ | -1.27 fJ |
 
 Leakage (static power): 107 fW
 
 | state | power |
 |---|---|
 | !A&!B | 415 fW |
-| !A&B | 8.21 fW |
+| !A&B | 8.22 fW |
 | A&!B | 5.83 fW |
-| A&B | 0.806 fW |
+| A&B | 0.809 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 
-Input capacitance: A 2.76 fF, B 2.87 fF
+Input capacitance: A 2.77 fF, B 2.85 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Y | negative_unate | 422 ps | 157 ps | 618 ps | 168 ps |
-| B -> Y | negative_unate | 398 ps | 148 ps | 619 ps | 160 ps |
+| A -> Y | negative_unate | 420 ps | 156 ps | 618 ps | 168 ps |
+| B -> Y | negative_unate | 399 ps | 149 ps | 619 ps | 160 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A | 11.6 fJ | -1.45 fJ |
-| Y | B | 8.24 fJ | -1.12 fJ |
+| Y | A | 11.3 fJ | -1.35 fJ |
+| Y | B | 8.2 fJ | -0.998 fJ |
 
 Leakage (static power): 2.95 pW
 

@@ -8,7 +8,7 @@ Notes: Y = !((A1 | A2) & (B1 | B2))
 
 ## Size
 
-3.220 x 4.080 um = 13.138 um^2, 7 sites of 0.46 um on SITE acscl_site.
+2.760 x 4.080 um = 11.261 um^2, 6 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -18,7 +18,7 @@ Notes: Y = !((A1 | A2) & (B1 | B2))
 | A2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | B1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | B2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
-| Y | OUTPUT | SIGNAL | li1 | diffarea 0.6816 |
+| Y | OUTPUT | SIGNAL | li1 | diffarea 0.3834 |
 | VPWR | INOUT | POWER | met1 | - |
 | VGND | INOUT | GROUND | met1 | - |
 | VPB | INOUT | POWER | nwell | - |
@@ -41,84 +41,84 @@ Notes: Y = !((A1 | A2) & (B1 | B2))
 
 ### tt_025C_1v80 (acscl_cmos__tt_025C_1v80.lib)
 
-Input capacitance: A1 2.35 fF, A2 2.55 fF, B1 2.35 fF, B2 2.44 fF
+Input capacitance: A1 2.42 fF, A2 2.64 fF, B1 2.33 fF, B2 2.52 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 297 ps | 225 ps | 504 ps | 320 ps |
-| A2 -> Y | negative_unate | 281 ps | 209 ps | 505 ps | 301 ps |
-| B1 -> Y | negative_unate | 337 ps | 238 ps | 496 ps | 318 ps |
-| B2 -> Y | negative_unate | 320 ps | 221 ps | 496 ps | 297 ps |
+| A1 -> Y | negative_unate | 290 ps | 216 ps | 485 ps | 304 ps |
+| A2 -> Y | negative_unate | 276 ps | 201 ps | 486 ps | 287 ps |
+| B1 -> Y | negative_unate | 324 ps | 225 ps | 479 ps | 301 ps |
+| B2 -> Y | negative_unate | 311 ps | 211 ps | 479 ps | 284 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 19.1 fJ | -1.82 fJ |
-| Y | A2 | 14.8 fJ | -1.34 fJ |
-| Y | B1 | 20.1 fJ | -1.78 fJ |
-| Y | B2 | 15.7 fJ | -1.31 fJ |
+| Y | A1 | 17 fJ | -1.64 fJ |
+| Y | A2 | 13.1 fJ | -1.12 fJ |
+| Y | B1 | 17.9 fJ | -1.61 fJ |
+| Y | B2 | 14.1 fJ | -1.11 fJ |
 
-Leakage (static power): 45.2 fW
+Leakage (static power): 47.7 fW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1&!B2 | 12.8 fW |
+| !A1&!A2&!B1&!B2 | 17.6 fW |
 | !A1&!A2&!B1&B2 | 115 fW |
 | !A1&!A2&B1&!B2 | 115 fW |
 | !A1&!A2&B1&B2 | 115 fW |
-| !A1&A2&!B1&!B2 | 102 fW |
-| !A1&A2&!B1&B2 | 12.8 fW |
-| !A1&A2&B1&!B2 | 12.8 fW |
-| !A1&A2&B1&B2 | 6.39 fW |
-| A1&!A2&!B1&!B2 | 102 fW |
-| A1&!A2&!B1&B2 | 12.8 fW |
-| A1&!A2&B1&!B2 | 6.39 fW |
-| A1&!A2&B1&B2 | 0 fW |
+| !A1&A2&!B1&!B2 | 101 fW |
+| !A1&A2&!B1&B2 | 16 fW |
+| !A1&A2&B1&!B2 | 14.4 fW |
+| !A1&A2&B1&B2 | 9.59 fW |
+| A1&!A2&!B1&!B2 | 101 fW |
+| A1&!A2&!B1&B2 | 14.4 fW |
+| A1&!A2&B1&!B2 | 12.8 fW |
+| A1&!A2&B1&B2 | 7.99 fW |
 | A1&A2&!B1&!B2 | 102 fW |
-| A1&A2&!B1&B2 | 6.39 fW |
-| A1&A2&B1&!B2 | 0 fW |
-| A1&A2&B1&B2 | 0 fW |
+| A1&A2&!B1&B2 | 9.59 fW |
+| A1&A2&B1&!B2 | 7.99 fW |
+| A1&A2&B1&B2 | 3.2 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 
-Input capacitance: A1 2.31 fF, A2 2.5 fF, B1 2.31 fF, B2 2.39 fF
+Input capacitance: A1 2.38 fF, A2 2.6 fF, B1 2.29 fF, B2 2.48 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 427 ps | 382 ps | 704 ps | 534 ps |
-| A2 -> Y | negative_unate | 403 ps | 353 ps | 705 ps | 500 ps |
-| B1 -> Y | negative_unate | 483 ps | 410 ps | 689 ps | 532 ps |
-| B2 -> Y | negative_unate | 458 ps | 379 ps | 689 ps | 497 ps |
+| A1 -> Y | negative_unate | 416 ps | 367 ps | 676 ps | 508 ps |
+| A2 -> Y | negative_unate | 395 ps | 340 ps | 677 ps | 479 ps |
+| B1 -> Y | negative_unate | 464 ps | 389 ps | 664 ps | 506 ps |
+| B2 -> Y | negative_unate | 444 ps | 363 ps | 664 ps | 476 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 15.7 fJ | -1.4 fJ |
-| Y | A2 | 12.2 fJ | -1.05 fJ |
-| Y | B1 | 16.3 fJ | -1.36 fJ |
-| Y | B2 | 12.8 fJ | -1.02 fJ |
+| Y | A1 | 13.8 fJ | -1.26 fJ |
+| Y | A2 | 10.7 fJ | -0.872 fJ |
+| Y | B1 | 14.5 fJ | -1.23 fJ |
+| Y | B2 | 11.4 fJ | -0.864 fJ |
 
-Leakage (static power): 2.58 pW
+Leakage (static power): 1.89 pW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1&!B2 | 2.27 pW |
-| !A1&!A2&!B1&B2 | 2.29 pW |
-| !A1&!A2&B1&!B2 | 2.29 pW |
-| !A1&!A2&B1&B2 | 2.29 pW |
-| !A1&A2&!B1&!B2 | 8.08 pW |
+| !A1&!A2&!B1&!B2 | 1.4 pW |
+| !A1&!A2&!B1&B2 | 1.42 pW |
+| !A1&!A2&B1&!B2 | 1.42 pW |
+| !A1&!A2&B1&B2 | 1.42 pW |
+| !A1&A2&!B1&!B2 | 5.48 pW |
 | !A1&A2&!B1&B2 | 1.39 pW |
 | !A1&A2&B1&!B2 | 1.27 pW |
-| !A1&A2&B1&B2 | 756 fW |
-| A1&!A2&!B1&!B2 | 8.08 pW |
+| !A1&A2&B1&B2 | 782 fW |
+| A1&!A2&!B1&!B2 | 5.48 pW |
 | A1&!A2&!B1&B2 | 1.27 pW |
-| A1&!A2&B1&!B2 | 1.15 pW |
-| A1&!A2&B1&B2 | 637 fW |
-| A1&A2&!B1&!B2 | 8.08 pW |
-| A1&A2&!B1&B2 | 756 fW |
-| A1&A2&B1&!B2 | 637 fW |
-| A1&A2&B1&B2 | 125 fW |
+| A1&!A2&B1&!B2 | 1.16 pW |
+| A1&!A2&B1&B2 | 668 fW |
+| A1&A2&!B1&!B2 | 5.49 pW |
+| A1&A2&!B1&B2 | 782 fW |
+| A1&A2&B1&!B2 | 668 fW |
+| A1&A2&B1&B2 | 176 fW |
 
 Views: lib/lef/acscl.lef, lib/verilog/, lib/spice/; regenerated by `make views`. Delay plots are written to the build folder (datasheets/), not committed.

@@ -13,10 +13,10 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | die | 70.84 x 53.04 um (3757 um2) |
 | core | 66.24 x 44.88 um (2973 um2) |
 | rows | 11 of 144 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, decap; no tap/fill/spacer) | 1766.1 um2 |
-| core utilisation | 59.4% |
-| signal wire length (routed) | 2187.2 um |
-| fill cells | 505 |
+| cell area (logic, tie, decap; no tap/fill/spacer) | 1722.9 um2 |
+| core utilisation | 58.0% |
+| signal wire length (routed) | 2231.9 um |
+| fill cells | 514 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -33,9 +33,9 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_cmos__buf_1 | 1 |
 | acscl_cmos__buf_2 | 1 |
 | acscl_cmos__conb_1 | 1 |
-| acscl_cmos__fill_1 | 7 |
-| acscl_cmos__fill_2 | 16 |
-| acscl_cmos__fill_4 | 8 |
+| acscl_cmos__fill_1 | 12 |
+| acscl_cmos__fill_2 | 15 |
+| acscl_cmos__fill_4 | 13 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
 | acscl_cmos__inv_4 | 1 |
@@ -79,24 +79,24 @@ Every library cell used: yes
 |---|---|
 | acscl_cmos__and2_1/A | 3 |
 | acscl_cmos__and2_1/B | 3 |
-| acscl_cmos__and2_1/X | 8 |
-| acscl_cmos__aoi21_1/A1 | 13 |
-| acscl_cmos__aoi21_1/A2 | 8 |
-| acscl_cmos__aoi21_1/B1 | 9 |
-| acscl_cmos__aoi21_1/Y | 29 |
-| acscl_cmos__aoi22_1/A1 | 10 |
-| acscl_cmos__aoi22_1/A2 | 6 |
-| acscl_cmos__aoi22_1/B1 | 6 |
-| acscl_cmos__aoi22_1/B2 | 7 |
+| acscl_cmos__and2_1/X | 9 |
+| acscl_cmos__aoi21_1/A1 | 9 |
+| acscl_cmos__aoi21_1/A2 | 15 |
+| acscl_cmos__aoi21_1/B1 | 15 |
+| acscl_cmos__aoi21_1/Y | 13 |
+| acscl_cmos__aoi22_1/A1 | 3 |
+| acscl_cmos__aoi22_1/A2 | 5 |
+| acscl_cmos__aoi22_1/B1 | 3 |
+| acscl_cmos__aoi22_1/B2 | 3 |
 | acscl_cmos__aoi22_1/Y | 6 |
 | acscl_cmos__buf_1/A | 3 |
 | acscl_cmos__buf_1/X | 8 |
-| acscl_cmos__buf_2/A | 3 |
-| acscl_cmos__buf_2/X | 8 |
+| acscl_cmos__buf_2/A | 5 |
+| acscl_cmos__buf_2/X | 10 |
 | acscl_cmos__conb_1/HI | 4 |
 | acscl_cmos__conb_1/LO | 3 |
-| acscl_cmos__inv_1/A | 6 |
-| acscl_cmos__inv_1/Y | 18 |
+| acscl_cmos__inv_1/A | 3 |
+| acscl_cmos__inv_1/Y | 9 |
 | acscl_cmos__inv_2/A | 5 |
 | acscl_cmos__inv_2/Y | 6 |
 | acscl_cmos__inv_4/A | 3 |
@@ -104,20 +104,20 @@ Every library cell used: yes
 | acscl_cmos__inv_8/A | 3 |
 | acscl_cmos__inv_8/Y | 4 |
 | acscl_cmos__nand2_1/A | 3 |
-| acscl_cmos__nand2_1/B | 5 |
-| acscl_cmos__nand2_1/Y | 8 |
+| acscl_cmos__nand2_1/B | 3 |
+| acscl_cmos__nand2_1/Y | 6 |
 | acscl_cmos__nand2_2/A | 3 |
 | acscl_cmos__nand2_2/B | 3 |
 | acscl_cmos__nand2_2/Y | 6 |
 | acscl_cmos__nand2_4/A | 3 |
 | acscl_cmos__nand2_4/B | 3 |
 | acscl_cmos__nand2_4/Y | 4 |
-| acscl_cmos__nand3_1/A | 4 |
+| acscl_cmos__nand3_1/A | 3 |
 | acscl_cmos__nand3_1/B | 3 |
-| acscl_cmos__nand3_1/C | 3 |
-| acscl_cmos__nand3_1/Y | 5 |
-| acscl_cmos__nor2_1/A | 8 |
-| acscl_cmos__nor2_1/B | 6 |
+| acscl_cmos__nand3_1/C | 5 |
+| acscl_cmos__nand3_1/Y | 6 |
+| acscl_cmos__nor2_1/A | 16 |
+| acscl_cmos__nor2_1/B | 16 |
 | acscl_cmos__nor2_1/Y | 14 |
 | acscl_cmos__nor2_2/A | 5 |
 | acscl_cmos__nor2_2/B | 3 |
@@ -127,20 +127,20 @@ Every library cell used: yes
 | acscl_cmos__nor2_4/Y | 6 |
 | acscl_cmos__nor3_1/A | 5 |
 | acscl_cmos__nor3_1/B | 3 |
-| acscl_cmos__nor3_1/C | 4 |
-| acscl_cmos__nor3_1/Y | 11 |
+| acscl_cmos__nor3_1/C | 3 |
+| acscl_cmos__nor3_1/Y | 3 |
 | acscl_cmos__oai21_1/A1 | 5 |
 | acscl_cmos__oai21_1/A2 | 3 |
 | acscl_cmos__oai21_1/B1 | 5 |
-| acscl_cmos__oai21_1/Y | 4 |
-| acscl_cmos__oai22_1/A1 | 5 |
+| acscl_cmos__oai21_1/Y | 6 |
+| acscl_cmos__oai22_1/A1 | 3 |
 | acscl_cmos__oai22_1/A2 | 3 |
 | acscl_cmos__oai22_1/B1 | 5 |
 | acscl_cmos__oai22_1/B2 | 3 |
-| acscl_cmos__oai22_1/Y | 5 |
-| acscl_cmos__or2_1/A | 3 |
+| acscl_cmos__oai22_1/Y | 3 |
+| acscl_cmos__or2_1/A | 5 |
 | acscl_cmos__or2_1/B | 3 |
-| acscl_cmos__or2_1/X | 8 |
+| acscl_cmos__or2_1/X | 9 |
 | acscl_scl__and2_1/A | 5 |
 | acscl_scl__and2_1/A_N | 5 |
 | acscl_scl__and2_1/B | 5 |
@@ -181,14 +181,14 @@ Every library cell used: yes
 | acscl_scl__fromcmos_1/A | 8 |
 | acscl_scl__fromcmos_1/Z | 6 |
 | acscl_scl__fromcmos_1/Z_N | 10 |
-| acscl_scl__maj3_1/A | 6 |
-| acscl_scl__maj3_1/A_N | 6 |
-| acscl_scl__maj3_1/B | 6 |
-| acscl_scl__maj3_1/B_N | 8 |
-| acscl_scl__maj3_1/C | 8 |
-| acscl_scl__maj3_1/C_N | 4 |
-| acscl_scl__maj3_1/Z | 8 |
-| acscl_scl__maj3_1/Z_N | 22 |
+| acscl_scl__maj3_1/A | 8 |
+| acscl_scl__maj3_1/A_N | 9 |
+| acscl_scl__maj3_1/B | 9 |
+| acscl_scl__maj3_1/B_N | 12 |
+| acscl_scl__maj3_1/C | 13 |
+| acscl_scl__maj3_1/C_N | 7 |
+| acscl_scl__maj3_1/Z | 12 |
+| acscl_scl__maj3_1/Z_N | 32 |
 | acscl_scl__mux2_1/A0 | 15 |
 | acscl_scl__mux2_1/A0_N | 15 |
 | acscl_scl__mux2_1/A1 | 15 |
@@ -259,9 +259,9 @@ Result: **pass** (worst margin 0.1 of the supply)
 | 10, 5, 0 | 0 1111 | 0.00 1.80 1.80 1.80 1.80 | 0 1111 | 0.00 0.65 0.65 0.65 0.65 |
 | 15, 0, 1 | 1 0000 | 1.80 0.00 0.00 0.00 0.00 | 1 0000 | 0.65 0.00 0.00 0.00 0.00 |
 | 7, 1, 1 | 0 1001 | 0.00 1.80 0.00 0.00 1.80 | 0 1001 | 0.00 0.65 0.00 0.00 0.65 |
-| 12, 6, 1 | 1 0011 | 1.80 0.00 -0.00 1.80 1.80 | 1 0011 | 0.65 0.00 0.00 0.65 0.65 |
+| 12, 6, 1 | 1 0011 | 1.80 0.00 0.00 1.80 1.80 | 1 0011 | 0.65 0.00 0.00 0.65 0.65 |
 | 15, 15, 1 | 1 1111 | 1.80 1.80 1.80 1.80 1.80 | 1 1111 | 0.65 0.65 0.65 0.65 0.65 |
-| 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
+| 9, 2, 0 | 0 1011 | 0.00 1.80 0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
 
 The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.87 uA.
 
@@ -271,30 +271,30 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 
 | half, corner | path | arrival |
 |---|---|---|
-| cmos tt_025C_1v80 | cb0 -> cco | 1.1497 ns |
-| cmos tt_025C_1v80 carry | cb0 -> cco | 1.1497 ns |
-| cmos ss_100C_1v60 | cb0 -> cco | 1.8456 ns |
-| cmos ss_100C_1v60 carry | cb0 -> cco | 1.8456 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 3321.72 ns |
-| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2135.9 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 3673.96 ns |
-| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2346.08 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 927.877 ns |
-| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 568.163 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 800.785 ns |
-| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 495.532 ns |
+| cmos tt_025C_1v80 | ca0 -> cco | 1.1658 ns |
+| cmos tt_025C_1v80 carry | ca0 -> cco | 1.1658 ns |
+| cmos ss_100C_1v60 | ca0 -> cco | 1.8559 ns |
+| cmos ss_100C_1v60 carry | ca0 -> cco | 1.8559 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 3350.16 ns |
+| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2147.55 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 3718.42 ns |
+| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2383.35 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 939.279 ns |
+| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 582.59 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 811.702 ns |
+| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 503.295 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 8.6 |
-| merge | 0.0 |
-| drc | 6.4 |
-| lvs | 19.8 |
-| sim | 32.6 |
-| sta | 0.4 |
-| total | 48.0 |
+| openroad | 15.3 |
+| merge | 0.1 |
+| drc | 9.4 |
+| lvs | 38.5 |
+| sim | 68.2 |
+| sta | 0.8 |
+| total | 93.7 |
 
-OpenROAD stages: floorplan 0.01 s, place 0.05 s, fill 0.0 s, pdn 0.0 s, route 7.74 s
+OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn 0.0 s, route 14.22 s

@@ -3,7 +3,8 @@ of each deck) counts for each layout what a run of it alone counts; ngspice load
 the kit's models and computes the same waveforms, bit for bit, as with the kit's whole library;
 every record of three cells of each style equals its reference (tests/cases/records/: the code
 before, e541a90, for cells made from the devices they had then; a later commit's records for cells
-whose devices, or the bias cell's, changed since); `make bench-flow`'s analysis of where time goes."""
+whose devices, or the bias cell's, or whose drawing changed since); `make bench-flow`'s analysis of
+where time goes."""
 import hashlib
 import json
 import math
@@ -34,6 +35,13 @@ def devices(name: str) -> str:
     return hashlib.sha256(json.dumps(rows).encode()).hexdigest()[:16]
 
 
+def layout(name: str) -> str:
+    """The cell's drawing as a fingerprint: every shape the generator draws (layer, box, net)."""
+    rects = sorted((r.layer, round(r.x0, 3), round(r.y0, 3), round(r.x1, 3), round(r.y1, 3), r.net or "")
+                   for r in build(library.get(name)).rects)
+    return hashlib.sha256(json.dumps(rects).encode()).hexdigest()[:16]
+
+
 def _references() -> list[dict]:
     """The references, oldest first: before_e541a90.json (the flow before DRC sheets and
     one-section models) and records of later commits for cells whose devices changed since."""
@@ -41,12 +49,15 @@ def _references() -> list[dict]:
 
 
 def _reference(name: str) -> dict:
-    """The record of the oldest reference made from the cell's devices as they are now."""
-    fp = devices(name)
-    for ref in _references():
-        if ref["devices"].get(name) == fp:
+    """The record of the oldest reference made from the cell's devices as they are now; where a
+    reference also names the cell's drawing (layouts: a generator change redrew it from the same
+    devices), the oldest of those that names the drawing as it is now."""
+    fp, refs = devices(name), _references()
+    drawn = [r for r in refs if name in r.get("layouts", {})]
+    for ref in drawn or refs:
+        if ref["devices"].get(name) == fp and (not drawn or ref["layouts"][name] == layout(name)):
             return ref["records"][name]
-    raise AssertionError(f"{name}: its devices (or the bias cell's) differ from every reference in {CASES}")
+    raise AssertionError(f"{name}: its devices (or the bias cell's) or its drawing differ from every reference in {CASES}")
 
 
 def test_the_reference_holds_three_cells_of_each_style():

@@ -29,6 +29,8 @@
 | 23 | fe44cc7 (tocmos's Liberty from a recording of its driver's edge at every load, views after the Liberty) | 37 s | 653 s | 11 min 30 s | 817 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 14 verdict gates with every required case; projected at 70 cells: 833 s; unmet list: 77 of 238 rows, none stale |
 | 24 | 4fdb9e3 (run 23's row) | 36 s | 662 s | 11 min 38 s | 817 passed, 0 failed; empty HOME; machine otherwise idle; unmet list: 77 of 238 rows, none stale |
 | 25 | c0e5693 (after a read of the whole change: leader and miss list tested, runs named) | 39 s | 710 s | 12 min 29 s | 825 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 14 verdict gates with every required case; unmet list: 77 of 238 rows, none stale |
+| 26 | 49ce830 (Liberty at the slowest sensitizing state, every arc driven, the Liberty gates, the draw's faults) | 112 s | 2036 s | 35 min 48 s | 941 passed, 0 failed; empty HOME; `make bench-char` on six other cores throughout (not an idle timing); 43 cells clean, 51 faults caught, 19 verdict gates with every required case; unmet list: 78 of 253 rows, none stale |
+| 27 | c491c5e (run 26's head, the regeneration's AOI compound aoi21_1 at every corner) | 68 s | 2306 s | 39 min 34 s | 941 passed, 0 failed; empty HOME; `make`, `make liberty`, `make views`, `make compare` and `make kitxor` on six other cores throughout (not an idle timing); 43 cells clean, 51 faults caught, 19 verdict gates with every required case; unmet list: 78 of 253 rows, none stale |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -159,3 +161,16 @@ an empty HOME on cores 0-1, the machine otherwise idle. Time per test file (s): 
 views 11, Liberty 117, sizing 22, block 60, kit XOR 18, brief 1, reproducible runs 56, flow time 32;
 '437 passed, 0 failed'; 43 cells clean, 15 faults caught, the block signed off; projection to 70 cells
 901 s (15.0 min); the unmet list: 80 of 196 rows, none stale, the three rows of the check's time met.
+
+Runs 26 and 27: the Liberty at the slowest sensitizing state (issue 35). Time per test file (s),
+run 26 / 27: cells 341 / 359, faults 51 / 50, views 18 / 18, Liberty 901 / 896, sizing 27 / 25,
+block 92 / 130, kit XOR 29 / 38, reproducible runs 44 / 57, flow time 32 / 41, mismatch 95 / 104,
+LVS 11 / 12, unit loop 377 / 558. Both ran beside heavy jobs on the other six cores, so every file
+is slower than on an idle machine (run 25's whole suite took 710 s idle). The Liberty file grew from
+about 150 s: every arc of every timed cell is driven at every corner (each sensitizing state of
+every input, 121 arcs against 33 first-state arcs before) and the regeneration covers a cell of
+each function kind at every corner and each regeneration fault's cell at its corner. Outside the
+suite, on `make`'s build with the code of 49ce830, each on two cores of its own while other jobs
+used the rest, the driven check took 254 s and the regeneration 372 s (with aoi22_1 then at both
+CMOS corners). The summary's projection to 70 cells rose with it: 48.3 min (run 26) and
+53.4 min (run 27) against the row's 30 min, so time.check_at_70 is a row of the unmet list again.

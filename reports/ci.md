@@ -31,6 +31,7 @@
 | 25 | c0e5693 (after a read of the whole change: leader and miss list tested, runs named) | 39 s | 710 s | 12 min 29 s | 825 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 40 faults caught, 14 verdict gates with every required case; unmet list: 77 of 238 rows, none stale |
 | 26 | 49ce830 (Liberty at the slowest sensitizing state, every arc driven, the Liberty gates, the draw's faults) | 112 s | 2036 s | 35 min 48 s | 941 passed, 0 failed; empty HOME; `make bench-char` on six other cores throughout (not an idle timing); 43 cells clean, 51 faults caught, 19 verdict gates with every required case; unmet list: 78 of 253 rows, none stale |
 | 27 | c491c5e (run 26's head, the regeneration's AOI compound aoi21_1 at every corner) | 68 s | 2306 s | 39 min 34 s | 941 passed, 0 failed; empty HOME; `make`, `make liberty`, `make views`, `make compare` and `make kitxor` on six other cores throughout (not an idle timing); 43 cells clean, 51 faults caught, 19 verdict gates with every required case; unmet list: 78 of 253 rows, none stale |
+| 28 | 144c81b (issue 50's first part: narrower CMOS cells, the width floor) | 88 s | 1781 s | 31 min 9 s | 957 passed, 1 failed: test_13's record of aoi22_1 against its reference (its drawing changed at 5eedf65 from the same devices: ss margin 0.0994 -> 0.0995; fixed in 3836c7c by a reference that names the drawing); empty HOME; machine otherwise idle; 43 cells clean, 51 faults caught, 20 verdict gates with every required case; unmet list: 93 of 274 rows, 20 of them stale twins (reports/stscl_cells and stscl_mismatch, whose hashes cover flow.py and verdicts.py) until their commands rerun |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -174,3 +175,9 @@ suite, on `make`'s build with the code of 49ce830, each on two cores of its own 
 used the rest, the driven check took 254 s and the regeneration 372 s (with aoi22_1 then at both
 CMOS corners). The summary's projection to 70 cells rose with it: 48.3 min (run 26) and
 53.4 min (run 27) against the row's 30 min, so time.check_at_70 is a row of the unmet list again.
+
+Run 28, on an otherwise idle machine, time per test file (s): cells 314, faults 32, views 14, Liberty
+714, sizing 26, block 81, kit XOR 32, reproducible runs 29, flow time 31, mismatch 83, LVS 10,
+unit loop 399; projection to 70 cells 2496 s (41.6 min), time.check_at_70 unmet. Seven CMOS width
+rows left the unmet list by measurement (nand2_1, nor2_1, nand3_1, aoi21_1, oai21_1, and2_1,
+or2_1); the 21 rows of the width floor (fig.width.floor) are met.

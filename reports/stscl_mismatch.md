@@ -216,6 +216,6 @@ fromcmos: swing as the gates' (its input A swept 0 .. VDD; 'offset' is A's thres
 
 With n samples a mean carries a standard error of sigma / sqrt(n) and a sigma one of about sigma / sqrt(2 (n - 1)); at n = 200 the mean - 3 sigma figure is known to about sqrt(1 + 3^2 / 2) sigma / sqrt(n) = 0.17 sigma. The landing check reruns a short form with other seeds and holds it to this report within 3 standard errors.
 
-This run: 17.5 min on 8 worker(s) (one ngspice, one thread, per worker), 139.3 min of ngspice runs in all. Made by `make mismatch` at commit 2587506.
+This run: 38.3 min on 8 worker(s) (one ngspice, one thread, per worker), 305.4 min of ngspice runs in all. Made by `make mismatch` at commit c97b910.
 
 ![mean - 3 sigma over the floor](stscl_mismatch.png)

@@ -32,6 +32,7 @@
 | 26 | 49ce830 (Liberty at the slowest sensitizing state, every arc driven, the Liberty gates, the draw's faults) | 112 s | 2036 s | 35 min 48 s | 941 passed, 0 failed; empty HOME; `make bench-char` on six other cores throughout (not an idle timing); 43 cells clean, 51 faults caught, 19 verdict gates with every required case; unmet list: 78 of 253 rows, none stale |
 | 27 | c491c5e (run 26's head, the regeneration's AOI compound aoi21_1 at every corner) | 68 s | 2306 s | 39 min 34 s | 941 passed, 0 failed; empty HOME; `make`, `make liberty`, `make views`, `make compare` and `make kitxor` on six other cores throughout (not an idle timing); 43 cells clean, 51 faults caught, 19 verdict gates with every required case; unmet list: 78 of 253 rows, none stale |
 | 28 | 144c81b (issue 50's first part: narrower CMOS cells, the width floor) | 88 s | 1781 s | 31 min 9 s | 957 passed, 1 failed: test_13's record of aoi22_1 against its reference (its drawing changed at 5eedf65 from the same devices: ss margin 0.0994 -> 0.0995; fixed in 3836c7c by a reference that names the drawing); empty HOME; machine otherwise idle; 43 cells clean, 51 faults caught, 20 verdict gates with every required case; unmet list: 93 of 274 rows, 20 of them stale twins (reports/stscl_cells and stscl_mismatch, whose hashes cover flow.py and verdicts.py) until their commands rerun |
+| 29 | bc1dda2 (run 28's fix, reports/stscl_cells and stscl_mismatch rerun) | 60 s | 1643 s | 28 min 23 s | 958 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 51 faults caught, 20 verdict gates with every required case; unmet list: 71 of 274 rows, none stale |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,
@@ -181,3 +182,9 @@ Run 28, on an otherwise idle machine, time per test file (s): cells 314, faults 
 unit loop 399; projection to 70 cells 2496 s (41.6 min), time.check_at_70 unmet. Seven CMOS width
 rows left the unmet list by measurement (nand2_1, nor2_1, nand3_1, aoi21_1, oai21_1, and2_1,
 or2_1); the 21 rows of the width floor (fig.width.floor) are met.
+
+Run 29, machine otherwise idle, time per test file (s): cells 268, Liberty 640, unit loop 394; the
+projection to 70 cells 38.1 min, time.check_at_70 unmet. The unmet list: run 27's 78 rows less
+the seven CMOS width rows that left it by measurement. This machine ran `make mismatch` in 38.3 min
+(305 min of ngspice) where the one of 2587506 took 17.5 (139 min) for the same decks, so times here
+are not comparable with runs before 26 file by file.

@@ -1,6 +1,6 @@
 # Verdict gates and their tested cases
 
-Written by the test summary (tests/conftest.py) of a full run of tests/ at 49ce830: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
+Written by the test summary (tests/conftest.py) of a full run of tests/ at bc1dda2: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
 
 ## drc
 
@@ -426,6 +426,22 @@ Physical cases (one sheet through Magic drc(full) and the kit's KLayout deck): f
 | past:wrong | yes | 1 | passed |
 | single:wrong | yes | 1 | passed |
 | garbled | yes | 4 | passed |
+
+## width.floor
+
+- limit: FLOOR_SLACK_SITES = 1
+- where: acscl/verify/verdicts.py:width_floor
+- sides: wide; terms: -; items: cell
+- fails when: a CMOS cell more than the slack over its width floor from the rule table
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 1 | passed |
+| past:wide | yes | 1 | passed |
+| single:wide | yes | 1 | passed |
+| garbled | yes | 4 | passed |
+| garbled:no floor | yes | 1 | passed |
 
 ## lvs
 

@@ -274,10 +274,10 @@ def test_regen_a_garbled_regeneration_fails(garble):
 
 
 # ------------------------------------------------------------------ the slowest state
-def _copy(pin, side, slew, load, delays):
+def _copy(pin, side, slew, load, delays, q_in=1e-15):
     """A planted measurement of one copy: delays = (rise output delay, fall output delay)."""
     arc = nldm.Arc(pin, side)
-    edge = {"in_slew": slew, "in_swing": 1.8, "energy": 1e-15, "q_in": 1e-15, "i_static": 0.0}
+    edge = {"in_slew": slew, "in_swing": 1.8, "energy": 1e-15, "q_in": q_in, "i_static": 0.0}
     return {"arc": arc, "slew": slew, "load": load, "driven": False, "point": 0,
             "rise": {**edge, "Y": {"dir": "fall", "delay": delays[0], "slew": 2 * delays[0]}},
             "fall": {**edge, "Y": {"dir": "rise", "delay": delays[1], "slew": 2 * delays[1]}}}
@@ -301,9 +301,13 @@ def test_tables_hold_the_slowest_state_per_point_in_either_order(order, tmp_path
     copies = []
     for s in slews:
         for c in loads:
-            copies += [_copy("A", {"B": 0}, s, c, (3e-10, 1e-10)), _copy("A", {"B": 1}, s, c, (2e-10, 4e-10))]
+            copies += [_copy("A", {"B": 0}, s, c, (3e-10, 1e-10), 1.8e-15),
+                       _copy("A", {"B": 1}, s, c, (2e-10, 4e-10), 3.6e-15)]
     res = {"slews": slews, "loads": loads, "copies": copies if order == 0 else copies[::-1]}
-    t = L.tables(spec, CORNERS["tt_025C_1v80"], res, rows)["arcs"][("A", "Y")]
+    got = L.tables(spec, CORNERS["tt_025C_1v80"], res, rows)
+    t = got["arcs"][("A", "Y")]
+    # the pin's capacitance: the larger state's charge over its swing (3.6 fC / 1.8 V), in pF
+    assert got["cap"]["A"] == pytest.approx((2e-3, 2e-3))
     assert np.allclose(t["cell_fall"], 0.3) and np.allclose(t["cell_rise"], 0.4)
     assert np.allclose(t["fall_transition"], 0.6) and np.allclose(t["rise_transition"], 0.8)
     assert np.allclose(t["states"]["!B"]["cell_rise"], 0.1) and np.allclose(t["states"]["B"]["cell_fall"], 0.2)

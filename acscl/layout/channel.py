@@ -83,9 +83,6 @@ def _tie_pieces(gs: list[Gate], r: int, xp: float, tall: bool = False) -> list[R
     return out
 
 
-BELOW = 2   # pseudo-row: a poly contact under the NMOS diffusion, on track 1
-
-
 def _below_pieces(g: Gate, xp: float, diff_bot: float) -> list[Rect] | None:
     """A poly contact below the NMOS diffusion: licon on track 1 (li1 there covers the crossing
     of a site column at xp), li.5 on the li1 sides, licon.8/8a around it in poly, the gate's poly

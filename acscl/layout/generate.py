@@ -1,6 +1,8 @@
 """Spec -> layout. One entry point, `build(spec)`, for every kind and style."""
 from __future__ import annotations
 
+from collections import Counter
+
 import itertools
 import math
 
@@ -162,7 +164,6 @@ def _cmos(spec: CellSpec) -> Layout:
 def _bare_nets(spec: CellSpec, slots) -> frozenset:
     """Internal series nodes: not a port, no gate on them, exactly two source/drain terminals,
     both in one contact slot of one row (shared diffusion): they need no contact."""
-    from collections import Counter
     sd = Counter(n for d in spec.devices for n in (d.s, d.d))
     gates = {d.g for d in spec.devices}
     occ = Counter(s.row(r) for s in slots if s.kind == "contact" for r in ("n", "p") if s.row(r) is not None)

@@ -61,6 +61,35 @@ def li3_fault(lay):
     return lay
 
 
+def block_finger(wd: Path, log: Path) -> None:
+    """netgen on a hierarchy as the block's LVS runs it: a top holding one inv_4 whose first NMOS
+    finger is 1.5x the kit's W tolerance wide in the extraction (a deliberate test bug). netgen
+    ends 'Circuits match uniquely.' and lists the subcell with property errors after it."""
+    import re
+    from acscl import cells as library, netlist
+    from acscl.block import design as D, lvs as block_lvs
+    from acscl.layout.generate import build
+    from acscl.layout.geom import write_gds
+    from acscl.verify import lvs, magic
+    cell = library.get("acscl_cmos__inv_4")
+    d = wd / "hier"
+    d.mkdir(parents=True, exist_ok=True)
+    write_gds(d / "inv_4.gds", [build(cell).to_gds_cell()])
+    ext = magic.extract(d / "inv_4.gds", cell.name, d / "ext", log, parasitics=False).read_text()
+    factor = 1 + 1.5 * lvs.kit_tolerance()["w"]
+    lines = ext.splitlines()
+    k = next(i for i, l in enumerate(lines) if "nfet_01v8" in l)
+    lines[k] = re.sub(r"\bw=([0-9.eE+-]+)", lambda m: f"w={float(m.group(1)) * factor:.6g}", lines[k], count=1)
+    ports = " ".join(cell.ports)
+    (d / "lay.spice").write_text("\n".join(lines) + f"\n.subckt {D.TOP} {ports}\nX0 {ports} {cell.name}\n.ends\n")
+    sch = netlist.write(cell, d / "sch.spice")
+    conns = ", ".join(f".{p}({p})" for p in cell.ports)
+    (d / "top.v").write_text(f"module {D.TOP} ({', '.join(cell.ports)});\n"
+                             f"input {', '.join(cell.ports)};\n{cell.name} x0 ({conns});\nendmodule\n")
+    _, report = block_lvs.lvs(d / "lay.spice", d / "top.v", sch, d / "lvs", log)
+    save("netgen/hier_inv_4_finger_wide.lvs.txt", report.read_text(), wd)
+
+
 def main(wd: Path) -> None:
     from acscl import cells as library, netlist
     from acscl.char import liberty as L
@@ -119,6 +148,8 @@ def main(wd: Path) -> None:
     cut_ext = magic.extract(gds(cut, wd / "cut"), inv.name, wd / "cut" / "ext", log, parasitics=False)
     lvs.lvs(cut_ext, sch, inv.name, inv.ports, wd / "cut" / "lvs", log)
     save("netgen/inv_1_contact_removed.lvs.txt", (wd / "cut" / "lvs" / f"{inv.name}.lvs.txt").read_text(), wd)
+
+    block_finger(wd, log)
 
     # ngspice: the inverter's transient check at the typical corner (.meas lines on stdout); the
     # binary raw file is made by the test itself (waveforms are never committed)

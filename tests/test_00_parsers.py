@@ -8,7 +8,6 @@ from pathlib import Path
 import pytest
 
 from acscl import brief
-from acscl.block import lvs as block_lvs
 from acscl.char import liberty, nldm
 from acscl.verify import klayout_drc, lvs, magic, openroad, sim
 from acscl.verify.tools import ToolError
@@ -73,7 +72,15 @@ def test_klayout_drc_report_gives_items_with_their_cell_and_place():
 def test_netgen_report_gives_the_verdict(report, verdict):
     text = fixture(f"netgen/{report}")
     assert lvs.netgen_result(text, "acscl_cmos__inv_1", report) == verdict
-    assert block_lvs.verdict(text) == verdict
+
+
+def test_netgen_report_of_a_hierarchy_gives_a_subcell_property_error():
+    """The block's LVS compares each placed cell, then the top: one inv_4 finger 1.5x the W
+    tolerance wide gives 'Circuits match uniquely.' at the end, and the subcell's property
+    errors only in the lines around and after it."""
+    text = fixture("netgen/hier_inv_4_finger_wide.lvs.txt")
+    assert "Circuits match uniquely." in [l for l in text.splitlines() if l.startswith("Final result:")][-1]
+    assert lvs.netgen_result(text, "acscl_block", "hier_inv_4_finger_wide.lvs.txt") == "property errors"
 
 
 # ------------------------------------------------------------------ ngspice

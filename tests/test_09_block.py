@@ -1,11 +1,14 @@
 """The routed block (`make block`'s pipeline): both 4-bit adders and every other cell placed and routed by
 OpenROAD with our SITE, then signed off on the merged GDS and simulated from its extraction."""
+import re
 from pathlib import Path
 
 import pytest
 
 from acscl import cells as library
-from acscl.block import run, verdict
+from acscl.block import design as D, lvs as block_lvs, run, verdict
+from acscl.verify import lvs as cell_lvs
+from acscl.verify.tools import pdk_file, run as tool_run
 
 
 @pytest.fixture(scope="module")
@@ -62,3 +65,41 @@ def test_sta(block):
     st = block["sta"]
     assert st["status"] == "run", f"OpenSTA did not time the block: {st['status']}"
     assert st["paths"] and all("arrival" in v and v["arrival"] > 0 for v in st["paths"].values()), st["paths"]
+
+
+FINGER = "acscl_cmos__inv_4"   # four NMOS fingers in parallel on the same nets in the block's extraction
+
+
+def _one_finger_wider(text: str, factor: float) -> str:
+    """Deliberate test bug: in the block's extracted netlist, the first NMOS finger of the placed
+    inv_4's .subckt gets W times factor; its three siblings and every other element stay."""
+    lines = text.splitlines()
+    start = next(i for i, l in enumerate(lines) if re.match(rf"\.subckt\s+{FINGER}\b", l))
+    for k in range(start + 1, len(lines)):
+        if lines[k].startswith(".ends"):
+            break
+        if "nfet_01v8" in lines[k]:
+            lines[k] = re.sub(r"\bw=([0-9.eE+-]+)", lambda m: f"w={float(m.group(1)) * factor:.6g}", lines[k], count=1)
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no NMOS finger in {FINGER}'s .subckt")
+
+
+@pytest.mark.fault("LVS of the block: one of the placed inv_4's four NMOS fingers 1.5x the tolerance wide",
+                   "the block's LVS (a copy of its extraction)")
+def test_one_finger_past_the_tolerance_fails_the_block_lvs(block, build_dir, tmp_path):
+    """The block's LVS holds each finger to its own W, as the cell LVS does: one finger 1.5x the
+    kit's tolerance wide among four changes their sum by less than the tolerance, and the kit's
+    setup alone, run here on the same copy, still matches it."""
+    wd = Path(build_dir).resolve() / "block"
+    tol = cell_lvs.kit_tolerance()["w"]
+    lay = tmp_path / f"{D.TOP}.spice"
+    lay.write_text(_one_finger_wider((wd / "ext_lvs" / f"{D.TOP}.spice").read_text(), 1 + 1.5 * tol))
+    verilog, cells = wd / f"{D.TOP}.powered.v", wd / "cells.sch.spice"
+    got, _ = block_lvs.lvs(lay, verilog, cells, tmp_path / "ours", tmp_path / "log")
+    assert got == "property errors", got
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / "lvs.tcl").write_text(
+        f"set c1 [readnet spice {lay}]\nset c2 [readnet spice {cells}]\nreadnet verilog {verilog} $c2\n"
+        f'lvs "$c1 {D.TOP}" "$c2 {D.TOP}" {pdk_file(cell_lvs.SETUP)} kit.txt\nquit\n')
+    tool_run(["netgen", "-batch", "source", "lvs.tcl"], tmp_path / "kit", tmp_path / "log")
+    assert cell_lvs.netgen_result((tmp_path / "kit" / "kit.txt").read_text(), D.TOP, "kit.txt") == "match"

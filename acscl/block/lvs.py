@@ -1,6 +1,8 @@
 """LVS of the block: Magic's extraction of the merged GDS against the block's powered Verilog (every
 instance, the flow's taps, fill and spacer too, bias nets explicit), the cells' schematic netlists from
-acscl/netlist.py standing for the cell modules."""
+acscl/netlist.py standing for the cell modules. netgen runs with the cells' setup
+(acscl/verify/netgen_setup.tcl: the kit's, then MOS fingers compared one by one), so a finger inside
+a placed cell is held to its own W and L as in the cell's own LVS."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -8,7 +10,7 @@ from pathlib import Path
 from .. import cells as library
 from ..flow import cell_dir
 from ..verify import lvs as netgen
-from ..verify.tools import ToolError, pdk_file, run
+from ..verify.tools import ToolError, run
 from . import design as D
 
 
@@ -39,22 +41,10 @@ def lvs(layout_spice: Path, verilog: Path, cells_spice: Path, cwd: Path, log: Pa
 set c1 [readnet spice {Path(layout_spice).resolve()}]
 set c2 [readnet spice {Path(cells_spice).resolve()}]
 readnet verilog {Path(verilog).resolve()} $c2
-lvs "$c1 {D.TOP}" "$c2 {D.TOP}" {pdk_file(netgen.SETUP)} {report}
+lvs "$c1 {D.TOP}" "$c2 {D.TOP}" {netgen.OWN_SETUP} {report}
 quit
 """)
-    run(["netgen", "-batch", "source", str(script)], cwd, log)
+    run(["netgen", "-batch", "source", str(script)], cwd, log, env=netgen.setup_env())
     if not report.exists():
-        raise ToolError("netgen: LVS of the block wrote no report")
-    return verdict(report.read_text()), report
-
-
-def verdict(text: str) -> str:
-    """The top cell's result (netgen compares each cell of the hierarchy, the top last):
-    'match' needs its final result to be a unique match and no property errors anywhere."""
-    finals = [l for l in text.splitlines() if l.startswith("Final result:")]
-    if not finals:
-        return "no result"
-    last = finals[-1]
-    if "Circuits match uniquely." in last:
-        return "property errors" if "Property errors were found." in text else "match"
-    return last.replace("Final result:", "").strip().rstrip(".").lower() or "no match"
+        raise ToolError(f"{D.TOP}: netgen wrote no LVS report {report.name}")
+    return netgen.netgen_result(report.read_text(), D.TOP, report.name), report

@@ -55,7 +55,7 @@ def write(rec: dict, reports: Path) -> Path:
           "| check | result |", "|---|---|",
           f"| Magic DRC, drc(full) | {sum(rec['magic_drc'].values())} errors {dict(rec['magic_drc']) or ''} |",
           f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | {sum(rec['klayout_drc'].values())} errors {dict(rec['klayout_drc']) or ''} |",
-          f"| netgen LVS, Magic extraction vs the powered Verilog | {rec['lvs']} |", ""]
+          f"| netgen LVS, Magic extraction vs the powered Verilog (MOS fingers one by one) | {rec['lvs']} |", ""]
     L += ["The powered Verilog has every instance (the flow's taps, fill and spacer too) with VPWR, VPWR_S, VGND, "
           "VBN and VBP explicit; the cells' modules are their schematic netlists.", ""]
     if "sim" in rec:

@@ -40,11 +40,17 @@ def netgen_result(text: str, cell: str, report: str) -> str:
     if "has no elements" in last:  # netgen compares the pins only
         return "pins only" if "Cell pin lists are equivalent." in text else "pin mismatch"
     if "Circuits match uniquely." in last:
-        return "property errors" if "Property errors were found." in text else MATCH
+        return "property errors" if _property_errors(text) else MATCH
     for key in ("Netlists do not match.", "Circuits match with symmetries", "Top level cell failed pin matching"):
         if key in last:
             return key.rstrip(".").lower()
     return "no match: " + last.replace("Final result:", "").strip()
+
+
+def _property_errors(text: str) -> bool:
+    """A flat comparison ends with 'Property errors were found.'; a hierarchical one (the block)
+    ends 'Circuits match uniquely.' and lists below it the subcells that had property errors."""
+    return "Property errors were found." in text or "The following cells had property errors" in text
 
 
 def verdict(result: str, ports: tuple[str, ...], layout: Subckt, schematic: Subckt) -> str:
@@ -72,7 +78,8 @@ def _judge(report: Path, cell: str, ports, layout_spice: Path, schematic_spice: 
                    subckt(layout_spice, cell), subckt(schematic_spice, cell))
 
 
-def _env() -> dict:
+def setup_env() -> dict:
+    """The environment netgen needs to run OWN_SETUP (it sources the kit's setup first)."""
     return {"ACSCL_KIT_SETUP": str(pdk_file(SETUP))}
 
 
@@ -83,7 +90,7 @@ def lvs(layout_spice: Path, schematic_spice: Path, cell: str, ports, cwd: Path, 
     report = cwd / f"{cell}.lvs.txt"
     report.unlink(missing_ok=True)
     run(["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {cell}",
-         f"{Path(schematic_spice).resolve()} {cell}", str(OWN_SETUP), str(report)], cwd, log, env=_env())
+         f"{Path(schematic_spice).resolve()} {cell}", str(OWN_SETUP), str(report)], cwd, log, env=setup_env())
     return _judge(report, cell, ports, layout_spice, schematic_spice)
 
 
@@ -98,7 +105,7 @@ def lvs_many(pairs: dict[str, tuple[Path, Path, tuple]], cwd: Path, log: Path) -
         (cwd / f"{cell}.lvs.txt").unlink(missing_ok=True)
         lines.append(f"lvs {{{Path(lay).resolve()} {cell}}} {{{Path(sch).resolve()} {cell}}} {OWN_SETUP} {cell}.lvs.txt")
     (cwd / "lvs_many.tcl").write_text("\n".join(lines) + "\nquit\n")
-    run(["netgen", "-batch", "source", "lvs_many.tcl"], cwd, log, env=_env())
+    run(["netgen", "-batch", "source", "lvs_many.tcl"], cwd, log, env=setup_env())
     out = {}
     for cell, (lay, sch, ports) in pairs.items():
         try:

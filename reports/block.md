@@ -243,7 +243,7 @@ Our cells' GDS from the build with the routing and special wiring of the DEF (KL
 |---|---|
 | Magic DRC, drc(full) | 0 errors  |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors  |
-| netgen LVS, Magic extraction vs the powered Verilog | match |
+| netgen LVS, Magic extraction vs the powered Verilog (MOS fingers one by one) | match |
 
 The powered Verilog has every instance (the flow's taps, fill and spacer too) with VPWR, VPWR_S, VGND, VBN and VBP explicit; the cells' modules are their schematic netlists.
 
@@ -289,12 +289,12 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 15.3 |
-| merge | 0.1 |
-| drc | 9.4 |
-| lvs | 38.5 |
-| sim | 68.2 |
-| sta | 0.8 |
-| total | 93.7 |
+| openroad | 15.9 |
+| merge | 0.0 |
+| drc | 6.8 |
+| lvs | 32.4 |
+| sim | 55.8 |
+| sta | 0.6 |
+| total | 79.2 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn 0.0 s, route 14.22 s
+OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn 0.0 s, route 14.75 s

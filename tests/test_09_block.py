@@ -103,3 +103,16 @@ def test_one_finger_past_the_tolerance_fails_the_block_lvs(block, build_dir, tmp
         f'lvs "$c1 {D.TOP}" "$c2 {D.TOP}" {pdk_file(cell_lvs.SETUP)} kit.txt\nquit\n')
     tool_run(["netgen", "-batch", "source", "lvs.tcl"], tmp_path / "kit", tmp_path / "log")
     assert cell_lvs.netgen_result((tmp_path / "kit" / "kit.txt").read_text(), D.TOP, "kit.txt") == "match"
+
+
+def test_part_areas_add_up_to_the_placed_cells(block, build_dir):
+    """The area per part (from the design's instance lists) against the instances OpenROAD placed,
+    counted by master, taps, fill and the spacer left out."""
+    from acscl.block.place_route import _widths, phys_cells
+    from acscl.tech import TEMPLATE as T
+    p = phys_cells()
+    flow_added = {p["tap_cmos"], p["tap_stscl"], p["spacer"], *p["fill_cmos"], *p["fill_stscl"]}
+    placed = {m: n for m, n in block["openroad"]["insts"].items() if m not in flow_added}
+    w = _widths(sorted(placed), Path(build_dir))
+    want = sum(w[m] * n for m, n in placed.items()) * T.height
+    assert sum(x["cell_area_um2"] for x in block["parts"]) == pytest.approx(want, abs=0.05)

@@ -40,6 +40,7 @@ def run(build_dir: Path, progress=print) -> dict:
     fp = P.floorplan(insts, build_dir)
     cfg = P.config(insts, build_dir, wd / "or", fp)
     rec["floorplan"] = fp
+    rec["parts"] = P.part_areas(build_dir)
     rec["openroad"] = P.run_openroad(wd / "or", log)
     lap("openroad", t)
 

@@ -80,6 +80,22 @@ def floorplan(insts: list[D.Inst], build_dir: Path) -> dict:
     return {"rows": n, "die": die, "core": core, "length_um": length}
 
 
+def part_areas(build_dir: Path) -> list[dict]:
+    """Each part of the block: its cells' area (LEF widths x the row height) and the core area it
+    would take at its style's row fill (cell area / row_fill of flow/block.json)."""
+    out = []
+    for name, insts in (("CMOS 4-bit adder", D.cmos_adder()), ("STSCL 4-bit adder with its converters", D.stscl_adder()),
+                        ("side block", D.side_block())):
+        w = _widths(sorted(D.used_cells(insts)), build_dir)
+        for style in ("cmos", "stscl"):
+            mine = [i for i in insts if i.style == style]
+            if mine:
+                area = sum(w[i.cell] for i in mine) * T.height
+                out.append({"part": name, "style": style, "instances": len(mine), "cell_area_um2": round(area, 2),
+                            "fill": CFG["row_fill"][style], "core_area_um2": round(area / CFG["row_fill"][style], 2)})
+    return out
+
+
 def tap_sites(sites: int) -> list[int]:
     pitch = T.tap_pitch_sites
     first = CFG["first_tap_site"]

@@ -29,7 +29,7 @@ def write(rec: dict, reports: Path) -> Path:
           f"| core | {o['core_um'][0]:.2f} x {o['core_um'][1]:.2f} um ({o['core_area_um2']:.0f} um2) |",
           f"| rows | {o['rows']} of {o['sites_per_row']} sites: {o['cmos_rows']} CMOS (below, on VPWR 1.8 V), "
           f"{o['rows'] - o['cmos_rows']} STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |",
-          f"| cell area (logic, tie, decap; no tap/fill/spacer) | {o['cell_area_um2']:.1f} um2 |",
+          f"| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | {o['cell_area_um2']:.1f} um2 |",
           f"| core utilisation | {100 * util:.1f}% |",
           f"| signal wire length (routed) | {o['wire_length_um']:.1f} um |",
           f"| fill cells | {o['fills']} |",
@@ -41,7 +41,15 @@ def write(rec: dict, reports: Path) -> Path:
           "met2 straps join the rails of a net between rows with via1, VBN and VBP have straps of their own "
           "with a via1 onto each row's bias rail above tap cells (the via's met1 kept m1.2 from the supply "
           "rail). Power and bias are special nets; the router takes met1-met3.", "",
-          "### Instances per master", "", "| master | count |", "|---|---|"]
+          "### Area per part", "",
+          "Each part's cells (LEF widths times the row height; the decap cells of the side block included) and the core area it takes at its style's row "
+          "fill in flow/block.json (cell area / fill): the figure to compare between two runs of the library "
+          "at the same utilisation.", "",
+          "| part | style | instances | cell area (um2) | row fill | core area at that fill (um2) |",
+          "|---|---|---|---|---|---|"]
+    L += [f"| {p['part']} | {p['style']} | {p['instances']} | {p['cell_area_um2']:.1f} | {p['fill']:.2f} | "
+          f"{p['core_area_um2']:.1f} |" for p in rec["parts"]]
+    L += ["", "### Instances per master", "", "| master | count |", "|---|---|"]
     L += [f"| {m} | {n} |" for m, n in sorted(o["insts"].items())]
     L += ["", f"Every library cell used: {_ok(not rec['cells_missing'])}"
           + (f" (missing: {', '.join(rec['cells_missing'])})" if rec["cells_missing"] else ""), ""]

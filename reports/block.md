@@ -13,7 +13,7 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | die | 70.84 x 53.04 um (3757 um2) |
 | core | 66.24 x 44.88 um (2973 um2) |
 | rows | 11 of 144 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, decap; no tap/fill/spacer) | 1722.9 um2 |
+| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1722.9 um2 |
 | core utilisation | 58.0% |
 | signal wire length (routed) | 2231.9 um |
 | fill cells | 514 |
@@ -22,6 +22,17 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | DRT-0073 (pin without access) | 0 |
 
 Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep. Taps stand in the same columns of every row; the met1 rails come from the cells by abutment (recorded as followpins), met2 straps join the rails of a net between rows with via1, VBN and VBP have straps of their own with a via1 onto each row's bias rail above tap cells (the via's met1 kept m1.2 from the supply rail). Power and bias are special nets; the router takes met1-met3.
+
+### Area per part
+
+Each part's cells (LEF widths times the row height; the decap cells of the side block included) and the core area it takes at its style's row fill in flow/block.json (cell area / fill): the figure to compare between two runs of the library at the same utilisation.
+
+| part | style | instances | cell area (um2) | row fill | core area at that fill (um2) |
+|---|---|---|---|---|---|
+| CMOS 4-bit adder | cmos | 24 | 172.7 | 0.75 | 230.2 |
+| STSCL 4-bit adder with its converters | stscl | 26 | 960.9 | 0.62 | 1549.9 |
+| side block | cmos | 17 | 167.0 | 0.75 | 222.7 |
+| side block | stscl | 15 | 482.3 | 0.62 | 778.0 |
 
 ### Instances per master
 
@@ -289,12 +300,12 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 15.9 |
+| openroad | 16.5 |
 | merge | 0.0 |
-| drc | 6.8 |
-| lvs | 32.4 |
-| sim | 55.8 |
-| sta | 0.6 |
-| total | 79.2 |
+| drc | 7.5 |
+| lvs | 34.2 |
+| sim | 56.2 |
+| sta | 0.5 |
+| total | 80.7 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn 0.0 s, route 14.75 s
+OpenROAD stages: floorplan 0.03 s, place 0.1 s, fill 0.01 s, pdn 0.0 s, route 15.07 s

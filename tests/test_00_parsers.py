@@ -15,6 +15,7 @@ from acscl.verify.tools import ToolError
 
 HERE = Path(__file__).resolve().parent
 FIX = HERE / "fixtures"
+CASES = HERE / "cases"
 INV = "acscl_cmos__inv_1"
 
 
@@ -41,6 +42,21 @@ def test_magic_drc_listing_without_its_end_is_no_result():
     out = fixture("magic/drc_inv_1_li3.out")
     cut = out[:out.index("DRC_END\tacscl_cmos__nand2_1")]
     assert set(magic.drc_counts(cut)) == {INV}
+
+
+def test_magic_drc_report_of_the_lu_case_reads_as_magic_wrote_it():
+    """test_19's three rows with taps one site past the pitch (tests/cases/magic/lu_past.out)."""
+    res = magic.drc_report((CASES / "magic" / "lu_past.out").read_text(), ["lu_cmos_66"])
+    assert magic.by_rule(res["lu_cmos_66"]) == {"LU.2": 6, "LU.3": 6}
+
+
+@pytest.mark.parametrize("case", ["lu_past_truncated.out", "lu_past_garbled_count.out", "lu_past_garbled_line.out",
+                                  "lu_past_no_listing.out"])
+def test_a_garbled_or_cut_magic_drc_report_is_an_error(case):
+    """The same report cut inside its listing, with a count that is no number, with an error line
+    whose tabs became spaces, and with no listing: each an error, none read as fewer errors."""
+    with pytest.raises(ToolError, match="magic: DRC"):
+        magic.drc_report((CASES / "magic" / case).read_text(), ["lu_cmos_66"])
 
 
 def test_magic_extraction_names_the_ports_it_shorts():
@@ -130,6 +146,6 @@ MACHINE = tuple(f"/{d}/".encode() for d in ("work", "opt", "tmp", "root", "home"
 
 
 def test_no_fixture_or_case_holds_a_machine_path():
-    bad = [f"{p.relative_to(HERE)}: {m.decode()}" for d in (FIX, HERE / "cases") for p in sorted(d.rglob("*"))
+    bad = [f"{p.relative_to(HERE)}: {m.decode()}" for d in (FIX, CASES) for p in sorted(d.rglob("*"))
            if p.is_file() for m in MACHINE if m in p.read_bytes()]
     assert not bad, bad

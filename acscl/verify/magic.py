@@ -38,28 +38,58 @@ foreach {{why boxes}} $r {{ puts "DRCERR\t[llength $boxes]\t$why" }}
 puts "DRC_END\t{t}"
 """ for t in tops)
     out = _magic(f"gds read {Path(gds).resolve()}\ndrc style drc(full)\n{body}", cwd, log)
+    return drc_report(out, tops)
+
+
+def drc_report(out: str, tops: list[str]) -> dict[str, dict[str, int]]:
+    """drc_counts() of Magic's output, which must hold the finished listing of every top."""
     res = drc_counts(out)
     missing = [t for t in tops if t not in res]
     if missing:
         raise ToolError(f"magic: DRC of {', '.join(missing)} did not finish (no DRC_END marker)")
-    return res
+    return {t: res[t] for t in tops}
+
+
+_DRCERR = re.compile(r"DRCERR\t([0-9]+)\t(\S.*)")
 
 
 def drc_counts(out: str) -> dict[str, dict[str, int]]:
     """Magic's standard output of drc_many() -> error boxes per rule message, by top cell (a top
-    is there only when its listing ended)."""
+    is there only when its listing ended). Inside a listing every line is an error line: any other
+    line there is a garbled report, an error, never read as fewer errors."""
     res: dict[str, dict[str, int]] = {}
     errs, top = None, None
     for line in out.splitlines():
         if line.startswith("DRC_BEGIN\t"):
+            if errs is not None:
+                raise ToolError(f"magic: DRC report of {top}: a listing begins before it ends")
             top, errs = line.split("\t", 1)[1].strip(), {}
-        elif line.startswith("DRCERR\t") and errs is not None:
-            _, n, why = line.split("\t", 2)
-            errs[why.strip()] = errs.get(why.strip(), 0) + int(n)
-        elif line.startswith("DRC_END\t") and errs is not None and line.split("\t", 1)[1].strip() == top:
+        elif errs is None:
+            continue
+        elif line.startswith("DRC_END\t"):
+            end = line.split("\t", 1)[1].strip()
+            if end != top:
+                raise ToolError(f"magic: DRC report of {top}: its listing ends as {end!r}'s")
             res[top] = errs
             errs, top = None, None
+        else:
+            m = _DRCERR.fullmatch(line)
+            if not m:
+                raise ToolError(f"magic: DRC report of {top}: garbled line {line[:200]!r}")
+            why = m.group(2).strip()
+            errs[why] = errs.get(why, 0) + int(m.group(1))
     return res
+
+
+def by_rule(errs: dict[str, int]) -> dict[str, int]:
+    """Error boxes per rule name, the name Magic prints in parentheses at the end of a message
+    (a message without one stands for itself)."""
+    out: dict[str, int] = {}
+    for why, n in errs.items():
+        m = re.search(r"\(([^()]+)\)\s*$", why)
+        name = m.group(1) if m else why
+        out[name] = out.get(name, 0) + n
+    return out
 
 
 _RC = """

@@ -122,7 +122,6 @@ class Template:
     vbn_track: int = 1                 # STSCL tail bias, met1
     vbp_track: int = 10                # STSCL load bias, met1
     pc_tracks: tuple = (5, 6)          # the two poly-contact rows in the middle channel
-    tap_pitch_sites: int = 28          # tap cells every 28 sites keep every diff within LU.2/LU.3
     stscl_island_margin: float = 0.635  # half of nwell.2a: islands of abutting/mirrored cells stay 1.27 apart
     cmos_stscl_spacing: float = 1.27   # nwell.2a between CMOS nwell bands and STSCL islands
 

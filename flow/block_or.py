@@ -91,20 +91,16 @@ def place(name, mname, i_row, site, status="FIRM"):
     return inst
 
 
-# the replica-bias cell is as wide as the tap pitch: it is placed first, over one tap column of the
-# lowest STSCL row, whose tap there it replaces (the taps beside it, and above and below, stay)
+# the replica-bias cell is placed first, in the lowest STSCL row between two tap columns
 b = cfg["bias"]
 inst = block.findInst(b["inst"])
 r = rows[b["row"]]
 inst.setOrient(r.getOrient())
 inst.setLocation(r.getOrigin()[0] + b["site"] * site_w, r.getOrigin()[1])
 inst.setPlacementStatus("FIRM")
-w = inst.getMaster().getWidth() // site_w
-skip = {(b["row"], s) for s in cfg["tap_sites"] if b["site"] <= s < b["site"] + w}
 for i in range(len(rows)):
     for k, s in enumerate(cfg["tap_sites"]):
-        if (i, s) not in skip:
-            place(f"tap_r{i}_c{k}", cfg["tap"][row_style(i)], i, s)
+        place(f"tap_r{i}_c{k}", cfg["tap"][row_style(i)], i, s)
 sp = place("spacer_0", cfg["spacer"], cfg["spacer_row"], nsites - 1)
 stamp("floorplan")
 

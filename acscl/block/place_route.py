@@ -9,6 +9,7 @@ from pathlib import Path
 
 from .. import cells as library
 from ..flow import cell_dir, run_stage
+from ..layout import taps as lu
 from ..tech import TEMPLATE as T
 from ..verify.tools import ToolError, pdk_file, run
 from ..views import lef
@@ -81,9 +82,30 @@ def floorplan(insts: list[D.Inst], build_dir: Path) -> dict:
 
 
 def tap_sites(sites: int) -> list[int]:
-    pitch = T.tap_pitch_sites
-    first = CFG["first_tap_site"]
-    return list(range(first, sites, pitch))
+    return lu.columns(sites, CFG["first_tap_site"])
+
+
+STRAPS = ("VGND", "VBN", "VBP")   # over the first tap columns in this order; VPWR over the last
+
+
+def strap_sites(taps: list[int]) -> dict[str, int]:
+    """Each met2 strap over a tap column of its own: VBN's and VBP's via1 lands on the bias rail
+    over a tap cell, where no cell metal comes near it; VGND and VPWR take the first and last."""
+    if len(taps) < len(STRAPS) + 1:
+        raise ValueError(f"flow/block.json: field 'sites_per_row' ({CFG['sites_per_row']}): {len(taps)} tap columns "
+                         f"{taps} at the LU.2/LU.3 pitch, the straps {', '.join(STRAPS)}, VPWR need {len(STRAPS) + 1}")
+    return {**dict(zip(STRAPS, taps)), "VPWR": taps[-1]}
+
+
+def bias_site(taps: list[int], straps: dict[str, int], width: int) -> int:
+    """The replica-bias cell centred between the VBN and VBP strap columns: every row keeps every
+    tap column."""
+    a, b = straps["VBN"], straps["VBP"]
+    site = (a + b + 1 - width) // 2
+    if site <= a or any(site <= t < site + width for t in taps):
+        raise ValueError(f"{D.BIAS_CELL}: field 'width' ({width} sites): does not fit between the tap columns "
+                         f"{a} and {b}")
+    return site
 
 
 def config(insts, build_dir: Path, wd: Path, fp: dict) -> dict:
@@ -98,7 +120,8 @@ def config(insts, build_dir: Path, wd: Path, fp: dict) -> dict:
     cmos_pins = [x for x in ins + outs if x[0] in "cpq"]
     scl_pins = [x for x in ins + outs if x not in cmos_pins]
     taps = tap_sites(CFG["sites_per_row"])
-    straps = {"VBN": taps[1], "VBP": taps[2], "VGND": taps[0], "VPWR": taps[-1]}
+    straps = strap_sites(taps)
+    bias_w = round(_widths([D.BIAS_CELL], build_dir)[D.BIAS_CELL] / T.site)
     power_map = {s: {pin: D.power_net(n, pin) for pin in ("VPWR", "VPB", "VGND", "VNB", "VBN", "VBP")}
                  for s, n in (("cmos", p["tap_cmos"]), ("stscl", p["tap_stscl"]))}
     cfg = {
@@ -117,8 +140,7 @@ def config(insts, build_dir: Path, wd: Path, fp: dict) -> dict:
         "strap_sites": straps, "pin_length": CFG["pin_length"],
         "bias_y": {"VBN": T.bias_y("VBN"), "VBP": T.bias_y("VBP")}, "bias_via_offset": CFG["bias_via_offset"],
         "threads": CFG["threads"], "drt_report": "drt.rpt",
-        # over the tap column that no strap takes (see block_or.py)
-        "bias": {"inst": "y_bias", "row": fp["rows"]["cmos"], "site": taps[3] - CFG["bias_site_before_tap"]},
+        "bias": {"inst": "y_bias", "row": fp["rows"]["cmos"], "site": bias_site(taps, straps, bias_w)},
     }
     (wd / "config.json").write_text(json.dumps(cfg, indent=1))
     return cfg

@@ -9,7 +9,7 @@ from . import stscl
 def _cmos() -> list[CellSpec]:
     cells = [
         CellSpec("acscl_cmos__tap_1", "tap", width_sites=1,
-                 notes="ptap to VGND, ntap to VPWR; placed every tap_pitch_sites"),
+                 notes="ptap to VGND, ntap to VPWR; placed at the LU.2/LU.3 pitch (layout/taps.py)"),
         gate("inv", 1, "A"), gate("inv", 2, "A"), gate("inv", 4, "A"), gate("inv", 8, "A"), staged("buf", 1, "A"), staged("buf", 2, "A"),
         staged("and2", 1, "A & B"), staged("or2", 1, "A | B"),
         gate("nand2", 1, "A & B"), gate("nand2", 2, "A & B"), gate("nand2", 4, "A & B"),

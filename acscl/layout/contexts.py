@@ -1,6 +1,6 @@
 """DRC contexts: a cell between two taps of its style, and an array of rows (R0 / MX / R0) with
 the cell in N and FN orientation plus a mixed row of every cell of the style in seeded order,
-taps at the template's pitch. Written flat, so both decks see every interaction."""
+taps at the latch-up pitch (layout/taps.py). Written flat, so both decks see every interaction."""
 from __future__ import annotations
 
 import math
@@ -9,6 +9,7 @@ import random
 import gdstk
 
 from ..tech import TEMPLATE as T
+from .taps import pitch_sites
 
 SEED = 130  # the mixed row's order is fixed by this seed
 
@@ -28,15 +29,16 @@ def _place(top: gdstk.Cell, cell: gdstk.Cell, width: float, x: float, row: int, 
     top.add(ref)
 
 
-def _row(top, items, row, tap):
-    """items: list of (gds cell, width, flip). Taps go first, then every tap_pitch_sites."""
+def _row(top, items, row, tap, pitch):
+    """items: list of (gds cell, width, flip). A tap first, another before any item that would
+    end more than `pitch` sites past the last tap's start, and one last."""
     x, since = 0.0, 0.0
-    pitch = T.tap_pitch_sites * T.site
     tap_cell, tap_w = tap
+    room = round(pitch * T.site - tap_w, 6)
     _place(top, tap_cell, tap_w, x, row, False)
     x += tap_w
     for cell, w, flip in items:
-        if since + w > pitch - tap_w:
+        if round(since + w, 6) > room:
             _place(top, tap_cell, tap_w, x, row, False)
             x += tap_w
             since = 0.0
@@ -46,20 +48,26 @@ def _row(top, items, row, tap):
     _place(top, tap_cell, tap_w, x, row, False)
 
 
+def tapped_rows(name: str, rows: list[list[tuple]], tap: tuple, pitch: int) -> gdstk.Cell:
+    """Rows of (gds cell, width, flip) items, alternately R0 and MX from the bottom, taps at most
+    `pitch` sites apart (tap: (gds cell, width)); flat."""
+    top = gdstk.Cell(name)
+    for i, items in enumerate(rows):
+        _row(top, items, i, tap, pitch)
+    return top.flatten()
+
+
 def between_taps(name: str, cells: dict, tap_name: str) -> gdstk.Cell:
     """cells: name -> (gdstk.Cell, width)."""
-    top = gdstk.Cell(f"ctx_taps__{name}")
-    _row(top, [(cells[name][0], cells[name][1], False)], 0, cells[tap_name])
-    return top.flatten()
+    c, w = cells[name]
+    return tapped_rows(f"ctx_taps__{name}", [[(c, w, False)]], cells[tap_name], pitch_sites())
 
 
 def array(name: str, cells: dict, tap_name: str, mixed: list[str]) -> gdstk.Cell:
-    top = gdstk.Cell(f"ctx_array__{name}")
     c, w = cells[name]
-    copies = max(4, math.ceil(2 * T.tap_pitch_sites * T.site / w))
-    for row in range(3):
-        _row(top, [(c, w, i % 2 == 1) for i in range(copies)], row, cells[tap_name])
+    copies = max(4, math.ceil(2 * pitch_sites() * T.site / w))
     order = list(mixed)
     random.Random(SEED).shuffle(order)
-    _row(top, [(cells[n][0], cells[n][1], i % 2 == 1) for i, n in enumerate(order)], 3, cells[tap_name])
-    return top.flatten()
+    rows = [[(c, w, i % 2 == 1) for i in range(copies)] for _ in range(3)]
+    rows.append([(cells[n][0], cells[n][1], i % 2 == 1) for i, n in enumerate(order)])
+    return tapped_rows(f"ctx_array__{name}", rows, cells[tap_name], pitch_sites())

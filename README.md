@@ -270,7 +270,8 @@ of 200 devices equals the threshold sigma the kit's model cards give (within 15%
 spec (`acscl/cells/`) -> switch-level check against the Verilog model -> Hdl21 schematic ->
 stick diagram (networkx Euler trails order the diffusion) -> layout (gdstk) -> Magic DRC
 `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) on the lone cell, the cell between two
-taps and an array (rows R0/MX/R0, cells N and FN, a seeded mixed row, taps every 28 sites) ->
+taps and an array (rows R0/MX/R0, cells N and FN, a seeded mixed row, taps at the latch-up
+pitch) ->
 Magic extraction (LVS and R+C) -> netgen LVS against the Hdl21 netlist ("match uniquely", no
 property errors; the kit's setup with MOS fingers compared one by one, `acscl/verify/netgen_setup.tcl`,
 so one finger off by more than the kit's W/L tolerance fails even where the parallel sum would
@@ -279,6 +280,17 @@ the ports in the spec's order (inputs, outputs, power: the order of the LEF, Lib
 SPICE views), and a layout netlist with no devices fails against a schematic with any (tap and
 fill: equal pins and no device on either side) -> ngspice on the R+C netlist at every corner, checked against the Verilog model
 (Icarus evaluates it).
+
+The tap pitch (`acscl/layout/taps.py`) comes from LU.2 and LU.3 as Magic checks them: each tap
+licon reaches 15.0 um from its centre as a box (LU.2 within the pwell, LU.3 within its nwell), and
+with taps in the same columns of every row the diffusion farthest from a licon lies midway between
+two columns, so the pitch is the most whole sites within twice the reach: 65 sites (29.9 um; 66
+would be 30.36 um). A mirrored neighbour's taps share the wells and Magic counts them, but in the
+same columns they add no reach along the row. `tests/test_19_taps.py` runs Magic on three mirrored
+rows of a diffusion strip: clean at 65 sites, LU.2 and LU.3 midway in every row at 66. The block
+(`flow/block.json`, 144 sites a row) has tap columns 2, 67, 132 and 141 (the last as far from the
+right end as the first from the left); the VGND, VBN, VBP and VPWR straps take one each and the
+replica-bias cell sits between VBN's and VBP's.
 
 Run for the whole library (`make`, the landing check: `flow.check_all`), every layout comes first
 (each DRC context needs its neighbours'); then DRC, with the three contexts of many cells laid side

@@ -15,8 +15,8 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | rows | 11 of 144 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
 | cell area (logic, tie, decap; no tap/fill/spacer) | 1722.9 um2 |
 | core utilisation | 58.0% |
-| signal wire length (routed) | 2231.9 um |
-| fill cells | 514 |
+| signal wire length (routed) | 2050.8 um |
+| fill cells | 529 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -34,8 +34,8 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_cmos__buf_2 | 1 |
 | acscl_cmos__conb_1 | 1 |
 | acscl_cmos__fill_1 | 12 |
-| acscl_cmos__fill_2 | 15 |
-| acscl_cmos__fill_4 | 13 |
+| acscl_cmos__fill_2 | 9 |
+| acscl_cmos__fill_4 | 17 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
 | acscl_cmos__inv_4 | 1 |
@@ -51,7 +51,7 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_cmos__oai21_1 | 1 |
 | acscl_cmos__oai22_1 | 1 |
 | acscl_cmos__or2_1 | 1 |
-| acscl_cmos__tap_1 | 12 |
+| acscl_cmos__tap_1 | 8 |
 | acscl_scl__and2_1 | 1 |
 | acscl_scl__and3_1 | 1 |
 | acscl_scl__ao21_1 | 1 |
@@ -59,7 +59,7 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 474 |
+| acscl_scl__fill_1 | 491 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -68,7 +68,7 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_scl__or2_1 | 1 |
 | acscl_scl__or3_1 | 1 |
 | acscl_scl__spacer_1 | 1 |
-| acscl_scl__tap_1 | 53 |
+| acscl_scl__tap_1 | 36 |
 | acscl_scl__tocmos_1 | 6 |
 
 Every library cell used: yes
@@ -80,10 +80,10 @@ Every library cell used: yes
 | acscl_cmos__and2_1/A | 3 |
 | acscl_cmos__and2_1/B | 3 |
 | acscl_cmos__and2_1/X | 9 |
-| acscl_cmos__aoi21_1/A1 | 9 |
-| acscl_cmos__aoi21_1/A2 | 15 |
-| acscl_cmos__aoi21_1/B1 | 15 |
-| acscl_cmos__aoi21_1/Y | 13 |
+| acscl_cmos__aoi21_1/A1 | 6 |
+| acscl_cmos__aoi21_1/A2 | 10 |
+| acscl_cmos__aoi21_1/B1 | 10 |
+| acscl_cmos__aoi21_1/Y | 8 |
 | acscl_cmos__aoi22_1/A1 | 3 |
 | acscl_cmos__aoi22_1/A2 | 5 |
 | acscl_cmos__aoi22_1/B1 | 3 |
@@ -181,21 +181,21 @@ Every library cell used: yes
 | acscl_scl__fromcmos_1/A | 8 |
 | acscl_scl__fromcmos_1/Z | 6 |
 | acscl_scl__fromcmos_1/Z_N | 10 |
-| acscl_scl__maj3_1/A | 8 |
-| acscl_scl__maj3_1/A_N | 9 |
-| acscl_scl__maj3_1/B | 9 |
-| acscl_scl__maj3_1/B_N | 12 |
-| acscl_scl__maj3_1/C | 13 |
-| acscl_scl__maj3_1/C_N | 7 |
-| acscl_scl__maj3_1/Z | 12 |
-| acscl_scl__maj3_1/Z_N | 32 |
-| acscl_scl__mux2_1/A0 | 15 |
-| acscl_scl__mux2_1/A0_N | 15 |
-| acscl_scl__mux2_1/A1 | 15 |
-| acscl_scl__mux2_1/A1_N | 15 |
-| acscl_scl__mux2_1/S | 15 |
-| acscl_scl__mux2_1/S_N | 15 |
-| acscl_scl__mux2_1/Z | 32 |
+| acscl_scl__maj3_1/A | 6 |
+| acscl_scl__maj3_1/A_N | 6 |
+| acscl_scl__maj3_1/B | 6 |
+| acscl_scl__maj3_1/B_N | 8 |
+| acscl_scl__maj3_1/C | 8 |
+| acscl_scl__maj3_1/C_N | 4 |
+| acscl_scl__maj3_1/Z | 8 |
+| acscl_scl__maj3_1/Z_N | 22 |
+| acscl_scl__mux2_1/A0 | 20 |
+| acscl_scl__mux2_1/A0_N | 20 |
+| acscl_scl__mux2_1/A1 | 20 |
+| acscl_scl__mux2_1/A1_N | 20 |
+| acscl_scl__mux2_1/S | 20 |
+| acscl_scl__mux2_1/S_N | 20 |
+| acscl_scl__mux2_1/Z | 36 |
 | acscl_scl__mux2_1/Z_N | 12 |
 | acscl_scl__oa21_1/A1 | 5 |
 | acscl_scl__oa21_1/A1_N | 5 |
@@ -259,7 +259,7 @@ Result: **pass** (worst margin 0.1 of the supply)
 | 10, 5, 0 | 0 1111 | 0.00 1.80 1.80 1.80 1.80 | 0 1111 | 0.00 0.65 0.65 0.65 0.65 |
 | 15, 0, 1 | 1 0000 | 1.80 0.00 0.00 0.00 0.00 | 1 0000 | 0.65 0.00 0.00 0.00 0.00 |
 | 7, 1, 1 | 0 1001 | 0.00 1.80 0.00 0.00 1.80 | 0 1001 | 0.00 0.65 0.00 0.00 0.65 |
-| 12, 6, 1 | 1 0011 | 1.80 0.00 0.00 1.80 1.80 | 1 0011 | 0.65 0.00 0.00 0.65 0.65 |
+| 12, 6, 1 | 1 0011 | 1.80 0.00 -0.00 1.80 1.80 | 1 0011 | 0.65 0.00 0.00 0.65 0.65 |
 | 15, 15, 1 | 1 1111 | 1.80 1.80 1.80 1.80 1.80 | 1 1111 | 0.65 0.65 0.65 0.65 0.65 |
 | 9, 2, 0 | 0 1011 | 0.00 1.80 0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
 
@@ -289,12 +289,12 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 15.3 |
+| openroad | 15.0 |
 | merge | 0.1 |
-| drc | 9.4 |
-| lvs | 38.5 |
-| sim | 68.2 |
-| sta | 0.8 |
-| total | 93.7 |
+| drc | 7.1 |
+| lvs | 37.0 |
+| sim | 54.4 |
+| sta | 0.4 |
+| total | 76.9 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn 0.0 s, route 14.22 s
+OpenROAD stages: floorplan 0.02 s, place 0.07 s, fill 0.01 s, pdn 0.0 s, route 13.98 s

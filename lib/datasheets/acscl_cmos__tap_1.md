@@ -4,7 +4,7 @@ Style: static CMOS; kind: tap; verified clean by the flow: yes.
 
 Function: `well tap (no logic)`
 
-Notes: ptap to VGND, ntap to VPWR; placed every tap_pitch_sites
+Notes: ptap to VGND, ntap to VPWR; placed at the LU.2/LU.3 pitch (layout/taps.py)
 
 ## Size
 

@@ -288,7 +288,7 @@ two columns, so the pitch is the most whole sites within twice the reach: 65 sit
 would be 30.36 um). A mirrored neighbour's taps share the wells and Magic counts them, but in the
 same columns they add no reach along the row. `tests/test_19_taps.py` runs Magic on three mirrored
 rows of a diffusion strip: clean at 65 sites, LU.2 and LU.3 midway in every row at 66. The block
-(`flow/block.json`, 144 sites a row) has tap columns 2, 67, 132 and 141 (the last as far from the
+(`flow/block.json`, 142 sites a row) has tap columns 2, 67, 132 and 139 (the last as far from the
 right end as the first from the left); the VGND, VBN, VBP and VPWR straps take one each and the
 replica-bias cell sits between VBN's and VBP's.
 

@@ -10,13 +10,13 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 
 | item | value |
 |---|---|
-| die | 70.84 x 53.04 um (3757 um2) |
-| core | 66.24 x 44.88 um (2973 um2) |
-| rows | 11 of 144 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
+| die | 69.92 x 53.04 um (3709 um2) |
+| core | 65.32 x 44.88 um (2932 um2) |
+| rows | 11 of 142 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
 | cell area (logic, tie, decap; no tap/fill/spacer) | 1722.9 um2 |
-| core utilisation | 58.0% |
-| signal wire length (routed) | 2050.8 um |
-| fill cells | 529 |
+| core utilisation | 58.8% |
+| signal wire length (routed) | 1827.0 um |
+| fill cells | 510 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -35,7 +35,7 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_cmos__conb_1 | 1 |
 | acscl_cmos__fill_1 | 12 |
 | acscl_cmos__fill_2 | 9 |
-| acscl_cmos__fill_4 | 17 |
+| acscl_cmos__fill_4 | 16 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
 | acscl_cmos__inv_4 | 1 |
@@ -59,7 +59,7 @@ Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep.
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 491 |
+| acscl_scl__fill_1 | 473 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -116,9 +116,9 @@ Every library cell used: yes
 | acscl_cmos__nand3_1/B | 3 |
 | acscl_cmos__nand3_1/C | 5 |
 | acscl_cmos__nand3_1/Y | 6 |
-| acscl_cmos__nor2_1/A | 16 |
-| acscl_cmos__nor2_1/B | 16 |
-| acscl_cmos__nor2_1/Y | 14 |
+| acscl_cmos__nor2_1/A | 13 |
+| acscl_cmos__nor2_1/B | 13 |
+| acscl_cmos__nor2_1/Y | 12 |
 | acscl_cmos__nor2_2/A | 5 |
 | acscl_cmos__nor2_2/B | 3 |
 | acscl_cmos__nor2_2/Y | 4 |
@@ -261,7 +261,7 @@ Result: **pass** (worst margin 0.1 of the supply)
 | 7, 1, 1 | 0 1001 | 0.00 1.80 0.00 0.00 1.80 | 0 1001 | 0.00 0.65 0.00 0.00 0.65 |
 | 12, 6, 1 | 1 0011 | 1.80 0.00 -0.00 1.80 1.80 | 1 0011 | 0.65 0.00 0.00 0.65 0.65 |
 | 15, 15, 1 | 1 1111 | 1.80 1.80 1.80 1.80 1.80 | 1 1111 | 0.65 0.65 0.65 0.65 0.65 |
-| 9, 2, 0 | 0 1011 | 0.00 1.80 0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
+| 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
 
 The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.87 uA.
 
@@ -289,12 +289,12 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 15.0 |
+| openroad | 16.0 |
 | merge | 0.1 |
-| drc | 7.1 |
-| lvs | 37.0 |
-| sim | 54.4 |
-| sta | 0.4 |
-| total | 76.9 |
+| drc | 9.2 |
+| lvs | 46.1 |
+| sim | 62.9 |
+| sta | 0.6 |
+| total | 88.9 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.07 s, fill 0.01 s, pdn 0.0 s, route 13.98 s
+OpenROAD stages: floorplan 0.02 s, place 0.07 s, fill 0.01 s, pdn -0.0 s, route 14.77 s

@@ -10,13 +10,13 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 
 | item | value |
 |---|---|
-| die | 70.84 x 53.04 um (3757 um2) |
-| core | 66.24 x 44.88 um (2973 um2) |
-| rows | 11 of 144 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
+| die | 69.92 x 53.04 um (3709 um2) |
+| core | 65.32 x 44.88 um (2932 um2) |
+| rows | 11 of 142 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
 | cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1722.9 um2 |
-| core utilisation | 58.0% |
-| signal wire length (routed) | 2231.9 um |
-| fill cells | 514 |
+| core utilisation | 58.8% |
+| signal wire length (routed) | 1827.0 um |
+| fill cells | 510 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -45,8 +45,8 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_cmos__buf_2 | 1 |
 | acscl_cmos__conb_1 | 1 |
 | acscl_cmos__fill_1 | 12 |
-| acscl_cmos__fill_2 | 15 |
-| acscl_cmos__fill_4 | 13 |
+| acscl_cmos__fill_2 | 9 |
+| acscl_cmos__fill_4 | 16 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
 | acscl_cmos__inv_4 | 1 |
@@ -62,7 +62,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_cmos__oai21_1 | 1 |
 | acscl_cmos__oai22_1 | 1 |
 | acscl_cmos__or2_1 | 1 |
-| acscl_cmos__tap_1 | 12 |
+| acscl_cmos__tap_1 | 8 |
 | acscl_scl__and2_1 | 1 |
 | acscl_scl__and3_1 | 1 |
 | acscl_scl__ao21_1 | 1 |
@@ -70,7 +70,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 474 |
+| acscl_scl__fill_1 | 473 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -79,7 +79,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_scl__or2_1 | 1 |
 | acscl_scl__or3_1 | 1 |
 | acscl_scl__spacer_1 | 1 |
-| acscl_scl__tap_1 | 53 |
+| acscl_scl__tap_1 | 36 |
 | acscl_scl__tocmos_1 | 6 |
 
 Every library cell used: yes
@@ -91,10 +91,10 @@ Every library cell used: yes
 | acscl_cmos__and2_1/A | 3 |
 | acscl_cmos__and2_1/B | 3 |
 | acscl_cmos__and2_1/X | 9 |
-| acscl_cmos__aoi21_1/A1 | 9 |
-| acscl_cmos__aoi21_1/A2 | 15 |
-| acscl_cmos__aoi21_1/B1 | 15 |
-| acscl_cmos__aoi21_1/Y | 13 |
+| acscl_cmos__aoi21_1/A1 | 6 |
+| acscl_cmos__aoi21_1/A2 | 10 |
+| acscl_cmos__aoi21_1/B1 | 10 |
+| acscl_cmos__aoi21_1/Y | 8 |
 | acscl_cmos__aoi22_1/A1 | 3 |
 | acscl_cmos__aoi22_1/A2 | 5 |
 | acscl_cmos__aoi22_1/B1 | 3 |
@@ -127,9 +127,9 @@ Every library cell used: yes
 | acscl_cmos__nand3_1/B | 3 |
 | acscl_cmos__nand3_1/C | 5 |
 | acscl_cmos__nand3_1/Y | 6 |
-| acscl_cmos__nor2_1/A | 16 |
-| acscl_cmos__nor2_1/B | 16 |
-| acscl_cmos__nor2_1/Y | 14 |
+| acscl_cmos__nor2_1/A | 13 |
+| acscl_cmos__nor2_1/B | 13 |
+| acscl_cmos__nor2_1/Y | 12 |
 | acscl_cmos__nor2_2/A | 5 |
 | acscl_cmos__nor2_2/B | 3 |
 | acscl_cmos__nor2_2/Y | 4 |
@@ -192,21 +192,21 @@ Every library cell used: yes
 | acscl_scl__fromcmos_1/A | 8 |
 | acscl_scl__fromcmos_1/Z | 6 |
 | acscl_scl__fromcmos_1/Z_N | 10 |
-| acscl_scl__maj3_1/A | 8 |
-| acscl_scl__maj3_1/A_N | 9 |
-| acscl_scl__maj3_1/B | 9 |
-| acscl_scl__maj3_1/B_N | 12 |
-| acscl_scl__maj3_1/C | 13 |
-| acscl_scl__maj3_1/C_N | 7 |
-| acscl_scl__maj3_1/Z | 12 |
-| acscl_scl__maj3_1/Z_N | 32 |
-| acscl_scl__mux2_1/A0 | 15 |
-| acscl_scl__mux2_1/A0_N | 15 |
-| acscl_scl__mux2_1/A1 | 15 |
-| acscl_scl__mux2_1/A1_N | 15 |
-| acscl_scl__mux2_1/S | 15 |
-| acscl_scl__mux2_1/S_N | 15 |
-| acscl_scl__mux2_1/Z | 32 |
+| acscl_scl__maj3_1/A | 6 |
+| acscl_scl__maj3_1/A_N | 6 |
+| acscl_scl__maj3_1/B | 6 |
+| acscl_scl__maj3_1/B_N | 8 |
+| acscl_scl__maj3_1/C | 8 |
+| acscl_scl__maj3_1/C_N | 4 |
+| acscl_scl__maj3_1/Z | 8 |
+| acscl_scl__maj3_1/Z_N | 22 |
+| acscl_scl__mux2_1/A0 | 20 |
+| acscl_scl__mux2_1/A0_N | 20 |
+| acscl_scl__mux2_1/A1 | 20 |
+| acscl_scl__mux2_1/A1_N | 20 |
+| acscl_scl__mux2_1/S | 20 |
+| acscl_scl__mux2_1/S_N | 20 |
+| acscl_scl__mux2_1/Z | 36 |
 | acscl_scl__mux2_1/Z_N | 12 |
 | acscl_scl__oa21_1/A1 | 5 |
 | acscl_scl__oa21_1/A1_N | 5 |
@@ -270,9 +270,9 @@ Result: **pass** (worst margin 0.1 of the supply)
 | 10, 5, 0 | 0 1111 | 0.00 1.80 1.80 1.80 1.80 | 0 1111 | 0.00 0.65 0.65 0.65 0.65 |
 | 15, 0, 1 | 1 0000 | 1.80 0.00 0.00 0.00 0.00 | 1 0000 | 0.65 0.00 0.00 0.00 0.00 |
 | 7, 1, 1 | 0 1001 | 0.00 1.80 0.00 0.00 1.80 | 0 1001 | 0.00 0.65 0.00 0.00 0.65 |
-| 12, 6, 1 | 1 0011 | 1.80 0.00 0.00 1.80 1.80 | 1 0011 | 0.65 0.00 0.00 0.65 0.65 |
+| 12, 6, 1 | 1 0011 | 1.80 0.00 -0.00 1.80 1.80 | 1 0011 | 0.65 0.00 0.00 0.65 0.65 |
 | 15, 15, 1 | 1 1111 | 1.80 1.80 1.80 1.80 1.80 | 1 1111 | 0.65 0.65 0.65 0.65 0.65 |
-| 9, 2, 0 | 0 1011 | 0.00 1.80 0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
+| 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
 
 The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.87 uA.
 
@@ -300,12 +300,12 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 16.5 |
-| merge | 0.0 |
-| drc | 7.5 |
-| lvs | 34.2 |
-| sim | 56.2 |
-| sta | 0.5 |
-| total | 80.7 |
+| openroad | 16.0 |
+| merge | 0.1 |
+| drc | 9.8 |
+| lvs | 38.7 |
+| sim | 60.9 |
+| sta | 0.6 |
+| total | 87.3 |
 
-OpenROAD stages: floorplan 0.03 s, place 0.1 s, fill 0.01 s, pdn 0.0 s, route 15.07 s
+OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn -0.0 s, route 14.87 s

@@ -24,6 +24,9 @@ PAD_POLY_HALF_Y = LICON / 2 + rule("licon.8")
 # Net choices the channel search tries per placement before it leaves the placement for a roomier
 # one: a count, so a run stops at the same point on any machine.
 CHANNEL_TRIES = 4000
+# The same on a cell's second try at a width (Channel.more). Measured on 77e19ba: the first
+# 5-site routings of oai22_1 and aoi22_1 take more than 4000 and 6000 tries (found with 5000 and 8000).
+CHANNEL_TRIES_MORE = 4 * CHANNEL_TRIES
 
 
 class RouteError(RuntimeError):
@@ -147,8 +150,11 @@ def _met1_join(cs: list[Contact], k: int) -> list[Rect]:
 
 
 class Channel:
-    def __init__(self, lay: Layout, contacts: list[Contact], gates: list[Gate], skip=()):
+    """more: a larger search (a cell's second try at a width, see generate._attempts)."""
+
+    def __init__(self, lay: Layout, contacts: list[Contact], gates: list[Gate], skip=(), more: bool = False):
         self.lay = lay
+        self.more = more
         self.nets: dict[str, dict] = {}
         for c in contacts:
             self.nets.setdefault(c.net, {"c": [], "g": []})["c"].append(c)
@@ -314,7 +320,7 @@ class Channel:
                     rects = rects + [Rect("li1", min(x.x0 for x in li), b0, max(x.x1 for x in li), b1, net)]
                 yield rects
 
-    def solutions(self, pins=(), budget: int = CHANNEL_TRIES):
+    def solutions(self, pins=()):
         """Complete assignments, one net at a time. A pin net is kept only if it could still
         reach two access points with what is placed so far (the growth itself waits for the end,
         so no pin's growth blocks a net placed after it)."""
@@ -326,6 +332,7 @@ class Channel:
             by.setdefault(x.layer, []).append(x)
         check = Growing(view, ("li1", "poly"))
         tried = [0]
+        budget = CHANNEL_TRIES_MORE if self.more else CHANNEL_TRIES
 
         def dfs(i, acc):
             if i == len(order):

@@ -117,11 +117,11 @@ def _npc(lay: Layout, W: float, rows_used):
     lay.add("npc", 0, min(ys) - e, W, max(ys) + e)
 
 
-def _try_route(make, spec: CellSpec, pins: list[str], skip=()):
+def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = False):
     """make() -> (layout, contacts, gates). Tries channel solutions until every pin has two
-    access points; raises LayoutError naming the cell if none does."""
+    access points; raises LayoutError naming the cell if none does. more: see Channel."""
     lay, contacts, gates = make()
-    ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip))
+    ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more)
     tried = 0
     for sol in ch.solutions(pins=set(pins)):
         tried += 1
@@ -147,18 +147,47 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=()):
 def _cmos(spec: CellSpec) -> Layout:
     pins = list(spec.inputs) + list(spec.outputs)
     errors = []
-    for n, (slots, xs, W) in enumerate(_placements(candidates(list(spec.devices)), rows.positions)):
+    for n, (slots, xs, W, one, more) in enumerate(_attempts(_placements(candidates(list(spec.devices)), rows.positions))):
         if n == MAX_PLACEMENTS:
             raise LayoutError(spec.name, f"no routing in the first {n} placements; first: {errors[0]}")
         def make():
             lay = frame(spec.name, "cmos", W, spec.kind)
-            c, g = rows.draw(lay, slots, xs, bare=_bare_nets(spec, slots))
+            c, g = rows.draw(lay, slots, xs, bare=_bare_nets(spec, slots), one_licon=("n",) if one else ())
             return lay, c, g
         try:
-            return _finish(_try_route(make, spec, pins), spec)
+            return _finish(_try_route(make, spec, pins, more=more), spec)
         except LayoutError as e:
             errors.append(str(e))
     raise LayoutError(spec.name, errors[0] if errors else "no diffusion ordering")
+
+
+def _attempts(placements):
+    """(slots, xs, W, one, more) in the order tried: at each width every placement with the
+    channel's own choices, then, before the next width, the same placements with the channel's
+    further choices (more), first with the contacts as drawn and then with one licon per NMOS
+    contact (one; only where some NMOS contact holds more). The second try at a width runs only
+    when the first found nothing there, so a cell changes only where it routes narrower."""
+    for W, group in itertools.groupby(placements, key=lambda t: t[2]):
+        group = list(group)
+        for slots, xs, _ in group:
+            yield slots, xs, W, False, False
+        for one in (False, True):
+            for slots, xs, _ in group:
+                if not one or _multi_licon(slots, "n"):
+                    yield slots, xs, W, one, True
+
+
+def _multi_licon(slots, row: str) -> bool:
+    """Does some contact of the row hold more than one licon (its diffusion is as wide as the
+    narrower gate beside it)?"""
+    for i, s in enumerate(slots):
+        if s.kind != "contact" or s.row(row) is None:
+            continue
+        ws = [slots[j].row(row).w for j in (i - 1, i + 1)
+              if 0 <= j < len(slots) and slots[j].kind == "gate" and slots[j].row(row) is not None]
+        if ws and rows.licon_span(row, min(ws))[2] > 1:
+            return True
+    return False
 
 
 def _bare_nets(spec: CellSpec, slots) -> frozenset:

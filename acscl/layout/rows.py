@@ -96,8 +96,10 @@ def _row_span(row: str, w: float) -> tuple[float, float]:
     return T.pdiff_bot, snap(T.pdiff_bot + w)
 
 
-def draw(lay: Layout, slots: list[Slot], xs: list[float], rows=("n", "p"), bare=frozenset()) -> tuple[list[Contact], list[Gate]]:
-    """bare: internal nets drawn as plain diffusion between their two gates (no licon, no li1)."""
+def draw(lay: Layout, slots: list[Slot], xs: list[float], rows=("n", "p"), bare=frozenset(),
+         one_licon=()) -> tuple[list[Contact], list[Gate]]:
+    """bare: internal nets drawn as plain diffusion between their two gates (no licon, no li1).
+    one_licon: rows whose contacts take a single licon (see _contact)."""
     contacts, gates = [], []
     for row in rows:
         # runs of diffusion: contact, gate, contact, ... between breaks
@@ -130,7 +132,7 @@ def draw(lay: Layout, slots: list[Slot], xs: list[float], rows=("n", "p"), bare=
                     e = LICON / 2 + rule("licon.5a")
                     lay.add("diff", x - e, y0, x + e, y1)
                     if s.row(row) not in bare:
-                        contacts.append(_contact(lay, s.row(row), row, x, w))
+                        contacts.append(_contact(lay, s.row(row), row, x, w, row in one_licon))
     for i, s in enumerate(slots):
         if s.kind != "gate":
             continue
@@ -146,20 +148,34 @@ def draw(lay: Layout, slots: list[Slot], xs: list[float], rows=("n", "p"), bare=
     return contacts, gates
 
 
-def _contact(lay: Layout, net: str, row: str, x: float, w: float) -> Contact:
+def licon_span(row: str, w: float) -> tuple[float, float, int]:
+    """Where a contact on diffusion of width w may put licons (licon.5c inside the diffusion, li.5
+    of its li1 clear of the channel, li.3 below or above it), and how many fit licon.2 apart."""
     y0, y1 = _row_span(row, w)
     lo, hi = y0 + rule("licon.5c"), y1 - rule("licon.5c")
     if row == "n":
         hi = min(hi, T.ndiff_li_top - rule("li.5"))
     else:
         lo = max(lo, T.pdiff_li_bot + rule("li.5"))
-    span = hi - lo
-    if span < LICON - 1e-9:
+    if hi - lo < LICON - 1e-9:
+        return lo, hi, 0
+    return lo, hi, int((hi - lo - LICON) // (LICON + rule("licon.2")) + 1e-9) + 1
+
+
+def _contact(lay: Layout, net: str, row: str, x: float, w: float, one: bool = False) -> Contact:
+    """The contact's licons in a column, centred; with one, a single licon at the end its li1
+    leaves by (a rail net's towards its rail, any other net's towards the channel), which frees
+    the rest of the column for li1 of other nets."""
+    lo, hi, n = licon_span(row, w)
+    if n == 0:
         raise ValueError(f"diffusion of width {w} on net {net} has no room for a contact (licon.1)")
     pitch = LICON + rule("licon.2")
-    n = int((span - LICON) // pitch + 1e-9) + 1
     used = LICON + (n - 1) * pitch
-    start = lo + (span - used) / 2
+    start = lo + (hi - lo - used) / 2
+    if one and n > 1:
+        up = rail_y(net) > hi if net in RAILS else row == "n"
+        n, used = 1, LICON
+        start = hi - LICON if up else lo
     for k in range(n):
         yc = snap(start + LICON / 2 + k * pitch)
         lay.add("licon1", x - LICON / 2, yc - LICON / 2, x + LICON / 2, yc + LICON / 2, net)

@@ -133,24 +133,43 @@ def join_tracks(row: str) -> list[int]:
     return out
 
 
-def _met1_join(cs: list[Contact], k: int) -> list[Rect]:
-    """Contacts of one row joined by met1 on track k: li1 grows over the mcon, a landing of
-    m1.4 / m1.5 around each mcon, an m1.1 wire between them."""
+def _met1_landing(c: Contact, k: int, x: float | None = None) -> list[Rect]:
+    """A contact's li1 grown over an mcon on track k (at x, the contact's own by default), and a
+    landing of m1.4 / m1.5 around it."""
+    x = c.x if x is None else x
     y = T.track_y(k)
     ct = rule("ct.1")
-    net = cs[0].net
-    out = []
-    for c in cs:
-        out.append(Rect("li1", c.li.x0, snap(min(c.li.y0, y - ct / 2)), c.li.x1, snap(max(c.li.y1, y + ct / 2)), net))
-        out.append(box("mcon", c.x, y, ct, ct, net))
-        out.append(box("met1", c.x, y, ct + 2 * rule("m1.5"), ct + 2 * rule("m1.4"), net))
+    return [Rect("li1", snap(min(c.li.x0, x - ct / 2)), snap(min(c.li.y0, y - ct / 2)),
+                 snap(max(c.li.x1, x + ct / 2)), snap(max(c.li.y1, y + ct / 2)), c.net),
+            box("mcon", x, y, ct, ct, c.net),
+            box("met1", x, y, ct + 2 * rule("m1.5"), ct + 2 * rule("m1.4"), c.net)]
+
+
+def _met1_join(cs: list[Contact], k: int) -> list[Rect]:
+    """Contacts of one row joined by met1 on track k: a landing on each, an m1.1 wire between them."""
+    y = T.track_y(k)
+    out = [x for c in cs for x in _met1_landing(c, k)]
     xs = [c.x for c in cs]
-    out.append(Rect("met1", snap(min(xs)), snap(y - rule("m1.1") / 2), snap(max(xs)), snap(y + rule("m1.1") / 2), net))
+    out.append(Rect("met1", snap(min(xs)), snap(y - rule("m1.1") / 2), snap(max(xs)), snap(y + rule("m1.1") / 2), cs[0].net))
     return out
 
 
+def _met1_column(a: Contact, b: Contact, ka: int, kb: int) -> list[Rect]:
+    """An NMOS contact a and a PMOS contact b in one column joined over the channel: a landing on
+    each (tracks ka, kb), an m1.1 wire up from one to the other. The mcons sit on the nearest site
+    column if it lies within half a licon of the contacts, their li1 widened over them, so a pin
+    grows from that li1 straight along the column to its access points."""
+    ya, yb = T.track_y(ka), T.track_y(kb)
+    near = T.site_x(max(0, round((a.x - T.site_x(0)) / T.site)))
+    x = near if abs(near - a.x) <= LICON / 2 else a.x
+    return _met1_landing(a, ka, x) + _met1_landing(b, kb, x) + [
+        Rect("met1", snap(x - rule("m1.1") / 2), ya, snap(x + rule("m1.1") / 2), yb, a.net)]
+
+
 class Channel:
-    """more: a larger search (a cell's second try at a width, see generate._attempts)."""
+    """more: a larger search, and after a net's own choices an NMOS and a PMOS contact of one
+    column joined by met1 over the channel (a cell's second try at a width, see
+    generate._attempts)."""
 
     def __init__(self, lay: Layout, contacts: list[Contact], gates: list[Gate], skip=(), more: bool = False):
         self.lay = lay
@@ -241,6 +260,10 @@ class Channel:
             yield from self._below_choices(gs[0], placed)
         if cn and cp:
             yield from self._jog_choices(net, cn, cp, placed)
+        if self.more and not gs and len(cn) == 1 and len(cp) == 1 and abs(cn[0].x - cp[0].x) < 1e-9:
+            for ka in join_tracks("n"):
+                for kb in join_tracks("p"):
+                    yield _met1_column(cn[0], cp[0], ka, kb)
 
     def _below_choices(self, g: Gate, placed):
         """A lone gate (an input) takes its poly contact under the NMOS diffusion, at its own x or

@@ -6,9 +6,9 @@ DRC columns: error count lone / between taps / in the array (lone cells may show
 |---|---|---|---|---|---|---|---|---|---|
 | acscl_cmos__and2_1 | cmos | 5 | 4 | A:2, B:2, X:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
 | acscl_cmos__aoi21_1 | cmos | 4 | 4 | A1:2, A2:2, B1:2, Y:2 | 9/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0996, ss_100C_1v60 ok 0.0996 | yes |
-| acscl_cmos__aoi22_1 | cmos | 6 | 5 | A1:2, A2:2, B1:2, B2:2, Y:3 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0994, ss_100C_1v60 ok 0.0995 | yes |
+| acscl_cmos__aoi22_1 | cmos | 5 | 5 | A1:2, A2:2, B1:2, B2:2, Y:3 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0995, ss_100C_1v60 ok 0.0995 | yes |
 | acscl_cmos__buf_1 | cmos | 4 | 4 | A:2, X:2 | 9/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
-| acscl_cmos__buf_2 | cmos | 5 | 4 | A:2, X:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
+| acscl_cmos__buf_2 | cmos | 4 | 4 | A:2, X:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
 | acscl_cmos__conb_1 | cmos | 3 | 3 | HI:2, LO:2 | 5/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.01, ss_100C_1v60 ok 0.01 | yes |
 | acscl_cmos__fill_1 | cmos | 1 | - | - | 1/0/0 | 0/0/0 | match | tt_025C_1v80 ok 1.0, ss_100C_1v60 ok 1.0 | yes |
 | acscl_cmos__fill_2 | cmos | 2 | - | - | 1/0/0 | 0/0/0 | match | tt_025C_1v80 ok 1.0, ss_100C_1v60 ok 1.0 | yes |
@@ -24,10 +24,10 @@ DRC columns: error count lone / between taps / in the array (lone cells may show
 | acscl_cmos__nor2_1 | cmos | 3 | 3 | A:2, B:2, Y:2 | 7/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0999, ss_100C_1v60 ok 0.0999 | yes |
 | acscl_cmos__nor2_2 | cmos | 5 | 5 | A:2, B:2, Y:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0999, ss_100C_1v60 ok 0.0999 | yes |
 | acscl_cmos__nor2_4 | cmos | 9 | 9 | A:2, B:2, Y:2 | 19/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0999, ss_100C_1v60 ok 0.0999 | yes |
-| acscl_cmos__nor3_1 | cmos | 5 | 4 | A:2, B:2, C:2, Y:2 | 9/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0998, ss_100C_1v60 ok 0.0999 | yes |
+| acscl_cmos__nor3_1 | cmos | 4 | 4 | A:2, B:2, C:2, Y:2 | 9/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0998, ss_100C_1v60 ok 0.0999 | yes |
 | acscl_cmos__oai21_1 | cmos | 4 | 4 | A1:2, A2:2, B1:2, Y:2 | 9/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0998, ss_100C_1v60 ok 0.0998 | yes |
-| acscl_cmos__oai22_1 | cmos | 6 | 5 | A1:2, A2:2, B1:2, B2:2, Y:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0983, ss_100C_1v60 ok 0.0996 | yes |
-| acscl_cmos__or2_1 | cmos | 5 | 4 | A:2, B:2, X:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
+| acscl_cmos__oai22_1 | cmos | 5 | 5 | A1:2, A2:2, B1:2, B2:2, Y:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.0983, ss_100C_1v60 ok 0.0996 | yes |
+| acscl_cmos__or2_1 | cmos | 4 | 4 | A:2, B:2, X:2 | 11/0/0 | 0/0/0 | match | tt_025C_1v80 ok 0.1, ss_100C_1v60 ok 0.1 | yes |
 | acscl_cmos__tap_1 | cmos | 1 | - | - | 0/0/0 | 0/0/0 | match | tt_025C_1v80 ok 1.0, ss_100C_1v60 ok 1.0, well_ties ok | yes |
 | acscl_scl__and2_1 | stscl | 16 | - | A:2, A_N:2, B:2, B_N:2, Z:2, Z_N:2 | 9/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.2058, ss_100C_0v65_10nA ok 0.18, tt_025C_0v65_50nA ok 0.2165, ss_100C_0v65_50nA ok 0.1932 | yes |
 | acscl_scl__and3_1 | stscl | 21 | - | A:2, A_N:2, B:2, B_N:2, C:2, C_N:2, Z:7, Z_N:2 | 12/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.2028, ss_100C_0v65_10nA ok 0.1757, tt_025C_0v65_50nA ok 0.2038, ss_100C_0v65_50nA ok 0.1821 | yes |

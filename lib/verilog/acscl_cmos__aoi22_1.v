@@ -6,10 +6,10 @@ module acscl_cmos__aoi22_1 (input A1, input A2, input B1, input B2, output Y);
   assign Y = ~((A1 & A2) | (B1 & B2));
   // specify: generated from the Liberty, see the header
   specify
-    (A1 -=> Y) = (0.335, 0.221);
-    (A2 -=> Y) = (0.340, 0.221);
-    (B1 -=> Y) = (0.303, 0.184);
-    (B2 -=> Y) = (0.307, 0.184);
+    (A1 -=> Y) = (0.323, 0.222);
+    (A2 -=> Y) = (0.334, 0.225);
+    (B1 -=> Y) = (0.304, 0.179);
+    (B2 -=> Y) = (0.307, 0.179);
   endspecify
 endmodule
 `endcelldefine

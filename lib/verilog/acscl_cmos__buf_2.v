@@ -6,7 +6,7 @@ module acscl_cmos__buf_2 (input A, output X);
   assign X = A;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> X) = (0.160, 0.192);
+    (A +=> X) = (0.160, 0.191);
   endspecify
 endmodule
 `endcelldefine

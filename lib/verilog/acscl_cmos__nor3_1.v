@@ -6,9 +6,9 @@ module acscl_cmos__nor3_1 (input A, input B, input C, output Y);
   assign Y = ~(A | B | C);
   // specify: generated from the Liberty, see the header
   specify
-    (A -=> Y) = (0.444, 0.110);
-    (B -=> Y) = (0.433, 0.107);
-    (C -=> Y) = (0.400, 0.101);
+    (A -=> Y) = (0.438, 0.112);
+    (B -=> Y) = (0.427, 0.108);
+    (C -=> Y) = (0.393, 0.102);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ module acscl_cmos__oai22_1 (input A1, input A2, input B1, input B2, output Y);
   // specify: generated from the Liberty, see the header
   specify
     (A1 -=> Y) = (0.290, 0.216);
-    (A2 -=> Y) = (0.276, 0.201);
+    (A2 -=> Y) = (0.276, 0.202);
     (B1 -=> Y) = (0.324, 0.225);
     (B2 -=> Y) = (0.311, 0.211);
   endspecify

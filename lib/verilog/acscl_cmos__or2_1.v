@@ -6,8 +6,8 @@ module acscl_cmos__or2_1 (input A, input B, output X);
   assign X = A | B;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> X) = (0.193, 0.247);
-    (B +=> X) = (0.199, 0.260);
+    (A +=> X) = (0.192, 0.246);
+    (B +=> X) = (0.198, 0.260);
   endspecify
 endmodule
 `endcelldefine

@@ -13,10 +13,10 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | die | 69.92 x 53.04 um (3709 um2) |
 | core | 65.32 x 44.88 um (2932 um2) |
 | rows | 11 of 142 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1722.9 um2 |
-| core utilisation | 58.8% |
-| signal wire length (routed) | 1827.0 um |
-| fill cells | 510 |
+| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1707.9 um2 |
+| core utilisation | 58.3% |
+| signal wire length (routed) | 2002.0 um |
+| fill cells | 515 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -29,9 +29,9 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 
 | part | style | instances | cell area (um2) | row fill | core area at that fill (um2) |
 |---|---|---|---|---|---|
-| CMOS 4-bit adder | cmos | 24 | 172.7 | 0.75 | 230.2 |
+| CMOS 4-bit adder | cmos | 24 | 165.2 | 0.75 | 220.2 |
 | STSCL 4-bit adder with its converters | stscl | 26 | 960.9 | 0.62 | 1549.9 |
-| side block | cmos | 17 | 167.0 | 0.75 | 222.7 |
+| side block | cmos | 17 | 159.5 | 0.75 | 212.7 |
 | side block | stscl | 15 | 482.3 | 0.62 | 778.0 |
 
 ### Instances per master
@@ -44,8 +44,8 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_cmos__buf_1 | 1 |
 | acscl_cmos__buf_2 | 1 |
 | acscl_cmos__conb_1 | 1 |
-| acscl_cmos__fill_1 | 12 |
-| acscl_cmos__fill_2 | 9 |
+| acscl_cmos__fill_1 | 14 |
+| acscl_cmos__fill_2 | 12 |
 | acscl_cmos__fill_4 | 16 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
@@ -95,7 +95,7 @@ Every library cell used: yes
 | acscl_cmos__aoi21_1/A2 | 10 |
 | acscl_cmos__aoi21_1/B1 | 10 |
 | acscl_cmos__aoi21_1/Y | 8 |
-| acscl_cmos__aoi22_1/A1 | 3 |
+| acscl_cmos__aoi22_1/A1 | 5 |
 | acscl_cmos__aoi22_1/A2 | 5 |
 | acscl_cmos__aoi22_1/B1 | 3 |
 | acscl_cmos__aoi22_1/B2 | 3 |
@@ -103,7 +103,7 @@ Every library cell used: yes
 | acscl_cmos__buf_1/A | 3 |
 | acscl_cmos__buf_1/X | 8 |
 | acscl_cmos__buf_2/A | 5 |
-| acscl_cmos__buf_2/X | 10 |
+| acscl_cmos__buf_2/X | 7 |
 | acscl_cmos__conb_1/HI | 4 |
 | acscl_cmos__conb_1/LO | 3 |
 | acscl_cmos__inv_1/A | 3 |
@@ -138,20 +138,20 @@ Every library cell used: yes
 | acscl_cmos__nor2_4/Y | 6 |
 | acscl_cmos__nor3_1/A | 5 |
 | acscl_cmos__nor3_1/B | 3 |
-| acscl_cmos__nor3_1/C | 3 |
-| acscl_cmos__nor3_1/Y | 3 |
+| acscl_cmos__nor3_1/C | 5 |
+| acscl_cmos__nor3_1/Y | 4 |
 | acscl_cmos__oai21_1/A1 | 5 |
 | acscl_cmos__oai21_1/A2 | 3 |
 | acscl_cmos__oai21_1/B1 | 5 |
 | acscl_cmos__oai21_1/Y | 6 |
-| acscl_cmos__oai22_1/A1 | 3 |
+| acscl_cmos__oai22_1/A1 | 5 |
 | acscl_cmos__oai22_1/A2 | 3 |
 | acscl_cmos__oai22_1/B1 | 5 |
 | acscl_cmos__oai22_1/B2 | 3 |
-| acscl_cmos__oai22_1/Y | 3 |
+| acscl_cmos__oai22_1/Y | 7 |
 | acscl_cmos__or2_1/A | 5 |
 | acscl_cmos__or2_1/B | 3 |
-| acscl_cmos__or2_1/X | 9 |
+| acscl_cmos__or2_1/X | 7 |
 | acscl_scl__and2_1/A | 5 |
 | acscl_scl__and2_1/A_N | 5 |
 | acscl_scl__and2_1/B | 5 |
@@ -282,13 +282,13 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 
 | half, corner | path | arrival |
 |---|---|---|
-| cmos tt_025C_1v80 | ca0 -> cco | 1.1658 ns |
-| cmos tt_025C_1v80 carry | ca0 -> cco | 1.1658 ns |
-| cmos ss_100C_1v60 | ca0 -> cco | 1.8559 ns |
-| cmos ss_100C_1v60 carry | ca0 -> cco | 1.8559 ns |
+| cmos tt_025C_1v80 | ca0 -> cco | 1.1414 ns |
+| cmos tt_025C_1v80 carry | ca0 -> cco | 1.1414 ns |
+| cmos ss_100C_1v60 | ca0 -> cco | 1.8159 ns |
+| cmos ss_100C_1v60 carry | ca0 -> cco | 1.8159 ns |
 | stscl tt_025C_0v65_10nA | sa0 -> ys | 3350.16 ns |
 | stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2147.55 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 3718.42 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 3718.4 ns |
 | stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2383.35 ns |
 | stscl tt_025C_0v65_50nA | sa0 -> ys | 939.279 ns |
 | stscl tt_025C_0v65_50nA carry | sb0 -> sco | 582.59 ns |
@@ -300,12 +300,12 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 16.0 |
-| merge | 0.1 |
-| drc | 9.8 |
-| lvs | 38.7 |
-| sim | 60.9 |
-| sta | 0.6 |
-| total | 87.3 |
+| openroad | 14.4 |
+| merge | 0.0 |
+| drc | 6.6 |
+| lvs | 29.5 |
+| sim | 44.3 |
+| sta | 0.4 |
+| total | 65.8 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn -0.0 s, route 14.87 s
+OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn 0.0 s, route 13.37 s

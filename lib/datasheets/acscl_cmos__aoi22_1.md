@@ -8,7 +8,7 @@ Notes: Y = !((A1 & A2) | (B1 & B2))
 
 ## Size
 
-2.760 x 4.080 um = 11.261 um^2, 6 sites of 0.46 um on SITE acscl_site.
+2.300 x 4.080 um = 9.384 um^2, 5 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -18,7 +18,7 @@ Notes: Y = !((A1 & A2) | (B1 & B2))
 | A2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | B1 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
 | B2 | INPUT | SIGNAL | li1 | gatearea 0.2130 |
-| Y | OUTPUT | SIGNAL | li1 | diffarea 0.4884 |
+| Y | OUTPUT | SIGNAL | li1 | diffarea 0.3834 |
 | VPWR | INOUT | POWER | met1 | - |
 | VGND | INOUT | GROUND | met1 | - |
 | VPB | INOUT | POWER | nwell | - |
@@ -41,84 +41,84 @@ Notes: Y = !((A1 & A2) | (B1 & B2))
 
 ### tt_025C_1v80 (acscl_cmos__tt_025C_1v80.lib)
 
-Input capacitance: A1 2.48 fF, A2 2.65 fF, B1 2.57 fF, B2 2.75 fF
+Input capacitance: A1 2.42 fF, A2 2.34 fF, B1 2.76 fF, B2 2.52 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 335 ps | 221 ps | 495 ps | 303 ps |
-| A2 -> Y | negative_unate | 340 ps | 221 ps | 493 ps | 301 ps |
-| B1 -> Y | negative_unate | 303 ps | 184 ps | 495 ps | 281 ps |
-| B2 -> Y | negative_unate | 307 ps | 184 ps | 493 ps | 278 ps |
+| A1 -> Y | negative_unate | 323 ps | 222 ps | 476 ps | 308 ps |
+| A2 -> Y | negative_unate | 334 ps | 225 ps | 483 ps | 305 ps |
+| B1 -> Y | negative_unate | 304 ps | 179 ps | 485 ps | 280 ps |
+| B2 -> Y | negative_unate | 307 ps | 179 ps | 483 ps | 276 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 20.2 fJ | -1.76 fJ |
-| Y | A2 | 21.8 fJ | -1.67 fJ |
-| Y | B1 | 13.2 fJ | -1.41 fJ |
-| Y | B2 | 14.8 fJ | -1.37 fJ |
+| Y | A1 | 17.7 fJ | -1.77 fJ |
+| Y | A2 | 20.4 fJ | -1.74 fJ |
+| Y | B1 | 12.6 fJ | -1.38 fJ |
+| Y | B2 | 14.3 fJ | -1.39 fJ |
 
-Leakage (static power): 49.5 fW
+Leakage (static power): 52.6 fW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1&!B2 | 17.3 fW |
+| !A1&!A2&!B1&!B2 | 22.4 fW |
 | !A1&!A2&!B1&B2 | 67.1 fW |
-| !A1&!A2&B1&!B2 | 59.3 fW |
-| !A1&!A2&B1&B2 | 16.4 fW |
+| !A1&!A2&B1&!B2 | 60.8 fW |
+| !A1&!A2&B1&B2 | 22.4 fW |
 | !A1&A2&!B1&!B2 | 67.1 fW |
-| !A1&A2&!B1&B2 | 117 fW |
-| !A1&A2&B1&!B2 | 109 fW |
-| !A1&A2&B1&B2 | 16.4 fW |
-| A1&!A2&!B1&!B2 | 59.3 fW |
-| A1&!A2&!B1&B2 | 109 fW |
-| A1&!A2&B1&!B2 | 101 fW |
-| A1&!A2&B1&B2 | 16.4 fW |
-| A1&A2&!B1&!B2 | 11.7 fW |
-| A1&A2&!B1&B2 | 11.4 fW |
-| A1&A2&B1&!B2 | 11.4 fW |
-| A1&A2&B1&B2 | 1.48 fW |
+| !A1&A2&!B1&B2 | 122 fW |
+| !A1&A2&B1&!B2 | 112 fW |
+| !A1&A2&B1&B2 | 19.2 fW |
+| A1&!A2&!B1&!B2 | 60.8 fW |
+| A1&!A2&!B1&B2 | 112 fW |
+| A1&!A2&B1&!B2 | 106 fW |
+| A1&!A2&B1&B2 | 19.2 fW |
+| A1&A2&!B1&!B2 | 16 fW |
+| A1&A2&!B1&B2 | 16 fW |
+| A1&A2&B1&!B2 | 16 fW |
+| A1&A2&B1&B2 | 3.2 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 
-Input capacitance: A1 2.44 fF, A2 2.61 fF, B1 2.52 fF, B2 2.71 fF
+Input capacitance: A1 2.38 fF, A2 2.3 fF, B1 2.72 fF, B2 2.47 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Y | negative_unate | 481 ps | 382 ps | 682 ps | 517 ps |
-| A2 -> Y | negative_unate | 489 ps | 385 ps | 684 ps | 516 ps |
-| B1 -> Y | negative_unate | 431 ps | 314 ps | 682 ps | 475 ps |
-| B2 -> Y | negative_unate | 440 ps | 318 ps | 684 ps | 473 ps |
+| A1 -> Y | negative_unate | 461 ps | 376 ps | 655 ps | 514 ps |
+| A2 -> Y | negative_unate | 480 ps | 388 ps | 669 ps | 512 ps |
+| B1 -> Y | negative_unate | 431 ps | 305 ps | 667 ps | 473 ps |
+| B2 -> Y | negative_unate | 439 ps | 309 ps | 669 ps | 471 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A1 | 16.6 fJ | -1.35 fJ |
-| Y | A2 | 17.8 fJ | -1.28 fJ |
-| Y | B1 | 10.7 fJ | -1.11 fJ |
-| Y | B2 | 12 fJ | -1.06 fJ |
+| Y | A1 | 14.4 fJ | -1.37 fJ |
+| Y | A2 | 16.5 fJ | -1.34 fJ |
+| Y | B1 | 10.2 fJ | -1.09 fJ |
+| Y | B2 | 11.5 fJ | -1.08 fJ |
 
-Leakage (static power): 2.75 pW
+Leakage (static power): 2.05 pW
 
 | state | power |
 |---|---|
-| !A1&!A2&!B1&!B2 | 3.29 pW |
-| !A1&!A2&!B1&B2 | 3.32 pW |
-| !A1&!A2&B1&!B2 | 4.39 pW |
+| !A1&!A2&!B1&!B2 | 1.39 pW |
+| !A1&!A2&!B1&B2 | 1.42 pW |
+| !A1&!A2&B1&!B2 | 2.49 pW |
 | !A1&!A2&B1&B2 | 1.39 pW |
-| !A1&A2&!B1&!B2 | 3.32 pW |
-| !A1&A2&!B1&B2 | 3.34 pW |
-| !A1&A2&B1&!B2 | 4.42 pW |
+| !A1&A2&!B1&!B2 | 1.4 pW |
+| !A1&A2&!B1&B2 | 1.42 pW |
+| !A1&A2&B1&!B2 | 2.5 pW |
 | !A1&A2&B1&B2 | 1.39 pW |
 | A1&!A2&!B1&!B2 | 4.39 pW |
-| A1&!A2&!B1&B2 | 4.42 pW |
+| A1&!A2&!B1&B2 | 4.41 pW |
 | A1&!A2&B1&!B2 | 5.49 pW |
 | A1&!A2&B1&B2 | 1.39 pW |
-| A1&A2&!B1&!B2 | 1.14 pW |
-| A1&A2&!B1&B2 | 1.12 pW |
-| A1&A2&B1&!B2 | 1.12 pW |
-| A1&A2&B1&B2 | 83.7 fW |
+| A1&A2&!B1&!B2 | 1.16 pW |
+| A1&A2&!B1&B2 | 1.15 pW |
+| A1&A2&B1&!B2 | 1.15 pW |
+| A1&A2&B1&B2 | 179 fW |
 
 Views: lib/lef/acscl.lef, lib/verilog/, lib/spice/; regenerated by `make views`. Delay plots are written to the build folder (datasheets/), not committed.

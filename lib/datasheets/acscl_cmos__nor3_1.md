@@ -8,7 +8,7 @@ Notes: Y = !(A | B | C)
 
 ## Size
 
-2.300 x 4.080 um = 9.384 um^2, 5 sites of 0.46 um on SITE acscl_site.
+1.840 x 4.080 um = 7.507 um^2, 4 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -38,52 +38,52 @@ Notes: Y = !(A | B | C)
 
 ### tt_025C_1v80 (acscl_cmos__tt_025C_1v80.lib)
 
-Input capacitance: A 2.78 fF, B 2.97 fF, C 2.98 fF
+Input capacitance: A 2.75 fF, B 2.95 fF, C 2.92 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 170 ps, load 11.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Y | negative_unate | 444 ps | 110 ps | 708 ps | 128 ps |
-| B -> Y | negative_unate | 433 ps | 107 ps | 708 ps | 121 ps |
-| C -> Y | negative_unate | 400 ps | 101 ps | 707 ps | 117 ps |
+| A -> Y | negative_unate | 438 ps | 112 ps | 695 ps | 133 ps |
+| B -> Y | negative_unate | 427 ps | 108 ps | 695 ps | 124 ps |
+| C -> Y | negative_unate | 393 ps | 102 ps | 694 ps | 120 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A | 19.8 fJ | -1.85 fJ |
-| Y | B | 16.3 fJ | -1.48 fJ |
-| Y | C | 12.4 fJ | -1.18 fJ |
+| Y | A | 18.9 fJ | -1.84 fJ |
+| Y | B | 15.4 fJ | -1.49 fJ |
+| Y | C | 11.5 fJ | -1.18 fJ |
 
-Leakage (static power): 80.6 fW
+Leakage (static power): 80.7 fW
 
 | state | power |
 |---|---|
 | !A&!B&!C | 623 fW |
-| !A&!B&C | 8.19 fW |
-| !A&B&!C | 5.82 fW |
-| !A&B&C | 0.795 fW |
+| !A&!B&C | 8.2 fW |
+| !A&B&!C | 5.81 fW |
+| !A&B&C | 0.792 fW |
 | A&!B&!C | 5.7 fW |
 | A&!B&C | 0.76 fW |
-| A&B&!C | 0.757 fW |
+| A&B&!C | 0.756 fW |
 | A&B&C | 0.318 fW |
 
 ### ss_100C_1v60 (acscl_cmos__ss_100C_1v60.lib)
 
-Input capacitance: A 2.73 fF, B 2.92 fF, C 2.93 fF
+Input capacitance: A 2.7 fF, B 2.9 fF, C 2.87 fF
 
 At FO4 of acscl_cmos__inv_1 (input slew 231 ps, load 11.1 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Y | negative_unate | 651 ps | 165 ps | 1 ns | 184 ps |
-| B -> Y | negative_unate | 634 ps | 162 ps | 1 ns | 174 ps |
-| C -> Y | negative_unate | 583 ps | 153 ps | 1 ns | 167 ps |
+| A -> Y | negative_unate | 642 ps | 168 ps | 984 ps | 188 ps |
+| B -> Y | negative_unate | 624 ps | 163 ps | 984 ps | 176 ps |
+| C -> Y | negative_unate | 573 ps | 154 ps | 983 ps | 170 ps |
 
 | internal energy | related | rise | fall |
 |---|---|---|---|
-| Y | A | 16.2 fJ | -1.42 fJ |
-| Y | B | 13.4 fJ | -1.15 fJ |
-| Y | C | 10.2 fJ | -0.936 fJ |
+| Y | A | 15.5 fJ | -1.41 fJ |
+| Y | B | 12.7 fJ | -1.15 fJ |
+| Y | C | 9.48 fJ | -0.932 fJ |
 
 Leakage (static power): 2.38 pW
 

@@ -71,8 +71,8 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 405 ns | 405 ns | 1.65 us | 1.65 us |
-| A -> Z_N | negative_unate | 405 ns | 405 ns | 1.65 us | 1.65 us |
+| A -> Z | positive_unate | 405 ns | 405 ns | 1.65 us | 1.66 us |
+| A -> Z_N | negative_unate | 405 ns | 405 ns | 1.66 us | 1.65 us |
 
 Leakage (static power): 6.49 nW
 

@@ -91,6 +91,11 @@ DRC_SHEET_GAP = 20.0
 DRC_CONTEXTS = ("lone", "taps", "array")
 DRC_DECKS = ("magic", "klayout")
 DRC_LONE_ALLOWED = ("nwell.4", "LU.2", "LU.3")
+# Where the layout search looks (steps of the search, not rules): a poly contact under the NMOS
+# diffusion is tried at its gate's x and shifted by k steps either way; a placement is tried with
+# this much room added around its gates (um, each a multiple of GRID).
+BELOW_SHIFT_STEP, BELOW_SHIFT_STEPS = 0.035, 7
+GATE_SLACKS = (0.0, 0.05, 0.105)
 
 
 def snap(v: float) -> float:

@@ -10,7 +10,7 @@ from __future__ import annotations
 
 import math
 
-from ..tech import TEMPLATE as T, rule, snap
+from ..tech import BELOW_SHIFT_STEP, BELOW_SHIFT_STEPS, TEMPLATE as T, rule, snap
 from .access import CT, covered, crossings, landing, point_ok
 from .geom import Layout, Rect, box
 from .selfcheck import Growing, violations
@@ -269,7 +269,8 @@ class Channel:
         """A lone gate (an input) takes its poly contact under the NMOS diffusion, at its own x or
         shifted towards the nearest site columns."""
         diff_bot = min(r.y0 for r in self.fixed if r.layer == "diff")
-        xs = sorted({snap(g.x + 0.035 * k) for k in range(-7, 8)}, key=lambda x: abs(x - g.x))
+        xs = sorted({snap(g.x + BELOW_SHIFT_STEP * k) for k in range(-BELOW_SHIFT_STEPS, BELOW_SHIFT_STEPS + 1)},
+                    key=lambda x: abs(x - g.x))
         for xp in xs:
             pieces = _below_pieces(g, xp, diff_bot)
             if pieces:

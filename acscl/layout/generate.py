@@ -7,7 +7,7 @@ import itertools
 import math
 
 from ..spec import CellSpec, Device
-from ..tech import TEMPLATE as T, rule, snap
+from ..tech import GATE_SLACKS, GRID, TEMPLATE as T, rule, snap
 from . import rows
 from .access import access_points, landing
 from .channel import Channel, cover_pins
@@ -78,7 +78,7 @@ def _tap(spec: CellSpec) -> Layout:
     W = spec.width_sites * T.site
     lay = frame(spec.name, spec.style, W, "tap")
     x, w = W / 2, LICON
-    length = max(2 * rule("licon.7") + LICON, math.ceil(rule("tap.area") / w / 0.005) * 0.005)
+    length = max(2 * rule("licon.7") + LICON, math.ceil(rule("tap.area") / w / GRID) * GRID)
     taps = [("VGND", "psdm", "nsdm", 0.0, T.implant_split, T.ndiff_top - length, T.ndiff_top)]
     if spec.style == "cmos":
         taps.append(("VPWR", "nsdm", "psdm", T.implant_split, T.height, T.pdiff_bot, T.pdiff_bot + length))
@@ -200,7 +200,7 @@ def _bare_nets(spec: CellSpec, slots) -> frozenset:
                      and n not in spec.ports and n not in RAILS)
 
 
-def _placements(slot_lists, place, extra_sites=(0, 1, 2), slacks=(0.0, 0.05, 0.105)):
+def _placements(slot_lists, place, extra_sites=(0, 1, 2), slacks=GATE_SLACKS):
     """Every slot list at its narrowest width, with room added around one gate or all of them,
     and one and two sites wider; narrowest first; each with its columns shifted across the
     spare room (none, half, all of it)."""

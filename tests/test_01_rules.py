@@ -100,3 +100,100 @@ def test_trails_count_each_components_odd_nets_in_either_order(order):
     groups = [series, parallel, star] if order == 0 else [star, parallel, series]
     assert [floor.trails(g) for g in groups] == ([1, 1, 2] if order == 0 else [2, 1, 1])
     assert floor.trails([d for g in groups for d in g]) == 4
+
+
+# ------------------------------------------------------------------ the STSCL width floor (layout/floor.py)
+def test_stscl_buf_1_floor_from_the_rules_by_hand():
+    """Two load islands (W 0.65 and difftap.8 each side), nwell.2a between them and half of it at
+    each edge: 2 x (0.65 + 2 x 0.18) + 1.27 + 2 x 0.635 = 4.56 um, 10 sites. The NMOS devices (two
+    tail fingers W 1.29 L 1.0 on TAIL-VGND, the pair W 0.8 L 0.65 on TAIL-Z_N and TAIL-Z) all in
+    the lower row: one Euler trail, two widths (one width step): 2 row ends + 2 pitches at L 1.0 +
+    2 at L 0.65 + a step = 0.52 + 2.54 + 1.84 + 0.055 = 4.955 um, 11 sites. Any device moved up
+    pays the islands and difftap.9 (4.9 um) over at least one gate's row (0.52 + 0.92): wider.
+    Four signal pins. Floor: 11 sites."""
+    from acscl import cells as library
+    from acscl.layout import floor
+    spec = library.get("acscl_scl__buf_1")
+    islands = 2 * (0.65 + 2 * rule("difftap.8")) + rule("nwell.2a") + 2 * rule("nwell.2a") / 2
+    assert math.isclose(islands, 4.56) and math.ceil(round(islands / T.site, 6)) == 10
+    end = rule("difftap.3") / 2 + rule("licon.5a") + rule("licon.1") / 2
+    pitch = rule("licon.1") + 2 * rule("licon.11")
+    step = rule("poly.7") + rule("poly.4") - 2 * (rule("licon.1") / 2 + rule("licon.11"))
+    lower = 2 * end + 2 * (pitch + 1.0) + 2 * (pitch + 0.65) + step
+    assert math.isclose(lower, 4.955) and math.ceil(round(lower / T.site, 6)) == 11
+    assert islands + rule("difftap.9") + 2 * end + pitch + 0.65 > lower
+    terms = floor.stscl_terms(spec)
+    assert math.isclose(terms["islands"], islands) and math.isclose(terms["nmos"], lower) and terms["pins"] == 4
+    assert floor.floor_sites(spec) == 11
+
+
+def _chain(n, w=0.42, l=0.15):
+    """n NMOS devices in series (one Euler trail, however split in two runs of neighbours)."""
+    from acscl.spec import nfet
+    return [nfet(f"M{k}", f"n{k + 1}", f"G{k}", f"n{k}", w, l) for k in range(n)]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nmos_term_takes_the_least_split_in_either_order(order):
+    """Four devices in series. With no islands the upper row is cheap: two up, two down, the upper
+    row's two row ends, two pitches and difftap.9 (more than the lower's) is the least (one up:
+    the lower's three pitches; three up: the upper's three). With islands wider than the whole
+    chain the upper row costs more than it saves: all four in the lower row."""
+    from acscl.layout import floor
+    devs = _chain(4) if order == 0 else _chain(4)[::-1]
+    end = rule("difftap.3") / 2 + rule("licon.5a") + rule("licon.1") / 2
+    p = rule("licon.1") + 2 * rule("licon.11") + 0.15
+    two_up = 2 * end + 2 * p + rule("difftap.9")
+    assert two_up < 2 * end + 3 * p and two_up < 2 * end + 3 * p + rule("difftap.9")
+    assert math.isclose(floor.nmos_term("toy", devs, 0.0), two_up)
+    all_down = 2 * end + 4 * p
+    assert math.isclose(floor.nmos_term("toy", devs, 5.0), all_down)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_stscl_floor_takes_the_wider_term_in_either_order(order):
+    """Two toy cells: wide loads and one pair (the islands bind), narrow loads and eight devices
+    of L 0.5 in series (the NMOS rows bind); the device lists in either order."""
+    from acscl.layout import floor
+    from acscl.spec import CellSpec, pfet
+
+    def spec(load_w, nmos):
+        loads = [pfet("ML0", "Z_N", "VBP", "VPWR", load_w, b="Z_N"), pfet("ML1", "Z", "VBP", "VPWR", load_w, b="Z")]
+        devs = loads + nmos
+        return CellSpec("acscl_scl__toy_1", "logic", ("A", "A_N"), ("Z", "Z_N"),
+                        tuple(devs if order == 0 else devs[::-1]))
+    wide = spec(2.0, _chain(2))
+    islands = 2 * (2.0 + 2 * rule("difftap.8")) + 2 * rule("nwell.2a")
+    t = floor.stscl_terms(wide)
+    assert math.isclose(t["islands"], islands) and t["nmos"] < islands
+    assert floor.floor_sites(wide) == math.ceil(round(islands / T.site, 6)) == 16
+    narrow = spec(0.42, _chain(8, l=0.5))
+    t = floor.stscl_terms(narrow)
+    assert t["islands"] < t["nmos"]
+    assert floor.floor_sites(narrow) == math.ceil(round(t["nmos"] / T.site, 6)) > \
+        math.ceil(round(t["islands"] / T.site, 6))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_device_goes_only_in_a_band_it_fits_in_either_order(order, monkeypatch):
+    """Band heights 1.0 and 2.0 (either way round): a W 1.5 device goes only in the taller band's
+    row; a W 2.5 device fits neither and stops naming cell, field and the rules."""
+    from acscl.layout import floor
+    heights = (1.0, 2.0) if order == 0 else (2.0, 1.0)
+    monkeypatch.setattr(floor, "bands", lambda: heights)
+    (dev,) = _chain(1, w=1.5)
+    span = 2 * (rule("difftap.3") / 2 + rule("licon.5a") + rule("licon.1") / 2) + rule("licon.1") + \
+        2 * rule("licon.11") + 0.15
+    # islands 0: the upper row would cost difftap.9 more, so the lower row wins where it fits
+    want = span if order == 1 else span + rule("difftap.9")
+    assert math.isclose(floor.nmos_term("toy", [dev], 0.0), want)
+    (tall,) = _chain(1, w=2.5)
+    with pytest.raises(ValueError, match=r"toy: field 'devices.M0.w': .*difftap.3 / 2 to licon.14.*licon.9"):
+        floor.nmos_term("toy", [tall], 0.0)
+
+
+def test_no_floor_for_a_cell_without_one():
+    from acscl import cells as library
+    from acscl.layout import floor
+    with pytest.raises(ValueError, match="acscl_scl__tap_1: field 'kind'"):
+        floor.floor_sites(library.get("acscl_scl__tap_1"))

@@ -1,13 +1,29 @@
-"""The width floor of a CMOS cell from the rule table alone: the narrowest cell its devices and
-signal pins allow on this template, whatever the generator does (no code of the generator is
-used). Per diffusion row (NMOS, PMOS): each gate takes a contacted poly pitch (licon.1 + two
-licon.11 + its L), each run of diffusion two row ends (difftap.3 / 2 + licon.5a + licon.1 / 2,
-so abutting cells keep difftap.3), as many runs as the row's devices need Euler trails, and each
-width change inside a run the extra of poly.7 and poly.4. The cell is the wider row in whole
-sites, and at least one site column per signal pin: a pin's two access points in the two-track
-channel."""
+"""The width floor of a cell from the rule table alone: the narrowest cell its devices and signal
+pins allow on this template, whatever the generator does (no code of the generator is used).
+
+Per diffusion row: each gate takes a contacted poly pitch (licon.1 + two licon.11 + its L), each
+run of diffusion two row ends (difftap.3 / 2 + licon.5a + licon.1 / 2, so abutting cells keep
+difftap.3), as many runs as the row's devices need Euler trails, and each width change inside a
+run the extra of poly.7 and poly.4. In whole sites, and at least one site column per signal pin:
+a pin's two access points in the two-track channel.
+
+CMOS: the wider of the NMOS row and the PMOS row.
+
+STSCL (logic, converters, bias): every PMOS (the loads, drain = bulk; the converters' and the bias
+cell's PMOS on VPWR) stands alone in an nwell island, turned so tap, drain, gate and source follow
+each other up the row: an island is its W plus difftap.8 each side wide (its poly contact stands
+outside the nwell). The islands term: the islands side by side, nwell.2a between neighbours and
+nwell.2a / 2 at each cell edge (islands of abutting cells keep nwell.2a). The NMOS devices go in
+two rows: the lower band (full width) and the upper band beside the islands, whose room is the
+cell's width less the islands term and difftap.9 from the nearest island's nwell to its ndiff
+(assumed: the islands stand together at one end of the upper band and the row at the other, so
+one island faces the row). A device goes in a row only if its W fits the band's height. The
+NMOS term is the least, over every split of the NMOS devices into the two rows, of the cell width
+the split needs. The floor is the greatest of the islands term, the NMOS term and the pin
+columns."""
 from __future__ import annotations
 
+import itertools
 import math
 
 import networkx as nx
@@ -58,9 +74,73 @@ def sites(spans: list[float], pins: int) -> int:
     return max([math.ceil(round(x / T.site, 6)) for x in spans] + [pins, 1])
 
 
+def has_floor(spec: CellSpec) -> bool:
+    """The cells a floor is defined for: CMOS logic and tie cells, STSCL logic and bias cells."""
+    return spec.kind in (("logic", "tie") if spec.style == "cmos" else ("logic", "bias"))
+
+
+def pins(spec: CellSpec) -> int:
+    """The signal pins: each takes a site column."""
+    return len([p for p in (*spec.inputs, *spec.outputs) if p not in RAILS])
+
+
+def island(d: Device) -> float:
+    """An STSCL nwell island across the row: the PMOS W and difftap.8 each side."""
+    return d.w + 2 * rule("difftap.8")
+
+
+def islands_term(pmos: list[Device]) -> float:
+    """The islands side by side: nwell.2a between neighbours, nwell.2a / 2 at each cell edge."""
+    if not pmos:
+        return 0.0
+    return sum(island(d) for d in pmos) + (len(pmos) - 1) * rule("nwell.2a") + 2 * rule("nwell.2a") / 2
+
+
+def bands() -> tuple[float, float]:
+    """The heights an NMOS device's W may take in the STSCL lower band (edge_diff from VGND up to
+    ndiff_top, licon.14 under the lower poly-contact row) and in the upper band (from pdiff_bot,
+    licon.9 over the upper poly-contact row, up to edge_diff from VPWR)."""
+    return T.ndiff_top - T.edge_diff, T.height - T.edge_diff - T.pdiff_bot
+
+
+def nmos_term(name: str, nmos: list[Device], islands: float) -> float:
+    """The least cell width over every split of the NMOS devices into the lower row (the cell's
+    width) and the upper row (the cell's width less the islands term and difftap.9), each device
+    in a row whose band its W fits."""
+    heights = bands()
+    rows = []   # per device: the rows it fits, 0 lower, 1 upper
+    for d in nmos:
+        rows.append([k for k, h in enumerate(heights) if d.w <= h + 1e-9])
+        if not rows[-1]:
+            raise ValueError(f"{name}: field 'devices.{d.name}.w': W {d.w} fits neither NMOS band (lower "
+                             f"{heights[0]:.3f} um: difftap.3 / 2 to licon.14; upper {heights[1]:.3f} um: "
+                             "licon.9 to difftap.3 / 2)")
+    best = math.inf
+    for split in itertools.product(*rows):
+        lo = [d for d, k in zip(nmos, split) if k == 0]
+        hi = [d for d, k in zip(nmos, split) if k == 1]
+        need = row_span(lo)
+        if hi:
+            need = max(need, row_span(hi) + islands + rule("difftap.9"))
+        best = min(best, need)
+    return best
+
+
+def stscl_terms(spec: CellSpec) -> dict:
+    """An STSCL cell's floor terms: islands and NMOS in um, pins in site columns."""
+    pmos = [d for d in spec.devices if not d.is_n]
+    islands = islands_term(pmos)
+    return {"islands": islands, "nmos": nmos_term(spec.name, [d for d in spec.devices if d.is_n], islands),
+            "pins": pins(spec)}
+
+
 def floor_sites(spec: CellSpec) -> int:
     """The cell's width floor in sites."""
-    if spec.style != "cmos":
-        raise ValueError(f"{spec.name}: field 'style': the floor is defined for CMOS cells")
+    if not has_floor(spec):
+        raise ValueError(f"{spec.name}: field 'kind': no width floor for a {spec.style} {spec.kind} cell "
+                         "(defined for CMOS logic and tie cells, STSCL logic and bias cells)")
+    if spec.style == "stscl":
+        t = stscl_terms(spec)
+        return sites([t["islands"], t["nmos"]], t["pins"])
     rows = [[d for d in spec.devices if d.is_n], [d for d in spec.devices if not d.is_n]]
-    return sites([row_span(r) for r in rows], len([p for p in (*spec.inputs, *spec.outputs) if p not in RAILS]))
+    return sites([row_span(r) for r in rows], pins(spec))

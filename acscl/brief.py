@@ -128,6 +128,8 @@ def select(sel: str | list, kit: dict, rid: str) -> list[str]:
                 and c.function in kit.get("names", {})]
     if sel == "cmos logic":         # every CMOS logic or tie cell
         return [c.name for c in cs if c.style == "cmos" and c.kind in ("logic", "tie")]
+    if sel == "stscl logic":        # every STSCL logic cell, the converters with them, and the bias cell
+        return [c.name for c in cs if c.style == "stscl" and c.kind in ("logic", "bias")]
     if sel == "kit compare":        # the pairs of reports/kit_compare
         from .char.compare import PAIRS
         return [o for o, _ in PAIRS]
@@ -382,7 +384,7 @@ def kit_sites(kit_cell: str) -> int:
 
 
 def m_floor(row: Row, run: Run):
-    """A CMOS cell's width against its floor from the rule table (verdicts.width_floor)."""
+    """A cell's width against its floor from the rule table (verdicts.width_floor)."""
     from .verify.verdicts import VerdictError, width_floor
     cell = row.get("cell")
     rec = _records(run).get(cell)

@@ -18,7 +18,7 @@ from . import netlist as schematic
 from .layout.access import access_points
 from .logic import mismatches
 from .layout.contexts import array, between_taps
-from .layout.floor import floor_sites
+from .layout.floor import floor_sites, has_floor
 from .layout.generate import LayoutError, build
 from .layout.geom import write_gds
 from .spec import CellSpec, SpecError
@@ -92,7 +92,7 @@ def stage_layout(spec: CellSpec, d: Path) -> dict:
     if low:
         raise LayoutError(spec.name, f"pin(s) {', '.join(low)} with fewer than two access points")
     return {"stamp": layout_stamp(spec), "width_sites": round(lay.width / T.site), "width_um": lay.width,
-            "floor_sites": floor_sites(spec) if spec.style == "cmos" and spec.kind in ("logic", "tie") else None,
+            "floor_sites": floor_sites(spec) if has_floor(spec) else None,
             "access_points": {p: len(v) for p, v in pts.items()},
             "access_xy": {p: v for p, v in pts.items()}}
 

@@ -81,9 +81,11 @@ def table(recs: list[dict]) -> str:
     lines = ["# Cells", "",
              "DRC columns: error count lone / between taps / in the array (lone cells may show only "
              "nwell.4, LU.2, LU.3). Sim: worst margin per corner (CMOS: fraction of the rail beyond "
-             "10%/90%; STSCL: |dV|/V_SW beyond 0.8; DC tests as stated in the record). Floor: a CMOS "
-             "cell's width floor in sites from the rule table alone (acscl/layout/floor.py: contacted poly "
-             "pitch per gate, row ends per run of diffusion, width steps, a site column per signal pin).", "",
+             "10%/90%; STSCL: |dV|/V_SW beyond 0.8; DC tests as stated in the record). Floor: a cell's "
+             "width floor in sites from the rule table alone (acscl/layout/floor.py: contacted poly pitch per "
+             "gate, row ends per run of diffusion, width steps, a site column per signal pin; STSCL: the wider "
+             "of its nwell islands with nwell.2a between them and its NMOS devices over the two rows that fit "
+             "them).", "",
              "| cell | style | sites | floor | access points | Magic DRC | KLayout DRC | LVS | sim | clean |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for r in recs:

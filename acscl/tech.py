@@ -344,7 +344,7 @@ class LibertyRules:
 LIBERTY = LibertyRules()
 
 
-# A CMOS cell's width against its floor from the rule table (layout/floor.py): at most this many
+# A cell's width against its floor from the rule table (layout/floor.py): at most this many
 # sites over it.
 FLOOR_SLACK_SITES = 1
 

@@ -148,19 +148,32 @@ def test_a_cell_one_site_wider_than_the_kits_is_listed(nand2, aoi21, listed):
     assert _ids(brief.unmet(rows, _run(records=recs))) == listed
 
 
-@pytest.mark.parametrize("nand2, aoi21, listed", [
-    ((4, 3), (4, 4), set()),                              # one site over its floor, and on it
-    ((5, 3), (4, 4), {"toy.floor.nand2_1"}),              # two over
-    ((4, 3), (6, 4), {"toy.floor.aoi21_1"}),
-    ((4, None), (4, 4), {"toy.floor.nand2_1"}),           # no floor in the record
+@pytest.mark.parametrize("nand2, aoi21, buf, listed", [
+    ((4, 3), (4, 4), (12, 11), set()),                              # one site over its floor, and on it
+    ((5, 3), (4, 4), (12, 11), {"toy.floor.nand2_1"}),              # two over
+    ((4, 3), (6, 4), (11, 11), {"toy.floor.aoi21_1"}),
+    ((4, 3), (4, 4), (13, 11), {"toy.floor.buf_1"}),                # the STSCL cell two over
+    ((4, None), (4, 4), (12, 11), {"toy.floor.nand2_1"}),           # no floor in the record
+    ((4, 3), (4, 4), (12, None), {"toy.floor.buf_1"}),
 ])
-def test_a_cell_two_sites_over_its_floor_is_listed(nand2, aoi21, listed):
+def test_a_cell_two_sites_over_its_floor_is_listed(nand2, aoi21, buf, listed):
     rows = brief.load(CASES / "floor.toml")
     recs = {"acscl_cmos__nand2_1": {"width_sites": nand2[0], "floor_sites": nand2[1]},
-            "acscl_cmos__aoi21_1": {"width_sites": aoi21[0], "floor_sites": aoi21[1]}}
+            "acscl_cmos__aoi21_1": {"width_sites": aoi21[0], "floor_sites": aoi21[1]},
+            "acscl_scl__buf_1": {"width_sites": buf[0], "floor_sites": buf[1]}}
     bad = brief.unmet(rows, _run(records=recs))
     assert _ids(bad) == listed
     assert all("floor" in v.measured for v in bad)
+
+
+def test_every_cell_with_a_floor_has_a_floor_row():
+    """The floor rows of the real brief: one per CMOS logic or tie cell and per STSCL logic or bias
+    cell (converters and the bias cell with the gates), whatever the selector."""
+    from acscl import cells as library
+    from acscl.layout.floor import has_floor
+    rows = [r for r in brief.load() if r.measure == "floor"]
+    assert sorted(r.get("cell") for r in rows) == sorted(c.name for c in library.CELLS.values() if has_floor(c))
+    assert {"acscl_scl__fromcmos_1", "acscl_scl__tocmos_1", "acscl_scl__bias_1"} <= {r.get("cell") for r in rows}
 
 
 def test_a_figure_with_no_record_is_listed():

@@ -888,31 +888,37 @@ def test_liberty_sense_garbled_input_stops(arcs, what):
 
 
 # ------------------------------------------------------------------ width against the floor
-FLOOR_CELLS = {"c_a": (3, 3), "c_b": (5, 4), "c_c": (4, 4)}
+# CMOS-sized and STSCL-sized cells (acscl_scl__buf_1's floor is 11 sites, bias_1's 25)
+FLOOR_CELLS = {"c_a": (3, 3), "c_b": (5, 4), "c_c": (4, 4), "s_buf": (12, 11), "s_bias": (25, 25)}
+FLOORS = {"cmos": 4, "stscl": 11}
 
 
 @pytest.mark.gate("width.floor", "inside")
-def test_width_floor_plus_the_slack_passes():
+@pytest.mark.parametrize("floor", FLOORS.values(), ids=FLOORS)
+def test_width_floor_plus_the_slack_passes(floor):
     from acscl.tech import FLOOR_SLACK_SITES
-    assert V.width_floor({**FLOOR_CELLS, "c_d": (4 + FLOOR_SLACK_SITES, 4)}) == (True, [])
+    assert V.width_floor({**FLOOR_CELLS, "c_d": (floor + FLOOR_SLACK_SITES, floor)}) == (True, [])
 
 
 @pytest.mark.gate("width.floor", "past:wide")
-def test_width_one_site_past_the_slack_fails():
+@pytest.mark.parametrize("floor", FLOORS.values(), ids=FLOORS)
+def test_width_one_site_past_the_slack_fails(floor):
     from acscl.tech import FLOOR_SLACK_SITES
-    ok, bad = V.width_floor({"c_a": (4 + FLOOR_SLACK_SITES + 1, 4), "c_b": (3 + FLOOR_SLACK_SITES + 1, 3)})
+    ok, bad = V.width_floor({"c_a": (floor + FLOOR_SLACK_SITES + 1, floor), "c_b": (3 + FLOOR_SLACK_SITES + 1, 3)})
     assert not ok and len(bad) == 2
 
 
 @pytest.mark.gate("width.floor", "single:wide")
-def test_width_one_cell_of_many_past_fails_alone():
+@pytest.mark.parametrize("floor", FLOORS.values(), ids=FLOORS)
+def test_width_one_cell_of_many_past_fails_alone(floor):
     from acscl.tech import FLOOR_SLACK_SITES
-    ok, bad = V.width_floor({**FLOOR_CELLS, "c_d": (5 + FLOOR_SLACK_SITES + 1, 5)})
-    assert not ok and bad == [f"c_d: {6 + FLOOR_SLACK_SITES} sites, floor 5"]
+    ok, bad = V.width_floor({**FLOOR_CELLS, "c_d": (floor + FLOOR_SLACK_SITES + 1, floor)})
+    assert not ok and bad == [f"c_d: {floor + FLOOR_SLACK_SITES + 1} sites, floor {floor}"]
 
 
 @pytest.mark.parametrize("cells, who, what", [
     gate("width.floor", "garbled:no floor", {**FLOOR_CELLS, "c_d": (4, None)}, "c_d", "floor", id="no-floor"),
+    gate("width.floor", "garbled:no floor", {**FLOOR_CELLS, "s_d": (12, None)}, "s_d", "floor", id="no-floor-stscl"),
     gate("width.floor", "garbled", {**FLOOR_CELLS, "c_d": (4.0, 4)}, "c_d", "width", id="width-float"),
     gate("width.floor", "garbled", {**FLOOR_CELLS, "c_d": (4, 0)}, "c_d", "floor", id="floor-zero"),
     gate("width.floor", "garbled", {**FLOOR_CELLS, "c_d": 4}, "c_d", "width and floor", id="not-a-pair"),

@@ -353,7 +353,7 @@ def liberty_sense(cell: str, corner: str, arcs: dict) -> tuple[bool, list[str]]:
 
 # ------------------------------------------------------------------ width against the floor
 def width_floor(cells: dict) -> tuple[bool, list[str]]:
-    """Each CMOS cell's width (cells: name -> (width in sites, floor in sites from the rule table,
+    """Each cell's width (cells: name -> (width in sites, floor in sites from the rule table,
     layout/floor.py)) at most FLOOR_SLACK_SITES over its floor. Returns (pass, the cells over)."""
     _table("-", "width", "cells", cells)
     bad = []
@@ -443,7 +443,8 @@ GATES: dict[str, Gate] = {
     "liberty.sense": Gate({}, f"{_V}:liberty_sense", ("wrong",), (), ("arc",),
                           "an arc's timing_sense other than the one its output's function gives"),
     "width.floor": Gate({"FLOOR_SLACK_SITES": FLOOR_SLACK_SITES}, f"{_V}:width_floor", ("wide",), (), ("cell",),
-                        "a CMOS cell more than the slack over its width floor from the rule table"),
+                        "a cell (CMOS logic or tie, STSCL logic or bias) more than the slack over its width "
+                        "floor from the rule table"),
     "lvs": Gate({"the MOS W and L tolerance of the kit's netgen setup": "read from it at run time (lvs.kit_tolerance)",
                  "ports": "the spec's order (CellSpec.ports)"},
                 "acscl/verify/lvs.py:verdict", ("layout", "schematic"), ("W+", "W-", "L+", "L-", "ports"),

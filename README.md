@@ -316,9 +316,13 @@ record of the 43 cells is the same.
   cell that routes in the channel keeps its layout.
 - Width floor (acscl/layout/floor.py, from the rule table alone): per diffusion row a contacted
   poly pitch per gate, two row ends per run of diffusion (Euler trails of the row), a width step
-  where widths must meet; the wider row in whole sites and a site column per signal pin. It is a
-  column of reports/cells.md, and a CMOS cell more than `FLOOR_SLACK_SITES` (1) over it is a row
-  of the unmet list (`fig.width.floor`).
+  where widths must meet; the wider row in whole sites and a site column per signal pin. An STSCL
+  cell (logic, converters, bias): the wider of its nwell islands (one per PMOS, its W and
+  difftap.8 each side, nwell.2a between islands and nwell.2a / 2 at each edge) and its NMOS
+  devices over the two rows whose band fits them (the least over every split; the upper row has
+  the cell's width less the islands and difftap.9). It is a column of reports/cells.md, and a cell
+  more than `FLOOR_SLACK_SITES` (1) over it is a row of the unmet list (`fig.width.floor`,
+  `fig.width.floor.stscl`).
 - STSCL: tail bias VBN on met1 at y = 0.50 and load bias VBP at y = 3.58 (0.19 wide), in every
   STSCL cell, joined by abutment. Each PMOS load has its drain tied to its own nwell island, kept
   0.635 um from the cell edges so islands of neighbours stay nwell.2a apart; other PMOS

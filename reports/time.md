@@ -5,18 +5,18 @@ Each part below is rewritten by the command its heading names; the landing check
 <!-- make -->
 ## `make`
 
-Wall clock of every stage of `make` (each reruns from scratch) on 6 worker(s), one per core the run was given (`taskset -c 0,1 make` gives the 2-core figure).
+Wall clock of every stage of `make` (each reruns from scratch) on 2 worker(s), one per core the run was given (`taskset -c 0,1 make` gives the 2-core figure).
 
 | stage of `make` | wall clock (s) |
 |---|---|
-| cell layouts | 104 |
-| cell DRC | 20 |
-| cell checks | 44 |
+| cell layouts | 134 |
+| cell DRC | 55 |
+| cell checks | 135 |
 | pin access | 17 |
 | device facts | 3 |
-| STSCL report | 108 |
-| kit comparison | 116 |
-| **total** | **412** |
+| STSCL report | 317 |
+| kit comparison | not rerun (report current) |
+| **total** | **660** |
 
 ### Cell flow by stage
 
@@ -24,12 +24,12 @@ CPU seconds summed over the 43 cells (a DRC sheet's seconds shared among its cel
 
 | stage | cell-seconds | on 2 cores (s) | at 70 cells (s) | budget (s) | within |
 |---|---|---|---|---|---|
-| netlist | 1.9 | 1 | 2 | 30 | yes |
-| layout | 196.2 | 98 | 160 | 400 | yes |
-| drc | 107.9 | 54 | 88 | 150 | yes |
-| extract | 61.4 | 31 | 50 | 100 | yes |
-| lvs | 12.4 | 6 | 10 | 30 | yes |
-| sim | 164.8 | 82 | 134 | 300 | yes |
+| netlist | 1.7 | 1 | 1 | 30 | yes |
+| layout | 206.2 | 103 | 168 | 400 | yes |
+| drc | 108.5 | 54 | 88 | 150 | yes |
+| extract | 64.7 | 32 | 53 | 100 | yes |
+| lvs | 11.2 | 6 | 9 | 30 | yes |
+| sim | 190.5 | 95 | 155 | 300 | yes |
 
 Budgets total 1010 s of the 1800 s landing check on 2 cores.
 <!-- /make -->

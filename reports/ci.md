@@ -33,6 +33,8 @@
 | 27 | c491c5e (run 26's head, the regeneration's AOI compound aoi21_1 at every corner) | 68 s | 2306 s | 39 min 34 s | 941 passed, 0 failed; empty HOME; `make`, `make liberty`, `make views`, `make compare` and `make kitxor` on six other cores throughout (not an idle timing); 43 cells clean, 51 faults caught, 19 verdict gates with every required case; unmet list: 78 of 253 rows, none stale |
 | 28 | 144c81b (issue 50's first part: narrower CMOS cells, the width floor) | 88 s | 1781 s | 31 min 9 s | 957 passed, 1 failed: test_13's record of aoi22_1 against its reference (its drawing changed at 5eedf65 from the same devices: ss margin 0.0994 -> 0.0995; fixed in 3836c7c by a reference that names the drawing); empty HOME; machine otherwise idle; 43 cells clean, 51 faults caught, 20 verdict gates with every required case; unmet list: 93 of 274 rows, 20 of them stale twins (reports/stscl_cells and stscl_mismatch, whose hashes cover flow.py and verdicts.py) until their commands rerun |
 | 29 | bc1dda2 (run 28's fix, reports/stscl_cells and stscl_mismatch rerun) | 60 s | 1643 s | 28 min 23 s | 958 passed, 0 failed; empty HOME; machine otherwise idle; 43 cells clean, 51 faults caught, 20 verdict gates with every required case; unmet list: 71 of 274 rows, none stale |
+| 30 | 77e19ba (issue 35's head, issue 50's first part) | - | - | 26 min 48 s | 958 passed, 0 failed; empty HOME; 2 cores of an otherwise idle machine; 51 faults caught, 20 verdict gates with every required case; unmet list: 71 of 274 rows, none stale |
+| 31 | f724654 (issue 50: tap pitch 65 sites, nor3_1/buf_2/or2_1 4 sites, oai22_1/aoi22_1 5, block LVS finger by finger) | - | 2120 s | 36 min 20 s | 972 passed, 0 failed; empty HOME; 2 cores while flows ran on the other six; 52 faults caught, 20 verdict gates with every required case; unmet list: 68 of 275 rows, none stale |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

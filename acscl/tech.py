@@ -38,6 +38,7 @@ _RULES = [
     Rule("poly.8", 0.13, "poly endcap past diff"),
     Rule("licon.1", 0.17, "licon size"),
     Rule("licon.2", 0.17, "licon spacing"),
+    Rule("licon.4", 0.09, "diff licon to npc"),
     Rule("licon.5a", 0.04, "diff enclosure of licon"),
     Rule("licon.5b", 0.06, "tap licon to a butting diffusion of the other type"),
     Rule("licon.5c", 0.06, "diff enclosure of licon, one direction"),

@@ -45,7 +45,7 @@ def build(spec: CellSpec) -> Layout:
     elif spec.style == "cmos":
         lay = _cmos(spec)
     else:
-        lay = _stscl(spec)
+        lay = _stscl_two_rows(spec) or _stscl(spec)
     return _in_port_order(lay, spec)
 
 
@@ -107,19 +107,32 @@ def _finish(lay: Layout, spec: CellSpec) -> Layout:
     return lay
 
 
-def _npc(lay: Layout, W: float, rows_used):
+def _npc(lay: Layout, W: float, rows_used, taps=()):
     """One npc band over the poly-contact rows used, full cell width, so neighbours merge (npc.2).
     When the bands of the two rows would stand closer than npc.2, a cell using one row covers
-    both: a neighbour banded at the other row would otherwise face it corner to corner."""
+    both: a neighbour banded at the other row would otherwise face it corner to corner. taps:
+    tap diffusions whose contacts reach into the band; over their x the band stays licon.4 below
+    the lowest of their contacts, and between them it stays licon.4 clear of them."""
     e = LICON / 2 + rule("licon.15")
     close = T.pc_y[1] - T.pc_y[0] - 2 * e < rule("npc.2")
     ys = list(T.pc_y) if close else [T.pc_y[r] for r in rows_used]
-    lay.add("npc", 0, min(ys) - e, W, max(ys) + e)
+    y0, y1 = min(ys) - e, max(ys) + e
+    cons = [r for r in lay.on("licon1") for t in taps if t.x0 <= r.x0 and r.x1 <= t.x1 and t.y0 <= r.y0 <= t.y1]
+    cap = min([r.y0 - rule("licon.4") for r in cons] + [y1])
+    if cap >= y1:
+        lay.add("npc", 0, y0, W, y1)
+        return
+    lay.add("npc", 0, y0, W, cap)
+    x0 = max([r.x1 + rule("licon.4") for r in cons if r.x1 < W / 2] + [0])
+    x1 = min([r.x0 - rule("licon.4") for r in cons if r.x0 > W / 2] + [W])
+    lay.add("npc", x0, y0, x1, y1)
 
 
-def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = False):
+def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = False, taps=()):
     """make() -> (layout, contacts, gates). Tries channel solutions until every pin has two
-    access points; raises LayoutError naming the cell if none does. more: see Channel."""
+    access points; raises LayoutError naming the cell if none does. more: see Channel. taps:
+    tap diffusions reaching into the channel (turned islands): a solution with poly within
+    poly.4 of one, or a poly contact within licon.14, is passed over; see _npc."""
     lay, contacts, gates = make()
     ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more)
     tried = 0
@@ -132,7 +145,14 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
             used = {0 if abs(r.y0 + LICON / 2 - T.pc_y[0]) < 1e-6 else 1
                     for rects in sol for r in rects if r.layer == "licon1" and r.y0 > T.track_y(2)}
             if used:
-                _npc(cand, cand.width, sorted(used))
+                near = [r for rects in sol for r in rects for t in taps
+                        if r.layer in ("poly", "licon1")
+                        and r.distance(t) < rule("poly.4" if r.layer == "poly" else "licon.14") - 1e-9]
+                if near:
+                    if tried > MAX_ASSIGNMENTS:
+                        break
+                    continue
+                _npc(cand, cand.width, sorted(used), taps)
             if any(r.layer == "licon1" and r.y1 < T.track_y(2) and r.net for rects in sol for r in rects):
                 e = LICON / 2 + rule("licon.15")   # a band under the NMOS for poly contacts there
                 cand.add("npc", 0, T.track_y(1) - e, cand.width, T.track_y(1) + e)
@@ -366,6 +386,220 @@ def _stscl(spec: CellSpec) -> Layout:
             except (LayoutError, ValueError) as ex:
                 errors.append(str(ex))
     raise LayoutError(spec.name, errors[0] if errors else "no diffusion ordering")
+
+
+def _turned_island(lay: Layout, load: Device, x0: float, pad_left: bool) -> rows.Contact:
+    """A load turned up the row: its nwell island (load W plus difftap.8 each side wide) from x0,
+    as high as _island_geom's run of ntap, butted drain, gate, source, topped island_margin below
+    the VPWR edge; the source strapped up to the rail, the gate's poly contact licon.9 outside the
+    pdiff on the pad side (pad_left: towards x0) with li1 up to the VBP track. Returns the drain
+    and tap strap as a contact of the upper row."""
+    net = load.d
+    g = _island_geom(load)
+    yb = snap(T.island_top - g["well_x1"])
+    Y = {k: snap(yb + v) for k, v in g.items()}
+    iw = snap(load.w + 2 * rule("difftap.8"))
+    px0, px1 = snap(x0 + rule("difftap.8")), snap(x0 + rule("difftap.8") + load.w)
+    if yb - rule("difftap.9") < T.ndiff_top - 1e-9:
+        raise ValueError(f"load {load.name}: a turned island reaches within difftap.9 of the NMOS row")
+    e = rule("nsd.5a")
+    lay.add("nwell", x0, yb, x0 + iw, T.island_top, net)
+    lay.add("tap", px0, Y["tap_x0"], px1, Y["butt"], net)
+    lay.add("diff", px0, Y["butt"], px1, Y["pd_x1"])
+    lay.add("nsdm", px0 - e, Y["tap_x0"] - e, px1 + e, Y["butt"])
+    lay.add("psdm", px0 - e, Y["butt"], px1 + e, Y["pd_x1"] + e)
+    if load.model == "pfet_01v8_hvt":
+        h = rule("hvtp.4")
+        lay.add("hvtp", px0 - h, Y["butt"] - h, px1 + h, Y["pd_x1"] + h)
+    elif load.model != "pfet_01v8":
+        raise ValueError(f"load {load.name}: model {load.model} is neither pfet_01v8 nor pfet_01v8_hvt")
+    lo, hi = px0 + rule("licon.5c"), px1 - rule("licon.5c")
+    n = int((hi - lo - LICON) // (2 * LICON) + 1e-9) + 1
+    used = LICON + (n - 1) * 2 * LICON
+    xs = [snap(lo + (hi - lo - used) / 2 + LICON / 2 + k * 2 * LICON) for k in range(n)]
+    for yc, nn in ((Y["tap_c"], net), (Y["drain_c"], net), (Y["src_c"], "VPWR")):
+        for xc in xs:
+            lay.add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, nn)
+    li_x0, li_x1 = snap(xs[0] - LICON / 2 - rule("li.5")), snap(xs[-1] + LICON / 2 + rule("li.5"))
+    strap = lay.add("li1", li_x0, Y["tap_c"] - LICON / 2, li_x1, Y["drain_c"] + LICON / 2, net)
+    lay.add("li1", li_x0, Y["src_c"] - LICON / 2, li_x1, T.height, "VPWR")
+    # the gate across the pdiff, on to its poly contact beside the island
+    xc = snap(px0 - rule("licon.9") - LICON / 2) if pad_left else snap(px1 + rule("licon.9") + LICON / 2)
+    yc, hl = Y["gate_c"], load.l / 2
+    ax, ay = LICON / 2 + rule("licon.8a"), LICON / 2 + rule("licon.8")
+    far = px1 + rule("poly.8") if pad_left else px0 - rule("poly.8")
+    lay.add("poly", min(xc - ax, far), yc - hl, max(xc + ax, far), yc + hl, "VBP")
+    lay.add("poly", xc - ax, yc - ay, xc + ax, yc + ay, "VBP")
+    lay.add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, "VBP")
+    en = LICON / 2 + rule("licon.15")
+    lay.add("npc", xc - en, yc - en, xc + en, yc + en)
+    vy = T.bias_y("VBP")
+    lay.add("li1", xc - LICON / 2, yc - LICON / 2 - rule("li.5"), xc + LICON / 2, vy + CT / 2, "VBP")
+    lay.add("mcon", xc - CT / 2, vy - CT / 2, xc + CT / 2, vy + CT / 2, "VBP")
+    lay.add("met1", xc - CT / 2 - rule("m1.5"), vy - CT / 2 - rule("m1.4"), xc + CT / 2 + rule("m1.5"),
+            vy + CT / 2 + rule("m1.4"), "VBP")
+    return rows.Contact(net, "p", snap((li_x0 + li_x1) / 2), strap)
+
+
+def _turned_width(load: Device) -> float:
+    return snap(load.w + 2 * rule("difftap.8"))
+
+
+def _one_row(cover: list[list], row: str) -> list[Slot]:
+    slots = []
+    for i, t in enumerate(cover):
+        if i:
+            slots.append(Slot("break"))
+        for j, x in enumerate(t):
+            s = Slot("contact" if j % 2 == 0 else "gate")
+            setattr(s, row, x)
+            slots.append(s)
+    return slots
+
+
+def _upper_sets(pairs: list[Device], tails: list[Device], loads: list[Device], keep: int = 8) -> list[list[Device]]:
+    """Which pair devices go to the upper row, between the load islands: every subset (none
+    included), the `keep` whose rough width (a contacted pitch per gate, two ends per run of
+    diffusion, the islands beside the upper row) is least."""
+    ends = 2 * (rule("difftap.3") / 2 + rule("licon.5a") + LICON / 2)
+    islands = 2 * T.stscl_island_margin + sum(_turned_width(d) for d in loads) + 2 * rule("difftap.9")
+
+    def span(devs):
+        if not devs:
+            return 0.0
+        deg = Counter(n for d in devs for n in (d.s, d.d))
+        runs = max(1, sum(1 for v in deg.values() if v % 2) // 2)
+        return sum(LICON + 2 * rule("licon.11") + d.l for d in devs) + runs * ends
+
+    scored = []
+    for k in range(len(pairs) + 1):
+        for up in itertools.combinations(pairs, k):
+            low = tails + [d for d in pairs if d not in up]
+            # nets the channel carries between the rows
+            cross = len({n for d in up for n in (d.s, d.d)} & {n for d in low for n in (d.s, d.d)} - set(RAILS))
+            scored.append((round(max(span(low), span(list(up)) + islands if up else islands), 6), cross, k, list(up)))
+    scored.sort(key=lambda t: t[:3])
+    return [u for *_, u in scored[:keep]] + ([[]] if all(u for *_, u in scored[:keep]) else [])
+
+
+MAX_TWO_ROW_PLACEMENTS = 80
+PAD_HALF = LICON / 2 + rule("licon.8a")   # half a poly pad's width in the channel
+
+
+def _run(lo_slots, lo_xs, up_slots, up_xs, by, left_net, W) -> tuple[int, float]:
+    """How crowded the channel would be: the most intervals over one x, less the two channel rows
+    (each net joining the rows or an island spans its contacts' x, an island counted at its drain
+    strap; each gate that needs a pad takes a pad's width at its x; a net of one row alone may
+    take met1 and is not counted), then the spans summed."""
+    xs: dict[str, list[tuple[float, str]]] = {}
+    spans = []
+    for slots, pos, r in ((lo_slots, lo_xs, "n"), (up_slots, up_xs, "p")):
+        for s_, x in zip(slots, pos):
+            if s_.kind == "contact" and s_.row(r) not in RAILS:
+                xs.setdefault(s_.row(r), []).append((x, r))
+            elif s_.kind == "gate" and s_.row(r).g != "VBN":
+                spans.append((x - PAD_HALF, x + PAD_HALF))
+    for net, d in by.items():
+        w = _turned_width(d)
+        xs.setdefault(net, []).append((T.stscl_island_margin + w / 2 if net == left_net
+                                       else W - T.stscl_island_margin - w / 2, "i"))
+    run = 0.0
+    for v in xs.values():
+        if len(v) > 1:
+            run += max(x for x, _ in v) - min(x for x, _ in v)
+            if len({r for _, r in v}) > 1:
+                spans.append((min(x for x, _ in v), max(x for x, _ in v)))
+    dense = max((sum(1 for a, b in spans if a <= x <= b) for a_, _ in spans for x in (a_,)), default=0)
+    return max(0, dense - 2), round(run, 3)
+
+
+def _stscl_two_rows(spec: CellSpec) -> Layout | None:
+    """An STSCL gate on the row's height: the tails (and the pair devices not moved up) in the NMOS
+    row, the pair devices nearest the outputs in a second NMOS row above the channel, between the
+    two load islands turned up the row at the cell edges. Narrowest placement that routes first;
+    None when no placement routes (the one-row generator then draws the cell)."""
+    loads = [d for d in spec.devices if not d.is_n]
+    if spec.kind != "logic" or len(loads) != 2 or any(d.g != "VBP" for d in loads) or _riser_nets(spec):
+        return None
+    nmos = [d for d in spec.devices if d.is_n]
+    tails = [d for d in nmos if d.g == "VBN"]
+    pairs = [d for d in nmos if d.g != "VBN"]
+    pins = list(spec.inputs) + list(spec.outputs)
+    by = {d.d: d for d in loads}
+    gap = rule("difftap.9") + rule("licon.5a") + LICON / 2   # island nwell to the upper row's first contact
+    cands = []
+    for up in _upper_sets(pairs, tails, loads):
+        low = [d for d in nmos if d not in up]
+        covers = _channel_order(trails(low)[:6] + trails(low, extra=1)[:6], loads)
+        for lc, quantum in itertools.product(covers, (None, T.site)):
+            lo_slots = _one_row(lc, "n")
+            lo_xs = rows.positions(lo_slots, cc_quantum=quantum)
+            lo_edge = rows.right_edge(lo_slots, lo_xs)
+            for uc in (trails(up)[:6] if up else [[]]):
+                up_slots = _one_row(uc, "p") if up else []
+                # each island on the side where its output's contacts are (the upper row's ends first)
+                at = {n: [i for i, s_ in enumerate(lo_slots) if s_.kind == "contact" and s_.n == n] for n in by}
+                if up_slots and up_slots[0].p in by:
+                    left_net = up_slots[0].p
+                elif up_slots and up_slots[-1].p in by:
+                    left_net = next(n for n in by if n != up_slots[-1].p)
+                else:
+                    left_net = min(by, key=lambda n: sum(at[n]) / len(at[n]) if at[n] else len(lo_slots) / 2)
+                right_net = next(n for n in by if n != left_net)
+                wl, wr = _turned_width(by[left_net]), _turned_width(by[right_net])
+                if not up_slots:
+                    W = T.width_sites(max(lo_edge, 2 * T.stscl_island_margin + wl + wr + rule("nwell.2a"))) * T.site
+                    cands.append((W, _run(lo_slots, lo_xs, [], [], by, left_net, W), 0, lo_slots, lo_xs, [], [],
+                                  left_net, right_net))
+                    continue
+                up_xs0 = rows.positions(up_slots, cc_quantum=quantum)
+                dx = snap(T.stscl_island_margin + wl + gap - up_xs0[0])
+                need = up_xs0[-1] + dx + LICON / 2 + rule("licon.5a") + rule("difftap.9") + wr + T.stscl_island_margin
+                W = T.width_sites(max(lo_edge, need)) * T.site
+                # the upper row at its leftmost, in the middle of the room left and at its rightmost
+                for k, shift in enumerate(sorted({0.0, snap((W - need) / 2), snap(W - need)})):
+                    up_xs = [None if x is None else snap(x + dx + shift) for x in up_xs0]
+                    cands.append((W, _run(lo_slots, lo_xs, up_slots, up_xs, by, left_net, W), k, lo_slots, lo_xs,
+                                  up_slots, up_xs, left_net, right_net))
+    cands.sort(key=lambda c: c[:3])   # narrowest first; at one width the least crowded channel first
+    for W, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in cands[:MAX_TWO_ROW_PLACEMENTS]:
+        def make():
+            lay = frame(spec.name, "stscl", W, spec.kind)
+            c, g = rows.draw(lay, lo_slots, lo_xs, rows=("n",))
+            if up_slots:
+                cu, gu = rows.draw(lay, up_slots, up_xs, rows=("p",))
+                # nsdm over the upper row, joined to the frame's band below and to the islands'
+                # tap implant on both sides (nsd.1: no gap narrower than its spacing)
+                e = rule("nsd.5a")
+                ds = [r for r in lay.on("diff") if r.y0 >= T.pdiff_bot - 1e-9]
+                inner = T.stscl_island_margin + rule("difftap.8") + e
+                lay.add("nsdm", inner + by[left_net].w, T.implant_split, W - inner - by[right_net].w,
+                        max(r.y1 for r in ds) + e)
+                c, g = c + cu, g + gu
+            ends = {"left": None, "right": None}
+            if up_slots:
+                ups = [x for x in c if x.row == "p"]
+                ends = {"left": min(ups, key=lambda x: x.x), "right": max(ups, key=lambda x: x.x)}
+            for side, net, x0 in (("left", left_net, T.stscl_island_margin),
+                                  ("right", right_net, snap(W - T.stscl_island_margin - _turned_width(by[right_net])))):
+                port = _turned_island(lay, by[net], x0, side == "left")
+                end = ends[side]
+                if end is not None and end.net == net:   # the upper row's end contact meets the island
+                    lay.add("li1", min(port.li.x1, end.li.x0), max(port.li.y0, end.li.y0),
+                            max(port.li.x0, end.li.x1), min(port.li.y1, end.li.y1), net)
+                    c.remove(end)
+                c.append(port)
+            for con in [x for x in c if x.net == "VBN" and x.row == "n"]:
+                _vbn_contact(lay, con)
+            for gate in [x for x in g if x.net == "VBN"]:
+                _vbn_tap(lay, gate)
+            return lay, c, [x for x in g if x.net != "VBN"]
+        try:
+            taps = [r for r in make()[0].on("tap")]
+            return _finish(_try_route(make, spec, pins, taps=taps), spec)
+        except (LayoutError, ValueError):
+            continue
+    return None
 
 
 def _channel_order(covers: list[list], pmos: list[Device]) -> list[list]:

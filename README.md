@@ -327,7 +327,13 @@ record of the 43 cells is the same.
   STSCL cell, joined by abutment. Each PMOS load has its drain tied to its own nwell island, kept
   0.635 um from the cell edges so islands of neighbours stay nwell.2a apart; other PMOS
   (converters, bias amplifier) sit in islands of their own on VPWR, over the NMOS terminals of
-  the nets they join. Magic's extraction includes each island's area capacitance to substrate
+  the nets they join. A gate with two loads is first drawn on the row's height: each load's
+  island turned up the row (ntap, drain, gate, source upward, W plus difftap.8 each side wide,
+  its poly contact licon.9 outside the pdiff with li1 up to the VBP track) at a cell edge, the
+  tails and the rest of the pairs in the NMOS row, and the pair devices nearest the outputs in a
+  second NMOS row between the islands, over the channel (every split of the pair devices tried,
+  narrowest first, at most 80 placements); a gate none of these routes is drawn in one row as
+  above. At 7723e9a buf_1, and2_1, or2_1, ao21_1 and oa21_1 are drawn this way. Magic's extraction includes each island's area capacitance to substrate
   (a lone 2 x 2 um island: 0.51 fF), so it is part of every output's C_L.
 - Corners: CMOS tt_025C_1v80, ss_100C_1v60; STSCL 0.65 V (four-level stacks keep their swing at
   50 nA, ss 100 C; 0.60 V does not), 10 nA and 50 nA tail current, swing V_SW of the STSCL unit

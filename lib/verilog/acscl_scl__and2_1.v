@@ -1,5 +1,5 @@
 // acscl_scl__and2_1: functional model from acscl/cells/models/acscl_scl__and2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential and2: Z = A & B, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,10 +10,10 @@ module acscl_scl__and2_1 ( input A, input A_N, input B, input B_N, output Z, out
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (378.563, 380.733);
-    (B +=> Z) = (466.900, 414.143);
-    (A -=> Z_N) = (380.733, 378.563);
-    (B -=> Z_N) = (414.143, 466.900);
+    (A +=> Z) = (378.893, 382.865);
+    (B +=> Z) = (448.975, 409.243);
+    (A -=> Z_N) = (382.865, 378.893);
+    (B -=> Z_N) = (409.243, 448.975);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__or2_1: functional model from acscl/cells/models/acscl_scl__or2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1092 ns, load 9.55 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential or2: Z = A | B, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,10 +10,10 @@ module acscl_scl__or2_1 ( input A, input A_N, input B, input B_N, output Z, outp
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (382.934, 383.341);
-    (B +=> Z) = (416.663, 459.170);
-    (A -=> Z_N) = (383.341, 382.934);
-    (B -=> Z_N) = (459.170, 416.663);
+    (A +=> Z) = (384.649, 381.314);
+    (B +=> Z) = (411.683, 441.206);
+    (A -=> Z_N) = (381.314, 384.649);
+    (B -=> Z_N) = (441.206, 411.683);
   endspecify
 endmodule
 `endcelldefine

@@ -13,10 +13,10 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | die | 69.92 x 53.04 um (3709 um2) |
 | core | 65.32 x 44.88 um (2932 um2) |
 | rows | 11 of 142 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1707.9 um2 |
-| core utilisation | 58.3% |
-| signal wire length (routed) | 2002.0 um |
-| fill cells | 515 |
+| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1683.5 um2 |
+| core utilisation | 57.4% |
+| signal wire length (routed) | 1911.4 um |
+| fill cells | 528 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -32,7 +32,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | CMOS 4-bit adder | cmos | 24 | 165.2 | 0.75 | 220.2 |
 | STSCL 4-bit adder with its converters | stscl | 26 | 960.9 | 0.62 | 1549.9 |
 | side block | cmos | 17 | 159.5 | 0.75 | 212.7 |
-| side block | stscl | 15 | 482.3 | 0.62 | 778.0 |
+| side block | stscl | 15 | 457.9 | 0.62 | 738.6 |
 
 ### Instances per master
 
@@ -70,7 +70,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 473 |
+| acscl_scl__fill_1 | 486 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -153,11 +153,11 @@ Every library cell used: yes
 | acscl_cmos__or2_1/B | 3 |
 | acscl_cmos__or2_1/X | 7 |
 | acscl_scl__and2_1/A | 5 |
-| acscl_scl__and2_1/A_N | 5 |
-| acscl_scl__and2_1/B | 5 |
+| acscl_scl__and2_1/A_N | 3 |
+| acscl_scl__and2_1/B | 3 |
 | acscl_scl__and2_1/B_N | 5 |
-| acscl_scl__and2_1/Z | 13 |
-| acscl_scl__and2_1/Z_N | 8 |
+| acscl_scl__and2_1/Z | 3 |
+| acscl_scl__and2_1/Z_N | 6 |
 | acscl_scl__and3_1/A | 3 |
 | acscl_scl__and3_1/A_N | 5 |
 | acscl_scl__and3_1/B | 5 |
@@ -168,12 +168,12 @@ Every library cell used: yes
 | acscl_scl__and3_1/Z_N | 3 |
 | acscl_scl__ao21_1/A1 | 5 |
 | acscl_scl__ao21_1/A1_N | 5 |
-| acscl_scl__ao21_1/A2 | 5 |
+| acscl_scl__ao21_1/A2 | 3 |
 | acscl_scl__ao21_1/A2_N | 5 |
 | acscl_scl__ao21_1/B1 | 5 |
 | acscl_scl__ao21_1/B1_N | 5 |
-| acscl_scl__ao21_1/Z | 6 |
-| acscl_scl__ao21_1/Z_N | 13 |
+| acscl_scl__ao21_1/Z | 3 |
+| acscl_scl__ao21_1/Z_N | 3 |
 | acscl_scl__ao22_1/A1 | 5 |
 | acscl_scl__ao22_1/A1_N | 5 |
 | acscl_scl__ao22_1/A2 | 5 |
@@ -186,9 +186,9 @@ Every library cell used: yes
 | acscl_scl__ao22_1/Z_N | 17 |
 | acscl_scl__bias_1/VREF | 3 |
 | acscl_scl__buf_1/A | 5 |
-| acscl_scl__buf_1/A_N | 5 |
+| acscl_scl__buf_1/A_N | 3 |
 | acscl_scl__buf_1/Z | 8 |
-| acscl_scl__buf_1/Z_N | 9 |
+| acscl_scl__buf_1/Z_N | 8 |
 | acscl_scl__fromcmos_1/A | 8 |
 | acscl_scl__fromcmos_1/Z | 6 |
 | acscl_scl__fromcmos_1/Z_N | 10 |
@@ -211,11 +211,11 @@ Every library cell used: yes
 | acscl_scl__oa21_1/A1 | 5 |
 | acscl_scl__oa21_1/A1_N | 5 |
 | acscl_scl__oa21_1/A2 | 5 |
-| acscl_scl__oa21_1/A2_N | 5 |
+| acscl_scl__oa21_1/A2_N | 3 |
 | acscl_scl__oa21_1/B1 | 5 |
 | acscl_scl__oa21_1/B1_N | 5 |
-| acscl_scl__oa21_1/Z | 13 |
-| acscl_scl__oa21_1/Z_N | 6 |
+| acscl_scl__oa21_1/Z | 3 |
+| acscl_scl__oa21_1/Z_N | 3 |
 | acscl_scl__oa22_1/A1 | 5 |
 | acscl_scl__oa22_1/A1_N | 5 |
 | acscl_scl__oa22_1/A2 | 5 |
@@ -226,12 +226,12 @@ Every library cell used: yes
 | acscl_scl__oa22_1/B2_N | 5 |
 | acscl_scl__oa22_1/Z | 17 |
 | acscl_scl__oa22_1/Z_N | 6 |
-| acscl_scl__or2_1/A | 5 |
+| acscl_scl__or2_1/A | 3 |
 | acscl_scl__or2_1/A_N | 5 |
 | acscl_scl__or2_1/B | 5 |
-| acscl_scl__or2_1/B_N | 5 |
-| acscl_scl__or2_1/Z | 8 |
-| acscl_scl__or2_1/Z_N | 13 |
+| acscl_scl__or2_1/B_N | 3 |
+| acscl_scl__or2_1/Z | 6 |
+| acscl_scl__or2_1/Z_N | 3 |
 | acscl_scl__or3_1/A | 5 |
 | acscl_scl__or3_1/A_N | 3 |
 | acscl_scl__or3_1/B | 5 |
@@ -286,26 +286,26 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | cmos tt_025C_1v80 carry | ca0 -> cco | 1.1414 ns |
 | cmos ss_100C_1v60 | ca0 -> cco | 1.8159 ns |
 | cmos ss_100C_1v60 carry | ca0 -> cco | 1.8159 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 3350.16 ns |
-| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2147.55 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 3718.4 ns |
-| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2383.35 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 939.279 ns |
-| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 582.59 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 811.702 ns |
-| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 503.295 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 3361.63 ns |
+| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2173.78 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 3738.78 ns |
+| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2403.65 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 957.882 ns |
+| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 597.413 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 817.699 ns |
+| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 509.904 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 14.4 |
-| merge | 0.0 |
-| drc | 6.6 |
-| lvs | 29.5 |
-| sim | 44.3 |
-| sta | 0.4 |
-| total | 65.8 |
+| openroad | 17.9 |
+| merge | 0.1 |
+| drc | 10.7 |
+| lvs | 57.5 |
+| sim | 69.1 |
+| sta | 0.7 |
+| total | 98.3 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn 0.0 s, route 13.37 s
+OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn -0.0 s, route 16.6 s

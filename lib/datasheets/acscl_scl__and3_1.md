@@ -62,16 +62,16 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.44 fF, A_N 2.62 fF, B 2.71 fF, B_N 2.82 fF, C 2.38 fF, C_N 2.34 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 393 ns | 402 ns | 1.17 us | 1.06 us |
-| B -> Z | positive_unate | 462 ns | 423 ns | 1.21 us | 1.14 us |
-| C -> Z | positive_unate | 551 ns | 459 ns | 1.24 us | 1.27 us |
-| A -> Z_N | negative_unate | 402 ns | 393 ns | 1.06 us | 1.17 us |
-| B -> Z_N | negative_unate | 423 ns | 462 ns | 1.14 us | 1.21 us |
-| C -> Z_N | negative_unate | 459 ns | 551 ns | 1.27 us | 1.24 us |
+| A -> Z | positive_unate | 401 ns | 410 ns | 1.19 us | 1.07 us |
+| B -> Z | positive_unate | 472 ns | 431 ns | 1.23 us | 1.16 us |
+| C -> Z | positive_unate | 560 ns | 468 ns | 1.26 us | 1.28 us |
+| A -> Z_N | negative_unate | 410 ns | 401 ns | 1.07 us | 1.19 us |
+| B -> Z_N | negative_unate | 431 ns | 472 ns | 1.16 us | 1.23 us |
+| C -> Z_N | negative_unate | 468 ns | 560 ns | 1.28 us | 1.26 us |
 
 Leakage (static power): 6.42 nW
 
@@ -79,16 +79,16 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A 2.45 fF, A_N 2.63 fF, B 2.74 fF, B_N 2.82 fF, C 2.42 fF, C_N 2.35 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 447 ns | 442 ns | 2.03 us | 1.57 us |
-| B -> Z | positive_unate | 500 ns | 453 ns | 1.92 us | 1.77 us |
-| C -> Z | positive_unate | 570 ns | 485 ns | 1.84 us | 2.01 us |
-| A -> Z_N | negative_unate | 442 ns | 447 ns | 1.57 us | 2.03 us |
-| B -> Z_N | negative_unate | 453 ns | 500 ns | 1.77 us | 1.92 us |
-| C -> Z_N | negative_unate | 485 ns | 570 ns | 2.01 us | 1.84 us |
+| A -> Z | positive_unate | 459 ns | 451 ns | 2.06 us | 1.59 us |
+| B -> Z | positive_unate | 512 ns | 463 ns | 1.95 us | 1.8 us |
+| C -> Z | positive_unate | 580 ns | 494 ns | 1.87 us | 2.03 us |
+| A -> Z_N | negative_unate | 451 ns | 459 ns | 1.59 us | 2.06 us |
+| B -> Z_N | negative_unate | 463 ns | 512 ns | 1.8 us | 1.95 us |
+| C -> Z_N | negative_unate | 494 ns | 580 ns | 2.03 us | 1.87 us |
 
 Leakage (static power): 6.44 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.44 nW
 
 Input capacitance: A 2.61 fF, A_N 2.79 fF, B 2.99 fF, B_N 2.99 fF, C 2.69 fF, C_N 2.52 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 111 ns | 112 ns | 261 ns | 254 ns |
-| B -> Z | positive_unate | 128 ns | 116 ns | 271 ns | 257 ns |
-| C -> Z | positive_unate | 146 ns | 121 ns | 281 ns | 269 ns |
-| A -> Z_N | negative_unate | 112 ns | 111 ns | 254 ns | 261 ns |
-| B -> Z_N | negative_unate | 116 ns | 128 ns | 257 ns | 271 ns |
-| C -> Z_N | negative_unate | 121 ns | 146 ns | 269 ns | 281 ns |
+| A -> Z | positive_unate | 115 ns | 116 ns | 267 ns | 261 ns |
+| B -> Z | positive_unate | 133 ns | 120 ns | 278 ns | 263 ns |
+| C -> Z | positive_unate | 150 ns | 125 ns | 288 ns | 274 ns |
+| A -> Z_N | negative_unate | 116 ns | 115 ns | 261 ns | 267 ns |
+| B -> Z_N | negative_unate | 120 ns | 133 ns | 263 ns | 278 ns |
+| C -> Z_N | negative_unate | 125 ns | 150 ns | 274 ns | 288 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -113,16 +113,16 @@ Leakage (static power): 31.4 nW
 
 Input capacitance: A 2.64 fF, A_N 2.82 fF, B 3.05 fF, B_N 3.01 fF, C 2.78 fF, C_N 2.53 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 97.9 ns | 97 ns | 239 ns | 226 ns |
-| B -> Z | positive_unate | 112 ns | 102 ns | 246 ns | 235 ns |
-| C -> Z | positive_unate | 129 ns | 108 ns | 256 ns | 255 ns |
-| A -> Z_N | negative_unate | 97 ns | 97.9 ns | 226 ns | 239 ns |
-| B -> Z_N | negative_unate | 102 ns | 112 ns | 235 ns | 246 ns |
-| C -> Z_N | negative_unate | 108 ns | 129 ns | 255 ns | 256 ns |
+| A -> Z | positive_unate | 101 ns | 99.4 ns | 243 ns | 230 ns |
+| B -> Z | positive_unate | 115 ns | 104 ns | 250 ns | 238 ns |
+| C -> Z | positive_unate | 132 ns | 111 ns | 260 ns | 258 ns |
+| A -> Z_N | negative_unate | 99.4 ns | 101 ns | 230 ns | 243 ns |
+| B -> Z_N | negative_unate | 104 ns | 115 ns | 238 ns | 250 ns |
+| C -> Z_N | negative_unate | 111 ns | 132 ns | 258 ns | 260 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -8,7 +8,7 @@ Notes: Z = (A1 & A2) | B1; Z_N its complement
 
 ## Size
 
-9.200 x 4.080 um = 37.536 um^2, 20 sites of 0.46 um on SITE acscl_site.
+7.360 x 4.080 um = 30.029 um^2, 16 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -51,78 +51,78 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 222.0 | 290.6 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 230.1 | 286.7 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 350 | 55.0 | 63.5 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 345 | 53.6 | 63.4 | 31.01 |
+| tt_025C_0v65_10nA | 10 nA | 348 | 215.8 | 280.8 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 224.8 | 277.1 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 344 | 53.5 | 61.5 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 343 | 52.4 | 61.5 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.36 fF, A1_N 2.4 fF, A2 2.43 fF, A2_N 2.47 fF, B1 2.35 fF, B1_N 2.35 fF
+Input capacitance: A1 2.4 fF, A1_N 2.4 fF, A2 2.47 fF, A2_N 2.36 fF, B1 2.69 fF, B1_N 2.62 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 385 ns | 384 ns | 1.08 us | 1.09 us |
-| A2 -> Z | positive_unate | 450 ns | 404 ns | 1.11 us | 1.19 us |
-| B1 -> Z | positive_unate | 437 ns | 520 ns | 1.3 us | 1.16 us |
-| A1 -> Z_N | negative_unate | 384 ns | 385 ns | 1.09 us | 1.08 us |
-| A2 -> Z_N | negative_unate | 404 ns | 450 ns | 1.19 us | 1.11 us |
-| B1 -> Z_N | negative_unate | 520 ns | 437 ns | 1.16 us | 1.3 us |
+| A1 -> Z | positive_unate | 392 ns | 389 ns | 1.05 us | 1.07 us |
+| A2 -> Z | positive_unate | 453 ns | 408 ns | 1.1 us | 1.18 us |
+| B1 -> Z | positive_unate | 443 ns | 505 ns | 1.25 us | 1.16 us |
+| A1 -> Z_N | negative_unate | 389 ns | 392 ns | 1.07 us | 1.05 us |
+| A2 -> Z_N | negative_unate | 408 ns | 453 ns | 1.18 us | 1.1 us |
+| B1 -> Z_N | negative_unate | 505 ns | 443 ns | 1.16 us | 1.25 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.37 fF, A1_N 2.41 fF, A2 2.46 fF, A2_N 2.48 fF, B1 2.36 fF, B1_N 2.42 fF
+Input capacitance: A1 2.42 fF, A1_N 2.41 fF, A2 2.51 fF, A2_N 2.37 fF, B1 2.7 fF, B1_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 436 ns | 433 ns | 1.71 us | 1.76 us |
-| A2 -> Z | positive_unate | 482 ns | 445 ns | 1.62 us | 1.95 us |
-| B1 -> Z | positive_unate | 460 ns | 568 ns | 2.07 us | 1.66 us |
-| A1 -> Z_N | negative_unate | 433 ns | 436 ns | 1.76 us | 1.71 us |
-| A2 -> Z_N | negative_unate | 445 ns | 482 ns | 1.95 us | 1.62 us |
-| B1 -> Z_N | negative_unate | 568 ns | 460 ns | 1.66 us | 2.07 us |
+| A1 -> Z | positive_unate | 442 ns | 436 ns | 1.71 us | 1.79 us |
+| A2 -> Z | positive_unate | 484 ns | 447 ns | 1.62 us | 1.97 us |
+| B1 -> Z | positive_unate | 466 ns | 549 ns | 2.01 us | 1.68 us |
+| A1 -> Z_N | negative_unate | 436 ns | 442 ns | 1.79 us | 1.71 us |
+| A2 -> Z_N | negative_unate | 447 ns | 484 ns | 1.97 us | 1.62 us |
+| B1 -> Z_N | negative_unate | 549 ns | 466 ns | 1.68 us | 2.01 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.53 fF, A1_N 2.57 fF, A2 2.71 fF, A2_N 2.65 fF, B1 2.54 fF, B1_N 2.67 fF
+Input capacitance: A1 2.58 fF, A1_N 2.57 fF, A2 2.75 fF, A2_N 2.54 fF, B1 2.88 fF, B1_N 2.93 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 108 ns | 108 ns | 250 ns | 251 ns |
-| A2 -> Z | positive_unate | 124 ns | 113 ns | 261 ns | 257 ns |
-| B1 -> Z | positive_unate | 118 ns | 139 ns | 269 ns | 271 ns |
-| A1 -> Z_N | negative_unate | 108 ns | 108 ns | 251 ns | 250 ns |
-| A2 -> Z_N | negative_unate | 113 ns | 124 ns | 257 ns | 261 ns |
-| B1 -> Z_N | negative_unate | 139 ns | 118 ns | 271 ns | 269 ns |
+| A1 -> Z | positive_unate | 110 ns | 110 ns | 253 ns | 254 ns |
+| A2 -> Z | positive_unate | 126 ns | 114 ns | 265 ns | 260 ns |
+| B1 -> Z | positive_unate | 120 ns | 137 ns | 267 ns | 274 ns |
+| A1 -> Z_N | negative_unate | 110 ns | 110 ns | 254 ns | 253 ns |
+| A2 -> Z_N | negative_unate | 114 ns | 126 ns | 260 ns | 265 ns |
+| B1 -> Z_N | negative_unate | 137 ns | 120 ns | 274 ns | 267 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.56 fF, A1_N 2.6 fF, A2 2.78 fF, A2_N 2.66 fF, B1 2.55 fF, B1_N 2.77 fF
+Input capacitance: A1 2.61 fF, A1_N 2.6 fF, A2 2.82 fF, A2_N 2.56 fF, B1 2.89 fF, B1_N 3.03 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 93.3 ns | 93.5 ns | 227 ns | 228 ns |
-| A2 -> Z | positive_unate | 107 ns | 98.1 ns | 235 ns | 240 ns |
-| B1 -> Z | positive_unate | 104 ns | 126 ns | 258 ns | 248 ns |
-| A1 -> Z_N | negative_unate | 93.5 ns | 93.3 ns | 228 ns | 227 ns |
-| A2 -> Z_N | negative_unate | 98.1 ns | 107 ns | 240 ns | 235 ns |
-| B1 -> Z_N | negative_unate | 126 ns | 104 ns | 248 ns | 258 ns |
+| A1 -> Z | positive_unate | 95.6 ns | 95.3 ns | 226 ns | 227 ns |
+| A2 -> Z | positive_unate | 108 ns | 99.6 ns | 235 ns | 239 ns |
+| B1 -> Z | positive_unate | 106 ns | 123 ns | 251 ns | 247 ns |
+| A1 -> Z_N | negative_unate | 95.3 ns | 95.6 ns | 227 ns | 226 ns |
+| A2 -> Z_N | negative_unate | 99.6 ns | 108 ns | 239 ns | 235 ns |
+| B1 -> Z_N | negative_unate | 123 ns | 106 ns | 247 ns | 251 ns |
 
 Leakage (static power): 31.8 nW
 

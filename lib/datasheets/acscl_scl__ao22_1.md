@@ -66,18 +66,18 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A1 2.37 fF, A1_N 2.38 fF, A2 2.43 fF, A2_N 2.45 fF, B1 2.44 fF, B1_N 2.5 fF, B2 2.31 fF, B2_N 2.41 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 394 ns | 391 ns | 1.08 us | 1.1 us |
-| A2 -> Z | positive_unate | 461 ns | 409 ns | 1.12 us | 1.23 us |
-| B1 -> Z | positive_unate | 428 ns | 506 ns | 1.25 us | 1.18 us |
-| B2 -> Z | positive_unate | 510 ns | 538 ns | 1.25 us | 1.24 us |
-| A1 -> Z_N | negative_unate | 391 ns | 394 ns | 1.1 us | 1.08 us |
-| A2 -> Z_N | negative_unate | 409 ns | 461 ns | 1.23 us | 1.12 us |
-| B1 -> Z_N | negative_unate | 506 ns | 428 ns | 1.18 us | 1.25 us |
-| B2 -> Z_N | negative_unate | 538 ns | 510 ns | 1.24 us | 1.25 us |
+| A1 -> Z | positive_unate | 402 ns | 399 ns | 1.09 us | 1.09 us |
+| A2 -> Z | positive_unate | 471 ns | 417 ns | 1.14 us | 1.24 us |
+| B1 -> Z | positive_unate | 437 ns | 515 ns | 1.27 us | 1.19 us |
+| B2 -> Z | positive_unate | 520 ns | 548 ns | 1.27 us | 1.26 us |
+| A1 -> Z_N | negative_unate | 399 ns | 402 ns | 1.09 us | 1.09 us |
+| A2 -> Z_N | negative_unate | 417 ns | 471 ns | 1.24 us | 1.14 us |
+| B1 -> Z_N | negative_unate | 515 ns | 437 ns | 1.19 us | 1.27 us |
+| B2 -> Z_N | negative_unate | 548 ns | 520 ns | 1.26 us | 1.27 us |
 
 Leakage (static power): 6.37 nW
 
@@ -85,18 +85,18 @@ Leakage (static power): 6.37 nW
 
 Input capacitance: A1 2.39 fF, A1_N 2.4 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.45 fF, B1_N 2.56 fF, B2 2.34 fF, B2_N 2.45 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 459 ns | 454 ns | 1.67 us | 1.79 us |
-| A2 -> Z | positive_unate | 508 ns | 464 ns | 1.61 us | 2.14 us |
-| B1 -> Z | positive_unate | 471 ns | 550 ns | 2.1 us | 1.7 us |
-| B2 -> Z | positive_unate | 537 ns | 579 ns | 1.99 us | 1.87 us |
-| A1 -> Z_N | negative_unate | 454 ns | 459 ns | 1.79 us | 1.67 us |
-| A2 -> Z_N | negative_unate | 464 ns | 508 ns | 2.14 us | 1.61 us |
-| B1 -> Z_N | negative_unate | 550 ns | 471 ns | 1.7 us | 2.1 us |
-| B2 -> Z_N | negative_unate | 579 ns | 537 ns | 1.87 us | 1.99 us |
+| A1 -> Z | positive_unate | 471 ns | 465 ns | 1.69 us | 1.82 us |
+| A2 -> Z | positive_unate | 518 ns | 474 ns | 1.63 us | 2.18 us |
+| B1 -> Z | positive_unate | 481 ns | 560 ns | 2.12 us | 1.73 us |
+| B2 -> Z | positive_unate | 547 ns | 588 ns | 2.02 us | 1.9 us |
+| A1 -> Z_N | negative_unate | 465 ns | 471 ns | 1.82 us | 1.69 us |
+| A2 -> Z_N | negative_unate | 474 ns | 518 ns | 2.18 us | 1.63 us |
+| B1 -> Z_N | negative_unate | 560 ns | 481 ns | 1.73 us | 2.12 us |
+| B2 -> Z_N | negative_unate | 588 ns | 547 ns | 1.9 us | 2.02 us |
 
 Leakage (static power): 6.39 nW
 
@@ -104,18 +104,18 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A1 2.55 fF, A1_N 2.56 fF, A2 2.71 fF, A2_N 2.63 fF, B1 2.62 fF, B1_N 2.81 fF, B2 2.59 fF, B2_N 2.72 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 110 ns | 110 ns | 252 ns | 254 ns |
-| A2 -> Z | positive_unate | 127 ns | 115 ns | 267 ns | 259 ns |
-| B1 -> Z | positive_unate | 120 ns | 140 ns | 267 ns | 278 ns |
-| B2 -> Z | positive_unate | 136 ns | 144 ns | 268 ns | 276 ns |
-| A1 -> Z_N | negative_unate | 110 ns | 110 ns | 254 ns | 252 ns |
-| A2 -> Z_N | negative_unate | 115 ns | 127 ns | 259 ns | 267 ns |
-| B1 -> Z_N | negative_unate | 140 ns | 120 ns | 278 ns | 267 ns |
-| B2 -> Z_N | negative_unate | 144 ns | 136 ns | 276 ns | 268 ns |
+| A1 -> Z | positive_unate | 114 ns | 114 ns | 259 ns | 259 ns |
+| A2 -> Z | positive_unate | 131 ns | 119 ns | 273 ns | 264 ns |
+| B1 -> Z | positive_unate | 124 ns | 145 ns | 271 ns | 284 ns |
+| B2 -> Z | positive_unate | 141 ns | 149 ns | 274 ns | 282 ns |
+| A1 -> Z_N | negative_unate | 114 ns | 114 ns | 259 ns | 259 ns |
+| A2 -> Z_N | negative_unate | 119 ns | 131 ns | 264 ns | 273 ns |
+| B1 -> Z_N | negative_unate | 145 ns | 124 ns | 284 ns | 271 ns |
+| B2 -> Z_N | negative_unate | 149 ns | 141 ns | 282 ns | 274 ns |
 
 Leakage (static power): 30.4 nW
 
@@ -123,18 +123,18 @@ Leakage (static power): 30.4 nW
 
 Input capacitance: A1 2.58 fF, A1_N 2.59 fF, A2 2.78 fF, A2_N 2.65 fF, B1 2.64 fF, B1_N 2.91 fF, B2 2.64 fF, B2_N 2.8 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 95.7 ns | 95.8 ns | 228 ns | 229 ns |
-| A2 -> Z | positive_unate | 110 ns | 99.8 ns | 239 ns | 248 ns |
-| B1 -> Z | positive_unate | 105 ns | 124 ns | 254 ns | 253 ns |
-| B2 -> Z | positive_unate | 120 ns | 130 ns | 252 ns | 253 ns |
-| A1 -> Z_N | negative_unate | 95.8 ns | 95.7 ns | 229 ns | 228 ns |
-| A2 -> Z_N | negative_unate | 99.8 ns | 110 ns | 248 ns | 239 ns |
-| B1 -> Z_N | negative_unate | 124 ns | 105 ns | 253 ns | 254 ns |
-| B2 -> Z_N | negative_unate | 130 ns | 120 ns | 253 ns | 252 ns |
+| A1 -> Z | positive_unate | 98.3 ns | 98.1 ns | 231 ns | 232 ns |
+| A2 -> Z | positive_unate | 112 ns | 102 ns | 243 ns | 251 ns |
+| B1 -> Z | positive_unate | 108 ns | 127 ns | 257 ns | 257 ns |
+| B2 -> Z | positive_unate | 123 ns | 133 ns | 256 ns | 257 ns |
+| A1 -> Z_N | negative_unate | 98.1 ns | 98.3 ns | 232 ns | 231 ns |
+| A2 -> Z_N | negative_unate | 102 ns | 112 ns | 251 ns | 243 ns |
+| B1 -> Z_N | negative_unate | 127 ns | 108 ns | 257 ns | 257 ns |
+| B2 -> Z_N | negative_unate | 133 ns | 123 ns | 257 ns | 256 ns |
 
 Leakage (static power): 31.1 nW
 

@@ -8,7 +8,7 @@ Notes: Z = A; Z_N its complement
 
 ## Size
 
-5.520 x 4.080 um = 22.522 um^2, 12 sites of 0.46 um on SITE acscl_site.
+5.060 x 4.080 um = 20.645 um^2, 11 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -43,62 +43,62 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 354 | 229.5 | 288.9 | 6.49 |
-| ss_100C_0v65_10nA | 10 nA | 344 | 230.7 | 284.5 | 6.49 |
-| tt_025C_0v65_50nA | 50 nA | 360 | 53.9 | 63.9 | 32.41 |
-| ss_100C_0v65_50nA | 50 nA | 351 | 52.5 | 63.5 | 32.39 |
+| tt_025C_0v65_10nA | 10 nA | 354 | 223.6 | 281.3 | 6.49 |
+| ss_100C_0v65_10nA | 10 nA | 344 | 224.9 | 276.9 | 6.49 |
+| tt_025C_0v65_50nA | 50 nA | 360 | 52.7 | 62.4 | 32.41 |
+| ss_100C_0v65_50nA | 50 nA | 351 | 51.3 | 62.0 | 32.39 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.39 fF, A_N 2.42 fF
+Input capacitance: A 2.45 fF, A_N 2.46 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 385 ns | 386 ns | 1.09 us | 1.09 us |
-| A -> Z_N | negative_unate | 386 ns | 385 ns | 1.09 us | 1.09 us |
+| A -> Z | positive_unate | 390 ns | 390 ns | 1.08 us | 1.08 us |
+| A -> Z_N | negative_unate | 390 ns | 390 ns | 1.08 us | 1.08 us |
 
 Leakage (static power): 6.49 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.4 fF, A_N 2.44 fF
+Input capacitance: A 2.46 fF, A_N 2.47 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 405 ns | 405 ns | 1.65 us | 1.66 us |
-| A -> Z_N | negative_unate | 405 ns | 405 ns | 1.66 us | 1.65 us |
+| A -> Z | positive_unate | 410 ns | 410 ns | 1.65 us | 1.65 us |
+| A -> Z_N | negative_unate | 410 ns | 410 ns | 1.65 us | 1.65 us |
 
 Leakage (static power): 6.49 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.58 fF, A_N 2.61 fF
+Input capacitance: A 2.64 fF, A_N 2.65 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 104 ns | 104 ns | 239 ns | 240 ns |
-| A -> Z_N | negative_unate | 104 ns | 104 ns | 240 ns | 239 ns |
+| A -> Z | positive_unate | 105 ns | 105 ns | 243 ns | 243 ns |
+| A -> Z_N | negative_unate | 105 ns | 105 ns | 243 ns | 243 ns |
 
 Leakage (static power): 32.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.6 fF, A_N 2.63 fF
+Input capacitance: A 2.66 fF, A_N 2.67 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 89.7 ns | 90 ns | 219 ns | 220 ns |
-| A -> Z_N | negative_unate | 90 ns | 89.7 ns | 220 ns | 219 ns |
+| A -> Z | positive_unate | 91.1 ns | 91.1 ns | 220 ns | 220 ns |
+| A -> Z_N | negative_unate | 91.1 ns | 91.1 ns | 220 ns | 220 ns |
 
 Leakage (static power): 32.4 nW
 

@@ -55,12 +55,12 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 4.13 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 605 ns | 385 ns | 1.06 us | 1.18 us |
-| A -> Z_N | negative_unate | 385 ns | 605 ns | 1.18 us | 1.06 us |
+| A -> Z | positive_unate | 614 ns | 393 ns | 1.07 us | 1.21 us |
+| A -> Z_N | negative_unate | 393 ns | 614 ns | 1.21 us | 1.07 us |
 
 Leakage (static power): 6.49 nW
 
@@ -68,12 +68,12 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 4.12 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 677 ns | 128 ns | 1.55 us | 1.64 us |
-| A -> Z_N | negative_unate | 128 ns | 677 ns | 1.64 us | 1.55 us |
+| A -> Z | positive_unate | 707 ns | 217 ns | 1.59 us | 1.65 us |
+| A -> Z_N | negative_unate | 217 ns | 707 ns | 1.65 us | 1.59 us |
 
 Leakage (static power): 6.5 nW
 
@@ -81,12 +81,12 @@ Leakage (static power): 6.5 nW
 
 Input capacitance: A 4.22 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 162 ns | 129 ns | 215 ns | 297 ns |
-| A -> Z_N | negative_unate | 129 ns | 162 ns | 297 ns | 215 ns |
+| A -> Z | positive_unate | 164 ns | 132 ns | 219 ns | 300 ns |
+| A -> Z_N | negative_unate | 132 ns | 164 ns | 300 ns | 219 ns |
 
 Leakage (static power): 32.4 nW
 
@@ -94,12 +94,12 @@ Leakage (static power): 32.4 nW
 
 Input capacitance: A 4.23 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 143 ns | 82.5 ns | 203 ns | 235 ns |
-| A -> Z_N | negative_unate | 82.5 ns | 143 ns | 235 ns | 203 ns |
+| A -> Z | positive_unate | 148 ns | 82.2 ns | 206 ns | 239 ns |
+| A -> Z_N | negative_unate | 82.2 ns | 148 ns | 239 ns | 206 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -64,33 +64,33 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 2.77 fF, A_N 2.41 fF, B 5.99 fF, B_N 5.26 fF, C 2.64 fF, C_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 609 ns | 593 ns | 1.31 us | 1.3 us |
-| B -> Z | positive_unate | 489 ns | 469 ns | 1.19 us | 1.2 us |
-| C -> Z | positive_unate | 403 ns | 403 ns | 1.14 us | 1.15 us |
-| A -> Z_N | negative_unate | 593 ns | 609 ns | 1.3 us | 1.31 us |
-| B -> Z_N | negative_unate | 469 ns | 489 ns | 1.2 us | 1.19 us |
-| C -> Z_N | negative_unate | 403 ns | 403 ns | 1.15 us | 1.14 us |
+| A -> Z | positive_unate | 618 ns | 602 ns | 1.33 us | 1.32 us |
+| B -> Z | positive_unate | 497 ns | 474 ns | 1.21 us | 1.22 us |
+| C -> Z | positive_unate | 412 ns | 412 ns | 1.16 us | 1.17 us |
+| A -> Z_N | negative_unate | 602 ns | 618 ns | 1.32 us | 1.33 us |
+| B -> Z_N | negative_unate | 474 ns | 497 ns | 1.22 us | 1.21 us |
+| C -> Z_N | negative_unate | 412 ns | 412 ns | 1.17 us | 1.16 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.78 fF, A_N 2.44 fF, B 6.11 fF, B_N 5.4 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.78 fF, A_N 2.44 fF, B 6.1 fF, B_N 5.4 fF, C 2.64 fF, C_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 642 ns | 646 ns | 1.95 us | 1.95 us |
-| B -> Z | positive_unate | 539 ns | 526 ns | 1.73 us | 1.79 us |
-| C -> Z | positive_unate | 475 ns | 473 ns | 1.92 us | 2.09 us |
-| A -> Z_N | negative_unate | 646 ns | 642 ns | 1.95 us | 1.95 us |
-| B -> Z_N | negative_unate | 526 ns | 539 ns | 1.79 us | 1.73 us |
-| C -> Z_N | negative_unate | 473 ns | 475 ns | 2.09 us | 1.92 us |
+| A -> Z | positive_unate | 654 ns | 654 ns | 1.98 us | 1.98 us |
+| B -> Z | positive_unate | 544 ns | 531 ns | 1.76 us | 1.82 us |
+| C -> Z | positive_unate | 486 ns | 483 ns | 1.95 us | 2.11 us |
+| A -> Z_N | negative_unate | 654 ns | 654 ns | 1.98 us | 1.98 us |
+| B -> Z_N | negative_unate | 531 ns | 544 ns | 1.82 us | 1.76 us |
+| C -> Z_N | negative_unate | 483 ns | 486 ns | 2.11 us | 1.95 us |
 
 Leakage (static power): 6.41 nW
 
@@ -98,16 +98,16 @@ Leakage (static power): 6.41 nW
 
 Input capacitance: A 3.03 fF, A_N 2.68 fF, B 6.18 fF, B_N 5.45 fF, C 2.8 fF, C_N 2.84 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 158 ns | 154 ns | 295 ns | 291 ns |
-| B -> Z | positive_unate | 134 ns | 127 ns | 282 ns | 277 ns |
-| C -> Z | positive_unate | 109 ns | 110 ns | 262 ns | 263 ns |
-| A -> Z_N | negative_unate | 154 ns | 158 ns | 291 ns | 295 ns |
-| B -> Z_N | negative_unate | 127 ns | 134 ns | 277 ns | 282 ns |
-| C -> Z_N | negative_unate | 110 ns | 109 ns | 263 ns | 262 ns |
+| A -> Z | positive_unate | 163 ns | 158 ns | 302 ns | 297 ns |
+| B -> Z | positive_unate | 138 ns | 130 ns | 290 ns | 284 ns |
+| C -> Z | positive_unate | 113 ns | 113 ns | 269 ns | 270 ns |
+| A -> Z_N | negative_unate | 158 ns | 163 ns | 297 ns | 302 ns |
+| B -> Z_N | negative_unate | 130 ns | 138 ns | 284 ns | 290 ns |
+| C -> Z_N | negative_unate | 113 ns | 113 ns | 270 ns | 269 ns |
 
 Leakage (static power): 30.5 nW
 
@@ -115,16 +115,16 @@ Leakage (static power): 30.5 nW
 
 Input capacitance: A 3.09 fF, A_N 2.74 fF, B 6.33 fF, B_N 5.61 fF, C 2.81 fF, C_N 2.85 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 140 ns | 140 ns | 268 ns | 267 ns |
-| B -> Z | positive_unate | 115 ns | 111 ns | 251 ns | 250 ns |
-| C -> Z | positive_unate | 95.7 ns | 95.9 ns | 240 ns | 240 ns |
-| A -> Z_N | negative_unate | 140 ns | 140 ns | 267 ns | 268 ns |
-| B -> Z_N | negative_unate | 111 ns | 115 ns | 250 ns | 251 ns |
-| C -> Z_N | negative_unate | 95.9 ns | 95.7 ns | 240 ns | 240 ns |
+| A -> Z | positive_unate | 143 ns | 143 ns | 272 ns | 271 ns |
+| B -> Z | positive_unate | 117 ns | 113 ns | 255 ns | 254 ns |
+| C -> Z | positive_unate | 98.2 ns | 98.3 ns | 243 ns | 244 ns |
+| A -> Z_N | negative_unate | 143 ns | 143 ns | 271 ns | 272 ns |
+| B -> Z_N | negative_unate | 113 ns | 117 ns | 254 ns | 255 ns |
+| C -> Z_N | negative_unate | 98.3 ns | 98.2 ns | 244 ns | 243 ns |
 
 Leakage (static power): 31.3 nW
 

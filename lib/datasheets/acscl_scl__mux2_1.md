@@ -60,35 +60,35 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A0 2.51 fF, A0_N 2.41 fF, A1 2.34 fF, A1_N 2.4 fF, S 2.38 fF, S_N 2.36 fF
+Input capacitance: A0 2.51 fF, A0_N 2.41 fF, A1 2.34 fF, A1_N 2.4 fF, S 2.38 fF, S_N 2.37 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 387 ns | 390 ns | 1.14 us | 1.11 us |
-| A1 -> Z | positive_unate | 386 ns | 391 ns | 1.15 us | 1.11 us |
-| S -> Z | non_unate | 482 ns | 485 ns | 1.22 us | 1.19 us |
-| A0 -> Z_N | negative_unate | 390 ns | 387 ns | 1.11 us | 1.14 us |
-| A1 -> Z_N | negative_unate | 391 ns | 386 ns | 1.11 us | 1.15 us |
-| S -> Z_N | non_unate | 485 ns | 482 ns | 1.19 us | 1.22 us |
+| A0 -> Z | positive_unate | 395 ns | 398 ns | 1.16 us | 1.13 us |
+| A1 -> Z | positive_unate | 394 ns | 398 ns | 1.16 us | 1.13 us |
+| S -> Z | non_unate | 492 ns | 496 ns | 1.24 us | 1.21 us |
+| A0 -> Z_N | negative_unate | 398 ns | 395 ns | 1.13 us | 1.16 us |
+| A1 -> Z_N | negative_unate | 398 ns | 394 ns | 1.13 us | 1.16 us |
+| S -> Z_N | non_unate | 496 ns | 492 ns | 1.21 us | 1.24 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A0 2.53 fF, A0_N 2.43 fF, A1 2.36 fF, A1_N 2.42 fF, S 2.41 fF, S_N 2.4 fF
+Input capacitance: A0 2.53 fF, A0_N 2.43 fF, A1 2.36 fF, A1_N 2.42 fF, S 2.4 fF, S_N 2.4 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 435 ns | 443 ns | 1.93 us | 1.85 us |
-| A1 -> Z | positive_unate | 434 ns | 443 ns | 1.94 us | 1.86 us |
-| S -> Z | non_unate | 513 ns | 522 ns | 1.88 us | 1.8 us |
-| A0 -> Z_N | negative_unate | 443 ns | 435 ns | 1.85 us | 1.93 us |
-| A1 -> Z_N | negative_unate | 443 ns | 434 ns | 1.86 us | 1.94 us |
-| S -> Z_N | non_unate | 522 ns | 513 ns | 1.8 us | 1.88 us |
+| A0 -> Z | positive_unate | 447 ns | 453 ns | 1.96 us | 1.88 us |
+| A1 -> Z | positive_unate | 445 ns | 454 ns | 1.96 us | 1.88 us |
+| S -> Z | non_unate | 522 ns | 531 ns | 1.91 us | 1.83 us |
+| A0 -> Z_N | negative_unate | 453 ns | 447 ns | 1.88 us | 1.96 us |
+| A1 -> Z_N | negative_unate | 454 ns | 445 ns | 1.88 us | 1.96 us |
+| S -> Z_N | non_unate | 531 ns | 522 ns | 1.83 us | 1.91 us |
 
 Leakage (static power): 6.44 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.44 nW
 
 Input capacitance: A0 2.69 fF, A0_N 2.6 fF, A1 2.53 fF, A1_N 2.58 fF, S 2.66 fF, S_N 2.64 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 106 ns | 106 ns | 254 ns | 252 ns |
-| A1 -> Z | positive_unate | 105 ns | 106 ns | 254 ns | 253 ns |
-| S -> Z | non_unate | 128 ns | 128 ns | 267 ns | 265 ns |
-| A0 -> Z_N | negative_unate | 106 ns | 106 ns | 252 ns | 254 ns |
-| A1 -> Z_N | negative_unate | 106 ns | 105 ns | 253 ns | 254 ns |
-| S -> Z_N | non_unate | 128 ns | 128 ns | 265 ns | 267 ns |
+| A0 -> Z | positive_unate | 110 ns | 110 ns | 261 ns | 259 ns |
+| A1 -> Z | positive_unate | 109 ns | 110 ns | 261 ns | 259 ns |
+| S -> Z | non_unate | 132 ns | 132 ns | 273 ns | 272 ns |
+| A0 -> Z_N | negative_unate | 110 ns | 110 ns | 259 ns | 261 ns |
+| A1 -> Z_N | negative_unate | 110 ns | 109 ns | 259 ns | 261 ns |
+| S -> Z_N | non_unate | 132 ns | 132 ns | 272 ns | 273 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -113,16 +113,16 @@ Leakage (static power): 31.4 nW
 
 Input capacitance: A0 2.72 fF, A0_N 2.63 fF, A1 2.56 fF, A1_N 2.61 fF, S 2.71 fF, S_N 2.7 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 92.8 ns | 93.1 ns | 234 ns | 232 ns |
-| A1 -> Z | positive_unate | 92.5 ns | 93.3 ns | 234 ns | 232 ns |
-| S -> Z | non_unate | 113 ns | 114 ns | 244 ns | 242 ns |
-| A0 -> Z_N | negative_unate | 93.1 ns | 92.8 ns | 232 ns | 234 ns |
-| A1 -> Z_N | negative_unate | 93.3 ns | 92.5 ns | 232 ns | 234 ns |
-| S -> Z_N | non_unate | 114 ns | 113 ns | 242 ns | 244 ns |
+| A0 -> Z | positive_unate | 95.4 ns | 95.6 ns | 238 ns | 236 ns |
+| A1 -> Z | positive_unate | 95.2 ns | 95.7 ns | 238 ns | 236 ns |
+| S -> Z | non_unate | 116 ns | 116 ns | 248 ns | 246 ns |
+| A0 -> Z_N | negative_unate | 95.6 ns | 95.4 ns | 236 ns | 238 ns |
+| A1 -> Z_N | negative_unate | 95.7 ns | 95.2 ns | 236 ns | 238 ns |
+| S -> Z_N | non_unate | 116 ns | 116 ns | 246 ns | 248 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -8,7 +8,7 @@ Notes: Z = (A1 | A2) & B1; Z_N its complement
 
 ## Size
 
-9.200 x 4.080 um = 37.536 um^2, 20 sites of 0.46 um on SITE acscl_site.
+7.360 x 4.080 um = 30.029 um^2, 16 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -51,79 +51,79 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 222.3 | 306.5 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 230.1 | 302.5 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 55.2 | 66.7 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 345 | 53.7 | 66.6 | 31.01 |
+| tt_025C_0v65_10nA | 10 nA | 349 | 218.2 | 303.8 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 224.9 | 299.6 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 350 | 54.7 | 66.3 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 343 | 52.8 | 66.0 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.4 fF, A1_N 2.36 fF, A2 2.47 fF, A2_N 2.42 fF, B1 2.37 fF, B1_N 2.35 fF
+Input capacitance: A1 2.4 fF, A1_N 2.4 fF, A2 2.36 fF, A2_N 2.47 fF, B1 2.64 fF, B1_N 2.69 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 381 ns | 384 ns | 1.09 us | 1.08 us |
-| A2 -> Z | positive_unate | 399 ns | 442 ns | 1.19 us | 1.11 us |
-| B1 -> Z | positive_unate | 545 ns | 435 ns | 1.18 us | 1.3 us |
-| A1 -> Z_N | negative_unate | 384 ns | 381 ns | 1.08 us | 1.09 us |
-| A2 -> Z_N | negative_unate | 442 ns | 399 ns | 1.11 us | 1.19 us |
-| B1 -> Z_N | negative_unate | 435 ns | 545 ns | 1.3 us | 1.18 us |
+| A1 -> Z | positive_unate | 384 ns | 388 ns | 1.11 us | 1.08 us |
+| A2 -> Z | positive_unate | 401 ns | 445 ns | 1.2 us | 1.12 us |
+| B1 -> Z | positive_unate | 526 ns | 437 ns | 1.18 us | 1.27 us |
+| A1 -> Z_N | negative_unate | 388 ns | 384 ns | 1.08 us | 1.11 us |
+| A2 -> Z_N | negative_unate | 445 ns | 401 ns | 1.12 us | 1.2 us |
+| B1 -> Z_N | negative_unate | 437 ns | 526 ns | 1.27 us | 1.18 us |
 
 Leakage (static power): 6.49 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.41 fF, A1_N 2.37 fF, A2 2.48 fF, A2_N 2.46 fF, B1 2.42 fF, B1_N 2.36 fF
+Input capacitance: A1 2.41 fF, A1_N 2.42 fF, A2 2.37 fF, A2_N 2.51 fF, B1 2.68 fF, B1_N 2.7 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 432 ns | 437 ns | 1.76 us | 1.7 us |
-| A2 -> Z | positive_unate | 446 ns | 486 ns | 1.95 us | 1.62 us |
-| B1 -> Z | positive_unate | 579 ns | 462 ns | 1.66 us | 2.07 us |
-| A1 -> Z_N | negative_unate | 437 ns | 432 ns | 1.7 us | 1.76 us |
-| A2 -> Z_N | negative_unate | 486 ns | 446 ns | 1.62 us | 1.95 us |
-| B1 -> Z_N | negative_unate | 462 ns | 579 ns | 2.07 us | 1.66 us |
+| A1 -> Z | positive_unate | 436 ns | 443 ns | 1.78 us | 1.7 us |
+| A2 -> Z | positive_unate | 449 ns | 488 ns | 1.96 us | 1.61 us |
+| B1 -> Z | positive_unate | 561 ns | 468 ns | 1.68 us | 2.01 us |
+| A1 -> Z_N | negative_unate | 443 ns | 436 ns | 1.7 us | 1.78 us |
+| A2 -> Z_N | negative_unate | 488 ns | 449 ns | 1.61 us | 1.96 us |
+| B1 -> Z_N | negative_unate | 468 ns | 561 ns | 2.01 us | 1.68 us |
 
 Leakage (static power): 6.5 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.57 fF, A1_N 2.53 fF, A2 2.65 fF, A2_N 2.7 fF, B1 2.69 fF, B1_N 2.54 fF
+Input capacitance: A1 2.57 fF, A1_N 2.58 fF, A2 2.54 fF, A2_N 2.74 fF, B1 2.95 fF, B1_N 2.88 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 106 ns | 106 ns | 254 ns | 253 ns |
-| A2 -> Z | positive_unate | 110 ns | 121 ns | 261 ns | 263 ns |
-| B1 -> Z | positive_unate | 143 ns | 116 ns | 276 ns | 273 ns |
-| A1 -> Z_N | negative_unate | 106 ns | 106 ns | 253 ns | 254 ns |
-| A2 -> Z_N | negative_unate | 121 ns | 110 ns | 263 ns | 261 ns |
-| B1 -> Z_N | negative_unate | 116 ns | 143 ns | 273 ns | 276 ns |
+| A1 -> Z | positive_unate | 109 ns | 109 ns | 259 ns | 258 ns |
+| A2 -> Z | positive_unate | 112 ns | 124 ns | 264 ns | 267 ns |
+| B1 -> Z | positive_unate | 142 ns | 119 ns | 278 ns | 271 ns |
+| A1 -> Z_N | negative_unate | 109 ns | 109 ns | 258 ns | 259 ns |
+| A2 -> Z_N | negative_unate | 124 ns | 112 ns | 267 ns | 264 ns |
+| B1 -> Z_N | negative_unate | 119 ns | 142 ns | 271 ns | 278 ns |
 
 Leakage (static power): 32.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.6 fF, A1_N 2.56 fF, A2 2.66 fF, A2_N 2.78 fF, B1 2.78 fF, B1_N 2.55 fF
+Input capacitance: A1 2.6 fF, A1_N 2.61 fF, A2 2.56 fF, A2_N 2.82 fF, B1 3.04 fF, B1_N 2.89 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 92.4 ns | 92.6 ns | 230 ns | 229 ns |
-| A2 -> Z | positive_unate | 96.8 ns | 106 ns | 242 ns | 237 ns |
-| B1 -> Z | positive_unate | 127 ns | 103 ns | 251 ns | 260 ns |
-| A1 -> Z_N | negative_unate | 92.6 ns | 92.4 ns | 229 ns | 230 ns |
-| A2 -> Z_N | negative_unate | 106 ns | 96.8 ns | 237 ns | 242 ns |
-| B1 -> Z_N | negative_unate | 103 ns | 127 ns | 260 ns | 251 ns |
+| A1 -> Z | positive_unate | 93.8 ns | 94.1 ns | 232 ns | 230 ns |
+| A2 -> Z | positive_unate | 97.8 ns | 107 ns | 244 ns | 238 ns |
+| B1 -> Z | positive_unate | 125 ns | 104 ns | 250 ns | 255 ns |
+| A1 -> Z_N | negative_unate | 94.1 ns | 93.8 ns | 230 ns | 232 ns |
+| A2 -> Z_N | negative_unate | 107 ns | 97.8 ns | 238 ns | 244 ns |
+| B1 -> Z_N | negative_unate | 104 ns | 125 ns | 255 ns | 250 ns |
 
-Leakage (static power): 32.4 nW
+Leakage (static power): 32.5 nW
 
 Views: lib/lef/acscl.lef, lib/verilog/, lib/spice/; regenerated by `make views`. Delay plots are written to the build folder (datasheets/), not committed.

@@ -64,20 +64,20 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.51 fF, B1_N 2.44 fF, B2 2.42 fF, B2_N 2.31 fF
+Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.52 fF, B1_N 2.44 fF, B2 2.42 fF, B2_N 2.31 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 391 ns | 396 ns | 1.08 us | 1.05 us |
-| A2 -> Z | positive_unate | 404 ns | 452 ns | 1.24 us | 1.13 us |
-| B1 -> Z | positive_unate | 516 ns | 426 ns | 1.18 us | 1.25 us |
-| B2 -> Z | positive_unate | 550 ns | 507 ns | 1.25 us | 1.25 us |
-| A1 -> Z_N | negative_unate | 396 ns | 391 ns | 1.05 us | 1.08 us |
-| A2 -> Z_N | negative_unate | 452 ns | 404 ns | 1.13 us | 1.24 us |
-| B1 -> Z_N | negative_unate | 426 ns | 516 ns | 1.25 us | 1.18 us |
-| B2 -> Z_N | negative_unate | 507 ns | 550 ns | 1.25 us | 1.25 us |
+| A1 -> Z | positive_unate | 401 ns | 404 ns | 1.09 us | 1.07 us |
+| A2 -> Z | positive_unate | 413 ns | 461 ns | 1.25 us | 1.14 us |
+| B1 -> Z | positive_unate | 526 ns | 434 ns | 1.2 us | 1.27 us |
+| B2 -> Z | positive_unate | 560 ns | 516 ns | 1.26 us | 1.27 us |
+| A1 -> Z_N | negative_unate | 404 ns | 401 ns | 1.07 us | 1.09 us |
+| A2 -> Z_N | negative_unate | 461 ns | 413 ns | 1.14 us | 1.25 us |
+| B1 -> Z_N | negative_unate | 434 ns | 526 ns | 1.27 us | 1.2 us |
+| B2 -> Z_N | negative_unate | 516 ns | 560 ns | 1.27 us | 1.26 us |
 
 Leakage (static power): 6.39 nW
 
@@ -85,18 +85,18 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A1 2.4 fF, A1_N 2.39 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.56 fF, B1_N 2.45 fF, B2 2.46 fF, B2_N 2.34 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 451 ns | 458 ns | 1.8 us | 1.69 us |
-| A2 -> Z | positive_unate | 462 ns | 511 ns | 2.15 us | 1.61 us |
-| B1 -> Z | positive_unate | 555 ns | 471 ns | 1.7 us | 2.1 us |
-| B2 -> Z | positive_unate | 582 ns | 539 ns | 1.87 us | 1.99 us |
-| A1 -> Z_N | negative_unate | 458 ns | 451 ns | 1.69 us | 1.8 us |
-| A2 -> Z_N | negative_unate | 511 ns | 462 ns | 1.61 us | 2.15 us |
-| B1 -> Z_N | negative_unate | 471 ns | 555 ns | 2.1 us | 1.7 us |
-| B2 -> Z_N | negative_unate | 539 ns | 582 ns | 1.99 us | 1.87 us |
+| A1 -> Z | positive_unate | 463 ns | 469 ns | 1.83 us | 1.72 us |
+| A2 -> Z | positive_unate | 474 ns | 521 ns | 2.18 us | 1.64 us |
+| B1 -> Z | positive_unate | 565 ns | 481 ns | 1.73 us | 2.12 us |
+| B2 -> Z | positive_unate | 592 ns | 548 ns | 1.9 us | 2.02 us |
+| A1 -> Z_N | negative_unate | 469 ns | 463 ns | 1.72 us | 1.83 us |
+| A2 -> Z_N | negative_unate | 521 ns | 474 ns | 1.64 us | 2.18 us |
+| B1 -> Z_N | negative_unate | 481 ns | 565 ns | 2.12 us | 1.73 us |
+| B2 -> Z_N | negative_unate | 548 ns | 592 ns | 2.02 us | 1.9 us |
 
 Leakage (static power): 6.42 nW
 
@@ -104,18 +104,18 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A1 2.56 fF, A1_N 2.55 fF, A2 2.63 fF, A2_N 2.7 fF, B1 2.82 fF, B1_N 2.62 fF, B2 2.73 fF, B2_N 2.59 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 108 ns | 108 ns | 256 ns | 255 ns |
-| A2 -> Z | positive_unate | 112 ns | 123 ns | 262 ns | 269 ns |
-| B1 -> Z | positive_unate | 141 ns | 118 ns | 281 ns | 271 ns |
-| B2 -> Z | positive_unate | 145 ns | 134 ns | 279 ns | 272 ns |
-| A1 -> Z_N | negative_unate | 108 ns | 108 ns | 255 ns | 256 ns |
-| A2 -> Z_N | negative_unate | 123 ns | 112 ns | 269 ns | 262 ns |
-| B1 -> Z_N | negative_unate | 118 ns | 141 ns | 271 ns | 281 ns |
-| B2 -> Z_N | negative_unate | 134 ns | 145 ns | 272 ns | 279 ns |
+| A1 -> Z | positive_unate | 112 ns | 112 ns | 263 ns | 262 ns |
+| A2 -> Z | positive_unate | 116 ns | 127 ns | 268 ns | 276 ns |
+| B1 -> Z | positive_unate | 146 ns | 122 ns | 289 ns | 276 ns |
+| B2 -> Z | positive_unate | 150 ns | 138 ns | 286 ns | 278 ns |
+| A1 -> Z_N | negative_unate | 112 ns | 112 ns | 262 ns | 263 ns |
+| A2 -> Z_N | negative_unate | 127 ns | 116 ns | 276 ns | 268 ns |
+| B1 -> Z_N | negative_unate | 122 ns | 146 ns | 276 ns | 289 ns |
+| B2 -> Z_N | negative_unate | 138 ns | 150 ns | 278 ns | 286 ns |
 
 Leakage (static power): 30.9 nW
 
@@ -123,18 +123,18 @@ Leakage (static power): 30.9 nW
 
 Input capacitance: A1 2.59 fF, A1_N 2.58 fF, A2 2.65 fF, A2_N 2.78 fF, B1 2.91 fF, B1_N 2.64 fF, B2 2.8 fF, B2_N 2.65 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 95 ns | 95.5 ns | 230 ns | 228 ns |
-| A2 -> Z | positive_unate | 98.8 ns | 109 ns | 243 ns | 239 ns |
-| B1 -> Z | positive_unate | 124 ns | 104 ns | 254 ns | 256 ns |
-| B2 -> Z | positive_unate | 130 ns | 119 ns | 255 ns | 254 ns |
-| A1 -> Z_N | negative_unate | 95.5 ns | 95 ns | 228 ns | 230 ns |
-| A2 -> Z_N | negative_unate | 109 ns | 98.8 ns | 239 ns | 243 ns |
-| B1 -> Z_N | negative_unate | 104 ns | 124 ns | 256 ns | 254 ns |
-| B2 -> Z_N | negative_unate | 119 ns | 130 ns | 254 ns | 255 ns |
+| A1 -> Z | positive_unate | 97.7 ns | 98 ns | 234 ns | 232 ns |
+| A2 -> Z | positive_unate | 101 ns | 112 ns | 247 ns | 243 ns |
+| B1 -> Z | positive_unate | 127 ns | 107 ns | 259 ns | 259 ns |
+| B2 -> Z | positive_unate | 132 ns | 122 ns | 259 ns | 258 ns |
+| A1 -> Z_N | negative_unate | 98 ns | 97.7 ns | 232 ns | 234 ns |
+| A2 -> Z_N | negative_unate | 112 ns | 101 ns | 243 ns | 247 ns |
+| B1 -> Z_N | negative_unate | 107 ns | 127 ns | 259 ns | 259 ns |
+| B2 -> Z_N | negative_unate | 122 ns | 132 ns | 258 ns | 259 ns |
 
 Leakage (static power): 31.4 nW
 

@@ -8,7 +8,7 @@ Notes: Z = A | B; Z_N its complement
 
 ## Size
 
-7.360 x 4.080 um = 30.029 um^2, 16 sites of 0.46 um on SITE acscl_site.
+6.440 x 4.080 um = 26.275 um^2, 14 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -47,70 +47,70 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 352 | 221.2 | 289.6 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 226.9 | 285.6 | 6.43 |
-| tt_025C_0v65_50nA | 50 nA | 355 | 53.6 | 63.7 | 31.42 |
-| ss_100C_0v65_50nA | 50 nA | 348 | 52.3 | 63.5 | 31.70 |
+| tt_025C_0v65_10nA | 10 nA | 350 | 213.8 | 276.1 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 219.7 | 272.1 | 6.43 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 51.9 | 61.0 | 31.42 |
+| ss_100C_0v65_50nA | 50 nA | 347 | 50.7 | 60.8 | 31.70 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.42 fF, A_N 2.49 fF, B 2.35 fF, B_N 2.27 fF
+Input capacitance: A 2.54 fF, A_N 2.4 fF, B 2.55 fF, B_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 383 ns | 383 ns | 1.07 us | 1.12 us |
-| B -> Z | positive_unate | 417 ns | 459 ns | 1.19 us | 1.13 us |
-| A -> Z_N | negative_unate | 383 ns | 383 ns | 1.12 us | 1.07 us |
-| B -> Z_N | negative_unate | 459 ns | 417 ns | 1.13 us | 1.19 us |
+| A -> Z | positive_unate | 385 ns | 381 ns | 1.06 us | 1.11 us |
+| B -> Z | positive_unate | 412 ns | 441 ns | 1.15 us | 1.13 us |
+| A -> Z_N | negative_unate | 381 ns | 385 ns | 1.11 us | 1.06 us |
+| B -> Z_N | negative_unate | 441 ns | 412 ns | 1.13 us | 1.15 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.43 fF, A_N 2.51 fF, B 2.36 fF, B_N 2.31 fF
+Input capacitance: A 2.55 fF, A_N 2.41 fF, B 2.55 fF, B_N 2.52 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 412 ns | 423 ns | 1.61 us | 1.8 us |
-| B -> Z | positive_unate | 440 ns | 491 ns | 1.85 us | 1.68 us |
-| A -> Z_N | negative_unate | 423 ns | 412 ns | 1.8 us | 1.61 us |
-| B -> Z_N | negative_unate | 491 ns | 440 ns | 1.68 us | 1.85 us |
+| A -> Z | positive_unate | 418 ns | 425 ns | 1.59 us | 1.8 us |
+| B -> Z | positive_unate | 439 ns | 472 ns | 1.78 us | 1.69 us |
+| A -> Z_N | negative_unate | 425 ns | 418 ns | 1.8 us | 1.59 us |
+| B -> Z_N | negative_unate | 472 ns | 439 ns | 1.69 us | 1.78 us |
 
-Leakage (static power): 6.43 nW
+Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.6 fF, A_N 2.68 fF, B 2.54 fF, B_N 2.55 fF
+Input capacitance: A 2.72 fF, A_N 2.58 fF, B 2.73 fF, B_N 2.76 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 106 ns | 107 ns | 244 ns | 248 ns |
-| B -> Z | positive_unate | 112 ns | 123 ns | 253 ns | 256 ns |
-| A -> Z_N | negative_unate | 107 ns | 106 ns | 248 ns | 244 ns |
-| B -> Z_N | negative_unate | 123 ns | 112 ns | 256 ns | 253 ns |
+| A -> Z | positive_unate | 107 ns | 106 ns | 250 ns | 253 ns |
+| B -> Z | positive_unate | 111 ns | 120 ns | 254 ns | 259 ns |
+| A -> Z_N | negative_unate | 106 ns | 107 ns | 253 ns | 250 ns |
+| B -> Z_N | negative_unate | 120 ns | 111 ns | 259 ns | 254 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.63 fF, A_N 2.71 fF, B 2.55 fF, B_N 2.63 fF
+Input capacitance: A 2.75 fF, A_N 2.61 fF, B 2.74 fF, B_N 2.84 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 90.9 ns | 92.3 ns | 221 ns | 228 ns |
-| B -> Z | positive_unate | 97.8 ns | 109 ns | 238 ns | 232 ns |
-| A -> Z_N | negative_unate | 92.3 ns | 90.9 ns | 228 ns | 221 ns |
-| B -> Z_N | negative_unate | 109 ns | 97.8 ns | 232 ns | 238 ns |
+| A -> Z | positive_unate | 91.4 ns | 92.1 ns | 222 ns | 228 ns |
+| B -> Z | positive_unate | 96.8 ns | 105 ns | 233 ns | 232 ns |
+| A -> Z_N | negative_unate | 92.1 ns | 91.4 ns | 228 ns | 222 ns |
+| B -> Z_N | negative_unate | 105 ns | 96.8 ns | 232 ns | 233 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -60,18 +60,18 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.53 fF, A_N 2.43 fF, B 2.5 fF, B_N 2.58 fF, C 2.41 fF, C_N 2.42 fF
+Input capacitance: A 2.54 fF, A_N 2.43 fF, B 2.5 fF, B_N 2.58 fF, C 2.41 fF, C_N 2.42 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 410 ns | 400 ns | 1.1 us | 1.25 us |
-| B -> Z | positive_unate | 432 ns | 460 ns | 1.17 us | 1.27 us |
-| C -> Z | positive_unate | 466 ns | 521 ns | 1.27 us | 1.29 us |
-| A -> Z_N | negative_unate | 400 ns | 410 ns | 1.25 us | 1.1 us |
-| B -> Z_N | negative_unate | 460 ns | 432 ns | 1.27 us | 1.17 us |
-| C -> Z_N | negative_unate | 521 ns | 466 ns | 1.29 us | 1.27 us |
+| A -> Z | positive_unate | 418 ns | 407 ns | 1.11 us | 1.26 us |
+| B -> Z | positive_unate | 441 ns | 468 ns | 1.19 us | 1.28 us |
+| C -> Z | positive_unate | 475 ns | 530 ns | 1.29 us | 1.31 us |
+| A -> Z_N | negative_unate | 407 ns | 418 ns | 1.26 us | 1.11 us |
+| B -> Z_N | negative_unate | 468 ns | 441 ns | 1.28 us | 1.19 us |
+| C -> Z_N | negative_unate | 530 ns | 475 ns | 1.31 us | 1.29 us |
 
 Leakage (static power): 6.37 nW
 
@@ -79,16 +79,16 @@ Leakage (static power): 6.37 nW
 
 Input capacitance: A 2.55 fF, A_N 2.44 fF, B 2.51 fF, B_N 2.63 fF, C 2.41 fF, C_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 452 ns | 455 ns | 1.58 us | 2.12 us |
-| B -> Z | positive_unate | 468 ns | 503 ns | 1.77 us | 2.02 us |
-| C -> Z | positive_unate | 499 ns | 557 ns | 1.97 us | 1.93 us |
-| A -> Z_N | negative_unate | 455 ns | 452 ns | 2.12 us | 1.58 us |
-| B -> Z_N | negative_unate | 503 ns | 468 ns | 2.02 us | 1.77 us |
-| C -> Z_N | negative_unate | 557 ns | 499 ns | 1.93 us | 1.97 us |
+| A -> Z | positive_unate | 463 ns | 465 ns | 1.6 us | 2.15 us |
+| B -> Z | positive_unate | 477 ns | 514 ns | 1.8 us | 2.05 us |
+| C -> Z | positive_unate | 508 ns | 567 ns | 2 us | 1.96 us |
+| A -> Z_N | negative_unate | 465 ns | 463 ns | 2.15 us | 1.6 us |
+| B -> Z_N | negative_unate | 514 ns | 477 ns | 2.05 us | 1.8 us |
+| C -> Z_N | negative_unate | 567 ns | 508 ns | 1.96 us | 2 us |
 
 Leakage (static power): 6.39 nW
 
@@ -96,33 +96,33 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A 2.71 fF, A_N 2.6 fF, B 2.68 fF, B_N 2.86 fF, C 2.59 fF, C_N 2.73 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 113 ns | 113 ns | 260 ns | 269 ns |
-| B -> Z | positive_unate | 118 ns | 129 ns | 261 ns | 277 ns |
-| C -> Z | positive_unate | 123 ns | 141 ns | 270 ns | 283 ns |
-| A -> Z_N | negative_unate | 113 ns | 113 ns | 269 ns | 260 ns |
-| B -> Z_N | negative_unate | 129 ns | 118 ns | 277 ns | 261 ns |
-| C -> Z_N | negative_unate | 141 ns | 123 ns | 283 ns | 270 ns |
+| A -> Z | positive_unate | 118 ns | 118 ns | 266 ns | 274 ns |
+| B -> Z | positive_unate | 122 ns | 133 ns | 267 ns | 283 ns |
+| C -> Z | positive_unate | 127 ns | 145 ns | 275 ns | 289 ns |
+| A -> Z_N | negative_unate | 118 ns | 118 ns | 274 ns | 266 ns |
+| B -> Z_N | negative_unate | 133 ns | 122 ns | 283 ns | 267 ns |
+| C -> Z_N | negative_unate | 145 ns | 127 ns | 289 ns | 275 ns |
 
 Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.74 fF, A_N 2.63 fF, B 2.7 fF, B_N 2.94 fF, C 2.59 fF, C_N 2.83 fF
+Input capacitance: A 2.74 fF, A_N 2.63 fF, B 2.7 fF, B_N 2.94 fF, C 2.59 fF, C_N 2.84 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 97.5 ns | 98.7 ns | 234 ns | 250 ns |
-| B -> Z | positive_unate | 103 ns | 113 ns | 241 ns | 254 ns |
-| C -> Z | positive_unate | 109 ns | 127 ns | 257 ns | 260 ns |
-| A -> Z_N | negative_unate | 98.7 ns | 97.5 ns | 250 ns | 234 ns |
-| B -> Z_N | negative_unate | 113 ns | 103 ns | 254 ns | 241 ns |
-| C -> Z_N | negative_unate | 127 ns | 109 ns | 260 ns | 257 ns |
+| A -> Z | positive_unate | 100 ns | 101 ns | 237 ns | 253 ns |
+| B -> Z | positive_unate | 105 ns | 115 ns | 245 ns | 258 ns |
+| C -> Z | positive_unate | 112 ns | 129 ns | 260 ns | 264 ns |
+| A -> Z_N | negative_unate | 101 ns | 100 ns | 253 ns | 237 ns |
+| B -> Z_N | negative_unate | 115 ns | 105 ns | 258 ns | 245 ns |
+| C -> Z_N | negative_unate | 129 ns | 112 ns | 264 ns | 260 ns |
 
 Leakage (static power): 31.1 nW
 

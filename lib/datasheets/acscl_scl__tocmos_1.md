@@ -55,11 +55,11 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 Input capacitance: A 3.67 fF, A_N 2.15 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.09 us, load 9.55 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 328 ns | 335 ns | 98.3 ns | 74.9 ns |
+| A -> X | positive_unate | 330 ns | 338 ns | 101 ns | 74.7 ns |
 
 Leakage (static power): 6.49 nW
 
@@ -67,23 +67,23 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 3.86 fF, A_N 1.97 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.61 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 293 ns | 288 ns | 93.1 ns | 75.7 ns |
+| A -> X | positive_unate | 296 ns | 292 ns | 94.7 ns | 75.3 ns |
 
 Leakage (static power): 6.55 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 3.62 fF, A_N 2.55 fF
+Input capacitance: A 3.62 fF, A_N 2.54 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 239 ns, load 10.3 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 118 ns | 131 ns | 52.9 ns | 38.9 ns |
+| A -> X | positive_unate | 121 ns | 138 ns | 53.9 ns | 39.7 ns |
 
 Leakage (static power): 32.1 nW
 
@@ -91,11 +91,11 @@ Leakage (static power): 32.1 nW
 
 Input capacitance: A 3.87 fF, A_N 2.3 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.4 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 82 ns | 97.5 ns | 27.7 ns | 43.5 ns |
+| A -> X | positive_unate | 83.4 ns | 96.8 ns | 28.3 ns | 44.2 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -97,6 +97,9 @@ DRC_LONE_ALLOWED = ("nwell.4", "LU.2", "LU.3")
 # this much room added around its gates (um, each a multiple of GRID).
 BELOW_SHIFT_STEP, BELOW_SHIFT_STEPS = 0.035, 7
 GATE_SLACKS = (0.0, 0.05, 0.105)
+# Magic reads pwell from a GDS as every diffusion and tap outside nwell grown by this much, merged
+# with the pwell pin (sky130A.tech, cifinput, layer pwell): a pin drawn on pwell must cover it.
+MAGIC_PWELL_GROW = 0.13
 
 
 def snap(v: float) -> float:

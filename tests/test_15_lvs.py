@@ -199,7 +199,12 @@ def test_one_finger_past_the_tolerance_fails_lvs(nets, tmp_path, cell, side, pic
     """The kit's setup adds W over parallel fingers before it compares, so one finger 1.5x the
     tolerance off among two or four still matches there; ours compares finger by finger."""
     lay, sch = _scaled(nets[cell], side, pick, key, 1 + sign * PAST * TOL[key])
-    assert _lvs(tmp_path, cell, lay, sch) == "property errors"
+    got = _lvs(tmp_path, cell, lay, sch)
+    # buf_1's two loads are mirror halves (Z and Z_N): netgen resolves the symmetry by property
+    # value, and with one load's L off it may pair the halves crosswise and then fail the pins
+    # (seen on the turned islands of 7723e9a); either way LVS does not match
+    want = {"property errors"} | ({"top level cell failed pin matching"} if cell == "acscl_scl__buf_1" and key == "l" else set())
+    assert got in want, got
     if key == "w":  # the kit's setup as it is: the finger's W hides in the parallel sum
         (tmp_path / "kit").mkdir()
         run(["netgen", "-batch", "lvs", f"{tmp_path / 'lay.spice'} {cell}", f"{tmp_path / 'sch.spice'} {cell}",

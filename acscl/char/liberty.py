@@ -38,17 +38,19 @@ AXES = {
                      "loads": [0.5e-15, 1.5e-15, 4.5e-15, 13e-15, 40e-15], "window": 6e-9},
     "ss_100C_1v60": {"slews": [15e-12, 45e-12, 135e-12, 400e-12, 1200e-12],
                      "loads": [0.5e-15, 1.5e-15, 4.5e-15, 13e-15, 40e-15], "window": 12e-9},
-    # STSCL: axes in units of the cell's own tau = (V_SW / I_SS) C_self, C_self the extracted
-    # capacitance of its output net: slews in tau, loads in C_self; window: largest input edge
+    # STSCL: loads in units of the cell's own C_self (the extracted capacitance of its output
+    # net), slews in units of the tau = (V_SW / I_SS) C_self of `pair_driver`, the gate that drives
+    # pairs (a cell's input edges are its driver's, whatever its own C_self: the two-row gates'
+    # output nets are up to a third smaller than the buffer's, and their own tau put the buffer's
+    # heavy-load edge past the axis at ss 10 nA, make test at 8e73f0a); window: largest input edge
     # plus settle_taus x (V_SW / I_SS)(C_self + largest load). Inputs are driven with the edges
     # the library cell that drives them gives (driver_shapes), scaled to each slew: `shape_load`
     # is the index of that driver's own load axis it drives beside the pins while the edges are
     # recorded, `shape_step` their sampling (in slews).
-    # A cell whose inputs are all full-swing (fromcmos) takes `single_slew_taus`: its driver is
-    # an inverter (tocmos's output), whose edges are an order faster than a pair's. A cell with
-    # pair inputs but no pair output (tocmos) takes its slews in the tau of `pair_driver`, the
-    # gate that drives pairs: its own C_self is an inverter's output node, and 75 of its tau fall
-    # short of the edge that buffer gives at the heavy end of its own load axis. Its axis is
+    # A cell whose inputs are all full-swing (fromcmos) takes `single_slew_taus` of its own tau:
+    # its driver is an inverter (tocmos's output), whose edges are an order faster than a pair's.
+    # A cell with pair inputs but no pair output (tocmos) has an inverter's output node as its
+    # C_self; its axis is
     # `converter_slew_taus`: that buffer's edges run from about 15 of its tau (light load) to
     # about 70 (heavy load, ss 10 nA, V_SW 0.35 V; tocmos's driven check, liberty.characterize
     # mode "driven", run on `make`'s build at 2587506), and a converter's delay bends with its input
@@ -196,7 +198,7 @@ def axes(spec: CellSpec, corner: Corner, build_dir: Path, ramp: float = 1 / (LEV
         slews = [tau * k for k in a["single_slew_taus"]]
     else:
         pair_out = any(f"{o}_N" in spec.outputs for o in spec.outputs)
-        c_in = c_self if pair_out else out_cap(_rc(a["pair_driver"], build_dir), library.get(a["pair_driver"]).outputs[0])
+        c_in = out_cap(_rc(a["pair_driver"], build_dir), library.get(a["pair_driver"]).outputs[0])
         slews = [r * c_in * k for k in a["slew_taus" if pair_out else "converter_slew_taus"]]
     loads = [c_self * k for k in a["load_cself"]]
     window = slews[-1] * ramp + a["settle_taus"] * r * (c_self + loads[-1])

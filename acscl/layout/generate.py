@@ -7,7 +7,7 @@ import itertools
 import math
 
 from ..spec import CellSpec, Device
-from ..tech import GATE_SLACKS, GRID, TEMPLATE as T, rule, snap
+from ..tech import GATE_SLACKS, GRID, MAGIC_PWELL_GROW, TEMPLATE as T, rule, snap
 from . import rows
 from .access import access_points, landing
 from .channel import Channel, cover_pins
@@ -575,6 +575,11 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
                 inner = T.stscl_island_margin + rule("difftap.8") + e
                 lay.add("nsdm", inner + by[left_net].w, T.implant_split, W - inner - by[right_net].w,
                         max(r.y1 for r in ds) + e)
+                # the VNB pin covers the substrate under the upper row as Magic reads it
+                grow = MAGIC_PWELL_GROW
+                lay.pin("VNB", "pwell", [Rect("pwell.pin", snap(min(r.x0 for r in ds) - grow), T.nwell_bot,
+                                              snap(max(r.x1 for r in ds) + grow), snap(max(r.y1 for r in ds) + grow))],
+                        direction="INOUT")
                 c, g = c + cu, g + gu
             ends = {"left": None, "right": None}
             if up_slots:

@@ -10,12 +10,12 @@ module acscl_scl__and3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (401.442, 410.489);
-    (B +=> Z) = (471.568, 431.266);
-    (C +=> Z) = (560.403, 467.741);
-    (A -=> Z_N) = (410.489, 401.442);
-    (B -=> Z_N) = (431.266, 471.568);
-    (C -=> Z_N) = (467.741, 560.403);
+    (A +=> Z) = (400.030, 409.138);
+    (B +=> Z) = (468.993, 429.281);
+    (C +=> Z) = (558.273, 466.057);
+    (A -=> Z_N) = (409.138, 400.030);
+    (B -=> Z_N) = (429.281, 468.993);
+    (C -=> Z_N) = (466.057, 558.273);
   endspecify
 endmodule
 `endcelldefine

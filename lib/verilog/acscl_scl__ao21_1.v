@@ -10,12 +10,12 @@ module acscl_scl__ao21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (391.555, 388.728);
-    (A2 +=> Z) = (453.491, 407.568);
-    (B1 +=> Z) = (442.818, 505.402);
-    (A1 -=> Z_N) = (388.728, 391.555);
-    (A2 -=> Z_N) = (407.568, 453.491);
-    (B1 -=> Z_N) = (505.402, 442.818);
+    (A1 +=> Z) = (391.278, 388.437);
+    (A2 +=> Z) = (453.043, 407.175);
+    (B1 +=> Z) = (442.433, 504.946);
+    (A1 -=> Z_N) = (388.437, 391.278);
+    (A2 -=> Z_N) = (407.175, 453.043);
+    (B1 -=> Z_N) = (504.946, 442.433);
   endspecify
 endmodule
 `endcelldefine

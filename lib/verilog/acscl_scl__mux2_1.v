@@ -10,12 +10,12 @@ module acscl_scl__mux2_1 ( input A0, input A0_N, input A1, input A1_N, input S, 
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A0 +=> Z) = (395.344, 397.666);
-    (A1 +=> Z) = (393.973, 398.385);
-    (S => Z) = (492.490, 495.819);
-    (A0 -=> Z_N) = (397.666, 395.344);
-    (A1 -=> Z_N) = (398.385, 393.973);
-    (S => Z_N) = (495.819, 492.490);
+    (A0 +=> Z) = (397.720, 400.028);
+    (A1 +=> Z) = (396.363, 400.753);
+    (S => Z) = (495.363, 498.644);
+    (A0 -=> Z_N) = (400.028, 397.720);
+    (A1 -=> Z_N) = (400.753, 396.363);
+    (S => Z_N) = (498.644, 495.363);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__oa21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (384.299, 387.750);
-    (A2 +=> Z) = (401.105, 444.612);
-    (B1 +=> Z) = (526.150, 436.535);
-    (A1 -=> Z_N) = (387.750, 384.299);
-    (A2 -=> Z_N) = (444.612, 401.105);
-    (B1 -=> Z_N) = (436.535, 526.150);
+    (A1 +=> Z) = (385.766, 389.142);
+    (A2 +=> Z) = (404.012, 446.542);
+    (B1 +=> Z) = (528.424, 439.447);
+    (A1 -=> Z_N) = (389.142, 385.766);
+    (A2 -=> Z_N) = (446.542, 404.012);
+    (B1 -=> Z_N) = (439.447, 528.424);
   endspecify
 endmodule
 `endcelldefine

@@ -10,10 +10,10 @@ module acscl_scl__or2_1 ( input A, input A_N, input B, input B_N, output Z, outp
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (384.649, 381.314);
-    (B +=> Z) = (411.683, 441.206);
-    (A -=> Z_N) = (381.314, 384.649);
-    (B -=> Z_N) = (441.206, 411.683);
+    (A +=> Z) = (386.764, 383.514);
+    (B +=> Z) = (414.003, 444.058);
+    (A -=> Z_N) = (383.514, 386.764);
+    (B -=> Z_N) = (444.058, 414.003);
   endspecify
 endmodule
 `endcelldefine

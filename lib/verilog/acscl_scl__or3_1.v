@@ -10,12 +10,12 @@ module acscl_scl__or3_1 ( input A, input A_N, input B, input B_N, input C, input
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (418.256, 407.337);
-    (B +=> Z) = (440.631, 468.461);
-    (C +=> Z) = (474.757, 530.196);
-    (A -=> Z_N) = (407.337, 418.256);
-    (B -=> Z_N) = (468.461, 440.631);
-    (C -=> Z_N) = (530.196, 474.757);
+    (A +=> Z) = (417.854, 407.410);
+    (B +=> Z) = (440.522, 467.269);
+    (C +=> Z) = (474.958, 528.679);
+    (A -=> Z_N) = (407.410, 417.854);
+    (B -=> Z_N) = (467.269, 440.522);
+    (C -=> Z_N) = (528.679, 474.958);
   endspecify
 endmodule
 `endcelldefine

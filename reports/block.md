@@ -286,26 +286,26 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | cmos tt_025C_1v80 carry | ca0 -> cco | 1.1414 ns |
 | cmos ss_100C_1v60 | ca0 -> cco | 1.8159 ns |
 | cmos ss_100C_1v60 carry | ca0 -> cco | 1.8159 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 3361.63 ns |
-| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2173.78 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 3738.78 ns |
-| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2403.65 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 957.882 ns |
-| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 597.413 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 817.699 ns |
-| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 509.904 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 3361.23 ns |
+| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2172.03 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 3731.78 ns |
+| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2404.12 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 957.848 ns |
+| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 597.245 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 818.329 ns |
+| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 510.512 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 17.9 |
-| merge | 0.1 |
-| drc | 10.7 |
-| lvs | 57.5 |
-| sim | 69.1 |
-| sta | 0.7 |
-| total | 98.3 |
+| openroad | 13.5 |
+| merge | 0.0 |
+| drc | 6.9 |
+| lvs | 27.9 |
+| sim | 46.5 |
+| sta | 0.5 |
+| total | 67.4 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn -0.0 s, route 16.6 s
+OpenROAD stages: floorplan 0.02 s, place 0.07 s, fill 0.01 s, pdn -0.0 s, route 12.37 s

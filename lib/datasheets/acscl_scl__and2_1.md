@@ -62,10 +62,10 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 379 ns | 383 ns | 1.12 us | 1.07 us |
-| B -> Z | positive_unate | 449 ns | 409 ns | 1.13 us | 1.16 us |
-| A -> Z_N | negative_unate | 383 ns | 379 ns | 1.07 us | 1.12 us |
-| B -> Z_N | negative_unate | 409 ns | 449 ns | 1.16 us | 1.13 us |
+| A -> Z | positive_unate | 381 ns | 385 ns | 1.11 us | 1.06 us |
+| B -> Z | positive_unate | 451 ns | 412 ns | 1.13 us | 1.15 us |
+| A -> Z_N | negative_unate | 385 ns | 381 ns | 1.06 us | 1.11 us |
+| B -> Z_N | negative_unate | 412 ns | 451 ns | 1.15 us | 1.13 us |
 
 Leakage (static power): 6.46 nW
 
@@ -77,10 +77,10 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 424 ns | 417 ns | 1.79 us | 1.59 us |
-| B -> Z | positive_unate | 476 ns | 439 ns | 1.68 us | 1.78 us |
-| A -> Z_N | negative_unate | 417 ns | 424 ns | 1.59 us | 1.79 us |
-| B -> Z_N | negative_unate | 439 ns | 476 ns | 1.78 us | 1.68 us |
+| A -> Z | positive_unate | 421 ns | 415 ns | 1.8 us | 1.59 us |
+| B -> Z | positive_unate | 472 ns | 436 ns | 1.69 us | 1.78 us |
+| A -> Z_N | negative_unate | 415 ns | 421 ns | 1.59 us | 1.8 us |
+| B -> Z_N | negative_unate | 436 ns | 472 ns | 1.78 us | 1.69 us |
 
 Leakage (static power): 6.47 nW
 
@@ -92,9 +92,9 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 106 ns | 107 ns | 253 ns | 250 ns |
+| A -> Z | positive_unate | 107 ns | 107 ns | 252 ns | 249 ns |
 | B -> Z | positive_unate | 123 ns | 111 ns | 260 ns | 254 ns |
-| A -> Z_N | negative_unate | 107 ns | 106 ns | 250 ns | 253 ns |
+| A -> Z_N | negative_unate | 107 ns | 107 ns | 249 ns | 252 ns |
 | B -> Z_N | negative_unate | 111 ns | 123 ns | 254 ns | 260 ns |
 
 Leakage (static power): 31.9 nW
@@ -107,10 +107,10 @@ At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 91.7 ns | 91.1 ns | 230 ns | 223 ns |
-| B -> Z | positive_unate | 106 ns | 96.4 ns | 232 ns | 234 ns |
-| A -> Z_N | negative_unate | 91.1 ns | 91.7 ns | 223 ns | 230 ns |
-| B -> Z_N | negative_unate | 96.4 ns | 106 ns | 234 ns | 232 ns |
+| A -> Z | positive_unate | 92.5 ns | 91.8 ns | 228 ns | 221 ns |
+| B -> Z | positive_unate | 106 ns | 97.1 ns | 231 ns | 233 ns |
+| A -> Z_N | negative_unate | 91.8 ns | 92.5 ns | 221 ns | 228 ns |
+| B -> Z_N | negative_unate | 97.1 ns | 106 ns | 233 ns | 231 ns |
 
 Leakage (static power): 32.1 nW
 

@@ -60,18 +60,18 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.44 fF, A_N 2.62 fF, B 2.71 fF, B_N 2.82 fF, C 2.38 fF, C_N 2.34 fF
+Input capacitance: A 2.44 fF, A_N 2.62 fF, B 2.7 fF, B_N 2.82 fF, C 2.38 fF, C_N 2.34 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 401 ns | 410 ns | 1.19 us | 1.07 us |
-| B -> Z | positive_unate | 472 ns | 431 ns | 1.23 us | 1.16 us |
-| C -> Z | positive_unate | 560 ns | 468 ns | 1.26 us | 1.28 us |
-| A -> Z_N | negative_unate | 410 ns | 401 ns | 1.07 us | 1.19 us |
-| B -> Z_N | negative_unate | 431 ns | 472 ns | 1.16 us | 1.23 us |
-| C -> Z_N | negative_unate | 468 ns | 560 ns | 1.28 us | 1.26 us |
+| A -> Z | positive_unate | 400 ns | 409 ns | 1.19 us | 1.07 us |
+| B -> Z | positive_unate | 469 ns | 429 ns | 1.23 us | 1.16 us |
+| C -> Z | positive_unate | 558 ns | 466 ns | 1.27 us | 1.29 us |
+| A -> Z_N | negative_unate | 409 ns | 400 ns | 1.07 us | 1.19 us |
+| B -> Z_N | negative_unate | 429 ns | 469 ns | 1.16 us | 1.23 us |
+| C -> Z_N | negative_unate | 466 ns | 558 ns | 1.29 us | 1.27 us |
 
 Leakage (static power): 6.42 nW
 
@@ -83,29 +83,29 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 459 ns | 451 ns | 2.06 us | 1.59 us |
-| B -> Z | positive_unate | 512 ns | 463 ns | 1.95 us | 1.8 us |
-| C -> Z | positive_unate | 580 ns | 494 ns | 1.87 us | 2.03 us |
-| A -> Z_N | negative_unate | 451 ns | 459 ns | 1.59 us | 2.06 us |
-| B -> Z_N | negative_unate | 463 ns | 512 ns | 1.8 us | 1.95 us |
-| C -> Z_N | negative_unate | 494 ns | 580 ns | 2.03 us | 1.87 us |
+| A -> Z | positive_unate | 459 ns | 451 ns | 2.06 us | 1.6 us |
+| B -> Z | positive_unate | 513 ns | 463 ns | 1.95 us | 1.8 us |
+| C -> Z | positive_unate | 581 ns | 494 ns | 1.87 us | 2.03 us |
+| A -> Z_N | negative_unate | 451 ns | 459 ns | 1.6 us | 2.06 us |
+| B -> Z_N | negative_unate | 463 ns | 513 ns | 1.8 us | 1.95 us |
+| C -> Z_N | negative_unate | 494 ns | 581 ns | 2.03 us | 1.87 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.61 fF, A_N 2.79 fF, B 2.99 fF, B_N 2.99 fF, C 2.69 fF, C_N 2.52 fF
+Input capacitance: A 2.61 fF, A_N 2.79 fF, B 2.98 fF, B_N 2.99 fF, C 2.69 fF, C_N 2.52 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 115 ns | 116 ns | 267 ns | 261 ns |
-| B -> Z | positive_unate | 133 ns | 120 ns | 278 ns | 263 ns |
-| C -> Z | positive_unate | 150 ns | 125 ns | 288 ns | 274 ns |
-| A -> Z_N | negative_unate | 116 ns | 115 ns | 261 ns | 267 ns |
-| B -> Z_N | negative_unate | 120 ns | 133 ns | 263 ns | 278 ns |
-| C -> Z_N | negative_unate | 125 ns | 150 ns | 274 ns | 288 ns |
+| A -> Z | positive_unate | 114 ns | 115 ns | 268 ns | 261 ns |
+| B -> Z | positive_unate | 132 ns | 119 ns | 279 ns | 264 ns |
+| C -> Z | positive_unate | 149 ns | 124 ns | 288 ns | 276 ns |
+| A -> Z_N | negative_unate | 115 ns | 114 ns | 261 ns | 268 ns |
+| B -> Z_N | negative_unate | 119 ns | 132 ns | 264 ns | 279 ns |
+| C -> Z_N | negative_unate | 124 ns | 149 ns | 276 ns | 288 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -117,12 +117,12 @@ At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 101 ns | 99.4 ns | 243 ns | 230 ns |
-| B -> Z | positive_unate | 115 ns | 104 ns | 250 ns | 238 ns |
-| C -> Z | positive_unate | 132 ns | 111 ns | 260 ns | 258 ns |
-| A -> Z_N | negative_unate | 99.4 ns | 101 ns | 230 ns | 243 ns |
-| B -> Z_N | negative_unate | 104 ns | 115 ns | 238 ns | 250 ns |
-| C -> Z_N | negative_unate | 111 ns | 132 ns | 258 ns | 260 ns |
+| A -> Z | positive_unate | 99.9 ns | 98.7 ns | 244 ns | 230 ns |
+| B -> Z | positive_unate | 114 ns | 104 ns | 251 ns | 239 ns |
+| C -> Z | positive_unate | 132 ns | 110 ns | 261 ns | 260 ns |
+| A -> Z_N | negative_unate | 98.7 ns | 99.9 ns | 230 ns | 244 ns |
+| B -> Z_N | negative_unate | 104 ns | 114 ns | 239 ns | 251 ns |
+| C -> Z_N | negative_unate | 110 ns | 132 ns | 260 ns | 261 ns |
 
 Leakage (static power): 31.8 nW
 

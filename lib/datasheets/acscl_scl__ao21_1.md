@@ -66,12 +66,12 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 392 ns | 389 ns | 1.05 us | 1.07 us |
-| A2 -> Z | positive_unate | 453 ns | 408 ns | 1.1 us | 1.18 us |
-| B1 -> Z | positive_unate | 443 ns | 505 ns | 1.25 us | 1.16 us |
-| A1 -> Z_N | negative_unate | 389 ns | 392 ns | 1.07 us | 1.05 us |
-| A2 -> Z_N | negative_unate | 408 ns | 453 ns | 1.18 us | 1.1 us |
-| B1 -> Z_N | negative_unate | 505 ns | 443 ns | 1.16 us | 1.25 us |
+| A1 -> Z | positive_unate | 391 ns | 388 ns | 1.05 us | 1.07 us |
+| A2 -> Z | positive_unate | 453 ns | 407 ns | 1.1 us | 1.18 us |
+| B1 -> Z | positive_unate | 442 ns | 505 ns | 1.25 us | 1.16 us |
+| A1 -> Z_N | negative_unate | 388 ns | 391 ns | 1.07 us | 1.05 us |
+| A2 -> Z_N | negative_unate | 407 ns | 453 ns | 1.18 us | 1.1 us |
+| B1 -> Z_N | negative_unate | 505 ns | 442 ns | 1.16 us | 1.25 us |
 
 Leakage (static power): 6.42 nW
 
@@ -84,10 +84,10 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
 | A1 -> Z | positive_unate | 442 ns | 436 ns | 1.71 us | 1.79 us |
-| A2 -> Z | positive_unate | 484 ns | 447 ns | 1.62 us | 1.97 us |
+| A2 -> Z | positive_unate | 484 ns | 447 ns | 1.61 us | 1.97 us |
 | B1 -> Z | positive_unate | 466 ns | 549 ns | 2.01 us | 1.68 us |
 | A1 -> Z_N | negative_unate | 436 ns | 442 ns | 1.79 us | 1.71 us |
-| A2 -> Z_N | negative_unate | 447 ns | 484 ns | 1.97 us | 1.62 us |
+| A2 -> Z_N | negative_unate | 447 ns | 484 ns | 1.97 us | 1.61 us |
 | B1 -> Z_N | negative_unate | 549 ns | 466 ns | 1.68 us | 2.01 us |
 
 Leakage (static power): 6.44 nW
@@ -100,12 +100,12 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 110 ns | 110 ns | 253 ns | 254 ns |
-| A2 -> Z | positive_unate | 126 ns | 114 ns | 265 ns | 260 ns |
-| B1 -> Z | positive_unate | 120 ns | 137 ns | 267 ns | 274 ns |
-| A1 -> Z_N | negative_unate | 110 ns | 110 ns | 254 ns | 253 ns |
-| A2 -> Z_N | negative_unate | 114 ns | 126 ns | 260 ns | 265 ns |
-| B1 -> Z_N | negative_unate | 137 ns | 120 ns | 274 ns | 267 ns |
+| A1 -> Z | positive_unate | 110 ns | 110 ns | 254 ns | 255 ns |
+| A2 -> Z | positive_unate | 126 ns | 114 ns | 266 ns | 260 ns |
+| B1 -> Z | positive_unate | 120 ns | 137 ns | 268 ns | 274 ns |
+| A1 -> Z_N | negative_unate | 110 ns | 110 ns | 255 ns | 254 ns |
+| A2 -> Z_N | negative_unate | 114 ns | 126 ns | 260 ns | 266 ns |
+| B1 -> Z_N | negative_unate | 137 ns | 120 ns | 274 ns | 268 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -117,12 +117,12 @@ At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 95.6 ns | 95.3 ns | 226 ns | 227 ns |
-| A2 -> Z | positive_unate | 108 ns | 99.6 ns | 235 ns | 239 ns |
-| B1 -> Z | positive_unate | 106 ns | 123 ns | 251 ns | 247 ns |
-| A1 -> Z_N | negative_unate | 95.3 ns | 95.6 ns | 227 ns | 226 ns |
-| A2 -> Z_N | negative_unate | 99.6 ns | 108 ns | 239 ns | 235 ns |
-| B1 -> Z_N | negative_unate | 123 ns | 106 ns | 247 ns | 251 ns |
+| A1 -> Z | positive_unate | 95.5 ns | 95.2 ns | 226 ns | 227 ns |
+| A2 -> Z | positive_unate | 108 ns | 99.4 ns | 235 ns | 239 ns |
+| B1 -> Z | positive_unate | 105 ns | 123 ns | 251 ns | 247 ns |
+| A1 -> Z_N | negative_unate | 95.2 ns | 95.5 ns | 227 ns | 226 ns |
+| A2 -> Z_N | negative_unate | 99.4 ns | 108 ns | 239 ns | 235 ns |
+| B1 -> Z_N | negative_unate | 123 ns | 105 ns | 247 ns | 251 ns |
 
 Leakage (static power): 31.8 nW
 

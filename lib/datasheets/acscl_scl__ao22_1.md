@@ -70,14 +70,14 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 402 ns | 399 ns | 1.09 us | 1.09 us |
-| A2 -> Z | positive_unate | 471 ns | 417 ns | 1.14 us | 1.24 us |
-| B1 -> Z | positive_unate | 437 ns | 515 ns | 1.27 us | 1.19 us |
-| B2 -> Z | positive_unate | 520 ns | 548 ns | 1.27 us | 1.26 us |
-| A1 -> Z_N | negative_unate | 399 ns | 402 ns | 1.09 us | 1.09 us |
-| A2 -> Z_N | negative_unate | 417 ns | 471 ns | 1.24 us | 1.14 us |
-| B1 -> Z_N | negative_unate | 515 ns | 437 ns | 1.19 us | 1.27 us |
-| B2 -> Z_N | negative_unate | 548 ns | 520 ns | 1.26 us | 1.27 us |
+| A1 -> Z | positive_unate | 404 ns | 401 ns | 1.05 us | 1.07 us |
+| A2 -> Z | positive_unate | 470 ns | 417 ns | 1.14 us | 1.23 us |
+| B1 -> Z | positive_unate | 438 ns | 512 ns | 1.26 us | 1.19 us |
+| B2 -> Z | positive_unate | 520 ns | 546 ns | 1.26 us | 1.26 us |
+| A1 -> Z_N | negative_unate | 401 ns | 404 ns | 1.07 us | 1.05 us |
+| A2 -> Z_N | negative_unate | 417 ns | 470 ns | 1.23 us | 1.14 us |
+| B1 -> Z_N | negative_unate | 512 ns | 438 ns | 1.19 us | 1.26 us |
+| B2 -> Z_N | negative_unate | 546 ns | 520 ns | 1.26 us | 1.26 us |
 
 Leakage (static power): 6.37 nW
 
@@ -89,14 +89,14 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 471 ns | 465 ns | 1.69 us | 1.82 us |
-| A2 -> Z | positive_unate | 518 ns | 474 ns | 1.63 us | 2.18 us |
-| B1 -> Z | positive_unate | 481 ns | 560 ns | 2.12 us | 1.73 us |
-| B2 -> Z | positive_unate | 547 ns | 588 ns | 2.02 us | 1.9 us |
-| A1 -> Z_N | negative_unate | 465 ns | 471 ns | 1.82 us | 1.69 us |
-| A2 -> Z_N | negative_unate | 474 ns | 518 ns | 2.18 us | 1.63 us |
-| B1 -> Z_N | negative_unate | 560 ns | 481 ns | 1.73 us | 2.12 us |
-| B2 -> Z_N | negative_unate | 588 ns | 547 ns | 1.9 us | 2.02 us |
+| A1 -> Z | positive_unate | 471 ns | 464 ns | 1.71 us | 1.88 us |
+| A2 -> Z | positive_unate | 519 ns | 474 ns | 1.64 us | 2.2 us |
+| B1 -> Z | positive_unate | 480 ns | 560 ns | 2.13 us | 1.73 us |
+| B2 -> Z | positive_unate | 546 ns | 587 ns | 2.02 us | 1.9 us |
+| A1 -> Z_N | negative_unate | 464 ns | 471 ns | 1.88 us | 1.71 us |
+| A2 -> Z_N | negative_unate | 474 ns | 519 ns | 2.2 us | 1.64 us |
+| B1 -> Z_N | negative_unate | 560 ns | 480 ns | 1.73 us | 2.13 us |
+| B2 -> Z_N | negative_unate | 587 ns | 546 ns | 1.9 us | 2.02 us |
 
 Leakage (static power): 6.39 nW
 
@@ -108,14 +108,14 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 114 ns | 114 ns | 259 ns | 259 ns |
-| A2 -> Z | positive_unate | 131 ns | 119 ns | 273 ns | 264 ns |
-| B1 -> Z | positive_unate | 124 ns | 145 ns | 271 ns | 284 ns |
-| B2 -> Z | positive_unate | 141 ns | 149 ns | 274 ns | 282 ns |
-| A1 -> Z_N | negative_unate | 114 ns | 114 ns | 259 ns | 259 ns |
-| A2 -> Z_N | negative_unate | 119 ns | 131 ns | 264 ns | 273 ns |
-| B1 -> Z_N | negative_unate | 145 ns | 124 ns | 284 ns | 271 ns |
-| B2 -> Z_N | negative_unate | 149 ns | 141 ns | 282 ns | 274 ns |
+| A1 -> Z | positive_unate | 113 ns | 113 ns | 258 ns | 260 ns |
+| A2 -> Z | positive_unate | 130 ns | 117 ns | 274 ns | 266 ns |
+| B1 -> Z | positive_unate | 123 ns | 142 ns | 274 ns | 285 ns |
+| B2 -> Z | positive_unate | 139 ns | 147 ns | 276 ns | 283 ns |
+| A1 -> Z_N | negative_unate | 113 ns | 113 ns | 260 ns | 258 ns |
+| A2 -> Z_N | negative_unate | 117 ns | 130 ns | 266 ns | 274 ns |
+| B1 -> Z_N | negative_unate | 142 ns | 123 ns | 285 ns | 274 ns |
+| B2 -> Z_N | negative_unate | 147 ns | 139 ns | 283 ns | 276 ns |
 
 Leakage (static power): 30.4 nW
 
@@ -127,14 +127,14 @@ At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 98.3 ns | 98.1 ns | 231 ns | 232 ns |
-| A2 -> Z | positive_unate | 112 ns | 102 ns | 243 ns | 251 ns |
-| B1 -> Z | positive_unate | 108 ns | 127 ns | 257 ns | 257 ns |
-| B2 -> Z | positive_unate | 123 ns | 133 ns | 256 ns | 257 ns |
-| A1 -> Z_N | negative_unate | 98.1 ns | 98.3 ns | 232 ns | 231 ns |
-| A2 -> Z_N | negative_unate | 102 ns | 112 ns | 251 ns | 243 ns |
-| B1 -> Z_N | negative_unate | 127 ns | 108 ns | 257 ns | 257 ns |
-| B2 -> Z_N | negative_unate | 133 ns | 123 ns | 257 ns | 256 ns |
+| A1 -> Z | positive_unate | 98.7 ns | 98.5 ns | 228 ns | 229 ns |
+| A2 -> Z | positive_unate | 112 ns | 102 ns | 242 ns | 250 ns |
+| B1 -> Z | positive_unate | 108 ns | 126 ns | 257 ns | 257 ns |
+| B2 -> Z | positive_unate | 122 ns | 132 ns | 256 ns | 257 ns |
+| A1 -> Z_N | negative_unate | 98.5 ns | 98.7 ns | 229 ns | 228 ns |
+| A2 -> Z_N | negative_unate | 102 ns | 112 ns | 250 ns | 242 ns |
+| B1 -> Z_N | negative_unate | 126 ns | 108 ns | 257 ns | 257 ns |
+| B2 -> Z_N | negative_unate | 132 ns | 122 ns | 257 ns | 256 ns |
 
 Leakage (static power): 31.1 nW
 

@@ -62,35 +62,35 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.77 fF, A_N 2.41 fF, B 5.99 fF, B_N 5.26 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.76 fF, A_N 2.41 fF, B 5.98 fF, B_N 5.25 fF, C 2.64 fF, C_N 2.68 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 618 ns | 602 ns | 1.33 us | 1.32 us |
-| B -> Z | positive_unate | 497 ns | 474 ns | 1.21 us | 1.22 us |
-| C -> Z | positive_unate | 412 ns | 412 ns | 1.16 us | 1.17 us |
-| A -> Z_N | negative_unate | 602 ns | 618 ns | 1.32 us | 1.33 us |
-| B -> Z_N | negative_unate | 474 ns | 497 ns | 1.22 us | 1.21 us |
-| C -> Z_N | negative_unate | 412 ns | 412 ns | 1.17 us | 1.16 us |
+| A -> Z | positive_unate | 620 ns | 601 ns | 1.32 us | 1.32 us |
+| B -> Z | positive_unate | 499 ns | 475 ns | 1.2 us | 1.21 us |
+| C -> Z | positive_unate | 413 ns | 413 ns | 1.15 us | 1.15 us |
+| A -> Z_N | negative_unate | 601 ns | 620 ns | 1.32 us | 1.32 us |
+| B -> Z_N | negative_unate | 475 ns | 499 ns | 1.21 us | 1.2 us |
+| C -> Z_N | negative_unate | 413 ns | 413 ns | 1.15 us | 1.15 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.78 fF, A_N 2.44 fF, B 6.1 fF, B_N 5.4 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.78 fF, A_N 2.44 fF, B 6.1 fF, B_N 5.39 fF, C 2.64 fF, C_N 2.68 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 654 ns | 654 ns | 1.98 us | 1.98 us |
-| B -> Z | positive_unate | 544 ns | 531 ns | 1.76 us | 1.82 us |
-| C -> Z | positive_unate | 486 ns | 483 ns | 1.95 us | 2.11 us |
-| A -> Z_N | negative_unate | 654 ns | 654 ns | 1.98 us | 1.98 us |
-| B -> Z_N | negative_unate | 531 ns | 544 ns | 1.82 us | 1.76 us |
-| C -> Z_N | negative_unate | 483 ns | 486 ns | 2.11 us | 1.95 us |
+| A -> Z | positive_unate | 650 ns | 649 ns | 1.98 us | 1.99 us |
+| B -> Z | positive_unate | 541 ns | 527 ns | 1.77 us | 1.83 us |
+| C -> Z | positive_unate | 485 ns | 483 ns | 2.02 us | 2.04 us |
+| A -> Z_N | negative_unate | 649 ns | 650 ns | 1.99 us | 1.98 us |
+| B -> Z_N | negative_unate | 527 ns | 541 ns | 1.83 us | 1.77 us |
+| C -> Z_N | negative_unate | 483 ns | 485 ns | 2.04 us | 2.02 us |
 
 Leakage (static power): 6.41 nW
 
@@ -102,29 +102,29 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 163 ns | 158 ns | 302 ns | 297 ns |
-| B -> Z | positive_unate | 138 ns | 130 ns | 290 ns | 284 ns |
-| C -> Z | positive_unate | 113 ns | 113 ns | 269 ns | 270 ns |
-| A -> Z_N | negative_unate | 158 ns | 163 ns | 297 ns | 302 ns |
-| B -> Z_N | negative_unate | 130 ns | 138 ns | 284 ns | 290 ns |
-| C -> Z_N | negative_unate | 113 ns | 113 ns | 270 ns | 269 ns |
+| A -> Z | positive_unate | 163 ns | 158 ns | 301 ns | 296 ns |
+| B -> Z | positive_unate | 139 ns | 130 ns | 289 ns | 282 ns |
+| C -> Z | positive_unate | 114 ns | 114 ns | 267 ns | 268 ns |
+| A -> Z_N | negative_unate | 158 ns | 163 ns | 296 ns | 301 ns |
+| B -> Z_N | negative_unate | 130 ns | 139 ns | 282 ns | 289 ns |
+| C -> Z_N | negative_unate | 114 ns | 114 ns | 268 ns | 267 ns |
 
 Leakage (static power): 30.5 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 3.09 fF, A_N 2.74 fF, B 6.33 fF, B_N 5.61 fF, C 2.81 fF, C_N 2.85 fF
+Input capacitance: A 3.09 fF, A_N 2.74 fF, B 6.32 fF, B_N 5.61 fF, C 2.81 fF, C_N 2.85 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 143 ns | 143 ns | 272 ns | 271 ns |
-| B -> Z | positive_unate | 117 ns | 113 ns | 255 ns | 254 ns |
-| C -> Z | positive_unate | 98.2 ns | 98.3 ns | 243 ns | 244 ns |
-| A -> Z_N | negative_unate | 143 ns | 143 ns | 271 ns | 272 ns |
-| B -> Z_N | negative_unate | 113 ns | 117 ns | 254 ns | 255 ns |
-| C -> Z_N | negative_unate | 98.3 ns | 98.2 ns | 244 ns | 243 ns |
+| A -> Z | positive_unate | 143 ns | 143 ns | 272 ns | 270 ns |
+| B -> Z | positive_unate | 118 ns | 114 ns | 254 ns | 253 ns |
+| C -> Z | positive_unate | 99 ns | 99 ns | 242 ns | 242 ns |
+| A -> Z_N | negative_unate | 143 ns | 143 ns | 270 ns | 272 ns |
+| B -> Z_N | negative_unate | 114 ns | 118 ns | 253 ns | 254 ns |
+| C -> Z_N | negative_unate | 99 ns | 99 ns | 242 ns | 242 ns |
 
 Leakage (static power): 31.3 nW
 

@@ -60,18 +60,18 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A0 2.51 fF, A0_N 2.41 fF, A1 2.34 fF, A1_N 2.4 fF, S 2.38 fF, S_N 2.37 fF
+Input capacitance: A0 2.51 fF, A0_N 2.41 fF, A1 2.34 fF, A1_N 2.4 fF, S 2.38 fF, S_N 2.36 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 395 ns | 398 ns | 1.16 us | 1.13 us |
-| A1 -> Z | positive_unate | 394 ns | 398 ns | 1.16 us | 1.13 us |
-| S -> Z | non_unate | 492 ns | 496 ns | 1.24 us | 1.21 us |
-| A0 -> Z_N | negative_unate | 398 ns | 395 ns | 1.13 us | 1.16 us |
-| A1 -> Z_N | negative_unate | 398 ns | 394 ns | 1.13 us | 1.16 us |
-| S -> Z_N | non_unate | 496 ns | 492 ns | 1.21 us | 1.24 us |
+| A0 -> Z | positive_unate | 398 ns | 400 ns | 1.15 us | 1.13 us |
+| A1 -> Z | positive_unate | 396 ns | 401 ns | 1.16 us | 1.13 us |
+| S -> Z | non_unate | 495 ns | 499 ns | 1.23 us | 1.2 us |
+| A0 -> Z_N | negative_unate | 400 ns | 398 ns | 1.13 us | 1.15 us |
+| A1 -> Z_N | negative_unate | 401 ns | 396 ns | 1.13 us | 1.16 us |
+| S -> Z_N | non_unate | 499 ns | 495 ns | 1.2 us | 1.23 us |
 
 Leakage (static power): 6.42 nW
 
@@ -83,12 +83,12 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 447 ns | 453 ns | 1.96 us | 1.88 us |
-| A1 -> Z | positive_unate | 445 ns | 454 ns | 1.96 us | 1.88 us |
-| S -> Z | non_unate | 522 ns | 531 ns | 1.91 us | 1.83 us |
-| A0 -> Z_N | negative_unate | 453 ns | 447 ns | 1.88 us | 1.96 us |
-| A1 -> Z_N | negative_unate | 454 ns | 445 ns | 1.88 us | 1.96 us |
-| S -> Z_N | non_unate | 531 ns | 522 ns | 1.83 us | 1.91 us |
+| A0 -> Z | positive_unate | 445 ns | 451 ns | 1.96 us | 1.88 us |
+| A1 -> Z | positive_unate | 443 ns | 452 ns | 1.97 us | 1.89 us |
+| S -> Z | non_unate | 519 ns | 528 ns | 1.91 us | 1.84 us |
+| A0 -> Z_N | negative_unate | 451 ns | 445 ns | 1.88 us | 1.96 us |
+| A1 -> Z_N | negative_unate | 452 ns | 443 ns | 1.89 us | 1.97 us |
+| S -> Z_N | non_unate | 528 ns | 519 ns | 1.84 us | 1.91 us |
 
 Leakage (static power): 6.44 nW
 
@@ -100,12 +100,12 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 110 ns | 110 ns | 261 ns | 259 ns |
-| A1 -> Z | positive_unate | 109 ns | 110 ns | 261 ns | 259 ns |
-| S -> Z | non_unate | 132 ns | 132 ns | 273 ns | 272 ns |
-| A0 -> Z_N | negative_unate | 110 ns | 110 ns | 259 ns | 261 ns |
-| A1 -> Z_N | negative_unate | 110 ns | 109 ns | 259 ns | 261 ns |
-| S -> Z_N | non_unate | 132 ns | 132 ns | 272 ns | 273 ns |
+| A0 -> Z | positive_unate | 111 ns | 110 ns | 260 ns | 258 ns |
+| A1 -> Z | positive_unate | 110 ns | 110 ns | 259 ns | 258 ns |
+| S -> Z | non_unate | 133 ns | 133 ns | 272 ns | 271 ns |
+| A0 -> Z_N | negative_unate | 110 ns | 111 ns | 258 ns | 260 ns |
+| A1 -> Z_N | negative_unate | 110 ns | 110 ns | 258 ns | 259 ns |
+| S -> Z_N | non_unate | 133 ns | 133 ns | 271 ns | 272 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -117,12 +117,12 @@ At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 95.4 ns | 95.6 ns | 238 ns | 236 ns |
-| A1 -> Z | positive_unate | 95.2 ns | 95.7 ns | 238 ns | 236 ns |
-| S -> Z | non_unate | 116 ns | 116 ns | 248 ns | 246 ns |
-| A0 -> Z_N | negative_unate | 95.6 ns | 95.4 ns | 236 ns | 238 ns |
-| A1 -> Z_N | negative_unate | 95.7 ns | 95.2 ns | 236 ns | 238 ns |
-| S -> Z_N | non_unate | 116 ns | 116 ns | 246 ns | 248 ns |
+| A0 -> Z | positive_unate | 96.3 ns | 96.4 ns | 237 ns | 235 ns |
+| A1 -> Z | positive_unate | 96 ns | 96.6 ns | 237 ns | 235 ns |
+| S -> Z | non_unate | 116 ns | 117 ns | 247 ns | 245 ns |
+| A0 -> Z_N | negative_unate | 96.4 ns | 96.3 ns | 235 ns | 237 ns |
+| A1 -> Z_N | negative_unate | 96.6 ns | 96 ns | 235 ns | 237 ns |
+| S -> Z_N | non_unate | 117 ns | 116 ns | 245 ns | 247 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -60,18 +60,18 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.4 fF, A1_N 2.4 fF, A2 2.36 fF, A2_N 2.47 fF, B1 2.64 fF, B1_N 2.69 fF
+Input capacitance: A1 2.4 fF, A1_N 2.4 fF, A2 2.36 fF, A2_N 2.46 fF, B1 2.64 fF, B1_N 2.69 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 384 ns | 388 ns | 1.11 us | 1.08 us |
-| A2 -> Z | positive_unate | 401 ns | 445 ns | 1.2 us | 1.12 us |
-| B1 -> Z | positive_unate | 526 ns | 437 ns | 1.18 us | 1.27 us |
-| A1 -> Z_N | negative_unate | 388 ns | 384 ns | 1.08 us | 1.11 us |
-| A2 -> Z_N | negative_unate | 445 ns | 401 ns | 1.12 us | 1.2 us |
-| B1 -> Z_N | negative_unate | 437 ns | 526 ns | 1.27 us | 1.18 us |
+| A1 -> Z | positive_unate | 386 ns | 389 ns | 1.1 us | 1.07 us |
+| A2 -> Z | positive_unate | 404 ns | 447 ns | 1.19 us | 1.11 us |
+| B1 -> Z | positive_unate | 528 ns | 439 ns | 1.18 us | 1.26 us |
+| A1 -> Z_N | negative_unate | 389 ns | 386 ns | 1.07 us | 1.1 us |
+| A2 -> Z_N | negative_unate | 447 ns | 404 ns | 1.11 us | 1.19 us |
+| B1 -> Z_N | negative_unate | 439 ns | 528 ns | 1.26 us | 1.18 us |
 
 Leakage (static power): 6.49 nW
 
@@ -83,12 +83,12 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 436 ns | 443 ns | 1.78 us | 1.7 us |
-| A2 -> Z | positive_unate | 449 ns | 488 ns | 1.96 us | 1.61 us |
-| B1 -> Z | positive_unate | 561 ns | 468 ns | 1.68 us | 2.01 us |
-| A1 -> Z_N | negative_unate | 443 ns | 436 ns | 1.7 us | 1.78 us |
-| A2 -> Z_N | negative_unate | 488 ns | 449 ns | 1.61 us | 1.96 us |
-| B1 -> Z_N | negative_unate | 468 ns | 561 ns | 2.01 us | 1.68 us |
+| A1 -> Z | positive_unate | 433 ns | 440 ns | 1.79 us | 1.71 us |
+| A2 -> Z | positive_unate | 444 ns | 482 ns | 1.97 us | 1.62 us |
+| B1 -> Z | positive_unate | 556 ns | 463 ns | 1.69 us | 2.01 us |
+| A1 -> Z_N | negative_unate | 440 ns | 433 ns | 1.71 us | 1.79 us |
+| A2 -> Z_N | negative_unate | 482 ns | 444 ns | 1.62 us | 1.97 us |
+| B1 -> Z_N | negative_unate | 463 ns | 556 ns | 2.01 us | 1.69 us |
 
 Leakage (static power): 6.5 nW
 
@@ -100,12 +100,12 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 109 ns | 109 ns | 259 ns | 258 ns |
-| A2 -> Z | positive_unate | 112 ns | 124 ns | 264 ns | 267 ns |
-| B1 -> Z | positive_unate | 142 ns | 119 ns | 278 ns | 271 ns |
-| A1 -> Z_N | negative_unate | 109 ns | 109 ns | 258 ns | 259 ns |
-| A2 -> Z_N | negative_unate | 124 ns | 112 ns | 267 ns | 264 ns |
-| B1 -> Z_N | negative_unate | 119 ns | 142 ns | 271 ns | 278 ns |
+| A1 -> Z | positive_unate | 109 ns | 109 ns | 258 ns | 256 ns |
+| A2 -> Z | positive_unate | 113 ns | 124 ns | 262 ns | 267 ns |
+| B1 -> Z | positive_unate | 142 ns | 119 ns | 278 ns | 269 ns |
+| A1 -> Z_N | negative_unate | 109 ns | 109 ns | 256 ns | 258 ns |
+| A2 -> Z_N | negative_unate | 124 ns | 113 ns | 267 ns | 262 ns |
+| B1 -> Z_N | negative_unate | 119 ns | 142 ns | 269 ns | 278 ns |
 
 Leakage (static power): 32.4 nW
 
@@ -117,12 +117,12 @@ At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 93.8 ns | 94.1 ns | 232 ns | 230 ns |
-| A2 -> Z | positive_unate | 97.8 ns | 107 ns | 244 ns | 238 ns |
-| B1 -> Z | positive_unate | 125 ns | 104 ns | 250 ns | 255 ns |
-| A1 -> Z_N | negative_unate | 94.1 ns | 93.8 ns | 230 ns | 232 ns |
-| A2 -> Z_N | negative_unate | 107 ns | 97.8 ns | 238 ns | 244 ns |
-| B1 -> Z_N | negative_unate | 104 ns | 125 ns | 255 ns | 250 ns |
+| A1 -> Z | positive_unate | 94.7 ns | 95 ns | 230 ns | 229 ns |
+| A2 -> Z | positive_unate | 98.8 ns | 108 ns | 241 ns | 237 ns |
+| B1 -> Z | positive_unate | 125 ns | 105 ns | 249 ns | 252 ns |
+| A1 -> Z_N | negative_unate | 95 ns | 94.7 ns | 229 ns | 230 ns |
+| A2 -> Z_N | negative_unate | 108 ns | 98.8 ns | 237 ns | 241 ns |
+| B1 -> Z_N | negative_unate | 105 ns | 125 ns | 252 ns | 249 ns |
 
 Leakage (static power): 32.5 nW
 

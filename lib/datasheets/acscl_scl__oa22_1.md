@@ -64,20 +64,20 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.52 fF, B1_N 2.44 fF, B2 2.42 fF, B2_N 2.31 fF
+Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.51 fF, B1_N 2.44 fF, B2 2.42 fF, B2_N 2.31 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 401 ns | 404 ns | 1.09 us | 1.07 us |
-| A2 -> Z | positive_unate | 413 ns | 461 ns | 1.25 us | 1.14 us |
-| B1 -> Z | positive_unate | 526 ns | 434 ns | 1.2 us | 1.27 us |
-| B2 -> Z | positive_unate | 560 ns | 516 ns | 1.26 us | 1.27 us |
-| A1 -> Z_N | negative_unate | 404 ns | 401 ns | 1.07 us | 1.09 us |
-| A2 -> Z_N | negative_unate | 461 ns | 413 ns | 1.14 us | 1.25 us |
-| B1 -> Z_N | negative_unate | 434 ns | 526 ns | 1.27 us | 1.2 us |
-| B2 -> Z_N | negative_unate | 516 ns | 560 ns | 1.27 us | 1.26 us |
+| A1 -> Z | positive_unate | 402 ns | 405 ns | 1.09 us | 1.06 us |
+| A2 -> Z | positive_unate | 416 ns | 463 ns | 1.24 us | 1.14 us |
+| B1 -> Z | positive_unate | 529 ns | 437 ns | 1.2 us | 1.26 us |
+| B2 -> Z | positive_unate | 562 ns | 518 ns | 1.26 us | 1.27 us |
+| A1 -> Z_N | negative_unate | 405 ns | 402 ns | 1.06 us | 1.09 us |
+| A2 -> Z_N | negative_unate | 463 ns | 416 ns | 1.14 us | 1.24 us |
+| B1 -> Z_N | negative_unate | 437 ns | 529 ns | 1.26 us | 1.2 us |
+| B2 -> Z_N | negative_unate | 518 ns | 562 ns | 1.27 us | 1.26 us |
 
 Leakage (static power): 6.39 nW
 
@@ -89,14 +89,14 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 463 ns | 469 ns | 1.83 us | 1.72 us |
-| A2 -> Z | positive_unate | 474 ns | 521 ns | 2.18 us | 1.64 us |
-| B1 -> Z | positive_unate | 565 ns | 481 ns | 1.73 us | 2.12 us |
-| B2 -> Z | positive_unate | 592 ns | 548 ns | 1.9 us | 2.02 us |
-| A1 -> Z_N | negative_unate | 469 ns | 463 ns | 1.72 us | 1.83 us |
-| A2 -> Z_N | negative_unate | 521 ns | 474 ns | 1.64 us | 2.18 us |
-| B1 -> Z_N | negative_unate | 481 ns | 565 ns | 2.12 us | 1.73 us |
-| B2 -> Z_N | negative_unate | 548 ns | 592 ns | 2.02 us | 1.9 us |
+| A1 -> Z | positive_unate | 464 ns | 471 ns | 1.93 us | 1.71 us |
+| A2 -> Z | positive_unate | 471 ns | 519 ns | 2.13 us | 1.63 us |
+| B1 -> Z | positive_unate | 563 ns | 479 ns | 1.73 us | 2.13 us |
+| B2 -> Z | positive_unate | 590 ns | 546 ns | 1.9 us | 2.02 us |
+| A1 -> Z_N | negative_unate | 471 ns | 464 ns | 1.71 us | 1.93 us |
+| A2 -> Z_N | negative_unate | 519 ns | 471 ns | 1.63 us | 2.13 us |
+| B1 -> Z_N | negative_unate | 479 ns | 563 ns | 2.13 us | 1.73 us |
+| B2 -> Z_N | negative_unate | 546 ns | 590 ns | 2.02 us | 1.9 us |
 
 Leakage (static power): 6.42 nW
 
@@ -108,33 +108,33 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 112 ns | 112 ns | 263 ns | 262 ns |
-| A2 -> Z | positive_unate | 116 ns | 127 ns | 268 ns | 276 ns |
-| B1 -> Z | positive_unate | 146 ns | 122 ns | 289 ns | 276 ns |
-| B2 -> Z | positive_unate | 150 ns | 138 ns | 286 ns | 278 ns |
-| A1 -> Z_N | negative_unate | 112 ns | 112 ns | 262 ns | 263 ns |
-| A2 -> Z_N | negative_unate | 127 ns | 116 ns | 276 ns | 268 ns |
-| B1 -> Z_N | negative_unate | 122 ns | 146 ns | 276 ns | 289 ns |
-| B2 -> Z_N | negative_unate | 138 ns | 150 ns | 278 ns | 286 ns |
+| A1 -> Z | positive_unate | 112 ns | 113 ns | 262 ns | 261 ns |
+| A2 -> Z | positive_unate | 117 ns | 128 ns | 267 ns | 274 ns |
+| B1 -> Z | positive_unate | 146 ns | 122 ns | 288 ns | 274 ns |
+| B2 -> Z | positive_unate | 150 ns | 138 ns | 285 ns | 277 ns |
+| A1 -> Z_N | negative_unate | 113 ns | 112 ns | 261 ns | 262 ns |
+| A2 -> Z_N | negative_unate | 128 ns | 117 ns | 274 ns | 267 ns |
+| B1 -> Z_N | negative_unate | 122 ns | 146 ns | 274 ns | 288 ns |
+| B2 -> Z_N | negative_unate | 138 ns | 150 ns | 277 ns | 285 ns |
 
 Leakage (static power): 30.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.59 fF, A1_N 2.58 fF, A2 2.65 fF, A2_N 2.78 fF, B1 2.91 fF, B1_N 2.64 fF, B2 2.8 fF, B2_N 2.65 fF
+Input capacitance: A1 2.59 fF, A1_N 2.58 fF, A2 2.65 fF, A2_N 2.78 fF, B1 2.91 fF, B1_N 2.64 fF, B2 2.8 fF, B2_N 2.64 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 97.7 ns | 98 ns | 234 ns | 232 ns |
-| A2 -> Z | positive_unate | 101 ns | 112 ns | 247 ns | 243 ns |
-| B1 -> Z | positive_unate | 127 ns | 107 ns | 259 ns | 259 ns |
-| B2 -> Z | positive_unate | 132 ns | 122 ns | 259 ns | 258 ns |
-| A1 -> Z_N | negative_unate | 98 ns | 97.7 ns | 232 ns | 234 ns |
-| A2 -> Z_N | negative_unate | 112 ns | 101 ns | 243 ns | 247 ns |
-| B1 -> Z_N | negative_unate | 107 ns | 127 ns | 259 ns | 259 ns |
-| B2 -> Z_N | negative_unate | 122 ns | 132 ns | 258 ns | 259 ns |
+| A1 -> Z | positive_unate | 98.4 ns | 98.6 ns | 232 ns | 231 ns |
+| A2 -> Z | positive_unate | 102 ns | 112 ns | 245 ns | 243 ns |
+| B1 -> Z | positive_unate | 127 ns | 108 ns | 258 ns | 257 ns |
+| B2 -> Z | positive_unate | 133 ns | 122 ns | 258 ns | 256 ns |
+| A1 -> Z_N | negative_unate | 98.6 ns | 98.4 ns | 231 ns | 232 ns |
+| A2 -> Z_N | negative_unate | 112 ns | 102 ns | 243 ns | 245 ns |
+| B1 -> Z_N | negative_unate | 108 ns | 127 ns | 257 ns | 258 ns |
+| B2 -> Z_N | negative_unate | 122 ns | 133 ns | 256 ns | 258 ns |
 
 Leakage (static power): 31.4 nW
 

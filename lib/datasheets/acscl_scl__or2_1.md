@@ -62,10 +62,10 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 385 ns | 381 ns | 1.06 us | 1.11 us |
-| B -> Z | positive_unate | 412 ns | 441 ns | 1.15 us | 1.13 us |
-| A -> Z_N | negative_unate | 381 ns | 385 ns | 1.11 us | 1.06 us |
-| B -> Z_N | negative_unate | 441 ns | 412 ns | 1.13 us | 1.15 us |
+| A -> Z | positive_unate | 387 ns | 384 ns | 1.06 us | 1.11 us |
+| B -> Z | positive_unate | 414 ns | 444 ns | 1.15 us | 1.12 us |
+| A -> Z_N | negative_unate | 384 ns | 387 ns | 1.11 us | 1.06 us |
+| B -> Z_N | negative_unate | 444 ns | 414 ns | 1.12 us | 1.15 us |
 
 Leakage (static power): 6.42 nW
 
@@ -77,10 +77,10 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 418 ns | 425 ns | 1.59 us | 1.8 us |
-| B -> Z | positive_unate | 439 ns | 472 ns | 1.78 us | 1.69 us |
-| A -> Z_N | negative_unate | 425 ns | 418 ns | 1.8 us | 1.59 us |
-| B -> Z_N | negative_unate | 472 ns | 439 ns | 1.69 us | 1.78 us |
+| A -> Z | positive_unate | 417 ns | 423 ns | 1.59 us | 1.8 us |
+| B -> Z | positive_unate | 438 ns | 471 ns | 1.78 us | 1.69 us |
+| A -> Z_N | negative_unate | 423 ns | 417 ns | 1.8 us | 1.59 us |
+| B -> Z_N | negative_unate | 471 ns | 438 ns | 1.69 us | 1.78 us |
 
 Leakage (static power): 6.44 nW
 
@@ -92,10 +92,10 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 107 ns | 106 ns | 250 ns | 253 ns |
-| B -> Z | positive_unate | 111 ns | 120 ns | 254 ns | 259 ns |
-| A -> Z_N | negative_unate | 106 ns | 107 ns | 253 ns | 250 ns |
-| B -> Z_N | negative_unate | 120 ns | 111 ns | 259 ns | 254 ns |
+| A -> Z | positive_unate | 107 ns | 107 ns | 249 ns | 252 ns |
+| B -> Z | positive_unate | 111 ns | 121 ns | 253 ns | 259 ns |
+| A -> Z_N | negative_unate | 107 ns | 107 ns | 252 ns | 249 ns |
+| B -> Z_N | negative_unate | 121 ns | 111 ns | 259 ns | 253 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -107,10 +107,10 @@ At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 91.4 ns | 92.1 ns | 222 ns | 228 ns |
-| B -> Z | positive_unate | 96.8 ns | 105 ns | 233 ns | 232 ns |
-| A -> Z_N | negative_unate | 92.1 ns | 91.4 ns | 228 ns | 222 ns |
-| B -> Z_N | negative_unate | 105 ns | 96.8 ns | 232 ns | 233 ns |
+| A -> Z | positive_unate | 92 ns | 92.8 ns | 221 ns | 227 ns |
+| B -> Z | positive_unate | 97.5 ns | 106 ns | 232 ns | 231 ns |
+| A -> Z_N | negative_unate | 92.8 ns | 92 ns | 227 ns | 221 ns |
+| B -> Z_N | negative_unate | 106 ns | 97.5 ns | 231 ns | 232 ns |
 
 Leakage (static power): 31.8 nW
 

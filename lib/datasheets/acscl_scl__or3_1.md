@@ -66,29 +66,29 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 418 ns | 407 ns | 1.11 us | 1.26 us |
-| B -> Z | positive_unate | 441 ns | 468 ns | 1.19 us | 1.28 us |
-| C -> Z | positive_unate | 475 ns | 530 ns | 1.29 us | 1.31 us |
-| A -> Z_N | negative_unate | 407 ns | 418 ns | 1.26 us | 1.11 us |
-| B -> Z_N | negative_unate | 468 ns | 441 ns | 1.28 us | 1.19 us |
-| C -> Z_N | negative_unate | 530 ns | 475 ns | 1.31 us | 1.29 us |
+| A -> Z | positive_unate | 418 ns | 407 ns | 1.1 us | 1.26 us |
+| B -> Z | positive_unate | 441 ns | 467 ns | 1.18 us | 1.29 us |
+| C -> Z | positive_unate | 475 ns | 529 ns | 1.28 us | 1.31 us |
+| A -> Z_N | negative_unate | 407 ns | 418 ns | 1.26 us | 1.1 us |
+| B -> Z_N | negative_unate | 467 ns | 441 ns | 1.29 us | 1.18 us |
+| C -> Z_N | negative_unate | 529 ns | 475 ns | 1.31 us | 1.28 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.55 fF, A_N 2.44 fF, B 2.51 fF, B_N 2.63 fF, C 2.41 fF, C_N 2.48 fF
+Input capacitance: A 2.55 fF, A_N 2.44 fF, B 2.51 fF, B_N 2.63 fF, C 2.41 fF, C_N 2.47 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 463 ns | 465 ns | 1.6 us | 2.15 us |
+| A -> Z | positive_unate | 463 ns | 465 ns | 1.61 us | 2.16 us |
 | B -> Z | positive_unate | 477 ns | 514 ns | 1.8 us | 2.05 us |
-| C -> Z | positive_unate | 508 ns | 567 ns | 2 us | 1.96 us |
-| A -> Z_N | negative_unate | 465 ns | 463 ns | 2.15 us | 1.6 us |
+| C -> Z | positive_unate | 507 ns | 566 ns | 2 us | 1.96 us |
+| A -> Z_N | negative_unate | 465 ns | 463 ns | 2.16 us | 1.61 us |
 | B -> Z_N | negative_unate | 514 ns | 477 ns | 2.05 us | 1.8 us |
-| C -> Z_N | negative_unate | 567 ns | 508 ns | 1.96 us | 2 us |
+| C -> Z_N | negative_unate | 566 ns | 507 ns | 1.96 us | 2 us |
 
 Leakage (static power): 6.39 nW
 
@@ -100,29 +100,29 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 118 ns | 118 ns | 266 ns | 274 ns |
-| B -> Z | positive_unate | 122 ns | 133 ns | 267 ns | 283 ns |
-| C -> Z | positive_unate | 127 ns | 145 ns | 275 ns | 289 ns |
-| A -> Z_N | negative_unate | 118 ns | 118 ns | 274 ns | 266 ns |
-| B -> Z_N | negative_unate | 133 ns | 122 ns | 283 ns | 267 ns |
-| C -> Z_N | negative_unate | 145 ns | 127 ns | 289 ns | 275 ns |
+| A -> Z | positive_unate | 116 ns | 116 ns | 267 ns | 277 ns |
+| B -> Z | positive_unate | 121 ns | 131 ns | 269 ns | 285 ns |
+| C -> Z | positive_unate | 126 ns | 143 ns | 277 ns | 291 ns |
+| A -> Z_N | negative_unate | 116 ns | 116 ns | 277 ns | 267 ns |
+| B -> Z_N | negative_unate | 131 ns | 121 ns | 285 ns | 269 ns |
+| C -> Z_N | negative_unate | 143 ns | 126 ns | 291 ns | 277 ns |
 
 Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.74 fF, A_N 2.63 fF, B 2.7 fF, B_N 2.94 fF, C 2.59 fF, C_N 2.84 fF
+Input capacitance: A 2.74 fF, A_N 2.63 fF, B 2.7 fF, B_N 2.94 fF, C 2.59 fF, C_N 2.83 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 100 ns | 101 ns | 237 ns | 253 ns |
-| B -> Z | positive_unate | 105 ns | 115 ns | 245 ns | 258 ns |
-| C -> Z | positive_unate | 112 ns | 129 ns | 260 ns | 264 ns |
-| A -> Z_N | negative_unate | 101 ns | 100 ns | 253 ns | 237 ns |
-| B -> Z_N | negative_unate | 115 ns | 105 ns | 258 ns | 245 ns |
-| C -> Z_N | negative_unate | 129 ns | 112 ns | 264 ns | 260 ns |
+| A -> Z | positive_unate | 100 ns | 101 ns | 236 ns | 252 ns |
+| B -> Z | positive_unate | 105 ns | 115 ns | 244 ns | 258 ns |
+| C -> Z | positive_unate | 111 ns | 129 ns | 260 ns | 264 ns |
+| A -> Z_N | negative_unate | 101 ns | 100 ns | 252 ns | 236 ns |
+| B -> Z_N | negative_unate | 115 ns | 105 ns | 258 ns | 244 ns |
+| C -> Z_N | negative_unate | 129 ns | 111 ns | 264 ns | 260 ns |
 
 Leakage (static power): 31.1 nW
 

@@ -1,5 +1,5 @@
 // acscl_scl__maj3_1: functional model from acscl/cells/models/acscl_scl__maj3_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential maj3: Z = (A & B) | (A & C) | (B & C), Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__maj3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (620.000, 600.508);
-    (B +=> Z) = (499.035, 474.885);
-    (C +=> Z) = (413.292, 412.924);
-    (A -=> Z_N) = (600.508, 620.000);
-    (B -=> Z_N) = (474.885, 499.035);
-    (C -=> Z_N) = (412.924, 413.292);
+    (A +=> Z) = (605.567, 587.745);
+    (B +=> Z) = (485.276, 463.783);
+    (C +=> Z) = (397.613, 397.028);
+    (A -=> Z_N) = (587.745, 605.567);
+    (B -=> Z_N) = (463.783, 485.276);
+    (C -=> Z_N) = (397.028, 397.613);
   endspecify
 endmodule
 `endcelldefine

@@ -70,14 +70,14 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 404 ns | 401 ns | 1.05 us | 1.07 us |
-| A2 -> Z | positive_unate | 470 ns | 417 ns | 1.14 us | 1.23 us |
-| B1 -> Z | positive_unate | 438 ns | 512 ns | 1.26 us | 1.19 us |
-| B2 -> Z | positive_unate | 520 ns | 546 ns | 1.26 us | 1.26 us |
-| A1 -> Z_N | negative_unate | 401 ns | 404 ns | 1.07 us | 1.05 us |
-| A2 -> Z_N | negative_unate | 417 ns | 470 ns | 1.23 us | 1.14 us |
-| B1 -> Z_N | negative_unate | 512 ns | 438 ns | 1.19 us | 1.26 us |
-| B2 -> Z_N | negative_unate | 546 ns | 520 ns | 1.26 us | 1.26 us |
+| A1 -> Z | positive_unate | 388 ns | 384 ns | 1.07 us | 1.1 us |
+| A2 -> Z | positive_unate | 456 ns | 404 ns | 1.13 us | 1.24 us |
+| B1 -> Z | positive_unate | 424 ns | 498 ns | 1.28 us | 1.18 us |
+| B2 -> Z | positive_unate | 505 ns | 532 ns | 1.27 us | 1.25 us |
+| A1 -> Z_N | negative_unate | 384 ns | 388 ns | 1.1 us | 1.07 us |
+| A2 -> Z_N | negative_unate | 404 ns | 456 ns | 1.24 us | 1.13 us |
+| B1 -> Z_N | negative_unate | 498 ns | 424 ns | 1.18 us | 1.28 us |
+| B2 -> Z_N | negative_unate | 532 ns | 505 ns | 1.25 us | 1.27 us |
 
 Leakage (static power): 6.37 nW
 
@@ -85,18 +85,18 @@ Leakage (static power): 6.37 nW
 
 Input capacitance: A1 2.39 fF, A1_N 2.4 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.45 fF, B1_N 2.56 fF, B2 2.34 fF, B2_N 2.45 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 471 ns | 464 ns | 1.71 us | 1.88 us |
-| A2 -> Z | positive_unate | 519 ns | 474 ns | 1.64 us | 2.2 us |
-| B1 -> Z | positive_unate | 480 ns | 560 ns | 2.13 us | 1.73 us |
-| B2 -> Z | positive_unate | 546 ns | 587 ns | 2.02 us | 1.9 us |
-| A1 -> Z_N | negative_unate | 464 ns | 471 ns | 1.88 us | 1.71 us |
-| A2 -> Z_N | negative_unate | 474 ns | 519 ns | 2.2 us | 1.64 us |
-| B1 -> Z_N | negative_unate | 560 ns | 480 ns | 1.73 us | 2.13 us |
-| B2 -> Z_N | negative_unate | 587 ns | 546 ns | 1.9 us | 2.02 us |
+| A1 -> Z | positive_unate | 459 ns | 453 ns | 1.7 us | 1.95 us |
+| A2 -> Z | positive_unate | 516 ns | 472 ns | 1.63 us | 2.23 us |
+| B1 -> Z | positive_unate | 480 ns | 557 ns | 2.11 us | 1.71 us |
+| B2 -> Z | positive_unate | 547 ns | 588 ns | 2 us | 1.89 us |
+| A1 -> Z_N | negative_unate | 453 ns | 459 ns | 1.95 us | 1.7 us |
+| A2 -> Z_N | negative_unate | 472 ns | 516 ns | 2.23 us | 1.63 us |
+| B1 -> Z_N | negative_unate | 557 ns | 480 ns | 1.71 us | 2.11 us |
+| B2 -> Z_N | negative_unate | 588 ns | 547 ns | 1.89 us | 2 us |
 
 Leakage (static power): 6.39 nW
 
@@ -104,37 +104,37 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A1 2.55 fF, A1_N 2.56 fF, A2 2.71 fF, A2_N 2.63 fF, B1 2.62 fF, B1_N 2.81 fF, B2 2.59 fF, B2_N 2.72 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 113 ns | 113 ns | 258 ns | 260 ns |
-| A2 -> Z | positive_unate | 130 ns | 117 ns | 274 ns | 266 ns |
-| B1 -> Z | positive_unate | 123 ns | 142 ns | 274 ns | 285 ns |
-| B2 -> Z | positive_unate | 139 ns | 147 ns | 276 ns | 283 ns |
-| A1 -> Z_N | negative_unate | 113 ns | 113 ns | 260 ns | 258 ns |
-| A2 -> Z_N | negative_unate | 117 ns | 130 ns | 266 ns | 274 ns |
-| B1 -> Z_N | negative_unate | 142 ns | 123 ns | 285 ns | 274 ns |
-| B2 -> Z_N | negative_unate | 147 ns | 139 ns | 283 ns | 276 ns |
+| A1 -> Z | positive_unate | 99.3 ns | 99 ns | 244 ns | 247 ns |
+| A2 -> Z | positive_unate | 115 ns | 103 ns | 255 ns | 257 ns |
+| B1 -> Z | positive_unate | 107 ns | 127 ns | 268 ns | 266 ns |
+| B2 -> Z | positive_unate | 123 ns | 131 ns | 264 ns | 267 ns |
+| A1 -> Z_N | negative_unate | 99 ns | 99.3 ns | 247 ns | 244 ns |
+| A2 -> Z_N | negative_unate | 103 ns | 115 ns | 257 ns | 255 ns |
+| B1 -> Z_N | negative_unate | 127 ns | 107 ns | 266 ns | 268 ns |
+| B2 -> Z_N | negative_unate | 131 ns | 123 ns | 267 ns | 264 ns |
 
 Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.58 fF, A1_N 2.59 fF, A2 2.78 fF, A2_N 2.65 fF, B1 2.64 fF, B1_N 2.91 fF, B2 2.64 fF, B2_N 2.8 fF
+Input capacitance: A1 2.58 fF, A1_N 2.59 fF, A2 2.78 fF, A2_N 2.65 fF, B1 2.64 fF, B1_N 2.91 fF, B2 2.65 fF, B2_N 2.8 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 98.7 ns | 98.5 ns | 228 ns | 229 ns |
-| A2 -> Z | positive_unate | 112 ns | 102 ns | 242 ns | 250 ns |
-| B1 -> Z | positive_unate | 108 ns | 126 ns | 257 ns | 257 ns |
-| B2 -> Z | positive_unate | 122 ns | 132 ns | 256 ns | 257 ns |
-| A1 -> Z_N | negative_unate | 98.5 ns | 98.7 ns | 229 ns | 228 ns |
-| A2 -> Z_N | negative_unate | 102 ns | 112 ns | 250 ns | 242 ns |
-| B1 -> Z_N | negative_unate | 126 ns | 108 ns | 257 ns | 257 ns |
-| B2 -> Z_N | negative_unate | 132 ns | 122 ns | 257 ns | 256 ns |
+| A1 -> Z | positive_unate | 92 ns | 91.8 ns | 226 ns | 228 ns |
+| A2 -> Z | positive_unate | 106 ns | 95.8 ns | 236 ns | 248 ns |
+| B1 -> Z | positive_unate | 101 ns | 120 ns | 258 ns | 250 ns |
+| B2 -> Z | positive_unate | 116 ns | 126 ns | 254 ns | 252 ns |
+| A1 -> Z_N | negative_unate | 91.8 ns | 92 ns | 228 ns | 226 ns |
+| A2 -> Z_N | negative_unate | 95.8 ns | 106 ns | 248 ns | 236 ns |
+| B1 -> Z_N | negative_unate | 120 ns | 101 ns | 250 ns | 258 ns |
+| B2 -> Z_N | negative_unate | 126 ns | 116 ns | 252 ns | 254 ns |
 
 Leakage (static power): 31.1 nW
 

@@ -68,12 +68,12 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 620 ns | 601 ns | 1.32 us | 1.32 us |
-| B -> Z | positive_unate | 499 ns | 475 ns | 1.2 us | 1.21 us |
-| C -> Z | positive_unate | 413 ns | 413 ns | 1.15 us | 1.15 us |
-| A -> Z_N | negative_unate | 601 ns | 620 ns | 1.32 us | 1.32 us |
-| B -> Z_N | negative_unate | 475 ns | 499 ns | 1.21 us | 1.2 us |
-| C -> Z_N | negative_unate | 413 ns | 413 ns | 1.15 us | 1.15 us |
+| A -> Z | positive_unate | 606 ns | 588 ns | 1.32 us | 1.31 us |
+| B -> Z | positive_unate | 485 ns | 464 ns | 1.19 us | 1.2 us |
+| C -> Z | positive_unate | 398 ns | 397 ns | 1.15 us | 1.16 us |
+| A -> Z_N | negative_unate | 588 ns | 606 ns | 1.31 us | 1.32 us |
+| B -> Z_N | negative_unate | 464 ns | 485 ns | 1.2 us | 1.19 us |
+| C -> Z_N | negative_unate | 397 ns | 398 ns | 1.16 us | 1.15 us |
 
 Leakage (static power): 6.37 nW
 
@@ -81,16 +81,16 @@ Leakage (static power): 6.37 nW
 
 Input capacitance: A 2.78 fF, A_N 2.44 fF, B 6.1 fF, B_N 5.39 fF, C 2.64 fF, C_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 650 ns | 649 ns | 1.98 us | 1.99 us |
-| B -> Z | positive_unate | 541 ns | 527 ns | 1.77 us | 1.83 us |
-| C -> Z | positive_unate | 485 ns | 483 ns | 2.02 us | 2.04 us |
-| A -> Z_N | negative_unate | 649 ns | 650 ns | 1.99 us | 1.98 us |
-| B -> Z_N | negative_unate | 527 ns | 541 ns | 1.83 us | 1.77 us |
-| C -> Z_N | negative_unate | 483 ns | 485 ns | 2.04 us | 2.02 us |
+| A -> Z | positive_unate | 646 ns | 648 ns | 1.97 us | 1.97 us |
+| B -> Z | positive_unate | 538 ns | 523 ns | 1.74 us | 1.8 us |
+| C -> Z | positive_unate | 475 ns | 472 ns | 1.92 us | 1.95 us |
+| A -> Z_N | negative_unate | 648 ns | 646 ns | 1.97 us | 1.97 us |
+| B -> Z_N | negative_unate | 523 ns | 538 ns | 1.8 us | 1.74 us |
+| C -> Z_N | negative_unate | 472 ns | 475 ns | 1.95 us | 1.92 us |
 
 Leakage (static power): 6.41 nW
 
@@ -98,16 +98,16 @@ Leakage (static power): 6.41 nW
 
 Input capacitance: A 3.03 fF, A_N 2.68 fF, B 6.18 fF, B_N 5.45 fF, C 2.8 fF, C_N 2.84 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 163 ns | 158 ns | 301 ns | 296 ns |
-| B -> Z | positive_unate | 139 ns | 130 ns | 289 ns | 282 ns |
-| C -> Z | positive_unate | 114 ns | 114 ns | 267 ns | 268 ns |
-| A -> Z_N | negative_unate | 158 ns | 163 ns | 296 ns | 301 ns |
-| B -> Z_N | negative_unate | 130 ns | 139 ns | 282 ns | 289 ns |
-| C -> Z_N | negative_unate | 114 ns | 114 ns | 268 ns | 267 ns |
+| A -> Z | positive_unate | 146 ns | 142 ns | 283 ns | 279 ns |
+| B -> Z | positive_unate | 126 ns | 118 ns | 269 ns | 263 ns |
+| C -> Z | positive_unate | 99.8 ns | 99.9 ns | 253 ns | 254 ns |
+| A -> Z_N | negative_unate | 142 ns | 146 ns | 279 ns | 283 ns |
+| B -> Z_N | negative_unate | 118 ns | 126 ns | 263 ns | 269 ns |
+| C -> Z_N | negative_unate | 99.9 ns | 99.8 ns | 254 ns | 253 ns |
 
 Leakage (static power): 30.5 nW
 
@@ -115,16 +115,16 @@ Leakage (static power): 30.5 nW
 
 Input capacitance: A 3.09 fF, A_N 2.74 fF, B 6.32 fF, B_N 5.61 fF, C 2.81 fF, C_N 2.85 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 143 ns | 143 ns | 272 ns | 270 ns |
-| B -> Z | positive_unate | 118 ns | 114 ns | 254 ns | 253 ns |
-| C -> Z | positive_unate | 99 ns | 99 ns | 242 ns | 242 ns |
-| A -> Z_N | negative_unate | 143 ns | 143 ns | 270 ns | 272 ns |
-| B -> Z_N | negative_unate | 114 ns | 118 ns | 253 ns | 254 ns |
-| C -> Z_N | negative_unate | 99 ns | 99 ns | 242 ns | 242 ns |
+| A -> Z | positive_unate | 137 ns | 136 ns | 266 ns | 265 ns |
+| B -> Z | positive_unate | 112 ns | 108 ns | 247 ns | 245 ns |
+| C -> Z | positive_unate | 92.6 ns | 92.5 ns | 239 ns | 239 ns |
+| A -> Z_N | negative_unate | 136 ns | 137 ns | 265 ns | 266 ns |
+| B -> Z_N | negative_unate | 108 ns | 112 ns | 245 ns | 247 ns |
+| C -> Z_N | negative_unate | 92.5 ns | 92.6 ns | 239 ns | 239 ns |
 
 Leakage (static power): 31.3 nW
 

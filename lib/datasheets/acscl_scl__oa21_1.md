@@ -66,29 +66,29 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 386 ns | 389 ns | 1.1 us | 1.07 us |
-| A2 -> Z | positive_unate | 404 ns | 447 ns | 1.19 us | 1.11 us |
-| B1 -> Z | positive_unate | 528 ns | 439 ns | 1.18 us | 1.26 us |
-| A1 -> Z_N | negative_unate | 389 ns | 386 ns | 1.07 us | 1.1 us |
-| A2 -> Z_N | negative_unate | 447 ns | 404 ns | 1.11 us | 1.19 us |
-| B1 -> Z_N | negative_unate | 439 ns | 528 ns | 1.26 us | 1.18 us |
+| A1 -> Z | positive_unate | 372 ns | 376 ns | 1.1 us | 1.07 us |
+| A2 -> Z | positive_unate | 391 ns | 433 ns | 1.2 us | 1.1 us |
+| B1 -> Z | positive_unate | 514 ns | 427 ns | 1.16 us | 1.26 us |
+| A1 -> Z_N | negative_unate | 376 ns | 372 ns | 1.07 us | 1.1 us |
+| A2 -> Z_N | negative_unate | 433 ns | 391 ns | 1.1 us | 1.2 us |
+| B1 -> Z_N | negative_unate | 427 ns | 514 ns | 1.26 us | 1.16 us |
 
 Leakage (static power): 6.49 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.41 fF, A1_N 2.42 fF, A2 2.37 fF, A2_N 2.51 fF, B1 2.68 fF, B1_N 2.7 fF
+Input capacitance: A1 2.41 fF, A1_N 2.41 fF, A2 2.37 fF, A2_N 2.5 fF, B1 2.68 fF, B1_N 2.7 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 433 ns | 440 ns | 1.79 us | 1.71 us |
-| A2 -> Z | positive_unate | 444 ns | 482 ns | 1.97 us | 1.62 us |
-| B1 -> Z | positive_unate | 556 ns | 463 ns | 1.69 us | 2.01 us |
-| A1 -> Z_N | negative_unate | 440 ns | 433 ns | 1.71 us | 1.79 us |
-| A2 -> Z_N | negative_unate | 482 ns | 444 ns | 1.62 us | 1.97 us |
-| B1 -> Z_N | negative_unate | 463 ns | 556 ns | 2.01 us | 1.69 us |
+| A1 -> Z | positive_unate | 426 ns | 433 ns | 1.78 us | 1.7 us |
+| A2 -> Z | positive_unate | 444 ns | 479 ns | 1.95 us | 1.6 us |
+| B1 -> Z | positive_unate | 554 ns | 462 ns | 1.67 us | 2 us |
+| A1 -> Z_N | negative_unate | 433 ns | 426 ns | 1.7 us | 1.78 us |
+| A2 -> Z_N | negative_unate | 479 ns | 444 ns | 1.6 us | 1.95 us |
+| B1 -> Z_N | negative_unate | 462 ns | 554 ns | 2 us | 1.67 us |
 
 Leakage (static power): 6.5 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.5 nW
 
 Input capacitance: A1 2.57 fF, A1_N 2.58 fF, A2 2.54 fF, A2_N 2.74 fF, B1 2.95 fF, B1_N 2.88 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 109 ns | 109 ns | 258 ns | 256 ns |
-| A2 -> Z | positive_unate | 113 ns | 124 ns | 262 ns | 267 ns |
-| B1 -> Z | positive_unate | 142 ns | 119 ns | 278 ns | 269 ns |
-| A1 -> Z_N | negative_unate | 109 ns | 109 ns | 256 ns | 258 ns |
-| A2 -> Z_N | negative_unate | 124 ns | 113 ns | 267 ns | 262 ns |
-| B1 -> Z_N | negative_unate | 119 ns | 142 ns | 269 ns | 278 ns |
+| A1 -> Z | positive_unate | 95.3 ns | 95.7 ns | 243 ns | 240 ns |
+| A2 -> Z | positive_unate | 98.2 ns | 109 ns | 253 ns | 246 ns |
+| B1 -> Z | positive_unate | 127 ns | 104 ns | 258 ns | 263 ns |
+| A1 -> Z_N | negative_unate | 95.7 ns | 95.3 ns | 240 ns | 243 ns |
+| A2 -> Z_N | negative_unate | 109 ns | 98.2 ns | 246 ns | 253 ns |
+| B1 -> Z_N | negative_unate | 104 ns | 127 ns | 263 ns | 258 ns |
 
 Leakage (static power): 32.4 nW
 
@@ -113,16 +113,16 @@ Leakage (static power): 32.4 nW
 
 Input capacitance: A1 2.6 fF, A1_N 2.61 fF, A2 2.56 fF, A2_N 2.82 fF, B1 3.04 fF, B1_N 2.89 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 94.7 ns | 95 ns | 230 ns | 229 ns |
-| A2 -> Z | positive_unate | 98.8 ns | 108 ns | 241 ns | 237 ns |
-| B1 -> Z | positive_unate | 125 ns | 105 ns | 249 ns | 252 ns |
-| A1 -> Z_N | negative_unate | 95 ns | 94.7 ns | 229 ns | 230 ns |
-| A2 -> Z_N | negative_unate | 108 ns | 98.8 ns | 237 ns | 241 ns |
-| B1 -> Z_N | negative_unate | 105 ns | 125 ns | 252 ns | 249 ns |
+| A1 -> Z | positive_unate | 88.4 ns | 88.7 ns | 227 ns | 225 ns |
+| A2 -> Z | positive_unate | 92.4 ns | 101 ns | 240 ns | 230 ns |
+| B1 -> Z | positive_unate | 119 ns | 98.4 ns | 242 ns | 253 ns |
+| A1 -> Z_N | negative_unate | 88.7 ns | 88.4 ns | 225 ns | 227 ns |
+| A2 -> Z_N | negative_unate | 101 ns | 92.4 ns | 230 ns | 240 ns |
+| B1 -> Z_N | negative_unate | 98.4 ns | 119 ns | 253 ns | 242 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -38,22 +38,26 @@ AXES = {
                      "loads": [0.5e-15, 1.5e-15, 4.5e-15, 13e-15, 40e-15], "window": 6e-9},
     "ss_100C_1v60": {"slews": [15e-12, 45e-12, 135e-12, 400e-12, 1200e-12],
                      "loads": [0.5e-15, 1.5e-15, 4.5e-15, 13e-15, 40e-15], "window": 12e-9},
-    # STSCL: loads in units of the cell's own C_self (the extracted capacitance of its output
-    # net); window: largest input edge plus settle_taus x (V_SW / I_SS)(C_self + largest load).
-    # Inputs are driven with the edges the library cell that drives them gives (driver_shapes),
-    # scaled to each slew: `shape_load` is the index of that driver's own load axis it drives
-    # beside the pins while the edges are recorded, `shape_step` their sampling (in slews).
-    # A cell with pair inputs takes `pair_slew_taus` of the tau = (V_SW / I_SS) C_self of
-    # `pair_driver`, the gate that drives pairs: a cell's input edges are its driver's whatever its
-    # own C_self. That buffer's edges run from about 15 of its tau (light load) to about 70 (heavy
-    # load, ss 10 nA, V_SW 0.35 V; tocmos's driven check, liberty.characterize mode "driven", run on
-    # `make`'s build at 2587506) and past 75 driving the larger inputs of the gates (make test at
-    # b0dd320), and a delay bends with its input edge, so the axis reaches past them with points at
-    # most a factor 2.5 apart. (In each cell's own tau, as before, the two-row gates' smaller
-    # output nets put the buffer's heavy-load edge past the axis.) A cell whose inputs are all
-    # full-swing (fromcmos) takes `single_slew_taus` of its own tau: its driver is an inverter
-    # (tocmos's output), whose edges are an order faster than a pair's.
-    "stscl": {"pair_slew_taus": [5.0, 12.0, 25.0, 50.0, 100.0],
+    # STSCL: axes in units of a tau = (V_SW / I_SS) C_self, C_self the extracted capacitance of
+    # an output net: slews in tau, loads in the cell's own C_self; window: largest input edge
+    # plus settle_taus x (V_SW / I_SS)(C_self + largest load). Inputs are driven with the edges
+    # the library cell that drives them gives (driver_shapes), scaled to each slew: `shape_load`
+    # is the index of that driver's own load axis it drives beside the pins while the edges are
+    # recorded, `shape_step` their sampling (in slews).
+    # A gate's slews are `slew_taus` of the larger of its own tau and that of `pair_driver`, the
+    # gate that drives pairs: its input edges are that buffer's, and the two-row gates' output
+    # nets are up to a third smaller than the buffer's, so their own tau put the buffer's
+    # heavy-load edge past the axis at ss 10 nA (make test at 8e73f0a).
+    # A cell whose inputs are all full-swing (fromcmos) takes `single_slew_taus`: its driver is
+    # an inverter (tocmos's output), whose edges are an order faster than a pair's. A cell with
+    # pair inputs but no pair output (tocmos) takes its slews in the tau of `pair_driver`: its own
+    # C_self is an inverter's output node, and 75 of its tau fall short of the edge that buffer
+    # gives at the heavy end of its own load axis. Its axis is `converter_slew_taus`: that
+    # buffer's edges run from about 15 of its tau (light load) to about 70 (heavy load, ss 10 nA,
+    # V_SW 0.35 V; tocmos's driven check, liberty.characterize mode "driven", run on `make`'s
+    # build at 2587506), and a converter's delay bends with its input edge, so the axis reaches
+    # past them with points at most a factor 2.5 apart.
+    "stscl": {"slew_taus": [2.0, 5.0, 12.0, 30.0, 75.0], "converter_slew_taus": [5.0, 12.0, 25.0, 50.0, 100.0],
               "single_slew_taus": [0.5, 1.5, 5.0, 15.0, 50.0],
               "load_cself": [0.5, 1.5, 4.0, 10.0, 25.0],
               "settle_taus": 10.0, "shape_load": 2, "shape_step": 0.05, "pair_driver": "acscl_scl__buf_1"},
@@ -195,8 +199,10 @@ def axes(spec: CellSpec, corner: Corner, build_dir: Path, ramp: float = 1 / (LEV
     if all(p in spec.single for p in ins):
         slews = [tau * k for k in a["single_slew_taus"]]
     else:
-        c_in = out_cap(_rc(a["pair_driver"], build_dir), library.get(a["pair_driver"]).outputs[0])
-        slews = [r * c_in * k for k in a["pair_slew_taus"]]
+        pair_out = any(f"{o}_N" in spec.outputs for o in spec.outputs)
+        c_drv = out_cap(_rc(a["pair_driver"], build_dir), library.get(a["pair_driver"]).outputs[0])
+        c_in = max(c_self, c_drv) if pair_out else c_drv
+        slews = [r * c_in * k for k in a["slew_taus" if pair_out else "converter_slew_taus"]]
     loads = [c_self * k for k in a["load_cself"]]
     window = slews[-1] * ramp + a["settle_taus"] * r * (c_self + loads[-1])
     return slews, loads, window, tau
@@ -542,10 +548,11 @@ HEAD_STSCL = """/* {lib}: acscl STSCL cells, {corner} (sky130 '{process}' models
  * (about -V_SW .. +V_SW; 50 % is where the two pins cross, which is where the next pair switches,
  * so delays add along a path whatever the shapes of the two edges), 0..VDD for the full-swing pins
  * of the converters (fromcmos A, tocmos X).
- * Axes: slews {pair_slew_taus} x the tau = (V_SW / I_SS) C_self of {pair_driver}, the pairs'
- * driver, C_self the extracted capacitance of its output net ({single_slew_taus} x the cell's own
- * tau where every input is full-swing: fromcmos, driven by an inverter); loads {load_cself} x the
- * cell's own C_self.
+ * Axes in tau = (V_SW / I_SS) C_self, C_self the extracted capacitance of an output net: slews
+ * {slew_taus} x the larger of the cell's own tau and that of {pair_driver}, the pairs' driver
+ * ({single_slew_taus} x its own tau where every input is full-swing: fromcmos, driven by an
+ * inverter; {converter_slew_taus} x the tau of {pair_driver} for tocmos, whose own output is an
+ * inverter's); loads {load_cself} x the cell's own C_self.
  * Arcs: every input is characterized in every state of the other inputs that lets it through
  * (ao22's A1: B1 B2 = 00, 01, 10; mux2's S: A0 A1 = 01, 10); each table entry is the slowest
  * state's at that point (its delay the largest, its transition with it), and a pin's capacitance
@@ -569,7 +576,8 @@ def library_text(corner: Corner, cells: list[tuple[CellSpec, float, dict | None,
         head = HEAD_STSCL.format(lib=lib, corner=corner.name, process=corner.process, vdd=corner.vdd,
                                  temp=corner.temp, iss_na=round(corner.iss * 1e9), vsw=corner.vsw,
                                  vbn=_n(bias.get("VBN", 0.0)), vbp=_n(bias.get("VBP", 0.0)),
-                                 pair_slew_taus=a["pair_slew_taus"], single_slew_taus=a["single_slew_taus"], load_cself=a["load_cself"],
+                                 slew_taus=a["slew_taus"], single_slew_taus=a["single_slew_taus"], load_cself=a["load_cself"],
+                                 converter_slew_taus=a["converter_slew_taus"],
                                  pair_driver=a["pair_driver"])
     vmap = {"VPWR": corner.vdd, "VGND": 0.0}
     vmap.update({"VPB": corner.vdd, "VNB": 0.0} if corner.style == "cmos" else {"VNB": 0.0, **bias})

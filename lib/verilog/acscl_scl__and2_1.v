@@ -1,5 +1,5 @@
 // acscl_scl__and2_1: functional model from acscl/cells/models/acscl_scl__and2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential and2: Z = A & B, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,10 +10,10 @@ module acscl_scl__and2_1 ( input A, input A_N, input B, input B_N, output Z, out
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (368.435, 372.560);
-    (B +=> Z) = (437.483, 399.737);
-    (A -=> Z_N) = (372.560, 368.435);
-    (B -=> Z_N) = (399.737, 437.483);
+    (A +=> Z) = (378.893, 382.865);
+    (B +=> Z) = (448.975, 409.243);
+    (A -=> Z_N) = (382.865, 378.893);
+    (B -=> Z_N) = (409.243, 448.975);
   endspecify
 endmodule
 `endcelldefine

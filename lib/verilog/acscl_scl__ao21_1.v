@@ -1,5 +1,5 @@
 // acscl_scl__ao21_1: functional model from acscl/cells/models/acscl_scl__ao21_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential ao21: Z = (A1 & A2) | B1, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__ao21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (377.412, 374.366);
-    (A2 +=> Z) = (438.704, 394.208);
-    (B1 +=> Z) = (429.206, 492.008);
-    (A1 -=> Z_N) = (374.366, 377.412);
-    (A2 -=> Z_N) = (394.208, 438.704);
-    (B1 -=> Z_N) = (492.008, 429.206);
+    (A1 +=> Z) = (391.555, 388.728);
+    (A2 +=> Z) = (453.491, 407.568);
+    (B1 +=> Z) = (442.818, 505.402);
+    (A1 -=> Z_N) = (388.728, 391.555);
+    (A2 -=> Z_N) = (407.568, 453.491);
+    (B1 -=> Z_N) = (505.402, 442.818);
   endspecify
 endmodule
 `endcelldefine

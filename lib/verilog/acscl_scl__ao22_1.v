@@ -1,5 +1,5 @@
 // acscl_scl__ao22_1: functional model from acscl/cells/models/acscl_scl__ao22_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential ao22: Z = (A1 & A2) | (B1 & B2), Z_N its complement; an input pair that is not complementary gives x.
@@ -10,14 +10,14 @@ module acscl_scl__ao22_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (387.717, 384.421);
-    (A2 +=> Z) = (455.901, 403.837);
-    (B1 +=> Z) = (424.200, 498.329);
-    (B2 +=> Z) = (505.462, 532.493);
-    (A1 -=> Z_N) = (384.421, 387.717);
-    (A2 -=> Z_N) = (403.837, 455.901);
-    (B1 -=> Z_N) = (498.329, 424.200);
-    (B2 -=> Z_N) = (532.493, 505.462);
+    (A1 +=> Z) = (402.337, 399.226);
+    (A2 +=> Z) = (470.689, 416.615);
+    (B1 +=> Z) = (437.071, 514.765);
+    (B2 +=> Z) = (520.326, 548.003);
+    (A1 -=> Z_N) = (399.226, 402.337);
+    (A2 -=> Z_N) = (416.615, 470.689);
+    (B1 -=> Z_N) = (514.765, 437.071);
+    (B2 -=> Z_N) = (548.003, 520.326);
   endspecify
 endmodule
 `endcelldefine

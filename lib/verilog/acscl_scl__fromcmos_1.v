@@ -1,5 +1,5 @@
 // acscl_scl__fromcmos_1: functional model from acscl/cells/models/acscl_scl__fromcmos_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // CMOS to STSCL: full-swing A in, differential Z / Z_N out.
@@ -8,8 +8,8 @@ module acscl_scl__fromcmos_1 (input A, output Z, output Z_N);
   assign Z_N = ~A;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (613.550, 392.496);
-    (A -=> Z_N) = (392.496, 613.550);
+    (A +=> Z) = (613.566, 392.531);
+    (A -=> Z_N) = (392.531, 613.566);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__maj3_1: functional model from acscl/cells/models/acscl_scl__maj3_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential maj3: Z = (A & B) | (A & C) | (B & C), Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__maj3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (605.567, 587.745);
-    (B +=> Z) = (485.276, 463.783);
-    (C +=> Z) = (397.613, 397.028);
-    (A -=> Z_N) = (587.745, 605.567);
-    (B -=> Z_N) = (463.783, 485.276);
-    (C -=> Z_N) = (397.028, 397.613);
+    (A +=> Z) = (618.104, 602.380);
+    (B +=> Z) = (497.061, 474.401);
+    (C +=> Z) = (412.218, 412.182);
+    (A -=> Z_N) = (602.380, 618.104);
+    (B -=> Z_N) = (474.401, 497.061);
+    (C -=> Z_N) = (412.182, 412.218);
   endspecify
 endmodule
 `endcelldefine

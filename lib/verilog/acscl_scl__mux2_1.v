@@ -1,5 +1,5 @@
 // acscl_scl__mux2_1: functional model from acscl/cells/models/acscl_scl__mux2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential mux2: Z = S ? A1 : A0, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__mux2_1 ( input A0, input A0_N, input A1, input A1_N, input S, 
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A0 +=> Z) = (384.571, 387.485);
-    (A1 +=> Z) = (383.737, 388.128);
-    (S => Z) = (480.450, 483.983);
-    (A0 -=> Z_N) = (387.485, 384.571);
-    (A1 -=> Z_N) = (388.128, 383.737);
-    (S => Z_N) = (483.983, 480.450);
+    (A0 +=> Z) = (395.344, 397.666);
+    (A1 +=> Z) = (393.973, 398.385);
+    (S => Z) = (492.490, 495.819);
+    (A0 -=> Z_N) = (397.666, 395.344);
+    (A1 -=> Z_N) = (398.385, 393.973);
+    (S => Z_N) = (495.819, 492.490);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__oa22_1: functional model from acscl/cells/models/acscl_scl__oa22_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential oa22: Z = (A1 | A2) & (B1 | B2), Z_N its complement; an input pair that is not complementary gives x.
@@ -10,14 +10,14 @@ module acscl_scl__oa22_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A1 +=> Z) = (384.690, 388.578);
-    (A2 +=> Z) = (402.571, 448.817);
-    (B1 +=> Z) = (513.350, 423.617);
-    (B2 +=> Z) = (547.201, 503.220);
-    (A1 -=> Z_N) = (388.578, 384.690);
-    (A2 -=> Z_N) = (448.817, 402.571);
-    (B1 -=> Z_N) = (423.617, 513.350);
-    (B2 -=> Z_N) = (503.220, 547.201);
+    (A1 +=> Z) = (400.549, 404.112);
+    (A2 +=> Z) = (413.402, 461.375);
+    (B1 +=> Z) = (526.163, 434.365);
+    (B2 +=> Z) = (560.210, 516.262);
+    (A1 -=> Z_N) = (404.112, 400.549);
+    (A2 -=> Z_N) = (461.375, 413.402);
+    (B1 -=> Z_N) = (434.365, 526.163);
+    (B2 -=> Z_N) = (516.262, 560.210);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__or2_1: functional model from acscl/cells/models/acscl_scl__or2_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential or2: Z = A | B, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,10 +10,10 @@ module acscl_scl__or2_1 ( input A, input A_N, input B, input B_N, output Z, outp
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (374.555, 371.012);
-    (B +=> Z) = (401.684, 430.540);
-    (A -=> Z_N) = (371.012, 374.555);
-    (B -=> Z_N) = (430.540, 401.684);
+    (A +=> Z) = (386.764, 383.514);
+    (B +=> Z) = (414.003, 444.058);
+    (A -=> Z_N) = (383.514, 386.764);
+    (B -=> Z_N) = (444.058, 414.003);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 // acscl_scl__or3_1: functional model from acscl/cells/models/acscl_scl__or3_1.v (the model the extracted simulations are checked against)
-// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.786 fF
+// delays: acscl_scl__tt_025C_0v65_10nA.lib (library acscl_scl__tt_025C_0v65_10nA), cell_rise/cell_fall at FO4 of acscl_scl__buf_1: input slew 1084 ns, load 9.789 fF
 `timescale 1ns / 1ps
 `celldefine
 // Differential or3: Z = A | B | C, Z_N its complement; an input pair that is not complementary gives x.
@@ -10,12 +10,12 @@ module acscl_scl__or3_1 ( input A, input A_N, input B, input B_N, input C, input
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (404.196, 392.527);
-    (B +=> Z) = (428.267, 452.447);
-    (C +=> Z) = (463.108, 514.903);
-    (A -=> Z_N) = (392.527, 404.196);
-    (B -=> Z_N) = (452.447, 428.267);
-    (C -=> Z_N) = (514.903, 463.108);
+    (A +=> Z) = (418.256, 407.337);
+    (B +=> Z) = (440.631, 468.461);
+    (C +=> Z) = (474.757, 530.196);
+    (A -=> Z_N) = (407.337, 418.256);
+    (B -=> Z_N) = (468.461, 440.631);
+    (C -=> Z_N) = (530.196, 474.757);
   endspecify
 endmodule
 `endcelldefine

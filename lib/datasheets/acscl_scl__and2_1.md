@@ -56,16 +56,16 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.39 fF, A_N 2.53 fF, B 2.5 fF, B_N 2.54 fF
+Input capacitance: A 2.4 fF, A_N 2.54 fF, B 2.5 fF, B_N 2.55 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 368 ns | 373 ns | 1.12 us | 1.06 us |
-| B -> Z | positive_unate | 437 ns | 400 ns | 1.12 us | 1.15 us |
-| A -> Z_N | negative_unate | 373 ns | 368 ns | 1.06 us | 1.12 us |
-| B -> Z_N | negative_unate | 400 ns | 437 ns | 1.15 us | 1.12 us |
+| A -> Z | positive_unate | 379 ns | 383 ns | 1.12 us | 1.07 us |
+| B -> Z | positive_unate | 449 ns | 409 ns | 1.13 us | 1.16 us |
+| A -> Z_N | negative_unate | 383 ns | 379 ns | 1.07 us | 1.12 us |
+| B -> Z_N | negative_unate | 409 ns | 449 ns | 1.16 us | 1.13 us |
 
 Leakage (static power): 6.46 nW
 
@@ -73,14 +73,14 @@ Leakage (static power): 6.46 nW
 
 Input capacitance: A 2.41 fF, A_N 2.55 fF, B 2.53 fF, B_N 2.55 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 419 ns | 411 ns | 1.79 us | 1.58 us |
-| B -> Z | positive_unate | 472 ns | 435 ns | 1.67 us | 1.77 us |
-| A -> Z_N | negative_unate | 411 ns | 419 ns | 1.58 us | 1.79 us |
-| B -> Z_N | negative_unate | 435 ns | 472 ns | 1.77 us | 1.67 us |
+| A -> Z | positive_unate | 424 ns | 417 ns | 1.79 us | 1.59 us |
+| B -> Z | positive_unate | 476 ns | 439 ns | 1.68 us | 1.78 us |
+| A -> Z_N | negative_unate | 417 ns | 424 ns | 1.59 us | 1.79 us |
+| B -> Z_N | negative_unate | 439 ns | 476 ns | 1.78 us | 1.68 us |
 
 Leakage (static power): 6.47 nW
 
@@ -88,14 +88,14 @@ Leakage (static power): 6.47 nW
 
 Input capacitance: A 2.58 fF, A_N 2.72 fF, B 2.78 fF, B_N 2.73 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 92.5 ns | 93.5 ns | 239 ns | 234 ns |
-| B -> Z | positive_unate | 107 ns | 96.8 ns | 241 ns | 243 ns |
-| A -> Z_N | negative_unate | 93.5 ns | 92.5 ns | 234 ns | 239 ns |
-| B -> Z_N | negative_unate | 96.8 ns | 107 ns | 243 ns | 241 ns |
+| A -> Z | positive_unate | 106 ns | 107 ns | 253 ns | 250 ns |
+| B -> Z | positive_unate | 123 ns | 111 ns | 260 ns | 254 ns |
+| A -> Z_N | negative_unate | 107 ns | 106 ns | 250 ns | 253 ns |
+| B -> Z_N | negative_unate | 111 ns | 123 ns | 254 ns | 260 ns |
 
 Leakage (static power): 31.9 nW
 
@@ -103,14 +103,14 @@ Leakage (static power): 31.9 nW
 
 Input capacitance: A 2.61 fF, A_N 2.75 fF, B 2.85 fF, B_N 2.74 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 86.3 ns | 86 ns | 225 ns | 218 ns |
-| B -> Z | positive_unate | 99.6 ns | 91.1 ns | 225 ns | 231 ns |
-| A -> Z_N | negative_unate | 86 ns | 86.3 ns | 218 ns | 225 ns |
-| B -> Z_N | negative_unate | 91.1 ns | 99.6 ns | 231 ns | 225 ns |
+| A -> Z | positive_unate | 91.7 ns | 91.1 ns | 230 ns | 223 ns |
+| B -> Z | positive_unate | 106 ns | 96.4 ns | 232 ns | 234 ns |
+| A -> Z_N | negative_unate | 91.1 ns | 91.7 ns | 223 ns | 230 ns |
+| B -> Z_N | negative_unate | 96.4 ns | 106 ns | 234 ns | 232 ns |
 
 Leakage (static power): 32.1 nW
 

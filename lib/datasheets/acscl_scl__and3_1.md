@@ -60,52 +60,52 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.44 fF, A_N 2.62 fF, B 2.7 fF, B_N 2.81 fF, C 2.38 fF, C_N 2.34 fF
+Input capacitance: A 2.44 fF, A_N 2.62 fF, B 2.71 fF, B_N 2.82 fF, C 2.38 fF, C_N 2.34 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 385 ns | 395 ns | 1.21 us | 1.08 us |
-| B -> Z | positive_unate | 453 ns | 417 ns | 1.23 us | 1.17 us |
-| C -> Z | positive_unate | 543 ns | 453 ns | 1.26 us | 1.29 us |
-| A -> Z_N | negative_unate | 395 ns | 385 ns | 1.08 us | 1.21 us |
-| B -> Z_N | negative_unate | 417 ns | 453 ns | 1.17 us | 1.23 us |
-| C -> Z_N | negative_unate | 453 ns | 543 ns | 1.29 us | 1.26 us |
+| A -> Z | positive_unate | 401 ns | 410 ns | 1.19 us | 1.07 us |
+| B -> Z | positive_unate | 472 ns | 431 ns | 1.23 us | 1.16 us |
+| C -> Z | positive_unate | 560 ns | 468 ns | 1.26 us | 1.28 us |
+| A -> Z_N | negative_unate | 410 ns | 401 ns | 1.07 us | 1.19 us |
+| B -> Z_N | negative_unate | 431 ns | 472 ns | 1.16 us | 1.23 us |
+| C -> Z_N | negative_unate | 468 ns | 560 ns | 1.28 us | 1.26 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.45 fF, A_N 2.63 fF, B 2.73 fF, B_N 2.82 fF, C 2.42 fF, C_N 2.35 fF
+Input capacitance: A 2.45 fF, A_N 2.63 fF, B 2.74 fF, B_N 2.82 fF, C 2.42 fF, C_N 2.35 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 453 ns | 443 ns | 2.04 us | 1.57 us |
-| B -> Z | positive_unate | 509 ns | 461 ns | 1.93 us | 1.78 us |
-| C -> Z | positive_unate | 580 ns | 494 ns | 1.85 us | 2.02 us |
-| A -> Z_N | negative_unate | 443 ns | 453 ns | 1.57 us | 2.04 us |
-| B -> Z_N | negative_unate | 461 ns | 509 ns | 1.78 us | 1.93 us |
-| C -> Z_N | negative_unate | 494 ns | 580 ns | 2.02 us | 1.85 us |
+| A -> Z | positive_unate | 459 ns | 451 ns | 2.06 us | 1.59 us |
+| B -> Z | positive_unate | 512 ns | 463 ns | 1.95 us | 1.8 us |
+| C -> Z | positive_unate | 580 ns | 494 ns | 1.87 us | 2.03 us |
+| A -> Z_N | negative_unate | 451 ns | 459 ns | 1.59 us | 2.06 us |
+| B -> Z_N | negative_unate | 463 ns | 512 ns | 1.8 us | 1.95 us |
+| C -> Z_N | negative_unate | 494 ns | 580 ns | 2.03 us | 1.87 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.61 fF, A_N 2.79 fF, B 2.98 fF, B_N 2.99 fF, C 2.69 fF, C_N 2.52 fF
+Input capacitance: A 2.61 fF, A_N 2.79 fF, B 2.99 fF, B_N 2.99 fF, C 2.69 fF, C_N 2.52 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 99.3 ns | 101 ns | 258 ns | 245 ns |
-| B -> Z | positive_unate | 116 ns | 105 ns | 262 ns | 252 ns |
-| C -> Z | positive_unate | 133 ns | 109 ns | 271 ns | 269 ns |
-| A -> Z_N | negative_unate | 101 ns | 99.3 ns | 245 ns | 258 ns |
-| B -> Z_N | negative_unate | 105 ns | 116 ns | 252 ns | 262 ns |
-| C -> Z_N | negative_unate | 109 ns | 133 ns | 269 ns | 271 ns |
+| A -> Z | positive_unate | 115 ns | 116 ns | 267 ns | 261 ns |
+| B -> Z | positive_unate | 133 ns | 120 ns | 278 ns | 263 ns |
+| C -> Z | positive_unate | 150 ns | 125 ns | 288 ns | 274 ns |
+| A -> Z_N | negative_unate | 116 ns | 115 ns | 261 ns | 267 ns |
+| B -> Z_N | negative_unate | 120 ns | 133 ns | 263 ns | 278 ns |
+| C -> Z_N | negative_unate | 125 ns | 150 ns | 274 ns | 288 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -113,16 +113,16 @@ Leakage (static power): 31.4 nW
 
 Input capacitance: A 2.64 fF, A_N 2.82 fF, B 3.05 fF, B_N 3.01 fF, C 2.78 fF, C_N 2.53 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 92.8 ns | 92.4 ns | 243 ns | 227 ns |
-| B -> Z | positive_unate | 107 ns | 97.1 ns | 245 ns | 238 ns |
-| C -> Z | positive_unate | 125 ns | 103 ns | 254 ns | 260 ns |
-| A -> Z_N | negative_unate | 92.4 ns | 92.8 ns | 227 ns | 243 ns |
-| B -> Z_N | negative_unate | 97.1 ns | 107 ns | 238 ns | 245 ns |
-| C -> Z_N | negative_unate | 103 ns | 125 ns | 260 ns | 254 ns |
+| A -> Z | positive_unate | 101 ns | 99.4 ns | 243 ns | 230 ns |
+| B -> Z | positive_unate | 115 ns | 104 ns | 250 ns | 238 ns |
+| C -> Z | positive_unate | 132 ns | 111 ns | 260 ns | 258 ns |
+| A -> Z_N | negative_unate | 99.4 ns | 101 ns | 230 ns | 243 ns |
+| B -> Z_N | negative_unate | 104 ns | 115 ns | 238 ns | 250 ns |
+| C -> Z_N | negative_unate | 111 ns | 132 ns | 258 ns | 260 ns |
 
 Leakage (static power): 31.8 nW
 

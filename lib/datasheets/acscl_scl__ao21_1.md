@@ -66,29 +66,29 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 377 ns | 374 ns | 1.05 us | 1.08 us |
-| A2 -> Z | positive_unate | 439 ns | 394 ns | 1.09 us | 1.19 us |
-| B1 -> Z | positive_unate | 429 ns | 492 ns | 1.26 us | 1.15 us |
-| A1 -> Z_N | negative_unate | 374 ns | 377 ns | 1.08 us | 1.05 us |
-| A2 -> Z_N | negative_unate | 394 ns | 439 ns | 1.19 us | 1.09 us |
-| B1 -> Z_N | negative_unate | 492 ns | 429 ns | 1.15 us | 1.26 us |
+| A1 -> Z | positive_unate | 392 ns | 389 ns | 1.05 us | 1.07 us |
+| A2 -> Z | positive_unate | 453 ns | 408 ns | 1.1 us | 1.18 us |
+| B1 -> Z | positive_unate | 443 ns | 505 ns | 1.25 us | 1.16 us |
+| A1 -> Z_N | negative_unate | 389 ns | 392 ns | 1.07 us | 1.05 us |
+| A2 -> Z_N | negative_unate | 408 ns | 453 ns | 1.18 us | 1.1 us |
+| B1 -> Z_N | negative_unate | 505 ns | 443 ns | 1.16 us | 1.25 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.41 fF, A1_N 2.41 fF, A2 2.5 fF, A2_N 2.37 fF, B1 2.7 fF, B1_N 2.68 fF
+Input capacitance: A1 2.42 fF, A1_N 2.41 fF, A2 2.51 fF, A2_N 2.37 fF, B1 2.7 fF, B1_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 436 ns | 430 ns | 1.68 us | 1.77 us |
-| A2 -> Z | positive_unate | 481 ns | 448 ns | 1.59 us | 1.95 us |
-| B1 -> Z | positive_unate | 465 ns | 550 ns | 2 us | 1.66 us |
-| A1 -> Z_N | negative_unate | 430 ns | 436 ns | 1.77 us | 1.68 us |
-| A2 -> Z_N | negative_unate | 448 ns | 481 ns | 1.95 us | 1.59 us |
-| B1 -> Z_N | negative_unate | 550 ns | 465 ns | 1.66 us | 2 us |
+| A1 -> Z | positive_unate | 442 ns | 436 ns | 1.71 us | 1.79 us |
+| A2 -> Z | positive_unate | 484 ns | 447 ns | 1.62 us | 1.97 us |
+| B1 -> Z | positive_unate | 466 ns | 549 ns | 2.01 us | 1.68 us |
+| A1 -> Z_N | negative_unate | 436 ns | 442 ns | 1.79 us | 1.71 us |
+| A2 -> Z_N | negative_unate | 447 ns | 484 ns | 1.97 us | 1.62 us |
+| B1 -> Z_N | negative_unate | 549 ns | 466 ns | 1.68 us | 2.01 us |
 
 Leakage (static power): 6.44 nW
 
@@ -96,33 +96,33 @@ Leakage (static power): 6.44 nW
 
 Input capacitance: A1 2.58 fF, A1_N 2.57 fF, A2 2.75 fF, A2_N 2.54 fF, B1 2.88 fF, B1_N 2.93 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 96.4 ns | 96 ns | 238 ns | 241 ns |
-| A2 -> Z | positive_unate | 111 ns | 99 ns | 246 ns | 252 ns |
-| B1 -> Z | positive_unate | 105 ns | 122 ns | 262 ns | 255 ns |
-| A1 -> Z_N | negative_unate | 96 ns | 96.4 ns | 241 ns | 238 ns |
-| A2 -> Z_N | negative_unate | 99 ns | 111 ns | 252 ns | 246 ns |
-| B1 -> Z_N | negative_unate | 122 ns | 105 ns | 255 ns | 262 ns |
+| A1 -> Z | positive_unate | 110 ns | 110 ns | 253 ns | 254 ns |
+| A2 -> Z | positive_unate | 126 ns | 114 ns | 265 ns | 260 ns |
+| B1 -> Z | positive_unate | 120 ns | 137 ns | 267 ns | 274 ns |
+| A1 -> Z_N | negative_unate | 110 ns | 110 ns | 254 ns | 253 ns |
+| A2 -> Z_N | negative_unate | 114 ns | 126 ns | 260 ns | 265 ns |
+| B1 -> Z_N | negative_unate | 137 ns | 120 ns | 274 ns | 267 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.61 fF, A1_N 2.6 fF, A2 2.82 fF, A2_N 2.56 fF, B1 2.89 fF, B1_N 3.04 fF
+Input capacitance: A1 2.61 fF, A1_N 2.6 fF, A2 2.82 fF, A2_N 2.56 fF, B1 2.89 fF, B1_N 3.03 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 89.2 ns | 88.8 ns | 222 ns | 224 ns |
-| A2 -> Z | positive_unate | 102 ns | 92.9 ns | 229 ns | 239 ns |
-| B1 -> Z | positive_unate | 98.9 ns | 117 ns | 252 ns | 240 ns |
-| A1 -> Z_N | negative_unate | 88.8 ns | 89.2 ns | 224 ns | 222 ns |
-| A2 -> Z_N | negative_unate | 92.9 ns | 102 ns | 239 ns | 229 ns |
-| B1 -> Z_N | negative_unate | 117 ns | 98.9 ns | 240 ns | 252 ns |
+| A1 -> Z | positive_unate | 95.6 ns | 95.3 ns | 226 ns | 227 ns |
+| A2 -> Z | positive_unate | 108 ns | 99.6 ns | 235 ns | 239 ns |
+| B1 -> Z | positive_unate | 106 ns | 123 ns | 251 ns | 247 ns |
+| A1 -> Z_N | negative_unate | 95.3 ns | 95.6 ns | 227 ns | 226 ns |
+| A2 -> Z_N | negative_unate | 99.6 ns | 108 ns | 239 ns | 235 ns |
+| B1 -> Z_N | negative_unate | 123 ns | 106 ns | 247 ns | 251 ns |
 
 Leakage (static power): 31.8 nW
 

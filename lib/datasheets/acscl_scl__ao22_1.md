@@ -70,14 +70,14 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 388 ns | 384 ns | 1.07 us | 1.1 us |
-| A2 -> Z | positive_unate | 456 ns | 404 ns | 1.13 us | 1.24 us |
-| B1 -> Z | positive_unate | 424 ns | 498 ns | 1.28 us | 1.18 us |
-| B2 -> Z | positive_unate | 505 ns | 532 ns | 1.27 us | 1.25 us |
-| A1 -> Z_N | negative_unate | 384 ns | 388 ns | 1.1 us | 1.07 us |
-| A2 -> Z_N | negative_unate | 404 ns | 456 ns | 1.24 us | 1.13 us |
-| B1 -> Z_N | negative_unate | 498 ns | 424 ns | 1.18 us | 1.28 us |
-| B2 -> Z_N | negative_unate | 532 ns | 505 ns | 1.25 us | 1.27 us |
+| A1 -> Z | positive_unate | 402 ns | 399 ns | 1.09 us | 1.09 us |
+| A2 -> Z | positive_unate | 471 ns | 417 ns | 1.14 us | 1.24 us |
+| B1 -> Z | positive_unate | 437 ns | 515 ns | 1.27 us | 1.19 us |
+| B2 -> Z | positive_unate | 520 ns | 548 ns | 1.27 us | 1.26 us |
+| A1 -> Z_N | negative_unate | 399 ns | 402 ns | 1.09 us | 1.09 us |
+| A2 -> Z_N | negative_unate | 417 ns | 471 ns | 1.24 us | 1.14 us |
+| B1 -> Z_N | negative_unate | 515 ns | 437 ns | 1.19 us | 1.27 us |
+| B2 -> Z_N | negative_unate | 548 ns | 520 ns | 1.26 us | 1.27 us |
 
 Leakage (static power): 6.37 nW
 
@@ -85,18 +85,18 @@ Leakage (static power): 6.37 nW
 
 Input capacitance: A1 2.39 fF, A1_N 2.4 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.45 fF, B1_N 2.56 fF, B2 2.34 fF, B2_N 2.45 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 459 ns | 453 ns | 1.7 us | 1.95 us |
-| A2 -> Z | positive_unate | 516 ns | 472 ns | 1.63 us | 2.23 us |
-| B1 -> Z | positive_unate | 480 ns | 557 ns | 2.11 us | 1.71 us |
-| B2 -> Z | positive_unate | 547 ns | 588 ns | 2 us | 1.89 us |
-| A1 -> Z_N | negative_unate | 453 ns | 459 ns | 1.95 us | 1.7 us |
-| A2 -> Z_N | negative_unate | 472 ns | 516 ns | 2.23 us | 1.63 us |
-| B1 -> Z_N | negative_unate | 557 ns | 480 ns | 1.71 us | 2.11 us |
-| B2 -> Z_N | negative_unate | 588 ns | 547 ns | 1.89 us | 2 us |
+| A1 -> Z | positive_unate | 471 ns | 465 ns | 1.69 us | 1.82 us |
+| A2 -> Z | positive_unate | 518 ns | 474 ns | 1.63 us | 2.18 us |
+| B1 -> Z | positive_unate | 481 ns | 560 ns | 2.12 us | 1.73 us |
+| B2 -> Z | positive_unate | 547 ns | 588 ns | 2.02 us | 1.9 us |
+| A1 -> Z_N | negative_unate | 465 ns | 471 ns | 1.82 us | 1.69 us |
+| A2 -> Z_N | negative_unate | 474 ns | 518 ns | 2.18 us | 1.63 us |
+| B1 -> Z_N | negative_unate | 560 ns | 481 ns | 1.73 us | 2.12 us |
+| B2 -> Z_N | negative_unate | 588 ns | 547 ns | 1.9 us | 2.02 us |
 
 Leakage (static power): 6.39 nW
 
@@ -104,37 +104,37 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A1 2.55 fF, A1_N 2.56 fF, A2 2.71 fF, A2_N 2.63 fF, B1 2.62 fF, B1_N 2.81 fF, B2 2.59 fF, B2_N 2.72 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 99.3 ns | 99 ns | 244 ns | 247 ns |
-| A2 -> Z | positive_unate | 115 ns | 103 ns | 255 ns | 257 ns |
-| B1 -> Z | positive_unate | 107 ns | 127 ns | 268 ns | 266 ns |
-| B2 -> Z | positive_unate | 123 ns | 131 ns | 264 ns | 267 ns |
-| A1 -> Z_N | negative_unate | 99 ns | 99.3 ns | 247 ns | 244 ns |
-| A2 -> Z_N | negative_unate | 103 ns | 115 ns | 257 ns | 255 ns |
-| B1 -> Z_N | negative_unate | 127 ns | 107 ns | 266 ns | 268 ns |
-| B2 -> Z_N | negative_unate | 131 ns | 123 ns | 267 ns | 264 ns |
+| A1 -> Z | positive_unate | 114 ns | 114 ns | 259 ns | 259 ns |
+| A2 -> Z | positive_unate | 131 ns | 119 ns | 273 ns | 264 ns |
+| B1 -> Z | positive_unate | 124 ns | 145 ns | 271 ns | 284 ns |
+| B2 -> Z | positive_unate | 141 ns | 149 ns | 274 ns | 282 ns |
+| A1 -> Z_N | negative_unate | 114 ns | 114 ns | 259 ns | 259 ns |
+| A2 -> Z_N | negative_unate | 119 ns | 131 ns | 264 ns | 273 ns |
+| B1 -> Z_N | negative_unate | 145 ns | 124 ns | 284 ns | 271 ns |
+| B2 -> Z_N | negative_unate | 149 ns | 141 ns | 282 ns | 274 ns |
 
 Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.58 fF, A1_N 2.59 fF, A2 2.78 fF, A2_N 2.65 fF, B1 2.64 fF, B1_N 2.91 fF, B2 2.65 fF, B2_N 2.8 fF
+Input capacitance: A1 2.58 fF, A1_N 2.59 fF, A2 2.78 fF, A2_N 2.65 fF, B1 2.64 fF, B1_N 2.91 fF, B2 2.64 fF, B2_N 2.8 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 92 ns | 91.8 ns | 226 ns | 228 ns |
-| A2 -> Z | positive_unate | 106 ns | 95.8 ns | 236 ns | 248 ns |
-| B1 -> Z | positive_unate | 101 ns | 120 ns | 258 ns | 250 ns |
-| B2 -> Z | positive_unate | 116 ns | 126 ns | 254 ns | 252 ns |
-| A1 -> Z_N | negative_unate | 91.8 ns | 92 ns | 228 ns | 226 ns |
-| A2 -> Z_N | negative_unate | 95.8 ns | 106 ns | 248 ns | 236 ns |
-| B1 -> Z_N | negative_unate | 120 ns | 101 ns | 250 ns | 258 ns |
-| B2 -> Z_N | negative_unate | 126 ns | 116 ns | 252 ns | 254 ns |
+| A1 -> Z | positive_unate | 98.3 ns | 98.1 ns | 231 ns | 232 ns |
+| A2 -> Z | positive_unate | 112 ns | 102 ns | 243 ns | 251 ns |
+| B1 -> Z | positive_unate | 108 ns | 127 ns | 257 ns | 257 ns |
+| B2 -> Z | positive_unate | 123 ns | 133 ns | 256 ns | 257 ns |
+| A1 -> Z_N | negative_unate | 98.1 ns | 98.3 ns | 232 ns | 231 ns |
+| A2 -> Z_N | negative_unate | 102 ns | 112 ns | 251 ns | 243 ns |
+| B1 -> Z_N | negative_unate | 127 ns | 108 ns | 257 ns | 257 ns |
+| B2 -> Z_N | negative_unate | 133 ns | 123 ns | 257 ns | 256 ns |
 
 Leakage (static power): 31.1 nW
 

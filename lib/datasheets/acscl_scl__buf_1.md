@@ -58,8 +58,8 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 377 ns | 378 ns | 1.08 us | 1.08 us |
-| A -> Z_N | negative_unate | 378 ns | 377 ns | 1.08 us | 1.08 us |
+| A -> Z | positive_unate | 390 ns | 390 ns | 1.08 us | 1.08 us |
+| A -> Z_N | negative_unate | 390 ns | 390 ns | 1.08 us | 1.08 us |
 
 Leakage (static power): 6.49 nW
 
@@ -67,12 +67,12 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 2.46 fF, A_N 2.47 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 410 ns | 410 ns | 1.63 us | 1.64 us |
-| A -> Z_N | negative_unate | 410 ns | 410 ns | 1.64 us | 1.63 us |
+| A -> Z | positive_unate | 410 ns | 410 ns | 1.65 us | 1.65 us |
+| A -> Z_N | negative_unate | 410 ns | 410 ns | 1.65 us | 1.65 us |
 
 Leakage (static power): 6.49 nW
 
@@ -80,25 +80,25 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 2.64 fF, A_N 2.65 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 91.5 ns | 91.5 ns | 231 ns | 231 ns |
-| A -> Z_N | negative_unate | 91.5 ns | 91.5 ns | 231 ns | 231 ns |
+| A -> Z | positive_unate | 105 ns | 105 ns | 243 ns | 243 ns |
+| A -> Z_N | negative_unate | 105 ns | 105 ns | 243 ns | 243 ns |
 
 Leakage (static power): 32.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.66 fF, A_N 2.68 fF
+Input capacitance: A 2.66 fF, A_N 2.67 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 85.2 ns | 85.3 ns | 217 ns | 217 ns |
-| A -> Z_N | negative_unate | 85.3 ns | 85.2 ns | 217 ns | 217 ns |
+| A -> Z | positive_unate | 91.1 ns | 91.1 ns | 220 ns | 220 ns |
+| A -> Z_N | negative_unate | 91.1 ns | 91.1 ns | 220 ns | 220 ns |
 
 Leakage (static power): 32.4 nW
 

@@ -59,8 +59,8 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 614 ns | 392 ns | 1.07 us | 1.21 us |
-| A -> Z_N | negative_unate | 392 ns | 614 ns | 1.21 us | 1.07 us |
+| A -> Z | positive_unate | 614 ns | 393 ns | 1.07 us | 1.21 us |
+| A -> Z_N | negative_unate | 393 ns | 614 ns | 1.21 us | 1.07 us |
 
 Leakage (static power): 6.49 nW
 
@@ -68,12 +68,12 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 4.12 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 703 ns | 218 ns | 1.59 us | 1.65 us |
-| A -> Z_N | negative_unate | 218 ns | 703 ns | 1.65 us | 1.59 us |
+| A -> Z | positive_unate | 707 ns | 217 ns | 1.59 us | 1.65 us |
+| A -> Z_N | negative_unate | 217 ns | 707 ns | 1.65 us | 1.59 us |
 
 Leakage (static power): 6.5 nW
 
@@ -81,12 +81,12 @@ Leakage (static power): 6.5 nW
 
 Input capacitance: A 4.22 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 160 ns | 129 ns | 218 ns | 294 ns |
-| A -> Z_N | negative_unate | 129 ns | 160 ns | 294 ns | 218 ns |
+| A -> Z | positive_unate | 164 ns | 132 ns | 219 ns | 300 ns |
+| A -> Z_N | negative_unate | 132 ns | 164 ns | 300 ns | 219 ns |
 
 Leakage (static power): 32.4 nW
 
@@ -94,12 +94,12 @@ Leakage (static power): 32.4 nW
 
 Input capacitance: A 4.23 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 147 ns | 82.2 ns | 206 ns | 238 ns |
-| A -> Z_N | negative_unate | 82.2 ns | 147 ns | 238 ns | 206 ns |
+| A -> Z | positive_unate | 148 ns | 82.2 ns | 206 ns | 239 ns |
+| A -> Z_N | negative_unate | 82.2 ns | 148 ns | 239 ns | 206 ns |
 
 Leakage (static power): 32.5 nW
 

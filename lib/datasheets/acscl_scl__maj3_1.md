@@ -62,35 +62,35 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.76 fF, A_N 2.41 fF, B 5.98 fF, B_N 5.25 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.77 fF, A_N 2.41 fF, B 5.99 fF, B_N 5.26 fF, C 2.64 fF, C_N 2.68 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 606 ns | 588 ns | 1.32 us | 1.31 us |
-| B -> Z | positive_unate | 485 ns | 464 ns | 1.19 us | 1.2 us |
-| C -> Z | positive_unate | 398 ns | 397 ns | 1.15 us | 1.16 us |
-| A -> Z_N | negative_unate | 588 ns | 606 ns | 1.31 us | 1.32 us |
-| B -> Z_N | negative_unate | 464 ns | 485 ns | 1.2 us | 1.19 us |
-| C -> Z_N | negative_unate | 397 ns | 398 ns | 1.16 us | 1.15 us |
+| A -> Z | positive_unate | 618 ns | 602 ns | 1.33 us | 1.32 us |
+| B -> Z | positive_unate | 497 ns | 474 ns | 1.21 us | 1.22 us |
+| C -> Z | positive_unate | 412 ns | 412 ns | 1.16 us | 1.17 us |
+| A -> Z_N | negative_unate | 602 ns | 618 ns | 1.32 us | 1.33 us |
+| B -> Z_N | negative_unate | 474 ns | 497 ns | 1.22 us | 1.21 us |
+| C -> Z_N | negative_unate | 412 ns | 412 ns | 1.17 us | 1.16 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.78 fF, A_N 2.44 fF, B 6.1 fF, B_N 5.39 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.78 fF, A_N 2.44 fF, B 6.1 fF, B_N 5.4 fF, C 2.64 fF, C_N 2.68 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 646 ns | 648 ns | 1.97 us | 1.97 us |
-| B -> Z | positive_unate | 538 ns | 523 ns | 1.74 us | 1.8 us |
-| C -> Z | positive_unate | 475 ns | 472 ns | 1.92 us | 1.95 us |
-| A -> Z_N | negative_unate | 648 ns | 646 ns | 1.97 us | 1.97 us |
-| B -> Z_N | negative_unate | 523 ns | 538 ns | 1.8 us | 1.74 us |
-| C -> Z_N | negative_unate | 472 ns | 475 ns | 1.95 us | 1.92 us |
+| A -> Z | positive_unate | 654 ns | 654 ns | 1.98 us | 1.98 us |
+| B -> Z | positive_unate | 544 ns | 531 ns | 1.76 us | 1.82 us |
+| C -> Z | positive_unate | 486 ns | 483 ns | 1.95 us | 2.11 us |
+| A -> Z_N | negative_unate | 654 ns | 654 ns | 1.98 us | 1.98 us |
+| B -> Z_N | negative_unate | 531 ns | 544 ns | 1.82 us | 1.76 us |
+| C -> Z_N | negative_unate | 483 ns | 486 ns | 2.11 us | 1.95 us |
 
 Leakage (static power): 6.41 nW
 
@@ -98,33 +98,33 @@ Leakage (static power): 6.41 nW
 
 Input capacitance: A 3.03 fF, A_N 2.68 fF, B 6.18 fF, B_N 5.45 fF, C 2.8 fF, C_N 2.84 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 146 ns | 142 ns | 283 ns | 279 ns |
-| B -> Z | positive_unate | 126 ns | 118 ns | 269 ns | 263 ns |
-| C -> Z | positive_unate | 99.8 ns | 99.9 ns | 253 ns | 254 ns |
-| A -> Z_N | negative_unate | 142 ns | 146 ns | 279 ns | 283 ns |
-| B -> Z_N | negative_unate | 118 ns | 126 ns | 263 ns | 269 ns |
-| C -> Z_N | negative_unate | 99.9 ns | 99.8 ns | 254 ns | 253 ns |
+| A -> Z | positive_unate | 163 ns | 158 ns | 302 ns | 297 ns |
+| B -> Z | positive_unate | 138 ns | 130 ns | 290 ns | 284 ns |
+| C -> Z | positive_unate | 113 ns | 113 ns | 269 ns | 270 ns |
+| A -> Z_N | negative_unate | 158 ns | 163 ns | 297 ns | 302 ns |
+| B -> Z_N | negative_unate | 130 ns | 138 ns | 284 ns | 290 ns |
+| C -> Z_N | negative_unate | 113 ns | 113 ns | 270 ns | 269 ns |
 
 Leakage (static power): 30.5 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 3.09 fF, A_N 2.74 fF, B 6.32 fF, B_N 5.61 fF, C 2.81 fF, C_N 2.85 fF
+Input capacitance: A 3.09 fF, A_N 2.74 fF, B 6.33 fF, B_N 5.61 fF, C 2.81 fF, C_N 2.85 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 137 ns | 136 ns | 266 ns | 265 ns |
-| B -> Z | positive_unate | 112 ns | 108 ns | 247 ns | 245 ns |
-| C -> Z | positive_unate | 92.6 ns | 92.5 ns | 239 ns | 239 ns |
-| A -> Z_N | negative_unate | 136 ns | 137 ns | 265 ns | 266 ns |
-| B -> Z_N | negative_unate | 108 ns | 112 ns | 245 ns | 247 ns |
-| C -> Z_N | negative_unate | 92.5 ns | 92.6 ns | 239 ns | 239 ns |
+| A -> Z | positive_unate | 143 ns | 143 ns | 272 ns | 271 ns |
+| B -> Z | positive_unate | 117 ns | 113 ns | 255 ns | 254 ns |
+| C -> Z | positive_unate | 98.2 ns | 98.3 ns | 243 ns | 244 ns |
+| A -> Z_N | negative_unate | 143 ns | 143 ns | 271 ns | 272 ns |
+| B -> Z_N | negative_unate | 113 ns | 117 ns | 254 ns | 255 ns |
+| C -> Z_N | negative_unate | 98.3 ns | 98.2 ns | 244 ns | 243 ns |
 
 Leakage (static power): 31.3 nW
 

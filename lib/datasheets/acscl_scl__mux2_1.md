@@ -60,18 +60,18 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A0 2.51 fF, A0_N 2.41 fF, A1 2.34 fF, A1_N 2.4 fF, S 2.38 fF, S_N 2.36 fF
+Input capacitance: A0 2.51 fF, A0_N 2.41 fF, A1 2.34 fF, A1_N 2.4 fF, S 2.38 fF, S_N 2.37 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 385 ns | 387 ns | 1.15 us | 1.12 us |
-| A1 -> Z | positive_unate | 384 ns | 388 ns | 1.16 us | 1.13 us |
-| S -> Z | non_unate | 480 ns | 484 ns | 1.23 us | 1.2 us |
-| A0 -> Z_N | negative_unate | 387 ns | 385 ns | 1.12 us | 1.15 us |
-| A1 -> Z_N | negative_unate | 388 ns | 384 ns | 1.13 us | 1.16 us |
-| S -> Z_N | non_unate | 484 ns | 480 ns | 1.2 us | 1.23 us |
+| A0 -> Z | positive_unate | 395 ns | 398 ns | 1.16 us | 1.13 us |
+| A1 -> Z | positive_unate | 394 ns | 398 ns | 1.16 us | 1.13 us |
+| S -> Z | non_unate | 492 ns | 496 ns | 1.24 us | 1.21 us |
+| A0 -> Z_N | negative_unate | 398 ns | 395 ns | 1.13 us | 1.16 us |
+| A1 -> Z_N | negative_unate | 398 ns | 394 ns | 1.13 us | 1.16 us |
+| S -> Z_N | non_unate | 496 ns | 492 ns | 1.21 us | 1.24 us |
 
 Leakage (static power): 6.42 nW
 
@@ -79,16 +79,16 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A0 2.53 fF, A0_N 2.43 fF, A1 2.36 fF, A1_N 2.42 fF, S 2.4 fF, S_N 2.4 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 441 ns | 448 ns | 1.94 us | 1.87 us |
-| A1 -> Z | positive_unate | 440 ns | 448 ns | 1.95 us | 1.87 us |
-| S -> Z | non_unate | 520 ns | 529 ns | 1.89 us | 1.82 us |
-| A0 -> Z_N | negative_unate | 448 ns | 441 ns | 1.87 us | 1.94 us |
-| A1 -> Z_N | negative_unate | 448 ns | 440 ns | 1.87 us | 1.95 us |
-| S -> Z_N | non_unate | 529 ns | 520 ns | 1.82 us | 1.89 us |
+| A0 -> Z | positive_unate | 447 ns | 453 ns | 1.96 us | 1.88 us |
+| A1 -> Z | positive_unate | 445 ns | 454 ns | 1.96 us | 1.88 us |
+| S -> Z | non_unate | 522 ns | 531 ns | 1.91 us | 1.83 us |
+| A0 -> Z_N | negative_unate | 453 ns | 447 ns | 1.88 us | 1.96 us |
+| A1 -> Z_N | negative_unate | 454 ns | 445 ns | 1.88 us | 1.96 us |
+| S -> Z_N | non_unate | 531 ns | 522 ns | 1.83 us | 1.91 us |
 
 Leakage (static power): 6.44 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.44 nW
 
 Input capacitance: A0 2.69 fF, A0_N 2.6 fF, A1 2.53 fF, A1_N 2.58 fF, S 2.66 fF, S_N 2.64 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 96.3 ns | 96.3 ns | 246 ns | 243 ns |
-| A1 -> Z | positive_unate | 95.7 ns | 96.4 ns | 246 ns | 243 ns |
-| S -> Z | non_unate | 117 ns | 117 ns | 258 ns | 255 ns |
-| A0 -> Z_N | negative_unate | 96.3 ns | 96.3 ns | 243 ns | 246 ns |
-| A1 -> Z_N | negative_unate | 96.4 ns | 95.7 ns | 243 ns | 246 ns |
-| S -> Z_N | non_unate | 117 ns | 117 ns | 255 ns | 258 ns |
+| A0 -> Z | positive_unate | 110 ns | 110 ns | 261 ns | 259 ns |
+| A1 -> Z | positive_unate | 109 ns | 110 ns | 261 ns | 259 ns |
+| S -> Z | non_unate | 132 ns | 132 ns | 273 ns | 272 ns |
+| A0 -> Z_N | negative_unate | 110 ns | 110 ns | 259 ns | 261 ns |
+| A1 -> Z_N | negative_unate | 110 ns | 109 ns | 259 ns | 261 ns |
+| S -> Z_N | non_unate | 132 ns | 132 ns | 272 ns | 273 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -113,16 +113,16 @@ Leakage (static power): 31.4 nW
 
 Input capacitance: A0 2.72 fF, A0_N 2.63 fF, A1 2.56 fF, A1_N 2.61 fF, S 2.71 fF, S_N 2.7 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 89.9 ns | 90.2 ns | 233 ns | 231 ns |
-| A1 -> Z | positive_unate | 89.7 ns | 90.3 ns | 234 ns | 231 ns |
-| S -> Z | non_unate | 110 ns | 110 ns | 243 ns | 240 ns |
-| A0 -> Z_N | negative_unate | 90.2 ns | 89.9 ns | 231 ns | 233 ns |
-| A1 -> Z_N | negative_unate | 90.3 ns | 89.7 ns | 231 ns | 234 ns |
-| S -> Z_N | non_unate | 110 ns | 110 ns | 240 ns | 243 ns |
+| A0 -> Z | positive_unate | 95.4 ns | 95.6 ns | 238 ns | 236 ns |
+| A1 -> Z | positive_unate | 95.2 ns | 95.7 ns | 238 ns | 236 ns |
+| S -> Z | non_unate | 116 ns | 116 ns | 248 ns | 246 ns |
+| A0 -> Z_N | negative_unate | 95.6 ns | 95.4 ns | 236 ns | 238 ns |
+| A1 -> Z_N | negative_unate | 95.7 ns | 95.2 ns | 236 ns | 238 ns |
+| S -> Z_N | non_unate | 116 ns | 116 ns | 246 ns | 248 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -60,35 +60,35 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.4 fF, A1_N 2.4 fF, A2 2.36 fF, A2_N 2.46 fF, B1 2.64 fF, B1_N 2.69 fF
+Input capacitance: A1 2.4 fF, A1_N 2.4 fF, A2 2.36 fF, A2_N 2.47 fF, B1 2.64 fF, B1_N 2.69 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 372 ns | 376 ns | 1.1 us | 1.07 us |
-| A2 -> Z | positive_unate | 391 ns | 433 ns | 1.2 us | 1.1 us |
-| B1 -> Z | positive_unate | 514 ns | 427 ns | 1.16 us | 1.26 us |
-| A1 -> Z_N | negative_unate | 376 ns | 372 ns | 1.07 us | 1.1 us |
-| A2 -> Z_N | negative_unate | 433 ns | 391 ns | 1.1 us | 1.2 us |
-| B1 -> Z_N | negative_unate | 427 ns | 514 ns | 1.26 us | 1.16 us |
+| A1 -> Z | positive_unate | 384 ns | 388 ns | 1.11 us | 1.08 us |
+| A2 -> Z | positive_unate | 401 ns | 445 ns | 1.2 us | 1.12 us |
+| B1 -> Z | positive_unate | 526 ns | 437 ns | 1.18 us | 1.27 us |
+| A1 -> Z_N | negative_unate | 388 ns | 384 ns | 1.08 us | 1.11 us |
+| A2 -> Z_N | negative_unate | 445 ns | 401 ns | 1.12 us | 1.2 us |
+| B1 -> Z_N | negative_unate | 437 ns | 526 ns | 1.27 us | 1.18 us |
 
 Leakage (static power): 6.49 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.41 fF, A1_N 2.41 fF, A2 2.37 fF, A2_N 2.5 fF, B1 2.68 fF, B1_N 2.7 fF
+Input capacitance: A1 2.41 fF, A1_N 2.42 fF, A2 2.37 fF, A2_N 2.51 fF, B1 2.68 fF, B1_N 2.7 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 426 ns | 433 ns | 1.78 us | 1.7 us |
-| A2 -> Z | positive_unate | 444 ns | 479 ns | 1.95 us | 1.6 us |
-| B1 -> Z | positive_unate | 554 ns | 462 ns | 1.67 us | 2 us |
-| A1 -> Z_N | negative_unate | 433 ns | 426 ns | 1.7 us | 1.78 us |
-| A2 -> Z_N | negative_unate | 479 ns | 444 ns | 1.6 us | 1.95 us |
-| B1 -> Z_N | negative_unate | 462 ns | 554 ns | 2 us | 1.67 us |
+| A1 -> Z | positive_unate | 436 ns | 443 ns | 1.78 us | 1.7 us |
+| A2 -> Z | positive_unate | 449 ns | 488 ns | 1.96 us | 1.61 us |
+| B1 -> Z | positive_unate | 561 ns | 468 ns | 1.68 us | 2.01 us |
+| A1 -> Z_N | negative_unate | 443 ns | 436 ns | 1.7 us | 1.78 us |
+| A2 -> Z_N | negative_unate | 488 ns | 449 ns | 1.61 us | 1.96 us |
+| B1 -> Z_N | negative_unate | 468 ns | 561 ns | 2.01 us | 1.68 us |
 
 Leakage (static power): 6.5 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.5 nW
 
 Input capacitance: A1 2.57 fF, A1_N 2.58 fF, A2 2.54 fF, A2_N 2.74 fF, B1 2.95 fF, B1_N 2.88 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 95.3 ns | 95.7 ns | 243 ns | 240 ns |
-| A2 -> Z | positive_unate | 98.2 ns | 109 ns | 253 ns | 246 ns |
-| B1 -> Z | positive_unate | 127 ns | 104 ns | 258 ns | 263 ns |
-| A1 -> Z_N | negative_unate | 95.7 ns | 95.3 ns | 240 ns | 243 ns |
-| A2 -> Z_N | negative_unate | 109 ns | 98.2 ns | 246 ns | 253 ns |
-| B1 -> Z_N | negative_unate | 104 ns | 127 ns | 263 ns | 258 ns |
+| A1 -> Z | positive_unate | 109 ns | 109 ns | 259 ns | 258 ns |
+| A2 -> Z | positive_unate | 112 ns | 124 ns | 264 ns | 267 ns |
+| B1 -> Z | positive_unate | 142 ns | 119 ns | 278 ns | 271 ns |
+| A1 -> Z_N | negative_unate | 109 ns | 109 ns | 258 ns | 259 ns |
+| A2 -> Z_N | negative_unate | 124 ns | 112 ns | 267 ns | 264 ns |
+| B1 -> Z_N | negative_unate | 119 ns | 142 ns | 271 ns | 278 ns |
 
 Leakage (static power): 32.4 nW
 
@@ -113,16 +113,16 @@ Leakage (static power): 32.4 nW
 
 Input capacitance: A1 2.6 fF, A1_N 2.61 fF, A2 2.56 fF, A2_N 2.82 fF, B1 3.04 fF, B1_N 2.89 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 88.4 ns | 88.7 ns | 227 ns | 225 ns |
-| A2 -> Z | positive_unate | 92.4 ns | 101 ns | 240 ns | 230 ns |
-| B1 -> Z | positive_unate | 119 ns | 98.4 ns | 242 ns | 253 ns |
-| A1 -> Z_N | negative_unate | 88.7 ns | 88.4 ns | 225 ns | 227 ns |
-| A2 -> Z_N | negative_unate | 101 ns | 92.4 ns | 230 ns | 240 ns |
-| B1 -> Z_N | negative_unate | 98.4 ns | 119 ns | 253 ns | 242 ns |
+| A1 -> Z | positive_unate | 93.8 ns | 94.1 ns | 232 ns | 230 ns |
+| A2 -> Z | positive_unate | 97.8 ns | 107 ns | 244 ns | 238 ns |
+| B1 -> Z | positive_unate | 125 ns | 104 ns | 250 ns | 255 ns |
+| A1 -> Z_N | negative_unate | 94.1 ns | 93.8 ns | 230 ns | 232 ns |
+| A2 -> Z_N | negative_unate | 107 ns | 97.8 ns | 238 ns | 244 ns |
+| B1 -> Z_N | negative_unate | 104 ns | 125 ns | 255 ns | 250 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -64,39 +64,39 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.51 fF, B1_N 2.44 fF, B2 2.42 fF, B2_N 2.31 fF
+Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.52 fF, B1_N 2.44 fF, B2 2.42 fF, B2_N 2.31 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 385 ns | 389 ns | 1.09 us | 1.07 us |
-| A2 -> Z | positive_unate | 403 ns | 449 ns | 1.26 us | 1.13 us |
-| B1 -> Z | positive_unate | 513 ns | 424 ns | 1.19 us | 1.27 us |
-| B2 -> Z | positive_unate | 547 ns | 503 ns | 1.26 us | 1.27 us |
-| A1 -> Z_N | negative_unate | 389 ns | 385 ns | 1.07 us | 1.09 us |
-| A2 -> Z_N | negative_unate | 449 ns | 403 ns | 1.13 us | 1.26 us |
-| B1 -> Z_N | negative_unate | 424 ns | 513 ns | 1.27 us | 1.19 us |
-| B2 -> Z_N | negative_unate | 503 ns | 547 ns | 1.27 us | 1.26 us |
+| A1 -> Z | positive_unate | 401 ns | 404 ns | 1.09 us | 1.07 us |
+| A2 -> Z | positive_unate | 413 ns | 461 ns | 1.25 us | 1.14 us |
+| B1 -> Z | positive_unate | 526 ns | 434 ns | 1.2 us | 1.27 us |
+| B2 -> Z | positive_unate | 560 ns | 516 ns | 1.26 us | 1.27 us |
+| A1 -> Z_N | negative_unate | 404 ns | 401 ns | 1.07 us | 1.09 us |
+| A2 -> Z_N | negative_unate | 461 ns | 413 ns | 1.14 us | 1.25 us |
+| B1 -> Z_N | negative_unate | 434 ns | 526 ns | 1.27 us | 1.2 us |
+| B2 -> Z_N | negative_unate | 516 ns | 560 ns | 1.27 us | 1.26 us |
 
 Leakage (static power): 6.39 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.4 fF, A1_N 2.39 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.56 fF, B1_N 2.45 fF, B2 2.45 fF, B2_N 2.34 fF
+Input capacitance: A1 2.4 fF, A1_N 2.39 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.56 fF, B1_N 2.45 fF, B2 2.46 fF, B2_N 2.34 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 451 ns | 457 ns | 1.81 us | 1.71 us |
-| A2 -> Z | positive_unate | 470 ns | 514 ns | 2.23 us | 1.63 us |
-| B1 -> Z | positive_unate | 559 ns | 478 ns | 1.71 us | 2.11 us |
-| B2 -> Z | positive_unate | 590 ns | 547 ns | 1.89 us | 2 us |
-| A1 -> Z_N | negative_unate | 457 ns | 451 ns | 1.71 us | 1.81 us |
-| A2 -> Z_N | negative_unate | 514 ns | 470 ns | 1.63 us | 2.23 us |
-| B1 -> Z_N | negative_unate | 478 ns | 559 ns | 2.11 us | 1.71 us |
-| B2 -> Z_N | negative_unate | 547 ns | 590 ns | 2 us | 1.89 us |
+| A1 -> Z | positive_unate | 463 ns | 469 ns | 1.83 us | 1.72 us |
+| A2 -> Z | positive_unate | 474 ns | 521 ns | 2.18 us | 1.64 us |
+| B1 -> Z | positive_unate | 565 ns | 481 ns | 1.73 us | 2.12 us |
+| B2 -> Z | positive_unate | 592 ns | 548 ns | 1.9 us | 2.02 us |
+| A1 -> Z_N | negative_unate | 469 ns | 463 ns | 1.72 us | 1.83 us |
+| A2 -> Z_N | negative_unate | 521 ns | 474 ns | 1.64 us | 2.18 us |
+| B1 -> Z_N | negative_unate | 481 ns | 565 ns | 2.12 us | 1.73 us |
+| B2 -> Z_N | negative_unate | 548 ns | 592 ns | 2.02 us | 1.9 us |
 
 Leakage (static power): 6.42 nW
 
@@ -104,18 +104,18 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A1 2.56 fF, A1_N 2.55 fF, A2 2.63 fF, A2_N 2.7 fF, B1 2.82 fF, B1_N 2.62 fF, B2 2.73 fF, B2_N 2.59 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 98.6 ns | 98.9 ns | 247 ns | 245 ns |
-| A2 -> Z | positive_unate | 102 ns | 114 ns | 258 ns | 255 ns |
-| B1 -> Z | positive_unate | 131 ns | 107 ns | 268 ns | 268 ns |
-| B2 -> Z | positive_unate | 134 ns | 122 ns | 268 ns | 264 ns |
-| A1 -> Z_N | negative_unate | 98.9 ns | 98.6 ns | 245 ns | 247 ns |
-| A2 -> Z_N | negative_unate | 114 ns | 102 ns | 255 ns | 258 ns |
-| B1 -> Z_N | negative_unate | 107 ns | 131 ns | 268 ns | 268 ns |
-| B2 -> Z_N | negative_unate | 122 ns | 134 ns | 264 ns | 268 ns |
+| A1 -> Z | positive_unate | 112 ns | 112 ns | 263 ns | 262 ns |
+| A2 -> Z | positive_unate | 116 ns | 127 ns | 268 ns | 276 ns |
+| B1 -> Z | positive_unate | 146 ns | 122 ns | 289 ns | 276 ns |
+| B2 -> Z | positive_unate | 150 ns | 138 ns | 286 ns | 278 ns |
+| A1 -> Z_N | negative_unate | 112 ns | 112 ns | 262 ns | 263 ns |
+| A2 -> Z_N | negative_unate | 127 ns | 116 ns | 276 ns | 268 ns |
+| B1 -> Z_N | negative_unate | 122 ns | 146 ns | 276 ns | 289 ns |
+| B2 -> Z_N | negative_unate | 138 ns | 150 ns | 278 ns | 286 ns |
 
 Leakage (static power): 30.9 nW
 
@@ -123,18 +123,18 @@ Leakage (static power): 30.9 nW
 
 Input capacitance: A1 2.59 fF, A1_N 2.58 fF, A2 2.65 fF, A2_N 2.78 fF, B1 2.91 fF, B1_N 2.64 fF, B2 2.8 fF, B2_N 2.65 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 91.5 ns | 91.8 ns | 229 ns | 227 ns |
-| A2 -> Z | positive_unate | 95.6 ns | 105 ns | 244 ns | 236 ns |
-| B1 -> Z | positive_unate | 120 ns | 101 ns | 251 ns | 258 ns |
-| B2 -> Z | positive_unate | 126 ns | 116 ns | 252 ns | 255 ns |
-| A1 -> Z_N | negative_unate | 91.8 ns | 91.5 ns | 227 ns | 229 ns |
-| A2 -> Z_N | negative_unate | 105 ns | 95.6 ns | 236 ns | 244 ns |
-| B1 -> Z_N | negative_unate | 101 ns | 120 ns | 258 ns | 251 ns |
-| B2 -> Z_N | negative_unate | 116 ns | 126 ns | 255 ns | 252 ns |
+| A1 -> Z | positive_unate | 97.7 ns | 98 ns | 234 ns | 232 ns |
+| A2 -> Z | positive_unate | 101 ns | 112 ns | 247 ns | 243 ns |
+| B1 -> Z | positive_unate | 127 ns | 107 ns | 259 ns | 259 ns |
+| B2 -> Z | positive_unate | 132 ns | 122 ns | 259 ns | 258 ns |
+| A1 -> Z_N | negative_unate | 98 ns | 97.7 ns | 232 ns | 234 ns |
+| A2 -> Z_N | negative_unate | 112 ns | 101 ns | 243 ns | 247 ns |
+| B1 -> Z_N | negative_unate | 107 ns | 127 ns | 259 ns | 259 ns |
+| B2 -> Z_N | negative_unate | 122 ns | 132 ns | 258 ns | 259 ns |
 
 Leakage (static power): 31.4 nW
 

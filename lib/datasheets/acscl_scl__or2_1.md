@@ -56,16 +56,16 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.53 fF, A_N 2.39 fF, B 2.55 fF, B_N 2.48 fF
+Input capacitance: A 2.54 fF, A_N 2.4 fF, B 2.55 fF, B_N 2.48 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 375 ns | 371 ns | 1.05 us | 1.11 us |
-| B -> Z | positive_unate | 402 ns | 431 ns | 1.15 us | 1.12 us |
-| A -> Z_N | negative_unate | 371 ns | 375 ns | 1.11 us | 1.05 us |
-| B -> Z_N | negative_unate | 431 ns | 402 ns | 1.12 us | 1.15 us |
+| A -> Z | positive_unate | 387 ns | 384 ns | 1.06 us | 1.11 us |
+| B -> Z | positive_unate | 414 ns | 444 ns | 1.15 us | 1.12 us |
+| A -> Z_N | negative_unate | 384 ns | 387 ns | 1.11 us | 1.06 us |
+| B -> Z_N | negative_unate | 444 ns | 414 ns | 1.12 us | 1.15 us |
 
 Leakage (static power): 6.42 nW
 
@@ -73,29 +73,29 @@ Leakage (static power): 6.42 nW
 
 Input capacitance: A 2.55 fF, A_N 2.41 fF, B 2.55 fF, B_N 2.52 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 413 ns | 423 ns | 1.58 us | 1.79 us |
-| B -> Z | positive_unate | 438 ns | 471 ns | 1.77 us | 1.67 us |
-| A -> Z_N | negative_unate | 423 ns | 413 ns | 1.79 us | 1.58 us |
-| B -> Z_N | negative_unate | 471 ns | 438 ns | 1.67 us | 1.77 us |
+| A -> Z | positive_unate | 417 ns | 423 ns | 1.59 us | 1.8 us |
+| B -> Z | positive_unate | 438 ns | 471 ns | 1.78 us | 1.69 us |
+| A -> Z_N | negative_unate | 423 ns | 417 ns | 1.8 us | 1.59 us |
+| B -> Z_N | negative_unate | 471 ns | 438 ns | 1.69 us | 1.78 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.72 fF, A_N 2.58 fF, B 2.73 fF, B_N 2.77 fF
+Input capacitance: A 2.72 fF, A_N 2.58 fF, B 2.73 fF, B_N 2.76 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 93.8 ns | 92.9 ns | 233 ns | 239 ns |
-| B -> Z | positive_unate | 97.2 ns | 106 ns | 243 ns | 241 ns |
-| A -> Z_N | negative_unate | 92.9 ns | 93.8 ns | 239 ns | 233 ns |
-| B -> Z_N | negative_unate | 106 ns | 97.2 ns | 241 ns | 243 ns |
+| A -> Z | positive_unate | 107 ns | 107 ns | 249 ns | 252 ns |
+| B -> Z | positive_unate | 111 ns | 121 ns | 253 ns | 259 ns |
+| A -> Z_N | negative_unate | 107 ns | 107 ns | 252 ns | 249 ns |
+| B -> Z_N | negative_unate | 121 ns | 111 ns | 259 ns | 253 ns |
 
 Leakage (static power): 31.4 nW
 
@@ -103,14 +103,14 @@ Leakage (static power): 31.4 nW
 
 Input capacitance: A 2.75 fF, A_N 2.61 fF, B 2.74 fF, B_N 2.84 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 86.3 ns | 86.6 ns | 217 ns | 224 ns |
-| B -> Z | positive_unate | 91.4 ns | 99.3 ns | 231 ns | 225 ns |
-| A -> Z_N | negative_unate | 86.6 ns | 86.3 ns | 224 ns | 217 ns |
-| B -> Z_N | negative_unate | 99.3 ns | 91.4 ns | 225 ns | 231 ns |
+| A -> Z | positive_unate | 92 ns | 92.8 ns | 221 ns | 227 ns |
+| B -> Z | positive_unate | 97.5 ns | 106 ns | 232 ns | 231 ns |
+| A -> Z_N | negative_unate | 92.8 ns | 92 ns | 227 ns | 221 ns |
+| B -> Z_N | negative_unate | 106 ns | 97.5 ns | 231 ns | 232 ns |
 
 Leakage (static power): 31.8 nW
 

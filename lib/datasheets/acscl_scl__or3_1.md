@@ -60,35 +60,35 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.53 fF, A_N 2.42 fF, B 2.5 fF, B_N 2.58 fF, C 2.41 fF, C_N 2.42 fF
+Input capacitance: A 2.54 fF, A_N 2.43 fF, B 2.5 fF, B_N 2.58 fF, C 2.41 fF, C_N 2.42 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 404 ns | 393 ns | 1.11 us | 1.27 us |
-| B -> Z | positive_unate | 428 ns | 452 ns | 1.19 us | 1.28 us |
-| C -> Z | positive_unate | 463 ns | 515 ns | 1.29 us | 1.3 us |
-| A -> Z_N | negative_unate | 393 ns | 404 ns | 1.27 us | 1.11 us |
-| B -> Z_N | negative_unate | 452 ns | 428 ns | 1.28 us | 1.19 us |
-| C -> Z_N | negative_unate | 515 ns | 463 ns | 1.3 us | 1.29 us |
+| A -> Z | positive_unate | 418 ns | 407 ns | 1.11 us | 1.26 us |
+| B -> Z | positive_unate | 441 ns | 468 ns | 1.19 us | 1.28 us |
+| C -> Z | positive_unate | 475 ns | 530 ns | 1.29 us | 1.31 us |
+| A -> Z_N | negative_unate | 407 ns | 418 ns | 1.26 us | 1.11 us |
+| B -> Z_N | negative_unate | 468 ns | 441 ns | 1.28 us | 1.19 us |
+| C -> Z_N | negative_unate | 530 ns | 475 ns | 1.31 us | 1.29 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.55 fF, A_N 2.44 fF, B 2.51 fF, B_N 2.63 fF, C 2.41 fF, C_N 2.47 fF
+Input capacitance: A 2.55 fF, A_N 2.44 fF, B 2.51 fF, B_N 2.63 fF, C 2.41 fF, C_N 2.48 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 454 ns | 460 ns | 1.59 us | 2.14 us |
-| B -> Z | positive_unate | 475 ns | 512 ns | 1.79 us | 2.03 us |
-| C -> Z | positive_unate | 507 ns | 566 ns | 1.98 us | 1.94 us |
-| A -> Z_N | negative_unate | 460 ns | 454 ns | 2.14 us | 1.59 us |
-| B -> Z_N | negative_unate | 512 ns | 475 ns | 2.03 us | 1.79 us |
-| C -> Z_N | negative_unate | 566 ns | 507 ns | 1.94 us | 1.98 us |
+| A -> Z | positive_unate | 463 ns | 465 ns | 1.6 us | 2.15 us |
+| B -> Z | positive_unate | 477 ns | 514 ns | 1.8 us | 2.05 us |
+| C -> Z | positive_unate | 508 ns | 567 ns | 2 us | 1.96 us |
+| A -> Z_N | negative_unate | 465 ns | 463 ns | 2.15 us | 1.6 us |
+| B -> Z_N | negative_unate | 514 ns | 477 ns | 2.05 us | 1.8 us |
+| C -> Z_N | negative_unate | 567 ns | 508 ns | 1.96 us | 2 us |
 
 Leakage (static power): 6.39 nW
 
@@ -96,16 +96,16 @@ Leakage (static power): 6.39 nW
 
 Input capacitance: A 2.71 fF, A_N 2.6 fF, B 2.68 fF, B_N 2.86 fF, C 2.59 fF, C_N 2.73 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 103 ns | 101 ns | 250 ns | 267 ns |
-| B -> Z | positive_unate | 106 ns | 115 ns | 256 ns | 269 ns |
-| C -> Z | positive_unate | 110 ns | 127 ns | 269 ns | 275 ns |
-| A -> Z_N | negative_unate | 101 ns | 103 ns | 267 ns | 250 ns |
-| B -> Z_N | negative_unate | 115 ns | 106 ns | 269 ns | 256 ns |
-| C -> Z_N | negative_unate | 127 ns | 110 ns | 275 ns | 269 ns |
+| A -> Z | positive_unate | 118 ns | 118 ns | 266 ns | 274 ns |
+| B -> Z | positive_unate | 122 ns | 133 ns | 267 ns | 283 ns |
+| C -> Z | positive_unate | 127 ns | 145 ns | 275 ns | 289 ns |
+| A -> Z_N | negative_unate | 118 ns | 118 ns | 274 ns | 266 ns |
+| B -> Z_N | negative_unate | 133 ns | 122 ns | 283 ns | 267 ns |
+| C -> Z_N | negative_unate | 145 ns | 127 ns | 289 ns | 275 ns |
 
 Leakage (static power): 30.4 nW
 
@@ -113,16 +113,16 @@ Leakage (static power): 30.4 nW
 
 Input capacitance: A 2.74 fF, A_N 2.63 fF, B 2.7 fF, B_N 2.94 fF, C 2.59 fF, C_N 2.84 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 93.9 ns | 94.2 ns | 232 ns | 252 ns |
-| B -> Z | positive_unate | 99 ns | 108 ns | 242 ns | 252 ns |
-| C -> Z | positive_unate | 105 ns | 122 ns | 259 ns | 258 ns |
-| A -> Z_N | negative_unate | 94.2 ns | 93.9 ns | 252 ns | 232 ns |
-| B -> Z_N | negative_unate | 108 ns | 99 ns | 252 ns | 242 ns |
-| C -> Z_N | negative_unate | 122 ns | 105 ns | 258 ns | 259 ns |
+| A -> Z | positive_unate | 100 ns | 101 ns | 237 ns | 253 ns |
+| B -> Z | positive_unate | 105 ns | 115 ns | 245 ns | 258 ns |
+| C -> Z | positive_unate | 112 ns | 129 ns | 260 ns | 264 ns |
+| A -> Z_N | negative_unate | 101 ns | 100 ns | 253 ns | 237 ns |
+| B -> Z_N | negative_unate | 115 ns | 105 ns | 258 ns | 245 ns |
+| C -> Z_N | negative_unate | 129 ns | 112 ns | 264 ns | 260 ns |
 
 Leakage (static power): 31.1 nW
 

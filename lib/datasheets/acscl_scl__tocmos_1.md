@@ -59,7 +59,7 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 318 ns | 324 ns | 98.9 ns | 74.8 ns |
+| A -> X | positive_unate | 330 ns | 338 ns | 101 ns | 74.7 ns |
 
 Leakage (static power): 6.49 nW
 
@@ -67,23 +67,23 @@ Leakage (static power): 6.49 nW
 
 Input capacitance: A 3.86 fF, A_N 1.97 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 1.63 us, load 9.84 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 292 ns | 287 ns | 92.6 ns | 74.7 ns |
+| A -> X | positive_unate | 296 ns | 292 ns | 94.7 ns | 75.3 ns |
 
 Leakage (static power): 6.55 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 3.62 fF, A_N 2.55 fF
+Input capacitance: A 3.62 fF, A_N 2.54 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 231 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 105 ns | 114 ns | 54 ns | 39.2 ns |
+| A -> X | positive_unate | 121 ns | 138 ns | 53.9 ns | 39.7 ns |
 
 Leakage (static power): 32.1 nW
 
@@ -91,11 +91,11 @@ Leakage (static power): 32.1 nW
 
 Input capacitance: A 3.87 fF, A_N 2.3 fF
 
-At FO4 of acscl_scl__buf_1 (input slew 217 ns, load 10.7 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
+At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 78 ns | 91.3 ns | 28.3 ns | 44 ns |
+| A -> X | positive_unate | 83.4 ns | 96.8 ns | 28.3 ns | 44.2 ns |
 
 Leakage (static power): 32.5 nW
 

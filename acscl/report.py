@@ -83,9 +83,9 @@ def table(recs: list[dict]) -> str:
              "nwell.4, LU.2, LU.3). Sim: worst margin per corner (CMOS: fraction of the rail beyond "
              "10%/90%; STSCL: |dV|/V_SW beyond 0.8; DC tests as stated in the record). Floor: a cell's "
              "width floor in sites from the rule table alone (acscl/layout/floor.py: contacted poly pitch per "
-             "gate, row ends per run of diffusion, width steps, a site column per signal pin; STSCL: the wider "
-             "of its nwell islands with nwell.2a between them and its NMOS devices over the two rows that fit "
-             "them).", "",
+             "gate, row ends per run of diffusion, width steps, a site column per signal pin; STSCL: the least "
+             "over every split of its NMOS devices into the lower row and an upper row beside or between its "
+             "nwell islands, the islands side by side with nwell.2a between them when the upper row is empty).", "",
              "| cell | style | sites | floor | access points | Magic DRC | KLayout DRC | LVS | sim | clean |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for r in recs:

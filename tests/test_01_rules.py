@@ -108,9 +108,9 @@ def test_stscl_buf_1_floor_from_the_rules_by_hand():
     each edge: 2 x (0.65 + 2 x 0.18) + 1.27 + 2 x 0.635 = 4.56 um, 10 sites. The NMOS devices (two
     tail fingers W 1.29 L 1.0 on TAIL-VGND, the pair W 0.8 L 0.65 on TAIL-Z_N and TAIL-Z) all in
     the lower row: one Euler trail, two widths (one width step): 2 row ends + 2 pitches at L 1.0 +
-    2 at L 0.65 + a step = 0.52 + 2.54 + 1.84 + 0.055 = 4.955 um, 11 sites. Any device moved up
-    pays the islands and difftap.9 (4.9 um) over at least one gate's row (0.52 + 0.92): wider.
-    Four signal pins. Floor: 11 sites."""
+    2 at L 0.65 + a step = 0.52 + 2.54 + 1.84 + 0.055 = 4.955 um, 11 sites. A device moved up
+    stands in a row between the islands at least (2.02 + 2 x 0.635 + 2 x (0.34 - 0.135) = 3.70 um
+    over its row: 0.52 + 0.92 more): wider. Four signal pins. Floor: 11 sites."""
     from acscl import cells as library
     from acscl.layout import floor
     spec = library.get("acscl_scl__buf_1")
@@ -121,9 +121,10 @@ def test_stscl_buf_1_floor_from_the_rules_by_hand():
     step = rule("poly.7") + rule("poly.4") - 2 * (rule("licon.1") / 2 + rule("licon.11"))
     lower = 2 * end + 2 * (pitch + 1.0) + 2 * (pitch + 0.65) + step
     assert math.isclose(lower, 4.955) and math.ceil(round(lower / T.site, 6)) == 11
-    assert islands + rule("difftap.9") + 2 * end + pitch + 0.65 > lower
+    between = 2 * (0.65 + 2 * rule("difftap.8")) + rule("nwell.2a") + 2 * (rule("difftap.9") - rule("difftap.3") / 2)
+    assert math.isclose(between, 3.70) and between + 2 * end + pitch + 0.65 > lower
     terms = floor.stscl_terms(spec)
-    assert math.isclose(terms["islands"], islands) and math.isclose(terms["nmos"], lower) and terms["pins"] == 4
+    assert math.isclose(terms["islands"], islands) and math.isclose(terms["rows"], lower) and terms["pins"] == 4
     assert floor.floor_sites(spec) == 11
 
 
@@ -133,21 +134,37 @@ def _chain(n, w=0.42, l=0.15):
     return [nfet(f"M{k}", f"n{k + 1}", f"G{k}", f"n{k}", w, l) for k in range(n)]
 
 
+def _loads(n, w=0.42):
+    from acscl.spec import pfet
+    return [pfet(f"ML{k}", f"Z{k}", "VBP", "VPWR", w, b=f"Z{k}") for k in range(n)]
+
+
 @pytest.mark.parametrize("order", [0, 1])
-def test_nmos_term_takes_the_least_split_in_either_order(order):
-    """Four devices in series. With no islands the upper row is cheap: two up, two down, the upper
-    row's two row ends, two pitches and difftap.9 (more than the lower's) is the least (one up:
-    the lower's three pitches; three up: the upper's three). With islands wider than the whole
-    chain the upper row costs more than it saves: all four in the lower row."""
+def test_rows_term_takes_the_least_split_and_arrangement_in_either_order(order):
+    """Eight devices of L 0.5 in series beside two loads of W 0.42 (islands 0.78 um). Two devices
+    up, between the islands (0.78 x 2 + 2 x 0.635 + 2 x (0.34 - 0.135) = 3.24 um over the upper
+    row's span), is the least: 0.52 + 2 x 0.77 + 3.24 = 5.30 um, against all down 0.52 + 8 x 0.77
+    = 6.68, one up 0.52 + 7 x 0.77 = 5.91, three up 0.52 + 3 x 0.77 + 3.24 = 6.07, and two up
+    beside the islands (0.78 x 2 + 1.27 + 0.635 + 0.205 = 3.67): 5.73. With one island there is no
+    'between': two up beside it (0.78 + 0.635 + 0.205 = 1.62) gives 0.52 + 2 x 0.77 + 1.62 = 3.68
+    against the lower 0.52 + 6 x 0.77 = 5.14; three up 0.52 + 3 x 0.77 + 1.62 = 4.45 against 4.37:
+    three up is the least, 4.45."""
     from acscl.layout import floor
-    devs = _chain(4) if order == 0 else _chain(4)[::-1]
+    devs = _chain(8, l=0.5) if order == 0 else _chain(8, l=0.5)[::-1]
+    loads = _loads(2) if order == 0 else _loads(2)[::-1]
     end = rule("difftap.3") / 2 + rule("licon.5a") + rule("licon.1") / 2
-    p = rule("licon.1") + 2 * rule("licon.11") + 0.15
-    two_up = 2 * end + 2 * p + rule("difftap.9")
-    assert two_up < 2 * end + 3 * p and two_up < 2 * end + 3 * p + rule("difftap.9")
-    assert math.isclose(floor.nmos_term("toy", devs, 0.0), two_up)
-    all_down = 2 * end + 4 * p
-    assert math.isclose(floor.nmos_term("toy", devs, 5.0), all_down)
+    p = rule("licon.1") + 2 * rule("licon.11") + 0.5
+    face = rule("difftap.9") - rule("difftap.3") / 2
+    between = 2 * 0.78 + rule("nwell.2a") + 2 * face
+    beside = 2 * 0.78 + rule("nwell.2a") + rule("nwell.2a") / 2 + face
+    assert math.isclose(floor.upper_terms(loads)["between"], between)
+    assert math.isclose(floor.upper_terms(loads)["beside"], beside)
+    assert math.isclose(floor.rows_term("toy", devs, loads), 2 * end + 2 * p + between)
+    assert 2 * end + 2 * p + between < min(2 * end + 8 * p, 2 * end + 7 * p, 2 * end + 3 * p + between,
+                                           2 * end + 2 * p + beside)
+    one = 0.78 + rule("nwell.2a") / 2 + face
+    assert "between" not in floor.upper_terms(_loads(1))
+    assert math.isclose(floor.rows_term("toy", devs, _loads(1)), 2 * end + 3 * p + one)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -165,31 +182,33 @@ def test_stscl_floor_takes_the_wider_term_in_either_order(order):
     wide = spec(2.0, _chain(2))
     islands = 2 * (2.0 + 2 * rule("difftap.8")) + 2 * rule("nwell.2a")
     t = floor.stscl_terms(wide)
-    assert math.isclose(t["islands"], islands) and t["nmos"] < islands
+    assert math.isclose(t["islands"], islands) and math.isclose(t["rows"], islands)
     assert floor.floor_sites(wide) == math.ceil(round(islands / T.site, 6)) == 16
     narrow = spec(0.42, _chain(8, l=0.5))
     t = floor.stscl_terms(narrow)
-    assert t["islands"] < t["nmos"]
-    assert floor.floor_sites(narrow) == math.ceil(round(t["nmos"] / T.site, 6)) > \
+    assert t["islands"] < t["rows"]
+    assert floor.floor_sites(narrow) == math.ceil(round(t["rows"] / T.site, 6)) > \
         math.ceil(round(t["islands"] / T.site, 6))
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_a_device_goes_only_in_a_band_it_fits_in_either_order(order, monkeypatch):
-    """Band heights 1.0 and 2.0 (either way round): a W 1.5 device goes only in the taller band's
-    row; a W 2.5 device fits neither and stops naming cell, field and the rules."""
+    """Band heights 1.0 and 2.0 (either way round): a W 1.5 device (L 1.5, so its row is wider than
+    one 0.42 um load's island with nwell.2a) goes only in the taller band's row; a W 2.5 device fits
+    neither and stops naming cell, field and the rules."""
     from acscl.layout import floor
     heights = (1.0, 2.0) if order == 0 else (2.0, 1.0)
     monkeypatch.setattr(floor, "bands", lambda: heights)
-    (dev,) = _chain(1, w=1.5)
+    (dev,) = _chain(1, w=1.5, l=1.5)
     span = 2 * (rule("difftap.3") / 2 + rule("licon.5a") + rule("licon.1") / 2) + rule("licon.1") + \
-        2 * rule("licon.11") + 0.15
-    # islands 0: the upper row would cost difftap.9 more, so the lower row wins where it fits
-    want = span if order == 1 else span + rule("difftap.9")
-    assert math.isclose(floor.nmos_term("toy", [dev], 0.0), want)
+        2 * rule("licon.11") + 1.5
+    assert span > floor.islands_term(_loads(1))
+    # in the upper row it stands beside the island: the island, nwell.2a / 2 and difftap.9 more
+    want = span if order == 1 else span + 0.78 + rule("nwell.2a") / 2 + rule("difftap.9") - rule("difftap.3") / 2
+    assert math.isclose(floor.rows_term("toy", [dev], _loads(1)), want)
     (tall,) = _chain(1, w=2.5)
     with pytest.raises(ValueError, match=r"toy: field 'devices.M0.w': .*difftap.3 / 2 to licon.14.*licon.9"):
-        floor.nmos_term("toy", [tall], 0.0)
+        floor.rows_term("toy", [tall], _loads(1))
 
 
 def test_no_floor_for_a_cell_without_one():

@@ -12,14 +12,16 @@ CMOS: the wider of the NMOS row and the PMOS row.
 STSCL (logic, converters, bias): every PMOS (the loads, drain = bulk; the converters' and the bias
 cell's PMOS on VPWR) stands alone in an nwell island, turned so tap, drain, gate and source follow
 each other up the row: an island is its W plus difftap.8 each side wide (its poly contact stands
-outside the nwell). The islands term: the islands side by side, nwell.2a between neighbours and
-nwell.2a / 2 at each cell edge (islands of abutting cells keep nwell.2a). The NMOS devices go in
-two rows: the lower band (full width) and the upper band beside the islands, whose room is the
-cell's width less the islands term and difftap.9 from the nearest island's nwell to its ndiff
-(assumed: the islands stand together at one end of the upper band and the row at the other, so
-one island faces the row). A device goes in a row only if its W fits the band's height. The
-NMOS term is the least, over every split of the NMOS devices into the two rows, of the cell width
-the split needs. The floor is the greatest of the islands term, the NMOS term and the pin
+outside the nwell). Islands side by side keep nwell.2a between neighbours and nwell.2a / 2 at
+each cell edge (islands of abutting cells keep nwell.2a): the islands term. The NMOS devices go in
+two rows: the lower band (full width) and the upper band beside the islands. A device goes in a
+row only if its W fits the band's height. The upper row stands either beside all the islands
+(one end difftap.9 from the nearest island's nwell, the other at the cell edge) or between two
+groups of them (difftap.9 at both ends; two or more islands); either way a row end facing an
+island keeps difftap.9 from its nwell in place of difftap.3 / 2. The rows term is the least, over
+every split of the NMOS devices into the two rows and each arrangement of the upper row, of the
+cell width that split needs: the lower row, and the islands with the upper row among them (the
+islands term when the upper row is empty). The floor is the greater of the rows term and the pin
 columns."""
 from __future__ import annotations
 
@@ -103,10 +105,22 @@ def bands() -> tuple[float, float]:
     return T.ndiff_top - T.edge_diff, T.height - T.edge_diff - T.pdiff_bot
 
 
-def nmos_term(name: str, nmos: list[Device], islands: float) -> float:
+def upper_terms(pmos: list[Device]) -> dict[str, float]:
+    """What the islands and the upper row's placement add to the upper row's span, per arrangement:
+    'beside' (the islands together at one end, one row end facing an island) and, with two or more
+    islands, 'between' (the row between two groups, both ends facing an island)."""
+    n, wells = len(pmos), sum(island(d) for d in pmos)
+    edge, face = rule("nwell.2a") / 2, rule("difftap.9") - rule("difftap.3") / 2
+    out = {"beside": wells + (n - 1) * rule("nwell.2a") + edge + face} if n else {"beside": 0.0}
+    if n >= 2:
+        out["between"] = wells + (n - 2) * rule("nwell.2a") + 2 * edge + 2 * face
+    return out
+
+
+def rows_term(name: str, nmos: list[Device], pmos: list[Device]) -> float:
     """The least cell width over every split of the NMOS devices into the lower row (the cell's
-    width) and the upper row (the cell's width less the islands term and difftap.9), each device
-    in a row whose band its W fits."""
+    width) and the upper row (among the islands, see upper_terms), each device in a row whose band
+    its W fits; with the upper row empty, the islands side by side (islands_term)."""
     heights = bands()
     rows = []   # per device: the rows it fits, 0 lower, 1 upper
     for d in nmos:
@@ -115,22 +129,20 @@ def nmos_term(name: str, nmos: list[Device], islands: float) -> float:
             raise ValueError(f"{name}: field 'devices.{d.name}.w': W {d.w} fits neither NMOS band (lower "
                              f"{heights[0]:.3f} um: difftap.3 / 2 to licon.14; upper {heights[1]:.3f} um: "
                              "licon.9 to difftap.3 / 2)")
+    extra = min(upper_terms(pmos).values())
+    islands = islands_term(pmos)
     best = math.inf
     for split in itertools.product(*rows):
         lo = [d for d, k in zip(nmos, split) if k == 0]
         hi = [d for d, k in zip(nmos, split) if k == 1]
-        need = row_span(lo)
-        if hi:
-            need = max(need, row_span(hi) + islands + rule("difftap.9"))
-        best = min(best, need)
+        best = min(best, max(row_span(lo), row_span(hi) + extra if hi else islands))
     return best
 
 
 def stscl_terms(spec: CellSpec) -> dict:
-    """An STSCL cell's floor terms: islands and NMOS in um, pins in site columns."""
+    """An STSCL cell's floor terms: islands (side by side) and rows in um, pins in site columns."""
     pmos = [d for d in spec.devices if not d.is_n]
-    islands = islands_term(pmos)
-    return {"islands": islands, "nmos": nmos_term(spec.name, [d for d in spec.devices if d.is_n], islands),
+    return {"islands": islands_term(pmos), "rows": rows_term(spec.name, [d for d in spec.devices if d.is_n], pmos),
             "pins": pins(spec)}
 
 
@@ -141,6 +153,6 @@ def floor_sites(spec: CellSpec) -> int:
                          "(defined for CMOS logic and tie cells, STSCL logic and bias cells)")
     if spec.style == "stscl":
         t = stscl_terms(spec)
-        return sites([t["islands"], t["nmos"]], t["pins"])
+        return sites([t["rows"]], t["pins"])
     rows = [[d for d in spec.devices if d.is_n], [d for d in spec.devices if not d.is_n]]
     return sites([row_span(r) for r in rows], pins(spec))

@@ -482,35 +482,45 @@ def _upper_sets(pairs: list[Device], tails: list[Device], loads: list[Device], k
     return [u for *_, u in scored[:keep]] + ([[]] if all(u for *_, u in scored[:keep]) else [])
 
 
-MAX_TWO_ROW_PLACEMENTS = 80
+# Placements the two-row generator tries at one width, and in all, before the one-row generator
+# draws the cell: counts, so a run stops at the same point on any machine. Measured on this
+# generator: the narrowest routing of and3_1 and or3_1 is the 101st placement tried (the 1st at
+# 17 sites), of ao21_1 and oa21_1 within the first 90 (at 16 sites); mux2_1, maj3_1, ao22_1 and
+# oa22_1 route in none of their first 150.
+MAX_TWO_ROW_PER_WIDTH = 50
+MAX_TWO_ROW_PLACEMENTS = 150
 PAD_HALF = LICON / 2 + rule("licon.8a")   # half a poly pad's width in the channel
 
 
-def _run(lo_slots, lo_xs, up_slots, up_xs, by, left_net, W) -> tuple[int, float]:
-    """How crowded the channel would be: the most intervals over one x, less the two channel rows
-    (each net joining the rows or an island spans its contacts' x, an island counted at its drain
-    strap; each gate that needs a pad takes a pad's width at its x; a net of one row alone may
-    take met1 and is not counted), then the spans summed."""
+def _run(lo_slots, lo_xs, up_slots, up_xs, by, left_net, W) -> tuple[int, int, float]:
+    """How crowded the channel would be: first the most intervals over one x, less the two channel
+    rows (each net joining the rows or an island spans its contacts' x, an island counted at its
+    drain strap; each gate that needs a pad takes a pad's width at its x; a net of one row alone
+    may take met1 and is not counted); then the tail gates' VBN pads (they stand in the lower
+    channel row) under the spans of nets joining the rows or an island, counted once per net and
+    pad; then the spans summed."""
     xs: dict[str, list[tuple[float, str]]] = {}
-    spans = []
+    spans, vbn = [], []
     for slots, pos, r in ((lo_slots, lo_xs, "n"), (up_slots, up_xs, "p")):
         for s_, x in zip(slots, pos):
             if s_.kind == "contact" and s_.row(r) not in RAILS:
                 xs.setdefault(s_.row(r), []).append((x, r))
-            elif s_.kind == "gate" and s_.row(r).g != "VBN":
-                spans.append((x - PAD_HALF, x + PAD_HALF))
+            elif s_.kind == "gate":
+                (vbn if s_.row(r).g == "VBN" else spans).append(x)
+    spans = [(x - PAD_HALF, x + PAD_HALF) for x in spans]
     for net, d in by.items():
         w = _turned_width(d)
         xs.setdefault(net, []).append((T.stscl_island_margin + w / 2 if net == left_net
                                        else W - T.stscl_island_margin - w / 2, "i"))
-    run = 0.0
+    run, under = 0.0, 0
     for v in xs.values():
         if len(v) > 1:
             run += max(x for x, _ in v) - min(x for x, _ in v)
             if len({r for _, r in v}) > 1:
                 spans.append((min(x for x, _ in v), max(x for x, _ in v)))
+                under += sum(1 for x in vbn if spans[-1][0] < x < spans[-1][1])
     dense = max((sum(1 for a, b in spans if a <= x <= b) for a_, _ in spans for x in (a_,)), default=0)
-    return max(0, dense - 2), round(run, 3)
+    return max(0, dense - 2), under, round(run, 3)
 
 
 def _stscl_two_rows(spec: CellSpec) -> Layout | None:
@@ -531,6 +541,9 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
     for up in _upper_sets(pairs, tails, loads):
         low = [d for d in nmos if d not in up]
         covers = _channel_order(trails(low)[:6] + trails(low, extra=1)[:6], loads)
+        # and each mirrored: which end of the lower row faces which island decides whether a net
+        # joining the rows must cross an output's column
+        covers = [c for lc in covers for c in (lc, [t[::-1] for t in lc[::-1]])]
         for lc, quantum in itertools.product(covers, (None, T.site)):
             lo_slots = _one_row(lc, "n")
             lo_xs = rows.positions(lo_slots, cc_quantum=quantum)
@@ -562,7 +575,14 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
                     cands.append((W, _run(lo_slots, lo_xs, up_slots, up_xs, by, left_net, W), k, lo_slots, lo_xs,
                                   up_slots, up_xs, left_net, right_net))
     cands.sort(key=lambda c: c[:3])   # narrowest first; at one width the least crowded channel first
-    for W, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in cands[:MAX_TWO_ROW_PLACEMENTS]:
+    per_width, tried = Counter(), 0
+    for W, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in cands:
+        per_width[W] += 1
+        if per_width[W] > MAX_TWO_ROW_PER_WIDTH:
+            continue
+        tried += 1
+        if tried > MAX_TWO_ROW_PLACEMENTS:
+            break
         def make():
             lay = frame(spec.name, "stscl", W, spec.kind)
             c, g = rows.draw(lay, lo_slots, lo_xs, rows=("n",))
@@ -590,8 +610,11 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
                 port = _turned_island(lay, by[net], x0, side == "left")
                 end = ends[side]
                 if end is not None and end.net == net:   # the upper row's end contact meets the island
-                    lay.add("li1", min(port.li.x1, end.li.x0), max(port.li.y0, end.li.y0),
-                            max(port.li.x0, end.li.x1), min(port.li.y1, end.li.y1), net)
+                    y0, y1 = max(port.li.y0, end.li.y0), min(port.li.y1, end.li.y1)
+                    if y1 - y0 < rule("li.1"):   # overlap too short for li.1: li.1 tall within the strap
+                        y1 = min(port.li.y1, max(y1, snap(y0 + rule("li.1"))))
+                        y0 = snap(y1 - rule("li.1"))
+                    lay.add("li1", min(port.li.x1, end.li.x0), y0, max(port.li.x0, end.li.x1), y1, net)
                     c.remove(end)
                 c.append(port)
             for con in [x for x in c if x.net == "VBN" and x.row == "n"]:

@@ -83,3 +83,97 @@ def test_device_shorted_on_itself_is_named():
                    (nfet("MN0", "Y", "A", "Y", 0.65), pfet("MP0", "Y", "A", "VPWR", 1.0)))
     with pytest.raises(SpecError, match=r"acscl_cmos__inv_9: field 'devices.MN0': drain and source both on 'Y'"):
         bad.validate()
+
+
+# ------------------------------------------------------------------ acscl/cells/sizes.json, checked when read
+def _sizes(tmp_path, text):
+    from acscl.size import table
+    p = tmp_path / "sizes.json"
+    p.write_text(text)
+    return table.load(p)
+
+
+def _with(entry, values):
+    """The committed table with one entry replaced, as JSON text."""
+    import json
+    from acscl.size import table
+    t = dict(table.table())
+    t[entry] = values
+    return json.dumps(t)
+
+
+def test_the_committed_sizes_table_reads():
+    from acscl.size import table
+    assert table.UNIT in table.table() and table.unit()["vsw"] > 0
+
+
+def test_a_truncated_sizes_table_is_named_not_a_traceback(tmp_path):
+    from acscl.size import table
+    text = table.PATH.read_text()
+    with pytest.raises(table.SizesError, match=r"^acscl/cells/sizes.json: does not parse as JSON \(.* line \d+"):
+        _sizes(tmp_path, text[: len(text) // 2])
+    with pytest.raises(table.SizesError, match=r"sizes.json: does not parse as JSON"):
+        _sizes(tmp_path, "")
+
+
+UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35}
+
+
+@pytest.mark.parametrize("field, value, why", [
+    ("vsw", -0.35, r"V_SW -0.35 V outside \(0, 0.65\)"),
+    ("vsw", 0.0, r"V_SW 0.0 V outside"),
+    ("vsw", 0.65, r"V_SW 0.65 V outside"),
+    ("vsw", "0.35", r"'0.35' is not a number"),
+    ("tail", [1.29, 0.145], r"L 0.145 below poly.1a 0.15"),
+    ("tail", [0.415, 1.0], r"W 0.415 below difftap.2 0.42"),
+    ("tail", [1.2925, 1.0], r"W 1.2925 is off the 0.005 um manufacturing grid"),
+    ("tail", [1.295, 1.0], r"W 1.295 above what the row holds \(1.29\)"),
+    ("load", ["pfet_01v8_lvt", 0.65, 0.15], r"model 'pfet_01v8_lvt' is not one of"),
+    ("load", [0.65, 0.15], r"\[0.65, 0.15\] is not a list of 3"),
+])
+def test_a_unit_field_past_its_limit_is_named(tmp_path, field, value, why):
+    from acscl.size import table
+    with pytest.raises(table.SizesError, match=rf"^acscl/cells/sizes.json: entry 'stscl_unit': field '{field}': {why}"):
+        _sizes(tmp_path, _with(table.UNIT, {**UNIT_OK, field: value}))
+
+
+@pytest.mark.parametrize("field, value", [("vsw", 0.005), ("vsw", 0.645), ("tail", [0.42, 0.15]), ("tail", [1.29, 1.0])])
+def test_a_unit_field_just_inside_its_limit_reads(tmp_path, field, value):
+    from acscl.size import table
+    assert _sizes(tmp_path, _with(table.UNIT, {**UNIT_OK, field: value}))[table.UNIT][field] == value
+
+
+@pytest.mark.parametrize("entry, values, why", [
+    ("acscl_scl__and2_1", {"pair": [0.803, 0.65]}, r"field 'pair': W 0.803 is off the 0.005 um manufacturing grid"),
+    ("acscl_scl__and2_1", {"pair": [0.8]}, r"field 'pair': \[0.8\] is not a list of 2"),
+    ("acscl_scl__and2_1", {"pairs": [0.8, 0.65]}, r"fields \['pairs'\], expected \['pair'\]"),
+    ("acscl_cmos__aoi21_1", {"fingers": 0, "wn": 0.42, "wp": 1.0}, r"field 'fingers': 0 is not a whole number from 1"),
+    ("acscl_cmos__aoi21_1", {"fingers": 1, "wn": 0.42, "wp": 0.415}, r"field 'wp': W 0.415 below difftap.2"),
+    ("acscl_cmos__aoi21_1", {"fingers": 1, "wn": 0.42, "wq": 1.0}, r"field 'wq': not a field of a CMOS cell"),
+    ("nokit_cell", {"pair": [0.8, 0.65]}, r"not a cell of the library"),
+])
+def test_a_cell_entry_past_its_limit_is_named(tmp_path, entry, values, why):
+    from acscl.size import table
+    with pytest.raises(table.SizesError, match=rf"^acscl/cells/sizes.json: entry '{entry}': .*{why}"):
+        _sizes(tmp_path, _with(entry, values))
+
+
+def test_the_unit_entry_is_required(monkeypatch):
+    """Without it the library would fall back to some unit without a word; it stops instead."""
+    from acscl.size import table
+    monkeypatch.setattr(table, "_cache", {k: v for k, v in table.table().items() if k != table.UNIT})
+    with pytest.raises(table.SizesError, match=r"entry 'stscl_unit': missing: the library's STSCL unit is required"):
+        table.unit()
+
+
+def test_a_bad_entry_is_not_written(tmp_path, monkeypatch):
+    """write() checks the entry first: the file on disk stays as it was."""
+    from acscl.size import table
+    p = tmp_path / "sizes.json"
+    p.write_text(table.PATH.read_text())
+    monkeypatch.setattr(table, "PATH", p)
+    monkeypatch.setattr(table, "_cache", None)
+    before = p.read_text()
+    with pytest.raises(table.SizesError, match="field 'vsw'"):
+        table.write(table.UNIT, {**UNIT_OK, "vsw": -0.35})
+    assert p.read_text() == before

@@ -3,6 +3,7 @@ copy of a cell's extracted netlist (the layout side) or of its schematic netlist
 library. The layout drawing is not changed, so DRC has nothing new to see, and no copy is
 simulated: LVS alone is what must catch each one. W and L steps are fractions of the MOS tolerance
 of the kit's netgen setup, read from it when the test runs."""
+import math
 import re
 from pathlib import Path
 
@@ -198,13 +199,22 @@ FINGER_FAULTS = [  # cell, side, the device, W or L, the sign of the step
 def test_one_finger_past_the_tolerance_fails_lvs(nets, tmp_path, cell, side, pick, key, sign):
     """The kit's setup adds W over parallel fingers before it compares, so one finger 1.5x the
     tolerance off among two or four still matches there; ours compares finger by finger."""
-    lay, sch = _scaled(nets[cell], side, pick, key, 1 + sign * PAST * TOL[key])
+    factor = 1 + sign * PAST * TOL[key]
+    lay, sch = _scaled(nets[cell], side, pick, key, factor)
     got = _lvs(tmp_path, cell, lay, sch)
     # buf_1's two loads are mirror halves (Z and Z_N): netgen resolves the symmetry by property
-    # value, and with one load's L off it may pair the halves crosswise and then fail the pins
-    # (seen on the turned islands of 7723e9a); either way LVS does not match
-    want = {"property errors"} | ({"top level cell failed pin matching"} if cell == "acscl_scl__buf_1" and key == "l" else set())
-    assert got in want, got
+    # value, and with one load's L off it pairs the halves crosswise and then fails the pins
+    # (the turned islands since 7723e9a); it still lists the property error
+    want = "top level cell failed pin matching" if cell == "acscl_scl__buf_1" and key == "l" else "property errors"
+    assert got == want, got
+    # the property error netgen lists is the planted one: this parameter, off by the planted factor
+    text = (tmp_path / "lvs" / f"{cell}.lvs.txt").read_text()
+    assert "The following cells had property errors" in text or "Property errors were found." in text
+    pairs = [(float(a), float(b)) for a, b in
+             re.findall(rf"^ {key} circuit1: ([0-9.eE+-]+)\s+circuit2: ([0-9.eE+-]+)", text, re.M)]
+    assert pairs, f"no '{key}' property error in the report"
+    ratio = factor if side == "schematic" else 1 / factor   # circuit1 is the layout, circuit2 the schematic
+    assert all(math.isclose(b / a, ratio, rel_tol=1e-3) for a, b in pairs), pairs
     if key == "w":  # the kit's setup as it is: the finger's W hides in the parallel sum
         (tmp_path / "kit").mkdir()
         run(["netgen", "-batch", "lvs", f"{tmp_path / 'lay.spice'} {cell}", f"{tmp_path / 'sch.spice'} {cell}",

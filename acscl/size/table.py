@@ -1,6 +1,10 @@
 """The sizes the sizing loop chose, one small data file (acscl/cells/sizes.json, keyed by cell
 name) that the cell builders read. A cell with no entry keeps its builder's constants, which are
-also the loop's start point. Imports nothing of the library, so the builders can read it."""
+also the loop's start point; the STSCL unit's entry is required. The file is checked when it is
+read (and an entry before it is written): a file that does not parse, an unknown entry or field,
+a value off the manufacturing grid or out of its range is a SizesError naming the file, the entry
+and the field. Imports nothing of the library at import time, so the builders can read it (the
+rule table, which reads the unit, is imported when an entry is checked)."""
 from __future__ import annotations
 
 import json
@@ -8,27 +12,117 @@ from contextlib import contextmanager
 from pathlib import Path
 
 PATH = Path(__file__).resolve().parent.parent / "cells" / "sizes.json"
+NAME = "acscl/cells/sizes.json"
 _override: dict[str, dict] = {}
 _cache: dict[str, dict] | None = None
+
+
+class SizesError(ValueError):
+    def __init__(self, entry: str | None, field: str | None, why: str, name: str = NAME):
+        where = name + (f": entry {entry!r}" if entry else "") + (f": field {field!r}" if field else "")
+        super().__init__(f"{where}: {why}")
+
+
+def load(path: Path, name: str = NAME) -> dict[str, dict]:
+    """The table in `path`, every entry checked (see check)."""
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise SizesError(None, None, f"does not parse as JSON ({e.msg} at line {e.lineno}, column {e.colno})", name)
+    if not isinstance(data, dict):
+        raise SizesError(None, None, f"holds a {type(data).__name__}, not an object of entries", name)
+    for entry, values in data.items():
+        check(entry, values, name)
+    return data
 
 
 def table() -> dict[str, dict]:
     global _cache
     if _cache is None:
-        _cache = json.loads(PATH.read_text()) if PATH.exists() else {}
+        if not PATH.exists():
+            raise SizesError(None, None, "is missing (the STSCL unit's entry is required)")
+        _cache = load(PATH)
     return _cache
 
 
 # The STSCL unit: the load (model, W, L) and tail finger (W, L) every gate and the replica-bias
 # cell share, and the swing V_SW the replica sets. One VBN / VBP pair serves a row, so these are
-# chosen once for the library (`make size-unit`), not per cell. Below: the unit before any choice.
+# chosen once for the library (`make size-unit`), not per cell.
 UNIT = "stscl_unit"
-UNIT_START = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.0, 1.0], "vsw": 0.25}
+LOAD_MODELS = ("pfet_01v8", "pfet_01v8_hvt")
 
 
 def unit() -> dict:
-    """The library's STSCL unit: the table's entry, else UNIT_START."""
-    return {**UNIT_START, **sizes(UNIT)}
+    """The library's STSCL unit: the table's entry (an error when there is none)."""
+    u = sizes(UNIT)
+    if not u:
+        raise SizesError(UNIT, None, "missing: the library's STSCL unit is required (`make size-unit "
+                         "SIZE_ARGS=--write` chooses it)")
+    return u
+
+
+def check(entry: str, values, name: str = NAME) -> None:
+    """One entry against its kind's fields: the unit {load: [model, W, L], tail: [W, L], vsw},
+    a CMOS cell {fingers, wn, wp} (any of them), an STSCL cell {pair: [W, L]}. Every W at least
+    difftap.2 and every L at least poly.1a, both on the manufacturing grid; NMOS W (tail, pair,
+    wn) at most the template's nfet_w_max, wp at most its pfet_w_max; fingers a whole number from
+    1; vsw above 0 and below the STSCL supply."""
+    from .. import tech   # here, not at import: tech reads the unit through this module
+
+    def fail(field, why):
+        raise SizesError(entry, field, why, name)
+
+    def number(field, v):
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            fail(field, f"{v!r} is not a number")
+        return float(v)
+
+    def size(field, v, kind, w_max=None):
+        v = number(field, v)
+        if abs(v / tech.GRID - round(v / tech.GRID)) > 1e-6:
+            fail(field, f"{kind} {v} is off the {tech.GRID} um manufacturing grid")
+        lo = tech.rule("difftap.2" if kind == "W" else "poly.1a")
+        if v < lo - 1e-9:
+            fail(field, f"{kind} {v} below {'difftap.2' if kind == 'W' else 'poly.1a'} {lo}")
+        if w_max is not None and v > w_max + 1e-9:
+            fail(field, f"{kind} {v} above what the row holds ({w_max})")
+
+    def pair(field, v, n, w_max=None):
+        if not isinstance(v, list) or len(v) != n:
+            fail(field, f"{v!r} is not a list of {n}")
+        size(field, v[-2], "W", w_max)
+        size(field, v[-1], "L")
+
+    if not isinstance(values, dict):
+        fail(None, f"{values!r} is not an object of fields")
+    if entry == UNIT:
+        fields = {"load", "tail", "vsw"}
+        if set(values) != fields:
+            fail(None, f"fields {sorted(values)}, expected {sorted(fields)}")
+        pair("load", values["load"], 3)
+        if values["load"][0] not in LOAD_MODELS:
+            fail("load", f"model {values['load'][0]!r} is not one of {', '.join(LOAD_MODELS)}")
+        pair("tail", values["tail"], 2, tech.TEMPLATE.nfet_w_max)
+        vsw = number("vsw", values["vsw"])
+        if not 0 < vsw < tech.STSCL_VDD:
+            fail("vsw", f"V_SW {vsw} V outside (0, {tech.STSCL_VDD}) V, the STSCL supply")
+    elif entry.startswith("acscl_cmos__"):
+        extra = set(values) - {"fingers", "wn", "wp"}
+        if extra:
+            fail(sorted(extra)[0], "not a field of a CMOS cell (fingers, wn, wp)")
+        if "fingers" in values and (isinstance(values["fingers"], bool) or not isinstance(values["fingers"], int)
+                                    or values["fingers"] < 1):
+            fail("fingers", f"{values['fingers']!r} is not a whole number from 1")
+        if "wn" in values:
+            size("wn", values["wn"], "W", tech.TEMPLATE.nfet_w_max)
+        if "wp" in values:
+            size("wp", values["wp"], "W", tech.TEMPLATE.pfet_w_max)
+    elif entry.startswith("acscl_scl__"):
+        if set(values) != {"pair"}:
+            fail(None, f"fields {sorted(values)}, expected ['pair']")
+        pair("pair", values["pair"], 2, tech.TEMPLATE.nfet_w_max)
+    else:
+        fail(None, f"not a cell of the library (acscl_cmos__..., acscl_scl__...) nor {UNIT!r}")
 
 
 def sizes(name: str) -> dict:
@@ -60,6 +154,7 @@ def write(name: str, values: dict | None) -> Path:
     if values is None:
         t.pop(name, None)
     else:
+        check(name, values)
         t[name] = dict(sorted(values.items()))
     tmp = PATH.with_suffix(".tmp")
     tmp.write_text("{\n" + ",\n".join(f" {json.dumps(k)}: {json.dumps(v)}" for k, v in sorted(t.items())) + "\n}\n")

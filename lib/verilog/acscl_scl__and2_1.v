@@ -10,10 +10,10 @@ module acscl_scl__and2_1 ( input A, input A_N, input B, input B_N, output Z, out
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (378.893, 382.865);
-    (B +=> Z) = (448.975, 409.243);
-    (A -=> Z_N) = (382.865, 378.893);
-    (B -=> Z_N) = (409.243, 448.975);
+    (A +=> Z) = (378.818, 378.509);
+    (B +=> Z) = (448.199, 405.798);
+    (A -=> Z_N) = (378.509, 378.818);
+    (B -=> Z_N) = (405.798, 448.199);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__and3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (401.442, 410.489);
-    (B +=> Z) = (471.568, 431.266);
-    (C +=> Z) = (560.403, 467.741);
-    (A -=> Z_N) = (410.489, 401.442);
-    (B -=> Z_N) = (431.266, 471.568);
-    (C -=> Z_N) = (467.741, 560.403);
+    (A +=> Z) = (385.368, 388.512);
+    (B +=> Z) = (450.972, 407.215);
+    (C +=> Z) = (522.360, 438.010);
+    (A -=> Z_N) = (388.512, 385.368);
+    (B -=> Z_N) = (407.215, 450.972);
+    (C -=> Z_N) = (438.010, 522.360);
   endspecify
 endmodule
 `endcelldefine

@@ -10,10 +10,10 @@ module acscl_scl__or2_1 ( input A, input A_N, input B, input B_N, output Z, outp
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (386.764, 383.514);
-    (B +=> Z) = (414.003, 444.058);
-    (A -=> Z_N) = (383.514, 386.764);
-    (B -=> Z_N) = (444.058, 414.003);
+    (A +=> Z) = (378.361, 378.691);
+    (B +=> Z) = (405.520, 440.308);
+    (A -=> Z_N) = (378.691, 378.361);
+    (B -=> Z_N) = (440.308, 405.520);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__or3_1 ( input A, input A_N, input B, input B_N, input C, input
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (418.256, 407.337);
-    (B +=> Z) = (440.631, 468.461);
-    (C +=> Z) = (474.757, 530.196);
-    (A -=> Z_N) = (407.337, 418.256);
-    (B -=> Z_N) = (468.461, 440.631);
-    (C -=> Z_N) = (530.196, 474.757);
+    (A +=> Z) = (389.790, 390.200);
+    (B +=> Z) = (412.064, 445.482);
+    (C +=> Z) = (441.468, 500.390);
+    (A -=> Z_N) = (390.200, 389.790);
+    (B -=> Z_N) = (445.482, 412.064);
+    (C -=> Z_N) = (500.390, 441.468);
   endspecify
 endmodule
 `endcelldefine

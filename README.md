@@ -317,10 +317,12 @@ record of the 43 cells is the same.
 - Width floor (acscl/layout/floor.py, from the rule table alone): per diffusion row a contacted
   poly pitch per gate, two row ends per run of diffusion (Euler trails of the row), a width step
   where widths must meet; the wider row in whole sites and a site column per signal pin. An STSCL
-  cell (logic, converters, bias): the wider of its nwell islands (one per PMOS, its W and
-  difftap.8 each side, nwell.2a between islands and nwell.2a / 2 at each edge) and its NMOS
-  devices over the two rows whose band fits them (the least over every split; the upper row has
-  the cell's width less the islands and difftap.9). It is a column of reports/cells.md, and a cell
+  cell (logic, converters, bias): its NMOS devices over the two rows whose band fits them, the
+  least over every split: the lower row across the cell, the upper row among its nwell islands
+  (one per PMOS, its W and difftap.8 each side, nwell.2a / 2 at each edge), beside them (nwell.2a
+  between islands) or between two groups of them, a row end facing an island at difftap.9 from
+  its nwell; with the upper row empty, the islands side by side with nwell.2a between them. It is
+  a column of reports/cells.md, and a cell
   more than `FLOOR_SLACK_SITES` (1) over it is a row of the unmet list (`fig.width.floor`,
   `fig.width.floor.stscl`).
 - STSCL: tail bias VBN on met1 at y = 0.50 and load bias VBP at y = 3.58 (0.19 wide), in every
@@ -332,8 +334,11 @@ record of the 43 cells is the same.
   its poly contact licon.9 outside the pdiff with li1 up to the VBP track) at a cell edge, the
   tails and the rest of the pairs in the NMOS row, and the pair devices nearest the outputs in a
   second NMOS row between the islands, over the channel (every split of the pair devices tried,
-  narrowest first, at most 80 placements); a gate none of these routes is drawn in one row as
-  above. At 7723e9a buf_1, and2_1, or2_1, ao21_1 and oa21_1 are drawn this way. Magic's extraction includes each island's area capacitance to substrate
+  the lower row also mirrored; narrowest first, at one width the least crowded channel first, at
+  most 50 placements a width and 150 in all); a gate none of these routes is drawn in one row as
+  above. At 0378baa (`make`) buf_1 (11 sites), and2_1 and or2_1 (13), ao21_1 and oa21_1 (16),
+  and3_1 and or3_1 (17) are drawn this way; mux2_1, maj3_1, ao22_1, oa22_1, both converters and
+  the bias cell in one row. Magic's extraction includes each island's area capacitance to substrate
   (a lone 2 x 2 um island: 0.51 fF), so it is part of every output's C_L.
 - Corners: CMOS tt_025C_1v80, ss_100C_1v60; STSCL 0.65 V (four-level stacks keep their swing at
   50 nA, ss 100 C; 0.60 V does not), 10 nA and 50 nA tail current, swing V_SW of the STSCL unit

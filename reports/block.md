@@ -13,10 +13,10 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | die | 69.92 x 53.04 um (3709 um2) |
 | core | 65.32 x 44.88 um (2932 um2) |
 | rows | 11 of 142 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1683.5 um2 |
-| core utilisation | 57.4% |
-| signal wire length (routed) | 1911.4 um |
-| fill cells | 528 |
+| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1664.7 um2 |
+| core utilisation | 56.8% |
+| signal wire length (routed) | 2159.6 um |
+| fill cells | 538 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -32,7 +32,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | CMOS 4-bit adder | cmos | 24 | 165.2 | 0.75 | 220.2 |
 | STSCL 4-bit adder with its converters | stscl | 26 | 960.9 | 0.62 | 1549.9 |
 | side block | cmos | 17 | 159.5 | 0.75 | 212.7 |
-| side block | stscl | 15 | 457.9 | 0.62 | 738.6 |
+| side block | stscl | 15 | 439.2 | 0.62 | 708.3 |
 
 ### Instances per master
 
@@ -70,7 +70,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 486 |
+| acscl_scl__fill_1 | 496 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -153,19 +153,19 @@ Every library cell used: yes
 | acscl_cmos__or2_1/B | 3 |
 | acscl_cmos__or2_1/X | 7 |
 | acscl_scl__and2_1/A | 5 |
-| acscl_scl__and2_1/A_N | 3 |
-| acscl_scl__and2_1/B | 3 |
+| acscl_scl__and2_1/A_N | 5 |
+| acscl_scl__and2_1/B | 5 |
 | acscl_scl__and2_1/B_N | 5 |
-| acscl_scl__and2_1/Z | 3 |
-| acscl_scl__and2_1/Z_N | 6 |
-| acscl_scl__and3_1/A | 3 |
+| acscl_scl__and2_1/Z | 5 |
+| acscl_scl__and2_1/Z_N | 4 |
+| acscl_scl__and3_1/A | 5 |
 | acscl_scl__and3_1/A_N | 5 |
 | acscl_scl__and3_1/B | 5 |
 | acscl_scl__and3_1/B_N | 5 |
 | acscl_scl__and3_1/C | 5 |
 | acscl_scl__and3_1/C_N | 5 |
-| acscl_scl__and3_1/Z | 20 |
-| acscl_scl__and3_1/Z_N | 3 |
+| acscl_scl__and3_1/Z | 11 |
+| acscl_scl__and3_1/Z_N | 4 |
 | acscl_scl__ao21_1/A1 | 5 |
 | acscl_scl__ao21_1/A1_N | 5 |
 | acscl_scl__ao21_1/A2 | 3 |
@@ -226,20 +226,20 @@ Every library cell used: yes
 | acscl_scl__oa22_1/B2_N | 5 |
 | acscl_scl__oa22_1/Z | 17 |
 | acscl_scl__oa22_1/Z_N | 6 |
-| acscl_scl__or2_1/A | 3 |
+| acscl_scl__or2_1/A | 5 |
 | acscl_scl__or2_1/A_N | 5 |
 | acscl_scl__or2_1/B | 5 |
-| acscl_scl__or2_1/B_N | 3 |
-| acscl_scl__or2_1/Z | 6 |
-| acscl_scl__or2_1/Z_N | 3 |
+| acscl_scl__or2_1/B_N | 5 |
+| acscl_scl__or2_1/Z | 4 |
+| acscl_scl__or2_1/Z_N | 5 |
 | acscl_scl__or3_1/A | 5 |
-| acscl_scl__or3_1/A_N | 3 |
+| acscl_scl__or3_1/A_N | 5 |
 | acscl_scl__or3_1/B | 5 |
 | acscl_scl__or3_1/B_N | 5 |
 | acscl_scl__or3_1/C | 5 |
-| acscl_scl__or3_1/C_N | 5 |
-| acscl_scl__or3_1/Z | 3 |
-| acscl_scl__or3_1/Z_N | 7 |
+| acscl_scl__or3_1/C_N | 3 |
+| acscl_scl__or3_1/Z | 4 |
+| acscl_scl__or3_1/Z_N | 10 |
 | acscl_scl__tocmos_1/A | 10 |
 | acscl_scl__tocmos_1/A_N | 6 |
 | acscl_scl__tocmos_1/X | 6 |
@@ -286,26 +286,26 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | cmos tt_025C_1v80 carry | ca0 -> cco | 1.1414 ns |
 | cmos ss_100C_1v60 | ca0 -> cco | 1.8159 ns |
 | cmos ss_100C_1v60 carry | ca0 -> cco | 1.8159 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 3361.23 ns |
-| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2172.03 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 3731.78 ns |
-| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2404.12 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 957.848 ns |
-| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 597.245 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 818.329 ns |
-| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 510.512 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 3281.32 ns |
+| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2169.48 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 3652.02 ns |
+| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2399.73 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 932.231 ns |
+| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 596.348 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 797.745 ns |
+| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 508.952 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 13.5 |
+| openroad | 14.0 |
 | merge | 0.0 |
-| drc | 6.9 |
-| lvs | 27.9 |
-| sim | 46.5 |
+| drc | 7.0 |
+| lvs | 32.5 |
+| sim | 52.0 |
 | sta | 0.5 |
-| total | 67.4 |
+| total | 73.4 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.07 s, fill 0.01 s, pdn -0.0 s, route 12.37 s
+OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn -0.0 s, route 12.93 s

@@ -8,7 +8,7 @@ Notes: Z = A & B; Z_N its complement
 
 ## Size
 
-6.440 x 4.080 um = 26.275 um^2, 14 sites of 0.46 um on SITE acscl_site.
+5.980 x 4.080 um = 24.398 um^2, 13 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -47,70 +47,70 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 215.1 | 299.2 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 219.7 | 294.9 | 6.43 |
-| tt_025C_0v65_50nA | 50 nA | 355 | 52.7 | 65.7 | 31.42 |
-| ss_100C_0v65_50nA | 50 nA | 347 | 51.0 | 65.4 | 31.70 |
+| tt_025C_0v65_10nA | 10 nA | 352 | 206.3 | 280.5 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 212.0 | 276.5 | 6.43 |
+| tt_025C_0v65_50nA | 50 nA | 355 | 50.6 | 61.9 | 31.42 |
+| ss_100C_0v65_50nA | 50 nA | 348 | 49.3 | 61.7 | 31.70 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.4 fF, A_N 2.54 fF, B 2.5 fF, B_N 2.55 fF
+Input capacitance: A 2.31 fF, A_N 2.4 fF, B 2.37 fF, B_N 2.35 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 379 ns | 383 ns | 1.12 us | 1.07 us |
-| B -> Z | positive_unate | 449 ns | 409 ns | 1.13 us | 1.16 us |
-| A -> Z_N | negative_unate | 383 ns | 379 ns | 1.07 us | 1.12 us |
-| B -> Z_N | negative_unate | 409 ns | 449 ns | 1.16 us | 1.13 us |
+| A -> Z | positive_unate | 379 ns | 379 ns | 1.06 us | 1.04 us |
+| B -> Z | positive_unate | 448 ns | 406 ns | 1.09 us | 1.14 us |
+| A -> Z_N | negative_unate | 379 ns | 379 ns | 1.04 us | 1.06 us |
+| B -> Z_N | negative_unate | 406 ns | 448 ns | 1.14 us | 1.09 us |
 
 Leakage (static power): 6.46 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.41 fF, A_N 2.55 fF, B 2.53 fF, B_N 2.55 fF
+Input capacitance: A 2.33 fF, A_N 2.42 fF, B 2.4 fF, B_N 2.36 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 424 ns | 417 ns | 1.79 us | 1.59 us |
-| B -> Z | positive_unate | 476 ns | 439 ns | 1.68 us | 1.78 us |
-| A -> Z_N | negative_unate | 417 ns | 424 ns | 1.59 us | 1.79 us |
-| B -> Z_N | negative_unate | 439 ns | 476 ns | 1.78 us | 1.68 us |
+| A -> Z | positive_unate | 420 ns | 406 ns | 1.73 us | 1.6 us |
+| B -> Z | positive_unate | 471 ns | 427 ns | 1.62 us | 1.79 us |
+| A -> Z_N | negative_unate | 406 ns | 420 ns | 1.6 us | 1.73 us |
+| B -> Z_N | negative_unate | 427 ns | 471 ns | 1.79 us | 1.62 us |
 
 Leakage (static power): 6.47 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.58 fF, A_N 2.72 fF, B 2.78 fF, B_N 2.73 fF
+Input capacitance: A 2.5 fF, A_N 2.59 fF, B 2.65 fF, B_N 2.54 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 106 ns | 107 ns | 253 ns | 250 ns |
-| B -> Z | positive_unate | 123 ns | 111 ns | 260 ns | 254 ns |
-| A -> Z_N | negative_unate | 107 ns | 106 ns | 250 ns | 253 ns |
-| B -> Z_N | negative_unate | 111 ns | 123 ns | 254 ns | 260 ns |
+| A -> Z | positive_unate | 106 ns | 106 ns | 246 ns | 244 ns |
+| B -> Z | positive_unate | 122 ns | 110 ns | 255 ns | 250 ns |
+| A -> Z_N | negative_unate | 106 ns | 106 ns | 244 ns | 246 ns |
+| B -> Z_N | negative_unate | 110 ns | 122 ns | 250 ns | 255 ns |
 
 Leakage (static power): 31.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.61 fF, A_N 2.75 fF, B 2.85 fF, B_N 2.74 fF
+Input capacitance: A 2.53 fF, A_N 2.62 fF, B 2.72 fF, B_N 2.55 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 91.7 ns | 91.1 ns | 230 ns | 223 ns |
-| B -> Z | positive_unate | 106 ns | 96.4 ns | 232 ns | 234 ns |
-| A -> Z_N | negative_unate | 91.1 ns | 91.7 ns | 223 ns | 230 ns |
-| B -> Z_N | negative_unate | 96.4 ns | 106 ns | 234 ns | 232 ns |
+| A -> Z | positive_unate | 91.8 ns | 90.7 ns | 222 ns | 217 ns |
+| B -> Z | positive_unate | 105 ns | 95.9 ns | 227 ns | 230 ns |
+| A -> Z_N | negative_unate | 90.7 ns | 91.8 ns | 217 ns | 222 ns |
+| B -> Z_N | negative_unate | 95.9 ns | 105 ns | 230 ns | 227 ns |
 
 Leakage (static power): 32.1 nW
 

@@ -8,7 +8,7 @@ Notes: Z = A & B & C; Z_N its complement
 
 ## Size
 
-9.660 x 4.080 um = 39.413 um^2, 21 sites of 0.46 um on SITE acscl_site.
+7.820 x 4.080 um = 31.906 um^2, 17 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -51,78 +51,78 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 237.3 | 338.4 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 245.1 | 334.4 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 58.4 | 73.1 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 344 | 56.7 | 73.0 | 31.01 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 217.5 | 301.4 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 225.5 | 297.3 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 54.2 | 65.7 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 52.8 | 65.6 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.44 fF, A_N 2.62 fF, B 2.71 fF, B_N 2.82 fF, C 2.38 fF, C_N 2.34 fF
+Input capacitance: A 2.36 fF, A_N 2.44 fF, B 2.42 fF, B_N 2.35 fF, C 2.49 fF, C_N 2.42 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 401 ns | 410 ns | 1.19 us | 1.07 us |
-| B -> Z | positive_unate | 472 ns | 431 ns | 1.23 us | 1.16 us |
-| C -> Z | positive_unate | 560 ns | 468 ns | 1.26 us | 1.28 us |
-| A -> Z_N | negative_unate | 410 ns | 401 ns | 1.07 us | 1.19 us |
-| B -> Z_N | negative_unate | 431 ns | 472 ns | 1.16 us | 1.23 us |
-| C -> Z_N | negative_unate | 468 ns | 560 ns | 1.28 us | 1.26 us |
+| A -> Z | positive_unate | 385 ns | 389 ns | 1.15 us | 1.07 us |
+| B -> Z | positive_unate | 451 ns | 407 ns | 1.17 us | 1.14 us |
+| C -> Z | positive_unate | 522 ns | 438 ns | 1.2 us | 1.24 us |
+| A -> Z_N | negative_unate | 389 ns | 385 ns | 1.07 us | 1.15 us |
+| B -> Z_N | negative_unate | 407 ns | 451 ns | 1.14 us | 1.17 us |
+| C -> Z_N | negative_unate | 438 ns | 522 ns | 1.24 us | 1.2 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.45 fF, A_N 2.63 fF, B 2.74 fF, B_N 2.82 fF, C 2.42 fF, C_N 2.35 fF
+Input capacitance: A 2.38 fF, A_N 2.45 fF, B 2.45 fF, B_N 2.36 fF, C 2.53 fF, C_N 2.42 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 459 ns | 451 ns | 2.06 us | 1.59 us |
-| B -> Z | positive_unate | 512 ns | 463 ns | 1.95 us | 1.8 us |
-| C -> Z | positive_unate | 580 ns | 494 ns | 1.87 us | 2.03 us |
-| A -> Z_N | negative_unate | 451 ns | 459 ns | 1.59 us | 2.06 us |
-| B -> Z_N | negative_unate | 463 ns | 512 ns | 1.8 us | 1.95 us |
-| C -> Z_N | negative_unate | 494 ns | 580 ns | 2.03 us | 1.87 us |
+| A -> Z | positive_unate | 449 ns | 432 ns | 1.94 us | 1.56 us |
+| B -> Z | positive_unate | 501 ns | 445 ns | 1.84 us | 1.75 us |
+| C -> Z | positive_unate | 553 ns | 472 ns | 1.75 us | 1.94 us |
+| A -> Z_N | negative_unate | 432 ns | 449 ns | 1.56 us | 1.94 us |
+| B -> Z_N | negative_unate | 445 ns | 501 ns | 1.75 us | 1.84 us |
+| C -> Z_N | negative_unate | 472 ns | 553 ns | 1.94 us | 1.75 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.61 fF, A_N 2.79 fF, B 2.99 fF, B_N 2.99 fF, C 2.69 fF, C_N 2.52 fF
+Input capacitance: A 2.54 fF, A_N 2.61 fF, B 2.7 fF, B_N 2.52 fF, C 2.8 fF, C_N 2.6 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 115 ns | 116 ns | 267 ns | 261 ns |
-| B -> Z | positive_unate | 133 ns | 120 ns | 278 ns | 263 ns |
-| C -> Z | positive_unate | 150 ns | 125 ns | 288 ns | 274 ns |
-| A -> Z_N | negative_unate | 116 ns | 115 ns | 261 ns | 267 ns |
-| B -> Z_N | negative_unate | 120 ns | 133 ns | 263 ns | 278 ns |
-| C -> Z_N | negative_unate | 125 ns | 150 ns | 274 ns | 288 ns |
+| A -> Z | positive_unate | 110 ns | 109 ns | 262 ns | 257 ns |
+| B -> Z | positive_unate | 126 ns | 113 ns | 271 ns | 259 ns |
+| C -> Z | positive_unate | 142 ns | 118 ns | 278 ns | 267 ns |
+| A -> Z_N | negative_unate | 109 ns | 110 ns | 257 ns | 262 ns |
+| B -> Z_N | negative_unate | 113 ns | 126 ns | 259 ns | 271 ns |
+| C -> Z_N | negative_unate | 118 ns | 142 ns | 267 ns | 278 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.64 fF, A_N 2.82 fF, B 3.05 fF, B_N 3.01 fF, C 2.78 fF, C_N 2.53 fF
+Input capacitance: A 2.57 fF, A_N 2.64 fF, B 2.77 fF, B_N 2.54 fF, C 2.89 fF, C_N 2.6 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 101 ns | 99.4 ns | 243 ns | 230 ns |
-| B -> Z | positive_unate | 115 ns | 104 ns | 250 ns | 238 ns |
-| C -> Z | positive_unate | 132 ns | 111 ns | 260 ns | 258 ns |
-| A -> Z_N | negative_unate | 99.4 ns | 101 ns | 230 ns | 243 ns |
-| B -> Z_N | negative_unate | 104 ns | 115 ns | 238 ns | 250 ns |
-| C -> Z_N | negative_unate | 111 ns | 132 ns | 258 ns | 260 ns |
+| A -> Z | positive_unate | 95.3 ns | 93.3 ns | 239 ns | 227 ns |
+| B -> Z | positive_unate | 109 ns | 97.8 ns | 244 ns | 235 ns |
+| C -> Z | positive_unate | 124 ns | 104 ns | 251 ns | 252 ns |
+| A -> Z_N | negative_unate | 93.3 ns | 95.3 ns | 227 ns | 239 ns |
+| B -> Z_N | negative_unate | 97.8 ns | 109 ns | 235 ns | 244 ns |
+| C -> Z_N | negative_unate | 104 ns | 124 ns | 252 ns | 251 ns |
 
 Leakage (static power): 31.8 nW
 

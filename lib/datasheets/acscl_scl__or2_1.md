@@ -8,7 +8,7 @@ Notes: Z = A | B; Z_N its complement
 
 ## Size
 
-6.440 x 4.080 um = 26.275 um^2, 14 sites of 0.46 um on SITE acscl_site.
+5.980 x 4.080 um = 24.398 um^2, 13 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -47,70 +47,70 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 350 | 213.8 | 276.1 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 219.7 | 272.1 | 6.43 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 51.9 | 61.0 | 31.42 |
-| ss_100C_0v65_50nA | 50 nA | 347 | 50.7 | 60.8 | 31.70 |
+| tt_025C_0v65_10nA | 10 nA | 352 | 206.4 | 278.0 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 212.0 | 273.9 | 6.43 |
+| tt_025C_0v65_50nA | 50 nA | 355 | 50.6 | 61.4 | 31.42 |
+| ss_100C_0v65_50nA | 50 nA | 348 | 49.3 | 61.1 | 31.70 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.54 fF, A_N 2.4 fF, B 2.55 fF, B_N 2.48 fF
+Input capacitance: A 2.4 fF, A_N 2.31 fF, B 2.35 fF, B_N 2.35 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 387 ns | 384 ns | 1.06 us | 1.11 us |
-| B -> Z | positive_unate | 414 ns | 444 ns | 1.15 us | 1.12 us |
-| A -> Z_N | negative_unate | 384 ns | 387 ns | 1.11 us | 1.06 us |
-| B -> Z_N | negative_unate | 444 ns | 414 ns | 1.12 us | 1.15 us |
+| A -> Z | positive_unate | 378 ns | 379 ns | 1.04 us | 1.07 us |
+| B -> Z | positive_unate | 406 ns | 440 ns | 1.14 us | 1.09 us |
+| A -> Z_N | negative_unate | 379 ns | 378 ns | 1.07 us | 1.04 us |
+| B -> Z_N | negative_unate | 440 ns | 406 ns | 1.09 us | 1.14 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.55 fF, A_N 2.41 fF, B 2.55 fF, B_N 2.52 fF
+Input capacitance: A 2.42 fF, A_N 2.33 fF, B 2.36 fF, B_N 2.4 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 417 ns | 423 ns | 1.59 us | 1.8 us |
-| B -> Z | positive_unate | 438 ns | 471 ns | 1.78 us | 1.69 us |
-| A -> Z_N | negative_unate | 423 ns | 417 ns | 1.8 us | 1.59 us |
-| B -> Z_N | negative_unate | 471 ns | 438 ns | 1.69 us | 1.78 us |
+| A -> Z | positive_unate | 406 ns | 420 ns | 1.6 us | 1.74 us |
+| B -> Z | positive_unate | 427 ns | 469 ns | 1.79 us | 1.63 us |
+| A -> Z_N | negative_unate | 420 ns | 406 ns | 1.74 us | 1.6 us |
+| B -> Z_N | negative_unate | 469 ns | 427 ns | 1.63 us | 1.79 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.72 fF, A_N 2.58 fF, B 2.73 fF, B_N 2.76 fF
+Input capacitance: A 2.59 fF, A_N 2.5 fF, B 2.54 fF, B_N 2.64 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 107 ns | 107 ns | 249 ns | 252 ns |
-| B -> Z | positive_unate | 111 ns | 121 ns | 253 ns | 259 ns |
-| A -> Z_N | negative_unate | 107 ns | 107 ns | 252 ns | 249 ns |
-| B -> Z_N | negative_unate | 121 ns | 111 ns | 259 ns | 253 ns |
+| A -> Z | positive_unate | 105 ns | 106 ns | 245 ns | 247 ns |
+| B -> Z | positive_unate | 110 ns | 120 ns | 250 ns | 255 ns |
+| A -> Z_N | negative_unate | 106 ns | 105 ns | 247 ns | 245 ns |
+| B -> Z_N | negative_unate | 120 ns | 110 ns | 255 ns | 250 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.75 fF, A_N 2.61 fF, B 2.74 fF, B_N 2.84 fF
+Input capacitance: A 2.62 fF, A_N 2.53 fF, B 2.55 fF, B_N 2.72 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 92 ns | 92.8 ns | 221 ns | 227 ns |
-| B -> Z | positive_unate | 97.5 ns | 106 ns | 232 ns | 231 ns |
-| A -> Z_N | negative_unate | 92.8 ns | 92 ns | 227 ns | 221 ns |
-| B -> Z_N | negative_unate | 106 ns | 97.5 ns | 231 ns | 232 ns |
+| A -> Z | positive_unate | 90.5 ns | 91.7 ns | 218 ns | 223 ns |
+| B -> Z | positive_unate | 95.8 ns | 105 ns | 230 ns | 227 ns |
+| A -> Z_N | negative_unate | 91.7 ns | 90.5 ns | 223 ns | 218 ns |
+| B -> Z_N | negative_unate | 105 ns | 95.8 ns | 227 ns | 230 ns |
 
 Leakage (static power): 31.8 nW
 

@@ -8,7 +8,7 @@ Notes: Z = A | B | C; Z_N its complement
 
 ## Size
 
-9.660 x 4.080 um = 39.413 um^2, 21 sites of 0.46 um on SITE acscl_site.
+7.820 x 4.080 um = 31.906 um^2, 17 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -51,78 +51,78 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 | corner | I_SS | swing mV | delay ns | tau ns | power nW |
 |---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 246.0 | 289.2 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 341 | 253.5 | 285.2 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 349 | 59.9 | 63.2 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 344 | 58.4 | 63.1 | 31.02 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 216.6 | 277.8 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 224.7 | 273.8 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 53.9 | 61.0 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 52.6 | 60.8 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.54 fF, A_N 2.43 fF, B 2.5 fF, B_N 2.58 fF, C 2.41 fF, C_N 2.42 fF
+Input capacitance: A 2.33 fF, A_N 2.4 fF, B 2.43 fF, B_N 2.42 fF, C 2.41 fF, C_N 2.49 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 418 ns | 407 ns | 1.11 us | 1.26 us |
-| B -> Z | positive_unate | 441 ns | 468 ns | 1.19 us | 1.28 us |
-| C -> Z | positive_unate | 475 ns | 530 ns | 1.29 us | 1.31 us |
-| A -> Z_N | negative_unate | 407 ns | 418 ns | 1.26 us | 1.11 us |
-| B -> Z_N | negative_unate | 468 ns | 441 ns | 1.28 us | 1.19 us |
-| C -> Z_N | negative_unate | 530 ns | 475 ns | 1.31 us | 1.29 us |
+| A -> Z | positive_unate | 390 ns | 390 ns | 1.04 us | 1.11 us |
+| B -> Z | positive_unate | 412 ns | 445 ns | 1.12 us | 1.16 us |
+| C -> Z | positive_unate | 441 ns | 500 ns | 1.23 us | 1.18 us |
+| A -> Z_N | negative_unate | 390 ns | 390 ns | 1.11 us | 1.04 us |
+| B -> Z_N | negative_unate | 445 ns | 412 ns | 1.16 us | 1.12 us |
+| C -> Z_N | negative_unate | 500 ns | 441 ns | 1.18 us | 1.23 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.55 fF, A_N 2.44 fF, B 2.51 fF, B_N 2.63 fF, C 2.41 fF, C_N 2.48 fF
+Input capacitance: A 2.35 fF, A_N 2.42 fF, B 2.44 fF, B_N 2.46 fF, C 2.41 fF, C_N 2.55 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 463 ns | 465 ns | 1.6 us | 2.15 us |
-| B -> Z | positive_unate | 477 ns | 514 ns | 1.8 us | 2.05 us |
-| C -> Z | positive_unate | 508 ns | 567 ns | 2 us | 1.96 us |
-| A -> Z_N | negative_unate | 465 ns | 463 ns | 2.15 us | 1.6 us |
-| B -> Z_N | negative_unate | 514 ns | 477 ns | 2.05 us | 1.8 us |
-| C -> Z_N | negative_unate | 567 ns | 508 ns | 1.96 us | 2 us |
+| A -> Z | positive_unate | 429 ns | 449 ns | 1.57 us | 1.94 us |
+| B -> Z | positive_unate | 442 ns | 494 ns | 1.76 us | 1.84 us |
+| C -> Z | positive_unate | 468 ns | 541 ns | 1.95 us | 1.75 us |
+| A -> Z_N | negative_unate | 449 ns | 429 ns | 1.94 us | 1.57 us |
+| B -> Z_N | negative_unate | 494 ns | 442 ns | 1.84 us | 1.76 us |
+| C -> Z_N | negative_unate | 541 ns | 468 ns | 1.75 us | 1.95 us |
 
 Leakage (static power): 6.39 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 2.71 fF, A_N 2.6 fF, B 2.68 fF, B_N 2.86 fF, C 2.59 fF, C_N 2.73 fF
+Input capacitance: A 2.51 fF, A_N 2.58 fF, B 2.61 fF, B_N 2.7 fF, C 2.59 fF, C_N 2.81 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 118 ns | 118 ns | 266 ns | 274 ns |
-| B -> Z | positive_unate | 122 ns | 133 ns | 267 ns | 283 ns |
-| C -> Z | positive_unate | 127 ns | 145 ns | 275 ns | 289 ns |
-| A -> Z_N | negative_unate | 118 ns | 118 ns | 274 ns | 266 ns |
-| B -> Z_N | negative_unate | 133 ns | 122 ns | 283 ns | 267 ns |
-| C -> Z_N | negative_unate | 145 ns | 127 ns | 289 ns | 275 ns |
+| A -> Z | positive_unate | 109 ns | 111 ns | 254 ns | 259 ns |
+| B -> Z | positive_unate | 114 ns | 125 ns | 256 ns | 268 ns |
+| C -> Z | positive_unate | 118 ns | 136 ns | 265 ns | 274 ns |
+| A -> Z_N | negative_unate | 111 ns | 109 ns | 259 ns | 254 ns |
+| B -> Z_N | negative_unate | 125 ns | 114 ns | 268 ns | 256 ns |
+| C -> Z_N | negative_unate | 136 ns | 118 ns | 274 ns | 265 ns |
 
 Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 2.74 fF, A_N 2.63 fF, B 2.7 fF, B_N 2.94 fF, C 2.59 fF, C_N 2.84 fF
+Input capacitance: A 2.54 fF, A_N 2.61 fF, B 2.62 fF, B_N 2.78 fF, C 2.6 fF, C_N 2.91 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 100 ns | 101 ns | 237 ns | 253 ns |
-| B -> Z | positive_unate | 105 ns | 115 ns | 245 ns | 258 ns |
-| C -> Z | positive_unate | 112 ns | 129 ns | 260 ns | 264 ns |
-| A -> Z_N | negative_unate | 101 ns | 100 ns | 253 ns | 237 ns |
-| B -> Z_N | negative_unate | 115 ns | 105 ns | 258 ns | 245 ns |
-| C -> Z_N | negative_unate | 129 ns | 112 ns | 264 ns | 260 ns |
+| A -> Z | positive_unate | 94 ns | 96.7 ns | 224 ns | 234 ns |
+| B -> Z | positive_unate | 99.2 ns | 109 ns | 232 ns | 241 ns |
+| C -> Z | positive_unate | 105 ns | 122 ns | 249 ns | 248 ns |
+| A -> Z_N | negative_unate | 96.7 ns | 94 ns | 234 ns | 224 ns |
+| B -> Z_N | negative_unate | 109 ns | 99.2 ns | 241 ns | 232 ns |
+| C -> Z_N | negative_unate | 122 ns | 105 ns | 248 ns | 249 ns |
 
 Leakage (static power): 31.1 nW
 

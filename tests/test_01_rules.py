@@ -141,28 +141,30 @@ def _loads(n, w=0.42):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_rows_term_takes_the_least_split_and_arrangement_in_either_order(order):
-    """Eight devices of L 0.5 in series beside two loads of W 0.42 (islands 0.78 um). Two devices
-    up, between the islands (0.78 x 2 + 2 x 0.635 + 2 x (0.34 - 0.135) = 3.24 um over the upper
-    row's span), is the least: 0.52 + 2 x 0.77 + 3.24 = 5.30 um, against all down 0.52 + 8 x 0.77
-    = 6.68, one up 0.52 + 7 x 0.77 = 5.91, three up 0.52 + 3 x 0.77 + 3.24 = 6.07, and two up
-    beside the islands (0.78 x 2 + 1.27 + 0.635 + 0.205 = 3.67): 5.73. With one island there is no
-    'between': two up beside it (0.78 + 0.635 + 0.205 = 1.62) gives 0.52 + 2 x 0.77 + 1.62 = 3.68
-    against the lower 0.52 + 6 x 0.77 = 5.14; three up 0.52 + 3 x 0.77 + 1.62 = 4.45 against 4.37:
-    three up is the least, 4.45."""
+    """Eight devices of L 0.5 in series beside two loads of W 0.42: each island 0.42 + 2 x 0.18 =
+    0.78 um, widened to nwell.1's 0.84. Two devices up, between the islands (0.84 x 2 + 2 x 0.635
+    + 2 x (0.34 - 0.135) = 3.36 um over the upper row's span), is the least: 0.52 + 2 x 0.77 +
+    3.36 = 5.42 um, against all down 0.52 + 8 x 0.77 = 6.68, one up 0.52 + 7 x 0.77 = 5.91, three
+    up 0.52 + 3 x 0.77 + 3.36 = 6.19, and two up beside the islands (0.84 x 2 + 1.27 + 0.635 +
+    0.205 = 3.79): 5.85. With one island there is no 'between': two up beside it (0.84 + 0.635 +
+    0.205 = 1.68) gives 0.52 + 2 x 0.77 + 1.68 = 3.74 against the lower 0.52 + 6 x 0.77 = 5.14;
+    three up 0.52 + 3 x 0.77 + 1.68 = 4.51 against 4.37: three up is the least, 4.51."""
     from acscl.layout import floor
     devs = _chain(8, l=0.5) if order == 0 else _chain(8, l=0.5)[::-1]
     loads = _loads(2) if order == 0 else _loads(2)[::-1]
     end = rule("difftap.3") / 2 + rule("licon.5a") + rule("licon.1") / 2
     p = rule("licon.1") + 2 * rule("licon.11") + 0.5
     face = rule("difftap.9") - rule("difftap.3") / 2
-    between = 2 * 0.78 + rule("nwell.2a") + 2 * face
-    beside = 2 * 0.78 + rule("nwell.2a") + rule("nwell.2a") / 2 + face
+    isl = max(0.42 + 2 * rule("difftap.8"), rule("nwell.1"))
+    assert math.isclose(isl, 0.84)
+    between = 2 * isl + rule("nwell.2a") + 2 * face
+    beside = 2 * isl + rule("nwell.2a") + rule("nwell.2a") / 2 + face
     assert math.isclose(floor.upper_terms(loads)["between"], between)
     assert math.isclose(floor.upper_terms(loads)["beside"], beside)
     assert math.isclose(floor.rows_term("toy", devs, loads), 2 * end + 2 * p + between)
     assert 2 * end + 2 * p + between < min(2 * end + 8 * p, 2 * end + 7 * p, 2 * end + 3 * p + between,
                                            2 * end + 2 * p + beside)
-    one = 0.78 + rule("nwell.2a") / 2 + face
+    one = isl + rule("nwell.2a") / 2 + face
     assert "between" not in floor.upper_terms(_loads(1))
     assert math.isclose(floor.rows_term("toy", devs, _loads(1)), 2 * end + 3 * p + one)
 
@@ -194,8 +196,8 @@ def test_stscl_floor_takes_the_wider_term_in_either_order(order):
 @pytest.mark.parametrize("order", [0, 1])
 def test_a_device_goes_only_in_a_band_it_fits_in_either_order(order, monkeypatch):
     """Band heights 1.0 and 2.0 (either way round): a W 1.5 device (L 1.5, so its row is wider than
-    one 0.42 um load's island with nwell.2a) goes only in the taller band's row; a W 2.5 device fits
-    neither and stops naming cell, field and the rules."""
+    one 0.42 um load's island, nwell.1 wide, with nwell.2a) goes only in the taller band's row; a
+    W 2.5 device fits neither and stops naming cell, field and the rules."""
     from acscl.layout import floor
     heights = (1.0, 2.0) if order == 0 else (2.0, 1.0)
     monkeypatch.setattr(floor, "bands", lambda: heights)
@@ -204,7 +206,7 @@ def test_a_device_goes_only_in_a_band_it_fits_in_either_order(order, monkeypatch
         2 * rule("licon.11") + 1.5
     assert span > floor.islands_term(_loads(1))
     # in the upper row it stands beside the island: the island, nwell.2a / 2 and difftap.9 more
-    want = span if order == 1 else span + 0.78 + rule("nwell.2a") / 2 + rule("difftap.9") - rule("difftap.3") / 2
+    want = span if order == 1 else span + rule("nwell.1") + rule("nwell.2a") / 2 + rule("difftap.9") - rule("difftap.3") / 2
     assert math.isclose(floor.rows_term("toy", [dev], _loads(1)), want)
     (tall,) = _chain(1, w=2.5)
     with pytest.raises(ValueError, match=r"toy: field 'devices.M0.w': .*difftap.3 / 2 to licon.14.*licon.9"):

@@ -11,9 +11,9 @@ CMOS: the wider of the NMOS row and the PMOS row.
 
 STSCL (logic, converters, bias): every PMOS (the loads, drain = bulk; the converters' and the bias
 cell's PMOS on VPWR) stands alone in an nwell island, turned so tap, drain, gate and source follow
-each other up the row: an island is its W plus difftap.8 each side wide (its poly contact stands
-outside the nwell). Islands side by side keep nwell.2a between neighbours and nwell.2a / 2 at
-each cell edge (islands of abutting cells keep nwell.2a): the islands term. The NMOS devices go in
+each other up the row: an island is its W plus difftap.8 each side wide, at least nwell.1 (its
+poly contact stands outside the nwell). Islands side by side keep nwell.2a between neighbours and
+nwell.2a / 2 at each cell edge (islands of abutting cells keep nwell.2a): the islands term. The NMOS devices go in
 two rows: the lower band (full width) and the upper band beside the islands. A device goes in a
 row only if its W fits the band's height. The upper row stands either beside all the islands
 (one end difftap.9 from the nearest island's nwell, the other at the cell edge) or between two
@@ -87,8 +87,9 @@ def pins(spec: CellSpec) -> int:
 
 
 def island(d: Device) -> float:
-    """An STSCL nwell island across the row: the PMOS W and difftap.8 each side."""
-    return d.w + 2 * rule("difftap.8")
+    """An STSCL nwell island turned up the row: the PMOS W and difftap.8 each side, at least
+    nwell.1."""
+    return max(d.w + 2 * rule("difftap.8"), rule("nwell.1"))
 
 
 def islands_term(pmos: list[Device]) -> float:

@@ -45,7 +45,7 @@ def build(spec: CellSpec) -> Layout:
     elif spec.style == "cmos":
         lay = _cmos(spec)
     else:
-        lay = _stscl_two_rows(spec) or _stscl(spec)
+        lay = _stscl_two_rows(spec) or _stscl_turned(spec) or _stscl(spec)
     return _in_port_order(lay, spec)
 
 
@@ -107,17 +107,44 @@ def _finish(lay: Layout, spec: CellSpec) -> Layout:
     return lay
 
 
-def _npc(lay: Layout, W: float, rows_used, taps=()):
+def _npc(lay: Layout, W: float, rows_used, taps=(), carve: bool = False):
     """One npc band over the poly-contact rows used, full cell width, so neighbours merge (npc.2).
     When the bands of the two rows would stand closer than npc.2, a cell using one row covers
     both: a neighbour banded at the other row would otherwise face it corner to corner. taps:
     tap diffusions whose contacts reach into the band; over their x the band stays licon.4 below
-    the lowest of their contacts, and between them it stays licon.4 clear of them."""
+    the lowest of their contacts, and between them it stays licon.4 clear of them. carve: the
+    diffusions may stand anywhere across the cell (turned islands of one row): the band leaves
+    out, for each, the box of its contacts in the band grown by licon.4 up to the band's top
+    (a piece narrower than npc.1 between two boxes is left out too)."""
     e = LICON / 2 + rule("licon.15")
     close = T.pc_y[1] - T.pc_y[0] - 2 * e < rule("npc.2")
     ys = list(T.pc_y) if close else [T.pc_y[r] for r in rows_used]
     y0, y1 = min(ys) - e, max(ys) + e
     cons = [r for r in lay.on("licon1") for t in taps if t.x0 <= r.x0 and r.x1 <= t.x1 and t.y0 <= r.y0 <= t.y1]
+    if carve:
+        k = rule("licon.4")
+        boxes = []
+        for t in taps:
+            inside = [r for r in cons if t.x0 <= r.x0 and r.x1 <= t.x1 and t.y0 <= r.y0 <= t.y1 and r.y0 < y1 + k]
+            if inside:
+                boxes.append((snap(min(r.x0 for r in inside) - k), snap(min(r.y0 for r in inside) - k),
+                              snap(max(r.x1 for r in inside) + k)))
+        if not boxes:
+            lay.add("npc", 0, y0, W, y1)
+            return
+        cap = max(y0, min(b[1] for b in boxes))
+        if cap - y0 >= rule("npc.1") - 1e-9:
+            lay.add("npc", 0, y0, W, cap)
+        x = 0.0
+        for bx0, by0, bx1 in sorted(boxes):
+            if bx0 - x >= rule("npc.1") - 1e-9:
+                lay.add("npc", x, y0, bx0, y1)
+            if by0 - cap >= rule("npc.1") - 1e-9:
+                lay.add("npc", bx0, cap, bx1, by0)
+            x = max(x, bx1)
+        if W - x >= rule("npc.1") - 1e-9:
+            lay.add("npc", x, y0, W, y1)
+        return
     cap = min([r.y0 - rule("licon.4") for r in cons] + [y1])
     if cap >= y1:
         lay.add("npc", 0, y0, W, y1)
@@ -128,11 +155,12 @@ def _npc(lay: Layout, W: float, rows_used, taps=()):
     lay.add("npc", x0, y0, x1, y1)
 
 
-def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = False, taps=()):
+def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = False, taps=(), carve: bool = False):
     """make() -> (layout, contacts, gates). Tries channel solutions until every pin has two
     access points; raises LayoutError naming the cell if none does. more: see Channel. taps:
-    tap diffusions reaching into the channel (turned islands): a solution with poly within
-    poly.4 of one, or a poly contact within licon.14, is passed over; see _npc."""
+    diffusions reaching into the channel (turned islands' taps, and pdiff of a turned island
+    upside down): a solution with poly within poly.4 of one, or a poly contact within licon.14,
+    is passed over; see _npc (and carve)."""
     lay, contacts, gates = make()
     ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more)
     tried = 0
@@ -152,7 +180,7 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
                     if tried > MAX_ASSIGNMENTS:
                         break
                     continue
-                _npc(cand, cand.width, sorted(used), taps)
+                _npc(cand, cand.width, sorted(used), taps, carve)
             if any(r.layer == "licon1" and r.y1 < T.track_y(2) and r.net for rects in sol for r in rects):
                 e = LICON / 2 + rule("licon.15")   # a band under the NMOS for poly contacts there
                 cand.add("npc", 0, T.track_y(1) - e, cand.width, T.track_y(1) + e)
@@ -304,7 +332,24 @@ def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float 
     return Rect("li1", snap(port_x - LICON / 2), jog_y0, snap(port_x + LICON / 2), snap(jog_y0 + rule("li.1")), net)
 
 
-def _stscl(spec: CellSpec) -> Layout:
+TURNED_SPARE_SITES = 2
+
+
+def _stscl_turned(spec: CellSpec) -> Layout | None:
+    """The one-row generator with every PMOS island turned up the row (loads as _turned_island,
+    the others as _turned_plain), each its W plus difftap.8 each side wide; None when no ordering
+    routes (the one-row generator then draws the islands across the row). Only for cells with PMOS
+    other than loads (converters, bias cell), whose islands set the width: a gate's NMOS row is
+    wider than its two islands either way (mux2_1 turned: 21 sites, across the row: 20)."""
+    if all(d.is_n or d.g == "VBP" for d in spec.devices):
+        return None
+    try:
+        return _stscl(spec, turned=True)
+    except LayoutError:
+        return None
+
+
+def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
     pins = list(spec.inputs) + list(spec.outputs)
     nmos = [d for d in spec.devices if d.is_n]
     pmos = [d for d in spec.devices if not d.is_n]
@@ -319,10 +364,14 @@ def _stscl(spec: CellSpec) -> Layout:
     if len(loads) > 2:
         raise LayoutError(spec.name, "an STSCL cell has at most two loads (one per output)")
     risers = _riser_nets(spec)
-    widths = [_island_width(d) for d in loads[:1] + plain + loads[1:]]
+    iw = _turned_width if turned else _island_width
+    widths = [iw(d) for d in loads[:1] + plain + loads[1:]]
     islands_w = 2 * T.stscl_island_margin + sum(widths) + rule("nwell.2a") * (len(widths) - 1)
     errors = []
-    for cover in _channel_order(trails(nmos) + trails(nmos, extra=1), pmos):
+    # turned islands leave the channel crowded where they stand close: each ordering is also tried
+    # TURNED_SPARE_SITES wider, narrowest first
+    covers = _channel_order(trails(nmos) + trails(nmos, extra=1), pmos)
+    for spare, cover in itertools.product(range(TURNED_SPARE_SITES + 1) if turned else (0,), covers):
         slots = []
         for i, t in enumerate(cover):
             if i:
@@ -330,7 +379,7 @@ def _stscl(spec: CellSpec) -> Layout:
             for j, x in enumerate(t):
                 slots.append(Slot("contact" if j % 2 == 0 else "gate", n=x))
         xs = rows.positions(slots, cc_quantum=T.site)
-        W = T.width_sites(max(rows.right_edge(slots, xs), islands_w if widths else 0)) * T.site
+        W = (T.width_sites(max(rows.right_edge(slots, xs), islands_w if widths else 0)) + spare) * T.site
         drains = {}
         for s, x in zip(slots, xs):
             if s.kind == "contact" and s.n in {d.d for d in loads}:
@@ -349,22 +398,39 @@ def _stscl(spec: CellSpec) -> Layout:
         # the aims place the islands of a lone load and of plain PMOS; with none, every aim draws
         # the same layout, so one is tried
         aimed = (loads if len(sides) == 1 else []) + plain
-        for aim in ISLAND_AIMS if aimed else ISLAND_AIMS[:1]:
+        # turned: each plain island's gate pad on the side of its gate net's NMOS terminals, then on
+        # the other side
+        for aim, away in itertools.product(ISLAND_AIMS if aimed else ISLAND_AIMS[:1],
+                                           (False, True) if turned and plain else (False,)):
             def make():
                 lay = frame(spec.name, "stscl", W, spec.kind)
                 c, g = rows.draw(lay, slots, xs, rows=("n",))
                 by = {d.d: d for d in loads}
                 if len(sides) == 2:  # a gate: the loads at the two edges, facing their outputs
                     for net, right in sides:
+                        if turned:
+                            x0 = snap(W - T.stscl_island_margin - iw(by[net])) if right else T.stscl_island_margin
+                            c.append(_turned_island(lay, by[net], x0, not right, narrow=True))
+                            continue
                         port_x = max(drains[net]) if right else min(drains[net])
                         c.append(rows.Contact(net, "p", port_x, _island(lay, by[net], right, port_x)))
                 # other islands sit over the NMOS contact of the net they join, packed nwell.2a apart
                 own = loads if len(sides) == 1 else []
-                at = _island_xs(own + plain, c + g, W, loads if len(sides) == 2 else [], aim)
+                at = _island_xs(own + plain, c + g, W, loads if len(sides) == 2 else [], aim, iw)
                 for d in own:  # a lone load is joined in the channel from its own drain column
+                    if turned:
+                        c.append(_turned_island(lay, d, at[d.name], True, narrow=True))
+                        continue
                     port_x = snap(at[d.name] + _island_geom(d)["drain_c"])
                     c.append(rows.Contact(d.d, "p", port_x, _island(lay, d, False, port_x, at=at[d.name])))
                 for d in plain:
+                    if turned:
+                        xs_g = [t.x for t in c + g if t.net == d.g]
+                        mid = at[d.name] + iw(d) / 2
+                        toward = bool(xs_g) and sum(xs_g) / len(xs_g) < mid
+                        far, pad = _turned_plain(lay, d, at[d.name], toward != away)
+                        c += [far, pad]
+                        continue
                     far, gate = _plain_island(lay, d, at[d.name])
                     c.append(far)
                     g.append(gate)
@@ -377,8 +443,9 @@ def _stscl(spec: CellSpec) -> Layout:
                     _vbn_tap(lay, gate)
                 return lay, c, [_alias(lay, x) for x in g if x.net != "VBN"]
             try:
-                lay = _try_route(make, spec, pins)
-                if loads:
+                islands = [r for r in make()[0].rects if r.layer in ("tap", "diff") and r.y0 > T.ndiff_top]
+                lay = _try_route(make, spec, pins, taps=islands if turned else (), carve=turned)
+                if loads and not turned:   # the islands across the row take their VBP contact on its track
                     vbp = T.bias_y("VBP")
                     e = LICON / 2 + rule("licon.15")
                     lay.add("npc", 0, vbp - e, W, vbp + e)
@@ -388,18 +455,20 @@ def _stscl(spec: CellSpec) -> Layout:
     raise LayoutError(spec.name, errors[0] if errors else "no diffusion ordering")
 
 
-def _turned_island(lay: Layout, load: Device, x0: float, pad_left: bool) -> rows.Contact:
+def _turned_island(lay: Layout, load: Device, x0: float, pad_left: bool, narrow: bool = False) -> rows.Contact:
     """A load turned up the row: its nwell island (load W plus difftap.8 each side wide) from x0,
     as high as _island_geom's run of ntap, butted drain, gate, source, topped island_margin below
     the VPWR edge; the source strapped up to the rail, the gate's poly contact licon.9 outside the
     pdiff on the pad side (pad_left: towards x0) with li1 up to the VBP track. Returns the drain
-    and tap strap as a contact of the upper row."""
+    and tap strap as a contact of the upper row (narrow: only its contact column away from the
+    pad, so the channel reaches it with one licon's width of li1)."""
     net = load.d
     g = _island_geom(load)
     yb = snap(T.island_top - g["well_x1"])
     Y = {k: snap(yb + v) for k, v in g.items()}
-    iw = snap(load.w + 2 * rule("difftap.8"))
-    px0, px1 = snap(x0 + rule("difftap.8")), snap(x0 + rule("difftap.8") + load.w)
+    iw = _turned_width(load)
+    px0 = snap(x0 + (iw - load.w) / 2)
+    px1 = snap(px0 + load.w)
     if yb - rule("difftap.9") < T.ndiff_top - 1e-9:
         raise ValueError(f"load {load.name}: a turned island reaches within difftap.9 of the NMOS row")
     e = rule("nsd.5a")
@@ -413,10 +482,7 @@ def _turned_island(lay: Layout, load: Device, x0: float, pad_left: bool) -> rows
         lay.add("hvtp", px0 - h, Y["butt"] - h, px1 + h, Y["pd_x1"] + h)
     elif load.model != "pfet_01v8":
         raise ValueError(f"load {load.name}: model {load.model} is neither pfet_01v8 nor pfet_01v8_hvt")
-    lo, hi = px0 + rule("licon.5c"), px1 - rule("licon.5c")
-    n = int((hi - lo - LICON) // (2 * LICON) + 1e-9) + 1
-    used = LICON + (n - 1) * 2 * LICON
-    xs = [snap(lo + (hi - lo - used) / 2 + LICON / 2 + k * 2 * LICON) for k in range(n)]
+    xs = _columns(px0, px1)
     for yc, nn in ((Y["tap_c"], net), (Y["drain_c"], net), (Y["src_c"], "VPWR")):
         for xc in xs:
             lay.add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, nn)
@@ -438,11 +504,74 @@ def _turned_island(lay: Layout, load: Device, x0: float, pad_left: bool) -> rows
     lay.add("mcon", xc - CT / 2, vy - CT / 2, xc + CT / 2, vy + CT / 2, "VBP")
     lay.add("met1", xc - CT / 2 - rule("m1.5"), vy - CT / 2 - rule("m1.4"), xc + CT / 2 + rule("m1.5"),
             vy + CT / 2 + rule("m1.4"), "VBP")
+    if narrow:
+        xn = xs[-1] if pad_left else xs[0]
+        return rows.Contact(net, "p", xn, Rect("li1", snap(xn - LICON / 2), strap.y0, snap(xn + LICON / 2), strap.y1, net))
     return rows.Contact(net, "p", snap((li_x0 + li_x1) / 2), strap)
 
 
-def _turned_width(load: Device) -> float:
-    return snap(load.w + 2 * rule("difftap.8"))
+def _columns(px0: float, px1: float) -> list[float]:
+    """Contact columns across a turned island's pdiff from px0 to px1: licon.5c from its sides,
+    licon.1 apart, centred."""
+    lo, hi = px0 + rule("licon.5c"), px1 - rule("licon.5c")
+    n = int((hi - lo - LICON) // (2 * LICON) + 1e-9) + 1
+    used = LICON + (n - 1) * 2 * LICON
+    return [snap(lo + (hi - lo - used) / 2 + LICON / 2 + k * 2 * LICON) for k in range(n)]
+
+
+def _turned_width(dev: Device) -> float:
+    """A turned island's width: the PMOS W and difftap.8 each side, at least nwell.1."""
+    return snap(max(dev.w + 2 * rule("difftap.8"), rule("nwell.1")))
+
+
+def _turned_plain(lay: Layout, dev: Device, x0: float, pad_left: bool) -> tuple[rows.Contact, rows.Contact]:
+    """A PMOS on VPWR (bulk and one side) turned up the row in its own island from x0: as a load's
+    island upside down (_turned_island), ntap butted to the VPWR side at the top and strapped with
+    it to the rail, the gate below, the other side at the bottom just over the channel. The gate's
+    poly contact stands licon.9 outside the pdiff on the pad side (pad_left: towards x0), with its
+    li1 reaching down to the channel. Returns the far side (its contact column away from the pad)
+    and the gate as contacts of the upper row."""
+    far = dev.d if dev.s == "VPWR" else dev.s
+    g = _island_geom(dev)
+    yb = snap(T.island_top - g["well_x1"])
+    if yb - rule("difftap.9") < T.ndiff_top - 1e-9:
+        raise ValueError(f"PMOS {dev.name}: a turned island reaches within difftap.9 of the NMOS row")
+    Y = {k: snap(T.island_top - v) for k, v in g.items()}   # measured down from the island's top
+    iw = _turned_width(dev)
+    px0 = snap(x0 + (iw - dev.w) / 2)
+    px1 = snap(px0 + dev.w)
+    e = rule("nsd.5a")
+    lay.add("nwell", x0, yb, x0 + iw, T.island_top, "VPWR")
+    lay.add("tap", px0, Y["butt"], px1, Y["tap_x0"], "VPWR")
+    lay.add("diff", px0, Y["pd_x1"], px1, Y["butt"])
+    lay.add("nsdm", px0 - e, Y["butt"], px1 + e, Y["tap_x0"] + e)
+    lay.add("psdm", px0 - e, Y["pd_x1"] - e, px1 + e, Y["butt"])
+    if dev.model != "pfet_01v8":
+        raise ValueError(f"PMOS {dev.name}: model {dev.model} is not pfet_01v8")
+    xs = _columns(px0, px1)
+    for yc, nn in ((Y["tap_c"], "VPWR"), (Y["drain_c"], "VPWR"), (Y["src_c"], far)):
+        for xc in xs:
+            lay.add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, nn)
+    li_x0, li_x1 = snap(xs[0] - LICON / 2 - rule("li.5")), snap(xs[-1] + LICON / 2 + rule("li.5"))
+    lay.add("li1", li_x0, Y["drain_c"] - LICON / 2, li_x1, T.height, "VPWR")
+    strap = lay.add("li1", li_x0, Y["src_c"] - LICON / 2, li_x1, Y["src_c"] + LICON / 2, far)
+    xc = snap(px0 - rule("licon.9") - LICON / 2) if pad_left else snap(px1 + rule("licon.9") + LICON / 2)
+    gy, hl = Y["gate_c"], dev.l / 2
+    ax, ay = LICON / 2 + rule("licon.8a"), LICON / 2 + rule("licon.8")
+    # the pad's licon licon.2 above those of the channel's upper row, its poly still on the gate's
+    yc = max(gy, snap(T.pc_y[1] + LICON + rule("licon.2")))
+    if yc - ay > gy + hl + 1e-9:
+        raise ValueError(f"PMOS {dev.name}: its gate's poly contact does not reach the gate")
+    end = px1 + rule("poly.8") if pad_left else px0 - rule("poly.8")
+    lay.add("poly", min(xc - ax, end), gy - hl, max(xc + ax, end), gy + hl, dev.g)
+    lay.add("poly", xc - ax, yc - ay, xc + ax, yc + ay, dev.g)
+    lay.add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, dev.g)
+    en = LICON / 2 + rule("licon.15")
+    lay.add("npc", xc - en, yc - en, xc + en, yc + en)
+    pad = lay.add("li1", xc - LICON / 2, yc - LICON / 2 - rule("li.5"), xc + LICON / 2, yc + LICON / 2 + rule("li.5"), dev.g)
+    xn = xs[-1] if pad_left else xs[0]
+    port = Rect("li1", snap(xn - LICON / 2), strap.y0, snap(xn + LICON / 2), strap.y1, far)
+    return rows.Contact(far, "p", xn, port), rows.Contact(dev.g, "p", xc, pad)
 
 
 def _one_row(cover: list[list], row: str) -> list[Slot]:
@@ -690,15 +819,18 @@ def _crowding(cover: list[list], pmos: list[Device]) -> tuple:
 ISLAND_AIMS = ("far", "all", "gate")
 
 
-def _island_xs(devs: list[Device], terms: list, W: float, edge_loads: list[Device], aim: str) -> dict[str, float]:
+def _island_xs(devs: list[Device], terms: list, W: float, edge_loads: list[Device], aim: str,
+               width=None) -> dict[str, float]:
     """Left nwell edge of each island: centred, where room allows, over the NMOS terminals of the
     nets it joins (aim: its far side's net, all its nets, or its gate's net), in that order,
     nwell.2a apart and island_margin from the edges (and between the two load islands of a
-    gate, edge_loads, which sit at the edges)."""
+    gate, edge_loads, which sit at the edges). width: an island's width (_island_width when
+    None; _turned_width for turned islands)."""
+    width = width or _island_width
     gap, m = rule("nwell.2a"), T.stscl_island_margin
     lo, hi = m, W - m
     if edge_loads:
-        lo, hi = lo + _island_width(edge_loads[0]) + gap, hi - _island_width(edge_loads[-1]) - gap
+        lo, hi = lo + width(edge_loads[0]) + gap, hi - width(edge_loads[-1]) - gap
 
     def target(d):
         far = d.d if d.s == "VPWR" else d.s
@@ -706,7 +838,7 @@ def _island_xs(devs: list[Device], terms: list, W: float, edge_loads: list[Devic
         xs = [t.x for t in terms if t.net in nets and "n" in (t.rows if hasattr(t, "rows") else (t.row,))]
         return sum(xs) / len(xs) if xs else W / 2
     order = sorted(devs, key=target)
-    ws = [_island_width(d) for d in order]
+    ws = [width(d) for d in order]
     xs, x = [], lo
     for d, w in zip(order, ws):
         x = max(x, snap(target(d) - w / 2))

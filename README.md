@@ -319,11 +319,11 @@ record of the 43 cells is the same.
   where widths must meet; the wider row in whole sites and a site column per signal pin. An STSCL
   cell (logic, converters, bias): its NMOS devices over the two rows whose band fits them, the
   least over every split: the lower row across the cell, the upper row among its nwell islands
-  (one per PMOS, its W and difftap.8 each side, nwell.2a / 2 at each edge), beside them (nwell.2a
-  between islands) or between two groups of them, a row end facing an island at difftap.9 from
-  its nwell; with the upper row empty, the islands side by side with nwell.2a between them. It is
-  a column of reports/cells.md, and a cell
-  more than `FLOOR_SLACK_SITES` (1) over it is a row of the unmet list (`fig.width.floor`,
+  (one per PMOS, its W and difftap.8 each side, at least nwell.1, nwell.2a / 2 at each edge),
+  beside them (nwell.2a between islands) or between two groups of them, a row end facing an
+  island at difftap.9 from its nwell; with the upper row empty, the islands side by side with
+  nwell.2a between them. It is a column of reports/cells.md, and a cell more than
+  `FLOOR_SLACK_SITES` (1) over it is a row of the unmet list (`fig.width.floor`,
   `fig.width.floor.stscl`).
 - STSCL: tail bias VBN on met1 at y = 0.50 and load bias VBP at y = 3.58 (0.19 wide), in every
   STSCL cell, joined by abutment. Each PMOS load has its drain tied to its own nwell island, kept
@@ -337,8 +337,15 @@ record of the 43 cells is the same.
   the lower row also mirrored; narrowest first, at one width the least crowded channel first, at
   most 50 placements a width and 150 in all); a gate none of these routes is drawn in one row as
   above. At 0378baa (`make`) buf_1 (11 sites), and2_1 and or2_1 (13), ao21_1 and oa21_1 (16),
-  and3_1 and or3_1 (17) are drawn this way; mux2_1, maj3_1, ao22_1, oa22_1, both converters and
-  the bias cell in one row. Magic's extraction includes each island's area capacitance to substrate
+  and3_1 and or3_1 (17) are drawn this way; mux2_1, maj3_1, ao22_1 and oa22_1 in one row. A cell
+  with PMOS other than loads (converters, bias cell) is first drawn in one NMOS row with every
+  island turned up the row: a load's as above, another PMOS's upside down (ntap and its VPWR side
+  at the top, the gate, the other side at the bottom over the channel; the gate's poly contact
+  beside the pdiff, licon.2 above the channel's upper contact row, on the side of its net's NMOS
+  terminals or else the other; the channel keeps its poly off their diffusion, and the npc band
+  leaves out their contacts by licon.4), at the narrowest width and up to two sites wider.
+  tocmos_1 (17 sites) is drawn so; fromcmos_1 and the bias cell (whose NMOS row sets its width)
+  route only with their islands across the row. Magic's extraction includes each island's area capacitance to substrate
   (a lone 2 x 2 um island: 0.51 fF), so it is part of every output's C_L.
 - Corners: CMOS tt_025C_1v80, ss_100C_1v60; STSCL 0.65 V (four-level stacks keep their swing at
   50 nA, ss 100 C; 0.60 V does not), 10 nA and 50 nA tail current, swing V_SW of the STSCL unit

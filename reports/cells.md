@@ -46,6 +46,6 @@ DRC columns: error count lone / between taps / in the array (lone cells may show
 | acscl_scl__or3_1 | stscl | 17 | 15 | A:2, A_N:2, B:2, B_N:2, C:2, C_N:2, Z:2, Z_N:5 | 13/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.2029, ss_100C_0v65_10nA ok 0.1758, tt_025C_0v65_50nA ok 0.2024, ss_100C_0v65_50nA ok 0.1832 | yes |
 | acscl_scl__spacer_1 | stscl | 1 | - | - | 0/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.9998, ss_100C_0v65_10nA ok 0.9998, tt_025C_0v65_50nA ok 0.9998, ss_100C_0v65_50nA ok 0.9998 | yes |
 | acscl_scl__tap_1 | stscl | 1 | - | - | 0/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 1.0, ss_100C_0v65_10nA ok 1.0, tt_025C_0v65_50nA ok 1.0, ss_100C_0v65_50nA ok 1.0, well_ties ok | yes |
-| acscl_scl__tocmos_1 | stscl | 18 | 15 | A:2, A_N:2, X:3 | 8/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.1, ss_100C_0v65_10nA ok 0.1, tt_025C_0v65_50nA ok 0.1, ss_100C_0v65_50nA ok 0.1 | yes |
+| acscl_scl__tocmos_1 | stscl | 17 | 15 | A:2, A_N:2, X:2 | 8/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.1, ss_100C_0v65_10nA ok 0.1, tt_025C_0v65_50nA ok 0.1, ss_100C_0v65_50nA ok 0.1 | yes |
 
 43 of 43 cells clean.

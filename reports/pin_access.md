@@ -158,6 +158,6 @@ Ours: site/track crossings where an mcon and a met1 landing fit DRC-clean (count
 | acscl_scl__or3_1 | Z_N | 5 | 10 | yes |
 | acscl_scl__tocmos_1 | A | 2 | 5 | yes |
 | acscl_scl__tocmos_1 | A_N | 2 | 3 | yes |
-| acscl_scl__tocmos_1 | X | 3 | 3 | yes |
+| acscl_scl__tocmos_1 | X | 2 | 3 | yes |
 
 0 pin(s) disagree.

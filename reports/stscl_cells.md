@@ -81,4 +81,4 @@ Pass: the buffer's tail within 5% of I_REF and its swing within 10% of V_SW.
 | tt_025C_0v65_10nA | 0.417 | 0.357 | 0.9990 | 1.010 | yes |
 | tt_025C_0v65_50nA | 0.481 | 0.238 | 0.9976 | 1.028 | yes |
 
-Made by `make` at commit a706ab0 with uncommitted changes.
+Made by `make` at commit 88e0ad2 with uncommitted changes.

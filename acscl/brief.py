@@ -481,7 +481,7 @@ def _stscl_entries(run: Run, cell: str) -> list[dict]:
 
 
 def m_stscl_pdp(row: Row, run: Run):
-    """PDP at FO4 over ln2 VDD V_SW C_L (eq. (3)), worst corner."""
+    """PDP at FO4 (the report's step delay) over ln2 VDD V_SW C_L (eq. (3)), worst corner."""
     worst = None
     for e in _stscl_entries(run, row.get("cell")):
         if e["delay"] is None:
@@ -493,12 +493,13 @@ def m_stscl_pdp(row: Row, run: Run):
 
 
 def m_stscl_delay(row: Row, run: Run):
-    """FO4 delay of a cell at one corner (ns), counted only with the swing floor met there."""
+    """FO4 delay of a cell at one corner (ns), its input driven by a library buffer (the report's
+    driven delay), counted only with the swing floor met there."""
     es = [e for e in _stscl_entries(run, row.get("cell")) if e["corner"] == row.get("corner")]
-    if not es or es[0]["delay"] is None:
-        return False, f"no delay at {row.get('corner')}", "reports/stscl_cells.json"
+    if not es or es[0].get("delay_driven") is None:
+        return False, f"no driven delay at {row.get('corner')}", "reports/stscl_cells.json"
     e = es[0]
-    ns = e["delay"] * 1e9
+    ns = e["delay_driven"] * 1e9
     if not e["swing_ok"]:
         return False, f"{ns:.1f} ns but the swing misses its floor ({e['swing'] * 1e3:.0f} mV)", "reports/stscl_cells.json"
     return _figure(row, round(ns, 3), f"{ns:.1f} ns (swing {e['swing'] * 1e3:.0f} mV, floor {e['floor'] * 1e3:.0f} mV)",

@@ -23,6 +23,7 @@ import pytest
 from acscl import cells as library
 from acscl.char import liberty as L
 from acscl.char import nldm
+from acscl.verify.tools import ToolError
 from acscl.tech import CORNERS, LIBERTY
 from acscl.verify import libcheck
 from acscl.verify import verdicts as V
@@ -762,3 +763,37 @@ def test_shares_hold_every_arc_once_and_cmos_leakage_alone(cell, tmp_path):
     assert all(0 < len(s) <= L.ARCS_PER_RUN for s in got if s)
     assert [s for s in got if not s] == ([[]] if spec.style == "cmos" else [])
     assert [s for s in L.shares(spec, rows, "driven") if not s] == []
+
+
+# ------------------------------------------------------------------ an output unsettled at the window's end
+@pytest.mark.parametrize("fails, want", [(1, [1.0, 2.0]), (2, [1.0, 2.0])])
+def test_an_unsettled_output_is_measured_again_with_a_longer_window(monkeypatch, fails, want):
+    """Once with the window doubled; unsettled there too, the error stands (never a table from an
+    output still moving). Another error is not retried."""
+    seen = []
+
+    def sim(names, corner, build_dir, mode, shapes, share, cwd, tag, t0, stretch):
+        seen.append(stretch)
+        if len(seen) <= fails:
+            raise ToolError(f"{names[0]} {corner.name}: Z of copy 1 {nldm.UNSETTLED}")
+        return [{"cell": names[0], "stretch": stretch}]
+    monkeypatch.setattr(L, "_simulate", sim)
+    args = ("acscl_scl__buf_1", "tt_025C_0v65_10nA", "build", "offgrid")
+    if fails < len(L.WINDOW_STRETCHES):
+        assert L.characterize(*args, shapes={})[0]["stretch"] == 2.0
+    else:
+        with pytest.raises(ToolError, match=nldm.UNSETTLED):
+            L.characterize(*args, shapes={})
+    assert seen == want
+
+
+def test_another_characterization_error_is_not_retried(monkeypatch):
+    seen = []
+
+    def sim(*a):
+        seen.append(a[-1])
+        raise ToolError("buf_1: the pin of copy 1 never crossed its levels")
+    monkeypatch.setattr(L, "_simulate", sim)
+    with pytest.raises(ToolError, match="never crossed"):
+        L.characterize("acscl_scl__buf_1", "tt_025C_0v65_10nA", "build", "offgrid", shapes={})
+    assert seen == [1.0]

@@ -209,14 +209,15 @@ def _one(rid, run):
     return v
 
 
-def _stscl_entry(ratio=1.0, delay_ns=100.0, swing_ok=True, corner="tt_025C_0v65_10nA"):
-    """A stscl_cells entry whose PDP over ln2 VDD V_SW C_L is `ratio` (at delay 100 ns)."""
+def _stscl_entry(ratio=1.0, delay_ns=100.0, swing_ok=True, corner="tt_025C_0v65_10nA", step_ns=None):
+    """A stscl_cells entry whose PDP over ln2 VDD V_SW C_L is `ratio` (at its step delay, 100 ns
+    unless step_ns) and whose driven delay is delay_ns."""
     import math
     vdd, vsw, c = 0.65, 0.25, 10e-15
-    d = delay_ns * 1e-9
+    d = (delay_ns if step_ns is None else step_ns) * 1e-9
     return {"cell": "acscl_scl__buf_1", "corner": corner, "vdd": vdd, "vsw": vsw, "c_out": c / 2, "c_load": c / 2,
-            "delay": d, "power": ratio * math.log(2) * vdd * vsw * c / d, "swing": 0.24, "floor": 0.15,
-            "swing_ok": swing_ok}
+            "delay": d, "delay_driven": delay_ns * 1e-9, "power": ratio * math.log(2) * vdd * vsw * c / d,
+            "swing": 0.24, "floor": 0.15, "swing_ok": swing_ok}
 
 
 def _reports(tmp_path, entries=None, arcs=None):
@@ -245,6 +246,20 @@ def test_stscl_delay_at_its_limit_and_with_the_swing_floor_missed(tmp_path, dela
     assert v.met is met, v.measured
     if not swing_ok:
         assert "swing misses its floor" in v.measured
+
+
+@pytest.mark.parametrize("step_ns, driven_ns, met", [(100, 121, False), (130, 119, True)])
+def test_stscl_delay_reads_the_driven_delay_not_the_step_one(tmp_path, step_ns, driven_ns, met):
+    es = [_stscl_entry(delay_ns=driven_ns, step_ns=step_ns)]
+    v = _one("toy.delay.buf_1", _run(reports=_reports(tmp_path, entries=es)))
+    assert v.met is met and f"{driven_ns:.1f} ns" in v.measured, v.measured
+
+
+def test_stscl_delay_without_a_driven_delay_is_not_met(tmp_path):
+    e = _stscl_entry(delay_ns=100)
+    e["delay_driven"] = None
+    v = _one("toy.delay.buf_1", _run(reports=_reports(tmp_path, entries=[e])))
+    assert not v.met and "no driven delay" in v.measured
 
 
 @pytest.mark.parametrize("tp, cin, met", [

@@ -222,6 +222,29 @@ def test_three_sigma_is_the_worse_state_in_either_order(hi, lo, want):
     assert e["below_floor"] == sum(min(s["hi"], s["lo"]) < 0.15 for s in samples) / 400
 
 
+@pytest.mark.parametrize("hi, lo", [(0.16, 0.14), (0.14, 0.16)])
+def test_below_floor_counts_a_sample_by_its_worse_state_in_either_order(hi, lo):
+    """Two samples of 200 below the floor of 0.15 V, one in each state: the count is 2 whichever
+    state is low; its 95% upper bound is the p at which P(X <= 2) = 5% in 200 (Clopper-Pearson)."""
+    samples = [{"hi": 0.3, "lo": 0.3}] * 198 + [{"hi": hi, "lo": lo}, {"hi": lo, "lo": hi}]
+    e = M.summarize(samples, TT, 0.15)
+    assert e["below_floor_count"] == 2 and e["below_floor"] == 0.01
+    p = e["below_floor_upper95"]
+    at = sum(math.comb(200, i) * p ** i * (1 - p) ** (200 - i) for i in range(3))
+    assert at == pytest.approx(0.05, abs=1e-6) and 0.03 < p < 0.032
+
+
+def test_the_upper_bound_of_none_seen_and_its_limits():
+    """0 of 200: 1 - 0.05^(1/200), the rule of three's exact form; it grows with the count and
+    shrinks with the samples; a count outside 0..n is an error."""
+    assert M.upper95(0, 200) == pytest.approx(1 - 0.05 ** (1 / 200), rel=1e-9)
+    assert M.upper95(0, 200) < M.upper95(1, 200) < M.upper95(2, 200)
+    assert M.upper95(1, 400) < M.upper95(1, 200)
+    assert M.upper95(200, 200) == 1.0
+    with pytest.raises(ValueError, match="upper95: 201 of 200"):
+        M.upper95(201, 200)
+
+
 def test_a_crossing_is_found_on_either_slope():
     x = np.linspace(0, 1, 11)
     assert M._crossing(x, x - 0.55, 0.0) == pytest.approx(0.55)

@@ -22,7 +22,7 @@ from ..flow import BUILD, cell_dir, check, run_stage, sim_required
 from ..spec import CellSpec
 from ..tech import CORNERS, LIBERTY, TEMPLATE as T, Corner, corners
 from ..verilog import expected, logical_inputs, vectors
-from .nldm import (LEAD, LEVELS, STEPS, Arc, Bench, Driver, Pin, deck, interpolate, leakage, loop_deck, measure,
+from .nldm import (LEAD, LEVELS, STEPS, UNSETTLED, Arc, Bench, Driver, Pin, deck, interpolate, leakage, loop_deck, measure,
                    run_loop, run_raw, shape_of)
 from .stscl_report import out_cap
 from ..flow_bench import made_by
@@ -245,7 +245,7 @@ MODES = ("table", "offgrid", "driven", "shape")
 
 
 def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | None = None,
-          share: list[str] | None = None) -> tuple[Bench, dict]:
+          share: list[str] | None = None, stretch: float = 1.0) -> tuple[Bench, dict]:
     """table: every arc (each sensitizing state of each input) at every grid point, and the
     leakage states. offgrid: every arc at CHECK's points between grid points and at CHECK's
     points driven by a library cell. driven: every arc at those driven points only. shape: each
@@ -276,6 +276,7 @@ def bench(name: str, corner: Corner, build_dir: Path, mode: str, shapes: dict | 
             pts += [(dslew, _geo(loads[ci], loads[cj]), _geo(dloads[di], dloads[dj]))
                     for (di, dj), (ci, cj) in CHECK["driven"]]
         window = max(window, dwin)
+    window *= stretch
     ps = pins(spec, corner)
     for p, v in shapes.items():
         ps[p].shape = v
@@ -345,7 +346,22 @@ def characterize(names: list[str] | str, corner_name: str, build_dir: str, mode:
     else:
         shapes = {n: driver_shapes(n, corner, build_dir, (Path(cwd) if cwd else cell_dir(n, build_dir) / "liberty" / tag) / "shape")
                   if mode in ("table", "offgrid") else {} for n in names}
-    made = [bench(n, corner, build_dir, mode, shapes[n], share) for n in names]
+    for k, stretch in enumerate(WINDOW_STRETCHES):
+        try:
+            return _simulate(names, corner, build_dir, mode, shapes, share, cwd, tag, t0, stretch)
+        except ToolError as e:
+            if UNSETTLED not in str(e) or k == len(WINDOW_STRETCHES) - 1:
+                raise
+
+
+# An output that still moves at the end of its window is measured again with the window this many
+# times longer: the window's settling term counts the cell's own tau, and a converter's inner
+# inverter, driven by a faster edge, can outlast it (fromcmos_1 at ss 10 nA on 7bfa423's tocmos_1).
+WINDOW_STRETCHES = (1.0, 2.0)
+
+
+def _simulate(names, corner, build_dir, mode, shapes, share, cwd, tag, t0, stretch) -> list[dict]:
+    made = [bench(n, corner, build_dir, mode, shapes[n], share, stretch) for n in names]
     if mode == "table":   # one cell: a loop of small transients (nldm.loop_deck)
         (b, meta), = made
         text, plan = loop_deck(b, tag)

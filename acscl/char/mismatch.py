@@ -382,18 +382,37 @@ def stats(values: list[float | None]) -> dict:
             "min": float(v.min()), "max": float(v.max())}
 
 
+def upper95(k: int, n: int) -> float:
+    """The one-sided 95% upper bound (Clopper-Pearson) on a fraction of which k of n samples were
+    seen: the p at which k or fewer in n has probability 5%, by bisection on the binomial sum."""
+    if not 0 <= k <= n or n < 1:
+        raise ValueError(f"upper95: {k} of {n} samples")
+    if k == n:
+        return 1.0
+    lo, hi = k / n, 1.0
+    for _ in range(60):
+        p = (lo + hi) / 2
+        if sum(math.comb(n, i) * p ** i * (1 - p) ** (n - i) for i in range(k + 1)) > 0.05:
+            lo = p
+        else:
+            hi = p
+    return (lo + hi) / 2
+
+
 def summarize(samples: list[dict], corner: Corner, floor: float) -> dict:
     """One cell, corner and mode: statistics of every quantity its samples carry; for a swing, the
-    fractions of samples whose worse state is below the floor and below 0.8 V_SW, and the lesser
-    over both states of mean - SIGMAS sigma; for tocmos, the fraction whose output misses 10%/90%
-    of VDD."""
+    count and fraction of samples whose worse state is below the floor (with the count's 95% upper
+    bound, upper95) and the fraction below 0.8 V_SW, and the lesser over both states of mean -
+    SIGMAS sigma; for tocmos, the fraction whose output misses 10%/90% of VDD."""
     e: dict = {"samples": len(samples), "floor": floor, "vsw": corner.vsw, "vdd": corner.vdd}
     for key in ("hi", "lo", "x_hi", "x_lo", "offset", "gain", "delay"):
         if any(key in s for s in samples):
             e[key] = stats([s.get(key) for s in samples])
     if "hi" in e:
         worst = [min(s["hi"], s["lo"]) for s in samples]
-        e["below_floor"] = sum(w < floor for w in worst) / len(samples)
+        e["below_floor_count"] = sum(w < floor for w in worst)
+        e["below_floor"] = e["below_floor_count"] / len(samples)
+        e["below_floor_upper95"] = upper95(e["below_floor_count"], len(samples))
         e["below_08"] = sum(w < SIM.stscl_min_swing * corner.vsw for w in worst) / len(samples)
         ms = [e[st]["mean"] - SIGMAS * e[st]["sigma"] for st in ("hi", "lo") if e[st]["sigma"] is not None]
         e["three_sigma"] = min(ms) if len(ms) == 2 else None
@@ -502,6 +521,10 @@ def _pct(x: float | None) -> str:
     return "-" if x is None else f"{x * 100:.1f}"
 
 
+def _below(e: dict) -> str:
+    return f"{e['below_floor_count']} of {e['samples']} ({e['below_floor_upper95'] * 100:.1f})"
+
+
 def _ratio(e: dict) -> str:
     return "-" if e.get("three_sigma") is None else f"{e['three_sigma'] / e['floor']:.2f}"
 
@@ -537,10 +560,13 @@ def lines(data: dict, names: list[str], corner_list: list[Corner]) -> list[str]:
          f"## The yield figure: mean - {SIGMAS} sigma of the swing, replica bias in the loop", "",
          f"The specification asks for mean - {SIGMAS} sigma of the swing, in each output state, above "
          f"{SIM.stscl_floor_nut:g} n U_T at every "
-         "corner, for every STSCL logic cell. Swing columns: mean / sigma, mV.", "",
+         "corner, for every STSCL logic cell. Swing columns: mean / sigma, mV. Below floor: the samples "
+         "whose worse state is below the floor, and the one-sided 95% upper bound (Clopper-Pearson) on that "
+         "fraction; a swing skewed towards low values makes mean - 3 sigma read better than the samples, and "
+         "this column is what the samples say.", "",
          f"| cell | corner | swing hi | swing lo | least mV | mean - {SIGMAS} sigma mV | floor mV | ratio | "
-         f"below floor % | below {SIM.stscl_min_swing:g} V_SW % | offset sigma mV | gain least | "
-         "FO4 delay mean / sigma ns | met |",
+         f"below floor: samples (95% upper bound %) | below {SIM.stscl_min_swing:g} V_SW % | offset sigma mV | "
+         "gain least | FO4 delay mean / sigma ns | met |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     met = 0
     for n in gs:
@@ -552,7 +578,7 @@ def lines(data: dict, names: list[str], corner_list: list[Corner]) -> list[str]:
             met += ok
             least = min(e["hi"]["min"], e["lo"]["min"])
             L.append(f"| {n} | {c} | {_mv(e['hi'])} | {_mv(e['lo'])} | {least * 1e3:.0f} | "
-                     f"{e['three_sigma'] * 1e3:.0f} | {e['floor'] * 1e3:.0f} | {_ratio(e)} | {_pct(e['below_floor'])} | "
+                     f"{e['three_sigma'] * 1e3:.0f} | {e['floor'] * 1e3:.0f} | {_ratio(e)} | {_below(e)} | "
                      f"{_pct(e['below_08'])} | {e['offset']['sigma'] * 1e3:.1f} | {e['gain']['min']:.2f} | "
                      f"{_mv(d.get('delay'), 1e9, '.1f')} | {'yes' if ok else 'NO'} |")
     L += ["", f"{met} of {len(gs) * len(cn)} cell-corners meet the figure.", "",

@@ -31,6 +31,7 @@ STEPS = 100                # the transient's largest time step: window / STEPS
 # over d wherever it falls in the window (a PWL source with these corners sets the breakpoints).
 FIRST, GROWTH = 20, 1.05
 STILL = 0.1                # an output that moves less than this x the input's swing does not switch
+UNSETTLED = "still moves at the end of the window"
 SETTLED = (0.8, 0.01)      # an output settled: it moves < 1% of its swing over the window's last 20%
 TIMEOUT = 300              # guard against a hung ngspice (a grid takes well under a minute)
 SHAPE_EDGE = 0.002         # a driver edge starts and ends where its pins are within this of their way
@@ -392,7 +393,7 @@ def measure(b: Bench, w: dict[str, np.ndarray], plan: list[dict]) -> list[dict]:
                 if None in (tl, tm, th):
                     raise ToolError(f"{b.spec.name} {b.corner.name}: {o} of copy {k} did not settle in the window")
                 if abs(y1 - at(t, vo, te + SETTLED[0] * end)) > SETTLED[1] * abs(y1 - y0):
-                    raise ToolError(f"{b.spec.name} {b.corner.name}: {o} of copy {k} still moves at the end of the window")
+                    raise ToolError(f"{b.spec.name} {b.corner.name}: {o} of copy {k} {UNSETTLED}")
                 e[o] = {"dir": "rise" if up else "fall", "delay": tm - ti[1], "slew": th - tl}
             e["energy"] = b.corner.vdd * integral(t, w[f"i(vsd{k})"], te, te + b.window)
             e["q_in"] = abs(integral(t, w[f"i(vm{k})"], te, te + b.window))

@@ -101,7 +101,9 @@ def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None 
     pair = next(x for x in unit.devices if x.g == "A")
     bias_set = (_own_bias(shared_bias, Path(build_dir), wd / "bias") if shared_bias
                 else bias_files(wd / "bias", Path(build_dir), wd / "log"))
-    files = [rc, load_sch, bias_set["bias_rc"], bias_set["decap"][0]]
+    buf_rc = cell_dir(UNIT, Path(build_dir)) / "ext_rc" / f"{UNIT}.spice"
+    bports = subckt_ports(buf_rc, UNIT)
+    files = [rc, load_sch, bias_set["bias_rc"], bias_set["decap"][0]] + ([buf_rc] if name != UNIT else [])
     biasing = bias_sources(corner, bias_set["bias_rc"], bias_set["bias_name"], bias_set["decap"])
     pin = [p for p in spec.inputs if not p.endswith("_N")][0]
     side = sensitizing(spec, pin)
@@ -133,6 +135,16 @@ def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None 
     for k in range(SIM.fanout):
         deck += inst(f"LA{k}", ln, lports, {**bias, "A": "AZL", "A_N": "AZN", "Z": f"la{k}", "Z_N": f"lan{k}"})
     deck += "BDA DA 0 V = v(AZ) - v(AZN)\n"
+    # the same stage with FO4, its input driven by a library buffer that itself drives FO4 (the
+    # stage and three more loads), as a gate in a chain of FO4 gates sees it
+    deck += inst("DB", UNIT, bports, {**bias, "A": "IN", "A_N": "INN", "Z": "BI", "Z_N": "BIN"})
+    for k in range(SIM.fanout - 1):
+        deck += inst(f"LD{k}", ln, lports, {**bias, "A": "BI", "A_N": "BIN", "Z": f"ld{k}", "Z_N": f"ldn{k}"})
+    sn, s = side_nets("b")
+    deck += s + inst("B", name, dports, {**bias, **sn, pin: "BI", f"{pin}_N": "BIN", "Z": "BZ", "Z_N": "BZN"})
+    for k in range(SIM.fanout):
+        deck += inst(f"LB{k}", ln, lports, {**bias, "A": "BZ", "A_N": "BZN", "Z": f"lb{k}", "Z_N": f"lbn{k}"})
+    deck += "BDBI DBI 0 V = v(BI) - v(BIN)\nBDB DB 0 V = v(BZ) - v(BZN)\n"
     # chain of 8 stages, each also loaded by FO3
     prev = ("IN", "INN")
     for k in range(STAGES):
@@ -147,6 +159,8 @@ def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None 
     deck += f"""
 .meas tran d_up TRIG v(DIN) VAL=0 RISE=1 TD={T * 0.5:.6g} TARG v(DA) VAL=0 CROSS=1 TD={T * 0.5:.6g}
 .meas tran d_dn TRIG v(DIN) VAL=0 FALL=1 TD={T * 1.5:.6g} TARG v(DA) VAL=0 CROSS=1 TD={T * 1.5:.6g}
+.meas tran b_up TRIG v(DBI) VAL=0 RISE=1 TD={T * 0.5:.6g} TARG v(DB) VAL=0 CROSS=1 TD={T * 0.5:.6g}
+.meas tran b_dn TRIG v(DBI) VAL=0 FALL=1 TD={T * 1.5:.6g} TARG v(DB) VAL=0 CROSS=1 TD={T * 1.5:.6g}
 .meas tran sw_hi FIND v(DA) AT={T * 1.95:.6g}
 .meas tran sw_lo FIND v(DA) AT={T * 2.95:.6g}
 .meas tran ch_hi FIND v(DC) AT={T * 1.95:.6g}
@@ -179,6 +193,7 @@ quit
     c_l = c_out + c_load
     tau = vsw / iss * c_l
     delays = [x for x in (vals.get("d_up"), vals.get("d_dn")) if x is not None]
+    driven = [x for x in (vals.get("b_up"), vals.get("b_dn")) if x is not None]
     if n is None:
         n = slope_factor(corner, pair.w, pair.l, wd / "fit", wd / "log")["n"]
     swing_ok, swing, floor = verdicts.stscl_swing(name, corner.name, vsw, n * ut(corner.temp),
@@ -186,7 +201,8 @@ quit
     chain_ok, chain = verdicts.stscl_chain(name, corner.name, vsw, vals.get("ch_hi"), vals.get("ch_lo"))
     return {"cell": name, "corner": corner.name, "iss": iss, "vdd": vdd, "vsw": vsw, "swing": swing, "floor": floor,
             "swing_ok": swing_ok,
-            "delay": sum(delays) / len(delays) if delays else None, "tau": tau, "c_out": c_out,
+            "delay": sum(delays) / len(delays) if len(delays) == 2 else None,
+            "delay_driven": sum(driven) / len(driven) if len(driven) == 2 else None, "tau": tau, "c_out": c_out,
             "c_load": c_load, "power": vdd * (vals.get("icell") or iss), "gain": vals.get("gain"),
             "chain_swing": chain, "chain_ok": chain_ok,
             "gain_ok": verdicts.stscl_gain(name, corner.name, vals.get("gain"))}
@@ -220,8 +236,13 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, co
          "and VREF = VDD - V_SW, and a decap cell on VBN/VBP.", "",
          "Swing: differential output of one stage with FO4 of the library buffer, settled; floor "
          f"{SIM.stscl_floor_nut:g} n U_T "
-         "with n of the pair fitted at the corner. Delay: 50% of the differential input to the "
-         "differential output's zero crossing, mean of both edges. tau = (V_SW / I_SS) C_L with C_L the "
+         "with n of the pair fitted at the corner. Step delay: the differential input a ramp of T/80 "
+         "(T = 20 x (V_SW / I_SS) x 10 fF x 2), its zero crossing to the differential output's, mean of "
+         "both edges. Driven delay: the same stage with FO4, its input from a library buffer (acscl_scl__buf_1, "
+         "extracted) that the step drives and that drives three more buffer loads besides the stage, the "
+         "buffer's output zero crossing to the stage's, mean of both edges: what a gate in a chain of FO4 "
+         "gates sees. The FO4 delay figure of the specification reads the driven "
+         "delay; the PDP figures read the step delay. tau = (V_SW / I_SS) C_L with C_L the "
          "output net's extracted capacitance (wiring, diffusion and the load's nwell island, which Magic's "
          "extraction includes: its area capacitance to substrate) plus the FO4 loads' input charge / V_SW "
          "from the same run; reported beside the delay, not a pass mark. Gain: largest "
@@ -234,13 +255,15 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, co
          "(the stack above the switching pair). The Liberty files time every input in every state and hold "
          "the slowest; the delay, delay/tau and the PDP figures read from this report are the first "
          "state's, not the slowest.", "",
-         "| cell | corner | swing mV | floor mV | delay ns | tau ns | delay/tau | C_L fF | power nW | gain | chain mV | ok |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| cell | corner | swing mV | floor mV | step delay ns | driven delay ns | tau ns | step delay/tau | C_L fF | "
+         "power nW | gain | chain mV | ok |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res:
         ok = r["swing_ok"] and r["chain_ok"] and r["gain_ok"]
         dl = "-" if r["delay"] is None else f"{r['delay'] * 1e9:.1f}"
         ratio = "-" if r["delay"] is None else f"{r['delay'] / r['tau']:.2f}"
-        L.append(f"| {r['cell']} | {r['corner']} | {r['swing'] * 1e3:.0f} | {r['floor'] * 1e3:.0f} | {dl} | "
+        dd = "-" if r["delay_driven"] is None else f"{r['delay_driven'] * 1e9:.1f}"
+        L.append(f"| {r['cell']} | {r['corner']} | {r['swing'] * 1e3:.0f} | {r['floor'] * 1e3:.0f} | {dl} | {dd} | "
                  f"{r['tau'] * 1e9:.1f} | {ratio} | {(r['c_out'] + r['c_load']) * 1e15:.2f} | "
                  f"{r['power'] * 1e9:.2f} | {r['gain'] or 0:.2f} | {r['chain_swing'] * 1e3:.0f} | {'yes' if ok else 'NO'} |")
     bad = [f"{r['cell']}@{r['corner']}" for r in res if not (r["swing_ok"] and r["chain_ok"] and r["gain_ok"])]

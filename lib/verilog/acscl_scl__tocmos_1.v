@@ -7,7 +7,7 @@ module acscl_scl__tocmos_1 (input A, input A_N, output X);
   assign X = (A ^ A_N) ? A : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> X) = (329.624, 337.989);
+    (A +=> X) = (320.923, 326.890);
   endspecify
 endmodule
 `endcelldefine

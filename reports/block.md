@@ -13,10 +13,10 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | die | 69.92 x 53.04 um (3709 um2) |
 | core | 65.32 x 44.88 um (2932 um2) |
 | rows | 11 of 142 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1664.7 um2 |
-| core utilisation | 56.8% |
-| signal wire length (routed) | 2159.6 um |
-| fill cells | 538 |
+| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1653.5 um2 |
+| core utilisation | 56.4% |
+| signal wire length (routed) | 2133.7 um |
+| fill cells | 544 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -30,9 +30,9 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | part | style | instances | cell area (um2) | row fill | core area at that fill (um2) |
 |---|---|---|---|---|---|
 | CMOS 4-bit adder | cmos | 24 | 165.2 | 0.75 | 220.2 |
-| STSCL 4-bit adder with its converters | stscl | 26 | 960.9 | 0.62 | 1549.9 |
+| STSCL 4-bit adder with its converters | stscl | 26 | 951.5 | 0.62 | 1534.7 |
 | side block | cmos | 17 | 159.5 | 0.75 | 212.7 |
-| side block | stscl | 15 | 439.2 | 0.62 | 708.3 |
+| side block | stscl | 15 | 437.3 | 0.62 | 705.3 |
 
 ### Instances per master
 
@@ -70,7 +70,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 496 |
+| acscl_scl__fill_1 | 502 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -242,7 +242,7 @@ Every library cell used: yes
 | acscl_scl__or3_1/Z_N | 10 |
 | acscl_scl__tocmos_1/A | 10 |
 | acscl_scl__tocmos_1/A_N | 6 |
-| acscl_scl__tocmos_1/X | 6 |
+| acscl_scl__tocmos_1/X | 4 |
 
 Pins without an access point: 0
 
@@ -286,26 +286,26 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | cmos tt_025C_1v80 carry | ca0 -> cco | 1.1414 ns |
 | cmos ss_100C_1v60 | ca0 -> cco | 1.8159 ns |
 | cmos ss_100C_1v60 carry | ca0 -> cco | 1.8159 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 3281.32 ns |
-| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2169.48 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 3652.02 ns |
-| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2399.73 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 932.231 ns |
-| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 596.348 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 797.745 ns |
-| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 508.952 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 3268.06 ns |
+| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2158.95 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 3642.59 ns |
+| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2389.44 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 927.37 ns |
+| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 591.708 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 794.755 ns |
+| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 506.009 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 14.0 |
-| merge | 0.0 |
-| drc | 7.0 |
-| lvs | 32.5 |
-| sim | 52.0 |
-| sta | 0.5 |
-| total | 73.4 |
+| openroad | 14.5 |
+| merge | 0.1 |
+| drc | 7.2 |
+| lvs | 53.5 |
+| sim | 86.7 |
+| sta | 0.4 |
+| total | 108.8 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.06 s, fill 0.01 s, pdn -0.0 s, route 12.93 s
+OpenROAD stages: floorplan 0.02 s, place 0.08 s, fill 0.01 s, pdn -0.0 s, route 13.37 s

@@ -59,8 +59,8 @@ At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 614 ns | 393 ns | 1.07 us | 1.21 us |
-| A -> Z_N | negative_unate | 393 ns | 614 ns | 1.21 us | 1.07 us |
+| A -> Z | positive_unate | 620 ns | 386 ns | 1.07 us | 1.23 us |
+| A -> Z_N | negative_unate | 386 ns | 620 ns | 1.23 us | 1.07 us |
 
 Leakage (static power): 6.49 nW
 
@@ -72,8 +72,8 @@ At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 707 ns | 217 ns | 1.59 us | 1.65 us |
-| A -> Z_N | negative_unate | 217 ns | 707 ns | 1.65 us | 1.59 us |
+| A -> Z | positive_unate | 698 ns | 234 ns | 1.58 us | 1.65 us |
+| A -> Z_N | negative_unate | 234 ns | 698 ns | 1.65 us | 1.58 us |
 
 Leakage (static power): 6.5 nW
 
@@ -85,10 +85,10 @@ At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 164 ns | 132 ns | 219 ns | 300 ns |
-| A -> Z_N | negative_unate | 132 ns | 164 ns | 300 ns | 219 ns |
+| A -> Z | positive_unate | 163 ns | 131 ns | 219 ns | 303 ns |
+| A -> Z_N | negative_unate | 131 ns | 163 ns | 303 ns | 219 ns |
 
-Leakage (static power): 32.4 nW
+Leakage (static power): 32.5 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
@@ -98,8 +98,8 @@ At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest 
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 148 ns | 82.2 ns | 206 ns | 239 ns |
-| A -> Z_N | negative_unate | 82.2 ns | 148 ns | 239 ns | 206 ns |
+| A -> Z | positive_unate | 148 ns | 81.7 ns | 207 ns | 239 ns |
+| A -> Z_N | negative_unate | 81.7 ns | 148 ns | 239 ns | 207 ns |
 
 Leakage (static power): 32.5 nW
 

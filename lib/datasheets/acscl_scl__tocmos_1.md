@@ -8,7 +8,7 @@ Notes: X = A at full swing of the STSCL supply
 
 ## Size
 
-8.280 x 4.080 um = 33.782 um^2, 18 sites of 0.46 um on SITE acscl_site.
+7.820 x 4.080 um = 31.906 um^2, 17 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -53,49 +53,49 @@ Measured on the extracted netlist (reports/stscl_cells.md):
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 3.67 fF, A_N 2.15 fF
+Input capacitance: A 3.69 fF, A_N 2.2 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 330 ns | 338 ns | 101 ns | 74.7 ns |
+| A -> X | positive_unate | 321 ns | 327 ns | 97.2 ns | 72.7 ns |
 
 Leakage (static power): 6.49 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 3.86 fF, A_N 1.97 fF
+Input capacitance: A 3.88 fF, A_N 2.01 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 296 ns | 292 ns | 94.7 ns | 75.3 ns |
+| A -> X | positive_unate | 290 ns | 284 ns | 90.1 ns | 73.4 ns |
 
 Leakage (static power): 6.55 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 3.62 fF, A_N 2.54 fF
+Input capacitance: A 3.64 fF, A_N 2.59 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 121 ns | 138 ns | 53.9 ns | 39.7 ns |
+| A -> X | positive_unate | 118 ns | 134 ns | 52.6 ns | 38.6 ns |
 
 Leakage (static power): 32.1 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 3.87 fF, A_N 2.3 fF
+Input capacitance: A 3.88 fF, A_N 2.34 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> X | positive_unate | 83.4 ns | 96.8 ns | 28.3 ns | 44.2 ns |
+| A -> X | positive_unate | 81.6 ns | 94 ns | 27.8 ns | 43.3 ns |
 
 Leakage (static power): 32.5 nW
 

@@ -338,10 +338,13 @@ TURNED_SPARE_SITES = 2
 def _stscl_turned(spec: CellSpec) -> Layout | None:
     """The one-row generator with every PMOS island turned up the row (loads as _turned_island,
     the others as _turned_plain), each its W plus difftap.8 each side wide; None when no ordering
-    routes (the one-row generator then draws the islands across the row). Only for cells with PMOS
-    other than loads (converters, bias cell), whose islands set the width: a gate's NMOS row is
-    wider than its two islands either way (mux2_1 turned: 21 sites, across the row: 20)."""
-    if all(d.is_n or d.g == "VBP" for d in spec.devices):
+    routes (the one-row generator then draws the islands across the row). Only for cells whose
+    PMOS are all other than loads (tocmos_1), whose islands set the width: a gate's NMOS row is
+    wider than its two islands either way (mux2_1 turned: 21 sites, across the row: 20), and with
+    loads beside other PMOS (fromcmos_1, the bias cell) no ordering routed in 1224 and 2592
+    attempts (110 s and 25 s a build)."""
+    pmos = [d for d in spec.devices if not d.is_n]
+    if not pmos or any(d.g == "VBP" for d in pmos):
         return None
     try:
         return _stscl(spec, turned=True)
@@ -613,11 +616,11 @@ def _upper_sets(pairs: list[Device], tails: list[Device], loads: list[Device], k
 
 # Placements the two-row generator tries at one width, and in all, before the one-row generator
 # draws the cell: counts, so a run stops at the same point on any machine. Measured on this
-# generator: the narrowest routing of and3_1 and or3_1 is the 101st placement tried (the 1st at
-# 17 sites), of ao21_1 and oa21_1 within the first 90 (at 16 sites); mux2_1, maj3_1, ao22_1 and
-# oa22_1 route in none of their first 150.
-MAX_TWO_ROW_PER_WIDTH = 50
-MAX_TWO_ROW_PLACEMENTS = 150
+# generator: the narrowest routing of and3_1 and or3_1 is the 1st placement at 17 sites, of
+# ao21_1 and oa21_1 the 33rd and 37th at 16; mux2_1, maj3_1, ao22_1 and oa22_1 route in none of
+# their first 150.
+MAX_TWO_ROW_PER_WIDTH = 40
+MAX_TWO_ROW_PLACEMENTS = 100
 PAD_HALF = LICON / 2 + rule("licon.8a")   # half a poly pad's width in the channel
 
 

@@ -45,12 +45,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-| corner | I_SS | swing mV | delay ns | tau ns | power nW |
-|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 352 | 206.3 | 280.5 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 212.0 | 276.5 | 6.43 |
-| tt_025C_0v65_50nA | 50 nA | 355 | 50.6 | 61.9 | 31.42 |
-| ss_100C_0v65_50nA | 50 nA | 348 | 49.3 | 61.7 | 31.70 |
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+
+| corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
+|---|---|---|---|---|---|---|
+| tt_025C_0v65_10nA | 10 nA | 352 | 207.3 | 352.3 | 280.6 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 212.6 | 338.7 | 276.5 | 6.43 |
+| tt_025C_0v65_50nA | 50 nA | 355 | 50.9 | 111.6 | 61.9 | 31.42 |
+| ss_100C_0v65_50nA | 50 nA | 348 | 49.5 | 84.5 | 61.7 | 31.70 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -53,12 +53,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-| corner | I_SS | swing mV | delay ns | tau ns | power nW |
-|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 350 | 222.5 | 290.2 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 232.5 | 286.3 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 349 | 54.8 | 63.4 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 344 | 54.0 | 63.3 | 31.01 |
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+
+| corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
+|---|---|---|---|---|---|---|
+| tt_025C_0v65_10nA | 10 nA | 350 | 223.5 | 385.9 | 290.2 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 233.2 | 399.2 | 286.3 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 349 | 55.0 | 116.2 | 63.4 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 54.2 | 91.1 | 63.3 | 31.01 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -40,14 +40,14 @@ Notes: Z = A from a full-swing input; the inverter and the pair run on the STSCL
 
 Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by VBN: 10 nA, 50 nA; static power VDD x I_SS.
 
-Measured on the extracted netlist (reports/stscl_cells.md):
+Extracted simulation in the cell flow (reports/stscl_cells.md: CMOS-side pins past 10% / 90% of VDD, STSCL-side outputs past 0.8 V_SW):
 
-| corner | I_SS | swing mV | delay ns | tau ns | power nW |
-|---|---|---|---|---|---|
-| ss_100C_0v65_10nA | 10 nA | None | None | None | None |
-| ss_100C_0v65_50nA | 50 nA | None | None | None | None |
-| tt_025C_0v65_10nA | 10 nA | None | None | None | None |
-| tt_025C_0v65_50nA | 50 nA | None | None | None | None |
+| corner | pass | worst margin |
+|---|---|---|
+| ss_100C_0v65_10nA | yes | 0.1849 |
+| ss_100C_0v65_50nA | yes | 0.2046 |
+| tt_025C_0v65_10nA | yes | 0.2103 |
+| tt_025C_0v65_50nA | yes | 0.2283 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -51,12 +51,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-| corner | I_SS | swing mV | delay ns | tau ns | power nW |
-|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 426.7 | 308.3 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 341 | 444.2 | 303.6 | 6.45 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 99.3 | 67.5 | 31.48 |
-| ss_100C_0v65_50nA | 50 nA | 345 | 100.1 | 67.1 | 31.83 |
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+
+| corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
+|---|---|---|---|---|---|---|
+| tt_025C_0v65_10nA | 10 nA | 351 | 434.1 | 557.3 | 308.3 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 448.8 | 534.6 | 303.6 | 6.45 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 101.2 | 162.6 | 67.5 | 31.48 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 101.7 | 129.4 | 67.1 | 31.83 |
 
 ## Timing, energy, leakage (Liberty)
 

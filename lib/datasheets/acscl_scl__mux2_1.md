@@ -49,12 +49,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-| corner | I_SS | swing mV | delay ns | tau ns | power nW |
-|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 352 | 229.8 | 313.1 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 237.8 | 308.9 | 6.43 |
-| tt_025C_0v65_50nA | 50 nA | 355 | 55.4 | 68.5 | 31.42 |
-| ss_100C_0v65_50nA | 50 nA | 348 | 54.2 | 68.2 | 31.70 |
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+
+| corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
+|---|---|---|---|---|---|---|
+| tt_025C_0v65_10nA | 10 nA | 352 | 231.2 | 376.1 | 313.1 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 238.6 | 366.4 | 308.9 | 6.43 |
+| tt_025C_0v65_50nA | 50 nA | 355 | 55.8 | 118.0 | 68.5 | 31.42 |
+| ss_100C_0v65_50nA | 50 nA | 348 | 54.4 | 89.7 | 68.2 | 31.70 |
 
 ## Timing, energy, leakage (Liberty)
 

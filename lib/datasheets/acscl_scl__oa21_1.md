@@ -49,12 +49,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-| corner | I_SS | swing mV | delay ns | tau ns | power nW |
-|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 349 | 218.2 | 303.8 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 224.9 | 299.6 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 350 | 54.7 | 66.3 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 343 | 52.8 | 66.0 | 31.02 |
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+
+| corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
+|---|---|---|---|---|---|---|
+| tt_025C_0v65_10nA | 10 nA | 349 | 219.4 | 372.1 | 303.9 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 225.6 | 366.4 | 299.6 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 350 | 55.0 | 119.0 | 66.3 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 343 | 53.0 | 89.4 | 66.1 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -53,12 +53,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-| corner | I_SS | swing mV | delay ns | tau ns | power nW |
-|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 226.7 | 315.9 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 237.0 | 311.6 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 56.0 | 68.6 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 345 | 54.7 | 68.4 | 31.02 |
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+
+| corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
+|---|---|---|---|---|---|---|
+| tt_025C_0v65_10nA | 10 nA | 351 | 227.9 | 379.0 | 315.9 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 237.7 | 386.3 | 311.6 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 56.3 | 118.2 | 68.6 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 54.9 | 91.3 | 68.4 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

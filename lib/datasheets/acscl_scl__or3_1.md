@@ -49,12 +49,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-| corner | I_SS | swing mV | delay ns | tau ns | power nW |
-|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 216.6 | 277.8 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 224.7 | 273.8 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 53.9 | 61.0 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 344 | 52.6 | 60.8 | 31.02 |
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+
+| corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
+|---|---|---|---|---|---|---|
+| tt_025C_0v65_10nA | 10 nA | 351 | 217.6 | 366.9 | 277.8 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 225.4 | 365.7 | 273.8 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 54.2 | 115.4 | 61.0 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 52.8 | 88.6 | 60.8 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -37,6 +37,7 @@
 | 31 | f724654 (issue 50: tap pitch 65 sites, nor3_1/buf_2/or2_1 4 sites, oai22_1/aoi22_1 5, block LVS finger by finger) | - | 2120 s | 36 min 20 s | 972 passed, 0 failed; empty HOME; 2 cores while flows ran on the other six; 52 faults caught, 20 verdict gates with every required case; unmet list: 68 of 275 rows, none stale |
 | 32 | 8e73f0a (issue 51: STSCL gates on two rows) | - | 2123 s | about 38 min | 983 passed, 4 failed: the LEF against Magic's (VNB pin under the upper row), the Liberty driven check at ss 10 nA (or2_1's slew axis), two test_15 cases (buf_1's load L off ends as a pin-matching failure); 50 of 52 faults caught; fixed at b0dd320 and a20ba68 |
 | 36 | a706ab0 (issue 51's first part with run 32's fixes; runs 33 to 35 were cut off with their session) | 55 s | 1880 s | 32 min 15 s | 987 passed, 0 failed; empty HOME; 2 cores while layout trials ran on others; 52 faults caught, 20 verdict gates with every required case; unmet list: 75 of 289 rows |
+| 37 | f4526cd (issue 51: and2_1/or2_1 13 sites, and3_1/or3_1 17, tocmos_1 17; issue 52's part) | 53 s | 2990 s | 50 min 43 s | 1020 passed, 1 failed: test_06's committed views against regenerated (the datasheets read the renamed delay column of reports/stscl_cells as None; fixed in e267c16); empty HOME; 2 cores while `make views` and layout timings ran on others; 52 faults caught; unit loop 1327 s (605 in run 36): every candidate unit rebuilds the STSCL layouts, whose searches e267c16 bounds tighter; unmet list 75 of 289 rows |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

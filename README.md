@@ -335,17 +335,18 @@ record of the 43 cells is the same.
   tails and the rest of the pairs in the NMOS row, and the pair devices nearest the outputs in a
   second NMOS row between the islands, over the channel (every split of the pair devices tried,
   the lower row also mirrored; narrowest first, at one width the least crowded channel first, at
-  most 50 placements a width and 150 in all); a gate none of these routes is drawn in one row as
+  most 40 placements a width and 100 in all); a gate none of these routes is drawn in one row as
   above. At 0378baa (`make`) buf_1 (11 sites), and2_1 and or2_1 (13), ao21_1 and oa21_1 (16),
   and3_1 and or3_1 (17) are drawn this way; mux2_1, maj3_1, ao22_1 and oa22_1 in one row. A cell
-  with PMOS other than loads (converters, bias cell) is first drawn in one NMOS row with every
-  island turned up the row: a load's as above, another PMOS's upside down (ntap and its VPWR side
+  whose PMOS are all other than loads (tocmos_1) is first drawn in one NMOS row with every island
+  turned up the row, upside down against a load's (ntap and its VPWR side
   at the top, the gate, the other side at the bottom over the channel; the gate's poly contact
   beside the pdiff, licon.2 above the channel's upper contact row, on the side of its net's NMOS
   terminals or else the other; the channel keeps its poly off their diffusion, and the npc band
   leaves out their contacts by licon.4), at the narrowest width and up to two sites wider.
-  tocmos_1 (17 sites) is drawn so; fromcmos_1 and the bias cell (whose NMOS row sets its width)
-  route only with their islands across the row. Magic's extraction includes each island's area capacitance to substrate
+  tocmos_1 (17 sites at 7bfa423, `make`) is drawn so; fromcmos_1 and the bias cell, with loads
+  beside other PMOS, found no routing so (1224 and 2592 attempts) and are drawn with their islands
+  across the row. Magic's extraction includes each island's area capacitance to substrate
   (a lone 2 x 2 um island: 0.51 fF), so it is part of every output's C_L.
 - Corners: CMOS tt_025C_1v80, ss_100C_1v60; STSCL 0.65 V (four-level stacks keep their swing at
   50 nA, ss 100 C; 0.60 V does not), 10 nA and 50 nA tail current, swing V_SW of the STSCL unit

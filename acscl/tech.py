@@ -230,6 +230,14 @@ class Template:
         return snap(self.height - self.stscl_island_margin)
 
     @cached_property
+    def island_pfet_w_max(self) -> float:
+        """Widest PMOS in an island of its own drawn across an STSCL row (the bias cell's mirror):
+        its pdiff from pdiff_bot up to difftap.8 below the island top. layout/generate.py's
+        _plain_island refuses a wider one (the bias cell's mirror at W 0.67: "does not fit the
+        island")."""
+        return snap(self.island_top - rule("difftap.8") - self.pdiff_bot)
+
+    @cached_property
     def bias_width(self) -> float:
         """A one-site piece of a bias track meets m1.6 on its own; even in grid steps so its
         edges stay on grid."""
@@ -323,6 +331,31 @@ class SimRules:
     stscl_min_gain: float = 1.0        # and its small-signal gain above 1
     threads: int = 1                   # per ngspice run: the pool runs one ngspice per core, and a
                                        # result must not depend on how many threads shared a run
+    # STSCL report, output capacitance split (char/stscl_cap.py): C(Z) = Im(Y) / omega, Y the
+    # current drawn from a source that holds Z at its DC level and carries 1 V of AC, in the states
+    # below, each part on a copy of the circuit without it.
+    cap_parts: tuple = ("fanout", "island", "drains", "wiring")   # fanout pair gates, load's island
+                                       # junction, own pair drains, C elements on Z
+    # the states C(Z) is measured in: the switching pin high, at the crossing (both its inputs at
+    # VDD - V_SW / 2), low; C_L is their mean over the swing by Simpson's rule (weights 1, 4, 1):
+    # at the crossing the fanout loads have gain and their pair's gate-drain capacitance counts
+    # with it (Miller), which the two ends alone leave out (buf_1 tt 10 nA: fanout part 4.2 / 9.1
+    # / 5.3 fF at high / crossing / low; the old C_L column's load charge / V_SW was 7.1 fF)
+    cap_states: tuple = ("hi", "mid", "lo")
+    cap_weights: tuple = (1.0, 4.0, 1.0)
+    # 1 kHz: far below the output node's pole at these nA currents (buf_1's C moved 1.3% from
+    # 100 kHz to 1 MHz at ss 100 C 10 nA) and above nothing slower once VBN/VBP are ideal
+    # (buf_1: within 0.02% from 100 Hz to 10 kHz at tt 10 nA, tt 50 nA, ss 100 C 10 nA)
+    cap_freq: float = 1e3
+    cap_freq_ratio: float = 10.0       # the same analysis also at 10 x cap_freq: C must not move
+    # parts + rest against the total, either way, in each state: below the smallest part any
+    # gate has (its own pair drains, 2.4% of the total at tt 50 nA), so a part left out of the
+    # sum always fails; with Z held the parts of every gate add up within 0.001% at every corner
+    # (make stscl-report), so the margin is for the models, not for the measurement
+    cap_split_tol: float = 0.01
+    # the total at cap_freq_ratio x cap_freq against it: a slower node adding more than the
+    # split's tolerance would make the split a property of the frequency, not of the node
+    cap_freq_tol: float = 0.01
 
 
 SIM = SimRules()

@@ -194,6 +194,16 @@ rail_w = um(cfg["rail_width"])
 for i in range(len(rows)):
     for net, y in rail_nets(i):
         odb.dbSBox_create(swire(net), L["met1"], x0, y - rail_w // 2, xend, y + rail_w // 2, "FOLLOWPIN")
+# the STSCL rows' bias rails too: the router keeps its wires and vias m1.2 from them in the gaps
+# that fill cells take (it does not see a filler's pins; a via1 on the track beside a bias rail
+# in such a gap was left 0.125 um from the rail)
+bias_w = um(cfg["bias_width"])
+for i in range(ncmos, len(rows)):
+    oy = rows[i].getOrigin()[1]
+    for net in ("VBN", "VBP"):
+        yc = um(cfg["bias_y"][net])
+        y = oy + yc if rows[i].getOrient() == "R0" else oy + row_h - yc
+        odb.dbSBox_create(swire(net), L["met1"], x0, y - bias_w // 2, xend, y + bias_w // 2, "FOLLOWPIN")
 
 die = block.getDieArea()
 site_cx = lambda s: x0 + s * site_w + site_w // 2

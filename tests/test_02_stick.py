@@ -42,3 +42,24 @@ def test_stscl_buffer_is_one_chain_with_split_tail():
     nmos = [d for d in get("acscl_scl__buf_1").devices if d.is_n]
     cover = trails(nmos)[0]
     assert len(cover) == 1
+
+
+def test_one_licon_moves_a_lone_licon_to_the_end_its_li1_leaves_by():
+    """An NMOS contact on 0.52 um diffusion holds one licon, centred; with one licon asked for, a
+    signal net's licon goes to the channel end and a rail net's to its rail, leaving room under a
+    signal contact for a pin grown up its site column."""
+    from acscl.layout import rows
+    from acscl.layout.geom import Layout
+    from acscl.tech import TEMPLATE as T, rule
+    lo, hi, n = rows.licon_span("n", 0.52)
+    assert n == 1 and hi - lo > rule("licon.1")
+
+    def licon(net, one):
+        lay = Layout("t", 2.0, T.height, [])
+        rows._contact(lay, net, "n", 1.0, 0.52, one)
+        (c,) = lay.on("licon1")
+        return c
+    mid = licon("m1", False)
+    assert abs((mid.y0 + mid.y1) / 2 - (lo + hi) / 2) < 0.005 + 1e-9
+    assert abs(licon("m1", True).y1 - hi) < 1e-9
+    assert abs(licon("VGND", True).y0 - lo) < 1e-9

@@ -130,6 +130,13 @@ UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35}
     ("tail", [1.295, 1.0], r"W 1.295 above what the row holds \(1.29\)"),
     ("load", ["pfet_01v8_lvt", 0.65, 0.15], r"model 'pfet_01v8_lvt' is not one of"),
     ("load", [0.65, 0.15], r"\[0.65, 0.15\] is not a list of 3"),
+    ("mirror", [0.65, 0.145], r"L 0.145 below poly.1a 0.15"),
+    ("mirror", [0.415, 0.15], r"W 0.415 below difftap.2 0.42"),
+    ("mirror", [0.6525, 0.15], r"W 0.6525 is off the 0.005 um manufacturing grid"),
+    ("mirror", [0.65, 0.1525], r"L 0.1525 is off the 0.005 um manufacturing grid"),
+    ("mirror", [0.67, 0.15], r"W 0.67 above what the row holds \(0.665\)"),
+    ("mirror", [0.65], r"\[0.65\] is not a list of 2"),
+    ("mirror", [0.65, "0.15"], r"'0.15' is not a number"),
 ])
 def test_a_unit_field_past_its_limit_is_named(tmp_path, field, value, why):
     from acscl.size import table
@@ -137,10 +144,50 @@ def test_a_unit_field_past_its_limit_is_named(tmp_path, field, value, why):
         _sizes(tmp_path, _with(table.UNIT, {**UNIT_OK, field: value}))
 
 
-@pytest.mark.parametrize("field, value", [("vsw", 0.005), ("vsw", 0.645), ("tail", [0.42, 0.15]), ("tail", [1.29, 1.0])])
+@pytest.mark.parametrize("field, value", [("vsw", 0.005), ("vsw", 0.645), ("tail", [0.42, 0.15]), ("tail", [1.29, 1.0]),
+                                          ("mirror", [0.42, 0.15]), ("mirror", [0.665, 0.15]), ("mirror", [0.665, 0.5])])
 def test_a_unit_field_just_inside_its_limit_reads(tmp_path, field, value):
     from acscl.size import table
     assert _sizes(tmp_path, _with(table.UNIT, {**UNIT_OK, field: value}))[table.UNIT][field] == value
+
+
+def test_the_mirror_limit_is_the_island_the_generator_draws():
+    """The bias cell's mirror W limit is what an island across the row holds: the generator
+    draws the limit and refuses one grid step more, before any tool runs (drawn at 0.665 x 0.15
+    through the whole flow, DRC in three contexts and LVS clean, by a scratch run at the commit
+    that made the mirror a knob)."""
+    from acscl import cells as library
+    from acscl.layout.generate import build
+    from acscl.layout.generate import LayoutError
+    from acscl.size import table
+    from acscl.tech import GRID, TEMPLATE
+    w = TEMPLATE.island_pfet_w_max
+    assert w == pytest.approx(0.665)
+    for mw, fits in ((w, True), (round(w + GRID, 3), False)):
+        with table.override(table.UNIT, {**table.unit(), "mirror": [mw, 0.15]}):
+            spec = next(c for c in library._stscl() if c.name == "acscl_scl__bias_1")
+            assert {(d.name, d.w, d.l) for d in spec.devices if d.name in ("MP1", "MP2")} == \
+                {("MP1", mw, 0.15), ("MP2", mw, 0.15)}
+            if fits:
+                assert set(build(spec).pins) == set(spec.ports)
+                continue
+            with pytest.raises((LayoutError, ValueError), match="does not fit the island"):
+                build(spec)
+
+
+def test_without_a_mirror_field_the_bias_cell_keeps_MIRROR():
+    from acscl import cells as library
+    from acscl.cells.stscl import MIRROR
+    from acscl.size import table
+    assert "mirror" not in table.table()[table.UNIT], "the committed unit has no mirror field"
+    spec = library.get("acscl_scl__bias_1")
+    assert {(d.w, d.l) for d in spec.devices if d.name in ("MP1", "MP2")} == {MIRROR}
+    assert {(d.w, d.l) for d in library.get("acscl_scl__tocmos_1").devices if d.name in ("MP1", "MP2")} == {MIRROR}
+    with table.override(table.UNIT, {**table.unit(), "mirror": [0.65, 0.3]}):
+        spec = next(c for c in library._stscl() if c.name == "acscl_scl__bias_1")
+        tocmos = next(c for c in library._stscl() if c.name == "acscl_scl__tocmos_1")
+        assert {(d.w, d.l) for d in spec.devices if d.name in ("MP1", "MP2")} == {(0.65, 0.3)}
+        assert {(d.w, d.l) for d in tocmos.devices if d.name in ("MP1", "MP2")} == {MIRROR}, "the converter's stays"
 
 
 @pytest.mark.parametrize("entry, values, why", [
@@ -177,3 +224,29 @@ def test_a_bad_entry_is_not_written(tmp_path, monkeypatch):
     with pytest.raises(table.SizesError, match="field 'vsw'"):
         table.write(table.UNIT, {**UNIT_OK, "vsw": -0.35})
     assert p.read_text() == before
+
+
+def test_a_two_stage_row_takes_one_width_only_where_that_saves_a_site():
+    """buf_1's rows are one run each (m1, the rail, X): with the inner stage at FIRST and the output
+    at WN / WP a run changes width (floor.width_step more) and a row takes four sites; at one width,
+    the geometric mean of the two on the grid, three. and2_1's rows fit four sites either way and
+    keep both widths."""
+    from acscl.cells import cmos
+    from acscl.layout import floor
+    buf = {d.name: d.w for d in get("acscl_cmos__buf_1").devices}
+    assert buf == {"MNA": 0.52, "MN1_0": 0.52, "MPA": 0.8, "MP1_0": 0.8}
+    assert floor.floor_sites(get("acscl_cmos__buf_1")) == 3
+    two = {d.name: d.w for d in get("acscl_cmos__and2_1").devices}
+    assert two["MNA"] == cmos.FIRST[0] and two["MN1_0"] == cmos.WN
+    assert two["MPA"] == cmos.FIRST[1] and two["MP1_0"] == cmos.WP
+    # the rule the choice reads: buf_1's NMOS row at FIRST / WN is over three sites, even under
+    n = [nfet("MNA", "m1", "A", "VGND", cmos.FIRST[0]), nfet("MN1_0", "X", "m1", "VGND", cmos.WN)]
+    assert floor.sites([floor.row_span(n)], 0) == 4
+    assert floor.sites([floor.row_span([dataclasses.replace(d, w=0.52) for d in n])], 0) == 3
+
+
+@pytest.mark.parametrize("a, b, want", [(0.42, 0.65, 0.52), (0.65, 0.42, 0.52), (0.64, 1.0, 0.8), (1.0, 0.64, 0.8),
+                                        (0.5, 0.5, 0.5)])
+def test_one_width_is_the_geometric_mean_rounded_down_either_order(a, b, want):
+    from acscl.cells.cmos import _one_width
+    assert _one_width(a, b) == want

@@ -116,3 +116,22 @@ def test_part_areas_add_up_to_the_placed_cells(block, build_dir):
     w = _widths(sorted(placed), Path(build_dir))
     want = sum(w[m] * n for m, n in placed.items()) * T.height
     assert sum(x["cell_area_um2"] for x in block["parts"]) == pytest.approx(want, abs=0.05)
+
+
+def test_bias_rails_are_special_wires_over_every_stscl_row(block, build_dir):
+    """VBN and VBP run as met1 FOLLOWPIN special wires, the bias rails' width, across every STSCL row
+    (as the supply rails do): the router does not see a fill cell's pins, and without them a via1
+    on the track beside a bias rail in a fill gap was left 0.125 um from the rail (m1.2)."""
+    import json
+    from acscl.tech import TEMPLATE as T
+    wd = Path(build_dir) / "block" / "or"
+    d = (wd / "block.def").read_text()
+    cfg = json.loads((wd / "config.json").read_text())
+    stscl_rows = len(re.findall(r"^ROW ", d, re.M)) - cfg["cmos_rows"]
+    special = d[d.index("SPECIALNETS"):d.index("END SPECIALNETS")]
+    for net in ("VBN", "VBP"):
+        seg = special[special.index(f"- {net} "):]
+        seg = seg[:seg.index(";")]
+        rails = re.findall(r"met1 (\d+) \+ SHAPE FOLLOWPIN", seg)
+        assert len(rails) == stscl_rows > 0, f"{net}: {len(rails)} followpins over {stscl_rows} STSCL rows"
+        assert {int(w) for w in rails} == {round(T.bias_width * 1000)}, net

@@ -95,11 +95,11 @@ def test_a_skip_or_xfail_counts_as_a_failure(outcome, longrepr, wasxfail, want):
 
 def test_the_real_list_holds_what_is_not_yet_built(records):
     """On this session's own measurements: the study, the four next-release rows, the loop's load
-    and tail tuning and the width figures the library misses today are listed."""
+    and tail tuning and the width figure the library misses today are listed."""
     bad = _ids(brief.unmet(ROWS, session_run()))
     want = {"study.stscl_chains", "study.cmos_chains", "study.vddmin", "study.crossover",
             "release.source_follower", "release.pipelined", "release.temp_sweep", "release.drive2",
-            "loop.stscl.load", "loop.stscl.tail", "fig.width.cmos.buf_1", "fig.width.stscl.buf.buf_1"}
+            "loop.stscl.load", "loop.stscl.tail", "fig.width.stscl.buf.buf_1"}
     assert want <= bad, f"expected unmet but not listed: {sorted(want - bad)}"
     clean_listed = [r.id for r in ROWS if r.measure == "cell" and records.get(r.get("cell"), {}).get("clean")
                     and r.id in bad]

@@ -659,6 +659,266 @@ def test_stscl_chain_level_is_the_lesser_edge(order):
     assert V.stscl_chain(CELL, STSCL.name, VSW, hi, lo) == (True, near)
 
 
+# ------------------------------------------------------------------ the STSCL report: output capacitance split
+CAP_TOTAL = 10e-15
+CAP_PARTS = {p: (k + 1) * 1e-15 for k, p in enumerate(SIM.cap_parts)}   # planted, all distinct
+CAP_TERMS = ("sum", "frequency")
+CAP_TOL = {"sum": SIM.cap_split_tol, "frequency": SIM.cap_freq_tol}
+
+
+def cap_state(side: str | None = None, term: str | None = None, inside: bool = True) -> dict:
+    """One state's split: parts + rest equal to the total and the total at the higher frequency
+    equal to it, but for `term`, put one step inside or past its tolerance above (high) or below
+    (low) the total."""
+    off = {t: 0.0 for t in CAP_TERMS}
+    if side:
+        off[term] = CAP_TOL[term] * (1 - EPS if inside else 1 + EPS) * (1 if side == "high" else -1)
+    rest = CAP_TOTAL * (1 + off["sum"]) - sum(CAP_PARTS.values())
+    return {"total": CAP_TOTAL, "total_hf": CAP_TOTAL * (1 + off["frequency"]), "rest": rest,
+            "parts": dict(CAP_PARTS)}
+
+
+def cap_states(planted: dict | None = None, only: str | None = None) -> dict:
+    """Every state of SIM.cap_states with the planted state (of only, or of every state when
+    only is None); the others exact."""
+    return {s: cap_state(**planted) if planted and (only is None or s == only) else cap_state()
+            for s in SIM.cap_states}
+
+
+CAP_SIDES_TERMS = [(s, t) for s in ("high", "low") for t in CAP_TERMS]
+
+
+@pytest.mark.parametrize("side, term", [gate("stscl.cap_split", "inside", s, t, id=f"{s}-{t}") for s, t in CAP_SIDES_TERMS])
+def test_cap_split_one_step_inside_passes(side, term):
+    ok, bad, err = V.stscl_cap_split(CELL, STSCL.name, cap_states({"side": side, "term": term, "inside": True}))
+    assert ok and bad == []
+    assert err == pytest.approx(SIM.cap_split_tol * (1 - EPS) if term == "sum" else 0.0, abs=1e-12)
+
+
+@pytest.mark.gate("stscl.cap_split", "inside")
+def test_cap_split_exact_passes():
+    assert V.stscl_cap_split(CELL, STSCL.name, cap_states()) == (True, [], pytest.approx(0.0, abs=1e-12))
+
+
+@pytest.mark.parametrize("side, term", [gate("stscl.cap_split", f"past:{s}:{t}", s, t, id=f"{s}-{t}")
+                                        for s, t in CAP_SIDES_TERMS])
+def test_cap_split_one_step_past_fails(side, term):
+    ok, bad, _ = V.stscl_cap_split(CELL, STSCL.name, cap_states({"side": side, "term": term, "inside": False}))
+    assert not ok and len(bad) == len(SIM.cap_states)
+    assert all(("above" if side == "high" else "below") in b for b in bad)
+
+
+@pytest.mark.parametrize("side, term, state", [gate("stscl.cap_split", f"single:{s}:{t}", s, t, st, id=f"{s}-{t}-{st}")
+                                               for s, t in CAP_SIDES_TERMS for st in SIM.cap_states])
+def test_cap_split_one_state_past_fails_alone(side, term, state):
+    ok, bad, _ = V.stscl_cap_split(CELL, STSCL.name, cap_states({"side": side, "term": term, "inside": False}, state))
+    assert not ok and len(bad) == 1 and bad[0].startswith(f"{state}:")
+
+
+@pytest.mark.parametrize("part", [gate("stscl.cap_split", "past:low:sum", p, id=p) for p in SIM.cap_parts])
+def test_cap_split_with_one_part_zeroed_fails(part):
+    """A part left out of the sum (its value dropped to zero) moves the sum by its own size: every
+    planted part is larger than the tolerance of the total."""
+    states = cap_states()
+    states[SIM.cap_states[0]]["parts"][part] = 0.0
+    ok, bad, err = V.stscl_cap_split(CELL, STSCL.name, states)
+    assert not ok and err == pytest.approx(CAP_PARTS[part] / CAP_TOTAL)
+
+
+def _without(states, *keys):
+    d = states
+    for k in keys[:-1]:
+        d = d[k]
+    del d[keys[-1]]
+    return states
+
+
+def _set(states, state, value, *keys):
+    d = states[state]
+    for k in keys[:-1]:
+        d = d[k]
+    d[keys[-1]] = value
+    return states
+
+
+CAP_GARBLED = [
+    *[gate("stscl.cap_split", "garbled:part missing", lambda s, p=p: _without(s, "mid", "parts", p), f"mid/{p}",
+           id=f"no-{p}") for p in SIM.cap_parts],
+    gate("stscl.cap_split", "garbled:part unknown", lambda s: _set(s, "hi", 1e-15, "parts", "planted"), "hi/parts",
+         id="unknown-part"),
+    gate("stscl.cap_split", "garbled:state missing", lambda s: _without(s, "lo"), "output capacitance/lo", id="no-lo"),
+    gate("stscl.cap_split", "garbled:total missing", lambda s: _without(s, "hi", "total"), "hi/total", id="no-total"),
+    gate("stscl.cap_split", "garbled:rest missing", lambda s: _without(s, "hi", "rest"), "hi/rest", id="no-rest"),
+    gate("stscl.cap_split", "garbled:total zero", lambda s: _set(s, "mid", 0.0, "total"), "mid/total", id="total-zero"),
+    gate("stscl.cap_split", "garbled:parts", lambda s: _set(s, "mid", [1e-15], "parts"), "mid/parts", id="parts-list"),
+    gate("stscl.cap_split", "garbled:result", lambda s: None, "output capacitance", id="none"),
+    *[gate("stscl.cap_split", "garbled:value", lambda s, g=g: _set(s, "lo", g, "parts", SIM.cap_parts[-1]),
+           f"lo/{SIM.cap_parts[-1]}", id=f"part-{g!r}") for g in GARBAGE],
+    *[gate("stscl.cap_split", "garbled:value", lambda s, g=g: _set(s, "hi", g, "total_hf"), "hi/total_hf",
+           id=f"hf-{g!r}") for g in GARBAGE],
+]
+
+
+@pytest.mark.parametrize("damage, what", CAP_GARBLED)
+def test_cap_split_garbled_stops(damage, what):
+    raises_naming("stscl_report", what, V.stscl_cap_split, CELL, STSCL.name, damage(cap_states()))
+
+
+@pytest.mark.parametrize("order", [gate("stscl.cap_split", "worst:ascending", "ascending"),
+                                   gate("stscl.cap_split", "worst:descending", "descending")])
+def test_cap_split_error_is_the_worst_state(order):
+    errs = [SIM.cap_split_tol * 0.25, -SIM.cap_split_tol * 0.5, SIM.cap_split_tol * 0.75]
+    errs = errs if order == "ascending" else errs[::-1]
+    states = {}
+    for s, e in zip(SIM.cap_states, errs):
+        states[s] = cap_state()
+        states[s]["rest"] += CAP_TOTAL * e
+    ok, bad, err = V.stscl_cap_split(CELL, STSCL.name, states)
+    assert ok and err == pytest.approx(SIM.cap_split_tol * 0.75)
+
+
+# ------------------------------------------------------------------ the STSCL unit loop's yield
+UNIT_FLOOR = 0.196   # 4 n U_T at ss 100 C, V
+UNIT_N = 40          # samples per gate and corner
+UNIT_SIGMA = 0.040   # the swing's sigma, V
+UNIT_SE = math.sqrt(1 + 3 ** 2 / 2) * UNIT_SIGMA / math.sqrt(UNIT_N)   # one standard error of mean - 3 sigma
+UNIT_WHERE = [f"acscl_scl__{g}@{c}" for g in ("buf_1", "and2_1", "ao22_1") for c in FOUR]   # 12 gate@corners
+UNIT_TERMS = ("three_sigma", "below_floor")
+
+
+def unit_entry(ratio: float = 1.5, below: int = 0) -> dict:
+    """One gate@corner: mean - 3 sigma at `ratio` x the floor once its standard error is taken
+    off, `below` samples below the floor."""
+    return {"three_sigma": ratio * UNIT_FLOOR + UNIT_SE, "floor": UNIT_FLOOR, "sigma": UNIT_SIGMA,
+            "below_floor": below}
+
+
+def unit_planted(term: str | None = None, inside: bool = True, only: str | None = None) -> dict:
+    """Every gate@corner of UNIT_WHERE at its term's limit: one step inside it (the figure less its
+    error 1 + EPS of the floor; 0 samples below) or one step past it (1 - EPS of the floor; 1
+    sample below), at `only` or everywhere; the other term and the other gate@corners well inside."""
+    out = {}
+    for w in UNIT_WHERE:
+        e = unit_entry()
+        if term and (only is None or w == only):
+            e = unit_entry(ratio=1 + EPS) if term == "three_sigma" and inside else \
+                unit_entry(ratio=1 - EPS) if term == "three_sigma" else unit_entry(below=0 if inside else 1)
+        out[w] = e
+    return out
+
+
+@pytest.mark.parametrize("term", [gate("unit.yield", "inside", t, id=t) for t in UNIT_TERMS])
+def test_unit_yield_one_step_inside_passes(term):
+    ok, least, where, below = V.unit_yield(CELL, unit_planted(term, inside=True), UNIT_N)
+    assert ok and below == {}
+    if term == "three_sigma":
+        assert least == pytest.approx(1 + EPS) and where == UNIT_WHERE[0]
+    else:
+        assert least == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("term", [gate("unit.yield", f"past:short:{t}", t, id=t) for t in UNIT_TERMS])
+def test_unit_yield_one_step_past_fails(term):
+    ok, least, where, below = V.unit_yield(CELL, unit_planted(term, inside=False), UNIT_N)
+    assert not ok
+    if term == "three_sigma":
+        assert least == pytest.approx(1 - EPS) and below == {}
+    else:
+        assert least == pytest.approx(1.5) and below == {w: 1 for w in UNIT_WHERE}, "each named, one sample each"
+
+
+@pytest.mark.gate("unit.yield", "past:short:three_sigma")
+def test_unit_yield_at_the_floor_fails():
+    """At the floor exactly (less its error): not above it, so not met."""
+    mc = {w: unit_entry(ratio=1.0) for w in UNIT_WHERE}
+    ok, least, _, below = V.unit_yield(CELL, mc, UNIT_N)
+    assert not ok and least == pytest.approx(1.0) and below == {}
+
+
+@pytest.mark.parametrize("term, only", [gate("unit.yield", f"single:short:{t}", t, w, id=f"{t}-{w.split('__')[1]}")
+                                        for t in UNIT_TERMS for w in (UNIT_WHERE[0], UNIT_WHERE[6], UNIT_WHERE[-1])])
+def test_unit_yield_one_gate_corner_of_twelve_fails_alone(term, only):
+    ok, least, where, below = V.unit_yield(CELL, unit_planted(term, inside=False, only=only), UNIT_N)
+    assert not ok
+    if term == "three_sigma":
+        assert where == only and least == pytest.approx(1 - EPS) and below == {}
+    else:
+        assert below == {only: 1} and least == pytest.approx(1.5), "the rest pass: their figures stay well inside"
+
+
+@pytest.mark.gate("unit.yield", "single:short:below_floor")
+def test_unit_yield_many_samples_below_at_one_gate_corner_are_counted_there():
+    mc = {w: unit_entry(below=UNIT_N if w == UNIT_WHERE[3] else 0) for w in UNIT_WHERE}
+    ok, _, _, below = V.unit_yield(CELL, mc, UNIT_N)
+    assert not ok and below == {UNIT_WHERE[3]: UNIT_N}
+
+
+@pytest.mark.gate("unit.yield", "past:short:below_floor")
+def test_unit_yield_samples_below_fail_even_with_the_figure_well_above():
+    """The skewed swing: mean - 3 sigma reads far above the floor, yet samples are below it."""
+    mc = {w: unit_entry(ratio=3.0, below=2 if w == UNIT_WHERE[1] else 0) for w in UNIT_WHERE}
+    ok, least, where, below = V.unit_yield(CELL, mc, UNIT_N)
+    assert not ok and least == pytest.approx(3.0) and below == {UNIT_WHERE[1]: 2}
+
+
+def _unit_set(field, value):
+    mc = unit_planted()
+    mc[UNIT_WHERE[5]][field] = value
+    return mc
+
+
+def _unit_drop(field):
+    mc = unit_planted()
+    del mc[UNIT_WHERE[5]][field]
+    return mc
+
+
+UNIT_GARBLED = [
+    gate("unit.yield", "garbled:count missing", lambda: _unit_drop("below_floor"), f"{UNIT_WHERE[5]}/below_floor",
+         id="count-missing"),
+    *[gate("unit.yield", "garbled:count", lambda g=g: _unit_set("below_floor", g), f"{UNIT_WHERE[5]}/below_floor",
+           id=f"count-{g!r}") for g in [*GARBAGE, 1.0, -1, UNIT_N + 1, [1]]],
+    gate("unit.yield", "garbled:figure missing", lambda: _unit_drop("three_sigma"), f"{UNIT_WHERE[5]}/mean - 3 sigma",
+         id="figure-missing"),
+    *[gate("unit.yield", "garbled:figure", lambda g=g: _unit_set("three_sigma", g), f"{UNIT_WHERE[5]}/mean - 3 sigma",
+           id=f"figure-{g!r}") for g in GARBAGE],
+    gate("unit.yield", "garbled:floor", lambda: _unit_set("floor", 0.0), f"{UNIT_WHERE[5]}/floor", id="floor-zero"),
+    gate("unit.yield", "garbled:sigma", lambda: _unit_drop("sigma"), f"{UNIT_WHERE[5]}/sigma", id="sigma-missing"),
+    gate("unit.yield", "garbled:entry", lambda: {**unit_planted(), UNIT_WHERE[5]: None}, f"{UNIT_WHERE[5]}/floor",
+         id="entry-none"),
+    gate("unit.yield", "garbled:result", lambda: {}, "monte carlo", id="empty"),
+]
+
+
+@pytest.mark.parametrize("damage, what", UNIT_GARBLED)
+def test_unit_yield_garbled_stops(damage, what):
+    raises_naming("unit", what, V.unit_yield, CELL, damage(), UNIT_N)
+
+
+@pytest.mark.parametrize("n", [gate("unit.yield", "garbled:samples", n, id=f"samples-{n!r}") for n in (1, None, 40.0, True)])
+def test_unit_yield_garbled_sample_count_stops(n):
+    raises_naming("unit", "samples", V.unit_yield, CELL, unit_planted(), n)
+
+
+@pytest.mark.parametrize("order", [gate("unit.yield", "worst:least margin ascending", "ascending"),
+                                   gate("unit.yield", "worst:least margin descending", "descending")])
+def test_unit_yield_least_margin_in_either_order(order):
+    ratios = [1.2, 1.8, 1.5] if order == "ascending" else [1.5, 1.8, 1.2]
+    mc = {w: unit_entry(ratio=r) for w, r in zip(UNIT_WHERE, ratios)}
+    ok, least, where, _ = V.unit_yield(CELL, mc, UNIT_N)
+    assert ok and least == pytest.approx(1.2) and where == UNIT_WHERE[ratios.index(1.2)]
+
+
+@pytest.mark.parametrize("order", [gate("unit.yield", "worst:most below ascending", "ascending"),
+                                   gate("unit.yield", "worst:most below descending", "descending")])
+def test_unit_yield_most_samples_below_first_in_either_order(order):
+    counts = [1, 3, 2] if order == "ascending" else [2, 3, 1]
+    mc = {w: unit_entry(below=k) for w, k in zip(UNIT_WHERE, counts)}
+    ok, _, _, below = V.unit_yield(CELL, mc, UNIT_N)
+    assert not ok and list(below.values()) == [3, 2, 1] and next(iter(below)) == UNIT_WHERE[counts.index(3)]
+    assert below == {w: k for w, k in zip(UNIT_WHERE, counts)}
+
+
 # ------------------------------------------------------------------ the cell
 @pytest.mark.gate("cell", "inside")
 def test_cell_clean_when_every_verdict_passes():

@@ -20,38 +20,39 @@ SE = math.sqrt(1 + 3 ** 2 / 2) * SIGMA / math.sqrt(N)   # one standard error of 
 def mc(*lower):
     """Planted Monte Carlo results: gate k at mean - 3 sigma = lower x its floor + one standard
     error, so that the figure less its error is lower x the floor."""
-    return {f"g{k}@c": {"three_sigma": r * FLOOR + SE, "floor": FLOOR, "sigma": SIGMA} for k, r in enumerate(lower)}
+    return {f"g{k}@c": {"three_sigma": r * FLOOR + SE, "floor": FLOOR, "sigma": SIGMA, "below_floor": 0}
+            for k, r in enumerate(lower)}
 
 
 @pytest.mark.gate("unit.yield", "inside")
 def test_yield_is_met_when_the_figure_less_its_error_is_just_above_the_floor_at_every_gate():
-    ok, least, where = V.unit_yield("u", mc(1.001, 1.5, 2.0), N)
-    assert ok and least == pytest.approx(1.001) and where == "g0@c"
+    ok, least, where, below = V.unit_yield("u", mc(1.001, 1.5, 2.0), N)
+    assert ok and least == pytest.approx(1.001) and where == "g0@c" and below == {}
 
 
-@pytest.mark.gate("unit.yield", "past:low")
+@pytest.mark.gate("unit.yield", "past:short:three_sigma")
 @pytest.mark.parametrize("ratio", [1.0, 0.999])
 def test_yield_is_missed_or_undecided_at_or_below_the_floor(ratio):
-    ok, least, _ = V.unit_yield("u", mc(ratio, ratio), N)
+    ok, least, _, _ = V.unit_yield("u", mc(ratio, ratio), N)
     assert not ok and least == pytest.approx(ratio)
 
 
 def test_a_figure_above_the_floor_by_less_than_its_error_is_not_decided():
-    e = {"g0@c": {"three_sigma": FLOOR + SE / 2, "floor": FLOOR, "sigma": SIGMA}}
+    e = {"g0@c": {"three_sigma": FLOOR + SE / 2, "floor": FLOOR, "sigma": SIGMA, "below_floor": 0}}
     assert not V.unit_yield("u", e, N)[0]
     assert V.unit_yield("u", e, 100 * N)[0], "with many more samples the same figure is decided"
 
 
-@pytest.mark.gate("unit.yield", "single:low")
+@pytest.mark.gate("unit.yield", "single:short:three_sigma")
 def test_one_gate_and_corner_below_the_floor_misses_while_the_rest_pass():
-    ok, least, where = V.unit_yield("u", mc(1.5, 0.999, 1.5), N)
+    ok, least, where, _ = V.unit_yield("u", mc(1.5, 0.999, 1.5), N)
     assert not ok and where == "g1@c" and least == pytest.approx(0.999)
 
 
 @pytest.mark.gate("unit.yield", "worst:least margin")
 @pytest.mark.parametrize("ratios", [(1.2, 1.8), (1.8, 1.2)])
 def test_the_least_margin_is_reported_in_either_order(ratios):
-    ok, least, where = V.unit_yield("u", mc(*ratios), N)
+    ok, least, where, _ = V.unit_yield("u", mc(*ratios), N)
     assert ok and least == pytest.approx(1.2) and where == f"g{ratios.index(1.2)}@c"
 
 
@@ -61,7 +62,9 @@ def test_the_least_margin_is_reported_in_either_order(ratios):
                                    ({"g0@c": {"three_sigma": 0.3, "floor": 0.0, "sigma": SIGMA}}, N),
                                    ({"g0@c": {"three_sigma": 0.3, "floor": FLOOR}}, N),
                                    ({"g0@c": {"three_sigma": math.nan, "floor": FLOOR, "sigma": SIGMA}}, N),
-                                   ({"g0@c": None}, N), (mc(1.5), 1), (mc(1.5), None)])
+                                   ({"g0@c": None}, N), (mc(1.5), 1), (mc(1.5), None),
+                                   ({"g0@c": {"three_sigma": 0.3, "floor": FLOOR, "sigma": SIGMA}}, N),
+                                   ({"g0@c": {"three_sigma": 0.3, "floor": FLOOR, "sigma": SIGMA, "below_floor": None}}, N)])
 def test_a_missing_or_garbled_result_is_no_verdict(bad, n):
     with pytest.raises(V.VerdictError, match="unit"):
         V.unit_yield("u", bad, n)
@@ -73,9 +76,44 @@ def test_a_candidates_reported_margin_is_its_least_in_either_order(order):
     gs = ["acscl_scl__buf_1", "acscl_scl__and2_1"]
     rec = {"x": unit.start(), "width_sites": {n: 10 for n in unit.SET},
            "bench": {f"{g}@{c.name}": {"arcs": {"A/rise": 1e-7}, "swing": 0.25} for g in gs for c in tech.corners("stscl")},
-           "mc": {f"{g}@c": {"three_sigma": r * FLOOR, "floor": FLOOR, "sigma": SIGMA} for g, r in zip(gs, order)}}
+           "mc": {f"{g}@c": {"three_sigma": r * FLOOR, "floor": FLOOR, "sigma": SIGMA, "below_floor": 0}
+                  for g, r in zip(gs, order)}}
     unit.figures(rec, gs, N)
     assert rec["margin"] == pytest.approx(0.9) and rec["margin_at"] == f"{gs[order.index(0.9)]}@c"
+
+
+def _measured(ratio: float, below: dict[str, int]) -> dict:
+    """A measured candidate's record: buf_1 and and2_1 at every STSCL corner, mean - 3 sigma at
+    `ratio` x the floor (well above its error), `below` samples below the floor where named."""
+    gs = ["acscl_scl__buf_1", "acscl_scl__and2_1"]
+    cs = [c.name for c in tech.corners("stscl")]
+    rec = {"key": "k", "ok": True, "x": unit.start(), "width_sites": {n: 10 for n in unit.SET}, "access_points": 2,
+           "bench": {f"{g}@{c}": {"arcs": {"A/rise": 1e-7}, "swing": 0.25} for g in gs for c in cs},
+           "mc": {f"{g}@{c}": {"three_sigma": ratio * FLOOR, "floor": FLOOR, "sigma": SIGMA,
+                               "below_floor": below.get(f"{g}@{c}", 0)} for g in gs for c in cs}}
+    unit.figures(rec, gs, N)
+    return rec
+
+
+def test_a_candidate_with_a_sample_below_the_floor_is_not_met_and_the_report_names_where_and_how_many(tmp_path):
+    """The count beside mean - 3 sigma: a candidate whose figure is well above the floor but with
+    samples below it is not met; the report shows the count per candidate and names it."""
+    ss = next(c.name for c in tech.corners("stscl") if c.name.startswith("ss"))
+    where = f"acscl_scl__and2_1@{ss}"
+    good, bad = _measured(1.5, {}), _measured(1.5, {where: 2})
+    bad["key"] = "b"
+    assert good["met"] and good["below"] == {}
+    assert not bad["met"] and bad["below"] == {where: 2} and bad["lower"] > 1
+    assert unit.below_text(bad) == f"2 at and2_1 {ss}" and unit.below_text(good) == "0"
+    for r in (good, bad):
+        r["scored"] = r["met"]
+    good["score"] = 1.0
+    res = {"candidates": [good, bad], "front": ["k"], "choice": "k", "start": "k", "samples": N, "seed": 1,
+           "budget": 2, "workers": 1, "grid": unit.grid(), "set": list(unit.SET), "wall": 1.0, "made_by": "Test."}
+    text = unit.report(res, tmp_path).read_text()
+    assert "samples below 4 n U_T" in text
+    assert f"not scored: 2 samples below 4 n U_T (2 at and2_1 {ss})" in text
+    assert f"and2_1 {ss} 1.50 (sigma 40 mV, 2 of {N} below)" in text
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -121,7 +159,8 @@ def test_a_gate_corner_without_a_figure_counts_as_missed(damage):
     assert unit.missed(e, GATES) == [f"{GATES[0]}@{victim['corner']}"]
 
 
-X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "tail_w": 1.29, "tail_l": 2.0, "vsw": 0.3}
+X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "tail_w": 1.29, "tail_l": 2.0, "vsw": 0.3,
+     "mirror_w": 0.65, "mirror_l": 0.3}
 
 
 def test_a_unit_reaches_every_stscl_cell_and_corner_and_is_put_back():
@@ -139,9 +178,36 @@ def test_a_unit_reaches_every_stscl_cell_and_corner_and_is_put_back():
                 if d.g == "VBN":
                     assert (d.w, d.l) == (1.29, 2.0), f"{n} {d.name}"
         assert all(c.vsw == 0.3 for c in tech.corners("stscl"))
+        mirror = {(d.w, d.l) for d in library.get("acscl_scl__bias_1").devices if d.name in ("MP1", "MP2")}
+        assert mirror == {(0.65, 0.3)}, "the bias cell's mirror is the unit's"
+        assert {(d.w, d.l) for d in library.get("acscl_scl__tocmos_1").devices if d.name in ("MP1", "MP2")} == \
+            {(0.65, 0.15)}, "the converter's mirror stays MIRROR"
         assert library.get("acscl_scl__bias_1").devices != before_cells["acscl_scl__bias_1"].devices
     assert library.CELLS == before_cells and tech.CORNERS == before_corners
     assert table.sizes(table.UNIT) == table.table().get(table.UNIT, {}), "the table file is untouched"
+
+
+def test_the_start_is_the_committed_unit_with_MIRROR_and_a_written_entry_carries_the_mirror():
+    from acscl.cells.stscl import MIRROR
+    s = unit.start()
+    assert (s["mirror_w"], s["mirror_l"]) == MIRROR
+    for x in (s, X):
+        e = unit.entry(x)
+        assert e["mirror"] == [x["mirror_w"], x["mirror_l"]]
+        table.check(table.UNIT, e)
+    g = unit.grid()
+    assert MIRROR[0] in g["mirror_w"] and MIRROR[1] in g["mirror_l"]
+    assert all(w <= tech.TEMPLATE.island_pfet_w_max for w in g["mirror_w"])
+
+
+def test_a_written_unit_carries_the_mirror_field(tmp_path, monkeypatch):
+    """write_back's first step, table.write(UNIT, entry(x)), on a copy of the table."""
+    p = tmp_path / "sizes.json"
+    p.write_text(table.PATH.read_text())
+    monkeypatch.setattr(table, "PATH", p)
+    monkeypatch.setattr(table, "_cache", None)
+    table.write(table.UNIT, unit.entry(X))
+    assert table.load(p)[table.UNIT]["mirror"] == [0.65, 0.3]
 
 
 def test_the_key_changes_with_every_knob_and_the_sample_count():
@@ -156,7 +222,8 @@ def test_the_key_changes_with_every_knob_and_the_sample_count():
 
 
 @pytest.mark.parametrize("field,value,why", [("load_model", "nokit_pfet", "not one of"), ("load_l", 0.151, "grid"),
-                                             ("tail_w", 1.5, "wider than a row"), ("vsw", 0.7, "outside")])
+                                             ("tail_w", 1.5, "wider than a row"), ("vsw", 0.7, "outside"),
+                                             ("mirror_l", 0.151, "grid"), ("mirror_w", 0.67, "wider than an island")])
 def test_a_unit_off_its_grid_or_limits_is_refused_by_field(field, value, why):
     with pytest.raises(ValueError, match=f"field '{field}'.*{why}"):
         with unit.applied(dict(unit.start(), **{field: value})):

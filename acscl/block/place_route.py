@@ -151,7 +151,7 @@ def config(insts, build_dir: Path, wd: Path, fp: dict) -> dict:
         "power_map": power_map, "power_nets": D.POWER_PINS,
         "sigtype": {"VPWR": "POWER", "VPWR_S": "POWER", "VGND": "GROUND", "VBN": "ANALOG", "VBP": "ANALOG"},
         "density": CFG["density"], "cmos_pins": cmos_pins, "scl_pins": scl_pins,
-        "rail_width": T.rail_width if hasattr(T, "rail_width") else 0.48,
+        "rail_width": T.rail_width, "bias_width": T.bias_width,
         "strap_width": CFG["strap_width"], "bias_strap_width": CFG["bias_strap_width"],
         "strap_sites": straps, "pin_length": CFG["pin_length"],
         "bias_y": {"VBN": T.bias_y("VBN"), "VBP": T.bias_y("VBP")}, "bias_via_offset": CFG["bias_via_offset"],

@@ -37,7 +37,8 @@ def write(rec: dict, reports: Path) -> Path:
           f"| antenna violations (check_antennas) | {o['antenna']} |",
           f"| DRT-0073 (pin without access) | {o['drt0073']} |", "",
           "Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep. Taps stand in the "
-          "same columns of every row; the met1 rails come from the cells by abutment (recorded as followpins), "
+          "same columns of every row; the met1 rails come from the cells by abutment (recorded as followpins, the "
+          "STSCL rows' VBN and VBP bias rails too, so the router keeps m1.2 from them where fill cells stand), "
           "met2 straps join the rails of a net between rows with via1, VBN and VBP have straps of their own "
           "with a via1 onto each row's bias rail above tap cells (the via's met1 kept m1.2 from the supply "
           "rail). Power and bias are special nets; the router takes met1-met3.", "",

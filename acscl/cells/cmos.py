@@ -4,9 +4,13 @@ from __future__ import annotations
 
 import ast
 import itertools
+import math
+from dataclasses import replace
 
+from ..layout import floor
 from ..size.table import sizes
 from ..spec import CellSpec, Device, nfet, pfet
+from ..tech import GRID
 
 WN, WP = 0.65, 1.00  # finger widths of the pull-down and pull-up
 
@@ -60,14 +64,38 @@ def gate(function: str, drive: int, pulldown: str, out: str = "Y", wn=WN, wp=WP)
 FIRST = (0.42, 0.64)  # NMOS and PMOS finger widths of the inner stage of a two-stage cell
 
 
+def _one_width(inner: float, outer: float) -> float:
+    """The width both stages of a row take in place of inner and outer: their geometric mean (it
+    keeps the product of the first stage's input capacitance and the second's drive), on the
+    manufacturing grid, rounded down."""
+    return round(math.floor(round(math.sqrt(inner * outer) / GRID, 6)) * GRID, 3)
+
+
+def _stages(tree, drive: int, n: tuple[float, float], p: tuple[float, float]) -> list[Device]:
+    """The inverting gate of `tree` at widths n[0], p[0] into an output inverter of `drive` fingers
+    at n[1], p[1]."""
+    devs = (_network(tree, "m1", "VGND", "n", n[0], 1, itertools.count(1), dual=False)
+            + _network(tree, "m1", "VPWR", "p", p[0], 1, itertools.count(1), dual=True))
+    for f in range(drive):
+        devs += [nfet(f"MN1_{f}", "X", "m1", "VGND", n[1]), pfet(f"MP1_{f}", "X", "m1", "VPWR", p[1])]
+    return devs
+
+
 def staged(function: str, drive: int, pulldown: str) -> CellSpec:
     """A non-inverting cell in two stages: the inverting gate of `pulldown` at FIRST widths into
-    an output inverter of `drive` fingers (buf from an inverter, and/or from nand/nor). The
-    inner node is m1: the networks name their own series nodes n<k> and p<k>."""
+    an output inverter of `drive` fingers at WN, WP (buf from an inverter, and/or from nand/nor).
+    The inner node is m1: the networks name their own series nodes n<k> and p<k>. Where a row's
+    two widths cost it a whole site that one width would not (a run of diffusion that changes
+    width takes floor.width_step more), both stages of that row take one width, _one_width: so
+    buf_1's rows (one run each: m1, the rail, X) fit three sites."""
     tree = _parse(pulldown)
     ins = tuple(dict.fromkeys(_names(tree)))
-    devs: list[Device] = (_network(tree, "m1", "VGND", "n", FIRST[0], 1, itertools.count(1), dual=False)
-                          + _network(tree, "m1", "VPWR", "p", FIRST[1], 1, itertools.count(1), dual=True))
-    for f in range(drive):
-        devs += [nfet(f"MN1_{f}", "X", "m1", "VGND", WN), pfet(f"MP1_{f}", "X", "m1", "VPWR", WP)]
-    return CellSpec(f"acscl_cmos__{function}_{drive}", "logic", ins, ("X",), tuple(devs), notes=f"X = {pulldown}")
+    rows = {}
+    for kind, inner, outer in (("n", FIRST[0], WN), ("p", FIRST[1], WP)):
+        row = [d for d in _stages(tree, drive, (FIRST[0], WN), (FIRST[1], WP)) if d.is_n == (kind == "n")]
+        one = _one_width(inner, outer)
+        even = [replace(d, w=one) for d in row]
+        cost = floor.sites([floor.row_span(row)], 0) - floor.sites([floor.row_span(even)], 0)
+        rows[kind] = (one, one) if cost > 0 else (inner, outer)
+    return CellSpec(f"acscl_cmos__{function}_{drive}", "logic", ins, ("X",),
+                    tuple(_stages(tree, drive, rows["n"], rows["p"])), notes=f"X = {pulldown}")

@@ -13,12 +13,20 @@ from .cmos import _names, _parse
 PAIR = (1.0, 0.5)        # input pair W, L
 MIRROR = (0.65, 0.15)     # PMOS mirrors (converter, bias amplifier): short L keeps V_SG within 0.65 V at 50 nA
 # The bias amplifier's offset moves VR, so the swing of every gate of a row, one for one: its input
-# devices are long (offset sigma goes as 1/sqrt(WL)). Its mirror keeps the short L of MIRROR: a
-# longer one leaves the amplifier no headroom at 0.65 V (a schematic bias cell with a 0.65 x 1.0
-# mirror and 1.0 x 2.0 input devices, with a buffer, in an ngspice operating point at tt 25 C
-# 10 nA, a bench not kept in the project: VBP 15 mV, the buffer's swing 3 mV), and a second mirror
-# device per side found no channel routing (layout generator).
+# devices are long (offset sigma goes as 1/sqrt(WL)). Its mirror is the unit entry's "mirror" when
+# the sizes table has one (a knob of the unit loop, size/unit.py: bias_mirror), else MIRROR; the
+# converter's stays MIRROR. MIRROR keeps a short L: a longer one leaves the amplifier no headroom
+# at 0.65 V (a schematic bias cell with a 0.65 x 1.0 mirror and 1.0 x 2.0 input devices, with a
+# buffer, in an ngspice operating point at tt 25 C 10 nA, a bench not kept in the project: VBP
+# 15 mV, the buffer's swing 3 mV), and a second mirror device per side found no channel routing
+# (layout generator).
 AMP_PAIR = (1.29, 2.0)    # the amplifier's input devices (the channel routes 1.29 x 2.0, not 1.0 x 2.0)
+
+
+def bias_mirror() -> tuple[float, float]:
+    """The bias amplifier's mirror (W, L): the unit entry's "mirror" when it has one (a knob of
+    the unit loop, size/unit.py), else MIRROR. The converter's mirror stays MIRROR."""
+    return tuple(unit().get("mirror", MIRROR))
 
 
 def unit_devices() -> list[Device]:
@@ -131,12 +139,13 @@ def replica_bias() -> CellSpec:
     and a five-transistor amplifier set VBP so the replica's output VR sits at VREF = VDD - V_SW."""
     u = unit()
     model, w, l = u["load"]
+    mirror = bias_mirror()
     tail = [nfet(f"MT{k}", t, "VBN", "VGND", *u["tail"]) for k, t in enumerate(("YN", "YN", "VR", "VR", "YO", "YO"))]
     devs = tail + [
         nfet("MPR", "VBN", "VPWR", "YN", *PAIR),
         pfet("MLR", "VR", "VBP", "VPWR", w, l, b="VR", model=model),
         nfet("MO1", "D1", "VR", "YO", *AMP_PAIR), nfet("MO2", "VBP", "VREF", "YO", *AMP_PAIR),
-        pfet("MP1", "D1", "D1", "VPWR", *MIRROR, b="VPWR", model="pfet_01v8"),
-        pfet("MP2", "VBP", "D1", "VPWR", *MIRROR, b="VPWR", model="pfet_01v8")]
+        pfet("MP1", "D1", "D1", "VPWR", *mirror, b="VPWR", model="pfet_01v8"),
+        pfet("MP2", "VBP", "D1", "VPWR", *mirror, b="VPWR", model="pfet_01v8")]
     return CellSpec("acscl_scl__bias_1", "bias", ("VREF",), (), tuple(devs), single=("VREF",),
                     notes="I_REF into VBN; VREF = VDD - V_SW; drives VBN and VBP of a row")

@@ -190,7 +190,8 @@ WHY = """- Width: every signal pin must cover two site/track crossings where an 
   cell beside its width floor from the rule table alone.
 - Area: our row is 4.08 um tall (12 tracks) against the kit's 2.72 um, so equal sites cost 1.5x
   the area; the taller row buys wider devices and a met1 track pair for the STSCL bias nets.
-- Same device sizes as the kit (nfet 0.65, pfet_01v8_hvt 1.0 per finger), so drive is close: over
+- Devices sized near the kit's (most output fingers nfet 0.65 and pfet_01v8_hvt 1.0; buf_1 0.52 and
+  0.80 in both stages, the kit's 0.52 and 0.79; the aoi/oai pull-down 0.42), so drive is close: over
   every arc, edge, fanout and corner above, the median delay ratio is {median:.2f} and {within:.0%} of
   them land within 0.8-1.15 of the kit; input capacitance is {cin_lo:.2f}-{cin_hi:.2f} of the kit's.
 - oai21 B1 is the clear loss (tpHL {oai_hl_lo:.2f}-{oai_hl_hi:.2f}x the kit's over corners and

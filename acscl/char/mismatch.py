@@ -50,6 +50,7 @@ from ..flow_bench import made_by
 from ..report import spec_hash as _hash, twin
 from ..tech import SIM, STSCL_VDD, STSCL_VSW, Corner, corners
 from ..verify.sim import _header, _op, bias_sources, inst, ngspice, subckt_ports
+from ..verify.subckt import logical_lines, node_net
 from ..verify.tools import ToolError
 from .bench import sensitizing
 from .devices import slope_factor, ut
@@ -101,25 +102,15 @@ def _group(gate: str) -> str:
     return {"VBP": "load", "VBN": "tail"}.get(gate, "pair")
 
 
-def _net(tok: str) -> str:
-    return re.sub(r"\.(t|n)\d+$", "", tok)
-
-
 def quiet(text: str, keep: tuple[str, ...] | None) -> str:
     """A netlist whose MOS devices keep their mismatch only in the groups `keep` (None: all keep
     it); every other device gets mult = QUIET. Continuation lines are joined first."""
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     out = []
-    for line in lines:
+    for line in logical_lines(text):
         toks = line.split()
         model = next((t for t in toks[1:] if "sky130_fd_pr__" in t and "fet" in t), None)
         if toks and toks[0][:1].upper() == "X" and model and keep is not None:
-            if _group(_net(toks[2])) not in keep:
+            if _group(node_net(toks[2])) not in keep:
                 line = re.sub(r"\s+mult\s*=\s*'?[^\s']+'?", "", line) + f" mult={QUIET:g}"
         out.append(line)
     return "\n".join(out) + "\n"

@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import json
 import os
-import re
 import shutil
 import time
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
@@ -21,6 +20,8 @@ from ..report import spec_hash as _hash, twin
 from ..tech import RULES, SIM, STSCL_VDD, STSCL_VSW, TEMPLATE, corners
 from ..verify import verdicts
 from ..verify.sim import _header, bias_sources, inst, run_deck, subckt_ports
+from ..verify.subckt import node_net
+from . import stscl_cap
 from .bench import sensitizing
 from .devices import slope_factor, ut
 
@@ -39,7 +40,7 @@ def spec_hash() -> str:
     the STSCL corners and pass marks, and the code of the bench."""
     return _hash([library.get(n) for n, c in library.CELLS.items() if c.style == "stscl"],
                  sorted((r.name, r.value) for r in RULES.values()), TEMPLATE, corners("stscl"), SIM,
-                 modules=("char/stscl_report.py", "char/devices.py", "verify/sim.py", "verify/verdicts.py", "flow.py"))
+                 modules=("char/stscl_report.py", "char/stscl_cap.py", "char/devices.py", "verify/sim.py", "verify/verdicts.py", "flow.py"))
 
 
 def out_cap(rc: Path, net: str) -> float:
@@ -48,7 +49,7 @@ def out_cap(rc: Path, net: str) -> float:
     for line in Path(rc).read_text().splitlines():
         p = line.split()
         if len(p) >= 4 and p[0].upper().startswith("C"):
-            a, b = (re.sub(r"\.(t|n)\d+$", "", x) for x in p[1:3])
+            a, b = (node_net(x) for x in p[1:3])
             if (a == net) != (b == net):
                 v = p[3].lower().rstrip("f")
                 tot += float(v) * 1e-15 if p[3].lower().endswith("f") else float(v)
@@ -188,6 +189,10 @@ quit
 .end
 """
     vals.update(run_deck(deck, wd, wd / "log", "gain"))
+    # the output capacitance split, in a deck of its own (char/stscl_cap.py)
+    cap = stscl_cap.measure(name, corner, rc, (load_sch, ln), bias_set, wd / "cap", wd / "log")
+    cap_ok, cap_bad, cap_err = verdicts.stscl_cap_split(name, corner.name, cap["states"])
+    cap.update(mean=stscl_cap.mean(cap["states"]), ok=cap_ok, failures=cap_bad, error=cap_err)
     c_out = out_cap(rc, "Z")
     c_load = abs(vals.get("qload", 0.0)) / vsw
     c_l = c_out + c_load
@@ -205,7 +210,7 @@ quit
             "delay_driven": sum(driven) / len(driven) if len(driven) == 2 else None, "tau": tau, "c_out": c_out,
             "c_load": c_load, "power": vdd * (vals.get("icell") or iss), "gain": vals.get("gain"),
             "chain_swing": chain, "chain_ok": chain_ok,
-            "gain_ok": verdicts.stscl_gain(name, corner.name, vals.get("gain"))}
+            "gain_ok": verdicts.stscl_gain(name, corner.name, vals.get("gain")), "cap": cap}
 
 
 def _timed(*job) -> tuple[dict, float]:
@@ -268,12 +273,85 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, co
                  f"{r['power'] * 1e9:.2f} | {r['gain'] or 0:.2f} | {r['chain_swing'] * 1e3:.0f} | {'yes' if ok else 'NO'} |")
     bad = [f"{r['cell']}@{r['corner']}" for r in res if not (r["swing_ok"] and r["chain_ok"] and r["gain_ok"])]
     L += ["", f"{len(res) - len(bad)} of {len(res)} cell-corners pass" + (": not " + ", ".join(bad) if bad else "."), ""]
+    L += _cap_table(res)
     L += _flow_results(build_dir) + [made_by(command), ""]
     out.mkdir(parents=True, exist_ok=True)
     p = out / "stscl_cells.md"
     twin(p, spec_hash(), {"entries": res})
     p.write_text("\n".join(L))
     return p
+
+
+CAP_LABELS = {"fanout": "fanout pair gates", "island": "island junction", "drains": "own pair drains",
+              "wiring": "wiring"}
+
+
+def _cap_table(res: list[dict]) -> list[str]:
+    """The output capacitance split (stscl_cap.py) per cell and corner, in fF, averaged over the
+    two output states, with the old C_L column beside its total."""
+    ff = 1e15
+    old = [r["c_out"] + r["c_load"] for r in res]
+    tot = [r["cap"]["mean"]["total"] for r in res]
+    miss = [r["cap"]["mean"]["parts"]["island"] + r["cap"]["mean"]["parts"]["drains"] + r["cap"]["mean"]["rest"]
+            for r in res]
+    ratio = [t / o for t, o in zip(tot, old)]
+    short = [m / t for m, t in zip(miss, tot)]
+    fanout = [r["cap"]["mean"]["parts"]["fanout"] / r["c_load"] for r in res]
+    wiring = [r["cap"]["mean"]["parts"]["wiring"] / r["c_out"] for r in res]
+    L = ["## Output capacitance at FO4, split", "",
+         "C(Z) measured small-signal on the extracted R+C netlist with its FO4 of library buffers "
+         "(schematic), in a deck of its own (acscl/char/stscl_cap.py): Z held at its DC level (a free copy's, in the same state) by a "
+         "voltage source that carries 1 V of AC, C = Im(Y) / "
+         f"omega of the current Y the circuit draws from it, at {SIM.cap_freq:g} Hz, the inputs held static, in three states: the measured pin high, at the "
+         "crossing (its two inputs at VDD - V_SW / 2) and low, the other inputs in the first sensitizing "
+         "state. The large-signal C_L spans the swing, so each figure is the mean over it by Simpson's rule "
+         f"(weights {', '.join(f'{w:g}' for w in SIM.cap_weights)}): at the crossing the fanout loads have "
+         "gain and their pairs' gate-drain capacitance counts with it (Miller), which the two output states "
+         "alone leave out (the column \"ends\" is the total averaged over those two alone). VBN and VBP: ideal sources at the extracted replica-bias "
+         "cell's DC outputs (solved in the same run, I_REF = I_SS, VREF = VDD - V_SW), an AC ground, as the "
+         "decap holds VBP through a transient edge (with the bias cell in the loop, the load's "
+         "transconductance acting through its coupling to VBP made the measured C move with frequency: "
+         "acscl/char/stscl_cap.py). Each part is measured, not inferred: a copy of "
+         "the circuit without it (its own edited copy of the extracted subckt), part = total - that copy: "
+         "**fanout pair gates**, the four loads removed; **island junction**, the load PMOS's "
+         "junction between its VPWR-side diffusion and its nwell island (the drain-tied bulk, node Z), its "
+         "area and perimeter zeroed; **own pair drains**, the cell's NMOS diffusions on Z (junctions to VNB), "
+         "zeroed; **wiring**, every C element Magic's extraction puts on Z's nodes, zeroed (it includes the "
+         "island's area capacitance to substrate, which Magic extracts as a C element: the model library has "
+         "no nwell diode). **rest**: all four taken out at once, what the device models hold besides "
+         "(the overlap and intrinsic capacitances of the pair and the load). Pass: in each state the parts "
+         f"plus the rest within {SIM.cap_split_tol:.1%} of the total (verdicts.stscl_cap_split, "
+         "SIM.cap_split_tol: a part left out moves the sum by at least its own size, and every part here "
+         "is larger than that), and the total at "
+         f"{SIM.cap_freq_ratio:g} x the frequency within {SIM.cap_freq_tol:.1%} of it (no slower node "
+         "in the measurement). Z is held so that a copy without a part sits at the same operating point: "
+         "zeroing the island junction, forward-biased by up to V_SW through the drain-bulk tie, also takes "
+         "away its DC current, which at ss 100 C and 10 nA is a noticeable part of the load's; with Z left "
+         "free, the parts missed the total by 2.2-3.0% there. Columns: the parts and the rest averaged over the swing; the "
+         "closure is the worst state's |parts + rest - total| / total, the change at the higher frequency "
+         "the worst state's; old C_L is the C_L column above.", "",
+         f"The old C_L column (C elements on Z plus the loads' input charge / V_SW) misses the island "
+         f"junction, the own pair drains and the rest: together {min(short):.0%}-{max(short):.0%} of the new "
+         f"total, {min(m * ff for m in miss):.2f}-{max(m * ff for m in miss):.2f} fF. The new total is "
+         f"{min(ratio):.2f}-{max(ratio):.2f} x the old C_L. Its two shared terms agree roughly: the "
+         f"small-signal fanout part is {min(fanout):.2f}-{max(fanout):.2f} x the large-signal load charge / V_SW, "
+         f"and the wiring part {min(wiring):.2f}-{max(wiring):.2f} x the C elements the old column sums "
+         "(those between Z and a node other than Z's own).", "",
+         "| cell | corner | " + " | ".join(f"{CAP_LABELS[p]} fF" for p in SIM.cap_parts) +
+         f" | rest fF | parts + rest fF | total fF | ends fF | closure | total at {SIM.cap_freq_ratio:g} x f | "
+         "old C_L fF | total / old C_L | ok |",
+         "|---|---|" + "---|" * (len(SIM.cap_parts) + 9)]
+    for r, o in zip(res, old):
+        c, m = r["cap"], r["cap"]["mean"]
+        moved = max(abs(st["total_hf"] / st["total"] - 1) for st in c["states"].values())
+        got = sum(m["parts"].values()) + m["rest"]
+        L.append(f"| {r['cell']} | {r['corner']} | " + " | ".join(f"{m['parts'][p] * ff:.3f}" for p in SIM.cap_parts)
+                 + f" | {m['rest'] * ff:.3f} | {got * ff:.3f} | {m['total'] * ff:.3f} | {m['ends'] * ff:.3f} | "
+                 f"{c['error']:.2%} | "
+                 f"{moved:.3%} | {o * ff:.2f} | {m['total'] / o:.2f} | {'yes' if c['ok'] else 'NO'} |")
+    bad = [f"{r['cell']}@{r['corner']}" for r in res if not r["cap"]["ok"]]
+    L += ["", f"{len(res) - len(bad)} of {len(res)} splits add up" + (": not " + ", ".join(bad) if bad else "."), ""]
+    return L
 
 
 def _flow_results(build_dir: Path) -> list[str]:

@@ -38,8 +38,10 @@ def covered(rects: list[Rect], target: Rect) -> bool:
 
 
 def point_ok(lay: Layout, net: str, x: float, y: float) -> bool:
-    """An mcon at (x, y) lands on this net's li1 only, and its met1 landing clears every other
-    met1 shape of the cell by m1.2 and every other mcon by ct.2."""
+    """An mcon at (x, y) lands on this net's li1 only, and its met1 landing clears every met1
+    shape of the cell by m1.2 (the net's own in-cell met1 too: the LEF gives a pin its li1 only
+    and the rest of its metal as an obstruction, which a router's landing must clear) and every
+    other mcon by ct.2."""
     mc = box("mcon", x, y, CT, CT)
     li_net = [r for r in lay.on("li1") if r.net == net]
     if not covered(li_net, mc):
@@ -50,7 +52,7 @@ def point_ok(lay: Layout, net: str, x: float, y: float) -> bool:
     if land.x0 < -1e-9 or land.x1 > lay.width + 1e-9:
         return False
     for r in lay.on("met1"):
-        if r.net != net and r.distance(land) < rule("m1.2") - 1e-9:
+        if r.distance(land) < rule("m1.2") - 1e-9:
             return False
     for r in lay.on("mcon"):
         if r.distance(mc) < rule("ct.2") - 1e-9:

@@ -8,9 +8,10 @@ caller may ask for the next one (generator) when pin coverage fails.
 """
 from __future__ import annotations
 
+import itertools
 import math
 
-from ..tech import BELOW_SHIFT_STEP, BELOW_SHIFT_STEPS, TEMPLATE as T, rule, snap
+from ..tech import BELOW_SHIFT_STEP, BELOW_SHIFT_STEPS, GRID, TEMPLATE as T, rule, snap
 from .access import CT, covered, crossings, landing, point_ok
 from .geom import Layout, Rect, box
 from .selfcheck import Growing, violations
@@ -27,6 +28,14 @@ CHANNEL_TRIES = 4000
 # The same on a cell's second try at a width (Channel.more). Measured on 77e19ba: the first
 # 5-site routings of oai22_1 and aoi22_1 take more than 4000 and 6000 tries (found with 5000 and 8000).
 CHANNEL_TRIES_MORE = 4 * CHANNEL_TRIES
+
+
+# A two-row gate's last kind of try (Channel.bridge): pad positions kept per gate of a net joined
+# by met1 (Channel._gate_bridges), how far from its gate a pad may stand, and the tracks its
+# landings keep off: those next to the channel's rows, whose access points they would block.
+GATE_BRIDGE_PADS = 3
+GATE_BRIDGE_REACH = 0.2
+CHANNEL_ACCESS_NEAR = (4, 7)
 
 
 class RouteError(RuntimeError):
@@ -107,6 +116,35 @@ def _below_pieces(g: Gate, xp: float, diff_bot: float) -> list[Rect] | None:
     return out
 
 
+def _above_pieces(g: Gate, xp: float, yc: float) -> list[Rect]:
+    """A poly contact above the upper NMOS row of a two-row STSCL gate (its gates are the
+    channel's 'p' row): licon at yc (licon.14 over the row's tallest diffusion, see
+    above_y), li1 with li.5 on its two vertical sides so its top stays li.3 under the VPWR rail's
+    li1, licon.8 / licon.8a around it in poly, the gate's poly run up to it. The pin grows from
+    it down over the gate, between the row's contacts, to the crossings of the row's tracks."""
+    net = g.net
+    hx, hy = PAD_POLY_HALF_X, PAD_POLY_HALF_Y
+    out = [Rect("li1", snap(xp - PAD_LI_HALF), snap(yc - LICON / 2), snap(xp + PAD_LI_HALF), snap(yc + LICON / 2), net),
+           box("licon1", xp, yc, LICON, LICON, net),
+           box("poly", xp, yc, 2 * hx, 2 * hy, net)]
+    out.append(Rect("poly", snap(min(g.poly.x0, xp - hx)), snap(yc - hy), snap(max(g.poly.x1, xp + hx)), snap(yc + hy), net))
+    if g.poly.y1 < yc + hy:
+        out.append(Rect("poly", g.poly.x0, g.poly.y0, g.poly.x1, snap(yc + hy), net))
+    return out
+
+
+def above_y(diff_top: float) -> float | None:
+    """Centre of the poly contacts above a row of NMOS diffusion whose top is diff_top (licon.14
+    over it), or None where its li1 would come within li.3 of the VPWR rail's li1 or its poly
+    within poly.2 / 2 of the cell edge."""
+    yc = snap(math.ceil((diff_top + rule("licon.14") + LICON / 2) / GRID - 1e-6) * GRID)
+    if yc + LICON / 2 > T.height - T.li_rail_width / 2 - LI_SP + 1e-9:
+        return None
+    if yc + PAD_POLY_HALF_Y > T.height - T.edge_poly + 1e-9:
+        return None
+    return yc
+
+
 def _stub(c: Contact, r: int) -> Rect:
     b0, b1 = row_band(r)
     if c.row == "n":
@@ -166,14 +204,36 @@ def _met1_column(a: Contact, b: Contact, ka: int, kb: int) -> list[Rect]:
         Rect("met1", snap(x - rule("m1.1") / 2), ya, snap(x + rule("m1.1") / 2), yb, a.net)]
 
 
+def _met1_bridge(cn: list[Contact], cp: list[Contact], ka: int, kb: int, x: float) -> list[Rect]:
+    """A net of contacts in both rows joined over the channel by met1 (none of its li1 in the
+    channel): a landing on each lower contact on track ka and on each upper one on track kb, a
+    wire along each track from its contacts to the column x, and one up the column x from ka to kb."""
+    ya, yb, h = T.track_y(ka), T.track_y(kb), rule("m1.1") / 2
+    out = [r for c in cn for r in _met1_landing(c, ka)] + [r for c in cp for r in _met1_landing(c, kb)]
+    net = (cn + cp)[0].net
+    for cs, y in ((cn, ya), (cp, yb)):
+        xs = [c.x for c in cs] + [x]
+        out.append(Rect("met1", snap(min(xs) - h), snap(y - h), snap(max(xs) + h), snap(y + h), net))
+    out.append(Rect("met1", snap(x - h), snap(min(ya, yb) - h), snap(x + h), snap(max(ya, yb) + h), net))
+    return out
+
+
 class Channel:
     """more: a larger search, and after a net's own choices an NMOS and a PMOS contact of one
     column joined by met1 over the channel (a cell's second try at a width, see
-    generate._attempts)."""
+    generate._attempts). above: the y of poly contacts above the 'p' row (a two-row STSCL
+    gate's upper NMOS row, see above_y): a net of one gate of that row alone takes its poly
+    contact there first, out of the channel; None: never. bridge (a two-row gate's last kind of
+    try, see generate._two_row_bridges): met1 over the rows first, then the channel: a net of
+    one row's contacts on a track over its row, a net of contacts in both rows and no gate by
+    _met1_bridge, the gates of an input by _gate_bridges; those nets are routed first."""
 
-    def __init__(self, lay: Layout, contacts: list[Contact], gates: list[Gate], skip=(), more: bool = False):
+    def __init__(self, lay: Layout, contacts: list[Contact], gates: list[Gate], skip=(), more: bool = False,
+                 above: float | None = None, bridge: bool = False):
         self.lay = lay
         self.more = more
+        self.above = above
+        self.bridge = bridge
         self.nets: dict[str, dict] = {}
         for c in contacts:
             self.nets.setdefault(c.net, {"c": [], "g": []})["c"].append(c)
@@ -237,7 +297,7 @@ class Channel:
         W = self.lay.width
         lo, hi = max(T.edge_li + PAD_LI_HALF, T.edge_poly + hp), min(W - T.edge_li - PAD_LI_HALF, W - T.edge_poly - hp)
         xs |= {lo, hi}
-        out = sorted({snap(math.ceil(x / 0.005 - 1e-6) * 0.005) for x in xs if lo - 1e-9 <= x <= hi + 1e-9
+        out = sorted({snap(math.ceil(x / GRID - 1e-6) * GRID) for x in xs if lo - 1e-9 <= x <= hi + 1e-9
                       and abs(x - g.x) <= reach}, key=lambda x: abs(x - g.x))
         return out
 
@@ -246,10 +306,21 @@ class Channel:
         cn = [c for c in t["c"] if c.row == "n"]
         cp = [c for c in t["c"] if c.row == "p"]
         gs = t["g"]
+        if self.above is not None and not t["c"] and len(gs) == 1 and gs[0].rows == ("p",):
+            yield from self._above_choices(gs[0])
+        if self.bridge and not gs and cn and cp:   # first: out of the channel the gates need
+            for x in sorted({c.x for c in cn + cp}):
+                for ka in join_tracks("n"):
+                    for kb in join_tracks("p"):
+                        yield _met1_bridge(cn, cp, ka, kb, x)
+        if self.bridge and not t["c"] and len(gs) >= 2:   # first: out of the channel the others need
+            yield from self._gate_bridges(gs, placed)
         modes = {"n": [None], "p": [None]}
         for row, cs in (("n", cn), ("p", cp)):
             if len(cs) >= 2:
                 modes[row] += join_tracks(row)
+        if self.bridge:   # met1 over a row first, then the channel
+            modes = {k: v[1:] + v[:1] for k, v in modes.items()}
         for r in (0, 1):
             for mn in modes["n"]:
                 for mp in modes["p"]:
@@ -265,6 +336,46 @@ class Channel:
                 for kb in join_tracks("p"):
                     yield _met1_column(cn[0], cp[0], ka, kb)
 
+    def _gate_bridges(self, gs: list[Gate], placed):
+        """Gates of one net, each with its own pad in the channel row next to its diffusion row,
+        joined by met1 over the rows (_met1_bridge): each pad's li1 runs down (or up) over its
+        own gate, between the row's contacts, to a landing on a track over the row."""
+        per = []
+        for g in gs:
+            r = 0 if "n" in g.rows else 1
+            opts = []
+            for tall in (False, True):
+                for xp in self._pad_xs(g, r, tall, placed, reach=GATE_BRIDGE_REACH):
+                    pad = self._pad(g, r, xp, tall)
+                    if all(self._fits(x, self._by) for x in pad):
+                        b0, b1 = row_band(r)
+                        stem = Contact(g.net, "n" if r == 0 else "p", g.x,
+                                       Rect("li1", snap(g.x - LICON / 2), b0, snap(g.x + LICON / 2), b1, g.net))
+                        opts.append((pad, stem))
+            if not opts:
+                return
+            per.append(opts[:GATE_BRIDGE_PADS])
+        for combo in itertools.product(*per):
+            pads = [x for pad, _ in combo for x in pad]
+            cn = [c for _, c in combo if c.row == "n"]
+            cp = [c for _, c in combo if c.row == "p"]
+            for ka in [k for k in join_tracks("n") if k not in CHANNEL_ACCESS_NEAR] if cn else [None]:
+                for kb in [k for k in join_tracks("p") if k not in CHANNEL_ACCESS_NEAR] if cp else [None]:
+                    if cn and cp:
+                        for x in sorted({c.x for c in cn + cp}):
+                            yield pads + _met1_bridge(cn, cp, ka, kb, x)
+                    else:
+                        yield pads + _met1_join(cn or cp, ka if cn else kb)
+
+    def _one_row(self, net: str) -> bool:
+        """A net of two or more contacts of one row and no gate (a met1 join over its row spans it)."""
+        t = self.nets[net]
+        return not t["g"] and len(t["c"]) >= 2 and len({c.row for c in t["c"]}) == 1
+
+    def _bridgeable(self, net: str) -> bool:
+        t = self.nets[net]
+        return not t["g"] and any(c.row == "n" for c in t["c"]) and any(c.row == "p" for c in t["c"])
+
     def _below_choices(self, g: Gate, placed):
         """A lone gate (an input) takes its poly contact under the NMOS diffusion, at its own x or
         shifted towards the nearest site columns."""
@@ -275,6 +386,14 @@ class Channel:
             pieces = _below_pieces(g, xp, diff_bot)
             if pieces:
                 yield pieces
+
+    def _above_choices(self, g: Gate):
+        """A lone gate of the upper row takes its poly contact above the row, at its own x or
+        shifted towards the nearest site columns."""
+        xs = sorted({snap(g.x + BELOW_SHIFT_STEP * k) for k in range(-BELOW_SHIFT_STEPS, BELOW_SHIFT_STEPS + 1)},
+                    key=lambda x: abs(x - g.x))
+        for xp in xs:
+            yield _above_pieces(g, xp, self.above)
 
     def _jog_choices(self, net, cn, cp, placed):
         """A lone contact of one row joined outside the channel: the other row's contact runs its
@@ -317,7 +436,8 @@ class Channel:
         opts = [[]]
         for g in gs:
             opts = [o + [self._pad(g, r, xp, tall)] for o in opts for tall in (False, True)
-                    for xp in self._pad_xs(g, r, tall, placed)]
+                    for xp in self._pad_xs(g, r, tall, placed)
+                    if not self.bridge or all(self._fits(x, self._by) for x in self._pad(g, r, xp, tall))]
             if len(opts) > 2000:
                 opts = opts[:2000]
         for o in opts:
@@ -349,11 +469,14 @@ class Channel:
         reach two access points with what is placed so far (the growth itself waits for the end,
         so no pin's growth blocks a net placed after it)."""
         order = sorted(self.nets, key=lambda n: -(len(self.nets[n]["c"]) + 2 * len(self.nets[n]["g"])))
+        if self.bridge:   # the nets a met1 bridge can take first: their met1 bounds the pins' access
+            order = sorted(order, key=lambda n: (not self._one_row(n), not self._bridgeable(n)))
         placed = list(self.fixed)
         view = Layout(self.lay.name, self.lay.width, self.lay.height, placed)
         by: dict[str, list[Rect]] = {}   # placed, by layer (for _fits)
         for x in placed:
             by.setdefault(x.layer, []).append(x)
+        self._by = by
         check = Growing(view, ("li1", "poly"))
         tried = [0]
         budget = CHANNEL_TRIES_MORE if self.more else CHANNEL_TRIES
@@ -375,7 +498,7 @@ class Channel:
                     by.setdefault(x.layer, []).append(x)
                 ok = not check(("li1", "poly"), rects)  # notches and gaps within a net
                 if ok and net in pins:
-                    ok = cover_pins(view, [net], check=check)[net] >= 2
+                    ok = cover_pins(view, [net], check=check, elbows=self.above is not None)[net] >= 2
                     del placed[mark + len(rects):]
                 if ok:
                     acc.append(rects)
@@ -388,11 +511,12 @@ class Channel:
         yield from dfs(0, [])
 
 
-def cover_pins(lay: Layout, pins: list[str], want: int = 2, check: Growing | None = None) -> dict[str, int]:
+def cover_pins(lay: Layout, pins: list[str], want: int = 2, check: Growing | None = None,
+               elbows: bool = False) -> dict[str, int]:
     """Grow each pin's li1 over site/track crossings (a bridge from the pin's own li1) until it
     has `want` access points, without coming within li.3 of another net. Returns counts (a pin
     that already has `want` is counted no further). check: the layout's Growing checker when it
-    was clean on li1 before the call."""
+    was clean on li1 before the call. elbows: then, for a pin still short, elbows (_elbows)."""
     counts = {}
     points = _crossings(lay.width)
     for net in pins:
@@ -437,8 +561,72 @@ def cover_pins(lay: Layout, pins: list[str], want: int = 2, check: Growing | Non
             else:
                 del lay.rects[-2:]
                 del ok.own[-2:]
+        if elbows and len(have) < want and own:
+            _elbows(lay, net, ok, own, have, want, points, check)
         counts[net] = len(have)
     return counts
+
+
+# Elbow growths (two li1 pieces around a corner) cover_pins tries for a pin the straight bridges
+# leave short, smallest first: a count, each try costing a DRC check of the li1 it adds. Used
+# only on a two-row gate's tries with poly contacts above the upper row (Channel.above), where
+# an output's island strap reaches a second crossing only round a corner (ao22_1, oa22_1 at 18
+# sites); in the DFS of the other tries they let hopeless branches run deeper and spend the
+# channel's CHANNEL_TRIES (mux2_1 then found no routing at 18 sites). Measured: with 8 ao22_1
+# routes at 18 sites on its 123rd two-row try; with 1, 2 or 4 it routes in none of its 260.
+ELBOW_TRIES = 8
+
+
+def _elbows(lay: Layout, net: str, ok: "_PointCheck", own: list[Rect], have: list, want: int, points, check) -> None:
+    """After the straight bridges: each crossing not yet held reached from one of the net's own
+    li1 shapes by an elbow (along one axis li.1 wide from the shape's nearest side, then along
+    the other onto the crossing's mcon), smallest first, at most ELBOW_TRIES tried."""
+    w = rule("li.1")
+    cands = []
+    for x, y in points:
+        if (x, y) in have:
+            continue
+        t = _target(x, y, net)
+        for r in own:
+            # only the crossings next to the shape: a site column or a track beyond its sides
+            if not (r.x0 - T.site <= x <= r.x1 + T.site and r.y0 - T.track_pitch <= y <= r.y1 + T.track_pitch):
+                continue
+            for pieces in _elbow(r, t, w):
+                cands.append((sum((p.x1 - p.x0) * (p.y1 - p.y0) for p in pieces), x, y, t, pieces))
+    cands.sort(key=lambda c: (c[0], c[1], c[2]))
+    for _, x, y, t, pieces in cands[:ELBOW_TRIES]:
+        if len(have) >= want:
+            break
+        new = [t] + pieces
+        if not all(_li_ok_among(lay.width, ok.other_li, r) for r in new):
+            continue
+        lay.rects.extend(new)
+        ok.own.extend(new)
+        if ok(x, y) and not (check(["li1"], new) if check else violations(lay, ["li1"])):
+            have.append((x, y))
+        else:
+            del lay.rects[-len(new):]
+            del ok.own[-len(new):]
+
+
+def _elbow(r: Rect, t: Rect, w: float) -> list[list[Rect]]:
+    """Two-piece li1 joins of target t to shape r that no straight bridge makes: across from r
+    in a band w tall at r's side nearest t, then up or down onto t; and up or down from r in a
+    band w wide at its side nearest t, then across onto t."""
+    if _bridge(r, t) is not None or r.x1 - r.x0 < w - 1e-9 or r.y1 - r.y0 < w - 1e-9:
+        return []
+    out = []
+    # across, then along t's column
+    by0, by1 = (r.y0, snap(r.y0 + w)) if t.y1 <= r.y0 else (snap(r.y1 - w), r.y1)
+    a = Rect("li1", min(r.x0, t.x0), by0, max(r.x1, t.x1), by1, t.net)
+    b = Rect("li1", t.x0, min(by0, t.y0), t.x1, max(by1, t.y1), t.net)
+    out.append([a, b])
+    # up or down, then along t's row
+    bx0, bx1 = (r.x0, snap(r.x0 + w)) if t.x1 <= r.x0 else (snap(r.x1 - w), r.x1)
+    a = Rect("li1", bx0, min(r.y0, t.y0), bx1, max(r.y1, t.y1), t.net)
+    b = Rect("li1", min(bx0, t.x0), t.y0, max(bx1, t.x1), t.y1, t.net)
+    out.append([a, b])
+    return out
 
 
 _CROSSINGS: dict[float, list] = {}
@@ -469,7 +657,7 @@ def _crossings(width: float) -> list[tuple[float, float]]:
 
 class _PointCheck:
     """access.point_ok for one net on a layout that does not change while it is used, with the
-    layout's shapes sorted by layer once."""
+    layout's shapes sorted by layer once (every met1 shape, the net's own too)."""
 
     def __init__(self, lay: Layout, net: str):
         self.lay, self.net = lay, net
@@ -477,7 +665,7 @@ class _PointCheck:
         for r in lay.rects:
             if r.layer == "li1":
                 (self.own if r.net == net else self.other_li).append(r)
-            elif r.layer == "met1" and r.net != net:
+            elif r.layer == "met1":
                 self.met1.append(r)
             elif r.layer == "mcon":
                 self.mcon.append(r)

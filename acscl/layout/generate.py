@@ -10,7 +10,7 @@ from ..spec import CellSpec, Device
 from ..tech import GATE_SLACKS, GRID, MAGIC_PWELL_GROW, TEMPLATE as T, rule, snap
 from . import rows
 from .access import access_points, landing
-from .channel import Channel, cover_pins
+from .channel import Channel, above_y, cover_pins
 from .frame import RAILS, frame
 from .geom import Layout, Rect, box
 from .selfcheck import violations
@@ -155,23 +155,26 @@ def _npc(lay: Layout, W: float, rows_used, taps=(), carve: bool = False):
     lay.add("npc", x0, y0, x1, y1)
 
 
-def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = False, taps=(), carve: bool = False):
+def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = False, taps=(), carve: bool = False,
+               above: float | None = None, bridge: bool = False):
     """make() -> (layout, contacts, gates). Tries channel solutions until every pin has two
-    access points; raises LayoutError naming the cell if none does. more: see Channel. taps:
-    diffusions reaching into the channel (turned islands' taps, and pdiff of a turned island
+    access points; raises LayoutError naming the cell if none does. more, above, bridge: see Channel.
+    taps: diffusions reaching into the channel (turned islands' taps, and pdiff of a turned island
     upside down): a solution with poly within poly.4 of one, or a poly contact within licon.14,
     is passed over; see _npc (and carve)."""
     lay, contacts, gates = make()
-    ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more)
+    ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more, above=above, bridge=bridge)
     tried = 0
     for sol in ch.solutions(pins=set(pins)):
         tried += 1
         cand, _, _ = make()
         for rects in sol:
             cand.rects.extend(rects)
+        if above is not None:
+            _npc_above(cand, [r for rects in sol for r in rects if r.layer == "licon1" and r.y0 > T.pdiff_bot])
         if cand.on("licon1") and any(r.layer == "poly" and r.net for r in cand.rects):
             used = {0 if abs(r.y0 + LICON / 2 - T.pc_y[0]) < 1e-6 else 1
-                    for rects in sol for r in rects if r.layer == "licon1" and r.y0 > T.track_y(2)}
+                    for rects in sol for r in rects if r.layer == "licon1" and T.track_y(2) < r.y0 < T.pdiff_bot}
             if used:
                 near = [r for rects in sol for r in rects for t in taps
                         if r.layer in ("poly", "licon1")
@@ -184,12 +187,23 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
             if any(r.layer == "licon1" and r.y1 < T.track_y(2) and r.net for rects in sol for r in rects):
                 e = LICON / 2 + rule("licon.15")   # a band under the NMOS for poly contacts there
                 cand.add("npc", 0, T.track_y(1) - e, cand.width, T.track_y(1) + e)
-        counts = cover_pins(cand, pins)
+        counts = cover_pins(cand, pins, elbows=above is not None)
         if all(c >= 2 for c in counts.values()) and not violations(cand):
             return cand
         if tried > MAX_ASSIGNMENTS:
             break
     raise LayoutError(spec.name, f"no channel routing gives every pin two access points ({tried} tried)")
+
+
+def _npc_above(lay: Layout, licons: list[Rect]) -> None:
+    """One npc band over the poly contacts above a two-row gate's upper row, licon.15 around
+    them, from the first to the last (they share one y, see channel.above_y): the row's diffusion
+    contacts lie licon.14 - licon.5c below the licons, more than licon.4 below the band."""
+    if not licons:
+        return
+    e = rule("licon.15")
+    lay.add("npc", snap(min(r.x0 for r in licons) - e), snap(min(r.y0 for r in licons) - e),
+            snap(max(r.x1 for r in licons) + e), snap(max(r.y1 for r in licons) + e))
 
 
 def _cmos(spec: CellSpec) -> Layout:
@@ -213,28 +227,31 @@ def _attempts(placements):
     """(slots, xs, W, one, more) in the order tried: at each width every placement with the
     channel's own choices, then, before the next width, the same placements with the channel's
     further choices (more), first with the contacts as drawn and then with one licon per NMOS
-    contact (one; only where some NMOS contact holds more). The second try at a width runs only
-    when the first found nothing there, so a cell changes only where it routes narrower."""
+    contact at the end its li1 leaves by (one; only where some NMOS contact has room to move its
+    licons). The second try at a width runs only when the first found nothing there, so a cell
+    changes only where it routes narrower."""
     for W, group in itertools.groupby(placements, key=lambda t: t[2]):
         group = list(group)
         for slots, xs, _ in group:
             yield slots, xs, W, False, False
         for one in (False, True):
             for slots, xs, _ in group:
-                if not one or _multi_licon(slots, "n"):
+                if not one or _licon_room(slots, "n"):
                     yield slots, xs, W, one, True
 
 
-def _multi_licon(slots, row: str) -> bool:
-    """Does some contact of the row hold more than one licon (its diffusion is as wide as the
-    narrower gate beside it)?"""
+def _licon_room(slots, row: str) -> bool:
+    """Does some contact of the row have more room than one licon takes (it holds more than one,
+    or its single licon sits centred with room at its ends)?"""
     for i, s in enumerate(slots):
         if s.kind != "contact" or s.row(row) is None:
             continue
         ws = [slots[j].row(row).w for j in (i - 1, i + 1)
               if 0 <= j < len(slots) and slots[j].kind == "gate" and slots[j].row(row) is not None]
-        if ws and rows.licon_span(row, min(ws))[2] > 1:
-            return True
+        if ws:
+            lo, hi, _ = rows.licon_span(row, min(ws))
+            if hi - lo > LICON + 1e-9:
+                return True
     return False
 
 
@@ -589,10 +606,22 @@ def _one_row(cover: list[list], row: str) -> list[Slot]:
     return slots
 
 
+# Upper rows kept beside the narrowest ones: the UPPER_FEWEST sets that leave the channel the
+# fewest nets, among those at most UPPER_SPARE_SITES wider than the narrowest set. Measured on
+# this generator: ao22_1 and oa22_1 route only with the four devices of the pairs nearest the
+# outputs in the upper row (18 sites, two nets in the channel; the 29th set by width: every set
+# of three at 17 sites leaves three to five nets in the channel and routes in none of 80
+# attempts), mux2_1 likewise (18 sites, three over its narrowest set).
+UPPER_FEWEST = 2
+UPPER_SPARE_SITES = 3
+
+
 def _upper_sets(pairs: list[Device], tails: list[Device], loads: list[Device], keep: int = 8) -> list[list[Device]]:
     """Which pair devices go to the upper row, between the load islands: every subset (none
     included), the `keep` whose rough width (a contacted pitch per gate, two ends per run of
-    diffusion, the islands beside the upper row) is least."""
+    diffusion, the islands beside the upper row) is least, and then the UPPER_FEWEST of the rest
+    that leave the fewest nets to the channel (_channel_nets), narrowest first, among those at
+    most UPPER_SPARE_SITES wider than the narrowest."""
     ends = 2 * (rule("difftap.3") / 2 + rule("licon.5a") + LICON / 2)
     islands = 2 * T.stscl_island_margin + sum(_turned_width(d) for d in loads) + 2 * rule("difftap.9")
 
@@ -611,16 +640,37 @@ def _upper_sets(pairs: list[Device], tails: list[Device], loads: list[Device], k
             cross = len({n for d in up for n in (d.s, d.d)} & {n for d in low for n in (d.s, d.d)} - set(RAILS))
             scored.append((round(max(span(low), span(list(up)) + islands if up else islands), 6), cross, k, list(up)))
     scored.sort(key=lambda t: t[:3])
-    return [u for *_, u in scored[:keep]] + ([[]] if all(u for *_, u in scored[:keep]) else [])
+    kept = [u for *_, u in scored[:keep]]
+    narrowest = T.width_sites(scored[0][0])
+    outputs = {d.d for d in loads}
+    rest = [(_channel_nets(up, [d for d in tails + pairs if d not in up], outputs), T.width_sites(w), k, i, up)
+            for i, (w, _, k, up) in enumerate(scored[keep:]) if up and T.width_sites(w) <= narrowest + UPPER_SPARE_SITES]
+    rest.sort(key=lambda t: t[:4])
+    kept += [up for *_, up in rest[:UPPER_FEWEST]]
+    return kept + ([[]] if all(kept) else [])
+
+
+def _channel_nets(up: list[Device], low: list[Device], outputs: set) -> int:
+    """Nets the channel must carry with this upper row: those with terminals in the lower row and
+    in the upper row or at an output's island (above the channel)."""
+    upper = {n for d in up for n in (d.s, d.d)} | outputs
+    return len(upper & {n for d in low for n in (d.s, d.d)} - set(RAILS))
 
 
 # Placements the two-row generator tries at one width, and in all, before the one-row generator
 # draws the cell: counts, so a run stops at the same point on any machine. Measured on this
 # generator: the narrowest routing of and3_1 and or3_1 is the 1st placement at 17 sites, of
-# ao21_1 and oa21_1 the 33rd and 37th at 16; mux2_1, maj3_1, ao22_1 and oa22_1 route in none of
-# their first 150.
+# ao21_1 and oa21_1 the 33rd and 37th at 16, of mux2_1 the 10th at 18 after 40 at each of 15, 16
+# and 17 (130th: hence four widths' worth in all); maj3_1 routes in none of its first 160.
+# MAX_TWO_ROW_ABOVE(_PER_WIDTH): tries with the upper row's poly contacts above it
+# (_two_row_attempts), in all and at one width; ao22_1 and oa22_1 route on the 3rd and 1st of
+# them at 18 sites, and with 40 a width no cell routed on any of them at a narrower width than
+# it routes at now (ao22_1, oa22_1 at 17; mux2_1 at 15-17; and3_1, or3_1 at 15-16; ao21_1,
+# oa21_1 at 15), where they cost mux2_1 18 s of its 30.
 MAX_TWO_ROW_PER_WIDTH = 40
-MAX_TWO_ROW_PLACEMENTS = 100
+MAX_TWO_ROW_PLACEMENTS = 160
+MAX_TWO_ROW_ABOVE = 100
+MAX_TWO_ROW_ABOVE_PER_WIDTH = 10
 PAD_HALF = LICON / 2 + rule("licon.8a")   # half a poly pad's width in the channel
 
 
@@ -707,59 +757,129 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
                     cands.append((W, _run(lo_slots, lo_xs, up_slots, up_xs, by, left_net, W), k, lo_slots, lo_xs,
                                   up_slots, up_xs, left_net, right_net))
     cands.sort(key=lambda c: c[:3])   # narrowest first; at one width the least crowded channel first
-    per_width, tried = Counter(), 0
-    for W, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in cands:
-        per_width[W] += 1
-        if per_width[W] > MAX_TWO_ROW_PER_WIDTH:
-            continue
-        tried += 1
-        if tried > MAX_TWO_ROW_PLACEMENTS:
-            break
-        def make():
-            lay = frame(spec.name, "stscl", W, spec.kind)
-            c, g = rows.draw(lay, lo_slots, lo_xs, rows=("n",))
-            if up_slots:
-                cu, gu = rows.draw(lay, up_slots, up_xs, rows=("p",))
-                # nsdm over the upper row, joined to the frame's band below and to the islands'
-                # tap implant on both sides (nsd.1: no gap narrower than its spacing)
-                e = rule("nsd.5a")
-                ds = [r for r in lay.on("diff") if r.y0 >= T.pdiff_bot - 1e-9]
-                inner = T.stscl_island_margin + rule("difftap.8") + e
-                lay.add("nsdm", inner + by[left_net].w, T.implant_split, W - inner - by[right_net].w,
-                        max(r.y1 for r in ds) + e)
-                # the VNB pin covers the substrate under the upper row as Magic reads it
-                grow = MAGIC_PWELL_GROW
-                lay.pin("VNB", "pwell", [Rect("pwell.pin", snap(min(r.x0 for r in ds) - grow), T.nwell_bot,
-                                              snap(max(r.x1 for r in ds) + grow), snap(max(r.y1 for r in ds) + grow))],
-                        direction="INOUT")
-                c, g = c + cu, g + gu
-            ends = {"left": None, "right": None}
-            if up_slots:
-                ups = [x for x in c if x.row == "p"]
-                ends = {"left": min(ups, key=lambda x: x.x), "right": max(ups, key=lambda x: x.x)}
-            for side, net, x0 in (("left", left_net, T.stscl_island_margin),
-                                  ("right", right_net, snap(W - T.stscl_island_margin - _turned_width(by[right_net])))):
-                port = _turned_island(lay, by[net], x0, side == "left")
-                end = ends[side]
-                if end is not None and end.net == net:   # the upper row's end contact meets the island
-                    y0, y1 = max(port.li.y0, end.li.y0), min(port.li.y1, end.li.y1)
-                    if y1 - y0 < rule("li.1"):   # overlap too short for li.1: li.1 tall within the strap
-                        y1 = min(port.li.y1, max(y1, snap(y0 + rule("li.1"))))
-                        y0 = snap(y1 - rule("li.1"))
-                    lay.add("li1", min(port.li.x1, end.li.x0), y0, max(port.li.x0, end.li.x1), y1, net)
-                    c.remove(end)
-                c.append(port)
-            for con in [x for x in c if x.net == "VBN" and x.row == "n"]:
-                _vbn_contact(lay, con)
-            for gate in [x for x in g if x.net == "VBN"]:
-                _vbn_tap(lay, gate)
-            return lay, c, [x for x in g if x.net != "VBN"]
-        try:
-            taps = [r for r in make()[0].on("tap")]
-            return _finish(_try_route(make, spec, pins, taps=taps), spec)
-        except (LayoutError, ValueError):
-            continue
+    for lay in _two_row_attempts(spec, pins, by, cands):
+        if lay is not None:
+            return lay
+    for lay in _two_row_bridges(spec, pins, by, cands):
+        if lay is not None:
+            return lay
     return None
+
+
+# The two-row gate's last kind of try, only for a gate that none of _two_row_attempts routes (so
+# every gate routed by them keeps its layout): the same placements with an upper row, narrowest
+# first, with the nets of one row, the nets joining the rows and the inputs whose gates stand
+# apart on met1 over the rows (Channel.bridge), at most MAX_TWO_ROW_BRIDGE_PER_WIDTH at one width
+# and MAX_TWO_ROW_BRIDGE in all. Measured on this generator: maj3_1 routes on the 16th such try at
+# 19 sites (after 20 at each of 16, 17 and 18: four widths' worth in all); none of the 396 at 18
+# sites routes, nor the first 40 at 16 and 17 (with 40 a width its layout took 121 s of CPU, 75 s
+# with 20).
+MAX_TWO_ROW_BRIDGE_PER_WIDTH = 20
+MAX_TWO_ROW_BRIDGE = 80
+
+
+def _two_row_bridges(spec: CellSpec, pins: list[str], by: dict, cands: list):
+    """Route the two-row placements with an upper row (cands, in order) with met1 bridges over the
+    rows (see MAX_TWO_ROW_BRIDGE). Yields a routed layout or None per attempt."""
+    n = 0
+    for W, group in itertools.groupby((c for c in cands if c[5]), key=lambda c: c[0]):
+        for _, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in list(group)[:MAX_TWO_ROW_BRIDGE_PER_WIDTH]:
+            n += 1
+            if n > MAX_TWO_ROW_BRIDGE:
+                return
+            yield _two_row_route(spec, pins, by, W, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net, None,
+                                 bridge=True)
+
+
+def _two_row_attempts(spec: CellSpec, pins: list[str], by: dict, cands: list):
+    """Route the two-row placements (cands, in order): at each width its first
+    MAX_TWO_ROW_PER_WIDTH with the channel's own choices, then, before the next width, those of
+    them whose upper row has room for poly contacts above it (channel.above_y) with its lone
+    gates' contacts there first. Yields a routed layout or None per attempt; at most
+    MAX_TWO_ROW_PLACEMENTS attempts of the first kind and MAX_TWO_ROW_ABOVE of the second
+    (MAX_TWO_ROW_ABOVE_PER_WIDTH a width). The
+    second try at a width runs only when the first found nothing there, so a cell that routes
+    without contacts above the row keeps its layout."""
+    plain = above_n = 0
+    for W, group in itertools.groupby(cands, key=lambda c: c[0]):
+        group = list(group)[:MAX_TWO_ROW_PER_WIDTH]
+        for above in (False, True):
+            at_width = 0
+            for _, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in group:
+                yc = None
+                if above:
+                    if not up_slots:
+                        continue
+                    yc = _above_y_of(up_slots)
+                    if yc is None:
+                        continue
+                    at_width += 1
+                    if at_width > MAX_TWO_ROW_ABOVE_PER_WIDTH:
+                        break
+                    above_n += 1
+                    if above_n > MAX_TWO_ROW_ABOVE:
+                        continue
+                else:
+                    plain += 1
+                    if plain > MAX_TWO_ROW_PLACEMENTS:
+                        return
+                yield _two_row_route(spec, pins, by, W, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net, yc)
+
+
+def _above_y_of(up_slots) -> float | None:
+    """Where the upper row's poly contacts stand above it: licon.14 over its tallest device's
+    diffusion (channel.above_y); None where the row has no gate or no room above it."""
+    ws = [s_.p.w for s_ in up_slots if s_.kind == "gate" and s_.p is not None]
+    return above_y(snap(T.pdiff_bot + max(ws))) if ws else None
+
+
+def _two_row_route(spec: CellSpec, pins: list[str], by: dict, W: float, lo_slots, lo_xs, up_slots, up_xs,
+                   left_net: str, right_net: str, above: float | None, bridge: bool = False) -> Layout | None:
+    """One two-row placement drawn and routed; None if the channel finds no routing."""
+    def make():
+        lay = frame(spec.name, "stscl", W, spec.kind)
+        c, g = rows.draw(lay, lo_slots, lo_xs, rows=("n",))
+        if up_slots:
+            cu, gu = rows.draw(lay, up_slots, up_xs, rows=("p",))
+            # nsdm over the upper row, joined to the frame's band below and to the islands'
+            # tap implant on both sides (nsd.1: no gap narrower than its spacing)
+            e = rule("nsd.5a")
+            ds = [r for r in lay.on("diff") if r.y0 >= T.pdiff_bot - 1e-9]
+            inner = T.stscl_island_margin + rule("difftap.8") + e
+            lay.add("nsdm", inner + by[left_net].w, T.implant_split, W - inner - by[right_net].w,
+                    max(r.y1 for r in ds) + e)
+            # the VNB pin covers the substrate under the upper row as Magic reads it
+            grow = MAGIC_PWELL_GROW
+            lay.pin("VNB", "pwell", [Rect("pwell.pin", snap(min(r.x0 for r in ds) - grow), T.nwell_bot,
+                                          snap(max(r.x1 for r in ds) + grow), snap(max(r.y1 for r in ds) + grow))],
+                    direction="INOUT")
+            c, g = c + cu, g + gu
+        ends = {"left": None, "right": None}
+        if up_slots:
+            ups = [x for x in c if x.row == "p"]
+            ends = {"left": min(ups, key=lambda x: x.x), "right": max(ups, key=lambda x: x.x)}
+        for side, net, x0 in (("left", left_net, T.stscl_island_margin),
+                              ("right", right_net, snap(W - T.stscl_island_margin - _turned_width(by[right_net])))):
+            port = _turned_island(lay, by[net], x0, side == "left")
+            end = ends[side]
+            if end is not None and end.net == net:   # the upper row's end contact meets the island
+                y0, y1 = max(port.li.y0, end.li.y0), min(port.li.y1, end.li.y1)
+                if y1 - y0 < rule("li.1"):   # overlap too short for li.1: li.1 tall within the strap
+                    y1 = min(port.li.y1, max(y1, snap(y0 + rule("li.1"))))
+                    y0 = snap(y1 - rule("li.1"))
+                lay.add("li1", min(port.li.x1, end.li.x0), y0, max(port.li.x0, end.li.x1), y1, net)
+                c.remove(end)
+            c.append(port)
+        for con in [x for x in c if x.net == "VBN" and x.row == "n"]:
+            _vbn_contact(lay, con)
+        for gate in [x for x in g if x.net == "VBN"]:
+            _vbn_tap(lay, gate)
+        return lay, c, [x for x in g if x.net != "VBN"]
+    try:
+        taps = [r for r in make()[0].on("tap")]
+        return _finish(_try_route(make, spec, pins, taps=taps, above=above, bridge=bridge), spec)
+    except (LayoutError, ValueError):
+        return None
 
 
 def _channel_order(covers: list[list], pmos: list[Device]) -> list[list]:
@@ -900,7 +1020,7 @@ def _riser(lay: Layout, net: str, near: float) -> rows.Contact:
     ok = [x for x in cands if lo - 1e-9 <= x <= hi + 1e-9 and all(not (a_ + 1e-9 < x < b - 1e-9) for a_, b in blocked)]
     if not ok:
         raise ValueError(f"no free column for the {net} riser (li.3)")
-    x = snap(math.ceil(min(ok, key=lambda v: abs(v - near)) / 0.005 - 1e-6) * 0.005)
+    x = snap(math.ceil(min(ok, key=lambda v: abs(v - near)) / GRID - 1e-6) * GRID)
     if net == "VBP":
         lay.add("mcon", x - CT / 2, vy - CT / 2, x + CT / 2, vy + CT / 2, net)
         lay.add("met1", x - CT / 2 - rule("m1.5"), vy - CT / 2 - rule("m1.4"), x + CT / 2 + rule("m1.5"),

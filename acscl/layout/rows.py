@@ -165,14 +165,15 @@ def licon_span(row: str, w: float) -> tuple[float, float, int]:
 def _contact(lay: Layout, net: str, row: str, x: float, w: float, one: bool = False) -> Contact:
     """The contact's licons in a column, centred; with one, a single licon at the end its li1
     leaves by (a rail net's towards its rail, any other net's towards the channel), which frees
-    the rest of the column for li1 of other nets."""
+    the rest of the column for li1 of other nets (below an NMOS contact: an input's pin grown up
+    a site column from its poly contact under the diffusion)."""
     lo, hi, n = licon_span(row, w)
     if n == 0:
         raise ValueError(f"diffusion of width {w} on net {net} has no room for a contact (licon.1)")
     pitch = LICON + rule("licon.2")
     used = LICON + (n - 1) * pitch
     start = lo + (hi - lo - used) / 2
-    if one and n > 1:
+    if one and hi - lo > LICON + 1e-9:
         up = rail_y(net) > hi if net in RAILS else row == "n"
         n, used = 1, LICON
         start = hi - LICON if up else lo

@@ -1,11 +1,13 @@
 """The STSCL unit loop (`make size-unit`): the load (model, W, L), the tail finger (W, L) and the
-swing V_SW that every STSCL gate and the replica-bias cell share.
+swing V_SW that every STSCL gate and the replica-bias cell share, and the replica-bias cell's
+amplifier mirror (W, L).
 
 One VBN and one VBP serve a row, set by the replica from its own tail and load copies, so these
 sizes are one choice for the library (the "unit"), not per cell; the pair stays per cell (loop.py).
 The loads carry most of a gate's swing variance under mismatch (reports/stscl_mismatch), so the
 unit is where yield is bought, against output capacitance (delay), headroom (VBP in range at
-0.65 V) and width.
+0.65 V) and width. The bias cell's mirror moves every gate's swing of a row at once (the bias cell
+alone mismatched: swing sigma 19-36 mV), so it is a knob too; the converter's mirror is not.
 
 Search: as the pair loop (round 0: the start and INITIAL seeded random grid points; then the
 unvisited one-step neighbours of the best so far), over the grids below, until the budget of
@@ -18,10 +20,13 @@ A candidate: the bias cell and SET rebuilt with its unit go through the cell flo
 corner with the candidate's bias cell in the loop). Then, with that bias cell in the loop, the
 sizing bench (size/bench.py) gives each gate's FO4 delay and settled swing at every corner, and
 the Monte Carlo bench of reports/stscl_mismatch (char/mismatch.py, loop mode: every gate and its
-own bias copy mismatched) gives mean - 3 sigma of the swing against 4 n U_T from SAMPLES samples
-per gate and corner. A candidate that fails a check, or whose 3-sigma margin less its sampling
-error (one standard error of mean - 3 sigma) is not above 1 at every gate and corner (missed, or not
-decided by SAMPLES samples), is listed with the reason and not scored.
+own bias copy mismatched) gives mean - 3 sigma of the swing against 4 n U_T, and the count of
+samples whose swing is below 4 n U_T, from SAMPLES samples per gate and corner. A candidate that
+fails a check, or whose 3-sigma margin less its sampling error (one standard error of mean - 3
+sigma) is not above 1 at every gate and corner (missed, or not decided by SAMPLES samples), or
+that has any sample below 4 n U_T at any gate and corner (the swing is skewed towards low values
+at ss, so mean - 3 sigma can read better than the samples), is listed with the reason, where and
+how many, and not scored.
 
 Score (lower is better), relative to the start (or the first measured candidate):
     S = (t / t0) * (w / w0) ** ALPHA * (a0 / a) ** BETA
@@ -45,6 +50,7 @@ from pathlib import Path
 from .. import cells as library
 from .. import flow
 from .. import tech
+from ..cells.stscl import bias_mirror
 from ..char import mismatch
 from ..tech import GRID, SIM, TEMPLATE
 from ..verilog import expected, vectors
@@ -62,6 +68,17 @@ GRIDS = {
     "tail_w": (0.65, 1.0, 1.29),           # nfet_w_max
     "tail_l": (1.0, 2.0),
     "vsw": (0.25, 0.30, 0.35),
+    # the bias cell's amplifier mirror MP1/MP2: MIRROR (0.65 x 0.15, cells/stscl.py) and larger areas
+    # only (mismatch sigma goes as 1 / sqrt(W L)), the points the generator draws clean. The bias
+    # cell's PMOS sit in islands across the row, which hold W up to TEMPLATE.island_pfet_w_max
+    # (0.665): W 0.67, 1.0 and 1.29 are refused at layout ("does not fit the island"), so the area
+    # grows in L. Each point through the cell flow alone (scratch runs at dd15c07, sizes
+    # overridden): every point of this grid, 0.65 and 0.665 x 0.15/0.2/0.25/0.3/0.4, clean (both
+    # DRC decks in three contexts, LVS match, the DC bias test at all four corners, margins within
+    # 0.0001 of MIRROR's), and 0.65 x 0.45, 0.66 x 0.15/0.3; 0.65 x 0.35, 0.65 x 0.5 and 0.66 x 0.5
+    # found no channel routing, so L stops at 0.4 (0.665 x 0.45 not tried).
+    "mirror_w": (0.65, 0.665),
+    "mirror_l": (0.15, 0.2, 0.25, 0.3, 0.4),
 }
 SET = ("acscl_scl__buf_1", "acscl_scl__and2_1", "acscl_scl__ao22_1", "acscl_scl__maj3_1", "acscl_scl__tocmos_1")
 SAMPLES = 40          # Monte Carlo samples per gate and corner (the report runs mismatch.SAMPLES)
@@ -76,12 +93,16 @@ CODE = ("size/unit.py", "size/bench.py", "char/mismatch.py", "char/devices.py", 
 def start() -> dict:
     u = table.unit()
     (model, lw, ll), (tw, tl) = u["load"], u["tail"]
-    return {"load_model": model, "load_w": lw, "load_l": ll, "tail_w": tw, "tail_l": tl, "vsw": u["vsw"]}
+    mw, ml = bias_mirror()
+    return {"load_model": model, "load_w": lw, "load_l": ll, "tail_w": tw, "tail_l": tl, "vsw": u["vsw"],
+            "mirror_w": mw, "mirror_l": ml}
 
 
 def entry(x: dict) -> dict:
-    """Knob values as the sizes table's unit entry."""
-    return {"load": [x["load_model"], x["load_w"], x["load_l"]], "tail": [x["tail_w"], x["tail_l"]], "vsw": x["vsw"]}
+    """Knob values as the sizes table's unit entry (the bias cell's mirror always written, so a
+    written candidate carries it)."""
+    return {"load": [x["load_model"], x["load_w"], x["load_l"]], "tail": [x["tail_w"], x["tail_l"]], "vsw": x["vsw"],
+            "mirror": [x["mirror_w"], x["mirror_l"]]}
 
 
 def grid() -> dict[str, tuple]:
@@ -94,13 +115,20 @@ def validate(x: dict) -> None:
         raise ValueError(f"stscl unit: knobs {sorted(x)}, expected {sorted(GRIDS)}")
     if x["load_model"] not in GRIDS["load_model"]:
         raise ValueError(f"stscl unit: field 'load_model': {x['load_model']!r} is not one of {GRIDS['load_model']}")
-    for k in ("load_w", "load_l", "tail_w", "tail_l"):
+    for k in ("load_w", "load_l", "tail_w", "tail_l", "mirror_w", "mirror_l"):
         if abs(x[k] / GRID - round(x[k] / GRID)) > 1e-6:
             raise ValueError(f"stscl unit: field {k!r}: {x[k]} off the {GRID} um grid")
     if x["tail_w"] > TEMPLATE.nfet_w_max + 1e-9:
         raise ValueError(f"stscl unit: field 'tail_w': {x['tail_w']} wider than a row holds ({TEMPLATE.nfet_w_max})")
+    if x["mirror_w"] > TEMPLATE.island_pfet_w_max + 1e-9:
+        raise ValueError(f"stscl unit: field 'mirror_w': {x['mirror_w']} wider than an island across the row holds "
+                         f"({TEMPLATE.island_pfet_w_max})")
     if not 0 < x["vsw"] < tech.STSCL_VDD:
         raise ValueError(f"stscl unit: field 'vsw': {x['vsw']} outside (0, VDD = {tech.STSCL_VDD})")
+    try:
+        table.check(table.UNIT, entry(x))
+    except table.SizesError as e:
+        raise ValueError(f"stscl unit: {e}") from e
 
 
 @contextmanager
@@ -195,9 +223,12 @@ def evaluate(x: dict, build_dir: Path, workers: int, progress=print, samples: in
                 progress(f"  unit {k}: checks and bench passed; Monte Carlo, {samples} samples per gate and corner")
                 mc = mismatch.measure_all(gs, tech.corners("stscl"), samples, SEED, d / "mismatch", d, workers,
                                           modes=("loop",), progress=lambda m: None)
+                # below_floor: the count of samples below 4 n U_T (None when the report has none:
+                # unit_yield then stops, a missing count is never 0)
                 rec["mc"] = {f"{e['cell']}@{e['corner']}": {"three_sigma": e["three_sigma"], "floor": e["floor"],
                                                            "hi": e["hi"]["mean"], "lo": e["lo"]["mean"],
-                                                           "sigma": max(e["hi"]["sigma"], e["lo"]["sigma"])}
+                                                           "sigma": max(e["hi"]["sigma"], e["lo"]["sigma"]),
+                                                           "below_floor": e.get("below_floor_count")}
                              for e in mc["entries"]}
                 figures(rec, gs, samples)
                 rec["ok"] = True
@@ -225,9 +256,32 @@ def figures(rec: dict, gs: list[str], samples: int) -> None:
     est = {k: v["three_sigma"] / v["floor"] for k, v in rec["mc"].items()}
     rec["margin_at"] = min(est, key=est.get)
     rec["margin"] = est[rec["margin_at"]]
-    rec["met"], rec["lower"], rec["lower_at"] = verdicts.unit_yield(_knobs(rec["x"]), rec["mc"], samples)
+    rec["met"], rec["lower"], rec["lower_at"], rec["below"] = verdicts.unit_yield(_knobs(rec["x"]), rec["mc"], samples)
     c = tech.CORNERS[NOMINAL]
     rec["pdp"] = c.vdd * c.iss * rec["delay"]
+
+
+def _where(k: str) -> str:
+    """'acscl_scl__buf_1@ss_100C_0v65_10nA' as 'buf_1 ss_100C_0v65_10nA'."""
+    g, c = k.split("@")
+    return f"{g.split('__')[-1]} {c}"
+
+
+def below_text(r: dict) -> str:
+    """A measured candidate's samples below 4 n U_T: '0', or each gate and corner with its count,
+    the most first."""
+    b = r.get("below") or {}
+    return ", ".join(f"{v} at {_where(k)}" for k, v in b.items()) if b else "0"
+
+
+def why_not(r: dict) -> str:
+    """Why a measured candidate is not scored: each term of unit_yield it misses."""
+    out = []
+    if not r["lower"] > 1:
+        out.append(f"3-sigma margin less its error {r['lower']:.2f}, not above 1, at {r['lower_at']}")
+    if r.get("below"):
+        out.append(f"{sum(r['below'].values())} samples below 4 n U_T ({below_text(r)})")
+    return "; ".join(out)
 
 
 def score(r: dict, ref: dict) -> float:
@@ -301,7 +355,7 @@ def run(build_dir: Path, budget: int = 24, seed: int = SEED, workers: int | None
             recs.append(r)
             why = (f"FAILED {r['failed']['stage']}: {r['failed']['why'][:100]}" if r.get("failed") else
                    f"delay {r['delay'] * 1e9:.3g} ns, {r['width']} sites, 3-sigma margin {r['margin']:.2f} "
-                   f"({r['margin_at']}), less its error {r['lower']:.2f}")
+                   f"({r['margin_at']}), less its error {r['lower']:.2f}, samples below 4 n U_T: {below_text(r)}")
             tag = "cached" if r.get("cached") else f"{r['seconds']:.0f} s"
             progress(f"[{len(recs)}/{budget}] {_knobs(x)} ({tag}): {why}")
         measured = [r for r in recs if r.get("ok")]
@@ -335,12 +389,13 @@ def report(res: dict, out: Path) -> Path:
           f"Seed {res['seed']}, budget {res['budget']} candidates, {res['workers']} workers. The Monte Carlo runs {n} "
           f"samples per gate and corner: a mean - 3 sigma from n samples is known to about sqrt(1 + 3^2 / 2) sigma / "
           f"sqrt(n) = {math.sqrt(5.5 / n):.2f} sigma (one standard error): a candidate is scored only when its "
-          f"margin less that error is above 1 at every gate and corner; reports/stscl_mismatch "
-          f"({mismatch.SAMPLES} samples) decides the figure.", "",
+          f"margin less that error is above 1 at every gate and corner and none of its samples is below 4 n U_T "
+          f"at any; reports/stscl_mismatch ({mismatch.SAMPLES} samples) decides the figure.", "",
           "## Candidates", "",
           "| # | unit | set sites | bias sites | min AP/pin | delay ns (" + NOMINAL + ") | PDP fJ | least swing / V_SW "
-          "(nominal) | 3-sigma margin (least, where) | score | front | status |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          f"(nominal) | 3-sigma margin (least, where) | samples below 4 n U_T (of {n} per gate and corner) | score | "
+          "front | status |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for i, r in enumerate(recs, 1):
         ws = r.get("width_sites") or {}
         bias_w = ws.get(next((k for k in ws if k not in res["set"]), ""), "-")
@@ -348,35 +403,36 @@ def report(res: dict, out: Path) -> Path:
         if r.get("ok"):
             status = ("start " if r["key"] == res["start"] else "") + ("chosen" if r is choice else "")
             if not r.get("scored"):
-                status += (f" not scored: 3-sigma margin less its error {r['lower']:.2f}, not above 1, at "
-                           f"{r['lower_at']}")
+                status += f" not scored: {why_not(r)}"
             L.append(f"| {i} | {_knobs(r['x'])} | {sites} | {bias_w} | {r['access_points']} | {_ns(r['delay'])} | "
                      f"{r['pdp'] * 1e15:.3f} | {r['swing']:.2f} | {r['margin']:.2f} ({r['margin_at']}) | "
-                     f"{r['score'] if r.get('scored') else '-'} | {'yes' if r['key'] in front else ''} | {status.strip()} |")
+                     f"{below_text(r)} | {r['score'] if r.get('scored') else '-'} | {'yes' if r['key'] in front else ''} | "
+                     f"{status.strip()} |")
         else:
             why = f"{r['failed']['stage']}: {r['failed']['why'][:160]}".replace("|", "/")
-            L.append(f"| {i} | {_knobs(r['x'])} | {sites} | {bias_w} | - | - | - | - | - | - | | failed ({why}) |")
-    L += ["", "## Monte Carlo of the measured candidates: mean - 3 sigma / 4 n U_T, gate by corner", ""]
+            L.append(f"| {i} | {_knobs(r['x'])} | {sites} | {bias_w} | - | - | - | - | - | - | - | | failed ({why}) |")
+    L += ["", "## Monte Carlo of the measured candidates: mean - 3 sigma / 4 n U_T and the samples below 4 n U_T, "
+          "gate by corner", ""]
     for i, r in enumerate(recs, 1):
         if r.get("ok"):
-            L.append(f"- #{i}: " + "; ".join(f"{k.split('@')[0].split('__')[1]} {k.split('@')[1]} "
-                                             f"{v['three_sigma'] / v['floor']:.2f} (sigma {v['sigma'] * 1e3:.0f} mV)"
+            L.append(f"- #{i}: " + "; ".join(f"{_where(k)} {v['three_sigma'] / v['floor']:.2f} (sigma "
+                                             f"{v['sigma'] * 1e3:.0f} mV, {v['below_floor']} of {n} below)"
                                              for k, v in r["mc"].items()))
     L += ["", "## Pareto front (delay, width, 3-sigma margin)", ""]
     for r in sorted((by[k] for k in front), key=lambda r: r["delay"]):
         L.append(f"- {_knobs(r['x'])}: {_ns(r['delay'])} ns, {r['width']} sites, margin {r['margin']:.2f}, "
                  f"PDP {r['pdp'] * 1e15:.3f} fJ, score {r['score']}")
     if not front:
-        L.append("- none: no candidate met the 3-sigma floor at every gate and corner")
+        L.append("- none: no candidate met the 3-sigma floor, with no sample below it, at every gate and corner")
     L += ["", "## Choice", ""]
     if choice:
-        L.append(f"Chosen: {_knobs(choice['x'])} (lowest score among those meeting the floor).")
+        L.append(f"Chosen: {_knobs(choice['x'])} (lowest score among those meeting the floor, no sample below it).")
     else:
         ok = [r for r in recs if r.get("ok")]
         best = leader(ok) if ok else None
-        L.append("No choice: no candidate met the 3-sigma floor at every gate and corner" +
+        L.append("No choice: no candidate met the 3-sigma floor, with no sample below it, at every gate and corner" +
                  (f"; the closest, {_knobs(best['x'])}, reached {best['margin']:.2f} ({best['lower']:.2f} less its "
-                  f"error) at {best['margin_at']}." if best else "."))
+                  f"error) at {best['margin_at']}, samples below 4 n U_T: {below_text(best)}." if best else "."))
     if res.get("written") is not None:
         L += ["", res["written"]]
     L += ["", "## Time", "", f"Wall {res['wall'] / 60:.1f} min for {len(recs)} candidates "

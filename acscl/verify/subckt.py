@@ -1,5 +1,6 @@
 """The `.subckt` block of a SPICE netlist (Magic's extraction, the Hdl21 schematics, the kit's
-cells): its ports in order and its element count. Every reader of a netlist's ports uses this."""
+cells): its ports in order and its element count. Every reader of a netlist's ports uses this,
+and every editor of an extracted netlist its logical lines and its nodes' nets."""
 from __future__ import annotations
 
 import re
@@ -36,3 +37,19 @@ def subckt(netlist: Path, cell: str) -> Subckt:
         if line[:1].isalpha():
             devices += 1
     raise ToolError(f"{netlist.name}: .subckt {cell} has no .ends")
+
+
+def logical_lines(text: str) -> list[str]:
+    """A SPICE text's lines, each continuation line ('+') joined to the line before it."""
+    lines: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def node_net(node: str) -> str:
+    """The net of one of Magic's extracted nodes: Z.t2, Z.n0 -> Z."""
+    return re.sub(r"\.(t|n)\d+$", "", node)

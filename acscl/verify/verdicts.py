@@ -230,24 +230,67 @@ def stscl_chain(cell: str, corner: str, vsw: float, ch_hi: float, ch_lo: float) 
     return level >= SIM.stscl_min_swing * vsw and hi * lo < 0, level
 
 
-def unit_yield(unit: str, mc: dict, samples: int, sigmas: int = 3) -> tuple[bool, float, str]:
+def stscl_cap_split(cell: str, corner: str, states: dict) -> tuple[bool, list[str], float]:
+    """The output capacitance split (char/stscl_cap.py) in every state of SIM.cap_states:
+    states[state] = {"total": C at SIM.cap_freq, "total_hf": C at SIM.cap_freq_ratio times it,
+    "rest": C with every part taken out, "parts": {part: C} for every part of SIM.cap_parts} (F).
+    In each state the parts plus the rest give the total within SIM.cap_split_tol of it, either
+    way, and the total at the higher frequency is within SIM.cap_freq_tol of it, either way.
+    Returns (pass, the failures, the worst |parts + rest - total| / total over the states)."""
+    stage = "stscl_report"
+    _table(cell, stage, f"{corner}/output capacitance", states)
+    bad, worst = [], 0.0
+    for s in SIM.cap_states:
+        st = _table(cell, stage, f"{corner}/output capacitance/{s}", states.get(s))
+        total = _positive(cell, stage, f"{corner}/{s}/total", st.get("total"))
+        hf = _positive(cell, stage, f"{corner}/{s}/total_hf", st.get("total_hf"))
+        rest = _number(cell, stage, f"{corner}/{s}/rest", st.get("rest"))
+        parts = _table(cell, stage, f"{corner}/{s}/parts", st.get("parts"))
+        extra = sorted(set(parts) - set(SIM.cap_parts))
+        if extra:
+            raise VerdictError(cell, stage, f"{corner}/{s}/parts", f"not a part of SIM.cap_parts: {extra}")
+        got = sum(_number(cell, stage, f"{corner}/{s}/{p}", parts.get(p)) for p in SIM.cap_parts) + rest
+        err = got / total - 1
+        worst = max(worst, abs(err))
+        if abs(err) > SIM.cap_split_tol:
+            bad.append(f"{s}: parts + rest {got * 1e15:.4g} fF {'above' if err > 0 else 'below'} the total "
+                       f"{total * 1e15:.4g} fF by {abs(err):.2%}")
+        moved = hf / total - 1
+        if abs(moved) > SIM.cap_freq_tol:
+            bad.append(f"{s}: total at {SIM.cap_freq_ratio:g} x the frequency {'above' if moved > 0 else 'below'} "
+                       f"the total by {abs(moved):.2%}")
+    return not bad, bad, worst
+
+
+def unit_yield(unit: str, mc: dict, samples: int, sigmas: int = 3) -> tuple[bool, float, str, dict[str, int]]:
     """The STSCL unit loop's yield verdict on one candidate: mc maps 'gate@corner' to its Monte
-    Carlo mean - `sigmas` sigma of the swing (three_sigma), the swing's sigma and its floor
-    (4 n U_T), from `samples` samples. The figure is known to one standard error,
-    sqrt(1 + sigmas^2 / 2) sigma / sqrt(samples); met (decided) when every three_sigma less that
-    error is above its floor. Returns (met, the least (three_sigma - error) / floor, where)."""
+    Carlo mean - `sigmas` sigma of the swing (three_sigma), the swing's sigma, its floor (4 n U_T)
+    and the count of its samples whose swing is below that floor (below_floor), from `samples`
+    samples. Two terms, each at every gate and corner. The figure is known to one standard error,
+    sqrt(1 + sigmas^2 / 2) sigma / sqrt(samples): three_sigma less that error must be above the
+    floor. The swing is skewed towards low values at ss, so mean - 3 sigma can read better than
+    the samples: no sample may be below the floor either. Returns (met, the least (three_sigma -
+    error) / floor, where, the gate-corners with samples below the floor and how many, the most
+    first)."""
     if not mc:
         raise VerdictError(unit, "unit", "monte carlo", "no gate and corner measured")
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise VerdictError(unit, "unit", "samples", f"not a count of 2 or more: {samples!r}")
-    lower = {}
+    lower, below = {}, {}
     for where, e in mc.items():
         floor = _positive(unit, "unit", f"{where}/floor", (e or {}).get("floor"))
         sigma = _positive(unit, "unit", f"{where}/sigma", (e or {}).get("sigma"))
         fig = _number(unit, "unit", f"{where}/mean - 3 sigma", (e or {}).get("three_sigma"))
         lower[where] = (fig - math.sqrt(1 + sigmas ** 2 / 2) * sigma / math.sqrt(samples)) / floor
+        k = (e or {}).get("below_floor")
+        if isinstance(k, bool) or not isinstance(k, int) or not 0 <= k <= samples:
+            raise VerdictError(unit, "unit", f"{where}/below_floor",
+                               f"not a count of samples below the floor, 0 to {samples}: {k!r}")
+        if k:
+            below[where] = k
     worst = min(lower, key=lower.get)
-    return all(r > 1 for r in lower.values()), lower[worst], worst
+    below = dict(sorted(below.items(), key=lambda kv: -kv[1]))
+    return all(r > 1 for r in lower.values()) and not below, lower[worst], worst, below
 
 
 # ------------------------------------------------------------------ Liberty
@@ -422,9 +465,17 @@ GATES: dict[str, Gate] = {
     "stscl.chain": Gate({"SIM.stscl_min_swing": SIM.stscl_min_swing}, f"{_V}:stscl_chain", ("low",),
                         ("level", "alternation"), ("edge",),
                         "the chain's lesser level below the least swing, or its two levels of one sign"),
-    "unit.yield": Gate({"SIM.stscl_floor_nut": SIM.stscl_floor_nut, "sigmas": 3}, f"{_V}:unit_yield", ("low",), (),
-                       ("gate@corner",), "a gate's mean - 3 sigma of the swing, less one standard error of "
-                       "that figure, at or below 4 n U_T at a corner (not met, or not decided by the samples)"),
+    "stscl.cap_split": Gate({"SIM.cap_split_tol": SIM.cap_split_tol, "SIM.cap_freq_tol": SIM.cap_freq_tol,
+                             "SIM.cap_parts": SIM.cap_parts},
+                            f"{_V}:stscl_cap_split", ("high", "low"), ("sum", "frequency"), ("state",),
+                            "the parts plus the rest off the total by more than the split tolerance of it, or the "
+                            "total at the higher frequency off it by more than the frequency tolerance, in either "
+                            "output state"),
+    "unit.yield": Gate({"SIM.stscl_floor_nut": SIM.stscl_floor_nut, "sigmas": 3, "samples below the floor": 0},
+                       f"{_V}:unit_yield", ("short",), ("three_sigma", "below_floor"), ("gate@corner",),
+                       "a gate's mean - 3 sigma of the swing, less one standard error of that figure, at or below "
+                       "4 n U_T at a corner (not met, or not decided by the samples), or any of its Monte Carlo "
+                       "samples' swing below 4 n U_T at a corner"),
     "cell": Gate({}, f"{_V}:cell", ("fail",), ("drc", "lvs", "sim"), (),
                  "DRC not clean, LVS not \"match\", or a sim corner failing"),
     "liberty.driven": Gate({"LIBERTY.driven_max_error": LIBERTY.driven_max_error}, f"{_V}:liberty_driven",

@@ -7,7 +7,7 @@ module acscl_cmos__and2_1 (input A, input B, output X);
   // specify: generated from the Liberty, see the header
   specify
     (A +=> X) = (0.216, 0.187);
-    (B +=> X) = (0.217, 0.198);
+    (B +=> X) = (0.217, 0.197);
   endspecify
 endmodule
 `endcelldefine

@@ -6,7 +6,7 @@ module acscl_cmos__buf_1 (input A, output X);
   assign X = A;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> X) = (0.189, 0.182);
+    (A +=> X) = (0.198, 0.175);
   endspecify
 endmodule
 `endcelldefine

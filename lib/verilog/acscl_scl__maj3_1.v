@@ -10,12 +10,12 @@ module acscl_scl__maj3_1 ( input A, input A_N, input B, input B_N, input C, inpu
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (618.104, 602.380);
-    (B +=> Z) = (497.061, 474.401);
-    (C +=> Z) = (412.218, 412.182);
-    (A -=> Z_N) = (602.380, 618.104);
-    (B -=> Z_N) = (474.401, 497.061);
-    (C -=> Z_N) = (412.182, 412.218);
+    (A +=> Z) = (615.323, 592.911);
+    (B +=> Z) = (511.873, 473.691);
+    (C +=> Z) = (403.983, 401.989);
+    (A -=> Z_N) = (592.911, 615.323);
+    (B -=> Z_N) = (473.691, 511.873);
+    (C -=> Z_N) = (401.989, 403.983);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__mux2_1 ( input A0, input A0_N, input A1, input A1_N, input S, 
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A0 +=> Z) = (395.344, 397.666);
-    (A1 +=> Z) = (393.973, 398.385);
-    (S => Z) = (492.490, 495.819);
-    (A0 -=> Z_N) = (397.666, 395.344);
-    (A1 -=> Z_N) = (398.385, 393.973);
-    (S => Z_N) = (495.819, 492.490);
+    (A0 +=> Z) = (395.297, 395.241);
+    (A1 +=> Z) = (397.589, 396.032);
+    (S => Z) = (490.265, 490.889);
+    (A0 -=> Z_N) = (395.241, 395.297);
+    (A1 -=> Z_N) = (396.032, 397.589);
+    (S => Z_N) = (490.889, 490.265);
   endspecify
 endmodule
 `endcelldefine

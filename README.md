@@ -179,14 +179,17 @@ puts the choice into `acscl/cells/sizes.json` (read by the builders) only if the
 `check`. Reports: `reports/sizing/<cell>.md`; `make bench-size` writes `reports/sizing/bench.md`.
 
 The STSCL unit (`make size-unit`, acscl/size/unit.py): one VBN and one VBP serve a row, so the
-load (model, W, L), the tail finger (W, L) and V_SW are one choice for the library, stored as the
-`stscl_unit` entry of `acscl/cells/sizes.json`. A seeded search over their grids rebuilds the bias
+load (model, W, L), the tail finger (W, L), V_SW and the replica-bias cell's amplifier mirror (W, L)
+are one choice for the library, stored as the `stscl_unit` entry of `acscl/cells/sizes.json` (its
+optional `mirror` field: without it the bias cell keeps `MIRROR`, 0.65 x 0.15; the converter's
+mirror is not a knob). A seeded search over their grids rebuilds the bias
 cell and a representative set (buf_1, and2_1, ao22_1, maj3_1, tocmos_1) with each candidate, runs
 them through the cell flow (both DRC decks in three contexts, LVS, extraction, simulation at every
 corner with the candidate's bias cell), the sizing bench (FO4 delay, swing) and the Monte Carlo
 bench of `make mismatch` at a smaller sample count (mean - 3 sigma of the swing against 4 n U_T,
-its sampling error stated in the report). Candidates missing a check or the 3-sigma floor are
-listed with the reason, never scored; the rest are scored as the pair loop scores and shown as a
+its sampling error stated in the report, and the count of samples below 4 n U_T). Candidates missing
+a check or the 3-sigma floor, or with any sample below 4 n U_T at any gate and corner, are listed
+with the reason (where and how many), never scored; the rest are scored as the pair loop scores and shown as a
 Pareto front (delay, width, 3-sigma margin) with PDP. `SIZE_ARGS=--write` keeps the choice only if
 every STSCL cell is then clean and the full mismatch report meets the figure at every gate and
 corner. Loads can grow only in L and up to 0.66 um in W: the island between the pdiff and the VBP
@@ -217,7 +220,9 @@ fires is reported as "tool hung: <tool> <folder>", never as a check result.
 ## Cells
 
 CMOS (`acscl/cells/cmos.py` builds series-parallel gates from a pull-down expression; drives are
-fingers; `staged` puts an output inverter after one of them): inv_1/2/4/8, buf_1/2, and2_1, or2_1,
+fingers; `staged` puts an output inverter after one of them, and gives both stages of a row one
+width, the geometric mean of the two, where two widths would cost the row a site: buf_1 is 0.52 /
+0.80 um in both stages and 3 sites wide): inv_1/2/4/8, buf_1/2, and2_1, or2_1,
 nand2_1/2/4, nor2_1/2/4, nand3_1, nor3_1, aoi21_1, oai21_1, aoi22_1, oai22_1, conb_1, tap_1, fill_1/2/4
 (and3/or3 and buf_4 in two stages found no channel routing). STSCL (`acscl/cells/stscl.py`, series-gated networks on one tail from an
 expression): buf_1, and2_1, or2_1, and3_1, or3_1, ao21_1, oa21_1, ao22_1, oa22_1 (each with both polarities on Z / Z_N;
@@ -309,7 +314,9 @@ record of the 43 cells is the same.
 - NMOS below, PMOS (pfet_01v8_hvt) in an nwell band from y = 1.865; nsdm below y = 2.04, psdm and
   hvtp above; bands stop at the cell edge, nwell overhangs it by 0.19.
 - Two poly-contact rows (y = 1.80 and 2.28) in a middle channel; signal pins on li1 covering at
-  least two site/track crossings where an mcon and a met1 landing fit (counted by code). Where the
+  least two site/track crossings where an mcon and a met1 landing fit (counted by code; the landing
+  clears every met1 shape of the cell by m1.2, the pin's own in-cell met1 too, which the LEF gives
+  as an obstruction: OpenROAD's pin access rejects a landing on it). Where the
   channel has no room, a CMOS cell's N-P join runs out of it over bare diffusion, an input's poly
   contact sits on track 1 under the NMOS diffusion (an npc band there), and an internal series
   node between two gates carries no contact; these come after the channel's own choices, so a
@@ -333,11 +340,36 @@ record of the 43 cells is the same.
   island turned up the row (ntap, drain, gate, source upward, W plus difftap.8 each side wide,
   its poly contact licon.9 outside the pdiff with li1 up to the VBP track) at a cell edge, the
   tails and the rest of the pairs in the NMOS row, and the pair devices nearest the outputs in a
-  second NMOS row between the islands, over the channel (every split of the pair devices tried,
-  the lower row also mirrored; narrowest first, at one width the least crowded channel first, at
-  most 40 placements a width and 100 in all); a gate none of these routes is drawn in one row as
-  above. At 0378baa (`make`) buf_1 (11 sites), and2_1 and or2_1 (13), ao21_1 and oa21_1 (16),
-  and3_1 and or3_1 (17) are drawn this way; mux2_1, maj3_1, ao22_1 and oa22_1 in one row. A cell
+  second NMOS row between the islands, over the channel. The splits of the pair devices tried
+  (`_upper_sets`): the 8 of least rough width, and beside them the 2 that leave the channel the
+  fewest nets (a net with terminals in the lower row and in the upper row or at an output's
+  island), narrowest first, among those at most 3 sites wider than the narrowest split (ao22_1,
+  oa22_1 and mux2_1 route only with the four devices of the pairs nearest the outputs up, two
+  channel nets, the 29th split of ao22_1 by width). The lower row is also mirrored; narrowest
+  first, at one width the least crowded channel first, at most 40 placements a width and 160 in
+  all. At each width the placements are tried with the channel's own choices and then, where
+  the upper row leaves room above it (its diffusion up to 0.865 um: a poly contact licon.14 over
+  it keeps its li1 li.3 under the VPWR rail's), again with each lone gate of the upper row taking
+  its poly contact above the row (one npc band over them; at most 10 such tries a width and 100
+  in all), its pin grown down over the gate to the row's tracks, and pins short of access points
+  also grown round a corner (at most 8 such elbows a pin); the second try at a width runs only
+  when the first found nothing there, so a cell that routes without it keeps its layout. A gate
+  none of these routes gets a last kind of try, the same placements (those with an upper row,
+  narrowest first, at most 20 a width and 80 in all) with met1 over the rows (`Channel.bridge`):
+  a net of one row's contacts joined on a track over its row, a net joining the rows by a
+  landing on a track over each row and a wire up one of its columns, an input whose gates stand
+  apart by a pad each in the channel row next to its gate, li1 from the pad over its own gate to
+  a landing on a track over the row (not the tracks next to the channel, whose access points it
+  would block) and met1 between them; such nets are routed first. A gate none of these routes is
+  drawn in one row as above. At 5ed370d (`make`) buf_1 (11 sites), and2_1
+  and or2_1 (13), ao21_1 and oa21_1 (16), and3_1 and or3_1 (17), mux2_1 (18), ao22_1 and oa22_1
+  (18, their upper row's poly contacts above it) are drawn this way; at 10f3e04 (`make`) maj3_1 (its 1.0 um pair
+  devices leave no room above the upper row; none of its first 160 placements routes in the
+  channel, where n1/n2/Z_N and the inputs B and B_N, whose gates sit in both rows, find no room) routes with met1
+  over the rows at 19 sites (was 25 in one row; none of the 396 such tries at 18 sites routes: the
+  search runs out on B and B_N). and3_1 and or3_1
+  at 15 and 16 sites, like ao22_1's three-device upper rows at 17, fail on the nets joining the
+  two rows (the channel's two li1 rows cannot carry them past each other), not on the pins. A cell
   whose PMOS are all other than loads (tocmos_1) is first drawn in one NMOS row with every island
   turned up the row, upside down against a load's (ntap and its VPWR side
   at the top, the gate, the other side at the bottom over the channel; the gate's poly contact
@@ -347,7 +379,16 @@ record of the 43 cells is the same.
   tocmos_1 (17 sites at 7bfa423, `make`) is drawn so; fromcmos_1 and the bias cell, with loads
   beside other PMOS, found no routing so (1224 and 2592 attempts) and are drawn with their islands
   across the row. Magic's extraction includes each island's area capacitance to substrate
-  (a lone 2 x 2 um island: 0.51 fF), so it is part of every output's C_L.
+  (a lone 2 x 2 um island: 0.51 fF), so it is part of every output's C_L. `make stscl-report`
+  also splits each gate's C_L at FO4 (acscl/char/stscl_cap.py, a table of its own in
+  reports/stscl_cells.md): C(Z) from 1 V of AC on a source that holds Z at its DC level, at 1 kHz
+  (and 10 kHz), pin high, at the
+  crossing and low, Simpson-averaged over the swing, VBN/VBP ideal at the bias cell's DC outputs;
+  each part measured on a copy of the circuit without it (fanout loads removed; the load's
+  VPWR-side junction to its island, the own NMOS drains on Z, the C elements on Z zeroed in an
+  edited copy of the extracted subckt), the rest with all four out; parts + rest must give the
+  total within 1% in every state (`verdicts.stscl_cap_split`). The older C_L column (C elements on
+  Z plus the loads' input charge / V_SW) misses the junctions and the devices' own capacitances.
 - Corners: CMOS tt_025C_1v80, ss_100C_1v60; STSCL 0.65 V (four-level stacks keep their swing at
   50 nA, ss 100 C; 0.60 V does not), 10 nA and 50 nA tail current, swing V_SW of the STSCL unit
   (`stscl_unit` in `acscl/cells/sizes.json`, chosen by `make size-unit`: reports/sizing/unit.md),

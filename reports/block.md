@@ -13,15 +13,15 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 | die | 69.92 x 53.04 um (3709 um2) |
 | core | 65.32 x 44.88 um (2932 um2) |
 | rows | 11 of 142 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1653.5 um2 |
-| core utilisation | 56.4% |
-| signal wire length (routed) | 2133.7 um |
-| fill cells | 544 |
+| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1552.1 um2 |
+| core utilisation | 52.9% |
+| signal wire length (routed) | 2176.3 um |
+| fill cells | 596 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
 
-Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep. Taps stand in the same columns of every row; the met1 rails come from the cells by abutment (recorded as followpins), met2 straps join the rails of a net between rows with via1, VBN and VBP have straps of their own with a via1 onto each row's bias rail above tap cells (the via's met1 kept m1.2 from the supply rail). Power and bias are special nets; the router takes met1-met3.
+Rows are fences (CMOS rows, STSCL rows) that global and detailed placement keep. Taps stand in the same columns of every row; the met1 rails come from the cells by abutment (recorded as followpins, the STSCL rows' VBN and VBP bias rails too, so the router keeps m1.2 from them where fill cells stand), met2 straps join the rails of a net between rows with via1, VBN and VBP have straps of their own with a via1 onto each row's bias rail above tap cells (the via's met1 kept m1.2 from the supply rail). Power and bias are special nets; the router takes met1-met3.
 
 ### Area per part
 
@@ -30,9 +30,9 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | part | style | instances | cell area (um2) | row fill | core area at that fill (um2) |
 |---|---|---|---|---|---|
 | CMOS 4-bit adder | cmos | 24 | 165.2 | 0.75 | 220.2 |
-| STSCL 4-bit adder with its converters | stscl | 26 | 951.5 | 0.62 | 1534.7 |
-| side block | cmos | 17 | 159.5 | 0.75 | 212.7 |
-| side block | stscl | 15 | 437.3 | 0.62 | 705.3 |
+| STSCL 4-bit adder with its converters | stscl | 26 | 876.5 | 0.62 | 1413.7 |
+| side block | cmos | 17 | 155.8 | 0.75 | 207.7 |
+| side block | stscl | 15 | 414.8 | 0.62 | 669.0 |
 
 ### Instances per master
 
@@ -45,8 +45,8 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_cmos__buf_2 | 1 |
 | acscl_cmos__conb_1 | 1 |
 | acscl_cmos__fill_1 | 14 |
-| acscl_cmos__fill_2 | 12 |
-| acscl_cmos__fill_4 | 16 |
+| acscl_cmos__fill_2 | 11 |
+| acscl_cmos__fill_4 | 17 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
 | acscl_cmos__inv_4 | 1 |
@@ -70,7 +70,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 502 |
+| acscl_scl__fill_1 | 554 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -90,7 +90,7 @@ Every library cell used: yes
 |---|---|
 | acscl_cmos__and2_1/A | 3 |
 | acscl_cmos__and2_1/B | 3 |
-| acscl_cmos__and2_1/X | 9 |
+| acscl_cmos__and2_1/X | 5 |
 | acscl_cmos__aoi21_1/A1 | 6 |
 | acscl_cmos__aoi21_1/A2 | 10 |
 | acscl_cmos__aoi21_1/B1 | 10 |
@@ -100,8 +100,8 @@ Every library cell used: yes
 | acscl_cmos__aoi22_1/B1 | 3 |
 | acscl_cmos__aoi22_1/B2 | 3 |
 | acscl_cmos__aoi22_1/Y | 6 |
-| acscl_cmos__buf_1/A | 3 |
-| acscl_cmos__buf_1/X | 8 |
+| acscl_cmos__buf_1/A | 5 |
+| acscl_cmos__buf_1/X | 6 |
 | acscl_cmos__buf_2/A | 5 |
 | acscl_cmos__buf_2/X | 7 |
 | acscl_cmos__conb_1/HI | 4 |
@@ -174,16 +174,16 @@ Every library cell used: yes
 | acscl_scl__ao21_1/B1_N | 5 |
 | acscl_scl__ao21_1/Z | 3 |
 | acscl_scl__ao21_1/Z_N | 3 |
-| acscl_scl__ao22_1/A1 | 5 |
-| acscl_scl__ao22_1/A1_N | 5 |
-| acscl_scl__ao22_1/A2 | 5 |
-| acscl_scl__ao22_1/A2_N | 5 |
-| acscl_scl__ao22_1/B1 | 5 |
-| acscl_scl__ao22_1/B1_N | 5 |
-| acscl_scl__ao22_1/B2 | 5 |
+| acscl_scl__ao22_1/A1 | 3 |
+| acscl_scl__ao22_1/A1_N | 2 |
+| acscl_scl__ao22_1/A2 | 2 |
+| acscl_scl__ao22_1/A2_N | 2 |
+| acscl_scl__ao22_1/B1 | 4 |
+| acscl_scl__ao22_1/B1_N | 4 |
+| acscl_scl__ao22_1/B2 | 3 |
 | acscl_scl__ao22_1/B2_N | 5 |
-| acscl_scl__ao22_1/Z | 6 |
-| acscl_scl__ao22_1/Z_N | 17 |
+| acscl_scl__ao22_1/Z | 4 |
+| acscl_scl__ao22_1/Z_N | 4 |
 | acscl_scl__bias_1/VREF | 3 |
 | acscl_scl__buf_1/A | 5 |
 | acscl_scl__buf_1/A_N | 3 |
@@ -195,19 +195,19 @@ Every library cell used: yes
 | acscl_scl__maj3_1/A | 6 |
 | acscl_scl__maj3_1/A_N | 6 |
 | acscl_scl__maj3_1/B | 6 |
-| acscl_scl__maj3_1/B_N | 8 |
-| acscl_scl__maj3_1/C | 8 |
-| acscl_scl__maj3_1/C_N | 4 |
+| acscl_scl__maj3_1/B_N | 6 |
+| acscl_scl__maj3_1/C | 6 |
+| acscl_scl__maj3_1/C_N | 6 |
 | acscl_scl__maj3_1/Z | 8 |
-| acscl_scl__maj3_1/Z_N | 22 |
-| acscl_scl__mux2_1/A0 | 20 |
-| acscl_scl__mux2_1/A0_N | 20 |
-| acscl_scl__mux2_1/A1 | 20 |
-| acscl_scl__mux2_1/A1_N | 20 |
-| acscl_scl__mux2_1/S | 20 |
-| acscl_scl__mux2_1/S_N | 20 |
-| acscl_scl__mux2_1/Z | 36 |
-| acscl_scl__mux2_1/Z_N | 12 |
+| acscl_scl__maj3_1/Z_N | 6 |
+| acscl_scl__mux2_1/A0 | 9 |
+| acscl_scl__mux2_1/A0_N | 15 |
+| acscl_scl__mux2_1/A1 | 15 |
+| acscl_scl__mux2_1/A1_N | 15 |
+| acscl_scl__mux2_1/S | 9 |
+| acscl_scl__mux2_1/S_N | 9 |
+| acscl_scl__mux2_1/Z | 9 |
+| acscl_scl__mux2_1/Z_N | 9 |
 | acscl_scl__oa21_1/A1 | 5 |
 | acscl_scl__oa21_1/A1_N | 5 |
 | acscl_scl__oa21_1/A2 | 5 |
@@ -216,16 +216,16 @@ Every library cell used: yes
 | acscl_scl__oa21_1/B1_N | 5 |
 | acscl_scl__oa21_1/Z | 3 |
 | acscl_scl__oa21_1/Z_N | 3 |
-| acscl_scl__oa22_1/A1 | 5 |
-| acscl_scl__oa22_1/A1_N | 5 |
-| acscl_scl__oa22_1/A2 | 5 |
-| acscl_scl__oa22_1/A2_N | 5 |
-| acscl_scl__oa22_1/B1 | 5 |
-| acscl_scl__oa22_1/B1_N | 5 |
+| acscl_scl__oa22_1/A1 | 2 |
+| acscl_scl__oa22_1/A1_N | 3 |
+| acscl_scl__oa22_1/A2 | 2 |
+| acscl_scl__oa22_1/A2_N | 2 |
+| acscl_scl__oa22_1/B1 | 4 |
+| acscl_scl__oa22_1/B1_N | 4 |
 | acscl_scl__oa22_1/B2 | 5 |
-| acscl_scl__oa22_1/B2_N | 5 |
-| acscl_scl__oa22_1/Z | 17 |
-| acscl_scl__oa22_1/Z_N | 6 |
+| acscl_scl__oa22_1/B2_N | 3 |
+| acscl_scl__oa22_1/Z | 4 |
+| acscl_scl__oa22_1/Z_N | 4 |
 | acscl_scl__or2_1/A | 5 |
 | acscl_scl__or2_1/A_N | 5 |
 | acscl_scl__or2_1/B | 5 |
@@ -286,26 +286,26 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | cmos tt_025C_1v80 carry | ca0 -> cco | 1.1414 ns |
 | cmos ss_100C_1v60 | ca0 -> cco | 1.8159 ns |
 | cmos ss_100C_1v60 carry | ca0 -> cco | 1.8159 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 3268.06 ns |
-| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2158.95 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 3642.59 ns |
-| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2389.44 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 927.37 ns |
-| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 591.708 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 794.755 ns |
-| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 506.009 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 3296.48 ns |
+| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2196.04 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 3662.86 ns |
+| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2409.65 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 936.519 ns |
+| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 595.829 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 802.145 ns |
+| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 510.467 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 14.5 |
-| merge | 0.1 |
-| drc | 7.2 |
-| lvs | 53.5 |
-| sim | 86.7 |
-| sta | 0.4 |
-| total | 108.8 |
+| openroad | 13.3 |
+| merge | 0.0 |
+| drc | 6.3 |
+| lvs | 22.6 |
+| sim | 42.3 |
+| sta | 0.5 |
+| total | 62.4 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.08 s, fill 0.01 s, pdn -0.0 s, route 13.37 s
+OpenROAD stages: floorplan 0.01 s, place 0.04 s, fill 0.01 s, pdn -0.0 s, route 12.47 s

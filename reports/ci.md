@@ -38,6 +38,10 @@
 | 32 | 8e73f0a (issue 51: STSCL gates on two rows) | - | 2123 s | about 38 min | 983 passed, 4 failed: the LEF against Magic's (VNB pin under the upper row), the Liberty driven check at ss 10 nA (or2_1's slew axis), two test_15 cases (buf_1's load L off ends as a pin-matching failure); 50 of 52 faults caught; fixed at b0dd320 and a20ba68 |
 | 36 | a706ab0 (issue 51's first part with run 32's fixes; runs 33 to 35 were cut off with their session) | 55 s | 1880 s | 32 min 15 s | 987 passed, 0 failed; empty HOME; 2 cores while layout trials ran on others; 52 faults caught, 20 verdict gates with every required case; unmet list: 75 of 289 rows |
 | 37 | f4526cd (issue 51: and2_1/or2_1 13 sites, and3_1/or3_1 17, tocmos_1 17; issue 52's part) | 53 s | 2990 s | 50 min 43 s | 1020 passed, 1 failed: test_06's committed views against regenerated (the datasheets read the renamed delay column of reports/stscl_cells as None; fixed in e267c16); empty HOME; 2 cores while `make views` and layout timings ran on others; 52 faults caught; unit loop 1327 s (605 in run 36): every candidate unit rebuilds the STSCL layouts, whose searches e267c16 bounds tighter; unmet list 75 of 289 rows |
+| 39 | 9358d39 (issue 50: buf_1 at 3 sites, one width per row; views, Liberty, kit comparison and block regenerated) | 42 s | 1414 s | 24 min 16 s | 1028 passed, 0 failed; empty HOME; 2 cores (`taskset -c 0,1`) while flows and helpers' runs used the other six; 52 faults caught, 20 verdict gates; unmet list: 73 of 289 rows, no CMOS width row |
+| 40 | a052e0b (issue 51: ao22_1/oa22_1/mux2_1 at 18 sites, the block's bias rails as followpins; issue 52: the C_L split, the unit loop's below-floor count and mirror knob) | 67 s | 2078 s | 35 min 45 s | 1154 passed, 0 failed; empty HOME; 2 cores while `make`, Liberty and the mismatch run used the other six; 52 faults caught, 21 verdict gates; unmet list: 68 of 290 rows |
+| 41 | 317c36e (issue 51: maj3_1 at 19 sites with met1 over the rows) | 38 s | 1485 s | 25 min 23 s | 1154 passed, 1 failed: test_13's reference record of maj3_1, whose drawing changed (tt 50 nA margin 0.1977 -> 0.1707; fixed in 88930f1 by a reference for the new drawing); empty HOME; 2 cores while reports were rerun on four others |
+| 42 | bda79bd (run 41's fix; one reader for extracted netlists, reports rerun on it) | 37 s | 1702 s | 28 min 59 s | 1155 passed, 0 failed; empty HOME; 2 cores of an otherwise idle machine; 52 faults caught, 21 verdict gates with every required case; unmet list: 68 of 290 rows; projected at 70 cells 36.5 min (time.check_at_70 listed) |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

@@ -1,6 +1,6 @@
 # Verdict gates and their tested cases
 
-Written by the test summary (tests/conftest.py) of a full run of tests/ at f724654: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
+Written by the test summary (tests/conftest.py) of a full run of tests/ at bda79bd: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
 
 ## drc
 
@@ -293,21 +293,69 @@ Physical cases (one sheet through Magic drc(full) and the kit's KLayout deck): f
 | worst:ascending | no | 1 | passed |
 | worst:descending | no | 1 | passed |
 
-## unit.yield
+## stscl.cap_split
 
-- limit: SIM.stscl_floor_nut = 4.0, sigmas = 3
-- where: acscl/verify/verdicts.py:unit_yield
-- sides: low; terms: -; items: gate@corner
-- fails when: a gate's mean - 3 sigma of the swing, less one standard error of that figure, at or below 4 n U_T at a corner (not met, or not decided by the samples)
+- limit: SIM.cap_split_tol = 0.01, SIM.cap_freq_tol = 0.01, SIM.cap_parts = ('fanout', 'island', 'drains', 'wiring')
+- where: acscl/verify/verdicts.py:stscl_cap_split
+- sides: high, low; terms: sum, frequency; items: state
+- fails when: the parts plus the rest off the total by more than the split tolerance of it, or the total at the higher frequency off it by more than the frequency tolerance, in either output state
 - required cases: all present
 
 | case | required | tests | outcome |
 |---|---|---|---|
-| inside | yes | 1 | passed |
-| past:low | yes | 2 | passed |
-| single:low | yes | 1 | passed |
-| garbled | yes | 9 | passed |
+| inside | yes | 5 | passed |
+| past:high:frequency | yes | 1 | passed |
+| past:high:sum | yes | 1 | passed |
+| past:low:frequency | yes | 1 | passed |
+| past:low:sum | yes | 5 | passed |
+| single:high:frequency | yes | 3 | passed |
+| single:high:sum | yes | 3 | passed |
+| single:low:frequency | yes | 3 | passed |
+| single:low:sum | yes | 3 | passed |
+| garbled:part missing | yes | 4 | passed |
+| garbled:part unknown | yes | 1 | passed |
+| garbled:parts | yes | 1 | passed |
+| garbled:rest missing | yes | 1 | passed |
+| garbled:result | yes | 1 | passed |
+| garbled:state missing | yes | 1 | passed |
+| garbled:total missing | yes | 1 | passed |
+| garbled:total zero | yes | 1 | passed |
+| garbled:value | yes | 10 | passed |
+| worst:ascending | no | 1 | passed |
+| worst:descending | no | 1 | passed |
+| physical:buf_1 tt 10 nA adds up | no | 1 | passed |
+| physical:buf_1 tt 10 nA with a part dropped | no | 4 | passed |
+
+## unit.yield
+
+- limit: SIM.stscl_floor_nut = 4.0, sigmas = 3, samples below the floor = 0
+- where: acscl/verify/verdicts.py:unit_yield
+- sides: short; terms: three_sigma, below_floor; items: gate@corner
+- fails when: a gate's mean - 3 sigma of the swing, less one standard error of that figure, at or below 4 n U_T at a corner (not met, or not decided by the samples), or any of its Monte Carlo samples' swing below 4 n U_T at a corner
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 3 | passed |
+| past:short:below_floor | yes | 2 | passed |
+| past:short:three_sigma | yes | 4 | passed |
+| single:short:below_floor | yes | 4 | passed |
+| single:short:three_sigma | yes | 4 | passed |
+| garbled | yes | 11 | passed |
+| garbled:count | yes | 9 | passed |
+| garbled:count missing | yes | 1 | passed |
+| garbled:entry | yes | 1 | passed |
+| garbled:figure | yes | 5 | passed |
+| garbled:figure missing | yes | 1 | passed |
+| garbled:floor | yes | 1 | passed |
+| garbled:result | yes | 1 | passed |
+| garbled:samples | yes | 4 | passed |
+| garbled:sigma | yes | 1 | passed |
 | worst:least margin | no | 2 | passed |
+| worst:least margin ascending | no | 1 | passed |
+| worst:least margin descending | no | 1 | passed |
+| worst:most below ascending | no | 1 | passed |
+| worst:most below descending | no | 1 | passed |
 
 ## cell
 
@@ -432,16 +480,16 @@ Physical cases (one sheet through Magic drc(full) and the kit's KLayout deck): f
 - limit: FLOOR_SLACK_SITES = 1
 - where: acscl/verify/verdicts.py:width_floor
 - sides: wide; terms: -; items: cell
-- fails when: a CMOS cell more than the slack over its width floor from the rule table
+- fails when: a cell (CMOS logic or tie, STSCL logic or bias) more than the slack over its width floor from the rule table
 - required cases: all present
 
 | case | required | tests | outcome |
 |---|---|---|---|
-| inside | yes | 1 | passed |
-| past:wide | yes | 1 | passed |
-| single:wide | yes | 1 | passed |
+| inside | yes | 2 | passed |
+| past:wide | yes | 2 | passed |
+| single:wide | yes | 2 | passed |
 | garbled | yes | 4 | passed |
-| garbled:no floor | yes | 1 | passed |
+| garbled:no floor | yes | 2 | passed |
 
 ## lvs
 

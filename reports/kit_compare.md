@@ -1,6 +1,6 @@
 # Our CMOS cells beside sky130_fd_sc_hd
 
-spec hash: `fa86efbeb7d40029` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
+spec hash: `2c01fbdd9ad5cf46` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
 
 Both sides extracted from GDS by the same Magic R+C flow, driven by the kit's extracted inv_1 and loading FO1 / FO4 of it. Delays 50%-50%, slews 10%-90%, energy: supply charge x VDD over one output transition, input capacitance: charge into the pin over an edge / VDD (Miller included), leakage: averaged over all input states (gmin 1e-15 S). Ratio = ours / kit. Each input is timed in every state of the other inputs that lets it through, on both sides alike: each delay, with its edge's slew and energy, is the slowest state's (as our Liberty tables hold it, and as a timer reads a table without conditions), Cin the largest over the states; the slowest state of each edge is named under the table where an input has more than one.
 
@@ -405,71 +405,71 @@ leakage: 0.00335 pW vs 0.00334 pW (ratio 1.00)
 
 ## acscl_cmos__buf_1 vs sky130_fd_sc_hd__buf_1
 
-width: 4 sites of 0.46 (1.84 um) vs 3 sites (1.38 um); area 7.51 um2 vs 3.75 um2 (ratio 2.00)
+width: 3 sites of 0.46 (1.38 um) vs 3 sites (1.38 um); area 5.63 um2 vs 3.75 um2 (ratio 1.50)
 
 ### tt_025C_1v80
 
 | arc | FO | tpLH ps | tpHL ps | slew r/f ps | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | 1 | 94.3 / 90.7 | 98.3 / 87.3 | 84/45.5 vs 91.6/44.9 | 15.3/11.3 vs 13.5/11.3 | 1.91 / 2.14 | 1.04 | 1.13 | 1.07 | 0.89 |
-| A | 4 | 157 / 167 | 127 / 120 | 217/104 vs 253/120 | 40.8/11.5 vs 39/11.4 | 1.91 / 2.14 | 0.94 | 1.06 | 1.04 | 0.89 |
+| A | 1 | 92.6 / 90.7 | 87.8 / 87.3 | 95/46.6 vs 91.6/44.9 | 14.1/10.9 vs 13.5/11.3 | 2.34 / 2.14 | 1.02 | 1.01 | 1.00 | 1.09 |
+| A | 4 | 169 / 167 | 120 / 120 | 257/125 vs 253/120 | 39.5/11 vs 39/11.4 | 2.34 / 2.14 | 1.01 | 1.00 | 1.00 | 1.09 |
 
-leakage: 0.143 pW vs 0.131 pW (ratio 1.09)
+leakage: 0.131 pW vs 0.131 pW (ratio 1.00)
 
 ### ss_100C_1v60
 
 | arc | FO | tpLH ps | tpHL ps | slew r/f ps | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | 1 | 147 / 137 | 150 / 133 | 117/68.1 vs 128/67.3 | 12.4/9.05 vs 10.8/9.07 | 1.87 / 2.1 | 1.07 | 1.13 | 1.08 | 0.89 |
-| A | 4 | 228 / 237 | 192 / 181 | 291/150 vs 346/178 | 32.2/9.19 vs 30.5/9.16 | 1.87 / 2.1 | 0.96 | 1.06 | 1.04 | 0.89 |
+| A | 1 | 140 / 137 | 133 / 133 | 133/69.4 vs 128/67.3 | 11.2/8.73 vs 10.8/9.07 | 2.29 / 2.1 | 1.02 | 1.00 | 1.01 | 1.09 |
+| A | 4 | 239 / 237 | 180 / 181 | 349/185 vs 346/178 | 31/8.81 vs 30.5/9.16 | 2.29 / 2.1 | 1.01 | 1.00 | 1.00 | 1.09 |
 
-leakage: 5.27 pW vs 4 pW (ratio 1.32)
+leakage: 4 pW vs 4 pW (ratio 1.00)
 
 ### tt_025C_0v40
 
 | arc | FO | tpLH us | tpHL us | slew r/f us | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | 1 | 21.3 / 17.5 | 9.58 / 11.8 | 17.2/7.56 vs 13.1/7.8 | 0.629/0.487 vs 0.547/0.484 | 1.14 / 1.26 | 1.22 | 0.81 | 1.08 | 0.90 |
-| A | 4 | 30.8 / 25.2 | 11.8 / 14.1 | 40.7/9.08 vs 31.2/11.1 | 1.57/0.49 vs 1.47/0.486 | 1.14 / 1.26 | 1.22 | 0.84 | 1.05 | 0.90 |
+| A | 1 | 17.8 / 17.5 | 11.6 / 11.8 | 14.3/8.09 vs 13.1/7.8 | 0.574/0.474 vs 0.547/0.484 | 1.43 / 1.26 | 1.02 | 0.98 | 1.02 | 1.14 |
+| A | 4 | 25.7 / 25.2 | 13.9 / 14.1 | 32/11.5 vs 31.2/11.1 | 1.5/0.469 vs 1.47/0.486 | 1.43 / 1.26 | 1.02 | 0.99 | 1.01 | 1.14 |
 
-leakage: 0.00605 pW vs 0.00548 pW (ratio 1.10)
+leakage: 0.00547 pW vs 0.00548 pW (ratio 1.00)
 
 ## acscl_cmos__and2_1 vs sky130_fd_sc_hd__and2_1
 
-width: 5 sites of 0.46 (2.3 um) vs 5 sites (2.3 um); area 9.38 um2 vs 6.26 um2 (ratio 1.50)
+width: 4 sites of 0.46 (1.84 um) vs 5 sites (2.3 um); area 7.51 um2 vs 6.26 um2 (ratio 1.20)
 
 ### tt_025C_1v80
 
 | arc | FO | tpLH ps | tpHL ps | slew r/f ps | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | 1 | 120 / 117 | 104 / 132 | 90.6/46.2 vs 91.6/55 | 15.5/11.9 vs 16.3/11.2 | 2.05 / 1.78 | 1.02 | 0.78 | 1.00 | 1.15 |
-| A | 4 | 184 / 180 | 133 / 165 | 221/104 vs 220/113 | 41/12.2 vs 41.8/11.5 | 2.05 / 1.78 | 1.02 | 0.81 | 1.00 | 1.15 |
-| B | 1 | 121 / 118 | 112 / 146 | 90.4/47.6 vs 91.5/56.7 | 15.5/13.5 vs 16.4/12.7 | 1.93 / 1.65 | 1.02 | 0.77 | 1.00 | 1.17 |
-| B | 4 | 185 / 181 | 142 / 178 | 221/105 vs 220/115 | 40.9/13.6 vs 41.9/12.9 | 1.93 / 1.65 | 1.02 | 0.80 | 1.00 | 1.17 |
+| A | 1 | 120 / 117 | 104 / 132 | 91.4/46.5 vs 91.6/55 | 15.7/12 vs 16.3/11.2 | 2.06 / 1.78 | 1.03 | 0.78 | 1.01 | 1.16 |
+| A | 4 | 184 / 180 | 133 / 165 | 220/104 vs 220/113 | 41.2/12.3 vs 41.8/11.5 | 2.06 / 1.78 | 1.02 | 0.81 | 1.00 | 1.16 |
+| B | 1 | 121 / 118 | 113 / 146 | 91.3/47.9 vs 91.5/56.7 | 15.7/13.6 vs 16.4/12.7 | 1.93 / 1.65 | 1.03 | 0.77 | 1.01 | 1.17 |
+| B | 4 | 184 / 181 | 142 / 178 | 220/105 vs 220/115 | 41.2/13.7 vs 41.9/12.9 | 1.93 / 1.65 | 1.02 | 0.80 | 1.00 | 1.17 |
 
-leakage: 0.0931 pW vs 0.0891 pW (ratio 1.04)
+leakage: 0.0925 pW vs 0.0891 pW (ratio 1.04)
 
 ### ss_100C_1v60
 
 | arc | FO | tpLH ps | tpHL ps | slew r/f ps | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | 1 | 196 / 191 | 157 / 215 | 129/68.5 vs 131/84.4 | 12.5/9.47 vs 13.1/8.87 | 2.01 / 1.73 | 1.03 | 0.73 | 1.00 | 1.16 |
-| A | 4 | 280 / 273 | 200 / 263 | 300/151 vs 300/168 | 32.3/9.68 vs 32.9/9.1 | 2.01 / 1.73 | 1.02 | 0.76 | 1.00 | 1.16 |
-| B | 1 | 200 / 195 | 170 / 237 | 130/70.6 vs 131/86.4 | 12.5/10.7 vs 13.2/10.1 | 1.89 / 1.6 | 1.02 | 0.72 | 1.00 | 1.17 |
-| B | 4 | 284 / 278 | 212 / 285 | 300/153 vs 299/170 | 32.3/10.9 vs 33/10.2 | 1.89 / 1.6 | 1.02 | 0.75 | 1.00 | 1.17 |
+| A | 1 | 196 / 191 | 157 / 215 | 130/68.9 vs 131/84.4 | 12.6/9.53 vs 13.1/8.87 | 2.01 / 1.73 | 1.03 | 0.73 | 1.01 | 1.16 |
+| A | 4 | 280 / 273 | 199 / 263 | 300/151 vs 300/168 | 32.4/9.74 vs 32.9/9.1 | 2.01 / 1.73 | 1.02 | 0.76 | 1.00 | 1.16 |
+| B | 1 | 200 / 195 | 170 / 237 | 130/70.9 vs 131/86.4 | 12.6/10.8 vs 13.2/10.1 | 1.88 / 1.6 | 1.03 | 0.72 | 1.01 | 1.17 |
+| B | 4 | 284 / 278 | 212 / 285 | 300/152 vs 299/170 | 32.4/10.9 vs 33/10.2 | 1.88 / 1.6 | 1.02 | 0.74 | 1.00 | 1.17 |
 
-leakage: 4.13 pW vs 3.82 pW (ratio 1.08)
+leakage: 3.99 pW vs 3.82 pW (ratio 1.05)
 
 ### tt_025C_0v40
 
 | arc | FO | tpLH us | tpHL us | slew r/f us | E rise/fall fJ | Cin fF | tpLH ratio | tpHL ratio | E ratio | Cin ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | 1 | 26.4 / 26.1 | 9.99 / 14.9 | 17.7/7.72 vs 18.5/8.29 | 0.67/0.507 vs 0.693/0.513 | 1.25 / 1.11 | 1.01 | 0.67 | 0.98 | 1.13 |
-| A | 4 | 35.9 / 35.5 | 12.2 / 17.1 | 41.1/9.7 vs 41.7/10.9 | 1.6/0.511 vs 1.63/0.51 | 1.25 / 1.11 | 1.01 | 0.71 | 0.99 | 1.13 |
-| B | 1 | 28 / 27.7 | 10.8 / 16.2 | 17.6/7.79 vs 18.1/8.24 | 0.665/0.574 vs 0.695/0.578 | 1.16 / 1.01 | 1.01 | 0.67 | 0.97 | 1.14 |
-| B | 4 | 37.5 / 37.1 | 12.7 / 18.1 | 41/10.3 vs 41.7/11.3 | 1.59/0.576 vs 1.63/0.574 | 1.16 / 1.01 | 1.01 | 0.70 | 0.99 | 1.14 |
+| A | 1 | 26.5 / 26.1 | 10 / 14.9 | 17.9/7.73 vs 18.5/8.29 | 0.676/0.51 vs 0.693/0.513 | 1.26 / 1.11 | 1.02 | 0.67 | 0.98 | 1.13 |
+| A | 4 | 36 / 35.5 | 12.2 / 17.1 | 41.3/9.74 vs 41.7/10.9 | 1.61/0.514 vs 1.63/0.51 | 1.26 / 1.11 | 1.01 | 0.71 | 0.99 | 1.13 |
+| B | 1 | 28.1 / 27.7 | 10.8 / 16.2 | 17.8/7.79 vs 18.1/8.24 | 0.672/0.577 vs 0.695/0.578 | 1.16 / 1.01 | 1.02 | 0.67 | 0.98 | 1.14 |
+| B | 4 | 37.6 / 37.1 | 12.7 / 18.1 | 41.3/10.3 vs 41.7/11.3 | 1.6/0.58 vs 1.63/0.574 | 1.16 / 1.01 | 1.01 | 0.70 | 0.99 | 1.14 |
 
-leakage: 0.00426 pW vs 0.00414 pW (ratio 1.03)
+leakage: 0.00423 pW vs 0.00414 pW (ratio 1.02)
 
 ## acscl_cmos__or2_1 vs sky130_fd_sc_hd__or2_1
 
@@ -513,13 +513,14 @@ leakage: 0.00802 pW vs 0.00791 pW (ratio 1.01)
 - Width: every signal pin must cover two site/track crossings where an mcon and a met1 landing
   fit (our access rule). The generator joins N and P in the middle channel where it can, else
   runs a join out of the channel over bare diffusion or puts an input's poly contact under the
-  NMOS diffusion, and leaves an internal series node without a contact. 11 of the 12
-  cells above are no wider than the kit's; wider: buf_1 (4 sites vs 3). reports/cells.md sets each CMOS
+  NMOS diffusion, and leaves an internal series node without a contact. 12 of the 12
+  cells above are no wider than the kit's; wider: none. reports/cells.md sets each CMOS
   cell beside its width floor from the rule table alone.
 - Area: our row is 4.08 um tall (12 tracks) against the kit's 2.72 um, so equal sites cost 1.5x
   the area; the taller row buys wider devices and a met1 track pair for the STSCL bias nets.
-- Same device sizes as the kit (nfet 0.65, pfet_01v8_hvt 1.0 per finger), so drive is close: over
-  every arc, edge, fanout and corner above, the median delay ratio is 1.01 and 61% of
+- Devices sized near the kit's (most output fingers nfet 0.65 and pfet_01v8_hvt 1.0; buf_1 0.52 and
+  0.80 in both stages, the kit's 0.52 and 0.79; the aoi/oai pull-down 0.42), so drive is close: over
+  every arc, edge, fanout and corner above, the median delay ratio is 1.01 and 62% of
   them land within 0.8-1.15 of the kit; input capacitance is 0.76-1.37 of the kit's.
 - oai21 B1 is the clear loss (tpHL 1.46-1.95x the kit's over corners and
   fanouts, the most at 0.4 V): B1's device sits in series with the parallel A1/A2 pair and our

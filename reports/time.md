@@ -5,18 +5,18 @@ Each part below is rewritten by the command its heading names; the landing check
 <!-- make -->
 ## `make`
 
-Wall clock of every stage of `make` (each reruns from scratch) on 2 worker(s), one per core the run was given (`taskset -c 0,1 make` gives the 2-core figure).
+Wall clock of every stage of `make` (each reruns from scratch) on 6 worker(s), one per core the run was given (`taskset -c 0,1 make` gives the 2-core figure).
 
 | stage of `make` | wall clock (s) |
 |---|---|
-| cell layouts | 134 |
-| cell DRC | 55 |
-| cell checks | 135 |
-| pin access | 17 |
-| device facts | 3 |
-| STSCL report | 317 |
+| cell layouts | 79 |
+| cell DRC | 17 |
+| cell checks | 31 |
+| pin access | 9 |
+| device facts | 2 |
+| STSCL report | 182 |
 | kit comparison | not rerun (report current) |
-| **total** | **660** |
+| **total** | **320** |
 
 ### Cell flow by stage
 
@@ -24,12 +24,12 @@ CPU seconds summed over the 43 cells (a DRC sheet's seconds shared among its cel
 
 | stage | cell-seconds | on 2 cores (s) | at 70 cells (s) | budget (s) | within |
 |---|---|---|---|---|---|
-| netlist | 1.7 | 1 | 1 | 30 | yes |
-| layout | 206.2 | 103 | 168 | 400 | yes |
-| drc | 108.5 | 54 | 88 | 150 | yes |
-| extract | 64.7 | 32 | 53 | 100 | yes |
-| lvs | 11.2 | 6 | 9 | 30 | yes |
-| sim | 190.5 | 95 | 155 | 300 | yes |
+| netlist | 1.4 | 1 | 1 | 30 | yes |
+| layout | 269.5 | 135 | 219 | 400 | yes |
+| drc | 94.6 | 47 | 77 | 150 | yes |
+| extract | 39.4 | 20 | 32 | 100 | yes |
+| lvs | 9.4 | 5 | 8 | 30 | yes |
+| sim | 113.3 | 57 | 92 | 300 | yes |
 
 Budgets total 1010 s of the 1800 s landing check on 2 cores.
 <!-- /make -->

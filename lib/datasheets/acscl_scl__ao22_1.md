@@ -8,7 +8,7 @@ Notes: Z = (A1 & A2) | (B1 & B2); Z_N its complement
 
 ## Size
 
-11.040 x 4.080 um = 45.043 um^2, 24 sites of 0.46 um on SITE acscl_site.
+8.280 x 4.080 um = 33.782 um^2, 18 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -23,7 +23,7 @@ Notes: Z = (A1 & A2) | (B1 & B2); Z_N its complement
 | B2 | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | B2_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | Z | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
-| Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
+| Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.8840 |
 | VPWR | INOUT | POWER | met1 | - |
 | VGND | INOUT | GROUND | met1 | - |
 | VNB | INOUT | GROUND | pwell | - |
@@ -57,86 +57,86 @@ Step delay: from an input ramp; driven delay: the input from a library buffer dr
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 350 | 223.5 | 385.9 | 290.2 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 233.2 | 399.2 | 286.3 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 349 | 55.0 | 116.2 | 63.4 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 344 | 54.2 | 91.1 | 63.3 | 31.01 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 219.5 | 381.9 | 299.1 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 229.2 | 391.0 | 295.1 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 54.5 | 117.4 | 65.3 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 53.5 | 90.7 | 65.1 | 31.01 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.37 fF, A1_N 2.38 fF, A2 2.43 fF, A2_N 2.45 fF, B1 2.44 fF, B1_N 2.5 fF, B2 2.31 fF, B2_N 2.41 fF
+Input capacitance: A1 2.46 fF, A1_N 2.65 fF, A2 2.65 fF, A2_N 2.63 fF, B1 2.46 fF, B1_N 2.55 fF, B2 2.44 fF, B2_N 2.54 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 402 ns | 399 ns | 1.09 us | 1.09 us |
-| A2 -> Z | positive_unate | 471 ns | 417 ns | 1.14 us | 1.24 us |
-| B1 -> Z | positive_unate | 437 ns | 515 ns | 1.27 us | 1.19 us |
-| B2 -> Z | positive_unate | 520 ns | 548 ns | 1.27 us | 1.26 us |
-| A1 -> Z_N | negative_unate | 399 ns | 402 ns | 1.09 us | 1.09 us |
-| A2 -> Z_N | negative_unate | 417 ns | 471 ns | 1.24 us | 1.14 us |
-| B1 -> Z_N | negative_unate | 515 ns | 437 ns | 1.19 us | 1.27 us |
-| B2 -> Z_N | negative_unate | 548 ns | 520 ns | 1.26 us | 1.27 us |
+| A1 -> Z | positive_unate | 394 ns | 398 ns | 1.09 us | 1.09 us |
+| A2 -> Z | positive_unate | 462 ns | 413 ns | 1.14 us | 1.2 us |
+| B1 -> Z | positive_unate | 426 ns | 507 ns | 1.29 us | 1.17 us |
+| B2 -> Z | positive_unate | 498 ns | 537 ns | 1.28 us | 1.21 us |
+| A1 -> Z_N | negative_unate | 398 ns | 394 ns | 1.09 us | 1.09 us |
+| A2 -> Z_N | negative_unate | 413 ns | 462 ns | 1.2 us | 1.14 us |
+| B1 -> Z_N | negative_unate | 507 ns | 426 ns | 1.17 us | 1.29 us |
+| B2 -> Z_N | negative_unate | 537 ns | 498 ns | 1.21 us | 1.28 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.39 fF, A1_N 2.4 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.45 fF, B1_N 2.56 fF, B2 2.34 fF, B2_N 2.45 fF
+Input capacitance: A1 2.48 fF, A1_N 2.67 fF, A2 2.69 fF, A2_N 2.64 fF, B1 2.47 fF, B1_N 2.6 fF, B2 2.46 fF, B2_N 2.59 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 471 ns | 465 ns | 1.69 us | 1.82 us |
-| A2 -> Z | positive_unate | 518 ns | 474 ns | 1.63 us | 2.18 us |
-| B1 -> Z | positive_unate | 481 ns | 560 ns | 2.12 us | 1.73 us |
-| B2 -> Z | positive_unate | 547 ns | 588 ns | 2.02 us | 1.9 us |
-| A1 -> Z_N | negative_unate | 465 ns | 471 ns | 1.82 us | 1.69 us |
-| A2 -> Z_N | negative_unate | 474 ns | 518 ns | 2.18 us | 1.63 us |
-| B1 -> Z_N | negative_unate | 560 ns | 481 ns | 1.73 us | 2.12 us |
-| B2 -> Z_N | negative_unate | 588 ns | 547 ns | 1.9 us | 2.02 us |
+| A1 -> Z | positive_unate | 458 ns | 463 ns | 1.73 us | 1.82 us |
+| A2 -> Z | positive_unate | 511 ns | 477 ns | 1.67 us | 2.15 us |
+| B1 -> Z | positive_unate | 473 ns | 557 ns | 2.14 us | 1.66 us |
+| B2 -> Z | positive_unate | 527 ns | 582 ns | 2.04 us | 1.81 us |
+| A1 -> Z_N | negative_unate | 463 ns | 458 ns | 1.82 us | 1.73 us |
+| A2 -> Z_N | negative_unate | 477 ns | 511 ns | 2.15 us | 1.67 us |
+| B1 -> Z_N | negative_unate | 557 ns | 473 ns | 1.66 us | 2.14 us |
+| B2 -> Z_N | negative_unate | 582 ns | 527 ns | 1.81 us | 2.04 us |
 
 Leakage (static power): 6.39 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.55 fF, A1_N 2.56 fF, A2 2.71 fF, A2_N 2.63 fF, B1 2.62 fF, B1_N 2.81 fF, B2 2.59 fF, B2_N 2.72 fF
+Input capacitance: A1 2.64 fF, A1_N 2.83 fF, A2 2.93 fF, A2_N 2.81 fF, B1 2.64 fF, B1_N 2.86 fF, B2 2.72 fF, B2_N 2.85 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 114 ns | 114 ns | 259 ns | 259 ns |
-| A2 -> Z | positive_unate | 131 ns | 119 ns | 273 ns | 264 ns |
-| B1 -> Z | positive_unate | 124 ns | 145 ns | 271 ns | 284 ns |
-| B2 -> Z | positive_unate | 141 ns | 149 ns | 274 ns | 282 ns |
-| A1 -> Z_N | negative_unate | 114 ns | 114 ns | 259 ns | 259 ns |
-| A2 -> Z_N | negative_unate | 119 ns | 131 ns | 264 ns | 273 ns |
-| B1 -> Z_N | negative_unate | 145 ns | 124 ns | 284 ns | 271 ns |
-| B2 -> Z_N | negative_unate | 149 ns | 141 ns | 282 ns | 274 ns |
+| A1 -> Z | positive_unate | 111 ns | 112 ns | 261 ns | 262 ns |
+| A2 -> Z | positive_unate | 129 ns | 116 ns | 274 ns | 265 ns |
+| B1 -> Z | positive_unate | 121 ns | 141 ns | 276 ns | 283 ns |
+| B2 -> Z | positive_unate | 136 ns | 145 ns | 275 ns | 279 ns |
+| A1 -> Z_N | negative_unate | 112 ns | 111 ns | 262 ns | 261 ns |
+| A2 -> Z_N | negative_unate | 116 ns | 129 ns | 265 ns | 274 ns |
+| B1 -> Z_N | negative_unate | 141 ns | 121 ns | 283 ns | 276 ns |
+| B2 -> Z_N | negative_unate | 145 ns | 136 ns | 279 ns | 275 ns |
 
 Leakage (static power): 30.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.58 fF, A1_N 2.59 fF, A2 2.78 fF, A2_N 2.65 fF, B1 2.64 fF, B1_N 2.91 fF, B2 2.64 fF, B2_N 2.8 fF
+Input capacitance: A1 2.67 fF, A1_N 2.86 fF, A2 3 fF, A2_N 2.83 fF, B1 2.66 fF, B1_N 2.95 fF, B2 2.77 fF, B2_N 2.94 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 98.3 ns | 98.1 ns | 231 ns | 232 ns |
-| A2 -> Z | positive_unate | 112 ns | 102 ns | 243 ns | 251 ns |
-| B1 -> Z | positive_unate | 108 ns | 127 ns | 257 ns | 257 ns |
-| B2 -> Z | positive_unate | 123 ns | 133 ns | 256 ns | 257 ns |
-| A1 -> Z_N | negative_unate | 98.1 ns | 98.3 ns | 232 ns | 231 ns |
-| A2 -> Z_N | negative_unate | 102 ns | 112 ns | 251 ns | 243 ns |
-| B1 -> Z_N | negative_unate | 127 ns | 108 ns | 257 ns | 257 ns |
-| B2 -> Z_N | negative_unate | 133 ns | 123 ns | 257 ns | 256 ns |
+| A1 -> Z | positive_unate | 96.3 ns | 97 ns | 233 ns | 233 ns |
+| A2 -> Z | positive_unate | 111 ns | 101 ns | 242 ns | 248 ns |
+| B1 -> Z | positive_unate | 105 ns | 124 ns | 261 ns | 256 ns |
+| B2 -> Z | positive_unate | 119 ns | 130 ns | 257 ns | 253 ns |
+| A1 -> Z_N | negative_unate | 97 ns | 96.3 ns | 233 ns | 233 ns |
+| A2 -> Z_N | negative_unate | 101 ns | 111 ns | 248 ns | 242 ns |
+| B1 -> Z_N | negative_unate | 124 ns | 105 ns | 256 ns | 261 ns |
+| B2 -> Z_N | negative_unate | 130 ns | 119 ns | 253 ns | 257 ns |
 
 Leakage (static power): 31.1 nW
 

@@ -8,7 +8,7 @@ Notes: Z = (A & B) | (A & C) | (B & C); Z_N its complement
 
 ## Size
 
-11.500 x 4.080 um = 46.920 um^2, 25 sites of 0.46 um on SITE acscl_site.
+8.740 x 4.080 um = 35.659 um^2, 19 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -55,78 +55,78 @@ Step delay: from an input ramp; driven delay: the input from a library buffer dr
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 434.1 | 557.3 | 308.3 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 448.8 | 534.6 | 303.6 | 6.45 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 101.2 | 162.6 | 67.5 | 31.48 |
-| ss_100C_0v65_50nA | 50 nA | 345 | 101.7 | 129.4 | 67.1 | 31.83 |
+| tt_025C_0v65_10nA | 10 nA | 349 | 421.0 | 546.0 | 294.9 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 341 | 433.8 | 521.7 | 290.3 | 6.45 |
+| tt_025C_0v65_50nA | 50 nA | 348 | 98.2 | 159.7 | 64.8 | 31.48 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 98.7 | 126.9 | 64.4 | 31.83 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A 2.77 fF, A_N 2.41 fF, B 5.99 fF, B_N 5.26 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.81 fF, A_N 2.75 fF, B 6.9 fF, B_N 5.1 fF, C 2.63 fF, C_N 2.56 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 618 ns | 602 ns | 1.33 us | 1.32 us |
-| B -> Z | positive_unate | 497 ns | 474 ns | 1.21 us | 1.22 us |
-| C -> Z | positive_unate | 412 ns | 412 ns | 1.16 us | 1.17 us |
-| A -> Z_N | negative_unate | 602 ns | 618 ns | 1.32 us | 1.33 us |
-| B -> Z_N | negative_unate | 474 ns | 497 ns | 1.22 us | 1.21 us |
-| C -> Z_N | negative_unate | 412 ns | 412 ns | 1.17 us | 1.16 us |
+| A -> Z | positive_unate | 615 ns | 593 ns | 1.28 us | 1.28 us |
+| B -> Z | positive_unate | 512 ns | 474 ns | 1.19 us | 1.19 us |
+| C -> Z | positive_unate | 404 ns | 402 ns | 1.13 us | 1.14 us |
+| A -> Z_N | negative_unate | 593 ns | 615 ns | 1.28 us | 1.28 us |
+| B -> Z_N | negative_unate | 474 ns | 512 ns | 1.19 us | 1.19 us |
+| C -> Z_N | negative_unate | 402 ns | 404 ns | 1.14 us | 1.13 us |
 
 Leakage (static power): 6.37 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A 2.78 fF, A_N 2.44 fF, B 6.1 fF, B_N 5.4 fF, C 2.64 fF, C_N 2.68 fF
+Input capacitance: A 2.83 fF, A_N 2.77 fF, B 7.02 fF, B_N 5.24 fF, C 2.63 fF, C_N 2.56 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 654 ns | 654 ns | 1.98 us | 1.98 us |
-| B -> Z | positive_unate | 544 ns | 531 ns | 1.76 us | 1.82 us |
-| C -> Z | positive_unate | 486 ns | 483 ns | 1.95 us | 2.11 us |
-| A -> Z_N | negative_unate | 654 ns | 654 ns | 1.98 us | 1.98 us |
-| B -> Z_N | negative_unate | 531 ns | 544 ns | 1.82 us | 1.76 us |
-| C -> Z_N | negative_unate | 483 ns | 486 ns | 2.11 us | 1.95 us |
+| A -> Z | positive_unate | 645 ns | 642 ns | 1.9 us | 1.91 us |
+| B -> Z | positive_unate | 554 ns | 531 ns | 1.71 us | 1.77 us |
+| C -> Z | positive_unate | 476 ns | 474 ns | 1.93 us | 2.03 us |
+| A -> Z_N | negative_unate | 642 ns | 645 ns | 1.91 us | 1.9 us |
+| B -> Z_N | negative_unate | 531 ns | 554 ns | 1.77 us | 1.71 us |
+| C -> Z_N | negative_unate | 474 ns | 476 ns | 2.03 us | 1.93 us |
 
 Leakage (static power): 6.41 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A 3.03 fF, A_N 2.68 fF, B 6.18 fF, B_N 5.45 fF, C 2.8 fF, C_N 2.84 fF
+Input capacitance: A 3.08 fF, A_N 3.02 fF, B 7.09 fF, B_N 5.3 fF, C 2.79 fF, C_N 2.72 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 163 ns | 158 ns | 302 ns | 297 ns |
-| B -> Z | positive_unate | 138 ns | 130 ns | 290 ns | 284 ns |
-| C -> Z | positive_unate | 113 ns | 113 ns | 269 ns | 270 ns |
-| A -> Z_N | negative_unate | 158 ns | 163 ns | 297 ns | 302 ns |
-| B -> Z_N | negative_unate | 130 ns | 138 ns | 284 ns | 290 ns |
-| C -> Z_N | negative_unate | 113 ns | 113 ns | 270 ns | 269 ns |
+| A -> Z | positive_unate | 163 ns | 158 ns | 294 ns | 291 ns |
+| B -> Z | positive_unate | 143 ns | 129 ns | 288 ns | 276 ns |
+| C -> Z | positive_unate | 112 ns | 111 ns | 261 ns | 261 ns |
+| A -> Z_N | negative_unate | 158 ns | 163 ns | 291 ns | 294 ns |
+| B -> Z_N | negative_unate | 129 ns | 143 ns | 276 ns | 288 ns |
+| C -> Z_N | negative_unate | 111 ns | 112 ns | 261 ns | 261 ns |
 
 Leakage (static power): 30.5 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A 3.09 fF, A_N 2.74 fF, B 6.33 fF, B_N 5.61 fF, C 2.81 fF, C_N 2.85 fF
+Input capacitance: A 3.13 fF, A_N 3.08 fF, B 7.24 fF, B_N 5.46 fF, C 2.8 fF, C_N 2.73 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A -> Z | positive_unate | 143 ns | 143 ns | 272 ns | 271 ns |
-| B -> Z | positive_unate | 117 ns | 113 ns | 255 ns | 254 ns |
-| C -> Z | positive_unate | 98.2 ns | 98.3 ns | 243 ns | 244 ns |
-| A -> Z_N | negative_unate | 143 ns | 143 ns | 271 ns | 272 ns |
-| B -> Z_N | negative_unate | 113 ns | 117 ns | 254 ns | 255 ns |
-| C -> Z_N | negative_unate | 98.3 ns | 98.2 ns | 244 ns | 243 ns |
+| A -> Z | positive_unate | 142 ns | 141 ns | 266 ns | 265 ns |
+| B -> Z | positive_unate | 120 ns | 113 ns | 253 ns | 248 ns |
+| C -> Z | positive_unate | 96.5 ns | 96.2 ns | 237 ns | 237 ns |
+| A -> Z_N | negative_unate | 141 ns | 142 ns | 265 ns | 266 ns |
+| B -> Z_N | negative_unate | 113 ns | 120 ns | 248 ns | 253 ns |
+| C -> Z_N | negative_unate | 96.2 ns | 96.5 ns | 237 ns | 237 ns |
 
 Leakage (static power): 31.3 nW
 

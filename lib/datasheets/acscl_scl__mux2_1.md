@@ -8,7 +8,7 @@ Notes: Z = (S & A1) | (~S & A0); Z_N its complement
 
 ## Size
 
-9.200 x 4.080 um = 37.536 um^2, 20 sites of 0.46 um on SITE acscl_site.
+8.280 x 4.080 um = 33.782 um^2, 18 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -53,78 +53,78 @@ Step delay: from an input ramp; driven delay: the input from a library buffer dr
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 352 | 231.2 | 376.1 | 313.1 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 238.6 | 366.4 | 308.9 | 6.43 |
-| tt_025C_0v65_50nA | 50 nA | 355 | 55.8 | 118.0 | 68.5 | 31.42 |
-| ss_100C_0v65_50nA | 50 nA | 348 | 54.4 | 89.7 | 68.2 | 31.70 |
+| tt_025C_0v65_10nA | 10 nA | 352 | 229.5 | 374.2 | 298.7 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 237.1 | 365.2 | 294.5 | 6.43 |
+| tt_025C_0v65_50nA | 50 nA | 356 | 55.3 | 117.1 | 65.6 | 31.42 |
+| ss_100C_0v65_50nA | 50 nA | 348 | 54.1 | 89.3 | 65.3 | 31.70 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A0 2.51 fF, A0_N 2.41 fF, A1 2.34 fF, A1_N 2.4 fF, S 2.38 fF, S_N 2.37 fF
+Input capacitance: A0 2.57 fF, A0_N 2.57 fF, A1 2.64 fF, A1_N 2.54 fF, S 2.64 fF, S_N 2.5 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 395 ns | 398 ns | 1.16 us | 1.13 us |
-| A1 -> Z | positive_unate | 394 ns | 398 ns | 1.16 us | 1.13 us |
-| S -> Z | non_unate | 492 ns | 496 ns | 1.24 us | 1.21 us |
-| A0 -> Z_N | negative_unate | 398 ns | 395 ns | 1.13 us | 1.16 us |
-| A1 -> Z_N | negative_unate | 398 ns | 394 ns | 1.13 us | 1.16 us |
-| S -> Z_N | non_unate | 496 ns | 492 ns | 1.21 us | 1.24 us |
+| A0 -> Z | positive_unate | 395 ns | 395 ns | 1.14 us | 1.15 us |
+| A1 -> Z | positive_unate | 398 ns | 396 ns | 1.15 us | 1.15 us |
+| S -> Z | non_unate | 490 ns | 491 ns | 1.2 us | 1.21 us |
+| A0 -> Z_N | negative_unate | 395 ns | 395 ns | 1.15 us | 1.14 us |
+| A1 -> Z_N | negative_unate | 396 ns | 398 ns | 1.15 us | 1.15 us |
+| S -> Z_N | non_unate | 491 ns | 490 ns | 1.21 us | 1.2 us |
 
 Leakage (static power): 6.42 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A0 2.53 fF, A0_N 2.43 fF, A1 2.36 fF, A1_N 2.42 fF, S 2.4 fF, S_N 2.4 fF
+Input capacitance: A0 2.59 fF, A0_N 2.59 fF, A1 2.65 fF, A1_N 2.56 fF, S 2.66 fF, S_N 2.53 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 447 ns | 453 ns | 1.96 us | 1.88 us |
-| A1 -> Z | positive_unate | 445 ns | 454 ns | 1.96 us | 1.88 us |
-| S -> Z | non_unate | 522 ns | 531 ns | 1.91 us | 1.83 us |
-| A0 -> Z_N | negative_unate | 453 ns | 447 ns | 1.88 us | 1.96 us |
-| A1 -> Z_N | negative_unate | 454 ns | 445 ns | 1.88 us | 1.96 us |
-| S -> Z_N | non_unate | 531 ns | 522 ns | 1.83 us | 1.91 us |
+| A0 -> Z | positive_unate | 448 ns | 448 ns | 1.89 us | 1.89 us |
+| A1 -> Z | positive_unate | 450 ns | 449 ns | 1.92 us | 1.93 us |
+| S -> Z | non_unate | 527 ns | 527 ns | 1.83 us | 1.84 us |
+| A0 -> Z_N | negative_unate | 448 ns | 448 ns | 1.89 us | 1.89 us |
+| A1 -> Z_N | negative_unate | 449 ns | 450 ns | 1.93 us | 1.92 us |
+| S -> Z_N | non_unate | 527 ns | 527 ns | 1.84 us | 1.83 us |
 
 Leakage (static power): 6.44 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A0 2.69 fF, A0_N 2.6 fF, A1 2.53 fF, A1_N 2.58 fF, S 2.66 fF, S_N 2.64 fF
+Input capacitance: A0 2.75 fF, A0_N 2.76 fF, A1 2.82 fF, A1_N 2.72 fF, S 2.91 fF, S_N 2.78 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 110 ns | 110 ns | 261 ns | 259 ns |
-| A1 -> Z | positive_unate | 109 ns | 110 ns | 261 ns | 259 ns |
-| S -> Z | non_unate | 132 ns | 132 ns | 273 ns | 272 ns |
-| A0 -> Z_N | negative_unate | 110 ns | 110 ns | 259 ns | 261 ns |
-| A1 -> Z_N | negative_unate | 110 ns | 109 ns | 259 ns | 261 ns |
-| S -> Z_N | non_unate | 132 ns | 132 ns | 272 ns | 273 ns |
+| A0 -> Z | positive_unate | 110 ns | 110 ns | 258 ns | 258 ns |
+| A1 -> Z | positive_unate | 111 ns | 110 ns | 259 ns | 259 ns |
+| S -> Z | non_unate | 132 ns | 132 ns | 270 ns | 270 ns |
+| A0 -> Z_N | negative_unate | 110 ns | 110 ns | 258 ns | 258 ns |
+| A1 -> Z_N | negative_unate | 110 ns | 111 ns | 259 ns | 259 ns |
+| S -> Z_N | non_unate | 132 ns | 132 ns | 270 ns | 270 ns |
 
 Leakage (static power): 31.4 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A0 2.72 fF, A0_N 2.63 fF, A1 2.56 fF, A1_N 2.61 fF, S 2.71 fF, S_N 2.7 fF
+Input capacitance: A0 2.78 fF, A0_N 2.79 fF, A1 2.85 fF, A1_N 2.75 fF, S 2.97 fF, S_N 2.84 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 95.4 ns | 95.6 ns | 238 ns | 236 ns |
-| A1 -> Z | positive_unate | 95.2 ns | 95.7 ns | 238 ns | 236 ns |
-| S -> Z | non_unate | 116 ns | 116 ns | 248 ns | 246 ns |
-| A0 -> Z_N | negative_unate | 95.6 ns | 95.4 ns | 236 ns | 238 ns |
-| A1 -> Z_N | negative_unate | 95.7 ns | 95.2 ns | 236 ns | 238 ns |
-| S -> Z_N | non_unate | 116 ns | 116 ns | 246 ns | 248 ns |
+| A0 -> Z | positive_unate | 95.1 ns | 95.1 ns | 236 ns | 236 ns |
+| A1 -> Z | positive_unate | 95.7 ns | 95.3 ns | 238 ns | 237 ns |
+| S -> Z | non_unate | 116 ns | 116 ns | 244 ns | 244 ns |
+| A0 -> Z_N | negative_unate | 95.1 ns | 95.1 ns | 236 ns | 236 ns |
+| A1 -> Z_N | negative_unate | 95.3 ns | 95.7 ns | 237 ns | 238 ns |
+| S -> Z_N | non_unate | 116 ns | 116 ns | 244 ns | 244 ns |
 
 Leakage (static power): 31.8 nW
 

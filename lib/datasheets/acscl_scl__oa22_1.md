@@ -8,7 +8,7 @@ Notes: Z = (A1 | A2) & (B1 | B2); Z_N its complement
 
 ## Size
 
-11.040 x 4.080 um = 45.043 um^2, 24 sites of 0.46 um on SITE acscl_site.
+8.280 x 4.080 um = 33.782 um^2, 18 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -22,7 +22,7 @@ Notes: Z = (A1 | A2) & (B1 | B2); Z_N its complement
 | B1_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | B2 | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | B2_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
-| Z | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
+| Z | OUTPUT | SIGNAL | li1 | diffarea 0.8840 |
 | Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
 | VPWR | INOUT | POWER | met1 | - |
 | VGND | INOUT | GROUND | met1 | - |
@@ -57,86 +57,86 @@ Step delay: from an input ramp; driven delay: the input from a library buffer dr
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 227.9 | 379.0 | 315.9 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 237.7 | 386.3 | 311.6 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 56.3 | 118.2 | 68.6 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 345 | 54.9 | 91.3 | 68.4 | 31.02 |
+| tt_025C_0v65_10nA | 10 nA | 350 | 222.9 | 373.1 | 284.6 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 341 | 234.3 | 381.7 | 280.4 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 349 | 55.1 | 116.1 | 62.3 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 54.1 | 90.4 | 62.2 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A1 2.38 fF, A1_N 2.37 fF, A2 2.45 fF, A2_N 2.42 fF, B1 2.52 fF, B1_N 2.44 fF, B2 2.42 fF, B2_N 2.31 fF
+Input capacitance: A1 2.65 fF, A1_N 2.46 fF, A2 2.63 fF, A2_N 2.64 fF, B1 2.56 fF, B1_N 2.46 fF, B2 2.55 fF, B2_N 2.43 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 401 ns | 404 ns | 1.09 us | 1.07 us |
-| A2 -> Z | positive_unate | 413 ns | 461 ns | 1.25 us | 1.14 us |
-| B1 -> Z | positive_unate | 526 ns | 434 ns | 1.2 us | 1.27 us |
-| B2 -> Z | positive_unate | 560 ns | 516 ns | 1.26 us | 1.27 us |
-| A1 -> Z_N | negative_unate | 404 ns | 401 ns | 1.07 us | 1.09 us |
-| A2 -> Z_N | negative_unate | 461 ns | 413 ns | 1.14 us | 1.25 us |
-| B1 -> Z_N | negative_unate | 434 ns | 526 ns | 1.27 us | 1.2 us |
-| B2 -> Z_N | negative_unate | 516 ns | 560 ns | 1.27 us | 1.26 us |
+| A1 -> Z | positive_unate | 401 ns | 397 ns | 1.04 us | 1.05 us |
+| A2 -> Z | positive_unate | 418 ns | 457 ns | 1.2 us | 1.13 us |
+| B1 -> Z | positive_unate | 521 ns | 433 ns | 1.16 us | 1.27 us |
+| B2 -> Z | positive_unate | 551 ns | 500 ns | 1.21 us | 1.27 us |
+| A1 -> Z_N | negative_unate | 397 ns | 401 ns | 1.05 us | 1.04 us |
+| A2 -> Z_N | negative_unate | 457 ns | 418 ns | 1.13 us | 1.2 us |
+| B1 -> Z_N | negative_unate | 433 ns | 521 ns | 1.27 us | 1.16 us |
+| B2 -> Z_N | negative_unate | 500 ns | 551 ns | 1.27 us | 1.21 us |
 
 Leakage (static power): 6.39 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A1 2.4 fF, A1_N 2.39 fF, A2 2.46 fF, A2_N 2.46 fF, B1 2.56 fF, B1_N 2.45 fF, B2 2.46 fF, B2_N 2.34 fF
+Input capacitance: A1 2.67 fF, A1_N 2.48 fF, A2 2.64 fF, A2_N 2.68 fF, B1 2.6 fF, B1_N 2.47 fF, B2 2.59 fF, B2_N 2.46 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 463 ns | 469 ns | 1.83 us | 1.72 us |
-| A2 -> Z | positive_unate | 474 ns | 521 ns | 2.18 us | 1.64 us |
-| B1 -> Z | positive_unate | 565 ns | 481 ns | 1.73 us | 2.12 us |
-| B2 -> Z | positive_unate | 592 ns | 548 ns | 1.9 us | 2.02 us |
-| A1 -> Z_N | negative_unate | 469 ns | 463 ns | 1.72 us | 1.83 us |
-| A2 -> Z_N | negative_unate | 521 ns | 474 ns | 1.64 us | 2.18 us |
-| B1 -> Z_N | negative_unate | 481 ns | 565 ns | 2.12 us | 1.73 us |
-| B2 -> Z_N | negative_unate | 548 ns | 592 ns | 2.02 us | 1.9 us |
+| A1 -> Z | positive_unate | 465 ns | 460 ns | 1.8 us | 1.74 us |
+| A2 -> Z | positive_unate | 476 ns | 505 ns | 2.14 us | 1.67 us |
+| B1 -> Z | positive_unate | 553 ns | 471 ns | 1.66 us | 2.14 us |
+| B2 -> Z | positive_unate | 580 ns | 524 ns | 1.8 us | 2.04 us |
+| A1 -> Z_N | negative_unate | 460 ns | 465 ns | 1.74 us | 1.8 us |
+| A2 -> Z_N | negative_unate | 505 ns | 476 ns | 1.67 us | 2.14 us |
+| B1 -> Z_N | negative_unate | 471 ns | 553 ns | 2.14 us | 1.66 us |
+| B2 -> Z_N | negative_unate | 524 ns | 580 ns | 2.04 us | 1.8 us |
 
 Leakage (static power): 6.42 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A1 2.56 fF, A1_N 2.55 fF, A2 2.63 fF, A2_N 2.7 fF, B1 2.82 fF, B1_N 2.62 fF, B2 2.73 fF, B2_N 2.59 fF
+Input capacitance: A1 2.83 fF, A1_N 2.64 fF, A2 2.81 fF, A2_N 2.92 fF, B1 2.86 fF, B1_N 2.64 fF, B2 2.86 fF, B2_N 2.71 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 112 ns | 112 ns | 263 ns | 262 ns |
-| A2 -> Z | positive_unate | 116 ns | 127 ns | 268 ns | 276 ns |
-| B1 -> Z | positive_unate | 146 ns | 122 ns | 289 ns | 276 ns |
-| B2 -> Z | positive_unate | 150 ns | 138 ns | 286 ns | 278 ns |
-| A1 -> Z_N | negative_unate | 112 ns | 112 ns | 262 ns | 263 ns |
-| A2 -> Z_N | negative_unate | 127 ns | 116 ns | 276 ns | 268 ns |
-| B1 -> Z_N | negative_unate | 122 ns | 146 ns | 276 ns | 289 ns |
-| B2 -> Z_N | negative_unate | 138 ns | 150 ns | 278 ns | 286 ns |
+| A1 -> Z | positive_unate | 114 ns | 113 ns | 256 ns | 255 ns |
+| A2 -> Z | positive_unate | 118 ns | 129 ns | 259 ns | 269 ns |
+| B1 -> Z | positive_unate | 144 ns | 123 ns | 282 ns | 270 ns |
+| B2 -> Z | positive_unate | 148 ns | 137 ns | 278 ns | 271 ns |
+| A1 -> Z_N | negative_unate | 113 ns | 114 ns | 255 ns | 256 ns |
+| A2 -> Z_N | negative_unate | 129 ns | 118 ns | 269 ns | 259 ns |
+| B1 -> Z_N | negative_unate | 123 ns | 144 ns | 270 ns | 282 ns |
+| B2 -> Z_N | negative_unate | 137 ns | 148 ns | 271 ns | 278 ns |
 
 Leakage (static power): 30.9 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A1 2.59 fF, A1_N 2.58 fF, A2 2.65 fF, A2_N 2.78 fF, B1 2.91 fF, B1_N 2.64 fF, B2 2.8 fF, B2_N 2.65 fF
+Input capacitance: A1 2.86 fF, A1_N 2.67 fF, A2 2.83 fF, A2_N 3 fF, B1 2.95 fF, B1_N 2.66 fF, B2 2.94 fF, B2_N 2.77 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A1 -> Z | positive_unate | 97.7 ns | 98 ns | 234 ns | 232 ns |
-| A2 -> Z | positive_unate | 101 ns | 112 ns | 247 ns | 243 ns |
-| B1 -> Z | positive_unate | 127 ns | 107 ns | 259 ns | 259 ns |
-| B2 -> Z | positive_unate | 132 ns | 122 ns | 259 ns | 258 ns |
-| A1 -> Z_N | negative_unate | 98 ns | 97.7 ns | 232 ns | 234 ns |
-| A2 -> Z_N | negative_unate | 112 ns | 101 ns | 243 ns | 247 ns |
-| B1 -> Z_N | negative_unate | 107 ns | 127 ns | 259 ns | 259 ns |
-| B2 -> Z_N | negative_unate | 122 ns | 132 ns | 258 ns | 259 ns |
+| A1 -> Z | positive_unate | 99.1 ns | 98.4 ns | 226 ns | 226 ns |
+| A2 -> Z | positive_unate | 103 ns | 112 ns | 245 ns | 239 ns |
+| B1 -> Z | positive_unate | 126 ns | 108 ns | 253 ns | 255 ns |
+| B2 -> Z | positive_unate | 131 ns | 120 ns | 252 ns | 254 ns |
+| A1 -> Z_N | negative_unate | 98.4 ns | 99.1 ns | 226 ns | 226 ns |
+| A2 -> Z_N | negative_unate | 112 ns | 103 ns | 239 ns | 245 ns |
+| B1 -> Z_N | negative_unate | 108 ns | 126 ns | 255 ns | 253 ns |
+| B2 -> Z_N | negative_unate | 120 ns | 131 ns | 254 ns | 252 ns |
 
 Leakage (static power): 31.4 nW
 

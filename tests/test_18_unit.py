@@ -200,6 +200,25 @@ def test_the_start_is_the_committed_unit_with_MIRROR_and_a_written_entry_carries
     assert all(w <= tech.TEMPLATE.island_pfet_w_max for w in g["mirror_w"])
 
 
+def test_the_load_grid_reaches_what_a_turned_island_holds_and_no_further_in_w():
+    """A gate's load island turned up the row holds L 0.24 (the grid's longest turned point) and
+    not 0.245 (difftap.9 to the NMOS row); the grid's W stays within what an island across the row
+    holds (the bias cell's replica load and fromcmos_1's), where the VBP contact licon.9 above the
+    pdiff refuses 0.665."""
+    from acscl.layout import generate as G
+    from acscl.layout.frame import frame
+    from acscl.spec import pfet
+    lay = frame("t", "stscl", 20 * tech.TEMPLATE.site, "logic")
+    G._turned_island(lay, pfet("ML0", "Z", "VBP", "VPWR", 0.65, 0.24, b="Z"), 1.0, True)
+    with pytest.raises(ValueError, match="difftap.9"):
+        G._turned_island(lay, pfet("ML0", "Z", "VBP", "VPWR", 0.65, 0.245, b="Z"), 1.0, True)
+    g = unit.grid()
+    assert 0.24 in g["load_l"] and max(g["load_w"]) < 0.665
+    G._island(lay, pfet("ML0", "Z", "VBP", "VPWR", max(g["load_w"]), 0.15, b="Z"), False, 2.0)
+    with pytest.raises(ValueError, match="licon.9"):
+        G._island(lay, pfet("ML0", "Z", "VBP", "VPWR", 0.665, 0.15, b="Z"), False, 2.0)
+
+
 def test_a_written_unit_carries_the_mirror_field(tmp_path, monkeypatch):
     """write_back's first step, table.write(UNIT, entry(x)), on a copy of the table."""
     p = tmp_path / "sizes.json"

@@ -63,8 +63,17 @@ from .space import _code_hash
 
 GRIDS = {
     "load_model": ("pfet_01v8", "pfet_01v8_hvt"),
-    "load_w": (0.5, 0.65),                 # the island holds 0.66 at most (VBP contact, difftap.8)
-    "load_l": (0.15, 0.18, 0.25, 0.35),    # longer loads need VBP below ground at 0.65 V
+    # What the islands hold. A gate's loads stand in islands turned up the row (W across it, any W;
+    # L up the row, at most 0.24: at 0.245 the island comes within difftap.9 of the NMOS row, so a
+    # gate with a longer load is drawn in one row, wider). The bias cell's replica load and
+    # fromcmos_1's loads stand in islands across the row, which hold W 0.66 at most (the VBP
+    # contact licon.9 above the pdiff, difftap.8 to the island top). Two fingers of W / 2 in one
+    # island across the row were drawn in a trial (scratch runs at 2fd1096): the bias cell routed
+    # at 1.1 x 0.15 (33 sites) but not at 1.3 x 0.24, and fromcmos_1 found no channel routing at
+    # W 1.1 or 1.3 in 612 placements (its inverter's island stands over an output's drain
+    # column); every STSCL cell stands in each candidate's DRC array context, so W stops at 0.65.
+    "load_w": (0.5, 0.65),
+    "load_l": (0.15, 0.18, 0.2, 0.24, 0.25, 0.35),   # longer loads need VBP below ground at 0.65 V
     "tail_w": (0.65, 1.0, 1.29),           # nfet_w_max
     "tail_l": (1.0, 2.0),
     "vsw": (0.25, 0.30, 0.35),

@@ -192,8 +192,13 @@ a check or the 3-sigma floor, or with any sample below 4 n U_T at any gate and c
 with the reason (where and how many), never scored; the rest are scored as the pair loop scores and shown as a
 Pareto front (delay, width, 3-sigma margin) with PDP. `SIZE_ARGS=--write` keeps the choice only if
 every STSCL cell is then clean and the full mismatch report meets the figure at every gate and
-corner. Loads can grow only in L and up to 0.66 um in W: the island between the pdiff and the VBP
-contact holds no more. hvt loads get an hvtp implant around their diffusion (hvtp.4).
+corner. What the islands hold bounds the load grid: a gate's islands, turned up the row, hold any
+W but L at most 0.24 um (at 0.245 the island comes within difftap.9 of the NMOS row, and the gate is
+drawn in one row, wider); the bias cell's and fromcmos_1's islands across the row hold W 0.66 at most
+(the VBP contact licon.9 above the pdiff). Loads of W 1.1 and 1.3 in two fingers across the row were
+tried (scratch runs at 2fd1096): the bias cell routed at 1.1 x 0.15, fromcmos_1 at neither, and every
+STSCL cell stands in each candidate's DRC array, so W stops at 0.65 (grid: acscl/size/unit.py). hvt
+loads get an hvtp implant around their diffusion (hvtp.4).
 
 The unit now (`make size-unit SIZE_ARGS='--budget 30 --write'` at 95e841c, reports/sizing/unit.md):
 pfet_01v8 loads 0.65 x 0.15 um, tail fingers 1.29 x 1.0 um, V_SW = 0.35 V. Of 25 candidates, every

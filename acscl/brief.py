@@ -502,8 +502,8 @@ def m_stscl_delay(row: Row, run: Run):
     ns = e["delay_driven"] * 1e9
     if not e["swing_ok"]:
         return False, f"{ns:.1f} ns but the swing misses its floor ({e['swing'] * 1e3:.0f} mV)", "reports/stscl_cells.json"
-    return _figure(row, round(ns, 3), f"{ns:.1f} ns (swing {e['swing'] * 1e3:.0f} mV, floor {e['floor'] * 1e3:.0f} mV)",
-                   "reports/stscl_cells.json")
+    return _figure(row, round(ns, 3), f"{ns:.1f} ns (swing {e['swing'] * 1e3:.0f} mV, floor {e['floor'] * 1e3:.0f} mV; "
+                   "against tau: reports/stscl_cells.md)", "reports/stscl_cells.json")
 
 
 def m_stscl_mismatch(row: Row, run: Run):

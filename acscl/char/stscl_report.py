@@ -12,6 +12,7 @@ import time
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
 from pathlib import Path
 
+from .. import brief
 from .. import cells as library
 from .. import netlist as schematic
 from ..flow import BUILD, bias_files, cell_dir
@@ -274,6 +275,13 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, co
     bad = [f"{r['cell']}@{r['corner']}" for r in res if not (r["swing_ok"] and r["chain_ok"] and r["gain_ok"])]
     L += ["", f"{len(res) - len(bad)} of {len(res)} cell-corners pass" + (": not " + ", ".join(bad) if bad else "."), ""]
     L += _cap_table(res)
+    unit_json = out / "sizing" / "unit.json"
+    if not unit_json.exists():
+        raise FileNotFoundError(f"stscl-report: {unit_json} missing: `make size-unit` writes it (the least V_SW "
+                                "that yields, for the FO4 delay against tau)")
+    summary = json.loads(unit_json.read_text())
+    for row in [r for r in brief.load() if r.measure == "stscl_delay"]:
+        L += tau_section(res, row, summary, "reports/sizing/unit.md")
     L += _flow_results(build_dir) + [made_by(command), ""]
     out.mkdir(parents=True, exist_ok=True)
     p = out / "stscl_cells.md"
@@ -351,6 +359,65 @@ def _cap_table(res: list[dict]) -> list[str]:
                  f"{moved:.3%} | {o * ff:.2f} | {m['total'] / o:.2f} | {'yes' if c['ok'] else 'NO'} |")
     bad = [f"{r['cell']}@{r['corner']}" for r in res if not r["cap"]["ok"]]
     L += ["", f"{len(res) - len(bad)} of {len(res)} splits add up" + (": not " + ", ".join(bad) if bad else "."), ""]
+    return L
+
+
+def tau_section(res: list[dict], row, summary: dict, source: str) -> list[str]:
+    """Why the FO4 delay row of the specification (row: its cell, corner and max in ns) is met or
+    not, from tau = V_SW C_L / I_SS: C_L the split's total at that cell and corner, k the measured
+    driven delay over that tau, the C_L the row's max asks at the unit's V_SW and at the least V_SW
+    that met the yield in the unit loop (summary: reports/sizing/unit.json, least_yielding_vsw), and
+    the delay with the fanout's pair gates alone at that V_SW and at the swing floor 4 n U_T (the
+    least any swing may be: the floor of the figure with this fanout)."""
+    from ..size.unit import least_yielding_vsw
+    cell, corner, limit = row.get("cell"), row.get("corner"), row.get("max")
+    e = next((r for r in res if r["cell"] == cell and r["corner"] == corner), None)
+    if e is None or e.get("delay_driven") is None:
+        raise ValueError(f"stscl-report: {cell} at {corner}: no driven delay for the row {row.id}")
+    c = next(x for x in corners("stscl") if x.name == corner)
+    vsw, iss, ff, ns = c.vsw, c.iss, 1e15, 1e9
+    cl, cf = e["cap"]["mean"]["total"], e["cap"]["mean"]["parts"]["fanout"]
+    tau = vsw * cl / iss
+    k = e["delay_driven"] / tau
+    need_tau = limit / ns / k
+    least, lower = least_yielding_vsw(summary)
+    L = [f"## The FO4 delay against tau ({row.id})", "",
+         f"The row asks {cell} at {corner} for an FO4 delay, driven, of at most {limit:g} ns; measured "
+         f"{e['delay_driven'] * ns:.1f} ns. With C_L the split's total ({cl * ff:.2f} fF: fanout pair gates "
+         f"{cf * ff:.2f}, the rest of the cell and its wiring {(cl - cf) * ff:.2f}), tau = V_SW C_L / I_SS = "
+         f"{vsw:g} V x {cl * ff:.2f} fF / {iss * 1e9:g} nA = {tau * ns:.1f} ns, and the driven delay is "
+         f"k = {k:.2f} tau. At that k the row needs tau <= {need_tau * ns:.1f} ns, so V_SW C_L <= "
+         f"{need_tau * iss * ff:.2f} fC (I_SS tau):", ""]
+    rows = [("the unit's V_SW", vsw)]
+    if least is not None and abs(least - vsw) > 1e-9:
+        rows.append(("the least V_SW that met the yield in the unit loop", least))
+    rows.append(("the swing floor 4 n U_T here (no swing may be less)", e["floor"]))
+    L += ["| V_SW | which | C_L the row allows fF | delay with the fanout's pair gates alone ns | delay with today's C_L ns |",
+          "|---|---|---|---|---|"]
+    for what, v in rows:
+        L.append(f"| {v * 1e3:.0f} mV | {what} | {need_tau * iss / v * ff:.2f} | {k * v * cf / iss * ns:.1f} | "
+                 f"{k * v * cl / iss * ns:.1f} |")
+    L.append("")
+    src = f"the unit loop ({source}, {summary['made_by']})"
+    if least is None:
+        L.append(f"No candidate of {src} met the yield, so no V_SW below the unit's is known to yield.")
+    else:
+        L.append(f"The least V_SW that met the yield in {src}: {least * 1e3:.0f} mV" +
+                 ("; below it the greatest 3-sigma margin less its error reached: " +
+                  ", ".join(f"{m:.2f} at {v * 1e3:.0f} mV" for v, m in lower.items()) if lower else "") + ".")
+    fan_floor = k * e["floor"] * cf / iss * ns
+    fan_least = k * (least or vsw) * cf / iss * ns
+    if e["delay_driven"] * ns <= limit:
+        verdict = "The row is met."
+    elif fan_floor > limit:
+        verdict = (f"The row is not met, and cannot be with this fanout: its pair gates alone give {fan_floor:.1f} ns "
+                   "even at the swing floor.")
+    else:
+        verdict = (f"The row is not met: the fanout's pair gates alone give {fan_least:.1f} ns at the least V_SW "
+                   f"that yields, and {fan_floor:.1f} ns only at the swing floor, where no unit of the loop yields; "
+                   "the figure asks for a smaller fanout capacitance (a smaller pair, which the pair loop trades "
+                   "against its offset) or a larger I_SS.")
+    L += ["", verdict, ""]
     return L
 
 

@@ -451,7 +451,31 @@ def report(res: dict, out: Path) -> Path:
     tmp = p.with_suffix(".md.tmp")
     tmp.write_text("\n".join(L))
     tmp.replace(p)
+    summary = {"made_by": res["made_by"], "samples": n, "choice": choice and choice["x"],
+               "candidates": [{"x": r["x"], "status": ("scored" if r.get("scored") else "not scored") if r.get("ok")
+                               else "failed", "margin": r.get("margin"), "lower": r.get("lower"),
+                               "below": sum((r.get("below") or {}).values()) if r.get("ok") else None}
+                              for r in recs]}
+    j = out / "unit.json"
+    tmp = j.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    tmp.replace(j)
     return p
+
+
+def least_yielding_vsw(summary: dict) -> tuple[float | None, dict]:
+    """From unit.json: the least V_SW among the scored candidates (those meeting the 3-sigma floor
+    with no sample below it: the least swing the loop saw yield; None when none did), and for each
+    lower V_SW measured, the greatest 3-sigma margin less its error reached there."""
+    cands = summary["candidates"]
+    ok = [c["x"]["vsw"] for c in cands if c["status"] == "scored"]
+    least = min(ok) if ok else None
+    below = {}
+    for c in cands:
+        v = c["x"]["vsw"]
+        if c["status"] != "failed" and (least is None or v < least - 1e-9) and c.get("lower") is not None:
+            below[v] = max(below.get(v, c["lower"]), c["lower"])
+    return least, dict(sorted(below.items()))
 
 
 def write_back(res: dict, build_dir: Path, workers: int, progress=print) -> str:

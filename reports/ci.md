@@ -42,6 +42,7 @@
 | 40 | a052e0b (issue 51: ao22_1/oa22_1/mux2_1 at 18 sites, the block's bias rails as followpins; issue 52: the C_L split, the unit loop's below-floor count and mirror knob) | 67 s | 2078 s | 35 min 45 s | 1154 passed, 0 failed; empty HOME; 2 cores while `make`, Liberty and the mismatch run used the other six; 52 faults caught, 21 verdict gates; unmet list: 68 of 290 rows |
 | 41 | 317c36e (issue 51: maj3_1 at 19 sites with met1 over the rows) | 38 s | 1485 s | 25 min 23 s | 1154 passed, 1 failed: test_13's reference record of maj3_1, whose drawing changed (tt 50 nA margin 0.1977 -> 0.1707; fixed in 88930f1 by a reference for the new drawing); empty HOME; 2 cores while reports were rerun on four others |
 | 42 | bda79bd (run 41's fix; one reader for extracted netlists, reports rerun on it) | 37 s | 1702 s | 28 min 59 s | 1155 passed, 0 failed; empty HOME; 2 cores of an otherwise idle machine; 52 faults caught, 21 verdict gates with every required case; unmet list: 68 of 290 rows; projected at 70 cells 36.5 min (time.check_at_70 listed) |
+| 43 | 2fd1096 (the previous session's work, recovered as uncommitted changes and committed whole) | - | 1214 s | 20 min 53 s | 1155 passed, 0 failed; empty HOME; 2 cores while `make` ran on six others; 52 faults caught, 21 verdict gates with every required case; unmet list: 67 of 290 rows |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

@@ -1,5 +1,7 @@
 """The STSCL two-row generator's choices: which pair devices go to the upper row, and where the
 upper row's poly contacts stand above it."""
+import pytest
+
 from acscl.cells import get
 from acscl.layout import generate as G
 from acscl.layout.channel import above_y
@@ -121,3 +123,86 @@ def test_met1_bridge_joins_both_rows_in_one_piece_of_met1():
         assert len(seen) == len(m1)
         assert min(r.y0 for r in m1) < T.track_y(ka) < T.track_y(kb) < max(r.y1 for r in m1)
         assert all(r.y0 >= T.track_y(ka) - 0.2 and r.y1 <= T.track_y(kb) + 0.2 for r in m1)
+
+
+def _island_and_pad(l: float, dx: float):
+    """A gate's load island (W 0.5, L l) turned up the row at x 1.0 and a tail gate's VBN pad in
+    the lower channel row (as _vbn_tap draws it), its licon dx left of the island's ntap (dx
+    negative: under it)."""
+    from acscl.layout.frame import frame
+    from acscl.layout.geom import Rect
+    from acscl.layout.rows import Gate
+    from acscl.spec import pfet
+    lay = frame("t", "stscl", 20 * T.site, "logic")
+    G._turned_island(lay, pfet("ML0", "Z", "VBP", "VPWR", 0.5, l, b="Z"), 1.0, True)
+    tap = lay.on("tap")[0]
+    x = round(tap.x0 - dx - rule("licon.1") / 2, 3)
+    G._vbn_tap(lay, Gate("VBN", 0, x, 1.0, ("n",), Rect("poly", x - 0.5, 0.745, x + 0.5, 1.655, "VBN")))
+    return lay, tap
+
+
+def test_a_vbn_pad_under_a_turned_island_keeps_licon14_from_its_tap_on_both_sides_of_the_limit():
+    # Issue 52: load L 0.24 drew its island's ntap 0.16 above a tail gate's VBN pad (Magic licon.14,
+    # 2 in the lone cell, 56 in the array). The ntap's bottom is licon.14 over the lower row's
+    # licons at L 0.21 and one grid step under it at 0.215; at L 0.24 a pad beside the tap needs
+    # sqrt(licon.14^2 - 0.16^2) = 0.1025 um to its side: 0.105 passes, 0.1 does not
+    spec = get("acscl_scl__buf_1")
+    lay, tap = _island_and_pad(0.21, -0.1)
+    assert tap.y0 == pytest.approx(T.pc_y[0] + rule("licon.1") / 2 + rule("licon.14"))
+    G._clear_of_taps(spec, lay, lay.on("tap"))
+    lay, _ = _island_and_pad(0.215, -0.1)
+    with pytest.raises(G.LayoutError, match=r"acscl_scl__buf_1: .*VBN poly contact.*tap of the Z island.*licon\.14"):
+        G._clear_of_taps(spec, lay, lay.on("tap"))
+    lay, _ = _island_and_pad(0.24, 0.105)
+    G._clear_of_taps(spec, lay, lay.on("tap"))
+    lay, _ = _island_and_pad(0.24, 0.1)
+    with pytest.raises(G.LayoutError, match="licon.14"):
+        G._clear_of_taps(spec, lay, lay.on("tap"))
+
+
+def test_a_poly_contact_beside_a_turned_islands_pdiff_keeps_licon9_on_both_sides_of_the_limit():
+    # at L 0.24 the island's pdiff starts 0.1 over the upper channel row's licons: a poly contact
+    # there needs sqrt(licon.9^2 - 0.1^2) = 0.2127 um to its side (more than licon.14 to the
+    # tap below it): 0.215 passes, 0.21 does not, in either order of the island's shapes
+    from acscl.layout.geom import Rect
+    spec = get("acscl_scl__buf_1")
+    for dx, ok in ((0.215, True), (0.21, False)):
+        lay, tap = _island_and_pad(0.24, 1.0)
+        wells = lay.on("nwell")
+        pdiff = [r for r in lay.on("diff") if any(w.contains(r) for w in wells)]
+        assert pdiff[0].y0 - (T.pc_y[1] + rule("licon.1") / 2) == pytest.approx(0.1)
+        x1 = round(pdiff[0].x0 - dx, 3)
+        c = rule("licon.1")
+        lay.add("poly", x1 - c - 0.05, T.pc_y[1] - c / 2 - 0.08, x1 + 0.05, T.pc_y[1] + c / 2 + 0.08, "A")
+        lay.add("licon1", x1 - c, T.pc_y[1] - c / 2, x1, T.pc_y[1] + c / 2, "A")
+        for taps in (lay.on("tap") + pdiff, pdiff + lay.on("tap")):
+            if ok:
+                G._clear_of_taps(spec, lay, taps)
+            else:
+                with pytest.raises(G.LayoutError, match=r"A poly contact.*pdiff of the Z island.*licon\.9"):
+                    G._clear_of_taps(spec, lay, taps)
+
+
+def _too_near(lay):
+    """Poly contacts within licon.14 of a diffusion, or licon.9 of one in an nwell (Magic measures
+    corners Euclidean: drc euclidean on)."""
+    wells = lay.on("nwell")
+    pcs = [r for r in lay.on("licon1") if any(p.contains(r) for p in lay.on("poly"))]
+    out = []
+    for t in lay.on("tap") + lay.on("diff"):
+        k = rule("licon.9") if t.layer == "diff" and any(w.contains(t) for w in wells) else rule("licon.14")
+        out += [(r, t) for r in pcs if r.distance(t) < k - 1e-9]
+    return out
+
+
+def test_buf_1_with_issue_52s_unit_draws_no_poly_contact_near_a_diffusion():
+    # the unit that drew buf_1 licon.14-dirty: load 0.5 x 0.24, tail 0.65 x 2.0 (VBN pad under the
+    # island's tap) and 1.29 x 1.0 (another placement, the same fault)
+    from acscl import cells as library
+    from acscl.layout.generate import build
+    from acscl.size import table
+    for tail in ([0.65, 2.0], [1.29, 1.0]):
+        u = {"load": ["pfet_01v8", 0.5, 0.24], "tail": tail, "vsw": 0.3, "mirror": [0.65, 0.3]}
+        with table.override(table.UNIT, u):
+            lay = build(next(c for c in library._stscl() if c.name == "acscl_scl__buf_1"))
+        assert lay.on("tap") and not _too_near(lay)

@@ -159,10 +159,13 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
                above: float | None = None, bridge: bool = False):
     """make() -> (layout, contacts, gates). Tries channel solutions until every pin has two
     access points; raises LayoutError naming the cell if none does. more, above, bridge: see Channel.
-    taps: diffusions reaching into the channel (turned islands' taps, and pdiff of a turned island
-    upside down): a solution with poly within poly.4 of one, or a poly contact within licon.14,
-    is passed over; see _npc (and carve)."""
+    taps: diffusions reaching into the channel (turned islands' taps, and their pdiff): a solution
+    with poly within poly.4 of one, or a poly contact within licon.14 of a tap or licon.9 of a
+    pdiff, is passed over; see _npc (and carve). A layout whose own poly contacts (the tail gates'
+    VBN pads in the lower channel row) stand that near one is refused before any routing (see
+    _clear_of_taps)."""
     lay, contacts, gates = make()
+    _clear_of_taps(spec, lay, taps)
     ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more, above=above, bridge=bridge)
     tried = 0
     for sol in ch.solutions(pins=set(pins)):
@@ -177,8 +180,7 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
                     for rects in sol for r in rects if r.layer == "licon1" and T.track_y(2) < r.y0 < T.pdiff_bot}
             if used:
                 near = [r for rects in sol for r in rects for t in taps
-                        if r.layer in ("poly", "licon1")
-                        and r.distance(t) < rule("poly.4" if r.layer == "poly" else "licon.14") - 1e-9]
+                        if r.layer in ("poly", "licon1") and r.distance(t) < _keepout(r, t) - 1e-9]
                 if near:
                     if tried > MAX_ASSIGNMENTS:
                         break
@@ -193,6 +195,41 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
         if tried > MAX_ASSIGNMENTS:
             break
     raise LayoutError(spec.name, f"no channel routing gives every pin two access points ({tried} tried)")
+
+
+def _keepout(r: Rect, t: Rect) -> float:
+    """How far poly (poly.4) or a poly contact (licon.14 to a tap; licon.9, as Magic checks it, to
+    pdiff) stays from an island's diffusion t (every diff among _try_route's taps is an island's
+    pdiff)."""
+    if r.layer == "poly":
+        return rule("poly.4")
+    return rule("licon.9" if t.layer == "diff" else "licon.14")
+
+
+def _poly_contacts(lay: Layout) -> list[Rect]:
+    """The layout's licons that stand on poly (a poly pad or gate under the whole licon)."""
+    polys = lay.on("poly")
+    return [r for r in lay.on("licon1") if any(p.contains(r) for p in polys)]
+
+
+def _clear_of_taps(spec: CellSpec, lay: Layout, taps) -> None:
+    """The poly contacts a generator draws before routing (the tail gates' VBN pads in the lower
+    channel row; the islands' own gate pads) against the islands' diffusions reaching into the
+    channel (taps): one within licon.14 of a tap or licon.9 of a pdiff is a LayoutError naming the
+    cell, the contact, the diffusion and the rule, so the generator tries its next placement. A
+    load island turned up the row with L above 0.21 (at the committed template) reaches with its
+    ntap below pc_y[0] + licon.1 / 2 + licon.14, where every contact of the lower row beneath it
+    is too near."""
+    for r in _poly_contacts(lay) if taps else ():
+        for t in taps:
+            k = _keepout(r, t)
+            if r.distance(t) < k - 1e-9:
+                which = "licon.9" if t.layer == "diff" else "licon.14"
+                kind = "pdiff" if t.layer == "diff" else "tap"
+                owner = next((w.net for w in lay.on("nwell") if w.contains(t)), t.net)
+                raise LayoutError(spec.name, f"the {r.net} poly contact at ({r.x0}, {r.y0}) stands "
+                                  f"{r.distance(t):.3f} um from the {kind} of the {owner} island at "
+                                  f"({t.x0}, {t.y0}), within {which} ({k})")
 
 
 def _npc_above(lay: Layout, licons: list[Rect]) -> None:
@@ -876,7 +913,9 @@ def _two_row_route(spec: CellSpec, pins: list[str], by: dict, W: float, lo_slots
             _vbn_tap(lay, gate)
         return lay, c, [x for x in g if x.net != "VBN"]
     try:
-        taps = [r for r in make()[0].on("tap")]
+        first = make()[0]
+        wells = first.on("nwell")
+        taps = first.on("tap") + [r for r in first.on("diff") if any(w.contains(r) for w in wells)]
         return _finish(_try_route(make, spec, pins, taps=taps, above=above, bridge=bridge), spec)
     except (LayoutError, ValueError):
         return None

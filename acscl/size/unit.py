@@ -65,7 +65,9 @@ GRIDS = {
     "load_model": ("pfet_01v8", "pfet_01v8_hvt"),
     # What the islands hold. A gate's loads stand in islands turned up the row (W across it, any W;
     # L up the row, at most 0.24: at 0.245 the island comes within difftap.9 of the NMOS row, so a
-    # gate with a longer load is drawn in one row, wider). The bias cell's replica load and
+    # gate with a longer load is drawn in one row, wider; above 0.21 its ntap comes within licon.14
+    # of the channel's lower poly-contact row, and a placement with a tail gate's VBN pad there is
+    # passed over, generate._clear_of_taps). The bias cell's replica load and
     # fromcmos_1's loads stand in islands across the row, which hold W 0.66 at most (the VBP
     # contact licon.9 above the pdiff, difftap.8 to the island top). Two fingers of W / 2 in one
     # island across the row were drawn in a trial (scratch runs at 2fd1096): the bias cell routed

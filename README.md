@@ -194,7 +194,8 @@ Pareto front (delay, width, 3-sigma margin) with PDP. `SIZE_ARGS=--write` keeps 
 every STSCL cell is then clean and the full mismatch report meets the figure at every gate and
 corner. What the islands hold bounds the load grid: a gate's islands, turned up the row, hold any
 W but L at most 0.24 um (at 0.245 the island comes within difftap.9 of the NMOS row, and the gate is
-drawn in one row, wider); the bias cell's and fromcmos_1's islands across the row hold W 0.66 at most
+drawn in one row, wider; above 0.21 its ntap comes within licon.14 of the channel's lower
+poly-contact row, and a placement with a tail gate's VBN pad under it is passed over); the bias cell's and fromcmos_1's islands across the row hold W 0.66 at most
 (the VBP contact licon.9 above the pdiff). Loads of W 1.1 and 1.3 in two fingers across the row were
 tried (scratch runs at 2fd1096): the bias cell routed at 1.1 x 0.15, fromcmos_1 at neither, and every
 STSCL cell stands in each candidate's DRC array, so W stops at 0.65 (grid: acscl/size/unit.py). hvt
@@ -343,7 +344,10 @@ record of the 43 cells is the same.
   (converters, bias amplifier) sit in islands of their own on VPWR, over the NMOS terminals of
   the nets they join. A gate with two loads is first drawn on the row's height: each load's
   island turned up the row (ntap, drain, gate, source upward, W plus difftap.8 each side wide,
-  its poly contact licon.9 outside the pdiff with li1 up to the VBP track) at a cell edge, the
+  its poly contact licon.9 outside the pdiff with li1 up to the VBP track) at a cell edge (a
+  placement whose own poly contacts, the tail gates' VBN pads, stand within licon.14 of an
+  island's ntap or licon.9 of its pdiff is passed over before routing, and the channel keeps its
+  poly and poly contacts as far from them), the
   tails and the rest of the pairs in the NMOS row, and the pair devices nearest the outputs in a
   second NMOS row between the islands, over the channel. The splits of the pair devices tried
   (`_upper_sets`): the 8 of least rough width, and beside them the 2 that leave the channel the

@@ -201,13 +201,19 @@ tried (scratch runs at 2fd1096): the bias cell routed at 1.1 x 0.15, fromcmos_1 
 STSCL cell stands in each candidate's DRC array, so W stops at 0.65 (grid: acscl/size/unit.py). hvt
 loads get an hvtp implant around their diffusion (hvtp.4).
 
-The unit now (`make size-unit SIZE_ARGS='--budget 30 --write'` at 95e841c, reports/sizing/unit.md):
-pfet_01v8 loads 0.65 x 0.15 um, tail fingers 1.29 x 1.0 um, V_SW = 0.35 V. Of 25 candidates, every
-one measured at V_SW 0.25 or 0.30 V missed the 3-sigma floor (best 0.88 of it); both hvt
-candidates at V_SW 0.35 V failed the buffer's settled swing at ss 100 C 10 nA, both at 0.25 V and
-one at 0.30 V the bias cell's DC test at tt 50 nA. The price: the set's mean FO4 delay at tt 10 nA 457 ns against
-305 ns at the start (PDP 2.97 fJ against 1.98). The pair loop, rerun on this unit for every STSCL
-gate (`make size CELL=stscl SIZE_ARGS=--write`), kept every pair; maj3_1's (1.0 x 0.5) is at the
+The unit now (reports/sizing/unit.md; a clean clone of 763eb3c: `make size-unit SIZE_ARGS='--budget 24'`
+stopped after its first 4 candidates, `--budget 12` (30.0 min on 6 workers) evaluated the other 8,
+and `--budget 12 --write` took all 12 from the cache and wrote): unchanged, pfet_01v8 loads 0.65 x
+0.15 um, tail fingers 1.29 x 1.0 um, V_SW = 0.35 V, the bias mirror 0.65 x 0.15 um. The search
+ended with the chosen unit's whole neighbourhood visited. At V_SW 0.30 V the best 3-sigma margin
+was 0.73 of the floor (loads 0.65 x 0.15; 0.55 with 0.5 x 0.2 and tails 0.65 x 2.0), with samples
+below the floor; 0.5 x 0.24 with tails 0.65 x 2.0 left buf_1 DRC dirty (Magic licon.14, since
+fixed in the generator, e21c08c); the hvt loads failed buf_1's settled swing at ss 100 C 10 nA
+(V_SW 0.35) and the bias cell's DC test (V_SW 0.25); a mirror of 0.65 x 0.2 missed the floor (0.91)
+where 0.65 x 0.15 met it (1.12). Loads 0.65 x 0.18 raised the margin to 1.22 at 464 ns against 451,
+tails 1.0 x 1.0 to 1.18 at 453 ns: both met, both scored worse. The pair loop, rerun on this unit
+for every STSCL gate (`make size CELL=stscl SIZE_ARGS=--write`, the same clone), kept every pair but
+mux2_1's: 0.8 x 0.65 -> 0.65 x 0.8, 18 -> 17 sites, 481 -> 476 ns. maj3_1's (1.0 x 0.5) is at the
 top of the pair_w grid, whose next point (1.3) is wider than a row's finger (1.29): a wider maj3
 pair would need two fingers, which the loop's knobs do not have.
 

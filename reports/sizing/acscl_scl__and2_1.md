@@ -9,40 +9,39 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=0.8, pair_l=0.65 | 16 | 2 | 433 | 432 | 112 | 98.3 | +0.181 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 20 | 2 | 547 | 542 | 143 | 128 | +0.180 | 1.411 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 20 | 2 | 476 | 476 | 124 | 110 | +0.180 | 1.228 |  |  |
-| 4 | pair_w=1.0, pair_l=0.65 | 16 | 2 | 500 | 495 | 128 | 112 | +0.181 | 1.153 |  |  |
-| 5 | pair_w=0.65, pair_l=0.8 | 20 | 2 | 425 | 430 | 112 | 100 | +0.180 | 1.097 | yes |  |
-| 6 | pair_w=1.0, pair_l=0.8 | 20 | 2 | 548 | 541 | 140 | 124 | +0.179 | 1.412 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 13 | 2 | 396 | 395 | 102 | 90.5 | +0.181 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 15 | 2 | 536 | 526 | 140 | 125 | +0.181 | 1.454 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 14 | 2 | 477 | 467 | 123 | 109 | +0.181 | 1.250 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 13 | 2 | 462 | 458 | 117 | 104 | +0.182 | 1.168 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 14 | 2 | 421 | 420 | 110 | 98.5 | +0.178 | 1.105 |  |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 14 | 2 | 541 | 529 | 138 | 122 | +0.180 | 1.419 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.65, pair_l=0.8: 425 ns, 20 sites, 2 AP on the worst pin, score 1.097
-- pair_w=0.8, pair_l=0.65: 433 ns, 16 sites, 2 AP on the worst pin, score 1.000
+- pair_w=0.8, pair_l=0.65: 396 ns, 13 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
 Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +0.0% (433 -> 433 ns), width 16 -> 16 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (396 -> 396 ns), width 13 -> 13 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 33 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
+Wall 16 s for 6 candidates (6 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 16 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 1.1 |
-| magic (DRC + extraction) | 5.9 |
+| layout | 4.5 |
+| magic (DRC + extraction) | 3.6 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.4 |
-| ngspice (bench) | 40.8 |
-| other | 46.4 |
+| netgen (LVS) | 0.7 |
+| ngspice (bench) | 22.2 |
+| other | 26.4 |

@@ -9,39 +9,40 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=0.8, pair_l=0.65 | 21 | 2 | 508 | 518 | 133 | 120 | +0.177 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 27 | 2 | 651 | 660 | 173 | 158 | +0.175 | 1.454 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 27 | 2 | 579 | 591 | 153 | 139 | +0.175 | 1.291 |  |  |
-| 4 | pair_w=1.0, pair_l=0.65 | 21 | 2 | 583 | 590 | 149 | 135 | +0.176 | 1.147 |  |  |
-| 5 | pair_w=0.65, pair_l=0.8 | 27 | 2 | 522 | 538 | 140 | 128 | +0.175 | 1.165 |  |  |
-| 6 | pair_w=1.0, pair_l=0.8 | 27 | 2 | 658 | 664 | 170 | 155 | +0.172 | 1.470 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 17 | 2 | 463 | 475 | 121 | 111 | +0.177 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 19 | 2 | 596 | 605 | 158 | 146 | +0.176 | 1.360 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 18 | 2 | 520 | 530 | 135 | 125 | +0.177 | 1.154 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 17 | 2 | 537 | 547 | 137 | 126 | +0.178 | 1.159 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 18 | 2 | 463 | 477 | 123 | 114 | +0.174 | 1.028 | yes |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 18 | 2 | 595 | 599 | 152 | 140 | +0.174 | 1.321 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 508 ns, 21 sites, 2 AP on the worst pin, score 1.000
+- pair_w=0.65, pair_l=0.8: 463 ns, 18 sites, 2 AP on the worst pin, score 1.028
+- pair_w=0.8, pair_l=0.65: 463 ns, 17 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
 Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +0.0% (508 -> 508 ns), width 21 -> 21 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (463 -> 463 ns), width 17 -> 17 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 55 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
+Wall 47 s for 6 candidates (6 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 16 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 4.8 |
-| magic (DRC + extraction) | 5.8 |
+| layout | 47.8 |
+| magic (DRC + extraction) | 3.6 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.7 |
-| ngspice (bench) | 122.3 |
-| other | 46.8 |
+| netgen (LVS) | 0.6 |
+| ngspice (bench) | 56.9 |
+| other | 27.1 |

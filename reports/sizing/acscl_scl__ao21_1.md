@@ -9,39 +9,39 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=0.8, pair_l=0.65 | 20 | 2 | 436 | 431 | 113 | 97.9 | +0.180 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 26 | 2 | 555 | 550 | 144 | 127 | +0.177 | 1.452 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 26 | 2 | 488 | 488 | 127 | 111 | +0.178 | 1.276 |  |  |
-| 4 | pair_w=1.0, pair_l=0.65 | 20 | 2 | 502 | 494 | 128 | 111 | +0.179 | 1.150 |  |  |
-| 5 | pair_w=0.65, pair_l=0.8 | 26 | 2 | 437 | 442 | 116 | 102 | +0.177 | 1.142 |  |  |
-| 6 | pair_w=1.0, pair_l=0.8 | 26 | 2 | 557 | 550 | 144 | 125 | +0.174 | 1.456 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 16 | 2 | 430 | 420 | 115 | 96 | +0.174 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 20 | 2 | 554 | 544 | 145 | 128 | +0.177 | 1.438 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 17 | 2 | 488 | 474 | 132 | 111 | +0.175 | 1.170 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 16 | 2 | 492 | 481 | 128 | 108 | +0.178 | 1.142 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__ao21_1: layout: pin(s) A1, A1_N, Z_N with fewer than two access points) |
+| 6 | pair_w=1.0, pair_l=0.8 | 17 | 2 | 547 | 537 | 146 | 122 | +0.176 | 1.310 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 436 ns, 20 sites, 2 AP on the worst pin, score 1.000
+- pair_w=0.8, pair_l=0.65: 430 ns, 16 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
 Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +0.0% (436 -> 436 ns), width 20 -> 20 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (430 -> 430 ns), width 16 -> 16 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 62 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
+Wall 72 s for 6 candidates (6 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 12 ngspice runs (one model load each) for 20 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 2.3 |
-| magic (DRC + extraction) | 6.7 |
+| layout | 110.1 |
+| magic (DRC + extraction) | 3.1 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.5 |
-| ngspice (bench) | 150.4 |
-| other | 45.4 |
+| netgen (LVS) | 0.5 |
+| ngspice (bench) | 49.0 |
+| other | 22.7 |

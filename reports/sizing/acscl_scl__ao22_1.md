@@ -9,39 +9,40 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=0.8, pair_l=0.65 | 24 | 2 | 470 | 481 | 123 | 108 | +0.173 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 602 | 615 | 158 | 142 | +0.169 | 1.481 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 535 | 554 | 140 | 125 | +0.171 | 1.315 |  |  |
-| 4 | pair_w=1.0, pair_l=0.65 | 24 | 2 | 544 | 552 | 139 | 123 | +0.172 | 1.158 |  |  |
-| 5 | pair_w=0.65, pair_l=0.8 | 32 | 2 | 477 | 500 | 128 | 114 | +0.161 | 1.173 |  |  |
-| 6 | pair_w=1.0, pair_l=0.8 | 32 | 2 | 613 | 627 | 158 | 141 | +0.167 | 1.507 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 18 | 2 | 477 | 487 | 123 | 110 | +0.173 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 21 | 2 | 584 | 590 | 154 | 138 | +0.173 | 1.323 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 19 | 2 | 519 | 528 | 135 | 121 | +0.174 | 1.119 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 17 | 2 | 548 | 558 | 142 | 124 | +0.173 | 1.117 | yes |  |
+| 5 | pair_w=0.65, pair_l=0.8 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__ao22_1: layout: pin(s) Z with fewer than two access points) |
+| 6 | pair_w=1.0, pair_l=0.8 | 19 | 2 | 595 | 599 | 153 | 136 | +0.170 | 1.282 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 470 ns, 24 sites, 2 AP on the worst pin, score 1.000
+- pair_w=0.8, pair_l=0.65: 477 ns, 18 sites, 2 AP on the worst pin, score 1.000
+- pair_w=1.0, pair_l=0.65: 548 ns, 17 sites, 2 AP on the worst pin, score 1.117
 
 ## Choice
 
 Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +0.0% (470 -> 470 ns), width 24 -> 24 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (477 -> 477 ns), width 18 -> 18 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 122 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
+Wall 93 s for 6 candidates (6 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 12 ngspice runs (one model load each) for 20 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 4.0 |
-| magic (DRC + extraction) | 6.4 |
+| layout | 94.3 |
+| magic (DRC + extraction) | 3.3 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.7 |
-| ngspice (bench) | 344.5 |
-| other | 52.9 |
+| netgen (LVS) | 0.8 |
+| ngspice (bench) | 129.7 |
+| other | 25.1 |

@@ -9,40 +9,39 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=0.8, pair_l=0.65 | 12 | 2 | 378 | 364 | 95.3 | 81.7 | +0.184 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 14 | 2 | 498 | 476 | 126 | 110 | +0.184 | 1.423 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 14 | 2 | 425 | 407 | 108 | 92.9 | +0.184 | 1.214 |  |  |
-| 4 | pair_w=1.0, pair_l=0.65 | 12 | 2 | 441 | 420 | 110 | 94.3 | +0.184 | 1.167 |  |  |
-| 5 | pair_w=0.65, pair_l=0.8 | 14 | 2 | 376 | 365 | 96.3 | 83.4 | +0.183 | 1.073 | yes |  |
-| 6 | pair_w=1.0, pair_l=0.8 | 14 | 2 | 488 | 463 | 122 | 105 | +0.185 | 1.395 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 11 | 2 | 375 | 361 | 94.9 | 80.9 | +0.184 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 12 | 2 | 485 | 466 | 123 | 107 | +0.184 | 1.348 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 12 | 2 | 434 | 416 | 109 | 94.2 | +0.184 | 1.208 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 11 | 2 | 436 | 416 | 109 | 92.8 | +0.184 | 1.162 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 12 | 2 | 383 | 373 | 97.9 | 84.4 | +0.183 | 1.064 |  |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 12 | 2 | 490 | 467 | 122 | 105 | +0.184 | 1.363 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.65, pair_l=0.8: 376 ns, 14 sites, 2 AP on the worst pin, score 1.073
-- pair_w=0.8, pair_l=0.65: 378 ns, 12 sites, 2 AP on the worst pin, score 1.000
+- pair_w=0.8, pair_l=0.65: 375 ns, 11 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
 Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +0.0% (378 -> 378 ns), width 12 -> 12 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (375 -> 375 ns), width 11 -> 11 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 76 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 53 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
+Wall 12 s for 6 candidates (6 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 16 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 0.7 |
-| magic (DRC + extraction) | 6.3 |
+| layout | 1.0 |
+| magic (DRC + extraction) | 3.6 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.2 |
-| ngspice (bench) | 11.4 |
-| other | 44.6 |
+| netgen (LVS) | 0.6 |
+| ngspice (bench) | 8.9 |
+| other | 26.1 |

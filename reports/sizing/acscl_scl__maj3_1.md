@@ -9,38 +9,38 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=1.0, pair_l=0.5 | 25 | 2 | 558 | 579 | 151 | 132 | +0.169 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 669 | 695 | 186 | 167 | +0.168 | 1.356 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 596 | 627 | 165 | 147 | +0.169 | 1.207 |  |  |
+| 1 | pair_w=1.0, pair_l=0.5 | 19 | 2 | 565 | 595 | 150 | 134 | +0.169 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 664 | 691 | 186 | 166 | +0.166 | 1.524 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 593 | 626 | 162 | 147 | +0.169 | 1.361 |  |  |
 | 4 | pair_w=0.8, pair_l=0.65 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__maj3_1: layout: acscl_scl__maj3_1: layout: no channel routing gives every pin two access points (0 tried)) |
 | 5 | pair_w=1.0, pair_l=0.65 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__maj3_1: layout: acscl_scl__maj3_1: layout: no channel routing gives every pin two access points (0 tried)) |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=1.0, pair_l=0.5: 558 ns, 25 sites, 2 AP on the worst pin, score 1.000
+- pair_w=1.0, pair_l=0.5: 565 ns, 19 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
 Start: pair_w=1.0, pair_l=0.5. Chosen: pair_w=1.0, pair_l=0.5 (lowest score).
-Gain over the start: delay +0.0% (558 -> 558 ns), width 25 -> 25 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (565 -> 565 ns), width 19 -> 19 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 190 s for 5 candidates (5 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 4 ngspice runs (one model load each) for 12 candidate-corners.
+Wall 311 s for 5 candidates (5 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 12 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 389.4 |
-| magic (DRC + extraction) | 3.5 |
+| layout | 588.8 |
+| magic (DRC + extraction) | 2.1 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.1 |
-| ngspice (bench) | 46.3 |
-| other | 25.3 |
+| netgen (LVS) | 0.6 |
+| ngspice (bench) | 43.9 |
+| other | 17.5 |

@@ -9,40 +9,40 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=0.8, pair_l=0.65 | 20 | 2 | 475 | 473 | 125 | 108 | +0.178 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 26 | 2 | 598 | 593 | 159 | 141 | +0.177 | 1.435 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 26 | 2 | 526 | 529 | 140 | 123 | +0.177 | 1.263 |  |  |
-| 4 | pair_w=1.0, pair_l=0.65 | 20 | 2 | 549 | 542 | 141 | 123 | +0.178 | 1.155 |  |  |
-| 5 | pair_w=0.65, pair_l=0.8 | 26 | 2 | 471 | 477 | 128 | 113 | +0.176 | 1.131 | yes |  |
-| 6 | pair_w=1.0, pair_l=0.8 | 26 | 2 | 605 | 600 | 158 | 138 | +0.175 | 1.451 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 18 | 2 | 481 | 479 | 127 | 110 | +0.178 | 1.000 |  | start |
+| 2 | pair_w=0.8, pair_l=1.0 | 19 | 2 | 586 | 588 | 155 | 138 | +0.176 | 1.254 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 17 | 2 | 531 | 524 | 140 | 123 | +0.178 | 1.073 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 18 | 2 | 554 | 547 | 145 | 125 | +0.177 | 1.152 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 17 | 2 | 476 | 475 | 130 | 112 | +0.177 | 0.962 | yes |  chosen |
+| 6 | pair_w=1.0, pair_l=0.8 | 17 | 2 | 600 | 590 | 159 | 136 | +0.177 | 1.213 |  |  |
+| 7 | pair_w=0.65, pair_l=1.0 | 19 | 2 | 531 | 543 | 145 | 128 | +0.159 | 1.135 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.65, pair_l=0.8: 471 ns, 26 sites, 2 AP on the worst pin, score 1.131
-- pair_w=0.8, pair_l=0.65: 475 ns, 20 sites, 2 AP on the worst pin, score 1.000
+- pair_w=0.65, pair_l=0.8: 476 ns, 17 sites, 2 AP on the worst pin, score 0.962
 
 ## Choice
 
-Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +0.0% (475 -> 475 ns), width 20 -> 20 sites, score 1.000 -> 1.000 (+0.0%).
+Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.65, pair_l=0.8 (lowest score).
+Gain over the start: delay +1.0% (481 -> 476 ns), width 18 -> 17 sites, score 1.000 -> 0.962 (+3.8%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 65 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
+Wall 100 s for 7 candidates (7 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 20 ngspice runs (one model load each) for 28 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 2.6 |
-| magic (DRC + extraction) | 7.0 |
+| layout | 146.9 |
+| magic (DRC + extraction) | 4.5 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.7 |
-| ngspice (bench) | 149.0 |
-| other | 51.0 |
+| netgen (LVS) | 0.8 |
+| ngspice (bench) | 74.6 |
+| other | 34.0 |

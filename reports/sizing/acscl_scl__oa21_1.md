@@ -9,39 +9,39 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=0.8, pair_l=0.65 | 20 | 2 | 430 | 444 | 115 | 98.5 | +0.178 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 26 | 2 | 549 | 560 | 144 | 129 | +0.175 | 1.453 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 26 | 2 | 482 | 500 | 128 | 112 | +0.177 | 1.276 |  |  |
-| 4 | pair_w=1.0, pair_l=0.65 | 20 | 2 | 499 | 510 | 130 | 112 | +0.178 | 1.158 |  |  |
-| 5 | pair_w=0.65, pair_l=0.8 | 26 | 2 | 432 | 450 | 117 | 102 | +0.177 | 1.145 |  |  |
-| 6 | pair_w=1.0, pair_l=0.8 | 26 | 2 | 555 | 567 | 144 | 127 | +0.171 | 1.470 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 16 | 2 | 435 | 431 | 116 | 96.7 | +0.178 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 20 | 2 | 565 | 564 | 148 | 131 | +0.176 | 1.451 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 17 | 2 | 508 | 505 | 136 | 114 | +0.177 | 1.204 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 16 | 2 | 491 | 496 | 129 | 110 | +0.178 | 1.127 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__oa21_1: layout: pin(s) A1, A1_N, Z with fewer than two access points) |
+| 6 | pair_w=1.0, pair_l=0.8 | 19 | 2 | 551 | 554 | 149 | 124 | +0.172 | 1.380 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 430 ns, 20 sites, 2 AP on the worst pin, score 1.000
+- pair_w=0.8, pair_l=0.65: 435 ns, 16 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
 Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +0.0% (430 -> 430 ns), width 20 -> 20 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (435 -> 435 ns), width 16 -> 16 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 60 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
+Wall 90 s for 6 candidates (6 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 12 ngspice runs (one model load each) for 20 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 3.0 |
-| magic (DRC + extraction) | 6.5 |
+| layout | 131.3 |
+| magic (DRC + extraction) | 3.3 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.7 |
-| ngspice (bench) | 135.1 |
-| other | 50.4 |
+| netgen (LVS) | 0.6 |
+| ngspice (bench) | 48.0 |
+| other | 23.9 |

@@ -9,39 +9,40 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=0.8, pair_l=0.65 | 24 | 2 | 475 | 483 | 125 | 110 | +0.172 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 32 | 2 | 603 | 614 | 160 | 144 | +0.162 | 1.467 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 32 | 2 | 537 | 552 | 142 | 127 | +0.166 | 1.306 |  |  |
-| 4 | pair_w=1.0, pair_l=0.65 | 24 | 2 | 546 | 554 | 141 | 124 | +0.166 | 1.149 |  |  |
-| 5 | pair_w=0.65, pair_l=0.8 | 32 | 2 | 483 | 500 | 129 | 116 | +0.162 | 1.175 |  |  |
-| 6 | pair_w=1.0, pair_l=0.8 | 32 | 2 | 614 | 626 | 159 | 142 | +0.155 | 1.494 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 18 | 2 | 474 | 481 | 123 | 109 | +0.174 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 21 | 2 | 584 | 590 | 155 | 138 | +0.167 | 1.330 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 19 | 2 | 519 | 527 | 136 | 121 | +0.172 | 1.126 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 17 | 2 | 548 | 555 | 142 | 124 | +0.168 | 1.124 | yes |  |
+| 5 | pair_w=0.65, pair_l=0.8 | - | - | - | - | - | - | - | - | | discarded (layout: acscl_scl__oa22_1: layout: pin(s) Z_N with fewer than two access points) |
+| 6 | pair_w=1.0, pair_l=0.8 | 19 | 2 | 592 | 597 | 153 | 136 | +0.160 | 1.283 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 475 ns, 24 sites, 2 AP on the worst pin, score 1.000
+- pair_w=0.8, pair_l=0.65: 474 ns, 18 sites, 2 AP on the worst pin, score 1.000
+- pair_w=1.0, pair_l=0.65: 548 ns, 17 sites, 2 AP on the worst pin, score 1.124
 
 ## Choice
 
 Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +0.0% (475 -> 475 ns), width 24 -> 24 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (474 -> 474 ns), width 18 -> 18 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 125 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
+Wall 102 s for 6 candidates (6 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 12 ngspice runs (one model load each) for 20 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 3.5 |
-| magic (DRC + extraction) | 5.5 |
+| layout | 101.8 |
+| magic (DRC + extraction) | 3.1 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.8 |
-| ngspice (bench) | 366.0 |
-| other | 52.2 |
+| netgen (LVS) | 1.0 |
+| ngspice (bench) | 127.4 |
+| other | 24.8 |

@@ -9,39 +9,39 @@ What is sized: CMOS (a gate from a pull-down expression): the pull-down finger w
 
 Grids: pair_w in [0.42, 0.5, 0.65, 0.8, 1.0]; pair_l in [0.5, 0.65, 0.8, 1.0].
 
-Seed 1, budget 16 candidates, 4 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
+Seed 1, budget 16 candidates, 8 workers. Every candidate passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and passes every input vector at every corner of its style in the sizing bench before it is scored; a failing one is listed with the stage that stopped it.
 
 ## Candidates
 
 | # | sizes | sites | min AP/pin | delay ns (tt_025C_0v65_10nA) | delay ns (ss_100C_0v65_10nA) | delay ns (tt_025C_0v65_50nA) | delay ns (ss_100C_0v65_50nA) | swing margin (min over corners, of V_SW) | score | front | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | pair_w=0.8, pair_l=0.65 | 21 | 2 | 510 | 518 | 133 | 121 | +0.175 | 1.000 | yes | start chosen |
-| 2 | pair_w=0.8, pair_l=1.0 | 27 | 2 | 639 | 649 | 169 | 156 | +0.175 | 1.420 |  |  |
-| 3 | pair_w=0.8, pair_l=0.8 | 27 | 2 | 571 | 583 | 151 | 138 | +0.175 | 1.269 |  |  |
-| 4 | pair_w=1.0, pair_l=0.65 | 21 | 2 | 580 | 588 | 149 | 135 | +0.176 | 1.136 |  |  |
-| 5 | pair_w=0.65, pair_l=0.8 | 27 | 2 | 518 | 529 | 140 | 127 | +0.172 | 1.151 |  |  |
-| 6 | pair_w=1.0, pair_l=0.8 | 27 | 2 | 641 | 647 | 167 | 152 | +0.177 | 1.424 |  |  |
+| 1 | pair_w=0.8, pair_l=0.65 | 17 | 2 | 457 | 469 | 119 | 109 | +0.175 | 1.000 | yes | start chosen |
+| 2 | pair_w=0.8, pair_l=1.0 | 19 | 2 | 601 | 612 | 158 | 147 | +0.176 | 1.390 |  |  |
+| 3 | pair_w=0.8, pair_l=0.8 | 18 | 2 | 524 | 533 | 136 | 126 | +0.175 | 1.180 |  |  |
+| 4 | pair_w=1.0, pair_l=0.65 | 17 | 2 | 527 | 540 | 134 | 124 | +0.176 | 1.154 |  |  |
+| 5 | pair_w=0.65, pair_l=0.8 | 18 | 2 | 468 | 482 | 124 | 115 | +0.172 | 1.054 |  |  |
+| 6 | pair_w=1.0, pair_l=0.8 | 18 | 2 | 599 | 603 | 153 | 141 | +0.177 | 1.350 |  |  |
 
 ## Pareto front (delay, width, access points)
 
-- pair_w=0.8, pair_l=0.65: 510 ns, 21 sites, 2 AP on the worst pin, score 1.000
+- pair_w=0.8, pair_l=0.65: 457 ns, 17 sites, 2 AP on the worst pin, score 1.000
 
 ## Choice
 
 Start: pair_w=0.8, pair_l=0.65. Chosen: pair_w=0.8, pair_l=0.65 (lowest score).
-Gain over the start: delay +0.0% (510 -> 510 ns), width 21 -> 21 sites, score 1.000 -> 1.000 (+0.0%).
+Gain over the start: delay +0.0% (457 -> 457 ns), width 17 -> 17 sites, score 1.000 -> 1.000 (+0.0%).
 
 Written to the sizes table and verified clean through the whole check flow.
 
 ## Time
 
-Wall 64 s for 6 candidates (6 evaluated, 0 from the cache), 4 workers; library layouts for the DRC contexts 0 s. Bench: 8 ngspice runs (one model load each) for 24 candidate-corners.
+Wall 41 s for 6 candidates (6 evaluated, 0 from the cache), 8 workers; library layouts for the DRC contexts 0 s. Bench: 16 ngspice runs (one model load each) for 24 candidate-corners.
 
 | where | worker-seconds |
 |---|---|
-| layout | 4.0 |
-| magic (DRC + extraction) | 6.0 |
+| layout | 37.3 |
+| magic (DRC + extraction) | 3.6 |
 | klayout (DRC) | 0.0 |
-| netgen (LVS) | 1.8 |
-| ngspice (bench) | 157.4 |
-| other | 44.6 |
+| netgen (LVS) | 0.8 |
+| ngspice (bench) | 57.0 |
+| other | 28.0 |

@@ -10,13 +10,13 @@ Bias: the replica-bias cell acscl_scl__bias_1 in the STSCL rows drives VBN/VBP; 
 
 | item | value |
 |---|---|
-| die | 69.92 x 53.04 um (3709 um2) |
-| core | 65.32 x 44.88 um (2932 um2) |
-| rows | 11 of 142 sites: 2 CMOS (below, on VPWR 1.8 V), 9 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
-| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1552.1 um2 |
-| core utilisation | 52.9% |
-| signal wire length (routed) | 2176.3 um |
-| fill cells | 596 |
+| die | 69.92 x 48.96 um (3423 um2) |
+| core | 65.32 x 40.80 um (2665 um2) |
+| rows | 10 of 142 sites: 2 CMOS (below, on VPWR 1.8 V), 8 STSCL (on VPWR_S 0.65 V, VBN/VBP); a shared VGND rail between them |
+| cell area (logic, tie, bias; no decap, tap, fill or spacer: LEF class CORE SPACER or WELLTAP) | 1537.1 um2 |
+| core utilisation | 57.7% |
+| signal wire length (routed) | 1885.4 um |
+| fill cells | 468 |
 | detailed-route DRC violations | 0 |
 | antenna violations (check_antennas) | 0 |
 | DRT-0073 (pin without access) | 0 |
@@ -30,7 +30,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | part | style | instances | cell area (um2) | row fill | core area at that fill (um2) |
 |---|---|---|---|---|---|
 | CMOS 4-bit adder | cmos | 24 | 165.2 | 0.75 | 220.2 |
-| STSCL 4-bit adder with its converters | stscl | 26 | 876.5 | 0.62 | 1413.7 |
+| STSCL 4-bit adder with its converters | stscl | 26 | 861.5 | 0.62 | 1389.4 |
 | side block | cmos | 17 | 155.8 | 0.75 | 207.7 |
 | side block | stscl | 15 | 414.8 | 0.62 | 669.0 |
 
@@ -45,8 +45,8 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_cmos__buf_2 | 1 |
 | acscl_cmos__conb_1 | 1 |
 | acscl_cmos__fill_1 | 14 |
-| acscl_cmos__fill_2 | 11 |
-| acscl_cmos__fill_4 | 17 |
+| acscl_cmos__fill_2 | 15 |
+| acscl_cmos__fill_4 | 15 |
 | acscl_cmos__inv_1 | 4 |
 | acscl_cmos__inv_2 | 1 |
 | acscl_cmos__inv_4 | 1 |
@@ -70,7 +70,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_scl__bias_1 | 1 |
 | acscl_scl__buf_1 | 1 |
 | acscl_scl__decap_4 | 4 |
-| acscl_scl__fill_1 | 554 |
+| acscl_scl__fill_1 | 424 |
 | acscl_scl__fromcmos_1 | 9 |
 | acscl_scl__maj3_1 | 4 |
 | acscl_scl__mux2_1 | 8 |
@@ -79,7 +79,7 @@ Each part's cells (LEF widths times the row height; the decap cells of the side 
 | acscl_scl__or2_1 | 1 |
 | acscl_scl__or3_1 | 1 |
 | acscl_scl__spacer_1 | 1 |
-| acscl_scl__tap_1 | 36 |
+| acscl_scl__tap_1 | 32 |
 | acscl_scl__tocmos_1 | 6 |
 
 Every library cell used: yes
@@ -192,22 +192,22 @@ Every library cell used: yes
 | acscl_scl__fromcmos_1/A | 8 |
 | acscl_scl__fromcmos_1/Z | 6 |
 | acscl_scl__fromcmos_1/Z_N | 10 |
-| acscl_scl__maj3_1/A | 6 |
-| acscl_scl__maj3_1/A_N | 6 |
-| acscl_scl__maj3_1/B | 6 |
-| acscl_scl__maj3_1/B_N | 6 |
-| acscl_scl__maj3_1/C | 6 |
-| acscl_scl__maj3_1/C_N | 6 |
-| acscl_scl__maj3_1/Z | 8 |
-| acscl_scl__maj3_1/Z_N | 6 |
+| acscl_scl__maj3_1/A | 8 |
+| acscl_scl__maj3_1/A_N | 9 |
+| acscl_scl__maj3_1/B | 8 |
+| acscl_scl__maj3_1/B_N | 9 |
+| acscl_scl__maj3_1/C | 9 |
+| acscl_scl__maj3_1/C_N | 9 |
+| acscl_scl__maj3_1/Z | 12 |
+| acscl_scl__maj3_1/Z_N | 9 |
 | acscl_scl__mux2_1/A0 | 9 |
 | acscl_scl__mux2_1/A0_N | 15 |
-| acscl_scl__mux2_1/A1 | 15 |
-| acscl_scl__mux2_1/A1_N | 15 |
-| acscl_scl__mux2_1/S | 9 |
-| acscl_scl__mux2_1/S_N | 9 |
-| acscl_scl__mux2_1/Z | 9 |
-| acscl_scl__mux2_1/Z_N | 9 |
+| acscl_scl__mux2_1/A1 | 12 |
+| acscl_scl__mux2_1/A1_N | 11 |
+| acscl_scl__mux2_1/S | 15 |
+| acscl_scl__mux2_1/S_N | 7 |
+| acscl_scl__mux2_1/Z | 6 |
+| acscl_scl__mux2_1/Z_N | 7 |
 | acscl_scl__oa21_1/A1 | 5 |
 | acscl_scl__oa21_1/A1_N | 5 |
 | acscl_scl__oa21_1/A2 | 5 |
@@ -274,7 +274,7 @@ Result: **pass** (worst margin 0.1 of the supply)
 | 15, 15, 1 | 1 1111 | 1.80 1.80 1.80 1.80 1.80 | 1 1111 | 0.65 0.65 0.65 0.65 0.65 |
 | 9, 2, 0 | 0 1011 | 0.00 1.80 -0.00 1.80 1.80 | 0 1011 | 0.00 0.65 0.00 0.65 0.65 |
 
-The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.87 uA.
+The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.86 uA.
 
 ## Timing (OpenSTA)
 
@@ -286,26 +286,26 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | cmos tt_025C_1v80 carry | ca0 -> cco | 1.1414 ns |
 | cmos ss_100C_1v60 | ca0 -> cco | 1.8159 ns |
 | cmos ss_100C_1v60 carry | ca0 -> cco | 1.8159 ns |
-| stscl tt_025C_0v65_10nA | sa0 -> ys | 3296.48 ns |
-| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2196.04 ns |
-| stscl ss_100C_0v65_10nA | sa0 -> ys | 3662.86 ns |
-| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2409.65 ns |
-| stscl tt_025C_0v65_50nA | sa0 -> ys | 936.519 ns |
-| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 595.829 ns |
-| stscl ss_100C_0v65_50nA | sa0 -> ys | 802.145 ns |
-| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 510.467 ns |
+| stscl tt_025C_0v65_10nA | sa0 -> ys | 3291.63 ns |
+| stscl tt_025C_0v65_10nA carry | sb0 -> sco | 2216.22 ns |
+| stscl ss_100C_0v65_10nA | sa0 -> ys | 3659.05 ns |
+| stscl ss_100C_0v65_10nA carry | sb0 -> sco | 2437.83 ns |
+| stscl tt_025C_0v65_50nA | sa0 -> ys | 935.755 ns |
+| stscl tt_025C_0v65_50nA carry | sb0 -> sco | 602.727 ns |
+| stscl ss_100C_0v65_50nA | sa0 -> ys | 801.593 ns |
+| stscl ss_100C_0v65_50nA carry | sb0 -> sco | 517.6 ns |
 
 ## Run time
 
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 13.3 |
+| openroad | 15.8 |
 | merge | 0.0 |
-| drc | 6.3 |
-| lvs | 22.6 |
-| sim | 42.3 |
-| sta | 0.5 |
-| total | 62.4 |
+| drc | 7.4 |
+| lvs | 22.1 |
+| sim | 40.2 |
+| sta | 0.6 |
+| total | 64.1 |
 
-OpenROAD stages: floorplan 0.01 s, place 0.04 s, fill 0.01 s, pdn -0.0 s, route 12.47 s
+OpenROAD stages: floorplan 0.02 s, place 0.07 s, fill 0.01 s, pdn 0.0 s, route 14.73 s

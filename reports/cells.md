@@ -39,7 +39,7 @@ DRC columns: error count lone / between taps / in the array (lone cells may show
 | acscl_scl__fill_1 | stscl | 1 | - | - | 0/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 1.0, ss_100C_0v65_10nA ok 1.0, tt_025C_0v65_50nA ok 1.0, ss_100C_0v65_50nA ok 1.0 | yes |
 | acscl_scl__fromcmos_1 | stscl | 18 | 15 | A:2, Z:2, Z_N:2 | 10/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.2103, ss_100C_0v65_10nA ok 0.1849, tt_025C_0v65_50nA ok 0.2283, ss_100C_0v65_50nA ok 0.2046 | yes |
 | acscl_scl__maj3_1 | stscl | 19 | 15 | A:2, A_N:2, B:2, B_N:2, C:2, C_N:2, Z:2, Z_N:2 | 13/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.2014, ss_100C_0v65_10nA ok 0.1722, tt_025C_0v65_50nA ok 0.1707, ss_100C_0v65_50nA ok 0.1841 | yes |
-| acscl_scl__mux2_1 | stscl | 18 | 15 | A0:2, A0_N:2, A1:2, A1_N:2, S:2, S_N:2, Z:2, Z_N:2 | 11/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.2045, ss_100C_0v65_10nA ok 0.1772, tt_025C_0v65_50nA ok 0.21, ss_100C_0v65_50nA ok 0.1915 | yes |
+| acscl_scl__mux2_1 | stscl | 17 | 16 | A0:2, A0_N:2, A1:2, A1_N:2, S:2, S_N:2, Z:2, Z_N:2 | 12/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.204, ss_100C_0v65_10nA ok 0.1776, tt_025C_0v65_50nA ok 0.2016, ss_100C_0v65_50nA ok 0.1871 | yes |
 | acscl_scl__oa21_1 | stscl | 16 | 15 | A1:2, A1_N:2, A2:2, A2_N:2, B1:2, B1_N:2, Z:2, Z_N:2 | 12/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.2028, ss_100C_0v65_10nA ok 0.1776, tt_025C_0v65_50nA ok 0.2024, ss_100C_0v65_50nA ok 0.1838 | yes |
 | acscl_scl__oa22_1 | stscl | 18 | 17 | A1:2, A1_N:2, A2:2, A2_N:2, B1:2, B1_N:2, B2:2, B2_N:2, Z:3, Z_N:2 | 13/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.2004, ss_100C_0v65_10nA ok 0.1743, tt_025C_0v65_50nA ok 0.1837, ss_100C_0v65_50nA ok 0.1751 | yes |
 | acscl_scl__or2_1 | stscl | 13 | 13 | A:2, A_N:2, B:2, B_N:2, Z:2, Z_N:2 | 9/0/0 | 0/0/0 | match | tt_025C_0v65_10nA ok 0.2062, ss_100C_0v65_10nA ok 0.1801, tt_025C_0v65_50nA ok 0.2124, ss_100C_0v65_50nA ok 0.1941 | yes |

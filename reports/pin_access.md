@@ -118,11 +118,11 @@ Ours: site/track crossings where an mcon and a met1 landing fit DRC-clean (count
 | acscl_scl__maj3_1 | Z_N | 2 | 3 | yes |
 | acscl_scl__mux2_1 | A0 | 2 | 3 | yes |
 | acscl_scl__mux2_1 | A0_N | 2 | 5 | yes |
-| acscl_scl__mux2_1 | A1 | 2 | 5 | yes |
-| acscl_scl__mux2_1 | A1_N | 2 | 5 | yes |
-| acscl_scl__mux2_1 | S | 2 | 3 | yes |
+| acscl_scl__mux2_1 | A1 | 2 | 4 | yes |
+| acscl_scl__mux2_1 | A1_N | 2 | 4 | yes |
+| acscl_scl__mux2_1 | S | 2 | 5 | yes |
 | acscl_scl__mux2_1 | S_N | 2 | 3 | yes |
-| acscl_scl__mux2_1 | Z | 2 | 3 | yes |
+| acscl_scl__mux2_1 | Z | 2 | 2 | yes |
 | acscl_scl__mux2_1 | Z_N | 2 | 3 | yes |
 | acscl_scl__oa21_1 | A1 | 2 | 5 | yes |
 | acscl_scl__oa21_1 | A1_N | 2 | 5 | yes |

@@ -44,10 +44,10 @@ Each gate is measured through its first input (A, A0 or A1) in its first sensiti
 | acscl_scl__oa22_1 | ss_100C_0v65_10nA | 341 | 196 | 234.3 | 381.7 | 280.4 | 0.84 | 8.01 | 6.39 | 2.59 | 341 | yes |
 | acscl_scl__oa22_1 | tt_025C_0v65_50nA | 349 | 149 | 55.1 | 116.1 | 62.3 | 0.88 | 8.90 | 30.38 | 3.69 | 349 | yes |
 | acscl_scl__oa22_1 | ss_100C_0v65_50nA | 344 | 196 | 54.1 | 90.4 | 62.2 | 0.87 | 8.88 | 31.02 | 3.26 | 343 | yes |
-| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 352 | 149 | 229.5 | 374.2 | 298.7 | 0.77 | 8.54 | 6.42 | 3.59 | 352 | yes |
-| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 343 | 196 | 237.1 | 365.2 | 294.5 | 0.81 | 8.41 | 6.43 | 2.67 | 343 | yes |
-| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 356 | 149 | 55.3 | 117.1 | 65.6 | 0.84 | 9.37 | 31.42 | 3.74 | 356 | yes |
-| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 348 | 196 | 54.1 | 89.3 | 65.3 | 0.83 | 9.33 | 31.70 | 3.34 | 348 | yes |
+| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 350 | 149 | 234.1 | 385.7 | 311.7 | 0.75 | 8.90 | 6.40 | 3.56 | 350 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 342 | 196 | 241.7 | 377.0 | 307.6 | 0.79 | 8.79 | 6.41 | 2.63 | 342 | yes |
+| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 351 | 149 | 57.1 | 121.5 | 68.0 | 0.84 | 9.71 | 31.00 | 3.59 | 350 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 345 | 196 | 55.6 | 94.5 | 67.7 | 0.82 | 9.68 | 31.30 | 3.30 | 345 | yes |
 | acscl_scl__maj3_1 | tt_025C_0v65_10nA | 349 | 149 | 421.0 | 546.0 | 294.9 | 1.43 | 8.43 | 6.42 | 3.54 | 349 | yes |
 | acscl_scl__maj3_1 | ss_100C_0v65_10nA | 341 | 196 | 433.8 | 521.7 | 290.3 | 1.49 | 8.29 | 6.45 | 2.58 | 341 | yes |
 | acscl_scl__maj3_1 | tt_025C_0v65_50nA | 348 | 149 | 98.2 | 159.7 | 64.8 | 1.52 | 9.25 | 31.48 | 3.70 | 348 | yes |
@@ -59,7 +59,7 @@ Each gate is measured through its first input (A, A0 or A1) in its first sensiti
 
 C(Z) measured small-signal on the extracted R+C netlist with its FO4 of library buffers (schematic), in a deck of its own (acscl/char/stscl_cap.py): Z held at its DC level (a free copy's, in the same state) by a voltage source that carries 1 V of AC, C = Im(Y) / omega of the current Y the circuit draws from it, at 1000 Hz, the inputs held static, in three states: the measured pin high, at the crossing (its two inputs at VDD - V_SW / 2) and low, the other inputs in the first sensitizing state. The large-signal C_L spans the swing, so each figure is the mean over it by Simpson's rule (weights 1, 4, 1): at the crossing the fanout loads have gain and their pairs' gate-drain capacitance counts with it (Miller), which the two output states alone leave out (the column "ends" is the total averaged over those two alone). VBN and VBP: ideal sources at the extracted replica-bias cell's DC outputs (solved in the same run, I_REF = I_SS, VREF = VDD - V_SW), an AC ground, as the decap holds VBP through a transient edge (with the bias cell in the loop, the load's transconductance acting through its coupling to VBP made the measured C move with frequency: acscl/char/stscl_cap.py). Each part is measured, not inferred: a copy of the circuit without it (its own edited copy of the extracted subckt), part = total - that copy: **fanout pair gates**, the four loads removed; **island junction**, the load PMOS's junction between its VPWR-side diffusion and its nwell island (the drain-tied bulk, node Z), its area and perimeter zeroed; **own pair drains**, the cell's NMOS diffusions on Z (junctions to VNB), zeroed; **wiring**, every C element Magic's extraction puts on Z's nodes, zeroed (it includes the island's area capacitance to substrate, which Magic extracts as a C element: the model library has no nwell diode). **rest**: all four taken out at once, what the device models hold besides (the overlap and intrinsic capacitances of the pair and the load). Pass: in each state the parts plus the rest within 1.0% of the total (verdicts.stscl_cap_split, SIM.cap_split_tol: a part left out moves the sum by at least its own size, and every part here is larger than that), and the total at 10 x the frequency within 1.0% of it (no slower node in the measurement). Z is held so that a copy without a part sits at the same operating point: zeroing the island junction, forward-biased by up to V_SW through the drain-bulk tie, also takes away its DC current, which at ss 100 C and 10 nA is a noticeable part of the load's; with Z left free, the parts missed the total by 2.2-3.0% there. Columns: the parts and the rest averaged over the swing; the closure is the worst state's |parts + rest - total| / total, the change at the higher frequency the worst state's; old C_L is the C_L column above.
 
-The old C_L column (C elements on Z plus the loads' input charge / V_SW) misses the island junction, the own pair drains and the rest: together 14%-30% of the new total, 1.42-3.46 fF. The new total is 1.12-1.44 x the old C_L. Its two shared terms agree roughly: the small-signal fanout part is 0.95-1.08 x the large-signal load charge / V_SW, and the wiring part 1.00-1.00 x the C elements the old column sums (those between Z and a node other than Z's own).
+The old C_L column (C elements on Z plus the loads' input charge / V_SW) misses the island junction, the own pair drains and the rest: together 14%-30% of the new total, 1.42-3.46 fF. The new total is 1.12-1.44 x the old C_L. Its two shared terms agree roughly: the small-signal fanout part is 0.94-1.08 x the large-signal load charge / V_SW, and the wiring part 1.00-1.00 x the C elements the old column sums (those between Z and a node other than Z's own).
 
 | cell | corner | fanout pair gates fF | island junction fF | own pair drains fF | wiring fF | rest fF | parts + rest fF | total fF | ends fF | closure | total at 10 x f | old C_L fF | total / old C_L | ok |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -99,16 +99,29 @@ The old C_L column (C elements on Z plus the loads' input charge / V_SW) misses 
 | acscl_scl__oa22_1 | ss_100C_0v65_10nA | 6.970 | 0.386 | 0.660 | 1.073 | 2.410 | 11.499 | 11.499 | 10.046 | 0.00% | 0.016% | 8.01 | 1.44 | yes |
 | acscl_scl__oa22_1 | tt_025C_0v65_50nA | 7.571 | 0.323 | 0.540 | 1.073 | 1.587 | 11.093 | 11.093 | 9.348 | 0.00% | 0.025% | 8.90 | 1.25 | yes |
 | acscl_scl__oa22_1 | ss_100C_0v65_50nA | 7.667 | 0.374 | 0.646 | 1.073 | 1.778 | 11.537 | 11.537 | 9.932 | 0.00% | 0.001% | 8.88 | 1.30 | yes |
-| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 7.630 | 0.333 | 0.257 | 1.460 | 1.712 | 11.393 | 11.393 | 9.417 | 0.00% | 0.213% | 8.54 | 1.33 | yes |
-| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 6.972 | 0.386 | 0.308 | 1.460 | 2.698 | 11.824 | 11.824 | 9.994 | 0.00% | 0.051% | 8.41 | 1.41 | yes |
-| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 7.641 | 0.323 | 0.250 | 1.460 | 1.611 | 11.286 | 11.286 | 9.513 | 0.00% | 0.027% | 9.37 | 1.20 | yes |
-| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 7.720 | 0.374 | 0.301 | 1.460 | 1.796 | 11.651 | 11.651 | 10.013 | 0.00% | 0.002% | 9.33 | 1.25 | yes |
+| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 7.579 | 0.333 | 0.212 | 1.842 | 1.525 | 11.491 | 11.491 | 9.487 | 0.00% | 0.166% | 8.90 | 1.29 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 6.956 | 0.386 | 0.254 | 1.842 | 2.322 | 11.760 | 11.760 | 10.027 | 0.00% | 0.030% | 8.79 | 1.34 | yes |
+| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 7.409 | 0.322 | 0.206 | 1.842 | 1.432 | 11.211 | 11.211 | 9.578 | 0.00% | 0.016% | 9.71 | 1.15 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 7.503 | 0.372 | 0.248 | 1.842 | 1.598 | 11.563 | 11.563 | 10.056 | 0.00% | 0.001% | 9.68 | 1.20 | yes |
 | acscl_scl__maj3_1 | tt_025C_0v65_10nA | 7.657 | 0.333 | 0.492 | 1.359 | 1.407 | 11.249 | 11.249 | 8.394 | 0.00% | 0.283% | 8.43 | 1.33 | yes |
 | acscl_scl__maj3_1 | ss_100C_0v65_10nA | 6.996 | 0.386 | 0.590 | 1.359 | 1.556 | 10.887 | 10.887 | 8.776 | 0.00% | 0.041% | 8.29 | 1.31 | yes |
 | acscl_scl__maj3_1 | tt_025C_0v65_50nA | 7.634 | 0.323 | 0.479 | 1.359 | 1.360 | 11.155 | 11.155 | 8.550 | 0.00% | 0.019% | 9.25 | 1.21 | yes |
 | acscl_scl__maj3_1 | ss_100C_0v65_50nA | 7.813 | 0.375 | 0.577 | 1.359 | 1.446 | 11.571 | 11.571 | 8.826 | 0.00% | 0.001% | 9.21 | 1.26 | yes |
 
 44 of 44 splits add up.
+
+## The FO4 delay against tau (fig.delay.stscl.buf.buf_1)
+
+The row asks acscl_scl__buf_1 at tt_025C_0v65_10nA for an FO4 delay, driven, of at most 120 ns; measured 361.4 ns. With C_L the split's total (10.04 fF: fanout pair gates 7.63, the rest of the cell and its wiring 2.41), tau = V_SW C_L / I_SS = 0.35 V x 10.04 fF / 10 nA = 351.4 ns, and the driven delay is k = 1.03 tau. At that k the row needs tau <= 116.7 ns, so V_SW C_L <= 1.17 fC (I_SS tau):
+
+| V_SW | which | C_L the row allows fF | delay with the fanout's pair gates alone ns | delay with today's C_L ns |
+|---|---|---|---|---|
+| 350 mV | the unit's V_SW | 3.33 | 274.8 | 361.4 |
+| 149 mV | the swing floor 4 n U_T here (no swing may be less) | 7.81 | 117.3 | 154.3 |
+
+The least V_SW that met the yield in the unit loop (reports/sizing/unit.md, Made by `make size-unit SIZE_ARGS=--write` at commit 763eb3c.): 350 mV; below it the greatest 3-sigma margin less its error reached: 0.64 at 300 mV.
+
+The row is not met: the fanout's pair gates alone give 274.8 ns at the least V_SW that yields, and 117.3 ns only at the swing floor, where no unit of the loop yields; the figure asks for a smaller fanout capacitance (a smaller pair, which the pair loop trades against its offset) or a larger I_SS.
 
 ## Converters (extracted R+C, every input vector, FO4 loads, replica bias in the loop)
 
@@ -136,4 +149,4 @@ Pass: the buffer's tail within 5% of I_REF and its swing within 10% of V_SW.
 | tt_025C_0v65_10nA | 0.417 | 0.357 | 0.9990 | 1.010 | yes |
 | tt_025C_0v65_50nA | 0.481 | 0.238 | 0.9976 | 1.028 | yes |
 
-Made by `make stscl-report` at commit aa79a33.
+Made by `make` at commit 2e6367d.

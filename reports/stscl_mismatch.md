@@ -48,10 +48,10 @@ The specification asks for mean - 3 sigma of the swing, in each output state, ab
 | acscl_scl__oa22_1 | ss_100C_0v65_10nA | 335 / 27 | 339 / 23 | 241 | 255 | 196 | 1.30 | 0 of 200 (1.5) | 5.5 | 17.3 | 2.18 | 223.7 / 22.6 | yes |
 | acscl_scl__oa22_1 | tt_025C_0v65_50nA | 349 / 48 | 351 / 46 | 197 | 205 | 149 | 1.37 | 0 of 200 (1.5) | 12.0 | 17.0 | 1.37 | 54.7 / 7.0 | yes |
 | acscl_scl__oa22_1 | ss_100C_0v65_50nA | 344 / 38 | 346 / 40 | 209 | 225 | 196 | 1.15 | 0 of 200 (1.5) | 11.0 | 17.4 | 1.72 | 53.6 / 6.7 | yes |
-| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 356 / 41 | 357 / 44 | 205 | 224 | 149 | 1.50 | 0 of 200 (1.5) | 7.0 | 16.9 | 3.29 | 225.6 / 33.8 | yes |
-| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 338 / 25 | 338 / 26 | 228 | 259 | 196 | 1.33 | 0 of 200 (1.5) | 4.5 | 19.4 | 2.33 | 225.3 / 24.0 | yes |
-| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 355 / 46 | 357 / 46 | 234 | 216 | 149 | 1.45 | 0 of 200 (1.5) | 8.5 | 17.8 | 1.70 | 54.4 / 7.1 | yes |
-| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 348 / 38 | 350 / 36 | 187 | 235 | 196 | 1.20 | 1 of 200 (2.3) | 7.0 | 16.9 | 1.85 | 52.6 / 6.8 | yes |
+| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 357 / 42 | 355 / 44 | 225 | 223 | 149 | 1.49 | 0 of 200 (1.5) | 6.0 | 17.2 | 3.28 | 233.2 / 34.1 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 338 / 26 | 339 / 24 | 225 | 260 | 196 | 1.33 | 0 of 200 (1.5) | 4.5 | 19.0 | 2.25 | 230.3 / 24.0 | yes |
+| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 353 / 46 | 357 / 51 | 178 | 205 | 149 | 1.37 | 0 of 200 (1.5) | 10.5 | 16.2 | 1.54 | 56.8 / 7.3 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 347 / 39 | 349 / 40 | 189 | 229 | 196 | 1.17 | 1 of 200 (2.3) | 9.0 | 17.4 | 1.28 | 54.7 / 6.8 | yes |
 | acscl_scl__maj3_1 | tt_025C_0v65_10nA | 354 / 46 | 354 / 47 | 204 | 212 | 149 | 1.42 | 0 of 200 (1.5) | 10.0 | 18.6 | 3.22 | 410.3 / 42.2 | yes |
 | acscl_scl__maj3_1 | ss_100C_0v65_10nA | 336 / 25 | 337 / 26 | 206 | 258 | 196 | 1.32 | 0 of 200 (1.5) | 6.0 | 17.1 | 2.18 | 414.0 / 31.1 | yes |
 | acscl_scl__maj3_1 | tt_025C_0v65_50nA | 348 / 49 | 354 / 51 | 194 | 200 | 149 | 1.34 | 0 of 200 (1.5) | 15.5 | 15.4 | 1.46 | 94.9 / 8.7 | yes |
@@ -99,10 +99,10 @@ The specification asks for mean - 3 sigma of the swing, in each output state, ab
 | acscl_scl__oa22_1 | ss_100C_0v65_10nA | 340 / 14 | 342 / 13 | 299 | 1.53 | 0.0 | 0.0 | 16.8 | 2.30 |
 | acscl_scl__oa22_1 | tt_025C_0v65_50nA | 352 / 30 | 346 / 32 | 249 | 1.67 | 0.0 | 3.5 | 16.9 | 2.03 |
 | acscl_scl__oa22_1 | ss_100C_0v65_50nA | 341 / 27 | 343 / 27 | 260 | 1.33 | 0.0 | 6.5 | 17.4 | 2.97 |
-| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 348 / 33 | 352 / 32 | 250 | 1.67 | 0.0 | 2.5 | 16.3 | 3.44 |
-| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 343 / 13 | 344 / 14 | 303 | 1.55 | 0.0 | 0.0 | 16.0 | 2.50 |
-| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 357 / 33 | 354 / 31 | 257 | 1.72 | 0.0 | 4.5 | 17.2 | 2.08 |
-| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 348 / 24 | 351 / 23 | 275 | 1.41 | 0.0 | 1.0 | 16.9 | 3.10 |
+| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 347 / 31 | 348 / 30 | 253 | 1.69 | 0.0 | 2.0 | 16.1 | 3.31 |
+| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 342 / 14 | 341 / 13 | 300 | 1.53 | 0.0 | 0.0 | 17.2 | 2.45 |
+| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 355 / 34 | 356 / 30 | 255 | 1.71 | 0.0 | 4.0 | 16.9 | 1.95 |
+| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 347 / 24 | 346 / 24 | 274 | 1.40 | 0.0 | 1.0 | 17.0 | 2.65 |
 | acscl_scl__maj3_1 | tt_025C_0v65_10nA | 353 / 31 | 355 / 31 | 261 | 1.75 | 0.0 | 0.5 | 18.5 | 3.34 |
 | acscl_scl__maj3_1 | ss_100C_0v65_10nA | 339 / 14 | 341 / 14 | 297 | 1.52 | 0.0 | 0.0 | 17.8 | 2.38 |
 | acscl_scl__maj3_1 | tt_025C_0v65_50nA | 349 / 34 | 354 / 33 | 248 | 1.66 | 0.0 | 3.5 | 18.4 | 1.99 |
@@ -161,10 +161,10 @@ Each group's variance (mean of both states' sigma squared; tocmos: the input off
 | acscl_scl__oa22_1 | ss_100C_0v65_10nA | 89 | 11 | 0 | 1.17 |
 | acscl_scl__oa22_1 | tt_025C_0v65_50nA | 94 | 6 | 0 | 1.01 |
 | acscl_scl__oa22_1 | ss_100C_0v65_50nA | 92 | 7 | 0 | 0.87 |
-| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 89 | 11 | 0 | 0.87 |
-| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 89 | 11 | 0 | 1.08 |
-| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 91 | 9 | 0 | 0.86 |
-| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 90 | 10 | 0 | 1.00 |
+| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 91 | 9 | 0 | 0.97 |
+| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 91 | 9 | 0 | 1.08 |
+| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 93 | 7 | 0 | 0.93 |
+| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 92 | 7 | 0 | 1.14 |
 | acscl_scl__maj3_1 | tt_025C_0v65_10nA | 90 | 10 | 0 | 0.97 |
 | acscl_scl__maj3_1 | ss_100C_0v65_10nA | 89 | 11 | 0 | 1.03 |
 | acscl_scl__maj3_1 | tt_025C_0v65_50nA | 93 | 7 | 0 | 0.91 |
@@ -216,6 +216,6 @@ fromcmos: swing as the gates' (its input A swept 0 .. VDD; 'offset' is A's thres
 
 With n samples a mean carries a standard error of sigma / sqrt(n) and a sigma one of about sigma / sqrt(2 (n - 1)); at n = 200 the mean - 3 sigma figure is known to about sqrt(1 + 3^2 / 2) sigma / sqrt(n) = 0.17 sigma. The landing check reruns a short form with other seeds and holds it to this report within 3 standard errors.
 
-This run: 21.7 min on 6 worker(s) (one ngspice, one thread, per worker), 129.5 min of ngspice runs in all. Made by `make mismatch` at commit aa79a33.
+This run: 20.3 min on 8 worker(s) (one ngspice, one thread, per worker), 161.0 min of ngspice runs in all. Made by `make mismatch` at commit 2e6367d.
 
 ![mean - 3 sigma over the floor](stscl_mismatch.png)

@@ -5,18 +5,18 @@ Each part below is rewritten by the command its heading names; the landing check
 <!-- make -->
 ## `make`
 
-Wall clock of every stage of `make` (each reruns from scratch) on 6 worker(s), one per core the run was given (`taskset -c 0,1 make` gives the 2-core figure).
+Wall clock of every stage of `make` (each reruns from scratch) on 8 worker(s), one per core the run was given (`taskset -c 0,1 make` gives the 2-core figure).
 
 | stage of `make` | wall clock (s) |
 |---|---|
-| cell layouts | 79 |
-| cell DRC | 17 |
-| cell checks | 31 |
-| pin access | 9 |
+| cell layouts | 102 |
+| cell DRC | 14 |
+| cell checks | 26 |
+| pin access | 12 |
 | device facts | 2 |
-| STSCL report | 182 |
+| STSCL report | 143 |
 | kit comparison | not rerun (report current) |
-| **total** | **320** |
+| **total** | **298** |
 
 ### Cell flow by stage
 
@@ -25,11 +25,11 @@ CPU seconds summed over the 43 cells (a DRC sheet's seconds shared among its cel
 | stage | cell-seconds | on 2 cores (s) | at 70 cells (s) | budget (s) | within |
 |---|---|---|---|---|---|
 | netlist | 1.4 | 1 | 1 | 30 | yes |
-| layout | 269.5 | 135 | 219 | 400 | yes |
-| drc | 94.6 | 47 | 77 | 150 | yes |
-| extract | 39.4 | 20 | 32 | 100 | yes |
-| lvs | 9.4 | 5 | 8 | 30 | yes |
-| sim | 113.3 | 57 | 92 | 300 | yes |
+| layout | 370.0 | 185 | 301 | 400 | yes |
+| drc | 102.9 | 51 | 84 | 150 | yes |
+| extract | 43.7 | 22 | 36 | 100 | yes |
+| lvs | 9.8 | 5 | 8 | 30 | yes |
+| sim | 120.3 | 60 | 98 | 300 | yes |
 
 Budgets total 1010 s of the 1800 s landing check on 2 cores.
 <!-- /make -->

@@ -8,7 +8,7 @@ Notes: Z = (S & A1) | (~S & A0); Z_N its complement
 
 ## Size
 
-8.280 x 4.080 um = 33.782 um^2, 18 sites of 0.46 um on SITE acscl_site.
+7.820 x 4.080 um = 31.906 um^2, 17 sites of 0.46 um on SITE acscl_site.
 
 ## Pins
 
@@ -20,8 +20,8 @@ Notes: Z = (S & A1) | (~S & A0); Z_N its complement
 | A1_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | S | INPUT | SIGNAL | li1 | gatearea 0.5200 |
 | S_N | INPUT | SIGNAL | li1 | gatearea 0.5200 |
-| Z | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
-| Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.6840 |
+| Z | OUTPUT | SIGNAL | li1 | diffarea 0.6435 |
+| Z_N | OUTPUT | SIGNAL | li1 | diffarea 0.6435 |
 | VPWR | INOUT | POWER | met1 | - |
 | VGND | INOUT | GROUND | met1 | - |
 | VNB | INOUT | GROUND | pwell | - |
@@ -36,12 +36,12 @@ Notes: Z = (S & A1) | (~S & A0); Z_N its complement
 | MT1 | sky130_fd_pr__nfet_01v8 | TAIL | VBN | VGND | VNB | 1.29 | 1 |
 | ML0 | sky130_fd_pr__pfet_01v8 | Z_N | VBP | VPWR | Z_N | 0.65 | 0.15 |
 | ML1 | sky130_fd_pr__pfet_01v8 | Z | VBP | VPWR | Z | 0.65 | 0.15 |
-| MA1 | sky130_fd_pr__nfet_01v8 | Z_N | A1 | n1 | VNB | 0.8 | 0.65 |
-| MA1_N | sky130_fd_pr__nfet_01v8 | Z | A1_N | n1 | VNB | 0.8 | 0.65 |
-| MA0 | sky130_fd_pr__nfet_01v8 | Z_N | A0 | n2 | VNB | 0.8 | 0.65 |
-| MA0_N | sky130_fd_pr__nfet_01v8 | Z | A0_N | n2 | VNB | 0.8 | 0.65 |
-| MS | sky130_fd_pr__nfet_01v8 | n1 | S | TAIL | VNB | 0.8 | 0.65 |
-| MS_N | sky130_fd_pr__nfet_01v8 | n2 | S_N | TAIL | VNB | 0.8 | 0.65 |
+| MA1 | sky130_fd_pr__nfet_01v8 | Z_N | A1 | n1 | VNB | 0.65 | 0.8 |
+| MA1_N | sky130_fd_pr__nfet_01v8 | Z | A1_N | n1 | VNB | 0.65 | 0.8 |
+| MA0 | sky130_fd_pr__nfet_01v8 | Z_N | A0 | n2 | VNB | 0.65 | 0.8 |
+| MA0_N | sky130_fd_pr__nfet_01v8 | Z | A0_N | n2 | VNB | 0.65 | 0.8 |
+| MS | sky130_fd_pr__nfet_01v8 | n1 | S | TAIL | VNB | 0.65 | 0.8 |
+| MS_N | sky130_fd_pr__nfet_01v8 | n2 | S_N | TAIL | VNB | 0.65 | 0.8 |
 
 ## STSCL operating points
 
@@ -53,10 +53,10 @@ Step delay: from an input ramp; driven delay: the input from a library buffer dr
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 352 | 229.5 | 374.2 | 298.7 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 237.1 | 365.2 | 294.5 | 6.43 |
-| tt_025C_0v65_50nA | 50 nA | 356 | 55.3 | 117.1 | 65.6 | 31.42 |
-| ss_100C_0v65_50nA | 50 nA | 348 | 54.1 | 89.3 | 65.3 | 31.70 |
+| tt_025C_0v65_10nA | 10 nA | 350 | 234.1 | 385.7 | 311.7 | 6.40 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 241.7 | 377.0 | 307.6 | 6.41 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 57.1 | 121.5 | 68.0 | 31.00 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 55.6 | 94.5 | 67.7 | 31.30 |
 
 ## Timing, energy, leakage (Liberty)
 

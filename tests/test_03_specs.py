@@ -175,14 +175,16 @@ def test_the_mirror_limit_is_the_island_the_generator_draws():
                 build(spec)
 
 
-def test_without_a_mirror_field_the_bias_cell_keeps_MIRROR():
+def test_the_bias_cell_takes_the_units_mirror_and_without_the_field_keeps_MIRROR():
     from acscl import cells as library
     from acscl.cells.stscl import MIRROR
     from acscl.size import table
-    assert "mirror" not in table.table()[table.UNIT], "the committed unit has no mirror field"
     spec = library.get("acscl_scl__bias_1")
-    assert {(d.w, d.l) for d in spec.devices if d.name in ("MP1", "MP2")} == {MIRROR}
+    assert {(d.w, d.l) for d in spec.devices if d.name in ("MP1", "MP2")} == {tuple(table.unit()["mirror"])}
     assert {(d.w, d.l) for d in library.get("acscl_scl__tocmos_1").devices if d.name in ("MP1", "MP2")} == {MIRROR}
+    with table.override(table.UNIT, {k: v for k, v in table.unit().items() if k != "mirror"}):
+        spec = next(c for c in library._stscl() if c.name == "acscl_scl__bias_1")
+        assert {(d.w, d.l) for d in spec.devices if d.name in ("MP1", "MP2")} == {MIRROR}
     with table.override(table.UNIT, {**table.unit(), "mirror": [0.65, 0.3]}):
         spec = next(c for c in library._stscl() if c.name == "acscl_scl__bias_1")
         tocmos = next(c for c in library._stscl() if c.name == "acscl_scl__tocmos_1")

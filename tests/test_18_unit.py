@@ -249,10 +249,16 @@ def test_a_unit_off_its_grid_or_limits_is_refused_by_field(field, value, why):
             pass
 
 
+# The short loop's seed: its random candidate (loads 0.5 x 0.15, tails 1.0 x 1.0, V_SW 0.35, mirror
+# 0.665 x 0.25) keeps tails of L 1.0 as the start's, whose cells lay out in the start's time; seed 1's
+# (tails 0.65 x 2.0) took 1378 s on CI's two cores (run 44), 2.7x the start's 508 s
+SHORT_SEED = 2
+
+
 @pytest.fixture(scope="module")
 def short_unit(build_dir, measure):
     n = min(2, len(os.sched_getaffinity(0)))
-    res = unit.run(build_dir, budget=2, seed=1, workers=n, progress=lambda m: None, samples=10)
+    res = unit.run(build_dir, budget=2, seed=SHORT_SEED, workers=n, progress=lambda m: None, samples=10)
     measure("sizing.knobs.stscl.unit", sorted(unit.grid()))
     return res
 
@@ -277,6 +283,6 @@ def test_the_short_unit_loop_measures_clean_candidates_and_scores_only_those_mee
 
 
 def test_the_short_unit_loop_reruns_from_its_cache(short_unit, build_dir):
-    again = unit.run(build_dir, budget=2, seed=1, workers=1, progress=lambda m: None, samples=10)
+    again = unit.run(build_dir, budget=2, seed=SHORT_SEED, workers=1, progress=lambda m: None, samples=10)
     assert all(r.get("cached") for r in again["candidates"])
     assert [r["key"] for r in again["candidates"]] == [r["key"] for r in short_unit["candidates"]]

@@ -8,8 +8,8 @@ module acscl_scl__fromcmos_1 (input A, output Z, output Z_N);
   assign Z_N = ~A;
   // specify: generated from the Liberty, see the header
   specify
-    (A +=> Z) = (619.616, 386.198);
-    (A -=> Z_N) = (386.198, 619.616);
+    (A +=> Z) = (619.616, 386.199);
+    (A -=> Z_N) = (386.199, 619.616);
   endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,12 @@ module acscl_scl__mux2_1 ( input A0, input A0_N, input A1, input A1_N, input S, 
   assign Z_N = ok ? ~f : 1'bx;
   // specify: generated from the Liberty, see the header
   specify
-    (A0 +=> Z) = (395.297, 395.241);
-    (A1 +=> Z) = (397.589, 396.032);
-    (S => Z) = (490.265, 490.889);
-    (A0 -=> Z_N) = (395.241, 395.297);
-    (A1 -=> Z_N) = (396.032, 397.589);
-    (S => Z_N) = (490.889, 490.265);
+    (A0 +=> Z) = (408.145, 409.213);
+    (A1 +=> Z) = (408.455, 408.054);
+    (S => Z) = (484.622, 487.433);
+    (A0 -=> Z_N) = (409.213, 408.145);
+    (A1 -=> Z_N) = (408.054, 408.455);
+    (S => Z_N) = (487.433, 484.622);
   endspecify
 endmodule
 `endcelldefine

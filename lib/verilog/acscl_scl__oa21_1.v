@@ -12,10 +12,10 @@ module acscl_scl__oa21_1 ( input A1, input A1_N, input A2, input A2_N, input B1,
   specify
     (A1 +=> Z) = (384.299, 387.750);
     (A2 +=> Z) = (401.105, 444.612);
-    (B1 +=> Z) = (526.150, 436.535);
+    (B1 +=> Z) = (526.150, 436.534);
     (A1 -=> Z_N) = (387.750, 384.299);
     (A2 -=> Z_N) = (444.612, 401.105);
-    (B1 -=> Z_N) = (436.535, 526.150);
+    (B1 -=> Z_N) = (436.534, 526.150);
   endspecify
 endmodule
 `endcelldefine

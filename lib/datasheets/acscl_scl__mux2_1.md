@@ -62,70 +62,70 @@ Step delay: from an input ramp; driven delay: the input from a library buffer dr
 
 ### tt_025C_0v65_10nA (acscl_scl__tt_025C_0v65_10nA.lib)
 
-Input capacitance: A0 2.57 fF, A0_N 2.57 fF, A1 2.64 fF, A1_N 2.54 fF, S 2.64 fF, S_N 2.5 fF
+Input capacitance: A0 2.61 fF, A0_N 2.58 fF, A1 2.77 fF, A1_N 2.68 fF, S 2.48 fF, S_N 2.44 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.08 us, load 9.79 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 395 ns | 395 ns | 1.14 us | 1.15 us |
-| A1 -> Z | positive_unate | 398 ns | 396 ns | 1.15 us | 1.15 us |
-| S -> Z | non_unate | 490 ns | 491 ns | 1.2 us | 1.21 us |
-| A0 -> Z_N | negative_unate | 395 ns | 395 ns | 1.15 us | 1.14 us |
-| A1 -> Z_N | negative_unate | 396 ns | 398 ns | 1.15 us | 1.15 us |
-| S -> Z_N | non_unate | 491 ns | 490 ns | 1.21 us | 1.2 us |
+| A0 -> Z | positive_unate | 408 ns | 409 ns | 1.16 us | 1.15 us |
+| A1 -> Z | positive_unate | 408 ns | 408 ns | 1.16 us | 1.15 us |
+| S -> Z | non_unate | 485 ns | 487 ns | 1.21 us | 1.2 us |
+| A0 -> Z_N | negative_unate | 409 ns | 408 ns | 1.15 us | 1.16 us |
+| A1 -> Z_N | negative_unate | 408 ns | 408 ns | 1.15 us | 1.16 us |
+| S -> Z_N | non_unate | 487 ns | 485 ns | 1.2 us | 1.21 us |
 
-Leakage (static power): 6.42 nW
+Leakage (static power): 6.4 nW
 
 ### ss_100C_0v65_10nA (acscl_scl__ss_100C_0v65_10nA.lib)
 
-Input capacitance: A0 2.59 fF, A0_N 2.59 fF, A1 2.65 fF, A1_N 2.56 fF, S 2.66 fF, S_N 2.53 fF
+Input capacitance: A0 2.65 fF, A0_N 2.62 fF, A1 2.81 fF, A1_N 2.72 fF, S 2.54 fF, S_N 2.5 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 1.65 us, load 9.85 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 448 ns | 448 ns | 1.89 us | 1.89 us |
-| A1 -> Z | positive_unate | 450 ns | 449 ns | 1.92 us | 1.93 us |
-| S -> Z | non_unate | 527 ns | 527 ns | 1.83 us | 1.84 us |
-| A0 -> Z_N | negative_unate | 448 ns | 448 ns | 1.89 us | 1.89 us |
-| A1 -> Z_N | negative_unate | 449 ns | 450 ns | 1.93 us | 1.92 us |
-| S -> Z_N | non_unate | 527 ns | 527 ns | 1.84 us | 1.83 us |
+| A0 -> Z | positive_unate | 464 ns | 467 ns | 1.92 us | 1.89 us |
+| A1 -> Z | positive_unate | 463 ns | 466 ns | 1.91 us | 1.88 us |
+| S -> Z | non_unate | 519 ns | 523 ns | 1.86 us | 1.83 us |
+| A0 -> Z_N | negative_unate | 467 ns | 464 ns | 1.89 us | 1.92 us |
+| A1 -> Z_N | negative_unate | 466 ns | 463 ns | 1.88 us | 1.91 us |
+| S -> Z_N | non_unate | 523 ns | 519 ns | 1.83 us | 1.86 us |
 
-Leakage (static power): 6.44 nW
+Leakage (static power): 6.41 nW
 
 ### tt_025C_0v65_50nA (acscl_scl__tt_025C_0v65_50nA.lib)
 
-Input capacitance: A0 2.75 fF, A0_N 2.76 fF, A1 2.82 fF, A1_N 2.72 fF, S 2.91 fF, S_N 2.78 fF
+Input capacitance: A0 2.81 fF, A0_N 2.78 fF, A1 2.97 fF, A1_N 2.88 fF, S 2.79 fF, S_N 2.75 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 243 ns, load 10.5 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 110 ns | 110 ns | 258 ns | 258 ns |
-| A1 -> Z | positive_unate | 111 ns | 110 ns | 259 ns | 259 ns |
-| S -> Z | non_unate | 132 ns | 132 ns | 270 ns | 270 ns |
-| A0 -> Z_N | negative_unate | 110 ns | 110 ns | 258 ns | 258 ns |
-| A1 -> Z_N | negative_unate | 110 ns | 111 ns | 259 ns | 259 ns |
-| S -> Z_N | non_unate | 132 ns | 132 ns | 270 ns | 270 ns |
+| A0 -> Z | positive_unate | 115 ns | 115 ns | 268 ns | 267 ns |
+| A1 -> Z | positive_unate | 115 ns | 115 ns | 269 ns | 268 ns |
+| S -> Z | non_unate | 133 ns | 133 ns | 275 ns | 275 ns |
+| A0 -> Z_N | negative_unate | 115 ns | 115 ns | 267 ns | 268 ns |
+| A1 -> Z_N | negative_unate | 115 ns | 115 ns | 268 ns | 269 ns |
+| S -> Z_N | non_unate | 133 ns | 133 ns | 275 ns | 275 ns |
 
-Leakage (static power): 31.4 nW
+Leakage (static power): 31 nW
 
 ### ss_100C_0v65_50nA (acscl_scl__ss_100C_0v65_50nA.lib)
 
-Input capacitance: A0 2.78 fF, A0_N 2.79 fF, A1 2.85 fF, A1_N 2.75 fF, S 2.97 fF, S_N 2.84 fF
+Input capacitance: A0 2.86 fF, A0_N 2.83 fF, A1 3.02 fF, A1_N 2.93 fF, S 2.87 fF, S_N 2.83 fF
 
 At FO4 of acscl_scl__buf_1 (input slew 220 ns, load 10.6 fF; each arc's slowest sensitizing state, the Liberty's unconditional group):
 
 | arc | sense | rise delay | fall delay | rise transition | fall transition |
 |---|---|---|---|---|---|
-| A0 -> Z | positive_unate | 95.1 ns | 95.1 ns | 236 ns | 236 ns |
-| A1 -> Z | positive_unate | 95.7 ns | 95.3 ns | 238 ns | 237 ns |
-| S -> Z | non_unate | 116 ns | 116 ns | 244 ns | 244 ns |
-| A0 -> Z_N | negative_unate | 95.1 ns | 95.1 ns | 236 ns | 236 ns |
-| A1 -> Z_N | negative_unate | 95.3 ns | 95.7 ns | 237 ns | 238 ns |
-| S -> Z_N | non_unate | 116 ns | 116 ns | 244 ns | 244 ns |
+| A0 -> Z | positive_unate | 101 ns | 101 ns | 244 ns | 244 ns |
+| A1 -> Z | positive_unate | 101 ns | 101 ns | 245 ns | 244 ns |
+| S -> Z | non_unate | 117 ns | 117 ns | 250 ns | 249 ns |
+| A0 -> Z_N | negative_unate | 101 ns | 101 ns | 244 ns | 244 ns |
+| A1 -> Z_N | negative_unate | 101 ns | 101 ns | 244 ns | 245 ns |
+| S -> Z_N | non_unate | 117 ns | 117 ns | 249 ns | 250 ns |
 
-Leakage (static power): 31.8 nW
+Leakage (static power): 31.4 nW
 
 Views: lib/lef/acscl.lef, lib/verilog/, lib/spice/; regenerated by `make views`. Delay plots are written to the build folder (datasheets/), not committed.

@@ -249,9 +249,9 @@ def test_a_unit_off_its_grid_or_limits_is_refused_by_field(field, value, why):
             pass
 
 
-# The short loop's seed: its random candidate (loads 0.5 x 0.15, tails 1.0 x 1.0, V_SW 0.35, mirror
-# 0.665 x 0.25) keeps tails of L 1.0 as the start's, whose cells lay out in the start's time; seed 1's
-# (tails 0.65 x 2.0) took 1378 s on CI's two cores (run 44), 2.7x the start's 508 s
+# The short loop's seed. Its random candidate (loads 0.5 x 0.15, tails 1.0 x 1.0, V_SW 0.35, mirror
+# 0.665 x 0.25) took 1434 s on CI's two cores (run 45), the start 519 s; seed 1's (tails 0.65 x 2.0)
+# took 1378 s (run 44): a candidate other than the start costs that much whichever is drawn
 SHORT_SEED = 2
 
 

@@ -43,6 +43,8 @@
 | 41 | 317c36e (issue 51: maj3_1 at 19 sites with met1 over the rows) | 38 s | 1485 s | 25 min 23 s | 1154 passed, 1 failed: test_13's reference record of maj3_1, whose drawing changed (tt 50 nA margin 0.1977 -> 0.1707; fixed in 88930f1 by a reference for the new drawing); empty HOME; 2 cores while reports were rerun on four others |
 | 42 | bda79bd (run 41's fix; one reader for extracted netlists, reports rerun on it) | 37 s | 1702 s | 28 min 59 s | 1155 passed, 0 failed; empty HOME; 2 cores of an otherwise idle machine; 52 faults caught, 21 verdict gates with every required case; unmet list: 68 of 290 rows; projected at 70 cells 36.5 min (time.check_at_70 listed) |
 | 43 | 2fd1096 (the previous session's work, recovered as uncommitted changes and committed whole) | - | 1214 s | 20 min 53 s | 1155 passed, 0 failed; empty HOME; 2 cores while `make` ran on six others; 52 faults caught, 21 verdict gates with every required case; unmet list: 67 of 290 rows |
+| 44 | 7f4e0e6 (issue 52: the unit and pair loops rerun, the library regenerated on them) | 51 s | 3140 s | 53 min 11 s | 1163 passed, 2 failed: test_03 still held that the committed unit had no mirror field (the unit loop's write step writes it, same values); test_06 found mux2_1's datasheet and three Verilog specify blocks written before the Liberty (`make views` ran before `make liberty`); both fixed in 82703e2; empty HOME; 2 cores while reports were rerun on six others; test_18's short unit loop 1886 s (its random candidate 1378 s) |
+| 45 | 82703e2 (run 44's fixes, the views after the Liberty) | 51 s | 3230 s | 54 min 41 s | 1165 passed, 0 failed; empty HOME; 2 cores, the other six idle but for a run of test_18 on another branch in its first 40 min; 52 faults caught, 21 verdict gates with every required case; unmet list: 67 of 290 rows; test_18's short unit loop 1953 s (the start 519 s, the random candidate 1434 s), the whole run within 60 min but not well within it |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

@@ -298,7 +298,7 @@ RECORD_CHECKS = ("all", "drc", "lvs", "sim tt", "sim ss", "swing", "dc")
 def m_records(row: Row, run: Run):
     """A landing-check item over every cell of the library, from this run's records."""
     from . import cells as library
-    from .tech import CORNERS
+    from .corners import CORNERS
     recs, check = _records(run), row.get("check")
     bad = [n for n in library.CELLS if n not in recs]
     if check == "all":
@@ -511,7 +511,7 @@ def m_stscl_mismatch(row: Row, run: Run):
     loop entries): (mean - k sigma of the swing) / (4 n U_T), k the row's `sigmas`, the least over
     both output states and every STSCL corner. Unmet when a corner has no entry, fewer than the
     row's `samples`, a sample's swing missing or a statistic that is not a number."""
-    from .tech import corners
+    from .corners import corners
     cell, k, need = row.get("cell"), row.get("sigmas"), row.get("samples")
     where = "reports/stscl_mismatch.json"
     entries = report("stscl_mismatch", run).get("entries", [])
@@ -558,7 +558,7 @@ def m_arcs(row: Row, run: Run):
     against its table at every corner of its style. The measure: per corner, per cell driven,
     the arcs of its function that were not."""
     from . import cells as library
-    from .tech import corners
+    from .corners import corners
     _outcomes(run)
     got = run.measures.get("liberty.driven")
     if got is None:
@@ -607,7 +607,7 @@ def m_views(row: Row, run: Run):
     """Every cell of the library has the view in lib/ (committed, and checked equal to a regeneration
     by the tests this row names)."""
     from . import cells as library
-    from .tech import corners
+    from .corners import corners
     lib = run.lib
     view = row.get("view")
     lack = []

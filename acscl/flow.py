@@ -22,7 +22,8 @@ from .layout.floor import floor_sites, has_floor
 from .layout.generate import LayoutError, build
 from .layout.geom import write_gds
 from .spec import CellSpec, SpecError
-from .tech import DRC_CONTEXTS, RULES, TEMPLATE as T, corners
+from .tech import DRC_CONTEXTS, RULES, TEMPLATE as T
+from .corners import corners
 from .verify import drc, lvs as netgen, magic, sim, verdicts
 from .verify.tools import ToolError, ToolHung
 from .verilog import expected, vectors

@@ -22,7 +22,8 @@ import gdstk
 from . import cells as library
 from .flow import STAGES, check_all
 from .layout.geom import write_gds
-from .tech import LAYERS, corners
+from .tech import LAYERS
+from .corners import corners
 from .verify import klayout_drc, magic, sim
 from .verify.tools import logged
 

@@ -96,7 +96,7 @@ def main(wd: Path) -> None:
     from acscl.flow import library_pin_access, run_stage
     from acscl.layout.generate import build
     from acscl.layout.geom import write_gds
-    from acscl.tech import corners
+    from acscl.corners import corners
     from acscl.verilog import expected, vectors
     from acscl.verify import drc, lvs, magic, openroad, sim, tools
 

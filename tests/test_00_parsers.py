@@ -109,7 +109,7 @@ def test_ngspice_output_gives_the_measurements_by_name():
 def test_ngspice_raw_file_gives_the_waveforms(tmp_path):
     """inv_1 (the extracted netlist fixture), A ramped 0 -> 1.8 V from 100 to 150 ps, 400 ps written
     at 10 ps steps: the waveform file is made by ngspice here (waveforms are never committed)."""
-    from acscl.tech import corners
+    from acscl.corners import corners
     corner, rc = corners("cmos")[0], FIX / "magic" / "inv_1.rc.spice"
     nets = {"A": "A", "Y": "Y", "VPWR": "VPWR", "VGND": "0", "VPB": "VPWR", "VNB": "0"}
     deck = (sim._header(corner, [rc]) + f"VDD VPWR 0 DC {corner.vdd}\nVA A 0 PWL(0 0 100p 0 150p {corner.vdd})\n"

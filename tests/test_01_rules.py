@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from acscl.tech import CORNERS, GRID, LAYERS, RULES, TEMPLATE as T, rule
+from acscl.tech import GRID, LAYERS, RULES, TEMPLATE as T, rule
+from acscl.corners import CORNERS
 
 
 def on_grid(v):

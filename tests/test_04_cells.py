@@ -69,7 +69,7 @@ def test_openroad_pin_access_agrees_with_our_count(records, build_dir):
 
 def test_stscl_buffer_chain_restores_levels_with_gain(records, build_dir):
     from acscl.char.stscl_report import bench
-    from acscl.tech import corners
+    from acscl.corners import corners
     r = bench("acscl_scl__buf_1", corners("stscl")[0].name, str(build_dir))
     assert r["swing_ok"] and r["chain_ok"] and r["gain"] > 1, r
 
@@ -85,7 +85,7 @@ def test_stscl_report_jobs_given_the_shared_bias_and_fit_run_the_same_decks(reco
     from pathlib import Path
     from acscl.char.stscl_report import bench, prepare
     from acscl.flow import cell_dir
-    from acscl.tech import corners
+    from acscl.corners import corners
     name, corner = "acscl_scl__buf_1", corners("stscl")[-1].name
     wd = cell_dir(name, build_dir) / "stscl_report" / corner
 

@@ -93,7 +93,7 @@ def test_array_without_taps_fires_latchup_rules(tmp_path, name, records, build_d
 def test_swapped_inputs_of_an_asymmetric_cell_fail_the_verilog_check(tmp_path):
     """A1 and B1 of aoi21 swapped in the layout: the extracted netlist no longer computes the
     committed Verilog model, and the simulation check says so."""
-    from acscl.tech import corners
+    from acscl.corners import corners
     from acscl.verilog import expected, vectors
     from acscl.verify import sim
 
@@ -114,7 +114,7 @@ def test_swapped_inputs_of_an_asymmetric_cell_fail_the_verilog_check(tmp_path):
 @pytest.mark.fault("STSCL ao21: A1 and B1 swapped", "simulation against the Verilog model")
 def test_swapped_inputs_of_stscl_ao21_fail_the_verilog_check(tmp_path, records, build_dir):
     from acscl.flow import bias_files
-    from acscl.tech import corners
+    from acscl.corners import corners
     from acscl.verilog import expected, vectors
     from acscl.verify import sim
 

@@ -24,7 +24,8 @@ from acscl import cells as library
 from acscl.char import liberty as L
 from acscl.char import nldm
 from acscl.verify.tools import ToolError
-from acscl.tech import CORNERS, LIBERTY
+from acscl.tech import LIBERTY
+from acscl.corners import CORNERS
 from acscl.verify import libcheck
 from acscl.verify import verdicts as V
 

@@ -304,7 +304,7 @@ def test_a_fault_missed_in_one_case_is_listed(caught, met):
 
 
 def test_knobs_and_arcs_rows_list_what_the_run_lacks():
-    from acscl.tech import corners
+    from acscl.corners import corners
     run = _run(outcomes={})
     run.measures = {"sizing.knobs.stscl": ["load_w", "pair_l", "pair_w"]}
     assert _one("toy.knobs", run).met

@@ -17,7 +17,8 @@ from acscl import netlist as schematic
 from acscl.block import design as D, sim as block_sim
 from acscl.char import bench as char_bench, devices, liberty, mismatch, stscl_report
 from acscl.size import bench as size_bench
-from acscl.tech import CORNERS, SIM, corners
+from acscl.tech import SIM
+from acscl.corners import CORNERS, corners
 from acscl.verify import magic, sim, tools
 from acscl.verilog import expected, vectors
 

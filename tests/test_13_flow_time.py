@@ -17,7 +17,8 @@ from acscl import cells as library
 from acscl import flow, flow_bench
 from acscl.layout.generate import build
 from acscl.layout.geom import Rect
-from acscl.tech import CORNERS, DRC_SHEET_GAP, GRID, rule
+from acscl.tech import DRC_SHEET_GAP, GRID, rule
+from acscl.corners import CORNERS
 from acscl.verify import drc, klayout_drc, magic, sim, tools
 
 CASES = Path(__file__).resolve().parent / "cases" / "records"

@@ -15,7 +15,7 @@ import pytest
 
 from acscl import brief
 from acscl.char import mismatch as M
-from acscl.tech import CORNERS, corners
+from acscl.corners import CORNERS, corners
 from acscl.verify.sim import LIB, ngspice, printed
 from acscl.verify.tools import pdk_file
 

@@ -9,7 +9,8 @@ import math
 import pytest
 
 from acscl import flow
-from acscl.tech import CORNERS, DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, LIBERTY, SIM, corners
+from acscl.tech import DRC_CONTEXTS, DRC_DECKS, DRC_LONE_ALLOWED, LIBERTY, SIM
+from acscl.corners import CORNERS, corners
 from acscl.verify import verdicts as V
 from acscl.verify.verdicts import VerdictError
 

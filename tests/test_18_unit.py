@@ -7,6 +7,7 @@ import os
 import pytest
 
 from acscl import cells as library
+from acscl import corners as cornerset
 from acscl import tech
 from acscl.size import table, unit
 from acscl.verify import verdicts as V
@@ -75,7 +76,7 @@ def test_a_candidates_reported_margin_is_its_least_in_either_order(order):
     """figures(): the estimate (mean - 3 sigma over the floor) is the least over gates and corners."""
     gs = ["acscl_scl__buf_1", "acscl_scl__and2_1"]
     rec = {"x": unit.start(), "width_sites": {n: 10 for n in unit.SET},
-           "bench": {f"{g}@{c.name}": {"arcs": {"A/rise": 1e-7}, "swing": 0.25} for g in gs for c in tech.corners("stscl")},
+           "bench": {f"{g}@{c.name}": {"arcs": {"A/rise": 1e-7}, "swing": 0.25} for g in gs for c in cornerset.corners("stscl")},
            "mc": {f"{g}@c": {"three_sigma": r * FLOOR, "floor": FLOOR, "sigma": SIGMA, "below_floor": 0}
                   for g, r in zip(gs, order)}}
     unit.figures(rec, gs, N)
@@ -86,7 +87,7 @@ def _measured(ratio: float, below: dict[str, int]) -> dict:
     """A measured candidate's record: buf_1 and and2_1 at every STSCL corner, mean - 3 sigma at
     `ratio` x the floor (well above its error), `below` samples below the floor where named."""
     gs = ["acscl_scl__buf_1", "acscl_scl__and2_1"]
-    cs = [c.name for c in tech.corners("stscl")]
+    cs = [c.name for c in cornerset.corners("stscl")]
     rec = {"key": "k", "ok": True, "x": unit.start(), "width_sites": {n: 10 for n in unit.SET}, "access_points": 2,
            "bench": {f"{g}@{c}": {"arcs": {"A/rise": 1e-7}, "swing": 0.25} for g in gs for c in cs},
            "mc": {f"{g}@{c}": {"three_sigma": ratio * FLOOR, "floor": FLOOR, "sigma": SIGMA,
@@ -98,7 +99,7 @@ def _measured(ratio: float, below: dict[str, int]) -> dict:
 def test_a_candidate_with_a_sample_below_the_floor_is_not_met_and_the_report_names_where_and_how_many(tmp_path):
     """The count beside mean - 3 sigma: a candidate whose figure is well above the floor but with
     samples below it is not met; the report shows the count per candidate and names it."""
-    ss = next(c.name for c in tech.corners("stscl") if c.name.startswith("ss"))
+    ss = next(c.name for c in cornerset.corners("stscl") if c.name.startswith("ss"))
     where = f"acscl_scl__and2_1@{ss}"
     good, bad = _measured(1.5, {}), _measured(1.5, {where: 2})
     bad["key"] = "b"
@@ -133,12 +134,12 @@ GATES = ["acscl_scl__buf_1", "acscl_scl__and2_1"]
 def report_entries(fig=lambda g, c: 1.2 * FLOOR):
     """Planted loop-mode entries of a mismatch report for GATES at every STSCL corner."""
     return [{"cell": g, "corner": c.name, "mode": m, "three_sigma": fig(g, c.name) if m == "loop" else 0.0,
-             "floor": FLOOR} for g in GATES for c in tech.corners("stscl") for m in ("loop", "ideal")]
+             "floor": FLOOR} for g in GATES for c in cornerset.corners("stscl") for m in ("loop", "ideal")]
 
 
 def test_the_written_unit_needs_every_gate_and_corner_above_the_floor():
     assert unit.missed(report_entries(), GATES) == [], "other modes (ideal, below the floor here) do not count"
-    c0 = tech.corners("stscl")[0].name
+    c0 = cornerset.corners("stscl")[0].name
     for fig in (FLOOR, FLOOR * 0.999):   # at the floor and just below it: missed, the rest passing
         e = report_entries(lambda g, c: fig if (g, c) == (GATES[1], c0) else 1.2 * FLOOR)
         assert unit.missed(e, GATES) == [f"{GATES[1]}@{c0}"]
@@ -164,7 +165,7 @@ X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "tail_w": 1.2
 
 
 def test_a_unit_reaches_every_stscl_cell_and_corner_and_is_put_back():
-    before_cells, before_corners = dict(library.CELLS), dict(tech.CORNERS)
+    before_cells, before_corners = dict(library.CELLS), dict(cornerset.CORNERS)
     with unit.applied(X):
         for n, c in library.CELLS.items():
             if c.style != "stscl":
@@ -177,13 +178,13 @@ def test_a_unit_reaches_every_stscl_cell_and_corner_and_is_put_back():
                     assert (d.model, d.w, d.l) == ("pfet_01v8_hvt", 0.5, 0.25), f"{n} {d.name}"
                 if d.g == "VBN":
                     assert (d.w, d.l) == (1.29, 2.0), f"{n} {d.name}"
-        assert all(c.vsw == 0.3 for c in tech.corners("stscl"))
+        assert all(c.vsw == 0.3 for c in cornerset.corners("stscl"))
         mirror = {(d.w, d.l) for d in library.get("acscl_scl__bias_1").devices if d.name in ("MP1", "MP2")}
         assert mirror == {(0.65, 0.3)}, "the bias cell's mirror is the unit's"
         assert {(d.w, d.l) for d in library.get("acscl_scl__tocmos_1").devices if d.name in ("MP1", "MP2")} == \
             {(0.65, 0.15)}, "the converter's mirror stays MIRROR"
         assert library.get("acscl_scl__bias_1").devices != before_cells["acscl_scl__bias_1"].devices
-    assert library.CELLS == before_cells and tech.CORNERS == before_corners
+    assert library.CELLS == before_cells and cornerset.CORNERS == before_corners
     assert table.sizes(table.UNIT) == table.table().get(table.UNIT, {}), "the table file is untouched"
 
 
@@ -266,7 +267,7 @@ def short_unit(build_dir, measure):
 def test_the_short_unit_loop_measures_clean_candidates_and_scores_only_those_meeting_the_floor(short_unit, tmp_path):
     recs = short_unit["candidates"]
     assert len(recs) == 2 and recs[0]["x"] == unit.start() and recs[1]["x"] != recs[0]["x"]
-    gs, cs = unit.gates(), [c.name for c in tech.corners("stscl")]
+    gs, cs = unit.gates(), [c.name for c in cornerset.corners("stscl")]
     for r in recs:
         if r["ok"]:
             assert set(r["mc"]) == {f"{g}@{c}" for g in gs for c in cs}

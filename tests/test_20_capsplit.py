@@ -12,7 +12,8 @@ from acscl import cells as library
 from acscl import netlist as schematic
 from acscl.char import stscl_cap as K
 from acscl.flow import bias_files, cell_dir
-from acscl.tech import CORNERS, SIM
+from acscl.tech import SIM
+from acscl.corners import CORNERS
 from acscl.verify import verdicts as V
 from acscl.verify.verdicts import VerdictError
 

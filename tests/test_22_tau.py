@@ -7,7 +7,7 @@ import pytest
 from acscl.brief import Row
 from acscl.char.stscl_report import tau_section
 from acscl.size.unit import least_yielding_vsw
-from acscl.tech import CORNERS
+from acscl.corners import CORNERS
 
 TT = CORNERS["tt_025C_0v65_10nA"]
 ROW = Row("fig.delay.stscl.buf.buf_1", "figure", "s", "stscl_delay",

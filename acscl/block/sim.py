@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import cells as library
-from ..tech import CORNERS, SIM
+from ..tech import SIM
+from ..corners import CORNERS
 from ..verify import magic
 from ..verify.sim import _header, _pwl, inst, run_deck, subckt_ports
 from ..verify.tools import ToolError, run

@@ -8,7 +8,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ..tech import CORNERS
+from ..corners import CORNERS
 from ..verify.tools import ToolError, run as run_tool
 from . import design as D
 

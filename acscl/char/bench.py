@@ -13,7 +13,8 @@ from pathlib import Path
 from ..logic import evaluate
 from ..verilog import logical_inputs
 from ..spec import CellSpec
-from ..tech import SIM, Corner
+from ..tech import SIM
+from ..corners import Corner
 from ..verify.sim import _header, inst, run_deck, subckt_ports
 
 

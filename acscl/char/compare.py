@@ -14,7 +14,8 @@ from pathlib import Path
 from .. import cells as library
 from ..flow import BUILD, cell_dir, run_stage
 from ..report import spec_hash as _hash, twin
-from ..tech import COMPARE_CORNERS, RULES, TEMPLATE
+from ..tech import RULES, TEMPLATE
+from ..corners import COMPARE_CORNERS
 from ..verify.tools import ToolError, pdk_file
 from ..verify import magic
 from .bench import Cell, measure

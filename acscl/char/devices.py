@@ -12,7 +12,8 @@ import numpy as np
 from ..cells import stscl
 from ..flow_bench import made_by
 from ..report import spec_hash as _hash, twin
-from ..tech import SIM, STSCL_VDD, STSCL_VSW, Corner, corners
+from ..tech import SIM, STSCL_VDD
+from ..corners import STSCL_VSW, Corner, corners
 from ..size.table import unit
 from ..verify.sim import _header, ngspice
 

@@ -20,7 +20,8 @@ import numpy as np
 from .. import cells as library
 from ..flow import BUILD, cell_dir, check, run_stage, sim_required
 from ..spec import CellSpec
-from ..tech import CORNERS, LIBERTY, TEMPLATE as T, Corner, corners
+from ..tech import LIBERTY, TEMPLATE as T
+from ..corners import CORNERS, Corner, corners
 from ..verilog import expected, logical_inputs, vectors
 from .nldm import (LEAD, LEVELS, STEPS, UNSETTLED, Arc, Bench, Driver, Pin, deck, interpolate, leakage, loop_deck, measure,
                    run_loop, run_raw, shape_of)

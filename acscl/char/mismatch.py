@@ -48,7 +48,8 @@ from .. import netlist as schematic
 from ..flow import BUILD, bias_files, cell_dir, check_all
 from ..flow_bench import made_by
 from ..report import spec_hash as _hash, twin
-from ..tech import SIM, STSCL_VDD, STSCL_VSW, Corner, corners
+from ..tech import SIM, STSCL_VDD
+from ..corners import STSCL_VSW, Corner, corners
 from ..verify.sim import _header, _op, bias_sources, inst, ngspice, subckt_ports
 from ..verify.subckt import logical_lines, node_net
 from ..verify.tools import ToolError

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from ..spec import CellSpec
-from ..tech import Corner
+from ..corners import Corner
 from ..verify.sim import _header, _stscl_bias, inst, ngspice, subckt_ports
 from ..verify.tools import ToolError
 

@@ -40,7 +40,8 @@ import re
 from pathlib import Path
 
 from .. import cells as library
-from ..tech import SIM, Corner
+from ..tech import SIM
+from ..corners import Corner
 from ..verify.sim import _header, bias_sources, inst, measures, ngspice, subckt_ports
 from ..verify.subckt import logical_lines, node_net
 from ..verify.tools import ToolError

@@ -18,7 +18,8 @@ from .. import netlist as schematic
 from ..flow import BUILD, bias_files, cell_dir
 from ..flow_bench import made_by
 from ..report import spec_hash as _hash, twin
-from ..tech import RULES, SIM, STSCL_VDD, STSCL_VSW, TEMPLATE, corners
+from ..tech import RULES, SIM, STSCL_VDD, TEMPLATE
+from ..corners import STSCL_VSW, corners
 from ..verify import verdicts
 from ..verify.sim import _header, bias_sources, inst, run_deck, subckt_ports
 from ..verify.subckt import node_net

@@ -24,7 +24,8 @@ from pathlib import Path
 from ..char.bench import sensitizing
 from ..logic import evaluate
 from ..spec import CellSpec
-from ..tech import SIM, Corner
+from ..tech import SIM
+from ..corners import Corner
 from ..verilog import logical_inputs
 from ..verify.sim import _header, _pwl, bias_sources, inst, run_deck, subckt_ports
 

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from .. import flow
-from ..tech import corners
+from ..corners import corners
 from ..verify import verdicts
 from ..verify.tools import ToolError, tool_seconds
 from ..verilog import expected, vectors

@@ -25,7 +25,7 @@ from pathlib import Path
 
 from .. import cells as library
 from .. import flow
-from ..tech import corners
+from ..corners import corners
 from .evaluate import cached, checks, save, simulate
 from .space import allowed, candidate, entry, grid, start
 from .table import write as write_sizes

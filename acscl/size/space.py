@@ -19,7 +19,8 @@ from pathlib import Path
 from .. import cells as library
 from ..cells import cmos, stscl
 from ..spec import CellSpec
-from ..tech import CORNERS, GRID, RULES, SIM, TEMPLATE
+from ..tech import GRID, RULES, SIM, TEMPLATE
+from ..corners import CORNERS
 from .table import override, sizes
 
 # Grids (um). The start point is always added to its grid.

@@ -3,13 +3,15 @@ name) that the cell builders read. A cell with no entry keeps its builder's cons
 also the loop's start point; the STSCL unit's entry is required. The file is checked when it is
 read (and an entry before it is written): a file that does not parse, an unknown entry or field,
 a value off the manufacturing grid or out of its range is a SizesError naming the file, the entry
-and the field. Imports nothing of the library at import time, so the builders can read it (the
-rule table, which reads the unit, is imported when an entry is checked)."""
+and the field. Imports only the rule table (tech.py, which imports nothing of the library); the corners
+(corners.py) read the unit's V_SW from here."""
 from __future__ import annotations
 
 import json
 from contextlib import contextmanager
 from pathlib import Path
+
+from .. import tech
 
 PATH = Path(__file__).resolve().parent.parent / "cells" / "sizes.json"
 NAME = "acscl/cells/sizes.json"
@@ -70,8 +72,6 @@ def check(entry: str, values, name: str = NAME) -> None:
     the bias cell's mirror W at most its island_pfet_w_max (the generator draws that PMOS in an
     island across the row); fingers a whole number from 1; vsw above 0 and below the STSCL
     supply."""
-    from .. import tech   # here, not at import: tech reads the unit through this module
-
     def fail(field, why):
         raise SizesError(entry, field, why, name)
 

@@ -49,6 +49,7 @@ from pathlib import Path
 
 from .. import cells as library
 from .. import flow
+from .. import corners as cornerset
 from .. import tech
 from ..cells.stscl import bias_mirror
 from ..char import mismatch
@@ -147,18 +148,18 @@ def applied(x: dict):
     """The library as if its unit were x: the STSCL specs rebuilt with it and the STSCL corners'
     V_SW set to it, in this process (and in pools it forks); everything is put back after."""
     validate(x)
-    cells, corners = dict(library.CELLS), dict(tech.CORNERS)
+    cells, corners = dict(library.CELLS), dict(cornerset.CORNERS)
     with table.override(table.UNIT, entry(x)):
         try:
             library.CELLS.update({c.name: c for c in library._stscl()})
-            tech.CORNERS.update({n: dataclasses.replace(c, vsw=x["vsw"]) for n, c in corners.items()
+            cornerset.CORNERS.update({n: dataclasses.replace(c, vsw=x["vsw"]) for n, c in corners.items()
                                  if c.style == "stscl"})
             yield
         finally:
             library.CELLS.clear()
             library.CELLS.update(cells)
-            tech.CORNERS.clear()
-            tech.CORNERS.update(corners)
+            cornerset.CORNERS.clear()
+            cornerset.CORNERS.update(corners)
 
 
 def _bias() -> str:
@@ -175,7 +176,7 @@ def key(x: dict, samples: int = SAMPLES) -> str:
     count and seed, and the code that builds, checks and measures it."""
     with applied(x):
         specs = [repr(library.get(n)) for n in (*SET, _bias())]
-        body = {"unit": entry(x), "specs": specs, "corners": repr(sorted(tech.CORNERS.items())), "sim": repr(SIM),
+        body = {"unit": entry(x), "specs": specs, "corners": repr(sorted(cornerset.CORNERS.items())), "sim": repr(SIM),
                 "samples": samples, "seed": SEED, "code": _code_hash(CODE)}
     return hashlib.sha256(json.dumps(body, sort_keys=True).encode()).hexdigest()[:20]
 
@@ -189,7 +190,7 @@ def _bench(name: str, corner_name: str, build_dir: str, x: dict) -> tuple[str, s
     with applied(x):
         d = flow.cell_dir(name, Path(build_dir))
         spec = library.get(name)
-        corner = tech.CORNERS[corner_name]
+        corner = cornerset.CORNERS[corner_name]
         wd = d / "unit_bench" / corner_name
         log = wd / "tools.log"
         vecs = vectors(spec)
@@ -222,7 +223,7 @@ def evaluate(x: dict, build_dir: Path, workers: int, progress=print, samples: in
             rec["failed"] = {"stage": bad[0], "why": _why(by[bad[0]])}
         else:
             gs = gates()
-            cs = [c.name for c in tech.corners("stscl")]
+            cs = [c.name for c in cornerset.corners("stscl")]
             with ProcessPoolExecutor(max_workers=workers) as pool:
                 futs = [pool.submit(_bench, g, c, str(d), x) for g in gs for c in cs]
                 bench = [f.result() for f in futs]
@@ -232,7 +233,7 @@ def evaluate(x: dict, build_dir: Path, workers: int, progress=print, samples: in
                 rec["failed"] = {"stage": "bench", "why": "; ".join(fails)[:300]}
             else:
                 progress(f"  unit {k}: checks and bench passed; Monte Carlo, {samples} samples per gate and corner")
-                mc = mismatch.measure_all(gs, tech.corners("stscl"), samples, SEED, d / "mismatch", d, workers,
+                mc = mismatch.measure_all(gs, cornerset.corners("stscl"), samples, SEED, d / "mismatch", d, workers,
                                           modes=("loop",), progress=lambda m: None)
                 # below_floor: the count of samples below 4 n U_T (None when the report has none:
                 # unit_yield then stops, a missing count is never 0)
@@ -263,12 +264,12 @@ def figures(rec: dict, gs: list[str], samples: int) -> None:
     nom = [max(v for v in rec["bench"][f"{g}@{NOMINAL}"]["arcs"].values()) for g in gs]
     rec["delay"] = sum(nom) / len(nom)
     rec["width"] = sum(rec["width_sites"][n] for n in SET)
-    rec["swing"] = min(r["swing"] / tech.CORNERS[k.split("@")[1]].vsw for k, r in rec["bench"].items())
+    rec["swing"] = min(r["swing"] / cornerset.CORNERS[k.split("@")[1]].vsw for k, r in rec["bench"].items())
     est = {k: v["three_sigma"] / v["floor"] for k, v in rec["mc"].items()}
     rec["margin_at"] = min(est, key=est.get)
     rec["margin"] = est[rec["margin_at"]]
     rec["met"], rec["lower"], rec["lower_at"], rec["below"] = verdicts.unit_yield(_knobs(rec["x"]), rec["mc"], samples)
-    c = tech.CORNERS[NOMINAL]
+    c = cornerset.CORNERS[NOMINAL]
     rec["pdp"] = c.vdd * c.iss * rec["delay"]
 
 
@@ -317,7 +318,7 @@ def missed(entries: list[dict], gates: list[str]) -> list[str]:
     """The gate-corners of a mismatch report (its entries) whose mean - 3 sigma of the swing, replica
     bias in the loop, is not above its floor; a gate or corner with no figure counts as missed."""
     loop = {(e["cell"], e["corner"]): e for e in entries if e["mode"] == "loop" and e["cell"] in gates}
-    corners = sorted({c for _, c in loop} | {c.name for c in tech.corners("stscl")})
+    corners = sorted({c for _, c in loop} | {c.name for c in cornerset.corners("stscl")})
     out = []
     for g in gates:
         for c in corners:
@@ -391,7 +392,7 @@ def report(res: dict, out: Path) -> Path:
     recs = res["candidates"]
     by = {r["key"]: r for r in recs}
     front, choice = set(res["front"]), by.get(res["choice"])
-    cs = [c.name for c in tech.corners("stscl")]
+    cs = [c.name for c in cornerset.corners("stscl")]
     n = res["samples"]
     paras = [" ".join(p.split()) for p in __doc__.strip().split("\n\n")]
     L = ["# The STSCL unit", ""] + [p for para in paras for p in (para, "")]

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ..tech import CORNERS
+from ..corners import CORNERS
 from . import verdicts
 
 
@@ -76,7 +76,7 @@ def cells(path: Path) -> dict[str, dict]:
     lib = parse_liberty(Path(path).read_text())
     corner = CORNERS.get(_s(lib.args[0]).split("__", 1)[-1]) if lib.args else None
     if corner is None:
-        raise ValueError(f"{path}: the library's name names no corner of tech.CORNERS")
+        raise ValueError(f"{path}: the library's name names no corner of acscl/corners.py")
     out = {}
     for c in lib.get_groups("cell"):
         name = _s(c.args[0])

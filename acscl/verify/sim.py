@@ -13,7 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..spec import CellSpec
-from ..tech import SIM, Corner
+from ..tech import SIM
+from ..corners import Corner
 from . import verdicts
 from .subckt import subckt
 from .tools import ToolError, pdk_file, run

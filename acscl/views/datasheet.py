@@ -7,7 +7,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..spec import CellSpec
-from ..tech import CORNERS, SIM, STSCL_VDD, STSCL_VSW, TEMPLATE as T, corners
+from ..tech import SIM, STSCL_VDD, TEMPLATE as T
+from ..corners import CORNERS, STSCL_VSW, corners
 from . import lef as lefview
 from . import libread
 from .verilog import UNIT_CELL

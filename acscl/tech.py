@@ -319,6 +319,14 @@ class SimRules:
     # the total at cap_freq_ratio x cap_freq against it: a slower node adding more than the
     # split's tolerance would make the split a property of the frequency, not of the node
     cap_freq_tol: float = 0.01
+    # the FO4 bench with extracted loads against schematic loads (char/stscl_report.py load_wiring):
+    # the delay they add over the specification's prediction, 4 C_wire x V_SW / I_SS (C_wire the C
+    # elements on a load's input pin), within this fraction of 1 either way: a bench without the
+    # loads' wiring (ratio 0) or with it counted twice (ratio 2) fails. The tolerance was stated
+    # with a one-pole model, ln 2 x 4 C_wire x V_SW / I_SS, which buf_1 at tt 10 nA measured at
+    # 1.39 (part of C_wire couples the input to the load's own inverted output); the prediction
+    # the specification states measured 0.96
+    load_wiring_tol: float = 0.3
 
 
 SIM = SimRules()

@@ -610,6 +610,55 @@ def test_stscl_gain_garbled_stops(g):
     raises_naming("stscl_report", "gain", V.stscl_gain, CELL, STSCL.name, g)
 
 
+# the extracted-load bench against the schematic-load bench: C_wire 0.5 fF per pin, 10 nA, V_SW
+# 0.35 V: 4 loads predict 4 x 0.5 fF x 35 MOhm added
+WIRE = dict(c_wire=0.5e-15, vsw=0.35, iss=10e-9, fanout=4)
+WANT = 4 * 0.5e-15 * 0.35 / 10e-9
+D0 = [300e-9, 320e-9]
+
+
+def _wired(ratio, edge=None):
+    """The extracted bench's edges: each the schematic's plus ratio x the prediction (edge: that
+    edge alone moved, by twice the step so that the mean moves by it)."""
+    if edge is None:
+        return [d + ratio * WANT for d in D0]
+    return [d + (1 + (2 * (ratio - 1) if k == edge else 0)) * WANT for k, d in enumerate(D0)]
+
+
+@pytest.mark.parametrize("side", [gate("stscl.load_wiring", "inside", s, id=f"{s:+d}") for s in (1, -1)])
+def test_stscl_load_wiring_one_step_inside_the_tolerance_passes(side):
+    r = 1 + side * SIM.load_wiring_tol * (1 - EPS)
+    ok, ratio = V.stscl_load_wiring(CELL, STSCL.name, D0, _wired(r), **WIRE)
+    assert ok and ratio == pytest.approx(r)
+
+
+@pytest.mark.parametrize("side, r", [
+    gate("stscl.load_wiring", "past:high", 1, 1 + SIM.load_wiring_tol * (1 + EPS), id="high"),
+    gate("stscl.load_wiring", "past:low", -1, 1 - SIM.load_wiring_tol * (1 + EPS), id="low"),
+    gate("stscl.load_wiring", "past:low", -1, 0.0, id="no-wiring"),
+    gate("stscl.load_wiring", "past:high", 1, 2.0, id="counted-twice")])
+def test_stscl_load_wiring_one_step_past_the_tolerance_or_a_bench_without_the_wiring_fails(side, r):
+    for edge in (None, 0, 1):
+        ok, ratio = V.stscl_load_wiring(CELL, STSCL.name, D0, _wired(r, edge), **WIRE)
+        assert not ok and ratio == pytest.approx(r), edge
+
+
+@pytest.mark.parametrize("d_sch, d_ext, what", [
+    gate("stscl.load_wiring", "garbled", [None, 3e-7], _wired(1), "schematic-load delay up", id="sch-none"),
+    gate("stscl.load_wiring", "garbled", D0, [3e-7, math.nan], "extracted-load delay down", id="ext-nan"),
+    gate("stscl.load_wiring", "garbled", D0, [3e-7], "edges", id="ext-one-edge"),
+    gate("stscl.load_wiring", "garbled", None, D0, "edges", id="sch-missing")])
+def test_stscl_load_wiring_garbled_stops(d_sch, d_ext, what):
+    raises_naming("stscl_report", what, V.stscl_load_wiring, CELL, STSCL.name, d_sch, d_ext, *WIRE.values())
+
+
+@pytest.mark.parametrize("field", [gate("stscl.load_wiring", "garbled", f, id=f) for f in ("c_wire", "vsw", "iss")])
+def test_stscl_load_wiring_without_its_prediction_stops(field):
+    w = {**WIRE, field: 0.0}
+    raises_naming("stscl_report", {"c_wire": "C_wire", "vsw": "V_SW", "iss": "I_SS"}[field], V.stscl_load_wiring,
+                  CELL, STSCL.name, D0, _wired(1), *w.values())
+
+
 CHAIN = MIN_SW * VSW
 
 

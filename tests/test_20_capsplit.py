@@ -8,8 +8,6 @@ from pathlib import Path
 
 import pytest
 
-from acscl import cells as library
-from acscl import netlist as schematic
 from acscl.char import stscl_cap as K
 from acscl.flow import bias_files, cell_dir
 from acscl.tech import SIM
@@ -93,15 +91,12 @@ def test_the_editor_refuses_an_unknown_part_or_cell():
 # ------------------------------------------------------------------ a real measurement
 @pytest.fixture(scope="module")
 def split(records, build_dir, tmp_path_factory):
-    """buf_1 at tt 10 nA: the split of this run's extraction, FO4 of the buffer's schematic, the
-    bias of this run's replica-bias cell."""
+    """buf_1 at tt 10 nA: the split of this run's extraction, FO4 of the buffer's extraction (as the
+    report loads it), the bias of this run's replica-bias cell."""
     wd = tmp_path_factory.mktemp("capsplit")
-    unit = library.get(UNIT)
-    ln = schematic.load_name(unit)
-    load = (schematic.write(unit, wd / "load.sch.spice", ln), ln)
     bias = bias_files(wd / "bias", build_dir, wd / "log")
     rc = cell_dir(UNIT, build_dir) / "ext_rc" / f"{UNIT}.spice"
-    return K.measure(UNIT, TT, rc, load, bias, wd / "cap", wd / "log")
+    return K.measure(UNIT, TT, rc, (rc, UNIT), bias, wd / "cap", wd / "log")
 
 
 @pytest.mark.gate("stscl.cap_split", "physical:buf_1 tt 10 nA adds up")
@@ -127,3 +122,37 @@ def test_the_split_of_buf_1_with_one_part_dropped_fails(split, part):
         del gone[s]["parts"][part]
         with pytest.raises(VerdictError, match=f"{s}/{part}"):
             V.stscl_cap_split(UNIT, TT.name, gone)
+
+
+# ------------------------------------------------------------------ extracted loads against schematic loads
+def _without_input_wiring(rc: Path, out: Path) -> Path:
+    """A deliberate test bug: a copy of the buffer's extraction whose C elements on its inputs A and
+    A_N are dropped, as a bench that loaded with a netlist lacking the loads' wiring would be."""
+    from acscl.verify.subckt import node_net
+    keep = [l for l in rc.read_text().splitlines()
+            if not (l[:1].upper() == "C" and {node_net(x) for x in l.split()[1:3]} & {"A", "A_N"})]
+    out.write_text("\n".join(keep) + "\n")
+    return out
+
+
+def _wiring_verdict(w):
+    return V.stscl_load_wiring(UNIT, w["corner"], w["schematic"], w["extracted"], w["c_wire"], w["vsw"], w["iss"],
+                               w["fanout"])
+
+
+@pytest.mark.gate("stscl.load_wiring", "physical:buf_1 tt 10 nA extracted loads")
+def test_the_extracted_loads_add_their_wiring_to_the_delay(records, build_dir, tmp_path):
+    from acscl.char.stscl_report import load_wiring
+    w = load_wiring(TT.name, build_dir, tmp_path / "lw")
+    ok, ratio = _wiring_verdict(w)
+    assert ok, (ratio, w)
+    assert w["c_wire"] > 0
+
+
+@pytest.mark.gate("stscl.load_wiring", "physical:buf_1 tt 10 nA loads without their wiring")
+def test_a_bench_whose_loads_lack_their_wiring_fails(records, build_dir, tmp_path):
+    from acscl.char.stscl_report import load_wiring
+    rc = cell_dir(UNIT, build_dir) / "ext_rc" / f"{UNIT}.spice"
+    w = load_wiring(TT.name, build_dir, tmp_path / "lw", loads=_without_input_wiring(rc, tmp_path / "bare.spice"))
+    ok, ratio = _wiring_verdict(w)
+    assert not ok and ratio < 1 - SIM.load_wiring_tol, (ratio, w)

@@ -14,7 +14,7 @@ from ..flow import cell_dir
 from ..verify import klayout_drc, magic
 from . import design as D
 from . import lvs as L
-from . import merge, place_route as P, sim as S, sta
+from . import merge, place_route as P, route_c, sim as S, sta
 
 
 def run(build_dir: Path, progress=print) -> dict:
@@ -72,7 +72,8 @@ def run(build_dir: Path, progress=print) -> dict:
     def sim():
         t, own = time.time(), wd / "sim" / "tools.log"
         exp = S.golden(wd / "or" / "block.v", insts, wd / "sim" / "golden", own)
-        rc = S.extract_c(gds, wd / "ext_c", own)
+        rc, hier = S.extract_c(gds, wd / "ext_c", own)
+        rec["route_c"] = route_c.measure(hier, D.TOP)
         rec["sim"] = S.simulate(rc, exp, wd / "sim")
         rec["sim"]["expected"] = exp
         lap("sim", t)

@@ -4,7 +4,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import design as D
-from . import sim as S
+from . import route_c, sim as S
+from ..flow_bench import made_by
 from . import verdict
 
 
@@ -86,6 +87,14 @@ def write(rec: dict, reports: Path) -> Path:
                      f"{' '.join(f'{r[x]:.2f}' for x in ['sco'] + ss)} |")
         L += ["", f"The side block's outputs (q0, q1, q2, ys) are checked in the same run. "
               f"STSCL supply current: {abs(s['stscl_supply_current'] or 0) * 1e6:.2f} uA.", ""]
+        rc = rec["route_c"]
+        L += ["### Routing capacitance of the STSCL nets", "",
+              f"From the same extraction (hierarchical: the routing is the top cell's own), every C element of the "
+              f"top cell on each of the {rc['nets']} nets on a differential pin of an STSCL logic cell: mean "
+              f"{rc['mean_f'] * 1e15:.3f} fF per net, least {rc['least_f'] * 1e15:.3f}, greatest "
+              f"{rc['greatest_f'] * 1e15:.3f}. reports/{route_c.NAME} holds it; the STSCL report's routed column adds "
+              "the mean to each net it drives.", ""]
+        route_c.write(rc, reports, made_by("make block"))
     L += ["## Timing (OpenSTA)", ""]
     st = rec["sta"]
     if st.get("status") != "run":

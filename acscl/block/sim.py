@@ -70,12 +70,14 @@ def golden(block_v: Path, insts: list[D.Inst], cwd: Path, log: Path) -> list[dic
     return [dict(zip(outs, r)) for r in rows]
 
 
-def extract_c(gds: Path, cwd: Path, log: Path) -> Path:
+def extract_c(gds: Path, cwd: Path, log: Path) -> tuple[Path, Path]:
     """Devices and wiring capacitance to ground (no resistance: the block is too large for extresist
-    to stay short)."""
+    to stay short): the flat netlist the simulation reads, and from the same extraction a
+    hierarchical one (each cell a subcircuit, the routing the top cell's own) for route_c."""
     cwd = Path(cwd).resolve()
-    out = cwd / f"{D.TOP}.spice"
-    out.unlink(missing_ok=True)
+    out, hier = cwd / f"{D.TOP}.spice", cwd / f"{D.TOP}.hier.spice"
+    for f in (out, hier):
+        f.unlink(missing_ok=True)
     magic._magic(f"""
 gds read {Path(gds).resolve()}
 load {D.TOP}
@@ -84,13 +86,16 @@ extract all
 ext2spice cthresh 0
 ext2spice subcircuit top on
 ext2spice -o {out.name}
+ext2spice hierarchy on
+ext2spice -o {hier.name}
 """, cwd, log)
-    if not out.exists():
-        raise ToolError("magic: extraction of the block wrote no netlist")
+    for f in (out, hier):
+        if not f.exists():
+            raise ToolError(f"magic: extraction of the block wrote no {f.name}")
     # Magic marks capacitors of nodes without a device terminal "**floating"; ngspice reads the
     # comment as a parameter
     out.write_text(re.sub(r"\s\*\*floating", "", out.read_text(), flags=re.I))
-    return out
+    return out, hier
 
 
 def _deck(netlist: Path, half: str) -> tuple[str, list[str], float]:

@@ -103,7 +103,7 @@ def _levels(vdd: float, vsw: float, bit) -> tuple[float, float]:
 
 def deck(name: str, corner: Corner, rc: Path, load: tuple[Path, str], bias: dict, wd: Path) -> tuple[str, list[tuple]]:
     """The deck: per state (pin high, pin low) and variant a copy of the gate (its own edited
-    netlist, written into wd) with FO4 of the load (the library buffer's schematic: file, name)
+    netlist, written into wd) with FO4 of the load (the library buffer's extracted netlist: file, name)
     unless the variant drops the fanout, and a voltage source on its Z at AC 0; per state a free
     copy of the total besides. The extracted replica-bias cell (bias: bias_files()) sets VBN and
     VBP in an operating point; ideal sources at those voltages bias every copy, and each state's

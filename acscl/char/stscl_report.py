@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import shutil
 import time
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
@@ -15,10 +16,11 @@ from pathlib import Path
 from .. import brief
 from .. import cells as library
 from .. import netlist as schematic
+from ..block import route_c
 from ..flow import BUILD, bias_files, cell_dir
 from ..flow_bench import made_by
 from ..report import spec_hash as _hash, twin
-from ..tech import RULES, SIM, STSCL_VDD, TEMPLATE
+from ..tech import RULES, SIM, STSCL_VDD, TEMPLATE, TYPICAL
 from ..corners import STSCL_VSW, corners
 from ..verify import verdicts
 from ..verify.sim import _header, bias_sources, inst, run_deck, subckt_ports
@@ -39,10 +41,13 @@ def gates() -> list[str]:
 
 def spec_hash() -> str:
     """Every STSCL cell (the gates, their loads, the bias and decap cells in the loop), the rules,
-    the STSCL corners and pass marks, and the code of the bench."""
+    the STSCL corners and pass marks, the routed block's routing capacitance per net, and the code
+    of the bench."""
     return _hash([library.get(n) for n, c in library.CELLS.items() if c.style == "stscl"],
                  sorted((r.name, r.value) for r in RULES.values()), TEMPLATE, corners("stscl"), SIM,
-                 modules=("char/stscl_report.py", "char/stscl_cap.py", "char/devices.py", "verify/sim.py", "verify/verdicts.py", "flow.py"))
+                 route_c.read()["mean_f"],
+                 modules=("char/stscl_report.py", "char/stscl_cap.py", "char/devices.py", "verify/sim.py", "verify/verdicts.py",
+                          "flow.py", "block/route_c.py"))
 
 
 def out_cap(rc: Path, net: str) -> float:
@@ -87,9 +92,13 @@ def _own_bias(shared: dict, build_dir: Path, wd: Path) -> dict:
             "decap": (wd / Path(shared["decap"][0]).resolve().relative_to(src), shared["decap"][1])}
 
 
-def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None = None, n: float | None = None) -> dict:
+def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None = None, n: float | None = None,
+          croute: float | None = None) -> dict:
     """One gate at one corner: the transient (single stage with FO4, and the chain) and the DC gain
-    sweep, two ngspice runs. shared_bias and n (from prepare) are made here when not given."""
+    sweep, two ngspice runs. shared_bias and n (from prepare) are made here when not given, croute
+    (the routing capacitance per net of the routed column) read from reports/block_route_c.json."""
+    if croute is None:
+        croute = route_c.read()["mean_f"]
     spec = library.get(name)
     corner = next(c for c in corners("stscl") if c.name == corner_name)
     vdd, vsw, iss = corner.vdd, corner.vsw, corner.iss
@@ -97,16 +106,17 @@ def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None 
     rc = d / "ext_rc" / f"{name}.spice"
     unit = library.get(UNIT)
     wd = d / "stscl_report" / corner.name
-    load_sch = schematic.write(unit, wd / "load.sch.spice", schematic.load_name(unit))
-    ln = schematic.load_name(unit)
-    lports = subckt_ports(load_sch, ln)
+    wd.mkdir(parents=True, exist_ok=True)
     dports = subckt_ports(rc, name)
     pair = next(x for x in unit.devices if x.g == "A")
     bias_set = (_own_bias(shared_bias, Path(build_dir), wd / "bias") if shared_bias
                 else bias_files(wd / "bias", Path(build_dir), wd / "log"))
     buf_rc = cell_dir(UNIT, Path(build_dir)) / "ext_rc" / f"{UNIT}.spice"
     bports = subckt_ports(buf_rc, UNIT)
-    files = [rc, load_sch, bias_set["bias_rc"], bias_set["decap"][0]] + ([buf_rc] if name != UNIT else [])
+    # every load and the driver: the library buffer's extracted R+C netlist, its input wiring with it,
+    # as a user's netlist holds them
+    ln, lports = UNIT, bports
+    files = [rc, bias_set["bias_rc"], bias_set["decap"][0]] + ([buf_rc] if name != UNIT else [])
     biasing = bias_sources(corner, bias_set["bias_rc"], bias_set["bias_name"], bias_set["decap"])
     pin = [p for p in spec.inputs if not p.endswith("_N")][0]
     side = sensitizing(spec, pin)
@@ -148,6 +158,16 @@ def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None 
     for k in range(SIM.fanout):
         deck += inst(f"LB{k}", ln, lports, {**bias, "A": "BZ", "A_N": "BZN", "Z": f"lb{k}", "Z_N": f"lbn{k}"})
     deck += "BDBI DBI 0 V = v(BI) - v(BIN)\nBDB DB 0 V = v(BZ) - v(BZN)\n"
+    # the driven copy again with the routed block's mean STSCL net capacitance on each net it drives
+    deck += inst("RB", UNIT, bports, {**bias, "A": "IN", "A_N": "INN", "Z": "RI", "Z_N": "RIN"})
+    for k in range(SIM.fanout - 1):
+        deck += inst(f"LR{k}", ln, lports, {**bias, "A": "RI", "A_N": "RIN", "Z": f"lr{k}", "Z_N": f"lrn{k}"})
+    sn, s = side_nets("r")
+    deck += s + inst("R", name, dports, {**bias, **sn, pin: "RI", f"{pin}_N": "RIN", "Z": "RZ", "Z_N": "RZN"})
+    for k in range(SIM.fanout):
+        deck += inst(f"LS{k}", ln, lports, {**bias, "A": "RZ", "A_N": "RZN", "Z": f"ls{k}", "Z_N": f"lsn{k}"})
+    deck += "".join(f"CR{x} {x} 0 {croute:.6g}\n" for x in ("RI", "RIN", "RZ", "RZN"))
+    deck += "BDRI DRI 0 V = v(RI) - v(RIN)\nBDR DR 0 V = v(RZ) - v(RZN)\n"
     # chain of 8 stages, each also loaded by FO3
     prev = ("IN", "INN")
     for k in range(STAGES):
@@ -164,6 +184,8 @@ def bench(name: str, corner_name: str, build_dir: str, shared_bias: dict | None 
 .meas tran d_dn TRIG v(DIN) VAL=0 FALL=1 TD={T * 1.5:.6g} TARG v(DA) VAL=0 CROSS=1 TD={T * 1.5:.6g}
 .meas tran b_up TRIG v(DBI) VAL=0 RISE=1 TD={T * 0.5:.6g} TARG v(DB) VAL=0 CROSS=1 TD={T * 0.5:.6g}
 .meas tran b_dn TRIG v(DBI) VAL=0 FALL=1 TD={T * 1.5:.6g} TARG v(DB) VAL=0 CROSS=1 TD={T * 1.5:.6g}
+.meas tran r_up TRIG v(DRI) VAL=0 RISE=1 TD={T * 0.5:.6g} TARG v(DR) VAL=0 CROSS=1 TD={T * 0.5:.6g}
+.meas tran r_dn TRIG v(DRI) VAL=0 FALL=1 TD={T * 1.5:.6g} TARG v(DR) VAL=0 CROSS=1 TD={T * 1.5:.6g}
 .meas tran sw_hi FIND v(DA) AT={T * 1.95:.6g}
 .meas tran sw_lo FIND v(DA) AT={T * 2.95:.6g}
 .meas tran ch_hi FIND v(DC) AT={T * 1.95:.6g}
@@ -192,7 +214,7 @@ quit
 """
     vals.update(run_deck(deck, wd, wd / "log", "gain"))
     # the output capacitance split, in a deck of its own (char/stscl_cap.py)
-    cap = stscl_cap.measure(name, corner, rc, (load_sch, ln), bias_set, wd / "cap", wd / "log")
+    cap = stscl_cap.measure(name, corner, rc, (buf_rc, UNIT), bias_set, wd / "cap", wd / "log")
     cap_ok, cap_bad, cap_err = verdicts.stscl_cap_split(name, corner.name, cap["states"])
     cap.update(mean=stscl_cap.mean(cap["states"]), ok=cap_ok, failures=cap_bad, error=cap_err)
     c_out = out_cap(rc, "Z")
@@ -201,6 +223,7 @@ quit
     tau = vsw / iss * c_l
     delays = [x for x in (vals.get("d_up"), vals.get("d_dn")) if x is not None]
     driven = [x for x in (vals.get("b_up"), vals.get("b_dn")) if x is not None]
+    routed = [x for x in (vals.get("r_up"), vals.get("r_dn")) if x is not None]
     if n is None:
         n = slope_factor(corner, pair.w, pair.l, wd / "fit", wd / "log")["n"]
     swing_ok, swing, floor = verdicts.stscl_swing(name, corner.name, vsw, n * ut(corner.temp),
@@ -209,10 +232,68 @@ quit
     return {"cell": name, "corner": corner.name, "iss": iss, "vdd": vdd, "vsw": vsw, "swing": swing, "floor": floor,
             "swing_ok": swing_ok,
             "delay": sum(delays) / len(delays) if len(delays) == 2 else None,
-            "delay_driven": sum(driven) / len(driven) if len(driven) == 2 else None, "tau": tau, "c_out": c_out,
+            "delay_driven": sum(driven) / len(driven) if len(driven) == 2 else None,
+            "delay_routed": sum(routed) / len(routed) if len(routed) == 2 else None, "c_route": croute,
+            "tau": tau, "c_out": c_out,
             "c_load": c_load, "power": vdd * (vals.get("icell") or iss), "gain": vals.get("gain"),
             "chain_swing": chain, "chain_ok": chain_ok,
             "gain_ok": verdicts.stscl_gain(name, corner.name, vals.get("gain")), "cap": cap}
+
+
+def pin_wiring(rc: Path, cell: str, pins: tuple[str, ...] = ("A", "A_N")) -> float:
+    """The mean over pins of the capacitance the extraction's C elements put on an input pin's
+    net: what a load's input adds over its schematic."""
+    from ..verify.subckt import elements
+    caps = elements(rc, cell).caps
+    return sum(sum(v for a, b, v in caps if p in (a, b) and a != b) for p in pins) / len(pins)
+
+
+def load_wiring(corner_name: str, build_dir: Path, wd: Path, shared_bias: dict | None = None,
+                loads: Path | None = None) -> dict:
+    """The library buffer (extracted) at FO4 in one run twice, each copy stepped by the same ideal
+    differential input: once loaded by four copies of its schematic, once by four of `loads` (the
+    extracted buffer unless given). The delay difference against its prediction, 4 C_wire x V_SW
+    / I_SS, with C_wire the C elements the buffer's own extraction puts on its input pin
+    (pin_wiring), is verdicts.stscl_load_wiring."""
+    corner = next(c for c in corners("stscl") if c.name == corner_name)
+    vdd, vsw, iss = corner.vdd, corner.vsw, corner.iss
+    unit = library.get(UNIT)
+    buf_rc = cell_dir(UNIT, Path(build_dir)) / "ext_rc" / f"{UNIT}.spice"
+    loads = Path(loads or buf_rc)
+    wd = Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    sch = schematic.write(unit, wd / "load.sch.spice", schematic.load_name(unit))
+    sn = schematic.load_name(unit)
+    # the copy's subckt renamed so that it and the DUT (the buffer itself) stand side by side
+    ext = wd / "load.ext.spice"
+    ext.write_text(re.sub(rf"^(\.subckt\s+){UNIT}(\s)", rf"\g<1>{UNIT}__load\g<2>", loads.read_text(), flags=re.M | re.I))
+    bias_set = (_own_bias(shared_bias, Path(build_dir), wd / "bias") if shared_bias
+                else bias_files(wd / "bias", Path(build_dir), wd / "log"))
+    bports = subckt_ports(buf_rc, UNIT)
+    deck = _header(corner, [buf_rc, sch, ext, bias_set["bias_rc"], bias_set["decap"][0]])
+    deck += bias_sources(corner, bias_set["bias_rc"], bias_set["bias_name"], bias_set["decap"])
+    T = SIM.stscl_settle_taus * vsw / iss * 10e-15 * 2
+    ramp = T / 80
+    deck += (f"VIN IN 0 PWL(0 {vdd - vsw} {T:.6g} {vdd - vsw} {T + ramp:.6g} {vdd} {2 * T:.6g} {vdd} "
+             f"{2 * T + ramp:.6g} {vdd - vsw})\n")
+    deck += (f"VINN INN 0 PWL(0 {vdd} {T:.6g} {vdd} {T + ramp:.6g} {vdd - vsw} {2 * T:.6g} {vdd - vsw} "
+             f"{2 * T + ramp:.6g} {vdd})\nBDIN DIN 0 V = v(IN) - v(INN)\n")
+    bias = {"VGND": "0", "VNB": "0", "VBN": "VBN", "VBP": "VBP", "VPWR": "VPWR"}
+    for tag, name in (("S", sn), ("E", f"{UNIT}__load")):
+        ports = subckt_ports(sch if tag == "S" else ext, name)
+        deck += inst(f"D{tag}", UNIT, bports, {**bias, "A": "IN", "A_N": "INN", "Z": f"Z{tag}", "Z_N": f"ZN{tag}"})
+        for k in range(SIM.fanout):
+            deck += inst(f"L{tag}{k}", name, ports, {**bias, "A": f"Z{tag}", "A_N": f"ZN{tag}", "Z": f"l{tag}{k}",
+                                                      "Z_N": f"ln{tag}{k}"})
+        deck += f"BD{tag} D{tag} 0 V = v(Z{tag}) - v(ZN{tag})\n"
+    deck += "".join(f".meas tran {tag.lower()}_{e} TRIG v(DIN) VAL=0 {d}=1 TD={T * td:.6g} TARG v(D{tag}) VAL=0 CROSS=1 "
+                    f"TD={T * td:.6g}\n" for tag in "SE" for e, d, td in (("up", "RISE", 0.5), ("dn", "FALL", 1.5)))
+    deck += f".tran {T / 400:.4g} {3 * T:.6g}\n.end\n"
+    vals = run_deck(deck, wd, wd / "log", "load_wiring")
+    mean = {tag: [vals.get(f"{tag}_up"), vals.get(f"{tag}_dn")] for tag in "se"}
+    c_wire = pin_wiring(buf_rc, UNIT)
+    return {"corner": corner.name, "vsw": vsw, "iss": iss, "c_wire": c_wire, "fanout": SIM.fanout,
+            "schematic": mean["s"], "extracted": mean["e"]}
 
 
 def _timed(*job) -> tuple[dict, float]:
@@ -226,10 +307,12 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, co
     names = gates()
     jobs = [(n, c.name) for n in names for c in corners("stscl")]
     res = {}
+    routing = route_c.read()
     with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
         bias, n = prepare(build_dir, ex)
-        futs = {ex.submit(_timed, cell, corner, str(build_dir), bias, n[corner]): (cell, corner)
+        futs = {ex.submit(_timed, cell, corner, str(build_dir), bias, n[corner], routing["mean_f"]): (cell, corner)
                 for cell, corner in jobs}
+        wiring = ex.submit(load_wiring, TYPICAL["stscl"], build_dir, _shared(build_dir) / "load_wiring", bias)
         for i, f in enumerate(as_completed(futs), 1):
             res[futs[f]], secs = f.result()
             progress(f"stscl-report: [{i}/{len(jobs)}] {' '.join(futs[f])} {secs:.1f} s")
@@ -248,7 +331,11 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, co
          "both edges. Driven delay: the same stage with FO4, its input from a library buffer (acscl_scl__buf_1, "
          "extracted) that the step drives and that drives three more buffer loads besides the stage, the "
          "buffer's output zero crossing to the stage's, mean of both edges: what a gate in a chain of FO4 "
-         "gates sees. The FO4 delay figure of the specification reads the driven "
+         "gates sees. Every load and the driver is the library buffer's extracted R+C netlist (its input "
+         "wiring with it). Routed delay: the driven delay again with "
+         f"{routing['mean_f'] * 1e15:.3f} fF to ground on each net the buffer and the stage drive, the mean "
+         f"routing capacitance of the {routing['nets']} STSCL nets of the routed block ({route_c.NAME}: "
+         f"{routing['made_by'].rstrip('.')}). The FO4 delay figure of the specification reads the driven "
          "delay; the PDP figures read the step delay. tau = (V_SW / I_SS) C_L with C_L the "
          "output net's extracted capacitance (wiring, diffusion and the load's nwell island, which Magic's "
          "extraction includes: its area capacitance to substrate) plus the FO4 loads' input charge / V_SW "
@@ -262,19 +349,33 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, co
          "(the stack above the switching pair). The Liberty files time every input in every state and hold "
          "the slowest; the delay, delay/tau and the PDP figures read from this report are the first "
          "state's, not the slowest.", "",
-         "| cell | corner | swing mV | floor mV | step delay ns | driven delay ns | tau ns | step delay/tau | C_L fF | "
-         "power nW | gain | chain mV | ok |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| cell | corner | swing mV | floor mV | step delay ns | driven delay ns | routed delay ns | tau ns | step delay/tau | "
+         "C_L fF | power nW | gain | chain mV | ok |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res:
         ok = r["swing_ok"] and r["chain_ok"] and r["gain_ok"]
         dl = "-" if r["delay"] is None else f"{r['delay'] * 1e9:.1f}"
         ratio = "-" if r["delay"] is None else f"{r['delay'] / r['tau']:.2f}"
         dd = "-" if r["delay_driven"] is None else f"{r['delay_driven'] * 1e9:.1f}"
-        L.append(f"| {r['cell']} | {r['corner']} | {r['swing'] * 1e3:.0f} | {r['floor'] * 1e3:.0f} | {dl} | {dd} | "
+        dr = "-" if r["delay_routed"] is None else f"{r['delay_routed'] * 1e9:.1f}"
+        L.append(f"| {r['cell']} | {r['corner']} | {r['swing'] * 1e3:.0f} | {r['floor'] * 1e3:.0f} | {dl} | {dd} | {dr} | "
                  f"{r['tau'] * 1e9:.1f} | {ratio} | {(r['c_out'] + r['c_load']) * 1e15:.2f} | "
                  f"{r['power'] * 1e9:.2f} | {r['gain'] or 0:.2f} | {r['chain_swing'] * 1e3:.0f} | {'yes' if ok else 'NO'} |")
     bad = [f"{r['cell']}@{r['corner']}" for r in res if not (r["swing_ok"] and r["chain_ok"] and r["gain_ok"])]
     L += ["", f"{len(res) - len(bad)} of {len(res)} cell-corners pass" + (": not " + ", ".join(bad) if bad else "."), ""]
+    wiring = wiring.result()
+    w_ok, w_ratio = verdicts.stscl_load_wiring(UNIT, wiring["corner"], wiring["schematic"], wiring["extracted"],
+                                               wiring["c_wire"], wiring["vsw"], wiring["iss"], wiring["fanout"])
+    wiring.update(ok=w_ok, ratio=w_ratio)
+    ns = lambda v: sum(v) / 2 * 1e9
+    L += ["## Extracted loads against schematic loads", "",
+          f"{UNIT} at {wiring['corner']}, FO4, stepped as above, in one run twice: loaded by its schematic and by its "
+          f"extraction. Step delay {ns(wiring['schematic']):.1f} ns with schematic loads, {ns(wiring['extracted']):.1f} ns "
+          f"with extracted ones; the {wiring['fanout']} loads' input wiring, C_wire = {wiring['c_wire'] * 1e15:.3f} fF "
+          f"per pin (the C elements on A and A_N of the buffer's extraction), predicts {wiring['fanout']} x C_wire "
+          f"x V_SW / I_SS = {wiring['fanout'] * wiring['c_wire'] * wiring['vsw'] / wiring['iss'] * 1e9:.1f} ns "
+          f"added; measured {w_ratio:.2f} x that (pass within {SIM.load_wiring_tol:.0%}: "
+          f"{'yes' if w_ok else 'NO'}; verdicts.stscl_load_wiring).", ""]
     L += _cap_table(res)
     unit_json = out / "sizing" / "unit.json"
     if not unit_json.exists():
@@ -286,7 +387,7 @@ def run(out: Path = Path("reports"), build_dir: Path = BUILD, progress=print, co
     L += _flow_results(build_dir) + [made_by(command), ""]
     out.mkdir(parents=True, exist_ok=True)
     p = out / "stscl_cells.md"
-    twin(p, spec_hash(), {"entries": res})
+    twin(p, spec_hash(), {"entries": res, "load_wiring": wiring})
     p.write_text("\n".join(L))
     return p
 
@@ -309,7 +410,7 @@ def _cap_table(res: list[dict]) -> list[str]:
     wiring = [r["cap"]["mean"]["parts"]["wiring"] / r["c_out"] for r in res]
     L = ["## Output capacitance at FO4, split", "",
          "C(Z) measured small-signal on the extracted R+C netlist with its FO4 of library buffers "
-         "(schematic), in a deck of its own (acscl/char/stscl_cap.py): Z held at its DC level (a free copy's, in the same state) by a "
+         "(extracted), in a deck of its own (acscl/char/stscl_cap.py): Z held at its DC level (a free copy's, in the same state) by a "
          "voltage source that carries 1 V of AC, C = Im(Y) / "
          f"omega of the current Y the circuit draws from it, at {SIM.cap_freq:g} Hz, the inputs held static, in three states: the measured pin high, at the "
          "crossing (its two inputs at VDD - V_SW / 2) and low, the other inputs in the first sensitizing "

@@ -230,6 +230,23 @@ def stscl_chain(cell: str, corner: str, vsw: float, ch_hi: float, ch_lo: float) 
     return level >= SIM.stscl_min_swing * vsw and hi * lo < 0, level
 
 
+def stscl_load_wiring(cell: str, corner: str, d_sch: list, d_ext: list, c_wire: float, vsw: float, iss: float,
+                      fanout: int) -> tuple[bool, float]:
+    """The FO4 bench with extracted loads against the same bench with schematic loads (each a
+    list of the two edges' delays): the mean delay added over fanout x c_wire x V_SW / I_SS (the
+    specification's prediction), within SIM.load_wiring_tol of 1 either way. Returns (pass, that ratio)."""
+    stage = "stscl_report"
+    if not isinstance(d_sch, (list, tuple)) or len(d_sch) != 2 or not isinstance(d_ext, (list, tuple)) or len(d_ext) != 2:
+        raise VerdictError(cell, stage, f"{corner}/edges", "two edges' delays of each bench are required")
+    s = sum(_positive(cell, stage, f"{corner}/schematic-load delay {e}", v) for e, v in zip(("up", "down"), d_sch)) / 2
+    x = sum(_positive(cell, stage, f"{corner}/extracted-load delay {e}", v) for e, v in zip(("up", "down"), d_ext)) / 2
+    want = (_positive(cell, stage, f"{corner}/fanout", fanout)
+            * _positive(cell, stage, f"{corner}/C_wire", c_wire) * _positive(cell, stage, f"{corner}/V_SW", vsw)
+            / _positive(cell, stage, f"{corner}/I_SS", iss))
+    ratio = (x - s) / want
+    return abs(ratio - 1) <= SIM.load_wiring_tol, ratio
+
+
 def stscl_cap_split(cell: str, corner: str, states: dict) -> tuple[bool, list[str], float]:
     """The output capacitance split (char/stscl_cap.py) in every state of SIM.cap_states:
     states[state] = {"total": C at SIM.cap_freq, "total_hf": C at SIM.cap_freq_ratio times it,
@@ -471,6 +488,10 @@ GATES: dict[str, Gate] = {
                             "the parts plus the rest off the total by more than the split tolerance of it, or the "
                             "total at the higher frequency off it by more than the frequency tolerance, in either "
                             "output state"),
+    "stscl.load_wiring": Gate({"SIM.load_wiring_tol": SIM.load_wiring_tol}, f"{_V}:stscl_load_wiring",
+                              ("high", "low"), (), (),
+                              "the delay the extracted loads add over the schematic loads off fanout x C_wire x "
+                              "V_SW / I_SS by more than the tolerance of it, either way"),
     "unit.yield": Gate({"SIM.stscl_floor_nut": SIM.stscl_floor_nut, "sigmas": 3, "samples below the floor": 0},
                        f"{_V}:unit_yield", ("short",), ("three_sigma", "below_floor"), ("gate@corner",),
                        "a gate's mean - 3 sigma of the swing, less one standard error of that figure, at or below "

@@ -276,6 +276,10 @@ Result: **pass** (worst margin 0.1 of the supply)
 
 The side block's outputs (q0, q1, q2, ys) are checked in the same run. STSCL supply current: 1.86 uA.
 
+### Routing capacitance of the STSCL nets
+
+From the same extraction (hierarchical: the routing is the top cell's own), every C element of the top cell on each of the 60 nets on a differential pin of an STSCL logic cell: mean 2.959 fF per net, least 0.740, greatest 7.330. reports/block_route_c.json holds it; the STSCL report's routed column adds the mean to each net it drives.
+
 ## Timing (OpenSTA)
 
 Each half with its own style's Liberty; no wire parasitics (pin loads only). The critical path of each half, and (rows marked carry) the longest path to its adder's carry out.
@@ -300,12 +304,12 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 15.8 |
+| openroad | 26.6 |
 | merge | 0.0 |
-| drc | 7.4 |
-| lvs | 22.1 |
-| sim | 40.2 |
-| sta | 0.6 |
-| total | 64.1 |
+| drc | 8.3 |
+| lvs | 40.8 |
+| sim | 58.5 |
+| sta | 0.5 |
+| total | 94.0 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.07 s, fill 0.01 s, pdn 0.0 s, route 14.73 s
+OpenROAD stages: floorplan 0.02 s, place 0.09 s, fill 0.01 s, pdn 0.0 s, route 25.29 s

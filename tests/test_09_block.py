@@ -10,6 +10,8 @@ from acscl.block import design as D, lvs as block_lvs, run, verdict
 from acscl.verify import lvs as cell_lvs
 from acscl.verify.tools import pdk_file, run as tool_run
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 
 @pytest.fixture(scope="module")
 def block(records, build_dir):
@@ -135,3 +137,42 @@ def test_bias_rails_are_special_wires_over_every_stscl_row(block, build_dir):
         rails = re.findall(r"met1 (\d+) \+ SHAPE FOLLOWPIN", seg)
         assert len(rails) == stscl_rows > 0, f"{net}: {len(rails)} followpins over {stscl_rows} STSCL rows"
         assert {int(w) for w in rails} == {round(T.bias_width * 1000)}, net
+
+
+# ------------------------------------------------------------------ routing capacitance per STSCL net
+def test_route_c_counts_each_stscl_net_once_and_a_coupling_on_both_nets():
+    # s0 1, s0n 1.5, z0 0.5, z0n 0.5 (their coupling), z1 2, z1n 3 (a node of it); the converters'
+    # CMOS-side nets and the bias are not STSCL signal nets
+    from acscl.block import route_c
+    r = route_c.measure(CASES / "route_c" / "block.spice", "top")
+    assert r["nets"] == 6
+    assert r["mean_f"] == pytest.approx(8.5e-15 / 6)
+    assert (r["least_f"], r["greatest_f"]) == (pytest.approx(0.5e-15), pytest.approx(3e-15))
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda t: t.replace("C4 z1 VGND 2f", "C4 z1 VGND"), "without a value"),
+    (lambda t: t.replace("C4 z1 VGND 2f", "C4 z1 VGND 2x"), "not a SPICE number"),
+    (lambda t: t.replace("Xb1 z0 z0n z1 z1n VPWR VGND VBN VBP VGND b1/a acscl_scl__buf_1", "Xb1"),
+     "without a subcircuit"),
+    (lambda t: t.replace(".ends\n", "", 4)[:-1], "no .subckt top"),
+    (lambda t: t.replace(" b1/a acscl_scl__buf_1", " acscl_scl__buf_1"), "nets for"),
+    (lambda t: t.replace("acscl_scl__buf_1\n", "acscl_cmos__buf_1\n").replace("acscl_scl__fromcmos_1\n", "x\n")
+     .replace("acscl_scl__tocmos_1\n", "x\n"), "no STSCL signal net")])
+def test_route_c_of_a_garbled_netlist_stops_naming_why(tmp_path, edit, why):
+    from acscl.block import route_c
+    from acscl.verify.tools import ToolError
+    p = tmp_path / "block.spice"
+    p.write_text(edit((CASES / "route_c" / "block.spice").read_text()))
+    with pytest.raises(ToolError, match=why):
+        route_c.measure(p, "top")
+
+
+def test_the_committed_route_c_is_this_runs(block):
+    # the STSCL report's routed column reads the committed figure: the block of this run must give it
+    from acscl.block import route_c
+    from acscl.tech import LIBERTY
+    committed, now = route_c.read(), block["route_c"]
+    assert committed["nets"] == now["nets"]
+    for k in ("mean_f", "least_f", "greatest_f"):
+        assert abs(committed[k] - now[k]) <= LIBERTY.regen_rel * max(committed[k], now[k]), k

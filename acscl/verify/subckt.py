@@ -59,8 +59,9 @@ _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 
 
 def value(text: str) -> float:
-    """A SPICE number with its scale suffix (1.5f, 2.3e-16, 4.7meg); an error names the text."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*", text.strip().lower())
+    """A SPICE number with its scale suffix (1.5f, 2.3e-16, 4.7meg), as Magic writes them (no unit
+    letters after the suffix); an error names the text."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?", text.strip().lower())
     if not m:
         raise ToolError(f"not a SPICE number: {text!r}")
     return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)

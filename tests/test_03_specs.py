@@ -116,7 +116,7 @@ def test_a_truncated_sizes_table_is_named_not_a_traceback(tmp_path):
         _sizes(tmp_path, "")
 
 
-UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35}
+UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35, "pair": [1.0, 0.5]}
 
 
 @pytest.mark.parametrize("field, value, why", [
@@ -137,6 +137,11 @@ UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35}
     ("mirror", [0.67, 0.15], r"W 0.67 above what the row holds \(0.665\)"),
     ("mirror", [0.65], r"\[0.65\] is not a list of 2"),
     ("mirror", [0.65, "0.15"], r"'0.15' is not a number"),
+    ("pair", [0.415, 0.5], r"W 0.415 below difftap.2 0.42"),
+    ("pair", [1.0, 0.145], r"L 0.145 below poly.1a 0.15"),
+    ("pair", [1.295, 0.5], r"W 1.295 above what the row holds \(1.29\)"),
+    ("pair", [1.0, 0.5025], r"L 0.5025 is off the 0.005 um manufacturing grid"),
+    ("pair", [1.0], r"\[1.0\] is not a list of 2"),
 ])
 def test_a_unit_field_past_its_limit_is_named(tmp_path, field, value, why):
     from acscl.size import table
@@ -145,7 +150,8 @@ def test_a_unit_field_past_its_limit_is_named(tmp_path, field, value, why):
 
 
 @pytest.mark.parametrize("field, value", [("vsw", 0.005), ("vsw", 0.645), ("tail", [0.42, 0.15]), ("tail", [1.29, 1.0]),
-                                          ("mirror", [0.42, 0.15]), ("mirror", [0.665, 0.15]), ("mirror", [0.665, 0.5])])
+                                          ("mirror", [0.42, 0.15]), ("mirror", [0.665, 0.15]), ("mirror", [0.665, 0.5]),
+                                          ("pair", [0.42, 0.15]), ("pair", [1.29, 0.3])])
 def test_a_unit_field_just_inside_its_limit_reads(tmp_path, field, value):
     from acscl.size import table
     assert _sizes(tmp_path, _with(table.UNIT, {**UNIT_OK, field: value}))[table.UNIT][field] == value
@@ -190,6 +196,26 @@ def test_the_bias_cell_takes_the_units_mirror_and_without_the_field_keeps_MIRROR
         tocmos = next(c for c in library._stscl() if c.name == "acscl_scl__tocmos_1")
         assert {(d.w, d.l) for d in spec.devices if d.name in ("MP1", "MP2")} == {(0.65, 0.3)}
         assert {(d.w, d.l) for d in tocmos.devices if d.name in ("MP1", "MP2")} == {MIRROR}, "the converter's stays"
+
+
+def test_the_unit_without_its_pair_is_refused(tmp_path):
+    from acscl.size import table
+    with pytest.raises(table.SizesError, match=r"entry 'stscl_unit': fields .* expected \['load', 'pair', 'tail', 'vsw'\]"):
+        _sizes(tmp_path, _with(table.UNIT, {k: v for k, v in UNIT_OK.items() if k != "pair"}))
+
+
+def test_the_units_pair_reaches_the_converters_the_replica_and_every_gate_without_its_own():
+    from acscl import cells as library
+    from acscl.size import table
+    with table.override(table.UNIT, {**table.unit(), "pair": [0.42, 0.3]}), \
+            table.override("acscl_scl__and2_1", {}):
+        specs = {c.name: c for c in library._stscl()}
+    pairs = {n: {(d.w, d.l) for d in s.devices if d.g in ("A", "A_N", "VPWR") and "nfet" in d.model}
+             for n, s in specs.items()}
+    assert pairs["acscl_scl__and2_1"] == {(0.42, 0.3)}, "a gate without its own pair takes the unit's"
+    assert pairs["acscl_scl__fromcmos_1"] >= {(0.42, 0.3)} and pairs["acscl_scl__tocmos_1"] == {(0.42, 0.3)}
+    assert pairs["acscl_scl__bias_1"] == {(0.42, 0.3)}, "the replica's pair copy"
+    assert pairs["acscl_scl__buf_1"] == {tuple(table.sizes("acscl_scl__buf_1")["pair"])}, "a gate's own pair stays"
 
 
 @pytest.mark.parametrize("entry, values, why", [

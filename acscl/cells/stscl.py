@@ -10,7 +10,6 @@ from ..size.table import sizes, unit
 from ..spec import CellSpec, Device, nfet, pfet
 from .cmos import _names, _parse
 
-PAIR = (1.0, 0.5)        # input pair W, L
 MIRROR = (0.65, 0.15)     # PMOS mirrors (converter, bias amplifier): short L keeps V_SG within 0.65 V at 50 nA
 # The bias amplifier's offset moves VR, so the swing of every gate of a row, one for one: its input
 # devices are long (offset sigma goes as 1/sqrt(WL)). Its mirror is the unit entry's "mirror" when
@@ -29,6 +28,18 @@ def bias_mirror() -> tuple[float, float]:
     return tuple(unit().get("mirror", MIRROR))
 
 
+def unit_pair() -> tuple[float, float]:
+    """The unit's input pair (W, L): every gate without a pair of its own in the sizes table, both
+    converters' pairs and the replica's pair copy (its VBN is the gate voltage at which a tail
+    carries I_REF under a pair)."""
+    return tuple(unit()["pair"])
+
+
+def gate_pair(name: str) -> tuple[float, float]:
+    """A gate's input pair: its own from the sizes table when the pair loop chose one, else the unit's."""
+    return tuple(sizes(name).get("pair") or unit_pair())
+
+
 def unit_devices() -> list[Device]:
     """Tail in two fingers around VGND and the two loads, the same in every STSCL gate so that
     one VBN / VBP pair biases a whole row. Their sizes are the library's unit (unit())."""
@@ -39,7 +50,7 @@ def unit_devices() -> list[Device]:
             pfet("ML1", "Z", "VBP", "VPWR", w, l, b="Z", model=model)]
 
 
-def _network(tree, true_node: str, false_node: str, source: str, counter, devs: list[Device], pair=PAIR):
+def _network(tree, true_node: str, false_node: str, source: str, counter, devs: list[Device], pair):
     if isinstance(tree, str):
         devs.append(nfet(f"M{tree}", true_node, tree, source, *pair))
         devs.append(nfet(f"M{tree}_N", false_node, f"{tree}_N", source, *pair))
@@ -62,7 +73,7 @@ def gate(function: str, drive: int, expr: str) -> CellSpec:
     devs: list[Device] = []
     # the pair (W, L) from the sizes table when the sizing loop chose one; tail and loads stay
     # the replica's (unit_devices), so I_SS and V_SW are the row's
-    pair = tuple(sizes(f"acscl_scl__{function}_{drive}").get("pair", PAIR))
+    pair = gate_pair(f"acscl_scl__{function}_{drive}")
     _network(tree, "Z_N", "Z", "TAIL", itertools.count(1), devs, pair)
     ins = tuple(x for n in names for x in (n, f"{n}_N"))
     return CellSpec(f"acscl_scl__{function}_{drive}", "logic", ins, ("Z", "Z_N"),
@@ -81,7 +92,7 @@ def shared(function: str, drive: int, expr: str, order: str) -> CellSpec:
         raise ValueError(f"acscl_scl__{function}_{drive}: field 'order': {order!r} must name each input of {expr!r} once")
     table = tuple(int(bool(eval(expr, {"__builtins__": {}}, dict(zip(names, bits))) & 1))
                   for bits in itertools.product((0, 1), repeat=len(names)))
-    pair = tuple(sizes(f"acscl_scl__{function}_{drive}").get("pair", PAIR))
+    pair = gate_pair(f"acscl_scl__{function}_{drive}")
     nets: dict[tuple, str] = {}
     uses: dict[str, int] = {}
     edges: list[tuple] = []   # (input, source, drain if true, drain if false)
@@ -114,7 +125,7 @@ def from_cmos() -> CellSpec:
     """CMOS to STSCL: a full-swing input A and its complement from an inverter steer a pair."""
     devs = unit_devices() + [
         nfet("MNI", "AN", "A", "VGND", 0.42), pfet("MPI", "AN", "A", "VPWR", 0.42, b="VPWR", model="pfet_01v8"),
-        nfet("MA", "Z_N", "A", "TAIL", *PAIR), nfet("MA_N", "Z", "AN", "TAIL", *PAIR)]
+        nfet("MA", "Z_N", "A", "TAIL", *unit_pair()), nfet("MA_N", "Z", "AN", "TAIL", *unit_pair())]
     return CellSpec("acscl_scl__fromcmos_1", "logic", ("A",), ("Z", "Z_N"), tuple(devs), single=("A",),
                     notes="Z = A from a full-swing input; the inverter and the pair run on the STSCL supply")
 
@@ -124,7 +135,7 @@ def to_cmos() -> CellSpec:
     inverter buffers it to X."""
     tails = [d for d in unit_devices() if d.g == "VBN"]
     devs = tails + [
-        nfet("MA", "D2", "A", "TAIL", *PAIR), nfet("MA_N", "D1", "A_N", "TAIL", *PAIR),
+        nfet("MA", "D2", "A", "TAIL", *unit_pair()), nfet("MA_N", "D1", "A_N", "TAIL", *unit_pair()),
         pfet("MP1", "D1", "D1", "VPWR", *MIRROR, b="VPWR", model="pfet_01v8"),
         pfet("MP2", "D2", "D1", "VPWR", *MIRROR, b="VPWR", model="pfet_01v8"),
         nfet("MNO", "X", "D2", "VGND", 0.42), pfet("MPO", "X", "D2", "VPWR", 0.42, b="VPWR", model="pfet_01v8")]
@@ -142,7 +153,7 @@ def replica_bias() -> CellSpec:
     mirror = bias_mirror()
     tail = [nfet(f"MT{k}", t, "VBN", "VGND", *u["tail"]) for k, t in enumerate(("YN", "YN", "VR", "VR", "YO", "YO"))]
     devs = tail + [
-        nfet("MPR", "VBN", "VPWR", "YN", *PAIR),
+        nfet("MPR", "VBN", "VPWR", "YN", *unit_pair()),
         pfet("MLR", "VR", "VBP", "VPWR", w, l, b="VR", model=model),
         nfet("MO1", "D1", "VR", "YO", *AMP_PAIR), nfet("MO2", "VBP", "VREF", "YO", *AMP_PAIR),
         pfet("MP1", "D1", "D1", "VPWR", *mirror, b="VPWR", model="pfet_01v8"),

@@ -73,14 +73,14 @@ def load_vbp(corner: Corner, model: str, w: float, l: float, cwd: Path, log: Pat
 
 
 def spec_hash() -> str:
-    return _hash(stscl.PAIR, unit(), corners("stscl"), STSCL_VDD, STSCL_VSW, ISS_SWEEP, VDS_FIT,
+    return _hash(stscl.unit_pair(), unit(), corners("stscl"), STSCL_VDD, STSCL_VSW, ISS_SWEEP, VDS_FIT,
                  FIT_RANGE, modules=("char/devices.py",))
 
 
 def run_all(out: Path, build_dir: Path, progress=print, command: str = "make devices") -> Path:
     wd = Path(build_dir) / "devices"
     log = wd / "tools.log"
-    pw, pl = stscl.PAIR
+    pw, pl = stscl.unit_pair()
     tw, tl = unit()["tail"]
     _, lw, ll = unit()["load"]
     temps = {c.process: c for c in corners("stscl")}

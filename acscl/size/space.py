@@ -44,7 +44,7 @@ def start(name: str) -> dict:
     s = sizes(name)
     if spec.style == "cmos":
         return {"wn": s.get("wn", cmos.WN), "wp": s.get("wp", cmos.WP), "fingers": s.get("fingers", spec.drive)}
-    w, l = s.get("pair", stscl.PAIR)
+    w, l = stscl.gate_pair(name)
     return {"pair_w": w, "pair_l": l}
 
 

@@ -48,7 +48,8 @@ def table() -> dict[str, dict]:
 
 
 # The STSCL unit: the load (model, W, L) and tail finger (W, L) every gate and the replica-bias
-# cell share, and the swing V_SW the replica sets; optionally the replica-bias cell's amplifier
+# cell share, the swing V_SW the replica sets, the input pair (W, L) of every STSCL cell without a
+# pair of its own (the converters and the replica's pair copy always); optionally the replica-bias cell's amplifier
 # mirror (W, L) ("mirror"; without it the builder keeps cells/stscl.py's MIRROR). One VBN / VBP
 # pair serves a row, so these are chosen once for the library (`make size-unit`), not per cell.
 UNIT = "stscl_unit"
@@ -65,8 +66,8 @@ def unit() -> dict:
 
 
 def check(entry: str, values, name: str = NAME) -> None:
-    """One entry against its kind's fields: the unit {load: [model, W, L], tail: [W, L], vsw} and
-    optionally mirror: [W, L], a CMOS cell {fingers, wn, wp} (any of them), an STSCL cell {pair:
+    """One entry against its kind's fields: the unit {load: [model, W, L], tail: [W, L], vsw, pair:
+    [W, L]} and optionally mirror: [W, L], a CMOS cell {fingers, wn, wp} (any of them), an STSCL cell {pair:
     [W, L]}. Every W at least difftap.2 and every L at least poly.1a, both on the manufacturing
     grid; NMOS W (tail, pair, wn) at most the template's nfet_w_max, wp at most its pfet_w_max,
     the bias cell's mirror W at most its island_pfet_w_max (the generator draws that PMOS in an
@@ -99,13 +100,14 @@ def check(entry: str, values, name: str = NAME) -> None:
     if not isinstance(values, dict):
         fail(None, f"{values!r} is not an object of fields")
     if entry == UNIT:
-        fields, optional = {"load", "tail", "vsw"}, {"mirror"}
+        fields, optional = {"load", "tail", "vsw", "pair"}, {"mirror"}
         if not fields <= set(values) <= fields | optional:
             fail(None, f"fields {sorted(values)}, expected {sorted(fields)} and optionally {sorted(optional)}")
         pair("load", values["load"], 3)
         if values["load"][0] not in LOAD_MODELS:
             fail("load", f"model {values['load'][0]!r} is not one of {', '.join(LOAD_MODELS)}")
         pair("tail", values["tail"], 2, tech.TEMPLATE.nfet_w_max)
+        pair("pair", values["pair"], 2, tech.TEMPLATE.nfet_w_max)
         if "mirror" in values:
             pair("mirror", values["mirror"], 2, tech.TEMPLATE.island_pfet_w_max)
         vsw = number("vsw", values["vsw"])

@@ -161,7 +161,7 @@ def test_a_gate_corner_without_a_figure_counts_as_missed(damage):
 
 
 X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "tail_w": 1.29, "tail_l": 2.0, "vsw": 0.3,
-     "mirror_w": 0.65, "mirror_l": 0.3}
+     "mirror_w": 0.65, "mirror_l": 0.3, "pair_w": 0.42, "pair_l": 0.3}
 
 
 def test_a_unit_reaches_every_stscl_cell_and_corner_and_is_put_back():
@@ -184,8 +184,57 @@ def test_a_unit_reaches_every_stscl_cell_and_corner_and_is_put_back():
         assert {(d.w, d.l) for d in library.get("acscl_scl__tocmos_1").devices if d.name in ("MP1", "MP2")} == \
             {(0.65, 0.15)}, "the converter's mirror stays MIRROR"
         assert library.get("acscl_scl__bias_1").devices != before_cells["acscl_scl__bias_1"].devices
+        # a new pair: every gate on it, their own pairs set aside; the replica's pair copy and the converters' too
+        for n, c in library.CELLS.items():
+            if c.style == "stscl" and c.kind in ("logic", "bias"):
+                pairs = {(d.w, d.l) for d in c.devices if (d.g in c.inputs or d.g == "VPWR") and "nfet" in d.model}
+                # besides the pair: fromcmos_1's input inverter, the bias cell's amplifier input (VREF)
+                assert (0.42, 0.3) in pairs and (len(pairs) == 1 or c.single), (n, pairs)
     assert library.CELLS == before_cells and cornerset.CORNERS == before_corners
     assert table.sizes(table.UNIT) == table.table().get(table.UNIT, {}), "the table file is untouched"
+
+
+def test_a_unit_with_the_committed_pair_keeps_the_gates_own_pairs():
+    keep = dict(X, pair_w=unit.start()["pair_w"], pair_l=unit.start()["pair_l"])
+    assert not unit.new_pair(keep) and unit.new_pair(X)
+    with unit.applied(keep):
+        for n, v in table.table().items():
+            if n.startswith("acscl_scl__") and "pair" in v:
+                c = library.get(n)
+                assert {(d.w, d.l) for d in c.devices if d.g in c.inputs} == {tuple(v["pair"])}, n
+
+
+def test_the_starts_are_the_committed_unit_then_the_small_pair_at_three_swings():
+    s = unit.starts()
+    assert s[0] == unit.start()
+    assert [(x["pair_w"], x["pair_l"], x["vsw"]) for x in s[1:]] == [(0.42, 0.3, 0.32), (0.42, 0.3, 0.35), (0.42, 0.3, 0.30)]
+    g = unit.grid()
+    for x in s:
+        unit.validate(x)
+        assert all(x[k] in g[k] for k in g), x
+
+
+def test_writing_a_unit_with_a_new_pair_takes_the_gates_own_pairs_out_and_failing_puts_them_back(tmp_path, monkeypatch):
+    """write_back on a copy of the table, its cell flow stopped by a planted ToolError (a deliberate
+    test bug: flow.check_all replaced by one that raises)."""
+    from acscl.verify.tools import ToolError
+    p = tmp_path / "sizes.json"
+    p.write_text(table.PATH.read_text())
+    monkeypatch.setattr(table, "PATH", p)
+    monkeypatch.setattr(table, "_cache", None)
+    before = table.load(p)
+    seen = {}
+
+    def planted(names, *a, **k):
+        seen["table"] = table.load(p)
+        raise ToolError("planted: no cell flow in this test")
+    monkeypatch.setattr(unit.flow, "check_all", planted)
+    res = {"candidates": [{"key": "k", "x": X}], "choice": "k"}
+    said = unit.write_back(res, tmp_path / "build", 1, progress=lambda m: None)
+    assert said.startswith("Not written") and "gates' pairs" in said
+    assert seen["table"][table.UNIT]["pair"] == [0.42, 0.3]
+    assert not any("pair" in v for n, v in seen["table"].items() if n.startswith("acscl_scl__")), seen["table"]
+    assert table.load(p) == before
 
 
 def test_the_start_is_the_committed_unit_with_MIRROR_and_a_written_entry_carries_the_mirror():

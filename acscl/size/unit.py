@@ -1,15 +1,18 @@
 """The STSCL unit loop (`make size-unit`): the load (model, W, L), the tail finger (W, L) and the
-swing V_SW that every STSCL gate and the replica-bias cell share, and the replica-bias cell's
-amplifier mirror (W, L).
+swing V_SW that every STSCL gate and the replica-bias cell share, the replica-bias cell's
+amplifier mirror (W, L), and the input pair (W, L) of every gate without one of its own.
 
 One VBN and one VBP serve a row, set by the replica from its own tail and load copies, so these
-sizes are one choice for the library (the "unit"), not per cell; the pair stays per cell (loop.py).
+sizes are one choice for the library (the "unit"), not per cell. The pair's gate capacitance is
+the previous stage's load, so it is a knob here too: a candidate with a pair other than the
+committed unit's puts every gate on it (the gates' own pairs, which the pair loop (loop.py) sized
+against the committed unit, are set aside, and leave the table when such a unit is written).
 The loads carry most of a gate's swing variance under mismatch (reports/stscl_mismatch), so the
 unit is where yield is bought, against output capacitance (delay), headroom (VBP in range at
 0.65 V) and width. The bias cell's mirror moves every gate's swing of a row at once (the bias cell
 alone mismatched: swing sigma 19-36 mV), so it is a knob too; the converter's mirror is not.
 
-Search: as the pair loop (round 0: the start and INITIAL seeded random grid points; then the
+Search: as the pair loop (round 0: the starts (starts()) and INITIAL seeded random grid points; then the
 unvisited one-step neighbours of the best so far), over the grids below, until the budget of
 candidates is spent or the best's neighbourhood is visited. Best: the lowest score among the
 scored; while none is scored, the greatest 3-sigma margin among the measured, so the search climbs
@@ -35,6 +38,7 @@ in sites; a: access points of the worst pin of SET. The Pareto front is over (t,
 margin); PDP (VDD I_SS t) stands beside it."""
 from __future__ import annotations
 
+import contextlib
 import dataclasses
 import hashlib
 import json
@@ -79,7 +83,7 @@ GRIDS = {
     "load_l": (0.15, 0.18, 0.2, 0.24, 0.25, 0.35),   # longer loads need VBP below ground at 0.65 V
     "tail_w": (0.65, 1.0, 1.29),           # nfet_w_max
     "tail_l": (1.0, 2.0),
-    "vsw": (0.25, 0.30, 0.35),
+    "vsw": (0.25, 0.30, 0.32, 0.35),
     # the bias cell's amplifier mirror MP1/MP2: MIRROR (0.65 x 0.15, cells/stscl.py) and larger areas
     # only (mismatch sigma goes as 1 / sqrt(W L)), the points the generator draws clean. The bias
     # cell's PMOS sit in islands across the row, which hold W up to TEMPLATE.island_pfet_w_max
@@ -91,6 +95,10 @@ GRIDS = {
     # found no channel routing, so L stops at 0.4 (0.665 x 0.45 not tried).
     "mirror_w": (0.65, 0.665),
     "mirror_l": (0.15, 0.2, 0.25, 0.3, 0.4),
+    # the input pair of every gate (its gate capacitance is the previous stage's load; its offset
+    # meets the driver's swing in a chain), from the kit's minimum up
+    "pair_w": (0.42, 0.65, 0.8, 1.0),
+    "pair_l": (0.15, 0.25, 0.3, 0.5, 0.65),
 }
 SET = ("acscl_scl__buf_1", "acscl_scl__and2_1", "acscl_scl__ao22_1", "acscl_scl__maj3_1", "acscl_scl__tocmos_1")
 SAMPLES = 40          # Monte Carlo samples per gate and corner (the report runs mismatch.SAMPLES)
@@ -104,17 +112,36 @@ CODE = ("size/unit.py", "size/bench.py", "char/mismatch.py", "char/devices.py", 
 
 def start() -> dict:
     u = table.unit()
-    (model, lw, ll), (tw, tl) = u["load"], u["tail"]
+    (model, lw, ll), (tw, tl), (pw, pl) = u["load"], u["tail"], u["pair"]
     mw, ml = bias_mirror()
     return {"load_model": model, "load_w": lw, "load_l": ll, "tail_w": tw, "tail_l": tl, "vsw": u["vsw"],
-            "mirror_w": mw, "mirror_l": ml}
+            "mirror_w": mw, "mirror_l": ml, "pair_w": pw, "pair_l": pl}
+
+
+def starts() -> list[dict]:
+    """The committed unit, then the speed front's units with a small pair (0.42 x 0.3): at V_SW
+    0.32 with today's loads, and at 0.35 and 0.30. The front's wider loads (1.0 and 1.3 x 0.18,
+    two fingers) are not on the load grid: an island across the row holds W 0.66 at most."""
+    s = start()
+    small = dict(s, pair_w=0.42, pair_l=0.3)
+    out = [s]
+    for x in (dict(small, vsw=0.32), dict(small, vsw=0.35), dict(small, vsw=0.30)):
+        if x not in out:
+            out.append(x)
+    return out
 
 
 def entry(x: dict) -> dict:
     """Knob values as the sizes table's unit entry (the bias cell's mirror always written, so a
     written candidate carries it)."""
     return {"load": [x["load_model"], x["load_w"], x["load_l"]], "tail": [x["tail_w"], x["tail_l"]], "vsw": x["vsw"],
-            "mirror": [x["mirror_w"], x["mirror_l"]]}
+            "mirror": [x["mirror_w"], x["mirror_l"]], "pair": [x["pair_w"], x["pair_l"]]}
+
+
+def new_pair(x: dict) -> bool:
+    """Whether the candidate's pair differs from the committed unit's: the gates' own pairs (the
+    pair loop's, sized against the committed unit) are then set aside and every gate takes it."""
+    return [x["pair_w"], x["pair_l"]] != list(table.unit()["pair"])
 
 
 def grid() -> dict[str, tuple]:
@@ -127,7 +154,7 @@ def validate(x: dict) -> None:
         raise ValueError(f"stscl unit: knobs {sorted(x)}, expected {sorted(GRIDS)}")
     if x["load_model"] not in GRIDS["load_model"]:
         raise ValueError(f"stscl unit: field 'load_model': {x['load_model']!r} is not one of {GRIDS['load_model']}")
-    for k in ("load_w", "load_l", "tail_w", "tail_l", "mirror_w", "mirror_l"):
+    for k in ("load_w", "load_l", "tail_w", "tail_l", "mirror_w", "mirror_l", "pair_w", "pair_l"):
         if abs(x[k] / GRID - round(x[k] / GRID)) > 1e-6:
             raise ValueError(f"stscl unit: field {k!r}: {x[k]} off the {GRID} um grid")
     if x["tail_w"] > TEMPLATE.nfet_w_max + 1e-9:
@@ -143,13 +170,23 @@ def validate(x: dict) -> None:
         raise ValueError(f"stscl unit: {e}") from e
 
 
+def _gate_entries(x: dict) -> list[str]:
+    """The gates whose own pair a candidate sets aside (all of them when it changes the pair)."""
+    return [n for n in table.table() if n.startswith("acscl_scl__")] if new_pair(x) else []
+
+
 @contextmanager
 def applied(x: dict):
-    """The library as if its unit were x: the STSCL specs rebuilt with it and the STSCL corners'
-    V_SW set to it, in this process (and in pools it forks); everything is put back after."""
+    """The library as if its unit were x: the STSCL specs rebuilt with it (with a new pair, every
+    gate on it: their own pairs set aside) and the STSCL corners' V_SW set to it, in this process
+    (and in pools it forks); everything is put back after."""
     validate(x)
     cells, corners = dict(library.CELLS), dict(cornerset.CORNERS)
-    with table.override(table.UNIT, entry(x)):
+    aside = _gate_entries(x)   # before the override: against the committed unit's pair
+    with contextlib.ExitStack() as stack:
+        stack.enter_context(table.override(table.UNIT, entry(x)))
+        for n in aside:
+            stack.enter_context(table.override(n, {}))
         try:
             library.CELLS.update({c.name: c for c in library._stscl()})
             cornerset.CORNERS.update({n: dataclasses.replace(c, vsw=x["vsw"]) for n, c in corners.items()
@@ -353,9 +390,9 @@ def run(build_dir: Path, budget: int = 24, seed: int = SEED, workers: int | None
     g = grid()
     rng = random.Random(seed)
     t0 = time.time()
-    seen = {_t(start())}
-    batch = [start()]
-    while len(batch) < 1 + INITIAL:
+    batch = starts()
+    seen = {_t(x) for x in batch}
+    while len(batch) < len(starts()) + INITIAL:
         y = {k: rng.choice(v) for k, v in g.items()}
         if _t(y) not in seen:
             seen.add(_t(y))
@@ -487,7 +524,11 @@ def write_back(res: dict, build_dir: Path, workers: int, progress=print) -> str:
     entry comes back. Returns what happened, as a sentence for the report."""
     choice = next(r for r in res["candidates"] if r["key"] == res["choice"])
     old = table.table().get(table.UNIT)
+    # a new pair: the gates' own pairs, sized against the old unit, leave the table with it
+    aside = {n: table.table()[n] for n in _gate_entries(choice["x"])}
     table.write(table.UNIT, entry(choice["x"]))
+    for n in aside:
+        table.write(n, None)
     try:
         with applied(choice["x"]):
             names = [n for n, c in library.CELLS.items() if c.style == "stscl"]
@@ -505,7 +546,9 @@ def write_back(res: dict, build_dir: Path, workers: int, progress=print) -> str:
                 raise ToolError(f"reports/stscl_mismatch misses the 3-sigma figure at {', '.join(miss[:6])}")
     except ToolError as e:
         table.write(table.UNIT, old)
-        return f"Not written: {e}. The sizes table keeps its unit."
+        for n, v in aside.items():
+            table.write(n, v)
+        return f"Not written: {e}. The sizes table keeps its unit" + (" and the gates' pairs." if aside else ".")
     for f in rep.parent.glob("stscl_mismatch.*"):   # the report made with the unit now written
         shutil.copyfile(f, Path("reports") / f.name)
     return (f"Written to acscl/cells/sizes.json: every STSCL cell clean through the cell flow with it, and "

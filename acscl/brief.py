@@ -89,16 +89,21 @@ def load(path: Path = BRIEF) -> list[Row]:
         if raw["kind"] not in KINDS:
             raise BriefError(rid, "kind", f"{raw['kind']!r} is not one of {', '.join(KINDS)}")
         params = {k: v for k, v in raw.items() if k not in ("id", "kind", "sentence", "measure")}
+        if "each_corner" in params and "each" not in params:
+            raise BriefError(rid, "each_corner", "a row per corner is a row per cell and corner: it needs `each`")
         if "each" in params:
+            over = params.pop("each_corner", None)
             for cell in select(params.pop("each"), kit, rid):
-                p = dict(params, cell=cell)
-                if raw["measure"] == "kit_width":
-                    p["kit_cell"] = kit_name(cell, kit, rid)
-                try:
-                    sentence = raw["sentence"].format(**p)
-                except (KeyError, IndexError) as e:
-                    raise BriefError(rid, "sentence", f"names {e} that the row does not have") from None
-                rows.append(Row(f"{rid}.{short(cell)}", raw["kind"], sentence, raw["measure"], p))
+                for corner in (corner_names(over, rid) if over is not None else [None]):
+                    p = dict(params, cell=cell) if corner is None else dict(params, cell=cell, corner=corner)
+                    if raw["measure"] == "kit_width":
+                        p["kit_cell"] = kit_name(cell, kit, rid)
+                    try:
+                        sentence = raw["sentence"].format(**p)
+                    except (KeyError, IndexError) as e:
+                        raise BriefError(rid, "sentence", f"names {e} that the row does not have") from None
+                    rid_cell = f"{rid}.{short(cell)}" + ("" if corner is None else f".{corner}")
+                    rows.append(Row(rid_cell, raw["kind"], sentence, raw["measure"], p))
         else:
             rows.append(Row(rid, raw["kind"], raw["sentence"], raw["measure"], params))
     seen = set()
@@ -134,6 +139,16 @@ def select(sel: str | list, kit: dict, rid: str) -> list[str]:
         from .char.compare import PAIRS
         return [o for o, _ in PAIRS]
     raise BriefError(rid, "each", f"unknown selector {sel!r}")
+
+
+def corner_names(style, rid: str) -> list[str]:
+    """The corners of a style (each_corner = "stscl" or "cmos"): one row per cell and corner, so
+    a new corner is measured without editing the brief."""
+    from .corners import corners
+    names = [c.name for c in corners(style)] if isinstance(style, str) else []
+    if not names:
+        raise BriefError(rid, "each_corner", f"no corners of the style {style!r}")
+    return names
 
 
 def kit_name(cell: str, kit: dict, rid: str) -> str:
@@ -540,6 +555,44 @@ def m_stscl_mismatch(row: Row, run: Run):
     return _figure(row, worst[0], f"{worst[0]:.3f} ({worst[1]})", where)
 
 
+def m_stscl_chain(row: Row, run: Run):
+    """A chain of SIM.mc_chain_stages stages of the gate under device mismatch, the replica bias in
+    the loop, at one corner (reports/stscl_mismatch.json, its chain entry): (mean - k sigma of the
+    chain figure, a sample's least stage value) / (4 n U_T), k the row's `sigmas`, met at the
+    row's min only with no sample below the floor or of the wrong sign (verdicts.mismatch_chain on
+    the samples' stage values). Unmet when the entry is missing or doubled, holds fewer than the
+    row's `samples`, a sample the verdict cannot judge, or a statistic that is not a number."""
+    from .char.mismatch import upper95
+    from .verify.verdicts import VerdictError, mismatch_chain
+    cell, corner, k, need = row.get("cell"), row.get("corner"), row.get("sigmas"), row.get("samples")
+    where = "reports/stscl_mismatch.json"
+    entries = report("stscl_mismatch", run).get("entries", [])
+    es = [e for e in entries if e.get("cell") == cell and e.get("corner") == corner and e.get("mode") == "chain"]
+    if len(es) != 1:
+        return False, f"{len(es)} chain entries of {cell} at {corner}", where
+    e = es[0]
+    n, stages = e.get("samples") or 0, e.get("stages")
+    if n < need:
+        return False, f"{n} samples at {corner}, fewer than {need}", where
+    if not isinstance(stages, list) or len(stages) != n:
+        return False, f"{len(stages) if isinstance(stages, list) else 'no'} samples' stages of {n} at {corner}", where
+    try:
+        ok, below, wrong, least, _ = mismatch_chain(cell, corner, e.get("floor"), stages)
+    except VerdictError as x:
+        return False, f"chain at {corner} not judged: {x.msg}", where
+    st = e.get("chain") or {}
+    mean, sigma, floor = st.get("mean"), st.get("sigma"), e["floor"]
+    if st.get("n") != n or st.get("missing") != 0:
+        return False, f"chain figure at {corner}: {st.get('n')} of {n} samples came out", where
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (mean, sigma)) or sigma < 0:
+        return False, f"chain figure at {corner}: no mean and sigma", where
+    v = (mean - k * sigma) / floor
+    met = _figure(row, v, "", where)[0]
+    return met and ok, (f"{v:.3f} (mean {mean * 1e3:.1f} mV, sigma {sigma * 1e3:.1f} mV, 4 n U_T {floor * 1e3:.1f} mV; "
+                        f"{below} of {n} samples below the floor (95% upper bound {upper95(below, n):.1%}), {wrong} "
+                        f"with a stage the wrong way; least stage {least * 1e3:.1f} mV)"), where
+
+
 def m_knobs(row: Row, run: Run):
     """The sizes the sizing loop searched in this run's short loop, against those the brief names."""
     _outcomes(run)
@@ -671,15 +724,17 @@ BUILDERS = {
     "kit_leakage": m_kit_leakage, "report": m_report, "stscl_pdp": m_stscl_pdp, "stscl_delay": m_stscl_delay,
     "knobs": m_knobs, "arcs": m_arcs, "views": m_views, "tracked": m_tracked, "sizing_reports": m_sizing_reports,
     "check_time": m_check_time, "flow_cost": m_flow_cost, "stscl_mismatch": m_stscl_mismatch, "floor": m_floor,
+    "stscl_chain": m_stscl_chain,
 }
 FIGURES = ("record", "kit_width", "kit_delay", "kit_leakage", "stscl_pdp", "stscl_delay", "check_time", "flow_cost",
-           "stscl_mismatch")
+           "stscl_mismatch", "stscl_chain")
 # the fields each measure needs, checked before anything is measured
 NEEDS = {"cell": ("cell",), "cells": ("cells",), "records": ("check",), "tests": ("tests",), "fault": ("fault",),
          "record": ("cell", "field"), "kit_width": ("cell", "kit_cell"), "kit_delay": ("cell",),
          "kit_leakage": ("cell",), "report": ("report",), "stscl_pdp": ("cell",), "stscl_delay": ("cell", "corner"),
          "knobs": ("style", "knobs"), "views": ("view",), "tracked": ("dir",),
-         "stscl_mismatch": ("cell", "sigmas", "samples"), "floor": ("cell",)}
+         "stscl_mismatch": ("cell", "sigmas", "samples"), "floor": ("cell",),
+         "stscl_chain": ("cell", "corner", "sigmas", "samples")}
 
 
 def check_row(row: Row) -> None:

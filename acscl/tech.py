@@ -292,6 +292,9 @@ class SimRules:
     bias_swing_tol: float = 0.10       # and its swing within 10% of V_SW (DC, the bias cell extracted)
     stscl_floor_nut: float = 4.0       # STSCL report: a stage's swing above 4 n U_T of its pair
     stscl_min_gain: float = 1.0        # and its small-signal gain above 1
+    # mismatch report, chain mode: stages of one gate in series, each its own draw; every stage of
+    # every sample at or above the swing floor, of the sign the gate's function gives
+    mc_chain_stages: int = 4
     threads: int = 1                   # per ngspice run: the pool runs one ngspice per core, and a
                                        # result must not depend on how many threads shared a run
     # STSCL report, output capacitance split (char/stscl_cap.py): C(Z) = Im(Y) / omega, Y the

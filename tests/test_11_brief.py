@@ -425,3 +425,23 @@ def test_flow_cost_at_its_limit_and_on_other_cores(tmp_path, after, workers, met
     assert v.met is met, v.measured
     if workers != 2:
         assert "rerun `taskset -c 0,1 make bench-flow`" in v.measured
+
+
+@pytest.mark.parametrize("extra, why", [
+    ('each_corner = "stscl"', "field 'each_corner': a row per corner is a row per cell and corner: it needs `each`"),
+    ('each = ["acscl_scl__buf_1"]\neach_corner = "analog"', "field 'each_corner': no corners of the style 'analog'"),
+])
+def test_a_row_per_corner_needs_cells_and_a_style_with_corners(tmp_path, extra, why):
+    p = tmp_path / "brief.toml"
+    p.write_text(f'[[row]]\nid = "toy.corners"\nkind = "figure"\nmeasure = "none"\nsentence = "per corner"\n{extra}\n')
+    with pytest.raises(brief.BriefError, match=re.escape(f"row 'toy.corners': {why}")):
+        brief.load(p)
+
+
+def test_a_row_per_cell_and_corner_names_both():
+    from acscl.corners import corners
+    rows = [r for r in brief.load(CASES / "gates.toml") if r.id.startswith("toy.chain.")]
+    names = [c.name for c in corners("stscl")]
+    assert [r.id for r in rows] == [f"toy.chain.buf_1.{c}" for c in names]
+    assert [r.get("corner") for r in rows] == names and all(r.get("cell") == "acscl_scl__buf_1" for r in rows)
+    assert rows[1].sentence.startswith(f"acscl_scl__buf_1 at {names[1]}: ")

@@ -1,8 +1,9 @@
 """STSCL cells under device mismatch (acscl/char/mismatch.py, reports/stscl_mismatch): the kit's
 mismatch sections draw per device instance and by the seed, with the spread the kit's model cards
-give; a short form (buf_1 and ao22_1, one corner, 50 samples, seeds of its own) agrees with the
-committed report within the sampling error the report states; the yield figure of brief.toml at
-its limit; the statistics on unequal inputs in both orders."""
+give; a short form (buf_1 and ao22_1, one corner, 50 samples, seeds of its own; buf_1's chain of
+four too) agrees with the committed report within the sampling error the report states; the
+yield figure and the chain's figure of brief.toml at their limits; the statistics on unequal
+inputs in both orders."""
 import json
 import math
 import os
@@ -26,6 +27,7 @@ SHORT_CELLS = ["acscl_scl__buf_1", "acscl_scl__ao22_1"]
 SHORT_SAMPLES = 50
 SHORT_SEED = M.SEED + 1          # draws of its own, never the report's
 SHORT_MODES = ("loop", "ideal", "delay")
+SHORT_CHAIN = "acscl_scl__buf_1"   # the short form's chain: this gate at TT
 
 
 # ------------------------------------------------------------------ the draws
@@ -133,8 +135,12 @@ def short(records, build_dir, tmp_path_factory):
     workers = len(os.sched_getaffinity(0))
     with ProcessPoolExecutor(max_workers=workers) as ex:
         shared = M.prepare(root / "shared", build_dir, [TT], SHORT_SAMPLES, SHORT_SEED, ex)
-    return M.measure_all(SHORT_CELLS, [TT], SHORT_SAMPLES, SHORT_SEED, root, build_dir, workers,
-                         modes=SHORT_MODES, progress=lambda m: None, shared=shared), shared
+    data = M.measure_all(SHORT_CELLS, [TT], SHORT_SAMPLES, SHORT_SEED, root, build_dir, workers,
+                         modes=SHORT_MODES, progress=lambda m: None, shared=shared)
+    chain = M.measure_all([SHORT_CHAIN], [TT], SHORT_SAMPLES, SHORT_SEED, root, build_dir, workers,
+                          modes=("chain",), progress=lambda m: None, shared=shared)
+    data["entries"] += chain["entries"]
+    return data, shared
 
 
 def _committed() -> dict:
@@ -181,6 +187,18 @@ def test_short_form_agrees_with_the_report(short, cell):
         bad += [f"{mode} {x}" for x in disagreements(mine, theirs)]
     assert not bad, f"{cell}: the short form disagrees with reports/stscl_mismatch.json: " + "; ".join(bad)
     assert all(d["ok"] for d in data["draw_check"])
+
+
+def test_short_chain_agrees_with_the_report(short):
+    """buf_1's chain of four at TT: the chain figure (a sample's least stage value) and each
+    stage's value, mean and sigma, within the sampling error of the report's."""
+    data, _ = short
+    mine, theirs = _entry(data["entries"], SHORT_CHAIN, "chain"), _entry(_committed()["entries"], SHORT_CHAIN, "chain")
+    assert mine["samples"] == SHORT_SAMPLES and len(mine["stages"]) == SHORT_SAMPLES and "chain_error" not in mine
+    bad = disagreements(mine, theirs, ("chain",))
+    for j in range(M.SIM.mc_chain_stages):
+        bad += [f"stage {j + 1} {x}" for x in disagreements({"s": mine["stage"][j]}, {"s": theirs["stage"][j]}, ("s",))]
+    assert not bad, f"{SHORT_CHAIN}: the short chain disagrees with reports/stscl_mismatch.json: " + "; ".join(bad)
 
 
 @pytest.mark.fault("mismatch: buf_1's loads drawn without mismatch", "the short form against the report")
@@ -354,6 +372,138 @@ def test_mismatch_figure_from_a_stale_or_missing_report_is_unmet(tmp_path):
     (tmp_path / "stscl_mismatch.json").unlink()
     (v,) = brief.evaluate([ROW], brief.Run(outcomes={}, reports=tmp_path))
     assert not v.met and v.measured == "not built: no reports/stscl_mismatch.json"
+
+
+# ------------------------------------------------------------------ the chain: its summary
+def _chain_sample(hi, lo):
+    return {"chain_hi": list(hi), "chain_lo": list(lo)}
+
+
+@pytest.mark.parametrize("hi, lo", [((0.30, 0.22, 0.28, 0.31), (0.29, 0.27, 0.20, 0.33)),
+                                    ((0.29, 0.27, 0.20, 0.33), (0.30, 0.22, 0.28, 0.31))])
+def test_a_chain_stage_is_its_lesser_state_and_the_figure_its_least_stage_in_either_order(hi, lo):
+    samples = [_chain_sample([0.31] * 4, [0.32] * 4), _chain_sample(hi, lo), _chain_sample([0.25] * 4, [0.26] * 4)]
+    e = M.summarize_chain(samples, TT, 0.15, "acscl_scl__buf_1")
+    assert e["stages"][1] == [0.29, 0.22, 0.20, 0.31]
+    assert (e["chain"]["min"], e["chain"]["max"], e["least"], e["least_at"]) == (0.20, 0.31, 0.20, {"sample": 1, "stage": 3})
+    assert e["stage"][2]["min"] == 0.20 and e["stage"][2]["max"] == 0.31
+    assert e["three_sigma"] == pytest.approx(e["chain"]["mean"] - 3 * e["chain"]["sigma"])
+    assert (e["below_floor_count"], e["wrong_count"]) == (0, 0)
+
+
+def test_a_chain_counts_a_sample_below_the_floor_or_the_wrong_way_and_bounds_the_count():
+    """200 samples: one with a stage below the floor, one with a stage the wrong way (its other
+    state well above): two below, one the wrong way, the upper bound that of 2 in 200."""
+    samples = [_chain_sample([0.3] * 4, [0.3] * 4) for _ in range(198)]
+    samples += [_chain_sample([0.3, 0.149, 0.3, 0.3], [0.3] * 4), _chain_sample([0.3] * 4, [0.3, 0.3, 0.3, -0.2])]
+    e = M.summarize_chain(samples, TT, 0.15, "acscl_scl__buf_1")
+    assert (e["below_floor_count"], e["wrong_count"], e["least"]) == (2, 1, -0.2)
+    assert e["below_floor_upper95"] == M.upper95(2, 200) and e["below_floor"] == 0.01
+    assert not M.chain_met(e)
+
+
+def test_a_chain_sample_without_a_number_is_not_judged_and_not_met():
+    samples = [_chain_sample([0.3] * 4, [0.3] * 4) for _ in range(9)] + [_chain_sample([0.3, math.nan, 0.3, 0.3], [0.3] * 4)]
+    e = M.summarize_chain(samples, TT, 0.15, "acscl_scl__buf_1")
+    assert e["stages"][9][1] is None and e["below_floor_count"] is None and "sample 9/stage 2" in e["chain_error"]
+    assert e["chain"]["missing"] == 1 and not M.chain_met(e)
+    row = [l for l in M.chain_lines({("acscl_scl__buf_1", TT.name, "chain"): e}, ["acscl_scl__buf_1"], [TT.name])
+           if l.startswith("| acscl_scl__buf_1")]
+    assert row and "not judged" in row[0] and row[0].endswith("| NO |")
+
+
+# ------------------------------------------------------------------ the chain's figure of brief.toml at its limit
+CHAIN_ROWS = {r.get("corner"): r for r in brief.load(CASES / "gates.toml") if r.measure == "stscl_chain"}
+
+
+def _chain_entry(corner, ratio=1.5, samples=200, floor=FLOOR, sigma=0.030, stage=None):
+    """A chain entry whose chain figure has mean - 3 sigma at `ratio` x the floor and no sample
+    below it (the figures spread evenly over +-1.7 sigma); stage = (sample, stage, value) sets
+    one stage, the statistics then taken again as the report takes them."""
+    z = np.linspace(-1, 1, samples)
+    z = (z - z.mean()) / z.std(ddof=1)
+    figs = ratio * floor + 3 * sigma + sigma * z
+    stages = [[float(f), float(f) + 0.05, float(f) + 0.04, float(f) + 0.03] for f in figs]
+    if stage:
+        stages[stage[0]][stage[1]] = stage[2]
+    ok = [None if any(not isinstance(x, float) or not math.isfinite(x) for x in st) else min(st) for st in stages]
+    return {"cell": "acscl_scl__buf_1", "corner": corner, "mode": "chain", "samples": samples, "floor": floor,
+            "stages": stages, "chain": M.stats(ok)}
+
+
+def _chain_measured(tmp_path, entries, corner=STT[2], digest=None):
+    (tmp_path / "stscl_mismatch.json").write_text(json.dumps({"spec_hash": digest or M.spec_hash(), "entries": entries}))
+    run = brief.Run(outcomes={}, reports=tmp_path, where={"records": "toy", "tests": "toy"})
+    (v,) = brief.evaluate([CHAIN_ROWS[corner]], run)
+    return v
+
+
+def test_the_chain_rows_are_one_per_gate_and_corner():
+    assert sorted(CHAIN_ROWS) == sorted(STT)
+    assert {r.id for r in CHAIN_ROWS.values()} == {f"toy.chain.buf_1.{c}" for c in STT}
+    real = [r for r in brief.load() if r.measure == "stscl_chain"]
+    assert sorted((r.get("cell"), r.get("corner")) for r in real) == sorted((g, c) for g in M.gates() for c in STT)
+
+
+@pytest.mark.parametrize("ratio, met", [(1.00, True), (1.01, True), (0.99, False), (1.5, True)])
+def test_chain_figure_at_its_limit(tmp_path, ratio, met):
+    es = [_chain_entry(c, ratio=ratio if c == STT[2] else 1.5) for c in STT]
+    v = _chain_measured(tmp_path, es)
+    assert v.met is met, v.measured
+    assert v.measured.startswith(f"{ratio:.3f}") and "0 of 200 samples below the floor" in v.measured
+
+
+@pytest.mark.parametrize("value, why", [
+    (FLOOR * (1 - 1e-6), "1 of 200 samples below the floor"),
+    (-0.3, "1 with a stage the wrong way"),
+])
+def test_chain_one_stage_of_one_sample_failing_is_unmet_with_the_figure_well_above(tmp_path, value, why):
+    """One stage of four in one sample of 200 just below the floor (or the wrong way), every other
+    stage and sample well above it, the figure 1.5: unmet; one step above the floor there: met."""
+    es = [_chain_entry(c) for c in STT]
+    es[2] = _chain_entry(STT[2], stage=(120, 2, value))
+    v = _chain_measured(tmp_path, es)
+    assert not v.met and why in v.measured, v.measured
+    es[2] = _chain_entry(STT[2], stage=(120, 2, FLOOR * (1 + 1e-6)))
+    assert _chain_measured(tmp_path, es).met
+
+
+@pytest.mark.parametrize("damage, why", [
+    ("no entry", "0 chain entries of acscl_scl__buf_1 at"),
+    ("two entries", "2 chain entries"),
+    ("199 samples", "199 samples at"),
+    ("a sample's stages missing", "199 samples' stages of 200"),
+    ("a stage not a number", "not judged"),
+    ("a stage missing", "not judged"),
+    ("no floor", "not judged"),
+    ("figure missing a sample", "199 of 200 samples came out"),
+])
+def test_chain_figure_on_damaged_input_is_unmet(tmp_path, damage, why):
+    es = [_chain_entry(c) for c in STT]
+    e = es[2]
+    if damage == "no entry":
+        del es[2]
+    elif damage == "two entries":
+        es.append(_chain_entry(STT[2]))
+    elif damage == "199 samples":
+        es[2] = _chain_entry(STT[2], samples=199)
+    elif damage == "a sample's stages missing":
+        del e["stages"][50]
+    elif damage == "a stage not a number":
+        e["stages"][50][1] = None
+    elif damage == "a stage missing":
+        del e["stages"][50][3]
+    elif damage == "no floor":
+        e["floor"] = None
+    elif damage == "figure missing a sample":
+        e["chain"]["n"], e["chain"]["missing"] = 199, 1
+    v = _chain_measured(tmp_path, es)
+    assert not v.met and why in v.measured, v.measured
+
+
+def test_chain_figure_from_a_stale_report_is_unmet(tmp_path):
+    v = _chain_measured(tmp_path, [_chain_entry(c) for c in STT], digest="0" * 16)
+    assert not v.met and v.measured.startswith("stale: reports/stscl_mismatch.json")
 
 
 # ------------------------------------------------------------------ the short form's agreement at its limit

@@ -920,6 +920,123 @@ def test_unit_yield_most_samples_below_first_in_either_order(order):
     assert below == {w: k for w, k in zip(UNIT_WHERE, counts)}
 
 
+# ------------------------------------------------------------------ the mismatch report's chain
+CHAIN_FLOOR = 0.196                 # 4 n U_T at ss 100 C, V
+CHAIN_N = 20                        # samples
+STAGES = SIM.mc_chain_stages
+CHAIN_GOOD = 0.300                  # a stage well above the floor, V
+
+
+def chain_samples(value: float | None = None, sample: int = 7, stage: int = 2) -> list[list[float]]:
+    """CHAIN_N samples of STAGES stages, each at CHAIN_GOOD but one: `value` at (sample, stage)."""
+    out = [[CHAIN_GOOD] * STAGES for _ in range(CHAIN_N)]
+    if value is not None:
+        out[sample][stage] = value
+    return out
+
+
+@pytest.mark.parametrize("step", [gate("mismatch.chain", "inside", k, id=f"{k}") for k in (EPS, 0.0)])
+def test_mismatch_chain_every_stage_at_or_one_step_above_the_floor_passes(step):
+    """Every stage of every sample one step above the floor, or on it (not below it)."""
+    v = CHAIN_FLOOR * (1 + step)
+    ok, below, wrong, least, at = V.mismatch_chain(CELL, STSCL.name, CHAIN_FLOOR, [[v] * STAGES] * CHAIN_N)
+    assert (ok, below, wrong) == (True, 0, 0) and least == v and at == (0, 0)
+
+
+@pytest.mark.gate("mismatch.chain", "past:low:floor")
+def test_mismatch_chain_every_stage_one_step_below_the_floor_fails():
+    v = CHAIN_FLOOR * (1 - EPS)
+    ok, below, wrong, least, _ = V.mismatch_chain(CELL, STSCL.name, CHAIN_FLOOR, [[v] * STAGES] * CHAIN_N)
+    assert (ok, below, wrong, least) == (False, CHAIN_N, 0, v)
+
+
+@pytest.mark.parametrize("value", [gate("mismatch.chain", "past:low:sign", -CHAIN_GOOD, id="wrong-way"),
+                                   gate("mismatch.chain", "past:low:sign", -EPS, id="just-wrong"),
+                                   gate("mismatch.chain", "past:low:sign", 0.0, id="zero")])
+def test_mismatch_chain_a_stage_resolving_the_wrong_way_fails(value):
+    """A stage of the wrong sign, its magnitude well above the floor or not; at zero it has no
+    sign but is below any floor."""
+    ok, below, wrong, least, _ = V.mismatch_chain(CELL, STSCL.name, CHAIN_FLOOR, [[value] * STAGES] * CHAIN_N)
+    assert (ok, below, wrong, least) == (False, CHAIN_N, CHAIN_N if value < 0 else 0, value)
+
+
+@pytest.mark.parametrize("stage", [gate("mismatch.chain", "single:low:floor", j, id=f"stage{j + 1}") for j in range(STAGES)])
+def test_mismatch_chain_one_stage_of_four_below_the_floor_fails_alone(stage):
+    """One stage of one sample one step below the floor, the other three stages and every other
+    sample well above it: that sample fails, and the chain with it."""
+    v = CHAIN_FLOOR * (1 - EPS)
+    ok, below, wrong, least, at = V.mismatch_chain(CELL, STSCL.name, CHAIN_FLOOR, chain_samples(v, 7, stage))
+    assert (ok, below, wrong, least, at) == (False, 1, 0, v, (7, stage))
+    ok, below, _, least, _ = V.mismatch_chain(CELL, STSCL.name, CHAIN_FLOOR, chain_samples(CHAIN_FLOOR * (1 + EPS), 7, stage))
+    assert ok and below == 0, "one step above the floor at the same stage passes"
+
+
+@pytest.mark.parametrize("stage", [gate("mismatch.chain", "single:low:sign", j, id=f"stage{j + 1}") for j in range(STAGES)])
+def test_mismatch_chain_one_stage_of_four_the_wrong_way_fails_alone(stage):
+    ok, below, wrong, least, at = V.mismatch_chain(CELL, STSCL.name, CHAIN_FLOOR, chain_samples(-CHAIN_GOOD, 12, stage))
+    assert (ok, below, wrong, least, at) == (False, 1, 1, -CHAIN_GOOD, (12, stage))
+
+
+@pytest.mark.gate("mismatch.chain", "single:low:floor")
+def test_mismatch_chain_counts_the_samples_that_fail_once_each():
+    """Two samples with a stage below the floor, one of them with two such stages and one of the
+    wrong sign: two samples below, one of them the wrong way."""
+    s = chain_samples()
+    s[3][0] = s[3][3] = CHAIN_FLOOR / 2
+    s[3][1] = -0.05
+    s[15][2] = CHAIN_FLOOR * (1 - EPS)
+    ok, below, wrong, least, at = V.mismatch_chain(CELL, STSCL.name, CHAIN_FLOOR, s)
+    assert (ok, below, wrong, least, at) == (False, 2, 1, -0.05, (3, 1))
+
+
+def _chain_with(sample, stage, value):
+    s = chain_samples()
+    s[sample] = list(s[sample])
+    s[sample][stage] = value
+    return s
+
+
+CHAIN_GARBLED = [
+    *[gate("mismatch.chain", "garbled:stage", lambda g=g: _chain_with(5, 2, g), "sample 5/stage 3", id=f"stage-{g!r}")
+      for g in GARBAGE],
+    gate("mismatch.chain", "garbled:stage count", lambda: [*chain_samples()[:4], [CHAIN_GOOD] * (STAGES - 1),
+                                                           *chain_samples()[5:]], "sample 4", id="a-stage-short"),
+    gate("mismatch.chain", "garbled:stage count", lambda: [*chain_samples()[:4], [CHAIN_GOOD] * (STAGES + 1),
+                                                           *chain_samples()[5:]], "sample 4", id="a-stage-over"),
+    gate("mismatch.chain", "garbled:sample", lambda: [*chain_samples()[:9], None, *chain_samples()[10:]], "sample 9",
+         id="sample-none"),
+    gate("mismatch.chain", "garbled:sample", lambda: [*chain_samples()[:9], CHAIN_GOOD, *chain_samples()[10:]],
+         "sample 9", id="sample-number"),
+    gate("mismatch.chain", "garbled:samples", lambda: [], "samples", id="no-samples"),
+    gate("mismatch.chain", "garbled:samples", lambda: None, "samples", id="samples-none"),
+]
+
+
+@pytest.mark.parametrize("damage, what", CHAIN_GARBLED)
+def test_mismatch_chain_garbled_sample_stops(damage, what):
+    raises_naming("mismatch", f"{STSCL.name}/{what}", V.mismatch_chain, CELL, STSCL.name, CHAIN_FLOOR, damage())
+
+
+@pytest.mark.parametrize("floor", [gate("mismatch.chain", "garbled:floor", f, id=repr(f)) for f in [*GARBAGE, 0.0, -0.1]])
+def test_mismatch_chain_garbled_floor_stops(floor):
+    raises_naming("mismatch", f"{STSCL.name}/floor", V.mismatch_chain, CELL, STSCL.name, floor, chain_samples())
+
+
+@pytest.mark.parametrize("order", [gate("mismatch.chain", "worst:least stage ascending", "ascending"),
+                                   gate("mismatch.chain", "worst:least stage descending", "descending")])
+def test_mismatch_chain_least_stage_in_either_order(order):
+    """Unequal stages within a sample and unequal samples, in both orders: the least and where it
+    is, whichever comes first."""
+    values = [0.21, 0.25, 0.23, 0.29] if order == "ascending" else [0.29, 0.23, 0.25, 0.21]
+    s = chain_samples()
+    s[2] = list(values)
+    s[11] = [v + 0.002 for v in values[::-1]]
+    ok, below, wrong, least, at = V.mismatch_chain(CELL, STSCL.name, CHAIN_FLOOR, s)
+    assert ok and least == 0.21 and at == (2, values.index(0.21))
+    s[2], s[11] = s[11], s[2]
+    assert V.mismatch_chain(CELL, STSCL.name, CHAIN_FLOOR, s)[3:] == (0.21, (11, values.index(0.21)))
+
+
 # ------------------------------------------------------------------ the cell
 @pytest.mark.gate("cell", "inside")
 def test_cell_clean_when_every_verdict_passes():

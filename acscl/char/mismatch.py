@@ -24,12 +24,22 @@ Modes, SAMPLES samples each, of every STSCL logic cell and both converters at ev
   mirror). Their variances give each group's share.
 - bias: the cell without mismatch on its own bias copy's VBN/VBP: the shift every cell of a row
   shares.
+- chain (gates only): SIM.mc_chain_stages copies of the gate in series, each instance its own
+  draw, all on the VBN/VBP of the sample's mismatched bias copy (as loop). Stage 1's first pair
+  takes the measured input, stage k + 1's first pair stage k's Z/Z_N, the other inputs of every
+  stage the sensitizing values. Each stage is loaded by the next stage only, the last by nothing:
+  in DC a load draws no current (its pair's gates), so fanout loads would not change the levels.
+  A two-point DC sweep (the input at -V_SW and +V_SW).
 
 Per sample: the swing in both output states (the differential output at a differential input of
 +V_SW and -V_SW on the first pair, the other inputs at values that let it through), and from a
 full sweep the input offset (where the output crosses zero) and the gain (largest |dV_out/dV_in|);
-or the FO4 delay (mean of both edges). The swing floor is 4 n U_T with n of the library buffer's
-pair fitted at the corner with the nominal models (as reports/stscl_cells)."""
+or the FO4 delay (mean of both edges). Chain: each stage's differential output times the sign the
+gate's function gives it, in both states; a stage's value is the lesser of the two (negative: the
+stage resolved the wrong way), the sample's chain figure the least stage value, and a sample fails
+when a stage is below the floor or of the wrong sign (verdicts.mismatch_chain). The swing floor is
+4 n U_T with n of the library buffer's pair fitted at the corner with the nominal models (as
+reports/stscl_cells)."""
 from __future__ import annotations
 
 import dataclasses
@@ -47,12 +57,14 @@ from .. import cells as library
 from .. import netlist as schematic
 from ..flow import BUILD, bias_files, cell_dir, check_all
 from ..flow_bench import made_by
+from ..logic import evaluate
 from ..report import spec_hash as _hash, twin
 from ..tech import SIM, STSCL_VDD
 from ..corners import STSCL_VSW, Corner, corners
 from ..verify.sim import _header, _op, bias_sources, inst, ngspice, subckt_ports
 from ..verify.subckt import logical_lines, node_net
 from ..verify.tools import ToolError
+from ..verify.verdicts import VerdictError, mismatch_chain
 from .bench import sensitizing
 from .devices import slope_factor, ut
 
@@ -65,9 +77,10 @@ SIGMAS = 3                 # the yield figure: mean - 3 sigma of the swing above
 AGREE = 3                  # the short form agrees with the report within 3 standard errors
 SWEEP_STEPS = 50           # steps of the DC sweep of the input across +-V_SW (loop and ideal)
 DELAY_WINDOW = 8           # the transient holds each input state 8 x (V_SW / I_SS) 10 fF
-MODES = ("loop", "ideal", "delay", "load", "tail", "pair", "bias")
+MODES = ("loop", "ideal", "delay", "load", "tail", "pair", "bias", "chain")
 SWEPT = ("loop", "ideal")  # modes with a full sweep (offset, gain); the others take its two ends
 GROUPS = ("load", "tail", "pair")
+CHAIN_DIGITS = 7           # a chain stage's value is kept, judged and written to 0.1 uV
 UNIT = "acscl_scl__buf_1"  # the FO4 load, the bias-only mode's cell, and the pair the floor is fitted on
 CMOS_LOAD = "acscl_cmos__inv_1"
 
@@ -85,7 +98,7 @@ def gates() -> list[str]:
 def spec_hash() -> str:
     return _hash([library.get(n) for n, c in library.CELLS.items() if c.style == "stscl"], corners("stscl"),
                  SIM, SAMPLES, SAMPLES_PER_DECK, BIAS_PER_DECK, SEED, QUIET, SIGMAS, AGREE, SWEEP_STEPS, DELAY_WINDOW, MODES,
-                 modules=("char/mismatch.py", "char/devices.py", "verify/sim.py", "flow.py"))
+                 CHAIN_DIGITS, modules=("char/mismatch.py", "char/devices.py", "verify/sim.py", "verify/verdicts.py", "flow.py"))
 
 
 def mm(corner: Corner) -> Corner:
@@ -193,19 +206,23 @@ def _kind(spec) -> str:
     return "gate"
 
 
-KEEP = {"loop": None, "ideal": None, "delay": None, "bias": (), "load": ("load",), "tail": ("tail",), "pair": ("pair",)}
+KEEP = {"loop": None, "ideal": None, "delay": None, "bias": (), "load": ("load",), "tail": ("tail",), "pair": ("pair",),
+        "chain": None}
 
 
 def write_deck(job: Job, shared: Shared, wd: Path, build_dir: Path) -> tuple[str, dict]:
     """The deck of one job and what its columns mean. Files it includes are written into wd.
     The bias cells draw no DC current from a cell (VBN and VBP reach gates only), so a sample's
     VBN and VBP are ideal sources at the values of its own mismatched bias cell (loop, bias,
-    delay) or of the nominal one (ideal and the groups)."""
+    delay, chain) or of the nominal one (ideal and the groups)."""
     spec = library.get(job.cell)
     corner = next(c for c in corners("stscl") if c.name == job.corner)
     vdd, vsw, iss = corner.vdd, corner.vsw, corner.iss
     kind = _kind(spec)
     tran = job.mode == "delay"
+    stages = SIM.mc_chain_stages if job.mode == "chain" else 1
+    if stages > 1 and kind != "gate":
+        raise ToolError(f"{job.cell}: the chain mode is for gates, not a {kind} converter")
     wd.mkdir(parents=True, exist_ok=True)
     rc = cell_dir(job.cell, build_dir) / "ext_rc" / f"{job.cell}.spice"
     if not rc.exists():
@@ -228,6 +245,7 @@ def write_deck(job: Job, shared: Shared, wd: Path, build_dir: Path) -> tuple[str
     # differential pair about VDD - V_SW / 2, or the full-swing input of fromcmos
     deck += (f"VG GIN 0 DC {lo} PWL(0 {lo} {t_up:.6g} {lo} {t_up + ramp:.6g} {hi} {t_dn:.6g} {hi} "
              f"{t_dn + ramp:.6g} {lo})\n")
+    signs = []
     if kind == "fromcmos":
         side, inputs = {}, {"A": "GIN"}
     else:
@@ -235,10 +253,14 @@ def write_deck(job: Job, shared: Shared, wd: Path, build_dir: Path) -> tuple[str
         pin = [p for p in spec.inputs if not p.endswith("_N")][0]
         side = sensitizing(spec, pin) or {}
         inputs = {pin: "GP", f"{pin}_N": "GN"}
+        if stages > 1:
+            # each stage's expected sign at GIN = +V_SW: -1 per inverting stage before and at it
+            step = 1 if evaluate(spec, {**side, pin: 1})[spec.outputs[0]] == "1" else -1
+            signs = [step ** (j + 1) for j in range(stages)]
     for p, v in side.items():
         deck += f"VS{p} S{p} 0 DC {vdd - vsw * (1 - v)}\nVS{p}N S{p}N 0 DC {vdd - vsw * v}\n"
         inputs[p], inputs[f"{p}_N"] = f"S{p}", f"S{p}N"
-    own = job.mode in ("loop", "bias", "delay")
+    own = job.mode in ("loop", "bias", "delay", "chain")
     if not own:
         nb = shared.nominal[corner.name]
         deck += f"VBN VBN 0 DC {nb['VBN']:.7g}\nVBP VBP 0 DC {nb['VBP']:.7g}\n"
@@ -251,11 +273,19 @@ def write_deck(job: Job, shared: Shared, wd: Path, build_dir: Path) -> tuple[str
         rails = {"VPWR": "VPWR", "VGND": "0", "VNB": "0", "VBN": bn, "VBP": bp}
         if kind == "tocmos":
             nets = {**rails, **inputs, "X": f"X{k}"}
-            outs.append((f"X{k}", None))
+            outs.append((f"o{k}", f"X{k}", None))
+            deck += inst(f"D{k}", job.cell, dports, nets)
+        elif stages > 1:
+            drive = dict(inputs)
+            for j in range(stages):
+                z, zn = f"Z{k}_{j}", f"ZN{k}_{j}"
+                deck += inst(f"D{k}_{j}", job.cell, dports, {**rails, **drive, "Z": z, "Z_N": zn})
+                outs.append((f"o{k}_{j}", z, zn))
+                drive.update({pin: z, f"{pin}_N": zn})
         else:
             nets = {**rails, **inputs, "Z": f"Z{k}", "Z_N": f"ZN{k}"}
-            outs.append((f"Z{k}", f"ZN{k}"))
-        deck += inst(f"D{k}", job.cell, dports, nets)
+            outs.append((f"o{k}", f"Z{k}", f"ZN{k}"))
+            deck += inst(f"D{k}", job.cell, dports, nets)
         if tran:
             for j in range(SIM.fanout):
                 if kind == "tocmos":
@@ -264,8 +294,8 @@ def write_deck(job: Job, shared: Shared, wd: Path, build_dir: Path) -> tuple[str
                 else:
                     deck += inst(f"L{k}_{j}", lname, lports, {**rails, "A": f"Z{k}", "A_N": f"ZN{k}",
                                                               "Z": f"lz{k}_{j}", "Z_N": f"lzn{k}_{j}"})
-    lets = "".join(f"let o{k} = v({p})" + (f" - v({n})" if n else "") + "\n" for k, (p, n) in enumerate(outs))
-    cols = " ".join(f"o{k}" for k in range(job.count))
+    lets = "".join(f"let {o} = v({p})" + (f" - v({n})" if n else "") + "\n" for o, p, n in outs)
+    cols = " ".join(o for o, _, _ in outs)
     deck += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     if tran:
         deck += f"tran {tau0 / 20:.4g} {t_dn + DELAY_WINDOW * tau0:.6g}\n" + lets + f"wrdata tran.dat {cols}\n"
@@ -275,7 +305,7 @@ def write_deck(job: Job, shared: Shared, wd: Path, build_dir: Path) -> tuple[str
         deck += f"dc VG {lo} {hi} {(hi - lo) / (SWEEP_STEPS if swept else 1):.6g}\n" + lets + f"wrdata dc.dat {cols}\n"
     deck += "quit\n.endc\n.end\n"
     meta = {"kind": kind, "vdd": vdd, "count": job.count, "tran": tran, "swept": swept,
-            "t_up": t_up + ramp / 2, "t_dn": t_dn + ramp / 2}
+            "t_up": t_up + ramp / 2, "t_dn": t_dn + ramp / 2, "signs": signs}
     return deck, meta
 
 
@@ -310,7 +340,8 @@ def _crossing(x: np.ndarray, y: np.ndarray, level: float, after: float | None = 
 
 def measure(meta: dict, wd: Path) -> list[dict]:
     """Per sample of a deck: the output at both ends of the sweep (hi, lo: the swing in both
-    states; tocmos: the output levels), offset and gain of a full sweep, or the FO4 delay."""
+    states; tocmos: the output levels), offset and gain of a full sweep, or the FO4 delay; in a
+    chain, every stage's signed output in both states (chain_hi, chain_lo)."""
     mid = meta["vdd"] / 2 if meta["kind"] == "tocmos" else 0.0
     out = []
     if meta["tran"]:
@@ -327,6 +358,14 @@ def measure(meta: dict, wd: Path) -> list[dict]:
     if sweep is None:
         raise ToolError(f"ngspice: {wd / 'dc.dat'}: no sweep column")
     for k in range(meta["count"]):
+        if meta["signs"]:
+            ys = [dc.get(f"o{k}_{j}") for j in range(len(meta["signs"]))]
+            if any(y is None for y in ys):
+                raise ToolError(f"ngspice: {wd / 'dc.dat'}: no column of a stage of sample {k}")
+            # each stage's output times its expected sign at GIN = +V_SW (hi) and -V_SW (lo)
+            out.append({"chain_hi": [float(sg * y[-1]) for sg, y in zip(meta["signs"], ys)],
+                        "chain_lo": [float(-sg * y[0]) for sg, y in zip(meta["signs"], ys)]})
+            continue
         y = dc.get(f"o{k}")
         if y is None:
             raise ToolError(f"ngspice: {wd / 'dc.dat'}: no column o{k}")
@@ -352,10 +391,13 @@ def run_job(job: Job, shared: Shared, root: Path, build_dir: Path) -> tuple[Job,
 
 
 def jobs(names: list[str], corner_names: list[str], samples: int, base: int, modes=MODES) -> list[Job]:
+    """Every deck of every cell, corner and mode; the chain mode only for the gates."""
     out = []
     for cell in names:
         for c in corner_names:
             for mode in modes:
+                if mode == "chain" and _kind(library.get(cell)) != "gate":
+                    continue
                 for i in range(math.ceil(samples / SAMPLES_PER_DECK)):
                     first = i * SAMPLES_PER_DECK
                     n = min(SAMPLES_PER_DECK, samples - first)
@@ -389,6 +431,44 @@ def upper95(k: int, n: int) -> float:
         else:
             hi = p
     return (lo + hi) / 2
+
+
+def chain_stages(samples: list[dict]) -> list[list[float | None]]:
+    """Per sample, each chain stage's value: the lesser of its two states' signed outputs, rounded
+    to CHAIN_DIGITS; None where ngspice gave no finite number."""
+    out = []
+    for s in samples:
+        row = []
+        for h, l in zip(s["chain_hi"], s["chain_lo"]):
+            v = min(h, l)
+            row.append(round(v, CHAIN_DIGITS) if math.isfinite(v) else None)
+        out.append(row)
+    return out
+
+
+def summarize_chain(samples: list[dict], corner: Corner, floor: float, cell: str) -> dict:
+    """One gate's chain at one corner: every sample's stage values (stages, as judged), the chain
+    figure (a sample's least stage value) and each stage's value in statistics, mean - SIGMAS
+    sigma of the figure, and the verdict on the samples (verdicts.mismatch_chain): the count and
+    fraction of samples below the floor (with the count's 95% upper bound, upper95), those with a
+    stage of the wrong sign, the least stage value and where it is. A sample the verdict cannot
+    judge leaves the counts None and names it (chain_error)."""
+    stages = chain_stages(samples)
+    e: dict = {"samples": len(samples), "floor": floor, "vsw": corner.vsw, "vdd": corner.vdd, "stages": stages}
+    figs = [None if None in st else min(st) for st in stages]
+    e["chain"] = stats(figs)
+    e["stage"] = [stats([st[j] if j < len(st) else None for st in stages]) for j in range(SIM.mc_chain_stages)]
+    e["three_sigma"] = (e["chain"]["mean"] - SIGMAS * e["chain"]["sigma"]) if e["chain"]["sigma"] is not None else None
+    try:
+        _, below, wrong, least, (i, j) = mismatch_chain(cell, corner.name, floor, stages)
+    except VerdictError as x:
+        e.update(chain_error=x.msg, below_floor_count=None, below_floor=None, below_floor_upper95=None,
+                 wrong_count=None)
+        return e
+    e.update(below_floor_count=below, below_floor=below / len(samples),
+             below_floor_upper95=upper95(below, len(samples)), wrong_count=wrong, least=least,
+             least_at={"sample": i, "stage": j + 1})
+    return e
 
 
 def summarize(samples: list[dict], corner: Corner, floor: float) -> dict:
@@ -492,8 +572,8 @@ def measure_all(names: list[str], corner_list: list[Corner], samples: int, base:
         corner = next(c for c in corner_list if c.name == cname)
         res = [s for _, r in sorted(parts) for s in r]
         floor = float(SIM.stscl_floor_nut * shared.n[cname] * ut(corner.temp))
-        entries.append({"what": f"{cell}@{cname}:{mode}", "cell": cell, "corner": cname, "mode": mode,
-                        **summarize(res, corner, floor)})
+        summary = summarize_chain(res, corner, floor, cell) if mode == "chain" else summarize(res, corner, floor)
+        entries.append({"what": f"{cell}@{cname}:{mode}", "cell": cell, "corner": cname, "mode": mode, **summary})
     entries.sort(key=lambda e: (names.index(e["cell"]), [c.name for c in corner_list].index(e["corner"]),
                                 MODES.index(e["mode"])))
     bias = {c: {"VBN": stats([d["VBN"] for d in v]), "VBP": stats([d["VBP"] for d in v]),
@@ -519,6 +599,50 @@ def _below(e: dict) -> str:
 
 def _ratio(e: dict) -> str:
     return "-" if e.get("three_sigma") is None else f"{e['three_sigma'] / e['floor']:.2f}"
+
+
+def chain_met(e: dict) -> bool:
+    """A chain entry meets the figure: mean - SIGMAS sigma of its chain figure at or above the
+    floor, and no sample below the floor or of the wrong sign."""
+    return e.get("three_sigma") is not None and e["three_sigma"] >= e["floor"] and e.get("below_floor_count") == 0
+
+
+def chain_lines(E: dict, gs: list[str], cn: list[str]) -> list[str]:
+    """The chain section of the report: every gate at every corner with its chain entry."""
+    n = SIM.mc_chain_stages
+    L = [f"## A chain of {n}: the receiver's offset against the driver's swing", "",
+         f"{n} copies of the gate in series, each instance its own draw, on the sample's mismatched bias copy (the "
+         "replica bias in the loop, one bias cell for the chain as for a row). Stage 1's first pair takes "
+         "+V_SW and -V_SW (a two-point DC sweep), each later stage's first pair the stage before's Z/Z_N, the other "
+         "inputs the values that let it through; each stage is loaded by the next only (in DC a load's pair "
+         "gates draw no current). A stage's value: its differential output times the sign the gate's function "
+         "gives it, the lesser of the two states (negative: the stage resolved the wrong way). The chain "
+         "figure of a sample: its least stage value. Stage columns: mean / sigma of each stage's value, mV. "
+         f"Below floor: the samples with a stage below the floor or of the wrong sign (verdicts.mismatch_chain), "
+         "with the one-sided 95% upper bound (Clopper-Pearson) on that fraction; wrong way: the samples with a "
+         f"stage of the wrong sign. Met: mean - {SIGMAS} sigma of the chain figure at or above the floor and no "
+         "sample below it.", "",
+         "| cell | corner | " + " | ".join(f"stage {j + 1}" for j in range(n)) +
+         f" | least mV | mean - {SIGMAS} sigma mV | floor mV | ratio | below floor: samples (95% upper bound %) | "
+         "wrong way | met |", "|---|---|" + "---|" * n + "---|---|---|---|---|---|---|"]
+    met = have = 0
+    for g in gs:
+        for c in cn:
+            e = E.get((g, c, "chain"))
+            if e is None:
+                continue
+            have += 1
+            ok = chain_met(e)
+            met += ok
+            stage = " | ".join(_mv(st) for st in e["stage"])
+            if e.get("chain_error"):
+                L.append(f"| {g} | {c} | {stage} | - | - | {e['floor'] * 1e3:.0f} | - | not judged: "
+                         f"{e['chain_error']} | - | NO |")
+                continue
+            fig = "-" if e["three_sigma"] is None else f"{e['three_sigma'] * 1e3:.0f}"
+            L.append(f"| {g} | {c} | {stage} | {e['least'] * 1e3:.0f} | {fig} | {e['floor'] * 1e3:.0f} | "
+                     f"{_ratio(e)} | {_below(e)} | {e['wrong_count']} | {'yes' if ok else 'NO'} |")
+    return (L + ["", f"{met} of {have} gate-corners meet the chain figure.", ""]) if have else []
 
 
 def lines(data: dict, names: list[str], corner_list: list[Corner]) -> list[str]:
@@ -573,8 +697,9 @@ def lines(data: dict, names: list[str], corner_list: list[Corner]) -> list[str]:
                      f"{e['three_sigma'] * 1e3:.0f} | {e['floor'] * 1e3:.0f} | {_ratio(e)} | {_below(e)} | "
                      f"{_pct(e['below_08'])} | {e['offset']['sigma'] * 1e3:.1f} | {e['gain']['min']:.2f} | "
                      f"{_mv(d.get('delay'), 1e9, '.1f')} | {'yes' if ok else 'NO'} |")
-    L += ["", f"{met} of {len(gs) * len(cn)} cell-corners meet the figure.", "",
-          "## The cell alone: ideal VBN and VBP at their nominal values", "",
+    L += ["", f"{met} of {len(gs) * len(cn)} cell-corners meet the figure.", ""]
+    L += chain_lines(E, gs, cn)
+    L += ["## The cell alone: ideal VBN and VBP at their nominal values", "",
           f"| cell | corner | swing hi | swing lo | mean - {SIGMAS} sigma mV | ratio | below floor % | "
           f"below {SIM.stscl_min_swing:g} V_SW % | offset sigma mV | gain least |", "|---|---|---|---|---|---|---|---|---|---|"]
     for n in gs:
@@ -647,7 +772,7 @@ def lines(data: dict, names: list[str], corner_list: list[Corner]) -> list[str]:
 
 
 def plot(data: dict, names: list[str], corner_list: list[Corner], path: Path) -> Path:
-    """(mean - 3 sigma) / floor of each gate at each corner, loop and ideal, beside the limit."""
+    """(mean - 3 sigma) / floor of each gate at each corner, ideal, loop and chain, beside the limit."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -657,10 +782,12 @@ def plot(data: dict, names: list[str], corner_list: list[Corner], path: Path) ->
     axes = np.atleast_1d(axes)
     x = np.arange(len(gs))
     for ax, c in zip(axes, corner_list):
-        for off, mode, col in ((-0.2, "ideal", "#9ecae1"), (0.2, "loop", "#3182bd")):
-            r = [E[(n, c.name, mode)]["three_sigma"] / E[(n, c.name, mode)]["floor"] if (n, c.name, mode) in E else 0
-                 for n in gs]
-            ax.bar(x + off, r, 0.4, color=col, label="ideal bias" if mode == "ideal" else "replica bias in the loop")
+        for off, mode, col, label in ((-0.27, "ideal", "#9ecae1", "ideal bias"),
+                                      (0.0, "loop", "#3182bd", "replica bias in the loop"),
+                                      (0.27, "chain", "#08519c", f"chain of {SIM.mc_chain_stages}, least stage")):
+            r = [E[(n, c.name, mode)]["three_sigma"] / E[(n, c.name, mode)]["floor"]
+                 if E.get((n, c.name, mode), {}).get("three_sigma") is not None else 0 for n in gs]
+            ax.bar(x + off, r, 0.27, color=col, label=label)
         ax.axhline(1.0, color="#d62728", lw=1.2, label="4 n U_T")
         ax.set_title(c.name, fontsize=9)
         ax.set_xticks(x, [n.split("__")[1] for n in gs], rotation=60, fontsize=8)

@@ -293,6 +293,33 @@ def unit_yield(unit: str, mc: dict, samples: int, sigmas: int = 3) -> tuple[bool
     return all(r > 1 for r in lower.values()) and not below, lower[worst], worst, below
 
 
+def mismatch_chain(cell: str, corner: str, floor: float,
+                   stages: list[list[float]]) -> tuple[bool, int, int, float, tuple[int, int]]:
+    """A chain of SIM.mc_chain_stages stages of one gate under mismatch (char/mismatch.py, chain
+    mode) at one corner: stages[sample][stage], V, is the stage's differential output times the
+    sign the gate's function gives it, the lesser over both input states (negative: the stage
+    resolved the wrong way). A sample fails when any of its stages is below the floor (4 n U_T,
+    SIM.stscl_floor_nut n U_T of the pair) or of the wrong sign; the chain passes when no sample
+    fails. Returns (pass, samples below the floor, samples with a stage of the wrong sign, the
+    least stage value, (sample, stage) of that value, both from 0)."""
+    stage = "mismatch"
+    floor = _positive(cell, stage, f"{corner}/floor", floor)
+    if not isinstance(stages, list) or not stages:
+        raise VerdictError(cell, stage, f"{corner}/samples", f"no samples: {stages!r}")
+    below = wrong = 0
+    least = None
+    for i, s in enumerate(stages):
+        if not isinstance(s, (list, tuple)) or len(s) != SIM.mc_chain_stages:
+            raise VerdictError(cell, stage, f"{corner}/sample {i}", f"not {SIM.mc_chain_stages} stages: {s!r}")
+        v = [_number(cell, stage, f"{corner}/sample {i}/stage {j + 1}", x) for j, x in enumerate(s)]
+        m = min(v)
+        below += m < floor
+        wrong += m < 0
+        if least is None or m < least[0]:
+            least = (m, i, v.index(m))
+    return below == 0, below, wrong, least[0], least[1:]
+
+
 # ------------------------------------------------------------------ Liberty
 DELAYS = ("cell_rise", "cell_fall")
 
@@ -476,6 +503,11 @@ GATES: dict[str, Gate] = {
                        "a gate's mean - 3 sigma of the swing, less one standard error of that figure, at or below "
                        "4 n U_T at a corner (not met, or not decided by the samples), or any of its Monte Carlo "
                        "samples' swing below 4 n U_T at a corner"),
+    "mismatch.chain": Gate({"SIM.stscl_floor_nut": SIM.stscl_floor_nut, "SIM.mc_chain_stages": SIM.mc_chain_stages,
+                            "samples below the floor": 0},
+                           f"{_V}:mismatch_chain", ("low",), ("floor", "sign"), ("sample", "stage"),
+                           "a stage of a chain's sample below 4 n U_T, or of a sign other than the one the gate's "
+                           "function gives: that sample fails, and the chain with it"),
     "cell": Gate({}, f"{_V}:cell", ("fail",), ("drc", "lvs", "sim"), (),
                  "DRC not clean, LVS not \"match\", or a sim corner failing"),
     "liberty.driven": Gate({"LIBERTY.driven_max_error": LIBERTY.driven_max_error}, f"{_V}:liberty_driven",

@@ -102,3 +102,16 @@ sigmas = 3
 samples = 200
 unit = "x 4 n U_T"
 sentence = "{cell}: mean - 3 sigma of the swing under mismatch at or above 4 n U_T at every corner"
+
+[[row]]
+id = "toy.chain"
+kind = "figure"
+measure = "stscl_chain"
+each = ["acscl_scl__buf_1"]
+each_corner = "stscl"
+min = 1.0
+step = 0.01
+sigmas = 3
+samples = 200
+unit = "x 4 n U_T"
+sentence = "{cell} at {corner}: a chain under mismatch, mean - 3 sigma of the least stage at or above 4 n U_T, no sample below it"

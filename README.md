@@ -272,12 +272,18 @@ values; one device group at a time (loads, tail, pair: the others given `mult` =
 kit's models use only to scale mismatch); and the bias cell alone, whose spread every cell of a row
 shares. The bias cell's outputs reach only gates, so it draws no DC current from the cells: its
 200 copies are solved in operating-point runs of their own and sample k of every cell takes the
-VBN/VBP of copy k. `make mismatch` builds and checks the STSCL cells first when the build folder
+VBN/VBP of copy k. A chain mode puts four copies of each gate in series, each instance its own
+draw, on the sample's mismatched bias copy: stage k + 1's first pair takes stage k's output, so a
+driver's worst swing meets its receiver's offset (a two-point DC sweep of stage 1's input). A
+sample fails when a stage's output, times the sign the gate's function gives it, is below
+4 n U_T in either state. `make mismatch` builds and checks the STSCL cells first when the build folder
 has no extraction of them.
 
 The specification's figure (`fig.mismatch.stscl` in brief.toml): mean - 3 sigma of the swing, in
-each output state, at or above 4 n U_T at every corner, 200 samples or more. CI reruns a short form
-(buf_1 and ao22_1 at tt 10 nA, 50 samples, seeds of its own) and holds its means and sigmas to the
+each output state, at or above 4 n U_T at every corner, 200 samples or more. The chain's
+(`fig.mismatch.chain`, a row per gate and corner): mean - 3 sigma of a sample's least stage value at
+or above 4 n U_T, and no sample failing (`verdicts.mismatch_chain`). CI reruns a short form
+(buf_1 and ao22_1 at tt 10 nA, 50 samples, seeds of its own; buf_1's chain too) and holds its means and sigmas to the
 committed report within 3 standard errors (`tests/test_14_mismatch.py`), and checks that identical
 devices in one run draw differently, that a seed draws the same twice, and that the spread of V_GS
 of 200 devices equals the threshold sigma the kit's model cards give (within 15%).

@@ -131,10 +131,13 @@ def test_the_search_leads_with_the_lowest_score_else_the_greatest_margin_in_eith
 GATES = ["acscl_scl__buf_1", "acscl_scl__and2_1"]
 
 
-def report_entries(fig=lambda g, c: 1.2 * FLOOR):
-    """Planted loop-mode entries of a mismatch report for GATES at every STSCL corner."""
-    return [{"cell": g, "corner": c.name, "mode": m, "three_sigma": fig(g, c.name) if m == "loop" else 0.0,
-             "floor": FLOOR} for g in GATES for c in cornerset.corners("stscl") for m in ("loop", "ideal")]
+def report_entries(fig=lambda g, c: 1.2 * FLOOR, chain=lambda g, c: (1.2 * FLOOR, 0)):
+    """Planted entries of a mismatch report for GATES at every STSCL corner: loop and ideal, and
+    chain (mean - 3 sigma of the least stage, samples below the floor)."""
+    out = [{"cell": g, "corner": c.name, "mode": m, "three_sigma": fig(g, c.name) if m == "loop" else 0.0,
+            "floor": FLOOR} for g in GATES for c in cornerset.corners("stscl") for m in ("loop", "ideal")]
+    return out + [{"cell": g, "corner": c.name, "mode": "chain", "three_sigma": chain(g, c.name)[0], "floor": FLOOR,
+                   "below_floor_count": chain(g, c.name)[1]} for g in GATES for c in cornerset.corners("stscl")]
 
 
 def test_the_written_unit_needs_every_gate_and_corner_above_the_floor():
@@ -145,6 +148,17 @@ def test_the_written_unit_needs_every_gate_and_corner_above_the_floor():
         assert unit.missed(e, GATES) == [f"{GATES[1]}@{c0}"]
     e = report_entries(lambda g, c: FLOOR * 1.001 if (g, c) == (GATES[1], c0) else 1.2 * FLOOR)
     assert unit.missed(e, GATES) == [], "just above the floor"
+
+
+def test_the_written_unit_needs_every_gates_chain_met_at_every_corner():
+    c0 = cornerset.corners("stscl")[-1].name
+    for bad in ((FLOOR * 0.999, 0), (1.2 * FLOOR, 1)):   # mean - 3 sigma just below, or one sample below
+        e = report_entries(chain=lambda g, c: bad if (g, c) == (GATES[0], c0) else (1.2 * FLOOR, 0))
+        assert unit.missed(e, GATES) == [f"{GATES[0]}:chain@{c0}"], bad
+    e = report_entries(chain=lambda g, c: (FLOOR, 0) if (g, c) == (GATES[0], c0) else (1.2 * FLOOR, 0))
+    assert unit.missed(e, GATES) == [], "at the floor with no sample below"
+    e = [x for x in report_entries() if not (x["mode"] == "chain" and x["cell"] == GATES[1] and x["corner"] == c0)]
+    assert unit.missed(e, GATES) == [f"{GATES[1]}:chain@{c0}"], "a chain with no entry counts as missed"
 
 
 @pytest.mark.parametrize("damage", ["none", "drop", "text"])

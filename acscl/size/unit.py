@@ -23,8 +23,11 @@ A candidate: the bias cell and SET rebuilt with its unit go through the cell flo
 corner with the candidate's bias cell in the loop). Then, with that bias cell in the loop, the
 sizing bench (size/bench.py) gives each gate's FO4 delay and settled swing at every corner, and
 the Monte Carlo bench of reports/stscl_mismatch (char/mismatch.py, loop mode: every gate and its
-own bias copy mismatched) gives mean - 3 sigma of the swing against 4 n U_T, and the count of
-samples whose swing is below 4 n U_T, from SAMPLES samples per gate and corner. A candidate that
+own bias copy mismatched; chain mode: four stages of each gate in series, each its own draw, so a
+stage's offset meets its driver's swing) gives mean - 3 sigma of the swing (of a chain: of its
+least stage) against 4 n U_T, and the count of samples whose swing is below 4 n U_T (of a chain:
+with a stage below it or resolving the wrong way), from SAMPLES samples per gate and corner, each
+gate judged alone and in its chain. A candidate that
 fails a check, or whose 3-sigma margin less its sampling error (one standard error of mean - 3
 sigma) is not above 1 at every gate and corner (missed, or not decided by SAMPLES samples), or
 that has any sample below 4 n U_T at any gate and corner (the swing is skewed towards low values
@@ -271,14 +274,22 @@ def evaluate(x: dict, build_dir: Path, workers: int, progress=print, samples: in
             else:
                 progress(f"  unit {k}: checks and bench passed; Monte Carlo, {samples} samples per gate and corner")
                 mc = mismatch.measure_all(gs, cornerset.corners("stscl"), samples, SEED, d / "mismatch", d, workers,
-                                          modes=("loop",), progress=lambda m: None)
+                                          modes=("loop", "chain"), progress=lambda m: None)
                 # below_floor: the count of samples below 4 n U_T (None when the report has none:
-                # unit_yield then stops, a missing count is never 0)
-                rec["mc"] = {f"{e['cell']}@{e['corner']}": {"three_sigma": e["three_sigma"], "floor": e["floor"],
-                                                           "hi": e["hi"]["mean"], "lo": e["lo"]["mean"],
-                                                           "sigma": max(e["hi"]["sigma"], e["lo"]["sigma"]),
-                                                           "below_floor": e.get("below_floor_count")}
-                             for e in mc["entries"]}
+                # unit_yield then stops, a missing count is never 0); a chain's entry, keyed
+                # gate:chain@corner, judges the least stage of each sample (a stage of the wrong
+                # sign counts below)
+                rec["mc"] = {}
+                for e in mc["entries"]:
+                    if e["mode"] == "loop":
+                        rec["mc"][f"{e['cell']}@{e['corner']}"] = {
+                            "three_sigma": e["three_sigma"], "floor": e["floor"], "hi": e["hi"]["mean"],
+                            "lo": e["lo"]["mean"], "sigma": max(e["hi"]["sigma"], e["lo"]["sigma"]),
+                            "below_floor": e.get("below_floor_count")}
+                    else:
+                        rec["mc"][f"{e['cell']}:chain@{e['corner']}"] = {
+                            "three_sigma": e["three_sigma"], "floor": e["floor"], "sigma": e["chain"]["sigma"],
+                            "below_floor": e.get("below_floor_count")}
                 figures(rec, gs, samples)
                 rec["ok"] = True
     rec["seconds"] = round(time.time() - t0, 1)
@@ -353,8 +364,11 @@ def leader(measured: list[dict]) -> dict:
 
 def missed(entries: list[dict], gates: list[str]) -> list[str]:
     """The gate-corners of a mismatch report (its entries) whose mean - 3 sigma of the swing, replica
-    bias in the loop, is not above its floor; a gate or corner with no figure counts as missed."""
+    bias in the loop, is not above its floor, and (named gate:chain@corner) those whose chain does
+    not meet its figure (mismatch.chain_met: mean - 3 sigma of the least stage at or above the
+    floor, no sample below it or of the wrong sign); a gate or corner with no figure counts as missed."""
     loop = {(e["cell"], e["corner"]): e for e in entries if e["mode"] == "loop" and e["cell"] in gates}
+    chain = {(e["cell"], e["corner"]): e for e in entries if e["mode"] == "chain" and e["cell"] in gates}
     corners = sorted({c for _, c in loop} | {c.name for c in cornerset.corners("stscl")})
     out = []
     for g in gates:
@@ -363,6 +377,8 @@ def missed(entries: list[dict], gates: list[str]) -> list[str]:
             fig = None if e is None else e.get("three_sigma")
             if not isinstance(fig, (int, float)) or not isinstance(e.get("floor"), (int, float)) or not fig > e["floor"]:
                 out.append(f"{g}@{c}")
+            if (g, c) not in chain or not mismatch.chain_met(chain[(g, c)]):
+                out.append(f"{g}:chain@{c}")
     return out
 
 
@@ -543,7 +559,7 @@ def write_back(res: dict, build_dir: Path, workers: int, progress=print) -> str:
             data = json.loads(rep.with_suffix(".json").read_text())
             miss = missed(data["entries"], mismatch.gates())
             if miss:
-                raise ToolError(f"reports/stscl_mismatch misses the 3-sigma figure at {', '.join(miss[:6])}")
+                raise ToolError(f"reports/stscl_mismatch misses the 3-sigma or chain figure at {', '.join(miss[:6])}")
     except ToolError as e:
         table.write(table.UNIT, old)
         for n, v in aside.items():

@@ -30,7 +30,8 @@ One cell at a time:
     make liberty                          # lib/*.lib: Liberty of the clean cells at every corner, from build/
     make bench-char                       # reports/char.md: characterization time, tables against off-grid simulation
     make bench-flow                       # reports/time.md: the cell flow timed from an empty build, where its time goes
-    make block                            # reports/block.md: both 4-bit adders and every cell, routed by OpenROAD and signed off
+    make block                            # reports/block.md: both 4-bit adders and every cell, routed by OpenROAD and signed off;
+                                          #   reports/block_route_c.json: the routing capacitance per STSCL net
     make kitxor                           # reports/kitxor.md: no cell of ours equals a kit cell (XOR search)
     make release VERSION=x.y.z            # only with an empty unmet list: writes VERSION and tags vx.y.z
     make devices | stscl-report           # reports/stscl_devices.md, reports/stscl_cells.md (+ .json)
@@ -179,15 +180,22 @@ puts the choice into `acscl/cells/sizes.json` (read by the builders) only if the
 `check`. Reports: `reports/sizing/<cell>.md`; `make bench-size` writes `reports/sizing/bench.md`.
 
 The STSCL unit (`make size-unit`, acscl/size/unit.py): one VBN and one VBP serve a row, so the
-load (model, W, L), the tail finger (W, L), V_SW and the replica-bias cell's amplifier mirror (W, L)
-are one choice for the library, stored as the `stscl_unit` entry of `acscl/cells/sizes.json` (its
-optional `mirror` field: without it the bias cell keeps `MIRROR`, 0.65 x 0.15; the converter's
-mirror is not a knob). A seeded search over their grids rebuilds the bias
+load (model, W, L), the tail finger (W, L), V_SW, the replica-bias cell's amplifier mirror (W, L)
+and the input pair (W, L) are one choice for the library, stored as the `stscl_unit` entry of
+`acscl/cells/sizes.json` (its optional `mirror` field: without it the bias cell keeps `MIRROR`,
+0.65 x 0.15; the converter's mirror is not a knob). The unit's pair is every gate's that has no
+pair of its own in the table, the converters' and the replica's pair copy; a candidate with
+another pair puts every gate on it (the gates' own pairs, sized by the pair loop against the
+committed unit, are set aside, and leave the table when such a unit is written). The search starts
+from the committed unit and from the small pair 0.42 x 0.3 at V_SW 0.32, 0.35 and 0.30. The corners
+(acscl/corners.py) read V_SW from the unit; the rule table (acscl/tech.py) imports nothing of the
+library. A seeded search over their grids rebuilds the bias
 cell and a representative set (buf_1, and2_1, ao22_1, maj3_1, tocmos_1) with each candidate, runs
 them through the cell flow (both DRC decks in three contexts, LVS, extraction, simulation at every
 corner with the candidate's bias cell), the sizing bench (FO4 delay, swing) and the Monte Carlo
-bench of `make mismatch` at a smaller sample count (mean - 3 sigma of the swing against 4 n U_T,
-its sampling error stated in the report, and the count of samples below 4 n U_T). Candidates missing
+bench of `make mismatch` at a smaller sample count, each gate alone and in its chain of four
+(mean - 3 sigma of the swing, of a chain its least stage, against 4 n U_T, its sampling error stated
+in the report, and the count of samples below 4 n U_T or, in a chain, resolving the wrong way). Candidates missing
 a check or the 3-sigma floor, or with any sample below 4 n U_T at any gate and corner, are listed
 with the reason (where and how many), never scored; the rest are scored as the pair loop scores and shown as a
 Pareto front (delay, width, 3-sigma margin) with PDP. `SIZE_ARGS=--write` keeps the choice only if
@@ -410,6 +418,13 @@ record of the 43 cells is the same.
   edited copy of the extracted subckt), the rest with all four out; parts + rest must give the
   total within 1% in every state (`verdicts.stscl_cap_split`). The older C_L column (C elements on
   Z plus the loads' input charge / V_SW) misses the junctions and the devices' own capacitances.
+  Every load and driver of the report's benches is the library buffer's extracted R+C netlist (its
+  input wiring with it); a routed column repeats the driven FO4 bench with the routed block's mean
+  routing capacitance per STSCL net (`make block` writes it to reports/block_route_c.json, from a
+  hierarchical netlist of the block's own extraction) on each driven net, so `make block` runs
+  before `make stscl-report` when the block changes. The extracted-load bench is checked against a
+  schematic-load one on buf_1 at tt 10 nA: the delay the loads' input wiring adds must be
+  4 C_wire V_SW / I_SS within 30% (`verdicts.stscl_load_wiring`).
 - Corners: CMOS tt_025C_1v80, ss_100C_1v60; STSCL 0.65 V (four-level stacks keep their swing at
   50 nA, ss 100 C; 0.60 V does not), 10 nA and 50 nA tail current, swing V_SW of the STSCL unit
   (`stscl_unit` in `acscl/cells/sizes.json`, chosen by `make size-unit`: reports/sizing/unit.md),

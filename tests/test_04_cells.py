@@ -101,7 +101,7 @@ def test_stscl_report_jobs_given_the_shared_bias_and_fit_run_the_same_decks(reco
         bias, n = prepare(build_dir, ex)
     shared, decks, files = job(bias, n[corner])
     assert decks == own_decks
-    assert files == own_files and len(files) == 4
+    assert files == own_files and len(files) == 3   # the buffer (DUT and loads), the bias cell, the decap
     assert shared["floor"] == own["floor"]
     bad = {k: (own[k], v) for k, v in shared.items()
            if isinstance(v, float) and not math.isclose(v, own[k], rel_tol=1e-6)}

@@ -1,12 +1,15 @@
 """The STSCL unit loop (size/unit.py): its yield verdict at its limit, the unit reaching every STSCL
-cell and corner, and the loop's 2-candidate form (the start and one seeded grid point through the
-cell flow, the sizing bench and the Monte Carlo bench), served again from its cache."""
+cell and corner, a candidate's layouts copied only from a drawing of the same spec, and the loop's
+2-candidate form (the start and the start at another V_SW and mirror, through the cell flow, the sizing bench and
+the Monte Carlo bench), served again from its cache."""
+import json
 import math
 import os
 
 import pytest
 
 from acscl import cells as library
+from acscl import flow
 from acscl import corners as cornerset
 from acscl import tech
 from acscl.size import table, unit
@@ -313,27 +316,65 @@ def test_a_unit_off_its_grid_or_limits_is_refused_by_field(field, value, why):
             pass
 
 
-# The short loop's seed. Its random candidate (loads 0.5 x 0.15, tails 1.0 x 1.0, V_SW 0.35, mirror
-# 0.665 x 0.25) took 1434 s on CI's two cores (run 45), the start 519 s; seed 1's (tails 0.65 x 2.0)
-# took 1378 s (run 44): a candidate other than the start costs that much whichever is drawn
+def test_a_layout_is_copied_only_from_a_drawing_of_the_same_spec_with_its_files(tmp_path):
+    """reuse_layout: the files the layout stage writes, copied from a build folder whose drawing
+    has the cell's stamp now; a drawing of another unit, or one missing a file, is not copied."""
+    name = "acscl_scl__buf_1"
+    src, other = tmp_path / "src", tmp_path / "other"
+    flow.run_stage("layout", name, src)
+    with unit.applied(X):   # loads and tails of X: another spec, another stamp
+        flow.run_stage("layout", name, other)
+    d = tmp_path / "d"
+    assert not unit.reuse_layout(name, d, [other, tmp_path / "none"]), "drawn with another unit"
+    assert unit.reuse_layout(name, d, [other, src])
+    for f in (f"{name}.gds", f"{name}.lef"):
+        assert (flow.cell_dir(name, d) / f).read_bytes() == (flow.cell_dir(name, src) / f).read_bytes()
+    got = json.loads((flow.cell_dir(name, d) / "layout.json").read_text())
+    assert got["reused"] and got["stamp"] == flow.layout_stamp(library.get(name))
+    (flow.cell_dir(name, src) / f"{name}.lef").unlink()
+    assert not unit.reuse_layout(name, tmp_path / "d2", [src]), "a drawing missing its LEF"
+    with unit.applied(X):
+        assert unit.reuse_layout(name, tmp_path / "d3", [src, other]), "the drawing of X's unit, under X"
+
+
+# The short loop's two candidates: the committed unit, and it at V_SW 0.30 with the mirror 0.65 x 0.2,
+# which keeps every gate's spec (loads, tails, pair), so its gates' layouts are the start's, copied
+# (unit.checks), and only the bias cell is drawn again; the start's are copied from the session's
+# cell flow (conftest.py's records) when it ran first, as in `make test`. The loop's own starts put
+# the small pair second (unit.starts, tested above), which changes every gate: a candidate that does
+# (seed 2's random one, loads 0.5 x 0.15, tails 1.0 x 1.0) took 1434 s on CI's two cores (run 45)
+# when each cell checked drew its neighbours again; its layouts of ao22_1 and oa22_1 alone took 218
+# and 308 s on one core (the start's 61 and 60 s). The fixture replaces unit.starts in this module's
+# runs with these two (the seeded draws come after them, so budget 2 never reaches one).
 SHORT_SEED = 2
+
+
+def short_starts() -> list[dict]:
+    s = unit.start()
+    return [s, dict(s, vsw=0.30, mirror_w=0.65, mirror_l=0.2)]
 
 
 @pytest.fixture(scope="module")
 def short_unit(build_dir, measure):
     n = min(2, len(os.sched_getaffinity(0)))
-    res = unit.run(build_dir, budget=2, seed=SHORT_SEED, workers=n, progress=lambda m: None, samples=10)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(unit, "starts", short_starts)
+        res = unit.run(build_dir, budget=2, seed=SHORT_SEED, workers=n, progress=lambda m: None, samples=10)
     measure("sizing.knobs.stscl.unit", sorted(unit.grid()))
     return res
 
 
-def test_the_short_unit_loop_measures_clean_candidates_and_scores_only_those_meeting_the_floor(short_unit, tmp_path):
+def test_the_short_unit_loop_measures_clean_candidates_and_scores_only_those_meeting_the_floor(short_unit, tmp_path,
+                                                                                                 build_dir):
     recs = short_unit["candidates"]
-    assert len(recs) == 2 and recs[0]["x"] == unit.start() and recs[1]["x"] != recs[0]["x"]
+    assert [r["x"] for r in recs] == short_starts()
+    laid = build_dir / "sizing" / "unit" / recs[1]["key"] / "cells"
+    reused = {n for n in unit.SET if json.loads((laid / n / "layout.json").read_text()).get("reused")}
+    assert reused == set(unit.SET), "the second candidate keeps the start's gates: their layouts are copied"
     gs, cs = unit.gates(), [c.name for c in cornerset.corners("stscl")]
     for r in recs:
         if r["ok"]:
-            assert set(r["mc"]) == {f"{g}@{c}" for g in gs for c in cs}
+            assert set(r["mc"]) == {f"{g}{m}@{c}" for g in gs for c in cs for m in ("", ":chain")}
             assert set(r["bench"]) == {f"{g}@{c}" for g in gs for c in cs} and all(b["pass"] for b in r["bench"].values())
             assert r["delay"] > 0 and r["width"] > 0 and r["access_points"] >= 2
             assert r.get("scored") == r["met"] and ("score" in r) == r["met"]
@@ -346,7 +387,8 @@ def test_the_short_unit_loop_measures_clean_candidates_and_scores_only_those_mee
         assert unit._knobs(r["x"]) in text
 
 
-def test_the_short_unit_loop_reruns_from_its_cache(short_unit, build_dir):
+def test_the_short_unit_loop_reruns_from_its_cache(short_unit, build_dir, monkeypatch):
+    monkeypatch.setattr(unit, "starts", short_starts)
     again = unit.run(build_dir, budget=2, seed=SHORT_SEED, workers=1, progress=lambda m: None, samples=10)
     assert all(r.get("cached") for r in again["candidates"])
     assert [r["key"] for r in again["candidates"]] == [r["key"] for r in short_unit["candidates"]]

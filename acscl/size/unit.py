@@ -241,6 +241,45 @@ def _bench(name: str, corner_name: str, build_dir: str, x: dict) -> tuple[str, s
     return name, corner_name, res
 
 
+def reuse_layout(name: str, d: Path, sources: list[Path]) -> bool:
+    """The layout stage's files of a cell copied into the build folder d from the first of `sources`
+    (build folders) that holds a layout drawn from the same spec, rules, template and generator
+    (flow.layout_stamp): the generator draws the same bytes from those (test_12), so the GDS and
+    the layout record (width, access points) are what the stage would write. The LEF writer is
+    outside the stamp; nothing of this loop reads the LEF. False when no source holds one."""
+    stamp = flow.layout_stamp(library.get(name))
+    dst = flow.cell_dir(name, d)
+    for src in sources:
+        s = flow.cell_dir(name, src)
+        if s.resolve() == dst.resolve() or not (s / "layout.json").exists():
+            continue
+        res = json.loads((s / "layout.json").read_text())
+        files = [s / f"{name}.gds", s / f"{name}.lef"]
+        if res.get("stamp") != stamp or not all(f.exists() for f in files):
+            continue
+        dst.mkdir(parents=True, exist_ok=True)
+        for f in files:
+            shutil.copyfile(f, dst / f.name)
+        flow._save(dst / "layout.json", {**res, "seconds": 0.0, "reused": True})
+        return True
+    return False
+
+
+def checks(names: list[str], d: Path, build_dir: Path, pool, workers: int) -> list[dict]:
+    """The candidate's cells through the cell flow in its folder d, as flow.check_all runs it (all
+    layouts, then DRC on one sheet per worker, then each cell's other stages), with every STSCL
+    cell laid out once first: the DRC array context of each cell places every STSCL cell beside
+    it, and a neighbour missing from d would be drawn again for each cell checked. A layout drawn
+    before from the same spec (the library's in build_dir, or an earlier candidate's) is copied;
+    the rest are drawn over the pool. A cell whose layout fails fails again in its own check or
+    in its neighbours' DRC contexts, as in check_all."""
+    every = [n for n, c in library.CELLS.items() if c.style == "stscl"]
+    earlier = sorted(p.parent for p in (build_dir / "sizing" / "unit").glob("*/cells"))
+    flow.layout_all([n for n in every if not reuse_layout(n, d, [build_dir, *earlier])], d, pool)
+    flow.drc_all(names, d, pool, sheets=workers)
+    return [f.result() for f in [pool.submit(flow._check_done, n, str(d)) for n in names]]
+
+
 def evaluate(x: dict, build_dir: Path, workers: int, progress=print, samples: int = SAMPLES) -> dict:
     """One candidate: checks, bench and Monte Carlo in its own folder; its record (cached)."""
     k = key(x, samples)
@@ -253,7 +292,7 @@ def evaluate(x: dict, build_dir: Path, workers: int, progress=print, samples: in
     with applied(x):
         names = [*SET, _bias()]
         with ProcessPoolExecutor(max_workers=workers) as pool:
-            recs, _ = flow.check_all(names, d, pool, workers)
+            recs = checks(names, d, Path(build_dir), pool, workers)
         by = {r["name"]: r for r in recs}
         rec["width_sites"] = {n: by[n].get("width_sites") for n in names}
         rec["access_points"] = min((min(by[n]["access_points"].values()) for n in SET if by[n].get("access_points")),

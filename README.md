@@ -192,7 +192,9 @@ from the committed unit and from the small pair 0.42 x 0.3 at V_SW 0.32, 0.35 an
 library. A seeded search over their grids rebuilds the bias
 cell and a representative set (buf_1, and2_1, ao22_1, maj3_1, tocmos_1) with each candidate, runs
 them through the cell flow (both DRC decks in three contexts, LVS, extraction, simulation at every
-corner with the candidate's bias cell), the sizing bench (FO4 delay, swing) and the Monte Carlo
+corner with the candidate's bias cell; every STSCL cell is laid out once per candidate first, as
+each cell's DRC array places them all, and a layout drawn before from the same spec, the library's
+in build/ or an earlier candidate's, is copied), the sizing bench (FO4 delay, swing) and the Monte Carlo
 bench of `make mismatch` at a smaller sample count, each gate alone and in its chain of four
 (mean - 3 sigma of the swing, of a chain its least stage, against 4 n U_T, its sampling error stated
 in the report, and the count of samples below 4 n U_T or, in a chain, resolving the wrong way). Candidates missing

@@ -158,7 +158,8 @@ def sheet(spec: CellSpec, lef_text: str | None, lib_dir: Path, reports: Path, cl
         rows, sims = _stscl_measured(reports, spec.name, gate), _stscl_measured(reports, spec.name, flow)
         if rows:
             L += ["Measured on the extracted netlist (reports/stscl_cells.md):", "",
-                  "Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.", "",
+                  "Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load "
+                  "and the driver the library buffer's extracted netlist.", "",
                   "| corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |",
                   "|---|---|---|---|---|---|---|"]
             for r in rows:

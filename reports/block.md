@@ -304,12 +304,12 @@ Each half with its own style's Liberty; no wire parasitics (pin loads only). The
 | step | s |
 |---|---|
 | cell layouts | 0.0 |
-| openroad | 26.6 |
-| merge | 0.0 |
-| drc | 8.3 |
-| lvs | 40.8 |
-| sim | 58.5 |
-| sta | 0.5 |
-| total | 94.0 |
+| openroad | 32.2 |
+| merge | 0.1 |
+| drc | 14.0 |
+| lvs | 40.4 |
+| sim | 72.3 |
+| sta | 0.8 |
+| total | 119.3 |
 
-OpenROAD stages: floorplan 0.02 s, place 0.09 s, fill 0.01 s, pdn 0.0 s, route 25.29 s
+OpenROAD stages: floorplan 0.03 s, place 0.16 s, fill 0.01 s, pdn 0.0 s, route 30.4 s

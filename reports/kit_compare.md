@@ -1,6 +1,6 @@
 # Our CMOS cells beside sky130_fd_sc_hd
 
-spec hash: `2c01fbdd9ad5cf46` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
+spec hash: `30550422050eb49f` (specs of the cells below, rule table, template, corners, the code that measures them; every number is in kit_compare.json with it)
 
 Both sides extracted from GDS by the same Magic R+C flow, driven by the kit's extracted inv_1 and loading FO1 / FO4 of it. Delays 50%-50%, slews 10%-90%, energy: supply charge x VDD over one output transition, input capacitance: charge into the pin over an edge / VDD (Miller included), leakage: averaged over all input states (gmin 1e-15 S). Ratio = ours / kit. Each input is timed in every state of the other inputs that lets it through, on both sides alike: each delay, with its edge's slew and energy, is the slowest state's (as our Liberty tables hold it, and as a timer reads a table without conditions), Cin the largest over the states; the slowest state of each edge is named under the table where an input has more than one.
 

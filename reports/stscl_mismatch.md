@@ -59,6 +59,59 @@ The specification asks for mean - 3 sigma of the swing, in each output state, ab
 
 44 of 44 cell-corners meet the figure.
 
+## A chain of 4: the receiver's offset against the driver's swing
+
+4 copies of the gate in series, each instance its own draw, on the sample's mismatched bias copy (the replica bias in the loop, one bias cell for the chain as for a row). Stage 1's first pair takes +V_SW and -V_SW (a two-point DC sweep), each later stage's first pair the stage before's Z/Z_N, the other inputs the values that let it through; each stage is loaded by the next only (in DC a load's pair gates draw no current). A stage's value: its differential output times the sign the gate's function gives it, the lesser of the two states (negative: the stage resolved the wrong way). The chain figure of a sample: its least stage value. Stage columns: mean / sigma of each stage's value, mV. Below floor: the samples with a stage below the floor or of the wrong sign (verdicts.mismatch_chain), with the one-sided 95% upper bound (Clopper-Pearson) on that fraction; wrong way: the samples with a stage of the wrong sign. Met: mean - 3 sigma of the chain figure at or above the floor and no sample below it.
+
+| cell | corner | stage 1 | stage 2 | stage 3 | stage 4 | least mV | mean - 3 sigma mV | floor mV | ratio | below floor: samples (95% upper bound %) | wrong way | met |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| acscl_scl__buf_1 | tt_025C_0v65_10nA | 337 / 42 | 340 / 40 | 339 / 43 | 341 / 42 | 186 | 194 | 149 | 1.30 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__buf_1 | ss_100C_0v65_10nA | 331 / 29 | 331 / 28 | 333 / 27 | 332 / 28 | 203 | 224 | 196 | 1.15 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__buf_1 | tt_025C_0v65_50nA | 338 / 45 | 341 / 47 | 340 / 46 | 343 / 46 | 205 | 184 | 149 | 1.23 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__buf_1 | ss_100C_0v65_50nA | 337 / 40 | 339 / 38 | 337 / 41 | 339 / 39 | 176 | 188 | 196 | 0.96 | 2 of 200 (3.1) | 0 | NO |
+| acscl_scl__and2_1 | tt_025C_0v65_10nA | 337 / 46 | 340 / 42 | 341 / 42 | 338 / 44 | 196 | 185 | 149 | 1.24 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__and2_1 | ss_100C_0v65_10nA | 332 / 24 | 333 / 25 | 331 / 27 | 331 / 27 | 230 | 233 | 196 | 1.19 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__and2_1 | tt_025C_0v65_50nA | 337 / 47 | 338 / 49 | 333 / 46 | 337 / 45 | 204 | 176 | 149 | 1.17 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__and2_1 | ss_100C_0v65_50nA | 332 / 40 | 338 / 37 | 336 / 39 | 334 / 38 | 191 | 192 | 196 | 0.98 | 2 of 200 (3.1) | 0 | NO |
+| acscl_scl__or2_1 | tt_025C_0v65_10nA | 338 / 41 | 337 / 45 | 337 / 44 | 341 / 40 | 218 | 191 | 149 | 1.28 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__or2_1 | ss_100C_0v65_10nA | 331 / 29 | 331 / 28 | 330 / 27 | 332 / 26 | 158 | 225 | 196 | 1.15 | 1 of 200 (2.3) | 0 | NO |
+| acscl_scl__or2_1 | tt_025C_0v65_50nA | 337 / 41 | 337 / 44 | 336 / 44 | 333 / 51 | 179 | 178 | 149 | 1.19 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__or2_1 | ss_100C_0v65_50nA | 334 / 40 | 335 / 39 | 336 / 38 | 335 / 40 | 195 | 192 | 196 | 0.98 | 1 of 200 (2.3) | 0 | NO |
+| acscl_scl__and3_1 | tt_025C_0v65_10nA | 337 / 42 | 335 / 39 | 340 / 43 | 338 / 41 | 204 | 195 | 149 | 1.31 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__and3_1 | ss_100C_0v65_10nA | 328 / 27 | 330 / 26 | 330 / 26 | 330 / 26 | 192 | 225 | 196 | 1.15 | 2 of 200 (3.1) | 0 | NO |
+| acscl_scl__and3_1 | tt_025C_0v65_50nA | 331 / 47 | 335 / 46 | 330 / 47 | 332 / 44 | 178 | 174 | 149 | 1.17 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__and3_1 | ss_100C_0v65_50nA | 329 / 41 | 330 / 37 | 334 / 38 | 331 / 41 | 191 | 187 | 196 | 0.96 | 1 of 200 (2.3) | 0 | NO |
+| acscl_scl__or3_1 | tt_025C_0v65_10nA | 341 / 36 | 336 / 43 | 337 / 43 | 336 / 46 | 164 | 186 | 149 | 1.24 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__or3_1 | ss_100C_0v65_10nA | 330 / 28 | 330 / 26 | 328 / 27 | 331 / 25 | 206 | 228 | 196 | 1.17 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__or3_1 | tt_025C_0v65_50nA | 333 / 45 | 333 / 43 | 330 / 43 | 334 / 47 | 201 | 179 | 149 | 1.20 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__or3_1 | ss_100C_0v65_50nA | 333 / 39 | 332 / 38 | 332 / 39 | 330 / 42 | 181 | 189 | 196 | 0.97 | 2 of 200 (3.1) | 0 | NO |
+| acscl_scl__ao21_1 | tt_025C_0v65_10nA | 338 / 43 | 340 / 43 | 334 / 39 | 338 / 38 | 206 | 195 | 149 | 1.31 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__ao21_1 | ss_100C_0v65_10nA | 330 / 25 | 330 / 26 | 329 / 27 | 330 / 27 | 200 | 232 | 196 | 1.18 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__ao21_1 | tt_025C_0v65_50nA | 328 / 45 | 333 / 47 | 331 / 45 | 334 / 46 | 195 | 177 | 149 | 1.19 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__ao21_1 | ss_100C_0v65_50nA | 331 / 44 | 333 / 39 | 334 / 40 | 331 / 38 | 186 | 181 | 196 | 0.93 | 1 of 200 (2.3) | 0 | NO |
+| acscl_scl__oa21_1 | tt_025C_0v65_10nA | 335 / 43 | 336 / 38 | 334 / 41 | 336 / 41 | 219 | 198 | 149 | 1.33 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__oa21_1 | ss_100C_0v65_10nA | 331 / 23 | 330 / 27 | 329 / 26 | 330 / 26 | 211 | 230 | 196 | 1.18 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__oa21_1 | tt_025C_0v65_50nA | 332 / 44 | 336 / 44 | 337 / 47 | 335 / 45 | 176 | 182 | 149 | 1.22 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__oa21_1 | ss_100C_0v65_50nA | 332 / 38 | 327 / 40 | 332 / 40 | 330 / 40 | 172 | 185 | 196 | 0.95 | 2 of 200 (3.1) | 0 | NO |
+| acscl_scl__ao22_1 | tt_025C_0v65_10nA | 332 / 41 | 338 / 42 | 336 / 42 | 338 / 44 | 197 | 189 | 149 | 1.27 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__ao22_1 | ss_100C_0v65_10nA | 330 / 28 | 331 / 27 | 332 / 26 | 330 / 27 | 207 | 225 | 196 | 1.15 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__ao22_1 | tt_025C_0v65_50nA | 333 / 48 | 330 / 48 | 333 / 47 | 333 / 46 | 190 | 166 | 149 | 1.11 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__ao22_1 | ss_100C_0v65_50nA | 331 / 40 | 330 / 43 | 331 / 41 | 330 / 42 | 165 | 178 | 196 | 0.91 | 3 of 200 (3.8) | 0 | NO |
+| acscl_scl__oa22_1 | tt_025C_0v65_10nA | 336 / 44 | 336 / 42 | 339 / 40 | 336 / 43 | 184 | 185 | 149 | 1.24 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__oa22_1 | ss_100C_0v65_10nA | 329 / 26 | 332 / 23 | 330 / 27 | 329 / 27 | 216 | 227 | 196 | 1.16 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__oa22_1 | tt_025C_0v65_50nA | 333 / 46 | 331 / 43 | 335 / 47 | 332 / 46 | 173 | 174 | 149 | 1.16 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__oa22_1 | ss_100C_0v65_50nA | 331 / 40 | 331 / 39 | 329 / 41 | 332 / 40 | 164 | 183 | 196 | 0.94 | 1 of 200 (2.3) | 0 | NO |
+| acscl_scl__mux2_1 | tt_025C_0v65_10nA | 339 / 40 | 336 / 42 | 340 / 42 | 339 / 38 | 208 | 196 | 149 | 1.31 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_10nA | 330 / 28 | 331 / 26 | 330 / 26 | 331 / 26 | 188 | 225 | 196 | 1.15 | 1 of 200 (2.3) | 0 | NO |
+| acscl_scl__mux2_1 | tt_025C_0v65_50nA | 334 / 45 | 336 / 45 | 336 / 41 | 332 / 46 | 212 | 180 | 149 | 1.21 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__mux2_1 | ss_100C_0v65_50nA | 334 / 37 | 331 / 43 | 333 / 40 | 332 / 41 | 179 | 186 | 196 | 0.95 | 1 of 200 (2.3) | 0 | NO |
+| acscl_scl__maj3_1 | tt_025C_0v65_10nA | 339 / 41 | 337 / 41 | 337 / 42 | 339 / 45 | 120 | 188 | 149 | 1.26 | 1 of 200 (2.3) | 0 | NO |
+| acscl_scl__maj3_1 | ss_100C_0v65_10nA | 330 / 26 | 327 / 28 | 330 / 26 | 329 / 27 | 196 | 226 | 196 | 1.16 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__maj3_1 | tt_025C_0v65_50nA | 336 / 49 | 335 / 47 | 338 / 46 | 335 / 44 | 176 | 173 | 149 | 1.16 | 0 of 200 (1.5) | 0 | yes |
+| acscl_scl__maj3_1 | ss_100C_0v65_50nA | 332 / 40 | 333 / 42 | 331 / 40 | 333 / 39 | 183 | 183 | 196 | 0.93 | 1 of 200 (2.3) | 0 | NO |
+
+29 of 44 gate-corners meet the chain figure.
+
 ## The cell alone: ideal VBN and VBP at their nominal values
 
 | cell | corner | swing hi | swing lo | mean - 3 sigma mV | ratio | below floor % | below 0.8 V_SW % | offset sigma mV | gain least |
@@ -216,6 +269,6 @@ fromcmos: swing as the gates' (its input A swept 0 .. VDD; 'offset' is A's thres
 
 With n samples a mean carries a standard error of sigma / sqrt(n) and a sigma one of about sigma / sqrt(2 (n - 1)); at n = 200 the mean - 3 sigma figure is known to about sqrt(1 + 3^2 / 2) sigma / sqrt(n) = 0.17 sigma. The landing check reruns a short form with other seeds and holds it to this report within 3 standard errors.
 
-This run: 20.3 min on 8 worker(s) (one ngspice, one thread, per worker), 161.0 min of ngspice runs in all. Made by `make mismatch` at commit 2e6367d.
+This run: 60.6 min on 6 worker(s) (one ngspice, one thread, per worker), 362.4 min of ngspice runs in all. Made by `make mismatch` at commit 2e2c707.
 
 ![mean - 3 sigma over the floor](stscl_mismatch.png)

@@ -45,14 +45,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 352 | 207.3 | 352.3 | 280.6 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 343 | 212.6 | 338.7 | 276.5 | 6.43 |
-| tt_025C_0v65_50nA | 50 nA | 355 | 50.9 | 111.6 | 61.9 | 31.42 |
-| ss_100C_0v65_50nA | 50 nA | 348 | 49.5 | 84.5 | 61.7 | 31.70 |
+| tt_025C_0v65_10nA | 10 nA | 353 | 276.6 | 434.7 | 379.5 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 279.8 | 420.5 | 373.0 | 6.43 |
+| tt_025C_0v65_50nA | 50 nA | 356 | 65.7 | 133.4 | 81.9 | 31.42 |
+| ss_100C_0v65_50nA | 50 nA | 348 | 63.6 | 102.0 | 81.3 | 31.70 |
 
 ## Timing, energy, leakage (Liberty)
 

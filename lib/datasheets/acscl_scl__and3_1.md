@@ -49,14 +49,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 218.5 | 368.1 | 301.4 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 226.1 | 366.2 | 297.4 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 54.5 | 116.0 | 65.7 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 344 | 53.0 | 88.8 | 65.6 | 31.02 |
+| tt_025C_0v65_10nA | 10 nA | 352 | 288.1 | 447.1 | 400.1 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 293.1 | 444.6 | 393.6 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 352 | 69.5 | 138.2 | 85.5 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 67.1 | 106.4 | 85.0 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

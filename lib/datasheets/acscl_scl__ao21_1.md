@@ -49,14 +49,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 348 | 216.8 | 363.7 | 280.8 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 225.5 | 365.7 | 277.1 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 344 | 53.8 | 112.7 | 61.5 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 342 | 52.6 | 87.9 | 61.4 | 31.02 |
+| tt_025C_0v65_10nA | 10 nA | 349 | 286.1 | 442.6 | 379.3 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 291.8 | 443.2 | 373.3 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 348 | 68.9 | 135.9 | 81.3 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 343 | 66.7 | 105.4 | 80.8 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -53,14 +53,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 219.5 | 381.9 | 299.1 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 229.2 | 391.0 | 295.1 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 54.5 | 117.4 | 65.3 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 345 | 53.5 | 90.7 | 65.1 | 31.01 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 286.9 | 454.6 | 397.7 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 293.6 | 463.6 | 391.4 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 69.0 | 138.9 | 85.0 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 67.1 | 107.4 | 84.5 | 31.01 |
 
 ## Timing, energy, leakage (Liberty)
 

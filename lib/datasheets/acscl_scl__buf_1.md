@@ -41,14 +41,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 354 | 225.3 | 361.4 | 281.3 | 6.49 |
-| ss_100C_0v65_10nA | 10 nA | 344 | 225.9 | 335.6 | 276.9 | 6.49 |
-| tt_025C_0v65_50nA | 50 nA | 360 | 53.1 | 111.9 | 62.4 | 32.41 |
-| ss_100C_0v65_50nA | 50 nA | 351 | 51.6 | 84.6 | 62.0 | 32.39 |
+| tt_025C_0v65_10nA | 10 nA | 354 | 292.2 | 446.8 | 380.4 | 6.49 |
+| ss_100C_0v65_10nA | 10 nA | 345 | 291.8 | 421.5 | 373.6 | 6.49 |
+| tt_025C_0v65_50nA | 50 nA | 360 | 67.4 | 133.3 | 82.6 | 32.41 |
+| ss_100C_0v65_50nA | 50 nA | 352 | 65.4 | 102.2 | 81.7 | 32.39 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -51,14 +51,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 349 | 421.0 | 546.0 | 294.9 | 6.42 |
-| ss_100C_0v65_10nA | 10 nA | 341 | 433.8 | 521.7 | 290.3 | 6.45 |
-| tt_025C_0v65_50nA | 50 nA | 348 | 98.2 | 159.7 | 64.8 | 31.48 |
-| ss_100C_0v65_50nA | 50 nA | 344 | 98.7 | 126.9 | 64.4 | 31.83 |
+| tt_025C_0v65_10nA | 10 nA | 350 | 490.5 | 634.4 | 393.2 | 6.42 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 502.9 | 608.3 | 386.1 | 6.45 |
+| tt_025C_0v65_50nA | 50 nA | 350 | 113.4 | 183.5 | 84.7 | 31.48 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 113.3 | 145.3 | 83.9 | 31.83 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -49,14 +49,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 350 | 234.1 | 385.7 | 311.7 | 6.40 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 241.7 | 377.0 | 307.6 | 6.41 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 57.1 | 121.5 | 68.0 | 31.00 |
-| ss_100C_0v65_50nA | 50 nA | 345 | 55.6 | 94.5 | 67.7 | 31.30 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 303.1 | 472.1 | 410.4 | 6.40 |
+| ss_100C_0v65_10nA | 10 nA | 343 | 309.7 | 464.0 | 403.9 | 6.41 |
+| tt_025C_0v65_50nA | 50 nA | 353 | 72.0 | 145.3 | 87.9 | 31.00 |
+| ss_100C_0v65_50nA | 50 nA | 346 | 70.0 | 113.4 | 87.2 | 31.30 |
 
 ## Timing, energy, leakage (Liberty)
 

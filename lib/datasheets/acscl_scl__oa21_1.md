@@ -49,14 +49,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 349 | 219.4 | 372.1 | 303.9 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 225.6 | 366.4 | 299.6 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 350 | 55.0 | 119.0 | 66.3 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 343 | 53.0 | 89.4 | 66.1 | 31.02 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 288.7 | 450.6 | 402.6 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 292.3 | 445.2 | 395.9 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 69.7 | 140.0 | 86.0 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 67.1 | 106.9 | 85.5 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

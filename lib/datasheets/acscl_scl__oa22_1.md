@@ -53,14 +53,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 350 | 222.9 | 373.1 | 284.6 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 341 | 234.3 | 381.7 | 280.4 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 349 | 55.1 | 116.1 | 62.3 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 344 | 54.1 | 90.4 | 62.2 | 31.02 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 292.4 | 452.6 | 383.1 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 301.7 | 462.6 | 376.4 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 350 | 70.1 | 138.7 | 82.1 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 344 | 68.2 | 108.1 | 81.6 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

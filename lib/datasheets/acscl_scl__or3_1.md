@@ -49,14 +49,14 @@ Supply 0.65 V, target differential swing V_SW = 0.35 V, tail current I_SS set by
 
 Measured on the extracted netlist (reports/stscl_cells.md):
 
-Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4.
+Step delay: from an input ramp; driven delay: the input from a library buffer driving FO4; every load and the driver the library buffer's extracted netlist.
 
 | corner | I_SS | swing mV | step delay ns | driven delay ns | tau ns | power nW |
 |---|---|---|---|---|---|---|
-| tt_025C_0v65_10nA | 10 nA | 351 | 217.6 | 366.9 | 277.8 | 6.37 |
-| ss_100C_0v65_10nA | 10 nA | 342 | 225.4 | 365.7 | 273.8 | 6.39 |
-| tt_025C_0v65_50nA | 50 nA | 351 | 54.2 | 115.4 | 61.0 | 30.38 |
-| ss_100C_0v65_50nA | 50 nA | 344 | 52.8 | 88.6 | 60.8 | 31.02 |
+| tt_025C_0v65_10nA | 10 nA | 351 | 287.1 | 445.8 | 376.3 | 6.37 |
+| ss_100C_0v65_10nA | 10 nA | 342 | 292.2 | 444.2 | 370.1 | 6.39 |
+| tt_025C_0v65_50nA | 50 nA | 351 | 69.3 | 137.7 | 80.7 | 30.38 |
+| ss_100C_0v65_50nA | 50 nA | 345 | 66.9 | 106.1 | 80.2 | 31.02 |
 
 ## Timing, energy, leakage (Liberty)
 

@@ -1,6 +1,6 @@
 # Verdict gates and their tested cases
 
-Written by the test summary (tests/conftest.py) of a full run of tests/ at 82703e2: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
+Written by the test summary (tests/conftest.py) of a full run of tests/ at 5a99558: every gate of acscl/verify/verdicts.py's GATES, its limit (tech.py) and where it lives, then each case the tests mark with @pytest.mark.gate and the outcome of its tests. Required: inside; past for each side and term; single (one item failing while the rest pass) for each side and term where the gate judges over items; garbled. A gate lacking one fails the run.
 
 ## drc
 
@@ -326,6 +326,23 @@ Physical cases (one sheet through Magic drc(full) and the kit's KLayout deck): f
 | physical:buf_1 tt 10 nA adds up | no | 1 | passed |
 | physical:buf_1 tt 10 nA with a part dropped | no | 4 | passed |
 
+## stscl.load_wiring
+
+- limit: SIM.load_wiring_tol = 0.3
+- where: acscl/verify/verdicts.py:stscl_load_wiring
+- sides: high, low; terms: -; items: -
+- fails when: the delay the extracted loads add over the schematic loads off fanout x C_wire x V_SW / I_SS by more than the tolerance of it, either way
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 2 | passed |
+| past:high | yes | 2 | passed |
+| past:low | yes | 2 | passed |
+| garbled | yes | 7 | passed |
+| physical:buf_1 tt 10 nA extracted loads | no | 1 | passed |
+| physical:buf_1 tt 10 nA loads without their wiring | no | 1 | passed |
+
 ## unit.yield
 
 - limit: SIM.stscl_floor_nut = 4.0, sigmas = 3, samples below the floor = 0
@@ -356,6 +373,29 @@ Physical cases (one sheet through Magic drc(full) and the kit's KLayout deck): f
 | worst:least margin descending | no | 1 | passed |
 | worst:most below ascending | no | 1 | passed |
 | worst:most below descending | no | 1 | passed |
+
+## mismatch.chain
+
+- limit: SIM.stscl_floor_nut = 4.0, SIM.mc_chain_stages = 4, samples below the floor = 0
+- where: acscl/verify/verdicts.py:mismatch_chain
+- sides: low; terms: floor, sign; items: sample, stage
+- fails when: a stage of a chain's sample below 4 n U_T, or of a sign other than the one the gate's function gives: that sample fails, and the chain with it
+- required cases: all present
+
+| case | required | tests | outcome |
+|---|---|---|---|
+| inside | yes | 2 | passed |
+| past:low:floor | yes | 1 | passed |
+| past:low:sign | yes | 3 | passed |
+| single:low:floor | yes | 5 | passed |
+| single:low:sign | yes | 4 | passed |
+| garbled:floor | yes | 7 | passed |
+| garbled:sample | yes | 2 | passed |
+| garbled:samples | yes | 2 | passed |
+| garbled:stage | yes | 5 | passed |
+| garbled:stage count | yes | 2 | passed |
+| worst:least stage ascending | no | 1 | passed |
+| worst:least stage descending | no | 1 | passed |
 
 ## cell
 

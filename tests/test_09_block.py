@@ -150,6 +150,21 @@ def test_route_c_counts_each_stscl_net_once_and_a_coupling_on_both_nets():
     assert (r["least_f"], r["greatest_f"]) == (pytest.approx(0.5e-15), pytest.approx(3e-15))
 
 
+def test_route_c_least_and_greatest_in_either_order_of_the_capacitors(tmp_path):
+    from acscl.block import route_c
+    text = (CASES / "route_c" / "block.spice").read_text().splitlines()
+    top = next(i for i, l in enumerate(text) if l.startswith(".subckt top"))
+    caps = [l for l in text[top:] if l.startswith("C")]   # the top cell's capacitors
+    rest = [l for l in text if l not in caps]
+    k = rest.index(".ends", top)
+    for order in (caps, caps[::-1]):
+        p = tmp_path / "block.spice"
+        p.write_text("\n".join(rest[:k] + order + rest[k:]) + "\n")
+        r = route_c.measure(p, "top")
+        assert (r["least_f"], r["greatest_f"]) == (pytest.approx(0.5e-15), pytest.approx(3e-15))
+        assert r["mean_f"] == pytest.approx(8.5e-15 / 6)
+
+
 @pytest.mark.parametrize("edit, why", [
     (lambda t: t.replace("C4 z1 VGND 2f", "C4 z1 VGND"), "without a value"),
     (lambda t: t.replace("C4 z1 VGND 2f", "C4 z1 VGND 2x"), "not a SPICE number"),

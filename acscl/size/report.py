@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .loop import ALPHA, BETA, __doc__ as LOOP_DOC
+from .loop import ALPHA, BETA, __doc__ as LOOP_DOC, yield_text
 from .space import __doc__ as SPACE_DOC
 
 def _knobs(x: dict) -> str:
@@ -53,36 +53,42 @@ def write(res: dict, out: Path) -> Path:
     L += [f"Seed {res['seed']}, budget {res['budget']} candidates, {res['workers']} workers. Every candidate "
           "passes Magic and KLayout DRC alone, between taps and in the array, and LVS, is extracted (R+C) and "
           "passes every input vector at every corner of its style in the sizing bench before it is scored; "
-          "a failing one is listed with the stage that stopped it.", ""]
-    extra = "energy fJ (tt)" if style == "cmos" else "swing margin (min over corners, of V_SW)"
+          "a failing one is listed with the stage that stopped it."
+          + (f" An STSCL candidate that passes the bench is scored only when its chain meets the yield figure "
+             f"({res['samples']} samples per corner); the chain column gives its least mean - 3 sigma over "
+             "the floor." if style == "stscl" else ""), ""]
+    extra = "energy fJ (tt)" if style == "cmos" else "swing margin (min over corners, of V_SW) | chain margin"
     L += ["## Candidates", "",
           f"| # | sizes | sites | min AP/pin | delay ns ({res['nominal']}) | "
           + " | ".join(f"delay ns ({c})" for c in slow) + f" | {extra} | score | front | status |",
-          "|" + "---|" * (8 + len(slow))]
+          "|" + "---|" * (8 + len(slow) + (style == "stscl"))]
     for i, r in enumerate(recs, 1):
-        if r.get("scored"):
+        if r.get("bench"):
             sims = r["sim"]
             if style == "cmos":
                 e = sims[res["nominal"]].get("energy")
                 ex = "-" if e is None else f"{e * 1e15:.2f}"
             else:
-                ex = f"{min(v['margin'] for v in sims.values()):+.3f}"
+                ex = f"{min(v['margin'] for v in sims.values()):+.3f} | {r['yield']['margin']:.2f}"
+            status = ("start " if r is start else "") + ("chosen" if r is choice else "")
+            if not r.get("scored"):
+                status += f" not scored (chain yield: {yield_text(r['yield'])})"
             L.append(f"| {i} | {_knobs(r['x'])} | {r['width_sites']} | {min(r['access_points'].values())} | "
                      f"{_ns(r['delay'])} | " + " | ".join(_ns(sims[c]['delay']) for c in slow)
-                     + f" | {ex} | {r['score']:.3f} | {'yes' if r['key'] in front else ''} | "
-                     + ("start" if r is start else "") + (" chosen" if r is choice else "") + " |")
+                     + f" | {ex} | {r['score']:.3f} | {'yes' if r['key'] in front else ''} | {status.strip()} |")
         else:
             why = (f"{r['failed']['stage']}: {r['failed']['why'][:140]}" if not r["ok"] else
                    "sim: " + "; ".join(f"{c} margin {v['margin']}" for c, v in r.get("sim", {}).items() if not v["pass"]))
             L.append(f"| {i} | {_knobs(r['x'])} | {r.get('width_sites', '-')} | - | - | "
-                     + " | ".join("-" for _ in slow) + f" | - | - | | discarded ({why.replace('|', '/')}) |")
+                     + " | ".join("-" for _ in slow) + " | -" * (1 + (style == "stscl"))
+                     + f" | - | | discarded ({why.replace('|', '/')}) |")
     L += ["", "## Pareto front (delay, width, access points)", ""]
     for r in sorted((by_key[k] for k in front), key=lambda r: r["delay"]):
         L.append(f"- {_knobs(r['x'])}: {_ns(r['delay'])} ns, {r['width_sites']} sites, "
                  f"{min(r['access_points'].values())} AP on the worst pin, score {r['score']:.3f}")
     L += ["", "## Choice", ""]
-    if choice and start and start.get("scored"):
-        L += [f"Start: {_knobs(start['x'])}. Chosen: {_knobs(choice['x'])} (lowest score).",
+    if choice and start and start.get("bench"):
+        L += [f"Start: {_knobs(start['x'])}. Chosen: {_knobs(choice['x'])} (lowest score among the scored).",
               f"Gain over the start: delay {100 * (1 - choice['delay'] / start['delay']):+.1f}% "
               f"({_ns(start['delay'])} -> {_ns(choice['delay'])} ns), width {start['width_sites']} -> "
               f"{choice['width_sites']} sites, score {start['score']:.3f} -> {choice['score']:.3f} "
@@ -91,8 +97,11 @@ def write(res: dict, out: Path) -> Path:
             e0, e1 = (x["sim"][res["nominal"]].get("energy") for x in (start, choice))
             if e0 and e1:
                 L.append(f"Energy per transition {e0 * 1e15:.2f} -> {e1 * 1e15:.2f} fJ.")
+    elif not choice:
+        L.append("No choice: no candidate was scored, so nothing is written.")
     else:
-        L.append("No choice: the start point did not pass, so nothing is normalised or written.")
+        L.append(f"Chosen: {_knobs(choice['x'])} (lowest score among the scored); the start did not pass the "
+                 "bench, so scores are relative to the first candidate that did.")
     wb = res.get("written")
     if wb is not None:
         L += ["", "Written to the sizes table and verified clean through the whole check flow." if wb else

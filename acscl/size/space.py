@@ -7,9 +7,9 @@ VBN, so I_SS of a gate is I_REF x (its tail W/L over the replica's); VBP is set 
 load drops V_SW at I_SS, so a gate keeps V_SW only with the replica's load. Tail W and load W/L
 are therefore row-wide sizes (the replica and every gate together), not per-cell ones: sizing
 them per cell would change the cell's current or swing, not size it at a fixed I_SS. The unit
-loop (size/unit.py) chooses them, with V_SW, once for the library. The pair
-keeps at least the start's gate area W*L: its offset sigma goes as 1/sqrt(WL) and the loop runs
-no Monte Carlo, so it may not buy speed with mismatch."""
+loop (size/unit.py) chooses them, with V_SW, once for the library. The pair's W and L run from the
+kit's minimum up: its offset sigma goes as 1/sqrt(WL), and the loop judges each candidate by the
+chain yield (size/loop.py), so a pair buys speed with mismatch only as far as the chain allows."""
 from __future__ import annotations
 
 import hashlib
@@ -26,7 +26,7 @@ from .table import override, sizes
 # Grids (um). The start point is always added to its grid.
 GRIDS = {
     "cmos": {"wn": (0.42, 0.52, 0.65, 0.80, 1.00), "wp": (0.64, 0.80, 1.00, 1.26), "fingers": (1, 2)},
-    "stscl": {"pair_w": (0.42, 0.50, 0.65, 0.80, 1.00, 1.30, 1.60), "pair_l": (0.50, 0.65, 0.80, 1.00)},
+    "stscl": {"pair_w": (0.42, 0.50, 0.65, 0.80, 1.00, 1.30, 1.60), "pair_l": (0.15, 0.25, 0.30, 0.50, 0.65, 0.80, 1.00)},
 }
 # The CMOS complex gates and every STSCL logic gate (not the converters, whose full-swing side
 # is an inverter, not a pair)
@@ -34,7 +34,8 @@ SIZED = ("acscl_cmos__aoi21_1", "acscl_cmos__oai21_1", "acscl_cmos__aoi22_1", "a
     n for n, c in library.CELLS.items() if c.style == "stscl" and c.kind == "logic" and not c.single)
 # Files whose code decides a candidate's layout, checks and score: part of the cache key.
 CODE = ("layout", "verify", "views", "flow.py", "netlist.py", "spec.py", "logic.py", "verilog.py",
-        "char/bench.py", "size/bench.py", "size/space.py", "size/evaluate.py")
+        "char/bench.py", "char/mismatch.py", "char/devices.py", "size/bench.py", "size/space.py", "size/evaluate.py",
+        "size/loop.py")
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -58,13 +59,6 @@ def grid(name: str) -> dict[str, tuple]:
     g = {k: tuple(sorted({x for x in v if x <= LIMITS.get(k, x) + 1e-9} | {start(name)[k]}))
          for k, v in GRIDS[spec.style].items()}
     return g
-
-
-def allowed(name: str, x: dict) -> bool:
-    if library.get(name).style == "stscl":
-        s = start(name)
-        return x["pair_w"] * x["pair_l"] >= s["pair_w"] * s["pair_l"] - 1e-9
-    return True
 
 
 def entry(style: str, x: dict) -> dict:

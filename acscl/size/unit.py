@@ -66,6 +66,7 @@ from ..verify import verdicts
 from ..verify.tools import ToolError
 from . import table
 from .bench import run_batch
+from .loop import SAMPLES  # Monte Carlo samples per gate and corner (the report runs mismatch.SAMPLES)
 from .report import _knobs, _ns
 from .space import _code_hash
 
@@ -104,7 +105,6 @@ GRIDS = {
     "pair_l": (0.15, 0.25, 0.3, 0.5, 0.65),
 }
 SET = ("acscl_scl__buf_1", "acscl_scl__and2_1", "acscl_scl__ao22_1", "acscl_scl__maj3_1", "acscl_scl__tocmos_1")
-SAMPLES = 40          # Monte Carlo samples per gate and corner (the report runs mismatch.SAMPLES)
 SEED = 1              # base of the search's draws and of the Monte Carlo decks' seeds
 INITIAL = 3
 ALPHA, BETA = 0.5, 0.25

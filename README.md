@@ -167,10 +167,16 @@ the check its marker names.
 ## Sizing (`make size CELL=<name>`, acscl/size/)
 
 A seeded discrete search over a gate's sizes (CMOS: WN, WP, fingers; STSCL: the input pair's W and
-L, at least the start's gate area; tail and loads stay the replica-bias cell's, so I_SS and V_SW are
+L from the kit's minimum, 0.42 x 0.15, up; tail and loads stay the replica-bias cell's, so I_SS and V_SW are
 the row's). Each candidate is laid out, passes both DRC decks in the three contexts and LVS, is
 extracted and simulated in a batched bench (every vector at every corner, driven by copies of
-itself, FO4 copies of itself as the load); failing candidates are listed, never scored. Score
+itself, FO4 copies of itself as the load); failing candidates are listed, never scored. An STSCL
+candidate that passes the bench also runs the chain of `make mismatch` (four copies of it in series,
+each its own draw, on the mismatched replica bias; 40 samples per corner, the floor 4 n U_T of its own
+pair) and is scored only when the chain meets the unit loop's yield verdict at every corner (mean - 3
+sigma of the least stage, less its sampling error, above the floor; no sample below it or resolving
+the wrong way): a smaller pair's larger offset meets its driver's worst swing there. While no
+candidate is scored, the search follows the greatest chain margin. Score
 S = (t/t0) (w/w0)^0.5 (a0/a)^0.25 (delay, width in sites, access points of the worst pin, against
 the start). The bench times each input in its first sensitizing state (the other inputs at the lowest
 binary values that let it through; `size/bench.py`): the score sets candidates of one cell against

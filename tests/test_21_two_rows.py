@@ -94,6 +94,32 @@ def test_elbow_growth_takes_the_smallest_elbow_in_either_order():
         assert grown and all(r.x0 >= 1.54 - 1e-9 for r in grown)
 
 
+def test_a_crossing_two_elbows_reach_counts_once():
+    # one pin shape, every crossing from track 1 up another net's, and a met1 shape within m1.2 of
+    # the landing at (0.23, 0.17): only (0.69, 0.17) is left, which both of the shape's elbows reach
+    from acscl.layout.access import access_points
+    from acscl.layout.channel import cover_pins
+    from acscl.layout.geom import Layout, Pin, Rect
+    lay = Layout("elbow", 0.92, T.height)
+    lay.rects += [Rect("li1", 0.16, 0.255, 0.76, 0.425, "P"), Rect("li1", 0.085, 0.595, 0.835, 3.9, "Q"),
+                  Rect("met1", 0.0, 0.0, 0.02, 0.34, "Q")]
+    assert cover_pins(lay, ["P"], want=2, elbows=True) == {"P": 1}
+    lay.pins["P"] = Pin("P", "li1", [])
+    assert access_points(lay)["P"] == [(0.69, 0.17)]
+
+
+def test_buf_1_on_the_small_unit_pair_gives_both_inputs_two_access_points():
+    # the unit loop's small pair 0.42 x 0.3 on every gate: the channel's count of A once took one
+    # crossing twice (two elbows onto it) and the layout stage found one access point
+    from acscl.layout.access import access_points
+    from acscl.size import unit
+    with unit.applied(dict(unit.start(), pair_w=0.42, pair_l=0.3)):
+        spec = get("acscl_scl__buf_1")
+        assert {(d.w, d.l) for d in spec.devices if d.is_n and d.g != "VBN"} == {(0.42, 0.3)}
+        pts = access_points(G.build(spec))
+    assert len(pts["A"]) >= 2 and len(pts["A_N"]) >= 2
+
+
 def test_no_elbow_where_a_straight_bridge_reaches():
     from acscl.layout.channel import _elbow, _target
     from acscl.layout.geom import Rect

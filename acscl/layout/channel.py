@@ -597,6 +597,8 @@ def _elbows(lay: Layout, net: str, ok: "_PointCheck", own: list[Rect], have: lis
     for _, x, y, t, pieces in cands[:ELBOW_TRIES]:
         if len(have) >= want:
             break
+        if (x, y) in have:   # a crossing an earlier elbow reached counts once
+            continue
         new = [t] + pieces
         if not all(_li_ok_among(lay.width, ok.other_li, r) for r in new):
             continue

@@ -171,6 +171,27 @@ def test_rows_term_takes_the_least_split_and_arrangement_in_either_order(order):
 
 
 @pytest.mark.parametrize("order", [0, 1])
+def test_a_loads_fingers_share_one_island_in_the_floor_in_either_order(order):
+    """Two loads of two fingers 0.65 each (ML0_0, ML0_1 on Z_N; ML1_0, ML1_1 on Z): two islands of
+    2 x 0.65 + difftap.3 + 2 x difftap.8 = 1.93 um, nwell.2a between them and half of it at each
+    edge: 2 x 1.93 + 2 x 1.27 = 6.40 um, 14 sites (four islands of one finger would be 4 x 1.01 +
+    3 x 1.27 + 1.27 = 9.12 um); a lone finger of 0.65 keeps 1.01."""
+    from acscl.layout import floor
+    from acscl.spec import pfet
+    loads = [pfet(f"ML{k}_{f}", out, "VBP", "VPWR", 0.65, 0.18, b=out) for k, out in enumerate(("Z_N", "Z"))
+             for f in range(2)]
+    loads = loads if order == 0 else loads[::-1]
+    one = 2 * 0.65 + rule("difftap.3") + 2 * rule("difftap.8")
+    assert math.isclose(one, 1.93) and all(math.isclose(w, one) for w in floor.wells(loads))
+    assert len(floor.wells(loads)) == 2
+    assert math.isclose(floor.islands_term(loads), 2 * one + 2 * rule("nwell.2a"))
+    assert math.ceil(round(floor.islands_term(loads) / T.site, 6)) == 14
+    assert math.isclose(floor.upper_terms(loads)["between"],
+                        2 * one + rule("nwell.2a") + 2 * (rule("difftap.9") - rule("difftap.3") / 2))
+    assert math.isclose(floor.island(loads[:1]), 0.65 + 2 * rule("difftap.8"))
+
+
+@pytest.mark.parametrize("order", [0, 1])
 def test_stscl_floor_takes_the_wider_term_in_either_order(order):
     """Two toy cells: wide loads and one pair (the islands bind), narrow loads and eight devices
     of L 0.5 in series (the NMOS rows bind); the device lists in either order."""

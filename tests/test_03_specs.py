@@ -116,7 +116,7 @@ def test_a_truncated_sizes_table_is_named_not_a_traceback(tmp_path):
         _sizes(tmp_path, "")
 
 
-UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35, "pair": [1.0, 0.5]}
+UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "load_fingers": 1, "tail": [1.29, 1.0], "vsw": 0.35, "pair": [1.0, 0.5]}
 
 
 @pytest.mark.parametrize("field, value, why", [
@@ -130,6 +130,9 @@ UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35, 
     ("tail", [1.295, 1.0], r"W 1.295 above what the row holds \(1.29\)"),
     ("load", ["pfet_01v8_lvt", 0.65, 0.15], r"model 'pfet_01v8_lvt' is not one of"),
     ("load", [0.65, 0.15], r"\[0.65, 0.15\] is not a list of 3"),
+    ("load_fingers", 0, r"0 is not a whole number from 1"),
+    ("load_fingers", 1.5, r"1.5 is not a whole number from 1"),
+    ("load_fingers", True, r"True is not a whole number from 1"),
     ("mirror", [0.65, 0.145], r"L 0.145 below poly.1a 0.15"),
     ("mirror", [0.415, 0.15], r"W 0.415 below difftap.2 0.42"),
     ("mirror", [0.6525, 0.15], r"W 0.6525 is off the 0.005 um manufacturing grid"),
@@ -150,6 +153,7 @@ def test_a_unit_field_past_its_limit_is_named(tmp_path, field, value, why):
 
 
 @pytest.mark.parametrize("field, value", [("vsw", 0.005), ("vsw", 0.645), ("tail", [0.42, 0.15]), ("tail", [1.29, 1.0]),
+                                          ("load_fingers", 1), ("load_fingers", 2),
                                           ("mirror", [0.42, 0.15]), ("mirror", [0.665, 0.15]), ("mirror", [0.665, 0.5]),
                                           ("pair", [0.42, 0.15]), ("pair", [1.29, 0.3])])
 def test_a_unit_field_just_inside_its_limit_reads(tmp_path, field, value):
@@ -200,8 +204,45 @@ def test_the_bias_cell_takes_the_units_mirror_and_without_the_field_keeps_MIRROR
 
 def test_the_unit_without_its_pair_is_refused(tmp_path):
     from acscl.size import table
-    with pytest.raises(table.SizesError, match=r"entry 'stscl_unit': fields .* expected \['load', 'pair', 'tail', 'vsw'\]"):
+    with pytest.raises(table.SizesError,
+                       match=r"entry 'stscl_unit': fields .* expected \['load', 'load_fingers', 'pair', 'tail', 'vsw'\]"):
         _sizes(tmp_path, _with(table.UNIT, {k: v for k, v in UNIT_OK.items() if k != "pair"}))
+
+
+def test_the_unit_without_its_load_fingers_is_refused_naming_the_field(tmp_path):
+    """No default: a unit entry that does not give its load's finger count is not read as one."""
+    from acscl.size import table
+    with pytest.raises(table.SizesError, match=r"^acscl/cells/sizes.json: entry 'stscl_unit': field 'load_fingers': "
+                                               r"missing"):
+        _sizes(tmp_path, _with(table.UNIT, {k: v for k, v in UNIT_OK.items() if k != "load_fingers"}))
+    assert table.unit()["load_fingers"] == 1, "the committed unit: one finger"
+
+
+def test_a_two_finger_load_is_two_devices_in_every_gate_and_in_the_replica():
+    """load_fingers 2: ML0_0, ML0_1 on Z_N, ML1_0, ML1_1 on Z in every STSCL gate and converter
+    with loads, MLR_0, MLR_1 on VR in the bias cell, each the unit's W and L, bulk on its drain;
+    with one finger the names stay ML0, ML1, MLR."""
+    from acscl import cells as library
+    from acscl.size import table
+    want = {"ML0": "Z_N", "ML1": "Z", "MLR": "VR"}
+    for n in (1, 2):
+        with table.override(table.UNIT, {**table.unit(), "load": ["pfet_01v8_hvt", 0.5, 0.18], "load_fingers": n}):
+            specs = list(library._stscl())
+        with_loads = 0
+        for c in specs:
+            if c.kind not in ("logic", "bias"):
+                continue
+            loads = [d for d in c.devices if d.g == "VBP" and not d.is_n]
+            if not loads:
+                continue
+            with_loads += 1
+            bases = ["MLR"] if c.kind == "bias" else ["ML0", "ML1"]
+            names = [b if n == 1 else f"{b}_{k}" for b in bases for k in range(n)]
+            assert [d.name for d in loads] == names, c.name
+            for d in loads:
+                out = want[d.name.split("_")[0]]
+                assert (d.model, d.w, d.l, d.d, d.b, d.s) == ("pfet_01v8_hvt", 0.5, 0.18, out, out, "VPWR"), (c.name, d)
+        assert with_loads == len([c for c in specs if c.kind in ("logic", "bias")]) - 1, "all but tocmos_1"
 
 
 def test_the_units_pair_reaches_the_converters_the_replica_and_every_gate_without_its_own():

@@ -177,7 +177,7 @@ def test_a_gate_corner_without_a_figure_counts_as_missed(damage):
     assert unit.missed(e, GATES) == [f"{GATES[0]}@{victim['corner']}"]
 
 
-X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "tail_w": 1.29, "tail_l": 2.0, "vsw": 0.3,
+X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "load_fingers": 1, "tail_w": 1.29, "tail_l": 2.0, "vsw": 0.3,
      "mirror_w": 0.65, "mirror_l": 0.3, "pair_w": 0.42, "pair_l": 0.3}
 
 
@@ -254,6 +254,19 @@ def test_writing_a_unit_with_a_new_pair_takes_the_gates_own_pairs_out_and_failin
     assert table.load(p) == before
 
 
+def test_the_start_reads_the_load_fingers_and_an_entry_writes_them():
+    s = unit.start()
+    assert s["load_fingers"] == table.unit()["load_fingers"] == 1
+    two = dict(s, load_fingers=2)
+    unit.validate(two)
+    assert unit.entry(two)["load_fingers"] == 2 and unit.grid()["load_fingers"] == (1, 2)
+    with unit.applied(two):
+        assert [d.name for d in library.get("acscl_scl__buf_1").devices if d.g == "VBP"] == \
+            ["ML0_0", "ML0_1", "ML1_0", "ML1_1"]
+    with pytest.raises(ValueError, match="stscl unit: knobs"):
+        unit.validate({k: v for k, v in s.items() if k != "load_fingers"})
+
+
 def test_the_start_is_the_committed_unit_with_MIRROR_and_a_written_entry_carries_the_mirror():
     from acscl.cells.stscl import MIRROR
     s = unit.start()
@@ -309,7 +322,9 @@ def test_the_key_changes_with_every_knob_and_the_sample_count():
 
 @pytest.mark.parametrize("field,value,why", [("load_model", "nokit_pfet", "not one of"), ("load_l", 0.151, "grid"),
                                              ("tail_w", 1.5, "wider than a row"), ("vsw", 0.7, "outside"),
-                                             ("mirror_l", 0.151, "grid"), ("mirror_w", 0.67, "wider than an island")])
+                                             ("mirror_l", 0.151, "grid"), ("mirror_w", 0.67, "wider than an island"),
+                                             ("load_fingers", 3, "not one of"), ("load_fingers", 0, "not one of"),
+                                             ("load_fingers", True, "not one of")])
 def test_a_unit_off_its_grid_or_limits_is_refused_by_field(field, value, why):
     with pytest.raises(ValueError, match=f"field '{field}'.*{why}"):
         with unit.applied(dict(unit.start(), **{field: value})):

@@ -202,8 +202,52 @@ def test_buf_1_with_issue_52s_unit_draws_no_poly_contact_near_a_diffusion():
     from acscl.layout.generate import build
     from acscl.size import table
     for tail in ([0.65, 2.0], [1.29, 1.0]):
-        u = {"load": ["pfet_01v8", 0.5, 0.24], "tail": tail, "vsw": 0.3, "mirror": [0.65, 0.3],
+        u = {"load": ["pfet_01v8", 0.5, 0.24], "load_fingers": 1, "tail": tail, "vsw": 0.3, "mirror": [0.65, 0.3],
              "pair": [1.0, 0.5]}   # the unit's pair then (the builders' constant before the unit carried it)
         with table.override(table.UNIT, u):
             lay = build(next(c for c in library._stscl() if c.name == "acscl_scl__buf_1"))
         assert lay.on("tap") and not _too_near(lay)
+
+
+def test_buf_1_with_two_finger_loads_draws_each_load_in_one_island():
+    """load_fingers 2 of 0.65 x 0.18: two islands (not four), each holding two pdiff stripes under
+    one gate, 2 x 0.65 + difftap.3 + 2 x difftap.8 = 1.93 um wide; the cell at its width floor."""
+    from acscl import cells as library
+    from acscl.layout import floor
+    from acscl.layout.generate import build
+    from acscl.layout.selfcheck import violations
+    from acscl.size import table
+    with table.override(table.UNIT, {**table.unit(), "load": ["pfet_01v8", 0.65, 0.18], "load_fingers": 2}):
+        spec = next(c for c in library._stscl() if c.name == "acscl_scl__buf_1")
+    lay = build(spec)
+    wells = lay.on("nwell")
+    want = 2 * 0.65 + rule("difftap.3") + 2 * rule("difftap.8")
+    assert len(wells) == 2 and all(abs(r.x1 - r.x0 - want) < 1e-6 for r in wells), wells
+    for w in wells:
+        stripes = [r for r in lay.on("diff") if w.contains(r)]
+        assert sorted(round(r.x1 - r.x0, 3) for r in stripes) == [0.65, 0.65], stripes
+        gates = [p for p in lay.on("poly") if all(p.x0 <= s.x0 and s.x1 <= p.x1 and p.y0 > s.y0 and p.y1 < s.y1
+                                                  for s in stripes)]
+        assert gates, "one gate across both stripes"
+    assert round(lay.width / T.site) == floor.floor_sites(spec) == 14
+    assert not violations(lay)
+
+
+def test_an_island_across_the_row_holds_two_fingers_drain_gate_source_gate_drain():
+    """The replica load (and fromcmos_1's loads) across the row, two fingers of 0.65 x 0.18: one
+    pdiff with two gates on VBP, the second drain joined to the first by met1 over the source."""
+    from acscl.layout import generate as G
+    from acscl.layout.frame import frame
+    from acscl.layout.selfcheck import violations
+    from acscl.spec import pfet
+    lay = frame("t", "stscl", 20 * T.site, "logic")
+    d = pfet("MLR", "VR", "VBP", "VPWR", 0.65, 0.18, b="VR")
+    two = G._Load(*(getattr(d, f) for f in ("name", "model", "d", "g", "s", "b", "w", "l")), fingers=2)
+    G._island(lay, two, False, 2.0)
+    g = G._island_geom(d, 2)
+    assert G._island_width(two) == g["well_x1"] > G._island_width(d)
+    assert len(lay.on("nwell")) == 1 and len(lay.on("diff")) == 1
+    gates = [p for p in lay.on("poly") if p.y0 < T.pdiff_bot]
+    assert len(gates) == 2 and {p.net for p in gates} == {"VBP"}
+    assert [r.net for r in lay.on("met1") if r.net == "VR"], "the drains joined on met1"
+    assert not violations(lay)

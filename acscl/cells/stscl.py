@@ -40,14 +40,21 @@ def gate_pair(name: str) -> tuple[float, float]:
     return tuple(sizes(name).get("pair") or unit_pair())
 
 
+def load(name: str, out: str) -> list[Device]:
+    """The unit's load on `out` (its drain and bulk): the unit's load_fingers devices of its W in
+    parallel, named name_0, name_1... when more than one (as the CMOS cells' fingers)."""
+    u = unit()
+    model, w, l = u["load"]
+    n = u["load_fingers"]
+    return [pfet(name + (f"_{f}" if n > 1 else ""), out, "VBP", "VPWR", w, l, b=out, model=model) for f in range(n)]
+
+
 def unit_devices() -> list[Device]:
     """Tail in two fingers around VGND and the two loads, the same in every STSCL gate so that
     one VBN / VBP pair biases a whole row. Their sizes are the library's unit (unit())."""
     u = unit()
-    model, w, l = u["load"]
     return [nfet("MT0", "TAIL", "VBN", "VGND", *u["tail"]), nfet("MT1", "TAIL", "VBN", "VGND", *u["tail"]),
-            pfet("ML0", "Z_N", "VBP", "VPWR", w, l, b="Z_N", model=model),
-            pfet("ML1", "Z", "VBP", "VPWR", w, l, b="Z", model=model)]
+            *load("ML0", "Z_N"), *load("ML1", "Z")]
 
 
 def _network(tree, true_node: str, false_node: str, source: str, counter, devs: list[Device], pair):
@@ -149,12 +156,11 @@ def replica_bias() -> CellSpec:
     drain voltage it has under a pair (VDS-matched). A replica load carrying a tail copy's current
     and a five-transistor amplifier set VBP so the replica's output VR sits at VREF = VDD - V_SW."""
     u = unit()
-    model, w, l = u["load"]
     mirror = bias_mirror()
     tail = [nfet(f"MT{k}", t, "VBN", "VGND", *u["tail"]) for k, t in enumerate(("YN", "YN", "VR", "VR", "YO", "YO"))]
     devs = tail + [
         nfet("MPR", "VBN", "VPWR", "YN", *unit_pair()),
-        pfet("MLR", "VR", "VBP", "VPWR", w, l, b="VR", model=model),
+        *load("MLR", "VR"),   # the gates' load, finger for finger
         nfet("MO1", "D1", "VR", "YO", *AMP_PAIR), nfet("MO2", "VBP", "VREF", "YO", *AMP_PAIR),
         pfet("MP1", "D1", "D1", "VPWR", *mirror, b="VPWR", model="pfet_01v8"),
         pfet("MP2", "VBP", "D1", "VPWR", *mirror, b="VPWR", model="pfet_01v8")]

@@ -12,7 +12,9 @@ CMOS: the wider of the NMOS row and the PMOS row.
 STSCL (logic, converters, bias): every PMOS (the loads, drain = bulk; the converters' and the bias
 cell's PMOS on VPWR) stands alone in an nwell island, turned so tap, drain, gate and source follow
 each other up the row: an island is its W plus difftap.8 each side wide, at least nwell.1 (its
-poly contact stands outside the nwell). Islands side by side keep nwell.2a between neighbours and
+poly contact stands outside the nwell). Devices in parallel (same drain, gate, source and bulk: a
+load's fingers) share one island, side by side under one gate: their W and difftap.3 between
+neighbours, plus difftap.8 each side. Islands side by side keep nwell.2a between neighbours and
 nwell.2a / 2 at each cell edge (islands of abutting cells keep nwell.2a): the islands term. The NMOS devices go in
 two rows: the lower band (full width) and the upper band beside the islands. A device goes in a
 row only if its W fits the band's height. The upper row stands either beside all the islands
@@ -86,17 +88,27 @@ def pins(spec: CellSpec) -> int:
     return len([p for p in (*spec.inputs, *spec.outputs) if p not in RAILS])
 
 
-def island(d: Device) -> float:
-    """An STSCL nwell island turned up the row: the PMOS W and difftap.8 each side, at least
-    nwell.1."""
-    return max(d.w + 2 * rule("difftap.8"), rule("nwell.1"))
+def island(fingers: list[Device]) -> float:
+    """An STSCL nwell island turned up the row, of one PMOS or of devices in parallel: their W,
+    difftap.3 between neighbours and difftap.8 each side, at least nwell.1."""
+    diff = sum(d.w for d in fingers) + (len(fingers) - 1) * rule("difftap.3")
+    return max(diff + 2 * rule("difftap.8"), rule("nwell.1"))
+
+
+def wells(pmos: list[Device]) -> list[float]:
+    """The islands' widths: one island per set of PMOS in parallel (same drain, gate, source, bulk)."""
+    groups: dict[tuple, list[Device]] = {}
+    for d in pmos:
+        groups.setdefault((d.d, d.g, d.s, d.b), []).append(d)
+    return [island(g) for g in groups.values()]
 
 
 def islands_term(pmos: list[Device]) -> float:
     """The islands side by side: nwell.2a between neighbours, nwell.2a / 2 at each cell edge."""
     if not pmos:
         return 0.0
-    return sum(island(d) for d in pmos) + (len(pmos) - 1) * rule("nwell.2a") + 2 * rule("nwell.2a") / 2
+    ws = wells(pmos)
+    return sum(ws) + (len(ws) - 1) * rule("nwell.2a") + 2 * rule("nwell.2a") / 2
 
 
 def bands() -> tuple[float, float]:
@@ -110,11 +122,12 @@ def upper_terms(pmos: list[Device]) -> dict[str, float]:
     """What the islands and the upper row's placement add to the upper row's span, per arrangement:
     'beside' (the islands together at one end, one row end facing an island) and, with two or more
     islands, 'between' (the row between two groups, both ends facing an island)."""
-    n, wells = len(pmos), sum(island(d) for d in pmos)
+    ws = wells(pmos)
+    n, width = len(ws), sum(ws)
     edge, face = rule("nwell.2a") / 2, rule("difftap.9") - rule("difftap.3") / 2
-    out = {"beside": wells + (n - 1) * rule("nwell.2a") + edge + face} if n else {"beside": 0.0}
+    out = {"beside": width + (n - 1) * rule("nwell.2a") + edge + face} if n else {"beside": 0.0}
     if n >= 2:
-        out["between"] = wells + (n - 2) * rule("nwell.2a") + 2 * edge + 2 * face
+        out["between"] = width + (n - 2) * rule("nwell.2a") + 2 * edge + 2 * face
     return out
 
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from collections import Counter
+from dataclasses import dataclass
 
 import itertools
 import math
@@ -323,16 +324,54 @@ def _placements(slot_lists, place, extra_sites=(0, 1, 2), slacks=GATE_SLACKS):
 
 
 # ---------------------------------------------------------------- STSCL
+@dataclass(frozen=True)
+class _Load(Device):
+    """A load of `fingers` devices in parallel (the spec's ML0_0, ML0_1, ...), each W wide, drawn in
+    one island: they share the drain = bulk net."""
+    fingers: int = 1
+
+
+def _fingers(d: Device) -> int:
+    return getattr(d, "fingers", 1)
+
+
+def _loads(spec: CellSpec, loads: list[Device]) -> list[Device]:
+    """The loads (PMOS on VBP) one per drain net, in the spec's order: a lone device as it is, the
+    fingers of one net as one _Load (they must be alike: same source, gate, bulk, model, W, L)."""
+    out = []
+    for net in dict.fromkeys(d.d for d in loads):
+        group = [d for d in loads if d.d == net]
+        if len(group) == 1:
+            out.append(group[0])
+            continue
+        first = group[0]
+        if any((d.s, d.g, d.b, d.model, d.w, d.l) != (first.s, first.g, first.b, first.model, first.w, first.l)
+               for d in group):
+            raise LayoutError(spec.name, f"the loads on {net} ({', '.join(d.name for d in group)}) are not "
+                              "alike fingers (source, gate, bulk, model, W, L)")
+        out.append(_Load(first.name.rsplit("_", 1)[0], first.model, first.d, first.g, first.s, first.b, first.w,
+                         first.l, len(group)))
+    return out
+
+
+def _diff_span(d: Device) -> float:
+    """Across a turned island: its fingers' pdiff stripes, W each, difftap.3 apart."""
+    return snap(_fingers(d) * d.w + (_fingers(d) - 1) * rule("difftap.3"))
+
+
 def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float | None = None) -> Rect:
     """One load: a PMOS whose drain and bulk are tied, alone in its nwell island with its own
     contacted ntap butted to the drain, island_margin from its cell edge. The island faces its
     drain and tap towards port_x, so the strap that reaches the channel there never crosses the
-    source. Returns the li1 port at port_x, just above the channel."""
+    source. A load of fingers: tap, drain, gate, source, gate, drain, ... in one pdiff (_island_geom),
+    each further drain joined to the first by met1 over the sources' li1 (which rises to the rail).
+    Returns the li1 port at port_x, just above the channel."""
     net = load.d
+    n = _fingers(load)
     iw = _island_width(load)
     e = at if at is not None else snap(lay.width - T.stscl_island_margin - iw) if at_right else T.stscl_island_margin
     face_right = port_x > e + iw / 2
-    g = {k: e + v for k, v in _island_geom(load).items()}
+    g = {k: e + v for k, v in _island_geom(load, n).items()}
     tap_x0, tap_c, butt, drain_c, gate_c, src_c, pd_x1, well_x1 = (
         g[k] for k in ("tap_x0", "tap_c", "butt", "drain_c", "gate_c", "src_c", "pd_x1", "well_x1"))
     y0, y1 = T.pdiff_bot, snap(T.pdiff_bot + load.w)
@@ -363,16 +402,27 @@ def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float 
     n = int((hi - lo - LICON) // (2 * LICON) + 1e-9) + 1
     used = LICON + (n - 1) * 2 * LICON
     ys = [snap(lo + (hi - lo - used) / 2 + LICON / 2 + k * 2 * LICON) for k in range(n)]
-    for xc, nn in ((tap_c, net), (drain_c, net), (src_c, "VPWR")):
+    more = [(g[f"c{k}_c"], net if k % 2 else "VPWR") for k in range(1, n)]
+    for xc, nn in ((tap_c, net), (drain_c, net), (src_c, "VPWR"), *more):
         for yc in ys:
             add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, nn)
     li_y0, li_y1 = snap(ys[0] - LICON / 2 - rule("li.5")), snap(ys[-1] + LICON / 2 + rule("li.5"))
     strap = add("li1", tap_c - LICON / 2, li_y0, drain_c + LICON / 2, li_y1, net)
-    add("li1", src_c - LICON / 2, li_y0, src_c + LICON / 2, T.height, "VPWR")
-    # gate, and its poly contact on the VBP track, over the drain column
-    add("poly", gate_c - load.l / 2, y0 - rule("poly.8"), gate_c + load.l / 2, vbp_y + LICON / 2 + rule("licon.8"), "VBP")
+    for xc, nn in ((src_c, "VPWR"), *more):
+        add("li1", xc - LICON / 2, li_y0, xc + LICON / 2, T.height if nn == "VPWR" else li_y1, nn)
+    jumps = [xc for xc, nn in more if nn == net]
+    if jumps:
+        yj = snap((li_y0 + li_y1) / 2)
+        for xc in (drain_c, *jumps):
+            add("mcon", xc - CT / 2, yj - CT / 2, xc + CT / 2, yj + CT / 2, net)
+        add("met1", drain_c - CT / 2 - rule("m1.5"), yj - CT / 2 - rule("m1.4"),
+            jumps[-1] + CT / 2 + rule("m1.5"), yj + CT / 2 + rule("m1.4"), net)
+    # gates, and their poly contact on the VBP track, over the drain column
+    gates = [gate_c] + [g[f"gate{k}_c"] for k in range(1, n)]
+    for xg in gates:
+        add("poly", xg - load.l / 2, y0 - rule("poly.8"), xg + load.l / 2, vbp_y + LICON / 2 + rule("licon.8"), "VBP")
     add("poly", drain_c - LICON / 2 - rule("licon.8a"), vbp_y - LICON / 2 - rule("licon.8"),
-        gate_c + load.l / 2, vbp_y + LICON / 2 + rule("licon.8"), "VBP")
+        gates[-1] + load.l / 2, vbp_y + LICON / 2 + rule("licon.8"), "VBP")
     add("licon1", drain_c - LICON / 2, vbp_y - LICON / 2, drain_c + LICON / 2, vbp_y + LICON / 2, "VBP")
     add("li1", drain_c - LICON / 2 - rule("li.5"), vbp_y - LICON / 2, drain_c + LICON / 2 + rule("li.5"),
         vbp_y + LICON / 2, "VBP")
@@ -410,8 +460,9 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
     pins = list(spec.inputs) + list(spec.outputs)
     nmos = [d for d in spec.devices if d.is_n]
     pmos = [d for d in spec.devices if not d.is_n]
-    loads = [d for d in pmos if d.g == "VBP"]
     plain = [d for d in pmos if d.g != "VBP"]
+    loads = _loads(spec, [d for d in pmos if d.g == "VBP"])
+    pmos = list(dict.fromkeys(next(x for x in loads if x.d == d.d) if d.g == "VBP" else d for d in pmos))
     for d in loads:
         if d.b != d.d or d.s != "VPWR":
             raise LayoutError(spec.name, f"load {d.name} must be source VPWR, gate VBP, drain = bulk")
@@ -524,14 +575,18 @@ def _turned_island(lay: Layout, load: Device, x0: float, pad_left: bool, narrow:
     yb = snap(T.island_top - g["well_x1"])
     Y = {k: snap(yb + v) for k, v in g.items()}
     iw = _turned_width(load)
-    px0 = snap(x0 + (iw - load.w) / 2)
-    px1 = snap(px0 + load.w)
+    px0 = snap(x0 + (iw - _diff_span(load)) / 2)
+    px1 = snap(px0 + _diff_span(load))
+    # a load of fingers: one pdiff stripe each, difftap.3 apart, under one gate
+    stripes = [(snap(px0 + k * (load.w + rule("difftap.3"))), snap(px0 + k * (load.w + rule("difftap.3")) + load.w))
+               for k in range(_fingers(load))]
     if yb - rule("difftap.9") < T.ndiff_top - 1e-9:
         raise ValueError(f"load {load.name}: a turned island reaches within difftap.9 of the NMOS row")
     e = rule("nsd.5a")
     lay.add("nwell", x0, yb, x0 + iw, T.island_top, net)
-    lay.add("tap", px0, Y["tap_x0"], px1, Y["butt"], net)
-    lay.add("diff", px0, Y["butt"], px1, Y["pd_x1"])
+    for a, b in stripes:
+        lay.add("tap", a, Y["tap_x0"], b, Y["butt"], net)
+        lay.add("diff", a, Y["butt"], b, Y["pd_x1"])
     lay.add("nsdm", px0 - e, Y["tap_x0"] - e, px1 + e, Y["butt"])
     lay.add("psdm", px0 - e, Y["butt"], px1 + e, Y["pd_x1"] + e)
     if load.model == "pfet_01v8_hvt":
@@ -539,7 +594,7 @@ def _turned_island(lay: Layout, load: Device, x0: float, pad_left: bool, narrow:
         lay.add("hvtp", px0 - h, Y["butt"] - h, px1 + h, Y["pd_x1"] + h)
     elif load.model != "pfet_01v8":
         raise ValueError(f"load {load.name}: model {load.model} is neither pfet_01v8 nor pfet_01v8_hvt")
-    xs = _columns(px0, px1)
+    xs = [x for a, b in stripes for x in _columns(a, b)]
     for yc, nn in ((Y["tap_c"], net), (Y["drain_c"], net), (Y["src_c"], "VPWR")):
         for xc in xs:
             lay.add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, nn)
@@ -577,8 +632,9 @@ def _columns(px0: float, px1: float) -> list[float]:
 
 
 def _turned_width(dev: Device) -> float:
-    """A turned island's width: the PMOS W and difftap.8 each side, at least nwell.1."""
-    return snap(max(dev.w + 2 * rule("difftap.8"), rule("nwell.1")))
+    """A turned island's width: the PMOS W (a load's fingers: their stripes, _diff_span) and
+    difftap.8 each side, at least nwell.1."""
+    return snap(max(_diff_span(dev) + 2 * rule("difftap.8"), rule("nwell.1")))
 
 
 def _turned_plain(lay: Layout, dev: Device, x0: float, pad_left: bool) -> tuple[rows.Contact, rows.Contact]:
@@ -748,7 +804,10 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
     two load islands turned up the row at the cell edges. Narrowest placement that routes first;
     None when no placement routes (the one-row generator then draws the cell)."""
     loads = [d for d in spec.devices if not d.is_n]
-    if spec.kind != "logic" or len(loads) != 2 or any(d.g != "VBP" for d in loads) or _riser_nets(spec):
+    if spec.kind != "logic" or any(d.g != "VBP" for d in loads) or _riser_nets(spec):
+        return None
+    loads = _loads(spec, loads)
+    if len(loads) != 2:
         return None
     nmos = [d for d in spec.devices if d.is_n]
     tails = [d for d in nmos if d.g == "VBN"]
@@ -883,7 +942,7 @@ def _two_row_route(spec: CellSpec, pins: list[str], by: dict, W: float, lo_slots
             e = rule("nsd.5a")
             ds = [r for r in lay.on("diff") if r.y0 >= T.pdiff_bot - 1e-9]
             inner = T.stscl_island_margin + rule("difftap.8") + e
-            lay.add("nsdm", inner + by[left_net].w, T.implant_split, W - inner - by[right_net].w,
+            lay.add("nsdm", inner + _diff_span(by[left_net]), T.implant_split, W - inner - _diff_span(by[right_net]),
                     max(r.y1 for r in ds) + e)
             # the VNB pin covers the substrate under the upper row as Magic reads it
             grow = MAGIC_PWELL_GROW
@@ -1107,9 +1166,11 @@ def _plain_island(lay: Layout, dev: Device, e: float):
     return rows.Contact(far, "p", g["src_c"], strip), rows.Gate(dev.g, -1, g["gate_c"], dev.l, ("p",), poly)
 
 
-def _island_geom(load: Device) -> dict[str, float]:
+def _island_geom(load: Device, fingers: int = 1) -> dict[str, float]:
     """x of the island's features from its left nwell edge: ntap (licon.7 around its licon),
-    butted drain one licon pitch on, gate poly.6 from the butting tap, source, nwell edge."""
+    butted drain one licon pitch on, gate poly.6 from the butting tap, source, nwell edge. Each
+    further finger a gate (gate{k}_c) and a contact (c{k}_c: a drain for odd k, a source for even)
+    one contacted pitch on from the last contact, the nwell edge after the last."""
     g = {"tap_x0": rule("difftap.10")}
     g["tap_c"] = g["tap_x0"] + rule("licon.7") + LICON / 2
     g["drain_c"] = g["tap_c"] + LICON + rule("licon.2")
@@ -1117,13 +1178,17 @@ def _island_geom(load: Device) -> dict[str, float]:
     assert g["butt"] - g["tap_x0"] >= rule("difftap.4") - 1e-9
     g["gate_c"] = max(g["drain_c"] + LICON / 2 + rule("licon.11"), g["butt"] + rule("poly.6")) + load.l / 2
     g["src_c"] = g["gate_c"] + load.l / 2 + rule("licon.11") + LICON / 2
-    g["pd_x1"] = g["src_c"] + LICON / 2 + rule("licon.5a")
+    last = g["src_c"]
+    for k in range(1, fingers):
+        g[f"gate{k}_c"] = last + LICON / 2 + rule("licon.11") + load.l / 2
+        last = g[f"c{k}_c"] = g[f"gate{k}_c"] + load.l / 2 + rule("licon.11") + LICON / 2
+    g["pd_x1"] = last + LICON / 2 + rule("licon.5a")
     g["well_x1"] = g["pd_x1"] + rule("difftap.8")
     return {k: snap(v) for k, v in g.items()}
 
 
 def _island_width(load: Device) -> float:
-    return _island_geom(load)["well_x1"]
+    return _island_geom(load, _fingers(load))["well_x1"]
 
 
 def _vbn_tap(lay: Layout, g) -> None:

@@ -47,8 +47,8 @@ def table() -> dict[str, dict]:
     return _cache
 
 
-# The STSCL unit: the load (model, W, L) and tail finger (W, L) every gate and the replica-bias
-# cell share, the swing V_SW the replica sets, the input pair (W, L) of every STSCL cell without a
+# The STSCL unit: the load (model, W, L) and its finger count (each finger W; load_fingers devices
+# in parallel, in one island) and tail finger (W, L) every gate and the replica-bias cell share, the swing V_SW the replica sets, the input pair (W, L) of every STSCL cell without a
 # pair of its own (the converters and the replica's pair copy always); optionally the replica-bias cell's amplifier
 # mirror (W, L) ("mirror"; without it the builder keeps cells/stscl.py's MIRROR). One VBN / VBP
 # pair serves a row, so these are chosen once for the library (`make size-unit`), not per cell.
@@ -66,12 +66,12 @@ def unit() -> dict:
 
 
 def check(entry: str, values, name: str = NAME) -> None:
-    """One entry against its kind's fields: the unit {load: [model, W, L], tail: [W, L], vsw, pair:
-    [W, L]} and optionally mirror: [W, L], a CMOS cell {fingers, wn, wp} (any of them), an STSCL cell {pair:
+    """One entry against its kind's fields: the unit {load: [model, W, L], load_fingers, tail: [W, L],
+    vsw, pair: [W, L]} and optionally mirror: [W, L], a CMOS cell {fingers, wn, wp} (any of them), an STSCL cell {pair:
     [W, L]}. Every W at least difftap.2 and every L at least poly.1a, both on the manufacturing
     grid; NMOS W (tail, pair, wn) at most the template's nfet_w_max, wp at most its pfet_w_max,
     the bias cell's mirror W at most its island_pfet_w_max (the generator draws that PMOS in an
-    island across the row); fingers a whole number from 1; vsw above 0 and below the STSCL
+    island across the row); fingers and load_fingers a whole number from 1; vsw above 0 and below the STSCL
     supply."""
     def fail(field, why):
         raise SizesError(entry, field, why, name)
@@ -97,13 +97,20 @@ def check(entry: str, values, name: str = NAME) -> None:
         size(field, v[-2], "W", w_max)
         size(field, v[-1], "L")
 
+    def whole(field, v):
+        if isinstance(v, bool) or not isinstance(v, int) or v < 1:
+            fail(field, f"{v!r} is not a whole number from 1")
+
     if not isinstance(values, dict):
         fail(None, f"{values!r} is not an object of fields")
     if entry == UNIT:
-        fields, optional = {"load", "tail", "vsw", "pair"}, {"mirror"}
+        fields, optional = {"load", "load_fingers", "tail", "vsw", "pair"}, {"mirror"}
+        if "load_fingers" not in values:   # required, not taken as 1
+            fail("load_fingers", "missing: the load's finger count is required (1 for one finger of the load's W)")
         if not fields <= set(values) <= fields | optional:
             fail(None, f"fields {sorted(values)}, expected {sorted(fields)} and optionally {sorted(optional)}")
         pair("load", values["load"], 3)
+        whole("load_fingers", values["load_fingers"])
         if values["load"][0] not in LOAD_MODELS:
             fail("load", f"model {values['load'][0]!r} is not one of {', '.join(LOAD_MODELS)}")
         pair("tail", values["tail"], 2, tech.TEMPLATE.nfet_w_max)
@@ -117,9 +124,8 @@ def check(entry: str, values, name: str = NAME) -> None:
         extra = set(values) - {"fingers", "wn", "wp"}
         if extra:
             fail(sorted(extra)[0], "not a field of a CMOS cell (fingers, wn, wp)")
-        if "fingers" in values and (isinstance(values["fingers"], bool) or not isinstance(values["fingers"], int)
-                                    or values["fingers"] < 1):
-            fail("fingers", f"{values['fingers']!r} is not a whole number from 1")
+        if "fingers" in values:
+            whole("fingers", values["fingers"])
         if "wn" in values:
             size("wn", values["wn"], "W", tech.TEMPLATE.nfet_w_max)
         if "wp" in values:

@@ -1,4 +1,4 @@
-"""The STSCL unit loop (`make size-unit`): the load (model, W, L), the tail finger (W, L) and the
+"""The STSCL unit loop (`make size-unit`): the load (model, W, L, fingers), the tail finger (W, L) and the
 swing V_SW that every STSCL gate and the replica-bias cell share, the replica-bias cell's
 amplifier mirror (W, L), and the input pair (W, L) of every gate without one of its own.
 
@@ -82,7 +82,10 @@ GRIDS = {
     # at 1.1 x 0.15 (33 sites) but not at 1.3 x 0.24, and fromcmos_1 found no channel routing at
     # W 1.1 or 1.3 in 612 placements (its inverter's island stands over an output's drain
     # column); every STSCL cell stands in each candidate's DRC array context, so W stops at 0.65.
+    # A wider load is load_fingers devices of load_w in parallel in one island (layout/generate.py:
+    # stripes under one gate in a turned island; drain, gate, source, gate, drain across the row).
     "load_w": (0.5, 0.65),
+    "load_fingers": (1, 2),
     "load_l": (0.15, 0.18, 0.2, 0.24, 0.25, 0.35),   # longer loads need VBP below ground at 0.65 V
     "tail_w": (0.65, 1.0, 1.29),           # nfet_w_max
     "tail_l": (1.0, 2.0),
@@ -117,14 +120,15 @@ def start() -> dict:
     u = table.unit()
     (model, lw, ll), (tw, tl), (pw, pl) = u["load"], u["tail"], u["pair"]
     mw, ml = bias_mirror()
-    return {"load_model": model, "load_w": lw, "load_l": ll, "tail_w": tw, "tail_l": tl, "vsw": u["vsw"],
+    return {"load_model": model, "load_w": lw, "load_l": ll, "load_fingers": u["load_fingers"], "tail_w": tw, "tail_l": tl, "vsw": u["vsw"],
             "mirror_w": mw, "mirror_l": ml, "pair_w": pw, "pair_l": pl}
 
 
 def starts() -> list[dict]:
     """The committed unit, then the speed front's units with a small pair (0.42 x 0.3): at V_SW
-    0.32 with today's loads, and at 0.35 and 0.30. The front's wider loads (1.0 and 1.3 x 0.18,
-    two fingers) are not on the load grid: an island across the row holds W 0.66 at most."""
+    0.32 with today's loads, and at 0.35 and 0.30. The front's wider loads (1.0 and 1.3 x 0.18)
+    are two fingers of 0.5 and 0.65 (load_fingers 2): an island across the row holds one finger
+    of W 0.66 at most."""
     s = start()
     small = dict(s, pair_w=0.42, pair_l=0.3)
     out = [s]
@@ -137,7 +141,8 @@ def starts() -> list[dict]:
 def entry(x: dict) -> dict:
     """Knob values as the sizes table's unit entry (the bias cell's mirror always written, so a
     written candidate carries it)."""
-    return {"load": [x["load_model"], x["load_w"], x["load_l"]], "tail": [x["tail_w"], x["tail_l"]], "vsw": x["vsw"],
+    return {"load": [x["load_model"], x["load_w"], x["load_l"]], "load_fingers": x["load_fingers"],
+            "tail": [x["tail_w"], x["tail_l"]], "vsw": x["vsw"],
             "mirror": [x["mirror_w"], x["mirror_l"]], "pair": [x["pair_w"], x["pair_l"]]}
 
 
@@ -157,6 +162,9 @@ def validate(x: dict) -> None:
         raise ValueError(f"stscl unit: knobs {sorted(x)}, expected {sorted(GRIDS)}")
     if x["load_model"] not in GRIDS["load_model"]:
         raise ValueError(f"stscl unit: field 'load_model': {x['load_model']!r} is not one of {GRIDS['load_model']}")
+    n = x["load_fingers"]
+    if isinstance(n, bool) or n not in GRIDS["load_fingers"]:
+        raise ValueError(f"stscl unit: field 'load_fingers': {n!r} is not one of {GRIDS['load_fingers']}")
     for k in ("load_w", "load_l", "tail_w", "tail_l", "mirror_w", "mirror_l", "pair_w", "pair_l"):
         if abs(x[k] / GRID - round(x[k] / GRID)) > 1e-6:
             raise ValueError(f"stscl unit: field {k!r}: {x[k]} off the {GRID} um grid")

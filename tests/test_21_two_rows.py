@@ -234,20 +234,23 @@ def test_buf_1_with_two_finger_loads_draws_each_load_in_one_island():
 
 
 def test_an_island_across_the_row_holds_two_fingers_drain_gate_source_gate_drain():
-    """The replica load (and fromcmos_1's loads) across the row, two fingers of 0.65 x 0.18: one
+    """The replica load (and fromcmos_1's loads) across the row, two fingers of 0.5 or 0.65 x 0.18: one
     pdiff with two gates on VBP, the second drain joined to the first by met1 over the source."""
     from acscl.layout import generate as G
     from acscl.layout.frame import frame
     from acscl.layout.selfcheck import violations
     from acscl.spec import pfet
-    lay = frame("t", "stscl", 20 * T.site, "logic")
-    d = pfet("MLR", "VR", "VBP", "VPWR", 0.65, 0.18, b="VR")
-    two = G._Load(*(getattr(d, f) for f in ("name", "model", "d", "g", "s", "b", "w", "l")), fingers=2)
-    G._island(lay, two, False, 2.0)
-    g = G._island_geom(d, 2)
-    assert G._island_width(two) == g["well_x1"] > G._island_width(d)
-    assert len(lay.on("nwell")) == 1 and len(lay.on("diff")) == 1
-    gates = [p for p in lay.on("poly") if p.y0 < T.pdiff_bot]
-    assert len(gates) == 2 and {p.net for p in gates} == {"VBP"}
-    assert [r.net for r in lay.on("met1") if r.net == "VR"], "the drains joined on met1"
-    assert not violations(lay)
+    for w in (0.5, 0.65):   # one and two contact rows
+        lay = frame("t", "stscl", 20 * T.site, "logic")
+        d = pfet("MLR", "VR", "VBP", "VPWR", w, 0.18, b="VR")
+        two = G._Load(*(getattr(d, f) for f in ("name", "model", "d", "g", "s", "b", "w", "l")), fingers=2)
+        G._island(lay, two, False, 2.0)
+        g = G._island_geom(d, 2)
+        assert G._island_width(two) == g["well_x1"] > G._island_width(d)
+        assert len(lay.on("nwell")) == 1 and len(lay.on("diff")) == 1
+        gates = [p for p in lay.on("poly") if p.y0 < T.pdiff_bot]
+        assert len(gates) == 2 and {p.net for p in gates} == {"VBP"}
+        cols = {round((r.x0 + r.x1) / 2, 3) for r in lay.on("licon1") if r.net == "VR" and r.y1 <= T.pdiff_bot + w}
+        assert len(cols) == 3, "tap, first drain, second drain"
+        assert [r.net for r in lay.on("met1") if r.net == "VR"], "the drains joined on met1"
+        assert not violations(lay)

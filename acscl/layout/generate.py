@@ -367,11 +367,11 @@ def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float 
     each further drain joined to the first by met1 over the sources' li1 (which rises to the rail).
     Returns the li1 port at port_x, just above the channel."""
     net = load.d
-    n = _fingers(load)
+    fingers = _fingers(load)
     iw = _island_width(load)
     e = at if at is not None else snap(lay.width - T.stscl_island_margin - iw) if at_right else T.stscl_island_margin
     face_right = port_x > e + iw / 2
-    g = {k: e + v for k, v in _island_geom(load, n).items()}
+    g = {k: e + v for k, v in _island_geom(load, fingers).items()}
     tap_x0, tap_c, butt, drain_c, gate_c, src_c, pd_x1, well_x1 = (
         g[k] for k in ("tap_x0", "tap_c", "butt", "drain_c", "gate_c", "src_c", "pd_x1", "well_x1"))
     y0, y1 = T.pdiff_bot, snap(T.pdiff_bot + load.w)
@@ -402,7 +402,7 @@ def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float 
     n = int((hi - lo - LICON) // (2 * LICON) + 1e-9) + 1
     used = LICON + (n - 1) * 2 * LICON
     ys = [snap(lo + (hi - lo - used) / 2 + LICON / 2 + k * 2 * LICON) for k in range(n)]
-    more = [(g[f"c{k}_c"], net if k % 2 else "VPWR") for k in range(1, n)]
+    more = [(g[f"c{k}_c"], net if k % 2 else "VPWR") for k in range(1, fingers)]
     for xc, nn in ((tap_c, net), (drain_c, net), (src_c, "VPWR"), *more):
         for yc in ys:
             add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, nn)
@@ -418,7 +418,7 @@ def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float 
         add("met1", drain_c - CT / 2 - rule("m1.5"), yj - CT / 2 - rule("m1.4"),
             jumps[-1] + CT / 2 + rule("m1.5"), yj + CT / 2 + rule("m1.4"), net)
     # gates, and their poly contact on the VBP track, over the drain column
-    gates = [gate_c] + [g[f"gate{k}_c"] for k in range(1, n)]
+    gates = [gate_c] + [g[f"gate{k}_c"] for k in range(1, fingers)]
     for xg in gates:
         add("poly", xg - load.l / 2, y0 - rule("poly.8"), xg + load.l / 2, vbp_y + LICON / 2 + rule("licon.8"), "VBP")
     add("poly", drain_c - LICON / 2 - rule("licon.8a"), vbp_y - LICON / 2 - rule("licon.8"),

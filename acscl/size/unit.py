@@ -87,7 +87,7 @@ GRIDS = {
     # Two fingers of 0.65 x 0.18 and of 0.5 x 0.18 at V_SW 0.30 (the committed tail, pair and
     # mirror) went through the cell flow clean (SET and the bias cell: both DRC decks in three
     # contexts with every STSCL cell laid out, fromcmos_1 at 21 sites; LVS match; simulation at
-    # every corner); SET 93 and 97 sites against 78 with the committed one finger of 0.65 x 0.15.
+    # every corner); SET 93 sites with either against 78 with the committed one finger of 0.65 x 0.15.
     "load_w": (0.5, 0.65),
     "load_fingers": (1, 2),
     "load_l": (0.15, 0.18, 0.2, 0.24, 0.25, 0.35),   # longer loads need VBP below ground at 0.65 V

@@ -798,3 +798,13 @@ def test_another_characterization_error_is_not_retried(monkeypatch):
     with pytest.raises(ToolError, match="never crossed"):
         L.characterize("acscl_scl__buf_1", "tt_025C_0v65_10nA", "build", "offgrid", shapes={})
     assert seen == [1.0]
+
+
+def test_the_ideal_bias_refuses_a_unit_of_two_load_fingers():
+    # its replica load is one device: with two fingers of the unit it would carry I_SS in one
+    from acscl.size import unit
+    corner = next(c for c in CORNERS.values() if c.style == "stscl")
+    assert "XRL RL VBP VPWR RL" in L.preamble(corner)
+    with unit.applied(dict(unit.start(), load_fingers=2)):
+        with pytest.raises(ToolError, match="acscl_scl__buf_1: field 'load_fingers'.* the unit has 2"):
+            L.preamble(corner)

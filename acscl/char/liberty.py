@@ -213,8 +213,12 @@ def preamble(corner: Corner) -> str:
     if corner.style == "cmos":
         return f"VDD VPWR 0 DC {corner.vdd}\n"
     unit = library.get("acscl_scl__buf_1")
+    loads = [x for x in unit.devices if x.g == "VBP" and x.d == "Z"]
+    if len(loads) != 1:   # the ideal bias's replica load is one device: two fingers would carry I_SS in one
+        raise ToolError(f"{unit.name}: field 'load_fingers': the Liberty benches' ideal bias (verify/sim.py "
+                        f"_stscl_bias) holds one load finger, the unit has {len(loads)}")
     return _stscl_bias(corner, next(x for x in unit.devices if x.g == "A"),
-                       [x for x in unit.devices if x.g == "VBN"], next(x for x in unit.devices if x.g == "VBP"))
+                       [x for x in unit.devices if x.g == "VBN"], loads[0])
 
 
 def _geo(a: float, b: float) -> float:

@@ -63,3 +63,51 @@ def test_one_licon_moves_a_lone_licon_to_the_end_its_li1_leaves_by():
     assert abs((mid.y0 + mid.y1) / 2 - (lo + hi) / 2) < 0.005 + 1e-9
     assert abs(licon("m1", True).y1 - hi) < 1e-9
     assert abs(licon("VGND", True).y0 - lo) < 1e-9
+
+
+def _brute(devs, k):
+    """Every way to cover devs with at most k trails, found without the search's pruning: the
+    sorted signatures of the covers (a small graph only)."""
+    import itertools
+    from acscl.layout.stick import _sig, row_graph
+    g = row_graph(devs)
+    out = set()
+
+    def walk(cover, used):
+        if len(used) == len(devs):
+            out.add(tuple(sorted(_sig(t) for t in cover)))
+            return
+        t = cover[-1]
+        for _, o, key in g.edges(t[-1], keys=True):
+            if key not in used:
+                walk(cover[:-1] + [t + [next(d for d in devs if d.name == key), o]], used | {key})
+        if len(cover) < k:
+            for n in g.nodes:
+                walk(cover + [[n]], used)
+    for n in g.nodes:
+        walk([[n]], frozenset())
+    return out
+
+
+def test_the_pruned_search_finds_every_cover_a_full_search_finds():
+    # parallel fingers beside a branch: two odd leaves and an even hub, as the bias cell's tails
+    devs = [nfet(f"T{i}", "R", "VBN", "VGND", 1.0) for i in range(4)] + [
+        nfet("P", "x", "A", "VGND", 0.65), nfet("Q", "y", "B", "x", 0.65), nfet("S", "z", "C", "x", 0.65)]
+    from acscl.layout.stick import _sig
+    fewest = 2   # four odd nodes: VGND, x, y, z
+    for extra in (0, 1):
+        got = {tuple(sorted(_sig(t) for t in c)) for c in trails(devs, limit=10 ** 6, extra=extra)}
+        assert got == _brute(devs, fewest + extra) and len(got) > 1
+
+
+def test_the_bias_cells_tails_at_four_replicas_order_in_two_trails():
+    """Twelve tail fingers, eight of them in parallel on VR: the search stops on its count of
+    covers, every one of two trails holding all fifteen NMOS."""
+    from acscl import cells as library
+    from acscl.size import table
+    with table.override(table.UNIT, {**table.unit(), "replicas": 4}):
+        spec = next(c for c in library._stscl() if c.name == "acscl_scl__bias_1")
+    nmos = [d for d in spec.devices if d.is_n]
+    covers = trails(nmos)
+    assert len(nmos) == 15 and len(covers) == 400
+    assert all(len(c) == 2 and sum(len(t) // 2 for t in c) == 15 for c in covers)

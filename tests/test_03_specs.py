@@ -116,7 +116,8 @@ def test_a_truncated_sizes_table_is_named_not_a_traceback(tmp_path):
         _sizes(tmp_path, "")
 
 
-UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35, "pair": [1.0, 0.5]}
+UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35, "pair": [1.0, 0.5], "replicas": 1,
+           "mirror_fingers": 1}
 
 
 @pytest.mark.parametrize("field, value, why", [
@@ -142,6 +143,11 @@ UNIT_OK = {"load": ["pfet_01v8", 0.65, 0.15], "tail": [1.29, 1.0], "vsw": 0.35, 
     ("pair", [1.295, 0.5], r"W 1.295 above what the row holds \(1.29\)"),
     ("pair", [1.0, 0.5025], r"L 0.5025 is off the 0.005 um manufacturing grid"),
     ("pair", [1.0], r"\[1.0\] is not a list of 2"),
+    ("replicas", 0, r"0 is not a whole number from 1"),
+    ("replicas", 2.0, r"2.0 is not a whole number from 1"),
+    ("replicas", True, r"True is not a whole number from 1"),
+    ("mirror_fingers", 0, r"0 is not a whole number from 1"),
+    ("mirror_fingers", "4", r"'4' is not a whole number from 1"),
 ])
 def test_a_unit_field_past_its_limit_is_named(tmp_path, field, value, why):
     from acscl.size import table
@@ -151,7 +157,8 @@ def test_a_unit_field_past_its_limit_is_named(tmp_path, field, value, why):
 
 @pytest.mark.parametrize("field, value", [("vsw", 0.005), ("vsw", 0.645), ("tail", [0.42, 0.15]), ("tail", [1.29, 1.0]),
                                           ("mirror", [0.42, 0.15]), ("mirror", [0.665, 0.15]), ("mirror", [0.665, 0.5]),
-                                          ("pair", [0.42, 0.15]), ("pair", [1.29, 0.3])])
+                                          ("pair", [0.42, 0.15]), ("pair", [1.29, 0.3]), ("replicas", 1),
+                                          ("mirror_fingers", 1)])
 def test_a_unit_field_just_inside_its_limit_reads(tmp_path, field, value):
     from acscl.size import table
     assert _sizes(tmp_path, _with(table.UNIT, {**UNIT_OK, field: value}))[table.UNIT][field] == value
@@ -198,10 +205,45 @@ def test_the_bias_cell_takes_the_units_mirror_and_without_the_field_keeps_MIRROR
         assert {(d.w, d.l) for d in tocmos.devices if d.name in ("MP1", "MP2")} == {MIRROR}, "the converter's stays"
 
 
-def test_the_unit_without_its_pair_is_refused(tmp_path):
+@pytest.mark.parametrize("field", ["pair", "replicas", "mirror_fingers"])
+def test_the_unit_without_a_required_field_is_refused_naming_it(tmp_path, field):
+    """In the file, and in an entry set over it (a candidate): no field falls back to a default."""
+    from acscl import cells as library
     from acscl.size import table
-    with pytest.raises(table.SizesError, match=r"entry 'stscl_unit': fields .* expected \['load', 'pair', 'tail', 'vsw'\]"):
-        _sizes(tmp_path, _with(table.UNIT, {k: v for k, v in UNIT_OK.items() if k != "pair"}))
+    with pytest.raises(table.SizesError, match=rf"entry 'stscl_unit': field '{field}': missing"):
+        _sizes(tmp_path, _with(table.UNIT, {k: v for k, v in UNIT_OK.items() if k != field}))
+    with table.override(table.UNIT, {k: v for k, v in table.unit().items() if k != field}):
+        with pytest.raises(table.SizesError, match=rf"entry 'stscl_unit': field '{field}': missing"):
+            library._stscl()
+
+
+def test_the_unit_with_an_unknown_field_is_refused(tmp_path):
+    from acscl.size import table
+    with pytest.raises(table.SizesError, match=r"entry 'stscl_unit': fields .* expected \['load', 'mirror_fingers', "
+                                               r"'pair', 'replicas', 'tail', 'vsw'\] and optionally \['mirror'\]"):
+        _sizes(tmp_path, _with(table.UNIT, {**UNIT_OK, "replica": 2}))
+
+
+def test_the_bias_cell_at_four_replicas_and_two_mirror_fingers():
+    """VR's tail fingers are two per replica load (each load carries one tail's current, as a
+    gate's load does); YN and YO keep two each; each mirror finger is the unit's mirror W."""
+    from acscl import cells as library
+    from acscl.size import table
+    one = library.get("acscl_scl__bias_1")
+    assert len(one.devices) == 12 and table.unit()["replicas"] == 1 and table.unit()["mirror_fingers"] == 1
+    with table.override(table.UNIT, {**table.unit(), "replicas": 4, "mirror_fingers": 2}):
+        spec = next(c for c in library._stscl() if c.name == "acscl_scl__bias_1")
+    devs = {d.name: d for d in spec.devices}
+    assert len(spec.devices) == 8 + 4 + 1 + 4 + 2 + 4 == 23
+    tails = [d for d in spec.devices if d.g == "VBN"]
+    assert [d.d for d in tails].count("VR") == 8 and [d.d for d in tails].count("YN") == 2 \
+        and [d.d for d in tails].count("YO") == 2
+    loads = [d for d in spec.devices if d.g == "VBP"]
+    assert sorted(d.name for d in loads) == ["MLR0", "MLR1", "MLR2", "MLR3"] and {d.d for d in loads} == {"VR"}
+    mirrors = [d for d in spec.devices if d.name.startswith(("MP1", "MP2"))]
+    assert sorted(d.name for d in mirrors) == ["MP1_0", "MP1_1", "MP2_0", "MP2_1"]
+    assert {(d.w, d.l) for d in mirrors} == {tuple(table.unit()["mirror"])} and {d.g for d in mirrors} == {"D1"}
+    assert [devs[f"MP2_{k}"].d for k in (0, 1)] == ["VBP", "VBP"] and [devs[f"MP1_{k}"].d for k in (0, 1)] == ["D1", "D1"]
 
 
 def test_the_units_pair_reaches_the_converters_the_replica_and_every_gate_without_its_own():

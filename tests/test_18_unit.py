@@ -178,7 +178,7 @@ def test_a_gate_corner_without_a_figure_counts_as_missed(damage):
 
 
 X = {"load_model": "pfet_01v8_hvt", "load_w": 0.5, "load_l": 0.25, "tail_w": 1.29, "tail_l": 2.0, "vsw": 0.3,
-     "mirror_w": 0.65, "mirror_l": 0.3, "pair_w": 0.42, "pair_l": 0.3}
+     "mirror_w": 0.65, "mirror_l": 0.3, "replicas": 1, "mirror_fingers": 1, "pair_w": 0.42, "pair_l": 0.3}
 
 
 def test_a_unit_reaches_every_stscl_cell_and_corner_and_is_put_back():
@@ -302,14 +302,16 @@ def test_the_key_changes_with_every_knob_and_the_sample_count():
     assert unit.key(dict(s)) == k0
     g = unit.grid()
     for k, v in g.items():
-        other = next(x for x in v if x != s[k])
+        # a count the grid holds one value of (mirror_fingers): the next count
+        other = next((x for x in v if x != s[k]), s[k] + 1 if len(v) == 1 and isinstance(s[k], int) else None)
         assert unit.key(dict(s, **{k: other})) != k0, k
     assert unit.key(s, samples=unit.SAMPLES + 1) != k0
 
 
 @pytest.mark.parametrize("field,value,why", [("load_model", "nokit_pfet", "not one of"), ("load_l", 0.151, "grid"),
                                              ("tail_w", 1.5, "wider than a row"), ("vsw", 0.7, "outside"),
-                                             ("mirror_l", 0.151, "grid"), ("mirror_w", 0.67, "wider than an island")])
+                                             ("mirror_l", 0.151, "grid"), ("mirror_w", 0.67, "wider than an island"),
+                                             ("replicas", 0, "whole number"), ("mirror_fingers", 1.0, "whole number")])
 def test_a_unit_off_its_grid_or_limits_is_refused_by_field(field, value, why):
     with pytest.raises(ValueError, match=f"field '{field}'.*{why}"):
         with unit.applied(dict(unit.start(), **{field: value})):

@@ -202,7 +202,8 @@ def test_buf_1_with_issue_52s_unit_draws_no_poly_contact_near_a_diffusion():
     from acscl.layout.generate import build
     from acscl.size import table
     for tail in ([0.65, 2.0], [1.29, 1.0]):
-        u = {"load": ["pfet_01v8", 0.5, 0.24], "tail": tail, "vsw": 0.3, "mirror": [0.65, 0.3],
+        u = {"load": ["pfet_01v8", 0.5, 0.24], "tail": tail, "vsw": 0.3, "mirror": [0.65, 0.3], "replicas": 1,
+             "mirror_fingers": 1,
              "pair": [1.0, 0.5]}   # the unit's pair then (the builders' constant before the unit carried it)
         with table.override(table.UNIT, u):
             lay = build(next(c for c in library._stscl() if c.name == "acscl_scl__buf_1"))

@@ -146,17 +146,22 @@ def to_cmos() -> CellSpec:
 def replica_bias() -> CellSpec:
     """VBN and VBP for a row from one reference current. I_REF flows into VBN: a pair copy (gate
     at VPWR) over a tail copy makes VBN the gate voltage at which a tail carries I_REF with the
-    drain voltage it has under a pair (VDS-matched). A replica load carrying a tail copy's current
-    and a five-transistor amplifier set VBP so the replica's output VR sits at VREF = VDD - V_SW."""
+    drain voltage it has under a pair (VDS-matched). Replica loads in parallel (the unit's
+    "replicas"), each on a tail copy of its own as a gate's load is, and a five-transistor
+    amplifier set VBP so the replicas' output VR sits at VREF = VDD - V_SW. More replicas average
+    their mismatch, which moves the swing of every gate of the row at once; so do more mirror
+    fingers (the unit's "mirror_fingers", each the unit's mirror W: an island across the row holds
+    one finger of at most island_pfet_w_max)."""
     u = unit()
     model, w, l = u["load"]
     mirror = bias_mirror()
-    tail = [nfet(f"MT{k}", t, "VBN", "VGND", *u["tail"]) for k, t in enumerate(("YN", "YN", "VR", "VR", "YO", "YO"))]
-    devs = tail + [
-        nfet("MPR", "VBN", "VPWR", "YN", *unit_pair()),
-        pfet("MLR", "VR", "VBP", "VPWR", w, l, b="VR", model=model),
-        nfet("MO1", "D1", "VR", "YO", *AMP_PAIR), nfet("MO2", "VBP", "VREF", "YO", *AMP_PAIR),
-        pfet("MP1", "D1", "D1", "VPWR", *mirror, b="VPWR", model="pfet_01v8"),
-        pfet("MP2", "VBP", "D1", "VPWR", *mirror, b="VPWR", model="pfet_01v8")]
+    n, k = u["replicas"], u["mirror_fingers"]
+    drains = ("YN", "YN") + ("VR",) * (2 * n) + ("YO", "YO")
+    tail = [nfet(f"MT{i}", t, "VBN", "VGND", *u["tail"]) for i, t in enumerate(drains)]
+    loads = [pfet("MLR" if n == 1 else f"MLR{i}", "VR", "VBP", "VPWR", w, l, b="VR", model=model) for i in range(n)]
+    mirrors = [pfet(f"{m}" if k == 1 else f"{m}_{i}", d, "D1", "VPWR", *mirror, b="VPWR", model="pfet_01v8")
+               for m, d in (("MP1", "D1"), ("MP2", "VBP")) for i in range(k)]
+    devs = tail + [nfet("MPR", "VBN", "VPWR", "YN", *unit_pair())] + loads + [
+        nfet("MO1", "D1", "VR", "YO", *AMP_PAIR), nfet("MO2", "VBP", "VREF", "YO", *AMP_PAIR)] + mirrors
     return CellSpec("acscl_scl__bias_1", "bias", ("VREF",), (), tuple(devs), single=("VREF",),
                     notes="I_REF into VBN; VREF = VDD - V_SW; drives VBN and VBP of a row")

@@ -323,11 +323,13 @@ def _placements(slot_lists, place, extra_sites=(0, 1, 2), slacks=GATE_SLACKS):
 
 
 # ---------------------------------------------------------------- STSCL
-def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float | None = None) -> Rect:
+def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float | None = None,
+            tie: bool = False) -> Rect:
     """One load: a PMOS whose drain and bulk are tied, alone in its nwell island with its own
     contacted ntap butted to the drain, island_margin from its cell edge. The island faces its
     drain and tap towards port_x, so the strap that reaches the channel there never crosses the
-    source. Returns the li1 port at port_x, just above the channel."""
+    source. Returns the li1 port at port_x, just above the channel. tie: an mcon on the drain
+    strap at its lowest contact row too (replica loads in parallel join there in met1, _tie)."""
     net = load.d
     iw = _island_width(load)
     e = at if at is not None else snap(lay.width - T.stscl_island_margin - iw) if at_right else T.stscl_island_margin
@@ -368,6 +370,8 @@ def _island(lay: Layout, load: Device, at_right: bool, port_x: float, at: float 
             add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, nn)
     li_y0, li_y1 = snap(ys[0] - LICON / 2 - rule("li.5")), snap(ys[-1] + LICON / 2 + rule("li.5"))
     strap = add("li1", tap_c - LICON / 2, li_y0, drain_c + LICON / 2, li_y1, net)
+    if tie:
+        add("mcon", drain_c - CT / 2, ys[0] - CT / 2, drain_c + CT / 2, ys[0] + CT / 2, net)
     add("li1", src_c - LICON / 2, li_y0, src_c + LICON / 2, T.height, "VPWR")
     # gate, and its poly contact on the VBP track, over the drain column
     add("poly", gate_c - load.l / 2, y0 - rule("poly.8"), gate_c + load.l / 2, vbp_y + LICON / 2 + rule("licon.8"), "VBP")
@@ -418,8 +422,10 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
     for d in plain:
         if d.b != "VPWR" or "VPWR" not in (d.s, d.d):
             raise LayoutError(spec.name, f"PMOS {d.name} needs its bulk and one side on VPWR (its own island)")
-    if len(loads) > 2:
-        raise LayoutError(spec.name, "an STSCL cell has at most two loads (one per output)")
+    # replica loads in parallel (the bias cell) share one drain: each is a lone load in its own island
+    lone = len({d.d for d in loads}) == 1
+    if len(loads) > 2 and not lone:
+        raise LayoutError(spec.name, "an STSCL cell has at most two loads (one per output), or loads on one drain")
     risers = _riser_nets(spec)
     iw = _turned_width if turned else _island_width
     widths = [iw(d) for d in loads[:1] + plain + loads[1:]]
@@ -442,7 +448,7 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
             if s.kind == "contact" and s.n in {d.d for d in loads}:
                 drains.setdefault(s.n, []).append(x)
         sides = []  # (load net, at the right edge)
-        if len(loads) == 1:
+        if lone:
             sides = [(loads[0].d, False)]
         elif loads:
             left_net = min(drains, key=lambda n: min(drains[n]))
@@ -473,13 +479,24 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
                         c.append(rows.Contact(net, "p", port_x, _island(lay, by[net], right, port_x)))
                 # other islands sit over the NMOS contact of the net they join, packed nwell.2a apart
                 own = loads if len(sides) == 1 else []
-                at = _island_xs(own + plain, c + g, W, loads if len(sides) == 2 else [], aim, iw)
-                for d in own:  # a lone load is joined in the channel from its own drain column
+                # replica loads in parallel: each over an NMOS contact of their drain of its own,
+                # and joined in the channel at the contact nearest its drain column (its own drain
+                # column may stand over a tail gate's VBN pad)
+                ports = sorted(t.x for t in c if t.net == sides[0][0] and t.row == "n") if len(own) > 1 else []
+                at = _island_xs(own + plain, c + g, W, loads if len(sides) == 2 else [], aim, iw,
+                                spread=own if ports else ())
+                for i, d in enumerate(own):  # a lone load is joined in the channel from its own drain column
                     if turned:
                         c.append(_turned_island(lay, d, at[d.name], True, narrow=True))
                         continue
                     port_x = snap(at[d.name] + _island_geom(d)["drain_c"])
-                    c.append(rows.Contact(d.d, "p", port_x, _island(lay, d, False, port_x, at=at[d.name])))
+                    if ports and i == 0:
+                        port_x = min(ports, key=lambda x: abs(x - port_x))
+                    port = _island(lay, d, False, port_x, at=at[d.name], tie=bool(ports))
+                    if i == 0:
+                        c.append(rows.Contact(d.d, "p", port_x, port))
+                if ports and not turned:
+                    _tie(lay, sides[0][0])
                 for d in plain:
                     if turned:
                         xs_g = [t.x for t in c + g if t.net == d.g]
@@ -510,6 +527,14 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
             except (LayoutError, ValueError) as ex:
                 errors.append(str(ex))
     raise LayoutError(spec.name, errors[0] if errors else "no diffusion ordering")
+
+
+def _tie(lay: Layout, net: str) -> None:
+    """Replica loads in parallel joined above the channel: a met1 bar through their drain straps'
+    mcons (_island's tie); the first load alone reaches the channel."""
+    cuts = [r for r in lay.on("mcon") if r.net == net]
+    lay.add("met1", snap(min(r.x0 for r in cuts) - rule("m1.5")), snap(cuts[0].y0 - rule("m1.4")),
+            snap(max(r.x1 for r in cuts) + rule("m1.5")), snap(cuts[0].y1 + rule("m1.4")), net)
 
 
 def _turned_island(lay: Layout, load: Device, x0: float, pad_left: bool, narrow: bool = False) -> rows.Contact:
@@ -982,19 +1007,27 @@ ISLAND_AIMS = ("far", "all", "gate")
 
 
 def _island_xs(devs: list[Device], terms: list, W: float, edge_loads: list[Device], aim: str,
-               width=None) -> dict[str, float]:
+               width=None, spread=()) -> dict[str, float]:
     """Left nwell edge of each island: centred, where room allows, over the NMOS terminals of the
     nets it joins (aim: its far side's net, all its nets, or its gate's net), in that order,
     nwell.2a apart and island_margin from the edges (and between the two load islands of a
     gate, edge_loads, which sit at the edges). width: an island's width (_island_width when
-    None; _turned_width for turned islands)."""
+    None; _turned_width for turned islands). spread: loads on one drain (replicas in parallel),
+    the k-th aimed at the k-th NMOS contact of that drain from the left (the last one at the
+    last when they outnumber the contacts)."""
     width = width or _island_width
+    own_x = {}
+    if spread:
+        xs = sorted(t.x for t in terms if t.net == spread[0].d and "n" in (t.rows if hasattr(t, "rows") else (t.row,)))
+        own_x = {d.name: xs[min(k, len(xs) - 1)] for k, d in enumerate(spread)} if xs else {}
     gap, m = rule("nwell.2a"), T.stscl_island_margin
     lo, hi = m, W - m
     if edge_loads:
         lo, hi = lo + width(edge_loads[0]) + gap, hi - width(edge_loads[-1]) - gap
 
     def target(d):
+        if d.name in own_x:
+            return own_x[d.name]
         far = d.d if d.s == "VPWR" else d.s
         nets = {"far": {far}, "all": {far, d.g}, "gate": {d.g if d.g != "VBP" else far}}[aim]
         xs = [t.x for t in terms if t.net in nets and "n" in (t.rows if hasattr(t, "rows") else (t.row,))]

@@ -7,6 +7,7 @@ share one poly line where the two orders agree.
 """
 from __future__ import annotations
 
+from collections import Counter
 from dataclasses import dataclass
 import networkx as nx
 
@@ -32,11 +33,39 @@ def trails(devices: list[Device], limit: int = 400, extra: int = 0) -> list[list
     by_name = {d.name: d for d in devices}
     found: list[list] = []
 
+    edges = [(d.s, d.d, d.name) for d in devices]
+
+    def reachable(cover, used, k) -> bool:
+        """Can the unused edges still be covered: the current trail goes on from its end, and at
+        most k trails in all? The least count of trails that cover a graph is, per connected part
+        with edges, half its odd nodes or 1; the current trail's end counts as the start of one
+        (an edge to it from a node of degree 1). A branch refused here finds no cover, so the
+        covers found and their order stay as without it; it spares the search the orderings of
+        parallel fingers (the bias cell's replica tails) where no cover is left."""
+        parent: dict = {}
+
+        def root(x):
+            while parent.setdefault(x, x) != x:
+                x = parent[x]
+            return x
+        deg = Counter()
+        for a, b, key in edges + [(None, cover[-1][-1], None)]:
+            if key is not None and key in used:
+                continue
+            deg[a] += 1
+            deg[b] += 1
+            parent[root(a)] = root(b)
+        odd = Counter(root(n) for n, v in deg.items() if v % 2)
+        need = sum(max(1, odd[r] // 2) for r in {root(n) for n in deg})
+        return need <= k - len(cover) + 1
+
     def search(cover, used, k):
         if len(found) >= limit:
             return
         if len(used) == len(devices):
             found.append([list(t) for t in cover])
+            return
+        if not reachable(cover, used, k):
             return
         trail = cover[-1]
         for _, other, key in list(g.edges(trail[-1], keys=True)):

@@ -49,30 +49,41 @@ def table() -> dict[str, dict]:
 
 # The STSCL unit: the load (model, W, L) and tail finger (W, L) every gate and the replica-bias
 # cell share, the swing V_SW the replica sets, the input pair (W, L) of every STSCL cell without a
-# pair of its own (the converters and the replica's pair copy always); optionally the replica-bias cell's amplifier
-# mirror (W, L) ("mirror"; without it the builder keeps cells/stscl.py's MIRROR). One VBN / VBP
+# pair of its own (the converters and the replica's pair copy always), the replica-bias cell's
+# number of replica loads in parallel ("replicas", each on two tail fingers of its own) and of
+# amplifier mirror fingers per side ("mirror_fingers"); optionally the replica-bias cell's amplifier
+# mirror finger (W, L) ("mirror"; without it the builder keeps cells/stscl.py's MIRROR). One VBN / VBP
 # pair serves a row, so these are chosen once for the library (`make size-unit`), not per cell.
 UNIT = "stscl_unit"
+UNIT_FIELDS = ("load", "mirror_fingers", "pair", "replicas", "tail", "vsw")
 LOAD_MODELS = ("pfet_01v8", "pfet_01v8_hvt")
 
 
 def unit() -> dict:
-    """The library's STSCL unit: the table's entry (an error when there is none)."""
+    """The library's STSCL unit: the table's entry (an error when there is none, or when an
+    override lacks a required field: no field has a default)."""
     u = sizes(UNIT)
     if not u:
         raise SizesError(UNIT, None, "missing: the library's STSCL unit is required (`make size-unit "
                          "SIZE_ARGS=--write` chooses it)")
+    _required(u)
     return u
+
+
+def _required(values: dict, name: str = NAME) -> None:
+    for f in UNIT_FIELDS:
+        if f not in values:
+            raise SizesError(UNIT, f, f"missing: the STSCL unit requires {', '.join(UNIT_FIELDS)}", name)
 
 
 def check(entry: str, values, name: str = NAME) -> None:
     """One entry against its kind's fields: the unit {load: [model, W, L], tail: [W, L], vsw, pair:
-    [W, L]} and optionally mirror: [W, L], a CMOS cell {fingers, wn, wp} (any of them), an STSCL cell {pair:
-    [W, L]}. Every W at least difftap.2 and every L at least poly.1a, both on the manufacturing
-    grid; NMOS W (tail, pair, wn) at most the template's nfet_w_max, wp at most its pfet_w_max,
-    the bias cell's mirror W at most its island_pfet_w_max (the generator draws that PMOS in an
-    island across the row); fingers a whole number from 1; vsw above 0 and below the STSCL
-    supply."""
+    [W, L], replicas, mirror_fingers} (a missing one named) and optionally mirror: [W, L], a CMOS
+    cell {fingers, wn, wp} (any of them), an STSCL cell {pair: [W, L]}. Every W at least difftap.2
+    and every L at least poly.1a, both on the manufacturing grid; NMOS W (tail, pair, wn) at most
+    the template's nfet_w_max, wp at most its pfet_w_max, the bias cell's mirror W at most its
+    island_pfet_w_max (the generator draws that PMOS in an island across the row); fingers,
+    replicas and mirror_fingers whole numbers from 1; vsw above 0 and below the STSCL supply."""
     def fail(field, why):
         raise SizesError(entry, field, why, name)
 
@@ -100,9 +111,13 @@ def check(entry: str, values, name: str = NAME) -> None:
     if not isinstance(values, dict):
         fail(None, f"{values!r} is not an object of fields")
     if entry == UNIT:
-        fields, optional = {"load", "tail", "vsw", "pair"}, {"mirror"}
-        if not fields <= set(values) <= fields | optional:
+        fields, optional = set(UNIT_FIELDS), {"mirror"}
+        _required(values, name)
+        if not set(values) <= fields | optional:
             fail(None, f"fields {sorted(values)}, expected {sorted(fields)} and optionally {sorted(optional)}")
+        for f in ("replicas", "mirror_fingers"):
+            if isinstance(values[f], bool) or not isinstance(values[f], int) or values[f] < 1:
+                fail(f, f"{values[f]!r} is not a whole number from 1")
         pair("load", values["load"], 3)
         if values["load"][0] not in LOAD_MODELS:
             fail("load", f"model {values['load'][0]!r} is not one of {', '.join(LOAD_MODELS)}")

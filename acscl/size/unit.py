@@ -1,6 +1,7 @@
 """The STSCL unit loop (`make size-unit`): the load (model, W, L), the tail finger (W, L) and the
 swing V_SW that every STSCL gate and the replica-bias cell share, the replica-bias cell's
-amplifier mirror (W, L), and the input pair (W, L) of every gate without one of its own.
+amplifier mirror (W, L, fingers per side) and number of replica loads in parallel, and the input
+pair (W, L) of every gate without one of its own.
 
 One VBN and one VBP serve a row, set by the replica from its own tail and load copies, so these
 sizes are one choice for the library (the "unit"), not per cell. The pair's gate capacitance is
@@ -9,8 +10,9 @@ committed unit's puts every gate on it (the gates' own pairs, which the pair loo
 against the committed unit, are set aside, and leave the table when such a unit is written).
 The loads carry most of a gate's swing variance under mismatch (reports/stscl_mismatch), so the
 unit is where yield is bought, against output capacitance (delay), headroom (VBP in range at
-0.65 V) and width. The bias cell's mirror moves every gate's swing of a row at once (the bias cell
-alone mismatched: swing sigma 19-36 mV), so it is a knob too; the converter's mirror is not.
+0.65 V) and width. The bias cell's mirror and replica load move every gate's swing of a row at once
+(the bias cell alone mismatched: swing sigma 19-36 mV), so they are knobs too (the mirror's size and
+fingers, the count of replica loads in parallel); the converter's mirror is not.
 
 Search: as the pair loop (round 0: the starts (starts()) and INITIAL seeded random grid points; then the
 unvisited one-step neighbours of the best so far), over the grids below, until the budget of
@@ -98,6 +100,17 @@ GRIDS = {
     # found no channel routing, so L stops at 0.4 (0.665 x 0.45 not tried).
     "mirror_w": (0.65, 0.665),
     "mirror_l": (0.15, 0.2, 0.25, 0.3, 0.4),
+    # the bias cell's replica loads in parallel (each on two tail fingers of its own) and its mirror
+    # fingers per side (each mirror_w): their mismatch averages over the count, and it moves the
+    # swing of every gate of a row at once (reports/stscl_mismatch, the row's shift from one bias
+    # cell); each adds an island across the row, so the bias cell widens (33 sites at one replica,
+    # 39 at two). Through the cell flow alone (scratch runs, sizes overridden): two replicas clean
+    # (both DRC decks in three contexts, LVS match, the DC bias test at all four corners, buf_1
+    # clean with it); four found no channel routing in 1350 placements (MO1's VR gate pad within
+    # poly.2 of the D1 mirror island's gate poly in those looked at), nor two mirror fingers at
+    # one replica in 432, so the grid stops there
+    "replicas": (1, 2),
+    "mirror_fingers": (1,),
     # the input pair of every gate (its gate capacitance is the previous stage's load; its offset
     # meets the driver's swing in a chain), from the kit's minimum up
     "pair_w": (0.42, 0.65, 0.8, 1.0),
@@ -118,7 +131,8 @@ def start() -> dict:
     (model, lw, ll), (tw, tl), (pw, pl) = u["load"], u["tail"], u["pair"]
     mw, ml = bias_mirror()
     return {"load_model": model, "load_w": lw, "load_l": ll, "tail_w": tw, "tail_l": tl, "vsw": u["vsw"],
-            "mirror_w": mw, "mirror_l": ml, "pair_w": pw, "pair_l": pl}
+            "mirror_w": mw, "mirror_l": ml, "replicas": u["replicas"], "mirror_fingers": u["mirror_fingers"],
+            "pair_w": pw, "pair_l": pl}
 
 
 def starts() -> list[dict]:
@@ -138,7 +152,8 @@ def entry(x: dict) -> dict:
     """Knob values as the sizes table's unit entry (the bias cell's mirror always written, so a
     written candidate carries it)."""
     return {"load": [x["load_model"], x["load_w"], x["load_l"]], "tail": [x["tail_w"], x["tail_l"]], "vsw": x["vsw"],
-            "mirror": [x["mirror_w"], x["mirror_l"]], "pair": [x["pair_w"], x["pair_l"]]}
+            "mirror": [x["mirror_w"], x["mirror_l"]], "replicas": x["replicas"], "mirror_fingers": x["mirror_fingers"],
+            "pair": [x["pair_w"], x["pair_l"]]}
 
 
 def new_pair(x: dict) -> bool:
@@ -165,6 +180,9 @@ def validate(x: dict) -> None:
     if x["mirror_w"] > TEMPLATE.island_pfet_w_max + 1e-9:
         raise ValueError(f"stscl unit: field 'mirror_w': {x['mirror_w']} wider than an island across the row holds "
                          f"({TEMPLATE.island_pfet_w_max})")
+    for k in ("replicas", "mirror_fingers"):
+        if isinstance(x[k], bool) or not isinstance(x[k], int) or x[k] < 1:
+            raise ValueError(f"stscl unit: field {k!r}: {x[k]!r} is not a whole number from 1")
     if not 0 < x["vsw"] < tech.STSCL_VDD:
         raise ValueError(f"stscl unit: field 'vsw': {x['vsw']} outside (0, VDD = {tech.STSCL_VDD})")
     try:

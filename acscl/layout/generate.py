@@ -480,8 +480,8 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
                 # other islands sit over the NMOS contact of the net they join, packed nwell.2a apart
                 own = loads if len(sides) == 1 else []
                 # replica loads in parallel: each over an NMOS contact of their drain of its own,
-                # and joined in the channel at the contact nearest its drain column (its own drain
-                # column may stand over a tail gate's VBN pad)
+                # joined to each other in met1 (_tie); the first reaches the channel at the contact
+                # nearest its drain column (that column may stand over a tail gate's VBN pad)
                 ports = sorted(t.x for t in c if t.net == sides[0][0] and t.row == "n") if len(own) > 1 else []
                 at = _island_xs(own + plain, c + g, W, loads if len(sides) == 2 else [], aim, iw,
                                 spread=own if ports else ())

@@ -47,31 +47,45 @@ def table() -> dict[str, dict]:
     return _cache
 
 
-# The STSCL unit: the load (model, W, L) and its finger count (each finger W; load_fingers devices
-# in parallel, in one island) and tail finger (W, L) every gate and the replica-bias cell share, the swing V_SW the replica sets, the input pair (W, L) of every STSCL cell without a
-# pair of its own (the converters and the replica's pair copy always); optionally the replica-bias cell's amplifier
-# mirror (W, L) ("mirror"; without it the builder keeps cells/stscl.py's MIRROR). One VBN / VBP
+# The STSCL unit: the load (model, W, L) and its finger count ("load_fingers": each finger the
+# load's W, the fingers in parallel in one island) and the tail finger (W, L) every gate and the
+# replica-bias cell share, the swing V_SW the replica sets, the input pair (W, L) of every STSCL
+# cell without a pair of its own (the converters and the replica's pair copy always), the
+# replica-bias cell's number of replica loads in parallel ("replicas", each on two tail fingers of
+# its own) and of amplifier mirror fingers per side ("mirror_fingers"); optionally the replica-bias
+# cell's amplifier mirror finger (W, L) ("mirror"; without it the builder keeps cells/stscl.py's
+# MIRROR). One VBN / VBP
 # pair serves a row, so these are chosen once for the library (`make size-unit`), not per cell.
 UNIT = "stscl_unit"
+UNIT_FIELDS = ("load", "load_fingers", "mirror_fingers", "pair", "replicas", "tail", "vsw")
 LOAD_MODELS = ("pfet_01v8", "pfet_01v8_hvt")
 
 
 def unit() -> dict:
-    """The library's STSCL unit: the table's entry (an error when there is none)."""
+    """The library's STSCL unit: the table's entry (an error when there is none, or when an
+    override lacks a required field: no field has a default)."""
     u = sizes(UNIT)
     if not u:
         raise SizesError(UNIT, None, "missing: the library's STSCL unit is required (`make size-unit "
                          "SIZE_ARGS=--write` chooses it)")
+    _required(u)
     return u
+
+
+def _required(values: dict, name: str = NAME) -> None:
+    for f in UNIT_FIELDS:
+        if f not in values:
+            raise SizesError(UNIT, f, f"missing: the STSCL unit requires {', '.join(UNIT_FIELDS)}", name)
 
 
 def check(entry: str, values, name: str = NAME) -> None:
     """One entry against its kind's fields: the unit {load: [model, W, L], load_fingers, tail: [W, L],
-    vsw, pair: [W, L]} and optionally mirror: [W, L], a CMOS cell {fingers, wn, wp} (any of them), an STSCL cell {pair:
-    [W, L]}. Every W at least difftap.2 and every L at least poly.1a, both on the manufacturing
-    grid; NMOS W (tail, pair, wn) at most the template's nfet_w_max, wp at most its pfet_w_max,
-    the bias cell's mirror W at most its island_pfet_w_max (the generator draws that PMOS in an
-    island across the row); fingers and load_fingers a whole number from 1; vsw above 0 and below the STSCL
+    vsw, pair: [W, L], replicas, mirror_fingers} (a missing one named) and optionally mirror: [W, L],
+    a CMOS cell {fingers, wn, wp} (any of them), an STSCL cell {pair: [W, L]}. Every W at least
+    difftap.2 and every L at least poly.1a, both on the manufacturing grid; NMOS W (tail, pair, wn)
+    at most the template's nfet_w_max, wp at most its pfet_w_max, the bias cell's mirror W at most
+    its island_pfet_w_max (the generator draws that PMOS in an island across the row); fingers,
+    load_fingers, replicas and mirror_fingers whole numbers from 1; vsw above 0 and below the STSCL
     supply."""
     def fail(field, why):
         raise SizesError(entry, field, why, name)
@@ -104,13 +118,13 @@ def check(entry: str, values, name: str = NAME) -> None:
     if not isinstance(values, dict):
         fail(None, f"{values!r} is not an object of fields")
     if entry == UNIT:
-        fields, optional = {"load", "load_fingers", "tail", "vsw", "pair"}, {"mirror"}
-        if "load_fingers" not in values:   # required, not taken as 1
-            fail("load_fingers", "missing: the load's finger count is required (1 for one finger of the load's W)")
-        if not fields <= set(values) <= fields | optional:
+        fields, optional = set(UNIT_FIELDS), {"mirror"}
+        _required(values, name)
+        if not set(values) <= fields | optional:
             fail(None, f"fields {sorted(values)}, expected {sorted(fields)} and optionally {sorted(optional)}")
+        for f in ("load_fingers", "replicas", "mirror_fingers"):
+            whole(f, values[f])
         pair("load", values["load"], 3)
-        whole("load_fingers", values["load_fingers"])
         if values["load"][0] not in LOAD_MODELS:
             fail("load", f"model {values['load'][0]!r} is not one of {', '.join(LOAD_MODELS)}")
         pair("tail", values["tail"], 2, tech.TEMPLATE.nfet_w_max)

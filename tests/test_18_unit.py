@@ -221,11 +221,14 @@ def test_a_unit_with_the_committed_pair_keeps_the_gates_own_pairs():
                 assert {(d.w, d.l) for d in c.devices if d.g in c.inputs} == {tuple(v["pair"])}, n
 
 
-def test_the_starts_are_the_committed_unit_then_the_small_pair_at_three_swings():
+def test_the_starts_are_the_committed_unit_then_the_speed_fronts_units():
     s = unit.starts()
     assert s[0] == unit.start()
-    assert [(x["pair_w"], x["pair_l"], x["vsw"]) for x in s[1:]] == [(0.42, 0.3, 0.32), (0.42, 0.3, 0.35), (0.42, 0.3, 0.30)]
+    assert [(x["pair_w"], x["pair_l"], x["vsw"], x["load_w"], x["load_l"], x["load_fingers"], x["tail_l"])
+            for x in s[1:]] == [(0.42, 0.3, 0.30, 0.65, 0.18, 2, 2.0), (0.42, 0.3, 0.30, 0.5, 0.18, 2, unit.start()["tail_l"]),
+                                (0.42, 0.3, 0.32, 0.65, 0.15, 1, unit.start()["tail_l"])]
     g = unit.grid()
+    assert all(x["replicas"] == max(g["replicas"]) and x["mirror_fingers"] == max(g["mirror_fingers"]) for x in s[1:])
     for x in s:
         unit.validate(x)
         assert all(x[k] in g[k] for k in g), x
@@ -358,7 +361,7 @@ def test_a_layout_is_copied_only_from_a_drawing_of_the_same_spec_with_its_files(
 # which keeps every gate's spec (loads, tails, pair), so its gates' layouts are the start's, copied
 # (unit.checks), and only the bias cell is drawn again; the start's are copied from the session's
 # cell flow (conftest.py's records) when it ran first, as in `make test`. The loop's own starts put
-# the small pair second (unit.starts, tested above), which changes every gate: a candidate that does
+# the speed front's units with the small pair after the committed unit (unit.starts, tested above), which changes every gate: a candidate that does
 # (seed 2's random one, loads 0.5 x 0.15, tails 1.0 x 1.0) took 1434 s on CI's two cores (run 45)
 # when each cell checked drew its neighbours again; its layouts of ao22_1 and oa22_1 alone took 218
 # and 308 s on one core (the start's 61 and 60 s). The fixture replaces unit.starts in this module's

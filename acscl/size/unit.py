@@ -111,12 +111,11 @@ GRIDS = {
     # the bias cell's replica loads in parallel (each on two tail fingers of its own) and its mirror
     # fingers per side (each mirror_w): their mismatch averages over the count, and it moves the
     # swing of every gate of a row at once (reports/stscl_mismatch, the row's shift from one bias
-    # cell); each adds an island across the row, so the bias cell widens (33 sites at one replica,
-    # 39 at two). Through the cell flow alone (scratch runs, sizes overridden): two replicas clean
-    # (both DRC decks in three contexts, LVS match, the DC bias test at all four corners, buf_1
-    # clean with it); four found no channel routing in 1350 placements (MO1's VR gate pad within
-    # poly.2 of the D1 mirror island's gate poly in those looked at), nor two mirror fingers at
-    # one replica in 432, so the grid stops there
+    # cell). The replica loads are drawn as further fingers of the replica's island (33 sites at
+    # one replica, 39 at two). Through the cell flow (both DRC decks in three contexts with every
+    # STSCL cell laid out, LVS, simulation at every corner), sizes overridden on main at 1b670dd:
+    # two replicas clean, bias margins 0.023-0.049, buf_1 clean with it. Four replicas, and two
+    # mirror fingers at one replica, found no channel routing (layout stage), so the grid stops there
     "replicas": (1, 2),
     "mirror_fingers": (1,),
     # the input pair of every gate (its gate capacitance is the previous stage's load; its offset
@@ -143,14 +142,18 @@ def start() -> dict:
 
 
 def starts() -> list[dict]:
-    """The committed unit, then the speed front's units with a small pair (0.42 x 0.3): at V_SW
-    0.32 with today's loads, and at 0.35 and 0.30. The front's wider loads (1.0 and 1.3 x 0.18)
-    are two fingers of 0.5 and 0.65 (load_fingers 2): an island across the row holds one finger
-    of W 0.66 at most."""
+    """The committed unit, then the speed front's units (issue 59's sweep of schematic benches): the
+    small pair 0.42 x 0.3 with the quietest replica the grid holds (its most replica loads and
+    mirror fingers), at V_SW 0.30 with loads of two fingers of 0.65 x 0.18 (1.3 um) on tails of
+    L 2.0, at V_SW 0.30 with two fingers of 0.5 x 0.18 (1.0 um), and at V_SW 0.32 with one finger
+    of 0.65 x 0.15."""
     s = start()
-    small = dict(s, pair_w=0.42, pair_l=0.3)
+    quiet = dict(s, pair_w=0.42, pair_l=0.3, replicas=max(GRIDS["replicas"]),
+                 mirror_fingers=max(GRIDS["mirror_fingers"]))
     out = [s]
-    for x in (dict(small, vsw=0.32), dict(small, vsw=0.35), dict(small, vsw=0.30)):
+    for x in (dict(quiet, vsw=0.30, load_w=0.65, load_l=0.18, load_fingers=2, tail_l=2.0),
+              dict(quiet, vsw=0.30, load_w=0.5, load_l=0.18, load_fingers=2),
+              dict(quiet, vsw=0.32, load_w=0.65, load_l=0.15, load_fingers=1)):
         if x not in out:
             out.append(x)
     return out

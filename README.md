@@ -186,14 +186,18 @@ puts the choice into `acscl/cells/sizes.json` (read by the builders) only if the
 `check`. Reports: `reports/sizing/<cell>.md`; `make bench-size` writes `reports/sizing/bench.md`.
 
 The STSCL unit (`make size-unit`, acscl/size/unit.py): one VBN and one VBP serve a row, so the
-load (model, W, L), the tail finger (W, L), V_SW, the replica-bias cell's amplifier mirror (W, L)
-and the input pair (W, L) are one choice for the library, stored as the `stscl_unit` entry of
-`acscl/cells/sizes.json` (its optional `mirror` field: without it the bias cell keeps `MIRROR`,
-0.65 x 0.15; the converter's mirror is not a knob). The unit's pair is every gate's that has no
+load (model, W, L, and its finger count `load_fingers`), the tail finger (W, L), V_SW, the
+replica-bias cell's amplifier mirror (W, L, and `mirror_fingers` per side), its number of replica
+loads in parallel (`replicas`, each on two tail fingers of its own) and the input pair (W, L) are
+one choice for the library, stored as the `stscl_unit` entry of `acscl/cells/sizes.json` (every
+field required but `mirror`: without it the bias cell keeps `MIRROR`, 0.65 x 0.15; the converter's
+mirror is not a knob). The unit's pair is every gate's that has no
 pair of its own in the table, the converters' and the replica's pair copy; a candidate with
 another pair puts every gate on it (the gates' own pairs, sized by the pair loop against the
 committed unit, are set aside, and leave the table when such a unit is written). The search starts
-from the committed unit and from the small pair 0.42 x 0.3 at V_SW 0.32, 0.35 and 0.30. The corners
+from the committed unit and from the speed front's units: the small pair 0.42 x 0.3 with the
+grid's quietest replica, at V_SW 0.30 with loads of two fingers of 0.65 x 0.18 on tails of L 2.0, at
+V_SW 0.30 with two fingers of 0.5 x 0.18, and at V_SW 0.32 with one of 0.65 x 0.15. The corners
 (acscl/corners.py) read V_SW from the unit; the rule table (acscl/tech.py) imports nothing of the
 library. A seeded search over their grids rebuilds the bias
 cell and a representative set (buf_1, and2_1, ao22_1, maj3_1, tocmos_1) with each candidate, runs
@@ -212,10 +216,12 @@ corner. What the islands hold bounds the load grid: a gate's islands, turned up 
 W but L at most 0.24 um (at 0.245 the island comes within difftap.9 of the NMOS row, and the gate is
 drawn in one row, wider; above 0.21 its ntap comes within licon.14 of the channel's lower
 poly-contact row, and a placement with a tail gate's VBN pad under it is passed over); the bias cell's and fromcmos_1's islands across the row hold W 0.66 at most
-(the VBP contact licon.9 above the pdiff). Loads of W 1.1 and 1.3 in two fingers across the row were
-tried (scratch runs at 2fd1096): the bias cell routed at 1.1 x 0.15, fromcmos_1 at neither, and every
-STSCL cell stands in each candidate's DRC array, so W stops at 0.65 (grid: acscl/size/unit.py). hvt
-loads get an hvtp implant around their diffusion (hvtp.4).
+(the VBP contact licon.9 above the pdiff). A wider load is drawn as `load_fingers` fingers of
+W in one island (a turned island: one pdiff stripe per finger under one gate; across the row:
+drain, gate, source, gate, drain), and the replica loads of the bias cell join its load's island as
+further fingers; two fingers of 0.65 x 0.18 and of 0.5 x 0.18 went through the cell flow clean
+(the grid's comments in acscl/size/unit.py name what was run). hvt loads get an hvtp implant around
+their diffusion (hvtp.4).
 
 The unit now (reports/sizing/unit.md; a clean clone of 763eb3c: `make size-unit SIZE_ARGS='--budget 24'`
 stopped after its first 4 candidates, `--budget 12` (30.0 min on 6 workers) evaluated the other 8,

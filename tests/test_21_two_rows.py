@@ -233,3 +233,50 @@ def test_buf_1_with_issue_52s_unit_draws_no_poly_contact_near_a_diffusion():
         with table.override(table.UNIT, u):
             lay = build(next(c for c in library._stscl() if c.name == "acscl_scl__buf_1"))
         assert lay.on("tap") and not _too_near(lay)
+
+
+def _row(*items):
+    """Lower-row slots from contact nets and (gate net, L) pairs in turn."""
+    slots = []
+    for x in items:
+        if isinstance(x, str):
+            slots.append(Slot("contact", n=x))
+        else:
+            g, l = x
+            slots.append(Slot("gate", n=nfet(f"M{len(slots)}", "d", g, "s", 0.42, l)))
+    return slots
+
+
+def _pitch(l):
+    return rule("licon.1") + 2 * rule("licon.11") + l
+
+
+def test_spread_gives_a_short_pair_gate_two_sites_between_channel_contacts_on_both_sides_of_the_limit():
+    # at two sites' pitch the gate's channel pad stands li.3 clear of both contacts' stubs
+    at = 2 * T.site - rule("licon.1") - 2 * rule("licon.11")   # the L whose pitch is two sites
+    assert G._spread(_row("Z", ("A", at), "n1"), "n") == {}
+    below = round(at - 0.01, 3)
+    slack = G._spread(_row("Z", ("A", below), "n1"), "n")
+    assert list(slack) == [1] and abs(_pitch(below) + 2 * slack[1] - 2 * T.site) < 1e-9
+    # and2_1 on the unit loop's small pair 0.3: every pair gate between two channel contacts
+    short = G._spread(_row("TAIL", ("B_N", 0.3), "Z", ("A_N", 0.3), "n1", ("VBN", 1.0), "TAIL"), "n")
+    assert list(short) == [1, 3] and all(_pitch(0.3) + 2 * v >= 2 * T.site - 1e-9 for v in short.values())
+
+
+def test_spread_leaves_tails_and_gates_beside_a_rail_contact():
+    assert G._spread(_row("TAIL", ("VBN", 0.3), "Z"), "n") == {}
+    assert G._spread(_row("VGND", ("A", 0.3), "Z"), "n") == {}
+    assert G._spread(_row("Z", ("A", 0.3), "VGND"), "n") == {}
+
+
+def test_or2_1_on_the_small_unit_pair_is_no_wider_than_on_its_own():
+    # at 0.42 x 0.3 the pads of the pair gates between the channel's contacts fit only spread: it
+    # came out 14 sites (13 on its committed pair) after 150 tries
+    from acscl.layout.access import access_points
+    from acscl.size import unit
+    name = "acscl_scl__or2_1"
+    wide = G.build(get(name)).width
+    with unit.applied(dict(unit.start(), pair_w=0.42, pair_l=0.3)):
+        lay = G.build(get(name))
+    assert lay.width <= wide + 1e-9
+    assert all(len(v) >= 2 for v in access_points(lay).values())

@@ -10,7 +10,7 @@ from ..spec import CellSpec, Device
 from ..tech import GATE_SLACKS, GRID, MAGIC_PWELL_GROW, TEMPLATE as T, rule, snap
 from . import rows
 from .access import access_points, landing
-from .channel import Channel, above_y, cover_pins
+from .channel import PAD_LI_HALF, Channel, above_y, cover_pins
 from .frame import RAILS, frame
 from .geom import Layout, Rect, box
 from .selfcheck import violations
@@ -704,10 +704,16 @@ def _channel_nets(up: list[Device], low: list[Device], outputs: set) -> int:
 # them at 18 sites, and with 40 a width no cell routed on any of them at a narrower width than
 # it routes at now (ao22_1, oa22_1 at 17; mux2_1 at 15-17; and3_1, or3_1 at 15-16; ao21_1,
 # oa21_1 at 15), where they cost mux2_1 18 s of its 30.
+# MAX_TWO_ROW_SPREAD(_PER_WIDTH): tries with the short pair gates spread (_spread), in all and at
+# one width; they go on after MAX_TWO_ROW_PLACEMENTS is spent. On the unit loop's 0.42 x 0.3 pair
+# and2_1 and or2_1 route on the 4th of them at 13 sites, and3_1 on the 44th at 17 (20 at each of
+# 15 and 16).
 MAX_TWO_ROW_PER_WIDTH = 40
 MAX_TWO_ROW_PLACEMENTS = 160
 MAX_TWO_ROW_ABOVE = 100
 MAX_TWO_ROW_ABOVE_PER_WIDTH = 10
+MAX_TWO_ROW_SPREAD_PER_WIDTH = 20
+MAX_TWO_ROW_SPREAD = 80
 PAD_HALF = LICON / 2 + rule("licon.8a")   # half a poly pad's width in the channel
 
 
@@ -756,45 +762,55 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
     pins = list(spec.inputs) + list(spec.outputs)
     by = {d.d: d for d in loads}
     gap = rule("difftap.9") + rule("licon.5a") + LICON / 2   # island nwell to the upper row's first contact
-    cands = []
-    for up in _upper_sets(pairs, tails, loads):
-        low = [d for d in nmos if d not in up]
-        covers = _channel_order(trails(low)[:6] + trails(low, extra=1)[:6], loads)
-        # and each mirrored: which end of the lower row faces which island decides whether a net
-        # joining the rows must cross an output's column
-        covers = [c for lc in covers for c in (lc, [t[::-1] for t in lc[::-1]])]
-        for lc, quantum in itertools.product(covers, (None, T.site)):
-            lo_slots = _one_row(lc, "n")
-            lo_xs = rows.positions(lo_slots, cc_quantum=quantum)
-            lo_edge = rows.right_edge(lo_slots, lo_xs)
-            for uc in (trails(up)[:6] if up else [[]]):
-                up_slots = _one_row(uc, "p") if up else []
-                # each island on the side where its output's contacts are (the upper row's ends first)
-                at = {n: [i for i, s_ in enumerate(lo_slots) if s_.kind == "contact" and s_.n == n] for n in by}
-                if up_slots and up_slots[0].p in by:
-                    left_net = up_slots[0].p
-                elif up_slots and up_slots[-1].p in by:
-                    left_net = next(n for n in by if n != up_slots[-1].p)
-                else:
-                    left_net = min(by, key=lambda n: sum(at[n]) / len(at[n]) if at[n] else len(lo_slots) / 2)
-                right_net = next(n for n in by if n != left_net)
-                wl, wr = _turned_width(by[left_net]), _turned_width(by[right_net])
-                if not up_slots:
-                    W = T.width_sites(max(lo_edge, 2 * T.stscl_island_margin + wl + wr + rule("nwell.2a"))) * T.site
-                    cands.append((W, _run(lo_slots, lo_xs, [], [], by, left_net, W), 0, lo_slots, lo_xs, [], [],
-                                  left_net, right_net))
-                    continue
-                up_xs0 = rows.positions(up_slots, cc_quantum=quantum)
-                dx = snap(T.stscl_island_margin + wl + gap - up_xs0[0])
-                need = up_xs0[-1] + dx + LICON / 2 + rule("licon.5a") + rule("difftap.9") + wr + T.stscl_island_margin
-                W = T.width_sites(max(lo_edge, need)) * T.site
-                # the upper row at its leftmost, in the middle of the room left and at its rightmost
-                for k, shift in enumerate(sorted({0.0, snap((W - need) / 2), snap(W - need)})):
-                    up_xs = [None if x is None else snap(x + dx + shift) for x in up_xs0]
-                    cands.append((W, _run(lo_slots, lo_xs, up_slots, up_xs, by, left_net, W), k, lo_slots, lo_xs,
-                                  up_slots, up_xs, left_net, right_net))
-    cands.sort(key=lambda c: c[:3])   # narrowest first; at one width the least crowded channel first
-    for lay in _two_row_attempts(spec, pins, by, cands):
+    def place(spread: bool) -> list:
+        cands = []
+        for up in _upper_sets(pairs, tails, loads):
+            low = [d for d in nmos if d not in up]
+            covers = _channel_order(trails(low)[:6] + trails(low, extra=1)[:6], loads)
+            # and each mirrored: which end of the lower row faces which island decides whether a net
+            # joining the rows must cross an output's column
+            covers = [c for lc in covers for c in (lc, [t[::-1] for t in lc[::-1]])]
+            for lc, quantum in itertools.product(covers, (None, T.site)):
+                lo_slots = _one_row(lc, "n")
+                lo_slack = _spread(lo_slots, "n") if spread else None
+                lo_xs = rows.positions(lo_slots, cc_quantum=quantum, slack=lo_slack)
+                lo_edge = rows.right_edge(lo_slots, lo_xs)
+                for uc in (trails(up)[:6] if up else [[]]):
+                    up_slots = _one_row(uc, "p") if up else []
+                    # each island on the side where its output's contacts are (the upper row's ends first)
+                    at = {n: [i for i, s_ in enumerate(lo_slots) if s_.kind == "contact" and s_.n == n] for n in by}
+                    if up_slots and up_slots[0].p in by:
+                        left_net = up_slots[0].p
+                    elif up_slots and up_slots[-1].p in by:
+                        left_net = next(n for n in by if n != up_slots[-1].p)
+                    else:
+                        left_net = min(by, key=lambda n: sum(at[n]) / len(at[n]) if at[n] else len(lo_slots) / 2)
+                    right_net = next(n for n in by if n != left_net)
+                    wl, wr = _turned_width(by[left_net]), _turned_width(by[right_net])
+                    if not up_slots:
+                        if spread and not lo_slack:
+                            continue
+                        W = T.width_sites(max(lo_edge, 2 * T.stscl_island_margin + wl + wr + rule("nwell.2a"))) * T.site
+                        cands.append((W, _run(lo_slots, lo_xs, [], [], by, left_net, W), 0, lo_slots, lo_xs, [], [],
+                                      left_net, right_net))
+                        continue
+                    up_slack = _spread(up_slots, "p") if spread else None
+                    if spread and not lo_slack and not up_slack:
+                        continue   # as drawn without spreading
+                    up_xs0 = rows.positions(up_slots, cc_quantum=quantum, slack=up_slack)
+                    dx = snap(T.stscl_island_margin + wl + gap - up_xs0[0])
+                    need = up_xs0[-1] + dx + LICON / 2 + rule("licon.5a") + rule("difftap.9") + wr + T.stscl_island_margin
+                    W = T.width_sites(max(lo_edge, need)) * T.site
+                    # the upper row at its leftmost, in the middle of the room left and at its rightmost
+                    for k, shift in enumerate(sorted({0.0, snap((W - need) / 2), snap(W - need)})):
+                        up_xs = [None if x is None else snap(x + dx + shift) for x in up_xs0]
+                        cands.append((W, _run(lo_slots, lo_xs, up_slots, up_xs, by, left_net, W), k, lo_slots, lo_xs,
+                                      up_slots, up_xs, left_net, right_net))
+        cands.sort(key=lambda c: c[:3])   # narrowest first; at one width the least crowded channel first
+        return cands
+
+    cands = place(False)
+    for lay in _two_row_attempts(spec, pins, by, cands, place(True)):
         if lay is not None:
             return lay
     for lay in _two_row_bridges(spec, pins, by, cands):
@@ -828,19 +844,32 @@ def _two_row_bridges(spec: CellSpec, pins: list[str], by: dict, cands: list):
                                  bridge=True)
 
 
-def _two_row_attempts(spec: CellSpec, pins: list[str], by: dict, cands: list):
-    """Route the two-row placements (cands, in order): at each width its first
-    MAX_TWO_ROW_PER_WIDTH with the channel's own choices, then, before the next width, those of
-    them whose upper row has room for poly contacts above it (channel.above_y) with its lone
-    gates' contacts there first. Yields a routed layout or None per attempt; at most
-    MAX_TWO_ROW_PLACEMENTS attempts of the first kind and MAX_TWO_ROW_ABOVE of the second
-    (MAX_TWO_ROW_ABOVE_PER_WIDTH a width). The
-    second try at a width runs only when the first found nothing there, so a cell that routes
-    without contacts above the row keeps its layout."""
-    plain = above_n = 0
-    for W, group in itertools.groupby(cands, key=lambda c: c[0]):
-        group = list(group)[:MAX_TWO_ROW_PER_WIDTH]
+def _two_row_attempts(spec: CellSpec, pins: list[str], by: dict, cands: list, spread: list):
+    """Route the two-row placements (cands, in order): at each width first the spread placements
+    there (spread, in order; see _spread), at most MAX_TWO_ROW_SPREAD_PER_WIDTH of them, then its
+    first MAX_TWO_ROW_PER_WIDTH placements with the channel's own choices, then, before the next
+    width, those of them whose upper row has room for poly contacts above it (channel.above_y)
+    with its lone gates' contacts there first. Yields a routed layout or None per attempt; at most
+    MAX_TWO_ROW_SPREAD spread attempts, MAX_TWO_ROW_PLACEMENTS of the others with the channel's
+    own choices and MAX_TWO_ROW_ABOVE with contacts above the row (MAX_TWO_ROW_ABOVE_PER_WIDTH a
+    width). The tries with contacts above the row at a width run only when the others found
+    nothing there, so a cell that routes without them keeps its layout."""
+    plain = above_n = spread_n = 0
+    at = {}
+    for c in cands:
+        at.setdefault(c[0], ([], []))[0].append(c)
+    for c in spread:
+        at.setdefault(c[0], ([], []))[1].append(c)
+    for W in sorted(at):
+        for _, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in at[W][1][:MAX_TWO_ROW_SPREAD_PER_WIDTH]:
+            spread_n += 1
+            if spread_n > MAX_TWO_ROW_SPREAD:
+                break
+            yield _two_row_route(spec, pins, by, W, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net, None)
+        group = at[W][0][:MAX_TWO_ROW_PER_WIDTH]
         for above in (False, True):
+            if plain > MAX_TWO_ROW_PLACEMENTS:   # spent: only the spread placements go on
+                break
             at_width = 0
             for _, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in group:
                 yc = None
@@ -859,8 +888,31 @@ def _two_row_attempts(spec: CellSpec, pins: list[str], by: dict, cands: list):
                 else:
                     plain += 1
                     if plain > MAX_TWO_ROW_PLACEMENTS:
-                        return
+                        break
                 yield _two_row_route(spec, pins, by, W, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net, yc)
+
+
+def _spread(slots, row: str) -> dict:
+    """Slack (see rows.positions) that gives a pair gate (not on VBN) between two contacts of nets
+    other than the rails the contacted pitch its channel pad needs: the pad's li1 with li.3 to
+    each contact's stub, rounded up to whole sites, so the gate midway stands by a site column
+    where the pad's pin finds its crossings. At the minimum pitch of a short gate the pad stands
+    in neither channel row: and2_1 on the unit loop's 0.42 x 0.3 pair (pitch 0.57 um, 0.84 for the
+    pad, 0.92 by sites) routed in none of its 150 tries at 11 to 13 sites and took 14; spread, it
+    routes at 13, as on its committed pair."""
+    xs = rows.positions(slots)
+    need = math.ceil((LICON + 2 * rule("li.3") + 2 * PAD_LI_HALF) / T.site - 1e-6) * T.site
+    out = {}
+    for i, s_ in enumerate(slots):
+        if s_.kind != "gate" or s_.row(row) is None or s_.row(row).g == "VBN" or not 0 < i < len(slots) - 1:
+            continue
+        a, b = slots[i - 1], slots[i + 1]
+        if a.kind != "contact" or b.kind != "contact" or a.row(row) in (None, *RAILS) or b.row(row) in (None, *RAILS):
+            continue
+        short = need - (xs[i + 1] - xs[i - 1])
+        if short > 1e-9:
+            out[i] = snap(math.ceil(short / 2 / GRID - 1e-6) * GRID)
+    return out
 
 
 def _above_y_of(up_slots) -> float | None:

@@ -70,12 +70,11 @@ def write(res: dict, out: Path) -> Path:
                 ex = "-" if e is None else f"{e * 1e15:.2f}"
             else:
                 ex = f"{min(v['margin'] for v in sims.values()):+.3f} | {r['yield']['margin']:.2f}"
-            status = ("start " if r is start else "") + ("chosen" if r is choice else "")
-            if not r.get("scored"):
-                status += f" not scored (chain yield: {yield_text(r['yield'])})"
+            status = " ".join(["start"] * (r is start) + ["chosen"] * (r is choice)
+                              + [f"not scored (chain yield: {yield_text(r['yield'])})"] * (not r.get("scored")))
             L.append(f"| {i} | {_knobs(r['x'])} | {r['width_sites']} | {min(r['access_points'].values())} | "
                      f"{_ns(r['delay'])} | " + " | ".join(_ns(sims[c]['delay']) for c in slow)
-                     + f" | {ex} | {r['score']:.3f} | {'yes' if r['key'] in front else ''} | {status.strip()} |")
+                     + f" | {ex} | {r['score']:.3f} | {'yes' if r['key'] in front else ''} | {status} |")
         else:
             why = (f"{r['failed']['stage']}: {r['failed']['why'][:140]}" if not r["ok"] else
                    "sim: " + "; ".join(f"{c} margin {v['margin']}" for c, v in r.get("sim", {}).items() if not v["pass"]))
@@ -83,6 +82,8 @@ def write(res: dict, out: Path) -> Path:
                      + " | ".join("-" for _ in slow) + " | -" * (1 + (style == "stscl"))
                      + f" | - | | discarded ({why.replace('|', '/')}) |")
     L += ["", "## Pareto front (delay, width, access points)", ""]
+    if not front:
+        L.append("None: no candidate was scored.")
     for r in sorted((by_key[k] for k in front), key=lambda r: r["delay"]):
         L.append(f"- {_knobs(r['x'])}: {_ns(r['delay'])} ns, {r['width_sites']} sites, "
                  f"{min(r['access_points'].values())} AP on the worst pin, score {r['score']:.3f}")

@@ -28,4 +28,4 @@ Load W/L 0.65/0.15, drain tied to bulk, drain held at VDD - V_SW = 0.30 V, as th
 
 The load is not a resistor: its current falls exponentially with VBP, so the replica, not a fixed VBP, sets the swing at each I_SS.
 
-Made by `make devices` at commit c433ba7.
+Made by `make devices` at commit fca3d80.

@@ -326,8 +326,9 @@ def _placements(slot_lists, place, extra_sites=(0, 1, 2), slacks=GATE_SLACKS):
 # ---------------------------------------------------------------- STSCL
 @dataclass(frozen=True)
 class _Load(Device):
-    """A load of `fingers` devices in parallel (the spec's ML0_0, ML0_1, ...), each W wide, drawn in
-    one island: they share the drain = bulk net."""
+    """`fingers` alike devices in parallel drawn in one island: a load's (the spec's ML0_0, ML0_1,
+    ...; they share the drain = bulk net) or a plain PMOS's (the bias cell's MP1_0, MP1_1, ...; see
+    _plains)."""
     fingers: int = 1
 
 
@@ -349,6 +350,24 @@ def _loads(spec: CellSpec, loads: list[Device]) -> list[Device]:
                for d in group):
             raise LayoutError(spec.name, f"the loads on {net} ({', '.join(d.name for d in group)}) are not "
                               "alike fingers (source, gate, bulk, model, W, L)")
+        out.append(_Load(first.name.rsplit("_", 1)[0], first.model, first.d, first.g, first.s, first.b, first.w,
+                         first.l, len(group)))
+    return out
+
+
+def _plains(spec: CellSpec, plain: list[Device]) -> list[Device]:
+    """The PMOS other than loads, in the spec's order: a lone device as it is, alike devices in
+    parallel (same drain, gate, source, bulk, model, W, L; the bias cell's mirror fingers MP1_k,
+    MP2_k) as one _Load of fingers, drawn in one island (_plain_island)."""
+    def alike(d):
+        return d.d, d.g, d.s, d.b, d.model, d.w, d.l
+    out = []
+    for k in dict.fromkeys(alike(d) for d in plain):
+        group = [d for d in plain if alike(d) == k]
+        if len(group) == 1:
+            out.append(group[0])
+            continue
+        first = group[0]
         out.append(_Load(first.name.rsplit("_", 1)[0], first.model, first.d, first.g, first.s, first.b, first.w,
                          first.l, len(group)))
     return out
@@ -460,9 +479,10 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
     pins = list(spec.inputs) + list(spec.outputs)
     nmos = [d for d in spec.devices if d.is_n]
     pmos = [d for d in spec.devices if not d.is_n]
-    plain = [d for d in pmos if d.g != "VBP"]
+    plain = _plains(spec, [d for d in pmos if d.g != "VBP"])
     loads = _loads(spec, [d for d in pmos if d.g == "VBP"])
-    pmos = list(dict.fromkeys(next(x for x in loads if x.d == d.d) if d.g == "VBP" else d for d in pmos))
+    pmos = list(dict.fromkeys(next(x for x in (loads if d.g == "VBP" else plain) if (x.d, x.g, x.s) == (d.d, d.g, d.s))
+                              for d in pmos))
     for d in loads:
         if d.b != d.d or d.s != "VPWR":
             raise LayoutError(spec.name, f"load {d.name} must be source VPWR, gate VBP, drain = bulk")
@@ -479,7 +499,11 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
     # turned islands leave the channel crowded where they stand close: each ordering is also tried
     # TURNED_SPARE_SITES wider, narrowest first
     covers = _channel_order(trails(nmos) + trails(nmos, extra=1), pmos)
-    for spare, cover in itertools.product(range(TURNED_SPARE_SITES + 1) if turned else (0,), covers):
+    plan = [(spare, cover, ISLAND_AIMS) for spare, cover in
+            itertools.product(range(TURNED_SPARE_SITES + 1) if turned else (0,), covers)]
+    if not turned:   # after every ordering with the aims above, each with the islands' gates cleared
+        plan += [(0, cover, LATE_AIMS) for cover in covers]
+    for spare, cover, aims in plan:
         slots = []
         for i, t in enumerate(cover):
             if i:
@@ -506,9 +530,19 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
         # the aims place the islands of a lone load and of plain PMOS; with none, every aim draws
         # the same layout, so one is tried
         aimed = (loads if len(sides) == 1 else []) + plain
+        if aims is LATE_AIMS:
+            if not aimed:
+                continue
+            scratch = frame(spec.name, "stscl", W, spec.kind)
+            terms = [t for ts in rows.draw(scratch, slots, xs, rows=("n",)) for t in ts]
+            edge = loads if len(sides) == 2 else []
+            flips: dict = {}
+            clear = _island_xs(aimed, terms, W, edge, "clear", flips=flips)
+            if clear == _island_xs(aimed, terms, W, edge, "far") and not any(flips.values()):
+                continue   # no island's gate stood over an NMOS gate: tried already
         # turned: each plain island's gate pad on the side of its gate net's NMOS terminals, then on
         # the other side
-        for aim, away in itertools.product(ISLAND_AIMS if aimed else ISLAND_AIMS[:1],
+        for aim, away in itertools.product(aims if aimed else aims[:1],
                                            (False, True) if turned and plain else (False,)):
             def make():
                 lay = frame(spec.name, "stscl", W, spec.kind)
@@ -524,7 +558,8 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
                         c.append(rows.Contact(net, "p", port_x, _island(lay, by[net], right, port_x)))
                 # other islands sit over the NMOS contact of the net they join, packed nwell.2a apart
                 own = loads if len(sides) == 1 else []
-                at = _island_xs(own + plain, c + g, W, loads if len(sides) == 2 else [], aim, iw)
+                flips = {}
+                at = _island_xs(own + plain, c + g, W, loads if len(sides) == 2 else [], aim, iw, flips)
                 for d in own:  # a lone load is joined in the channel from its own drain column
                     if turned:
                         c.append(_turned_island(lay, d, at[d.name], True, narrow=True))
@@ -539,7 +574,7 @@ def _stscl(spec: CellSpec, turned: bool = False) -> Layout:
                         far, pad = _turned_plain(lay, d, at[d.name], toward != away)
                         c += [far, pad]
                         continue
-                    far, gate = _plain_island(lay, d, at[d.name])
+                    far, gate = _plain_island(lay, d, at[d.name], flips.get(d.name, False))
                     c.append(far)
                     g.append(gate)
                 for net in risers:
@@ -1038,15 +1073,21 @@ def _crowding(cover: list[list], pmos: list[Device]) -> tuple:
 
 
 ISLAND_AIMS = ("far", "all", "gate")
+# Tried after every ordering with ISLAND_AIMS found no routing: "far", each island across the row
+# moved the least so that none of its gates stands over an NMOS gate of another net (_clear_x).
+# The bias cell with four replicas: MP1's island, over MO1's drain, stood over MO1's 2 um gate in
+# every ordering, and MO1's VR pad in the upper channel row came within poly.2 of its gate.
+LATE_AIMS = ("clear",)
 
 
 def _island_xs(devs: list[Device], terms: list, W: float, edge_loads: list[Device], aim: str,
-               width=None) -> dict[str, float]:
+               width=None, flips: dict | None = None) -> dict[str, float]:
     """Left nwell edge of each island: centred, where room allows, over the NMOS terminals of the
     nets it joins (aim: its far side's net, all its nets, or its gate's net), in that order,
     nwell.2a apart and island_margin from the edges (and between the two load islands of a
     gate, edge_loads, which sit at the edges). width: an island's width (_island_width when
-    None; _turned_width for turned islands)."""
+    None; _turned_width for turned islands). flips: filled with whether each island is drawn
+    mirrored (aim "clear", _clear_x)."""
     width = width or _island_width
     gap, m = rule("nwell.2a"), T.stscl_island_margin
     lo, hi = m, W - m
@@ -1055,14 +1096,20 @@ def _island_xs(devs: list[Device], terms: list, W: float, edge_loads: list[Devic
 
     def target(d):
         far = d.d if d.s == "VPWR" else d.s
-        nets = {"far": {far}, "all": {far, d.g}, "gate": {d.g if d.g != "VBP" else far}}[aim]
+        nets = {"far": {far}, "all": {far, d.g}, "gate": {d.g if d.g != "VBP" else far}, "clear": {far}}[aim]
         xs = [t.x for t in terms if t.net in nets and "n" in (t.rows if hasattr(t, "rows") else (t.row,))]
         return sum(xs) / len(xs) if xs else W / 2
     order = sorted(devs, key=target)
     ws = [width(d) for d in order]
     xs, x = [], lo
     for d, w in zip(order, ws):
-        x = max(x, snap(target(d) - w / 2))
+        want = snap(target(d) - w / 2)
+        if aim == "clear":
+            x, flip = _clear_x(d, want, x, terms)
+            if flips is not None:
+                flips[d.name] = flip
+        else:
+            x = max(x, want)
         xs.append(x)
         x += w + gap
     end = hi
@@ -1072,6 +1119,33 @@ def _island_xs(devs: list[Device], terms: list, W: float, edge_loads: list[Devic
     if xs and xs[0] < lo - 1e-9:
         raise ValueError(f"islands do not fit in {W} um (nwell.2a, island margin)")
     return {d.name: snap(x) for d, x in zip(order, xs)}
+
+
+def _clear_x(d: Device, want: float, lo: float, terms: list) -> tuple[float, bool]:
+    """The left nwell edge from lo on, nearest want, of an island across the row (_island_geom),
+    and whether it is drawn mirrored (a plain PMOS's, _plain_island's flip; as drawn first at equal
+    distance), where its gates stand poly.2 clear, in x, of the poly of each NMOS gate of another
+    net than theirs whose net has diffusion contacts in the NMOS row: such a gate's pad, which
+    joins them in the channel, in the upper row comes within poly.2 of an island's gate above it.
+    VBN's pads stand in the lower row; a lone gate (an input) may take its pad under the NMOS row."""
+    geom = _island_geom(d, _fingers(d))
+    cols = [geom["gate_c"]] + [geom[f"gate{k}_c"] for k in range(1, _fingers(d))]
+    sp = rule("poly.2") + d.l / 2
+    joined = {t.net for t in terms if isinstance(t, rows.Contact) and t.row == "n"}
+    polys = [(t.poly.x0 - sp, t.poly.x1 + sp) for t in terms if isinstance(t, rows.Gate)
+             and "n" in t.rows and t.net in joined - {d.g, "VBN"}]
+    iw = geom["well_x1"]
+    best = None
+    for flip in (False, True) if d.g != "VBP" else (False,):
+        bad = [(a - c, b - c) for a, b in polys for c in ([iw - c for c in cols] if flip else cols)]
+        ok = [v for v in {max(want, lo), *(v for iv in bad for v in iv)}
+              if v >= lo - 1e-9 and not any(a + 1e-9 < v < b - 1e-9 for a, b in bad)]
+        v = min(ok, key=lambda v: (abs(v - want), v))
+        # nearest want first; then the far side nearer the NMOS terminals it joins (want + iw / 2)
+        k = (round(abs(v - want), 6), round(abs((iw - geom["src_c"] if flip else geom["src_c"]) - iw / 2 + v - want), 6))
+        if best is None or k < best[0]:
+            best = (k, v, flip)
+    return snap(best[1]), best[2]
 
 
 def _riser_nets(spec: CellSpec) -> list[str]:
@@ -1111,8 +1185,10 @@ def _riser(lay: Layout, net: str, near: float) -> rows.Contact:
     top = snap(vy + CT / 2) if net == "VBP" else T.height
     half = LICON / 2
     lo, hi = T.edge_li + half, lay.width - T.edge_li - half
+    # a rail gate's riser joins its rail's li1; a VBP riser keeps off the islands' VPWR straps too
+    rail = next((n for n in RAILS if _alias_name(n) == net), None)
     blocked = [(r.x0 - rule("li.3") - half, r.x1 + rule("li.3") + half) for r in lay.on("li1")
-               if r.y1 > y0 - rule("li.3") and r.y0 < top + rule("li.3") and r.net not in RAILS
+               if r.y1 > y0 - rule("li.3") and r.y0 < top + rule("li.3") and r.net != rail
                and not (r.y0 >= T.height - T.li_rail_width)]
     cands = {lo, hi, near} | {b for a_, b in blocked} | {a_ for a_, b in blocked}
     ok = [x for x in cands if lo - 1e-9 <= x <= hi + 1e-9 and all(not (a_ + 1e-9 < x < b - 1e-9) for a_, b in blocked)]
@@ -1136,10 +1212,26 @@ def _vbn_contact(lay: Layout, con: rows.Contact) -> None:
             vy + CT / 2 + rule("m1.4"), "VBN")
 
 
-def _plain_island(lay: Layout, dev: Device, e: float):
+def _plain_island(lay: Layout, dev: Device, e: float, flip: bool = False):
     """A PMOS with its bulk on VPWR in an island of its own: ntap butted to the VPWR side, both
-    strapped to the rail; the other side and the gate reach the channel like any terminal."""
-    g = {k: e + v for k, v in _island_geom(dev).items()}
+    strapped to the rail; the other side and the gate reach the channel like any terminal. Alike
+    devices in parallel (_plains) as fingers in one pdiff: tap, VPWR, gate, far side, gate, VPWR,
+    ... (_island_geom), each further VPWR contact strapped up to the rail, each further far side
+    joined to the first by met1 over it (as a load's drains, _island), the gates tied by a poly bar
+    poly.8 above the pdiff; the first gate reaches the channel. flip: drawn mirrored, the far side
+    towards e and the tap away from it."""
+    fingers = _fingers(dev)
+    g = {k: e + v for k, v in _island_geom(dev, fingers).items()}
+
+    def X(x):
+        return snap(e + g["well_x1"] - x) if flip else x
+
+    class _Mirrored:   # lay.add about the island's middle
+        @staticmethod
+        def add(layer, x0, y0, x1, y1, net=None):
+            a, b = sorted((X(x0), X(x1)))
+            return out.add(layer, a, y0, b, y1, net)
+    out, lay = lay, (_Mirrored() if flip else lay)
     near = "VPWR"
     far = dev.d if dev.s == "VPWR" else dev.s
     y0, y1 = T.pdiff_bot, snap(T.pdiff_bot + dev.w)
@@ -1155,15 +1247,30 @@ def _plain_island(lay: Layout, dev: Device, e: float):
     n = int((hi - lo - LICON) // (2 * LICON) + 1e-9) + 1
     used = LICON + (n - 1) * 2 * LICON
     ys = [snap(lo + (hi - lo - used) / 2 + LICON / 2 + k * 2 * LICON) for k in range(n)]
-    for xc, net in ((g["tap_c"], near), (g["drain_c"], near), (g["src_c"], far)):
+    more = [(g[f"c{k}_c"], near if k % 2 else far) for k in range(1, fingers)]
+    for xc, net in ((g["tap_c"], near), (g["drain_c"], near), (g["src_c"], far), *more):
         for yc in ys:
             lay.add("licon1", xc - LICON / 2, yc - LICON / 2, xc + LICON / 2, yc + LICON / 2, net)
     li_y0, li_y1 = snap(ys[0] - LICON / 2 - rule("li.5")), snap(ys[-1] + LICON / 2 + rule("li.5"))
     lay.add("li1", g["tap_c"] - LICON / 2, li_y0, g["drain_c"] + LICON / 2, T.height, near)
     strip = lay.add("li1", g["src_c"] - LICON / 2, li_y0, g["src_c"] + LICON / 2, li_y1, far)
-    poly = lay.add("poly", g["gate_c"] - dev.l / 2, y0 - rule("poly.8"), g["gate_c"] + dev.l / 2,
-                   y1 + rule("poly.8"), dev.g)
-    return rows.Contact(far, "p", g["src_c"], strip), rows.Gate(dev.g, -1, g["gate_c"], dev.l, ("p",), poly)
+    top = y1 + rule("poly.8")
+    if fingers > 1:   # the bar tying the gates
+        top = snap(top + rule("poly.1a"))
+        for xc, nn in more:
+            lay.add("li1", xc - LICON / 2, li_y0, xc + LICON / 2, T.height if nn == near else li_y1, nn)
+        jumps = [xc for xc, nn in more if nn == far]
+        if jumps:
+            yj = snap((li_y0 + li_y1) / 2)
+            for xc in (g["src_c"], *jumps):
+                lay.add("mcon", xc - CT / 2, yj - CT / 2, xc + CT / 2, yj + CT / 2, far)
+            lay.add("met1", g["src_c"] - CT / 2 - rule("m1.5"), yj - CT / 2 - rule("m1.4"),
+                    jumps[-1] + CT / 2 + rule("m1.5"), yj + CT / 2 + rule("m1.4"), far)
+    gates = [g["gate_c"]] + [g[f"gate{k}_c"] for k in range(1, fingers)]
+    polys = [lay.add("poly", xg - dev.l / 2, y0 - rule("poly.8"), xg + dev.l / 2, top, dev.g) for xg in gates]
+    if fingers > 1:
+        lay.add("poly", gates[0] - dev.l / 2, snap(top - rule("poly.1a")), gates[-1] + dev.l / 2, top, dev.g)
+    return rows.Contact(far, "p", X(g["src_c"]), strip), rows.Gate(dev.g, -1, X(g["gate_c"]), dev.l, ("p",), polys[0])
 
 
 def _island_geom(load: Device, fingers: int = 1) -> dict[str, float]:

@@ -1105,7 +1105,7 @@ def _island_xs(devs: list[Device], terms: list, W: float, edge_loads: list[Devic
     for d, w in zip(order, ws):
         want = snap(target(d) - w / 2)
         if aim == "clear":
-            x, flip = _clear_x(d, want, x, terms)
+            x, flip = _clear_x(d, target(d), x, terms)
             if flips is not None:
                 flips[d.name] = flip
         else:
@@ -1121,30 +1121,31 @@ def _island_xs(devs: list[Device], terms: list, W: float, edge_loads: list[Devic
     return {d.name: snap(x) for d, x in zip(order, xs)}
 
 
-def _clear_x(d: Device, want: float, lo: float, terms: list) -> tuple[float, bool]:
-    """The left nwell edge from lo on, nearest want, of an island across the row (_island_geom),
-    and whether it is drawn mirrored (a plain PMOS's, _plain_island's flip; as drawn first at equal
+def _clear_x(d: Device, at: float, lo: float, terms: list) -> tuple[float, bool]:
+    """The left nwell edge from lo on of an island across the row (_island_geom), and whether it
+    is drawn mirrored (a plain PMOS's, _plain_island's flip), that puts the contact column joining
+    the channel (a plain PMOS's far side, a load's drain) nearest x = at (as drawn first at equal
     distance), where its gates stand poly.2 clear, in x, of the poly of each NMOS gate of another
     net than theirs whose net has diffusion contacts in the NMOS row: such a gate's pad, which
     joins them in the channel, in the upper row comes within poly.2 of an island's gate above it.
     VBN's pads stand in the lower row; a lone gate (an input) may take its pad under the NMOS row."""
     geom = _island_geom(d, _fingers(d))
+    iw = geom["well_x1"]
+    port = geom["drain_c" if d.g == "VBP" else "src_c"]
     cols = [geom["gate_c"]] + [geom[f"gate{k}_c"] for k in range(1, _fingers(d))]
     sp = rule("poly.2") + d.l / 2
     joined = {t.net for t in terms if isinstance(t, rows.Contact) and t.row == "n"}
     polys = [(t.poly.x0 - sp, t.poly.x1 + sp) for t in terms if isinstance(t, rows.Gate)
              and "n" in t.rows and t.net in joined - {d.g, "VBN"}]
-    iw = geom["well_x1"]
     best = None
     for flip in (False, True) if d.g != "VBP" else (False,):
+        want = snap(at - (iw - port if flip else port))
         bad = [(a - c, b - c) for a, b in polys for c in ([iw - c for c in cols] if flip else cols)]
         ok = [v for v in {max(want, lo), *(v for iv in bad for v in iv)}
               if v >= lo - 1e-9 and not any(a + 1e-9 < v < b - 1e-9 for a, b in bad)]
         v = min(ok, key=lambda v: (abs(v - want), v))
-        # nearest want first; then the far side nearer the NMOS terminals it joins (want + iw / 2)
-        k = (round(abs(v - want), 6), round(abs((iw - geom["src_c"] if flip else geom["src_c"]) - iw / 2 + v - want), 6))
-        if best is None or k < best[0]:
-            best = (k, v, flip)
+        if best is None or abs(v - want) < best[0] - 1e-9:
+            best = (abs(v - want), v, flip)
     return snap(best[1]), best[2]
 
 

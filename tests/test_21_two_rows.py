@@ -281,3 +281,105 @@ def test_an_island_across_the_row_holds_two_fingers_drain_gate_source_gate_drain
         assert len(cols) == 3, "tap, first drain, second drain"
         assert [r.net for r in lay.on("met1") if r.net == "VR"], "the drains joined on met1"
         assert not violations(lay)
+
+
+def _mirror(spec_w=0.65, k=1):
+    from acscl.spec import pfet
+    d = pfet("MP1", "D1", "D1", "VPWR", spec_w, 0.15, b="VPWR", model="pfet_01v8")
+    return d if k == 1 else G._Load(*(getattr(d, f) for f in ("name", "model", "d", "g", "s", "b", "w", "l")), fingers=k)
+
+
+@pytest.mark.parametrize("k", [2, 4])
+def test_a_plain_island_holds_the_mirror_fingers_under_one_tied_gate(k):
+    """The bias cell's mirror fingers MP1_0.. (alike, in parallel) are one _Load of k fingers
+    (_plains), drawn in one island: tap, VPWR, gate, D1, gate, VPWR, ...; the gates tied by a poly
+    bar above the pdiff, each further D1 joined to the first on met1; one contact and one gate
+    reach the channel; clean."""
+    from acscl.layout.frame import frame
+    from acscl.layout.selfcheck import violations
+    from acscl.spec import pfet
+    fingers = [pfet(f"MP1_{i}", "D1", "D1", "VPWR", 0.65, 0.15, b="VPWR", model="pfet_01v8") for i in range(k)]
+    other = pfet("MP2", "VBP", "D1", "VPWR", 0.65, 0.15, b="VPWR", model="pfet_01v8")
+    grouped = G._plains(get("acscl_scl__bias_1"), fingers + [other])
+    assert [(d.name, G._fingers(d)) for d in grouped] == [("MP1", k), ("MP2", 1)]
+    lay = frame("t", "stscl", 20 * T.site, "logic")
+    far, gate = G._plain_island(lay, grouped[0], 1.0)
+    assert len(lay.on("nwell")) == 1 and len(lay.on("diff")) == 1
+    over = [p for p in lay.on("poly") if p.y0 < T.pdiff_bot]
+    assert len(over) == k and {p.net for p in lay.on("poly")} == {"D1"}
+    assert len([p for p in lay.on("poly") if p.y0 > T.pdiff_bot + 0.65]) == 1, "one bar tying the gates"
+    cols = {round((r.x0 + r.x1) / 2, 3) for r in lay.on("licon1") if r.net == "D1"}
+    assert len(cols) == k // 2
+    assert bool([r for r in lay.on("met1") if r.net == "D1"]) == (k > 2), "further D1 columns joined on met1"
+    assert (far.net, gate.net) == ("D1", "D1") and gate.poly in over
+    assert not violations(lay)
+
+
+@pytest.mark.parametrize("k", [1, 2])
+def test_a_flipped_plain_island_is_the_island_mirrored_about_its_middle(k):
+    from acscl.layout.frame import frame
+    a, b = (frame("t", "stscl", 20 * T.site, "logic") for _ in range(2))
+    n0 = len(a.rects)
+    e = 1.0
+    fa, ga = G._plain_island(a, _mirror(k=k), e)
+    fb, gb = G._plain_island(b, _mirror(k=k), e, flip=True)
+    mid = e + G._island_width(_mirror(k=k)) / 2
+
+    def shapes(lay, m):
+        return sorted((r.layer, round(2 * mid - r.x1 if m else r.x0, 3), r.y0, round(2 * mid - r.x0 if m else r.x1, 3),
+                       r.y1, r.net) for r in lay.rects[n0:])
+    assert len(a.rects) > n0 and shapes(a, False) == shapes(b, True)
+    assert round(fb.x, 3) == round(2 * mid - fa.x, 3) and round(gb.x, 3) == round(2 * mid - ga.x, 3)
+
+
+def _gate(net, x0, x1):
+    from acscl.layout import rows
+    from acscl.layout.geom import Rect
+    return rows.Gate(net, 0, (x0 + x1) / 2, x1 - x0, ("n",), Rect("poly", x0, 0.105, x1, 1.655, net))
+
+
+def _contact(net, x):
+    from acscl.layout import rows
+    from acscl.layout.geom import Rect
+    return rows.Contact(net, "n", x, Rect("li1", x - 0.085, 0.4, x + 0.085, 1.5, net))
+
+
+def test_an_island_is_cleared_of_an_nmos_gate_whose_net_has_contacts_below():
+    """MO1's 2 um VR gate left of D1's contact: MP1's island with its far side over the contact
+    stands with its gate over MO1's poly; the late aim draws it mirrored (its gate right of the far
+    side), poly.2 clear. A lone gate (an input: no contact of its net in the row) does not move it,
+    nor does a gate on VBN; nor does a gate it clears as drawn first."""
+    d = _mirror()
+    g = G._island_geom(d)
+    at = 4.46
+    for mo1, contacts, flipped in ((_gate("VR", 2.32, 4.32), True, True), (_gate("VR", 2.32, 4.32), False, False),
+                                   (_gate("VBN", 2.32, 4.32), True, False), (_gate("VR", 4.6, 6.6), True, False)):
+        terms = [_contact("D1", at), mo1] + ([_contact(mo1.net, 9.52)] if contacts else [])
+        x, flip = G._clear_x(d, at, 0.635, terms)
+        assert flip == flipped
+        gate = x + (g["well_x1"] - g["gate_c"] if flip else g["gate_c"])
+        far = x + (g["well_x1"] - g["src_c"] if flip else g["src_c"])
+        assert round(far, 3) == at
+        clear = min(abs(gate - d.l / 2 - mo1.poly.x1), abs(mo1.poly.x0 - gate - d.l / 2))
+        hits = mo1.poly.x0 - rule("poly.2") < gate + d.l / 2 and gate - d.l / 2 < mo1.poly.x1 + rule("poly.2")
+        assert not hits or not contacts or mo1.net == "VBN", (mo1, gate, clear)
+    # no room where either orientation wants it (lo past both): at lo, the orientation whose far
+    # side comes nearer the contact (mirrored), its gate poly.2 clear of MO1
+    mo1 = _gate("VR", 2.32, 4.32)
+    x, flip = G._clear_x(d, at, 4.5, [_contact("D1", at), mo1, _contact("VR", 9.52)])
+    assert flip and x == 4.5 and x + g["well_x1"] - g["gate_c"] - d.l / 2 - mo1.poly.x1 >= rule("poly.2")
+
+
+def test_a_vbp_riser_keeps_li3_from_an_islands_vpwr_strap():
+    """A VBP riser wanted beside a plain island's VPWR strap (which rises to the rail) stands li.3
+    clear of it; a VPWR gate's riser (its alias) may join it."""
+    from acscl.layout.frame import frame
+    lay = frame("t", "stscl", 20 * T.site, "logic")
+    G._plain_island(lay, _mirror(), 0.635)
+    strap = next(r for r in lay.on("li1") if r.net == "VPWR" and T.ndiff_top < r.y0 < T.height - T.li_rail_width)
+    port = G._riser(lay, "VBP", (strap.x0 + strap.x1) / 2 + 0.2)
+    assert port.li.x0 - strap.x1 >= rule("li.3") - 1e-9 or strap.x0 - port.li.x1 >= rule("li.3") - 1e-9
+    lay2 = frame("t", "stscl", 20 * T.site, "logic")
+    G._plain_island(lay2, _mirror(), 0.635)
+    want = snap_x = (strap.x0 + strap.x1) / 2
+    assert abs(G._riser(lay2, "VPWR~g", want).x - snap_x) < 0.01

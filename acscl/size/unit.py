@@ -112,12 +112,15 @@ GRIDS = {
     # fingers per side (each mirror_w): their mismatch averages over the count, and it moves the
     # swing of every gate of a row at once (reports/stscl_mismatch, the row's shift from one bias
     # cell); each adds an island across the row, so the bias cell widens (33 sites at one replica,
-    # 39 at two). Through the cell flow alone (scratch runs, sizes overridden): two replicas clean
-    # (both DRC decks in three contexts, LVS match, the DC bias test at all four corners, buf_1
-    # clean with it); four found no channel routing in 1350 placements (MO1's VR gate pad within
-    # poly.2 of the D1 mirror island's gate poly in those looked at), nor two mirror fingers at
-    # one replica in 432, so the grid stops there
-    "replicas": (1, 2),
+    # 39 at two, 52 at four). Through the cell flow alone (scratch runs, sizes overridden): two and
+    # four replicas clean (both DRC decks in three contexts, LVS match, the DC bias test at all four
+    # corners, buf_1 clean with it); four route only with the islands' gates cleared of MO1's gate
+    # (generate.LATE_AIMS, after 1350 placements that found no channel routing). The bias cell
+    # alone mismatched (buf_1, 40 samples): the swing sigma 27.4 / 28.3 mV at one replica, 22.0 /
+    # 23.3 mV at four (ss_100C_0v65_50nA / tt_025C_0v65_10nA). Two and four mirror fingers (one
+    # island a side, _plains) found no channel routing in 576 and 500 placements (D1's run in the
+    # channel meets VR's or MP2's gate over VREF's in those looked at), so they stay out
+    "replicas": (1, 2, 4),
     "mirror_fingers": (1,),
     # the input pair of every gate (its gate capacitance is the previous stage's load; its offset
     # meets the driver's swing in a chain), from the kit's minimum up

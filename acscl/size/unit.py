@@ -112,11 +112,16 @@ GRIDS = {
     # fingers per side (each mirror_w): their mismatch averages over the count, and it moves the
     # swing of every gate of a row at once (reports/stscl_mismatch, the row's shift from one bias
     # cell). The replica loads are drawn as further fingers of the replica's island (33 sites at
-    # one replica, 39 at two). Through the cell flow (both DRC decks in three contexts with every
-    # STSCL cell laid out, LVS, simulation at every corner), sizes overridden on main at 1b670dd:
-    # two replicas clean, bias margins 0.023-0.049, buf_1 clean with it. Four replicas, and two
-    # mirror fingers at one replica, found no channel routing (layout stage), so the grid stops there
-    "replicas": (1, 2),
+    # one replica, 39 at two, 52 at four). Through the cell flow (both DRC decks in three contexts
+    # with every STSCL cell laid out, LVS, simulation at every corner), sizes overridden: two
+    # replicas clean (main at 1b670dd, bias margins 0.023-0.049) and four (branch wt59e), buf_1
+    # clean with each; four route only with the islands' gates cleared of MO1's gate
+    # (generate.LATE_AIMS, after 1350 placements that found no channel routing). The bias cell
+    # alone mismatched (buf_1, 40 samples): the swing sigma 27.4 / 28.3 mV at one replica, 22.0 /
+    # 23.3 mV at four (ss_100C_0v65_50nA / tt_025C_0v65_10nA). Two and four mirror fingers (one
+    # island a side, _plains) found no channel routing in 576 and 500 placements (D1's run in the
+    # channel meets VR's or MP2's gate over VREF's in those looked at), so they stay out
+    "replicas": (1, 2, 4),
     "mirror_fingers": (1,),
     # the input pair of every gate (its gate capacitance is the previous stage's load; its offset
     # meets the driver's swing in a chain), from the kit's minimum up

@@ -157,9 +157,10 @@ def _npc(lay: Layout, W: float, rows_used, taps=(), carve: bool = False):
 
 
 def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = False, taps=(), carve: bool = False,
-               above: float | None = None, bridge: bool = False):
+               above: float | None = None, bridge: bool = False, elbows: bool = False):
     """make() -> (layout, contacts, gates). Tries channel solutions until every pin has two
-    access points; raises LayoutError naming the cell if none does. more, above, bridge: see Channel.
+    access points; raises LayoutError naming the cell if none does. more, above, bridge, elbows:
+    see Channel.
     taps: diffusions reaching into the channel (turned islands' taps, and their pdiff): a solution
     with poly within poly.4 of one, or a poly contact within licon.14 of a tap or licon.9 of a
     pdiff, is passed over; see _npc (and carve). A layout whose own poly contacts (the tail gates'
@@ -167,7 +168,8 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
     _clear_of_taps)."""
     lay, contacts, gates = make()
     _clear_of_taps(spec, lay, taps)
-    ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more, above=above, bridge=bridge)
+    ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more, above=above, bridge=bridge,
+                 elbows=elbows)
     tried = 0
     for sol in ch.solutions(pins=set(pins)):
         tried += 1
@@ -190,7 +192,7 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
             if any(r.layer == "licon1" and r.y1 < T.track_y(2) and r.net for rects in sol for r in rects):
                 e = LICON / 2 + rule("licon.15")   # a band under the NMOS for poly contacts there
                 cand.add("npc", 0, T.track_y(1) - e, cand.width, T.track_y(1) + e)
-        counts = cover_pins(cand, pins, elbows=above is not None)
+        counts = cover_pins(cand, pins, elbows=above is not None or elbows)
         if all(c >= 2 for c in counts.values()) and not violations(cand):
             return cand
         if tried > MAX_ASSIGNMENTS:
@@ -768,8 +770,8 @@ MAX_TWO_ROW_PER_WIDTH = 40
 MAX_TWO_ROW_PLACEMENTS = 160
 MAX_TWO_ROW_ABOVE = 100
 MAX_TWO_ROW_ABOVE_PER_WIDTH = 10
-MAX_TWO_ROW_SPREAD_PER_WIDTH = 20
-MAX_TWO_ROW_SPREAD = 80
+MAX_TWO_ROW_SPREAD_PER_WIDTH = 40
+MAX_TWO_ROW_SPREAD = 160
 PAD_HALF = LICON / 2 + rule("licon.8a")   # half a poly pad's width in the channel
 
 
@@ -924,7 +926,8 @@ def _two_row_attempts(spec: CellSpec, pins: list[str], by: dict, cands: list, sp
             spread_n += 1
             if spread_n > MAX_TWO_ROW_SPREAD:
                 break
-            yield _two_row_route(spec, pins, by, W, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net, None)
+            yield _two_row_route(spec, pins, by, W, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net, None,
+                                 elbows=True)
         group = at[W][0][:MAX_TWO_ROW_PER_WIDTH]
         for above in (False, True):
             if plain > MAX_TWO_ROW_PLACEMENTS:   # spent: only the spread placements go on
@@ -982,8 +985,10 @@ def _above_y_of(up_slots) -> float | None:
 
 
 def _two_row_route(spec: CellSpec, pins: list[str], by: dict, W: float, lo_slots, lo_xs, up_slots, up_xs,
-                   left_net: str, right_net: str, above: float | None, bridge: bool = False) -> Layout | None:
-    """One two-row placement drawn and routed; None if the channel finds no routing."""
+                   left_net: str, right_net: str, above: float | None, bridge: bool = False,
+                   elbows: bool = False) -> Layout | None:
+    """One two-row placement drawn and routed; None if the channel finds no routing. elbows: see
+    Channel."""
     def make():
         lay = frame(spec.name, "stscl", W, spec.kind)
         c, g = rows.draw(lay, lo_slots, lo_xs, rows=("n",))
@@ -1027,7 +1032,7 @@ def _two_row_route(spec: CellSpec, pins: list[str], by: dict, W: float, lo_slots
         first = make()[0]
         wells = first.on("nwell")
         taps = first.on("tap") + [r for r in first.on("diff") if any(w.contains(r) for w in wells)]
-        return _finish(_try_route(make, spec, pins, taps=taps, above=above, bridge=bridge), spec)
+        return _finish(_try_route(make, spec, pins, taps=taps, above=above, bridge=bridge, elbows=elbows), spec)
     except (LayoutError, ValueError):
         return None
 

@@ -328,3 +328,70 @@ def test_or2_1_on_the_small_unit_pair_is_no_wider_than_on_its_own():
         lay = G.build(get(name))
     assert lay.width <= wide + 1e-9
     assert all(len(v) >= 2 for v in access_points(lay).values())
+
+
+def test_spread_tries_grow_pins_by_elbows_and_the_others_do_not(monkeypatch):
+    # the placements with spread gates route with elbows (their upper row's contacts are short on a
+    # small pair); the others as they routed before (the channel grows elbows with contacts above)
+    seen = []
+    monkeypatch.setattr(G, "_two_row_route",
+                        lambda *a, elbows=False, **k: seen.append(("above" if a[-1] is not None else "", elbows)))
+    up = _up(0.42)
+    cand = (16 * T.site, (0, 0, 0.0), 0, _row("Z", ("A", 0.3), "n1"), [0.26, 0.57, 0.88], up, [2.0, 2.31, 2.62],
+            "Z", "Z_N")
+    list(G._two_row_attempts(get("acscl_scl__ao21_1"), [], {}, [cand], [cand]))
+    assert seen == [("", True), ("", False), ("above", False)]
+
+
+def test_channel_elbows_reach_the_pins_growth_in_the_search(monkeypatch):
+    from acscl.layout import channel as C
+    from acscl.layout.geom import Layout, Rect
+    from acscl.layout.rows import Contact
+    lay = Layout("t", 4 * T.site, T.height)
+    a = Contact("P", "n", 0.69, Rect("li1", 0.605, 1.2, 0.775, 1.5, "P"))
+    b = Contact("P", "n", 1.61, Rect("li1", 1.525, 1.2, 1.695, 1.5, "P"))
+    asked = []
+    real = C.cover_pins
+    monkeypatch.setattr(C, "cover_pins", lambda *x, **k: asked.append(k.get("elbows")) or real(*x, **k))
+    for elbows, above in ((False, None), (True, None), (False, 3.0)):
+        asked.clear()
+        ch = C.Channel(lay, [a, b], [], elbows=elbows, above=above)
+        next(ch.solutions(pins={"P"}), None)
+        assert asked and set(asked) == {elbows or above is not None}
+
+
+def _ao21_small_pair_spread(elbows: bool):
+    """ao21_1 on the unit loop's small pair 0.42 x 0.3, the spread version of the placement that
+    routes it at 16 sites on its committed pair, routed with or without elbows."""
+    from acscl.size import unit
+    lo = "VGND MT1 TAIL | VGND MT0 TAIL MB1_N n1 MA2 n2 MA1_N Z MA2_N n1"
+    up = "TAIL MB1 Z_N MA1 n2"
+
+    def seq(slots, r):
+        return " ".join("|" if s.kind == "break" else s.row(r).name if s.kind == "gate" else s.row(r) for s in slots)
+    out = []
+
+    def attempts(spec, pins, by, cands, spread):
+        c = next(c for c in spread if round(c[0] / T.site) == 16 and c[2] == 2 and seq(c[3], "n") == lo
+                 and seq(c[5], "p") == up)
+        out.append(G._two_row_route(spec, pins, by, *c[:1], *c[3:], None, elbows=elbows))
+        return iter(())
+    real = G._two_row_attempts, G._two_row_bridges
+    G._two_row_attempts, G._two_row_bridges = attempts, lambda *a: iter(())
+    try:
+        with unit.applied(dict(unit.start(), pair_w=0.42, pair_l=0.3)):
+            G._stscl_two_rows(get("acscl_scl__ao21_1"))
+    finally:
+        G._two_row_attempts, G._two_row_bridges = real
+    return out[0]
+
+
+def test_ao21_1s_committed_placement_routes_on_the_small_pair_only_with_elbows():
+    # the upper row's 0.42 um contacts end below the one free track over the row (3.23; 2.89 is
+    # within m1.2 of the output's met1 in the channel) and stand off its site column: the output
+    # reached one access point there until elbows took the contact's li1 up and across
+    from acscl.layout.access import access_points
+    assert _ao21_small_pair_spread(False) is None
+    lay = _ao21_small_pair_spread(True)
+    assert lay is not None and round(lay.width / T.site) == 16
+    assert all(len(v) >= 2 for v in access_points(lay).values())

@@ -330,39 +330,58 @@ def test_or2_1_on_the_small_unit_pair_is_no_wider_than_on_its_own():
     assert all(len(v) >= 2 for v in access_points(lay).values())
 
 
-def test_spread_tries_grow_pins_by_elbows_and_the_others_do_not(monkeypatch):
-    # the placements with spread gates route with elbows (their upper row's contacts are short on a
-    # small pair); the others as they routed before (the channel grows elbows with contacts above)
+
+def _upper_contact(w: float, net: str = "Z_N"):
+    """An upper-row contact on a pair device w wide at x 4.33 (off its site column 4.37), on a
+    frame with its VBP track."""
+    from acscl.layout.frame import frame
+    from acscl.layout.rows import _contact
+    lay = frame("t", "stscl", 16 * T.site, "logic")
+    return lay, _contact(lay, net, "p", 4.33, w)
+
+
+def test_tall_contacts_reach_the_first_free_track_over_a_short_row():
+    # 0.42 um: the strip ends below track 9 (3.23); it goes up over that track's mcon, whose
+    # landing clears the VBP track, and no further (track 10's landing would not)
+    from acscl.layout.selfcheck import violations
+    lay, c = _upper_contact(0.42)
+    mcon_top = T.track_y(9) + rule("ct.1") / 2
+    assert c.li.y1 < mcon_top - 1e-9
+    G._tall_contacts(lay, [c])
+    assert abs(c.li.y1 - mcon_top) < 1e-9 and c.li in lay.rects
+    assert len([r for r in lay.on("li1") if r.net == "Z_N"]) == 1
+    assert not violations(lay, ["li1"])
+
+
+def test_tall_contacts_leave_a_row_that_reaches_the_track_and_rail_contacts():
+    # 0.8 um (the committed pairs' rows): the licons' li1 already covers track 9's mcon and the
+    # next track's landing is within m1.2 of the VBP track: unchanged; a rail's contact unchanged
+    for w, net in ((0.8, "Z_N"), (0.42, "VGND")):
+        lay, c = _upper_contact(w, net)
+        before = c.li
+        G._tall_contacts(lay, [c])
+        assert c.li is before and before in lay.rects
+    lay, c = _upper_contact(0.8)
+    assert c.li.y1 >= T.track_y(9) + rule("ct.1") / 2 - 1e-9
+
+
+def test_bridges_take_the_spread_placements_where_there_are_any(monkeypatch):
     seen = []
-    monkeypatch.setattr(G, "_two_row_route",
-                        lambda *a, elbows=False, **k: seen.append(("above" if a[-1] is not None else "", elbows)))
-    up = _up(0.42)
-    cand = (16 * T.site, (0, 0, 0.0), 0, _row("Z", ("A", 0.3), "n1"), [0.26, 0.57, 0.88], up, [2.0, 2.31, 2.62],
-            "Z", "Z_N")
-    list(G._two_row_attempts(get("acscl_scl__ao21_1"), [], {}, [cand], [cand]))
-    assert seen == [("", True), ("", False), ("above", False)]
+    monkeypatch.setattr(G, "_two_row_attempts", lambda spec, pins, by, cands, spread: iter(()))
+    monkeypatch.setattr(G, "_two_row_bridges", lambda spec, pins, by, cands: seen.append(cands) or iter(()))
+    monkeypatch.setattr(G, "_upper_sets", lambda pairs, tails, loads: [[p for p in pairs if p.name in ("MA1", "MA1_N")]])
+    from acscl.size import unit
+    with unit.applied(dict(unit.start(), pair_w=0.42, pair_l=0.3)):
+        G._stscl_two_rows(get("acscl_scl__ao21_1"))
+    G._stscl_two_rows(get("acscl_scl__ao21_1"))
+    small, committed = seen
+    assert small and all(G._spread(c[3], "n") or G._spread(c[5], "p") for c in small)
+    assert committed and not any(G._spread(c[3], "n") or G._spread(c[5], "p") for c in committed)
 
 
-def test_channel_elbows_reach_the_pins_growth_in_the_search(monkeypatch):
-    from acscl.layout import channel as C
-    from acscl.layout.geom import Layout, Rect
-    from acscl.layout.rows import Contact
-    lay = Layout("t", 4 * T.site, T.height)
-    a = Contact("P", "n", 0.69, Rect("li1", 0.605, 1.2, 0.775, 1.5, "P"))
-    b = Contact("P", "n", 1.61, Rect("li1", 1.525, 1.2, 1.695, 1.5, "P"))
-    asked = []
-    real = C.cover_pins
-    monkeypatch.setattr(C, "cover_pins", lambda *x, **k: asked.append(k.get("elbows")) or real(*x, **k))
-    for elbows, above in ((False, None), (True, None), (False, 3.0)):
-        asked.clear()
-        ch = C.Channel(lay, [a, b], [], elbows=elbows, above=above)
-        next(ch.solutions(pins={"P"}), None)
-        assert asked and set(asked) == {elbows or above is not None}
-
-
-def _ao21_small_pair_spread(elbows: bool):
+def _ao21_small_pair_spread():
     """ao21_1 on the unit loop's small pair 0.42 x 0.3, the spread version of the placement that
-    routes it at 16 sites on its committed pair, routed with or without elbows."""
+    routes it at 16 sites on its committed pair, routed."""
     from acscl.size import unit
     lo = "VGND MT1 TAIL | VGND MT0 TAIL MB1_N n1 MA2 n2 MA1_N Z MA2_N n1"
     up = "TAIL MB1 Z_N MA1 n2"
@@ -374,7 +393,7 @@ def _ao21_small_pair_spread(elbows: bool):
     def attempts(spec, pins, by, cands, spread):
         c = next(c for c in spread if round(c[0] / T.site) == 16 and c[2] == 2 and seq(c[3], "n") == lo
                  and seq(c[5], "p") == up)
-        out.append(G._two_row_route(spec, pins, by, *c[:1], *c[3:], None, elbows=elbows))
+        out.append(G._two_row_route(spec, pins, by, c[0], *c[3:], None))
         return iter(())
     real = G._two_row_attempts, G._two_row_bridges
     G._two_row_attempts, G._two_row_bridges = attempts, lambda *a: iter(())
@@ -386,12 +405,14 @@ def _ao21_small_pair_spread(elbows: bool):
     return out[0]
 
 
-def test_ao21_1s_committed_placement_routes_on_the_small_pair_only_with_elbows():
-    # the upper row's 0.42 um contacts end below the one free track over the row (3.23; 2.89 is
-    # within m1.2 of the output's met1 in the channel) and stand off its site column: the output
-    # reached one access point there until elbows took the contact's li1 up and across
+def test_ao21_1s_committed_placement_routes_on_the_small_pair():
     from acscl.layout.access import access_points
-    assert _ao21_small_pair_spread(False) is None
-    lay = _ao21_small_pair_spread(True)
+    lay = _ao21_small_pair_spread()
     assert lay is not None and round(lay.width / T.site) == 16
     assert all(len(v) >= 2 for v in access_points(lay).values())
+
+
+def test_ao21_1s_committed_placement_without_tall_contacts_leaves_its_output_one_access_point(monkeypatch):
+    # planted: the upper row's contacts as the licons leave them
+    monkeypatch.setattr(G, "_tall_contacts", lambda lay, cons: None)
+    assert _ao21_small_pair_spread() is None

@@ -226,16 +226,14 @@ class Channel:
     contact there first, out of the channel; None: never. bridge (a two-row gate's last kind of
     try, see generate._two_row_bridges): met1 over the rows first, then the channel: a net of
     one row's contacts on a track over its row, a net of contacts in both rows and no gate by
-    _met1_bridge, the gates of an input by _gate_bridges; those nets are routed first. elbows:
-    a pin still short after the straight bridges grows by elbows (_elbows; always with above)."""
+    _met1_bridge, the gates of an input by _gate_bridges; those nets are routed first."""
 
     def __init__(self, lay: Layout, contacts: list[Contact], gates: list[Gate], skip=(), more: bool = False,
-                 above: float | None = None, bridge: bool = False, elbows: bool = False):
+                 above: float | None = None, bridge: bool = False):
         self.lay = lay
         self.more = more
         self.above = above
         self.bridge = bridge
-        self.elbows = elbows or above is not None
         self.nets: dict[str, dict] = {}
         for c in contacts:
             self.nets.setdefault(c.net, {"c": [], "g": []})["c"].append(c)
@@ -500,7 +498,7 @@ class Channel:
                     by.setdefault(x.layer, []).append(x)
                 ok = not check(("li1", "poly"), rects)  # notches and gaps within a net
                 if ok and net in pins:
-                    ok = cover_pins(view, [net], check=check, elbows=self.elbows)[net] >= 2
+                    ok = cover_pins(view, [net], check=check, elbows=self.above is not None)[net] >= 2
                     del placed[mark + len(rects):]
                 if ok:
                     acc.append(rects)

@@ -157,10 +157,9 @@ def _npc(lay: Layout, W: float, rows_used, taps=(), carve: bool = False):
 
 
 def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = False, taps=(), carve: bool = False,
-               above: float | None = None, bridge: bool = False, elbows: bool = False):
+               above: float | None = None, bridge: bool = False):
     """make() -> (layout, contacts, gates). Tries channel solutions until every pin has two
-    access points; raises LayoutError naming the cell if none does. more, above, bridge, elbows:
-    see Channel.
+    access points; raises LayoutError naming the cell if none does. more, above, bridge: see Channel.
     taps: diffusions reaching into the channel (turned islands' taps, and their pdiff): a solution
     with poly within poly.4 of one, or a poly contact within licon.14 of a tap or licon.9 of a
     pdiff, is passed over; see _npc (and carve). A layout whose own poly contacts (the tail gates'
@@ -168,8 +167,7 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
     _clear_of_taps)."""
     lay, contacts, gates = make()
     _clear_of_taps(spec, lay, taps)
-    ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more, above=above, bridge=bridge,
-                 elbows=elbows)
+    ch = Channel(lay, contacts, gates, skip=set(RAILS) | set(skip), more=more, above=above, bridge=bridge)
     tried = 0
     for sol in ch.solutions(pins=set(pins)):
         tried += 1
@@ -192,7 +190,7 @@ def _try_route(make, spec: CellSpec, pins: list[str], skip=(), more: bool = Fals
             if any(r.layer == "licon1" and r.y1 < T.track_y(2) and r.net for rects in sol for r in rects):
                 e = LICON / 2 + rule("licon.15")   # a band under the NMOS for poly contacts there
                 cand.add("npc", 0, T.track_y(1) - e, cand.width, T.track_y(1) + e)
-        counts = cover_pins(cand, pins, elbows=above is not None or elbows)
+        counts = cover_pins(cand, pins, elbows=above is not None)
         if all(c >= 2 for c in counts.values()) and not violations(cand):
             return cand
         if tried > MAX_ASSIGNMENTS:
@@ -870,11 +868,11 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
         cands.sort(key=lambda c: c[:3])   # narrowest first; at one width the least crowded channel first
         return cands
 
-    cands = place(False)
-    for lay in _two_row_attempts(spec, pins, by, cands, place(True)):
+    cands, spread = place(False), place(True)
+    for lay in _two_row_attempts(spec, pins, by, cands, spread):
         if lay is not None:
             return lay
-    for lay in _two_row_bridges(spec, pins, by, cands):
+    for lay in _two_row_bridges(spec, pins, by, spread or cands):
         if lay is not None:
             return lay
     return None
@@ -888,8 +886,8 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
 # 19 sites (after 20 at each of 16, 17 and 18: four widths' worth in all); none of the 396 at 18
 # sites routes, nor the first 40 at 16 and 17 (with 40 a width its layout took 121 s of CPU, 75 s
 # with 20).
-MAX_TWO_ROW_BRIDGE_PER_WIDTH = 20
-MAX_TWO_ROW_BRIDGE = 80
+MAX_TWO_ROW_BRIDGE_PER_WIDTH = 25
+MAX_TWO_ROW_BRIDGE = 100
 
 
 def _two_row_bridges(spec: CellSpec, pins: list[str], by: dict, cands: list):
@@ -926,8 +924,7 @@ def _two_row_attempts(spec: CellSpec, pins: list[str], by: dict, cands: list, sp
             spread_n += 1
             if spread_n > MAX_TWO_ROW_SPREAD:
                 break
-            yield _two_row_route(spec, pins, by, W, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net, None,
-                                 elbows=True)
+            yield _two_row_route(spec, pins, by, W, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net, None)
         group = at[W][0][:MAX_TWO_ROW_PER_WIDTH]
         for above in (False, True):
             if plain > MAX_TWO_ROW_PLACEMENTS:   # spent: only the spread placements go on
@@ -977,6 +974,28 @@ def _spread(slots, row: str) -> dict:
     return out
 
 
+def _tall_contacts(lay: Layout, cons: list[rows.Contact]) -> None:
+    """The upper row's contacts (other than the rails') with li1 up over the mcon of the first
+    track above it, where a router's landing there clears the cell's met1 (the VBP track) by m1.2:
+    the contacts of a short row (the unit loop's 0.42 um pair) then reach that track as those of
+    a 0.8 um row do with their licons. Without it the output's contact on ao21_1's placement that
+    routes at 16 sites on its committed pair (0.8 x 0.65) ended below the track, off its site
+    column, and the output had one access point at 0.42 x 0.3 (ao21_1 came out 20 sites)."""
+    for c in cons:
+        if c.net in RAILS:
+            continue
+        for k in range(T.tracks):
+            y = T.track_y(k)
+            if y - CT / 2 < c.li.y1 - 1e-9:
+                continue
+            if any(r.distance(landing(c.x, y)) < rule("m1.2") - 1e-9 for r in lay.on("met1")):
+                break
+            tall = Rect("li1", c.li.x0, c.li.y0, c.li.x1, snap(y + CT / 2), c.net)
+            lay.rects[next(i for i, r in enumerate(lay.rects) if r is c.li)] = tall
+            c.li = tall
+            break
+
+
 def _above_y_of(up_slots) -> float | None:
     """Where the upper row's poly contacts stand above it: licon.14 over its tallest device's
     diffusion (channel.above_y); None where the row has no gate or no room above it."""
@@ -985,15 +1004,14 @@ def _above_y_of(up_slots) -> float | None:
 
 
 def _two_row_route(spec: CellSpec, pins: list[str], by: dict, W: float, lo_slots, lo_xs, up_slots, up_xs,
-                   left_net: str, right_net: str, above: float | None, bridge: bool = False,
-                   elbows: bool = False) -> Layout | None:
-    """One two-row placement drawn and routed; None if the channel finds no routing. elbows: see
-    Channel."""
+                   left_net: str, right_net: str, above: float | None, bridge: bool = False) -> Layout | None:
+    """One two-row placement drawn and routed; None if the channel finds no routing."""
     def make():
         lay = frame(spec.name, "stscl", W, spec.kind)
         c, g = rows.draw(lay, lo_slots, lo_xs, rows=("n",))
         if up_slots:
             cu, gu = rows.draw(lay, up_slots, up_xs, rows=("p",))
+            _tall_contacts(lay, cu)
             # nsdm over the upper row, joined to the frame's band below and to the islands'
             # tap implant on both sides (nsd.1: no gap narrower than its spacing)
             e = rule("nsd.5a")
@@ -1032,7 +1050,7 @@ def _two_row_route(spec: CellSpec, pins: list[str], by: dict, W: float, lo_slots
         first = make()[0]
         wells = first.on("nwell")
         taps = first.on("tap") + [r for r in first.on("diff") if any(w.contains(r) for w in wells)]
-        return _finish(_try_route(make, spec, pins, taps=taps, above=above, bridge=bridge, elbows=elbows), spec)
+        return _finish(_try_route(make, spec, pins, taps=taps, above=above, bridge=bridge), spec)
     except (LayoutError, ValueError):
         return None
 

@@ -763,7 +763,7 @@ def _channel_nets(up: list[Device], low: list[Device], outputs: set) -> int:
 # MAX_TWO_ROW_SPREAD(_PER_WIDTH): tries with the short pair gates spread (_spread), in all and at
 # one width; they go on after MAX_TWO_ROW_PLACEMENTS is spent. On the unit loop's 0.42 x 0.3 pair
 # and2_1 and or2_1 route on the 4th of them at 13 sites, and3_1 on the 44th at 17 (20 at each of
-# 15 and 16).
+# 15 and 16); ao21_1 on the 34th at 16: as many a width as the plain tries.
 MAX_TWO_ROW_PER_WIDTH = 40
 MAX_TWO_ROW_PLACEMENTS = 160
 MAX_TWO_ROW_ABOVE = 100
@@ -885,14 +885,18 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
 # and MAX_TWO_ROW_BRIDGE in all. Measured on this generator: maj3_1 routes on the 16th such try at
 # 19 sites (after 20 at each of 16, 17 and 18: four widths' worth in all); none of the 396 at 18
 # sites routes, nor the first 40 at 16 and 17 (with 40 a width its layout took 121 s of CPU, 75 s
-# with 20).
+# with 20). Where the pair gates are short (_spread gives placements) the spread placements take
+# the bridges: on the unit loop's 0.42 x 0.3 pair maj3_1's placement of 19 sites, spread, is the
+# 25th at 19 (none of the first 20 at 17, 18 or 19 routes; the unspread ones were counted from
+# 13 sites, and it came out 24 sites from the one-row generator).
 MAX_TWO_ROW_BRIDGE_PER_WIDTH = 25
 MAX_TWO_ROW_BRIDGE = 100
 
 
 def _two_row_bridges(spec: CellSpec, pins: list[str], by: dict, cands: list):
-    """Route the two-row placements with an upper row (cands, in order) with met1 bridges over the
-    rows (see MAX_TWO_ROW_BRIDGE). Yields a routed layout or None per attempt."""
+    """Route the two-row placements with an upper row (cands, in order: the spread ones where there
+    are any) with met1 bridges over the rows (see MAX_TWO_ROW_BRIDGE). Yields a routed layout or
+    None per attempt."""
     n = 0
     for W, group in itertools.groupby((c for c in cands if c[5]), key=lambda c: c[0]):
         for _, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in list(group)[:MAX_TWO_ROW_BRIDGE_PER_WIDTH]:
@@ -980,7 +984,7 @@ def _tall_contacts(lay: Layout, cons: list[rows.Contact]) -> None:
     the contacts of a short row (the unit loop's 0.42 um pair) then reach that track as those of
     a 0.8 um row do with their licons. Without it the output's contact on ao21_1's placement that
     routes at 16 sites on its committed pair (0.8 x 0.65) ended below the track, off its site
-    column, and the output had one access point at 0.42 x 0.3 (ao21_1 came out 20 sites)."""
+    column: at 0.42 x 0.3 each of the 41 channel solutions left the output one access point."""
     for c in cons:
         if c.net in RAILS:
             continue

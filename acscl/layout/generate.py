@@ -798,13 +798,13 @@ def _channel_nets(up: list[Device], low: list[Device], outputs: set) -> int:
 # MAX_TWO_ROW_SPREAD(_PER_WIDTH): tries with the short pair gates spread (_spread), in all and at
 # one width; they go on after MAX_TWO_ROW_PLACEMENTS is spent. On the unit loop's 0.42 x 0.3 pair
 # and2_1 and or2_1 route on the 4th of them at 13 sites, and3_1 on the 44th at 17 (20 at each of
-# 15 and 16).
+# 15 and 16); ao21_1 on the 34th at 16: as many a width as the plain tries.
 MAX_TWO_ROW_PER_WIDTH = 40
 MAX_TWO_ROW_PLACEMENTS = 160
 MAX_TWO_ROW_ABOVE = 100
 MAX_TWO_ROW_ABOVE_PER_WIDTH = 10
-MAX_TWO_ROW_SPREAD_PER_WIDTH = 20
-MAX_TWO_ROW_SPREAD = 80
+MAX_TWO_ROW_SPREAD_PER_WIDTH = 40
+MAX_TWO_ROW_SPREAD = 160
 PAD_HALF = LICON / 2 + rule("licon.8a")   # half a poly pad's width in the channel
 
 
@@ -903,11 +903,11 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
         cands.sort(key=lambda c: c[:3])   # narrowest first; at one width the least crowded channel first
         return cands
 
-    cands = place(False)
-    for lay in _two_row_attempts(spec, pins, by, cands, place(True)):
+    cands, spread = place(False), place(True)
+    for lay in _two_row_attempts(spec, pins, by, cands, spread):
         if lay is not None:
             return lay
-    for lay in _two_row_bridges(spec, pins, by, cands):
+    for lay in _two_row_bridges(spec, pins, by, spread or cands):
         if lay is not None:
             return lay
     return None
@@ -920,14 +920,18 @@ def _stscl_two_rows(spec: CellSpec) -> Layout | None:
 # and MAX_TWO_ROW_BRIDGE in all. Measured on this generator: maj3_1 routes on the 16th such try at
 # 19 sites (after 20 at each of 16, 17 and 18: four widths' worth in all); none of the 396 at 18
 # sites routes, nor the first 40 at 16 and 17 (with 40 a width its layout took 121 s of CPU, 75 s
-# with 20).
-MAX_TWO_ROW_BRIDGE_PER_WIDTH = 20
-MAX_TWO_ROW_BRIDGE = 80
+# with 20). Where the pair gates are short (_spread gives placements) the spread placements take
+# the bridges: on the unit loop's 0.42 x 0.3 pair maj3_1's placement of 19 sites, spread, is the
+# 25th at 19 (none of the first 20 at 17, 18 or 19 routes; the unspread ones were counted from
+# 13 sites, and it came out 24 sites from the one-row generator).
+MAX_TWO_ROW_BRIDGE_PER_WIDTH = 25
+MAX_TWO_ROW_BRIDGE = 100
 
 
 def _two_row_bridges(spec: CellSpec, pins: list[str], by: dict, cands: list):
-    """Route the two-row placements with an upper row (cands, in order) with met1 bridges over the
-    rows (see MAX_TWO_ROW_BRIDGE). Yields a routed layout or None per attempt."""
+    """Route the two-row placements with an upper row (cands, in order: the spread ones where there
+    are any) with met1 bridges over the rows (see MAX_TWO_ROW_BRIDGE). Yields a routed layout or
+    None per attempt."""
     n = 0
     for W, group in itertools.groupby((c for c in cands if c[5]), key=lambda c: c[0]):
         for _, _, _, lo_slots, lo_xs, up_slots, up_xs, left_net, right_net in list(group)[:MAX_TWO_ROW_BRIDGE_PER_WIDTH]:
@@ -1009,6 +1013,28 @@ def _spread(slots, row: str) -> dict:
     return out
 
 
+def _tall_contacts(lay: Layout, cons: list[rows.Contact]) -> None:
+    """The upper row's contacts (other than the rails') with li1 up over the mcon of the first
+    track above it, where a router's landing there clears the cell's met1 (the VBP track) by m1.2:
+    the contacts of a short row (the unit loop's 0.42 um pair) then reach that track as those of
+    a 0.8 um row do with their licons. Without it the output's contact on ao21_1's placement that
+    routes at 16 sites on its committed pair (0.8 x 0.65) ended below the track, off its site
+    column: at 0.42 x 0.3 each of the 41 channel solutions left the output one access point."""
+    for c in cons:
+        if c.net in RAILS:
+            continue
+        for k in range(T.tracks):
+            y = T.track_y(k)
+            if y - CT / 2 < c.li.y1 - 1e-9:
+                continue
+            if any(r.distance(landing(c.x, y)) < rule("m1.2") - 1e-9 for r in lay.on("met1")):
+                break
+            tall = Rect("li1", c.li.x0, c.li.y0, c.li.x1, snap(y + CT / 2), c.net)
+            lay.rects[next(i for i, r in enumerate(lay.rects) if r is c.li)] = tall
+            c.li = tall
+            break
+
+
 def _above_y_of(up_slots) -> float | None:
     """Where the upper row's poly contacts stand above it: licon.14 over its tallest device's
     diffusion (channel.above_y); None where the row has no gate or no room above it."""
@@ -1024,6 +1050,7 @@ def _two_row_route(spec: CellSpec, pins: list[str], by: dict, W: float, lo_slots
         c, g = rows.draw(lay, lo_slots, lo_xs, rows=("n",))
         if up_slots:
             cu, gu = rows.draw(lay, up_slots, up_xs, rows=("p",))
+            _tall_contacts(lay, cu)
             # nsdm over the upper row, joined to the frame's band below and to the islands'
             # tap implant on both sides (nsd.1: no gap narrower than its spacing)
             e = rule("nsd.5a")

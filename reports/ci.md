@@ -48,6 +48,7 @@
 | 46 | fe2dbc2 (issue 59: extracted loads, the routed column, the chain of four, the unit's pair; the reports regenerated) | 90 s | 3011 s | 51 min 41 s | 1260 passed, 1 failed: test_21's licon.14 case built issue 52's unit without the pair the unit now requires (fixed in 5a99558); empty HOME; 2 cores while a unit loop ran on the six others; 52 faults caught, 23 verdict gates with every required case; unmet list: 81 of 334 rows (15 of them the chain rows added here); test_18 361 s (its short loop now copies the start's gate layouts), test_04 741 s, test_07 965 s |
 | 47 | 5a99558 (run 46's fix) | 94 s | 3087 s | 53 min 1 s | 1261 passed, 0 failed; empty HOME; 2 cores, the other six idle but for about 5 min of layout runs; 52 faults caught, 23 verdict gates with every required case; unmet list: 81 of 334 rows; test_04 857 s (the report benches now carry extracted loads), test_07 906 s, test_18 356 s; within 60 min but not well within it; projected at 70 cells 71.6 min (time.check_at_70 listed) |
 | 48 | 8cdcd1e (issue 59: the pair loop judged by the chain, the narrow pair's access count, two-finger loads, the Liberty guard) | 85 s | 3297 s | 56 min 22 s | 1286 passed, 0 failed; empty HOME; 2 cores while helpers ran layout and flow runs on four to six others; 52 faults caught, 23 verdict gates with every required case; unmet list: 81 of 334 rows; test_07 990 s, test_04 867 s, test_18 417 s, test_08 70 s (34 s in run 47: the short loop now runs each candidate's chain); within 60 min but not well within it |
+| 49 | bd1c7de (issue 59: small-pair layouts, four replicas, the front's starts) | 79 s | 3544 s | 60 min 23 s | 1315 passed, 0 failed; empty HOME; 2 cores while unit-candidate runs and layout comparisons kept the six other cores busy the whole time; 52 faults caught, 23 verdict gates with every required case; unmet list: 81 of 334 rows; test_07 1012 s, test_04 982 s, test_18 400 s, test_13 283 s; over 60 min under this load (run 48, 56 min, had four to six cores busy) |
 
 Run 2, time per test file (s): cells 1789 (the session's whole cell flow: layout 579, DRC 843,
 extraction 42, LVS 5, simulation 1951 cell-seconds over 30 cells), faults 750, views 10,

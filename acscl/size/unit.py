@@ -88,7 +88,7 @@ GRIDS = {
     # A wider load is load_fingers devices of load_w in parallel in one island (layout/generate.py:
     # stripes under one gate in a turned island; drain, gate, source, gate, drain across the row).
     # Two fingers of 0.65 x 0.18 and of 0.5 x 0.18 at V_SW 0.30 (the committed tail, pair and
-    # mirror) went through the cell flow clean (SET and the bias cell: both DRC decks in three
+    # mirror; sizes overridden at 7102107) went through the cell flow clean (SET and the bias cell: both DRC decks in three
     # contexts with every STSCL cell laid out, fromcmos_1 at 21 sites; LVS match; simulation at
     # every corner); SET 93 sites with either against 78 with the committed one finger of 0.65 x 0.15.
     "load_w": (0.5, 0.65),
@@ -114,7 +114,7 @@ GRIDS = {
     # cell). The replica loads are drawn as further fingers of the replica's island (33 sites at
     # one replica, 39 at two, 52 at four). Through the cell flow (both DRC decks in three contexts
     # with every STSCL cell laid out, LVS, simulation at every corner), sizes overridden: two
-    # replicas clean (main at 1b670dd, bias margins 0.023-0.049) and four (branch wt59e), buf_1
+    # replicas clean (at 1b670dd, bias margins 0.023-0.049) and four (at 00326ab), buf_1
     # clean with each; four route only with the islands' gates cleared of MO1's gate
     # (generate.LATE_AIMS, after 1350 placements that found no channel routing). The bias cell
     # alone mismatched (buf_1, 40 samples): the swing sigma 27.4 / 28.3 mV at one replica, 22.0 /
